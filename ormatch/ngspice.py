@@ -1,0 +1,174 @@
+# ==============================================================================
+# ngspice.py                 ngspice runs for the command benches
+# ==============================================================================
+"""Deck assembly and batch runs of ngspice inside a signoff bench folder."""
+
+import os
+import pathlib
+import resource
+import subprocess
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LEVELS = ROOT / "spice"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Bench environment
+# ------------------------------------------------------------------------------
+
+class Bench:
+    """The corner, header and cell netlist that signoff hands a command bench."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                   "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not environ.get(key)]
+        if missing:
+            raise SimulationError("not run by signoff: %s unset" % ", ".join(missing))
+        self.header = pathlib.Path(environ["SIGNOFF_HEADER"])
+        self.netlist = pathlib.Path(environ["SIGNOFF_NETLIST"])
+        self.folder = pathlib.Path(environ["SIGNOFF_DIR"])
+        self.corner = environ["SIGNOFF_CORNER"]
+        self.process = environ.get("SIGNOFF_PROCESS", self.corner)
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        self.seed = environ.get("SIGNOFF_SEED") or None
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError("%s is missing" % path)
+        self.cells = self.netlist.read_text()
+
+    def deck(self, name, title, body, levels=()):
+        """Write a deck that includes the corner, the cells and the named levels."""
+        lines = [title.strip(), ".include %s" % self.header, ".include %s" % self.netlist]
+        for level in levels:
+            path = LEVELS / ("%s.spice" % level)
+            if not path.is_file():
+                raise SimulationError("level %s is missing" % path)
+            lines.append(".include %s" % path)
+        lines.append(body.strip())
+        lines.append(".end")
+        path = self.folder / name
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+
+# ------------------------------------------------------------------------------
+# Corner header outside signoff
+# ------------------------------------------------------------------------------
+
+CORNERS = {
+    "tt": ("tt", "typ", "tt", 1.20, 27),
+    "ss": ("ss", "wcs", "ss", 1.14, 125),
+    "ff": ("ff", "bcs", "ff", 1.26, -40),
+}
+
+
+def local_header(corner):
+    """Model lines of a corner for development decks that signoff does not run."""
+    if corner not in CORNERS:
+        raise SimulationError("no corner %s" % corner)
+    mos, rc, diode, vdd, temp = CORNERS[corner]
+    models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    return "\n".join([
+        "* %s, development header" % corner,
+        ".lib %s/cornerMOSlv.lib mos_%s" % (models, mos),
+        ".lib %s/cornerMOShv.lib mos_%s" % (models, mos),
+        ".lib %s/cornerRES.lib res_%s" % (models, rc),
+        ".lib %s/cornerCAP.lib cap_%s" % (models, rc),
+        ".lib %s/cornerHBT.lib hbt_%s" % (models, rc),
+        ".lib %s/cornerDIO.lib dio_%s" % (models, diode),
+        ".temp %g" % temp,
+        ".param vdd=%g" % vdd,
+    ]) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Running ngspice
+# ------------------------------------------------------------------------------
+
+def spiceinit(folder):
+    """One thread a run, and the kit's compiled models."""
+    osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    for model in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
+        path = osdi / ("%s.osdi" % model)
+        if not path.is_file():
+            raise SimulationError("%s is missing" % path)
+        lines.append("osdi %s" % path)
+    (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run(deck, timeout=3600):
+    """Run a deck in batch mode in its own folder and return its log."""
+    deck = pathlib.Path(deck)
+    spiceinit(deck.parent)
+    log = deck.with_suffix(".log")
+    try:
+        result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=deck.parent,
+                                stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                                timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError("%s: ngspice timed out after %d s" % (deck.name, timeout))
+    text = log.read_text() if log.is_file() else ""
+    failed = result.returncode != 0
+    for marker in ("Error", "error:", "aborted", "doAnalyses", "Timestep too small",
+                   "simulation(s) aborted", "could not find", "unknown subckt"):
+        if marker in text:
+            failed = True
+    if failed:
+        tail = "\n".join(text.splitlines()[-30:])
+        raise SimulationError("%s failed (exit %d):\n%s" % (deck.name, result.returncode, tail))
+    return text
+
+
+def measures(log, names):
+    """Values of .meas results by name; a failed or missing measure raises."""
+    values = {}
+    for line in log.splitlines():
+        parts = line.replace("=", " = ").split()
+        if len(parts) >= 3 and parts[1] == "=":
+            key = parts[0].lower()
+            try:
+                values[key] = float(parts[2])
+            except ValueError:
+                continue
+    found = {}
+    for name in names:
+        key = name.lower()
+        if key not in values:
+            raise SimulationError("measure %s failed or is missing" % name)
+        found[name] = values[key]
+    return found
+
+
+def read_wrdata(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError("%s is missing" % path)
+    with open(path) as handle:
+        header = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if data.size == 0:
+        raise SimulationError("%s holds no data" % path)
+    columns = {name.lower(): index for index, name in enumerate(header)}
+    result = {"time" if header[0].lower() in ("time", "frequency") else header[0]: data[:, 0]}
+    for name in names:
+        key = name.lower()
+        if key not in columns:
+            raise SimulationError("%s has no column %s" % (path, name))
+        result[name] = data[:, columns[key]]
+    return result
