@@ -1,0 +1,126 @@
+# ==============================================================================
+# steps.py                  sampling steps from chain tap crossings
+# ==============================================================================
+"""Crossing times, stage increments and the sixteen sampling steps."""
+
+import numpy as np
+
+STAGES = 16
+
+
+class StepError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+
+def crossings(time, volts, threshold, direction):
+    """Times (s) where volts cross threshold (V) rising or falling, by linear interpolation."""
+    if direction not in ("rise", "fall"):
+        raise StepError("direction must be rise or fall, not %r" % (direction,))
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.ndim != 1 or time.shape != volts.shape or time.size < 2:
+        raise StepError("time and volts must be equal 1-D arrays of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
+        raise StepError("waveform holds NaN or infinite values")
+    if np.any(np.diff(time) <= 0):
+        raise StepError("time must increase")
+    above = volts > threshold
+    if direction == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = volts[index], volts[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def period(edges, minimum=2):
+    """Mean spacing (s) of one tap's edges of one direction."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < minimum + 1:
+        raise StepError("%d edges are too few for a period" % edges.size)
+    spacing = np.diff(edges)
+    if np.ptp(spacing) > 0.05 * np.mean(spacing):
+        raise StepError("edge spacing varies from %.4g to %.4g s" % (spacing.min(), spacing.max()))
+    return float(np.mean(spacing))
+
+
+# ------------------------------------------------------------------------------
+# Cell delays
+# ------------------------------------------------------------------------------
+
+def cell_delay(upstream, downstream, limit, minimum=2):
+    """Mean delay (s) from each upstream edge to the first downstream edge after it.
+
+    Only pairs closer than limit (s) count, which must be below the edge
+    spacing so that an edge is never paired with the one after its own.
+    """
+    upstream = np.asarray(upstream, dtype=float)
+    downstream = np.asarray(downstream, dtype=float)
+    if upstream.size == 0 or downstream.size == 0:
+        raise StepError("a tap has no edges")
+    after = np.searchsorted(downstream, upstream, side="right")
+    valid = after < downstream.size
+    delays = downstream[after[valid]] - upstream[valid]
+    delays = delays[delays < limit]
+    if delays.size < minimum:
+        raise StepError("only %d edge pairs within %.3g s" % (delays.size, limit))
+    return float(np.mean(delays))
+
+
+def stage_increments(data_taps, clock_taps, data_limit, clock_limit):
+    """Sixteen stage increments (s): clock cell delay less data cell delay.
+
+    data_taps and clock_taps are seventeen edge arrays each, chain input
+    first (din_p, c0) and then the p output of every stage.
+    """
+    for name, taps in (("data", data_taps), ("clock", clock_taps)):
+        if len(taps) != STAGES + 1:
+            raise StepError("%d %s taps given, %d needed" % (len(taps), name, STAGES + 1))
+    data = [cell_delay(data_taps[k], data_taps[k + 1], data_limit) for k in range(STAGES)]
+    clock = [cell_delay(clock_taps[k], clock_taps[k + 1], clock_limit) for k in range(STAGES)]
+    return np.array(clock) - np.array(data), np.array(data), np.array(clock)
+
+
+# ------------------------------------------------------------------------------
+# Sampling steps
+# ------------------------------------------------------------------------------
+
+def sampling_steps(increments, clock_period):
+    """Steps (s) between successive samples in data time, word boundary last.
+
+    Step k (k = 1 to 15) runs from stage k to stage k + 1 and equals the
+    increment of stage k + 1. Step 16 runs from stage 16 to stage 1 of the
+    next word, one clock period later, so it is the period less the others.
+    """
+    increments = np.asarray(increments, dtype=float)
+    if increments.shape != (STAGES,) or not np.all(np.isfinite(increments)):
+        raise StepError("sixteen finite increments needed")
+    if not np.isfinite(clock_period) or clock_period <= 0:
+        raise StepError("clock period must be positive")
+    inner = increments[1:]
+    return np.append(inner, clock_period - inner.sum())
+
+
+def summary(data_taps, clock_taps, clock_period, data_limit, clock_limit):
+    """Steps, step_min, step_max and span (s) for one data edge direction."""
+    increments, data, clock = stage_increments(data_taps, clock_taps, data_limit, clock_limit)
+    steps = sampling_steps(increments, clock_period)
+    return {"increments": increments, "data_delays": data, "clock_delays": clock,
+            "steps": steps, "gap": steps[-1], "step_min": float(steps.min()),
+            "step_max": float(steps.max()), "span": float(increments.sum())}
+
+
+def worst(results, clock_period):
+    """Worst of several directions: least step, greatest step, span farthest from the period."""
+    if not results:
+        raise StepError("no results to combine")
+    spans = [result["span"] for result in results]
+    far = max(range(len(spans)), key=lambda index: abs(spans[index] - clock_period))
+    return {"step_min": min(result["step_min"] for result in results),
+            "step_max": max(result["step_max"] for result in results),
+            "span": spans[far]}
