@@ -1,0 +1,182 @@
+# ==============================================================================
+# test_phase.py              phase delay measurement
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from ormatch import phase
+
+PERIOD = 3.2e-9
+
+
+def square(time, delay, period=PERIOD, edge=50e-12):
+    """Rail-to-rail clock with linear edges, first rising edge at delay."""
+    phase_time = np.mod(time - delay, period)
+    rise = np.clip(phase_time / edge, 0, 1)
+    fall = np.clip((phase_time - period / 2) / edge, 0, 1)
+    wave = np.where(phase_time < period / 2, rise, 1 - fall)
+    return np.where(time < delay, 0.0, wave)
+
+
+# ------------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------------
+
+def test_crossings_known_ramp():
+    time = np.linspace(0, 10e-9, 10001)
+    wave = square(time, 1e-9)
+    rising = phase.crossings(time, wave, 0.5)
+    falling = phase.crossings(time, wave, 0.5, rising=False)
+    assert rising[:3] == pytest.approx([1.025e-9, 4.225e-9, 7.425e-9], abs=1e-13)
+    assert falling[:2] == pytest.approx([2.625e-9, 5.825e-9], abs=1e-13)
+
+
+@pytest.mark.parametrize("time, wave", [
+    (np.arange(5.0), np.arange(4.0)),
+    (np.arange(5.0), np.array([0, 1, np.nan, 0, 1])),
+    (np.array([0, 1, 1, 2, 3.0]), np.arange(5.0)),
+    (np.array([]), np.array([])),
+])
+def test_crossings_garbled(time, wave):
+    with pytest.raises(phase.MeasurementError):
+        phase.crossings(time, wave, 0.5)
+
+
+def clock_edges(count, gap=2):
+    edges = 1e-9 + PERIOD * np.arange(count)
+    return np.delete(edges, gap)
+
+
+def test_pairing_longer_than_a_period():
+    inputs = clock_edges(10)
+    delays = 5.5e-9 - 20e-12 * np.arange(inputs.size)
+    launch, measured = phase.paired_delays(inputs, inputs + delays, PERIOD)
+    assert measured == pytest.approx(delays[2:])
+    assert launch == pytest.approx(inputs[2:])
+
+
+def test_pairing_swallowed_first_pulses():
+    inputs = clock_edges(10)
+    outputs = (inputs + 6.9e-9)[1:]
+    launch, measured = phase.paired_delays(inputs, outputs, PERIOD)
+    assert measured == pytest.approx(np.full(launch.size, 6.9e-9))
+
+
+def test_pairing_lost_edge_fails():
+    inputs = clock_edges(12)
+    outputs = np.delete(inputs + 5.5e-9, 6)
+    with pytest.raises(phase.MeasurementError, match="pairing"):
+        phase.paired_delays(inputs, outputs, PERIOD)
+
+
+def test_pairing_missing_gap_or_edges_fail():
+    inputs = clock_edges(10)
+    with pytest.raises(phase.MeasurementError, match="missing pulse"):
+        phase.paired_delays(1e-9 + PERIOD * np.arange(10), inputs + 5.5e-9, PERIOD)
+    with pytest.raises(phase.MeasurementError):
+        phase.paired_delays(inputs, np.array([]), PERIOD)
+
+
+def test_window_takes_last_settled_edge():
+    launch = np.array([1.0, 4.0, 7.0, 10.0]) * 1e-9
+    delays = np.array([5.0, 5.1, 5.2, 5.3]) * 1e-9
+    assert phase.window_delay(launch, delays, 0.0, 12.5e-9, 2e-9) == pytest.approx(5.2e-9)
+    assert phase.code_delays(launch, delays, [0.0, 9.5e-9, 16e-9], 0.5e-9) == pytest.approx([5.1e-9, 5.3e-9])
+    with pytest.raises(phase.MeasurementError, match="no settled edge"):
+        phase.window_delay(launch, delays, 0.0, 5.5e-9, 2e-9)
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def test_figures_falling_table():
+    delays = 5000.0 - 20.0 * np.arange(64)
+    result = phase.figures(delays)
+    assert result["range_ui"] == pytest.approx(63 * 20 / 800)
+    assert result["direction"] == -1
+    assert result["step_max_ps"] == pytest.approx(20)
+    assert result["step_min_ps"] == pytest.approx(20)
+
+
+def test_figures_rising_table_catches_factor_two():
+    delays = 4000.0 + 40.0 * np.arange(64)
+    result = phase.figures(delays)
+    assert result["direction"] == 1
+    assert result["range_ui"] == pytest.approx(3.15)
+    assert result["step_max_ps"] == pytest.approx(40)
+
+
+@pytest.mark.parametrize("steps", [[10.0, 30.0, 20.0], [30.0, 10.0, 20.0], [20.0, 30.0, 10.0]])
+def test_figures_unequal_steps_any_order(steps):
+    delays = np.concatenate([[1000.0], 1000.0 - np.cumsum(steps)])
+    result = phase.figures(delays)
+    assert result["step_max_ps"] == pytest.approx(30)
+    assert result["step_min_ps"] == pytest.approx(10)
+    assert result["range_ui"] == pytest.approx(60 / 800)
+
+
+def test_figures_non_monotonic_is_negative():
+    delays = np.array([1000.0, 980.0, 985.0, 950.0])
+    result = phase.figures(delays)
+    assert result["direction"] == -1
+    assert result["step_min_ps"] == pytest.approx(-5)
+    assert result["step_max_ps"] == pytest.approx(35)
+
+
+@pytest.mark.parametrize("delays", [[], [1000.0], [1000.0, np.nan, 980.0], [[1.0, 2.0], [3.0, 4.0]]])
+def test_figures_garbled(delays):
+    with pytest.raises(phase.MeasurementError):
+        phase.figures(np.array(delays, dtype=float))
+
+
+# ------------------------------------------------------------------------------
+# Duty cycle
+# ------------------------------------------------------------------------------
+
+def pulses(count, high, delay_rise, delay_fall):
+    launch_rise = 1e-9 + PERIOD * np.arange(count)
+    launch_fall = launch_rise + PERIOD / 2
+    rising = (launch_rise, np.full(count, delay_rise))
+    falling = (launch_fall, np.full(count, delay_fall - (PERIOD / 2 - high)))
+    return rising, falling
+
+
+def test_high_time_known_pulse():
+    rising, falling = pulses(6, 1.4e-9, 5.0e-9, 5.0e-9)
+    assert phase.high_time(rising, falling, 0.0, 20e-9, 0.5e-9) == pytest.approx(1.4e-9)
+    rising, falling = pulses(6, 0.8e-9, 5.0e-9, 5.0e-9)
+    assert phase.high_time(rising, falling, 0.0, 20e-9, 0.5e-9) == pytest.approx(0.8e-9)
+
+
+def test_high_time_takes_last_settled_pulse():
+    launch_rise = 1e-9 + PERIOD * np.arange(4)
+    rising = (launch_rise, np.full(4, 2e-9))
+    falling = (launch_rise + PERIOD / 2, np.array([2.1e-9, 2.1e-9, 2.3e-9, 2.3e-9]))
+    # falling edges leave at 4.7, 7.9, 11.3 and 14.5 ns, the third is the last inside 12 ns
+    assert phase.high_time(rising, falling, 0.0, 12e-9, 0.5e-9) == pytest.approx(1.9e-9)
+    assert phase.high_time(rising, falling, 0.0, 9e-9, 0.5e-9) == pytest.approx(1.7e-9)
+
+
+def test_high_time_swapped_edges_differ():
+    rising, falling = pulses(6, 1.4e-9, 5.0e-9, 5.0e-9)
+    assert phase.high_time(falling, rising, 0.0, 20e-9, 0.5e-9) == pytest.approx(PERIOD - 1.4e-9)
+
+
+def test_high_time_without_settled_pulse_fails():
+    rising, falling = pulses(6, 1.4e-9, 5.0e-9, 5.0e-9)
+    with pytest.raises(phase.MeasurementError, match="no settled"):
+        phase.high_time(rising, falling, 0.0, 6.0e-9, 0.5e-9)
+    with pytest.raises(phase.MeasurementError):
+        phase.high_time((np.array([]), np.array([])), falling, 0.0, 20e-9, 0.5e-9)
+
+
+def test_high_time_when_no_whole_pulse_fits():
+    launch = 1e-9 + PERIOD * np.arange(4)
+    rising = (launch, np.full(4, 6.0e-9))
+    falling = (launch + PERIOD / 2, np.full(4, 6.1e-9))
+    # the rising edge launched at 4.2 ns leaves after the window, so the 1 ns pulse counts
+    assert phase.high_time(rising, falling, 0.0, 9.6e-9, 0.5e-9) == pytest.approx(1.7e-9)
+    falling = (launch + PERIOD / 2, np.full(4, 5.9e-9))
+    assert phase.high_time(rising, falling, 0.0, 9.6e-9, 0.5e-9) == pytest.approx(1.5e-9)
