@@ -41,7 +41,7 @@ build/xschem/%.spice: cells/%.sch tools/netlist.sh
 # ------------------------------------------------------------------------------
 
 lane: all
-	signoff sim signoff/ormatch.toml lane --corner tt
+	ORMATCH_PLOTS=$(CURDIR)/doc/plots signoff sim signoff/ormatch.toml lane --corner tt
 
 # ------------------------------------------------------------------------------
 # Whole check, as CI runs it

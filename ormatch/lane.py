@@ -149,9 +149,8 @@ def deck_body(pwl_file, stop, channel="host15", ctle_code=4, phase_code=32, vctl
     vectors += ["v(%s)" % port for port in WORD_PORTS]
     vectors += list(probes)
     # TSPC nodes float at the operating point; a tiny shunt lets gmin stepping
-    # finish. KLU cuts a quarter of the CPU time of this deck, which holds no
-    # .noise analysis and no HBT.
-    add(".options savecurrents=0 rshunt=1e12 klu")
+    # finish. KLU is left out because the operating point fails under it.
+    add(".options savecurrents=0 rshunt=1e12")
     add(".tran %g %g" % (20e-12, stop))
     add(".control")
     add("set wr_singlescale")
