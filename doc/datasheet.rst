@@ -1,0 +1,184 @@
+=====================================
+Ormatch 1.25 Gb/s receiver, datasheet
+=====================================
+
+1 Description
+=============
+
+Ormatch is a 1.25 Gb/s NRZ receiver slice on IHP SG13G2 1.2 V CMOS for the
+host port of an accelerator card. It brings matched delay sampling to this
+process. The data and a 312.5 MHz quarter-rate clock, which the card's PLL
+locks to the host, pass two chains of sixteen differential delay cells. Each
+clock cell is two data cells in series under one bias, and one DLL locks the
+clock chain to two clock periods, so a data cell is 200 ps and a clock cell
+400 ps. Stage k samples the data delayed by k data cells with the clock
+delayed by k clock cells, so the sixteen samples of one clock period fall
+200 ps apart in data time, four to a bit, and come out as one 16-sample word.
+Only the phase is recovered.
+
+The technique comes from the matched delay sampler built in 1.2 um CMOS with
+1:4 demultiplexing (Data recovery with the matched delay sampling technique,
+sections Principle of Operation and The Matched Delay Sampler). Ormatch
+changes it in these ways:
+
+- Four samples a bit over sixteen stages take the place of sixteen samples a
+  bit over 64 stages, because the bit rate is three times higher and the cells
+  of this process are fast enough for 200 ps steps.
+- The data chain is matched to the clock chain by equal cells and equal loads
+  instead of a DLL of its own. The original's data DLL failed (same source,
+  section Experimental Results).
+- The loop filter that sat off chip is a cap_cmim inside the charge pump.
+- A two-stage CTLE with a 3-bit code gives the reach for a 15 dB channel.
+
+2 Operation
+===========
+
+The data passes the pads and their ESD diodes, a 100 ohm rppd termination
+whose centre tap sets the input common mode, the CTLE and a limiting buffer
+that gives a rail-to-rail differential pair. The clock passes a clock buffer
+and a variable delay set by a 6-bit current DAC, then enters the clock chain
+as c0. The DLL compares c0 with the chain output c16 and steers the replica
+bias of every cell. TSPC flops take the sixteen samples. The retimer bank A
+holds stages 1 to 8, bank A2 holds bank A one period later, and bank B holds
+stages 9 to 16, all on one retiming clock clk_rt, the mid tap of the ninth
+clock cell behind a buffer. {A2, B} is one aligned word.
+
+Until the logic is built, the lane bench picks the bits itself by the rule of
+the logic: the boundary b is the sample that, with b + 1, holds most of the
+transitions, and sample b + 2 of each bit is taken.
+
+3 Ports
+=======
+
+The ports of ormatch_rx are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - padp, padn
+     - in
+     - differential data from the host link, AC-coupled on the board
+   * - clk_ref
+     - in
+     - 312.5 MHz CMOS clock from the card's PLL
+   * - iref
+     - in
+     - 20 uA reference current from the chip's bias block
+   * - ctle_code0 to ctle_code2
+     - in
+     - CTLE code, static CMOS levels
+   * - phase_code0 to phase_code5
+     - in
+     - variable delay code, static CMOS levels
+   * - dll_rst
+     - in
+     - DLL reset, active high
+   * - word0 to word15
+     - out
+     - retimed samples, earliest in word0
+   * - clk_rt, clk_word
+     - out
+     - 312.5 MHz retiming clock and 156.25 MHz word clock
+   * - dll_lock
+     - out
+     - DLL lock, c16 within 50 ps of c0 and c4 near half a period
+   * - vdd, vss
+     - supply
+     - 1.2 V +/- 5 %, ground
+
+4 Blocks
+========
+
+Every leaf is an xschem schematic on the kit's 1.2 V devices, rppd
+resistors and cap_cmim capacitors. The next table lists the leaves with their
+first-cut design and their supply current at the typical corner, from the
+development decks named in the last column (schematic, no mismatch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Design
+     - Current at tt
+     - Run
+   * - rx_pad
+     - kit ESD diodes to vdd and vss, 48 fF pad-metal estimate; 100 fF at pad
+     - none
+     - ctle bench, operating point
+   * - rx_term
+     - two 50 ohm rppd legs to the centre tap, rppd divider with cap_cmim
+       sets 0.84 V of input common mode
+     - 30 uA
+     - ctle bench, operating point
+   * - ctle_stage, ctle
+     - source-degenerated NMOS pair, rppd loads and degeneration, 3-bit
+       binary cap_cmim bank; two stages on one code
+     - 4.46 mA
+     - ctle bench
+   * - limiter
+     - three CML gain stages and a converter to a rail-to-rail pair
+     - 1.65 mA
+     - benches/blocks/limiter.sp
+   * - bias_gen
+     - w=8u l=4u reference diode for iref, replica unit for vbn, PMOS
+       mirrors of 20 uA to idac, idll and icp
+     - 0.10 mA
+     - benches/blocks/frontend_bias.sp
+   * - clkbuf
+     - inverter, splitter of an inverter branch and a pass-gate branch,
+       output drivers
+     - 0.05 mA
+     - benches/blocks/clkbuf.sp
+   * - phase_dac
+     - 6-bit steering current DAC, offset of 105 units, 1.5 uA a unit
+     - 0.59 mA with phase_delay
+     - phase bench
+   * - phase_delay
+     - seven current-starved ramp units with bypass devices, output splitter,
+       decoupled ictl and vbn
+     - see phase_dac
+     - phase bench
+   * - delay_cell
+     - current-starved inverters on internal ramp nodes, buffer inverters and
+       a weak output latch
+     - 1.58 mA for all chain cells
+     - dll bench
+   * - tspc_flop
+     - three-stage TSPC flop with an output inverter
+     - in the chain figure
+     - dll bench
+   * - dll_bias
+     - replica bias, start current of ten units of ibias, vctl steers up to
+       eight units away
+     - 0.60 mA
+     - dll bench
+   * - dll_pfd
+     - TSPC phase-frequency detector with start enable on the first ref edge
+       after rst falls
+     - 23 uA
+     - development deck of the DLL leaves
+   * - dll_cp
+     - steered 20 uA pump, follower-held dummy node, 10 pF cap_cmim filter,
+       6.75 uA rate-limited reset sink
+     - 58 uA
+     - development deck of the DLL leaves
+   * - dll_lock
+     - buffered taps into crossed flops for the c16 and c4 windows
+     - 46 uA
+     - development deck of the DLL leaves
+   * - rt_buf, clk_div
+     - buffer for 24 flop clocks; TSPC divide-by-two
+     - 56 uA, 7.5 uA
+     - development deck of the DLL leaves
+
+5 Figures
+=========
+
+The figure of every row of the specification, with the run that made it and
+whether it comes from the schematic or the model, is given in the results table
+of the README. The first-cut lane carries PRBS7 without error at tt and ff, and
+at ss the DLL finds no lock point because the chain at its start point is 2.26
+periods against at most 1.8.

@@ -1,0 +1,643 @@
+==========================
+Ormatch design failures
+==========================
+
+Every design that did not work while the first-cut lane was built is kept
+here with its cause and its fix, block by block. Figures are from the
+schematic benches named in each entry.
+
+Channel model
+=============
+
+1. Impedance defined at high frequency
+--------------------------------------
+
+The first ladder set its lossless impedance to 50 ohm per leg. A line of
+1.5 ns that loses 15 dB at 625 MHz has a series resistance close to its
+reactance at that frequency, and the dielectric branches add about 15 % of
+capacitance below 1 GHz. The characteristic impedance came out at 62 ohm per
+leg at 625 MHz, so the channel was not 100 ohm differential where its loss is
+defined. The generator now solves the lossless impedance so that the magnitude
+of the characteristic impedance is 50 ohm at 625 MHz (37.4 ohm lossless, 43
+ohm at 3 GHz).
+
+2. Delay longer than the lossless delay
+---------------------------------------
+
+With 1.5 ns of lossless delay the pulse peak came 2.1 ns after the source
+pulse, because the internal inductance of the skin branches and the
+low-frequency dielectric capacitance both slow the line. The lossless delay of
+host15 was lowered to 1.2 ns, which gives 1.52 ns of group delay at 625 MHz
+and a pulse peak 1.84 ns after the source pulse.
+
+3. Empty branches from the fit
+------------------------------
+
+The non-negative least-squares fit of the branch weights can return a zero
+weight, which gave a division by zero in the branch resistance and NaN in the
+response. Branches of zero weight are now dropped before the subcircuit is
+written.
+
+4. Bench could not import the project module
+--------------------------------------------
+
+signoff runs ``build/venv/bin/python benches/channel.py`` from the project
+root, so the script folder and not the root is on the module path and
+``import ormatch`` failed. The bench puts the project root on the path itself.
+
+5. Caveats
+----------
+
+The FFT reference uses an 80 ns window (12.5 MHz grid to 25 GHz). The lowest
+skin pole (3 MHz) leaves a tail that has not settled at the end of that
+window, which shows as an offset of about 0.6 mV ahead of the pulse, or 0.2 %
+of its peak. This is most of the 0.27 % pulse error.
+
+Each leg holds 21 elements a section, so host15 has about 4200 elements and
+host18 about 5000. A 200 ns transient of host15 alone with 20 ps steps took
+about 20 s of CPU in ngspice, most of it matrix load and factor time.
+
+Front end
+=========
+
+1 Termination in long rppd bodies
+---------------------------------
+
+A long rppd (w=2u l=5u) reads 681, 757 and 613 ohm at tt, ss and ff, which is
++11 % and -10 %. The sheet corner (234 to 286 ohm/sq) and the body's positive
+temperature coefficient add at both ends of the temperature range, so a 100
+ohm termination made of long bodies misses the 10 % window at ss and at ff.
+The legs are now one short body each (w=4u l=0.5u). Its head resistance, which
+has a negative temperature coefficient and no sheet corner, is about 35 % of
+the total, and the leg reads 49.9, 52.3 and 47.5 ohm. The CTLE loads use the
+same short segments, four in series, to hold the output common mode.
+
+2 Input pair too narrow for the tail
+------------------------------------
+
+A first pair of w=20u l=0.13u needed 0.75 V of Vgs at 1.25 mA. With its gate
+at 0.85 V the source sat at 0.10 V, which put the tail of 62 bias units in
+triode (its knee is near 0.15 V). At ss the second stage sees only 0.80 V at
+its gate, so the stage could not work there. The pair is now w=80u ng=20, and
+the sources sit at 0.23 V at ss and 0.26 V at tt.
+
+3 Boost of code 0 close to zero
+-------------------------------
+
+Without a fixed capacitor the boost of code 0 was 0.14 dB at ss and 0.06 dB at
+ff, because the only source capacitance left is that of the off switches,
+and the output pole takes nearly as much away. The boost_low row is a lone
+maximum, and a negative figure fails it. A fixed 0.1 pF across the sources
+now gives 0.36 to 0.68 dB over the corners.
+
+4 Tail current over budget at ff
+--------------------------------
+
+Tails of 62 units drew 5.03 mA for both stages at ff against the 5 mA budget.
+The tail devices run at 0.31 to 0.34 V of drain voltage at ff, closer to the
+0.37 V of the unit diode than at the other corners, and the short unit
+(l=0.5u) has a low output resistance. With 60 units the CTLE draws 4.85 mA at
+ff and 4.46 mA at tt.
+
+5 Eye shut by the board coupling
+--------------------------------
+
+In the first transient eye run the driver started at a full level, so the
+operating point charged the 100 nF coupling capacitors to half the swing. That
+charge decays with a 10 us time constant, and over the run it put a 340 mV
+differential offset on the CTLE output, which closed the eye at the zero
+threshold (width 0 UI with 505 mV of opening). The driver of the eye run now
+starts at the mid level. Any transient deck with AC coupling must start its
+driver at the mid level for the same reason.
+
+Limiter and clock buffer
+========================
+
+1. Clock buffer duty cycle at typical
+-------------------------------------
+
+The first clock buffer used a PMOS of exactly twice the NMOS in every inverter
+and a pass gate of the same size as the splitter inverter. At tt the high time
+of clkp was 15.5 ps long (13 ps at ss), and clkp lagged clkn by up to 4 ps.
+The rising edge of the input inverter was the slow one, and it slowed the
+falling edges of both splitter branches, so the error was common to clkp and
+clkn and the cross couple could not remove it. The pass gate branch was also
+slower than the inverter branch.
+
+The PMOS was widened to 2.2 times the NMOS in every inverter, and the pass gate
+was widened by 10 %. The error is now 6.2 ps at tt, 2.8 ps at ss and 3.7 ps at
+ff, with at most 2 ps of skew. Note that the ratio is a steep control: 2.5
+gives -15 ps at ss, and a pass gate 1.5 times the inverter turns the skew to
+-6 ps.
+
+2. Limiter edge skew at ss
+--------------------------
+
+The first limiter drove each output with a 4 um PMOS over a 2 um NMOS. The
+rising edges came 6.2 ps ahead of the falling edges at ss, which showed as
+6.2 ps of duty-cycle error and of skew between outp and outn, because the cross
+couple sits ahead of the output inverters and cannot correct them. The NMOS was
+widened to 2.4 um, which brought both figures under 3 ps at the nominal input
+at every corner.
+
+Delay chains and flop
+=====================
+
+Each entry gives the design that did not work, its cause and the fix.
+
+1. Latch on the starved rails
+-----------------------------
+
+The first delay cell had two current-starved inverters with weak cross-coupled
+inverters on the same starved nodes. When an input switched, the driver and
+the latch device of the other polarity were both limited by a starving device
+carrying the same current, so the output stalled near mid rail. At 20 uA of
+replica current the cell never finished a falling edge. The latch was then
+moved to the rails with long devices, which made the delay fall short of 1/I
+and still stalled at the slow end. The fix gave the latch its own starving
+pair at a fifth of the cell current. Once a buffer drove the outputs, the
+latch moved to the outputs (see 8).
+
+2. Threshold mismatch on slow edges
+-----------------------------------
+
+A cell that drives its output straight from the starved inverter has slow
+edges everywhere. The threshold mismatch of every switching device then turns
+into time at the rate of the edge, about 2 sigma(Vt) / vdd of the delay for
+each device, independent of load and current. Twelve fixed seeds at tt gave 5
+to 7 % delay sigma per cell with minimum-length switches. The fix is a starved
+inverter that drives an internal ramp node and a buffer inverter that drives
+the output, so every input of the chain sees a sharp edge. The same seeds gave
+1.3 % (rising) and 0.6 % (falling) on the unloaded chain.
+
+3. Large starving devices share charge with the ramp
+----------------------------------------------------
+
+Starving devices of 8u x 2u were chosen for current matching. Between edges a
+rail-side starving device sits in triode, and its channel capacitance (about
+Cox W L) is then tied to the switch. When the switch closes, the ramp shares
+charge with it and drops most of the way to the buffer threshold at once, so
+the delay hardly followed the current (94 ps at the start current and 105 ps
+at a third of it). The starving devices were made 2u x 0.5u (nmos) and
+4u x 0.5u (pmos), which trades some current matching for control.
+
+4. Starving devices next to the ramp
+------------------------------------
+
+Moving the starving devices between the switches and the ramp removes the
+triode state, but the switch then degenerates the starving source, and the
+large gate-source capacitance kicks vbn and vbp at every edge. In a two-cell
+deck the cell took 1.4 ns. A wider switch loads the previous buffer too much.
+The rail-side order was kept.
+
+5. Replica of a different length
+--------------------------------
+
+A replica of 2u x 1.5u for a 4u x 0.5u starving device put vbn close to vdd
+and gave rising and falling delays that differed by a factor of two, because
+the current of short and long devices does not scale with W/L in strong
+inversion. The replica devices of dll_bias are now exact copies of one
+starving device of each type.
+
+6. Operating point of four windows
+----------------------------------
+
+The operating point of the bench with four windows failed in gmin and source
+stepping. The flops hold dynamic nodes that float at DC, and the bias nodes
+did not find their level in the large system. The bench now solves the bias
+alone first and passes its node voltages as .nodeset, and adds a 1 Tohm shunt
+on every node (.option rshunt).
+
+7. Too little range with a 0.6 cap
+----------------------------------
+
+With the subtraction capped at 0.6 of the start current, the chain at tt only
+reached 1.23 times its start delay at vctl = vdd - 0.3 V, because most of a
+cell's delay is not set by the starving current. The cap was raised to 0.75
+(6 of 8 units) and the steering device widened, which keeps the delay at
+vctl = vdd below 2.5 times the start point because of that same fixed part.
+
+8. Rising and falling delays drift apart
+----------------------------------------
+
+Without a latch, every rising edge of a p output is made by the starving nmos
+and every falling edge by the starving pmos. Their ratio moved with the
+current (136 ps against 154 ps a half cell at the start point, 249 ps against
+201 ps at vctl = vdd at tt), so a clock pulse lost the difference in every
+cell and vanished inside the fourth window at the slow end. Resizing the
+replica and the buffer moved the crossover but could not remove it. The fix
+is a latch across the outputs at a third of the buffer strength. An output
+then only crosses once both sides have switched, so both edge directions take
+the same path and the same delay (157 ps and 158 ps at the start point, 300 ps
+and 301 ps at vctl = vdd in a one-window deck at tt).
+
+9. Start point spread over corners
+----------------------------------
+
+With a start current of 10 units of ibias, the chain at vctl = vss measured
+1.65 T at tt, 2.26 T at ss and 1.26 T at ff (dll bench). The spread of 1.8
+from ff to ss is close to that of a
+plain inverter chain, because most of a cell's delay (buffer, switches and
+the charge shared with the starving devices) is not set by the starving
+current, so a start point defined by iref does not hold the delay. This is
+not fixed yet. The cell needs a ramp node whose swing is set by the starving
+current, which means a larger ramp capacitance against that of the starving
+devices, and a faster buffer.
+
+10. Flop sampling skew between data polarities
+----------------------------------------------
+
+With 0.5u input pmos in the first TSPC stage and 60 ps edges at tt, rising
+data was captured up to 15 ps after the clock edge, but falling data was
+still read as high when it fell 65 ps before the clock. The first stage pulls
+x up through two series pmos, which is slow. Widening both to 1.2u cut the
+skew to about 55 ps (about 10 ps and -45 ps), and 2u gave about 47 ps at the
+cost of a slower clock to q. The skew still exceeds the 50 ps aperture.
+
+DLL loop, retiming clock and steps bench
+========================================
+
+Design failures met on the DLL leaves and the steps bench, with their causes
+and fixes.
+
+1 Charge pump with drain switches
+---------------------------------
+
+The first dll_cp switched its 20 uA source and sink on and off with series
+switches at their drains. With equal 200 ps up and dn pulses it put 6 to 14 fC
+a period into vctl at typical, the charge of 300 to 700 ps of pump current, so
+the DLL would have settled with that static phase offset and dll_lock could
+never assert. The switched drain nodes jump between a rail and vctl on every
+pulse, and the jump also kicks the long-L mirror gates, which then take
+several nanoseconds to recover. The source and sink now run all the time and
+are steered between vctl and a dummy node that a follower holds at vctl
+(complementary n and p input pairs, so it covers 0.3 V to vdd - 0.3 V). The
+residue is below 0.4 fC a period (under 20 ps) from 0.5 V to 0.7 V at every
+corner, and it rises towards both ends of the band (up to 2 fC at ss and
+0.3 V, where the n pair of the follower is off).
+
+2 Pump mirrors in weak inversion
+--------------------------------
+
+Wide mirrors (w=12u l=3u) sat in weak inversion and had a low output
+resistance, so dn rose 10 % from vctl = 0.3 V to 0.9 V and up was 13 to 19 %
+above dn at 0.3 V. The n mirrors now use w=4u l=6u units (10 uA each) and the
+p mirrors w=12u l=4u units, with 4 um p switches for headroom at the slow
+corner. Up over dn lies between 0.95 and 1.08 from 0.3 V to vdd - 0.3 V at tt,
+ss and ff.
+
+3 Lock detector windows
+-----------------------
+
+The first dll_lock delayed c0 and c16 by inverter chains behind shared input
+buffers and used the flops' inner nodes for the inverted checks. The windows
+came out at -70 to +120 ps (c16) and -250 to +500 ps (c4), because the buffers
+carried unequal loads and a TSPC flop still captures a rising D that arrives
+after its clock. Each tap now has its own buffer and equal d and clock paths
+into a pair of crossed flops, so the flop aperture sets the c16 window on
+both sides alike. The measured windows follow inverter delay over the
+corners, as given in the next table.
+
+=======  ================  ================
+Corner   c16 window (ps)   c4 window (ps)
+=======  ================  ================
+tt       -30 to +36        -189 to +209
+ss       -39 to +49        -270 to +301
+ff       -26 to +29        -135 to +154
+=======  ================  ================
+
+4 Steps bench run time
+----------------------
+
+The first steps bench swept vctl in one ngspice run, each point from its own
+operating point and four and a half periods long, and then ran ten and a half
+periods of closed loop. It used 419 CPU s at typical against the 150 s aimed
+for. The four windows hold about 1350 PSP devices, so a nanosecond costs about
+4 CPU s whatever the data activity, time step or solver (KLU gave no gain).
+A stepped vctl in one transient is no cheaper, because vbp takes more than
+5 ns to settle after a vctl step. Each sweep point now runs only until the
+first edge has left c16, and the closed loop runs five periods. The bench
+still takes 320 CPU s at tt and 470 CPU s at ff.
+
+The first edge through a resting chain was within 3 ps of the next edges at
+vctl = 0.3 V, but in the closed runs the chain delay grows after the start by
+70 ps (tt, three periods) to 120 ps (ff), because the bias lines settle slowly
+once the chain toggles. The swept lock point is therefore early, and the
+steps are measured while the delay still moves. The bench prints the phase
+error of the first and last comparison (phase_error_first_ps,
+phase_error_last_ps) so that this shows.
+
+5 Open points
+-------------
+
+The rt_buf delay is about 175 ps at tt, against a flop clock-to-q of 60 to
+100 ps, because 24 flop clocks (about 65 um of gate) behind a small input gate
+cannot be driven faster. The retiming edge therefore sits about 90 ps late in
+the 400 ps window of each bank. The lock windows are built from inverters, so
+they grow at ss and shrink at ff.
+
+Phase DAC and variable delay
+============================
+
+Starved inverters in direct cascade
+-----------------------------------
+
+A first chain of eight current-starved inverters, each driving the next,
+followed K/I only loosely. Each stage saw the slow ramp of the previous one, so
+both of its paths conducted the starved current for much of the edge. The
+delay held a large fixed part that changed with the corner, the variable part at
+ss was 0.76 of that at ff, and at ss with 40 uA an edge was lost. The fix places
+two plain inverters after every ramp node. Every ramp then starts from a sharp
+edge, and because each unit inverts, successive ramps alternate between the
+NMOS and the PMOS side, which keeps rising and falling delays equal.
+
+Undecoupled bias nodes
+----------------------
+
+With small starving devices (w=1u and 2u) the delay against current was
+irregular, the local K/I slope varying by 25 % between neighbouring currents.
+Switching edges kicked the bias gates through the overlap capacitance, and the
+kick depended on how the edges of the eight stages lined up. The starving
+devices were widened to w=4u (NMOS) and w=8u (PMOS) at l=0.5u, which also lowers
+their saturation voltage. Their gates now load ictl with about 1.5 pF and vbn
+with about 0.5 pF, and the law became smooth.
+
+Ramp capacitor too large for half a period
+------------------------------------------
+
+Raising the ramp capacitor from 3.4 um to 3.8 um a side, to widen the range,
+left the ramp nodes at the smallest current unable to finish their swing within
+half a clock period. Pulses eroded along the chain and the output stayed high
+with short dips. The capacitor went back to 3.4 um, and the range was taken from
+the current ratio instead, with the DAC offset lowered from 140 to 105 units
+(largest to smallest current 1.6).
+
+Start-up edges in the bench
+---------------------------
+
+The ramp nodes start from the rails at the operating point, so the first six
+edges came out up to 50 ps away from the settled delay, and at ss the first
+pulse was swallowed. Pairing output and input edges by count from the start then
+gave a delay one period too long, and the first step read 51.6 ps. The bench now
+leaves out one clock pulse early on and counts edges from that gap on both
+sides, and it holds code 0 eight periods after the gap.
+
+Coarse time step
+----------------
+
+A maximum time step of 100 ps halved the CPU time but made consecutive delays at
+one code scatter by 20 ps, which is as large as a step. The bench keeps the
+20 ps step.
+
+Duty-cycle collapse at ss with the smallest current
+---------------------------------------------------
+
+At ss (1.14 V, 125 C) the chain delay at code 0 reached 10 ns against 5.9 ns at
+tt, and the output was high for only 570 ps of the 3.2 ns period, against 49 %
+at the upper codes. Each unit then took about 1.25 ns, which is close to half a
+clock period, so the ramp nodes no longer reached a rail between edges and
+pulses eroded along the chain. The largest step grew to 47 ps at the low codes.
+The fix adds a bypass device beside each starving device (PMOS w=1u and NMOS
+w=0.5u at l=0.13u), gated by the restore inverter output. Once the restore
+inverter flips, the bypass pulls the ramp node hard to its rail, so every ramp
+ends at a rail shortly after its threshold crossing and the next edge starts
+from the same point. The output duty cycle at ss code 0 went from 18 % to 47.7 %
+in a static-code deck.
+
+Two chains for two outputs
+--------------------------
+
+The first cut ran one chain from inp and another from inn. The second chain
+doubled the devices of the line and the gate load on ictl and vbn, which slowed
+the bias settling after a code change. The line is now one chain from inp,
+followed by a splitter (an inverter and a pass gate of equal delay, a weak
+cross-coupled pair and two drivers). The skew between c0p and c0n stays within
+10 ps at every corner. inn drives a dummy gate pair of the chain input size, so
+the clock buffer sees equal loads.
+
+Gate capacitance as ramp load
+-----------------------------
+
+Moving most of the ramp load from cap_cmim (2.4 um a side) into a larger
+restore inverter (w=4u and 2u) was tried to offset the cap_cmim corner spread
+of plus or minus 10 %. The range at ss rose to 1.42 times that at ff, against
+1.21 with cap_cmim, because the restore inverter switching point and its Miller
+charge move with the MOS corner and temperature. The load went back to
+cap_cmim.
+
+Range spread against the step limit
+-----------------------------------
+
+Under a linear DAC the largest step is close to range times r / 63, with r the
+ratio of the largest to the smallest current (1.6 at an offset of 105 units),
+measured as 0.91 of that value. The range at ss is 1.21 times that at ff, so
+the range at ff must stay above 1.6 UI while the step at ss stays under 40 ps.
+With eight units of 3.4 um the range at ff was 1.89 UI but the first step at ss
+was 42.5 ps. The line now has seven units of 3.2 um. Seven units invert, so the
+splitter outputs are swapped, and because rising and falling edges now see one
+more ramp of the other kind, one unit's NMOS and PMOS ramp difference appears
+as duty error (under 2 % of the period in the static-code decks).
+
+Whole DLL cells as loads
+------------------------
+
+Loading c0p with the whole dll_pfd and dll_lock cells (170 devices, nearly all
+static) doubled the CPU time of the bench, from 0.5 to 1.0 CPU seconds per
+nanosecond of transient, with no change to the line. The bench now loads c0p
+with the input stages of both cells (the PFD reference inverter and the three
+lock detector c0 inverters, summed into one), each followed by its next gate.
+
+Two-period hold at the upper codes
+----------------------------------
+
+To save CPU time, codes 44 to 63 were held two periods and every code change
+left 0.9 ns of bias settling before the next edge entered the line. At tt the
+code after the 47 to 48 carry read 4.2 ps shorter than the next code (a
+negative step), the steps scattered by about 7 ps and the largest step read
+48 ps, because ictl and vbn had not settled after a multi-bit change. At ss
+code 44 had no edge that both entered settled and left before the next change,
+so the bench refused it. Every code now holds three periods with 1.9 ns of
+settling, which costs about 15 % more transient.
+
+Duty-cycle window at ss
+-----------------------
+
+With every code held three periods, the output pulse at code 32 did not fit
+inside its window at ss. Its rising edge entered the line 1.9 ns after the code
+change and left about 6 ns later, and the falling edge half a period behind it
+left after the next change, so the bench refused the code. The duty-cycle
+codes (0, 32 and 63) now hold four periods.
+
+Delay law steeper than 1/I
+--------------------------
+
+With seven units of 3.2 um, the bench at ff gave a range of 1.54 UI and steps
+from 54 ps at code 0 down to 9 ps at code 63. Under a pure 1/I law with a
+current ratio of 1.6, the first and last steps would differ by 2.6 times, but
+they differ by 5.8 times, so the largest step is about 1.7 times the value
+that the range predicts. The cause is not yet found. The candidates are the
+charge that the starving device drains dump onto the ramp node at each edge,
+the DAC output current against the ictl voltage, and the bypass feedback near
+the threshold. The bias settling adds to it. At tt the first step (after the
+long hold of code 0) reads 47.5 ps against 38 ps for the next, and the steps
+into codes 16 and 32 read about 8 ps too large or too small beside their
+neighbours, so 1.9 ns of settling is still short after a large change. This is
+not yet fixed, and the range at ff and the largest step at every corner miss
+their limits.
+
+Bias ripple from the ramp edges
+-------------------------------
+
+The steep law at ff was traced with an ideal current into ictl and a fixed
+code. From 140 to 240 uA in steps of 20 uA the line delay fell by 598, 530,
+325, 219 and 179 ps with the 3.2 ns clock, but by 470, 381, 309, 255 and
+213 ps with a 9.6 ns clock, where only one edge is in the line at a time. The
+static law is therefore close to 1/I, and the excess comes from the other
+edges in flight. ictl and vbn rippled by 14 mV and 18 mV peak to peak around
+their DC values, from the gate charge of the starving devices, whose drains
+swing nearly rail to rail at every edge. At ff (-40 C) these devices run close
+to weak inversion, where such ripple moves the current by tens of percent, and
+its effect on a ramp depends on where the other units switch, which moves with
+the line delay modulo the clock period. The vbn diode of two units, at four
+times the impedance of ictl, was the weaker node. With 20 pF ideal capacitors
+on both nodes the steps became 406, 330, 273 and 231 ps (160 to 240 uA), close
+to 1/I. The fix raises the vbn feed and diode to eight units and adds cap_cmim
+decoupling of 36 um a side (about 2 pF) from ictl to vdd and from vbn to vss,
+which gave 424, 342, 268 and 220 ps. The DAC output current against the ictl
+voltage, the other candidate, compresses the current at code 63 by about 2 %
+at ss only and is not the cause.
+
+DAC bit switches collapsing their mirror drains
+-----------------------------------------------
+
+With the bias decoupled, the bench at ff gave 1.62 UI, but the steps scattered
+from 7.6 to 43 ps, with the steps into even codes larger and the largest
+errors at the carries (41.4 ps into code 8 and 13.2 ps after it, 7.6 ps into
+code 32 and 28.3 ps after it). A transient of the DAC alone into 0.72 V showed
+iout overshooting by 2.5 uA (1.7 LSB) in the first nanosecond after a code
+change, and by 6 uA at the 7 to 8 carry, with ibias lifted by up to 1 mV and
+decaying over tens of nanoseconds. A bit switch that is turned off lets its
+mirror pull its drain node to vss, and when it turns on again that node is
+recharged from ictl. The DAC now steers every bit either to iout or to vdd,
+through a second switch driven by an inverter of the bit, so the mirror drains
+stay near 0.7 V. The code steps of iout then read 1.51 to 1.52 uA with no
+overshoot and ibias stays flat within 0.02 mV. At ff the bench steps became
+10.4 to 32.7 ps, monotonic, at a range of 1.61 UI.
+
+DAC mirror drain voltage in weak inversion
+------------------------------------------
+
+At ff (-40 C) the DAC units of w=1u and l=2u run in weak inversion, where the
+drain-induced barrier lowering sets the current. The 105 offset units gave
+161 uA at 0.7 V and 150.5 uA at 0.5 V against 140 uA ideal, so the DAC current
+depended on the ictl voltage and on whether a bit was steered to iout or to
+vdd. The units were changed to w=0.5u and l=4u (the same gate area), which gave
+147 and 142.2 uA and halved the spread of the DAC current between ff and ss.
+The scatter of about 4 ps around the carries into codes 16 and 48 at ss
+remained. The static DAC is linear there (1.335 uA steps at codes 15, 16 and 17
+at ss), so that scatter comes from the settling of the code change and not from
+the weights.
+
+Range spread against the step limit, third attempt
+--------------------------------------------------
+
+With the law smooth again, the largest step at ss falls on codes 1 to 3 and
+stays close to 0.91 r times the mean step, as before. The range at ss is now
+1.29 times that at ff. cap_cmim accounts for 1.22 of it and the DAC current
+for 1.04, and the lower restore threshold at 1.14 V takes off about 0.9, so
+about 1.12 comes from the ramps themselves and was not taken apart. At r = 1.6
+the two limits can then be met only within a few percent of each other, and
+the ramp capacitor was set between them. With 3.1 um a side the range at ff
+was 1.657 UI and the largest step at ss 39.62 ps, with 3.05 um 1.608 UI and
+38.84 ps, and 3.075 um is kept (1.633 UI and 39.74 ps). The largest step does
+not follow the capacitor smoothly, because the steps near code 1 scatter by
+about 0.5 ps, which is as large as the margin left on the step. Lowering r to
+1.45 would gain about 4 ps, but it needs about 1.6 times the variable delay for
+the same range (eleven units), which makes the line at ss longer than the code
+window of the bench allows and adds about a third to its CPU time.
+
+Lane measurement
+================
+
+1 Repeated time stamps in ngspice waveforms
+-------------------------------------------
+
+The first cut of the input checks required strictly rising time. A
+behavioural lane run of 175 ns, written by wrdata with eight significant
+digits, was rejected because about a dozen pairs of accepted points past
+110 ns carried one printed time stamp. The checks now merge repeated stamps (the first point
+is kept) and raise only on time that runs backwards. A test folds an eye on a
+waveform with more than 1000 repeated stamps.
+
+2 Eye height read low on a coarse waveform
+------------------------------------------
+
+The known-answer eye of a first-order response (tau = 0.5 UI) read 288.3 mV
+against the closed form of 291.7 mV on a time grid of 10 ps mean step. The
+best phase of that eye sits on the kink at the end of a bit, and linear
+interpolation between the points on either side of the kink cuts the peak by
+about the slope times half a step. The test waveform is now sampled at 3 ps,
+which gives 290.0 mV. The measurement itself was left as it is, because the
+error always lowers the height, so a transient with a coarse step can only
+understate the eye.
+
+3 Filter test that passed without the filter
+---------------------------------------------
+
+The first test of the isolated-sample filter flipped the picked sample of
+every seventh bit. Where the next bit differed, the flip also left the
+fourth sample of the bit isolated, and the added transitions moved the
+boundary from 1 to 0. The pick then missed every flipped sample, so the test
+passed with the filter removed. The test now flips only bits that are
+followed by an equal bit, and it checks the boundary as well as the errors.
+
+Lane integration
+================
+
+1. Flop stand-ins one nanosecond late
+-------------------------------------
+
+The first behavioural lane used XSPICE bridges without delays in the flop
+stand-ins. Their default delay of 1 ns moved every sample far outside the
+400 ps retiming window of its bank, and the recovered stream showed no
+transition histogram at all. Every bridge now has a 1 ps delay.
+
+2. Behavioural lane stopped on a small time step
+------------------------------------------------
+
+With comparator stand-ins of 10 mV and 20 mV slope, the behavioural lane
+stopped with "timestep too small" at 24 ns and at 45 ns. The slopes were
+softened to 50 mV and the development deck runs with Gear integration. It then
+carried 127 bits of PRBS7 with no error, at a cost of 40 CPU minutes, most of
+it in the lossless lines of the delay stand-ins.
+
+3. Coupling capacitors charged by the driver
+--------------------------------------------
+
+The first driver started at a full level. The operating point then charged the
+100 nF board coupling capacitors to that level, and with a time constant of
+10 us the charge stayed for the whole run as about 0.3 V of differential offset
+at the pads, which closed the eye width at the CTLE output. The driver now
+idles at zero until the first bit.
+
+4. Transistor lane over its time-out
+------------------------------------
+
+The first transistor lane at typical did not finish within the bench's 30
+minutes. Its deck holds about 1800 PSP devices behind the 4200 elements of the
+channel model. A profile of 20 ns showed 147 s in the operating point (gmin
+stepping) and 11.7 CPU s per simulated ns, of which about 70 % is device
+evaluation. The KLU solver cut the transient and the operating point by about a
+quarter with the same time points. The bench's time-out was raised to 60
+minutes, and the lane sends 156 bits, the fewest that leave 127 compared bits
+after the start-up words.
+
+5. Operating point lost under KLU
+---------------------------------
+
+A trial of the KLU solver on 10 ns of the lane ran a quarter faster, but the
+next whole lane, with the final variable delay, stopped at its operating
+point: KLU reported a singular matrix at a noise node of a PSP device in the
+retimer and in the divider, and gmin and source stepping both failed. The lane
+runs on the default solver again and takes about 30 CPU minutes at typical.
+
