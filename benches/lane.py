@@ -58,9 +58,9 @@ def transient(bench_deck, folder, ctle_code, phase_code, vctl, channel_file, lea
     deck = bench_deck("lane.sp", "Ormatch lane, PRBS7 through the host channel",
                       "\n".join(includes + [body]), LEVELS)
     ngspice.run(deck)
-    names = (["v(clk_rt)", "v(xrx.ctle_p)", "v(xrx.ctle_n)", "i(vdd_ip)", "i(vdd_bench)"]
-             + ["v(%s)" % port for port in lane.WORD_PORTS])
-    return bits, ngspice.read_wrdata(folder / "lane.dat", names[:4] + names[5:] + list(probes))
+    names = (["v(clk_rt)", "v(xrx.ctle_p)", "v(xrx.ctle_n)", "i(vdd_ip)"]
+             + ["v(%s)" % port for port in lane.WORD_PORTS] + list(probes))
+    return bits, ngspice.read_wrdata(folder / "lane.dat", names)
 
 
 def figures(bits, waves, vdd, eye_png=None):

@@ -3,15 +3,10 @@
 # ==============================================================================
 """The lane testbench around ormatch_rx: driver, channel, clock, bias, controls."""
 
-import pathlib
-
 import numpy as np
-
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 UI = 800e-12
 PERIOD = 4 * UI
-BIT_RATE = 1.0 / UI
 
 # ------------------------------------------------------------------------------
 # Bench driver and sources
