@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from ormatch import chain, ngspice
+from ormatch import chain, ngspice, waves
 
 PERIOD = 3.2e-9
 POINT_PERIODS = 3
@@ -173,8 +173,8 @@ def start_point(bench):
     deck = bench.deck("start.sp", "dll bench: chain delay at the start point",
                       deck_body(bench, [0.0], bias_nodeset(bench)), levels=("clock_cell", "window"))
     log = ngspice.run(deck)
-    waves = ngspice.read_wrdata(bench.folder / "taps.txt", ["v(%s)" % name for name in CLOCK_TAPS])
-    taps = [chain.crossings(waves["time"], waves["v(%s)" % name], bench.vdd / 2, True)
+    traces = ngspice.read_wrdata(bench.folder / "taps.txt", ["v(%s)" % name for name in CLOCK_TAPS])
+    taps = [waves.crossings(traces["time"], traces["v(%s)" % name], bench.vdd / 2, "rising")
             for name in CLOCK_TAPS]
     return chain.in_periods(chain.chain_delay(taps, SETTLE_PERIODS * PERIOD, PERIOD), PERIOD)
 
@@ -228,12 +228,12 @@ def main():
     log = ngspice.run(deck)
     currents = ngspice.measures(log, ["i_chain", "i_bias"])
     names = CLOCK_TAPS + DATA_TAPS + [FLOP_CLOCK, FLOP_Q, "vctl"]
-    waves = ngspice.read_wrdata(bench.folder / "taps.txt", ["v(%s)" % name for name in names])
-    time = waves["time"]
+    traces = ngspice.read_wrdata(bench.folder / "taps.txt", ["v(%s)" % name for name in names])
+    time = traces["time"]
     level = bench.vdd / 2
 
     def edges(name, rising):
-        return chain.crossings(time, waves["v(%s)" % name], level, rising)
+        return waves.crossings(time, traces["v(%s)" % name], level, "rising" if rising else "falling")
 
     clock_rise = [edges(name, True) for name in CLOCK_TAPS]
     clock_fall = [edges(name, False) for name in CLOCK_TAPS]
@@ -284,6 +284,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, chain.ExtractionError) as error:
+    except (ngspice.SimulationError, waves.WaveformError) as error:
         print("dll bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -13,7 +13,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from ormatch import lane, ngspice
+from ormatch import lane, ngspice, waves
 from ormatch import lane_measure as measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -176,6 +176,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, measure.MeasurementError) as error:
+    except (ngspice.SimulationError, waves.WaveformError) as error:
         print("lane: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -12,6 +12,7 @@ import numpy as np
 
 from ormatch import ngspice
 from ormatch import phase
+from ormatch import waves
 
 PERIOD = 3.2e-9
 FIRST_EDGE = 1.0e-9
@@ -129,14 +130,15 @@ def main():
     supply = ngspice.measures(log, ["idut"])["idut"]
 
     names = ["v(inp)", "v(inn)", "v(c0p)", "v(c0n)"]
-    waves = ngspice.read_wrdata(bench.folder / "phase_waves.txt", names)
+    traces = ngspice.read_wrdata(bench.folder / "phase_waves.txt", names)
     level = bench.vdd / 2
     bounds = [0.0] + CHANGES[1:] + [STOP]
     edges = {}
     for side in ("p", "n"):
         for rise in (True, False):
-            inputs = phase.crossings(waves["time"], waves["v(in%s)" % side], level, rise)
-            outputs = phase.crossings(waves["time"], waves["v(c0%s)" % side], level, rise)
+            edge = "rising" if rise else "falling"
+            inputs = waves.crossings(traces["time"], traces["v(in%s)" % side], level, edge)
+            outputs = waves.crossings(traces["time"], traces["v(c0%s)" % side], level, edge)
             edges[side, rise] = phase.paired_delays(inputs, outputs, PERIOD)
     delays = phase.code_delays(*edges["p", True], bounds, SETTLE) * 1e12
     result = phase.figures(delays)
@@ -164,6 +166,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, phase.MeasurementError) as error:
+    except (ngspice.SimulationError, waves.WaveformError) as error:
         print("phase: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -11,7 +11,7 @@ from scipy.interpolate import PchipInterpolator
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from ormatch import ngspice, steps  # noqa: E402
+from ormatch import ngspice, steps, waves  # noqa: E402
 
 PERIOD = 3.2e-9
 UNIT = PERIOD / 4
@@ -137,7 +137,7 @@ def sweep_deck(bench, index, value, stop):
 def chain_delay(bench, index):
     """c0 to c16 delay (s) of the first edge, or None when it has not left the chain."""
     wave = ngspice.read_wrdata(bench.folder / ("sweep%d.dat" % index), ["v(%s)" % n for n in clock_taps()])
-    first = [steps.crossings(wave["time"], wave["v(%s)" % name], bench.vdd / 2, "rise")
+    first = [waves.crossings(wave["time"], wave["v(%s)" % name], bench.vdd / 2, "rising")
              for name in (clock_taps()[0], clock_taps()[-1])]
     if first[0].size == 0:
         raise steps.StepError("sweep point %d: no clock edge at c0" % index)
@@ -219,14 +219,16 @@ def measure_closed(bench):
     keep = time >= start
     time = time[keep]
 
-    def edges(name, direction):
-        return steps.crossings(time, wave["v(%s)" % name][keep], bench.vdd / 2, direction)
+    EDGE = {"rise": "rising", "fall": "falling"}
 
-    period = steps.period(steps.crossings(wave["time"], wave["v(cin_p)"], bench.vdd / 2, "rise"))
-    clock = [edges(name, "rise") for name in clock_taps()]
+    def edges(name, direction):
+        return waves.crossings(time, wave["v(%s)" % name][keep], bench.vdd / 2, direction)
+
+    period = steps.period(waves.crossings(wave["time"], wave["v(cin_p)"], bench.vdd / 2, "rising"))
+    clock = [edges(name, "rising") for name in clock_taps()]
     results = {}
     for direction in ("rise", "fall"):
-        data = [edges(name, direction) for name in data_taps()]
+        data = [edges(name, EDGE[direction]) for name in data_taps()]
         results[direction] = steps.summary(data, clock, period, UNIT / 2, PERIOD / 2)
     errors = []
     for edge in clock[0]:
@@ -278,6 +280,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, steps.StepError) as error:
+    except (ngspice.SimulationError, waves.WaveformError) as error:
         print("steps bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

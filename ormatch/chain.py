@@ -5,8 +5,10 @@
 
 import numpy as np
 
+from ormatch.waves import WaveformError
 
-class ExtractionError(ValueError):
+
+class ExtractionError(WaveformError):
     pass
 
 
@@ -14,22 +16,6 @@ class ExtractionError(ValueError):
 # Crossings
 # ------------------------------------------------------------------------------
 
-def crossings(time, values, level, rising=True):
-    """Interpolated times at which a waveform passes level in one direction."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
-        raise ExtractionError("a waveform needs matching time and value arrays")
-    if not np.all(np.isfinite(values)) or not np.all(np.diff(time) > 0):
-        raise ExtractionError("a waveform holds a bad value or a time that does not advance")
-    below = values < level
-    if rising:
-        index = np.nonzero(below[:-1] & ~below[1:])[0]
-    else:
-        index = np.nonzero(~below[:-1] & below[1:])[0]
-    start, stop = values[index], values[index + 1]
-    fraction = (level - start) / (stop - start)
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 # ------------------------------------------------------------------------------

@@ -7,13 +7,15 @@ import dataclasses
 
 import numpy as np
 
+from ormatch.waves import WaveformError, crossings
+
 UI              = 800e-12
 PERIOD          = 3.2e-9
 SAMPLES_PER_BIT = 4
 WORD_SAMPLES    = 16
 
 
-class MeasurementError(ValueError):
+class MeasurementError(WaveformError):
     pass
 
 
@@ -124,23 +126,6 @@ def check_prbs7(bits, inverted=False):
 # Crossings and words
 # ------------------------------------------------------------------------------
 
-def crossings(time, voltage, threshold=0.0, edge="both"):
-    """Times (s) where voltage (V) passes threshold (V), linearly interpolated; edge is rising, falling or both."""
-    if edge not in ("rising", "falling", "both"):
-        raise MeasurementError("edge must be rising, falling or both, not %r" % (edge,))
-    time, signals = _waveform(time, {"voltage": voltage})
-    voltage = signals["voltage"]
-    threshold = _number("threshold", threshold)
-
-    above = voltage >= threshold
-    index = np.flatnonzero(above[1:] != above[:-1])
-    if edge == "rising":
-        index = index[above[index + 1]]
-    elif edge == "falling":
-        index = index[~above[index + 1]]
-    v0, v1 = voltage[index], voltage[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
 def read_words(time, clock, taps, vdd, before=50e-12, start=None):

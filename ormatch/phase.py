@@ -5,10 +5,12 @@
 
 import numpy as np
 
+from ormatch.waves import WaveformError
+
 UI_PS = 800.0
 
 
-class MeasurementError(ValueError):
+class MeasurementError(WaveformError):
     pass
 
 
@@ -16,24 +18,6 @@ class MeasurementError(ValueError):
 # Edges
 # ------------------------------------------------------------------------------
 
-def crossings(time, wave, level, rising=True):
-    """Interpolated times at which a waveform crosses a level."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
-        raise MeasurementError("waveform and time axis do not match")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
-        raise MeasurementError("waveform holds non-finite samples")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time axis is not increasing")
-    above = wave > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def first_gap(edges, period):

@@ -5,10 +5,12 @@
 
 import numpy as np
 
+from ormatch.waves import WaveformError
+
 STAGES = 16
 
 
-class StepError(ValueError):
+class StepError(WaveformError):
     pass
 
 
@@ -16,26 +18,6 @@ class StepError(ValueError):
 # Crossings
 # ------------------------------------------------------------------------------
 
-def crossings(time, volts, threshold, direction):
-    """Times (s) where volts cross threshold (V) rising or falling, by linear interpolation."""
-    if direction not in ("rise", "fall"):
-        raise StepError("direction must be rise or fall, not %r" % (direction,))
-    time = np.asarray(time, dtype=float)
-    volts = np.asarray(volts, dtype=float)
-    if time.ndim != 1 or time.shape != volts.shape or time.size < 2:
-        raise StepError("time and volts must be equal 1-D arrays of two or more points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
-        raise StepError("waveform holds NaN or infinite values")
-    if np.any(np.diff(time) <= 0):
-        raise StepError("time must increase")
-    above = volts > threshold
-    if direction == "rise":
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = volts[index], volts[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
 def period(edges, minimum=2):

@@ -6,7 +6,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from ormatch import chain
+from ormatch import chain, waves
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 PERIOD = 3.2e-9
@@ -22,28 +22,12 @@ def square(time, delay, period=PERIOD, edge=60e-12, vdd=1.2):
 
 def taps_for(delays, stop=20e-9, step=7e-12):
     time = np.arange(0, stop, step)
-    return time, [chain.crossings(time, square(time, delay), 0.6) for delay in delays]
+    return time, [waves.crossings(time, square(time, delay), 0.6, "rising") for delay in delays]
 
 
 # ------------------------------------------------------------------------------
 # Crossings
 # ------------------------------------------------------------------------------
-
-def test_crossings_direction_and_value():
-    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    values = np.array([0.0, 1.2, 1.2, 0.0, 0.0])
-    assert chain.crossings(time, values, 0.6, rising=True) == pytest.approx([0.5])
-    assert chain.crossings(time, values, 0.6, rising=False) == pytest.approx([2.5])
-
-
-def test_crossings_refuse_garbled_waveforms():
-    with pytest.raises(chain.ExtractionError):
-        chain.crossings([0.0, 1.0], [0.0], 0.6)
-    with pytest.raises(chain.ExtractionError):
-        chain.crossings([0.0, 1.0, 1.0], [0.0, 1.0, 0.0], 0.6)
-    with pytest.raises(chain.ExtractionError):
-        chain.crossings([0.0, 1.0], [0.0, float("nan")], 0.6)
-
 
 # ------------------------------------------------------------------------------
 # Chain delay
@@ -84,8 +68,8 @@ def test_missing_tap_or_edge_fails():
 def test_recorded_taps_case():
     # taps.txt holds c0 and c16 of a chain 1.5 periods long, 2 ps steps
     data = np.loadtxt(CASES / "chain_taps.txt", skiprows=1)
-    first = chain.crossings(data[:, 0], data[:, 1], 0.6)
-    last = chain.crossings(data[:, 0], data[:, 2], 0.6)
+    first = waves.crossings(data[:, 0], data[:, 1], 0.6, "rising")
+    last = waves.crossings(data[:, 0], data[:, 2], 0.6, "rising")
     # a 1.5 period chain is split in three segments of half a period each
     middle = first + 0.75 * PERIOD
     delay = chain.chain_delay([first, middle, last], 1e-9, PERIOD)

@@ -115,30 +115,6 @@ def test_prbs7_rejects_zero_seed():
 # Crossings
 # ------------------------------------------------------------------------------
 
-def test_crossings_by_edge():
-    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    voltage = np.array([0.0, 1.2, 1.2, 0.0, 0.0])
-    assert lm.crossings(time, voltage, 0.6, "rising") == pytest.approx([0.5])
-    assert lm.crossings(time, voltage, 0.6, "falling") == pytest.approx([2.5])
-    assert lm.crossings(time, voltage, 0.3, "both") == pytest.approx([0.25, 2.75])
-
-
-@pytest.mark.parametrize("time, voltage", [
-    ([], []),
-    ([0.0, 1.0, 2.0], [0.0, 1.0]),
-    ([0.0, 1.0, 2.0], [0.0, np.nan, 1.0]),
-    ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0]),
-])
-def test_crossings_reject_garbage(time, voltage):
-    with pytest.raises(MeasurementError):
-        lm.crossings(time, voltage, 0.5)
-
-
-def test_crossings_reject_unknown_edge():
-    with pytest.raises(MeasurementError):
-        lm.crossings([0.0, 1.0], [0.0, 1.0], 0.5, "up")
-
-
 # ------------------------------------------------------------------------------
 # Reading words
 # ------------------------------------------------------------------------------
