@@ -4,16 +4,14 @@
 # ==============================================================================
 
 import argparse
-import importlib.util
 import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-import numpy as np
 
-from ormatch import lane, ngspice, waves
+from ormatch import chain_decks, lane, ngspice, waves
 from ormatch import lane_measure as measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -29,16 +27,6 @@ READ_START    = 20e-9       # s, first word read: DLL and pipeline settled
 TAIL          = 3e-9        # s, after the last bit
 EYE_SETTLE    = 12e-9       # s, after DATA_START, before the eye is folded
 LEVELS        = ("ctle", "clock_cell", "window", "sampler", "ormatch_rx")
-
-
-def lock_vctl(bench):
-    """DLL lock point of this corner from the steps bench's open-loop sweep."""
-    spec = importlib.util.spec_from_file_location("steps_bench", ROOT / "benches" / "steps.py")
-    steps_bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(steps_bench)
-    points = list(np.linspace(steps_bench.COMPLIANCE, bench.vdd - steps_bench.COMPLIANCE,
-                              steps_bench.SWEEP_POINTS))
-    return steps_bench.lock_point(points, steps_bench.sweep(bench, points))
 
 
 def transient(bench_deck, folder, ctle_code, phase_code, vctl, channel_file, leaves=None,
@@ -156,7 +144,7 @@ def main():
     rule = bench.deck("ctle_rule.sp", "Ormatch lane, CTLE code rule",
                       "\n".join([".include %s" % channel_file, lane.ctle_rule_body()]), ["ctle"])
     ctle_code, flatness = lane.ctle_rule(ngspice.run(rule))
-    vctl = lock_vctl(bench)
+    vctl = chain_decks.lock_vctl(bench)[0]
     phase_code = lane.PHASE_CODE
 
     # Transistor lane
