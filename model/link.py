@@ -155,12 +155,19 @@ class Link:
         self.phase_code, self.dll_rst = phase_code, dll_rst
 
     def set_jitter(self, sj_ui_pp=0.0, sj_hz=1e6, sj_phase=0.0):
-        """Sinusoidal jitter of the data, for crossings not yet made."""
+        """Sinusoidal jitter of the data from the crossings not yet sampled on.
+
+        The sine starts at sj_phase at that time and the data holds its value
+        at sj_phase before it, so turning it on adds no step.
+        """
         self.sj_ps = float(sj_ui_pp) * UI_PS / 2
         self.sj_rad_per_ps = 2 * math.pi * float(sj_hz) * 1e-12
         self.sj_phase = float(sj_phase)
+        self.sj_on_ps = 0.0
         if getattr(self, "cross_det", None):
-            self._truncate(self._boundary_after(self._edge_time(self.edge + 1)))
+            now = self._edge_time(self.edge + 1)
+            self.sj_on_ps = now
+            self._truncate(self._boundary_after(now))
 
     def dll_lock(self):
         """Lock detector output of the current clock period."""
@@ -248,7 +255,8 @@ class Link:
         """Deterministic data offset (ps) at a time: offset, drift and sinusoidal jitter."""
         value = self.offset_ps + self.drift * time
         if self.sj_ps:
-            value += self.sj_ps * math.sin(self.sj_rad_per_ps * time + self.sj_phase)
+            value += self.sj_ps * math.sin(self.sj_rad_per_ps * max(time - self.sj_on_ps, 0.0)
+                                           + self.sj_phase)
         return value
 
     def _truncate(self, boundary):
@@ -306,7 +314,8 @@ class Link:
         # Jitter
         det = times + self.offset_ps + self.drift * times
         if self.sj_ps:
-            det = det + self.sj_ps * np.sin(self.sj_rad_per_ps * times + self.sj_phase)
+            since = np.maximum(times - self.sj_on_ps, 0.0)
+            det = det + self.sj_ps * np.sin(self.sj_rad_per_ps * since + self.sj_phase)
         if self.spread is not None and times.size:
             extra = np.asarray(self.spread(code, self.rng, times.size), dtype=float)
             if extra.shape != times.shape:
