@@ -1,0 +1,207 @@
+// ==============================================================================
+// ormatch_logic.sv          receiver recovery logic top
+// ==============================================================================
+
+`default_nettype none
+
+module ormatch_logic #(
+    parameter int GAIN_NUMERATOR = 3,
+    parameter int GAIN_SHIFT     = 5,
+    parameter int FORWARD_WORDS  = 3
+) (
+    input  wire logic        clk_rt,
+    input  wire logic        clk_word,
+    input  wire logic        rst_n,
+
+    input  wire logic [15:0] word,
+    input  wire logic        dll_lock,
+
+    output logic             dll_rst,
+    output logic      [2:0]  ctle_code,
+    output logic      [5:0]  phase_code,
+
+    output logic      [7:0]  rx_data,
+    output logic             rx_valid,
+
+    input  wire logic        pclk,
+    input  wire logic        presetn,
+    input  wire logic        psel,
+    input  wire logic        penable,
+    input  wire logic        pwrite,
+    input  wire logic [5:0]  paddr,
+    input  wire logic [31:0] pwdata,
+    output logic      [31:0] prdata,
+    output logic             pready
+);
+
+    // ------------------------------------------------------------------------
+    // Resets and synchronisers
+    // ------------------------------------------------------------------------
+
+    logic rst_word_n;
+    logic rst_rt_n;
+    logic dll_lock_sync;
+
+    ormatch_reset_sync word_reset (.clk(clk_word), .rst_n(rst_n), .rst_sync_n(rst_word_n));
+    ormatch_reset_sync rt_reset   (.clk(clk_rt),   .rst_n(rst_n), .rst_sync_n(rst_rt_n));
+    ormatch_sync lock_synchroniser (.clk(clk_word), .rst_n(rst_word_n), .d(dll_lock), .q(dll_lock_sync));
+
+    // ------------------------------------------------------------------------
+    // Data path
+    // ------------------------------------------------------------------------
+
+    logic [31:0]        wide;
+    logic [7:0]         previous;
+    logic [1:0]         boundary;
+    logic               skip_first;
+    logic               extra_first;
+    logic               boundary_moved;
+    logic [8:0]         bits;
+    logic [3:0]         bit_count;
+    logic [3:0]         transitions;
+    logic signed [6:0]  error_sum;
+    logic [19:0]        offset_counts;
+
+    ormatch_widen widen (
+        .clk_rt, .clk_word, .rst_rt_n, .rst_word_n, .word, .wide, .previous);
+
+    ormatch_finder finder (
+        .clk(clk_word), .rst_n(rst_word_n), .wide, .previous, .boundary, .skip_first,
+        .extra_first, .boundary_moved, .bits, .bit_count, .transitions, .error_sum, .offset_counts);
+
+    // ------------------------------------------------------------------------
+    // Phase loop and calibration table
+    // ------------------------------------------------------------------------
+
+    logic               direction_up;
+    logic               use_table;
+    logic [5:0]         code_target;
+    logic               loop_run;
+    logic               correct_enable;
+    logic               slip_enable;
+    logic [1:0]         quarter;
+    logic               phase_load;
+    logic [13:0]        phase_load_value;
+    logic               ramp_request;
+    logic signed [15:0] ramp_amount;
+    logic               boundary_step;
+    logic               boundary_up;
+    logic [13:0]        phase_min;
+    logic [13:0]        phase_max;
+    logic [13:0]        table_phase;
+    logic [5:0]         table_code;
+    logic [13:0]        phase;
+    logic               ramp_busy;
+    logic               slip;
+    logic               table_clear;
+    logic               table_record;
+    logic [3:0]         record_step;
+    logic [5:0]         record_code;
+    logic               phase_hold;
+
+    ormatch_phase_loop #(
+        .GAIN_NUMERATOR(GAIN_NUMERATOR), .GAIN_SHIFT(GAIN_SHIFT), .FORWARD_WORDS(FORWARD_WORDS)
+    ) loop (
+        .clk(clk_word), .rst_n(rst_word_n), .transitions, .error_sum, .direction_up, .use_table,
+        .code_target, .loop_run, .correct_enable, .slip_enable, .hold(phase_hold), .quarter,
+        .phase_load, .phase_load_value, .ramp_request, .ramp_amount, .boundary_step,
+        .boundary_up, .phase_min, .phase_max, .table_phase, .table_code, .phase_code,
+        .boundary, .skip_first, .extra_first, .boundary_moved, .phase, .ramp_busy, .slip);
+
+    ormatch_dac_table dac_table (
+        .clk(clk_word), .rst_n(rst_word_n), .clear(table_clear), .record(table_record),
+        .record_step, .record_code, .phase(table_phase), .code(table_code));
+
+    // ------------------------------------------------------------------------
+    // CTLE search histogram
+    // ------------------------------------------------------------------------
+
+    logic        histogram_clear;
+    logic        histogram_count;
+    logic        histogram_start;
+    logic        histogram_done;
+    logic [12:0] histogram_total;
+    logic [4:0]  histogram_extent;
+    logic [11:0] histogram_variance;
+
+    ormatch_histogram histogram (
+        .clk(clk_word), .rst_n(rst_word_n), .clear(histogram_clear), .count(histogram_count),
+        .quarter, .direction_up, .offset_counts, .start(histogram_start), .done(histogram_done),
+        .total(histogram_total), .extent(histogram_extent), .variance(histogram_variance));
+
+    // ------------------------------------------------------------------------
+    // Sequencer
+    // ------------------------------------------------------------------------
+
+    logic        enable;
+    logic        restart;
+    logic        ctle_override;
+    logic [2:0]  ctle_override_code;
+    logic [31:0] timeouts;
+    logic [3:0]  state;
+    logic        dll_rst_request;
+    logic        locked;
+    logic        loss_of_signal;
+    logic [3:0]  steps;
+    logic [2:0]  trained_code;
+    logic [23:0] spreads;
+    logic [15:0] slip_count;
+
+    ormatch_sequencer sequencer (
+        .clk(clk_word), .rst_n(rst_word_n), .enable, .restart, .ctle_override,
+        .ctle_override_code, .timeouts, .dll_lock(dll_lock_sync), .transitions, .error_sum,
+        .phase_code, .table_code, .phase, .ramp_busy, .slip, .histogram_done, .histogram_total,
+        .histogram_extent, .histogram_variance, .state, .dll_rst(dll_rst_request), .ctle_code,
+        .direction_up, .use_table, .code_target, .loop_run, .correct_enable, .slip_enable,
+        .quarter, .phase_load, .phase_load_value, .ramp_request, .ramp_amount, .boundary_step,
+        .boundary_up, .phase_min, .phase_max, .table_clear, .table_record, .record_step,
+        .record_code, .histogram_clear, .histogram_count, .histogram_start, .locked,
+        .loss_of_signal, .steps, .trained_code, .spreads, .slip_count);
+
+    // rst_n sets dll_rst without a clock
+    always_ff @(posedge clk_word or negedge rst_n) begin
+        if (!rst_n) dll_rst <= 1'b1;
+        else        dll_rst <= dll_rst_request;
+    end
+
+    // ------------------------------------------------------------------------
+    // Elastic buffer and PRBS7 checker
+    // ------------------------------------------------------------------------
+
+    logic        overflow;
+    logic        prbs_clear;
+    logic        prbs_sync;
+    logic [31:0] prbs_errors;
+    logic [31:0] prbs_bits;
+
+    ormatch_elastic elastic (
+        .clk(clk_word), .rst_n(rst_word_n), .enable(locked), .bits, .bit_count, .rx_data,
+        .rx_valid, .overflow);
+
+    ormatch_prbs7 prbs7 (
+        .clk(clk_word), .rst_n(rst_word_n), .clear(prbs_clear), .data(rx_data), .valid(rx_valid),
+        .in_sync(prbs_sync), .errors(prbs_errors), .checked(prbs_bits));
+
+    // ------------------------------------------------------------------------
+    // Register block
+    // ------------------------------------------------------------------------
+
+    logic [31:0] status_value;
+    logic [31:0] ctle_value;
+    logic [31:0] phase_value;
+
+    assign status_value = {19'd0, overflow, prbs_sync, loss_of_signal,
+                           state == 4'd11, state == 4'd9, state == 4'd10, state == 4'd8,
+                           locked, dll_lock_sync, state};
+    assign ctle_value   = {spreads, 5'd0, trained_code};
+    assign phase_value  = {slip_count, steps, 1'b0, direction_up, boundary, 2'b0, phase_code};
+
+    ormatch_registers registers (
+        .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
+        .clk_word, .rst_word_n, .status(status_value), .ctle(ctle_value), .phase(phase_value),
+        .prbs_errors, .prbs_bits, .enable, .restart, .ctle_override, .ctle_override_code,
+        .phase_hold, .prbs_clear, .timeouts);
+
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,27 @@
+// ==============================================================================
+// ormatch_reset_sync.sv     reset with asynchronous assertion
+// ==============================================================================
+
+`default_nettype none
+
+module ormatch_reset_sync (
+    input  wire logic clk,
+    input  wire logic rst_n,
+    output logic      rst_sync_n
+);
+
+    logic meta;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            meta       <= 1'b0;
+            rst_sync_n <= 1'b0;
+        end else begin
+            meta       <= 1'b1;
+            rst_sync_n <= meta;
+        end
+    end
+
+endmodule
+
+`default_nettype wire
