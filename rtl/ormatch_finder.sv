@@ -56,14 +56,10 @@ module ormatch_finder (
         if (m == 0) begin : fixed
             assign window = filtered[FIXED-3 +: 6];
         end else begin : moving
-            always_comb begin
-                case (boundary)
-                    2'd0:    window = filtered[4*m-3 +: 6];
-                    2'd1:    window = filtered[4*m-2 +: 6];
-                    2'd2:    window = filtered[4*m-1 +: 6];
-                    default: window = filtered[4*m   +: 6];
-                endcase
-            end
+            assign window = (boundary == 2'd0) ? filtered[4*m-3 +: 6]
+                          : (boundary == 2'd1) ? filtered[4*m-2 +: 6]
+                          : (boundary == 2'd2) ? filtered[4*m-1 +: 6]
+                          :                      filtered[4*m   +: 6];
         end
 
         assign edges         = window[4:0] ^ window[5:1];

@@ -87,6 +87,7 @@ module ormatch_phase_loop #(
     logic signed [15:0] ramp_goal;
     logic signed [15:0] ramp_delayed [FORWARD_WORDS + 1];
     logic               ramp_active;
+    logic               stale;
 
     logic signed [15:0] ramp_now;
     logic signed [15:0] ramp_last;
@@ -113,7 +114,6 @@ module ormatch_phase_loop #(
     logic signed [17:0] phase_next;
     logic signed [17:0] total;
     logic signed [17:0] query;
-    logic               stale;
     logic               late_last;
     logic               early_last;
     logic               late;
