@@ -286,8 +286,10 @@ def train(params_path, folder, link_options=None, max_words=20000, locked_words=
     request = {"params": str(params_path), "link_options": link_options or {},
                "max_words": int(max_words), "locked_words": int(locked_words),
                "output": str(output)}
-    environment = {"ORMATCH_TRAINING": json.dumps(request),
-                   "PYTHONPATH": os.pathsep.join([str(ROOT)] + sys.path)}
+    # the runner hands the simulator this process's sys.path as PYTHONPATH
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    environment = {"ORMATCH_TRAINING": json.dumps(request)}
     runner.test(test_module="ormatch.training", hdl_toplevel="ormatch_tb",
                 build_dir=folder / "sim", test_dir=folder, extra_env=environment,
                 results_xml=str(folder / "training.xml"), log_file=folder / "training.log")

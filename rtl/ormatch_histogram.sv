@@ -32,25 +32,16 @@ module ormatch_histogram (
         return up ? 5'(4 * offset + 4 - int'(q)) : 5'(4 * offset + 4 + int'(q));
     endfunction
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            for (int i = 0; i < BINS; i++) bin[i] <= '0;
-        end else if (clear) begin
-            for (int i = 0; i < BINS; i++) bin[i] <= '0;
-        end else if (count) begin
-            for (int d = 0; d < 5; d++)
-                bin[bin_of(d, quarter, direction_up)] <= bin[bin_of(d, quarter, direction_up)]
-                                                       + 13'(offset_counts[4*d +: 4]);
-        end
-    end
-
     // ------------------------------------------------------------------------
-    // Processing: sums, extent above the set count, then the variance
-    // (n S2 - S1^2) / n^2 in bins squared, Q4, by shift and add
+    // Processing. Each quarter sees every crossing at a whole sample, so its
+    // counts up to an offset are its distribution function at that offset;
+    // the four interleave on the 50 ps grid, and their differences are the
+    // histogram. Then the sums, the extent above the set count, and the
+    // variance (n S2 - S1^2) / n^2 in bins squared, Q4, by shift and add.
     // ------------------------------------------------------------------------
 
     typedef enum logic [2:0] {
-        IDLE, SUMS, EXTENT, MULTIPLY, DIVIDE, FINISH
+        IDLE, CONVERT, SUMS, EXTENT, MULTIPLY, DIVIDE, FINISH
     } step_t;
 
     step_t       step;
@@ -75,6 +66,32 @@ module ormatch_histogram (
     logic [12:0] current;
     logic [9:0]  square;
     logic [5:0]  operand_width;
+    logic [12:0] below [4];
+    logic [12:0] function_last;
+    logic [1:0]  quarter_of;
+    logic [12:0] function_here;
+    logic [12:0] density;
+    logic [12:0] raw_total;
+    logic [12:0] mass;
+    logic [12:0] counted;
+    logic [12:0] quarter_high;
+    logic [12:0] quarter_low;
+
+    // The quarters hold slightly different counts, which shows as steps of
+    // that size in the histogram; the set count stays above them.
+    always_comb begin
+        quarter_high = below[0];
+        quarter_low  = below[0];
+        for (int q = 1; q < 4; q++) begin
+            if (below[q] > quarter_high) quarter_high = below[q];
+            if (below[q] < quarter_low)  quarter_low  = below[q];
+        end
+    end
+
+    // the quarter whose point lies at this bin
+    assign quarter_of    = direction_up ? 2'(-int'(index)) : index[1:0];
+    assign function_here = below[quarter_of] + current;
+    assign density       = (function_here > function_last) ? function_here - function_last : 13'd0;
 
     assign current = bin[index];
     assign square  = 10'(index * index);
@@ -89,9 +106,14 @@ module ormatch_histogram (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            for (int i = 0; i < BINS; i++) bin[i] <= '0;
+            for (int q = 0; q < 4; q++) below[q] <= '0;
+            function_last <= '0;
             step          <= IDLE;
             index         <= '0;
             total         <= '0;
+            raw_total     <= '0;
+            mass          <= '0;
             sum_first     <= '0;
             sum_second    <= '0;
             threshold     <= '0;
@@ -113,43 +135,74 @@ module ormatch_histogram (
             done          <= 1'b0;
         end else begin
             done <= 1'b0;
+            if (clear) begin
+                for (int i = 0; i < BINS; i++) bin[i] <= '0;
+            end else if (count) begin
+                for (int d = 0; d < 5; d++)
+                    bin[bin_of(d, quarter, direction_up)] <= bin[bin_of(d, quarter, direction_up)]
+                                                           + 13'(offset_counts[4*d +: 4]);
+            end
             case (step)
                 IDLE: if (start) begin
-                    step       <= SUMS;
-                    index      <= '0;
-                    total      <= '0;
-                    sum_first  <= '0;
-                    sum_second <= '0;
+                    step          <= CONVERT;
+                    index         <= '0;
+                    raw_total     <= '0;
+                    mass          <= '0;
+                    function_last <= '0;
+                    for (int q = 0; q < 4; q++) below[q] <= '0;
                 end
 
-                SUMS: begin
-                    total      <= total + current;
-                    sum_first  <= sum_first + 17'(current * index);
-                    sum_second <= sum_second + 22'(current * square);
+                CONVERT: begin
+                    raw_total         <= raw_total + current;
+                    mass              <= mass + density;
+                    below[quarter_of] <= function_here;
+                    function_last     <= function_here;
+                    bin[index]        <= density;
                     if (index == 5'(BINS - 1)) begin
-                        step      <= EXTENT;
-                        index     <= '0;
-                        found     <= 1'b0;
-                        lowest    <= '0;
-                        highest   <= '0;
+                        step    <= EXTENT;
+                        index   <= '0;
+                        total   <= raw_total + current;
+                        found   <= 1'b0;
+                        lowest  <= '0;
+                        highest <= '0;
                     end else begin
                         index <= index + 5'd1;
                     end
                 end
 
                 EXTENT: begin
-                    threshold <= total >> 5;
-                    if (index != 5'd0 && current != 13'd0 && current >= threshold) begin
+                    threshold <= ((mass >> 6) > quarter_high - quarter_low) ? mass >> 6
+                                                                             : quarter_high - quarter_low + 13'd1;
+                    if (index != 5'd0 && current >= threshold) begin
                         if (!found) lowest <= index;
                         highest <= index;
                         found   <= 1'b1;
                     end
                     if (index == 5'(BINS - 1)) begin
+                        step       <= SUMS;
+                        index      <= '0;
+                        counted    <= '0;
+                        sum_first  <= '0;
+                        sum_second <= '0;
+                    end else begin
+                        index <= index + 5'd1;
+                    end
+                end
+
+                // moments of the bins above the set count
+                SUMS: begin
+                    if (current >= threshold) begin
+                        counted    <= counted + current;
+                        sum_first  <= sum_first + 17'(current * index);
+                        sum_second <= sum_second + 22'(current * square);
+                    end
+                    if (index == 5'(BINS - 1)) begin
                         step          <= MULTIPLY;
                         product_index <= 2'd0;
                         bit_index     <= '0;
-                        multiplicand  <= 40'(sum_second);
-                        multiplier    <= 22'(total);
+                        multiplicand  <= 40'(current >= threshold ? 22'(sum_second + 22'(current * square))
+                                                                  : sum_second);
+                        multiplier    <= 22'(current >= threshold ? 13'(counted + current) : counted);
                         accumulator   <= '0;
                     end else begin
                         index <= index + 5'd1;
@@ -174,8 +227,8 @@ module ormatch_histogram (
                             2'd1: begin
                                 s1_s1         <= multiplier[0] ? accumulator + multiplicand : accumulator;
                                 product_index <= 2'd2;
-                                multiplicand  <= 40'(total);
-                                multiplier    <= 22'(total);
+                                multiplicand  <= 40'(counted);
+                                multiplier    <= 22'(counted);
                                 accumulator   <= '0;
                             end
                             default: begin
@@ -203,7 +256,7 @@ module ormatch_histogram (
 
                 FINISH: begin
                     extent   <= found ? highest - lowest : 5'd31;
-                    variance <= (total == 13'd0) ? 12'hfff : quotient;
+                    variance <= (counted == 13'd0) ? 12'hfff : quotient;
                     done     <= 1'b1;
                     step     <= IDLE;
                 end

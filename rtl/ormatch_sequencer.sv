@@ -161,8 +161,10 @@ module ormatch_sequencer (
 
     assign sum   = error_total + 17'(error_sum);
     assign edges = edge_total + 17'(transitions);
-    assign up    = edges >= 17'd4 && sum > $signed(edges << 1);
-    assign down  = edges >= 17'd4 && sum < -$signed(edges << 1);
+    // A step is taken at 0.75 sample, not 1, so that a crossing spread wider
+    // than a sample moves the boundary before its tail reaches the next bit.
+    assign up    = edges >= 17'd4 && (sum <<< 1) > $signed(edges + (edges << 1));
+    assign down  = edges >= 17'd4 && (sum <<< 1) < -$signed(edges + (edges << 1));
 
     logic better;
     assign better = histogram_total >= 13'(MIN_CODE_EDGES)
@@ -307,10 +309,10 @@ module ormatch_sequencer (
                             steps        <= '0;
                             // acquire the boundary at code 0, one move every second word
                             if (count >= 16'd8 && count[0] && transitions_seen) begin
-                                if (error_sum > $signed({2'd0, transitions, 1'b0})) begin
+                                if (error_sum > $signed({3'd0, transitions})) begin
                                     boundary_step <= 1'b1;
                                     boundary_up   <= 1'b1;
-                                end else if (error_sum < -$signed({2'd0, transitions, 1'b0})) begin
+                                end else if (error_sum < -$signed({3'd0, transitions})) begin
                                     boundary_step <= 1'b1;
                                     boundary_up   <= 1'b0;
                                 end

@@ -1,0 +1,624 @@
+# ==============================================================================
+# test_logic.py             closed-loop cases of ormatch_logic
+# ==============================================================================
+"""Each case resets the logic, closes its loops around a link and checks itself.
+
+Cases print one line `case NAME: key = value ...`; benches/logic.py reads the
+pass or failure of each from cocotb's results.
+"""
+
+import os
+import pathlib
+import sys
+
+import cocotb
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+from ormatch import training  # noqa: E402
+from ormatch.training import CTLE, CTRL, PHASE, PRBS_BITS, PRBS_ERRORS, STATUS, TIMEOUTS  # noqa: E402
+from word_source import WordSource, prbs7  # noqa: E402
+
+PARAMS = pathlib.Path(os.environ.get("ORMATCH_PARAMS", ROOT / "tests" / "cases" / "model_nominal.json"))
+WORD_PS = 6400.0
+MAX_STEP_PS = 100.0
+LOCK_BUDGET_WORDS = int(100e-6 / 6.4e-9)
+PATTERN = [int(bit) for bit in prbs7(127)]
+
+CTRL_ENABLE = 0x01
+CTRL_RESTART = 0x02
+CTRL_OVERRIDE = 0x04
+CTRL_HOLD = 0x40
+
+
+class CaseError(AssertionError):
+    pass
+
+
+def report(name, **figures):
+    text = " ".join("%s = %s" % (key, value) for key, value in figures.items())
+    print("case %s: %s" % (name, text))
+
+
+def require(condition, message):
+    if not condition:
+        raise CaseError(message)
+
+
+def link(**options):
+    return training.make_link(PARAMS, options)
+
+
+def override(code):
+    return CTRL_ENABLE | CTRL_OVERRIDE | (code << 3)
+
+
+# ------------------------------------------------------------------------------
+# Shared checks
+# ------------------------------------------------------------------------------
+
+def delays_of(source):
+    if hasattr(source, "dac"):
+        return list(source.dac)
+    return [source.delay_ps(code) for code in range(64)]
+
+
+def largest_update_ps(driver):
+    """Largest delay change (ps) of one phase_code update after the reset value."""
+    delays = delays_of(driver.link)
+    codes = driver.codes[1:]
+    changes = [abs(delays[b] - delays[a]) for a, b in zip(codes, codes[1:])]
+    return max(changes) if changes else 0.0
+
+
+def check_updates(driver):
+    largest = largest_update_ps(driver)
+    require(largest <= MAX_STEP_PS, "a phase_code update moved the delay %.1f ps" % largest)
+    return largest
+
+
+def compare_bits(driver, skip=0, probe=64):
+    """Wrong bits of the received stream against the bits sent, at the best alignment.
+
+    PRBS7 repeats every 127 bits, so every offset whose first bits match is
+    tried and the one with the fewest differences is kept.
+    """
+    source = driver.link
+    sent = np.array(source.sent if isinstance(source, WordSource) else source.sent_bits(None), dtype=np.int8)
+    received = np.array(driver.rx_bits[skip:], dtype=np.int8)
+    require(received.size >= probe, "only %d bits received" % received.size)
+    best = None
+    for offset in range(0, sent.size - probe):
+        if not np.array_equal(sent[offset:offset + probe], received[:probe]):
+            continue
+        length = min(received.size, sent.size - offset)
+        wrong = int(np.count_nonzero(sent[offset:offset + length] != received[:length]))
+        if best is None or wrong < best[0]:
+            best = (wrong, length)
+    require(best is not None, "received bits never match the bits sent")
+    return best
+
+
+class WideMap:
+    """Link word of each sample of the finder's 40 samples, from the word values."""
+
+    def __init__(self):
+        self.lag = None
+
+    def locate(self, driver):
+        wide = driver.inner("widen.wide")
+        words = driver.link.words
+        for lag in range(1, 10):
+            if len(words) < lag + 1:
+                break
+            j = len(words) - lag - 1
+            if words[j] | (words[j + 1] << 16) == wide:
+                self.lag = lag
+                return True
+        return False
+
+    def sample(self, driver, index):
+        """(link word, sample) of finder sample index 0 to 39 this word."""
+        first = len(driver.link.words) - self.lag - 1
+        if index >= 8:
+            return first + (index - 8) // 16, (index - 8) % 16
+        return first - 1, 8 + index
+
+
+async def reset_and_train(driver, ctrl=None, max_words=16000):
+    await driver.start()
+    if ctrl is not None:
+        await driver.write(CTRL, ctrl)
+    return await driver.train(max_words)
+
+
+# ------------------------------------------------------------------------------
+# Training and PRBS7
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def training_to_locked(dut):
+    driver = training.Driver(dut, link())
+    state = await reset_and_train(driver)
+    training.print_trace(driver.trace)
+    require(state == "LOCKED", "training ended in %s" % state)
+    await driver.wait_words(1500)
+    errors = await driver.read(PRBS_ERRORS)
+    bits = await driver.read(PRBS_BITS)
+    status = await driver.read(STATUS)
+    ctle = await driver.read(CTLE)
+    wrong, compared = compare_bits(driver)
+    largest = check_updates(driver)
+    report("training_to_locked", words_to_locked=driver.words_to_locked,
+           lock_us="%.1f" % (driver.words_to_locked * WORD_PS * 1e-6), ctle_code=ctle & 7,
+           spreads="%06x" % (ctle >> 8), prbs_errors=errors, prbs_bits=bits, wrong_bits=wrong,
+           compared_bits=compared, largest_update_ps="%.1f" % largest,
+           shortest_word_ns="%.2f" % ((WORD_PS - largest) / 1000))
+    require(driver.words_to_locked <= LOCK_BUDGET_WORDS, "LOCKED after %d words" % driver.words_to_locked)
+    require(status & 0x20, "STATUS does not show locked")
+    require(bits >= 8000 and errors == 0, "PRBS7 %d errors in %d bits" % (errors, bits))
+    require(wrong == 0, "%d received bits differ from those sent" % wrong)
+
+
+# ------------------------------------------------------------------------------
+# Failures: dead input, idle line, closed eye
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def dead_input_cal_fail(dut):
+    driver = training.Driver(dut, link(bits=lambda index: 1))
+    state = await reset_and_train(driver, max_words=6000)
+    status = await driver.read(STATUS)
+    report("dead_input_cal_fail", state=state, status="%03x" % status)
+    require(state == "CAL_FAIL", "a dead input ended in %s" % state)
+    require(status & 0x100, "STATUS does not show CAL_FAIL")
+    check_updates(driver)
+
+
+def sparse(period):
+    def bits(index):
+        return (index // period) % 2
+    return bits
+
+
+@cocotb.test()
+async def idle_line_never_locks(dut):
+    # an idle line that toggles once every 40 bits: too few transitions
+    driver = training.Driver(dut, link(bits=sparse(40)))
+    state = await reset_and_train(driver, max_words=12000)
+    report("idle_line_never_locks", state=state)
+    require(state in ("CAL_FAIL", "EYE_FAIL"), "an idle line ended in %s" % state)
+    check_updates(driver)
+
+
+def uniform(width_ps):
+    def spread(code, rng, count):
+        return rng.uniform(-width_ps / 2, width_ps / 2, count)
+    return spread
+
+
+@cocotb.test()
+async def closed_eye_eye_fail(dut):
+    # every code's crossings spread over 460 ps, with all the transitions of PRBS7
+    driver = training.Driver(dut, link(spread=uniform(460.0)))
+    state = await reset_and_train(driver, max_words=12000)
+    ctle = await driver.read(CTLE)
+    status = await driver.read(STATUS)
+    report("closed_eye_eye_fail", state=state, spreads="%06x" % (ctle >> 8),
+           transitions_last_code=driver.inner("histogram.total"))
+    require(state == "EYE_FAIL", "a closed eye ended in %s" % state)
+    require(status & 0x80, "STATUS does not show EYE_FAIL")
+    require(driver.inner("histogram.total") >= 1000, "too few transitions to test the extent rule")
+
+
+# ------------------------------------------------------------------------------
+# DAC direction reversed
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def dac_reversed_locks(dut):
+    driver = training.Driver(dut, link(dac_reversed=True))
+    state = await reset_and_train(driver)
+    require(state == "LOCKED", "reversed DAC ended in %s" % state)
+    await driver.wait_words(600)
+    phase = await driver.read(PHASE)
+    errors = await driver.read(PRBS_ERRORS)
+    bits = await driver.read(PRBS_BITS)
+    report("dac_reversed_locks", words_to_locked=driver.words_to_locked,
+           direction_up=(phase >> 10) & 1, prbs_errors=errors, prbs_bits=bits)
+    require(errors == 0 and bits >= 4000, "PRBS7 %d errors in %d bits" % (errors, bits))
+    require((phase >> 10) & 1 == 0, "the calibration did not see the reversed direction")
+    check_updates(driver)
+
+
+# ------------------------------------------------------------------------------
+# Single crossings moved by -300 to +300 ps
+# ------------------------------------------------------------------------------
+
+class MovedCrossings:
+    """Moves every 37th crossing by -300, -150, +150, +300 ps in turn."""
+
+    MOVES = (-300.0, -150.0, 150.0, 300.0)
+
+    def __init__(self):
+        self.active = False
+        self.count = 0
+        self.moved = 0
+
+    def __call__(self, code, rng, count):
+        extra = np.zeros(count)
+        if self.active:
+            for i in range(count):
+                self.count += 1
+                if self.count % 37 == 0:
+                    extra[i] = self.MOVES[(self.count // 37) % 4]
+                    self.moved += 1
+        return extra
+
+
+@cocotb.test()
+async def crossings_moved(dut):
+    moves = MovedCrossings()
+    driver = training.Driver(dut, link(spread=moves))
+    state = await reset_and_train(driver, ctrl=override(5))
+    require(state == "LOCKED", "training ended in %s" % state)
+    await driver.wait_words(100)
+    slips = (await driver.read(PHASE)) >> 16
+    await driver.write(CTRL, override(5) | 0x80)
+    moves.active = True
+    await driver.wait_words(2400)
+    errors = await driver.read(PRBS_ERRORS)
+    bits = await driver.read(PRBS_BITS)
+    slips_after = (await driver.read(PHASE)) >> 16
+    wrong, compared = compare_bits(driver)
+    report("crossings_moved", moved=moves.moved, prbs_errors=errors, prbs_bits=bits,
+           wrong_bits=wrong, slips=slips_after - slips, state=driver.state)
+    require(moves.moved >= 200, "only %d crossings were moved" % moves.moved)
+    require(driver.state == "LOCKED", "left LOCKED")
+    require(errors == 0 and wrong == 0, "%d PRBS errors, %d wrong bits" % (errors, wrong))
+    require(slips_after == slips, "the moved crossings caused a slip")
+
+
+# ------------------------------------------------------------------------------
+# Data removed while locked
+# ------------------------------------------------------------------------------
+
+class Removable:
+    def __init__(self):
+        self.from_index = None
+
+    def __call__(self, index):
+        if self.from_index is not None and index >= self.from_index:
+            return 0
+        return PATTERN[index % 127]
+
+
+@cocotb.test()
+async def data_removed_restarts(dut):
+    bits = Removable()
+    driver = training.Driver(dut, link(bits=bits))
+    state = await reset_and_train(driver, ctrl=override(5))
+    require(state == "LOCKED", "training ended in %s" % state)
+    await driver.wait_words(200)
+    bits.from_index = len(driver.link.sent_bits(None)) + 200
+    removed_word = driver.words
+    left = await driver.wait_state({"DLL_WAIT"}, 200)
+    left_after = driver.words - removed_word
+    status = await driver.read(STATUS)
+    final = await driver.train(6000)
+    report("data_removed_restarts", left_after_words=left_after, loss_of_signal=(status >> 10) & 1,
+           final=final)
+    require(left == "DLL_WAIT", "LOCKED kept with no data")
+    require((status >> 10) & 1, "STATUS does not show loss of signal")
+    require(final == "CAL_FAIL", "the restart with no data ended in %s" % final)
+
+
+# ------------------------------------------------------------------------------
+# Slips at both ends of the range, in long runs
+# ------------------------------------------------------------------------------
+
+class RunInserter:
+    """PRBS7 with a run forced over the bits where the next slip wraps the boundary."""
+
+    def __init__(self, length, alternate):
+        self.length = length
+        self.alternate = alternate
+        self.start = None
+
+    def __call__(self, index):
+        if self.start is not None and self.start <= index < self.start + self.length:
+            if self.alternate:
+                return ((index - self.start) // 7) % 2
+            return 1
+        return PATTERN[index % 127]
+
+
+def wrap_step(boundary, moving_up):
+    """Which boundary move of a four-step slip wraps 3 to 0 or 0 to 3."""
+    return 4 - boundary if moving_up else boundary + 1
+
+
+async def slip_case(dut, name, end, drift, run_length, alternate):
+    bits = RunInserter(run_length, alternate)
+    source = link(bits=bits)
+    driver = training.Driver(dut, source)
+    state = await reset_and_train(driver, ctrl=override(5))
+    require(state == "LOCKED", "training ended in %s" % state)
+    await driver.wait_words(100)
+    skip = len(driver.rx_bits)
+    source.drift = drift / (2 * 3200.0)
+    source.offset_ps -= source.drift * source._edge_time(source.edge + 1)
+
+    armed = {"word": None, "wrap_word": None, "covered": None, "run_bits": None, "end": None}
+    wide_map = WideMap()
+
+    def arm(driver):
+        if wide_map.lag is None:
+            wide_map.locate(driver)
+        if armed["word"] is None and driver.inner("loop.ramp_active"):
+            boundary = driver.inner("loop.boundary")
+            goal = driver.inner("loop.ramp_goal")
+            goal = goal - (1 << 16) if goal & 0x8000 else goal
+            up_phase = goal > 0
+            armed["end"] = "low" if up_phase else "high"
+            moving_up = up_phase == bool(driver.inner("sequencer.direction_up"))
+            step = wrap_step(boundary, moving_up)
+            # The boundary follows the ramp's half steps one forward path
+            # later; the last term is the bits between the newest sample and
+            # the picks of the word in the finder, found by a first run.
+            words_to_wrap = (step - 0.5) * 16 + training.FORWARD_WORDS + 2
+            sampled = len(source.sent_bits(None))
+            centre = sampled + int(8 * words_to_wrap) - 14
+            bits.start = centre - run_length // 2
+            armed["word"] = driver.words
+            armed["run_bits"] = (bits.start, bits.start + run_length)
+        if armed["word"] is not None and armed["wrap_word"] is None and \
+                (driver.inner("finder.skip_first") or driver.inner("finder.extra_first")):
+            armed["wrap_word"] = driver.words
+            boundary = driver.inner("loop.boundary")
+            picks = [4 * m + boundary + 2 for m in range(1, 9)]
+            indices = [source.bit_at(*wide_map.sample(driver, pick)) for pick in picks]
+            start, stop = armed["run_bits"]
+            armed["covered"] = all(start <= index < stop for index in indices)
+            armed["picks"] = (min(indices), max(indices))
+
+    driver.hooks.append(arm)
+    slips = (await driver.read(PHASE)) >> 16
+    for _ in range(40):
+        await driver.wait_words(100)
+        if armed["wrap_word"] is not None and driver.words > armed["wrap_word"] + 400:
+            break
+    slips_after = (await driver.read(PHASE)) >> 16
+    wrong, compared = compare_bits(driver, skip)
+    largest = check_updates(driver)
+    report(name, end=armed["end"], run_bits="%s-%s" % armed["run_bits"],
+           wrap_picks="%s-%s" % armed.get("picks", (None, None)),
+           slips=slips_after - slips, wrap_in_run=armed["covered"], wrong_bits=wrong,
+           compared_bits=compared, state=driver.state, largest_update_ps="%.1f" % largest,
+           overflow=(driver.inner("elastic.overflow")))
+    require(slips_after - slips >= 1, "no slip happened")
+    require(armed["end"] == end, "the first slip was at the %s end" % armed["end"])
+    require(driver.state == "LOCKED", "left LOCKED in the slip")
+    require(armed["covered"], "the boundary wrapped outside the forced run")
+    require(wrong == 0, "%d bits lost, repeated or wrong" % wrong)
+    return driver
+
+
+@cocotb.test()
+async def slip_low_end_48_equal_bits(dut):
+    await slip_case(dut, "slip_low_end_48_equal_bits", "low", drift=4.0, run_length=48, alternate=False)
+
+
+@cocotb.test()
+async def slip_high_end_7_bit_runs(dut):
+    await slip_case(dut, "slip_high_end_7_bit_runs", "high", drift=-4.0, run_length=112, alternate=True)
+
+
+# ------------------------------------------------------------------------------
+# Bimodal code against a broad code
+# ------------------------------------------------------------------------------
+
+BIMODAL_CODE = 5
+BROAD_CODE = 6
+
+
+def bimodal_and_broad(code, rng, count):
+    """Two tight groups 240 ps apart (rms 120 ps) for one code, 100 ps rms for another, 460 ps wide for the rest."""
+    if code == BIMODAL_CODE:
+        return np.where(rng.random(count) < 0.5, -120.0, 120.0)
+    if code == BROAD_CODE:
+        return rng.normal(0.0, 100.0, count)
+    if code == 4:
+        return np.zeros(count)
+    return rng.uniform(-230.0, 230.0, count)
+
+
+@cocotb.test()
+async def bimodal_beats_broad(dut):
+    # The host channel's own ISI at the best code is about 175 ps wide, which
+    # would close a 240 ps bimodal eye, so this case runs on the direct word
+    # source (random jitter only). Code 4, which the calibration uses, is
+    # clean there and so is made 460 ps wide only in the search.
+    source = WordSource(rj_ps=10.0, latency_words=2, spread=bimodal_and_broad)
+    driver = training.Driver(dut, source)
+
+    def search(driver):
+        if driver.state == "CTLE_SEARCH":
+            source.spread = searching
+
+    def searching(code, rng, count):
+        if code == 4:
+            return rng.uniform(-230.0, 230.0, count)
+        return bimodal_and_broad(code, rng, count)
+
+    driver.hooks.append(search)
+    state = await reset_and_train(driver)
+    ctle = await driver.read(CTLE)
+    spreads = [(ctle >> (8 + 3 * code)) & 7 for code in range(8)]
+    report("bimodal_beats_broad", state=state, trained_code=ctle & 7,
+           spreads_100ps="/".join(str(value) for value in spreads))
+    require(state == "LOCKED", "training ended in %s" % state)
+    require(ctle & 7 == BIMODAL_CODE, "picked code %d, not the bimodal code" % (ctle & 7))
+
+
+# ------------------------------------------------------------------------------
+# dll_lock dropping in a slip, and outside one
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def dll_lock_drop_in_slip(dut):
+    source = link()
+    driver = training.Driver(dut, source)
+    state = await reset_and_train(driver, ctrl=override(5))
+    require(state == "LOCKED", "training ended in %s" % state)
+    await driver.wait_words(50)
+    source.drift = 3.0 / (2 * 3200.0)
+    source.offset_ps -= source.drift * source._edge_time(source.edge + 1)
+
+    events = {"ramp_end": None, "dropped": 0}
+
+    def drop(words):
+        # low through the slip and for 15 words after it, as the DLL settles
+        busy = driver.inner("loop.ramp_active")
+        if busy:
+            events["ramp_end"] = None
+            events["dropped"] += 1
+            return 0
+        if events["dropped"] and events["ramp_end"] is None:
+            events["ramp_end"] = words
+        if events["ramp_end"] is not None and words - events["ramp_end"] < 15:
+            events["dropped"] += 1
+            return 0
+        return None
+
+    driver.lock_force = drop
+    slips = (await driver.read(PHASE)) >> 16
+    for _ in range(30):
+        await driver.wait_words(50)
+        if events["ramp_end"] is not None and driver.words > events["ramp_end"] + 60:
+            break
+    slips_after = (await driver.read(PHASE)) >> 16
+    kept = driver.state
+    largest = largest_update_ps(driver)
+
+    # 20 words of loss outside a slip must restart
+    source.drift = 0.0
+    source.offset_ps += 3.0 / (2 * 3200.0) * source._edge_time(source.edge + 1)
+    driver.lock_force = None
+    for _ in range(400):
+        if not driver.inner("loop.ramp_active") and driver.inner("sequencer.slip_settle") == 0:
+            break
+        await driver.wait_words(1)
+    start = driver.words
+    driver.lock_force = lambda words: 0 if words - start < 20 else None
+    left = await driver.wait_state({"DLL_WAIT"}, 60)
+    report("dll_lock_drop_in_slip", slips=slips_after - slips, dropped_words=events["dropped"],
+           state_after_slip=kept, largest_update_ps="%.1f" % largest,
+           restart_on_loss=int(left == "DLL_WAIT"))
+    require(slips_after - slips >= 1, "no slip happened")
+    require(kept == "LOCKED", "a dll_lock drop in a slip left LOCKED")
+    require(largest <= MAX_STEP_PS, "a phase_code update moved %.1f ps" % largest)
+    require(left == "DLL_WAIT", "20 words of dll_lock loss outside a slip kept LOCKED")
+
+
+# ------------------------------------------------------------------------------
+# APB on an unrelated pclk
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def apb_unrelated_pclk(dut):
+    driver = training.Driver(dut, link(), pclk_ns=7.3)
+    await driver.start()
+    problems = []
+
+    def expect(name, got, wanted):
+        if got != wanted:
+            problems.append("%s read %08x, expected %08x" % (name, got, wanted))
+
+    expect("CTRL reset", await driver.read(CTRL), 0x21)
+    expect("TIMEOUTS reset", await driver.read(TIMEOUTS), 0x20601828)
+    await driver.write(TIMEOUTS, 0x30704050)
+    expect("TIMEOUTS written", await driver.read(TIMEOUTS), 0x30704050)
+    await driver.write(TIMEOUTS, 0x20601828)
+    before = await driver.read(PHASE)
+    await driver.write(PHASE, 0xFFFFFFFF)
+    after = await driver.read(PHASE)
+    expect("PHASE after a write (read-only)", after & 0xFFFF0F00, before & 0xFFFF0F00)
+    await driver.write(PRBS_ERRORS, 0x12345678)
+    expect("PRBS_ERRORS after a write (read-only)", await driver.read(PRBS_ERRORS), 0)
+    await driver.write(0x20, 0xDEADBEEF)
+    expect("unmapped 0x20", await driver.read(0x20), 0)
+    expect("unmapped 0x3C", await driver.read(0x3C), 0)
+    await driver.write(CTRL, 0xFFFFFF00 | CTRL_ENABLE | CTRL_HOLD | (3 << 3))
+    expect("CTRL reserved bits and pulses", await driver.read(CTRL), CTRL_ENABLE | CTRL_HOLD | (3 << 3))
+    await driver.write(CTRL, CTRL_ENABLE | (4 << 3))
+
+    # STATUS follows the sequencer while it trains
+    mismatches = 0
+    reads = 0
+    for _ in range(40):
+        status = await driver.read(STATUS)
+        inner = driver.inner("sequencer.state")
+        reads += 1
+        if status & 0xF != inner and not (1 <= inner - (status & 0xF) <= 1):
+            mismatches += 1
+        await driver.wait_words(40)
+    report("apb_unrelated_pclk", pclk_ns=7.3, problems=len(problems), status_reads=reads,
+           status_mismatches=mismatches)
+    for problem in problems:
+        print("  " + problem)
+    require(not problems, "; ".join(problems))
+    require(mismatches == 0, "STATUS disagreed with the sequencer %d times" % mismatches)
+
+
+# ------------------------------------------------------------------------------
+# Settled pick against the eye centre
+# ------------------------------------------------------------------------------
+
+async def settled_picks(driver, phases_ps, settle=300, measure=300):
+    """Mean pick offset from the eye centre (ps) at each fixed data phase."""
+    wide_map = WideMap()
+    results = []
+    source = driver.link
+    for phase in phases_ps:
+        shift = phase - getattr(source, "_pick_phase", 0.0)
+        source.offset_ps += shift
+        source._pick_phase = phase
+        await driver.wait_words(settle)
+        offsets = []
+
+        def measure_hook(driver):
+            if wide_map.lag is None and not wide_map.locate(driver):
+                return
+            boundary = driver.inner("loop.boundary")
+            for m in (2, 5, 8):
+                word, sample = wide_map.sample(driver, 4 * m + boundary + 2)
+                early, late, _ = source.margins(word, sample)
+                if np.isfinite(early) and np.isfinite(late) and early + late < 1200:
+                    offsets.append((early - late) / 2)
+
+        driver.hooks.append(measure_hook)
+        await driver.wait_words(measure)
+        driver.hooks.remove(measure_hook)
+        results.append(float(np.mean(offsets)) if offsets else float("nan"))
+    return results
+
+
+@cocotb.test()
+async def settled_pick_sweep(dut):
+    phases = [20.0 * k for k in range(10)]
+    worst = {}
+    for label, source in (("isi", link()),
+                          ("jitter_only", WordSource(rj_ps=10.0, latency_words=2))):
+        driver = training.Driver(dut, source)
+        state = await reset_and_train(driver, ctrl=override(5))
+        require(state == "LOCKED", "%s training ended in %s" % (label, state))
+        offsets = await settled_picks(driver, phases)
+        worst[label] = max(abs(value) for value in offsets)
+        print("  %s pick offsets (ps): %s" % (label, " ".join("%.1f" % value for value in offsets)))
+    report("settled_pick_sweep", worst_isi_ps="%.1f" % worst["isi"],
+           worst_jitter_only_ps="%.1f" % worst["jitter_only"])
+    require(all(value <= 25.0 for value in worst.values()), "a settled pick lies over 25 ps from the centre")
