@@ -90,8 +90,9 @@ def compare_bits(driver, skip=0, probe=64):
     sent = np.array(source.sent if isinstance(source, WordSource) else source.sent_bits(None), dtype=np.int8)
     received = np.array(driver.rx_bits[skip:], dtype=np.int8)
     require(received.size >= probe, "only %d bits received" % received.size)
+    # every received bit was sampled, so its sent bit exists but for a few in flight
     best = None
-    for offset in range(0, sent.size - probe):
+    for offset in range(0, sent.size - received.size + probe):
         if not np.array_equal(sent[offset:offset + probe], received[:probe]):
             continue
         length = min(received.size, sent.size - offset)
