@@ -23,13 +23,15 @@ STATES = {0: "IDLE", 1: "DLL_WAIT", 2: "DAC_CAL", 3: "CTLE_SEARCH", 4: "CTLE_PIC
           11: "PHASE_FAIL"}
 FAILURES = {"DLL_FAIL", "CAL_FAIL", "EYE_FAIL", "PHASE_FAIL"}
 
-# RTL parameters. FORWARD_WORDS is the path from phase_code to the finder
-# (the link's two words and the widening register); the finder register and
-# phase_code's own register add RTL_WORDS, so d = FORWARD_WORDS + RTL_WORDS.
+# RTL parameters. FORWARD_WORDS is the path from phase_code to the finder,
+# the link's two words (the widening register takes the second word of a
+# pair straight from the retimer); the finder register, the phase
+# accumulator and phase_code's own register add RTL_WORDS, so the loop
+# latency d is FORWARD_WORDS + RTL_WORDS.
 GAIN_NUMERATOR = 3
 GAIN_SHIFT = 5
-FORWARD_WORDS = 3
-RTL_WORDS = 2
+FORWARD_WORDS = 2
+RTL_WORDS = 3
 
 WORD_NS = 6.4
 RT_NS = 3.2
@@ -90,6 +92,9 @@ def child_cpu_seconds():
 class Driver:
     """Clocks, reset, link closure and APB of one ormatch_logic run."""
 
+    # the driver of the run before, stopped when a new one starts
+    active = None
+
     def __init__(self, dut, link, pclk_ns=PCLK_NS):
         self.dut = dut
         self.link = link
@@ -104,6 +109,7 @@ class Driver:
         self.words_to_locked = None
         self.released_at = None
         self.link_words = 0
+        self.running = False
 
     def inner(self, name):
         node = self.dut.dut
@@ -115,6 +121,10 @@ class Driver:
         import cocotb
         from cocotb.clock import Clock
         from cocotb.triggers import Timer
+        if Driver.active is not None:
+            Driver.active.running = False
+        Driver.active = self
+        self.running = True
         dut = self.dut
         dut.rst_n.value = 0
         dut.presetn.value = 0
@@ -137,8 +147,10 @@ class Driver:
     async def _run(self):
         from cocotb.triggers import FallingEdge
         dut = self.dut
-        while True:
+        while self.running:
             await FallingEdge(dut.clk_rt)
+            if not self.running:
+                break
             if int(dut.clk_word.value):
                 self._word()
             dut.word.value = self.link.next_word()
@@ -265,6 +277,7 @@ if _cocotb is not None:
 
 
 def print_trace(trace):
+    """The state changes of a trace; every code change is in training_trace.csv."""
     print("training trace (word, state, ctle_code, phase_code)")
     last = None
     for word, state, ctle, phase in trace:
@@ -297,7 +310,15 @@ def train(params_path, folder, link_options=None, max_words=20000, locked_words=
         raise TrainingError("the training run wrote no result; see %s" % (folder / "training.log"))
     result = json.loads(output.read_text())
     result["trace"] = [tuple(item) for item in result["trace"]]
+    write_trace(result["trace"], folder / "training_trace.csv")
     return result
+
+
+def write_trace(trace, path):
+    """Every change of state or code, one a line, for a plot of the training."""
+    lines = ["word,state,ctle_code,phase_code"]
+    lines += ["%d,%s,%d,%d" % tuple(item) for item in trace]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
 def main(argv=None):

@@ -15,36 +15,46 @@ module ormatch_dac_table (
     output logic      [5:0]  code
 );
 
-    logic [5:0] table_code [16];
+    // Each step keeps its code and the codes to the next step, so that the
+    // lookup needs no subtraction.
+    logic [5:0] step_code [16];
+    logic [5:0] span      [16];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            for (int i = 0; i < 16; i++) table_code[i] <= '0;
+            for (int i = 0; i < 16; i++) begin
+                step_code[i] <= '0;
+                span[i]      <= '0;
+            end
         end else if (clear) begin
-            for (int i = 0; i < 16; i++) table_code[i] <= '0;
+            for (int i = 0; i < 16; i++) begin
+                step_code[i] <= '0;
+                span[i]      <= '0;
+            end
         end else if (record) begin
-            table_code[record_step] <= record_code;
+            step_code[record_step] <= record_code;
+            span[record_step]      <= '0;
+            if (record_step != 4'd0)
+                span[record_step - 4'd1] <= (record_code > step_code[record_step - 4'd1])
+                                          ? record_code - step_code[record_step - 4'd1] : 6'd0;
         end
     end
 
-    // linear between the codes of neighbouring steps
+    // linear within a step, on the top five bits of the fraction
     logic [3:0]  step;
-    logic [9:0]  fraction;
-    logic [5:0]  low;
-    logic [5:0]  high;
-    logic [5:0]  span;
-    // The low ten bits of the product are the fraction that rounding drops.
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic [15:0] product;
-    /* verilator lint_on UNUSEDSIGNAL */
+    logic [4:0]  fraction;
+    logic [10:0] product;
+    logic [6:0]  sum;
 
     assign step     = phase[13:10];
-    assign fraction = phase[9:0];
-    assign low      = table_code[step];
-    assign high     = (step == 4'd15) ? low : table_code[step + 4'd1];
-    assign span     = (high > low) ? high - low : 6'd0;
-    assign product  = span * fraction + 16'd512;
-    assign code     = low + product[15:10];
+    assign fraction = phase[9:5];
+    assign product  = span[step] * fraction + 11'd16;
+    assign sum      = {1'b0, step_code[step]} + {1'b0, product[10:5]};
+    assign code     = sum[6] ? 6'd63 : sum[5:0];
+
+    // The last bits of the fraction and of the product are below one code.
+    logic unused;
+    assign unused = ^{phase[4:0], product[4:0]};
 
 endmodule
 

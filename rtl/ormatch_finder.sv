@@ -67,38 +67,49 @@ module ormatch_finder (
         assign slot_edges[m] = edges;
     end
 
-    // Sample B + 2 of one bit is sample B - 2 of the next. A transition first
-    // seen there by the earlier bit is not counted again by the later one, or a
+    // Sample B + 2 of one bit is sample B - 2 of the next. A transition there
+    // is counted by the earlier bit when that bit saw none before it, or a
     // crossing 1.5 samples late would also read 2.5 samples early.
     logic [SLOTS-1:0] slot_used;
+    logic [4:0]       slot_masked [SLOTS];
+    logic             carried;
 
     assign slot_used = {{(SLOTS-2){1'b1}}, ~skip_first, extra_first};
+    assign carried   = shared_last && !boundary_moved && !skip_first && !extra_first;
 
-    always_comb begin
-        logic       shared;
-        logic [4:0] masked;
-        shared = shared_last && !boundary_moved && !skip_first && !extra_first;
-        for (int m = 0; m < SLOTS; m++) begin
-            masked = slot_edges[m];
-            if (shared && m != 0) masked[0] = 1'b0;
-            slot_seen[m] = |masked;
-            casez (masked)
+    for (genvar m = 0; m < SLOTS; m++) begin : count
+        logic shared;
+
+        if (m == 0) begin : first
+            assign shared = 1'b0;
+        end else if (m == 1) begin : second
+            assign shared = extra_first ? ~|slot_edges[0][3:0] : carried;
+        end else begin : later
+            assign shared = slot_used[m-1] ? ~|slot_edges[m-1][3:0] : 1'b0;
+        end
+
+        assign slot_masked[m] = {slot_edges[m][4:1], slot_edges[m][0] & ~shared};
+        assign slot_seen[m]   = slot_used[m] & |slot_masked[m];
+
+        always_comb begin
+            casez (slot_masked[m])
                 5'b????1: slot_offset[m] = 3'd0;
                 5'b???10: slot_offset[m] = 3'd1;
                 5'b??100: slot_offset[m] = 3'd2;
                 5'b?1000: slot_offset[m] = 3'd3;
                 default:  slot_offset[m] = 3'd4;
             endcase
-            if (slot_used[m]) shared = slot_seen[m] && slot_offset[m] == 3'd4;
         end
     end
 
-    // bits and errors of the word
-    logic [8:0]       bits_next;
-    logic [3:0]       count_next;
-    logic [3:0]       seen_next;
+    // bits and errors of the word: the error sum in half samples is
+    // 2 (sum of offsets) - 5 (transitions), offsets 0 to 4 from B - 2
+    logic [8:0]        bits_next;
+    logic [3:0]        count_next;
+    logic [3:0]        seen_next;
+    logic [5:0]        offset_total;
     logic signed [6:0] sum_next;
-    logic [19:0]      offsets_next;
+    logic [19:0]       offsets_next;
 
     always_comb begin
         if (extra_first) begin
@@ -112,14 +123,16 @@ module ormatch_finder (
             count_next = 4'd8;
         end
         seen_next    = '0;
-        sum_next     = '0;
-        offsets_next = '0;
+        offset_total = '0;
         for (int m = 0; m < SLOTS; m++) begin
-            if (slot_used[m] && slot_seen[m]) begin
-                seen_next = seen_next + 4'd1;
-                sum_next  = sum_next + 7'(2 * int'(slot_offset[m]) - 5);
-                offsets_next[4*slot_offset[m] +: 4] = offsets_next[4*slot_offset[m] +: 4] + 4'd1;
-            end
+            seen_next    = seen_next + 4'(slot_seen[m]);
+            offset_total = offset_total + (slot_seen[m] ? 6'(slot_offset[m]) : 6'd0);
+        end
+        sum_next = 7'($signed({1'b0, offset_total, 1'b0}) - 8'sd5 * $signed({4'd0, seen_next}));
+        for (int d = 0; d < 5; d++) begin
+            offsets_next[4*d +: 4] = '0;
+            for (int m = 0; m < SLOTS; m++)
+                offsets_next[4*d +: 4] = offsets_next[4*d +: 4] + 4'(slot_seen[m] && slot_offset[m] == 3'(d));
         end
     end
 
@@ -132,7 +145,7 @@ module ormatch_finder (
             offset_counts <= '0;
             shared_last   <= 1'b0;
         end else begin
-            shared_last   <= slot_seen[SLOTS-1] && slot_offset[SLOTS-1] == 3'd4;
+            shared_last   <= ~|slot_edges[SLOTS-1][3:0];
             bits          <= bits_next;
             bit_count     <= count_next;
             transitions   <= seen_next;

@@ -36,19 +36,19 @@ module ormatch_histogram (
     // Processing. Each quarter sees every crossing at a whole sample, so its
     // counts up to an offset are its distribution function at that offset;
     // the four interleave on the 50 ps grid, and their differences are the
-    // histogram. Then the sums, the extent above the set count, and the
-    // variance (n S2 - S1^2) / n^2 in bins squared, Q4, by shift and add.
+    // histogram. The extent is read from the distribution functions on the
+    // way, then come the sums and the variance (n S2 - S1^2) / n^2 in bins
+    // squared, Q4, by shift and add.
     // ------------------------------------------------------------------------
 
     typedef enum logic [2:0] {
-        IDLE, CONVERT, SUMS, EXTENT, MULTIPLY, DIVIDE, FINISH
+        IDLE, CONVERT, SUMS, MULTIPLY, DIVIDE, FINISH
     } step_t;
 
     step_t       step;
     logic [4:0]  index;
     logic [16:0] sum_first;
     logic [21:0] sum_second;
-    logic [12:0] threshold;
     logic [4:0]  lowest;
     logic [4:0]  highest;
     logic        found;
@@ -64,37 +64,33 @@ module ormatch_histogram (
     logic [11:0] quotient;
 
     logic [12:0] current;
-    logic [9:0]  square;
     logic [5:0]  operand_width;
     logic [12:0] below [4];
+    logic [12:0] function_value;
     logic [12:0] function_last;
-    logic [1:0]  quarter_of;
-    logic [12:0] function_here;
     logic [12:0] density;
+    logic [4:0]  write_index;
     logic [12:0] raw_total;
     logic [12:0] mass;
     logic [12:0] counted;
-    logic [12:0] quarter_high;
-    logic [12:0] quarter_low;
+    logic [12:0] quarter_total [4];
+    logic [12:0] low_point     [4];
+    logic [12:0] high_point    [4];
+    logic [4:0]  function_index;
+    logic [1:0]  function_quarter;
+    logic        found_high;
+    logic [3:0]  word_total;
+    logic [17:0] first_product;
+    logic [21:0] second_product;
+    logic [4:0]  product_bin;
+    logic [1:0]  quarter_of;
 
-    // The quarters hold slightly different counts, which shows as steps of
-    // that size in the histogram; the set count stays above them.
-    always_comb begin
-        quarter_high = below[0];
-        quarter_low  = below[0];
-        for (int q = 1; q < 4; q++) begin
-            if (below[q] > quarter_high) quarter_high = below[q];
-            if (below[q] < quarter_low)  quarter_low  = below[q];
-        end
-    end
-
-    // the quarter whose point lies at this bin
-    assign quarter_of    = direction_up ? 2'(-int'(index)) : index[1:0];
-    assign function_here = below[quarter_of] + current;
-    assign density       = (function_here > function_last) ? function_here - function_last : 13'd0;
-
-    assign current = bin[index];
-    assign square  = 10'(index * index);
+    // Processing is pipelined over a running index: a stage that works on
+    // bin i runs at index i + 1 or i + 2, so the steps below run to index 25.
+    assign current    = (index < 5'(BINS)) ? bin[index] : 13'd0;
+    assign quarter_of = direction_up ? 2'(-int'(index)) : index[1:0];
+    assign word_total = offset_counts[3:0] + offset_counts[7:4] + offset_counts[11:8]
+                      + offset_counts[15:12] + offset_counts[19:16];
 
     always_comb begin
         case (product_index)
@@ -108,7 +104,21 @@ module ormatch_histogram (
         if (!rst_n) begin
             for (int i = 0; i < BINS; i++) bin[i] <= '0;
             for (int q = 0; q < 4; q++) below[q] <= '0;
-            function_last <= '0;
+            function_last  <= '0;
+            function_value <= '0;
+            density        <= '0;
+            write_index    <= '0;
+            function_index   <= '0;
+            function_quarter <= '0;
+            found_high       <= 1'b0;
+            for (int q = 0; q < 4; q++) begin
+                quarter_total[q] <= '0;
+                low_point[q]     <= '0;
+                high_point[q]    <= '0;
+            end
+            first_product  <= '0;
+            second_product <= '0;
+            product_bin    <= '0;
             step          <= IDLE;
             index         <= '0;
             total         <= '0;
@@ -116,7 +126,6 @@ module ormatch_histogram (
             mass          <= '0;
             sum_first     <= '0;
             sum_second    <= '0;
-            threshold     <= '0;
             lowest        <= '0;
             highest       <= '0;
             found         <= 1'b0;
@@ -137,10 +146,12 @@ module ormatch_histogram (
             done <= 1'b0;
             if (clear) begin
                 for (int i = 0; i < BINS; i++) bin[i] <= '0;
+                for (int q = 0; q < 4; q++) quarter_total[q] <= '0;
             end else if (count) begin
                 for (int d = 0; d < 5; d++)
                     bin[bin_of(d, quarter, direction_up)] <= bin[bin_of(d, quarter, direction_up)]
                                                            + 13'(offset_counts[4*d +: 4]);
+                quarter_total[quarter] <= quarter_total[quarter] + 13'(word_total);
             end
             case (step)
                 IDLE: if (start) begin
@@ -149,38 +160,52 @@ module ormatch_histogram (
                     raw_total     <= '0;
                     mass          <= '0;
                     function_last <= '0;
-                    for (int q = 0; q < 4; q++) below[q] <= '0;
+                    found         <= 1'b0;
+                    found_high    <= 1'b0;
+                    lowest        <= '0;
+                    highest       <= '0;
+                    for (int q = 0; q < 4; q++) begin
+                        below[q]      <= '0;
+                        low_point[q]  <= quarter_total[q] >> 6;
+                        high_point[q] <= quarter_total[q] - (quarter_total[q] >> 6);
+                    end
                 end
 
+                // Distribution value, its difference, then the write back. The
+                // extent runs from the first point where a quarter's
+                // distribution reaches 1/64 of that quarter's transitions to the
+                // first where it reaches 63/64, so that quarters holding
+                // slightly different counts never widen it.
                 CONVERT: begin
-                    raw_total         <= raw_total + current;
-                    mass              <= mass + density;
-                    below[quarter_of] <= function_here;
-                    function_last     <= function_here;
-                    bin[index]        <= density;
-                    if (index == 5'(BINS - 1)) begin
-                        step    <= EXTENT;
-                        index   <= '0;
-                        total   <= raw_total + current;
-                        found   <= 1'b0;
-                        lowest  <= '0;
-                        highest <= '0;
-                    end else begin
-                        index <= index + 5'd1;
+                    if (index < 5'(BINS)) begin
+                        raw_total         <= raw_total + current;
+                        function_value    <= below[quarter_of] + current;
+                        below[quarter_of] <= below[quarter_of] + current;
+                        function_index    <= index;
+                        function_quarter  <= quarter_of;
                     end
-                end
-
-                EXTENT: begin
-                    threshold <= ((mass >> 6) > quarter_high - quarter_low) ? mass >> 6
-                                                                             : quarter_high - quarter_low + 13'd1;
-                    if (index != 5'd0 && current >= threshold) begin
-                        if (!found) lowest <= index;
-                        highest <= index;
-                        found   <= 1'b1;
+                    if (index >= 5'd1 && index <= 5'(BINS)) begin
+                        density       <= (function_value > function_last) ? function_value - function_last : 13'd0;
+                        function_last <= function_value;
+                        write_index   <= index - 5'd1;
+                        if (!found && function_value != 13'd0 && function_value >= low_point[function_quarter]) begin
+                            lowest <= function_index;
+                            found  <= 1'b1;
+                        end
+                        if (!found_high && function_value != 13'd0
+                            && function_value >= high_point[function_quarter]) begin
+                            highest    <= function_index;
+                            found_high <= 1'b1;
+                        end
                     end
-                    if (index == 5'(BINS - 1)) begin
+                    if (index >= 5'd2 && index <= 5'(BINS + 1)) begin
+                        bin[write_index] <= density;
+                        mass             <= mass + density;
+                    end
+                    if (index == 5'(BINS + 2)) begin
                         step       <= SUMS;
                         index      <= '0;
+                        total      <= raw_total;
                         counted    <= '0;
                         sum_first  <= '0;
                         sum_second <= '0;
@@ -189,20 +214,25 @@ module ormatch_histogram (
                     end
                 end
 
-                // moments of the bins above the set count
+                // moments: n, sum of i h, sum of i i h
                 SUMS: begin
-                    if (current >= threshold) begin
-                        counted    <= counted + current;
-                        sum_first  <= sum_first + 17'(current * index);
-                        sum_second <= sum_second + 22'(current * square);
+                    if (index < 5'(BINS)) begin
+                        counted       <= counted + current;
+                        first_product <= 18'(current * index);
+                        product_bin   <= index;
                     end
-                    if (index == 5'(BINS - 1)) begin
+                    if (index >= 5'd1 && index <= 5'(BINS)) begin
+                        sum_first      <= sum_first + 17'(first_product);
+                        second_product <= 22'(first_product * product_bin);
+                    end
+                    if (index >= 5'd2 && index <= 5'(BINS + 1))
+                        sum_second <= sum_second + second_product;
+                    if (index == 5'(BINS + 2)) begin
                         step          <= MULTIPLY;
                         product_index <= 2'd0;
                         bit_index     <= '0;
-                        multiplicand  <= 40'(current >= threshold ? 22'(sum_second + 22'(current * square))
-                                                                  : sum_second);
-                        multiplier    <= 22'(current >= threshold ? 13'(counted + current) : counted);
+                        multiplicand  <= 40'(sum_second);
+                        multiplier    <= 22'(counted);
                         accumulator   <= '0;
                     end else begin
                         index <= index + 5'd1;
@@ -255,7 +285,7 @@ module ormatch_histogram (
                 end
 
                 FINISH: begin
-                    extent   <= found ? highest - lowest : 5'd31;
+                    extent   <= (found && found_high && highest >= lowest) ? highest - lowest : 5'd31;
                     variance <= (counted == 13'd0) ? 12'hfff : quotient;
                     done     <= 1'b1;
                     step     <= IDLE;

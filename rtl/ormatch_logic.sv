@@ -7,7 +7,7 @@
 module ormatch_logic #(
     parameter int GAIN_NUMERATOR = 3,
     parameter int GAIN_SHIFT     = 5,
-    parameter int FORWARD_WORDS  = 3
+    parameter int FORWARD_WORDS  = 2
 ) (
     input  wire logic        clk_rt,
     input  wire logic        clk_word,
@@ -150,6 +150,7 @@ module ormatch_logic #(
     ormatch_sequencer sequencer (
         .clk(clk_word), .rst_n(rst_word_n), .enable, .restart, .ctle_override,
         .ctle_override_code, .timeouts, .dll_lock(dll_lock_sync), .transitions, .error_sum,
+        .offset_counts,
         .phase_code, .table_code, .phase, .ramp_busy, .slip, .histogram_done, .histogram_total,
         .histogram_extent, .histogram_variance, .state, .dll_rst(dll_rst_request), .ctle_code,
         .direction_up, .use_table, .code_target, .loop_run, .correct_enable, .slip_enable,

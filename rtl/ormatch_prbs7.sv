@@ -40,35 +40,52 @@ module ormatch_prbs7 (
         all_good = error_count == 4'd0;
     end
 
+    // The byte's result is counted one word later, to keep the XOR chain
+    // and the 32-bit counters in separate cycles.
+    logic [3:0] byte_errors;
+    logic       byte_good;
+    logic       byte_valid;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            history  <= '0;
-            good_run <= '0;
-            in_sync  <= 1'b0;
-            errors   <= '0;
-            checked  <= '0;
+            history     <= '0;
+            good_run    <= '0;
+            in_sync     <= 1'b0;
+            errors      <= '0;
+            checked     <= '0;
+            byte_errors <= '0;
+            byte_good   <= 1'b0;
+            byte_valid  <= 1'b0;
         end else if (clear) begin
-            good_run <= '0;
-            in_sync  <= 1'b0;
-            errors   <= '0;
-            checked  <= '0;
-        end else if (valid) begin
-            history <= history_next;
-            if (in_sync) begin
-                if (errors  <= 32'hffff_fff7) errors  <= errors + 32'(error_count);
-                else                          errors  <= 32'hffff_ffff;
-                if (checked <= 32'hffff_fff7) checked <= checked + 32'd8;
-                else                          checked <= 32'hffff_ffff;
-                // a burst means the sequence was lost, not a bad line
-                if (error_count >= 4'd4) begin
-                    in_sync  <= 1'b0;
+            good_run   <= '0;
+            in_sync    <= 1'b0;
+            errors     <= '0;
+            checked    <= '0;
+            byte_valid <= 1'b0;
+        end else begin
+            byte_valid <= valid;
+            if (valid) begin
+                history     <= history_next;
+                byte_errors <= error_count;
+                byte_good   <= all_good && history != 7'd0;
+            end
+            if (byte_valid) begin
+                if (in_sync) begin
+                    if (errors  <= 32'hffff_fff7) errors  <= errors + 32'(byte_errors);
+                    else                          errors  <= 32'hffff_ffff;
+                    if (checked <= 32'hffff_fff7) checked <= checked + 32'd8;
+                    else                          checked <= 32'hffff_ffff;
+                    // a burst means the sequence was lost, not a bad line
+                    if (byte_errors >= 4'd4) begin
+                        in_sync  <= 1'b0;
+                        good_run <= '0;
+                    end
+                end else if (byte_good) begin
+                    good_run <= good_run + 6'd1;
+                    if (good_run == 6'd3) in_sync <= 1'b1;
+                end else begin
                     good_run <= '0;
                 end
-            end else if (all_good && history != 7'd0) begin
-                good_run <= good_run + 6'd1;
-                if (good_run == 6'd3) in_sync <= 1'b1;
-            end else begin
-                good_run <= '0;
             end
         end
     end

@@ -19,6 +19,10 @@ module ormatch_sequencer (
     input  wire logic               dll_lock,
     input  wire logic        [3:0]  transitions,
     input  wire logic signed [6:0]  error_sum,
+    // Transitions at B and B + 1 decide no calibration step.
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  wire logic        [19:0] offset_counts,
+    /* verilator lint_on UNUSEDSIGNAL */
     input  wire logic        [5:0]  phase_code,
     input  wire logic        [5:0]  table_code,
     input  wire logic        [13:0] phase,
@@ -153,18 +157,31 @@ module ormatch_sequencer (
         return value < 0 ? 17'(-value) : 17'(value);
     endfunction
 
-    // running sums with this word included
-    logic signed [16:0] sum;
-    logic [16:0]        edges;
-    logic               up;
-    logic               down;
+    // A calibration step is taken when the mean error passes 0.75 sample,
+    // not 1, so that a crossing spread wider than a sample moves the boundary
+    // before its tail reaches the next bit's window. At code 0 the boundary
+    // is acquired word by word, on over half of the transitions being late
+    // (seen at B + 2) or early (at B - 2 and B - 1).
+    logic [3:0] word_late;
+    logic [4:0] word_early;
+    logic       up;
+    logic       down;
+    logic       word_up;
+    logic       word_down;
 
-    assign sum   = error_total + 17'(error_sum);
-    assign edges = edge_total + 17'(transitions);
-    // A step is taken at 0.75 sample, not 1, so that a crossing spread wider
-    // than a sample moves the boundary before its tail reaches the next bit.
-    assign up    = edges >= 17'd4 && (sum <<< 1) > $signed(edges + (edges << 1));
-    assign down  = edges >= 17'd4 && (sum <<< 1) < -$signed(edges + (edges << 1));
+    assign word_late  = offset_counts[19:16];
+    assign word_early = {1'b0, offset_counts[3:0]} + {1'b0, offset_counts[7:4]};
+    assign word_up    = transitions_seen && {word_late, 1'b0} > {1'b0, transitions};
+    assign word_down  = transitions_seen && {word_early, 1'b0} > {2'b0, transitions};
+    assign up         = edge_total >= 17'd4 && (error_total <<< 1) > $signed(edge_total + (edge_total << 1));
+    assign down       = edge_total >= 17'd4 && (error_total <<< 1) < -$signed(edge_total + (edge_total << 1));
+
+    // window average within a quarter step, and the distance from the centre,
+    // both from registers
+    logic [16:0]        error_magnitude;
+    logic               window_settled;
+    logic signed [15:0] centre_distance;
+    logic               centre_far;
 
     logic better;
     assign better = histogram_total >= 13'(MIN_CODE_EDGES)
@@ -233,7 +250,15 @@ module ormatch_sequencer (
             best_code        <= '0;
             best_extent      <= '0;
             best_variance    <= '0;
+            error_magnitude  <= '0;
+            window_settled   <= 1'b0;
+            centre_distance  <= '0;
+            centre_far       <= 1'b0;
         end else begin
+            error_magnitude <= magnitude17(error_total);
+            window_settled  <= edge_total >= 17'd128 && (error_magnitude << 1) < edge_total;
+            centre_distance <= centre_error;
+            centre_far      <= magnitude(centre_distance) > 16'(ONE_STEP);
             count           <= count + 16'd1;
             timer           <= (timer == 16'hffff) ? timer : timer + 16'd1;
             phase_load      <= 1'b0;
@@ -308,14 +333,9 @@ module ormatch_sequencer (
                             direction_up <= 1'b1;
                             steps        <= '0;
                             // acquire the boundary at code 0, one move every second word
-                            if (count >= 16'd8 && count[0] && transitions_seen) begin
-                                if (error_sum > $signed({3'd0, transitions})) begin
-                                    boundary_step <= 1'b1;
-                                    boundary_up   <= 1'b1;
-                                end else if (error_sum < -$signed({3'd0, transitions})) begin
-                                    boundary_step <= 1'b1;
-                                    boundary_up   <= 1'b0;
-                                end
+                            if (count >= 16'd8 && count[0] && (word_up || word_down)) begin
+                                boundary_step <= 1'b1;
+                                boundary_up   <= word_up;
                             end
                             if (count == 16'(ACQUIRE_WORDS - 1)) begin
                                 part  <= SECOND;
@@ -328,12 +348,12 @@ module ormatch_sequencer (
                             if (count[3:0] == 4'd0) begin
                                 error_total <= '0;
                                 edge_total  <= '0;
-                            end else if (count[3:0] >= 4'd8) begin
+                            end else if (count[3:0] >= 4'd8 && count[3:0] != 4'(CODE_WORDS - 1)) begin
                                 error_total <= error_total + 17'(error_sum);
                                 edge_total  <= edge_total + 17'(transitions);
                             end
                             if (count[3:0] == 4'(CODE_WORDS - 1)) begin
-                                cal_edges <= cal_edges + edges;
+                                cal_edges <= cal_edges + edge_total;
                                 if (up || down) begin
                                     boundary_step <= 1'b1;
                                     boundary_up   <= up;
@@ -480,16 +500,19 @@ module ormatch_sequencer (
                             edge_total  <= '0;
                         end
                     end else if (part == SECOND) begin
-                        error_total <= error_total + 17'(error_sum);
-                        edge_total  <= edge_total + 17'(transitions);
-                        if (count == 16'(AVERAGE_WORDS - 1)) begin
+                        if (count < 16'(AVERAGE_WORDS)) begin
+                            error_total <= error_total + 17'(error_sum);
+                            edge_total  <= edge_total + 17'(transitions);
+                        end
+                        // decided two words after the window, from registers
+                        if (count == 16'(AVERAGE_WORDS + 1)) begin
                             count       <= '0;
                             error_total <= '0;
                             edge_total  <= '0;
-                            if (edges >= 17'd128 && (magnitude17(sum) << 1) < edges) begin
-                                if (!centred && magnitude(centre_error) > 16'(ONE_STEP)) begin
+                            if (window_settled) begin
+                                if (!centred && centre_far) begin
                                     ramp_request <= 1'b1;
-                                    ramp_amount  <= (centre_error + 16'sd512) & ~16'sd1023;
+                                    ramp_amount  <= (centre_distance + 16'sd512) & ~16'sd1023;
                                     centred      <= 1'b1;
                                     part         <= THIRD;
                                 end else begin

@@ -16,8 +16,7 @@ module ormatch_widen (
 
     logic        toggle;
     logic        toggle_seen;
-    logic [15:0] newer;
-    logic [31:0] pair;
+    logic [15:0] first;
 
     // word clock phase
     always_ff @(posedge clk_word or negedge rst_word_n) begin
@@ -25,17 +24,16 @@ module ormatch_widen (
         else             toggle <= ~toggle;
     end
 
-    // The pair is loaded on the clk_rt edge half a word after a clk_word edge,
-    // so clk_word samples it in the middle of its two-period window.
+    // The first word of a pair is held from the clk_rt edge half a word after
+    // a clk_word edge until the next such edge, so clk_word never samples it
+    // as it changes; the second is taken straight from the retimer.
     always_ff @(posedge clk_rt or negedge rst_rt_n) begin
         if (!rst_rt_n) begin
             toggle_seen <= 1'b0;
-            newer       <= '0;
-            pair        <= '0;
+            first       <= '0;
         end else begin
             toggle_seen <= toggle;
-            newer       <= word;
-            if (toggle_seen != toggle) pair <= {word, newer};
+            if (toggle_seen != toggle) first <= word;
         end
     end
 
@@ -44,7 +42,7 @@ module ormatch_widen (
             wide     <= '0;
             previous <= '0;
         end else begin
-            wide     <= pair;
+            wide     <= {word, first};
             previous <= wide[31:24];
         end
     end

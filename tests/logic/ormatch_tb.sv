@@ -9,7 +9,7 @@
 module ormatch_tb #(
     parameter int GAIN_NUMERATOR = 3,
     parameter int GAIN_SHIFT     = 5,
-    parameter int FORWARD_WORDS  = 3
+    parameter int FORWARD_WORDS  = 2
 ) (
     input  wire logic        clk_rt,
     input  wire logic        rst_n,

@@ -129,6 +129,21 @@ class WideMap:
         return first - 1, 8 + index
 
 
+def centring(driver):
+    """Distance (steps) of the phase from the range centre when LOCKED was entered."""
+    return driver.locked_phase_error
+
+
+def watch_centre(driver):
+    def hook(driver):
+        if driver.state == "LOCKED" and getattr(driver, "locked_phase_error", None) is None:
+            steps = driver.inner("sequencer.steps")
+            phase = driver.inner("loop.phase")
+            driver.locked_phase_error = abs(phase / 1024.0 - (1 + steps) / 2.0)
+    driver.locked_phase_error = None
+    driver.hooks.append(hook)
+
+
 async def reset_and_train(driver, ctrl=None, max_words=16000):
     await driver.start()
     if ctrl is not None:
@@ -143,6 +158,7 @@ async def reset_and_train(driver, ctrl=None, max_words=16000):
 @cocotb.test()
 async def training_to_locked(dut):
     driver = training.Driver(dut, link())
+    watch_centre(driver)
     state = await reset_and_train(driver)
     training.print_trace(driver.trace)
     require(state == "LOCKED", "training ended in %s" % state)
@@ -157,8 +173,10 @@ async def training_to_locked(dut):
            lock_us="%.1f" % (driver.words_to_locked * WORD_PS * 1e-6), ctle_code=ctle & 7,
            spreads="%06x" % (ctle >> 8), prbs_errors=errors, prbs_bits=bits, wrong_bits=wrong,
            compared_bits=compared, largest_update_ps="%.1f" % largest,
-           shortest_word_ns="%.2f" % ((WORD_PS - largest) / 1000))
+           shortest_word_ns="%.2f" % ((WORD_PS - largest) / 1000),
+           centre_error_ui="%.3f" % (centring(driver) / 4))
     require(driver.words_to_locked <= LOCK_BUDGET_WORDS, "LOCKED after %d words" % driver.words_to_locked)
+    require(centring(driver) <= 1.0, "LOCKED %.2f steps from the range centre" % centring(driver))
     require(status & 0x20, "STATUS does not show locked")
     require(bits >= 8000 and errors == 0, "PRBS7 %d errors in %d bits" % (errors, bits))
     require(wrong == 0, "%d received bits differ from those sent" % wrong)
@@ -195,16 +213,33 @@ async def idle_line_never_locks(dut):
     check_updates(driver)
 
 
-def uniform(width_ps):
-    def spread(code, rng, count):
-        return rng.uniform(-width_ps / 2, width_ps / 2, count)
-    return spread
+class ClosedFromSearch:
+    """Every code's crossings spread uniformly over 460 ps from the CTLE search on.
+
+    The calibration at code 4 needs crossings spread over less than about
+    400 ps, or the tails of one bit reach the next bit's window and it ends in
+    CAL_FAIL; this case tests the extent rule of the search, so the eye closes
+    once the table is made.
+    """
+
+    def __init__(self):
+        self.closed = False
+
+    def __call__(self, code, rng, count):
+        if not self.closed:
+            return np.zeros(count)
+        return rng.uniform(-230.0, 230.0, count)
 
 
 @cocotb.test()
 async def closed_eye_eye_fail(dut):
-    # every code's crossings spread over 460 ps, with all the transitions of PRBS7
-    driver = training.Driver(dut, link(spread=uniform(460.0)))
+    spread = ClosedFromSearch()
+    driver = training.Driver(dut, link(spread=spread))
+
+    def search(driver):
+        spread.closed = spread.closed or driver.state == "CTLE_SEARCH"
+
+    driver.hooks.append(search)
     state = await reset_and_train(driver, max_words=12000)
     ctle = await driver.read(CTLE)
     status = await driver.read(STATUS)
@@ -222,6 +257,7 @@ async def closed_eye_eye_fail(dut):
 @cocotb.test()
 async def dac_reversed_locks(dut):
     driver = training.Driver(dut, link(dac_reversed=True))
+    watch_centre(driver)
     state = await reset_and_train(driver)
     require(state == "LOCKED", "reversed DAC ended in %s" % state)
     await driver.wait_words(600)
@@ -229,7 +265,9 @@ async def dac_reversed_locks(dut):
     errors = await driver.read(PRBS_ERRORS)
     bits = await driver.read(PRBS_BITS)
     report("dac_reversed_locks", words_to_locked=driver.words_to_locked,
-           direction_up=(phase >> 10) & 1, prbs_errors=errors, prbs_bits=bits)
+           direction_up=(phase >> 10) & 1, prbs_errors=errors, prbs_bits=bits,
+           centre_error_ui="%.3f" % (centring(driver) / 4))
+    require(centring(driver) <= 1.0, "LOCKED %.2f steps from the range centre" % centring(driver))
     require(errors == 0 and bits >= 4000, "PRBS7 %d errors in %d bits" % (errors, bits))
     require((phase >> 10) & 1 == 0, "the calibration did not see the reversed direction")
     check_updates(driver)
@@ -313,6 +351,7 @@ async def data_removed_restarts(dut):
     report("data_removed_restarts", left_after_words=left_after, loss_of_signal=(status >> 10) & 1,
            final=final)
     require(left == "DLL_WAIT", "LOCKED kept with no data")
+    check_updates(driver)
     require((status >> 10) & 1, "STATUS does not show loss of signal")
     require(final == "CAL_FAIL", "the restart with no data ended in %s" % final)
 
@@ -322,14 +361,23 @@ async def data_removed_restarts(dut):
 # ------------------------------------------------------------------------------
 
 class RunInserter:
-    """PRBS7 with a run forced over the bits where the next slip wraps the boundary."""
+    """PRBS7 with a run forced over the bits where the next slip wraps the boundary.
+
+    The link makes its crossings some bits ahead of the samples, so a run
+    never starts before the last bit that the link has asked for.
+    """
 
     def __init__(self, length, alternate):
         self.length = length
         self.alternate = alternate
         self.start = None
+        self.asked = -1
+
+    def place(self, start):
+        self.start = max(start, self.asked + 1)
 
     def __call__(self, index):
+        self.asked = max(self.asked, index)
         if self.start is not None and self.start <= index < self.start + self.length:
             if self.alternate:
                 return ((index - self.start) // 7) % 2
@@ -342,7 +390,7 @@ def wrap_step(boundary, moving_up):
     return 4 - boundary if moving_up else boundary + 1
 
 
-async def slip_case(dut, name, end, drift, run_length, alternate):
+async def slip_case(dut, name, end, drift, run_length, alternate, early=False):
     bits = RunInserter(run_length, alternate)
     source = link(bits=bits)
     driver = training.Driver(dut, source)
@@ -356,26 +404,44 @@ async def slip_case(dut, name, end, drift, run_length, alternate):
     armed = {"word": None, "wrap_word": None, "covered": None, "run_bits": None, "end": None}
     wide_map = WideMap()
 
+    def place(driver, words_to_start, up_phase):
+        boundary = driver.inner("loop.boundary")
+        moving_up = up_phase == bool(driver.inner("sequencer.direction_up"))
+        step = wrap_step(boundary, moving_up)
+        # The boundary follows the ramp's half steps one forward path later;
+        # the last term is the bits between the newest sample and the picks
+        # of the word in the finder, found by a first run.
+        words_to_wrap = words_to_start + (step - 0.5) * 16 + training.FORWARD_WORDS + 2
+        sampled = len(source.sent_bits(None))
+        centre = sampled + int(8 * words_to_wrap) - 5
+        bits.place(centre - run_length // 2)
+        armed["word"] = driver.words
+        armed["run_bits"] = (bits.start, bits.start + run_length)
+
     def arm(driver):
         if wide_map.lag is None:
             wide_map.locate(driver)
-        if armed["word"] is None and driver.inner("loop.ramp_active"):
-            boundary = driver.inner("loop.boundary")
+        busy = driver.inner("loop.ramp_active")
+        if armed["word"] is None and early and not busy:
+            # ahead of the slip, from the drift towards its threshold, so that
+            # the run starts beyond the bits the link has already made
+            phase = driver.inner("loop.phase_reg")
+            phase = phase - (1 << 18) if phase & (1 << 17) else phase
+            rate = abs(drift) / 200.0 * 1024
+            if end == "low":
+                distance = phase - (1024 + 256)
+            else:
+                distance = driver.inner("sequencer.steps") * 1024 - 256 - phase
+            if 0 < distance < 12 * rate:
+                place(driver, distance / rate, end == "low")
+        if armed["word"] is None and busy:
             goal = driver.inner("loop.ramp_goal")
             goal = goal - (1 << 16) if goal & 0x8000 else goal
-            up_phase = goal > 0
-            armed["end"] = "low" if up_phase else "high"
-            moving_up = up_phase == bool(driver.inner("sequencer.direction_up"))
-            step = wrap_step(boundary, moving_up)
-            # The boundary follows the ramp's half steps one forward path
-            # later; the last term is the bits between the newest sample and
-            # the picks of the word in the finder, found by a first run.
-            words_to_wrap = (step - 0.5) * 16 + training.FORWARD_WORDS + 2
-            sampled = len(source.sent_bits(None))
-            centre = sampled + int(8 * words_to_wrap) - 14
-            bits.start = centre - run_length // 2
-            armed["word"] = driver.words
-            armed["run_bits"] = (bits.start, bits.start + run_length)
+            place(driver, 0, goal > 0)
+        if busy and armed["end"] is None:
+            goal = driver.inner("loop.ramp_goal")
+            goal = goal - (1 << 16) if goal & 0x8000 else goal
+            armed["end"] = "low" if goal > 0 else "high"
         if armed["word"] is not None and armed["wrap_word"] is None and \
                 (driver.inner("finder.skip_first") or driver.inner("finder.extra_first")):
             armed["wrap_word"] = driver.words
@@ -409,13 +475,14 @@ async def slip_case(dut, name, end, drift, run_length, alternate):
 
 
 @cocotb.test()
-async def slip_low_end_48_equal_bits(dut):
-    await slip_case(dut, "slip_low_end_48_equal_bits", "low", drift=4.0, run_length=48, alternate=False)
+async def slip_low_end_7_bit_runs(dut):
+    await slip_case(dut, "slip_low_end_7_bit_runs", "low", drift=4.0, run_length=112, alternate=True,
+                     early=True)
 
 
 @cocotb.test()
-async def slip_high_end_7_bit_runs(dut):
-    await slip_case(dut, "slip_high_end_7_bit_runs", "high", drift=-4.0, run_length=112, alternate=True)
+async def slip_high_end_48_equal_bits(dut):
+    await slip_case(dut, "slip_high_end_48_equal_bits", "high", drift=-4.0, run_length=48, alternate=False)
 
 
 # ------------------------------------------------------------------------------
@@ -463,6 +530,38 @@ async def bimodal_beats_broad(dut):
            spreads_100ps="/".join(str(value) for value in spreads))
     require(state == "LOCKED", "training ended in %s" % state)
     require(ctle & 7 == BIMODAL_CODE, "picked code %d, not the bimodal code" % (ctle & 7))
+
+
+TIGHT_CODE = 3
+LOOSE_CODE = 6
+
+
+def tight_and_loose(code, rng, count):
+    """Two codes whose crossings spread under one step, 20 and 45 ps rms; the rest 460 ps wide."""
+    if code == TIGHT_CODE:
+        return rng.normal(0.0, 20.0, count)
+    if code == LOOSE_CODE:
+        return rng.normal(0.0, 45.0, count)
+    return rng.uniform(-230.0, 230.0, count)
+
+
+@cocotb.test()
+async def tighter_of_two_codes(dut):
+    source = WordSource(rj_ps=10.0, latency_words=2, spread=lambda code, rng, count: np.zeros(count))
+    driver = training.Driver(dut, source)
+
+    def search(driver):
+        if driver.state == "CTLE_SEARCH":
+            source.spread = tight_and_loose
+
+    driver.hooks.append(search)
+    state = await reset_and_train(driver)
+    ctle = await driver.read(CTLE)
+    spreads = [(ctle >> (8 + 3 * code)) & 7 for code in range(8)]
+    report("tighter_of_two_codes", state=state, trained_code=ctle & 7,
+           spreads_100ps="/".join(str(value) for value in spreads))
+    require(state == "LOCKED", "training ended in %s" % state)
+    require(ctle & 7 == TIGHT_CODE, "picked code %d, not the tighter code" % (ctle & 7))
 
 
 # ------------------------------------------------------------------------------

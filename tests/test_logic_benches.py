@@ -1,0 +1,148 @@
+# ==============================================================================
+# test_logic_benches.py     logic and reset bench measurements
+# ==============================================================================
+
+import importlib.util
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+reset = load("reset_bench", ROOT / "benches" / "reset.py")
+logic = load("logic_bench", ROOT / "benches" / "logic.py")
+cases = load("logic_cases", ROOT / "tests" / "logic" / "test_logic.py")
+word_source = load("word_source", ROOT / "tests" / "logic" / "word_source.py")
+
+
+# ------------------------------------------------------------------------------
+# Reset bench result line
+# ------------------------------------------------------------------------------
+
+def test_reset_parse_counts_unknown_bits():
+    checks, mask, async_set = reset.parse("noise\nreset_tb checks 72 unknown 0010010 async_dll_rst 1\n")
+    assert (checks, len(mask), mask.count("1"), async_set) == (72, 7, 2, 1)
+
+
+def test_reset_parse_rejects_garbled_and_missing_lines():
+    with pytest.raises(reset.ResetError):
+        reset.parse("reset_tb checks 72 unknown 00x0 async_dll_rst 1")
+    with pytest.raises(reset.ResetError):
+        reset.parse("")
+    with pytest.raises(reset.ResetError):
+        reset.parse("reset_tb checks 0 unknown 0000 async_dll_rst 1")
+    two = "reset_tb checks 2 unknown 00 async_dll_rst 1\n" * 2
+    with pytest.raises(reset.ResetError):
+        reset.parse(two)
+
+
+# ------------------------------------------------------------------------------
+# Logic bench results
+# ------------------------------------------------------------------------------
+
+RESULTS = """<testsuites><testsuite name="all">
+<testcase classname="test_logic" name="first"/>
+<testcase classname="test_logic" name="second"><failure message="bad"/></testcase>
+<testcase classname="test_logic" name="third"><error message="crash"/></testcase>
+</testsuite></testsuites>"""
+
+
+def test_logic_results_split_passed_and_missed(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(RESULTS)
+    passed, missed = logic.read_results(path, ["first", "second", "third"])
+    assert passed == ["first"]
+    assert missed == ["second", "third"]
+
+
+def test_logic_results_fail_on_absent_case_or_file(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(RESULTS)
+    with pytest.raises(logic.LogicBenchError):
+        logic.read_results(path, ["first", "fourth"])
+    with pytest.raises(logic.LogicBenchError):
+        logic.read_results(tmp_path / "none.xml", ["first"])
+
+
+def test_case_names_only_cocotb_tests_in_order(tmp_path):
+    path = tmp_path / "cases.py"
+    path.write_text("import cocotb\n\n@cocotb.test()\nasync def late(dut):\n    pass\n\n"
+                    "async def helper(dut):\n    pass\n\n@cocotb.test\nasync def early(dut):\n    pass\n")
+    assert logic.case_names(path) == ["late", "early"]
+    assert len(logic.case_names()) >= 6
+
+
+# ------------------------------------------------------------------------------
+# Received bits against those sent
+# ------------------------------------------------------------------------------
+
+class FakeDriver:
+    def __init__(self, sent, received):
+        self.link = word_source.WordSource()
+        self.link.sent = list(sent)
+        self.rx_bits = list(received)
+
+
+PRBS = [int(bit) for bit in word_source.prbs7(127)] * 8
+
+
+def test_compare_bits_counts_a_flipped_bit():
+    received = PRBS[50:800]
+    received[300] ^= 1
+    assert cases.compare_bits(FakeDriver(PRBS, received)) == (1, 750)
+
+
+def test_compare_bits_sees_a_lost_bit():
+    received = PRBS[50:400] + PRBS[401:800]
+    wrong, _ = cases.compare_bits(FakeDriver(PRBS, received))
+    assert wrong > 100
+
+
+def test_compare_bits_fails_on_garbage():
+    rng = np.random.default_rng(3)
+    received = [int(bit) for bit in rng.integers(0, 2, 500)]
+    with pytest.raises(cases.CaseError):
+        cases.compare_bits(FakeDriver(PRBS, received))
+
+
+def test_wrap_step_of_a_slip():
+    assert [cases.wrap_step(b, True) for b in range(4)] == [4, 3, 2, 1]
+    assert [cases.wrap_step(b, False) for b in range(4)] == [1, 2, 3, 4]
+
+
+# ------------------------------------------------------------------------------
+# Direct word source
+# ------------------------------------------------------------------------------
+
+def test_word_source_prbs7_recurrence_and_period():
+    bits = word_source.prbs7(254)
+    assert bits[:127] == bits[127:]
+    assert all(bits[n] == bits[n - 6] ^ bits[n - 7] for n in range(7, 254))
+    assert sum(bits[:127]) == 64
+
+
+def test_word_source_margins_of_a_centred_and_a_late_sample():
+    source = word_source.WordSource(rj_ps=0.0, offset_ps=0.0)
+    source.sample_times = [[1200.0, 1350.0]]
+    assert source.margins(0, 0) == (400.0, 400.0, 400.0)
+    early, late, plain = source.margins(0, 1)
+    assert (early, late, plain) == (550.0, 250.0, 250.0)
+
+
+def test_word_source_delay_follows_the_dac_direction():
+    plain = word_source.WordSource(step_ps_per_code=25.0)
+    reversed_ = word_source.WordSource(step_ps_per_code=25.0, dac_reversed=True)
+    assert plain.delay_ps(10) - plain.delay_ps(9) == 25.0
+    assert reversed_.delay_ps(10) - reversed_.delay_ps(9) == -25.0
