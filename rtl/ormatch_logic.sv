@@ -92,6 +92,7 @@ module ormatch_logic #(
     logic [5:0]         table_code;
     logic [13:0]        phase;
     logic               ramp_busy;
+    logic               settled;
     logic               slip;
     logic               table_clear;
     logic               table_record;
@@ -103,10 +104,10 @@ module ormatch_logic #(
         .GAIN_NUMERATOR(GAIN_NUMERATOR), .GAIN_SHIFT(GAIN_SHIFT), .FORWARD_WORDS(FORWARD_WORDS)
     ) loop (
         .clk(clk_word), .rst_n(rst_word_n), .transitions, .error_sum, .direction_up, .use_table,
-        .code_target, .loop_run, .correct_enable, .slip_enable, .hold(phase_hold), .quarter,
+        .code_target, .loop_run, .correct_enable, .slip_enable, .hold(phase_hold),
         .phase_load, .phase_load_value, .ramp_request, .ramp_amount, .boundary_step,
         .boundary_up, .phase_min, .phase_max, .table_phase, .table_code, .phase_code,
-        .boundary, .skip_first, .extra_first, .boundary_moved, .phase, .ramp_busy, .slip);
+        .boundary, .skip_first, .extra_first, .boundary_moved, .phase, .ramp_busy, .settled, .slip);
 
     ormatch_dac_table dac_table (
         .clk(clk_word), .rst_n(rst_word_n), .clear(table_clear), .record(table_record),
@@ -151,7 +152,7 @@ module ormatch_logic #(
         .clk(clk_word), .rst_n(rst_word_n), .enable, .restart, .ctle_override,
         .ctle_override_code, .timeouts, .dll_lock(dll_lock_sync), .transitions, .error_sum,
         .offset_counts,
-        .phase_code, .table_code, .phase, .ramp_busy, .slip, .histogram_done, .histogram_total,
+        .phase_code, .settled, .phase, .ramp_busy, .slip, .histogram_done, .histogram_total,
         .histogram_extent, .histogram_variance, .state, .dll_rst(dll_rst_request), .ctle_code,
         .direction_up, .use_table, .code_target, .loop_run, .correct_enable, .slip_enable,
         .quarter, .phase_load, .phase_load_value, .ramp_request, .ramp_amount, .boundary_step,

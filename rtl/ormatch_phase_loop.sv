@@ -26,7 +26,6 @@ module ormatch_phase_loop #(
     input  wire logic               correct_enable,
     input  wire logic               slip_enable,
     input  wire logic               hold,
-    input  wire logic        [1:0]  quarter,
     input  wire logic               phase_load,
     input  wire logic        [13:0] phase_load_value,
     input  wire logic               ramp_request,
@@ -47,19 +46,59 @@ module ormatch_phase_loop #(
     output logic                    boundary_moved,
     output logic             [13:0] phase,
     output logic                    ramp_busy,
+    output logic                    settled,
     output logic                    slip
 );
 
     localparam int QUARTER = 256;
 
-    // K / n, scaled so that (error_sum * gain) >>> 4 is K times the mean error
-    // in Q10 sample steps; error_sum is in half samples.
-    function automatic logic [11:0] gain_of(input int count);
-        return (count == 0) ? 12'd0
-             : 12'((GAIN_NUMERATOR * 512 * 16 * 2 / (count * (1 << GAIN_SHIFT)) + 1) / 2);
+    // K / n is applied as two shifted copies of the error sum (in half
+    // samples), the nearest sum or difference of two powers of two to
+    // K 512 / n in Q10 steps with four more fraction bits; the largest error
+    // is 6 %, at nine transitions.
+    typedef struct packed {
+        logic [3:0] first;
+        logic [3:0] second;
+        logic       second_on;
+        logic       subtract;
+    } gain_t;
+
+    function automatic gain_t gain_of(input int count);
+        gain_t best;
+        int    target;
+        int    high;
+        int    error;
+        int    best_error;
+        best   = '0;
+        target = (GAIN_NUMERATOR * 512 * 16 * 2 / (count * (1 << GAIN_SHIFT)) + 1) / 2;
+        high   = 0;
+        for (int k = 0; k < 15; k++) if ((1 << k) <= target) high = k;
+        best.first = 4'(high);
+        best_error = target - (1 << high);
+        for (int k = 0; k < high; k++) begin
+            error = target - (1 << high) - (1 << k);
+            if (error < 0) error = -error;
+            if (error < best_error) begin
+                best_error     = error;
+                best.second    = 4'(k);
+                best.second_on = 1'b1;
+                best.subtract  = 1'b0;
+            end
+            error = (1 << (high + 1)) - (1 << k) - target;
+            if (error < 0) error = -error;
+            if (error < best_error) begin
+                best_error     = error;
+                best.first     = 4'(high + 1);
+                best.second    = 4'(k);
+                best.second_on = 1'b1;
+                best.subtract  = 1'b1;
+            end
+            best.first = best.subtract ? 4'(high + 1) : 4'(high);
+        end
+        return best;
     endfunction
 
-    logic [11:0] gain;
+    gain_t gain;
 
     always_comb begin
         gain = '0;
@@ -110,32 +149,41 @@ module ormatch_phase_loop #(
     // residual, taken one word late.
     // ------------------------------------------------------------------------
 
-    logic signed [18:0] mean_term;
+    logic signed [6:0]  toward;
+    logic signed [21:0] first_term;
+    logic signed [21:0] second_term;
     logic signed [17:0] residual_term;
-    logic signed [17:0] increment;
-    logic signed [17:0] total;
     logic signed [17:0] phase_reg;
     logic signed [17:0] phase_next;
+    logic               loop_on;
+    logic               below_min;
+    logic               above_max;
     logic               late_last;
     logic               early_last;
     logic               late;
     logic               early;
 
-    assign mean_term = 19'(error_sum) * $signed({7'd0, gain});
-    assign increment = (loop_run && !hold && !stale && transitions != 4'd0)
-                     ? (direction_up ? -18'(mean_term >>> 4) : 18'(mean_term >>> 4)) + residual_term
-                     : 18'sd0;
-    assign total     = phase_reg + increment + 18'(ramp_step);
+    // error towards the phase correction, then the two shifted copies
+    assign toward      = direction_up ? -error_sum : error_sum;
+    assign loop_on     = loop_run && !hold && !stale && transitions != 4'd0;
+    assign first_term  = loop_on ? (22'(toward) <<< gain.first) : 22'sd0;
+    assign second_term = !(loop_on && gain.second_on) ? 22'sd0
+                       : gain.subtract ? -(22'(toward) <<< gain.second) : (22'(toward) <<< gain.second);
+
+    // The range is enforced from the phase as registered, so a word's step
+    // may pass the end by up to a third of a step; the table extends its end
+    // steps over that.
+    assign below_min = phase_reg < $signed({4'd0, phase_min});
+    assign above_max = phase_reg > $signed({4'd0, phase_max});
 
     always_comb begin
-        phase_next = total;
-        if (total < $signed({4'd0, phase_min})) phase_next = $signed({4'd0, phase_min});
-        if (total > $signed({4'd0, phase_max})) phase_next = $signed({4'd0, phase_max});
+        if (below_min)      phase_next = $signed({4'd0, phase_min});
+        else if (above_max) phase_next = $signed({4'd0, phase_max});
+        else                phase_next = phase_reg + 18'(first_term >>> 4) + 18'(second_term >>> 4)
+                                       + (loop_on ? residual_term : 18'sd0) + 18'(ramp_step);
     end
 
-    // The query may pass the last step by up to three quarters; that step's
-    // span is zero, so the code stays at the last step.
-    assign table_phase = phase_reg[13:0] + {4'd0, quarter, 8'd0};
+    assign table_phase = phase_reg[13:0];
     assign phase       = phase_reg[13:0];
 
     // late or early by more than one sample in two words running
@@ -192,6 +240,7 @@ module ormatch_phase_loop #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase_code    <= '0;
+            settled       <= 1'b0;
             phase_reg     <= 18'sd1024;
             residual_term <= '0;
             ramp          <= '0;
@@ -207,6 +256,7 @@ module ormatch_phase_loop #(
             slip          <= 1'b0;
         end else begin
             phase_code    <= code_next;
+            settled       <= code_next == target;
             slip          <= 1'b0;
             residual_term <= 18'((32'(residual) * GAIN_NUMERATOR) >>> GAIN_SHIFT);
 
@@ -251,7 +301,7 @@ module ormatch_phase_loop #(
     end
 
     logic unused;
-    assign unused = ^{mean_term[18], phase_reg[17:14]};
+    assign unused = ^{phase_reg[17:14]};
 
 endmodule
 

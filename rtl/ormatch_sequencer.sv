@@ -24,7 +24,7 @@ module ormatch_sequencer (
     input  wire logic        [19:0] offset_counts,
     /* verilator lint_on UNUSEDSIGNAL */
     input  wire logic        [5:0]  phase_code,
-    input  wire logic        [5:0]  table_code,
+    input  wire logic               settled,
     input  wire logic        [13:0] phase,
     input  wire logic               ramp_busy,
     input  wire logic               slip,
@@ -120,6 +120,7 @@ module ormatch_sequencer (
     logic [4:0]         quiet;
     logic [5:0]         slip_settle;
     logic               centred;
+    logic [13:0]        settled_phase;
     logic               best_valid;
     logic [2:0]         best_code;
     logic [4:0]         best_extent;
@@ -246,6 +247,7 @@ module ormatch_sequencer (
             quiet            <= '0;
             slip_settle      <= '0;
             centred          <= 1'b0;
+            settled_phase    <= '0;
             best_valid       <= 1'b0;
             best_code        <= '0;
             best_extent      <= '0;
@@ -396,7 +398,7 @@ module ormatch_sequencer (
                         end
 
                         FOURTH: begin
-                            if (count >= 16'd8 && phase_code == table_code) begin
+                            if (count >= 16'd8 && settled) begin
                                 ramp_request <= 1'b1;
                                 ramp_amount  <= $signed({2'b0, centre}) - $signed({2'b0, steps, 10'd0});
                                 part         <= FIFTH;
@@ -427,6 +429,7 @@ module ormatch_sequencer (
                             loop_run       <= 1'b1;
                             correct_enable <= 1'b1;
                             quarter        <= '0;
+                            settled_phase  <= phase;
                             if (count == 16'(SETTLE_WORDS - 1)) begin
                                 histogram_clear <= 1'b1;
                                 part            <= SECOND;
@@ -434,11 +437,16 @@ module ormatch_sequencer (
                             end
                         end
 
+                        // the loop held, the phase moved a quarter step at a time
                         SECOND: begin
                             loop_run        <= 1'b0;
                             correct_enable  <= 1'b0;
                             quarter         <= count[8:7];
                             histogram_count <= count[6:0] >= 7'd8;
+                            if (count[6:0] == 7'd0) begin
+                                phase_load       <= 1'b1;
+                                phase_load_value <= settled_phase + {4'd0, count[8:7], 8'd0};
+                            end
                             if (count == 16'(HISTOGRAM_WORDS - 1)) begin
                                 part  <= THIRD;
                                 count <= '0;
@@ -447,6 +455,10 @@ module ormatch_sequencer (
 
                         THIRD: begin
                             quarter <= '0;
+                            if (count == 16'd0) begin
+                                phase_load       <= 1'b1;
+                                phase_load_value <= settled_phase;
+                            end
                             if (count == 16'd1) histogram_start <= 1'b1;
                             if (histogram_done) begin
                                 spreads[3*code_index[2:0] +: 3] <=
