@@ -37,12 +37,12 @@ module ormatch_histogram (
     // counts up to an offset are its distribution function at that offset;
     // the four interleave on the 50 ps grid, and their differences are the
     // histogram. The extent is read from the distribution functions on the
-    // way, then come the sums and the variance (n S2 - S1^2) / n^2 in bins
-    // squared, Q4, by shift and add.
+    // way, then come the sums and the variance S2 / n - (S1 / n)^2 in bins
+    // squared, Q4, by serial division and shift and add.
     // ------------------------------------------------------------------------
 
     typedef enum logic [2:0] {
-        IDLE, CONVERT, SUMS, MULTIPLY, DIVIDE, FINISH
+        IDLE, CONVERT, SUMS, DIVIDE, SQUARE, FINISH
     } step_t;
 
     step_t       step;
@@ -52,19 +52,18 @@ module ormatch_histogram (
     logic [4:0]  lowest;
     logic [4:0]  highest;
     logic        found;
-    logic [1:0]  product_index;
+    logic        second_pass;
     logic [4:0]  bit_index;
-    logic [39:0] multiplicand;
-    logic [21:0] multiplier;
-    logic [39:0] accumulator;
-    logic [39:0] n_s2;
-    logic [39:0] s1_s1;
-    logic [39:0] remainder;
-    logic [39:0] divisor;
-    logic [11:0] quotient;
+    logic [27:0] dividend;
+    logic [12:0] remainder;
+    logic [16:0] quotient;
+    logic [17:0] second_mean;
+    logic [8:0]  square_bits;
+    logic [17:0] square;
+    logic [17:0] square_addend;
+    logic [13:0] trial;
 
     logic [12:0] current;
-    logic [5:0]  operand_width;
     logic [12:0] below [4];
     logic [12:0] function_value;
     logic [12:0] function_last;
@@ -92,13 +91,8 @@ module ormatch_histogram (
     assign word_total = offset_counts[3:0] + offset_counts[7:4] + offset_counts[11:8]
                       + offset_counts[15:12] + offset_counts[19:16];
 
-    always_comb begin
-        case (product_index)
-            2'd0:    operand_width = 6'd13;
-            2'd1:    operand_width = 6'd17;
-            default: operand_width = 6'd13;
-        endcase
-    end
+    // one restoring division step: the next dividend bit into the remainder
+    assign trial = {remainder[12:0], dividend[27]};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -129,16 +123,15 @@ module ormatch_histogram (
             lowest        <= '0;
             highest       <= '0;
             found         <= 1'b0;
-            product_index <= '0;
+            second_pass   <= 1'b0;
             bit_index     <= '0;
-            multiplicand  <= '0;
-            multiplier    <= '0;
-            accumulator   <= '0;
-            n_s2          <= '0;
-            s1_s1         <= '0;
+            dividend      <= '0;
             remainder     <= '0;
-            divisor       <= '0;
             quotient      <= '0;
+            second_mean   <= '0;
+            square_bits   <= '0;
+            square        <= '0;
+            square_addend <= '0;
             extent        <= '0;
             variance      <= '0;
             done          <= 1'b0;
@@ -228,65 +221,62 @@ module ormatch_histogram (
                     if (index >= 5'd2 && index <= 5'(BINS + 1))
                         sum_second <= sum_second + second_product;
                     if (index == 5'(BINS + 2)) begin
-                        step          <= MULTIPLY;
-                        product_index <= 2'd0;
-                        bit_index     <= '0;
-                        multiplicand  <= 40'(sum_second);
-                        multiplier    <= 22'(counted);
-                        accumulator   <= '0;
+                        step        <= DIVIDE;
+                        second_pass <= 1'b0;
+                        bit_index   <= 5'd27;
+                        dividend    <= {sum_second[19:0], 8'd0};
+                        remainder   <= '0;
+                        quotient    <= '0;
                     end else begin
                         index <= index + 5'd1;
                     end
                 end
 
-                // n S2, then S1 S1, then n n
-                MULTIPLY: begin
-                    if (multiplier[0]) accumulator <= accumulator + multiplicand;
-                    multiplicand <= multiplicand << 1;
-                    multiplier   <= multiplier >> 1;
-                    if (6'(bit_index) == operand_width - 6'd1) begin
-                        bit_index <= '0;
-                        case (product_index)
-                            2'd0: begin
-                                n_s2          <= multiplier[0] ? accumulator + multiplicand : accumulator;
-                                product_index <= 2'd1;
-                                multiplicand  <= 40'(sum_first);
-                                multiplier    <= 22'(sum_first);
-                                accumulator   <= '0;
-                            end
-                            2'd1: begin
-                                s1_s1         <= multiplier[0] ? accumulator + multiplicand : accumulator;
-                                product_index <= 2'd2;
-                                multiplicand  <= 40'(counted);
-                                multiplier    <= 22'(counted);
-                                accumulator   <= '0;
-                            end
-                            default: begin
-                                divisor   <= (multiplier[0] ? accumulator + multiplicand : accumulator) << 11;
-                                remainder <= (n_s2 - s1_s1) << 4;
-                                quotient  <= '0;
-                                bit_index <= 5'd11;
-                                step      <= DIVIDE;
-                            end
-                        endcase
+                // S2 / n in Q8, then S1 / n in Q4, one bit a word, both within
+                // 14-bit subtractions
+                DIVIDE: begin
+                    dividend <= dividend << 1;
+                    if (counted != 13'd0 && trial >= {1'b0, counted}) begin
+                        remainder <= 13'(trial - {1'b0, counted});
+                        quotient  <= {quotient[15:0], 1'b1};
                     end else begin
-                        bit_index <= bit_index + 5'd1;
+                        remainder <= trial[12:0];
+                        quotient  <= {quotient[15:0], 1'b0};
+                    end
+                    if (bit_index != 5'd0) begin
+                        bit_index <= bit_index - 5'd1;
+                    end else if (!second_pass) begin
+                        second_mean <= counted != 13'd0 && trial >= {1'b0, counted}
+                                     ? {quotient[16:0], 1'b1} : {quotient[16:0], 1'b0};
+                        second_pass <= 1'b1;
+                        bit_index   <= 5'd27;
+                        dividend    <= {7'd0, sum_first[16:0], 4'd0};
+                        remainder   <= '0;
+                        quotient    <= '0;
+                    end else begin
+                        square_bits   <= (counted != 13'd0 && trial >= {1'b0, counted})
+                                       ? 9'({quotient[16:0], 1'b1}) : 9'({quotient[16:0], 1'b0});
+                        square_addend <= (counted != 13'd0 && trial >= {1'b0, counted})
+                                       ? 18'({quotient[16:0], 1'b1}) : 18'({quotient[16:0], 1'b0});
+                        square        <= '0;
+                        bit_index     <= 5'd8;
+                        step          <= SQUARE;
                     end
                 end
 
-                DIVIDE: begin
-                    if (remainder >= divisor) begin
-                        remainder <= remainder - divisor;
-                        quotient  <= quotient | (12'd1 << bit_index);
-                    end
-                    divisor <= divisor >> 1;
+                // mean squared in Q8 by shift and add
+                SQUARE: begin
+                    if (square_bits[0]) square <= square + square_addend;
+                    square_bits   <= square_bits >> 1;
+                    square_addend <= square_addend << 1;
                     if (bit_index == 5'd0) step <= FINISH;
                     else                   bit_index <= bit_index - 5'd1;
                 end
 
                 FINISH: begin
                     extent   <= (found && found_high && highest >= lowest) ? highest - lowest : 5'd31;
-                    variance <= (counted == 13'd0) ? 12'hfff : quotient;
+                    variance <= (counted == 13'd0) ? 12'hfff
+                              : (second_mean > square) ? 12'((second_mean - square) >> 4) : 12'd0;
                     done     <= 1'b1;
                     step     <= IDLE;
                 end

@@ -113,6 +113,7 @@ module ormatch_phase_loop #(
 
     logic signed [15:0] ramp;
     logic signed [15:0] ramp_goal;
+    logic signed [15:0] ramp_left;
     logic signed [15:0] ramp_delayed [FORWARD_WORDS + 1];
     logic               ramp_active;
     logic               stale;
@@ -132,14 +133,15 @@ module ormatch_phase_loop #(
     assign residual       = ramp_now - (16'(steps_now) <<< 10);
     assign ramp_busy      = ramp_active;
     assign boundary_moved = stale;
-    assign ramp_done      = ramp == ramp_goal && ramp_last == ramp_goal;
+    assign ramp_done      = ramp_left == 16'sd0 && ramp_last == ramp_goal;
 
+    // what is left of the ramp is kept, so the step needs no subtraction
     always_comb begin
         ramp_step = '0;
         if (ramp_active) begin
-            if (ramp_goal - ramp > 16'(RAMP_RATE))       ramp_step = 16'(RAMP_RATE);
-            else if (ramp - ramp_goal > 16'(RAMP_RATE))  ramp_step = -16'(RAMP_RATE);
-            else                                         ramp_step = ramp_goal - ramp;
+            if (ramp_left > 16'sd0 + 16'(RAMP_RATE))       ramp_step = 16'(RAMP_RATE);
+            else if (ramp_left < 16'sd0 - 16'(RAMP_RATE))  ramp_step = -16'(RAMP_RATE);
+            else                                         ramp_step = ramp_left;
         end
     end
 
@@ -245,6 +247,7 @@ module ormatch_phase_loop #(
             residual_term <= '0;
             ramp          <= '0;
             ramp_goal     <= '0;
+            ramp_left     <= '0;
             ramp_active   <= 1'b0;
             for (int i = 0; i <= FORWARD_WORDS; i++) ramp_delayed[i] <= '0;
             boundary      <= 2'd1;
@@ -268,19 +271,23 @@ module ormatch_phase_loop #(
             ramp_delayed[0] <= ramp;
             for (int i = 1; i <= FORWARD_WORDS; i++) ramp_delayed[i] <= ramp_delayed[i-1];
             if (ramp_active) begin
-                ramp <= ramp + ramp_step;
+                ramp      <= ramp + ramp_step;
+                ramp_left <= ramp_left - ramp_step;
                 // the ramp stays in the phase; only its record is cleared
                 if (ramp_done) begin
                     ramp        <= '0;
+                    ramp_left   <= '0;
                     ramp_goal   <= '0;
                     ramp_active <= 1'b0;
                     for (int i = 0; i <= FORWARD_WORDS; i++) ramp_delayed[i] <= '0;
                 end
             end else if (ramp_request && !hold) begin
                 ramp_goal   <= ramp_amount;
+                ramp_left   <= ramp_amount;
                 ramp_active <= 1'b1;
             end else if (slip_enable && !hold && (slip_low || slip_high)) begin
                 ramp_goal   <= slip_low ? 16'sd4096 : -16'sd4096;
+                ramp_left   <= slip_low ? 16'sd4096 : -16'sd4096;
                 ramp_active <= 1'b1;
                 slip        <= 1'b1;
             end

@@ -167,6 +167,8 @@ module ormatch_sequencer (
     logic [4:0] word_early;
     logic       up;
     logic       down;
+    logic       cal_up;
+    logic       cal_down;
     logic       word_up;
     logic       word_down;
 
@@ -253,11 +255,15 @@ module ormatch_sequencer (
             best_extent      <= '0;
             best_variance    <= '0;
             error_magnitude  <= '0;
+            cal_up           <= 1'b0;
+            cal_down         <= 1'b0;
             window_settled   <= 1'b0;
             centre_distance  <= '0;
             centre_far       <= 1'b0;
         end else begin
             error_magnitude <= magnitude17(error_total);
+            cal_up          <= up;
+            cal_down        <= down;
             window_settled  <= edge_total >= 17'd128 && (error_magnitude << 1) < edge_total;
             centre_distance <= centre_error;
             centre_far      <= magnitude(centre_distance) > 16'(ONE_STEP);
@@ -350,23 +356,23 @@ module ormatch_sequencer (
                             if (count[3:0] == 4'd0) begin
                                 error_total <= '0;
                                 edge_total  <= '0;
-                            end else if (count[3:0] >= 4'd8 && count[3:0] != 4'(CODE_WORDS - 1)) begin
+                            end else if (count[3:0] >= 4'd8 && count[3:0] <= 4'd13) begin
                                 error_total <= error_total + 17'(error_sum);
                                 edge_total  <= edge_total + 17'(transitions);
                             end
                             if (count[3:0] == 4'(CODE_WORDS - 1)) begin
                                 cal_edges <= cal_edges + edge_total;
-                                if (up || down) begin
+                                if (cal_up || cal_down) begin
                                     boundary_step <= 1'b1;
-                                    boundary_up   <= up;
+                                    boundary_up   <= cal_up;
                                     if (progress == 6'sd0) begin
-                                        direction_up <= up;
+                                        direction_up <= cal_up;
                                         progress     <= 6'sd1;
                                         table_record <= 1'b1;
                                         record_step  <= 4'd1;
                                         record_code  <= code_index;
                                         steps        <= 4'd1;
-                                    end else if (up == direction_up) begin
+                                    end else if (cal_up == direction_up) begin
                                         if (progress < 6'sd15) begin
                                             progress     <= progress + 6'sd1;
                                             table_record <= 1'b1;
