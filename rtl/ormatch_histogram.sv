@@ -64,6 +64,9 @@ module ormatch_histogram (
     logic [13:0] trial;
 
     logic [12:0] current;
+    logic [12:0] current_reg;
+    logic [1:0]  quarter_reg;
+    logic [4:0]  index_reg;
     logic [12:0] below [4];
     logic [12:0] function_value;
     logic [12:0] function_last;
@@ -103,6 +106,9 @@ module ormatch_histogram (
             density        <= '0;
             write_index    <= '0;
             function_index   <= '0;
+            current_reg      <= '0;
+            quarter_reg      <= '0;
+            index_reg        <= '0;
             function_quarter <= '0;
             found_high       <= 1'b0;
             for (int q = 0; q < 4; q++) begin
@@ -171,16 +177,21 @@ module ormatch_histogram (
                 // slightly different counts never widen it.
                 CONVERT: begin
                     if (index < 5'(BINS)) begin
-                        raw_total         <= raw_total + current;
-                        function_value    <= below[quarter_of] + current;
-                        below[quarter_of] <= below[quarter_of] + current;
-                        function_index    <= index;
-                        function_quarter  <= quarter_of;
+                        current_reg <= current;
+                        quarter_reg <= quarter_of;
+                        index_reg   <= index;
                     end
                     if (index >= 5'd1 && index <= 5'(BINS)) begin
+                        raw_total          <= raw_total + current_reg;
+                        function_value     <= below[quarter_reg] + current_reg;
+                        below[quarter_reg] <= below[quarter_reg] + current_reg;
+                        function_index     <= index_reg;
+                        function_quarter   <= quarter_reg;
+                    end
+                    if (index >= 5'd2 && index <= 5'(BINS + 1)) begin
                         density       <= (function_value > function_last) ? function_value - function_last : 13'd0;
                         function_last <= function_value;
-                        write_index   <= index - 5'd1;
+                        write_index   <= function_index;
                         if (!found && function_value != 13'd0 && function_value >= low_point[function_quarter]) begin
                             lowest <= function_index;
                             found  <= 1'b1;
@@ -191,11 +202,11 @@ module ormatch_histogram (
                             found_high <= 1'b1;
                         end
                     end
-                    if (index >= 5'd2 && index <= 5'(BINS + 1)) begin
+                    if (index >= 5'd3 && index <= 5'(BINS + 2)) begin
                         bin[write_index] <= density;
                         mass             <= mass + density;
                     end
-                    if (index == 5'(BINS + 2)) begin
+                    if (index == 5'(BINS + 3)) begin
                         step       <= SUMS;
                         index      <= '0;
                         total      <= raw_total;
@@ -210,17 +221,21 @@ module ormatch_histogram (
                 // moments: n, sum of i h, sum of i i h
                 SUMS: begin
                     if (index < 5'(BINS)) begin
-                        counted       <= counted + current;
-                        first_product <= 18'(current * index);
-                        product_bin   <= index;
+                        current_reg <= current;
+                        index_reg   <= index;
                     end
                     if (index >= 5'd1 && index <= 5'(BINS)) begin
+                        counted       <= counted + current_reg;
+                        first_product <= 18'(current_reg * index_reg);
+                        product_bin   <= index_reg;
+                    end
+                    if (index >= 5'd2 && index <= 5'(BINS + 1)) begin
                         sum_first      <= sum_first + 17'(first_product);
                         second_product <= 22'(first_product * product_bin);
                     end
-                    if (index >= 5'd2 && index <= 5'(BINS + 1))
+                    if (index >= 5'd3 && index <= 5'(BINS + 2))
                         sum_second <= sum_second + second_product;
-                    if (index == 5'(BINS + 2)) begin
+                    if (index == 5'(BINS + 3)) begin
                         step        <= DIVIDE;
                         second_pass <= 1'b0;
                         bit_index   <= 5'd27;

@@ -218,6 +218,7 @@ module ormatch_phase_loop #(
     logic [6:0] code_up;
     logic [6:0] code_down;
     logic [5:0] code_next;
+    logic [5:0] code_before;
 
     assign target    = hold ? phase_code : (use_table ? table_code : code_target);
     assign code_up   = {1'b0, phase_code} + 7'(CODE_LIMIT);
@@ -243,6 +244,7 @@ module ormatch_phase_loop #(
         if (!rst_n) begin
             phase_code    <= '0;
             settled       <= 1'b0;
+            code_before   <= '0;
             phase_reg     <= 18'sd1024;
             residual_term <= '0;
             ramp          <= '0;
@@ -259,7 +261,8 @@ module ormatch_phase_loop #(
             slip          <= 1'b0;
         end else begin
             phase_code    <= code_next;
-            settled       <= code_next == target;
+            code_before   <= phase_code;
+            settled       <= phase_code == code_before;
             slip          <= 1'b0;
             residual_term <= 18'((32'(residual) * GAIN_NUMERATOR) >>> GAIN_SHIFT);
 
