@@ -122,16 +122,17 @@ module ormatch_finder (
             bits_next  = {1'b0, slot_bit[8:1]};
             count_next = 4'd8;
         end
+        seen_next    = '0;
+        offset_total = '0;
+        for (int m = 0; m < SLOTS; m++) begin
+            seen_next    = seen_next + 4'(slot_seen[m]);
+            offset_total = offset_total + (slot_seen[m] ? 6'(slot_offset[m]) : 6'd0);
+        end
         for (int d = 0; d < 5; d++) begin
             offsets_next[4*d +: 4] = '0;
             for (int m = 0; m < SLOTS; m++)
                 offsets_next[4*d +: 4] = offsets_next[4*d +: 4] + 4'(slot_seen[m] && slot_offset[m] == 3'(d));
         end
-        seen_next    = offsets_next[3:0] + offsets_next[7:4] + offsets_next[11:8]
-                     + offsets_next[15:12] + offsets_next[19:16];
-        offset_total = 6'(offsets_next[7:4]) + 6'({offsets_next[11:8], 1'b0})
-                     + 6'(offsets_next[15:12]) + 6'({offsets_next[15:12], 1'b0})
-                     + 6'({offsets_next[19:16], 2'b0});
         sum_next = 7'($signed({1'b0, offset_total, 1'b0}) - 8'sd5 * $signed({4'd0, seen_next}));
     end
 
