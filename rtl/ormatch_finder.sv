@@ -1,5 +1,5 @@
 // ==============================================================================
-// ormatch_finder.sv         sample filter, transition finder, bit picker
+// ormatch_finder.sv         transition finder and bit picker
 // ==============================================================================
 
 `default_nettype none
@@ -7,11 +7,8 @@
 module ormatch_finder (
     input  wire logic              clk,
     input  wire logic              rst_n,
-    // Sample 31 reaches the finder as part of the next word's previous samples.
-    /* verilator lint_off UNUSEDSIGNAL */
-    input  wire logic       [31:0] wide,
-    /* verilator lint_on UNUSEDSIGNAL */
-    input  wire logic       [7:0]  previous,
+    input  wire logic       [37:0] filtered,
+    input  wire logic       [36:0] changes,
     input  wire logic       [1:0]  boundary,
     input  wire logic              skip_first,
     input  wire logic              extra_first,
@@ -25,21 +22,9 @@ module ormatch_finder (
 
     localparam int SLOTS = 9;
 
-    logic [38:0] raw;
-    logic [37:0] filtered;
-
-    assign raw = {wide[30:0], previous};
-
-    // isolated samples dropped
-    always_comb begin
-        filtered[0] = raw[0];
-        for (int i = 1; i < 38; i++)
-            filtered[i] = (raw[i-1] & raw[i]) | (raw[i] & raw[i+1]) | (raw[i-1] & raw[i+1]);
-    end
-
     // Slot m holds the bit whose boundary sample is 4 m + b. Slot 0 is used
     // only in the word after b wraps from 0 to 3, so its boundary is fixed at 3.
-    // A window holds samples B - 3 to B + 2: edge d is a transition first seen
+    // Change d of a window (B - 3 + d to B - 2 + d) is a transition first seen
     // at B - 2 + d, and the pick is B + 2.
     logic [SLOTS-1:0] slot_bit;
     logic [4:0]       slot_edges [SLOTS];
@@ -50,21 +35,19 @@ module ormatch_finder (
     for (genvar m = 0; m < SLOTS; m++) begin : slot
         localparam int FIXED = 3;
 
-        logic [5:0] window;
-        logic [4:0] edges;
-
         if (m == 0) begin : fixed
-            assign window = filtered[FIXED-3 +: 6];
+            assign slot_edges[m] = changes[FIXED-3 +: 5];
+            assign slot_bit[m]   = filtered[FIXED+2];
         end else begin : moving
-            assign window = (boundary == 2'd0) ? filtered[4*m-3 +: 6]
-                          : (boundary == 2'd1) ? filtered[4*m-2 +: 6]
-                          : (boundary == 2'd2) ? filtered[4*m-1 +: 6]
-                          :                      filtered[4*m   +: 6];
+            assign slot_edges[m] = (boundary == 2'd0) ? changes[4*m-3 +: 5]
+                                 : (boundary == 2'd1) ? changes[4*m-2 +: 5]
+                                 : (boundary == 2'd2) ? changes[4*m-1 +: 5]
+                                 :                      changes[4*m   +: 5];
+            assign slot_bit[m]   = (boundary == 2'd0) ? filtered[4*m+2]
+                                 : (boundary == 2'd1) ? filtered[4*m+3]
+                                 : (boundary == 2'd2) ? filtered[4*m+4]
+                                 :                      filtered[4*m+5];
         end
-
-        assign edges         = window[4:0] ^ window[5:1];
-        assign slot_bit[m]   = window[5];
-        assign slot_edges[m] = edges;
     end
 
     // Sample B + 2 of one bit is sample B - 2 of the next. A transition there

@@ -50,8 +50,8 @@ module ormatch_logic #(
     // Data path
     // ------------------------------------------------------------------------
 
-    logic [31:0]        wide;
-    logic [7:0]         previous;
+    logic [37:0]        filtered;
+    logic [36:0]        changes;
     logic [1:0]         boundary;
     logic               skip_first;
     logic               extra_first;
@@ -63,10 +63,10 @@ module ormatch_logic #(
     logic [19:0]        offset_counts;
 
     ormatch_widen widen (
-        .clk_rt, .clk_word, .rst_rt_n, .rst_word_n, .word, .wide, .previous);
+        .clk_rt, .clk_word, .rst_rt_n, .rst_word_n, .word, .filtered, .changes);
 
     ormatch_finder finder (
-        .clk(clk_word), .rst_n(rst_word_n), .wide, .previous, .boundary, .skip_first,
+        .clk(clk_word), .rst_n(rst_word_n), .filtered, .changes, .boundary, .skip_first,
         .extra_first, .boundary_moved, .bits, .bit_count, .transitions, .error_sum, .offset_counts);
 
     // ------------------------------------------------------------------------

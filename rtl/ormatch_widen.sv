@@ -1,5 +1,5 @@
 // ==============================================================================
-// ormatch_widen.sv          two retimed words into one wide word
+// ormatch_widen.sv          two retimed words, filtered, into one word
 // ==============================================================================
 
 `default_nettype none
@@ -10,8 +10,8 @@ module ormatch_widen (
     input  wire logic        rst_rt_n,
     input  wire logic        rst_word_n,
     input  wire logic [15:0] word,
-    output logic      [31:0] wide,
-    output logic      [7:0]  previous
+    output logic      [37:0] filtered,
+    output logic      [36:0] changes
 );
 
     logic        toggle;
@@ -37,13 +37,30 @@ module ormatch_widen (
         end
     end
 
+    // Samples 0 to 7 are the last eight of the previous word. An isolated
+    // sample is dropped, and the changes between filtered samples are taken
+    // here, before the register, to keep them out of the finder's cycle.
+    logic [7:0]  previous;
+    logic [38:0] raw;
+    logic [37:0] filtered_next;
+
+    assign raw = {word[14:0], first, previous};
+
+    always_comb begin
+        filtered_next[0] = raw[0];
+        for (int i = 1; i < 38; i++)
+            filtered_next[i] = (raw[i-1] & raw[i]) | (raw[i] & raw[i+1]) | (raw[i-1] & raw[i+1]);
+    end
+
     always_ff @(posedge clk_word or negedge rst_word_n) begin
         if (!rst_word_n) begin
-            wide     <= '0;
+            filtered <= '0;
+            changes  <= '0;
             previous <= '0;
         end else begin
-            wide     <= {word, first};
-            previous <= wide[31:24];
+            filtered <= filtered_next;
+            changes  <= filtered_next[36:0] ^ filtered_next[37:1];
+            previous <= word[15:8];
         end
     end
 

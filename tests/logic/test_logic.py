@@ -104,19 +104,22 @@ def compare_bits(driver, skip=0, probe=64):
 
 
 class WideMap:
-    """Link word of each sample of the finder's 40 samples, from the word values."""
+    """Link word of each sample of the finder's 40 samples, found from the filtered samples."""
 
     def __init__(self):
         self.lag = None
 
     def locate(self, driver):
-        wide = driver.inner("widen.wide")
+        filtered = driver.inner("widen.filtered")
         words = driver.link.words
         for lag in range(1, 10):
             if len(words) < lag + 1:
                 break
             j = len(words) - lag - 1
-            if words[j] | (words[j + 1] << 16) == wide:
+            pair = words[j] | (words[j + 1] << 16)
+            raw = [(pair >> i) & 1 for i in range(32)]
+            expected = [int(raw[i - 1] + raw[i] + raw[i + 1] >= 2) for i in range(1, 31)]
+            if expected == [(filtered >> (8 + i)) & 1 for i in range(1, 31)]:
                 self.lag = lag
                 return True
         return False
