@@ -40,21 +40,21 @@ module ormatch_dac_table (
         end
     end
 
-    // linear within a step, on the top five bits of the fraction
-    logic [3:0]  step;
-    logic [4:0]  fraction;
-    logic [10:0] product;
-    logic [6:0]  sum;
+    // linear within a step, on the top four bits of the fraction
+    logic [3:0] step;
+    logic [3:0] fraction;
+    logic [9:0] product;
+    logic [6:0] sum;
 
     assign step     = phase[13:10];
-    assign fraction = phase[9:5];
-    assign product  = span[step] * fraction + 11'd16;
-    assign sum      = {1'b0, step_code[step]} + {1'b0, product[10:5]};
+    assign fraction = phase[9:6];
+    assign product  = span[step] * fraction + 10'd8;
+    assign sum      = {1'b0, step_code[step]} + {1'b0, product[9:4]};
     assign code     = sum[6] ? 6'd63 : sum[5:0];
 
     // The last bits of the fraction and of the product are below one code.
     logic unused;
-    assign unused = ^{phase[4:0], product[4:0]};
+    assign unused = ^{phase[5:0], product[3:0]};
 
 endmodule
 

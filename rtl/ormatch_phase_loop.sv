@@ -234,17 +234,18 @@ module ormatch_phase_loop #(
     // Registers
     // ------------------------------------------------------------------------
 
+    // Both ends are judged a word late, from registers; the ramp's first
+    // word is then a word later, which the end's quarter step covers.
     logic slip_low;
     logic slip_high;
-
-    assign slip_low  = phase_reg < $signed({4'd0, phase_min}) + 18'(QUARTER);
-    assign slip_high = phase_reg > $signed({4'd0, phase_max}) - 18'(QUARTER);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase_code    <= '0;
             settled       <= 1'b0;
             code_before   <= '0;
+            slip_low      <= 1'b0;
+            slip_high     <= 1'b0;
             phase_reg     <= 18'sd1024;
             residual_term <= '0;
             ramp          <= '0;
@@ -261,6 +262,8 @@ module ormatch_phase_loop #(
             slip          <= 1'b0;
         end else begin
             phase_code    <= code_next;
+            slip_low      <= phase_reg < $signed({4'd0, phase_min}) + 18'(QUARTER);
+            slip_high     <= phase_reg > $signed({4'd0, phase_max}) - 18'(QUARTER);
             code_before   <= phase_code;
             settled       <= phase_code == code_before;
             slip          <= 1'b0;
@@ -288,7 +291,7 @@ module ormatch_phase_loop #(
                 ramp_goal   <= ramp_amount;
                 ramp_left   <= ramp_amount;
                 ramp_active <= 1'b1;
-            end else if (slip_enable && !hold && (slip_low || slip_high)) begin
+            end else if (slip_enable && !hold && !slip && (slip_low || slip_high)) begin
                 ramp_goal   <= slip_low ? 16'sd4096 : -16'sd4096;
                 ramp_left   <= slip_low ? 16'sd4096 : -16'sd4096;
                 ramp_active <= 1'b1;
