@@ -1,12 +1,7 @@
 # ==============================================================================
 # training.py               ormatch_logic trained around the link model
 # ==============================================================================
-"""Verilator build of the logic and its cocotb driver around a Link.
-
-train() builds the RTL once in a folder and runs it from rst_n to LOCKED (or
-a failure state) around model.link.Link. The driver class is shared with the
-logic bench in tests/logic.
-"""
+"""Verilator build of the logic, its cocotb driver around a Link, and train()."""
 
 import json
 import os

@@ -79,7 +79,7 @@ def test_logic_results_fail_on_absent_case_or_file(tmp_path):
 def test_case_names_only_cocotb_tests_in_order(tmp_path):
     path = tmp_path / "cases.py"
     path.write_text("import cocotb\n\n@cocotb.test()\nasync def late(dut):\n    pass\n\n"
-                    "async def helper(dut):\n    pass\n\n@cocotb.test\nasync def early(dut):\n    pass\n")
+                    "async def unmarked(dut):\n    pass\n\n@cocotb.test\nasync def early(dut):\n    pass\n")
     assert logic.case_names(path) == ["late", "early"]
     assert len(logic.case_names()) >= 6
 

@@ -1,11 +1,7 @@
 # ==============================================================================
 # test_logic.py             closed-loop cases of ormatch_logic
 # ==============================================================================
-"""Each case resets the logic, closes its loops around a link and checks itself.
-
-Cases print one line `case NAME: key = value ...`; benches/logic.py reads the
-pass or failure of each from cocotb's results.
-"""
+"""Closed-loop cases of ormatch_logic, each printing one line of figures."""
 
 import os
 import pathlib
