@@ -1,0 +1,216 @@
+# ==============================================================================
+# phase_decks.py            clock variable delay decks over DAC codes
+# ==============================================================================
+"""Settled delay of the clock variable delay, fed through bias_gen as in ormatch_rx."""
+
+import numpy as np
+
+from ormatch import ngspice
+
+PERIOD = 3.2e-9
+EDGE = 100e-12
+LAUNCH = 0.3e-9
+PROBE_STOP = 16e-9
+TAIL = 0.4e-9
+STOP_MARGIN = 1.1
+QUIET = 1e-9
+MAX_STEP = 20e-12
+IREF = 20e-6
+IREF_SHUNT = 1e6
+CONTROL_IMPEDANCE = 1e3
+BITS = 6
+EDGES = ("rise_p", "fall_p", "rise_n", "fall_n")
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+# Each code is solved from its own operating point and launches one clock
+# edge or pulse, so ictl and vbn are the DC solution of that code and no edge
+# of an earlier code is still in the line.
+CIRCUIT = """
+* supplies, reference and clock
+vdd   vdd  0 {vdd}
+vdut  vdut 0 {vdd}
+iiref vdd  iref dc %(iref)g
+riref iref 0 %(shunt)g
+xbias iref vbn_tail idac idll icp vdd 0 bias_gen
+xcp_load icp icp 0 0 sg13_lv_nmos w=4u l=6u ng=1 m=2
+
+vclk  clksrc 0 pulse(0 {vdd} %(launch)g %(edge)g %(edge)g %(width)g 1)
+rclk  clksrc clkin 50
+xbuf  clkin inp inn vdd 0 clkbuf
+
+* code lines from the logic, through its output impedance
+%(codes)s
+
+* device under test
+xdac d0 d1 d2 d3 d4 d5 idac ictl vdut 0 phase_dac
+xvdl inp inn c0p c0n ictl vdut 0 phase_delay
+
+* first clock cell under the DLL bias, as in the sampler
+vctl  vset 0 {vdd/2}
+rctl  vset vctl 10k
+xdll_bias vctl idll vbn vbp vdd 0 dll_bias
+xcell c0p c0n cmid c1p c1n vbn vbp vdd 0 clock_cell
+
+* next clock cell and flop clock input on each output
+xgp1 vdd c1p vdd vdd sg13_lv_pmos w=2.9u l=0.13u ng=1 m=1
+xgn1 0   c1p 0   0   sg13_lv_nmos w=1.8u l=0.13u ng=1 m=1
+xgp2 vdd c1n vdd vdd sg13_lv_pmos w=3.4u l=0.13u ng=1 m=1
+xgn2 0   c1n 0   0   sg13_lv_nmos w=2.1u l=0.13u ng=1 m=1
+
+* PFD reference input stage and its next gate
+xpr1 pfdb c0p  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+xnr1 pfdb c0p  0   0   sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xpr2 vdd  pfdb vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 m=1
+xnr2 0    pfdb 0   0   sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+
+* lock detector c0 input stages and their next gates
+xpl1 lockb c0p   vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=1 m=1
+xnl1 lockb c0p   0   0   sg13_lv_nmos w=1u   l=0.13u ng=1 m=1
+xpl2 vdd   lockb vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=1 m=1
+xnl2 0     lockb 0   0   sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
+"""
+
+
+def code_lines():
+    lines = []
+    for bit in range(BITS):
+        lines.append("vd%d sd%d 0 dc 0" % (bit, bit))
+        lines.append("rd%d sd%d d%d %g" % (bit, bit, bit, CONTROL_IMPEDANCE))
+    return "\n".join(lines)
+
+
+def circuit(width=PERIOD / 2 - EDGE):
+    return CIRCUIT % {"iref": IREF, "shunt": IREF_SHUNT, "launch": LAUNCH, "edge": EDGE,
+                      "width": width, "codes": code_lines()}
+
+
+# ------------------------------------------------------------------------------
+# Control block
+# ------------------------------------------------------------------------------
+
+MEASURES = {
+    "rise_p": ("v(inp)", "v(c0p)", "rise"),
+    "fall_p": ("v(inp)", "v(c0p)", "fall"),
+    "rise_n": ("v(inn)", "v(c0n)", "rise"),
+    "fall_n": ("v(inn)", "v(c0n)", "fall"),
+}
+
+
+def run_name(case, code, edge):
+    return "%s_%d_%d" % (edge, case, code)
+
+
+def control(vdd, points, edges, stop):
+    """One transient a point (iref scale, code): edge delays, supply charge and static current."""
+    half = vdd / 2
+    lines = [".control"]
+    for case, (scale, code) in enumerate(points):
+        lines.append("alter @iiref[dc] = %g" % (IREF * scale))
+        for bit in range(BITS):
+            lines.append("alter @vd%d[dc] = %g" % (bit, vdd * ((code >> bit) & 1)))
+        lines.append("tran 10p %g 0 %g" % (stop, MAX_STEP))
+        for edge in edges:
+            source, target, direction = MEASURES[edge]
+            # the n input falls when the p input rises, so every edge pairs its own direction
+            name = run_name(case, code, edge)
+            lines.append("meas tran %s trig %s val=%g %s=1 targ %s val=%g %s=1"
+                         % (name, source, half, direction, target, half, direction))
+            lines.append("echo \"%s = $&%s\"" % (name, name))
+        for name, measure in ((run_name(case, code, "charge"), "integ i(vdut) from=0 to=%g" % stop),
+                              (run_name(case, code, "static"), "avg i(vdut) from=%g to=%g" % (stop - QUIET, stop))):
+            lines.append("meas tran %s %s" % (name, measure))
+            lines.append("echo \"%s = $&%s\"" % (name, name))
+        lines.append("destroy all")
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def parse(log, points, edges):
+    """Edge delays (s), supply charge (C) and static current (A) by point; missing values raise."""
+    values = {}
+    for line in log.splitlines():
+        parts = line.split("=")
+        if len(parts) != 2:
+            continue
+        try:
+            values[parts[0].strip().lower()] = float(parts[1])
+        except ValueError:
+            continue
+    result = {}
+    for case, point in enumerate(points):
+        entry = {}
+        for edge in tuple(edges) + ("charge", "static"):
+            name = run_name(case, point[1], edge)
+            if name not in values:
+                raise ngspice.SimulationError("phase deck printed no %s" % name)
+            value = values[name]
+            if not np.isfinite(value) or (edge in MEASURES and value <= 0):
+                raise ngspice.SimulationError("phase deck gave %s = %g" % (name, value))
+            entry[edge] = value
+        result[point] = entry
+    return result
+
+
+def nodeset(bench, name):
+    """Node voltages of the operating point at code 0, as a .nodeset line."""
+    body = circuit() + "\n.control\nop\nprint all > %s.op\n.endc" % name
+    deck = bench.deck(name + "_op.sp", "clock variable delay operating point", body, levels=["clock_cell"])
+    ngspice.run(deck)
+    values = []
+    for line in (bench.folder / (name + ".op")).read_text().splitlines():
+        node, _, value = line.partition("=")
+        node = node.strip()
+        if not node or "#" in node or "(" in node or "[" in node:
+            continue
+        values.append("v(%s)=%s" % (node, value.strip()))
+    if not values:
+        raise ngspice.SimulationError("operating point of %s printed no node" % deck.name)
+    return ".nodeset " + " ".join(values)
+
+
+def run_points(bench, name, points, edges, stop, width, start):
+    # Every point starts from the code 0 solution, which takes its operating
+    # point from about 460 Newton iterations of gmin stepping down to about 40.
+    body = "\n".join([circuit(width), start, ".option noinit", control(bench.vdd, points, edges, stop)])
+    deck = bench.deck(name + ".sp", "clock variable delay over the DAC codes", body, levels=["clock_cell"])
+    return parse(ngspice.run(deck), points, edges)
+
+
+def sweep(bench, codes=range(64), scales=(1.0,), pulse_codes=(), name="phase_codes"):
+    """Edge delays (s) and supply (A) of every iref scale and code.
+
+    The end codes and pulse_codes launch a whole pulse and give all four edges
+    and the supply. The other codes launch one rising edge and give rise_p
+    and fall_n, over a run cut to the longest delay of the end codes.
+    """
+    codes = sorted(set(codes))
+    scales = list(scales)
+    if not codes or not scales:
+        raise ngspice.SimulationError("no code or iref scale to run")
+    start = nodeset(bench, name)
+
+    probe = sorted(set([codes[0], codes[-1]]) | (set(pulse_codes) & set(codes)))
+    points = [(scale, code) for scale in scales for code in probe]
+    result = run_points(bench, name + "_pulse", points, tuple(MEASURES), PROBE_STOP, PERIOD / 2 - EDGE, start)
+    for values in result.values():
+        values["supply"] = -(values["static"] + (values["charge"] - values["static"] * PROBE_STOP) / PERIOD)
+
+    longest = max(max(values["rise_p"], values["fall_n"]) for values in result.values())
+    stop = LAUNCH + STOP_MARGIN * longest + TAIL
+    rest = [(scale, code) for scale in scales for code in codes if code not in probe]
+    if rest:
+        result.update(run_points(bench, name + "_edge", rest, ("rise_p", "fall_n"), stop, 1.0, start))
+    return result
+
+
+def code_delays(bench, codes=range(64), iref_scale=1.0):
+    """Settled rising-edge delay (ps) of the p output at each DAC code."""
+    result = sweep(bench, codes, (iref_scale,))
+    return np.array([result[iref_scale, code]["rise_p"] * 1e12 for code in sorted(set(codes))])
