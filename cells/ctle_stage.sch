@@ -143,17 +143,17 @@ C {lab_pin.sym} 770 240 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {tail, same as MT1} 690 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=RS
 w=1u
-l=1.0u
+l=1.6u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=328.4}
+value=486}
 C {lab_pin.sym} 0 410 0 0 {name=l33 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 0 470 0 0 {name=l34 sig_type=std_logic lab=sn}
-T {degeneration, 330 ohm; sets the DC gain
-and the boost ceiling} -60 490 0 0 0.2 0.2 {}
+T {degeneration, 490 ohm; a boost ceiling that
+puts the flat code mid-bank at every corner} -60 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 440 0 0 {name=MSA0 l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 410 0 0 {name=l35 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 230 440 0 0 {name=l36 sig_type=std_logic lab=c0}
@@ -161,10 +161,10 @@ C {lab_pin.sym} 270 470 0 0 {name=l37 sig_type=std_logic lab=a0}
 C {lab_pin.sym} 270 440 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {bank switch, 1 x 32 um: both switches
 together are 16 % of the cap's reactance at 625 MHz} 190 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 440 0 0 {name=CB0 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 440 0 0 {name=CB0 model=cap_cmim w=15.05u l=15.05u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 410 0 0 {name=l39 sig_type=std_logic lab=a0}
 C {lab_pin.sym} 500 470 0 0 {name=l40 sig_type=std_logic lab=b0}
-T {bank cap, 1 x 0.50 pF} 440 490 0 0 0.2 0.2 {}
+T {bank cap, 1 x 0.34 pF} 440 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 440 0 0 {name=MSB0 l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 410 0 0 {name=l41 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 730 440 0 0 {name=l42 sig_type=std_logic lab=c0}
@@ -178,10 +178,10 @@ C {lab_pin.sym} 20 670 0 0 {name=l47 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 20 640 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {bank switch, 2 x 32 um: both switches
 together are 16 % of the cap's reactance at 625 MHz} -60 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 250 640 0 0 {name=CB1 model=cap_cmim w=18.26u l=18.26u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 250 640 0 0 {name=CB1 model=cap_cmim w=15.05u l=15.05u m=2 spiceprefix=X}
 C {lab_pin.sym} 250 610 0 0 {name=l49 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 250 670 0 0 {name=l50 sig_type=std_logic lab=b1}
-T {bank cap, 2 x 0.50 pF} 190 690 0 0 0.2 0.2 {}
+T {bank cap, 2 x 0.34 pF} 190 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 640 0 0 {name=MSB1 l=0.13u w=32u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 610 0 0 {name=l51 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 480 640 0 0 {name=l52 sig_type=std_logic lab=c1}
@@ -195,10 +195,10 @@ C {lab_pin.sym} 770 670 0 0 {name=l57 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 770 640 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {bank switch, 4 x 32 um: both switches
 together are 16 % of the cap's reactance at 625 MHz} 690 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 840 0 0 {name=CB2 model=cap_cmim w=18.26u l=18.26u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 840 0 0 {name=CB2 model=cap_cmim w=15.05u l=15.05u m=4 spiceprefix=X}
 C {lab_pin.sym} 0 810 0 0 {name=l59 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 0 870 0 0 {name=l60 sig_type=std_logic lab=b2}
-T {bank cap, 4 x 0.50 pF} -60 890 0 0 0.2 0.2 {}
+T {bank cap, 4 x 0.34 pF} -60 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 840 0 0 {name=MSB2 l=0.13u w=32u ng=4 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 810 0 0 {name=l61 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 230 840 0 0 {name=l62 sig_type=std_logic lab=c2}
