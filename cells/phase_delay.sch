@@ -90,10 +90,6 @@ C {lab_pin.sym} 380 1100 0 0 {name=l46 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 420 1130 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1100 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {bypass: finishes the ramp once the restore flips} 450 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1300 0 0 {name=C14 model=cap_cmim w=3.075u l=3.075u m=1 spiceprefix=X}
-C {lab_pin.sym} 200 1270 0 0 {name=l49 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 200 1330 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {ramp cap: sets the delay slope} 250 1290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 870 0 0 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 900 0 0 {name=l52 sig_type=std_logic lab=s1}
@@ -154,10 +150,6 @@ C {lab_pin.sym} 1980 1100 0 0 {name=l88 sig_type=std_logic lab=r2}
 C {lab_pin.sym} 2020 1130 0 0 {name=l89 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 1100 0 0 {name=l90 sig_type=std_logic lab=vss}
 T {bypass: finishes the ramp once the restore flips} 2050 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 1300 0 0 {name=C25 model=cap_cmim w=3.075u l=3.075u m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 1270 0 0 {name=l91 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1800 1330 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {ramp cap: sets the delay slope} 1850 1290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 900 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 870 0 0 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2380 900 0 0 {name=l94 sig_type=std_logic lab=s2}
@@ -218,10 +210,6 @@ C {lab_pin.sym} 3580 1100 0 0 {name=l130 sig_type=std_logic lab=r3}
 C {lab_pin.sym} 3620 1130 0 0 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3620 1100 0 0 {name=l132 sig_type=std_logic lab=vss}
 T {bypass: finishes the ramp once the restore flips} 3650 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 3400 1300 0 0 {name=C36 model=cap_cmim w=3.075u l=3.075u m=1 spiceprefix=X}
-C {lab_pin.sym} 3400 1270 0 0 {name=l133 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 3400 1330 0 0 {name=l134 sig_type=std_logic lab=vss}
-T {ramp cap: sets the delay slope} 3450 1290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 900 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 870 0 0 {name=l135 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3980 900 0 0 {name=l136 sig_type=std_logic lab=s3}
@@ -282,10 +270,6 @@ C {lab_pin.sym} 5180 1100 0 0 {name=l172 sig_type=std_logic lab=r4}
 C {lab_pin.sym} 5220 1130 0 0 {name=l173 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5220 1100 0 0 {name=l174 sig_type=std_logic lab=vss}
 T {bypass: finishes the ramp once the restore flips} 5250 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 5000 1300 0 0 {name=C47 model=cap_cmim w=3.075u l=3.075u m=1 spiceprefix=X}
-C {lab_pin.sym} 5000 1270 0 0 {name=l175 sig_type=std_logic lab=s4}
-C {lab_pin.sym} 5000 1330 0 0 {name=l176 sig_type=std_logic lab=vss}
-T {ramp cap: sets the delay slope} 5050 1290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5600 900 0 0 {name=M48 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5620 870 0 0 {name=l177 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5580 900 0 0 {name=l178 sig_type=std_logic lab=s4}
@@ -346,10 +330,6 @@ C {lab_pin.sym} 6780 1100 0 0 {name=l214 sig_type=std_logic lab=r5}
 C {lab_pin.sym} 6820 1130 0 0 {name=l215 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6820 1100 0 0 {name=l216 sig_type=std_logic lab=vss}
 T {bypass: finishes the ramp once the restore flips} 6850 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 6600 1300 0 0 {name=C58 model=cap_cmim w=3.075u l=3.075u m=1 spiceprefix=X}
-C {lab_pin.sym} 6600 1270 0 0 {name=l217 sig_type=std_logic lab=s5}
-C {lab_pin.sym} 6600 1330 0 0 {name=l218 sig_type=std_logic lab=vss}
-T {ramp cap: sets the delay slope} 6650 1290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7200 900 0 0 {name=M59 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7220 870 0 0 {name=l219 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 7180 900 0 0 {name=l220 sig_type=std_logic lab=s5}
@@ -410,10 +390,6 @@ C {lab_pin.sym} 8380 1100 0 0 {name=l256 sig_type=std_logic lab=r6}
 C {lab_pin.sym} 8420 1130 0 0 {name=l257 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 8420 1100 0 0 {name=l258 sig_type=std_logic lab=vss}
 T {bypass: finishes the ramp once the restore flips} 8450 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 8200 1300 0 0 {name=C69 model=cap_cmim w=3.075u l=3.075u m=1 spiceprefix=X}
-C {lab_pin.sym} 8200 1270 0 0 {name=l259 sig_type=std_logic lab=s6}
-C {lab_pin.sym} 8200 1330 0 0 {name=l260 sig_type=std_logic lab=vss}
-T {ramp cap: sets the delay slope} 8250 1290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 8800 900 0 0 {name=M70 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 8820 870 0 0 {name=l261 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 8780 900 0 0 {name=l262 sig_type=std_logic lab=s6}
@@ -474,10 +450,6 @@ C {lab_pin.sym} 9980 1100 0 0 {name=l298 sig_type=std_logic lab=r7}
 C {lab_pin.sym} 10020 1130 0 0 {name=l299 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 10020 1100 0 0 {name=l300 sig_type=std_logic lab=vss}
 T {bypass: finishes the ramp once the restore flips} 10050 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 9800 1300 0 0 {name=C80 model=cap_cmim w=3.075u l=3.075u m=1 spiceprefix=X}
-C {lab_pin.sym} 9800 1270 0 0 {name=l301 sig_type=std_logic lab=s7}
-C {lab_pin.sym} 9800 1330 0 0 {name=l302 sig_type=std_logic lab=vss}
-T {ramp cap: sets the delay slope} 9850 1290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 10400 900 0 0 {name=M81 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 10420 870 0 0 {name=l303 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 10380 900 0 0 {name=l304 sig_type=std_logic lab=s7}
@@ -571,3 +543,115 @@ C {devices/capa.sym} 2800 2100 0 0 {name=C91 value=5f m=1}
 C {lab_pin.sym} 2800 2070 0 0 {name=l361 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2800 2130 0 0 {name=l362 sig_type=std_logic lab=vss}
 T {wire estimate: c0 route to the first clock cell, PFD and lock detector} 2850 2090 0 0 0.15 0.15 {}
+C {devices/capa.sym} 400 1500 0 0 {name=CW1 value=1.5f m=1}
+C {lab_pin.sym} 400 1470 0 0 {name=l363 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 400 1530 0 0 {name=l364 sig_type=std_logic lab=vss}
+T {wire estimate: ramp node, switches to restore inverter} 450 1490 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2000 1500 0 0 {name=CW2 value=1.5f m=1}
+C {lab_pin.sym} 2000 1470 0 0 {name=l365 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 2000 1530 0 0 {name=l366 sig_type=std_logic lab=vss}
+T {wire estimate: ramp node, switches to restore inverter} 2050 1490 0 0 0.15 0.15 {}
+C {devices/capa.sym} 3600 1500 0 0 {name=CW3 value=1.5f m=1}
+C {lab_pin.sym} 3600 1470 0 0 {name=l367 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 3600 1530 0 0 {name=l368 sig_type=std_logic lab=vss}
+T {wire estimate: ramp node, switches to restore inverter} 3650 1490 0 0 0.15 0.15 {}
+C {devices/capa.sym} 5200 1500 0 0 {name=CW4 value=1.5f m=1}
+C {lab_pin.sym} 5200 1470 0 0 {name=l369 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 5200 1530 0 0 {name=l370 sig_type=std_logic lab=vss}
+T {wire estimate: ramp node, switches to restore inverter} 5250 1490 0 0 0.15 0.15 {}
+C {devices/capa.sym} 6800 1500 0 0 {name=CW5 value=1.5f m=1}
+C {lab_pin.sym} 6800 1470 0 0 {name=l371 sig_type=std_logic lab=s5}
+C {lab_pin.sym} 6800 1530 0 0 {name=l372 sig_type=std_logic lab=vss}
+T {wire estimate: ramp node, switches to restore inverter} 6850 1490 0 0 0.15 0.15 {}
+C {devices/capa.sym} 8400 1500 0 0 {name=CW6 value=1.5f m=1}
+C {lab_pin.sym} 8400 1470 0 0 {name=l373 sig_type=std_logic lab=s6}
+C {lab_pin.sym} 8400 1530 0 0 {name=l374 sig_type=std_logic lab=vss}
+T {wire estimate: ramp node, switches to restore inverter} 8450 1490 0 0 0.15 0.15 {}
+C {devices/capa.sym} 10000 1500 0 0 {name=CW7 value=1.5f m=1}
+C {lab_pin.sym} 10000 1470 0 0 {name=l375 sig_type=std_logic lab=s7}
+C {lab_pin.sym} 10000 1530 0 0 {name=l376 sig_type=std_logic lab=vss}
+T {wire estimate: ramp node, switches to restore inverter} 10050 1490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1300 0 0 {name=MC1N l=0.86u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1270 0 0 {name=l377 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 180 1300 0 0 {name=l378 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 1330 0 0 {name=l379 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 220 1300 0 0 {name=l380 sig_type=std_logic lab=vss}
+T {ramp load, low half: gate capacitance tracks the starving devices over corners} 250 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1300 0 0 {name=MC1P l=0.86u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1270 0 0 {name=l381 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 380 1300 0 0 {name=l382 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 1330 0 0 {name=l383 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 420 1300 0 0 {name=l384 sig_type=std_logic lab=vdd}
+T {ramp load, high half: same gate area, so rising and falling ramps match} 450 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1300 0 0 {name=MC2N l=0.86u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1270 0 0 {name=l385 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1780 1300 0 0 {name=l386 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 1330 0 0 {name=l387 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1820 1300 0 0 {name=l388 sig_type=std_logic lab=vss}
+T {ramp load, low half: gate capacitance tracks the starving devices over corners} 1850 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1300 0 0 {name=MC2P l=0.86u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1270 0 0 {name=l389 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1980 1300 0 0 {name=l390 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 1330 0 0 {name=l391 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 2020 1300 0 0 {name=l392 sig_type=std_logic lab=vdd}
+T {ramp load, high half: same gate area, so rising and falling ramps match} 2050 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 1300 0 0 {name=MC3N l=0.86u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3420 1270 0 0 {name=l393 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 3380 1300 0 0 {name=l394 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3420 1330 0 0 {name=l395 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 3420 1300 0 0 {name=l396 sig_type=std_logic lab=vss}
+T {ramp load, low half: gate capacitance tracks the starving devices over corners} 3450 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1300 0 0 {name=MC3P l=0.86u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 1270 0 0 {name=l397 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 3580 1300 0 0 {name=l398 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3620 1330 0 0 {name=l399 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 3620 1300 0 0 {name=l400 sig_type=std_logic lab=vdd}
+T {ramp load, high half: same gate area, so rising and falling ramps match} 3650 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 1300 0 0 {name=MC4N l=0.86u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5020 1270 0 0 {name=l401 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 4980 1300 0 0 {name=l402 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5020 1330 0 0 {name=l403 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 5020 1300 0 0 {name=l404 sig_type=std_logic lab=vss}
+T {ramp load, low half: gate capacitance tracks the starving devices over corners} 5050 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5200 1300 0 0 {name=MC4P l=0.86u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5220 1270 0 0 {name=l405 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 5180 1300 0 0 {name=l406 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5220 1330 0 0 {name=l407 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 5220 1300 0 0 {name=l408 sig_type=std_logic lab=vdd}
+T {ramp load, high half: same gate area, so rising and falling ramps match} 5250 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6600 1300 0 0 {name=MC5N l=0.86u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6620 1270 0 0 {name=l409 sig_type=std_logic lab=s5}
+C {lab_pin.sym} 6580 1300 0 0 {name=l410 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6620 1330 0 0 {name=l411 sig_type=std_logic lab=s5}
+C {lab_pin.sym} 6620 1300 0 0 {name=l412 sig_type=std_logic lab=vss}
+T {ramp load, low half: gate capacitance tracks the starving devices over corners} 6650 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6800 1300 0 0 {name=MC5P l=0.86u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6820 1270 0 0 {name=l413 sig_type=std_logic lab=s5}
+C {lab_pin.sym} 6780 1300 0 0 {name=l414 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6820 1330 0 0 {name=l415 sig_type=std_logic lab=s5}
+C {lab_pin.sym} 6820 1300 0 0 {name=l416 sig_type=std_logic lab=vdd}
+T {ramp load, high half: same gate area, so rising and falling ramps match} 6850 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8200 1300 0 0 {name=MC6N l=0.86u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 8220 1270 0 0 {name=l417 sig_type=std_logic lab=s6}
+C {lab_pin.sym} 8180 1300 0 0 {name=l418 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 8220 1330 0 0 {name=l419 sig_type=std_logic lab=s6}
+C {lab_pin.sym} 8220 1300 0 0 {name=l420 sig_type=std_logic lab=vss}
+T {ramp load, low half: gate capacitance tracks the starving devices over corners} 8250 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8400 1300 0 0 {name=MC6P l=0.86u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 8420 1270 0 0 {name=l421 sig_type=std_logic lab=s6}
+C {lab_pin.sym} 8380 1300 0 0 {name=l422 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 8420 1330 0 0 {name=l423 sig_type=std_logic lab=s6}
+C {lab_pin.sym} 8420 1300 0 0 {name=l424 sig_type=std_logic lab=vdd}
+T {ramp load, high half: same gate area, so rising and falling ramps match} 8450 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9800 1300 0 0 {name=MC7N l=0.86u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 9820 1270 0 0 {name=l425 sig_type=std_logic lab=s7}
+C {lab_pin.sym} 9780 1300 0 0 {name=l426 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 9820 1330 0 0 {name=l427 sig_type=std_logic lab=s7}
+C {lab_pin.sym} 9820 1300 0 0 {name=l428 sig_type=std_logic lab=vss}
+T {ramp load, low half: gate capacitance tracks the starving devices over corners} 9850 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10000 1300 0 0 {name=MC7P l=0.86u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 10020 1270 0 0 {name=l429 sig_type=std_logic lab=s7}
+C {lab_pin.sym} 9980 1300 0 0 {name=l430 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 10020 1330 0 0 {name=l431 sig_type=std_logic lab=s7}
+C {lab_pin.sym} 10020 1300 0 0 {name=l432 sig_type=std_logic lab=vdd}
+T {ramp load, high half: same gate area, so rising and falling ramps match} 10050 1290 0 0 0.15 0.15 {}

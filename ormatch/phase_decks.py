@@ -4,6 +4,7 @@
 """Settled delay of the clock variable delay, fed through bias_gen as in ormatch_rx."""
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 from ormatch import ngspice
 
@@ -11,8 +12,6 @@ PERIOD = 3.2e-9
 EDGE = 100e-12
 LAUNCH = 0.3e-9
 PROBE_STOP = 16e-9
-TAIL = 0.4e-9
-STOP_MARGIN = 1.1
 QUIET = 1e-9
 MAX_STEP = 20e-12
 IREF = 20e-6
@@ -26,12 +25,13 @@ EDGES = ("rise_p", "fall_p", "rise_n", "fall_n")
 # ------------------------------------------------------------------------------
 
 # Each code is solved from its own operating point and launches one clock
-# edge or pulse, so ictl and vbn are the DC solution of that code and no edge
-# of an earlier code is still in the line.
+# pulse, so ictl and vbn are the DC solution of that code and no edge of an
+# earlier code is still in the line.
 CIRCUIT = """
 * supplies, reference and clock
 vdd   vdd  0 {vdd}
 vdut  vdut 0 {vdd}
+vdacs vdacs 0 {vdd}
 iiref vdd  iref dc %(iref)g
 riref iref 0 %(shunt)g
 xbias iref vbn_tail idac idll icp vdd 0 bias_gen
@@ -45,7 +45,7 @@ xbuf  clkin inp inn vdd 0 clkbuf
 %(codes)s
 
 * device under test
-xdac d0 d1 d2 d3 d4 d5 idac ictl vdut 0 phase_dac
+xdac d0 d1 d2 d3 d4 d5 idac ictl vdacs 0 phase_dac
 xvdl inp inn c0p c0n ictl vdut 0 phase_delay
 
 * first clock cell under the DLL bias, as in the sampler
@@ -82,20 +82,25 @@ def code_lines():
     return "\n".join(lines)
 
 
-def circuit(width=PERIOD / 2 - EDGE):
+def circuit():
     return CIRCUIT % {"iref": IREF, "shunt": IREF_SHUNT, "launch": LAUNCH, "edge": EDGE,
-                      "width": width, "codes": code_lines()}
+                      "width": PERIOD / 2 - EDGE, "codes": code_lines()}
 
 
 # ------------------------------------------------------------------------------
 # Control block
 # ------------------------------------------------------------------------------
 
+# name: trigger, target, direction of both; the n input falls when the p
+# input rises, so every edge pairs its own direction. high_p and low_n are
+# the output pulse itself.
 MEASURES = {
-    "rise_p": ("v(inp)", "v(c0p)", "rise"),
-    "fall_p": ("v(inp)", "v(c0p)", "fall"),
-    "rise_n": ("v(inn)", "v(c0n)", "rise"),
-    "fall_n": ("v(inn)", "v(c0n)", "fall"),
+    "rise_p": ("v(inp)", "v(c0p)", "rise", "rise"),
+    "fall_p": ("v(inp)", "v(c0p)", "fall", "fall"),
+    "rise_n": ("v(inn)", "v(c0n)", "rise", "rise"),
+    "fall_n": ("v(inn)", "v(c0n)", "fall", "fall"),
+    "high_p": ("v(c0p)", "v(c0p)", "rise", "fall"),
+    "low_n":  ("v(c0n)", "v(c0n)", "fall", "rise"),
 }
 
 
@@ -104,7 +109,7 @@ def run_name(case, code, edge):
 
 
 def control(vdd, points, edges, stop):
-    """One transient a point (iref scale, code): edge delays, supply charge and static current."""
+    """One transient a point (iref scale, code): edge delays, supply charge and idle current."""
     half = vdd / 2
     lines = [".control"]
     for case, (scale, code) in enumerate(points):
@@ -113,14 +118,14 @@ def control(vdd, points, edges, stop):
             lines.append("alter @vd%d[dc] = %g" % (bit, vdd * ((code >> bit) & 1)))
         lines.append("tran 10p %g 0 %g" % (stop, MAX_STEP))
         for edge in edges:
-            source, target, direction = MEASURES[edge]
-            # the n input falls when the p input rises, so every edge pairs its own direction
+            source, target, trig, targ = MEASURES[edge]
             name = run_name(case, code, edge)
             lines.append("meas tran %s trig %s val=%g %s=1 targ %s val=%g %s=1"
-                         % (name, source, half, direction, target, half, direction))
+                         % (name, source, half, trig, target, half, targ))
             lines.append("echo \"%s = $&%s\"" % (name, name))
         for name, measure in ((run_name(case, code, "charge"), "integ i(vdut) from=0 to=%g" % stop),
-                              (run_name(case, code, "static"), "avg i(vdut) from=%g to=%g" % (stop - QUIET, stop))):
+                              (run_name(case, code, "idle"), "avg i(vdut) from=%g to=%g" % (stop - QUIET, stop)),
+                              (run_name(case, code, "dac"), "avg i(vdacs) from=%g to=%g" % (stop - QUIET, stop))):
             lines.append("meas tran %s %s" % (name, measure))
             lines.append("echo \"%s = $&%s\"" % (name, name))
         lines.append("destroy all")
@@ -132,8 +137,8 @@ def control(vdd, points, edges, stop):
 # Runs
 # ------------------------------------------------------------------------------
 
-def parse(log, points, edges):
-    """Edge delays (s), supply charge (C) and static current (A) by point; missing values raise."""
+def parse(log, points, names):
+    """Printed values by point and name; a missing or non-finite value raises."""
     values = {}
     for line in log.splitlines():
         parts = line.split("=")
@@ -146,7 +151,7 @@ def parse(log, points, edges):
     result = {}
     for case, point in enumerate(points):
         entry = {}
-        for edge in tuple(edges) + ("charge", "static"):
+        for edge in names:
             name = run_name(case, point[1], edge)
             if name not in values:
                 raise ngspice.SimulationError("phase deck printed no %s" % name)
@@ -175,38 +180,83 @@ def nodeset(bench, name):
     return ".nodeset " + " ".join(values)
 
 
-def run_points(bench, name, points, edges, stop, width, start):
+def run_points(bench, name, points, edges, stop, start):
     # Every point starts from the code 0 solution, which takes its operating
     # point from about 460 Newton iterations of gmin stepping down to about 40.
-    body = "\n".join([circuit(width), start, ".option noinit", control(bench.vdd, points, edges, stop)])
+    body = "\n".join([circuit(), start, ".option noinit", control(bench.vdd, points, edges, stop)])
     deck = bench.deck(name + ".sp", "clock variable delay over the DAC codes", body, levels=["clock_cell"])
-    return parse(ngspice.run(deck), points, edges)
+    return parse(ngspice.run(deck), points, tuple(edges) + ("charge", "idle", "dac"))
 
 
-def sweep(bench, codes=range(64), scales=(1.0,), pulse_codes=(), name="phase_codes"):
-    """Edge delays (s) and supply (A) of every iref scale and code.
+def static_currents(bench, name, points, start):
+    """Static supply current (A) of the variable delay at every point."""
+    lines = [".control"]
+    for case, (scale, code) in enumerate(points):
+        lines.append("alter @iiref[dc] = %g" % (IREF * scale))
+        for bit in range(BITS):
+            lines.append("alter @vd%d[dc] = %g" % (bit, bench.vdd * ((code >> bit) & 1)))
+        lines.append("op")
+        lines.append("let %s = -i(vdut)" % run_name(case, code, "static"))
+        lines.append("echo \"%s = $&%s\"" % (run_name(case, code, "static"), run_name(case, code, "static")))
+        lines.append("destroy all")
+    lines.append(".endc")
+    body = "\n".join([circuit(), start, "\n".join(lines)])
+    deck = bench.deck(name + ".sp", "clock variable delay static current over the DAC codes", body,
+                      levels=["clock_cell"])
+    return {point: values["static"] for point, values in parse(ngspice.run(deck), points, ("static",)).items()}
 
-    The end codes and pulse_codes launch a whole pulse and give all four edges
-    and the supply. The other codes launch one rising edge and give rise_p
-    and fall_n, over a run cut to the longest delay of the end codes.
+
+def anchors(codes, scales):
+    """Transient points at each scale: every eighth code, the ends and the first two steps."""
+    chosen = set(codes[:3]) | {codes[-1]} | {code for code in codes if code % 8 == 0}
+    return [(scale, code) for scale in scales for code in sorted(chosen)]
+
+
+def sweep(bench, codes=range(64), scales=(1.0,), name="phase_codes"):
+    """Settled edge delays (s) and static supply current (A) of every iref scale and code.
+
+    The delay of the line depends on the DAC only through the current into
+    ictl, and the static supply current of the line (the DAC has its own
+    supply) is twice that current. Every point is solved at DC, a transient
+    of one clock pulse is run at the anchor points, and the delays of the
+    other codes are interpolated between the anchors of the same scale
+    against the inverse static current, in which the delay of a
+    current-starved line is close to linear.
     """
     codes = sorted(set(codes))
-    scales = list(scales)
+    scales = sorted(set(scales))
     if not codes or not scales:
         raise ngspice.SimulationError("no code or iref scale to run")
     start = nodeset(bench, name)
+    points = [(scale, code) for scale in scales for code in codes]
+    static = static_currents(bench, name + "_dc", points, start)
+    chosen = anchors(codes, scales)
+    measured = run_points(bench, name + "_tran", chosen, tuple(MEASURES), PROBE_STOP, start)
 
-    probe = sorted(set([codes[0], codes[-1]]) | (set(pulse_codes) & set(codes)))
-    points = [(scale, code) for scale in scales for code in probe]
-    result = run_points(bench, name + "_pulse", points, tuple(MEASURES), PROBE_STOP, PERIOD / 2 - EDGE, start)
-    for values in result.values():
-        values["supply"] = -(values["static"] + (values["charge"] - values["static"] * PROBE_STOP) / PERIOD)
-
-    longest = max(max(values["rise_p"], values["fall_n"]) for values in result.values())
-    stop = LAUNCH + STOP_MARGIN * longest + TAIL
-    rest = [(scale, code) for scale in scales for code in codes if code not in probe]
-    if rest:
-        result.update(run_points(bench, name + "_edge", rest, ("rise_p", "fall_n"), stop, 1.0, start))
+    result = {}
+    for scale in scales:
+        own = [point for point in chosen if point[0] == scale]
+        inverse = np.array([1.0 / static[point] for point in own])
+        order = np.argsort(inverse)
+        if np.any(np.diff(inverse[order]) <= 0):
+            raise ngspice.SimulationError("static current is not distinct at every anchor of scale %g" % scale)
+        curves = {edge: PchipInterpolator(inverse[order], np.array([measured[point][edge] for point in own])[order])
+                  for edge in MEASURES}
+        for code in codes:
+            point = (scale, code)
+            x = 1.0 / static[point]
+            if not inverse.min() <= x <= inverse.max():
+                raise ngspice.SimulationError("code %d at scale %g lies outside its anchor currents" % (code, scale))
+            if point in measured:
+                values = dict(measured[point])
+                values["supply"] = -(values["idle"] + values["dac"]
+                                     + (values["charge"] - values["idle"] * PROBE_STOP) / PERIOD)
+                values["measured"] = True
+            else:
+                values = {edge: float(curve(x)) for edge, curve in curves.items()}
+                values["measured"] = False
+            values["static"] = static[point]
+            result[point] = values
     return result
 
 

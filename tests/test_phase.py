@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from ormatch import phase
+from ormatch import ngspice, phase, phase_decks
 
 PERIOD = 3.2e-9
 
@@ -116,3 +116,59 @@ def test_high_time_when_no_whole_pulse_fits():
     assert phase.high_time(rising, falling, 0.0, 9.6e-9, 0.5e-9) == pytest.approx(1.7e-9)
     falling = (launch + PERIOD / 2, np.full(4, 5.9e-9))
     assert phase.high_time(rising, falling, 0.0, 9.6e-9, 0.5e-9) == pytest.approx(1.5e-9)
+
+
+# ------------------------------------------------------------------------------
+# Phase deck log
+# ------------------------------------------------------------------------------
+
+def deck_log(points, names, skip=None, value=1e-9):
+    lines = ["Circuit: clock variable delay", "No. of Data Rows : 812"]
+    for case, (scale, code) in enumerate(points):
+        for name in names:
+            key = phase_decks.run_name(case, code, name)
+            if key != skip:
+                lines.append("%s = %g" % (key, value * (code + 1)))
+    return "\n".join(lines)
+
+
+def test_parse_reads_every_point():
+    points = [(1.0, 0), (1.0, 63), (0.95, 0)]
+    result = phase_decks.parse(deck_log(points, ("rise_p", "static")), points, ("rise_p", "static"))
+    assert result[1.0, 63]["rise_p"] == pytest.approx(64e-9)
+    assert result[0.95, 0]["static"] == pytest.approx(1e-9)
+
+
+def test_parse_missing_value_fails():
+    points = [(1.0, 0), (1.0, 63)]
+    log = deck_log(points, ("rise_p",), skip=phase_decks.run_name(1, 63, "rise_p"))
+    with pytest.raises(ngspice.SimulationError, match="rise_p_1_63"):
+        phase_decks.parse(log, points, ("rise_p",))
+
+
+def test_parse_refuses_a_negative_delay():
+    points = [(1.0, 5)]
+    with pytest.raises(ngspice.SimulationError):
+        phase_decks.parse(deck_log(points, ("rise_p",), value=-1e-9), points, ("rise_p",))
+
+
+def test_parse_refuses_garbled_line():
+    points = [(1.0, 5)]
+    log = "rise_p_0_5 = failed!\n"
+    with pytest.raises(ngspice.SimulationError):
+        phase_decks.parse(log, points, ("rise_p",))
+
+
+def test_anchors_hold_ends_and_first_steps_at_every_scale():
+    chosen = phase_decks.anchors(list(range(64)), [0.95, 1.0])
+    for scale in (0.95, 1.0):
+        codes = [code for point_scale, code in chosen if point_scale == scale]
+        assert codes == [0, 1, 2, 8, 16, 24, 32, 40, 48, 56, 63]
+
+
+def test_control_sets_every_code_bit():
+    text = phase_decks.control(1.2, [(1.0, 37)], ("rise_p",), 10e-9)
+    # 37 is bits 0, 2 and 5
+    for bit, level in enumerate((1.2, 0, 1.2, 0, 0, 1.2)):
+        assert "alter @vd%d[dc] = %g" % (bit, level) in text
+    assert "alter @iiref[dc] = 2e-05" in text
