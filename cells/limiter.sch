@@ -300,3 +300,34 @@ C {capa.sym} 1460 3040 0 0 {name=Cwire6b m=1 value=5f}
 C {lab_pin.sym} 1460 3010 0 0 {name=l171 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1460 3070 0 0 {name=l172 sig_type=std_logic lab=vss}
 T {wire estimate to the data cell} 1520 3080 0 0 0.2 0.2 {}
+T {Offset loop} 0 1500 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 1700 0 0 {name=Rfiltp w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1670 0 0 {name=l173 sig_type=std_logic lab=s3p}
+C {lab_pin.sym} 0 1730 0 0 {name=l174 sig_type=std_logic lab=fp}
+T {filter, 100 kohm: with Cfilt a 1.6 us loop, far below the 9.8 MHz PRBS7 repeat} 50 1690 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 400 1700 0 0 {name=Rfiltn w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 1670 0 0 {name=l175 sig_type=std_logic lab=s3n}
+C {lab_pin.sym} 400 1730 0 0 {name=l176 sig_type=std_logic lab=fn}
+T {filter, 100 kohm} 450 1690 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1700 0 0 {name=Cfilt model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1670 0 0 {name=l177 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 800 1730 0 0 {name=l178 sig_type=std_logic lab=fn}
+T {filter, 8 pF across the pair} 850 1690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1700 0 0 {name=Mauxa l=1u w=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1670 0 0 {name=l179 sig_type=std_logic lab=s1p}
+C {lab_pin.sym} 1180 1700 0 0 {name=l180 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 1220 1730 0 0 {name=l181 sig_type=std_logic lab=taux}
+C {lab_pin.sym} 1220 1700 0 0 {name=l182 sig_type=std_logic lab=vss}
+T {correction: a high mean on s3p pulls s1p down} 1250 1690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1700 0 0 {name=Mauxb l=1u w=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1670 0 0 {name=l183 sig_type=std_logic lab=s1n}
+C {lab_pin.sym} 1580 1700 0 0 {name=l184 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 1620 1730 0 0 {name=l185 sig_type=std_logic lab=taux}
+C {lab_pin.sym} 1620 1700 0 0 {name=l186 sig_type=std_logic lab=vss}
+T {correction, long channel so that its own offset stays small} 1650 1690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1700 0 0 {name=Mtailaux l=0.5u w=4u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1670 0 0 {name=l187 sig_type=std_logic lab=taux}
+C {lab_pin.sym} 1980 1700 0 0 {name=l188 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2020 1730 0 0 {name=l189 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 1700 0 0 {name=l190 sig_type=std_logic lab=vss}
+T {correction tail: 8 bias units, 160 uA, a range of 190 mV at s1} 2050 1690 0 0 0.15 0.15 {}

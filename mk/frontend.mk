@@ -2,9 +2,14 @@
 # frontend.mk               front-end runs beyond the signoff benches
 # ==============================================================================
 
-.PHONY: vcm-startup
+.PHONY: vcm-startup offset-mismatch
 
 # centre tap from power-up with the board coupling at 0 V, slow corner
 vcm-startup: all
 	mkdir -p build/frontend
 	$(PYTHON) benches/blocks/vcm_startup.py --corner ss | tee build/frontend/vcm_startup_ss.txt
+
+# offset at the limiter input over 30 fixed mismatch seeds, typical corner
+offset-mismatch: all
+	mkdir -p build/frontend
+	$(PYTHON) benches/blocks/offset.py --seeds 30 --corner tt | tee build/frontend/offset_tt.txt

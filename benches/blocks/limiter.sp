@@ -3,7 +3,7 @@ limiter block bench: 625 MHz 1010 input, delay, duty cycle, skew, gain
 * limiter.sp                limiter block bench at one corner
 * ==============================================================================
 
-.param vcm=0.85 vdiff=0.1 edge=100p period=1.6n
+.param vcm=0.85 vdiff=0.1 edge=100p period=1.6n start=0.5n
 
 * ------------------------------------------------------------------------------
 * Supply and bias unit
@@ -16,10 +16,17 @@ xunit   vbn vbn 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
 * ------------------------------------------------------------------------------
 * CTLE stand-in: 1010 at 625 MHz through 500 ohm a side
 * ------------------------------------------------------------------------------
+* The pattern starts a hair below the mid level, so that the offset loop
+* settles in the operating point with no input, as it does in the lane, and
+* the first crossing is still a clean rise.
 vsrcp srcp 0 dc {vcm} ac 0.5
-+ pulse({vcm-vdiff/4} {vcm+vdiff/4} 0 {edge} {edge} {period/2-edge} {period})
++ pwl(0 {vcm-vdiff/400} {start} {vcm-vdiff/400} {start+edge} {vcm+vdiff/4} {start+period/2} {vcm+vdiff/4}
++ {start+period/2+edge} {vcm-vdiff/4} {start+period} {vcm-vdiff/4} {start+period+edge} {vcm+vdiff/4})
++ r={start+edge}
 vsrcn srcn 0 dc {vcm} ac 0.5 180
-+ pulse({vcm+vdiff/4} {vcm-vdiff/4} 0 {edge} {edge} {period/2-edge} {period})
++ pwl(0 {vcm+vdiff/400} {start} {vcm+vdiff/400} {start+edge} {vcm-vdiff/4} {start+period/2} {vcm-vdiff/4}
++ {start+period/2+edge} {vcm+vdiff/4} {start+period} {vcm+vdiff/4} {start+period+edge} {vcm-vdiff/4})
++ r={start+edge}
 rsrcp srcp inp 500
 rsrcn srcn inn 500
 
@@ -76,13 +83,16 @@ while case < 5
   while edge < 11
     meas tran t_in_rise   when vin=0 rise=$&edge
     meas tran t_in_fall   when vin=0 fall=$&edge
-    meas tran t_out_rise  when vout=0 rise=$&edge
-    meas tran t_out_fall  when vout=0 fall=$&edge
-    meas tran t_p_rise    when v(outp)=$&half rise=$&edge
-    meas tran t_p_fall    when v(outp)=$&half fall=$&edge
-    meas tran t_n_rise    when v(outn)=$&half rise=$&edge
-    meas tran t_n_fall    when v(outn)=$&half fall=$&edge
-    meas tran t_n_fall_next when v(outn)=$&half fall=$&edge+1
+* each output edge is the first after its input edge, since the offset loop
+* leaves the output state at the start undefined
+    let next_rise = t_in_rise + 1.6n
+    meas tran t_out_rise  when vout=0 td=$&t_in_rise rise=1
+    meas tran t_out_fall  when vout=0 td=$&t_in_fall fall=1
+    meas tran t_p_rise    when v(outp)=$&half td=$&t_in_rise rise=1
+    meas tran t_p_fall    when v(outp)=$&half td=$&t_in_fall fall=1
+    meas tran t_n_rise    when v(outn)=$&half td=$&t_in_fall rise=1
+    meas tran t_n_fall    when v(outn)=$&half td=$&t_in_rise fall=1
+    meas tran t_n_fall_next when v(outn)=$&half td=$&next_rise fall=1
     let delay_sum = delay_sum + t_out_rise - t_in_rise + t_out_fall - t_in_fall
     let high_p_sum = high_p_sum + t_p_fall - t_p_rise
     let high_n_sum = high_n_sum + t_n_fall_next - t_n_rise
