@@ -2,7 +2,7 @@
 # frontend.mk               front-end runs beyond the signoff benches
 # ==============================================================================
 
-.PHONY: vcm-startup offset-mismatch
+.PHONY: vcm-startup offset-mismatch supply-sensitivity
 
 # centre tap from power-up with the board coupling at 0 V, slow corner
 vcm-startup: all
@@ -13,3 +13,8 @@ vcm-startup: all
 offset-mismatch: all
 	mkdir -p build/frontend
 	$(PYTHON) benches/blocks/offset.py --seeds 30 --corner tt | tee build/frontend/offset_tt.txt
+
+# clock phase against data per mV of vdd, typical corner, phase code 32
+supply-sensitivity: all
+	mkdir -p build/frontend
+	$(PYTHON) benches/blocks/supply.py --corner tt | tee build/frontend/supply_tt.txt
