@@ -2,7 +2,7 @@
 # frontend.mk               front-end runs beyond the signoff benches
 # ==============================================================================
 
-.PHONY: vcm-startup offset-mismatch supply-sensitivity
+.PHONY: vcm-startup offset-mismatch supply-sensitivity phase-check
 
 # centre tap from power-up with the board coupling at 0 V, slow corner
 vcm-startup: all
@@ -18,3 +18,8 @@ offset-mismatch: all
 supply-sensitivity: all
 	mkdir -p build/frontend
 	$(PYTHON) benches/blocks/supply.py --corner tt | tee build/frontend/supply_tt.txt
+
+# every phase code by transient at the slow corner, against the bench's interpolation
+phase-check: all
+	mkdir -p build/frontend
+	$(PYTHON) benches/blocks/phase_check.py --corner ss | tee build/frontend/phase_check_ss.txt

@@ -206,20 +206,20 @@ def static_currents(bench, name, points, start):
     return {point: values["static"] for point, values in parse(ngspice.run(deck), points, ("static",)).items()}
 
 
-def anchors(codes, scales):
+def anchors(codes, scales, every=False):
     """Transient points at each scale: every eighth code, the ends and the first two steps."""
-    chosen = set(codes[:3]) | {codes[-1]} | {code for code in codes if code % 8 == 0}
+    chosen = set(codes) if every else set(codes[:3]) | {codes[-1]} | {code for code in codes if code % 8 == 0}
     return [(scale, code) for scale in scales for code in sorted(chosen)]
 
 
-def sweep(bench, codes=range(64), scales=(1.0,), name="phase_codes"):
+def sweep(bench, codes=range(64), scales=(1.0,), name="phase_codes", every=False):
     """Settled edge delays (s) and static supply current (A) of every iref scale and code.
 
     The delay of the line depends on the DAC only through the current into
     ictl, and the static supply current of the line (the DAC has its own
     supply) is twice that current. Every point is solved at DC, a transient
-    of one clock pulse is run at the anchor points, and the delays of the
-    other codes are interpolated between the anchors of the same scale
+    of one clock pulse is run at the anchor points (every code with every),
+    and the delays of the other codes are interpolated between the anchors of the same scale
     against the inverse static current, in which the delay of a
     current-starved line is close to linear.
     """
@@ -230,7 +230,7 @@ def sweep(bench, codes=range(64), scales=(1.0,), name="phase_codes"):
     start = nodeset(bench, name)
     points = [(scale, code) for scale in scales for code in codes]
     static = static_currents(bench, name + "_dc", points, start)
-    chosen = anchors(codes, scales)
+    chosen = anchors(codes, scales, every)
     measured = run_points(bench, name + "_tran", chosen, tuple(MEASURES), PROBE_STOP, start)
 
     result = {}
