@@ -2,7 +2,7 @@
 # frontend.mk               front-end runs beyond the signoff benches
 # ==============================================================================
 
-.PHONY: vcm-startup offset-mismatch supply-sensitivity phase-check
+.PHONY: vcm-startup offset-mismatch supply-sensitivity phase-check phase-settling
 
 # centre tap from power-up with the board coupling at 0 V, slow corner
 vcm-startup: all
@@ -23,3 +23,8 @@ supply-sensitivity: all
 phase-check: all
 	mkdir -p build/frontend
 	$(PYTHON) benches/blocks/phase_check.py --corner ss | tee build/frontend/phase_check_ss.txt
+
+# variable delay after code steps with the clock running, slow corner
+phase-settling: all
+	mkdir -p build/frontend
+	$(PYTHON) benches/blocks/phase_settling.py --corner ss | tee build/frontend/phase_settling_ss.txt
