@@ -57,6 +57,16 @@ def main():
         duty_error = max(duty_error, abs(duty_p - 50), abs(duty_n - 50))
     print("duty_error_ps = %.2f" % (duty_error * phase_decks.PERIOD / 100 * 1e12))
     print("supply_ma = %.4f" % (result[1.0, 32]["supply"] * 1e3))
+
+    # first period against the fifth, where the figures are read
+    shifts = []
+    for (scale, code), values in sorted(result.items()):
+        if values["measured"]:
+            shift = (values["rise_p"] - values["rise_p_early"]) * 1e12
+            shifts.append(abs(shift))
+            if scale == 1.0:
+                print("code_early_ps_%d = %.2f" % (code, values["rise_p_early"] * 1e12))
+    print("early_late_max_ps = %.2f" % max(shifts))
     print("measured_codes = %d" % sum(values["measured"] for values in result.values()))
     print("cpu_s = %.1f" % ngspice.cpu_seconds())
 

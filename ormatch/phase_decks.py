@@ -11,8 +11,8 @@ from ormatch import ngspice
 PERIOD = 3.2e-9
 EDGE = 100e-12
 LAUNCH = 0.3e-9
-PROBE_STOP = 16e-9
-QUIET = 1e-9
+LATE = 5
+PROBE_STOP = 23e-9
 MAX_STEP = 20e-12
 IREF = 20e-6
 IREF_SHUNT = 1e6
@@ -24,9 +24,12 @@ EDGES = ("rise_p", "fall_p", "rise_n", "fall_n")
 # Netlist
 # ------------------------------------------------------------------------------
 
-# Each code is solved from its own operating point and launches one clock
-# pulse, so ictl and vbn are the DC solution of that code and no edge of an
-# earlier code is still in the line.
+# Each code starts from its own operating point, so ictl and vbn start at the
+# DC solution of that code and no edge of an earlier code is in the line. The
+# clock then runs, and the edges of the fifth period, after the kicks of the
+# running clock on the bias have settled to within about 1 ps (four
+# periods), give the delay; those of the first period are kept as the early
+# figures.
 CIRCUIT = """
 * supplies, reference and clock
 vdd   vdd  0 {vdd}
@@ -37,7 +40,7 @@ riref iref 0 %(shunt)g
 xbias iref vbn_tail idac idll icp vdd 0 bias_gen
 xcp_load icp icp 0 0 sg13_lv_nmos w=4u l=6u ng=1 m=2
 
-vclk  clksrc 0 pulse(0 {vdd} %(launch)g %(edge)g %(edge)g %(width)g 1)
+vclk  clksrc 0 pulse(0 {vdd} %(launch)g %(edge)g %(edge)g %(width)g %(period)g)
 rclk  clksrc clkin 50
 xbuf  clkin inp inn vdd 0 clkbuf
 
@@ -84,7 +87,7 @@ def code_lines():
 
 def circuit():
     return CIRCUIT % {"iref": IREF, "shunt": IREF_SHUNT, "launch": LAUNCH, "edge": EDGE,
-                      "width": PERIOD / 2 - EDGE, "codes": code_lines()}
+                      "width": PERIOD / 2 - EDGE, "period": PERIOD, "codes": code_lines()}
 
 
 # ------------------------------------------------------------------------------
@@ -108,8 +111,8 @@ def run_name(case, code, edge):
     return "%s_%d_%d" % (edge, case, code)
 
 
-def control(vdd, points, edges, stop):
-    """One transient a point (iref scale, code): edge delays, supply charge and idle current."""
+def control(vdd, points, edges, stop, late=LATE):
+    """One transient a point (iref scale, code): early and late edge delays and the supply."""
     half = vdd / 2
     lines = [".control"]
     for case, (scale, code) in enumerate(points):
@@ -119,15 +122,14 @@ def control(vdd, points, edges, stop):
         lines.append("tran 10p %g 0 %g" % (stop, MAX_STEP))
         for edge in edges:
             source, target, trig, targ = MEASURES[edge]
-            name = run_name(case, code, edge)
-            lines.append("meas tran %s trig %s val=%g %s=1 targ %s val=%g %s=1"
-                         % (name, source, half, trig, target, half, targ))
-            lines.append("echo \"%s = $&%s\"" % (name, name))
-        for name, measure in ((run_name(case, code, "charge"), "integ i(vdut) from=0 to=%g" % stop),
-                              (run_name(case, code, "idle"), "avg i(vdut) from=%g to=%g" % (stop - QUIET, stop)),
-                              (run_name(case, code, "dac"), "avg i(vdacs) from=%g to=%g" % (stop - QUIET, stop))):
-            lines.append("meas tran %s %s" % (name, measure))
-            lines.append("echo \"%s = $&%s\"" % (name, name))
+            for name, count in ((run_name(case, code, edge + "_early"), 1), (run_name(case, code, edge), late)):
+                lines.append("meas tran %s trig %s val=%g %s=%d targ %s val=%g %s=%d"
+                             % (name, source, half, trig, count, target, half, targ, count))
+                lines.append("echo \"%s = $&%s\"" % (name, name))
+        lines.append("let supply = i(vdut) + i(vdacs)")
+        name = run_name(case, code, "supply")
+        lines.append("meas tran %s avg supply from=%g to=%g" % (name, stop - PERIOD, stop))
+        lines.append("echo \"%s = $&%s\"" % (name, name))
         lines.append("destroy all")
     lines.append(".endc")
     return "\n".join(lines)
@@ -185,7 +187,8 @@ def run_points(bench, name, points, edges, stop, start):
     # point from about 460 Newton iterations of gmin stepping down to about 40.
     body = "\n".join([circuit(), start, ".option noinit", control(bench.vdd, points, edges, stop)])
     deck = bench.deck(name + ".sp", "clock variable delay over the DAC codes", body, levels=["clock_cell"])
-    return parse(ngspice.run(deck), points, tuple(edges) + ("charge", "idle", "dac"))
+    names = tuple(edges) + tuple(edge + "_early" for edge in edges) + ("supply",)
+    return parse(ngspice.run(deck), points, names)
 
 
 def static_currents(bench, name, points, start):
@@ -207,8 +210,8 @@ def static_currents(bench, name, points, start):
 
 
 def anchors(codes, scales, every=False):
-    """Transient points at each scale: every eighth code, the ends and the first two steps."""
-    chosen = set(codes) if every else set(codes[:3]) | {codes[-1]} | {code for code in codes if code % 8 == 0}
+    """Transient points at each scale: every sixteenth code, the ends and the first two steps."""
+    chosen = set(codes) if every else set(codes[:3]) | {codes[-1]} | {code for code in codes if code % 16 == 0}
     return [(scale, code) for scale in scales for code in sorted(chosen)]
 
 
@@ -249,8 +252,7 @@ def sweep(bench, codes=range(64), scales=(1.0,), name="phase_codes", every=False
                 raise ngspice.SimulationError("code %d at scale %g lies outside its anchor currents" % (code, scale))
             if point in measured:
                 values = dict(measured[point])
-                values["supply"] = -(values["idle"] + values["dac"]
-                                     + (values["charge"] - values["idle"] * PROBE_STOP) / PERIOD)
+                values["supply"] = -values["supply"]
                 values["measured"] = True
             else:
                 values = {edge: float(curve(x)) for edge, curve in curves.items()}
@@ -261,6 +263,6 @@ def sweep(bench, codes=range(64), scales=(1.0,), name="phase_codes", every=False
 
 
 def code_delays(bench, codes=range(64), iref_scale=1.0):
-    """Settled rising-edge delay (ps) of the p output at each DAC code."""
+    """Settled rising-edge delay (ps) of the p output at each DAC code, clock running."""
     result = sweep(bench, codes, (iref_scale,))
     return np.array([result[iref_scale, code]["rise_p"] * 1e12 for code in sorted(set(codes))])

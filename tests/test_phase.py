@@ -163,7 +163,7 @@ def test_anchors_hold_ends_and_first_steps_at_every_scale():
     chosen = phase_decks.anchors(list(range(64)), [0.95, 1.0])
     for scale in (0.95, 1.0):
         codes = [code for point_scale, code in chosen if point_scale == scale]
-        assert codes == [0, 1, 2, 8, 16, 24, 32, 40, 48, 56, 63]
+        assert codes == [0, 1, 2, 16, 32, 48, 63]
 
 
 def test_control_sets_every_code_bit():
