@@ -76,11 +76,12 @@ def includes():
 
 
 def clock_delay(folder, corner, vdd):
-    """clk_ref source to c0p at the phase code, clock buffer and variable delay."""
+    """clk_ref source to c0p at the phase code, clock running, in the period the phase bench reads."""
     codes = "\n".join("alter @vd%d[dc] = %g" % (bit, vdd * ((CODE >> bit) & 1)) for bit in range(6))
-    control = "\n".join([".control", codes, "tran 10p 12n 0 %g" % phase_decks.MAX_STEP,
-                         "meas tran clock_delay trig v(clksrc) val=%g rise=1 targ v(c0p) val=%g rise=1"
-                         % (vdd / 2, vdd / 2),
+    late = phase_decks.LATE
+    control = "\n".join([".control", codes, "tran 10p %g 0 %g" % (phase_decks.PROBE_STOP, phase_decks.MAX_STEP),
+                         "meas tran clock_delay trig v(clksrc) val=%g rise=%d targ v(c0p) val=%g rise=%d"
+                         % (vdd / 2, late, vdd / 2, late),
                          "echo \"clock_delay_s = $&clock_delay\"", ".endc"])
     deck = folder / ("clock_%.3f.sp" % vdd)
     deck.write_text("\n".join(["clock path delay at code %d" % CODE, header(corner, vdd), includes(),
