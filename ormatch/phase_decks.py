@@ -18,7 +18,6 @@ IREF = 20e-6
 IREF_SHUNT = 1e6
 CONTROL_IMPEDANCE = 1e3
 BITS = 6
-EDGES = ("rise_p", "fall_p", "rise_n", "fall_n")
 
 # ------------------------------------------------------------------------------
 # Netlist
@@ -158,7 +157,7 @@ def parse(log, points, names):
             if name not in values:
                 raise ngspice.SimulationError("phase deck printed no %s" % name)
             value = values[name]
-            if not np.isfinite(value) or (edge in MEASURES and value <= 0):
+            if not np.isfinite(value) or (edge.replace("_early", "") in MEASURES and value <= 0):
                 raise ngspice.SimulationError("phase deck gave %s = %g" % (name, value))
             entry[edge] = value
         result[point] = entry

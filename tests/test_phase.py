@@ -172,3 +172,15 @@ def test_control_sets_every_code_bit():
     for bit, level in enumerate((1.2, 0, 1.2, 0, 0, 1.2)):
         assert "alter @vd%d[dc] = %g" % (bit, level) in text
     assert "alter @iiref[dc] = 2e-05" in text
+
+
+def test_parse_refuses_a_negative_early_delay():
+    points = [(1.0, 5)]
+    with pytest.raises(ngspice.SimulationError):
+        phase_decks.parse(deck_log(points, ("rise_p_early",), value=-1e-9), points, ("rise_p_early",))
+
+
+def test_control_reads_early_and_late_edges():
+    text = phase_decks.control(1.2, [(1.0, 3)], ("rise_p",), 20e-9, late=5)
+    assert "rise_p_early_0_3 trig v(inp) val=0.6 rise=1 targ v(c0p) val=0.6 rise=1" in text
+    assert "rise_p_0_3 trig v(inp) val=0.6 rise=5 targ v(c0p) val=0.6 rise=5" in text
