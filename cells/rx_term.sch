@@ -304,7 +304,7 @@ C {lab_pin.sym} 1620 1370 0 0 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 1400 0 0 {name=l76 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1620 1430 0 0 {name=l77 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1620 1400 0 0 {name=l78 sig_type=std_logic lab=vdd}
-T {pass device: sources the 15 mA that charges the board coupling at power-up, off once vcm holds} 1650 1390 0 0 0.15 0.15 {}
+T {pass device: up to 19 mA into the board coupling at power-up, then the centre-tap load} 1650 1390 0 0 0.15 0.15 {}
 C {devices/capa.sym} 1900 1400 0 0 {name=CWG value=5f m=1}
 C {lab_pin.sym} 1900 1370 0 0 {name=l79 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1900 1430 0 0 {name=l80 sig_type=std_logic lab=vss}
