@@ -110,3 +110,29 @@ def figures(delays_ps):
         "step_min_ps": steps.min(),
         "direction": direction,
     }
+
+
+# ------------------------------------------------------------------------------
+# Settling after a code step
+# ------------------------------------------------------------------------------
+
+def settling(launch, delays_ps, step_at, tolerance_ps):
+    """Delay before a code step, its last value, and the launch time after the step (ns)
+    from which every edge lies within tolerance of the last value."""
+    launch = np.asarray(launch, dtype=float)
+    delays_ps = np.asarray(delays_ps, dtype=float)
+    if launch.ndim != 1 or launch.shape != delays_ps.shape or launch.size < 4:
+        raise MeasurementError("need at least four edges with a delay each")
+    if not np.all(np.isfinite(delays_ps)):
+        raise MeasurementError("an edge delay is not finite")
+    arrived = launch + delays_ps * 1e-12 < step_at
+    if not np.any(arrived):
+        raise MeasurementError("no edge arrives before the code step")
+    if launch[-1] <= step_at:
+        raise MeasurementError("no edge launched after the code step")
+    final = delays_ps[-1]
+    off = np.nonzero(np.abs(delays_ps - final) > tolerance_ps)[0]
+    if off.size and off[-1] >= launch.size - 2:
+        raise MeasurementError("the delay has not settled within the run")
+    first = launch[off[-1] + 1] if off.size else launch[0]
+    return delays_ps[arrived][-1], final, max(first - step_at, 0.0) * 1e9

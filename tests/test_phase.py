@@ -184,3 +184,48 @@ def test_control_reads_early_and_late_edges():
     text = phase_decks.control(1.2, [(1.0, 3)], ("rise_p",), 20e-9, late=5)
     assert "rise_p_early_0_3 trig v(inp) val=0.6 rise=1 targ v(c0p) val=0.6 rise=1" in text
     assert "rise_p_0_3 trig v(inp) val=0.6 rise=5 targ v(c0p) val=0.6 rise=5" in text
+
+
+# ------------------------------------------------------------------------------
+# Settling after a code step
+# ------------------------------------------------------------------------------
+
+def step_edges(tau, count=30, before=5000.0, after=4000.0, step_at=20e-9):
+    launch = 0.3e-9 + PERIOD * np.arange(count)
+    delays = np.where(launch < step_at, before,
+                      after + (before - after) * np.exp(-(launch - step_at) / tau))
+    return launch, delays
+
+
+def test_settling_known_decay():
+    launch, delays = step_edges(5e-9)
+    before, final, settled = phase.settling(launch, delays, 20e-9, 1.0)
+    assert before == pytest.approx(5000.0)
+    assert final == pytest.approx(4000.0, abs=0.01)
+    # 1000 ps falls below 1 ps after 5 ns * ln(1000) = 34.5 ns; the next edge is launched 34.7 ns after
+    assert settled == pytest.approx(34.7, abs=0.01)
+
+
+def test_settling_catches_a_factor_two_in_tau():
+    launch, delays = step_edges(10e-9, count=40)
+    assert phase.settling(launch, delays, 20e-9, 1.0)[2] == pytest.approx(69.9, abs=0.01)
+
+
+def test_settling_upward_step():
+    launch, delays = step_edges(5e-9, before=4000.0, after=5000.0)
+    before, final, settled = phase.settling(launch, delays, 20e-9, 1.0)
+    assert (before, round(final)) == (4000.0, 5000)
+    assert settled == pytest.approx(34.7, abs=0.01)
+
+
+def test_settling_refuses_an_unsettled_run():
+    launch, delays = step_edges(50e-9)
+    with pytest.raises(phase.MeasurementError, match="not settled"):
+        phase.settling(launch, delays, 20e-9, 1.0)
+
+
+@pytest.mark.parametrize("launch, delays", [([], []), ([1e-9, 2e-9], [1.0, 2.0]),
+                                            ([0, 1e-9, 2e-9, 3e-9], [1.0, np.nan, 1.0, 1.0])])
+def test_settling_garbled(launch, delays):
+    with pytest.raises(phase.MeasurementError):
+        phase.settling(launch, delays, 1.5e-9, 1.0)

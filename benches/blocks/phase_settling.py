@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from ormatch import ngspice, phase_decks, waves
+from ormatch import ngspice, phase, phase_decks, waves
 from benches.blocks.phase_check import bench_for
 
 PERIOD = phase_decks.PERIOD
@@ -58,17 +58,11 @@ def settle(bench, start, end):
     delays = (np.asarray(arrive[:count]) - np.asarray(launch[:count])) * 1e12
     if np.any(np.abs(np.diff(delays)) > PERIOD / 2 * 1e12):
         raise ngspice.SimulationError("edge pairing broken after the code step")
-    launch = np.asarray(launch[:count])
-    arrived = launch + delays * 1e-12 < STEP_AT
-    if not np.any(arrived):
-        raise ngspice.SimulationError("no edge arrives before the code step")
-    before = delays[arrived][-1]
-    final = delays[-1]
-    off = np.nonzero(np.abs(delays - final) > TOLERANCE_PS)[0]
-    if off.size and off[-1] == count - 2:
-        raise ngspice.SimulationError("step %d to %d has not settled within the run" % (start, end))
-    last = launch[off[-1] + 1] if off.size else launch[0]
-    return before, final, (last - STEP_AT) * 1e9, delays
+    try:
+        before, final, settled = phase.settling(launch[:count], delays, STEP_AT, TOLERANCE_PS)
+    except phase.MeasurementError as error:
+        raise ngspice.SimulationError("step %d to %d: %s" % (start, end, error))
+    return before, final, settled, delays
 
 
 def main():
