@@ -275,13 +275,13 @@ C {lab_pin.sym} 580 1100 0 0 {name=l56 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 620 1130 0 0 {name=l57 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1100 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {tail, 20 uA} 650 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1100 0 0 {name=MA l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1100 0 0 {name=MA l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1070 0 0 {name=l59 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 880 1100 0 0 {name=l60 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 920 1130 0 0 {name=l61 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 920 1100 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {sense input, mirror side} 950 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=MR l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sense input, mirror side; long and narrow so the tail sits low and the output keeps its gain down to the pass gate level of 15 mA} 950 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=MR l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1070 0 0 {name=l63 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1180 1100 0 0 {name=l64 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1220 1130 0 0 {name=l65 sig_type=std_logic lab=tail}
