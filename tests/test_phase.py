@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from ormatch import phase
+from ormatch import ngspice, phase, phase_decks
 
 PERIOD = 3.2e-9
 
@@ -116,3 +116,116 @@ def test_high_time_when_no_whole_pulse_fits():
     assert phase.high_time(rising, falling, 0.0, 9.6e-9, 0.5e-9) == pytest.approx(1.7e-9)
     falling = (launch + PERIOD / 2, np.full(4, 5.9e-9))
     assert phase.high_time(rising, falling, 0.0, 9.6e-9, 0.5e-9) == pytest.approx(1.5e-9)
+
+
+# ------------------------------------------------------------------------------
+# Phase deck log
+# ------------------------------------------------------------------------------
+
+def deck_log(points, names, skip=None, value=1e-9):
+    lines = ["Circuit: clock variable delay", "No. of Data Rows : 812"]
+    for case, (scale, code) in enumerate(points):
+        for name in names:
+            key = phase_decks.run_name(case, code, name)
+            if key != skip:
+                lines.append("%s = %g" % (key, value * (code + 1)))
+    return "\n".join(lines)
+
+
+def test_parse_reads_every_point():
+    points = [(1.0, 0), (1.0, 63), (0.95, 0)]
+    result = phase_decks.parse(deck_log(points, ("rise_p", "static")), points, ("rise_p", "static"))
+    assert result[1.0, 63]["rise_p"] == pytest.approx(64e-9)
+    assert result[0.95, 0]["static"] == pytest.approx(1e-9)
+
+
+def test_parse_missing_value_fails():
+    points = [(1.0, 0), (1.0, 63)]
+    log = deck_log(points, ("rise_p",), skip=phase_decks.run_name(1, 63, "rise_p"))
+    with pytest.raises(ngspice.SimulationError, match="rise_p_1_63"):
+        phase_decks.parse(log, points, ("rise_p",))
+
+
+def test_parse_refuses_a_negative_delay():
+    points = [(1.0, 5)]
+    with pytest.raises(ngspice.SimulationError):
+        phase_decks.parse(deck_log(points, ("rise_p",), value=-1e-9), points, ("rise_p",))
+
+
+def test_parse_refuses_garbled_line():
+    points = [(1.0, 5)]
+    log = "rise_p_0_5 = failed!\n"
+    with pytest.raises(ngspice.SimulationError):
+        phase_decks.parse(log, points, ("rise_p",))
+
+
+def test_anchors_hold_ends_and_first_steps_at_every_scale():
+    chosen = phase_decks.anchors(list(range(64)), [0.95, 1.0])
+    for scale in (0.95, 1.0):
+        codes = [code for point_scale, code in chosen if point_scale == scale]
+        assert codes == [0, 1, 2, 16, 32, 48, 63]
+
+
+def test_control_sets_every_code_bit():
+    text = phase_decks.control(1.2, [(1.0, 37)], ("rise_p",), 10e-9)
+    # 37 is bits 0, 2 and 5
+    for bit, level in enumerate((1.2, 0, 1.2, 0, 0, 1.2)):
+        assert "alter @vd%d[dc] = %g" % (bit, level) in text
+    assert "alter @iiref[dc] = 2e-05" in text
+
+
+def test_parse_refuses_a_negative_early_delay():
+    points = [(1.0, 5)]
+    with pytest.raises(ngspice.SimulationError):
+        phase_decks.parse(deck_log(points, ("rise_p_early",), value=-1e-9), points, ("rise_p_early",))
+
+
+def test_control_reads_early_and_late_edges():
+    text = phase_decks.control(1.2, [(1.0, 3)], ("rise_p",), 20e-9, late=5)
+    assert "rise_p_early_0_3 trig v(inp) val=0.6 rise=1 targ v(c0p) val=0.6 rise=1" in text
+    assert "rise_p_0_3 trig v(inp) val=0.6 rise=5 targ v(c0p) val=0.6 rise=5" in text
+
+
+# ------------------------------------------------------------------------------
+# Settling after a code step
+# ------------------------------------------------------------------------------
+
+def step_edges(tau, count=30, before=5000.0, after=4000.0, step_at=20e-9):
+    launch = 0.3e-9 + PERIOD * np.arange(count)
+    delays = np.where(launch < step_at, before,
+                      after + (before - after) * np.exp(-(launch - step_at) / tau))
+    return launch, delays
+
+
+def test_settling_known_decay():
+    launch, delays = step_edges(5e-9)
+    before, final, settled = phase.settling(launch, delays, 20e-9, 1.0)
+    assert before == pytest.approx(5000.0)
+    assert final == pytest.approx(4000.0, abs=0.01)
+    # 1000 ps falls below 1 ps after 5 ns * ln(1000) = 34.5 ns; the next edge is launched 34.7 ns after
+    assert settled == pytest.approx(34.7, abs=0.01)
+
+
+def test_settling_catches_a_factor_two_in_tau():
+    launch, delays = step_edges(10e-9, count=40)
+    assert phase.settling(launch, delays, 20e-9, 1.0)[2] == pytest.approx(69.9, abs=0.01)
+
+
+def test_settling_upward_step():
+    launch, delays = step_edges(5e-9, before=4000.0, after=5000.0)
+    before, final, settled = phase.settling(launch, delays, 20e-9, 1.0)
+    assert (before, round(final)) == (4000.0, 5000)
+    assert settled == pytest.approx(34.7, abs=0.01)
+
+
+def test_settling_refuses_an_unsettled_run():
+    launch, delays = step_edges(50e-9)
+    with pytest.raises(phase.MeasurementError, match="not settled"):
+        phase.settling(launch, delays, 20e-9, 1.0)
+
+
+@pytest.mark.parametrize("launch, delays", [([], []), ([1e-9, 2e-9], [1.0, 2.0]),
+                                            ([0, 1e-9, 2e-9, 3e-9], [1.0, np.nan, 1.0, 1.0])])
+def test_settling_garbled(launch, delays):
+    with pytest.raises(phase.MeasurementError):
+        phase.settling(launch, delays, 1.5e-9, 1.0)

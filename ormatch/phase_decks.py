@@ -1,0 +1,267 @@
+# ==============================================================================
+# phase_decks.py            clock variable delay decks over DAC codes
+# ==============================================================================
+"""Settled delay of the clock variable delay, fed through bias_gen as in ormatch_rx."""
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+from ormatch import ngspice
+
+PERIOD = 3.2e-9
+EDGE = 100e-12
+LAUNCH = 0.3e-9
+LATE = 5
+PROBE_STOP = 23e-9
+MAX_STEP = 20e-12
+IREF = 20e-6
+IREF_SHUNT = 1e6
+CONTROL_IMPEDANCE = 1e3
+BITS = 6
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+# Each code starts from its own operating point, so ictl and vbn start at the
+# DC solution of that code and no edge of an earlier code is in the line. The
+# clock then runs, and the edges of the fifth period, after the kicks of the
+# running clock on the bias have settled to within about 1 ps (four
+# periods), give the delay; those of the first period are kept as the early
+# figures.
+CIRCUIT = """
+* supplies, reference and clock
+vdd   vdd  0 {vdd}
+vdut  vdut 0 {vdd}
+vdacs vdacs 0 {vdd}
+iiref vdd  iref dc %(iref)g
+riref iref 0 %(shunt)g
+xbias iref vbn_tail idac idll icp vdd 0 bias_gen
+xcp_load icp icp 0 0 sg13_lv_nmos w=4u l=6u ng=1 m=2
+
+vclk  clksrc 0 pulse(0 {vdd} %(launch)g %(edge)g %(edge)g %(width)g %(period)g)
+rclk  clksrc clkin 50
+xbuf  clkin inp inn vdd 0 clkbuf
+
+* code lines from the logic, through its output impedance
+%(codes)s
+
+* device under test
+xdac d0 d1 d2 d3 d4 d5 idac ictl vdacs 0 phase_dac
+xvdl inp inn c0p c0n ictl vdut 0 phase_delay
+
+* first clock cell under the DLL bias, as in the sampler
+vctl  vset 0 {vdd/2}
+rctl  vset vctl 10k
+xdll_bias vctl idll vbn vbp vdd 0 dll_bias
+xcell c0p c0n cmid c1p c1n vbn vbp vdd 0 clock_cell
+
+* next clock cell and flop clock input on each output
+xgp1 vdd c1p vdd vdd sg13_lv_pmos w=2.9u l=0.13u ng=1 m=1
+xgn1 0   c1p 0   0   sg13_lv_nmos w=1.8u l=0.13u ng=1 m=1
+xgp2 vdd c1n vdd vdd sg13_lv_pmos w=3.4u l=0.13u ng=1 m=1
+xgn2 0   c1n 0   0   sg13_lv_nmos w=2.1u l=0.13u ng=1 m=1
+
+* PFD reference input stage and its next gate
+xpr1 pfdb c0p  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+xnr1 pfdb c0p  0   0   sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xpr2 vdd  pfdb vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 m=1
+xnr2 0    pfdb 0   0   sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+
+* lock detector c0 input stages and their next gates
+xpl1 lockb c0p   vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=1 m=1
+xnl1 lockb c0p   0   0   sg13_lv_nmos w=1u   l=0.13u ng=1 m=1
+xpl2 vdd   lockb vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=1 m=1
+xnl2 0     lockb 0   0   sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
+"""
+
+
+def code_lines():
+    lines = []
+    for bit in range(BITS):
+        lines.append("vd%d sd%d 0 dc 0" % (bit, bit))
+        lines.append("rd%d sd%d d%d %g" % (bit, bit, bit, CONTROL_IMPEDANCE))
+    return "\n".join(lines)
+
+
+def circuit():
+    return CIRCUIT % {"iref": IREF, "shunt": IREF_SHUNT, "launch": LAUNCH, "edge": EDGE,
+                      "width": PERIOD / 2 - EDGE, "period": PERIOD, "codes": code_lines()}
+
+
+# ------------------------------------------------------------------------------
+# Control block
+# ------------------------------------------------------------------------------
+
+# name: trigger, target, direction of both; the n input falls when the p
+# input rises, so every edge pairs its own direction. high_p and low_n are
+# the output pulse itself.
+MEASURES = {
+    "rise_p": ("v(inp)", "v(c0p)", "rise", "rise"),
+    "fall_p": ("v(inp)", "v(c0p)", "fall", "fall"),
+    "rise_n": ("v(inn)", "v(c0n)", "rise", "rise"),
+    "fall_n": ("v(inn)", "v(c0n)", "fall", "fall"),
+    "high_p": ("v(c0p)", "v(c0p)", "rise", "fall"),
+    "low_n":  ("v(c0n)", "v(c0n)", "fall", "rise"),
+}
+
+
+def run_name(case, code, edge):
+    return "%s_%d_%d" % (edge, case, code)
+
+
+def control(vdd, points, edges, stop, late=LATE):
+    """One transient a point (iref scale, code): early and late edge delays and the supply."""
+    half = vdd / 2
+    lines = [".control"]
+    for case, (scale, code) in enumerate(points):
+        lines.append("alter @iiref[dc] = %g" % (IREF * scale))
+        for bit in range(BITS):
+            lines.append("alter @vd%d[dc] = %g" % (bit, vdd * ((code >> bit) & 1)))
+        lines.append("tran 10p %g 0 %g" % (stop, MAX_STEP))
+        for edge in edges:
+            source, target, trig, targ = MEASURES[edge]
+            for name, count in ((run_name(case, code, edge + "_early"), 1), (run_name(case, code, edge), late)):
+                lines.append("meas tran %s trig %s val=%g %s=%d targ %s val=%g %s=%d"
+                             % (name, source, half, trig, count, target, half, targ, count))
+                lines.append("echo \"%s = $&%s\"" % (name, name))
+        lines.append("let supply = i(vdut) + i(vdacs)")
+        name = run_name(case, code, "supply")
+        lines.append("meas tran %s avg supply from=%g to=%g" % (name, stop - PERIOD, stop))
+        lines.append("echo \"%s = $&%s\"" % (name, name))
+        lines.append("destroy all")
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def parse(log, points, names):
+    """Printed values by point and name; a missing or non-finite value raises."""
+    values = {}
+    for line in log.splitlines():
+        parts = line.split("=")
+        if len(parts) != 2:
+            continue
+        try:
+            values[parts[0].strip().lower()] = float(parts[1])
+        except ValueError:
+            continue
+    result = {}
+    for case, point in enumerate(points):
+        entry = {}
+        for edge in names:
+            name = run_name(case, point[1], edge)
+            if name not in values:
+                raise ngspice.SimulationError("phase deck printed no %s" % name)
+            value = values[name]
+            if not np.isfinite(value) or (edge.replace("_early", "") in MEASURES and value <= 0):
+                raise ngspice.SimulationError("phase deck gave %s = %g" % (name, value))
+            entry[edge] = value
+        result[point] = entry
+    return result
+
+
+def nodeset(bench, name):
+    """Node voltages of the operating point at code 0, as a .nodeset line."""
+    body = circuit() + "\n.control\nop\nprint all > %s.op\n.endc" % name
+    deck = bench.deck(name + "_op.sp", "clock variable delay operating point", body, levels=["clock_cell"])
+    ngspice.run(deck)
+    values = []
+    for line in (bench.folder / (name + ".op")).read_text().splitlines():
+        node, _, value = line.partition("=")
+        node = node.strip()
+        if not node or "#" in node or "(" in node or "[" in node:
+            continue
+        values.append("v(%s)=%s" % (node, value.strip()))
+    if not values:
+        raise ngspice.SimulationError("operating point of %s printed no node" % deck.name)
+    return ".nodeset " + " ".join(values)
+
+
+def run_points(bench, name, points, edges, stop, start):
+    # Every point starts from the code 0 solution, which takes its operating
+    # point from about 460 Newton iterations of gmin stepping down to about 40.
+    body = "\n".join([circuit(), start, ".option noinit", control(bench.vdd, points, edges, stop)])
+    deck = bench.deck(name + ".sp", "clock variable delay over the DAC codes", body, levels=["clock_cell"])
+    names = tuple(edges) + tuple(edge + "_early" for edge in edges) + ("supply",)
+    return parse(ngspice.run(deck), points, names)
+
+
+def static_currents(bench, name, points, start):
+    """Static supply current (A) of the variable delay at every point."""
+    lines = [".control"]
+    for case, (scale, code) in enumerate(points):
+        lines.append("alter @iiref[dc] = %g" % (IREF * scale))
+        for bit in range(BITS):
+            lines.append("alter @vd%d[dc] = %g" % (bit, bench.vdd * ((code >> bit) & 1)))
+        lines.append("op")
+        lines.append("let %s = -i(vdut)" % run_name(case, code, "static"))
+        lines.append("echo \"%s = $&%s\"" % (run_name(case, code, "static"), run_name(case, code, "static")))
+        lines.append("destroy all")
+    lines.append(".endc")
+    body = "\n".join([circuit(), start, "\n".join(lines)])
+    deck = bench.deck(name + ".sp", "clock variable delay static current over the DAC codes", body,
+                      levels=["clock_cell"])
+    return {point: values["static"] for point, values in parse(ngspice.run(deck), points, ("static",)).items()}
+
+
+def anchors(codes, scales, every=False):
+    """Transient points at each scale: every sixteenth code, the ends and the first two steps."""
+    chosen = set(codes) if every else set(codes[:3]) | {codes[-1]} | {code for code in codes if code % 16 == 0}
+    return [(scale, code) for scale in scales for code in sorted(chosen)]
+
+
+def sweep(bench, codes=range(64), scales=(1.0,), name="phase_codes", every=False):
+    """Settled edge delays (s) and static supply current (A) of every iref scale and code.
+
+    The delay of the line depends on the DAC only through the current into
+    ictl, and the static supply current of the line (the DAC has its own
+    supply) is twice that current. Every point is solved at DC, a transient
+    of one clock pulse is run at the anchor points (every code with every),
+    and the delays of the other codes are interpolated between the anchors of the same scale
+    against the inverse static current, in which the delay of a
+    current-starved line is close to linear.
+    """
+    codes = sorted(set(codes))
+    scales = sorted(set(scales))
+    if not codes or not scales:
+        raise ngspice.SimulationError("no code or iref scale to run")
+    start = nodeset(bench, name)
+    points = [(scale, code) for scale in scales for code in codes]
+    static = static_currents(bench, name + "_dc", points, start)
+    chosen = anchors(codes, scales, every)
+    measured = run_points(bench, name + "_tran", chosen, tuple(MEASURES), PROBE_STOP, start)
+
+    result = {}
+    for scale in scales:
+        own = [point for point in chosen if point[0] == scale]
+        inverse = np.array([1.0 / static[point] for point in own])
+        order = np.argsort(inverse)
+        if np.any(np.diff(inverse[order]) <= 0):
+            raise ngspice.SimulationError("static current is not distinct at every anchor of scale %g" % scale)
+        curves = {edge: PchipInterpolator(inverse[order], np.array([measured[point][edge] for point in own])[order])
+                  for edge in MEASURES}
+        for code in codes:
+            point = (scale, code)
+            x = 1.0 / static[point]
+            if not inverse.min() <= x <= inverse.max():
+                raise ngspice.SimulationError("code %d at scale %g lies outside its anchor currents" % (code, scale))
+            if point in measured:
+                values = dict(measured[point])
+                values["supply"] = -values["supply"]
+                values["measured"] = True
+            else:
+                values = {edge: float(curve(x)) for edge, curve in curves.items()}
+                values["measured"] = False
+            values["static"] = static[point]
+            result[point] = values
+    return result
+
+
+def code_delays(bench, codes=range(64), iref_scale=1.0):
+    """Settled rising-edge delay (ps) of the p output at each DAC code, clock running."""
+    result = sweep(bench, codes, (iref_scale,))
+    return np.array([result[iref_scale, code]["rise_p"] * 1e12 for code in sorted(set(codes))])
