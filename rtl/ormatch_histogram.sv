@@ -165,16 +165,18 @@ module ormatch_histogram (
                     highest       <= '0;
                     for (int q = 0; q < 4; q++) begin
                         below[q]      <= '0;
-                        low_point[q]  <= quarter_total[q] >> 6;
-                        high_point[q] <= quarter_total[q] - (quarter_total[q] >> 6);
+                        low_point[q]  <= quarter_total[q] >> 8;
+                        high_point[q] <= quarter_total[q] - (quarter_total[q] >> 8);
                     end
                 end
 
                 // Distribution value, its difference, then the write back. The
                 // extent runs from the first point where a quarter's
-                // distribution reaches 1/64 of that quarter's transitions to the
-                // first where it reaches 63/64, so that quarters holding
-                // slightly different counts never widen it.
+                // distribution reaches 1/256 of that quarter's transitions to
+                // the first where it reaches 255/256, so that quarters holding
+                // slightly different counts never widen it. The trim stays
+                // below the 8 crossings a quarter of one PRBS7 pattern, or the
+                // crossing after the longest run would go unseen.
                 CONVERT: begin
                     if (index < 5'(BINS)) begin
                         current_reg <= current;

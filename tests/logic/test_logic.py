@@ -563,6 +563,62 @@ async def tighter_of_two_codes(dut):
     require(ctle & 7 == TIGHT_CODE, "picked code %d, not the tighter code" % (ctle & 7))
 
 
+OUTLIER_CODE = 2
+UNIFORM_CODE = 5
+BULK_PS = 300.0
+UNIFORM_PS = 320.0
+OUTLIER_PS = 120.0
+
+
+def bulk_and_uniform(code, rng, count):
+    """A 300 ps bulk for one code, a 320 ps uniform spread for another; the rest 460 ps wide."""
+    if code == OUTLIER_CODE:
+        return rng.uniform(-BULK_PS / 2, BULK_PS / 2, count)
+    if code == UNIFORM_CODE:
+        return rng.uniform(-UNIFORM_PS / 2, UNIFORM_PS / 2, count)
+    return rng.uniform(-230.0, 230.0, count)
+
+
+@cocotb.test()
+async def one_pattern_outlier(dut):
+    # PRBS7 holds each pattern once a period, so the crossing after the seven
+    # ones (bit 0 of every period) recurs about 8 times in a quarter's 516
+    # transitions. On the outlier code it lies 120 ps beyond the bulk, which
+    # the extent must still see.
+    source = WordSource(rj_ps=10.0, latency_words=2, spread=lambda code, rng, count: np.zeros(count))
+    displaced = {"count": 0}
+
+    def outlier(index):
+        if source.ctle_code == OUTLIER_CODE and index > 0 and index % 127 == 0:
+            displaced["count"] += 1
+            return BULK_PS / 2 + OUTLIER_PS
+        return None
+
+    driver = training.Driver(dut, source)
+
+    def search(driver):
+        if driver.state == "CTLE_SEARCH" and source.crossing_offset is None:
+            source.spread = bulk_and_uniform
+            source.crossing_offset = outlier
+
+    extents = []
+
+    def record(driver):
+        if driver.state == "CTLE_SEARCH" and driver.inner("histogram.done"):
+            extents.append(driver.inner("histogram.extent"))
+
+    driver.hooks += [search, record]
+    state = await reset_and_train(driver)
+    ctle = await driver.read(CTLE)
+    spreads = [(ctle >> (8 + 3 * code)) & 7 for code in range(8)]
+    report("one_pattern_outlier", state=state, trained_code=ctle & 7, displaced=displaced["count"],
+           spreads_100ps="/".join(str(value) for value in spreads),
+           extents_50ps="/".join(str(value) for value in extents))
+    require(displaced["count"] >= 24, "only %d crossings were displaced" % displaced["count"])
+    require(state == "LOCKED", "training ended in %s" % state)
+    require(ctle & 7 == UNIFORM_CODE, "picked code %d, not the uniform code" % (ctle & 7))
+
+
 # ------------------------------------------------------------------------------
 # dll_lock dropping in a slip, and outside one
 # ------------------------------------------------------------------------------

@@ -123,11 +123,13 @@ class WordSource:
     def crossing(self, index):
         """Time of the boundary that starts bit index, in ps."""
         if index not in self.crossings:
+            # a crossing's own offset, where one is given, replaces the spread
             offset = self.offset_ps + self.rj_ps * self.rng.standard_normal()
-            if self.spread is not None:
+            own = self.crossing_offset(index) if self.crossing_offset is not None else None
+            if own is not None:
+                offset += own
+            elif self.spread is not None:
                 offset += float(self.spread(self.ctle_code, self.rng, 1)[0])
-            if self.crossing_offset is not None:
-                offset += self.crossing_offset(index)
             self.crossings[index] = index * UI_PS + offset
             if len(self.crossings) > 4096:
                 for old in sorted(self.crossings)[:1024]:
