@@ -51,8 +51,10 @@ module ormatch_finder (
     end
 
     // Sample B + 2 of one bit is sample B - 2 of the next. A transition there
-    // is counted by the earlier bit when that bit saw none before it, or a
-    // crossing 1.5 samples late would also read 2.5 samples early.
+    // belongs to the earlier bit (offset 4, 1.5 samples late) when that bit
+    // saw none before it, and to the later bit (offset 0) only otherwise. If
+    // the later bit took it, a crossing 1.5 samples late would read 2.5
+    // samples early and the calibration would step the wrong way.
     logic [SLOTS-1:0] slot_used;
     logic [4:0]       slot_masked [SLOTS];
     logic             carried;

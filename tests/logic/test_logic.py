@@ -272,6 +272,63 @@ async def dac_reversed_locks(dut):
     check_updates(driver)
 
 
+def calibration_check(delays, steps, direction_up, table, sample_ps):
+    """Problems of a calibration table against the DAC law it was made on.
+
+    Every table step must move the clock by one sample the way the law runs,
+    and the steps must cover the law's range to within one sample; the
+    direction bit says whether the crossing moves up with the code, which it
+    does when the clock delay falls.
+    """
+    problems = []
+    falling = delays[-1] < delays[0]
+    if direction_up != int(falling):
+        problems.append("direction %d on a %s law" % (direction_up, "falling" if falling else "rising"))
+    span = abs(delays[-1] - delays[0])
+    if not span / sample_ps - 1.5 <= steps <= span / sample_ps + 0.5:
+        problems.append("%d steps over a %.0f ps range" % (steps, span))
+    codes = [table[k] for k in range(1, steps + 1) if k in table]
+    if len(codes) != steps:
+        problems.append("%d steps recorded of %d" % (len(codes), steps))
+    for first, second in zip(codes, codes[1:]):
+        move = delays[second] - delays[first]
+        if (move < 0) != falling or not 0.7 * sample_ps <= abs(move) <= 1.3 * sample_ps:
+            problems.append("codes %d to %d move the clock %.0f ps" % (first, second, move))
+    return problems
+
+
+@cocotb.test()
+async def dac_cal_both_directions(dut):
+    found = {}
+    for label, reversed_law in (("plain", False), ("reversed", True)):
+        source = link(dac_reversed=reversed_law)
+        driver = training.Driver(dut, source)
+        table = {}
+
+        def record(driver, table=table):
+            if driver.state == "DAC_CAL" and driver.inner("sequencer.table_record"):
+                table[driver.inner("sequencer.record_step")] = driver.inner("sequencer.record_code")
+
+        driver.hooks.append(record)
+        await driver.start()
+        await driver.wait_state({"DAC_CAL"}, 2000)
+        state = await driver.wait_state({"CTLE_SEARCH", "PHASE_LOCK"} | training.FAILURES, 3000)
+        phase = await driver.read(PHASE)
+        steps, direction_up = (phase >> 12) & 0xF, (phase >> 10) & 1
+        delays = delays_of(source)
+        sample_ps = float(np.mean(source.params.steps_ps[:15]))
+        problems = calibration_check(delays, steps, direction_up, table, sample_ps)
+        found[label] = (state, steps, direction_up, [table.get(k) for k in range(1, steps + 1)], problems)
+    for label, (state, steps, direction_up, codes, problems) in found.items():
+        report("dac_cal_both_directions", law=label, state=state, steps=steps, direction_up=direction_up,
+               table="/".join(str(code) for code in codes))
+        for problem in problems:
+            print("  %s: %s" % (label, problem))
+    for label, (state, _, _, _, problems) in found.items():
+        require(state == "CTLE_SEARCH", "%s law: calibration ended in %s" % (label, state))
+        require(not problems, "%s law: %s" % (label, "; ".join(problems)))
+
+
 # ------------------------------------------------------------------------------
 # Single crossings moved by -300 to +300 ps
 # ------------------------------------------------------------------------------
