@@ -126,11 +126,15 @@ module ormatch_phase_loop #(
     logic signed [15:0] ramp_step;
     logic               ramp_done;
 
+    // A ramp value reaches the finder's input three words after its own
+    // register: one word to phase_code, then the link's two to the newer
+    // half of the widened word. ramp_now is two words old, so the boundary
+    // register takes it on exactly that word.
     assign ramp_now       = ramp_delayed[FORWARD_WORDS - 1];
     assign ramp_last      = ramp_delayed[FORWARD_WORDS];
     assign steps_now      = 6'((ramp_now + 16'sd512) >>> 10);
     assign steps_last     = 6'((ramp_last + 16'sd512) >>> 10);
-    assign residual       = ramp_now - (16'(steps_now) <<< 10);
+    assign residual       = ramp_last - (16'(steps_last) <<< 10);
     assign ramp_busy      = ramp_active;
     assign boundary_moved = stale;
     assign ramp_done      = ramp_left == 16'sd0 && ramp_last == ramp_goal;
@@ -148,7 +152,9 @@ module ormatch_phase_loop #(
     // ------------------------------------------------------------------------
     // Loop update. The phase holds the ramp too; the ramp's fractional step,
     // seen by the finder one forward path later, is added back as K times the
-    // residual, taken one word late.
+    // residual. The residual is taken from the ramp value that set the
+    // boundary of the word now in the error sum, or the loop is biased by a
+    // word of ramp in every slip.
     // ------------------------------------------------------------------------
 
     logic signed [6:0]  toward;

@@ -20,7 +20,10 @@ from word_source import WordSource, prbs7  # noqa: E402
 
 PARAMS = pathlib.Path(os.environ.get("ORMATCH_PARAMS", ROOT / "tests" / "cases" / "model_nominal.json"))
 WORD_PS = 6400.0
+UI_PS = 800.0
 MAX_STEP_PS = 100.0
+SLIP_ERROR_PS = 5.0
+SLIP_DRIFT_PS = 0.5
 LOCK_BUDGET_WORDS = int(100e-6 / 6.4e-9)
 PATTERN = [int(bit) for bit in prbs7(127)]
 
@@ -126,6 +129,20 @@ class WideMap:
         if index >= 8:
             return first + (index - 8) // 16, (index - 8) % 16
         return first - 1, 8 + index
+
+
+def pick_error_ps(driver, wide_map):
+    """Mean position (ps) of this word's picks from their bits' centres, the data's own offset and jitter taken out."""
+    source = driver.link
+    cursors = source._cursors(source._code_at(0))
+    start = cursors.reference_ps + source.params.limiter_delay_ps
+    boundary = driver.inner("loop.boundary")
+    errors = []
+    for m in range(1, 9):
+        word, sample = wide_map.sample(driver, 4 * m + boundary + 2)
+        time = source.sample_times[word][sample]
+        errors.append((time - source._shift(time) - start) % UI_PS - UI_PS / 2)
+    return float(np.mean(errors))
 
 
 def centring(driver):
@@ -446,6 +463,26 @@ def wrap_step(boundary, moving_up):
     return 4 - boundary if moving_up else boundary + 1
 
 
+def slip_figures(words):
+    """Mean pick error (ps) before and in the first slip, and the bits it gained.
+
+    words holds (ramp active, mean pick error, bit count) of every word. The
+    error is taken over the 64 words before the ramp and over the ramp and
+    one loop latency after it; the bits over the ramp and 16 words after.
+    """
+    active = [i for i, item in enumerate(words) if item[0]]
+    require(active and active[0] >= 64, "no slip with 64 words before it")
+    first = active[0]
+    last = first
+    while last + 1 < len(words) and words[last + 1][0]:
+        last += 1
+    before = float(np.mean([item[1] for item in words[first - 64:first]]))
+    during = float(np.mean([item[1] for item in words[first:last + 1 + training.loop_latency_words()]]))
+    gained = sum(item[2] - 8 for item in words[first:last + 17])
+    odd_words = sum(item[2] != 8 for item in words[first:last + 17])
+    return before, during, gained, odd_words
+
+
 async def slip_case(dut, name, end, drift, run_length, alternate, early=False):
     bits = RunInserter(run_length, alternate)
     source = link(bits=bits)
@@ -508,7 +545,15 @@ async def slip_case(dut, name, end, drift, run_length, alternate, early=False):
             armed["covered"] = all(start <= index < stop for index in indices)
             armed["picks"] = (min(indices), max(indices))
 
-    driver.hooks.append(arm)
+    # pick error and bits of every word, ramp flag as seen by the finder
+    words = []
+
+    def follow(driver):
+        if wide_map.lag is not None:
+            words.append((driver.inner("loop.ramp_active"), pick_error_ps(driver, wide_map),
+                          driver.inner("finder.bit_count")))
+
+    driver.hooks += [arm, follow]
     slips = (await driver.read(PHASE)) >> 16
     for _ in range(40):
         await driver.wait_words(100)
@@ -517,12 +562,18 @@ async def slip_case(dut, name, end, drift, run_length, alternate, early=False):
     slips_after = (await driver.read(PHASE)) >> 16
     wrong, compared = compare_bits(driver, skip)
     largest = check_updates(driver)
+
+    before, during, gained, odd_words = slip_figures(words)
     report(name, end=armed["end"], run_bits="%s-%s" % armed["run_bits"],
            wrap_picks="%s-%s" % armed.get("picks", (None, None)),
            slips=slips_after - slips, wrap_in_run=armed["covered"], wrong_bits=wrong,
            compared_bits=compared, state=driver.state, largest_update_ps="%.1f" % largest,
-           overflow=(driver.inner("elastic.overflow")))
+           overflow=(driver.inner("elastic.overflow")), error_before_ps="%.1f" % before,
+           error_in_slip_ps="%.1f" % during, error_shift_ps="%.1f" % (during - before),
+           bits_gained=gained, odd_words=odd_words)
     require(slips_after - slips >= 1, "no slip happened")
+    require(abs(gained) == 1 and odd_words == 1,
+            "the slip changed the bit count by %d in %d words" % (gained, odd_words))
     require(armed["end"] == end, "the first slip was at the %s end" % armed["end"])
     require(driver.state == "LOCKED", "left LOCKED in the slip")
     require(armed["covered"], "the boundary wrapped outside the forced run")
@@ -539,6 +590,58 @@ async def slip_low_end_7_bit_runs(dut):
 @cocotb.test()
 async def slip_high_end_48_equal_bits(dut):
     await slip_case(dut, "slip_high_end_48_equal_bits", "high", drift=-4.0, run_length=48, alternate=False)
+
+
+@cocotb.test()
+async def slip_exact_table(dut):
+    # On the direct word source every step is 8 codes of 25 ps and the code
+    # reaches the samples three clock periods after its edge, as in the link,
+    # so the table holds no gain error and only the boundary's timing can
+    # move the mean pick error through the slip. The drift that brings the
+    # slip on is slow, because the loop's lag behind a drift grows in the
+    # slip, where the sweep of the pick over the bit makes the detector
+    # linear.
+    source = WordSource(rj_ps=10.0, latency_words=2, code_periods=3)
+    driver = training.Driver(dut, source)
+    state = await reset_and_train(driver, ctrl=override(5))
+    require(state == "LOCKED", "training ended in %s" % state)
+    await driver.wait_words(100)
+    wide_map = WideMap()
+    words = []
+
+    def follow(driver):
+        if wide_map.lag is None and not wide_map.locate(driver):
+            return
+        boundary = driver.inner("loop.boundary")
+        errors = []
+        for m in range(1, 9):
+            early, late, _ = source.margins(*wide_map.sample(driver, 4 * m + boundary + 2))
+            errors.append((early - late) / 2)
+        words.append((driver.inner("loop.ramp_active"), float(np.mean(errors)), driver.inner("finder.bit_count")))
+
+    driver.hooks.append(follow)
+    skip = len(driver.rx_bits)
+    slips = (await driver.read(PHASE)) >> 16
+    source.drift_ps_per_word = SLIP_DRIFT_PS
+    for _ in range(80):
+        await driver.wait_words(50)
+        ends = [i for i in range(1, len(words)) if words[i - 1][0] and not words[i][0]]
+        if ends and len(words) > ends[0] + 64:
+            break
+    slips_after = (await driver.read(PHASE)) >> 16
+    before, during, gained, odd_words = slip_figures(words)
+    wrong, compared = compare_bits(driver, skip)
+    report("slip_exact_table", slips=slips_after - slips, error_before_ps="%.1f" % before,
+           error_in_slip_ps="%.1f" % during, error_shift_ps="%.1f" % (during - before),
+           bits_gained=gained, odd_words=odd_words, wrong_bits=wrong, compared_bits=compared,
+           state=driver.state)
+    require(slips_after - slips >= 1, "no slip happened")
+    require(driver.state == "LOCKED", "left LOCKED in the slip")
+    require(abs(during - before) <= SLIP_ERROR_PS,
+            "the mean pick error moved %.1f ps in the slip" % (during - before))
+    require(abs(gained) == 1 and odd_words == 1,
+            "the slip changed the bit count by %d in %d words" % (gained, odd_words))
+    require(wrong == 0, "%d bits lost, repeated or wrong" % wrong)
 
 
 # ------------------------------------------------------------------------------

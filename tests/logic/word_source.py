@@ -31,7 +31,7 @@ def prbs7(count, seed=0x7F):
 class WordSource:
     def __init__(self, bits=None, seed=1, rj_ps=10.0, offset_ps=0.0, drift_ps_per_word=0.0,
                  dac_reversed=False, spread=None, crossing_offset=None, step_ps_per_code=25.0,
-                 latency_words=2, lock_words=200):
+                 latency_words=2, lock_words=200, code_periods=None):
         self.rng = np.random.default_rng(seed)
         self.rj_ps = rj_ps
         self.offset_ps = offset_ps
@@ -45,6 +45,8 @@ class WordSource:
         self.pattern = prbs7(127) if bits is None else bits
         self.ctle_code = 4
         self.codes = [0] * (latency_words + 1)
+        self.code_periods = code_periods
+        self.period_codes = [0] * ((code_periods or 0) + 1)
         self.dll_rst = 1
         self.released = 0
         self.clock_word = 0
@@ -82,7 +84,13 @@ class WordSource:
         return code * self.step_ps_per_code
 
     def next_word(self):
+        # With code_periods, as in the link: the code set by the last word
+        # moves the next clock edge, whose word comes code_periods clock periods later.
         code = self.codes[0]
+        if self.code_periods is not None:
+            self.period_codes.append(self.codes[-1])
+            self.period_codes.pop(0)
+            code = self.period_codes[0]
         start = self.rt_index * PERIOD_PS + self.delay_ps(code) - self.drift
         times = [start + k * STEP_PS for k in range(SAMPLES)]
         word = 0
