@@ -76,6 +76,25 @@ def test_logic_results_fail_on_absent_case_or_file(tmp_path):
         logic.read_results(tmp_path / "none.xml", ["first"])
 
 
+def test_listed_misses_are_reported_not_counted():
+    counted, known, fixed = logic.split_listed(["second", "third"], ["first", "fourth"],
+                                               {"third": "known", "fourth": "known"})
+    assert (counted, known, fixed) == (["second"], ["third"], ["fourth"])
+
+
+def test_case_figures_read_from_their_case_line():
+    lines = ["case other: loop_error_peak_ps = 1.0", "case jitter: a = 2 loop_error_peak_ps = 80.1 b = 3"]
+    assert logic.case_figures(lines, {"jitter": ("loop_error_peak_ps",)}) == {"loop_error_peak_ps": 80.1}
+    assert logic.case_figures(lines, {"absent": ("loop_error_peak_ps",)}) == {}
+
+
+def test_case_figures_fail_on_missing_or_garbled_value():
+    with pytest.raises(logic.LogicBenchError):
+        logic.case_figures(["case jitter: a = 2"], {"jitter": ("loop_error_peak_ps",)})
+    with pytest.raises(logic.LogicBenchError):
+        logic.case_figures(["case jitter: loop_error_peak_ps = n/a"], {"jitter": ("loop_error_peak_ps",)})
+
+
 def test_case_names_only_cocotb_tests_in_order(tmp_path):
     path = tmp_path / "cases.py"
     path.write_text("import cocotb\n\n@cocotb.test()\nasync def late(dut):\n    pass\n\n"

@@ -175,8 +175,19 @@ async def reset_and_train(driver, ctrl=None, max_words=16000):
 async def training_to_locked(dut):
     driver = training.Driver(dut, link())
     watch_centre(driver)
+    search = {"extents": [], "ramp_words": 0}
+
+    def record(driver):
+        if driver.state == "CTLE_SEARCH":
+            if driver.inner("histogram.done"):
+                search["extents"].append(driver.inner("histogram.extent"))
+            search["ramp_words"] += driver.inner("loop.ramp_active")
+
+    driver.hooks.append(record)
     state = await reset_and_train(driver)
     training.print_trace(driver.trace)
+    print("  search extents (50 ps): %s, ramp words %d" % (
+        "/".join(str(value) for value in search["extents"]), search["ramp_words"]))
     require(state == "LOCKED", "training ended in %s" % state)
     await driver.wait_words(1500)
     errors = await driver.read(PRBS_ERRORS)
@@ -837,6 +848,77 @@ async def dll_lock_drop_in_slip(dut):
     require(kept == "LOCKED", "a dll_lock drop in a slip left LOCKED")
     require(largest <= MAX_STEP_PS, "a phase_code update moved %.1f ps" % largest)
     require(left == "DLL_WAIT", "20 words of dll_lock loss outside a slip kept LOCKED")
+
+
+# ------------------------------------------------------------------------------
+# Loop error under sinusoidal jitter
+# ------------------------------------------------------------------------------
+
+JITTER_UI_PP = 0.5
+JITTER_HZ = 1e6
+JITTER_PERIODS = 3
+TABLE_GAINS = (1.0, 0.8, 1.2)
+LOOP_ERROR_PS = 100.0
+
+
+async def jitter_run(dut, gain):
+    """Peak and rms loop error (ps) under 0.5 UIpp at 1 MHz, the DAC law scaled by gain once LOCKED.
+
+    The error is the pick's distance from its bit's centre moving with the
+    data, against its mean with random jitter only. Scaling the law about
+    the code in use makes every table step move the clock gain samples.
+    """
+    source = link()
+    driver = training.Driver(dut, source)
+    state = await reset_and_train(driver, ctrl=override(3))
+    require(state == "LOCKED", "training ended in %s" % state)
+    centre = source.dac[int(dut.phase_code.value)]
+    source.dac = [centre + gain * (delay - centre) for delay in source.dac]
+    wide_map = WideMap()
+    errors = []
+
+    def follow(driver):
+        if wide_map.lag is not None or wide_map.locate(driver):
+            errors.append(pick_error_ps(driver, wide_map))
+
+    await driver.wait_words(200)
+    driver.hooks.append(follow)
+    await driver.wait_words(300)
+    settled = float(np.mean(errors))
+
+    slips = (await driver.read(PHASE)) >> 16
+    await driver.write(CTRL, override(3) | 0x80)
+    source.set_jitter(JITTER_UI_PP, JITTER_HZ)
+    period_words = 1.0 / JITTER_HZ / (WORD_PS * 1e-12)
+    await driver.wait_words(period_words)
+    del errors[:]
+    await driver.wait_words(JITTER_PERIODS * period_words)
+    moving = np.array(errors) - settled
+    prbs_errors = await driver.read(PRBS_ERRORS)
+    bits = await driver.read(PRBS_BITS)
+    slips_after = (await driver.read(PHASE)) >> 16
+    require(len(moving) >= 2 * period_words, "only %d words measured" % len(moving))
+    return {"table_gain": gain, "settled_error_ps": "%.1f" % settled,
+            "loop_error_peak_ps": "%.1f" % float(np.max(np.abs(moving))),
+            "loop_error_rms_ps": "%.1f" % float(np.sqrt(np.mean(moving ** 2))), "words": len(moving),
+            "prbs_errors": prbs_errors, "prbs_bits": bits, "slips": slips_after - slips,
+            "state": driver.state}
+
+
+@cocotb.test()
+async def jitter_tracking(dut):
+    runs = [await jitter_run(dut, gain) for gain in TABLE_GAINS]
+    for figures in runs:
+        print("  jitter table_gain %.1f: %s" % (figures["table_gain"], " ".join(
+            "%s = %s" % (key, value) for key, value in figures.items() if key != "table_gain")))
+    report("jitter_tracking", loop_error_peak_ps=runs[0]["loop_error_peak_ps"],
+           loop_error_peak_worst_ps=max((figures["loop_error_peak_ps"] for figures in runs), key=float),
+           prbs_errors=sum(figures["prbs_errors"] for figures in runs),
+           slips=sum(figures["slips"] for figures in runs))
+    for figures in runs:
+        require(figures["state"] == "LOCKED", "left LOCKED under jitter at table gain %.1f" % figures["table_gain"])
+    require(float(runs[0]["loop_error_peak_ps"]) <= LOOP_ERROR_PS,
+            "loop error %s ps on the calibrated table" % runs[0]["loop_error_peak_ps"])
 
 
 # ------------------------------------------------------------------------------
