@@ -856,13 +856,14 @@ async def dll_lock_drop_in_slip(dut):
 
 JITTER_UI_PP = 0.5
 JITTER_HZ = 1e6
-JITTER_PERIODS = 3
+JITTER_PERIODS = 6
 TABLE_GAINS = (1.0, 0.8, 1.2)
+JITTER_CODES = (4, 3)
 LOOP_ERROR_PS = 100.0
 
 
-async def jitter_run(dut, gain):
-    """Peak and rms loop error (ps) under 0.5 UIpp at 1 MHz, the DAC law scaled by gain once LOCKED.
+async def jitter_run(dut, code, gain):
+    """Peak and rms loop error (ps) under 0.5 UIpp at 1 MHz at a CTLE code, the DAC law scaled by gain once LOCKED.
 
     The error is the pick's distance from its bit's centre moving with the
     data, against its mean with random jitter only. Scaling the law about
@@ -870,7 +871,7 @@ async def jitter_run(dut, gain):
     """
     source = link()
     driver = training.Driver(dut, source)
-    state = await reset_and_train(driver, ctrl=override(3))
+    state = await reset_and_train(driver, ctrl=override(code))
     require(state == "LOCKED", "training ended in %s" % state)
     centre = source.dac[int(dut.phase_code.value)]
     source.dac = [centre + gain * (delay - centre) for delay in source.dac]
@@ -887,7 +888,7 @@ async def jitter_run(dut, gain):
     settled = float(np.mean(errors))
 
     slips = (await driver.read(PHASE)) >> 16
-    await driver.write(CTRL, override(3) | 0x80)
+    await driver.write(CTRL, override(code) | 0x80)
     source.set_jitter(JITTER_UI_PP, JITTER_HZ)
     period_words = 1.0 / JITTER_HZ / (WORD_PS * 1e-12)
     await driver.wait_words(period_words)
@@ -898,7 +899,7 @@ async def jitter_run(dut, gain):
     bits = await driver.read(PRBS_BITS)
     slips_after = (await driver.read(PHASE)) >> 16
     require(len(moving) >= 2 * period_words, "only %d words measured" % len(moving))
-    return {"table_gain": gain, "settled_error_ps": "%.1f" % settled,
+    return {"ctle_code": code, "table_gain": gain, "settled_error_ps": "%.1f" % settled,
             "loop_error_peak_ps": "%.1f" % float(np.max(np.abs(moving))),
             "loop_error_rms_ps": "%.1f" % float(np.sqrt(np.mean(moving ** 2))), "words": len(moving),
             "prbs_errors": prbs_errors, "prbs_bits": bits, "slips": slips_after - slips,
@@ -907,16 +908,18 @@ async def jitter_run(dut, gain):
 
 @cocotb.test()
 async def jitter_tracking(dut):
-    runs = [await jitter_run(dut, gain) for gain in TABLE_GAINS]
+    # the trained code first, then the code the front end was designed flat at
+    runs = [await jitter_run(dut, code, gain) for code in JITTER_CODES for gain in TABLE_GAINS]
     for figures in runs:
-        print("  jitter table_gain %.1f: %s" % (figures["table_gain"], " ".join(
-            "%s = %s" % (key, value) for key, value in figures.items() if key != "table_gain")))
+        print("  jitter ctle %d table_gain %.1f: %s" % (figures["ctle_code"], figures["table_gain"], " ".join(
+            "%s = %s" % (key, value) for key, value in figures.items() if key not in ("ctle_code", "table_gain"))))
     report("jitter_tracking", loop_error_peak_ps=runs[0]["loop_error_peak_ps"],
            loop_error_peak_worst_ps=max((figures["loop_error_peak_ps"] for figures in runs), key=float),
            prbs_errors=sum(figures["prbs_errors"] for figures in runs),
            slips=sum(figures["slips"] for figures in runs))
     for figures in runs:
-        require(figures["state"] == "LOCKED", "left LOCKED under jitter at table gain %.1f" % figures["table_gain"])
+        require(figures["state"] == "LOCKED", "left LOCKED under jitter at ctle %d, table gain %.1f"
+                % (figures["ctle_code"], figures["table_gain"]))
     require(float(runs[0]["loop_error_peak_ps"]) <= LOOP_ERROR_PS,
             "loop error %s ps on the calibrated table" % runs[0]["loop_error_peak_ps"])
 
