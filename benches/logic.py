@@ -19,7 +19,7 @@ PARAMS = ROOT / "tests" / "cases" / "model_nominal.json"
 
 # Cases known to miss, with the reason; they are reported, not counted.
 LISTED_MISSES = {
-    "slip_exact_table": "the mean pick error moves about 10 ps in a slip on an exact table",
+    "slip_exact_table": "the mean pick error moves about 8 ps in a slip that loses a bit, on an exact table",
 }
 
 # figures of one case line printed again as bench figures

@@ -114,12 +114,13 @@ module ormatch_phase_loop #(
     logic signed [15:0] ramp;
     logic signed [15:0] ramp_goal;
     logic signed [15:0] ramp_left;
-    logic signed [15:0] ramp_delayed [FORWARD_WORDS + 1];
+    logic signed [15:0] ramp_delayed [FORWARD_WORDS + 2];
     logic               ramp_active;
     logic               stale;
 
     logic signed [15:0] ramp_now;
     logic signed [15:0] ramp_last;
+    logic signed [15:0] ramp_older;
     logic signed [5:0]  steps_now;
     logic signed [5:0]  steps_last;
     logic signed [15:0] residual;
@@ -134,7 +135,8 @@ module ormatch_phase_loop #(
     assign ramp_last      = ramp_delayed[FORWARD_WORDS];
     assign steps_now      = 6'((ramp_now + 16'sd512) >>> 10);
     assign steps_last     = 6'((ramp_last + 16'sd512) >>> 10);
-    assign residual       = ramp_last - (16'(steps_last) <<< 10);
+    assign ramp_older     = ramp_delayed[FORWARD_WORDS + 1];
+    assign residual       = 16'((17'(ramp_last) + 17'(ramp_older)) >>> 1) - (16'(steps_last) <<< 10);
     assign ramp_busy      = ramp_active;
     assign boundary_moved = stale;
     assign ramp_done      = ramp_left == 16'sd0 && ramp_last == ramp_goal;
@@ -152,9 +154,10 @@ module ormatch_phase_loop #(
     // ------------------------------------------------------------------------
     // Loop update. The phase holds the ramp too; the ramp's fractional step,
     // seen by the finder one forward path later, is added back as K times the
-    // residual. The residual is taken from the ramp value that set the
-    // boundary of the word now in the error sum, or the loop is biased by a
-    // word of ramp in every slip.
+    // residual. The word now in the error sum holds two clock periods, one
+    // from each of the last two ramp values, so the residual is their mean
+    // less the boundary of that word; a residual a word out of step biases
+    // the loop by about a word of ramp in every slip.
     // ------------------------------------------------------------------------
 
     logic signed [6:0]  toward;
@@ -258,7 +261,7 @@ module ormatch_phase_loop #(
             ramp_goal     <= '0;
             ramp_left     <= '0;
             ramp_active   <= 1'b0;
-            for (int i = 0; i <= FORWARD_WORDS; i++) ramp_delayed[i] <= '0;
+            for (int i = 0; i <= FORWARD_WORDS + 1; i++) ramp_delayed[i] <= '0;
             boundary      <= 2'd1;
             skip_first    <= 1'b0;
             extra_first   <= 1'b0;
@@ -281,7 +284,7 @@ module ormatch_phase_loop #(
 
             // ramp
             ramp_delayed[0] <= ramp;
-            for (int i = 1; i <= FORWARD_WORDS; i++) ramp_delayed[i] <= ramp_delayed[i-1];
+            for (int i = 1; i <= FORWARD_WORDS + 1; i++) ramp_delayed[i] <= ramp_delayed[i-1];
             if (ramp_active) begin
                 ramp      <= ramp + ramp_step;
                 ramp_left <= ramp_left - ramp_step;
@@ -291,7 +294,7 @@ module ormatch_phase_loop #(
                     ramp_left   <= '0;
                     ramp_goal   <= '0;
                     ramp_active <= 1'b0;
-                    for (int i = 0; i <= FORWARD_WORDS; i++) ramp_delayed[i] <= '0;
+                    for (int i = 0; i <= FORWARD_WORDS + 1; i++) ramp_delayed[i] <= '0;
                 end
             end else if (ramp_request && !hold) begin
                 ramp_goal   <= ramp_amount;

@@ -603,15 +603,8 @@ async def slip_high_end_48_equal_bits(dut):
     await slip_case(dut, "slip_high_end_48_equal_bits", "high", drift=-4.0, run_length=48, alternate=False)
 
 
-@cocotb.test()
-async def slip_exact_table(dut):
-    # On the direct word source every step is 8 codes of 25 ps and the code
-    # reaches the samples three clock periods after its edge, as in the link,
-    # so the table holds no gain error and only the boundary's timing can
-    # move the mean pick error through the slip. The drift that brings the
-    # slip on is slow, because the loop's lag behind a drift grows in the
-    # slip, where the sweep of the pick over the bit makes the detector
-    # linear.
+async def exact_table_slip(dut, drift):
+    """Figures of the first slip on the word source at a drift (ps a word)."""
     source = WordSource(rj_ps=10.0, latency_words=2, code_periods=3)
     driver = training.Driver(dut, source)
     state = await reset_and_train(driver, ctrl=override(5))
@@ -633,7 +626,7 @@ async def slip_exact_table(dut):
     driver.hooks.append(follow)
     skip = len(driver.rx_bits)
     slips = (await driver.read(PHASE)) >> 16
-    source.drift_ps_per_word = SLIP_DRIFT_PS
+    source.drift_ps_per_word = drift
     for _ in range(80):
         await driver.wait_words(50)
         ends = [i for i in range(1, len(words)) if words[i - 1][0] and not words[i][0]]
@@ -642,17 +635,34 @@ async def slip_exact_table(dut):
     slips_after = (await driver.read(PHASE)) >> 16
     before, during, gained, odd_words = slip_figures(words)
     wrong, compared = compare_bits(driver, skip)
-    report("slip_exact_table", slips=slips_after - slips, error_before_ps="%.1f" % before,
-           error_in_slip_ps="%.1f" % during, error_shift_ps="%.1f" % (during - before),
-           bits_gained=gained, odd_words=odd_words, wrong_bits=wrong, compared_bits=compared,
-           state=driver.state)
-    require(slips_after - slips >= 1, "no slip happened")
-    require(driver.state == "LOCKED", "left LOCKED in the slip")
-    require(abs(during - before) <= SLIP_ERROR_PS,
-            "the mean pick error moved %.1f ps in the slip" % (during - before))
-    require(abs(gained) == 1 and odd_words == 1,
-            "the slip changed the bit count by %d in %d words" % (gained, odd_words))
-    require(wrong == 0, "%d bits lost, repeated or wrong" % wrong)
+    return {"drift_ps": drift, "slips": slips_after - slips, "error_before_ps": before,
+            "error_in_slip_ps": during, "error_shift_ps": during - before, "bits_gained": gained,
+            "odd_words": odd_words, "wrong_bits": wrong, "compared_bits": compared, "state": driver.state}
+
+
+@cocotb.test()
+async def slip_exact_table(dut):
+    # On the direct word source every step is 8 codes of 25 ps and the code
+    # reaches the samples three clock periods after its edge, as in the link,
+    # so the table holds no gain error and only the slip's own handling can
+    # move the mean pick error. The drift that brings the slip on is slow,
+    # because the loop's lag behind a drift grows in the slip, where the
+    # sweep of the pick over the bit makes the detector linear. Both
+    # directions are run, one losing a bit and one gaining one.
+    runs = [await exact_table_slip(dut, drift) for drift in (SLIP_DRIFT_PS, -SLIP_DRIFT_PS)]
+    for figures in runs:
+        report("slip_exact_table", **{key: ("%.1f" % value if isinstance(value, float) else value)
+                                      for key, value in figures.items()})
+    for figures in runs:
+        drift = figures["drift_ps"]
+        require(figures["slips"] >= 1, "no slip happened at %.1f ps a word" % drift)
+        require(figures["state"] == "LOCKED", "left LOCKED in the slip at %.1f ps a word" % drift)
+        require(abs(figures["bits_gained"]) == 1 and figures["odd_words"] == 1,
+                "the slip changed the bit count by %d in %d words" % (figures["bits_gained"], figures["odd_words"]))
+        require(figures["wrong_bits"] == 0, "%d bits lost, repeated or wrong" % figures["wrong_bits"])
+    for figures in runs:
+        require(abs(figures["error_shift_ps"]) <= SLIP_ERROR_PS, "the mean pick error moved %.1f ps in the slip at "
+                "%.1f ps a word" % (figures["error_shift_ps"], figures["drift_ps"]))
 
 
 # ------------------------------------------------------------------------------
