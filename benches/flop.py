@@ -26,6 +26,20 @@ def main():
     print("clock_edge_ps = %.1f" % (figures["clock_edge"] * 1e12))
     print("vctl = %.4f" % figures["vctl"])
     print("runs = %d" % figures["runs"])
+
+    timing = flop.retimer(bench, figures)
+    for source, name, _, _ in flop.RETIMER_PAIRS:
+        print("setup_slack_%s_ps = %.1f" % (name, timing["setup_slack_" + name] * 1e12))
+        print("hold_slack_%s_ps = %.1f" % (name, timing["hold_slack_" + name] * 1e12))
+    names = [pair[1] for pair in flop.RETIMER_PAIRS]
+    print("setup_slack_min_ps = %.1f" % (min(timing["setup_slack_" + name] for name in names) * 1e12))
+    print("hold_slack_min_ps = %.1f" % (min(timing["hold_slack_" + name] for name in names) * 1e12))
+    print("rt_buf_ps = %.1f" % (timing["rt_buf"] * 1e12))
+    print("half_cell_ps = %.1f" % (timing["half_cell"] * 1e12))
+    print("word_period_min_ns = %.4f" % (timing["word_period_min"] * 1e9))
+    print("word_period_max_ns = %.4f" % (timing["word_period_max"] * 1e9))
+    print("word_high_min_ns = %.4f" % (timing["word_high_min"] * 1e9))
+    print("word_delay_ps = %.1f" % (timing["word_delay_max"] * 1e12))
     print("cpu_s = %.1f" % ngspice.cpu_seconds())
 
 

@@ -409,10 +409,16 @@ wrdata %(name)s.dat %(probes)s
 .endc
 """
 
-RETIMER_PAIRS = [("s8", "a8"), ("a8", "r8"), ("s9", "b9"), ("s10", "b10"), ("s11", "b11"),
-                 ("s12", "b12")]
-RETIMER_PROBES = ["cmid3", "clk_rt", "clk_word", "c8p", "xwin3.c0p", "s8", "s9", "s10", "s11",
-                  "s12", "a8", "r8", "b9", "b10", "b11", "b12"]
+RETIMER_PAIRS = [
+    ("s8",  "a8",  "c8p",       "after_tap"),
+    ("a8",  "r8",  "clk_rt",    "next"),
+    ("s9",  "b9",  "xwin3.c0p", "next_after_tap"),
+    ("s10", "b10", "xwin3.c1p", "next_after_tap"),
+    ("s11", "b11", "xwin3.c2p", "next_after_tap"),
+    ("s12", "b12", "c12p",      "next_after_tap"),
+]
+RETIMER_PROBES = ["cmid3", "clk_rt", "clk_word", "c8p", "xwin3.c0p", "xwin3.c1p", "xwin3.c2p",
+                  "c12p", "s8", "s9", "s10", "s11", "s12", "a8", "r8", "b9", "b10", "b11", "b12"]
 
 
 def retimer_deck(bench, vctl, name="retimer"):
@@ -438,27 +444,55 @@ def retimer_deck(bench, vctl, name="retimer"):
                       body, levels=["clock_cell", "window"])
 
 
-def slack(clock, data_rise, data_fall, figures, after, until):
-    """Least setup and hold slack of a retimer flop over its clock edges between two times.
+def last_before(edges, time):
+    earlier = edges[edges < time]
+    if earlier.size == 0:
+        raise FlopError("no edge before %.4g s" % time)
+    return earlier[-1]
 
-    Each clock edge is checked against the last data edge before it and the
-    first after it, less the setup or hold of that data polarity.
+
+def first_after(edges, time):
+    later = edges[edges > time]
+    if later.size == 0:
+        raise FlopError("no edge after %.4g s" % time)
+    return later[0]
+
+
+def capture_edge(rule, launch_clock, tap, retiming):
+    """The clk_rt edge meant to take the sample launched by a clock edge.
+
+    after_tap: the stage clock comes before the tap edge of its wavefront
+    (stages 1 to 8), so the next tap edge makes the capturing edge.
+    next_after_tap: the stage clock comes after the tap edge of its
+    wavefront (stages 9 to 16); that tap edge makes the edge the sample must
+    miss, and the one after it captures. next: the flop is on clk_rt itself
+    (bank A2).
     """
-    clock = np.asarray(clock, dtype=float)
-    clock = clock[(clock > after) & (clock < until)]
-    edges = sorted([(time, "rise") for time in data_rise] + [(time, "fall") for time in data_fall])
-    if clock.size == 0:
-        raise FlopError("no clock edge between %.4g s and %.4g s" % (after, until))
+    if rule == "after_tap":
+        return first_after(retiming, first_after(tap, launch_clock))
+    if rule == "next_after_tap":
+        return first_after(retiming, first_after(retiming, last_before(tap, launch_clock)))
+    if rule == "next":
+        return first_after(retiming, launch_clock)
+    raise FlopError("no capture rule %r" % (rule,))
+
+
+def slack(launches, launch_clock, tap, retiming, rule, figures):
+    """Least setup and hold slack of a retimer flop over the launches given.
+
+    launches holds (time, polarity) of each data edge at the flop. Setup is
+    taken to the capturing clk_rt edge and hold to the clk_rt edge before it,
+    each less the setup or hold of that data polarity.
+    """
+    if not launches:
+        raise FlopError("no data edge to check")
     setups, holds = [], []
-    for edge in clock:
-        before = [item for item in edges if item[0] <= edge]
-        later = [item for item in edges if item[0] > edge]
-        if not before or not later:
-            raise FlopError("the data does not change on both sides of the clock edge at %.4g s" % edge)
-        time, polarity = before[-1]
-        setups.append(edge - time - figures["setup_" + polarity])
-        time, polarity = later[0]
-        holds.append(time - edge - figures["hold_" + polarity])
+    for time, polarity in launches:
+        clock = last_before(launch_clock, time)
+        capture = capture_edge(rule, clock, tap, retiming)
+        previous = last_before(retiming, capture)
+        setups.append(capture - time - figures["setup_" + polarity])
+        holds.append(time - previous - figures["hold_" + polarity])
     return min(setups), min(holds)
 
 
@@ -470,26 +504,24 @@ def retimer(bench, figures):
     time = wave["time"]
     level = bench.vdd / 2
     after = RETIMER_START + RETIMER_SKIP * PERIOD
+    until = time[-1] - PERIOD
 
     def edges(node, edge="rising"):
         return waves.crossings(time, wave["v(%s)" % node], level, edge)
 
-    clock = edges("clk_rt")
+    tap, retiming = edges("cmid3"), edges("clk_rt")
     results = {}
-    for source, flop_name in RETIMER_PAIRS:
-        setup, hold = slack(clock, edges(source), edges(source, "falling"), figures, after,
-                            time[-1] - PERIOD)
+    for source, flop_name, clock_node, rule in RETIMER_PAIRS:
+        launches = [(edge, "rise") for edge in edges(source)] + \
+                   [(edge, "fall") for edge in edges(source, "falling")]
+        launches = sorted(item for item in launches if after < item[0] < until)
+        setup, hold = slack(launches, edges(clock_node), tap, retiming, rule, figures)
         results["setup_slack_" + flop_name] = setup
         results["hold_slack_" + flop_name] = hold
 
-    tap = edges("cmid3")
-    tap = tap[tap > after]
-    if tap.size == 0:
-        raise FlopError("no cmid3 edge after %.4g s" % after)
-    arrived = clock[clock > tap[0]]
-    if arrived.size == 0:
-        raise FlopError("no clk_rt edge after cmid3")
-    results["rt_buf"] = float(arrived[0] - tap[0])
+    mark = first_after(tap, after)
+    results["rt_buf"] = float(first_after(retiming, mark) - mark)
+    results["half_cell"] = float(mark - last_before(edges("c8p"), mark))
     results.update(divider(time, wave["v(clk_rt)"], wave["v(clk_word)"], bench.vdd, after))
     return results
 

@@ -11,14 +11,14 @@ STEP = 1e-12
 TIME = np.arange(0, 6e-9, STEP)
 
 
-def ramp(edges, start, rise=60e-12, vdd=VDD):
+def ramp(edges, start, time=TIME, rise=60e-12, vdd=VDD):
     """Trapezoid that starts at start (0 or vdd) and toggles at each edge's mid-rail time."""
-    value = np.full(TIME.shape, float(start))
+    value = np.full(time.shape, float(start))
     level = float(start)
     for edge in edges:
         target = vdd - level
-        fraction = np.clip((TIME - (edge - rise / 2)) / rise, 0, 1)
-        value = np.where(TIME >= edge - rise / 2, level + (target - level) * fraction, value)
+        fraction = np.clip((time - (edge - rise / 2)) / rise, 0, 1)
+        value = np.where(time >= edge - rise / 2, level + (target - level) * fraction, value)
         level = target
     return value
 
@@ -167,3 +167,76 @@ def test_bias_point_clamps_and_refuses_a_falling_law():
     assert flop.bias_point(lambda vctl: 100e-12 + 100e-12 * vctl, 0.0, 0.6) == 0.6
     with pytest.raises(flop.FlopError, match="grow"):
         flop.bias_point(lambda vctl: 300e-12 - 100e-12 * vctl, 0.0, 0.6)
+
+
+# ------------------------------------------------------------------------------
+# Retimer slack and the word clock
+# ------------------------------------------------------------------------------
+
+TAP = np.array([-2.2e-9, 1.0e-9, 4.2e-9, 7.4e-9])
+RETIMING = TAP + 0.3e-9
+FIGURES = {"setup_rise": 100e-12, "setup_fall": 120e-12, "hold_rise": -50e-12, "hold_fall": -70e-12}
+
+
+def test_capture_edge_follows_the_wavefront_of_the_launching_clock():
+    assert flop.capture_edge("after_tap", 0.8e-9, TAP, RETIMING) == pytest.approx(1.3e-9)
+    assert flop.capture_edge("next_after_tap", 1.2e-9, TAP, RETIMING) == pytest.approx(4.5e-9)
+    assert flop.capture_edge("next", 1.3e-9, TAP, RETIMING) == pytest.approx(4.5e-9)
+    with pytest.raises(flop.FlopError, match="rule"):
+        flop.capture_edge("nearest", 1.2e-9, TAP, RETIMING)
+
+
+def test_slack_of_a_stage_before_the_tap_in_either_order():
+    launches = [(0.95e-9, "rise"), (4.1e-9, "fall")]
+    clock = np.array([0.8e-9, 4.0e-9])
+    for order in (launches, launches[::-1]):
+        setup, hold = flop.slack(order, clock, TAP, RETIMING, "after_tap", FIGURES)
+        # 1.3 - 0.95 - 0.10 against 4.5 - 4.1 - 0.12
+        assert setup == pytest.approx(250e-12, abs=1e-13)
+        # 0.95 + 1.9 + 0.05 against 4.1 - 1.3 + 0.07
+        assert hold == pytest.approx(2.87e-9, abs=1e-13)
+
+
+def test_slack_of_a_stage_after_the_tap_reads_its_hold():
+    # stage 9 clocked 0.2 ns after the tap launches 0.15 ns later, 0.05 ns after clk_rt
+    setup, hold = flop.slack([(1.35e-9, "fall")], np.array([1.2e-9]), TAP, RETIMING,
+                             "next_after_tap", FIGURES)
+    assert hold == pytest.approx(120e-12, abs=1e-13)
+    assert setup == pytest.approx(3.03e-9, abs=1e-13)
+
+
+def test_slack_refuses_missing_edges():
+    with pytest.raises(flop.FlopError, match="no data edge"):
+        flop.slack([], np.array([0.8e-9]), TAP, RETIMING, "after_tap", FIGURES)
+    with pytest.raises(flop.FlopError, match="before"):
+        flop.slack([(0.95e-9, "rise")], np.array([2.0e-9]), TAP, RETIMING, "after_tap", FIGURES)
+
+
+TIME_LONG = np.arange(0, 26e-9, 2e-12)
+
+
+def divided(stuck=False, double=False):
+    clock_edges = 0.5e-9 + 3.2e-9 * np.arange(8)
+    clock = ramp(np.sort(np.concatenate([clock_edges, clock_edges + 1.6e-9])), 0, TIME_LONG)
+    word_edges = clock_edges + 0.2e-9
+    if stuck:
+        word_edges = np.delete(word_edges, 4)
+    if double:
+        word_edges = np.sort(np.append(word_edges, word_edges[3] + 1.0e-9))
+    return clock, ramp(word_edges, 0, TIME_LONG)
+
+
+def test_divider_reads_a_clean_half_rate_clock():
+    clock, word = divided()
+    result = flop.divider(TIME_LONG, clock, word, VDD, 1.0e-9)
+    assert result["word_period_min"] == pytest.approx(6.4e-9, abs=2e-12)
+    assert result["word_period_max"] == pytest.approx(6.4e-9, abs=2e-12)
+    assert result["word_high_min"] == pytest.approx(3.2e-9, abs=2e-12)
+    assert result["word_delay_max"] == pytest.approx(0.2e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("fault", ["stuck", "double"])
+def test_divider_refuses_a_missing_or_extra_toggle(fault):
+    clock, word = divided(**{fault: True})
+    with pytest.raises(flop.FlopError, match="toggle"):
+        flop.divider(TIME_LONG, clock, word, VDD, 1.0e-9)
