@@ -36,6 +36,7 @@ def main():
     print("hold_slack_min_ps = %.1f" % (min(timing["hold_slack_" + name] for name in names) * 1e12))
     print("rt_buf_ps = %.1f" % (timing["rt_buf"] * 1e12))
     print("half_cell_ps = %.1f" % (timing["half_cell"] * 1e12))
+    print("clk_rt_edge_ps = %.1f" % (timing["clk_rt_edge"] * 1e12))
     print("word_period_min_ns = %.4f" % (timing["word_period_min"] * 1e9))
     print("word_period_max_ns = %.4f" % (timing["word_period_max"] * 1e9))
     print("word_high_min_ns = %.4f" % (timing["word_high_min"] * 1e9))

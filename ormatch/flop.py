@@ -24,7 +24,7 @@ SEARCH_STEPS = 9
 REFERENCE_OFFSET = -700e-12
 
 CELL_TARGET = 200e-12
-BIAS_ITERATIONS = 2
+BIAS_ITERATIONS = 3
 
 
 class FlopError(waves.WaveformError):
@@ -522,6 +522,9 @@ def retimer(bench, figures):
     mark = first_after(tap, after)
     results["rt_buf"] = float(first_after(retiming, mark) - mark)
     results["half_cell"] = float(mark - last_before(edges("c8p"), mark))
+    low = waves.crossings(time, wave["v(clk_rt)"], 0.2 * bench.vdd, "rising")
+    high = waves.crossings(time, wave["v(clk_rt)"], 0.8 * bench.vdd, "rising")
+    results["clk_rt_edge"] = float(first_after(high, mark) - first_after(low, mark))
     results.update(divider(time, wave["v(clk_rt)"], wave["v(clk_word)"], bench.vdd, after))
     return results
 

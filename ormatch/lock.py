@@ -1,0 +1,267 @@
+# ==============================================================================
+# lock.py                   DLL lock detector decks and measurements
+# ==============================================================================
+
+import numpy as np
+
+from ormatch import ngspice, waves
+
+PERIOD = 3.2e-9
+SOURCE_EDGE = 60e-12
+START = 0.5e-9
+TIME_STEP = 50e-12
+LOGIC_WIRE = 20e-15
+
+# A window test unlocks in the first period (c16 a quarter period early), then
+# runs the offset under test (acquire) or two clean periods and then the
+# offset (hold). lock is registered one period after a comparison.
+UNLOCK = -PERIOD / 4
+ACQUIRE_PERIODS = 4
+HOLD_CLEAN = 2
+HOLD_PERIODS = 7
+
+SEARCH_STEPS = 5
+FILLED = 4
+ACQUIRE_RANGE = (0.0, 120e-12)
+HOLD_RANGE = (200e-12, 1000e-12)
+
+
+class LockError(waves.WaveformError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def pulses(rises, vdd, width=PERIOD / 2):
+    """PWL of positive pulses of the given width at each mid-rail rise time, and its inverse."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        start = rise - SOURCE_EDGE / 2
+        if start <= points[-1][0]:
+            raise LockError("source edges overlap at %.4g s" % rise)
+        points += [(start, 0.0), (start + SOURCE_EDGE, vdd),
+                   (start + width, vdd), (start + width + SOURCE_EDGE, 0.0)]
+    invert = [(time, vdd - value) for time, value in points]
+    text = lambda items: "pwl(%s)" % " ".join("%.5g %.5g" % item for item in items)
+    return text(points), text(invert)
+
+
+BODY = """
+.subckt stim_inv a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.ends stim_inv
+
+* supplies and bias at the start point: 20 uA into iref with a 1 Mohm shunt
+vdd   vdd  0 {vdd}
+vbias vddb 0 {vdd}
+vss   vss  0 0
+iref  vddb iref 20u
+rref  iref 0 1meg
+xbg   iref bg_vbn idac ibias icp vddb 0 bias_gen
+xdac  idac idac 0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1
+xicp  icp  icp  0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1
+xbgn  0 bg_vbn 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=10
+vctl  vctl 0 0
+xbias vctl ibias vbn vbp vddb 0 dll_bias
+
+* c0, c4 and c16 from their own sources, each through kit inverters and a cell
+%(sources)s
+
+* detector, and the logic's synchroniser input behind a route
+xlock c0 c4 c16 lock vdd 0 dll_lock
+xsync lock vss sync vdd 0 tspc_flop
+cw_lock lock 0 %(wire)s
+
+.option rshunt=1e12
+.tran %(step)g %(stop)g
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata %(name)s.dat v(c0) v(c4) v(c16) v(lock)
+.endc
+"""
+
+TAP = """
+vs_%(tap)s_p s_%(tap)s_p 0 %(inverse)s
+vs_%(tap)s_n s_%(tap)s_n 0 %(direct)s
+xi_%(tap)s_p s_%(tap)s_p i_%(tap)s_p vdd 0 stim_inv
+xi_%(tap)s_n s_%(tap)s_n i_%(tap)s_n vdd 0 stim_inv
+xcell_%(tap)s i_%(tap)s_p i_%(tap)s_n %(tap)s %(tap)s_n vbn vbp vdd 0 delay_cell
+xnext_%(tap)s %(tap)s %(tap)s_n next_%(tap)s_p next_%(tap)s_n vbn vbp vdd 0 delay_cell
+"""
+
+
+def edges(periods, phase=None, chain=None, quarter=None):
+    """Rise times of the c0, c4 and c16 sources for a run of periods.
+
+    phase(n) shifts c0 edge n, chain(n) is the delay from c0 edge n to the
+    c16 edge it makes and quarter(n) that to its c4 edge; a chain locked at
+    two periods has chain 2 T and quarter T / 2. The chain is taken as full
+    at the start, so c16 and c4 edges of the c0 edges before the first are
+    in the run too.
+    """
+    phase = phase or (lambda n: 0.0)
+    chain = chain or (lambda n: 2 * PERIOD)
+    quarter = quarter or (lambda n: PERIOD / 2)
+    c0_at = lambda n: START + n * PERIOD + phase(max(n, 0))
+    stop = c0_at(periods - 1) + PERIOD
+    c0 = np.array([c0_at(n) for n in range(periods)])
+    c4 = np.array([c0_at(n) + quarter(n) for n in range(-FILLED, periods)])
+    c16 = np.array([c0_at(n) + chain(n) for n in range(-FILLED, periods)])
+    keep = lambda rises: rises[(rises > SOURCE_EDGE) & (rises < stop - PERIOD / 2)]
+    return c0, keep(c4), keep(c16), stop
+
+
+def lock_deck(bench, name, c0, c4, c16, stop):
+    sources = []
+    for tap, rises in (("c0", c0), ("c4", c4), ("c16", c16)):
+        direct, inverse = pulses(rises, bench.vdd)
+        sources.append(TAP % dict(tap=tap, direct=direct, inverse=inverse))
+    body = BODY % dict(sources="\n".join(sources), wire="%gf" % (LOGIC_WIRE * 1e15),
+                       step=TIME_STEP, stop=stop, name=name)
+    return bench.deck(name + ".sp", "lock bench: %s" % name, body)
+
+
+# ------------------------------------------------------------------------------
+# Reading the detector
+# ------------------------------------------------------------------------------
+
+def lock_by_period(time, c0, lock, vdd, skip=PERIOD / 4):
+    """lock just before each rising c0 edge, from the second edge on, as 0 or 1.
+
+    The output register is clocked by c0, so lock is read where it has had
+    most of a period to settle. A level between 20 % and 80 % of vdd at a
+    reading fails.
+    """
+    try:
+        vdd = float(vdd)
+    except (TypeError, ValueError):
+        raise LockError("vdd is not a number")
+    if not vdd > 0:
+        raise LockError("vdd must be positive")
+    clock = waves.crossings(time, c0, vdd / 2, "rising")
+    time, lock = waves.checked(time, lock)
+    if clock.size < 2:
+        raise LockError("fewer than two c0 edges")
+    readings = []
+    for edge in clock[1:]:
+        level = float(np.interp(edge - skip, time, lock))
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise LockError("lock is at %.3f V before the c0 edge at %.4g s" % (level, edge))
+        readings.append(1 if level >= 0.8 * vdd else 0)
+    return np.array(readings, dtype=int)
+
+
+def run(bench, name, c0, c4, c16, stop):
+    ngspice.run(lock_deck(bench, name, c0, c4, c16, stop))
+    wave = ngspice.read_wrdata(bench.folder / (name + ".dat"), ["v(c0)", "v(lock)"])
+    return lock_by_period(wave["time"], wave["v(c0)"], wave["v(lock)"], bench.vdd)
+
+
+def bisect(locked, low, high, steps):
+    """Largest offset magnitude for which locked(offset) holds, between low and high.
+
+    locked(low) must hold and locked(high) must not, so a window that never
+    closes or never opens fails.
+    """
+    if not locked(low):
+        raise LockError("the detector does not lock at %.4g s" % low)
+    if locked(high):
+        raise LockError("the detector still locks at %.4g s" % high)
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if locked(middle):
+            low = middle
+        else:
+            high = middle
+    return low, high
+
+
+# ------------------------------------------------------------------------------
+# Bench cases
+# ------------------------------------------------------------------------------
+
+def acquire_window(bench, sign, counter):
+    """Largest c16 offset of one sign from which the detector asserts."""
+    def locked(offset):
+        counter[0] += 1
+        chain = lambda n: 2 * PERIOD + (UNLOCK if n < 1 else sign * offset)
+        c0, c4, c16, stop = edges(ACQUIRE_PERIODS, chain=lambda n: chain(n + 2))
+        readings = run(bench, "acquire%02d" % counter[0], c0, c4, c16, stop)
+        if readings[0]:
+            raise LockError("the detector did not unlock with c16 a quarter period early")
+        return bool(readings[-1])
+    low, _ = bisect(locked, ACQUIRE_RANGE[0], ACQUIRE_RANGE[1], SEARCH_STEPS)
+    return low
+
+
+def hold_window(bench, sign, counter):
+    """Largest c16 offset of one sign that the detector holds once locked."""
+    def locked(offset):
+        counter[0] += 1
+        def chain(n):
+            if n < 1:
+                return 2 * PERIOD + UNLOCK
+            return 2 * PERIOD + (sign * offset if n > HOLD_CLEAN else 0.0)
+        c0, c4, c16, stop = edges(HOLD_PERIODS, chain=lambda n: chain(n + 2))
+        readings = run(bench, "hold%02d" % counter[0], c0, c4, c16, stop)
+        if readings[0] or not readings[HOLD_CLEAN]:
+            raise LockError("the detector did not unlock and then assert from a clean lock")
+        return bool(np.all(readings[HOLD_CLEAN:]))
+    low, _ = bisect(locked, HOLD_RANGE[0], HOLD_RANGE[1], SEARCH_STEPS)
+    return low
+
+
+HARMONICS = (1, 3, 4)
+HARMONIC_PERIODS = 6
+RAMP_FROM = 6
+RAMP_PERIODS = 16
+RAMP_STEP = 100e-12
+RAMP_GAP = 6
+RAMP_TAIL = 4
+
+
+def harmonics(bench, counter):
+    """Readings of lock after the first when the chain holds one, three or four periods."""
+    results = {}
+    for count in HARMONICS:
+        counter[0] += 1
+        c0, c4, c16, stop = edges(HARMONIC_PERIODS, chain=lambda n: count * PERIOD,
+                                  quarter=lambda n: count * PERIOD / 4)
+        readings = run(bench, "harmonic%d" % count, c0, c4, c16, stop)
+        results[count] = int(np.sum(readings[1:]))
+    return results
+
+
+def ramp_phase(n):
+    """c0 phase of a slip one way and back: 100 ps a period for sixteen periods each."""
+    up = min(max(n - RAMP_FROM, 0), RAMP_PERIODS)
+    down = min(max(n - RAMP_FROM - RAMP_PERIODS - RAMP_GAP, 0), RAMP_PERIODS)
+    return RAMP_STEP * (up - down)
+
+
+def slip(bench, counter):
+    """lock readings from an unlocked start through both ramps, the chain fixed at two periods.
+
+    With the chain fixed, c16 lies 200 ps from c0 for the whole of each ramp,
+    which a closed DLL would start to correct.
+    """
+    counter[0] += 1
+    periods = RAMP_FROM + 2 * RAMP_PERIODS + RAMP_GAP + RAMP_TAIL
+    chain = lambda n: 2 * PERIOD + (UNLOCK if n + 2 < 1 else 0.0)
+    c0, c4, c16, stop = edges(periods, phase=ramp_phase, chain=chain)
+    return run(bench, "slip", c0, c4, c16, stop)
+
+
+def slip_figures(readings):
+    """First reading of lock and the readings of 0 after it."""
+    readings = np.asarray(readings)
+    found = np.flatnonzero(readings == 1)
+    if found.size == 0:
+        raise LockError("the detector never asserts")
+    first = int(found[0])
+    return first, int(np.count_nonzero(readings[first:] == 0))
