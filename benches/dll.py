@@ -11,130 +11,161 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from ormatch import chain, ngspice, waves
+from ormatch import chain, ngspice, waves  # noqa: E402
+from ormatch import chain_decks as decks  # noqa: E402
 
-PERIOD = 3.2e-9
-POINT_PERIODS = 3
-SETTLE_PERIODS = 1
+PERIOD = decks.PERIOD
 LOCK_PERIODS = 2.0
 COMPLIANCE = 0.3
+NEEDED_CELLS = ("bias_gen", "dll_bias", "delay_cell", "tspc_flop", "dll_pfd", "dll_lock", "rt_buf", "clk_div")
 
-# clock taps every two clock cells, data taps every four data cells
-CLOCK_TAPS = ["c0p", "xw1.c1p", "c4p", "xw2.c1p", "c8p", "xw3.c1p", "c12p", "xw4.c1p", "c16p"]
-DATA_TAPS = ["d0p", "d4p", "d8p", "d12p", "d16p"]
-FLOP_CLOCK, FLOP_Q = "xw1.c0p", "q0"
+CLOCK_TAPS = ["cin_p", "xs.xwin1.c1p", "xs.c4p", "xs.xwin2.c1p", "xs.c8p", "xs.xwin3.c1p", "xs.c12p",
+              "xs.xwin4.c1p", "xs.c16p"]
+DATA_TAPS = ["din_p", "xs.d4p", "xs.d8p", "xs.d12p", "xs.d16p"]
+FLOP_CLOCK, FLOP_Q = "xs.xwin1.c0p", "xs.s1"
 
-
-def sweep_points(vdd):
-    return [0.0, vdd / 4, vdd / 2, vdd - COMPLIANCE, vdd]
-
-
-def reference(cells):
-    """20 uA into ibias, through bias_gen once its netlist is in the cells."""
-    if ".subckt bias_gen " in cells.lower():
-        return """
-iref vddb iref 20u
-rref iref 0 1meg
-xbg  iref bg_vbn idac ibias icp vddb 0 bias_gen
-* the other outputs each see the nmos diode of their own block
-xdac idac idac 0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1
-xicp icp  icp  0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1
-xbgn 0 bg_vbn 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=10
-"""
-    return """
-iref vddb ibias 20u
-rref ibias 0 1meg
+# a copy of one starving unit pair and its switch reads the cell current
+PROBE = """
+vprobe probe 0 {vdd/2}
+xprobe_w probe vdd probe_s 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xprobe_s probe_s vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=2
+vchain vchain 0 {vdd}
 """
 
 
-def bias_nodes(cells):
-    nodes = ["ibias", "vbn", "vbp", "xbias.pg"]
-    if ".subckt bias_gen " in cells.lower():
-        nodes += ["iref", "xbg.pg"]
-    return nodes
+def check_cells(cells):
+    """The bench runs the sampler's own loads and bias, so every one must be in the netlist."""
+    text = cells.lower()
+    missing = [cell for cell in NEEDED_CELLS if ".subckt %s " % cell not in text]
+    if missing:
+        raise ngspice.SimulationError("%s missing from the cell netlist; the dll bench takes its bias "
+                                      "through bias_gen and its loads from the sampler"
+                                      % ", ".join(missing))
 
 
-def bias_nodeset(bench):
-    """Operating point of the bias alone, to seed that of the whole chain.
-
-    Without it the operating point of four windows fails, so the bias nodes
-    get .nodeset values from this small run first.
-    """
-    nodes = bias_nodes(bench.cells)
-    body = """
-vbias vddb 0 {vdd}
-%s
-vctl vctl 0 0
-xbias vctl ibias vbn vbp vddb 0 dll_bias
-.control
-op
-print %s
-.endc
-""" % (reference(bench.cells), " ".join("v(%s)" % node for node in nodes))
-    log = ngspice.run(bench.deck("bias_op.sp", "dll bench: operating point of the bias", body))
-    values = ngspice.measures(log, ["v(%s)" % node for node in nodes])
-    return ".nodeset " + " ".join("%s=%.5f" % (name, value) for name, value in values.items())
+def chain_supply(open_text):
+    """Windows and chain ends of the open sampler on a supply of their own."""
+    lines = []
+    for line in open_text.splitlines():
+        words = line.split()
+        if words[:1] and words[0] in ("xwin1", "xwin2", "xwin3", "xwin4", "xdend", "xcend"):
+            line = line.replace(" vdd vss ", " vchain vss ")
+        lines.append(line)
+    lines[0] = lines[0].replace(".subckt sampler_open vctl ", ".subckt sampler_open vctl vchain ", 1)
+    return "\n".join(lines)
 
 
-def deck_body(bench, points, nodeset=""):
+class OpenBench:
+    """A bench whose open-loop decks carry the chain supply and the current probe."""
+
+    def __init__(self, bench):
+        self.bench = bench
+        self.folder = bench.folder
+        self.vdd = bench.vdd
+
+    def deck(self, name, title, body, levels=()):
+        body = body.replace(decks.open_sampler(), chain_supply(decks.open_sampler()))
+        body = body.replace("xs vctl vbn", "xs vctl vchain vbn")
+        return self.bench.deck(name, title, body, levels)
+
+
+def point(bench, name, value, stop, data=False, window=None):
+    """Chain run at one vctl: delay, cell current and, over a window, the chain current."""
+    extra = [PROBE, ".meas tran i_cell avg i(vprobe) from=%.4g to=%.4g" % (0.5 * decks.CLOCK_START, stop)]
+    if window:
+        extra.append(".meas tran i_chain avg i(vchain) from=%.4g to=%.4g" % window)
+    saves = DATA_TAPS + [FLOP_CLOCK, FLOP_Q] if data else ()
+    delay, log, stop = decks.run_point(bench, name, value, stop, data=data, extra="\n".join(extra),
+                                       saves=saves)
+    names = ["i_cell"] + (["i_chain"] if window else [])
+    return delay, ngspice.measures(log, names), stop
+
+
+def delays_at_start(bench, name):
+    names = CLOCK_TAPS + DATA_TAPS + [FLOP_CLOCK, FLOP_Q]
+    traces = ngspice.read_wrdata(bench.folder / ("%s.dat" % name), ["v(%s)" % n for n in names])
+    level = bench.vdd / 2
+
+    def edges(node, direction):
+        return waves.crossings(traces["time"], traces["v(%s)" % node], level, direction)
+
+    matches = []
+    for direction in ("rising", "falling"):
+        clock = chain.chain_delay([edges(n, direction) for n in CLOCK_TAPS], 0.0, PERIOD) / 32
+        data = chain.chain_delay([edges(n, direction) for n in DATA_TAPS], decks.DATA_START, PERIOD) / 16
+        matches.append(chain.match_pct(data, clock))
+    flop_q = np.sort(np.concatenate([edges(FLOP_Q, "rising"), edges(FLOP_Q, "falling")]))
+    clock_q = chain.clock_to_q(edges(FLOP_CLOCK, "rising"), flop_q, PERIOD)
+    return chain.largest_magnitude(matches), clock_q
+
+
+def split_delay(first, second):
+    """Fixed and current-set parts (s) of the first delay, from d = a + b / I at two currents."""
+    (d0, i0), (d1, i1) = first, second
+    if not (i0 > 0 and i1 > 0) or abs(i0 - i1) < 0.05 * max(i0, i1):
+        raise chain.ExtractionError("the two cell currents %.3g and %.3g A are too close to split the delay"
+                                    % (i0, i1))
+    b = (d1 - d0) / (1 / i1 - 1 / i0)
+    return d0 - b / i0, b / i0
+
+
+# ------------------------------------------------------------------------------
+# Signoff bench
+# ------------------------------------------------------------------------------
+
+def measure(bench):
+    check_cells(bench.cells)
+    open_bench = OpenBench(bench)
     vdd = bench.vdd
-    # the last point gets one more period for the slowest segments
-    stop = (len(points) * POINT_PERIODS + 1) * PERIOD
-    if len(points) == 1:
-        stop = (SETTLE_PERIODS + 2) * PERIOD
-    pwl = []
-    for index, value in enumerate(points):
-        start = index * POINT_PERIODS * PERIOD
-        if index:
-            pwl.append("%.4e %.4f" % (start, points[index - 1]))
-        pwl.append("%.4e %.4f" % (start + 20e-12, value))
-    half = PERIOD / 2 - 80e-12
-    probes = " ".join("v(%s)" % name for name in CLOCK_TAPS + DATA_TAPS + [FLOP_CLOCK, FLOP_Q])
-    mid = (2 if len(points) > 2 else 0) * POINT_PERIODS * PERIOD
-    return """
-vwin  vdd  0 {vdd}
-vbias vddb 0 {vdd}
-%s
-vsweep sweep 0 pwl(%s)
-rctl   sweep vctl 1k
-xbias  vctl ibias vbn vbp vddb 0 dll_bias
+    points = [0.0, vdd / 2, vdd - COMPLIANCE, vdd]
 
-* clock and data drivers: 80 ps edges through 1 kohm into a delay cell
-vckp ckp 0 pulse(0 {vdd} 100p 80p 80p %.4e %.4e)
-vckn ckn 0 pulse({vdd} 0 100p 80p 80p %.4e %.4e)
-vdtp dtp 0 pulse(0 {vdd} 100p 80p 80p %.4e %.4e)
-vdtn dtn 0 pulse({vdd} 0 100p 80p 80p %.4e %.4e)
-rckp ckp ckpr 1k
-rckn ckn cknr 1k
-rdtp dtp dtpr 1k
-rdtn dtn dtnr 1k
-xclk ckpr cknr c0p c0n vbn vbp vdd 0 delay_cell
-xdat dtpr dtnr d0p d0n vbn vbp vdd 0 delay_cell
+    # start point, with data, one period longer for the chain current
+    stop = decks.guess_stop([]) + PERIOD
+    delay, found, stop = point(open_bench, "start", 0.0, stop, data=True, window=(stop - PERIOD, stop))
+    delays, currents = [delay], [-found["i_cell"]]
+    chain_ma = -found["i_chain"] * 1e3
+    match, clock_q = delays_at_start(bench, "start")
 
-* four windows, and the load of a next cell at both chain ends
-xw1 d0p  d0n  d4p  d4n  c0p  c0n  c4p  c4n  cmid1 q0  q1  q2  q3  vbn vbp vdd 0 window
-xw2 d4p  d4n  d8p  d8n  c4p  c4n  c8p  c8n  cmid2 q4  q5  q6  q7  vbn vbp vdd 0 window
-xw3 d8p  d8n  d12p d12n c8p  c8n  c12p c12n cmid3 q8  q9  q10 q11 vbn vbp vdd 0 window
-xw4 d12p d12n d16p d16n c12p c12n c16p c16n cmid4 q12 q13 q14 q15 vbn vbp vdd 0 window
-xdend d16p d16n dendp dendn vbn vbp vdd 0 delay_cell
-xcend c16p c16n cendp cendn vbn vbp vdd 0 delay_cell
+    for index, value in enumerate(points[1:], start=1):
+        delay, found, _ = point(open_bench, "point%d" % index, value, decks.guess_stop(delays))
+        delays.append(delay)
+        currents.append(-found["i_cell"])
 
-* the flops hold dynamic nodes that float at the operating point, and
-* without a tiny shunt on every node gmin stepping fails on the whole chain
-.option rshunt=1e12
-%s
-.tran 20p %.4e
-.meas tran i_chain avg i(vwin)  from=%.4e to=%.4e
-.meas tran i_bias  avg i(vbias) from=%.4e to=%.4e
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata taps.txt %s v(vctl)
-.endc
-""" % (reference(bench.cells), " ".join(pwl), half, PERIOD, half, PERIOD,
-       PERIOD - 80e-12, 2 * PERIOD, PERIOD - 80e-12, 2 * PERIOD, nodeset, stop,
-       mid + PERIOD, mid + 3 * PERIOD, mid + PERIOD, mid + 3 * PERIOD, probes)
+    periods = [delay / PERIOD for delay in delays]
+    half = [delay / 32 for delay in delays]
+    fixed, current_set = split_delay((half[0], currents[0]), (half[2], currents[2]))
+    figures = {"vctl_%d" % index: value for index, value in enumerate(points)}
+    figures.update({"chain_periods_%d" % index: value for index, value in enumerate(periods)})
+    figures.update({"cell_current_ua_%d" % index: value * 1e6 for index, value in enumerate(currents)})
+    figures.update({
+        "start_periods": periods[0],
+        "slow_periods": periods[-1],
+        "slow_ratio": periods[-1] / periods[0],
+        "half_cell_start_ps": half[0] * 1e12,
+        "fixed_ps": fixed * 1e12,
+        "current_set_ps": current_set * 1e12,
+        "fixed_fraction": fixed / half[0],
+        "cell_match_pct": match,
+        "tspc_clk_q_ps": clock_q * 1e12,
+        "chain_supply_ma": chain_ma,
+    })
+    return points, periods, figures
+
+
+def main():
+    bench = ngspice.Bench()
+    points, periods, figures = measure(bench)
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+    try:
+        lock = chain.interpolate(points, periods, LOCK_PERIODS)
+    except chain.ExtractionError as error:
+        print("dll bench: no lock point in the sweep: %s" % error, file=sys.stderr)
+    else:
+        print("lock_vctl = %.6g" % lock)
+        print("lock_margin_low = %.6g" % (lock - COMPLIANCE))
+        print("lock_margin_high = %.6g" % (bench.vdd - COMPLIANCE - lock))
+    print("cpu_s = %.1f" % ngspice.cpu_seconds())
 
 
 # ------------------------------------------------------------------------------
@@ -147,7 +178,6 @@ CORNERS = {
     "ff": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", hbt="hbt_bcs", dio="dio_ff", vdd=1.26, temp=-40),
     "tt": dict(mos="mos_tt", res="res_typ", cap="cap_typ", hbt="hbt_typ", dio="dio_tt", vdd=1.20, temp=27),
 }
-MISMATCH_CELLS = ("delay_cell", "tspc_flop", "dll_bias", "bias_gen")
 
 
 def mismatch_header(corner, seed):
@@ -168,38 +198,34 @@ def mismatch_header(corner, seed):
     ]) + "\n"
 
 
-def start_point(bench):
-    """Chain delay at vctl = vss only, in periods."""
-    deck = bench.deck("start.sp", "dll bench: chain delay at the start point",
-                      deck_body(bench, [0.0], bias_nodeset(bench)), levels=("clock_cell", "window"))
-    log = ngspice.run(deck)
-    traces = ngspice.read_wrdata(bench.folder / "taps.txt", ["v(%s)" % name for name in CLOCK_TAPS])
-    taps = [waves.crossings(traces["time"], traces["v(%s)" % name], bench.vdd / 2, "rising")
-            for name in CLOCK_TAPS]
-    return chain.in_periods(chain.chain_delay(taps, SETTLE_PERIODS * PERIOD, PERIOD), PERIOD)
-
-
-def mismatch(corner, seeds):
-    folder = ROOT / "build" / "chain" / ("mismatch_%s" % corner)
+def local_bench(corner, name, cells, seed=None):
+    """A bench folder under build/chain with the corner's models and the given cells."""
+    folder = ROOT / "build" / "chain" / name
     folder.mkdir(parents=True, exist_ok=True)
-    cells = []
-    for cell in MISMATCH_CELLS:
+    texts = []
+    for cell in cells:
         path = ROOT / "build" / "xschem" / ("%s.spice" % cell)
         if not path.is_file():
             raise ngspice.SimulationError("%s is missing; run make netlists" % path)
-        cells.append(path.read_text())
+        texts.append(path.read_text())
     netlist = folder / "cells.spice"
-    netlist.write_text("\n".join(cells))
+    netlist.write_text("\n".join(texts))
+    header = folder / "header.spice"
+    header.write_text(mismatch_header(corner, seed) if seed else ngspice.local_header(corner))
+    environ = dict(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder),
+                   SIGNOFF_CORNER=corner, SIGNOFF_VDD=str(CORNERS[corner]["vdd"]),
+                   SIGNOFF_TEMP=str(CORNERS[corner]["temp"]))
+    return ngspice.Bench(environ)
+
+
+def mismatch(corner, seeds):
     results = []
     for seed in range(1, seeds + 1):
-        header = folder / "header.spice"
-        header.write_text(mismatch_header(corner, seed))
-        environ = dict(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder),
-                       SIGNOFF_CORNER=corner, SIGNOFF_VDD=str(CORNERS[corner]["vdd"]),
-                       SIGNOFF_TEMP=str(CORNERS[corner]["temp"]))
-        value = start_point(ngspice.Bench(environ))
-        results.append(value)
-        print("seed %d start_periods = %.4f" % (seed, value), flush=True)
+        bench = local_bench(corner, "mismatch_%s" % corner, NEEDED_CELLS, seed)
+        check_cells(bench.cells)
+        delay, _, _ = decks.run_point(bench, "start", 0.0, decks.guess_stop([]))
+        results.append(delay / PERIOD)
+        print("seed %d start_periods = %.4f" % (seed, results[-1]), flush=True)
     results = np.array(results)
     print("%s_start_min = %.4f" % (corner, results.min()))
     print("%s_start_max = %.4f" % (corner, results.max()))
@@ -208,82 +234,56 @@ def mismatch(corner, seeds):
 
 
 # ------------------------------------------------------------------------------
-# Signoff bench
+# Start-up and reset-to-lock runs, outside signoff
 # ------------------------------------------------------------------------------
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--mismatch", type=int, metavar="SEEDS",
-                        help="start point only, this many mismatch seeds, outside signoff")
-    parser.add_argument("--corner", choices=sorted(CORNERS), default="ss")
-    options = parser.parse_args()
-    if options.mismatch:
-        mismatch(options.corner, options.mismatch)
-        return
+def closed_run(corner, name, periods, vctl, release):
+    bench = local_bench(corner, name, NEEDED_CELLS + ("dll_cp",))
+    check_cells(bench.cells)
+    ngspice.run(decks.startup_deck(bench, vctl, release, periods * PERIOD))
+    return bench, decks.measure_startup(bench, release)
 
-    bench = ngspice.Bench()
-    points = sweep_points(bench.vdd)
-    deck = bench.deck("dll.sp", "dll bench: open-loop chain delay against vctl",
-                      deck_body(bench, points, bias_nodeset(bench)), levels=("clock_cell", "window"))
-    log = ngspice.run(deck)
-    currents = ngspice.measures(log, ["i_chain", "i_bias"])
-    names = CLOCK_TAPS + DATA_TAPS + [FLOP_CLOCK, FLOP_Q, "vctl"]
-    traces = ngspice.read_wrdata(bench.folder / "taps.txt", ["v(%s)" % name for name in names])
-    time = traces["time"]
-    level = bench.vdd / 2
 
-    def edges(name, rising):
-        return waves.crossings(time, traces["v(%s)" % name], level, "rising" if rising else "falling")
-
-    clock_rise = [edges(name, True) for name in CLOCK_TAPS]
-    clock_fall = [edges(name, False) for name in CLOCK_TAPS]
-    data_rise = [edges(name, True) for name in DATA_TAPS]
-    data_fall = [edges(name, False) for name in DATA_TAPS]
-
-    periods, matches = [], []
-    for index in range(len(points)):
-        after = (index * POINT_PERIODS + SETTLE_PERIODS) * PERIOD
-        clock = chain.chain_delay(clock_rise, after, PERIOD)
-        periods.append(chain.in_periods(clock, PERIOD))
-
-        # data and clock compared on edges of one direction
-        first_rise = data_rise[0][data_rise[0] > after]
-        first_fall = data_fall[0][data_fall[0] > after]
-        rising = first_rise.size and (not first_fall.size or first_rise[0] < first_fall[0])
-        data_taps, clock_taps = (data_rise, clock_rise) if rising else (data_fall, clock_fall)
-        data_cell = chain.chain_delay(data_taps, after, PERIOD) / 16
-        clock_half = chain.chain_delay(clock_taps, after, PERIOD) / 32
-        matches.append(chain.match_pct(data_cell, clock_half))
-
-    flop_q = np.sort(np.concatenate([edges(FLOP_Q, True), edges(FLOP_Q, False)]))
-    flop_q = flop_q[flop_q > SETTLE_PERIODS * PERIOD]
-    clock_q = chain.clock_to_q(edges(FLOP_CLOCK, True), flop_q, PERIOD)
-
-    figures = {"chain_periods_%d" % index: value for index, value in enumerate(periods)}
-    figures.update({
-        "start_periods": periods[0],
-        "high_periods": periods[3],
-        "slow_periods": periods[4],
-        "slow_ratio": periods[4] / periods[0],
-        "cell_match_pct": chain.largest_magnitude(matches),
-        "tspc_clk_q_ps": clock_q * 1e12,
-        "chain_supply_ma": -currents["i_chain"] * 1e3,
-        "bias_supply_ma": -currents["i_bias"] * 1e3,
-    })
-    for name, value in figures.items():
-        print("%s = %.6g" % (name, value))
+def report_run(found, limit_ps=None):
+    rates = found["rates_ps"]
+    for index, (delay, rate) in enumerate(zip(found["delays_ps"], [0.0] + rates)):
+        print("period %3d chain_delay_ps = %.1f change_ps = %+.1f vctl = %.4f"
+              % (index, delay, rate, found["vctl"][index]))
+    for index, (up, down) in enumerate(found["pulses_ps"][:6]):
+        print("comparison %d up_ps = %.1f dn_ps = %.1f" % (index, up, down))
+    print("largest_change_ps = %.2f" % found["largest_change_ps"])
+    print("final_error_ps = %.2f" % found["final_error_ps"])
+    print("lock_high_at_end = %d" % found["lock_at_end"])
+    if found["lock_time_us"] is not None:
+        print("lock_time_us = %.3f" % found["lock_time_us"])
+    if found["span_ns"] is not None:
+        print("span_ns = %.4f" % found["span_ns"])
     print("cpu_s = %.1f" % ngspice.cpu_seconds())
-
-    # printed last, so that a sweep that misses 2 T still shows its figures
-    lock = chain.interpolate(points, periods, LOCK_PERIODS)
-    print("lock_vctl = %.6g" % lock)
-    print("lock_margin_low = %.6g" % (lock - COMPLIANCE))
-    print("lock_margin_high = %.6g" % (bench.vdd - COMPLIANCE - lock))
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--mismatch", type=int, metavar="SEEDS",
+                        help="start point only, this many mismatch seeds, outside signoff")
+    parser.add_argument("--startup", type=int, metavar="PERIODS",
+                        help="closed loop from the start point through dll_rst and the first comparisons")
+    parser.add_argument("--lock", type=int, metavar="PERIODS",
+                        help="closed loop from the slow rail through reset to lock")
+    parser.add_argument("--corner", choices=sorted(CORNERS), default="ss")
+    options = parser.parse_args()
     try:
-        main()
+        if options.mismatch:
+            mismatch(options.corner, options.mismatch)
+        elif options.startup:
+            bench, found = closed_run(options.corner, "startup_%s" % options.corner, options.startup,
+                                      0.0, decks.STARTUP_RELEASE)
+            report_run(found)
+        elif options.lock:
+            bench, found = closed_run(options.corner, "lock_%s" % options.corner, options.lock,
+                                      CORNERS[options.corner]["vdd"], decks.LOCK_RELEASE)
+            report_run(found)
+        else:
+            main()
     except (ngspice.SimulationError, waves.WaveformError) as error:
         print("dll bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -6,16 +6,15 @@
 import pathlib
 import sys
 
-import numpy as np
-
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from ormatch import ngspice, steps, waves  # noqa: E402
+from ormatch import ngspice, waves  # noqa: E402
 from ormatch import chain_decks as decks  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Steps at the swept lock point
 # ------------------------------------------------------------------------------
+
 
 def main():
     bench = ngspice.Bench()
@@ -25,23 +24,25 @@ def main():
         print("sweep_periods_%d = %.4f" % (index, delay / decks.PERIOD))
     print("lock_vctl = %.4f" % vctl)
 
-    ngspice.run(decks.closed_deck(bench, vctl))
-    results, period, final, lock, errors = decks.measure_closed(bench)
-    combined = steps.worst(list(results.values()), period)
-    for direction, result in results.items():
+    found = decks.locked_steps(bench, vctl)
+    for direction, result in found["results"].items():
         for k, step in enumerate(result["steps"], start=1):
             print("step_%s_%02d_ps = %.2f" % (direction, k, step * 1e12))
         print("gap_%s_ps = %.2f" % (direction, result["gap"] * 1e12))
         print("span_%s_ns = %.4f" % (direction, result["span"] * 1e9))
-    print("period_ns = %.4f" % (period * 1e9))
-    print("phase_error_first_ps = %.2f" % (errors[0] * 1e12))
-    print("phase_error_last_ps = %.2f" % (errors[-1] * 1e12))
-    print("vctl_final = %.4f" % final)
-    print("vctl_drift_mv = %.2f" % ((final - vctl) * 1e3))
-    print("lock_high_fraction = %.3f" % float(np.mean(lock > bench.vdd / 2)))
-    print("step_min_ps = %.2f" % (combined["step_min"] * 1e12))
-    print("step_max_ps = %.2f" % (combined["step_max"] * 1e12))
-    print("span_ns = %.4f" % (combined["span"] * 1e9))
+    print("period_ns = %.4f" % (found["period"] * 1e9))
+    print("settled_after_ns = %.3f" % ((found["settled_at"] - decks.FILL) * 1e9))
+    print("c16_error_ps = %.2f" % found["c16_error_ps"])
+    print("vctl_final = %.4f" % found["vctl_final"])
+    print("vctl_drift_mv = %.2f" % ((found["vctl_final"] - vctl) * 1e3))
+    print("vbn_ripple_mv = %.2f" % found["vbn_ripple_mv"])
+    print("vbp_ripple_mv = %.2f" % found["vbp_ripple_mv"])
+    print("lock_high_fraction = %.3f" % found["lock_high_fraction"])
+    print("retimer_setup_ps = %.1f" % found["setup_ps"])
+    print("retimer_hold_ps = %.1f" % found["hold_ps"])
+    print("step_min_ps = %.2f" % found["step_min_ps"])
+    print("step_max_ps = %.2f" % found["step_max_ps"])
+    print("span_ns = %.4f" % found["span_worst_ns"])
     print("cpu_s = %.1f" % ngspice.cpu_seconds())
 
 

@@ -254,3 +254,15 @@ C {lab_pin.sym} 1660 1120 0 0 {name=l158 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1700 1150 0 0 {name=l159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 1120 0 0 {name=l160 sig_type=std_logic lab=vss}
 T {nand stack} 1630 1180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1360 0 0 {name=MPFBD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1330 0 0 {name=l161 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1360 0 0 {name=l162 sig_type=std_logic lab=fb_i}
+C {lab_pin.sym} 20 1390 0 0 {name=l163 sig_type=std_logic lab=fb_dum}
+C {lab_pin.sym} 20 1360 0 0 {name=l164 sig_type=std_logic lab=vdd}
+T {copy of the enable cell's ref_i gates, so fb_i carries the load of ref_i} -50 1420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1360 0 0 {name=MNFBD l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 1330 0 0 {name=l165 sig_type=std_logic lab=fb_dum}
+C {lab_pin.sym} 220 1360 0 0 {name=l166 sig_type=std_logic lab=fb_i}
+C {lab_pin.sym} 260 1390 0 0 {name=l167 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 1360 0 0 {name=l168 sig_type=std_logic lab=vss}
+T {n half of the copy} 190 1420 0 0 0.15 0.15 {}

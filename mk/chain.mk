@@ -2,10 +2,27 @@
 # chain.mk                  delay chain runs beyond the signoff benches
 # ==============================================================================
 
-.PHONY: dll-mismatch
+.PHONY: dll-startup dll-lock dll-mismatch
 
-# start point of the chain over 50 mismatch seeds at ss and ff, outside signoff
+DLL_SEEDS       ?= 20
+STARTUP_PERIODS ?= 14
+LOCK_PERIODS    ?= 3200
+
+# dll_rst, the detector enable and the first comparisons from the start point
+dll-startup: all
+	mkdir -p build/chain
+	$(PYTHON) benches/dll.py --startup $(STARTUP_PERIODS) --corner ss | tee build/chain/startup_ss.txt
+	$(PYTHON) benches/dll.py --startup $(STARTUP_PERIODS) --corner ff | tee build/chain/startup_ff.txt
+
+# reset to lock from the slow rail, 2 us of dll_rst and about 8 us after it
+dll-lock: all
+	mkdir -p build/chain
+	$(PYTHON) benches/dll.py --lock $(LOCK_PERIODS) --corner tt | tee build/chain/lock_tt.txt
+	$(PYTHON) benches/dll.py --lock $(LOCK_PERIODS) --corner ss | tee build/chain/lock_ss.txt
+	$(PYTHON) benches/dll.py --lock $(LOCK_PERIODS) --corner ff | tee build/chain/lock_ff.txt
+
+# start point of the chain over fixed mismatch seeds at ss and ff
 dll-mismatch: all
 	mkdir -p build/chain
-	$(PYTHON) benches/dll.py --mismatch 50 --corner ss | tee build/chain/mismatch_ss.txt
-	$(PYTHON) benches/dll.py --mismatch 50 --corner ff | tee build/chain/mismatch_ff.txt
+	$(PYTHON) benches/dll.py --mismatch $(DLL_SEEDS) --corner ss | tee build/chain/mismatch_ss.txt
+	$(PYTHON) benches/dll.py --mismatch $(DLL_SEEDS) --corner ff | tee build/chain/mismatch_ff.txt

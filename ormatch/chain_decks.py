@@ -10,20 +10,63 @@ from ormatch import ngspice, steps, waves
 PERIOD = 3.2e-9
 UNIT = PERIOD / 4
 CLOCK_START = 0.2e-9
+DATA_START = 0.5e-9
+EDGE = 60e-12
 SWEEP_POINTS = 5
 SWEEP_FIRST = 2.0 * PERIOD
 SWEEP_MARGIN = 0.6e-9
 SWEEP_RETRIES = 3
 FILL = 2.2 * PERIOD
-MEASURE = 3 * PERIOD
+SETTLE_MAX = 6 * PERIOD
+MEASURE = 3
+LOCKED_PS = 5.0
 COMPLIANCE = 0.3
+IREF = 20e-6
+PRBS_BITS = 127
 
 # ------------------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------------------
 
-DRIVERS = """
-* stimulus drivers: kit inverters behind pulse sources with 60 ps edges
+def prbs7(count, seed=0x5A):
+    """PRBS7 (x^7 + x^6 + 1) bits, earliest first."""
+    state, bits = seed & 0x7F, []
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return bits
+
+
+def data_pwl(bits, high):
+    """PWL pairs of an NRZ pattern with EDGE transitions, one UI a bit."""
+    points, level = ["0 %s" % ("0" if not bits[0] else high)], bits[0]
+    for index, bit in enumerate(bits[1:], start=1):
+        if bit != level:
+            start = DATA_START + index * UNIT
+            points.append("%.4e %s" % (start, high if level else "0"))
+            points.append("%.4e %s" % (start + EDGE, high if bit else "0"))
+            level = bit
+    return " ".join(points)
+
+
+def drivers(data=True, iref=IREF):
+    """Kit inverters behind pulse sources, bias_gen fed from iref with a 1 Mohm shunt.
+
+    data is True for PRBS7, "toggle" for a 1010 pattern that lasts any run, or
+    False for a held input.
+    """
+    if data == "toggle":
+        data_p = "pulse(0 {vdd} %g 60p 60p %g %g)" % (DATA_START, UNIT - EDGE, 2 * UNIT)
+        data_n = "pulse({vdd} 0 %g 60p 60p %g %g)" % (DATA_START, UNIT - EDGE, 2 * UNIT)
+    elif data:
+        bits = prbs7(PRBS_BITS)
+        data_p = "pwl(%s)" % data_pwl(bits, "{vdd}")
+        data_n = "pwl(%s)" % data_pwl([1 - bit for bit in bits], "{vdd}")
+    else:
+        data_p, data_n = "0", "{vdd}"
+    return """
+* stimulus drivers: kit inverters behind sources with 60 ps edges
 .subckt stim_inv a y vdd vss
 xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
@@ -32,73 +75,82 @@ xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 vdd vdd 0 {vdd}
 vck_p ck_p 0 pulse(0 {vdd} %(clock_delay)g 60p 60p %(clock_width)g %(period)g)
 vck_n ck_n 0 pulse({vdd} 0 %(clock_delay)g 60p 60p %(clock_width)g %(period)g)
-vdt_p dt_p 0 pulse(0 {vdd} %(data_delay)g 60p 60p %(data_width)g %(data_period)g)
-vdt_n dt_n 0 pulse({vdd} 0 %(data_delay)g 60p 60p %(data_width)g %(data_period)g)
+vdt_p dt_p 0 %(data_p)s
+vdt_n dt_n 0 %(data_n)s
 xdck_p ck_n cin_p vdd 0 stim_inv
 xdck_n ck_p cin_n vdd 0 stim_inv
 xddt_p dt_n din_p vdd 0 stim_inv
 xddt_n dt_p din_n vdd 0 stim_inv
 
-* bias: 20 uA into iref with a 1 Mohm shunt; idac into a diode as in phase_dac
-iref 0 iref 20u
+* bias: iref with a 1 Mohm shunt into bias_gen; idac into a diode as in phase_dac
+iref 0 iref %(iref)g
 rshunt iref 0 1meg
 xbias_gen iref vbn_tail idac idll icp vdd 0 bias_gen
 xdac_diode idac idac 0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1
 """ % {"clock_delay": CLOCK_START, "clock_width": PERIOD / 2 - 60e-12, "period": PERIOD,
-       "data_delay": 0.5e-9, "data_width": UNIT - 60e-12, "data_period": 2 * UNIT}
+       "data_p": data_p, "data_n": data_n, "iref": iref}
 
-SAMPLER = """
-* windows and chain ends, as in the sampler
-xwin1 din_p din_n d4p  d4n  cin_p cin_n c4p  c4n  cmid1 s1  s2  s3  s4  vbn vbp vdd 0 window
-xwin2 d4p   d4n   d8p  d8n  c4p   c4n   c8p  c8n  cmid2 s5  s6  s7  s8  vbn vbp vdd 0 window
-xwin3 d8p   d8n   d12p d12n c8p   c8n   c12p c12n cmid3 s9  s10 s11 s12 vbn vbp vdd 0 window
-xwin4 d12p  d12n  d16p d16n c12p  c12n  c16p c16n cmid4 s13 s14 s15 s16 vbn vbp vdd 0 window
-xdend d16p d16n dendp dendn vbn vbp vdd 0 delay_cell
-xcend c16p c16n cendp cendn vbn vbp vdd 0 delay_cell
 
-* DLL, lock detector and retiming clock
-xpfd  cin_p c16p pfd_rst up dn vdd 0 dll_pfd
-xdll_bias vctl idll vbn vbp vdd 0 dll_bias
-xlock cin_p c4p c16p dll_lock vdd 0 dll_lock
-xrtb  cmid3 clk_rt vdd 0 rt_buf
-xdiv  clk_rt clk_word vdd 0 clk_div
-"""
+def open_sampler():
+    """The sampler level without its charge pump, with vctl, vbn and vbp as ports.
+
+    It is cut from spice/sampler.spice, so the open-loop decks and the closed
+    ones always carry the same chains, loads and mirrors.
+    """
+    text = (ngspice.LEVELS / "sampler.spice").read_text()
+    start = text.find(".subckt sampler ")
+    end = text.find(".ends sampler", start)
+    if start < 0 or end < 0:
+        raise ngspice.SimulationError("spice/sampler.spice holds no sampler subcircuit")
+    lines = text[start:end].splitlines()
+    pumps = [line for line in lines if line.split()[:1] == ["xcp"]]
+    if len(pumps) != 1:
+        raise ngspice.SimulationError("the sampler must hold exactly one charge pump line xcp")
+    body = [line for line in lines[1:] if line not in pumps]
+    header = lines[0].replace(".subckt sampler ", ".subckt sampler_open vctl vbn vbp ", 1)
+    return "\n".join([header] + body + [".ends sampler_open"])
+
+
+WORDS = " ".join("w%d" % index for index in range(16))
+OPEN = "xs vctl vbn vbp din_p din_n cin_p cin_n idll icp pfd_rst %s clk_rt clk_word dll_lock vdd 0 sampler_open" % WORDS
+CLOSED = "xs din_p din_n cin_p cin_n idll icp dll_rst %s clk_rt clk_word dll_lock vdd 0 sampler" % WORDS
+
+# the pump's bias input, unloaded in the open-loop decks
+ICP_DIODE = "xicp_diode icp icp 0 0 sg13_lv_nmos w=4u l=6u ng=1 m=2"
 
 
 def clock_taps():
     names = ["cin_p"]
     for window in range(1, 5):
-        names += ["xwin%d.c%dp" % (window, index) for index in range(3)]
-        names.append("c%dp" % (4 * window))
+        names += ["xs.xwin%d.c%dp" % (window, index) for index in range(3)]
+        names.append("xs.c%dp" % (4 * window))
     return names
 
 
 def data_taps():
     names = ["din_p"]
     for window in range(1, 5):
-        names += ["xwin%d.d%dp" % (window, index) for index in range(3)]
-        names.append("d%dp" % (4 * window))
+        names += ["xs.xwin%d.d%dp" % (window, index) for index in range(3)]
+        names.append("xs.d%dp" % (4 * window))
     return names
 
 
 def nodesets():
     """Chain state for a low clock and low data, so the operating point finds no latch."""
-    low, high = [], []
+    low, high = ["cin_p", "din_p"], ["cin_n", "din_n"]
     for chain in ("c", "d"):
-        low.append(chain + "in_p")
-        high.append(chain + "in_n")
         for window in range(1, 5):
             for index in range(3):
-                low.append("xwin%d.%s%dp" % (window, chain, index))
-                high.append("xwin%d.%s%dn" % (window, chain, index))
-            low.append("%s%dp" % (chain, 4 * window))
-            high.append("%s%dn" % (chain, 4 * window))
+                low.append("xs.xwin%d.%s%dp" % (window, chain, index))
+                high.append("xs.xwin%d.%s%dn" % (window, chain, index))
+            low.append("xs.%s%dp" % (chain, 4 * window))
+            high.append("xs.%s%dn" % (chain, 4 * window))
     for window in range(1, 5):
-        low.append("cmid%d" % window)
-        high.append("xwin%d.xc0.midn" % window)
+        low.append("xs.cmid%d" % window)
+        high.append("xs.xwin%d.m0n" % window)
         for index in range(1, 4):
-            low.append("xwin%d.m%d" % (window, index))
-            high.append("xwin%d.xc%d.midn" % (window, index))
+            low.append("xs.xwin%d.m%d" % (window, index))
+            high.append("xs.xwin%d.xc%d.midn" % (window, index))
     return ".nodeset %s\n.nodeset %s" % (" ".join("v(%s)=0" % name for name in low),
                                          " ".join("v(%s)={vdd}" % name for name in high))
 
@@ -111,33 +163,56 @@ def save_line(names):
 # Open-loop sweep of the clock chain
 # ------------------------------------------------------------------------------
 
-def sweep_deck(bench, index, value, stop):
+def sweep_deck(bench, name, value, stop, data=False, iref=IREF, extra="", saves=()):
+    """Open loop at one vctl from its own operating point, detector held in reset."""
     body = "\n".join([
-        DRIVERS, SAMPLER, nodesets(),
+        drivers(data, iref), open_sampler(), OPEN, ICP_DIODE, nodesets(),
         "vsweep vctl 0 %.6f" % value,
         "vrst pfd_rst 0 {vdd}",
+        extra,
         ".tran 20p %.4g" % stop,
         ".control",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata sweep%d.dat %s" % (index, save_line(clock_taps())),
+        "wrdata %s.dat %s" % (name, save_line(list(clock_taps()) + list(saves))),
         ".endc",
     ])
-    return bench.deck("sweep%d.sp" % index, "steps bench: open-loop chain delay at vctl %.3f V" % value,
-                      body, levels=["clock_cell", "window"])
+    return bench.deck("%s.sp" % name, "open-loop chain delay at vctl %.3f V" % value, body,
+                      levels=["clock_cell", "window", "sampler"])
 
 
-def chain_delay(bench, index):
+def first_edge_delay(bench, name):
     """c0 to c16 delay (s) of the first edge, or None when it has not left the chain."""
-    wave = ngspice.read_wrdata(bench.folder / ("sweep%d.dat" % index), ["v(%s)" % n for n in clock_taps()])
-    first = [waves.crossings(wave["time"], wave["v(%s)" % name], bench.vdd / 2, "rising")
-             for name in (clock_taps()[0], clock_taps()[-1])]
+    wave = ngspice.read_wrdata(bench.folder / ("%s.dat" % name), ["v(%s)" % n for n in clock_taps()])
+    first = [waves.crossings(wave["time"], wave["v(%s)" % tap], bench.vdd / 2, "rising")
+             for tap in (clock_taps()[0], clock_taps()[-1])]
     if first[0].size == 0:
-        raise steps.StepError("sweep point %d: no clock edge at c0" % index)
+        raise steps.StepError("%s: no clock edge at c0" % name)
     if first[1].size == 0:
         return None
     return float(first[1][0] - first[0][0])
+
+
+def guess_stop(delays):
+    if not delays:
+        guess = SWEEP_FIRST
+    elif len(delays) == 1:
+        guess = 1.2 * delays[0]
+    else:
+        guess = delays[-1] + 1.5 * (delays[-1] - delays[-2])
+    return CLOCK_START + guess + SWEEP_MARGIN
+
+
+def run_point(bench, name, value, stop, **options):
+    """One sweep point, repeated a period longer until its first edge has left c16."""
+    for _ in range(SWEEP_RETRIES):
+        log = ngspice.run(sweep_deck(bench, name, value, stop, **options))
+        delay = first_edge_delay(bench, name)
+        if delay is not None:
+            return delay, log, stop
+        stop += PERIOD
+    raise ngspice.SimulationError("%s: no edge reached c16" % name)
 
 
 def sweep(bench, points):
@@ -150,28 +225,19 @@ def sweep(bench, points):
     """
     delays = []
     for index, value in enumerate(points):
-        if index == 0:
-            guess = SWEEP_FIRST
-        elif index == 1:
-            guess = 1.2 * delays[0]
-        else:
-            guess = delays[-1] + 1.5 * (delays[-1] - delays[-2])
-        stop = CLOCK_START + guess + SWEEP_MARGIN
-        for _ in range(SWEEP_RETRIES):
-            ngspice.run(sweep_deck(bench, index, value, stop))
-            delay = chain_delay(bench, index)
-            if delay is not None:
-                break
-            stop += PERIOD
-        else:
-            raise ngspice.SimulationError("sweep point %d: no edge reached c16" % index)
+        delay, _, _ = run_point(bench, "sweep%d" % index, value, guess_stop(delays))
         delays.append(delay)
     return delays
 
 
 def lock_point(points, delays):
     """vctl (V) where the chain delay is two periods, monotonic interpolation."""
-    delays = np.asarray(delays)
+    points = np.asarray(points, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if points.size < 2 or points.shape != delays.shape or not np.all(np.isfinite(delays)):
+        raise ngspice.SimulationError("lock point needs two or more matching finite points")
+    if np.any(np.diff(points) <= 0):
+        raise ngspice.SimulationError("sweep points must increase: %s" % points)
     if np.any(np.diff(delays) <= 0):
         raise ngspice.SimulationError("chain delay is not increasing with vctl: %s" % delays)
     if not delays[0] < 2 * PERIOD < delays[-1]:
@@ -181,63 +247,232 @@ def lock_point(points, delays):
     return float(curve(2 * PERIOD))
 
 
-# ------------------------------------------------------------------------------
-# Closed loop from the swept lock point
-# ------------------------------------------------------------------------------
-
-def closed_deck(bench, vctl):
-    stop = FILL + MEASURE
-    body = "\n".join([
-        DRIVERS, SAMPLER, nodesets(),
-        "xcp up dn vctl 0 icp vdd 0 dll_cp",
-        "* the detector waits while the chain fills, so it starts at lock",
-        "vrst pfd_rst 0 pwl(0 {vdd} %.4g {vdd} %.4g 0)" % (FILL, FILL + 50e-12),
-        ".ic v(vctl)=%.6f" % vctl,
-        ".tran 20p %.4g" % stop,
-        ".control",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata closed.dat %s %s v(vctl) v(dll_lock)" % (save_line(clock_taps()), save_line(data_taps())),
-        ".endc",
-    ])
-    return bench.deck("closed.sp", "steps bench: closed DLL from the swept lock point", body,
-                      levels=["clock_cell", "window"])
-
-
-def measure_closed(bench):
-    names = ["v(%s)" % n for n in clock_taps() + data_taps()] + ["v(vctl)", "v(dll_lock)"]
-    wave = ngspice.read_wrdata(bench.folder / "closed.dat", names)
-    time = wave["time"]
-    start = FILL
-    keep = time >= start
-    time = time[keep]
-
-    EDGE = {"rise": "rising", "fall": "falling"}
-
-    def edges(name, direction):
-        return waves.crossings(time, wave["v(%s)" % name][keep], bench.vdd / 2, direction)
-
-    period = steps.period(waves.crossings(wave["time"], wave["v(cin_p)"], bench.vdd / 2, "rising"))
-    clock = [edges(name, "rising") for name in clock_taps()]
-    results = {}
-    for direction in ("rise", "fall"):
-        data = [edges(name, EDGE[direction]) for name in data_taps()]
-        results[direction] = steps.summary(data, clock, period, UNIT / 2, PERIOD / 2)
-    errors = []
-    for edge in clock[0]:
-        later = clock[-1][clock[-1] > edge - period / 2]
-        if later.size:
-            errors.append(later[0] - edge)
-    if len(errors) < 2:
-        raise steps.StepError("fewer than two c16 edges to compare with c0")
-    final = wave["v(vctl)"][-1]
-    lock = wave["v(dll_lock)"][keep]
-    return results, period, final, lock, errors
-
-
 def lock_vctl(bench):
     """Swept DLL lock point of this corner and the sweep behind it."""
     points = np.linspace(COMPLIANCE, bench.vdd - COMPLIANCE, SWEEP_POINTS)
     delays = sweep(bench, points)
     return lock_point(points, delays), points, delays
+
+
+# ------------------------------------------------------------------------------
+# Closed loop from the swept lock point
+# ------------------------------------------------------------------------------
+
+RETIMER = ([("xs.s%d" % k, "clk_rt") for k in range(1, 17)]
+           + [("xs.a%d" % k, "clk_rt") for k in range(1, 9)])
+
+
+def closed_deck(bench, vctl, stop=FILL + SETTLE_MAX + MEASURE * PERIOD):
+    retimer = sorted({name for pair in RETIMER for name in pair})
+    body = "\n".join([
+        drivers(True), CLOSED, nodesets(),
+        "* the detector and pump wait while the chain fills, so the loop starts at lock",
+        "vrst dll_rst 0 pwl(0 {vdd} %.4g {vdd} %.4g 0)" % (FILL, FILL + 50e-12),
+        ".ic v(xs.vctl)=%.6f" % vctl,
+        ".tran 20p %.4g" % stop,
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata closed.dat %s %s %s v(xs.vctl) v(xs.vbn) v(xs.vbp) v(dll_lock)"
+        % (save_line(clock_taps()), save_line(data_taps()), save_line(retimer)),
+        ".endc",
+    ])
+    return bench.deck("closed.sp", "closed DLL from the swept lock point", body,
+                      levels=["clock_cell", "window", "sampler"])
+
+
+def phase_errors(c0, c16, period):
+    """(time, c16 - c0) for every c0 edge with a c16 edge within half a period of it."""
+    c0, c16 = np.asarray(c0, dtype=float), np.asarray(c16, dtype=float)
+    result = []
+    for edge in c0:
+        near = c16[np.abs(c16 - edge) < period / 2]
+        if near.size:
+            result.append((edge, float(near[0] - edge)))
+    return result
+
+
+def settled_from(errors, limit):
+    """Time of the first c0 edge from which |c16 - c0| stays within limit (s)."""
+    for index, (time, _) in enumerate(errors):
+        if all(abs(error) <= limit for _, error in errors[index:]):
+            return time, index
+    return None, None
+
+
+def edge_margins(data, clock, period):
+    """Least setup and hold time (s) of data edges around rising clock edges.
+
+    Setup is the clock edge less the last data edge before it, hold the next
+    data edge less the clock edge; edges more than a period away are ignored.
+    """
+    data, clock = np.sort(np.asarray(data, dtype=float)), np.asarray(clock, dtype=float)
+    setups, holds = [], []
+    for edge in clock:
+        before = data[(data < edge) & (data > edge - period)]
+        after = data[(data >= edge) & (data < edge + period)]
+        if before.size:
+            setups.append(edge - before[-1])
+        if after.size:
+            holds.append(after[0] - edge)
+    return (min(setups) if setups else None), (min(holds) if holds else None)
+
+
+def measure_closed(bench, vctl):
+    names = (["v(%s)" % n for n in clock_taps() + data_taps()]
+             + ["v(%s)" % n for n in sorted({name for pair in RETIMER for name in pair})]
+             + ["v(xs.vctl)", "v(xs.vbn)", "v(xs.vbp)", "v(dll_lock)"])
+    wave = ngspice.read_wrdata(bench.folder / "closed.dat", names)
+    time = wave["time"]
+    level = bench.vdd / 2
+
+    def edges(name, direction, after=0.0, before=np.inf):
+        found = waves.crossings(time, wave["v(%s)" % name], level, direction)
+        return found[(found >= after) & (found <= before)]
+
+    period = steps.period(edges("cin_p", "rising", FILL))
+    errors = phase_errors(edges("cin_p", "rising", FILL), edges("xs.c16p", "rising", FILL), period)
+    if len(errors) < MEASURE + 1:
+        raise steps.StepError("fewer than %d c16 edges to compare with c0" % (MEASURE + 1))
+    start, index = settled_from(errors, LOCKED_PS * 1e-12)
+    if start is None or len(errors) - index < MEASURE + 1:
+        raise steps.StepError("|c16 - c0| never stayed within %.0f ps for %d periods: %s"
+                              % (LOCKED_PS, MEASURE, ", ".join("%.1f" % (e * 1e12) for _, e in errors)))
+    stop = start + MEASURE * period + period / 2
+
+    clock = [edges(name, "rising", start, stop) for name in clock_taps()]
+    results = {}
+    for direction, crossing in (("rise", "rising"), ("fall", "falling")):
+        data = [edges(name, crossing, start - UNIT, stop) for name in data_taps()]
+        results[direction] = steps.summary(data, clock, period, UNIT / 2, PERIOD / 2)
+
+    clock_rt = edges("clk_rt", "rising", start, stop)
+    setup, hold = [], []
+    for data_node, clock_node in RETIMER:
+        moves = np.concatenate([edges(data_node, "rising", start - period, stop + period),
+                                edges(data_node, "falling", start - period, stop + period)])
+        first, second = edge_margins(moves, clock_rt, period)
+        setup += [first] if first is not None else []
+        hold += [second] if second is not None else []
+    if not setup or not hold:
+        raise steps.StepError("no retimer data edge near a clk_rt edge")
+
+    window = (time >= start) & (time <= stop)
+    ripple = {node: float(np.ptp(wave["v(xs.%s)" % node][window])) for node in ("vbn", "vbp")}
+    return {
+        "results": results, "period": period, "errors": errors, "settled_at": start,
+        "c16_error_ps": max(abs(error) for _, error in errors[index:]) * 1e12,
+        "vctl_final": float(wave["v(xs.vctl)"][-1]), "vctl_start": vctl,
+        "lock_high_fraction": float(np.mean(wave["v(dll_lock)"][window] > level)),
+        "setup_ps": min(setup) * 1e12, "hold_ps": min(hold) * 1e12,
+        "vbn_ripple_mv": ripple["vbn"] * 1e3, "vbp_ripple_mv": ripple["vbp"] * 1e3,
+    }
+
+
+def locked_steps(bench, vctl):
+    """Closed DLL started at vctl, measured once |c16 - c0| is within 5 ps."""
+    before = ngspice.cpu_seconds()
+    ngspice.run(closed_deck(bench, vctl))
+    found = measure_closed(bench, vctl)
+    rise = found["results"]["rise"]
+    combined = steps.worst(list(found["results"].values()), found["period"])
+    found.update({
+        "steps_ps": [float(step * 1e12) for step in rise["steps"]],
+        "steps_fall_ps": [float(step * 1e12) for step in found["results"]["fall"]["steps"]],
+        "span_ns": float(rise["span"] * 1e9),
+        "step_min_ps": combined["step_min"] * 1e12, "step_max_ps": combined["step_max"] * 1e12,
+        "span_worst_ns": combined["span"] * 1e9,
+        "cpu_s": ngspice.cpu_seconds() - before,
+    })
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Start-up: reset, detector enable and the first comparisons
+# ------------------------------------------------------------------------------
+
+STARTUP_RELEASE = 3 * PERIOD
+LOCK_RELEASE = 2e-6
+
+
+def startup_deck(bench, vctl, release, stop):
+    """Closed sampler from vctl with dll_rst held until release, data toggling."""
+    body = "\n".join([
+        drivers("toggle"), CLOSED, nodesets(),
+        "vrst dll_rst 0 pwl(0 {vdd} %.4g {vdd} %.4g 0)" % (release, release + 50e-12),
+        ".ic v(xs.vctl)=%.6f" % vctl,
+        ".tran 20p %.4g" % stop,
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata startup.dat %s %s v(xs.vctl) v(xs.up) v(xs.dn) v(dll_lock)"
+        % (save_line(clock_taps()), save_line(data_taps())),
+        ".endc",
+    ])
+    return bench.deck("startup.sp", "closed DLL through dll_rst and the detector enable", body,
+                      levels=["clock_cell", "window", "sampler"])
+
+
+def pulse_widths(rises, falls):
+    """Width (s) of every high pulse, from each rising edge to the next falling one."""
+    rises, falls = np.asarray(rises, dtype=float), np.asarray(falls, dtype=float)
+    widths = []
+    for edge in rises:
+        later = falls[falls > edge]
+        if later.size:
+            widths.append(float(later[0] - edge))
+    return widths
+
+
+def chain_delays(c0, c16):
+    """Delay (s) of every edge from c0 to c16, the k-th c16 edge launched by the k-th c0 edge.
+
+    This holds for a chain started from rest, whose first output edge is the
+    first input edge.
+    """
+    c0, c16 = np.asarray(c0, dtype=float), np.asarray(c16, dtype=float)
+    count = min(c0.size, c16.size)
+    if count < 2:
+        raise steps.StepError("fewer than two edges through the chain")
+    delays = c16[:count] - c0[:count]
+    if np.any(delays <= 0):
+        raise steps.StepError("a c16 edge comes before the c0 edge that launched it")
+    return delays
+
+
+def measure_startup(bench, release):
+    names = (["v(%s)" % n for n in clock_taps() + data_taps()]
+             + ["v(xs.vctl)", "v(xs.up)", "v(xs.dn)", "v(dll_lock)"])
+    wave = ngspice.read_wrdata(bench.folder / "startup.dat", names)
+    time, level = wave["time"], bench.vdd / 2
+
+    def edges(name, direction):
+        return waves.crossings(time, wave["v(%s)" % name], level, direction)
+
+    c0, c16 = edges("cin_p", "rising"), edges("xs.c16p", "rising")
+    delays = chain_delays(c0, c16)
+    rates = np.diff(delays)
+    vctl = [float(np.interp(edge, time, wave["v(xs.vctl)"])) for edge in c16[:delays.size]]
+    pulses = list(zip(pulse_widths(edges("xs.up", "rising"), edges("xs.up", "falling")),
+                      pulse_widths(edges("xs.dn", "rising"), edges("xs.dn", "falling"))))
+    lock = wave["v(dll_lock)"] > level
+    lock_time = None
+    if lock[-1]:
+        low = np.where(~lock)[0]
+        lock_time = float(time[low[-1] + 1] if low.size else time[0]) * 1e6
+    span = None
+    if time[-1] > release + 4 * PERIOD:
+        start = time[-1] - 3 * PERIOD
+        clock = [found[found > start] for found in (edges(n, "rising") for n in clock_taps())]
+        data = [found[found > start - UNIT] for found in (edges(n, "rising") for n in data_taps())]
+        try:
+            span = steps.summary(data, clock, PERIOD, UNIT / 2, PERIOD / 2)["span"] * 1e9
+        except steps.StepError:
+            span = None
+    return {"delays_ps": list(delays * 1e12), "rates_ps": list(rates * 1e12), "vctl": vctl,
+            "pulses_ps": [(up * 1e12, down * 1e12) for up, down in pulses],
+            "largest_change_ps": float(np.max(np.abs(rates))) * 1e12 if rates.size else 0.0,
+            "final_error_ps": float(delays[-1] - 2 * PERIOD) * 1e12,
+            "lock_at_end": int(lock[-1]), "lock_time_us": lock_time, "span_ns": span}

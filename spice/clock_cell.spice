@@ -6,6 +6,34 @@
 * their flop-input dummies and wire estimates here. Each half then sees the
 * same load as a data cell (next cell, one D input, one clock input, wire).
 
+* ------------------------------------------------------------------------------
+* Input dummies
+* ------------------------------------------------------------------------------
+* Each dummy is an inverter of the real input's widths (flop D: pmos 1.2u,
+* nmos 0.3u; flop clock: pmos 1.8u, nmos 1.6u) whose output swings, so it
+* carries the Miller charge of the real input and not only its gate area.
+
+.subckt flop_d_dummy a vdd vss
+xp y a vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+.ends flop_d_dummy
+
+.subckt flop_clk_dummy a vdd vss
+xp y a vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=1 m=1
+xn y a vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
+.ends flop_clk_dummy
+
+* first stage of rt_buf and the gate of its second stage
+.subckt rt_buf_dummy a vdd vss
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xgp vdd y vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1
+xgn vss y vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+.ends rt_buf_dummy
+
+* ------------------------------------------------------------------------------
+* Clock cell
+* ------------------------------------------------------------------------------
 .subckt clock_cell inp inn mid outp outn vbn vbp vdd vss
 xfirst  inp inn mid midn  vbn vbp vdd vss delay_cell
 xsecond mid midn outp outn vbn vbp vdd vss delay_cell
@@ -13,10 +41,10 @@ xsecond mid midn outp outn vbn vbp vdd vss delay_cell
 * ------------------------------------------------------------------------------
 * Mid tap loads: one D input and one clock input of tspc_flop a side
 * ------------------------------------------------------------------------------
-xdpm vdd mid  vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
-xdnm vss mid  vss vss sg13_lv_nmos w=1.9u l=0.13u ng=1 m=1
-xdpn vdd midn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
-xdnn vss midn vss vss sg13_lv_nmos w=1.9u l=0.13u ng=1 m=1
+xdpm mid  vdd vss flop_d_dummy
+xkpm mid  vdd vss flop_clk_dummy
+xdnm midn vdd vss flop_d_dummy
+xknm midn vdd vss flop_clk_dummy
 
 * wire estimates
 cwm  mid  vss 2f

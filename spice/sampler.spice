@@ -2,14 +2,36 @@
 * sampler.spice             matched delay sampler, DLL and retimer
 * ==============================================================================
 
+* ------------------------------------------------------------------------------
+* Input copies of the DLL loads
+* ------------------------------------------------------------------------------
+* Copies of the first two inverters of a dll_lock input and of a dll_pfd
+* input, so the mirrored taps carry the same Miller charge as the real ones.
+.subckt lock_input_dummy a vdd vss
+xp1 b a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+xn1 b a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xp2 y b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+xn2 y b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+.ends lock_input_dummy
+
+.subckt pfd_input_dummy a vdd vss
+xp1 b a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+xn1 b a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xp2 y b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xn2 y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+.ends pfd_input_dummy
+
+* ------------------------------------------------------------------------------
+* Sampler
+* ------------------------------------------------------------------------------
+* The open-loop benches take this subcircuit without the line of xcp and
+* drive vctl from outside, so the pump line stays on one line of its own.
 .subckt sampler din_p din_n cin_p cin_n ibias icp dll_rst
 + word0 word1 word2 word3 word4 word5 word6 word7
 + word8 word9 word10 word11 word12 word13 word14 word15
 + clk_rt clk_word dll_lock vdd vss
 
-* ------------------------------------------------------------------------------
-* Four windows of four stages
-* ------------------------------------------------------------------------------
+* four windows of four stages
 xwin1 din_p din_n d4p  d4n  cin_p cin_n c4p  c4n  cmid1 s1  s2  s3  s4  vbn vbp vdd vss window
 xwin2 d4p   d4n   d8p  d8n  c4p   c4n   c8p  c8n  cmid2 s5  s6  s7  s8  vbn vbp vdd vss window
 xwin3 d8p   d8n   d12p d12n c8p   c8n   c12p c12n cmid3 s9  s10 s11 s12 vbn vbp vdd vss window
@@ -19,13 +41,26 @@ xwin4 d12p  d12n  d16p d16n c12p  c12n  c16p c16n cmid4 s13 s14 s15 s16 vbn vbp 
 xdend d16p d16n dendp dendn vbn vbp vdd vss delay_cell
 xcend c16p c16n cendp cendn vbn vbp vdd vss delay_cell
 
-* ------------------------------------------------------------------------------
 * DLL: chain input c0 against output c16
-* ------------------------------------------------------------------------------
 xpfd  cin_p c16p dll_rst up dn vdd vss dll_pfd
 xcp   up dn vctl dll_rst icp vdd vss dll_cp
 xbias vctl ibias vbn vbp vdd vss dll_bias
 xlock cin_p c4p c16p dll_lock vdd vss dll_lock
+
+* mirrors: every load of a clock tap is copied on its n side and on the data
+* cell of the same stage, so the stage increment does not see it
+xl4n   c4n  vdd vss lock_input_dummy
+xl4dp  d4p  vdd vss lock_input_dummy
+xl4dn  d4n  vdd vss lock_input_dummy
+xp16n  c16n vdd vss pfd_input_dummy
+xl16n  c16n vdd vss lock_input_dummy
+xp16dp d16p vdd vss pfd_input_dummy
+xl16dp d16p vdd vss lock_input_dummy
+xp16dn d16n vdd vss pfd_input_dummy
+xl16dn d16n vdd vss lock_input_dummy
+xrd1   cmid1 vdd vss rt_buf_dummy
+xrd2   cmid2 vdd vss rt_buf_dummy
+xrd4   cmid4 vdd vss rt_buf_dummy
 
 * ------------------------------------------------------------------------------
 * Retiming clock and word clock

@@ -3,9 +3,8 @@
 * ==============================================================================
 
 * Every cell output carries one D input and one clock input of tspc_flop,
-* real or dummy, so data cells and clock half cells see equal loads. A dummy
-* is one pmos and one nmos gate whose widths add up those of the flop input
-* (D: pmos 1.2u, nmos 0.3u; clock: pmos 1.8u, nmos 1.6u).
+* real or dummy, so data cells and clock half cells see equal loads. The
+* dummies are defined with clock_cell, which is included first.
 
 .subckt window din_p din_n dout_p dout_n cin_p cin_n cout_p cout_n cmid
 + q0 q1 q2 q3 vbn vbp vdd vss
@@ -13,27 +12,35 @@
 * ------------------------------------------------------------------------------
 * Stage 0
 * ------------------------------------------------------------------------------
-xd0 din_p din_n d0p d0n vbn vbp vdd vss delay_cell
-xc0 cin_p cin_n cmid c0p c0n vbn vbp vdd vss clock_cell
-xf0 d0p c0p q0 vdd vss tspc_flop
+* The mid tap of this stage drives rt_buf in one of the four windows (and a
+* copy of its input in the others), so the clock cell is drawn as two cells
+* and the data cell and the n side of the mid tap get the same load.
+xd0  din_p din_n d0p d0n vbn vbp vdd vss delay_cell
+xc0a cin_p cin_n cmid m0n vbn vbp vdd vss delay_cell
+xc0b cmid  m0n   c0p c0n vbn vbp vdd vss delay_cell
+xf0  d0p c0p q0 vdd vss tspc_flop
+
+xm0pd cmid vdd vss flop_d_dummy
+xm0pk cmid vdd vss flop_clk_dummy
+xm0nd m0n  vdd vss flop_d_dummy
+xm0nk m0n  vdd vss flop_clk_dummy
+xm0nr m0n  vdd vss rt_buf_dummy
+xd0pr d0p  vdd vss rt_buf_dummy
+xd0nr d0n  vdd vss rt_buf_dummy
+cwm0p cmid vss 2f
+cwm0n m0n  vss 2f
 
 * ------------------------------------------------------------------------------
-* Stage 1
+* Stages 1 to 3
 * ------------------------------------------------------------------------------
 xd1 d0p d0n d1p d1n vbn vbp vdd vss delay_cell
 xc1 c0p c0n m1 c1p c1n vbn vbp vdd vss clock_cell
 xf1 d1p c1p q1 vdd vss tspc_flop
 
-* ------------------------------------------------------------------------------
-* Stage 2
-* ------------------------------------------------------------------------------
 xd2 d1p d1n d2p d2n vbn vbp vdd vss delay_cell
 xc2 c1p c1n m2 c2p c2n vbn vbp vdd vss clock_cell
 xf2 d2p c2p q2 vdd vss tspc_flop
 
-* ------------------------------------------------------------------------------
-* Stage 3
-* ------------------------------------------------------------------------------
 xd3 d2p d2n dout_p dout_n vbn vbp vdd vss delay_cell
 xc3 c2p c2n m3 cout_p cout_n vbn vbp vdd vss clock_cell
 xf3 dout_p cout_p q3 vdd vss tspc_flop
@@ -42,44 +49,36 @@ xf3 dout_p cout_p q3 vdd vss tspc_flop
 * Dummy flop inputs
 * ------------------------------------------------------------------------------
 * data p: clock input
-xkp0 vdd d0p vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=1 m=1
-xkn0 vss d0p vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
-xkp1 vdd d1p vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=1 m=1
-xkn1 vss d1p vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
-xkp2 vdd d2p vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=1 m=1
-xkn2 vss d2p vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
-xkp3 vdd dout_p vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=1 m=1
-xkn3 vss dout_p vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
+xkd0 d0p    vdd vss flop_clk_dummy
+xkd1 d1p    vdd vss flop_clk_dummy
+xkd2 d2p    vdd vss flop_clk_dummy
+xkd3 dout_p vdd vss flop_clk_dummy
 
 * data n: D and clock inputs
-xbp0 vdd d0n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
-xbn0 vss d0n vss vss sg13_lv_nmos w=1.9u l=0.13u ng=1 m=1
-xbp1 vdd d1n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
-xbn1 vss d1n vss vss sg13_lv_nmos w=1.9u l=0.13u ng=1 m=1
-xbp2 vdd d2n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
-xbn2 vss d2n vss vss sg13_lv_nmos w=1.9u l=0.13u ng=1 m=1
-xbp3 vdd dout_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
-xbn3 vss dout_n vss vss sg13_lv_nmos w=1.9u l=0.13u ng=1 m=1
+xbd0 d0n    vdd vss flop_d_dummy
+xbk0 d0n    vdd vss flop_clk_dummy
+xbd1 d1n    vdd vss flop_d_dummy
+xbk1 d1n    vdd vss flop_clk_dummy
+xbd2 d2n    vdd vss flop_d_dummy
+xbk2 d2n    vdd vss flop_clk_dummy
+xbd3 dout_n vdd vss flop_d_dummy
+xbk3 dout_n vdd vss flop_clk_dummy
 
 * clock p: D input
-xep0 vdd c0p vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-xen0 vss c0p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xep1 vdd c1p vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-xen1 vss c1p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xep2 vdd c2p vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-xen2 vss c2p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xep3 vdd cout_p vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-xen3 vss cout_p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xed0 c0p    vdd vss flop_d_dummy
+xed1 c1p    vdd vss flop_d_dummy
+xed2 c2p    vdd vss flop_d_dummy
+xed3 cout_p vdd vss flop_d_dummy
 
 * clock n: D and clock inputs
-xgp0 vdd c0n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
-xgn0 vss c0n vss vss sg13_lv_nmos w=1.9u l=0.13u ng=1 m=1
-xgp1 vdd c1n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
-xgn1 vss c1n vss vss sg13_lv_nmos w=1.9u l=0.13u ng=1 m=1
-xgp2 vdd c2n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
-xgn2 vss c2n vss vss sg13_lv_nmos w=1.9u l=0.13u ng=1 m=1
-xgp3 vdd cout_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
-xgn3 vss cout_n vss vss sg13_lv_nmos w=1.9u l=0.13u ng=1 m=1
+xgd0 c0n    vdd vss flop_d_dummy
+xgk0 c0n    vdd vss flop_clk_dummy
+xgd1 c1n    vdd vss flop_d_dummy
+xgk1 c1n    vdd vss flop_clk_dummy
+xgd2 c2n    vdd vss flop_d_dummy
+xgk2 c2n    vdd vss flop_clk_dummy
+xgd3 cout_n vdd vss flop_d_dummy
+xgk3 cout_n vdd vss flop_clk_dummy
 
 * ------------------------------------------------------------------------------
 * Wire estimates

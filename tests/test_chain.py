@@ -1,14 +1,17 @@
 # ==============================================================================
 # test_chain.py             delay chain extraction
 # ==============================================================================
+import importlib.util
 import pathlib
 
 import numpy as np
 import pytest
 
-from ormatch import chain, waves
+from ormatch import chain, ngspice, steps, waves
+from ormatch import chain_decks as decks
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 PERIOD = 3.2e-9
 
 
@@ -114,3 +117,126 @@ def test_clock_to_q_takes_the_worst_edge():
         chain.clock_to_q(clock, [], PERIOD)
     with pytest.raises(chain.ExtractionError):
         chain.clock_to_q(clock, [3.0e-9], PERIOD)
+
+
+# ------------------------------------------------------------------------------
+# Sampler decks: lock point, settling, margins, start-point split
+# ------------------------------------------------------------------------------
+
+def test_lock_point_known_answer():
+    points = [0.3, 0.45, 0.6, 0.75, 0.9]
+    delays = [1.6 * PERIOD, 1.8 * PERIOD, 2.0 * PERIOD, 2.2 * PERIOD, 2.4 * PERIOD]
+    assert decks.lock_point(points, delays) == pytest.approx(0.6, abs=1e-9)
+    # a curve twice as steep crosses two periods earlier
+    steep = [1.2 * PERIOD, 1.6 * PERIOD, 2.0 * PERIOD, 2.4 * PERIOD, 2.8 * PERIOD]
+    shifted = [1.4 * PERIOD, 1.8 * PERIOD, 2.2 * PERIOD, 2.6 * PERIOD, 3.0 * PERIOD]
+    assert decks.lock_point(points, steep) == pytest.approx(0.6, abs=1e-9)
+    assert decks.lock_point(points, shifted) == pytest.approx(0.525, abs=1e-3)
+
+
+def test_lock_point_rejects_a_non_monotonic_sweep():
+    points = [0.3, 0.45, 0.6, 0.75, 0.9]
+    with pytest.raises(ngspice.SimulationError, match="not increasing"):
+        decks.lock_point(points, [1.6 * PERIOD, 1.9 * PERIOD, 1.8 * PERIOD, 2.2 * PERIOD, 2.4 * PERIOD])
+    with pytest.raises(ngspice.SimulationError, match="must increase"):
+        decks.lock_point(points[::-1], [1.6 * PERIOD, 1.8 * PERIOD, 2.0 * PERIOD, 2.2 * PERIOD, 2.4 * PERIOD])
+
+
+def test_lock_point_outside_the_sweep_fails():
+    points = [0.3, 0.45, 0.6, 0.75, 0.9]
+    with pytest.raises(ngspice.SimulationError, match="outside"):
+        decks.lock_point(points, [1.2 * PERIOD, 1.3 * PERIOD, 1.4 * PERIOD, 1.5 * PERIOD, 1.9 * PERIOD])
+    with pytest.raises(ngspice.SimulationError, match="outside"):
+        decks.lock_point(points, [2.1 * PERIOD, 2.3 * PERIOD, 2.4 * PERIOD, 2.5 * PERIOD, 2.9 * PERIOD])
+    with pytest.raises(ngspice.SimulationError):
+        decks.lock_point(points[:2], [float("nan"), 2.1 * PERIOD])
+
+
+def test_phase_error_sign_and_settling():
+    c0 = 0.2e-9 + PERIOD * np.arange(8)
+    error = np.array([30, 12, 4, -3, 2, 1, -4, 2]) * 1e-12
+    errors = decks.phase_errors(c0, c0 + error, PERIOD)
+    assert [e for _, e in errors] == pytest.approx(list(error), abs=1e-15)
+    assert decks.phase_errors(c0, c0 - error, PERIOD)[0][1] == pytest.approx(-30e-12, abs=1e-15)
+    time, index = decks.settled_from(errors, 5e-12)
+    assert index == 2 and time == pytest.approx(c0[2])
+    # a late excursion moves the settling point past it
+    late = errors[:6] + [(c0[6], 9e-12), (c0[7], 1e-12)]
+    assert decks.settled_from(late, 5e-12)[1] == 7
+    assert decks.settled_from([(c0[0], 8e-12), (c0[1], -6e-12)], 5e-12) == (None, None)
+
+
+def test_edge_margins_in_both_orders():
+    clock = np.array([1e-9, 4.2e-9])
+    data = np.array([0.88e-9, 1.08e-9, 4.0e-9, 4.5e-9])
+    setup, hold = decks.edge_margins(data, clock, PERIOD)
+    assert setup == pytest.approx(120e-12) and hold == pytest.approx(80e-12)
+    setup, hold = decks.edge_margins(data[::-1], clock[::-1], PERIOD)
+    assert setup == pytest.approx(120e-12) and hold == pytest.approx(80e-12)
+    assert decks.edge_margins([], clock, PERIOD) == (None, None)
+
+
+def test_prbs7_is_maximal_length():
+    bits = decks.prbs7(254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+    runs = "".join(str(bit) for bit in bits)
+    assert "1" * 7 in runs and "1" * 8 not in runs and "0" * 7 not in runs
+
+
+def test_open_sampler_drops_the_pump(tmp_path, monkeypatch):
+    text = decks.open_sampler()
+    assert text.startswith(".subckt sampler_open vctl vbn vbp ")
+    assert "dll_cp" not in text and text.rstrip().endswith(".ends sampler_open")
+    (tmp_path / "sampler.spice").write_text(".subckt sampler a b\nxwin1 a b window\n.ends sampler\n")
+    monkeypatch.setattr(ngspice, "LEVELS", tmp_path)
+    with pytest.raises(ngspice.SimulationError, match="charge pump"):
+        decks.open_sampler()
+    (tmp_path / "sampler.spice").write_text("* nothing here\n")
+    with pytest.raises(ngspice.SimulationError, match="no sampler"):
+        decks.open_sampler()
+
+
+def load_dll_bench():
+    spec = importlib.util.spec_from_file_location("dll_bench", ROOT / "benches" / "dll.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_start_point_split_known_answer():
+    dll = load_dll_bench()
+    # 40 ps fixed and 100 ps at 100 uA; at 50 uA the current-set part doubles
+    fixed, current = dll.split_delay((140e-12, 100e-6), (240e-12, 50e-6))
+    assert fixed == pytest.approx(40e-12) and current == pytest.approx(100e-12)
+    fixed, current = dll.split_delay((240e-12, 50e-6), (140e-12, 100e-6))
+    assert fixed == pytest.approx(40e-12) and current == pytest.approx(200e-12)
+    with pytest.raises(chain.ExtractionError):
+        dll.split_delay((140e-12, 100e-6), (141e-12, 99e-6))
+
+
+def test_dll_bench_refuses_a_netlist_without_bias_gen():
+    dll = load_dll_bench()
+    cells = "".join(".subckt %s a b\n.ends\n" % cell for cell in dll.NEEDED_CELLS if cell != "bias_gen")
+    with pytest.raises(ngspice.SimulationError, match="bias_gen"):
+        dll.check_cells(cells)
+    dll.check_cells(cells + ".subckt bias_gen a b\n.ends\n")
+
+
+def test_startup_chain_delays_and_rate():
+    c0 = 0.2e-9 + PERIOD * np.arange(6)
+    delays = 1.5 * PERIOD + 30e-12 * np.arange(6)
+    found = decks.chain_delays(c0, c0 + delays)
+    assert found == pytest.approx(delays, abs=1e-15)
+    assert np.diff(found) == pytest.approx(np.full(5, 30e-12), abs=1e-15)
+    # a missing c0 edge shows as an output before its launch
+    with pytest.raises(steps.StepError):
+        decks.chain_delays(c0[1:], c0[:-1] + 0.1e-9)
+    with pytest.raises(steps.StepError):
+        decks.chain_delays(c0[:1], c0[:1] + 1e-9)
+
+
+def test_pulse_widths_pair_each_rise_with_the_next_fall():
+    assert decks.pulse_widths([1e-9, 4e-9], [1.3e-9, 4.05e-9]) == pytest.approx([0.3e-9, 0.05e-9])
+    assert decks.pulse_widths([1e-9, 4e-9], [0.9e-9, 1.3e-9]) == pytest.approx([0.3e-9])
+    assert decks.pulse_widths([], [1e-9]) == []
