@@ -15,12 +15,19 @@ def main():
     bench = ngspice.Bench()
     counter = [0]
     for sign, label in ((-1, "early"), (1, "late")):
-        print("acquire_%s_ps = %.1f" % (label, lock.acquire_window(bench, sign, counter) * 1e12))
+        edge, miss, gaps = lock.acquire_window(bench, sign, counter)
+        print("acquire_%s_ps = %.1f" % (label, edge * 1e12))
+        print("acquire_%s_miss_ps = %.1f" % (label, miss * 1e12))
+        print("acquire_%s_gaps = %d" % (label, gaps))
     for sign, label in ((-1, "early"), (1, "late")):
         print("hold_%s_ps = %.1f" % (label, lock.hold_window(bench, sign, counter) * 1e12))
+    for sign, label in ((-1, "early"), (1, "late")):
+        print("c4_%s_ps = %.1f" % (label, lock.quarter_window(bench, sign, counter) * 1e12))
     for count, readings in lock.harmonics(bench, counter).items():
         print("harmonic_%d_locked_periods = %d" % (count, readings))
-    first, drops = lock.slip_figures(lock.slip(bench, counter))
+    readings, offsets = lock.slip(bench, counter)
+    first, drops = lock.slip_figures(readings)
+    print("slip_offset_max_ps = %.1f" % (max(abs(offsets[lock.RAMP_FROM:])) * 1e12))
     print("slip_first_lock_period = %d" % first)
     print("slip_unlocked_periods = %d" % drops)
     print("runs = %d" % counter[0])

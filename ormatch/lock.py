@@ -14,16 +14,19 @@ LOGIC_WIRE = 20e-15
 
 # A window test unlocks in the first period (c16 a quarter period early), then
 # runs the offset under test (acquire) or two clean periods and then the
-# offset (hold). lock is registered one period after a comparison.
+# offset (hold). A comparison at c0 edge m is registered at edge m + 1 and
+# read before edge m + 2.
 UNLOCK = -PERIOD / 4
 ACQUIRE_PERIODS = 4
 HOLD_CLEAN = 2
 HOLD_PERIODS = 7
 
 SEARCH_STEPS = 5
+HOLD_STEPS = 3
 FILLED = 4
-ACQUIRE_RANGE = (0.0, 120e-12)
+ACQUIRE_SCAN = np.arange(10e-12, 75e-12, 4e-12)
 HOLD_RANGE = (200e-12, 1000e-12)
+QUARTER_RANGE = (0.0, 400e-12)
 
 
 class LockError(waves.WaveformError):
@@ -156,47 +159,82 @@ def lock_by_period(time, c0, lock, vdd, skip=PERIOD / 4):
     return np.array(readings, dtype=int)
 
 
+def pin_offsets(time, c0, c16, vdd):
+    """c16 less c0 at the detector pins, the nearest c16 rise to each c0 rise."""
+    first = waves.crossings(time, c0, vdd / 2, "rising")
+    second = waves.crossings(time, c16, vdd / 2, "rising")
+    if first.size == 0 or second.size == 0:
+        raise LockError("c0 or c16 never rises")
+    return np.array([second[np.argmin(np.abs(second - edge))] - edge for edge in first])
+
+
 def run(bench, name, c0, c4, c16, stop):
+    """lock readings by period and the c16 offset at the pins at each c0 edge."""
     ngspice.run(lock_deck(bench, name, c0, c4, c16, stop))
-    wave = ngspice.read_wrdata(bench.folder / (name + ".dat"), ["v(c0)", "v(lock)"])
-    return lock_by_period(wave["time"], wave["v(c0)"], wave["v(lock)"], bench.vdd)
+    wave = ngspice.read_wrdata(bench.folder / (name + ".dat"), ["v(c0)", "v(c16)", "v(lock)"])
+    readings = lock_by_period(wave["time"], wave["v(c0)"], wave["v(lock)"], bench.vdd)
+    return readings, pin_offsets(wave["time"], wave["v(c0)"], wave["v(c16)"], bench.vdd)
 
 
 def bisect(locked, low, high, steps):
-    """Largest offset magnitude for which locked(offset) holds, between low and high.
+    """Largest source offset for which locked(offset) holds, between low and high.
 
-    locked(low) must hold and locked(high) must not, so a window that never
-    closes or never opens fails.
+    locked returns whether the detector locked and the pin offset of the
+    comparison. locked(low) must hold and locked(high) must not, so a window
+    that never closes or never opens fails. The result is the pin offset of
+    the last locked probe and of the first one that did not lock.
     """
-    if not locked(low):
+    passed, offset_low = locked(low)
+    if not passed:
         raise LockError("the detector does not lock at %.4g s" % low)
-    if locked(high):
+    failed, offset_high = locked(high)
+    if failed:
         raise LockError("the detector still locks at %.4g s" % high)
     for _ in range(steps):
         middle = 0.5 * (low + high)
-        if locked(middle):
-            low = middle
+        passed, offset = locked(middle)
+        if passed:
+            low, offset_low = middle, offset
         else:
-            high = middle
-    return low, high
+            high, offset_high = middle, offset
+    return offset_low, offset_high
 
 
 # ------------------------------------------------------------------------------
 # Bench cases
 # ------------------------------------------------------------------------------
 
+def scan(probe, offsets):
+    """Largest pin offset that locked, the smallest that did not, and the misses below it.
+
+    The window is scanned and not bisected, because a TSPC check can capture
+    a late edge again beyond its first miss, so the window need not be one
+    interval.
+    """
+    locked, missed = [], []
+    for offset in offsets:
+        passed, pin = probe(offset)
+        (locked if passed else missed).append(pin)
+    if not locked:
+        raise LockError("the detector never locks in the scan")
+    edge = max(locked)
+    beyond = [pin for pin in missed if pin > edge]
+    if not beyond:
+        raise LockError("the detector still locks at the end of the scan")
+    return edge, min(beyond), sum(1 for pin in missed if pin < edge)
+
+
 def acquire_window(bench, sign, counter):
-    """Largest c16 offset of one sign from which the detector asserts."""
+    """Largest c16 offset of one sign from which the detector asserts, by a scan."""
     def locked(offset):
         counter[0] += 1
         chain = lambda n: 2 * PERIOD + (UNLOCK if n < 1 else sign * offset)
         c0, c4, c16, stop = edges(ACQUIRE_PERIODS, chain=lambda n: chain(n + 2))
-        readings = run(bench, "acquire%02d" % counter[0], c0, c4, c16, stop)
+        readings, offsets = run(bench, "acquire%02d" % counter[0], c0, c4, c16, stop)
         if readings[0]:
             raise LockError("the detector did not unlock with c16 a quarter period early")
-        return bool(readings[-1])
-    low, _ = bisect(locked, ACQUIRE_RANGE[0], ACQUIRE_RANGE[1], SEARCH_STEPS)
-    return low
+        return bool(readings[-1]), abs(offsets[1])
+    return scan(locked, ACQUIRE_SCAN)
 
 
 def hold_window(bench, sign, counter):
@@ -208,11 +246,31 @@ def hold_window(bench, sign, counter):
                 return 2 * PERIOD + UNLOCK
             return 2 * PERIOD + (sign * offset if n > HOLD_CLEAN else 0.0)
         c0, c4, c16, stop = edges(HOLD_PERIODS, chain=lambda n: chain(n + 2))
-        readings = run(bench, "hold%02d" % counter[0], c0, c4, c16, stop)
+        readings, offsets = run(bench, "hold%02d" % counter[0], c0, c4, c16, stop)
         if readings[0] or not readings[HOLD_CLEAN]:
             raise LockError("the detector did not unlock and then assert from a clean lock")
-        return bool(np.all(readings[HOLD_CLEAN:]))
-    low, _ = bisect(locked, HOLD_RANGE[0], HOLD_RANGE[1], SEARCH_STEPS)
+        return bool(np.all(readings[HOLD_CLEAN:])), abs(offsets[HOLD_CLEAN + 1])
+    low, _ = bisect(locked, HOLD_RANGE[0], HOLD_RANGE[1], HOLD_STEPS)
+    return low
+
+
+def quarter_window(bench, sign, counter):
+    """Largest c4 offset of one sign from half a period after c0 at which the detector asserts.
+
+    c16 is on c0 throughout; the first period unlocks with c16 a quarter
+    period early. The offset is that of the sources, since c4 is compared
+    with the falling edge of c0.
+    """
+    def locked(offset):
+        counter[0] += 1
+        chain = lambda n: 2 * PERIOD + (UNLOCK if n < 1 else 0.0)
+        quarter = lambda n: PERIOD / 2 + sign * offset
+        c0, c4, c16, stop = edges(ACQUIRE_PERIODS, chain=lambda n: chain(n + 2), quarter=quarter)
+        readings, _ = run(bench, "quarter%02d" % counter[0], c0, c4, c16, stop)
+        if readings[0]:
+            raise LockError("the detector did not unlock with c16 a quarter period early")
+        return bool(readings[-1]), offset
+    low, _ = bisect(locked, QUARTER_RANGE[0], QUARTER_RANGE[1], SEARCH_STEPS)
     return low
 
 
@@ -232,7 +290,7 @@ def harmonics(bench, counter):
         counter[0] += 1
         c0, c4, c16, stop = edges(HARMONIC_PERIODS, chain=lambda n: count * PERIOD,
                                   quarter=lambda n: count * PERIOD / 4)
-        readings = run(bench, "harmonic%d" % count, c0, c4, c16, stop)
+        readings, _ = run(bench, "harmonic%d" % count, c0, c4, c16, stop)
         results[count] = int(np.sum(readings[1:]))
     return results
 
@@ -254,7 +312,8 @@ def slip(bench, counter):
     periods = RAMP_FROM + 2 * RAMP_PERIODS + RAMP_GAP + RAMP_TAIL
     chain = lambda n: 2 * PERIOD + (UNLOCK if n + 2 < 1 else 0.0)
     c0, c4, c16, stop = edges(periods, phase=ramp_phase, chain=chain)
-    return run(bench, "slip", c0, c4, c16, stop)
+    readings, offsets = run(bench, "slip", c0, c4, c16, stop)
+    return readings, offsets
 
 
 def slip_figures(readings):

@@ -87,17 +87,29 @@ def test_lock_between_levels_or_garbled_fails():
 # Window search and the slip figures
 # ------------------------------------------------------------------------------
 
-def test_bisect_finds_the_window_edge():
-    low, high = lock.bisect(lambda offset: offset < 37e-12, 0.0, 120e-12, 7)
-    assert low < 37e-12 <= high
+def test_bisect_finds_the_window_edge_at_the_pins():
+    # the pins see the source offset plus 10 ps of skew
+    low, high = lock.bisect(lambda offset: (offset < 37e-12, offset + 10e-12), 0.0, 120e-12, 7)
+    assert low < 47e-12 <= high
     assert high - low < 1e-12
+    assert low > 45e-12
 
 
 def test_bisect_refuses_a_window_that_never_opens_or_never_closes():
     with pytest.raises(lock.LockError, match="does not lock"):
-        lock.bisect(lambda offset: False, 0.0, 120e-12, 5)
+        lock.bisect(lambda offset: (False, offset), 0.0, 120e-12, 5)
     with pytest.raises(lock.LockError, match="still locks"):
-        lock.bisect(lambda offset: True, 0.0, 120e-12, 5)
+        lock.bisect(lambda offset: (True, offset), 0.0, 120e-12, 5)
+
+
+def test_pin_offsets_pair_each_c0_rise_with_the_nearest_c16_rise():
+    time = np.arange(0, 10e-9, 1e-12)
+    c0 = np.where(np.mod(time - 1e-9, T) < T / 2, VDD, 0.0) * (time >= 1e-9)
+    c16 = np.where(np.mod(time - 1.03e-9, T) < T / 2, VDD, 0.0) * (time >= 1.03e-9)
+    offsets = lock.pin_offsets(time, c0, c16, VDD)
+    assert offsets == pytest.approx(np.full(offsets.shape, 30e-12), abs=2e-12)
+    with pytest.raises(lock.LockError, match="never rises"):
+        lock.pin_offsets(time, c0, np.zeros(time.shape), VDD)
 
 
 def test_slip_figures_count_drops_after_the_first_lock():
@@ -105,3 +117,20 @@ def test_slip_figures_count_drops_after_the_first_lock():
     assert lock.slip_figures([0, 1, 1, 1]) == (1, 0)
     with pytest.raises(lock.LockError, match="never"):
         lock.slip_figures([0, 0, 0])
+
+
+def test_scan_takes_the_outer_edge_of_a_split_window():
+    # locks up to 25 ps, misses at 30 ps, locks again to 45 ps
+    inside = lambda pin: pin <= 25e-12 or 35e-12 <= pin <= 45e-12
+    edge, miss, gaps = lock.scan(lambda offset: (inside(offset), offset), np.arange(10e-12, 75e-12, 5e-12))
+    assert edge == pytest.approx(45e-12)
+    assert miss == pytest.approx(50e-12)
+    assert gaps == 1
+
+
+def test_scan_refuses_a_window_that_never_opens_or_never_closes():
+    offsets = np.arange(10e-12, 75e-12, 5e-12)
+    with pytest.raises(lock.LockError, match="never locks"):
+        lock.scan(lambda offset: (False, offset), offsets)
+    with pytest.raises(lock.LockError, match="end of the scan"):
+        lock.scan(lambda offset: (True, offset), offsets)
