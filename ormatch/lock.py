@@ -23,8 +23,9 @@ HOLD_PERIODS = 7
 
 SEARCH_STEPS = 5
 HOLD_STEPS = 3
+QUARTER_STEPS = 4
 FILLED = 4
-ACQUIRE_SCAN = np.arange(10e-12, 75e-12, 4e-12)
+ACQUIRE_SCAN = np.arange(22e-12, 65e-12, 5e-12)
 HOLD_RANGE = (200e-12, 1000e-12)
 QUARTER_RANGE = (0.0, 400e-12)
 
@@ -270,7 +271,7 @@ def quarter_window(bench, sign, counter):
         if readings[0]:
             raise LockError("the detector did not unlock with c16 a quarter period early")
         return bool(readings[-1]), offset
-    low, _ = bisect(locked, QUARTER_RANGE[0], QUARTER_RANGE[1], SEARCH_STEPS)
+    low, _ = bisect(locked, QUARTER_RANGE[0], QUARTER_RANGE[1], QUARTER_STEPS)
     return low
 
 
