@@ -2,8 +2,6 @@
 # dll.py                    DLL of the clock chain, period by period
 # ==============================================================================
 
-import math
-
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
@@ -71,7 +69,7 @@ class Dll:
         self.pump = PumpLaw(params.dll_pump_vctl_v, params.dll_pump_up_ua, params.dll_pump_dn_ua)
         self.filter_pf = params.dll_filter_pf
         self.start_v = params.dll_start_v
-        self.reset_rate = params.dll_reset_ps_per_period
+        self.reset_step_v = params.dll_reset_ua * PERIOD_PS * 1e-6 / params.dll_filter_pf
         self.acquire = params.dll_lock_acquire_ps
         self.release = params.dll_lock_release_ps
         self.vctl = self.chain.lock_v if locked else self.start_v
@@ -86,10 +84,8 @@ class Dll:
         if reset:
             self.lock = 0
             self.error_ps = 0.0
-            gap = self.start_v - self.vctl
-            if gap:
-                limit = self.reset_rate / max(abs(self.chain.gain(self.vctl)), 1e-9)
-                self.vctl += math.copysign(min(abs(gap), limit), gap)
+            # the reset sink only pulls vctl down, towards the start point
+            self.vctl = max(self.start_v, self.vctl - self.reset_step_v)
             return
         error = self.chain(self.vctl) - 2 * PERIOD_PS + c0_before_ps - c0_now_ps
         error = min(max(error, -PERIOD_PS), PERIOD_PS)

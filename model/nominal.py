@@ -71,7 +71,7 @@ def tree():
             "pump_dn_ua": [19.5, 20.0, 20.6],
             "filter_pf": 10.0,
             "start_v": 0.0,
-            "reset_ps_per_period": 50.0,
+            "reset_ua": 6.75,
             "lock_acquire_ps": 30.0,
             "lock_release_ps": 60.0,
         },

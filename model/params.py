@@ -159,7 +159,7 @@ class Params:
         self.dll_pump_dn_ua = _numbers(tree, "dll.pump_dn_ua", points, low=0.0)
         self.dll_filter_pf = _number(tree, "dll.filter_pf", low=0.01)
         self.dll_start_v = _number(tree, "dll.start_v", -0.1, 2.0)
-        self.dll_reset_ps_per_period = _number(tree, "dll.reset_ps_per_period", low=0.1)
+        self.dll_reset_ua = _number(tree, "dll.reset_ua", low=0.01)
         self.dll_lock_acquire_ps = _number(tree, "dll.lock_acquire_ps", low=1.0)
         self.dll_lock_release_ps = _number(tree, "dll.lock_release_ps", low=self.dll_lock_acquire_ps)
         if not min(self.dll_delay_ps) < 2 * PERIOD_PS < max(self.dll_delay_ps):

@@ -1,0 +1,323 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model.py                  block parameters, link model and lane comparison
+# ==============================================================================
+
+import argparse
+import json
+import math
+import pathlib
+import resource
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from model import ber, blocks, dac, dll, jitter, stability
+from model.link import Link
+from model.params import Params, ParamsError
+from ormatch import ngspice, waves
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CHANNELS = {"host15": ROOT / "channel" / "host15.spice", "host18": ROOT / "channel" / "host18.spice"}
+WORD_US = 6.4e-3
+PERIOD_US = 3.2e-3
+TRAIN_WORDS = 20000
+RJ_PS = 10.0
+SJ_UI_PP = 0.5
+SJ_HZ = 1e6
+
+# ------------------------------------------------------------------------------
+# Block measurements of this corner
+# ------------------------------------------------------------------------------
+
+FLOP_COARSE = np.arange(-150e-12, 201e-12, 25e-12)
+FLOP_FINE_POINTS = 11
+
+
+def measure_ctle(bench):
+    deck = bench.deck("ctle_ac.sp", "model bench: CTLE and limiter AC of every code",
+                      blocks.ctle_ac_body(), levels=["ctle"])
+    ngspice.run(deck)
+    return blocks.read_ctle_ac(bench.folder)
+
+
+def measure_limiter(bench, gain):
+    deck = bench.deck("limiter_tran.sp", "model bench: limiter delay behind the host channel",
+                      blocks.limiter_tran_body(CHANNELS["host15"]), levels=["ctle"])
+    ngspice.run(deck)
+    wave = ngspice.read_wrdata(bench.folder / "limiter_tran.dat", ["ctle", "data", "v(data_p)"])
+    delay = blocks.limiter_delay(wave["time"], wave["ctle"], wave["data"])
+    settled = wave["time"] > 10e-9
+    swing = float(np.ptp(wave["v(data_p)"][settled]))
+    return {"gain": round(gain, 4), "delay_ps": round(delay * 1e12, 3), "swing_v": round(swing, 4)}
+
+
+def flop_run(bench, name, rise, fall):
+    """Outcomes of each polarity; offsets are source times, the outcomes hold the measured ones."""
+    body, names = blocks.flop_body(rise, fall)
+    ngspice.run(bench.deck(name + ".sp", "model bench: flop aperture, %s" % name, body))
+    probes = ["v(clk)"] + ["v(%s)" % q for _, _, q in names] + ["v(d%s)" % q[1:] for _, _, q in names]
+    wave = ngspice.read_wrdata(bench.folder / "flop.dat", probes)
+    flops = [(wave["v(%s)" % q], wave["v(d%s)" % q[1:]], polarity == "rise") for polarity, _, q in names]
+    outcomes = blocks.flop_outcomes(wave["time"], wave["v(clk)"], flops, bench.vdd)
+    split = len(rise)
+    return outcomes[:split], outcomes[split:]
+
+
+def measure_flop(bench):
+    """Coarse offsets find each polarity's decision, fine ones around it the aperture."""
+    rise, fall = flop_run(bench, "flop_coarse", FLOP_COARSE, FLOP_COARSE)
+    fine = {}
+    for polarity, outcomes in (("rise", rise), ("fall", fall)):
+        taken = [new for _, new, _ in outcomes]
+        if not taken[0] or taken[-1]:
+            raise blocks.BlockError("flop %s decision lies outside the coarse offsets" % polarity)
+        flip = taken.index(False)
+        fine[polarity] = np.linspace(FLOP_COARSE[flip - 1] - 25e-12, FLOP_COARSE[flip] + 25e-12,
+                                     FLOP_FINE_POINTS)
+    rise, fall = flop_run(bench, "flop_fine", fine["rise"], fine["fall"])
+    result = {}
+    for polarity, outcomes in (("rise", rise), ("fall", fall)):
+        setup, hold = blocks.aperture(outcomes)
+        result[polarity] = {"setup_ps": round(setup * 1e12, 3), "hold_ps": round(hold * 1e12, 3)}
+    return result
+
+
+def measure_pump(bench):
+    deck = bench.deck("pump.sp", "model bench: charge-pump currents and filter", blocks.pump_body(bench.vdd))
+    ngspice.run(deck)
+    dc = ngspice.read_wrdata(bench.folder / "pump_dc.dat", ["iup", "idn", "irst"])
+    ac = ngspice.read_wrdata(bench.folder / "pump_ac.dat", ["zre", "zim"])
+    impedance = complex(ac["zre"][0], ac["zim"][0]) / 1e-6
+    return blocks.pump_fragment(dc["v-sweep"], dc["iup"], dc["idn"], dc["irst"], impedance)
+
+
+def measure(bench, log):
+    """Every block parameter of this corner, as a parameter tree."""
+    ctle, limiter_gain = measure_ctle(bench)
+    log("ctle", ctle)
+    limiter = measure_limiter(bench, limiter_gain)
+    log("limiter", limiter)
+    flop = measure_flop(bench)
+    log("flop", flop)
+    pump = measure_pump(bench)
+    log("pump", pump)
+
+    from ormatch import chain_decks, phase_decks
+    vctl, points, delays = chain_decks.lock_vctl(bench)
+    log("chain sweep", {"lock_vctl": vctl, "points": list(points), "delays": list(delays)})
+    locked = chain_decks.locked_steps(bench, vctl)
+    steps = [float(step) for step in locked["steps_ps"]]
+    log("steps", locked)
+    codes = np.asarray(phase_decks.code_delays(bench), dtype=float)
+    log("dac", codes.tolist())
+
+    # The reset sink pulls vctl to vss, below the swept points, so the start
+    # point's delay comes from the sweep's first segment.
+    tree = {
+        "source": "measured by the model bench at corner %s (schematic blocks through "
+                  "SIGNOFF_HEADER and SIGNOFF_NETLIST)" % bench.corner,
+        "corner": bench.corner,
+        "ctle": ctle,
+        "limiter": limiter,
+        "steps_ps": steps[:15] + [3200.0 - sum(steps[:15])],
+        "dac": {"delay_ps": [round(float(value), 3) for value in codes], "settle_ps": 800.0},
+        "flop": flop,
+        "dll": {
+            "vctl_v": [round(float(v), 5) for v in points],
+            "delay_ps": [round(float(d) * 1e12, 3) for d in delays],
+            "pump_vctl_v": pump["pump_vctl_v"],
+            "pump_up_ua": pump["pump_up_ua"],
+            "pump_dn_ua": pump["pump_dn_ua"],
+            "filter_pf": pump["filter_pf"],
+            "reset_ua": pump["reset_ua"],
+            "start_v": 0.0,
+            "lock_acquire_ps": 30.0,
+            "lock_release_ps": 60.0,
+        },
+        "measured_gap_ps": steps[15],
+        "lock_vctl": vctl,
+    }
+    return tree
+
+
+# ------------------------------------------------------------------------------
+# Model figures
+# ------------------------------------------------------------------------------
+
+def loop_settings(result):
+    """Loop latency d from the training run and gain K from the RTL's parameters."""
+    from ormatch import training
+    latency = result.get("latency_words")
+    if latency is None:
+        raise ngspice.SimulationError("training gives no loop latency")
+    settings = training.parameters()
+    for name in ("GAIN_NUMERATOR", "GAIN_SHIFT"):
+        if name not in settings:
+            raise ngspice.SimulationError("the RTL parameters hold no %s" % name)
+    gain = settings["GAIN_NUMERATOR"] / 2 ** settings["GAIN_SHIFT"]
+    return int(round(latency)), float(gain)
+
+
+def train(params_path, folder, channel="host15"):
+    from ormatch import training
+    options = {"channel": channel} if channel != "host15" else None
+    return training.train(str(params_path), str(folder), link_options=options, max_words=TRAIN_WORDS)
+
+
+def transition_spread_ps(params, ctle_code, channel="host15"):
+    """rms spread of crossing times about each one's nominal boundary, random jitter included."""
+    link = Link(params, channel=channel, rj_ps=0.0, dll_locked=True)
+    link.set_codes(ctle_code, 32)
+    for _ in range(400):
+        link.next_word()
+    cursors = link._cursors(ctle_code)
+    start = cursors.reference_ps + params.limiter_delay_ps
+    det = np.asarray(link.cross_det)
+    deviation = det - (np.asarray(link.cross_boundary) * 800.0 + start)
+    return float(math.sqrt(np.var(deviation) + RJ_PS ** 2))
+
+
+def jitter_row(params, ctle_code, latency, gain, channel="host15"):
+    runs = []
+    for offset, phase in jitter.start_phases():
+        runs.append(jitter.run(params, ctle_code, latency, gain, channel=channel, offset_ps=offset,
+                               sj_phase=phase, rj_ps=RJ_PS, sj_ui_pp=SJ_UI_PP, sj_hz=SJ_HZ))
+    return runs
+
+
+def parked_runs(params, ctle_code, latency, gain):
+    """Jitter runs with the loop locked at the steepest and the flattest DAC codes."""
+    delays = dac.law(params)
+    result = {}
+    for name, code in zip(("steepest", "flattest"), jitter.parked_codes(params)):
+        result[name] = (code, jitter.run(params, ctle_code, latency, gain, start_code=code, centre=False,
+                                         rj_ps=RJ_PS, sj_ui_pp=SJ_UI_PP, sj_hz=SJ_HZ))
+    return result
+
+
+def model_figures(params, params_path, folder, print_figure):
+    result = train(params_path, folder / "rtl")
+    latency, gain = loop_settings(result)
+    print_figure("loop_latency_words", latency)
+    print_figure("loop_gain", gain)
+    print("loop_source = rtl (d from ormatch.training, K from the RTL; the jitter runs use the "
+          "Python equivalent of the loop with them)")
+    print_figure("trained_state_locked", int(result["state"] == "LOCKED"))
+    print_figure("trained_ctle_code", result["ctle_code"])
+    print_figure("trained_phase_code", result["phase_code"])
+
+    # Lock time
+    dll_periods = dll.lock_periods(params)
+    print_figure("dll_lock_us", dll_periods * PERIOD_US)
+    words = result["words_to_locked"]
+    if words is None:
+        print("lock_note = LOCKED not reached in %d words, lock_us is that bound" % TRAIN_WORDS)
+        words = TRAIN_WORDS
+    print_figure("lock_us", words * WORD_US)
+
+    # Jitter tolerance
+    ctle_code = int(result["ctle_code"])
+    runs = jitter_row(params, ctle_code, latency, gain)
+    for index, run in enumerate(runs):
+        print_figure("jtol_ber_log10_phase%d" % index, run.estimate.log10_rate)
+        print_figure("jtol_slips_phase%d" % index, run.slips + run.lost_or_repeated)
+    parked = parked_runs(params, ctle_code, latency, gain)
+    for name, (code, run) in parked.items():
+        print_figure("jtol_code_%s" % name, code)
+        print_figure("jtol_ber_log10_%s" % name, run.estimate.log10_rate)
+    everything = runs + [run for _, run in parked.values()]
+    worst = ber.worst([run.estimate for run in everything])
+    print_figure("jtol_bits", sum(run.estimate.bits for run in everything))
+    print_figure("jtol_lost_or_repeated", sum(run.lost_or_repeated for run in everything))
+    print_figure("jtol_value_errors", sum(run.value_errors for run in everything))
+    print_figure("margin_early_ps", min(run.estimate.early_ps for run in everything))
+    print_figure("margin_late_ps", min(run.estimate.late_ps for run in everything))
+    print_figure("hunting_ps", max(run.hunting_ps for run in everything))
+    print("jtol_note = estimate for Gaussian random jitter of %g ps rms with %g UIpp sinusoidal "
+          "jitter at %g MHz, from margins of every recovered bit, lost or repeated bits counted"
+          % (RJ_PS, SJ_UI_PP, SJ_HZ / 1e6))
+    print_figure("jtol_ber_log10", worst.log10_rate)
+
+    # Stability beside the linear bound
+    spread = transition_spread_ps(params, ctle_code)
+    delays = dac.law(params)
+    moves = dac.steps(delays)
+    steps = {"steepest": moves[dac.steepest_code(delays)], "flattest": moves[dac.flattest_code(delays)]}
+    for name, value in stability.summary(latency, gain, spread, steps).items():
+        if name not in ("latency_words", "loop_gain"):
+            print_figure("stability_" + name, value)
+
+    # Stretch: host18
+    result18 = train(params_path, folder / "rtl", channel="host18")
+    code18 = int(result18["ctle_code"])
+    print_figure("ctle_code_host18", code18)
+    runs18 = jitter_row(params, code18, latency, gain, channel="host18")
+    print("ber18_note = host18 with the jitter of the jitter row, CTLE code from training on host18")
+    print_figure("ber18_log10", ber.worst([run.estimate for run in runs18]).log10_rate)
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Entry
+# ------------------------------------------------------------------------------
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return ngspice.cpu_seconds() + own.ru_utime + own.ru_stime
+
+
+def print_figure(name, value):
+    if isinstance(value, (int, np.integer)) and not isinstance(value, bool):
+        print("%s = %d" % (name, value))
+    else:
+        print("%s = %.6g" % (name, value))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--lane", action="store_true", help="go on to the transistor lane")
+    arguments = parser.parse_args(argv)
+    bench = ngspice.Bench()
+
+    notes = {}
+
+    def log(name, value):
+        notes[name] = value
+        (bench.folder / "blocks.json").write_text(json.dumps(notes, indent=1, default=float) + "\n")
+
+    tree = measure(bench, log)
+    params = Params.from_dict(tree)
+    params_path = bench.folder / "model_params.json"
+    params.save(params_path)
+    print_figure("limiter_delay_ps", params.limiter_delay_ps)
+    print_figure("limiter_gain", params.limiter_gain)
+    print_figure("flop_rise_setup_ps", params.flop["rise"][0])
+    print_figure("flop_rise_hold_ps", params.flop["rise"][1])
+    print_figure("flop_fall_setup_ps", params.flop["fall"][0])
+    print_figure("flop_fall_hold_ps", params.flop["fall"][1])
+    print_figure("pump_up_ua", float(np.median(params.dll_pump_up_ua)))
+    print_figure("pump_dn_ua", float(np.median(params.dll_pump_dn_ua)))
+    print_figure("filter_pf", params.dll_filter_pf)
+    print_figure("gap_ps", params.steps_ps[15])
+    print_figure("dac_range_ps", max(params.dac_ps) - min(params.dac_ps))
+
+    result = model_figures(params, params_path, bench.folder, print_figure)
+    if arguments.lane:
+        lane_figures(bench, params, tree["lock_vctl"], result, print_figure)
+    print_figure("cpu_s", cpu_seconds())
+
+
+def lane_figures(bench, params, vctl, result, print_figure):
+    raise ngspice.SimulationError("lane mode is not built yet")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, waves.WaveformError, ParamsError, ImportError,
+            blocks.BlockError, ber.EstimateError) as error:
+        print("model: %s" % error, file=sys.stderr)
+        sys.exit(1)
