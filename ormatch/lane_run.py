@@ -1,0 +1,148 @@
+# ==============================================================================
+# lane_run.py                transistor lane run and its figures
+# ==============================================================================
+
+import pathlib
+
+from ormatch import lane, ngspice
+from ormatch import lane_measure as measure
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CHANNELS = ROOT / "channel"
+
+# ------------------------------------------------------------------------------
+# Run plan
+# ------------------------------------------------------------------------------
+
+BITS_COMPARED = 127
+BITS_SENT     = 156
+DATA_START    = 6e-9        # s, driver leaves its idle level
+READ_START    = 20e-9       # s, first word read: DLL and pipeline settled
+TAIL          = 3e-9        # s, after the last bit
+EYE_SETTLE    = 12e-9       # s, after DATA_START, before the eye is folded
+LEVELS        = ("ctle", "clock_cell", "window", "sampler", "ormatch_rx")
+
+
+def channel_file(channel="host15"):
+    path = CHANNELS / ("%s.spice" % channel)
+    if not path.is_file():
+        raise ngspice.SimulationError("channel %s is missing" % path)
+    return path
+
+
+# ------------------------------------------------------------------------------
+# CTLE code rule
+# ------------------------------------------------------------------------------
+
+def ctle_rule(bench, channel="host15"):
+    """CTLE code and the flatness (dB) of every code from an AC run of this corner."""
+    body = "\n".join([".include %s" % channel_file(channel), lane.ctle_rule_body(channel)])
+    deck = bench.deck("ctle_rule.sp", "Ormatch lane, CTLE code rule", body, ["ctle"])
+    return lane.ctle_rule(ngspice.run(deck))
+
+
+# ------------------------------------------------------------------------------
+# Transient
+# ------------------------------------------------------------------------------
+
+def transient(bench, ctle_code, phase_code, vctl, channel="host15", leaves=None, options=None,
+              probes=()):
+    """Run the lane deck in the bench folder and return the bits sent and the waveforms."""
+    folder = pathlib.Path(bench.folder)
+    bits = measure.prbs7(BITS_SENT)
+    times, values = lane.driver_pwl(bits, DATA_START)
+    lane.write_pwl(folder / "driver.txt", times, values)
+    stop = DATA_START + BITS_SENT * lane.UI + TAIL
+    body = lane.deck_body("driver.txt", stop, channel=channel, ctle_code=ctle_code,
+                          phase_code=phase_code, vctl=vctl, probes=probes)
+    includes = [".include %s" % channel_file(channel)]
+    if options:
+        includes.append(".options %s" % options)
+    if leaves:
+        includes.insert(0, ".include %s" % leaves)
+    deck = bench.deck("lane.sp", "Ormatch lane, PRBS7 through the %s channel" % channel,
+                      "\n".join(includes + [body]), LEVELS)
+    ngspice.run(deck)
+    names = (["v(clk_rt)", "v(xrx.ctle_p)", "v(xrx.ctle_n)", "i(vdd_ip)"]
+             + ["v(%s)" % port for port in lane.WORD_PORTS] + list(probes))
+    return bits, ngspice.read_wrdata(folder / "lane.dat", names)
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def figures(bits, waves, vdd, eye_png=None):
+    """Errors, bits, eye, energy and, with the tap probes saved, the sampling margin."""
+    time = waves["time"]
+    taps = [waves["v(%s)" % port] for port in lane.WORD_PORTS]
+    words, edges = measure.read_words(time, waves["v(clk_rt)"], taps, vdd, start=READ_START)
+    recovery = measure.recover_bits(words, bits, BITS_COMPARED)
+
+    differential = waves["v(xrx.ctle_p)"] - waves["v(xrx.ctle_n)"]
+    eye = measure.measure_eye(time, differential, bits, DATA_START, EYE_SETTLE)
+    if eye_png:
+        measure.write_eye_png(eye, eye_png)
+
+    # Energy over the words compared, from the IP's own supply only
+    first = edges[0]
+    stop = edges[min(len(edges) - 1, BITS_COMPARED // 4 + 1)]
+    energy = measure.energy_per_bit(time, {"vdd": -waves["i(vdd_ip)"]}, vdd, first, stop)
+    values = {
+        "errors": recovery.errors,
+        "bits": recovery.bits,
+        "boundary": recovery.boundary,
+        "eye_height_mv": eye.height_mv,
+        "eye_width_ui": eye.width_ui,
+        "energy_pj_per_bit": energy,
+        "words_read": len(words),
+    }
+
+    # Transistor sampling margin of the compared bits
+    if lane.tap_probes()[0] in waves:
+        clocks, datas = [], []
+        for data_node, clock_node in lane.tap_nodes():
+            clocks.append(measure.crossings(time, waves["v(%s)" % clock_node], vdd / 2, "rising"))
+            datas.append(measure.crossings(time, waves["v(%s)" % data_node], vdd / 2, "both"))
+        first_word = edges[0] - 3 * lane.PERIOD
+        last_word = edges[min(len(edges) - 1, recovery.words.max())]
+        margin = measure.sampling_margin(clocks, datas, recovery.picked_stages, first_word,
+                                         last_word)
+        values["margin_ps"] = margin.least_ps
+        values["margin_stage"] = margin.stage
+    return values
+
+
+def run(bench, ctle_code, phase_code, vctl, eye_png=None, channel="host15", leaves=None,
+        options=None):
+    """Whole transistor lane with these codes and the DLL started at vctl (V); figures by name."""
+    before = ngspice.cpu_seconds()
+    bits, waves = transient(bench, ctle_code, phase_code, vctl, channel, leaves, options,
+                            probes=lane.tap_probes())
+    values = figures(bits, waves, bench.vdd, eye_png)
+    values["cpu_s"] = ngspice.cpu_seconds() - before
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Lane folder outside signoff
+# ------------------------------------------------------------------------------
+
+class LocalBench:
+    """A lane folder with a development header, for decks that signoff does not run."""
+
+    def __init__(self, folder, corner):
+        self.folder = pathlib.Path(folder).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.header = self.folder / "header.spice"
+        self.header.write_text(ngspice.local_header(corner))
+        self.corner = corner
+        self.vdd = ngspice.CORNERS[corner][3]
+
+    def deck(self, name, title, body, levels=()):
+        lines = [title, ".include %s" % self.header]
+        lines += [".include %s" % (ngspice.LEVELS / ("%s.spice" % level)) for level in levels]
+        lines += [body, ".end"]
+        path = self.folder / name
+        path.write_text("\n".join(lines) + "\n")
+        return path
