@@ -224,8 +224,18 @@ def ctle_rule(log):
     values = {}
     for line in log.splitlines():
         parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip() in names:
-            values[parts[0].strip()] = float(parts[1])
+        name = parts[0].strip()
+        if name not in names:
+            continue
+        try:
+            value = float(parts[1]) if len(parts) == 2 else float("nan")
+        except ValueError:
+            value = float("nan")
+        if not np.isfinite(value):
+            raise ValueError("CTLE rule deck printed an unreadable line: %r" % line.strip())
+        if name in values:
+            raise ValueError("CTLE rule deck printed %s twice" % name)
+        values[name] = value
     missing = [name for name in names if name not in values]
     if missing:
         raise ValueError("CTLE rule deck printed no %s" % ", ".join(missing))

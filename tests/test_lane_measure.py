@@ -131,6 +131,21 @@ def test_read_words_before_each_edge():
     assert words[1].tolist() == [1, 0] * 8
 
 
+def test_read_words_takes_the_word_before_the_edge():
+    # Every tap changes 20 ps after each edge, as a retimer output does, so a
+    # read after the edge would return the next word.
+    time = np.linspace(0.0, 10e-9, 20001)
+    clock = np.interp(time % lm.PERIOD, [0.0, 20e-12, 1.6e-9, 1.62e-9, lm.PERIOD],
+                      [0.0, 1.2, 1.2, 0.0, 0.0])
+    launched = np.floor((time - 30e-12) / lm.PERIOD)
+    taps = [np.where((launched + bit) % 2 == 1, 1.2, 0.0) for bit in range(16)]
+    words, edges = lm.read_words(time, clock, taps, 1.2, start=1e-9)
+    assert edges == pytest.approx([3.21e-9, 6.41e-9, 9.61e-9], abs=1e-12)
+    assert words[0].tolist() == [0, 1] * 8
+    assert words[1].tolist() == [1, 0] * 8
+    assert words[2].tolist() == [0, 1] * 8
+
+
 def test_read_words_rejects_a_level_between_rails():
     time = np.linspace(0.0, 5e-9, 501)
     clock = np.where(time > 3.2e-9, 1.2, 0.0)
@@ -234,6 +249,25 @@ def test_eye_rejects_garbage():
         lm.measure_eye(time, voltage, bits, START, 200e-9)
 
 
+@pytest.mark.parametrize("inside, width, centre", [
+    ([1, 2, 5, 6, 7, 8], 4.0, 6.5),
+    ([1, 2, 3, 4, 8, 9], 4.0, 2.5),
+])
+def test_widest_run_of_two_openings(inside, width, centre):
+    phases = np.arange(12.0)
+    opening = -np.ones(12)
+    opening[inside] = 1.0
+    assert lm._widest_run(phases, opening) == pytest.approx((width, centre))
+
+
+def test_widest_run_past_the_folded_range_fails():
+    phases = np.arange(8.0)
+    for opening in ([1, 1, -1, -1, -1, -1, -1, -1], [-1, -1, -1, -1, -1, -1, 1, 1]):
+        with pytest.raises(MeasurementError, match="folded range"):
+            lm._widest_run(phases, np.array(opening, dtype=float))
+    assert lm._widest_run(phases, -np.ones(8)) == (0.0, None)
+
+
 def test_eye_png(tmp_path):
     bits = lm.prbs7(200)
     time = np.arange(0.0, 170e-9, 5e-12)
@@ -279,6 +313,19 @@ def test_boundary_tie_breaks():
     assert lm.boundary_sample([0, 4, 6, 0]) == 1
     assert lm.boundary_sample([6, 0, 0, 4]) == 3
     assert lm.boundary_sample([4, 0, 0, 6]) == 3
+
+
+@pytest.mark.parametrize("histogram, boundary", [
+    ([2, 4, 2, 0], 1),      # pairs 0 and 1 tie at 6: the sample with more transitions
+    ([4, 2, 4, 0], 0),
+    ([0, 2, 4, 2], 2),
+    ([0, 4, 2, 4], 1),
+    ([3, 3, 3, 0], 0),      # pairs and samples tie: the lower index
+    ([0, 3, 3, 3], 1),
+    ([3, 0, 3, 3], 2),      # pair 3 wraps round to sample 0
+])
+def test_boundary_tie_between_pairs(histogram, boundary):
+    assert lm.boundary_sample(histogram) == boundary
 
 
 def test_recovery_drops_isolated_samples_and_counts_bit_errors():
@@ -377,14 +424,15 @@ def test_energy_rejects_garbage():
 # Sampling margin
 # ------------------------------------------------------------------------------
 
-def margin_taps(offsets):
-    """Clock edges every period with the data crossing `offsets` (s) before each edge."""
+def margin_taps(offsets, after=None):
+    """Clock edges every period, data crossing `offsets` (s) before and `after` (s) after each edge."""
     clock = [np.array([]) for _ in range(16)]
     data = [np.array([]) for _ in range(16)]
+    after = np.full(len(offsets), 1.6e-9) if after is None else np.asarray(after)
     for stage in (3, 7):
         edges = 1e-9 + lm.PERIOD * np.arange(len(offsets))
         clock[stage - 1] = edges
-        crossings = [edges - offsets, edges + 1.6e-9]
+        crossings = [edges - offsets, edges + after]
         data[stage - 1] = np.sort(np.concatenate(crossings))
     return clock, data
 
@@ -401,6 +449,40 @@ def test_margin_least_first_and_last(where):
     assert margin.time == pytest.approx(clock[6][where])
     assert margin.per_stage[3] == pytest.approx(120.0)
     assert margin.edges == 20
+
+
+@pytest.mark.parametrize("where", [0, -1])
+def test_margin_nearest_crossing_after_the_clock(where):
+    offsets = np.full(10, 300e-12)
+    after = np.full(10, 400e-12)
+    after[where] = 90e-12
+    clock, data = margin_taps(offsets, after)
+    margin = lm.sampling_margin(clock, data, [3], 0.0, 1.0)
+    assert margin.least_ps == pytest.approx(90.0)
+    assert margin.time == pytest.approx(clock[2][where])
+
+
+@pytest.mark.parametrize("worst, other", [(3, 7), (7, 3)])
+def test_margin_worst_stage_in_either_order(worst, other):
+    clock, data = margin_taps(np.full(10, 300e-12))
+    data[worst - 1] = data[worst - 1] + 170e-12
+    data[other - 1] = data[other - 1] + 60e-12
+    margin = lm.sampling_margin(clock, data, [3, 7], 0.0, 1.0)
+    assert margin.stage == worst
+    assert margin.least_ps == pytest.approx(130.0)
+    assert margin.per_stage[other] == pytest.approx(240.0)
+
+
+def test_margin_hold_side_worst_on_the_first_stage():
+    # Stage 3 is worst on the hold side and stage 7 on the setup side, closer
+    # than stage 3's setup side, so either one-sided distance picks stage 7.
+    offsets = np.full(10, 300e-12)
+    clock, data = margin_taps(offsets, np.full(10, 70e-12))
+    data[6] = margin_taps(np.full(10, 100e-12))[1][6]
+    margin = lm.sampling_margin(clock, data, [3, 7], 0.0, 1.0)
+    assert margin.stage == 3
+    assert margin.least_ps == pytest.approx(70.0)
+    assert margin.per_stage[7] == pytest.approx(100.0)
 
 
 def test_margin_ignores_edges_outside_the_data():

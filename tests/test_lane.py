@@ -1,0 +1,78 @@
+# ==============================================================================
+# test_lane.py               lane deck helpers and the CTLE code rule
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from ormatch import lane
+
+# ------------------------------------------------------------------------------
+# CTLE code rule
+# ------------------------------------------------------------------------------
+
+def rule_log(low, high):
+    """Log of the rule deck in ngspice's layout: measure lines, then the echoed values."""
+    lines = ["Circuit: Ormatch lane, CTLE code rule", ""]
+    for code, (gain_low, gain_high) in enumerate(zip(low, high)):
+        lines.append("rule_low            =  %.6e" % gain_low)
+        lines.append("rule_high           =  %.6e" % gain_high)
+        lines.append("rule_low_%d = %g" % (code, gain_low))
+        lines.append("rule_high_%d = %g" % (code, gain_high))
+    return "\n".join(lines) + "\n"
+
+
+LOW  = [-8.6, -8.3, -7.9, -7.3, -6.6, -5.9, -5.1, -4.3]
+HIGH = [-18.3, -14.4, -11.0, -8.6, -7.0, -5.7, -4.4, -4.5]
+
+
+def test_rule_picks_the_flattest_code():
+    code, flatness = lane.ctle_rule(rule_log(LOW, HIGH))
+    assert code == 5
+    assert flatness == pytest.approx(np.subtract(HIGH, LOW))
+    assert flatness[0] == pytest.approx(-9.7)
+    assert flatness[6] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("best", [1, 6])
+def test_rule_least_magnitude_of_either_sign(best):
+    high = [low - 3.0 for low in LOW]
+    high[best] = LOW[best] + 0.2
+    high[best - 1] = LOW[best - 1] - 0.3
+    high[best + 1] = LOW[best + 1] + 0.4
+    assert lane.ctle_rule(rule_log(LOW, high))[0] == best
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda log: log.replace("rule_high_3 = -8.6", "rule_high_3 = abc"), "unreadable"),
+    (lambda log: log.replace("rule_low_2 = -7.9", "rule_low_2 = nan"), "unreadable"),
+    (lambda log: log.replace("rule_low_4 = -6.6", "rule_low_4 = "), "unreadable"),
+    (lambda log: log.replace("rule_low_7 = -4.3\n", ""), "rule_low_7"),
+    (lambda log: log + "rule_high_0 = -18.3\n", "twice"),
+    (lambda log: "", "rule_low_0"),
+])
+def test_rule_garbled_log_fails_with_a_message(damage, message):
+    with pytest.raises(ValueError, match=message):
+        lane.ctle_rule(damage(rule_log(LOW, HIGH)))
+
+
+# ------------------------------------------------------------------------------
+# Controls and driver
+# ------------------------------------------------------------------------------
+
+def test_controls_bits_of_the_codes():
+    levels = lane.controls(6, 37)
+    assert [levels["ctle_code%d" % bit] for bit in range(3)] == [0, 1, 1]
+    assert [levels["phase_code%d" % bit] for bit in range(6)] == [1, 0, 1, 0, 0, 1]
+    for codes in ((8, 0), (0, 64), (-1, 0)):
+        with pytest.raises(ValueError):
+            lane.controls(*codes)
+
+
+def test_driver_edges_at_bit_boundaries():
+    times, values = lane.driver_pwl([1, 1, 0, 1], 6e-9)
+    swing = lane.DRIVER_SWING
+    assert values[0] == 0.0 and values[-1] == swing
+    edge_times = times[1:-1:2]
+    assert edge_times == pytest.approx([6e-9, 7.6e-9, 8.4e-9])
+    assert values[2:-1:2].tolist() == [swing, -swing, swing]
