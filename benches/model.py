@@ -318,6 +318,6 @@ if __name__ == "__main__":
     try:
         main()
     except (ngspice.SimulationError, waves.WaveformError, ParamsError, ImportError,
-            blocks.BlockError, ber.EstimateError) as error:
+            blocks.BlockError, ber.EstimateError, RuntimeError) as error:
         print("model: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -71,9 +71,12 @@ def run(params, ctle_code, latency_words, gain, channel="host15", offset_ps=0.0,
     steps = np.diff(indices)
     lost = int(np.sum(np.abs(steps - 1)))
     codes = [code for _, code in link.codes[codes_from:]]
-    estimate = ber.estimate(early, late, rj_ps, lost)
+    # A slip in LOCKED counts as an error even when the Python loop keeps
+    # every bit through it, because the logic's own slip is not simulated here.
+    slips = loop.slips - slips_before
+    estimate = ber.estimate(early, late, rj_ps, lost + slips)
     return Run(estimate=estimate, offset_ps=offset_ps, sj_phase=sj_phase, code_min=min(codes),
-               code_max=max(codes), slips=loop.slips - slips_before, lost_or_repeated=lost,
+               code_max=max(codes), slips=slips, lost_or_repeated=lost,
                value_errors=value_errors, hunting_ps=hunting, plain_ps=float(min(plain)))
 
 

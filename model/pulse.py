@@ -52,6 +52,18 @@ class Cursors:
 
     def __init__(self, name, params, code, grid_ps=4.0):
         time, volts = pulse(name, params, code)
+        self._build(time, volts, grid_ps, "%s at code %d" % (name, code))
+
+    @classmethod
+    def from_pulse(cls, time, volts, grid_ps=4.0):
+        """Cursors of a given pulse: time (ps) and volts of one isolated bit."""
+        cursors = cls.__new__(cls)
+        cursors._build(np.asarray(time, dtype=float), np.asarray(volts, dtype=float), grid_ps, "pulse")
+        return cursors
+
+    def _build(self, time, volts, grid_ps, label):
+        if time.ndim != 1 or time.shape != volts.shape or time.size < 16 or np.any(np.diff(time) <= 0):
+            raise ValueError("%s: a pulse needs rising time and matching volts" % label)
         peak = int(np.argmax(np.abs(volts)))
         significant = np.flatnonzero(np.abs(volts) > TAIL * abs(volts[peak]))
         first, last = time[significant[0]], time[significant[-1]]
@@ -67,7 +79,7 @@ class Cursors:
         values = np.array([step(t) for t in search])
         above = np.flatnonzero(values >= 0)
         if above.size == 0:
-            raise ValueError("the %s step response at code %d never crosses zero" % (name, code))
+            raise ValueError("%s: the step response never crosses zero" % label)
         k = above[0]
         self.reference_ps = float(search[k - 1] + values[k - 1] / (values[k - 1] - values[k]))
 

@@ -1,0 +1,141 @@
+# ==============================================================================
+# test_model_blocks.py      block measurements behind the model parameters
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from model import blocks
+
+VDD = 1.2
+
+
+# ------------------------------------------------------------------------------
+# Limiter delay
+# ------------------------------------------------------------------------------
+
+def test_limiter_delay_known_answer():
+    time = np.arange(0.0, 40e-9, 2e-12)
+    ctle = np.sin(2 * np.pi * time / 1.6e-9)
+    data = np.tanh(20 * np.sin(2 * np.pi * (time - 150e-12) / 1.6e-9))
+    assert blocks.limiter_delay(time, ctle, data) == pytest.approx(150e-12, abs=1e-12)
+
+
+def test_limiter_delay_sign_and_missing_output():
+    time = np.arange(0.0, 40e-9, 2e-12)
+    ctle = np.sin(2 * np.pi * time / 1.6e-9)
+    # an output ahead of its input pairs with the next input's crossing, more than half a UI away
+    early = np.sin(2 * np.pi * (time + 150e-12) / 1.6e-9)
+    with pytest.raises(blocks.BlockError, match="half a UI"):
+        blocks.limiter_delay(time, ctle, early)
+    with pytest.raises(blocks.BlockError, match="too few"):
+        blocks.limiter_delay(time, ctle, np.ones_like(time))
+
+
+# ------------------------------------------------------------------------------
+# Flop aperture
+# ------------------------------------------------------------------------------
+
+def outcomes(decision, width, settled=150e-12):
+    """Synthetic flop: clean until width/2 from its decision, slow inside."""
+    result = []
+    for offset in np.arange(-100e-12, 101e-12, 5e-12):
+        taken = offset < decision
+        slow = abs(offset - decision) < width / 2
+        delay = settled * (2.0 if slow else 1.0) if taken else None
+        result.append((offset, taken, delay))
+    return result
+
+
+def test_aperture_known_answer():
+    setup, hold = blocks.aperture(outcomes(12e-12, 22e-12))
+    # new value clean up to 0 ps (last 5 ps grid point below 12 - 11), old value from 15 ps on
+    assert setup == pytest.approx(0.0, abs=1e-15)
+    assert hold == pytest.approx(15e-12, abs=1e-15)
+    setup, hold = blocks.aperture(outcomes(-42e-12, 22e-12))
+    assert setup == pytest.approx(55e-12, abs=1e-15)
+    assert hold == pytest.approx(-40e-12, abs=1e-15)
+
+
+def test_aperture_in_either_order():
+    forward = outcomes(12e-12, 22e-12)
+    assert blocks.aperture(forward) == blocks.aperture(forward[::-1])
+
+
+def test_aperture_needs_a_bracket():
+    with pytest.raises(blocks.BlockError, match="bracket"):
+        blocks.aperture([(o, True, 1e-10) for o in (-1e-11, 0.0, 1e-11)])
+    with pytest.raises(blocks.BlockError, match="three"):
+        blocks.aperture([(0.0, True, 1e-10)])
+
+
+def test_flop_outcomes_from_waveforms():
+    time = np.arange(0.0, blocks.FLOP_STOP, 1e-12)
+    edge = blocks.FLOP_TEST + 40e-12
+    clock = VDD * ((time > blocks.FLOP_CLOCK) & (time < blocks.FLOP_CLOCK + 1.6e-9) | (time > edge))
+    data = VDD * (time > edge - 30e-12)
+    taken = VDD * (time > edge + 180e-12)
+    missed = np.zeros_like(time)
+    result = blocks.flop_outcomes(time, clock, [(taken, data, True), (missed, data, True)], VDD)
+    assert result[0][0] == pytest.approx(-30e-12, abs=2e-12)
+    assert result[0][1] and result[0][2] == pytest.approx(180e-12, abs=2e-12)
+    assert result[1][1] is False
+    with pytest.raises(blocks.BlockError, match="already held"):
+        blocks.flop_outcomes(time, clock, [(VDD * np.ones_like(time), data, True)], VDD)
+
+
+# ------------------------------------------------------------------------------
+# Charge pump
+# ------------------------------------------------------------------------------
+
+def test_pump_fragment_known_capacitance():
+    impedance = 1 / (2j * np.pi * blocks.PUMP_AC * 10e-12)
+    fragment = blocks.pump_fragment([0.3, 0.6], [20e-6, 19e-6], [19e-6, 20e-6], [6e-6, 6e-6], impedance)
+    assert fragment["filter_pf"] == pytest.approx(10.0, rel=1e-6)
+    assert fragment["pump_up_ua"] == [20.0, 19.0]
+    assert fragment["reset_ua"] == pytest.approx(6.0)
+
+
+def test_pump_signs_are_checked():
+    impedance = 1 / (2j * np.pi * blocks.PUMP_AC * 10e-12)
+    with pytest.raises(blocks.BlockError, match="up current"):
+        blocks.pump_fragment([0.3, 0.6], [-20e-6, 19e-6], [19e-6, 20e-6], [6e-6, 6e-6], impedance)
+    with pytest.raises(blocks.BlockError, match="capacitive"):
+        blocks.pump_fragment([0.3, 0.6], [20e-6, 19e-6], [19e-6, 20e-6], [6e-6, 6e-6], -impedance)
+    with pytest.raises(blocks.BlockError, match="lengths"):
+        blocks.pump_fragment([0.3, 0.6], [20e-6], [19e-6, 20e-6], [6e-6, 6e-6], impedance)
+
+
+# ------------------------------------------------------------------------------
+# CTLE table
+# ------------------------------------------------------------------------------
+
+def write_ac(folder, code, freq, response, limiter=30.0):
+    rows = np.column_stack([freq, response.real, response.imag,
+                            np.full_like(freq, limiter), np.zeros_like(freq)])
+    with open(folder / ("ctle_ac_%d" % code), "w") as handle:
+        handle.write(" frequency hcre hcim hlre hlim\n")
+        np.savetxt(handle, rows)
+
+
+def test_ctle_table_from_ac_files(tmp_path):
+    freq = np.geomspace(1e6, 20e9, 40)
+    for code in range(8):
+        zero = 1e9 / (code + 1)
+        write_ac(tmp_path, code, freq, 2.0 * (1 + 1j * freq / zero) / (1 + 1j * freq / (3 * zero)))
+    fragment, limiter = blocks.read_ctle_ac(tmp_path)
+    assert limiter == pytest.approx(30.0)
+    assert fragment["gain_db"][0][0] == pytest.approx(20 * np.log10(2.0), abs=1e-3)
+    assert fragment["gain_db"][7][-1] == pytest.approx(20 * np.log10(6.0), abs=0.05)
+    assert fragment["phase_deg"][3][0] == pytest.approx(0.0, abs=0.5)
+
+
+def test_ctle_table_missing_or_mixed_grid_fails(tmp_path):
+    freq = np.geomspace(1e6, 20e9, 40)
+    for code in range(7):
+        write_ac(tmp_path, code, freq, np.ones_like(freq, dtype=complex))
+    with pytest.raises(Exception, match="missing"):
+        blocks.read_ctle_ac(tmp_path)
+    write_ac(tmp_path, 7, freq[:-1], np.ones(freq.size - 1, dtype=complex))
+    with pytest.raises(blocks.BlockError, match="grid"):
+        blocks.read_ctle_ac(tmp_path)

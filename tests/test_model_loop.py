@@ -1,0 +1,72 @@
+# ==============================================================================
+# test_model_loop.py        Python phase loop and jitter runs
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from model import jitter
+from model.link import Link
+from model.loop import Calibration, LoopError, PhaseLoop
+from model.params import Params
+
+from test_model_link import NOMINAL
+
+
+@pytest.fixture(scope="module")
+def params():
+    return Params.load(NOMINAL)
+
+
+def test_calibration_in_both_directions():
+    falling = 2000.0 - 25.0 * np.arange(64)
+    rising = falling[::-1]
+    for delays, direction in ((falling, -1), (rising, 1)):
+        table = Calibration(delays)
+        assert table.direction == direction
+        assert table.span_samples() == pytest.approx(7.0)
+        codes = [table.code(phase) for phase in np.arange(0.0, 7.01, 0.5)]
+        steps = np.diff(codes) * direction
+        assert np.all(steps > 0)
+        # one sample step is 200 ps, eight codes of 25 ps
+        assert abs(table.code(1.0) - table.code(0.0)) == 8
+
+
+def test_loop_needs_latency_beyond_the_link(params):
+    link = Link(params, dll_locked=True)
+    with pytest.raises(LoopError, match="shorter"):
+        PhaseLoop(link, 2, 0.125, 4)
+    with pytest.raises(LoopError, match="positive"):
+        PhaseLoop(link, 6, 0.0, 4)
+
+
+def test_loop_follows_a_drift_and_slips(params):
+    # 4 ps a word for 1200 words is six UI of drift, far beyond the range
+    link = Link(params, dll_locked=True, rj_ps=0.0, drift_ps_per_word=4.0)
+    link.set_codes(6, 32)
+    loop = PhaseLoop(link, 6, 0.125, 6)
+    loop.run(1200)
+    assert loop.slips >= 3
+    picks = loop.recovered(200)
+    indices = np.array([link.bit_at(word, sample) for word, sample, _ in picks[:-2]])
+    values = [value for _, _, value in picks[:-2]]
+    sent = [link.sent(index) for index in indices]
+    # the bit boundary follows each slip's ramp, so no bit is lost or repeated
+    assert np.all(np.diff(indices) == 1)
+    assert np.mean(np.array(values) != np.array(sent)) < 0.01
+
+
+def test_jitter_run_without_slips_is_far_below_the_row(params):
+    run = jitter.run(params, 6, 6, 0.125, measure_updates=600)
+    assert run.slips == 0 and run.lost_or_repeated == 0 and run.value_errors == 0
+    assert run.estimate.log10_rate < -12
+    assert 100.0 < run.estimate.early_ps < 400.0 and 100.0 < run.estimate.late_ps < 400.0
+
+
+def test_parked_codes_lie_inside_the_range(params):
+    steep, flat = jitter.parked_codes(params)
+    steps = np.abs(np.diff(params.dac_ps))
+    assert steps[steep] > steps[flat]
+    delays = np.asarray(params.dac_ps)
+    for code in (steep, flat):
+        assert delays.min() + 320 <= delays[code] <= delays.max() - 320
