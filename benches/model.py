@@ -6,6 +6,7 @@
 import argparse
 import json
 import math
+import os
 import pathlib
 import resource
 import sys
@@ -14,7 +15,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from model import ber, blocks, dac, dll, jitter, stability
+from model import ber, blocks, compare, dac, dll, jitter, stability
 from model.link import Link
 from model.params import Params, ParamsError
 from ormatch import ngspice, waves
@@ -138,6 +139,7 @@ def measure(bench, log):
             "lock_release_ps": 60.0,
         },
         "measured_gap_ps": steps[15],
+        "first_increment_ps": round(float(locked["span_ns"]) * 1e3 - sum(steps[:15]), 3),
         "lock_vctl": vctl,
     }
     return tree
@@ -161,10 +163,13 @@ def loop_settings(result):
     return int(round(latency)), float(gain)
 
 
-def train(params_path, folder, channel="host15"):
+def train(params_path, folder, channel="host15", options=None):
     from ormatch import training
-    options = {"channel": channel} if channel != "host15" else None
-    return training.train(str(params_path), str(folder), link_options=options, max_words=TRAIN_WORDS)
+    options = dict(options or {})
+    if channel != "host15":
+        options["channel"] = channel
+    return training.train(str(params_path), str(folder), link_options=options or None,
+                          max_words=TRAIN_WORDS)
 
 
 def transition_spread_ps(params, ctle_code, channel="host15"):
@@ -306,12 +311,44 @@ def main(argv=None):
 
     result = model_figures(params, params_path, bench.folder, print_figure)
     if arguments.lane:
-        lane_figures(bench, params, tree["lock_vctl"], result, print_figure)
+        lane_figures(bench, params, params_path, tree["lock_vctl"], print_figure)
     print_figure("cpu_s", cpu_seconds())
 
 
-def lane_figures(bench, params, vctl, result, print_figure):
-    raise ngspice.SimulationError("lane mode is not built yet")
+def lane_figures(bench, params, params_path, vctl, print_figure):
+    """Train on the model in the lane's own timing, run the transistor lane at those codes, compare."""
+    from ormatch import lane_measure, lane_run
+
+    deck = bench.deck("clock_entry.sp", "model bench: clock source to the variable delay",
+                      blocks.clock_entry_body())
+    ngspice.run(deck)
+    wave = ngspice.read_wrdata(bench.folder / "clock_entry.dat", ["v(clk_p)"])
+    entry = blocks.clock_entry_delay(wave["time"], wave["v(clk_p)"], bench.vdd)
+    origin = compare.lane_frame((blocks.CLOCK_RISE / 2 + entry) * 1e12, lane_run.DATA_START * 1e12)
+    print_figure("clock_entry_ps", entry * 1e12)
+
+    result = train(params_path, bench.folder / "rtl_lane", options={"clock_origin_ps": origin})
+    ctle_code, phase_code = int(result["ctle_code"]), int(result["phase_code"])
+    print_figure("lane_trained_locked", int(result["state"] == "LOCKED"))
+    print_figure("ctle_code", ctle_code)
+    print_figure("phase_code", phase_code)
+    print_figure("lock_vctl", vctl)
+
+    plots = os.environ.get("ORMATCH_PLOTS")
+    eye_png = pathlib.Path(plots) / ("eye_%s.png" % bench.corner) if plots else bench.folder / "eye.png"
+    values = lane_run.run(bench, ctle_code, phase_code, vctl, eye_png=eye_png)
+    for name in ("errors", "bits", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit", "margin_ps",
+                 "margin_stage", "words_read"):
+        print_figure(name, values[name])
+    print_figure("lane_cpu_s", values["cpu_s"])
+
+    first_bit = int(math.ceil((lane_run.READ_START - lane_run.DATA_START) / 800e-12))
+    model = compare.sampling_margin(params, ctle_code, phase_code, origin, first_bit,
+                                    lane_run.BITS_COMPARED)
+    print_figure("model_margin_ps", model.least_ps)
+    print_figure("model_margin_stage", model.stage)
+    print_figure("model_errors", model.errors)
+    print_figure("margin_error_pct", lane_measure.margin_error_pct(model.least_ps, values["margin_ps"]))
 
 
 if __name__ == "__main__":

@@ -358,3 +358,57 @@ def pump_fragment(vctl, up, down, reset, impedance):
             "pump_dn_ua": [round(float(i * 1e6), 4) for i in down],
             "reset_ua": round(float(np.median(reset) * 1e6), 4),
             "filter_pf": round(float(capacitance * 1e12), 4)}
+
+
+# ------------------------------------------------------------------------------
+# Clock entry: source to the variable delay's input, as the lane drives it
+# ------------------------------------------------------------------------------
+
+CLOCK_RISE = 125e-12        # the lane's clock source edge, 0 to 100 %
+CLOCK_PERIODS = 4
+CLOCK_CODE = 32
+
+
+def clock_entry_body():
+    """Clock source through 50 ohm into clkbuf, loaded by the variable delay at code 32."""
+    width = PERIOD / 2 - CLOCK_RISE
+    lines = [
+        "vdd vdd 0 {vdd}",
+        "vclk clk_src 0 pulse(0 {vdd} 0 %g %g %g %g)" % (CLOCK_RISE, CLOCK_RISE, width, PERIOD),
+        "rclk clk_src clk_ref 50",
+        "xclk clk_ref clk_p clk_n vdd 0 clkbuf",
+        "iiref vdd iref %g" % IREF,
+        "riref iref 0 %g" % IREF_SHUNT,
+        "xbias iref vbn idac idll icp vdd 0 bias_gen",
+        "xdll_load idll idll 0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1",
+        "xcp_load icp icp 0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1",
+    ]
+    for bit in range(6):
+        level = "{vdd}" if (CLOCK_CODE >> bit) & 1 else "0"
+        lines.append("vcode%d code%d 0 %s" % (bit, bit, level))
+        lines.append("rcode%d code%d d%d %g" % (bit, bit, bit, CONTROL_IMPEDANCE))
+    lines += [
+        "xdac d0 d1 d2 d3 d4 d5 idac ictl vdd 0 phase_dac",
+        "xvdl clk_p clk_n c0_p c0_n ictl vdd 0 phase_delay",
+        ".tran 10p %g" % (CLOCK_PERIODS * PERIOD),
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata clock_entry.dat v(clk_p)",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def clock_entry_delay(time, clock, vdd, settle_periods=2):
+    """Mean delay (s) from the source's half-swing point to the clkbuf output's rising crossing."""
+    edges = crossings(time, clock, vdd / 2, "rising")
+    edges = edges[edges > settle_periods * PERIOD - PERIOD / 4]
+    if edges.size < 1:
+        raise BlockError("the clock buffer output shows no settled rising edge")
+    sources = np.round((edges - CLOCK_RISE / 2) / PERIOD) * PERIOD + CLOCK_RISE / 2
+    delays = edges - sources
+    if np.any(delays <= 0) or np.any(delays > PERIOD / 2):
+        raise BlockError("clock buffer delay %s s lies outside half a period" % delays)
+    return float(np.mean(delays))

@@ -87,7 +87,8 @@ class Link:
 
     def __init__(self, params, channel="host15", bits=None, seed=1, rj_ps=10.0, sj_ui_pp=0.0,
                  sj_hz=1e6, sj_phase=0.0, offset_ps=0.0, drift_ps_per_word=0.0,
-                 dac_reversed=False, spread=None, dll_locked=False, grid_ps=4.0):
+                 dac_reversed=False, spread=None, dll_locked=False, grid_ps=4.0,
+                 clock_origin_ps=None):
         if rj_ps < 0 or sj_ui_pp < 0:
             raise LinkError("jitter must not be negative")
         self.params = params
@@ -113,8 +114,15 @@ class Link:
         self.dll_rst = 0
         self.dll = Dll(params, locked=dll_locked)
         self.settle = math.exp(-PERIOD_PS / params.dac_settle_ps) if params.dac_settle_ps > 0 else 0.0
-        self.origin_ps = (self._cursors(CTLE_START).reference_ps + params.limiter_delay_ps
-                          - self.dac[PARK_CODE])
+        # Sample 0 of c0 edge m lies at m T + c0 + origin in data time at the
+        # limiter output. With clock_origin_ps (the clock source edge ahead of
+        # the variable delay, in the pulse's own time frame) the origin adds
+        # the first stage increment; otherwise code 32 samples on a boundary.
+        if clock_origin_ps is None:
+            self.origin_ps = (self._cursors(CTLE_START).reference_ps + params.limiter_delay_ps
+                              - self.dac[PARK_CODE])
+        else:
+            self.origin_ps = float(clock_origin_ps) + params.first_increment_ps
 
         # State of each c0 edge, from edge -RETIME_PERIODS on
         scale = self.dll.delay_ps() / (2 * PERIOD_PS)

@@ -129,6 +129,7 @@ class Params:
 
         # Sampler steps of the locked chain, word boundary last
         self.steps_ps = _numbers(tree, "steps_ps", STEPS, low=1.0)
+        self.first_increment_ps = float(tree.get("first_increment_ps", self.steps_ps[15]))
         span = sum(self.steps_ps)
         if abs(span - PERIOD_PS) > 1.0:
             raise ParamsError("the sixteen steps add to %.1f ps, not one period of %.0f ps"

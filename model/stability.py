@@ -133,7 +133,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m model.stability")
     parser.add_argument("--latency", type=int, help="loop latency d in words")
     parser.add_argument("--rtl", metavar="FOLDER", help="take d from the RTL, built in FOLDER")
-    parser.add_argument("--gain", type=float, default=0.125, help="loop gain K in sample steps")
+    parser.add_argument("--gain", type=float, default=0.125, help="loop gain K in sample steps, unless --rtl")
     parser.add_argument("--spread-ps", type=float, default=20.0, help="transition spread, ps rms")
     parser.add_argument("--params", help="model parameters, for the steepest and flattest DAC codes")
     arguments = parser.parse_args(argv)
@@ -141,12 +141,13 @@ def main(argv=None):
     latency = arguments.latency
     if arguments.rtl:
         from ormatch import training
-        from model.params import Params
         if not arguments.params:
             parser.error("--rtl needs --params")
         result = training.train(arguments.params, arguments.rtl)
         latency = result["latency_words"]
-        print("latency_source = rtl")
+        settings = training.parameters()
+        arguments.gain = settings["GAIN_NUMERATOR"] / 2 ** settings["GAIN_SHIFT"]
+        print("loop_source = rtl")
     if latency is None:
         parser.error("give --latency or --rtl")
 

@@ -139,3 +139,16 @@ def test_ctle_table_missing_or_mixed_grid_fails(tmp_path):
     write_ac(tmp_path, 7, freq[:-1], np.ones(freq.size - 1, dtype=complex))
     with pytest.raises(blocks.BlockError, match="grid"):
         blocks.read_ctle_ac(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Clock entry
+# ------------------------------------------------------------------------------
+
+def test_clock_entry_delay_known_answer():
+    time = np.arange(0.0, blocks.CLOCK_PERIODS * blocks.PERIOD, 1e-12)
+    phase = np.mod(time - blocks.CLOCK_RISE / 2 - 90e-12, blocks.PERIOD)
+    clock = VDD * (phase < blocks.PERIOD / 2)
+    assert blocks.clock_entry_delay(time, clock, VDD) == pytest.approx(90e-12, abs=2e-12)
+    with pytest.raises(blocks.BlockError, match="no settled"):
+        blocks.clock_entry_delay(time, np.zeros_like(time), VDD)
