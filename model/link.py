@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import bisect
+import importlib
 import math
 
 import numpy as np
@@ -78,6 +79,18 @@ class Bits:
         return np.array([2 * self(index) - 1 for index in range(first, first + count)], dtype=float)
 
 
+def resolve(spread):
+    """A spread callable, or one named "module:function" so that it can pass through JSON."""
+    if spread is None or callable(spread):
+        return spread
+    if isinstance(spread, str) and spread.count(":") == 1:
+        module, name = spread.split(":")
+        function = getattr(importlib.import_module(module), name, None)
+        if callable(function):
+            return function
+    raise LinkError("spread %r is neither callable nor a module:function name" % (spread,))
+
+
 # ------------------------------------------------------------------------------
 # Link
 # ------------------------------------------------------------------------------
@@ -98,7 +111,7 @@ class Link:
         self.rj_ps = float(rj_ps)
         self.offset_ps = float(offset_ps)
         self.drift = float(drift_ps_per_word) / WORD_PS
-        self.spread = spread
+        self.spread = resolve(spread)
         self.grid_ps = grid_ps
         self.set_jitter(sj_ui_pp, sj_hz, sj_phase)
 

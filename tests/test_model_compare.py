@@ -19,7 +19,7 @@ def test_margin_moves_with_the_clock_and_stays_inside_half_a_ui():
         assert margin.errors == 0 and margin.bits == 127
         assert 0.0 < margin.least_ps < 400.0
         assert len(margin.stages) == 4
-    # a clock 100 ps later moves the picks or the margin, never both nowhere
+    # a clock 100 ps later moves the margin or the picked stages
     assert margins[0].least_ps != pytest.approx(margins[1].least_ps, abs=1.0) \
         or margins[0].stages != margins[1].stages
 
