@@ -15,7 +15,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from model import ber, blocks, compare, dac, dll, jitter, stability
+from model import ber, blocks, compare, dac, dll, jitter, limiter, stability
 from model.link import Link
 from model.params import Params, ParamsError
 from ormatch import ngspice, waves
@@ -107,13 +107,17 @@ def measure(bench, log):
     log("pump", pump)
 
     from ormatch import chain_decks, phase_decks
+    log("cpu_own_decks_s", cpu_seconds())
     vctl, points, delays = chain_decks.lock_vctl(bench)
     log("chain sweep", {"lock_vctl": vctl, "points": list(points), "delays": list(delays)})
+    log("cpu_sweep_s", cpu_seconds())
     locked = chain_decks.locked_steps(bench, vctl)
     steps = [float(step) for step in locked["steps_ps"]]
     log("steps", locked)
+    log("cpu_steps_s", cpu_seconds())
     codes = np.asarray(phase_decks.code_delays(bench), dtype=float)
     log("dac", codes.tolist())
+    log("cpu_dac_s", cpu_seconds())
 
     # The reset sink pulls vctl to vss, below the swept points, so the start
     # point's delay comes from the sweep's first segment.
@@ -299,6 +303,7 @@ def main(argv=None):
     params.save(params_path)
     print_figure("limiter_delay_ps", params.limiter_delay_ps)
     print_figure("limiter_gain", params.limiter_gain)
+    print_figure("limiter_full_swing_mv", limiter.full_swing_input_v(params) * 1e3)
     print_figure("flop_rise_setup_ps", params.flop["rise"][0])
     print_figure("flop_rise_hold_ps", params.flop["rise"][1])
     print_figure("flop_fall_setup_ps", params.flop["fall"][0])
@@ -309,9 +314,11 @@ def main(argv=None):
     print_figure("gap_ps", params.steps_ps[15])
     print_figure("dac_range_ps", max(params.dac_ps) - min(params.dac_ps))
 
-    result = model_figures(params, params_path, bench.folder, print_figure)
+    print_figure("cpu_blocks_s", cpu_seconds())
     if arguments.lane:
         lane_figures(bench, params, params_path, tree["lock_vctl"], print_figure)
+    else:
+        model_figures(params, params_path, bench.folder, print_figure)
     print_figure("cpu_s", cpu_seconds())
 
 

@@ -1,9 +1,10 @@
 # ==============================================================================
 # limiter.py                limiting buffer between CTLE and chain
 # ==============================================================================
-# The limiter passes the sign of the CTLE output, delayed. A pulse whose peak
-# stays below the input that drives the output rail to rail is a runt, and
-# the model drops both of its crossings.
+# The limiter passes the sign of the CTLE output, delayed. Its small-signal
+# gain is a few hundred, so a few millivolts at its input drive the output
+# rail to rail, and the model takes every zero crossing of the CTLE output as
+# an edge. The gain is kept with the parameters so that this stays checked.
 
 
 def delay_ps(params):
