@@ -103,9 +103,9 @@ def locked_steps(bench, vctl):
     """
     from ormatch import chain_decks
     if hasattr(chain_decks, "locked_steps"):
-        print("steps_source = chain_decks.locked_steps")
+        print("steps source: chain_decks.locked_steps")
         return chain_decks.locked_steps(bench, vctl)
-    print("steps_source = chain_decks.closed_deck (the steps bench's closed DLL; no locked_steps yet)")
+    print("steps source: chain_decks.closed_deck (the steps bench's closed DLL; no locked_steps yet)")
     ngspice.run(chain_decks.closed_deck(bench, vctl))
     results = chain_decks.measure_closed(bench)[0]
     steps = np.mean([result["steps"] for result in results.values()], axis=0) * 1e12
@@ -230,7 +230,7 @@ def model_figures(params, params_path, folder, print_figure):
     latency, gain = loop_settings(result)
     print_figure("loop_latency_words", latency)
     print_figure("loop_gain", gain)
-    print("loop_source = rtl (d from ormatch.training, K from the RTL; the jitter runs use the "
+    print("loop source: rtl (d from ormatch.training, K from the RTL; the jitter runs use the "
           "Python equivalent of the loop with them)")
     print_figure("trained_state_locked", int(result["state"] == "LOCKED"))
     print_figure("trained_ctle_code", result["ctle_code"])
@@ -241,7 +241,7 @@ def model_figures(params, params_path, folder, print_figure):
     print_figure("dll_lock_us", dll_periods * PERIOD_US)
     words = result["words_to_locked"]
     if words is None:
-        print("lock_note = LOCKED not reached in %d words, lock_us is that bound" % TRAIN_WORDS)
+        print("lock note: LOCKED not reached in %d words, lock_us is that bound" % TRAIN_WORDS)
         words = TRAIN_WORDS
     print_figure("lock_us", words * WORD_US)
 
@@ -263,7 +263,7 @@ def model_figures(params, params_path, folder, print_figure):
     print_figure("margin_early_ps", min(run.estimate.early_ps for run in everything))
     print_figure("margin_late_ps", min(run.estimate.late_ps for run in everything))
     print_figure("hunting_ps", max(run.hunting_ps for run in everything))
-    print("jtol_note = estimate for Gaussian random jitter of %g ps rms with %g UIpp sinusoidal "
+    print("jtol note: estimate for Gaussian random jitter of %g ps rms with %g UIpp sinusoidal "
           "jitter at %g MHz, from margins of every recovered bit, lost or repeated bits counted"
           % (RJ_PS, SJ_UI_PP, SJ_HZ / 1e6))
     print_figure("jtol_ber_log10", worst.log10_rate)
@@ -282,7 +282,7 @@ def model_figures(params, params_path, folder, print_figure):
     code18 = int(result18["ctle_code"])
     print_figure("ctle_code_host18", code18)
     runs18 = jitter_row(params, code18, latency, gain, channel="host18")
-    print("ber18_note = host18 with the jitter of the jitter row, CTLE code from training on host18")
+    print("ber18 note: host18 with the jitter of the jitter row, CTLE code from training on host18")
     print_figure("ber18_log10", ber.worst([run.estimate for run in runs18]).log10_rate)
     return result
 

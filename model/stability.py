@@ -147,7 +147,7 @@ def main(argv=None):
         latency = result["latency_words"]
         settings = training.parameters()
         arguments.gain = settings["GAIN_NUMERATOR"] / 2 ** settings["GAIN_SHIFT"]
-        print("loop_source = rtl")
+        print("loop source: rtl")
     if latency is None:
         parser.error("give --latency or --rtl")
 
