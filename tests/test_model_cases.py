@@ -9,9 +9,8 @@ from model import cases
 from model.link import Link, LinkError
 from model.params import Params
 
+from ormatch import training
 from test_model_link import NOMINAL
-
-training = pytest.importorskip("ormatch.training", reason="the logic's training driver is needed")
 
 
 def spread_of(function, code):
