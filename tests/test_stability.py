@@ -66,3 +66,15 @@ def test_summary_evaluates_both_codes_in_either_order():
     assert first["effective_gain_steepest"] > first["effective_gain_flattest"] > first["effective_gain"]
     assert first["slew_ps_per_word"] == pytest.approx(12.5)
     assert first["jitter_slope_ps_per_word"] == pytest.approx(8.04, abs=0.01)
+
+
+def test_command_line_prints_the_bound(capsys):
+    assert stability.main(["--latency", "5", "--gain", "0.09375", "--spread-ps", "20"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(lines["bound"]) == pytest.approx(0.2846, abs=1e-4)
+    assert float(lines["effective_gain"]) == pytest.approx(0.09375 * 3.989, rel=1e-3)
+
+
+def test_command_line_without_latency_fails():
+    with pytest.raises(SystemExit):
+        stability.main(["--gain", "0.1"])
