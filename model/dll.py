@@ -2,6 +2,8 @@
 # dll.py                    DLL of the clock chain, period by period
 # ==============================================================================
 
+import bisect
+
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
@@ -52,8 +54,15 @@ class PumpLaw:
         self.down = list(down_ua)
 
     def __call__(self, vctl):
-        return (float(np.interp(vctl, self.vctl, self.up)),
-                float(np.interp(vctl, self.vctl, self.down)))
+        points = self.vctl
+        if vctl <= points[0]:
+            return self.up[0], self.down[0]
+        if vctl >= points[-1]:
+            return self.up[-1], self.down[-1]
+        index = bisect.bisect_right(points, vctl) - 1
+        fraction = (vctl - points[index]) / (points[index + 1] - points[index])
+        return (self.up[index] + fraction * (self.up[index + 1] - self.up[index]),
+                self.down[index] + fraction * (self.down[index + 1] - self.down[index]))
 
 
 class Dll:

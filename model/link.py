@@ -116,6 +116,7 @@ class Link:
         self.set_jitter(sj_ui_pp, sj_hz, sj_phase)
 
         self.dac = dac.law(params, dac_reversed)
+        self.offsets = sampler.offsets(params.steps_ps).tolist()
         self.decision = {flop.RISE: flop.decision_ps(params, flop.RISE),
                          flop.FALL: flop.decision_ps(params, flop.FALL)}
         self.cursors = {}
@@ -240,8 +241,8 @@ class Link:
         slot = index  # list slot of edge index - RETIME_PERIODS
         c0 = self.c0_ps[slot]
         start = (index - RETIME_PERIODS) * PERIOD_PS + c0 + self.origin_ps
-        offsets = sampler.offsets(self.params.steps_ps, self.scale[slot])
-        return (start + offsets).tolist()
+        scale = self.scale[slot]
+        return [start + offset * scale for offset in self.offsets]
 
     def _edge_time(self, index):
         return index * PERIOD_PS + self.origin_ps + self.dac[self.phase_code]
