@@ -200,11 +200,7 @@ def transition_spread_ps(params, ctle_code, channel="host15"):
     link.set_codes(ctle_code, 32)
     for _ in range(400):
         link.next_word()
-    cursors = link._cursors(ctle_code)
-    start = cursors.reference_ps + params.limiter_delay_ps
-    det = np.asarray(link.cross_det)
-    deviation = det - (np.asarray(link.cross_boundary) * 800.0 + start)
-    return float(math.sqrt(np.var(deviation) + RJ_PS ** 2))
+    return float(math.sqrt(np.var(link.crossing_deviations_ps()) + RJ_PS ** 2))
 
 
 def jitter_row(params, ctle_code, latency, gain, channel="host15"):
@@ -217,7 +213,6 @@ def jitter_row(params, ctle_code, latency, gain, channel="host15"):
 
 def parked_runs(params, ctle_code, latency, gain):
     """Jitter runs with the loop locked at the steepest and the flattest DAC codes."""
-    delays = dac.law(params)
     result = {}
     for name, code in zip(("steepest", "flattest"), jitter.parked_codes(params)):
         result[name] = (code, jitter.run(params, ctle_code, latency, gain, start_code=code, centre=False,

@@ -6,7 +6,7 @@ import dataclasses
 
 import numpy as np
 
-from model.link import Link, PERIOD_PS, RETIME_PERIODS, UI_PS
+from model.link import Link, PERIOD_PS, UI_PS
 from model.pulse import START_PS
 from ormatch import lane_measure
 

@@ -400,6 +400,15 @@ class Link:
             plain_late = time - clock
         return early, late, min(abs(plain_early), abs(plain_late))
 
+    def crossing_deviations_ps(self):
+        """Every crossing made so far less its boundary's lone-edge time, random jitter left out."""
+        deviations = []
+        for det, boundary in zip(self.cross_det, self.cross_boundary):
+            cursors = self._cursors(self._code_at(boundary))
+            nominal = boundary * UI_PS + cursors.reference_ps + self.params.limiter_delay_ps
+            deviations.append(det - nominal)
+        return deviations
+
     def bit_at(self, word, sample):
         """Index of the bit sent that a delivered sample lies in."""
         return self._bit_index(self.sample_times[word][sample])

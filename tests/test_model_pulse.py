@@ -33,9 +33,7 @@ def deviations(post, bits=None):
     link.cursors = {code: synthetic for code in range(8)}
     for _ in range(100):
         link.next_word()
-    start = synthetic.reference_ps + params.limiter_delay_ps
-    det = np.asarray(link.cross_det) - np.asarray(link.cross_boundary) * UI - start
-    return synthetic, det
+    return synthetic, np.asarray(link.crossing_deviations_ps())
 
 
 def test_reference_is_the_edge_after_a_long_run():
