@@ -70,3 +70,11 @@ def test_parked_codes_lie_inside_the_range(params):
     delays = np.asarray(params.dac_ps)
     for code in (steep, flat):
         assert delays.min() + 320 <= delays[code] <= delays.max() - 320
+
+
+def test_eight_start_phases_cover_one_ui():
+    phases = jitter.start_phases()
+    offsets = [offset for offset, _ in phases]
+    assert len(phases) == 8 and len(set(offsets)) == 8
+    assert min(offsets) == 0.0 and max(offsets) == pytest.approx(700.0)
+    assert sorted({round(phase, 6) for _, phase in phases}) == [0.0, round(np.pi, 6)]
