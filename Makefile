@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all venv netlists lane check test signoff clean
+.PHONY: all venv netlists lane configs check test signoff cpu clean
 
 all: venv netlists
 
@@ -50,12 +50,30 @@ lane: all
 test: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+configs:
+	@[ -n "$(CONFIGS)" ] || { echo "make: signoff/ holds no configuration"; exit 1; }
+
+signoff: configs all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-check: test signoff
+check: configs test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
+	@$(MAKE) --no-print-directory cpu
+
+# CPU seconds that every command bench printed in the last signoff runs
+cpu: configs
+	@echo "== CPU seconds by bench run"
+	@logs=$$(for config in $(CONFIGS); do \
+	    find build/signoff/$$(basename $$config .toml) -name command.log 2>/dev/null; done | sort); \
+	[ -n "$$logs" ] || { echo "make: no bench log under build/signoff"; exit 1; }; \
+	for log in $$logs; do \
+	    run=$${log#build/signoff/}; run=$${run%/command.log}; \
+	    value=$$(sed -n 's/^cpu_s = \([0-9.eE+-]*\)$$/\1/p' $$log | tail -1); \
+	    printf '%-48s %s\n' "$$run" "$${value:-not printed}"; \
+	done; \
+	for log in $$logs; do sed -n 's/^cpu_s = \([0-9.eE+-]*\)$$/\1/p' $$log | tail -1; done \
+	    | awk '{ sum += $$1 } END { printf "%-48s %.0f\n", "total", sum }'
 
 clean:
 	rm -rf build

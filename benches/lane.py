@@ -29,9 +29,7 @@ def behavioural(folder):
     bench = lane_run.LocalBench(folder, "tt")
     leaves = ROOT / "benches" / "behavioural" / "leaves.spice"
     bits, waves = lane_run.transient(bench, 4, 32, None, leaves=leaves, options="method=gear")
-    values = lane_run.figures(bits, waves, bench.vdd, bench.folder / "eye.png")
-    values["cpu_s"] = ngspice.cpu_seconds()
-    report(values)
+    report(lane_run.figures(bits, waves, bench.vdd, bench.folder / "eye.png"))
 
 
 def main():
@@ -45,20 +43,20 @@ def main():
 
     bench = ngspice.Bench()
 
-    # Block measurements of this corner
+    # Block measurements of this corner, printed before the lane runs so that
+    # a lane that fails still shows them
     ctle_code, flatness = lane_run.ctle_rule(bench)
-    vctl = chain_decks.lock_vctl(bench)[0]
     phase_code = lane.PHASE_CODE
+    report({"ctle_code": ctle_code, "ctle_flatness_db": float(flatness[ctle_code]),
+            "phase_code": phase_code})
+    vctl = chain_decks.lock_vctl(bench)[0]
+    report({"lock_vctl": vctl})
 
     # Transistor lane
     plots = os.environ.get("ORMATCH_PLOTS")
     eye_png = pathlib.Path(plots) / ("eye_%s.png" % bench.corner) if plots else bench.folder / "eye.png"
     values = lane_run.run(bench, ctle_code, phase_code, vctl, eye_png)
-    values["ctle_code"] = ctle_code
-    values["ctle_flatness_db"] = float(flatness[ctle_code])
-    values["phase_code"] = phase_code
-    values["lock_vctl"] = vctl
-    values["cpu_s"] = ngspice.cpu_seconds()
+    values["lane_cpu_s"] = values.pop("cpu_s")
     report(values)
 
 
@@ -68,3 +66,5 @@ if __name__ == "__main__":
     except (ngspice.SimulationError, waves.WaveformError, ValueError) as error:
         print("lane: %s" % error, file=sys.stderr)
         sys.exit(1)
+    finally:
+        print("cpu_s = %.6g" % ngspice.cpu_seconds())

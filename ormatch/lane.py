@@ -65,11 +65,14 @@ def driver_pwl(bits, start, edge=DRIVER_EDGE, ui=UI):
     return np.array(times), np.array(values)
 
 
-def write_pwl(path, times, values):
-    """Both legs of the driver, split evenly about ground."""
-    with open(path, "w") as handle:
-        for time, value in zip(times, values):
-            handle.write("%.6e %.6e %.6e\n" % (time, value / 2, -value / 2))
+def pwl_source(name, node, times, values, per_line=6):
+    """A PWL voltage source from node to ground, with continuation lines."""
+    pairs = ["%.6e %.6e" % point for point in zip(times, values)]
+    lines = ["%s %s 0 pwl(" % (name, node)]
+    for first in range(0, len(pairs), per_line):
+        lines.append("+ " + " ".join(pairs[first:first + per_line]))
+    lines.append("+ )")
+    return "\n".join(lines)
 
 
 def controls(ctle_code, phase_code):
@@ -88,9 +91,13 @@ def controls(ctle_code, phase_code):
 # Deck body
 # ------------------------------------------------------------------------------
 
-def deck_body(pwl_file, stop, channel="host15", ctle_code=4, phase_code=32, vctl=None,
+def deck_body(driver, stop, channel="host15", ctle_code=4, phase_code=32, vctl=None,
               probes=()):
-    """Sources, channel and receiver, with the transient and the saved vectors."""
+    """Sources, channel and receiver, with the transient and the saved vectors.
+
+    driver is the (times, values) pair of driver_pwl.
+    """
+    times, values = driver
     lines = []
     add = lines.append
 
@@ -98,10 +105,12 @@ def deck_body(pwl_file, stop, channel="host15", ctle_code=4, phase_code=32, vctl
     add("vdd_ip vdd 0 {vdd}")
     add("vdd_bench vbench 0 {vdd}")
 
+    # Plain PWL sources rather than an XSPICE filesource: ngspice cuts trtol
+    # from 7 to 1 in any deck that holds an XSPICE device, which costs a third
+    # of the lane's time points.
     add("* driver: 800 mVppd NRZ from 100 ohm differential, board coupling")
-    add("adriver [%v(drive_p) %v(drive_n)] driver_file")
-    add(".model driver_file filesource(file=\"%s\" amploffset=[0 0] amplscale=[1 1]"
-        " timeoffset=0 timescale=1 timerelative=false amplstep=false)" % pwl_file)
+    add(pwl_source("vdrive_p", "drive_p", times, np.asarray(values) / 2))
+    add(pwl_source("vdrive_n", "drive_n", times, -np.asarray(values) / 2))
     add("rdrive_p drive_p tx_p 50")
     add("rdrive_n drive_n tx_n 50")
     add("ccouple_p tx_p ch_p %g" % COUPLING)

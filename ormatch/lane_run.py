@@ -50,10 +50,9 @@ def transient(bench, ctle_code, phase_code, vctl, channel="host15", leaves=None,
     """Run the lane deck in the bench folder and return the bits sent and the waveforms."""
     folder = pathlib.Path(bench.folder)
     bits = measure.prbs7(BITS_SENT)
-    times, values = lane.driver_pwl(bits, DATA_START)
-    lane.write_pwl(folder / "driver.txt", times, values)
+    driver = lane.driver_pwl(bits, DATA_START)
     stop = DATA_START + BITS_SENT * lane.UI + TAIL
-    body = lane.deck_body("driver.txt", stop, channel=channel, ctle_code=ctle_code,
+    body = lane.deck_body(driver, stop, channel=channel, ctle_code=ctle_code,
                           phase_code=phase_code, vctl=vctl, probes=probes)
     includes = [".include %s" % channel_file(channel)]
     if options:

@@ -76,3 +76,15 @@ def test_driver_edges_at_bit_boundaries():
     edge_times = times[1:-1:2]
     assert edge_times == pytest.approx([6e-9, 7.6e-9, 8.4e-9])
     assert values[2:-1:2].tolist() == [swing, -swing, swing]
+
+
+def test_pwl_source_keeps_every_point():
+    times, values = lane.driver_pwl([0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0], 6e-9)
+    text = lane.pwl_source("vdrive_p", "drive_p", times, values / 2, per_line=4)
+    lines = text.splitlines()
+    assert lines[0] == "vdrive_p drive_p 0 pwl("
+    assert lines[-1] == "+ )"
+    numbers = np.array(" ".join(line[2:] for line in lines[1:-1]).split(), dtype=float)
+    assert numbers[0::2] == pytest.approx(times, abs=1e-17)
+    assert numbers[1::2] == pytest.approx(values / 2, abs=1e-9)
+    assert np.all(np.diff(numbers[0::2]) > 0)
