@@ -152,9 +152,10 @@ def deck_body(driver, stop, channel="host15", ctle_code=4, phase_code=32, vctl=N
                "v(clk_word)", "v(dll_lock)", "i(vdd_ip)"]
     vectors += ["v(%s)" % port for port in WORD_PORTS]
     vectors += list(probes)
-    # TSPC nodes float at the operating point; a tiny shunt lets gmin stepping
-    # finish. KLU is left out because the operating point fails under it.
-    add(".options savecurrents=0 rshunt=1e12")
+    # TSPC nodes float at the operating point, so a tiny shunt is added. Plain
+    # Newton and both kinds of gmin stepping fail on this deck before source
+    # stepping finds the same state, so the operating point starts there.
+    add(".options savecurrents=0 rshunt=1e12 noopiter gminsteps=0")
     add(".tran %g %g" % (20e-12, stop))
     add(".control")
     add("set wr_singlescale")

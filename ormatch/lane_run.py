@@ -14,13 +14,18 @@ CHANNELS = ROOT / "channel"
 # Run plan
 # ------------------------------------------------------------------------------
 
+# The deck stops once the words that hold the compared bits are read. Each of
+# them is read 50 ps before its clk_rt edge, and the first edge after
+# READ_START comes up to one period later.
 BITS_COMPARED = 127
+WORDS         = 32          # 127 picks from sample b + 2 of four, b up to 3
 BITS_SENT     = 156
-DATA_START    = 6e-9        # s, driver leaves its idle level
-READ_START    = 20e-9       # s, first word read: DLL and pipeline settled
-TAIL          = 3e-9        # s, after the last bit
-EYE_SETTLE    = 12e-9       # s, after DATA_START, before the eye is folded
+DATA_START    = 2.8e-9      # s, driver leaves its idle level
+READ_START    = 16.8e-9     # s, first word read: DLL and pipeline settled
+TAIL          = 0.3e-9      # s, after the last clk_rt edge read
+EYE_SETTLE    = 8e-9        # s, after DATA_START, before the eye is folded
 LEVELS        = ("ctle", "clock_cell", "window", "sampler", "ormatch_rx")
+STOP          = READ_START + WORDS * lane.PERIOD + TAIL
 
 
 def channel_file(channel="host15"):
@@ -51,8 +56,7 @@ def transient(bench, ctle_code, phase_code, vctl, channel="host15", leaves=None,
     folder = pathlib.Path(bench.folder)
     bits = measure.prbs7(BITS_SENT)
     driver = lane.driver_pwl(bits, DATA_START)
-    stop = DATA_START + BITS_SENT * lane.UI + TAIL
-    body = lane.deck_body(driver, stop, channel=channel, ctle_code=ctle_code,
+    body = lane.deck_body(driver, STOP, channel=channel, ctle_code=ctle_code,
                           phase_code=phase_code, vctl=vctl, probes=probes)
     includes = [".include %s" % channel_file(channel)]
     if options:
