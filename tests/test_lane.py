@@ -88,3 +88,41 @@ def test_pwl_source_keeps_every_point():
     assert numbers[0::2] == pytest.approx(times, abs=1e-17)
     assert numbers[1::2] == pytest.approx(values / 2, abs=1e-9)
     assert np.all(np.diff(numbers[0::2]) > 0)
+
+
+# ------------------------------------------------------------------------------
+# Lane deck
+# ------------------------------------------------------------------------------
+
+class DeckBench:
+    vdd = 1.2
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def deck(self, name, title, body, levels=()):
+        path = self.folder / name
+        path.write_text(title + "\n" + body + "\n.end\n")
+        return path
+
+
+def test_lane_deck_holds_the_run_plan(tmp_path, monkeypatch):
+    from ormatch import lane_run, ngspice
+
+    decks = []
+
+    def stop_after_writing(deck, timeout=3600):
+        decks.append(deck.read_text())
+        raise ngspice.SimulationError("not simulated in the unit test")
+
+    monkeypatch.setattr(ngspice, "run", stop_after_writing)
+    with pytest.raises(ngspice.SimulationError):
+        lane_run.transient(DeckBench(tmp_path), 6, 32, 0.47, probes=lane.tap_probes())
+    text = decks[0]
+    assert lane_run.STOP == pytest.approx(lane_run.READ_START + 32 * lane.PERIOD + 0.3e-9)
+    assert ".tran 2e-11 %g" % lane_run.STOP in text
+    assert "noopiter gminsteps=0" in text
+    assert "filesource" not in text and "\nadriver" not in text
+    assert text.count("pwl(") == 3
+    assert ".ic v(xrx.xsmp.vctl)=0.4700" in text
+    assert "v(xrx.xsmp.c16p)" in text
