@@ -92,7 +92,7 @@ def controls(ctle_code, phase_code):
 # ------------------------------------------------------------------------------
 
 def deck_body(driver, stop, channel="host15", ctle_code=4, phase_code=32, vctl=None,
-              probes=()):
+              probes=(), source_stepping=True):
     """Sources, channel and receiver, with the transient and the saved vectors.
 
     driver is the (times, values) pair of driver_pwl.
@@ -155,7 +155,7 @@ def deck_body(driver, stop, channel="host15", ctle_code=4, phase_code=32, vctl=N
     # TSPC nodes float at the operating point, so a tiny shunt is added. Plain
     # Newton and both kinds of gmin stepping fail on this deck before source
     # stepping finds the same state, so the operating point starts there.
-    add(".options savecurrents=0 rshunt=1e12 noopiter gminsteps=0")
+    add(".options savecurrents=0 rshunt=1e12" + (" noopiter gminsteps=0" if source_stepping else ""))
     add(".tran %g %g" % (20e-12, stop))
     add(".control")
     add("set wr_singlescale")

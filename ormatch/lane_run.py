@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import pathlib
+import sys
 
 from ormatch import lane, ngspice
 from ormatch import lane_measure as measure
@@ -26,6 +27,7 @@ TAIL          = 0.3e-9      # s, after the last clk_rt edge read
 EYE_SETTLE    = 8e-9        # s, after DATA_START, before the eye is folded
 LEVELS        = ("ctle", "clock_cell", "window", "sampler", "ormatch_rx")
 STOP          = READ_START + WORDS * lane.PERIOD + TAIL
+OP_FAILED     = "operating point could not be simulated"
 
 
 def channel_file(channel="host15"):
@@ -56,16 +58,29 @@ def transient(bench, ctle_code, phase_code, vctl, channel="host15", leaves=None,
     folder = pathlib.Path(bench.folder)
     bits = measure.prbs7(BITS_SENT)
     driver = lane.driver_pwl(bits, DATA_START)
-    body = lane.deck_body(driver, STOP, channel=channel, ctle_code=ctle_code,
-                          phase_code=phase_code, vctl=vctl, probes=probes)
     includes = [".include %s" % channel_file(channel)]
     if options:
         includes.append(".options %s" % options)
     if leaves:
         includes.insert(0, ".include %s" % leaves)
-    deck = bench.deck("lane.sp", "Ormatch lane, PRBS7 through the %s channel" % channel,
-                      "\n".join(includes + [body]), LEVELS)
-    ngspice.run(deck)
+
+    # Where source stepping alone finds no operating point, the deck is run
+    # again with ngspice's whole sequence of Newton, gmin and source stepping.
+    for source_stepping in (True, False):
+        body = lane.deck_body(driver, STOP, channel=channel, ctle_code=ctle_code,
+                              phase_code=phase_code, vctl=vctl, probes=probes,
+                              source_stepping=source_stepping)
+        deck = bench.deck("lane.sp", "Ormatch lane, PRBS7 through the %s channel" % channel,
+                          "\n".join(includes + [body]), LEVELS)
+        try:
+            ngspice.run(deck)
+            break
+        except ngspice.SimulationError:
+            log = deck.with_suffix(".log")
+            if not source_stepping or OP_FAILED not in (log.read_text() if log.is_file() else ""):
+                raise
+            print("lane: source stepping found no operating point, so the deck runs again"
+                  " with gmin stepping", file=sys.stderr)
     names = (["v(clk_rt)", "v(xrx.ctle_p)", "v(xrx.ctle_n)", "i(vdd_ip)"]
              + ["v(%s)" % port for port in lane.WORD_PORTS] + list(probes))
     return bits, ngspice.read_wrdata(folder / "lane.dat", names)

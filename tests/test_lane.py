@@ -126,3 +126,28 @@ def test_lane_deck_holds_the_run_plan(tmp_path, monkeypatch):
     assert text.count("pwl(") == 3
     assert ".ic v(xrx.xsmp.vctl)=0.4700" in text
     assert "v(xrx.xsmp.c16p)" in text
+
+
+@pytest.mark.parametrize("first_log, runs", [
+    ("Error: The operating point could not be simulated successfully.\n", 2),
+    ("Error: unknown subckt: ormatch_rx\n", 1),
+])
+def test_lane_deck_falls_back_to_gmin_stepping(tmp_path, monkeypatch, first_log, runs):
+    from ormatch import lane_run, ngspice
+
+    decks = []
+
+    def run(deck, timeout=3600):
+        decks.append(deck.read_text())
+        if len(decks) == 1:
+            deck.with_suffix(".log").write_text(first_log)
+            raise ngspice.SimulationError("lane.sp failed")
+        return ""
+
+    monkeypatch.setattr(ngspice, "run", run)
+    with pytest.raises(ngspice.SimulationError):
+        lane_run.transient(DeckBench(tmp_path), 6, 32, 0.47)
+    assert len(decks) == runs
+    assert "noopiter gminsteps=0" in decks[0]
+    if runs == 2:
+        assert "noopiter" not in decks[1] and "rshunt=1e12" in decks[1]
