@@ -160,6 +160,8 @@ def deck_body(driver, stop, channel="host15", ctle_code=4, phase_code=32, vctl=N
     add(".control")
     add("set wr_singlescale")
     add("set wr_vecnames")
+    # Only the written vectors are kept, in place of some 10,000 node vectors
+    add("save " + " ".join(vectors))
     add("run")
     add("wrdata lane.dat " + " ".join(vectors))
     add(".endc")
