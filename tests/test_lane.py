@@ -151,3 +151,34 @@ def test_lane_deck_falls_back_to_gmin_stepping(tmp_path, monkeypatch, first_log,
     assert "noopiter gminsteps=0" in decks[0]
     if runs == 2:
         assert "noopiter" not in decks[1] and "rshunt=1e12" in decks[1]
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def test_bench_fails_a_garbled_rule_log_with_a_message(tmp_path):
+    import os
+    import pathlib
+    import subprocess
+    import sys
+
+    root = pathlib.Path(__file__).resolve().parent.parent
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text("#!/bin/sh\n# stand-in that prints a garbled rule log\n"
+                    "printf 'rule_low_0 = -8.6\\nrule_high_0 = ??\\n' > \"$3\"\n")
+    fake.chmod(0o755)
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    environ = dict(os.environ, PATH="%s:%s" % (tools, os.environ["PATH"]),
+                   SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                   SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_DIR=str(tmp_path),
+                   SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.2", SIGNOFF_TEMP="27")
+    result = subprocess.run([sys.executable, str(root / "benches" / "lane.py")], env=environ,
+                            cwd=root, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert "lane: CTLE rule deck printed an unreadable line: 'rule_high_0 = ??'" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert "cpu_s = " in result.stdout
