@@ -76,3 +76,109 @@ def test_driver_edges_at_bit_boundaries():
     edge_times = times[1:-1:2]
     assert edge_times == pytest.approx([6e-9, 7.6e-9, 8.4e-9])
     assert values[2:-1:2].tolist() == [swing, -swing, swing]
+
+
+def test_pwl_source_keeps_every_point():
+    times, values = lane.driver_pwl([0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0], 6e-9)
+    text = lane.pwl_source("vdrive_p", "drive_p", times, values / 2, per_line=4)
+    lines = text.splitlines()
+    assert lines[0] == "vdrive_p drive_p 0 pwl("
+    assert lines[-1] == "+ )"
+    numbers = np.array(" ".join(line[2:] for line in lines[1:-1]).split(), dtype=float)
+    assert numbers[0::2] == pytest.approx(times, abs=1e-17)
+    assert numbers[1::2] == pytest.approx(values / 2, abs=1e-9)
+    assert np.all(np.diff(numbers[0::2]) > 0)
+
+
+# ------------------------------------------------------------------------------
+# Lane deck
+# ------------------------------------------------------------------------------
+
+class DeckBench:
+    vdd = 1.2
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def deck(self, name, title, body, levels=()):
+        path = self.folder / name
+        path.write_text(title + "\n" + body + "\n.end\n")
+        return path
+
+
+def test_lane_deck_holds_the_run_plan(tmp_path, monkeypatch):
+    from ormatch import lane_run, ngspice
+
+    decks = []
+
+    def stop_after_writing(deck, timeout=3600):
+        decks.append(deck.read_text())
+        raise ngspice.SimulationError("not simulated in the unit test")
+
+    monkeypatch.setattr(ngspice, "run", stop_after_writing)
+    with pytest.raises(ngspice.SimulationError):
+        lane_run.transient(DeckBench(tmp_path), 6, 32, 0.47, probes=lane.tap_probes())
+    text = decks[0]
+    assert lane_run.STOP == pytest.approx(lane_run.READ_START + 32 * lane.PERIOD + 0.3e-9)
+    assert ".tran 2e-11 %g" % lane_run.STOP in text
+    assert "noopiter gminsteps=0" in text
+    assert "filesource" not in text and "\nadriver" not in text
+    assert text.count("pwl(") == 3
+    assert ".ic v(xrx.xsmp.vctl)=0.4700" in text
+    assert "v(xrx.xsmp.c16p)" in text
+
+
+@pytest.mark.parametrize("first_log, runs", [
+    ("Error: The operating point could not be simulated successfully.\n", 2),
+    ("Error: unknown subckt: ormatch_rx\n", 1),
+])
+def test_lane_deck_falls_back_to_gmin_stepping(tmp_path, monkeypatch, first_log, runs):
+    from ormatch import lane_run, ngspice
+
+    decks = []
+
+    def run(deck, timeout=3600):
+        decks.append(deck.read_text())
+        if len(decks) == 1:
+            deck.with_suffix(".log").write_text(first_log)
+            raise ngspice.SimulationError("lane.sp failed")
+        return ""
+
+    monkeypatch.setattr(ngspice, "run", run)
+    with pytest.raises(ngspice.SimulationError):
+        lane_run.transient(DeckBench(tmp_path), 6, 32, 0.47)
+    assert len(decks) == runs
+    assert "noopiter gminsteps=0" in decks[0]
+    if runs == 2:
+        assert "noopiter" not in decks[1] and "rshunt=1e12" in decks[1]
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def test_bench_fails_a_garbled_rule_log_with_a_message(tmp_path):
+    import os
+    import pathlib
+    import subprocess
+    import sys
+
+    root = pathlib.Path(__file__).resolve().parent.parent
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text("#!/bin/sh\n# stand-in that prints a garbled rule log\n"
+                    "printf 'rule_low_0 = -8.6\\nrule_high_0 = ??\\n' > \"$3\"\n")
+    fake.chmod(0o755)
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    environ = dict(os.environ, PATH="%s:%s" % (tools, os.environ["PATH"]),
+                   SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                   SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_DIR=str(tmp_path),
+                   SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.2", SIGNOFF_TEMP="27")
+    result = subprocess.run([sys.executable, str(root / "benches" / "lane.py")], env=environ,
+                            cwd=root, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert "lane: CTLE rule deck printed an unreadable line: 'rule_high_0 = ??'" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert "cpu_s = " in result.stdout
