@@ -32,178 +32,266 @@ module ormatch_histogram (
         return up ? 5'(4 * offset + 4 - int'(q)) : 5'(4 * offset + 4 + int'(q));
     endfunction
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            for (int i = 0; i < BINS; i++) bin[i] <= '0;
-        end else if (clear) begin
-            for (int i = 0; i < BINS; i++) bin[i] <= '0;
-        end else if (count) begin
-            for (int d = 0; d < 5; d++)
-                bin[bin_of(d, quarter, direction_up)] <= bin[bin_of(d, quarter, direction_up)]
-                                                       + 13'(offset_counts[4*d +: 4]);
-        end
-    end
-
     // ------------------------------------------------------------------------
-    // Processing: sums, extent above the set count, then the variance
-    // (n S2 - S1^2) / n^2 in bins squared, Q4, by shift and add
+    // Processing. Each quarter sees every crossing at a whole sample, so its
+    // counts up to an offset are its distribution function at that offset;
+    // the four interleave on the 50 ps grid, and their differences are the
+    // histogram. The extent is read from the distribution functions on the
+    // way, then come the sums and the variance S2 / n - (S1 / n)^2 in bins
+    // squared, Q4, by serial division and shift and add.
     // ------------------------------------------------------------------------
 
     typedef enum logic [2:0] {
-        IDLE, SUMS, EXTENT, MULTIPLY, DIVIDE, FINISH
+        IDLE, CONVERT, SUMS, DIVIDE, SQUARE, FINISH
     } step_t;
 
     step_t       step;
     logic [4:0]  index;
     logic [16:0] sum_first;
     logic [21:0] sum_second;
-    logic [12:0] threshold;
     logic [4:0]  lowest;
     logic [4:0]  highest;
     logic        found;
-    logic [1:0]  product_index;
+    logic        second_pass;
     logic [4:0]  bit_index;
-    logic [39:0] multiplicand;
-    logic [21:0] multiplier;
-    logic [39:0] accumulator;
-    logic [39:0] n_s2;
-    logic [39:0] s1_s1;
-    logic [39:0] remainder;
-    logic [39:0] divisor;
-    logic [11:0] quotient;
+    logic [27:0] dividend;
+    logic [12:0] remainder;
+    logic [16:0] quotient;
+    logic [17:0] second_mean;
+    logic [8:0]  square_bits;
+    logic [17:0] square;
+    logic [17:0] square_addend;
+    logic [13:0] trial;
 
     logic [12:0] current;
-    logic [9:0]  square;
-    logic [5:0]  operand_width;
+    logic [12:0] current_reg;
+    logic [1:0]  quarter_reg;
+    logic [4:0]  index_reg;
+    logic [12:0] below [4];
+    logic [12:0] function_value;
+    logic [12:0] function_last;
+    logic [12:0] density;
+    logic [4:0]  write_index;
+    logic [12:0] raw_total;
+    logic [12:0] mass;
+    logic [12:0] counted;
+    logic [12:0] quarter_total [4];
+    logic [12:0] low_point     [4];
+    logic [12:0] high_point    [4];
+    logic [4:0]  function_index;
+    logic [1:0]  function_quarter;
+    logic        found_high;
+    logic [3:0]  word_total;
+    logic [17:0] first_product;
+    logic [21:0] second_product;
+    logic [4:0]  product_bin;
+    logic [1:0]  quarter_of;
 
-    assign current = bin[index];
-    assign square  = 10'(index * index);
+    // Processing is pipelined over a running index: a stage that works on
+    // bin i runs at index i + 1 or i + 2, so the steps below run to index 25.
+    assign current    = (index < 5'(BINS)) ? bin[index] : 13'd0;
+    assign quarter_of = direction_up ? 2'(-int'(index)) : index[1:0];
+    assign word_total = offset_counts[3:0] + offset_counts[7:4] + offset_counts[11:8]
+                      + offset_counts[15:12] + offset_counts[19:16];
 
-    always_comb begin
-        case (product_index)
-            2'd0:    operand_width = 6'd13;
-            2'd1:    operand_width = 6'd17;
-            default: operand_width = 6'd13;
-        endcase
-    end
+    // one restoring division step: the next dividend bit into the remainder
+    assign trial = {remainder[12:0], dividend[27]};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            for (int i = 0; i < BINS; i++) bin[i] <= '0;
+            for (int q = 0; q < 4; q++) below[q] <= '0;
+            function_last  <= '0;
+            function_value <= '0;
+            density        <= '0;
+            write_index    <= '0;
+            function_index   <= '0;
+            current_reg      <= '0;
+            quarter_reg      <= '0;
+            index_reg        <= '0;
+            function_quarter <= '0;
+            found_high       <= 1'b0;
+            for (int q = 0; q < 4; q++) begin
+                quarter_total[q] <= '0;
+                low_point[q]     <= '0;
+                high_point[q]    <= '0;
+            end
+            first_product  <= '0;
+            second_product <= '0;
+            product_bin    <= '0;
             step          <= IDLE;
             index         <= '0;
             total         <= '0;
+            raw_total     <= '0;
+            mass          <= '0;
             sum_first     <= '0;
             sum_second    <= '0;
-            threshold     <= '0;
             lowest        <= '0;
             highest       <= '0;
             found         <= 1'b0;
-            product_index <= '0;
+            second_pass   <= 1'b0;
             bit_index     <= '0;
-            multiplicand  <= '0;
-            multiplier    <= '0;
-            accumulator   <= '0;
-            n_s2          <= '0;
-            s1_s1         <= '0;
+            dividend      <= '0;
             remainder     <= '0;
-            divisor       <= '0;
             quotient      <= '0;
+            second_mean   <= '0;
+            square_bits   <= '0;
+            square        <= '0;
+            square_addend <= '0;
             extent        <= '0;
             variance      <= '0;
             done          <= 1'b0;
         end else begin
             done <= 1'b0;
+            if (clear) begin
+                for (int i = 0; i < BINS; i++) bin[i] <= '0;
+                for (int q = 0; q < 4; q++) quarter_total[q] <= '0;
+            end else if (count) begin
+                for (int d = 0; d < 5; d++)
+                    bin[bin_of(d, quarter, direction_up)] <= bin[bin_of(d, quarter, direction_up)]
+                                                           + 13'(offset_counts[4*d +: 4]);
+                quarter_total[quarter] <= quarter_total[quarter] + 13'(word_total);
+            end
             case (step)
                 IDLE: if (start) begin
-                    step       <= SUMS;
-                    index      <= '0;
-                    total      <= '0;
-                    sum_first  <= '0;
-                    sum_second <= '0;
+                    step          <= CONVERT;
+                    index         <= '0;
+                    raw_total     <= '0;
+                    mass          <= '0;
+                    function_last <= '0;
+                    found         <= 1'b0;
+                    found_high    <= 1'b0;
+                    lowest        <= '0;
+                    highest       <= '0;
+                    for (int q = 0; q < 4; q++) begin
+                        below[q]      <= '0;
+                        low_point[q]  <= quarter_total[q] >> 6;
+                        high_point[q] <= quarter_total[q] - (quarter_total[q] >> 6);
+                    end
                 end
 
+                // Distribution value, its difference, then the write back. The
+                // extent runs from the first point where a quarter's
+                // distribution reaches 1/64 of that quarter's transitions to the
+                // first where it reaches 63/64, so that quarters holding
+                // slightly different counts never widen it.
+                CONVERT: begin
+                    if (index < 5'(BINS)) begin
+                        current_reg <= current;
+                        quarter_reg <= quarter_of;
+                        index_reg   <= index;
+                    end
+                    if (index >= 5'd1 && index <= 5'(BINS)) begin
+                        raw_total          <= raw_total + current_reg;
+                        function_value     <= below[quarter_reg] + current_reg;
+                        below[quarter_reg] <= below[quarter_reg] + current_reg;
+                        function_index     <= index_reg;
+                        function_quarter   <= quarter_reg;
+                    end
+                    if (index >= 5'd2 && index <= 5'(BINS + 1)) begin
+                        density       <= (function_value > function_last) ? function_value - function_last : 13'd0;
+                        function_last <= function_value;
+                        write_index   <= function_index;
+                        if (!found && function_value != 13'd0 && function_value >= low_point[function_quarter]) begin
+                            lowest <= function_index;
+                            found  <= 1'b1;
+                        end
+                        if (!found_high && function_value != 13'd0
+                            && function_value >= high_point[function_quarter]) begin
+                            highest    <= function_index;
+                            found_high <= 1'b1;
+                        end
+                    end
+                    if (index >= 5'd3 && index <= 5'(BINS + 2)) begin
+                        bin[write_index] <= density;
+                        mass             <= mass + density;
+                    end
+                    if (index == 5'(BINS + 3)) begin
+                        step       <= SUMS;
+                        index      <= '0;
+                        total      <= raw_total;
+                        counted    <= '0;
+                        sum_first  <= '0;
+                        sum_second <= '0;
+                    end else begin
+                        index <= index + 5'd1;
+                    end
+                end
+
+                // moments: n, sum of i h, sum of i i h
                 SUMS: begin
-                    total      <= total + current;
-                    sum_first  <= sum_first + 17'(current * index);
-                    sum_second <= sum_second + 22'(current * square);
-                    if (index == 5'(BINS - 1)) begin
-                        step      <= EXTENT;
-                        index     <= '0;
-                        found     <= 1'b0;
-                        lowest    <= '0;
-                        highest   <= '0;
+                    if (index < 5'(BINS)) begin
+                        current_reg <= current;
+                        index_reg   <= index;
+                    end
+                    if (index >= 5'd1 && index <= 5'(BINS)) begin
+                        counted       <= counted + current_reg;
+                        first_product <= 18'(current_reg * index_reg);
+                        product_bin   <= index_reg;
+                    end
+                    if (index >= 5'd2 && index <= 5'(BINS + 1)) begin
+                        sum_first      <= sum_first + 17'(first_product);
+                        second_product <= 22'(first_product * product_bin);
+                    end
+                    if (index >= 5'd3 && index <= 5'(BINS + 2))
+                        sum_second <= sum_second + second_product;
+                    if (index == 5'(BINS + 3)) begin
+                        step        <= DIVIDE;
+                        second_pass <= 1'b0;
+                        bit_index   <= 5'd27;
+                        dividend    <= {sum_second[19:0], 8'd0};
+                        remainder   <= '0;
+                        quotient    <= '0;
                     end else begin
                         index <= index + 5'd1;
                     end
                 end
 
-                EXTENT: begin
-                    threshold <= total >> 5;
-                    if (index != 5'd0 && current != 13'd0 && current >= threshold) begin
-                        if (!found) lowest <= index;
-                        highest <= index;
-                        found   <= 1'b1;
-                    end
-                    if (index == 5'(BINS - 1)) begin
-                        step          <= MULTIPLY;
-                        product_index <= 2'd0;
-                        bit_index     <= '0;
-                        multiplicand  <= 40'(sum_second);
-                        multiplier    <= 22'(total);
-                        accumulator   <= '0;
-                    end else begin
-                        index <= index + 5'd1;
-                    end
-                end
-
-                // n S2, then S1 S1, then n n
-                MULTIPLY: begin
-                    if (multiplier[0]) accumulator <= accumulator + multiplicand;
-                    multiplicand <= multiplicand << 1;
-                    multiplier   <= multiplier >> 1;
-                    if (6'(bit_index) == operand_width - 6'd1) begin
-                        bit_index <= '0;
-                        case (product_index)
-                            2'd0: begin
-                                n_s2          <= multiplier[0] ? accumulator + multiplicand : accumulator;
-                                product_index <= 2'd1;
-                                multiplicand  <= 40'(sum_first);
-                                multiplier    <= 22'(sum_first);
-                                accumulator   <= '0;
-                            end
-                            2'd1: begin
-                                s1_s1         <= multiplier[0] ? accumulator + multiplicand : accumulator;
-                                product_index <= 2'd2;
-                                multiplicand  <= 40'(total);
-                                multiplier    <= 22'(total);
-                                accumulator   <= '0;
-                            end
-                            default: begin
-                                divisor   <= (multiplier[0] ? accumulator + multiplicand : accumulator) << 11;
-                                remainder <= (n_s2 - s1_s1) << 4;
-                                quotient  <= '0;
-                                bit_index <= 5'd11;
-                                step      <= DIVIDE;
-                            end
-                        endcase
-                    end else begin
-                        bit_index <= bit_index + 5'd1;
-                    end
-                end
-
+                // S2 / n in Q8, then S1 / n in Q4, one bit a word, both within
+                // 14-bit subtractions
                 DIVIDE: begin
-                    if (remainder >= divisor) begin
-                        remainder <= remainder - divisor;
-                        quotient  <= quotient | (12'd1 << bit_index);
+                    dividend <= dividend << 1;
+                    if (counted != 13'd0 && trial >= {1'b0, counted}) begin
+                        remainder <= 13'(trial - {1'b0, counted});
+                        quotient  <= {quotient[15:0], 1'b1};
+                    end else begin
+                        remainder <= trial[12:0];
+                        quotient  <= {quotient[15:0], 1'b0};
                     end
-                    divisor <= divisor >> 1;
+                    if (bit_index != 5'd0) begin
+                        bit_index <= bit_index - 5'd1;
+                    end else if (!second_pass) begin
+                        second_mean <= counted != 13'd0 && trial >= {1'b0, counted}
+                                     ? {quotient[16:0], 1'b1} : {quotient[16:0], 1'b0};
+                        second_pass <= 1'b1;
+                        bit_index   <= 5'd27;
+                        dividend    <= {7'd0, sum_first[16:0], 4'd0};
+                        remainder   <= '0;
+                        quotient    <= '0;
+                    end else begin
+                        square_bits   <= (counted != 13'd0 && trial >= {1'b0, counted})
+                                       ? 9'({quotient[16:0], 1'b1}) : 9'({quotient[16:0], 1'b0});
+                        square_addend <= (counted != 13'd0 && trial >= {1'b0, counted})
+                                       ? 18'({quotient[16:0], 1'b1}) : 18'({quotient[16:0], 1'b0});
+                        square        <= '0;
+                        bit_index     <= 5'd8;
+                        step          <= SQUARE;
+                    end
+                end
+
+                // mean squared in Q8 by shift and add
+                SQUARE: begin
+                    if (square_bits[0]) square <= square + square_addend;
+                    square_bits   <= square_bits >> 1;
+                    square_addend <= square_addend << 1;
                     if (bit_index == 5'd0) step <= FINISH;
                     else                   bit_index <= bit_index - 5'd1;
                 end
 
                 FINISH: begin
-                    extent   <= found ? highest - lowest : 5'd31;
-                    variance <= (total == 13'd0) ? 12'hfff : quotient;
+                    extent   <= (found && found_high && highest >= lowest) ? highest - lowest : 5'd31;
+                    variance <= (counted == 13'd0) ? 12'hfff
+                              : (second_mean > square) ? 12'((second_mean - square) >> 4) : 12'd0;
                     done     <= 1'b1;
                     step     <= IDLE;
                 end

@@ -19,8 +19,12 @@ module ormatch_sequencer (
     input  wire logic               dll_lock,
     input  wire logic        [3:0]  transitions,
     input  wire logic signed [6:0]  error_sum,
+    // Transitions at B and B + 1 decide no calibration step.
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  wire logic        [19:0] offset_counts,
+    /* verilator lint_on UNUSEDSIGNAL */
     input  wire logic        [5:0]  phase_code,
-    input  wire logic        [5:0]  table_code,
+    input  wire logic               settled,
     input  wire logic        [13:0] phase,
     input  wire logic               ramp_busy,
     input  wire logic               slip,
@@ -116,6 +120,7 @@ module ormatch_sequencer (
     logic [4:0]         quiet;
     logic [5:0]         slip_settle;
     logic               centred;
+    logic [13:0]        settled_phase;
     logic               best_valid;
     logic [2:0]         best_code;
     logic [4:0]         best_extent;
@@ -153,16 +158,33 @@ module ormatch_sequencer (
         return value < 0 ? 17'(-value) : 17'(value);
     endfunction
 
-    // running sums with this word included
-    logic signed [16:0] sum;
-    logic [16:0]        edges;
-    logic               up;
-    logic               down;
+    // A calibration step is taken when the mean error passes 0.75 sample,
+    // not 1, so that a crossing spread wider than a sample moves the boundary
+    // before its tail reaches the next bit's window. At code 0 the boundary
+    // is acquired word by word, on over half of the transitions being late
+    // (seen at B + 2) or early (at B - 2 and B - 1).
+    logic [3:0] word_late;
+    logic [4:0] word_early;
+    logic       up;
+    logic       down;
+    logic       cal_up;
+    logic       cal_down;
+    logic       word_up;
+    logic       word_down;
 
-    assign sum   = error_total + 17'(error_sum);
-    assign edges = edge_total + 17'(transitions);
-    assign up    = edges >= 17'd4 && sum > $signed(edges << 1);
-    assign down  = edges >= 17'd4 && sum < -$signed(edges << 1);
+    assign word_late  = offset_counts[19:16];
+    assign word_early = {1'b0, offset_counts[3:0]} + {1'b0, offset_counts[7:4]};
+    assign word_up    = transitions_seen && {word_late, 1'b0} > {1'b0, transitions};
+    assign word_down  = transitions_seen && {word_early, 1'b0} > {2'b0, transitions};
+    assign up         = edge_total >= 17'd4 && (error_total <<< 1) > $signed(edge_total + (edge_total << 1));
+    assign down       = edge_total >= 17'd4 && (error_total <<< 1) < -$signed(edge_total + (edge_total << 1));
+
+    // window average within a quarter step, and the distance from the centre,
+    // both from registers
+    logic [16:0]        error_magnitude;
+    logic               window_settled;
+    logic signed [15:0] centre_distance;
+    logic               centre_far;
 
     logic better;
     assign better = histogram_total >= 13'(MIN_CODE_EDGES)
@@ -227,11 +249,24 @@ module ormatch_sequencer (
             quiet            <= '0;
             slip_settle      <= '0;
             centred          <= 1'b0;
+            settled_phase    <= '0;
             best_valid       <= 1'b0;
             best_code        <= '0;
             best_extent      <= '0;
             best_variance    <= '0;
+            error_magnitude  <= '0;
+            cal_up           <= 1'b0;
+            cal_down         <= 1'b0;
+            window_settled   <= 1'b0;
+            centre_distance  <= '0;
+            centre_far       <= 1'b0;
         end else begin
+            error_magnitude <= magnitude17(error_total);
+            cal_up          <= up;
+            cal_down        <= down;
+            window_settled  <= edge_total >= 17'd128 && (error_magnitude << 1) < edge_total;
+            centre_distance <= centre_error;
+            centre_far      <= magnitude(centre_distance) > 16'(ONE_STEP);
             count           <= count + 16'd1;
             timer           <= (timer == 16'hffff) ? timer : timer + 16'd1;
             phase_load      <= 1'b0;
@@ -306,14 +341,9 @@ module ormatch_sequencer (
                             direction_up <= 1'b1;
                             steps        <= '0;
                             // acquire the boundary at code 0, one move every second word
-                            if (count >= 16'd8 && count[0] && transitions_seen) begin
-                                if (error_sum > $signed({2'd0, transitions, 1'b0})) begin
-                                    boundary_step <= 1'b1;
-                                    boundary_up   <= 1'b1;
-                                end else if (error_sum < -$signed({2'd0, transitions, 1'b0})) begin
-                                    boundary_step <= 1'b1;
-                                    boundary_up   <= 1'b0;
-                                end
+                            if (count >= 16'd8 && count[0] && (word_up || word_down)) begin
+                                boundary_step <= 1'b1;
+                                boundary_up   <= word_up;
                             end
                             if (count == 16'(ACQUIRE_WORDS - 1)) begin
                                 part  <= SECOND;
@@ -326,23 +356,23 @@ module ormatch_sequencer (
                             if (count[3:0] == 4'd0) begin
                                 error_total <= '0;
                                 edge_total  <= '0;
-                            end else if (count[3:0] >= 4'd8) begin
+                            end else if (count[3:0] >= 4'd8 && count[3:0] <= 4'd13) begin
                                 error_total <= error_total + 17'(error_sum);
                                 edge_total  <= edge_total + 17'(transitions);
                             end
                             if (count[3:0] == 4'(CODE_WORDS - 1)) begin
-                                cal_edges <= cal_edges + edges;
-                                if (up || down) begin
+                                cal_edges <= cal_edges + edge_total;
+                                if (cal_up || cal_down) begin
                                     boundary_step <= 1'b1;
-                                    boundary_up   <= up;
+                                    boundary_up   <= cal_up;
                                     if (progress == 6'sd0) begin
-                                        direction_up <= up;
+                                        direction_up <= cal_up;
                                         progress     <= 6'sd1;
                                         table_record <= 1'b1;
                                         record_step  <= 4'd1;
                                         record_code  <= code_index;
                                         steps        <= 4'd1;
-                                    end else if (up == direction_up) begin
+                                    end else if (cal_up == direction_up) begin
                                         if (progress < 6'sd15) begin
                                             progress     <= progress + 6'sd1;
                                             table_record <= 1'b1;
@@ -374,7 +404,7 @@ module ormatch_sequencer (
                         end
 
                         FOURTH: begin
-                            if (count >= 16'd8 && phase_code == table_code) begin
+                            if (count >= 16'd8 && settled) begin
                                 ramp_request <= 1'b1;
                                 ramp_amount  <= $signed({2'b0, centre}) - $signed({2'b0, steps, 10'd0});
                                 part         <= FIFTH;
@@ -405,6 +435,7 @@ module ormatch_sequencer (
                             loop_run       <= 1'b1;
                             correct_enable <= 1'b1;
                             quarter        <= '0;
+                            settled_phase  <= phase;
                             if (count == 16'(SETTLE_WORDS - 1)) begin
                                 histogram_clear <= 1'b1;
                                 part            <= SECOND;
@@ -412,11 +443,16 @@ module ormatch_sequencer (
                             end
                         end
 
+                        // the loop held, the phase moved a quarter step at a time
                         SECOND: begin
                             loop_run        <= 1'b0;
                             correct_enable  <= 1'b0;
                             quarter         <= count[8:7];
                             histogram_count <= count[6:0] >= 7'd8;
+                            if (count[6:0] == 7'd0) begin
+                                phase_load       <= 1'b1;
+                                phase_load_value <= settled_phase + {4'd0, count[8:7], 8'd0};
+                            end
                             if (count == 16'(HISTOGRAM_WORDS - 1)) begin
                                 part  <= THIRD;
                                 count <= '0;
@@ -425,6 +461,10 @@ module ormatch_sequencer (
 
                         THIRD: begin
                             quarter <= '0;
+                            if (count == 16'd0) begin
+                                phase_load       <= 1'b1;
+                                phase_load_value <= settled_phase;
+                            end
                             if (count == 16'd1) histogram_start <= 1'b1;
                             if (histogram_done) begin
                                 spreads[3*code_index[2:0] +: 3] <=
@@ -478,16 +518,19 @@ module ormatch_sequencer (
                             edge_total  <= '0;
                         end
                     end else if (part == SECOND) begin
-                        error_total <= error_total + 17'(error_sum);
-                        edge_total  <= edge_total + 17'(transitions);
-                        if (count == 16'(AVERAGE_WORDS - 1)) begin
+                        if (count < 16'(AVERAGE_WORDS)) begin
+                            error_total <= error_total + 17'(error_sum);
+                            edge_total  <= edge_total + 17'(transitions);
+                        end
+                        // decided two words after the window, from registers
+                        if (count == 16'(AVERAGE_WORDS + 1)) begin
                             count       <= '0;
                             error_total <= '0;
                             edge_total  <= '0;
-                            if (edges >= 17'd128 && (magnitude17(sum) << 1) < edges) begin
-                                if (!centred && magnitude(centre_error) > 16'(ONE_STEP)) begin
+                            if (window_settled) begin
+                                if (!centred && centre_far) begin
                                     ramp_request <= 1'b1;
-                                    ramp_amount  <= (centre_error + 16'sd512) & ~16'sd1023;
+                                    ramp_amount  <= (centre_distance + 16'sd512) & ~16'sd1023;
                                     centred      <= 1'b1;
                                     part         <= THIRD;
                                 end else begin
