@@ -95,24 +95,6 @@ def measure_pump(bench):
     return blocks.pump_fragment(dc["v-sweep"], dc["iup"], dc["idn"], dc["irst"], impedance)
 
 
-def locked_steps(bench, vctl):
-    """Sixteen steps of the chain locked from vctl.
-
-    Where the chain module has no locked_steps yet, the closed deck of the
-    steps bench stands in, with the rising and falling steps averaged.
-    """
-    from ormatch import chain_decks
-    if hasattr(chain_decks, "locked_steps"):
-        print("steps source: chain_decks.locked_steps")
-        return chain_decks.locked_steps(bench, vctl)
-    print("steps source: chain_decks.closed_deck (the steps bench's closed DLL; no locked_steps yet)")
-    ngspice.run(chain_decks.closed_deck(bench, vctl))
-    results = chain_decks.measure_closed(bench)[0]
-    steps = np.mean([result["steps"] for result in results.values()], axis=0) * 1e12
-    span = float(np.mean([result["span"] for result in results.values()])) * 1e9
-    return {"steps_ps": steps.tolist(), "span_ns": span}
-
-
 def measure(bench, log):
     """Every block parameter of this corner, as a parameter tree."""
     ctle, limiter_gain = measure_ctle(bench)
@@ -129,9 +111,9 @@ def measure(bench, log):
     vctl, points, delays = chain_decks.lock_vctl(bench)
     log("chain sweep", {"lock_vctl": vctl, "points": list(points), "delays": list(delays)})
     log("cpu_sweep_s", cpu_seconds())
-    locked = locked_steps(bench, vctl)
+    locked = chain_decks.locked_steps(bench, vctl)
     steps = [float(step) for step in locked["steps_ps"]]
-    log("steps", locked)
+    log("steps", {"steps_ps": steps, "span_ns": float(locked["span_ns"])})
     log("cpu_steps_s", cpu_seconds())
     codes = np.asarray(phase_decks.code_delays(bench), dtype=float)
     log("dac", codes.tolist())
