@@ -19,6 +19,9 @@ LOCK_PERIODS = 2.0
 COMPLIANCE = 0.3
 NEEDED_CELLS = ("bias_gen", "dll_bias", "delay_cell", "tspc_flop", "dll_pfd", "dll_lock", "rt_buf", "clk_div")
 
+# window 2, stages 1 to 3: cells that carry no mirror load
+MATCH_CLOCK = ["xs.xwin2.c0p", "xs.xwin2.c1p", "xs.xwin2.c2p", "xs.c8p"]
+MATCH_DATA = ["xs.xwin2.d0p", "xs.xwin2.d1p", "xs.xwin2.d2p", "xs.d8p"]
 CLOCK_TAPS = ["cin_p", "xs.xwin1.c1p", "xs.c4p", "xs.xwin2.c1p", "xs.c8p", "xs.xwin3.c1p", "xs.c12p",
               "xs.xwin4.c1p", "xs.c16p"]
 DATA_TAPS = ["din_p", "xs.d4p", "xs.d8p", "xs.d12p", "xs.d16p"]
@@ -74,7 +77,7 @@ def point(bench, name, value, stop, data=False, window=None):
     extra = [PROBE, ".meas tran i_cell avg i(vprobe) from=%.4g to=%.4g" % (0.5 * decks.CLOCK_START, stop)]
     if window:
         extra.append(".meas tran i_chain avg i(vchain) from=%.4g to=%.4g" % window)
-    saves = DATA_TAPS + [FLOP_CLOCK, FLOP_Q] if data else ()
+    saves = DATA_TAPS + MATCH_CLOCK + MATCH_DATA + [FLOP_CLOCK, FLOP_Q] if data else ()
     delay, log, stop = decks.run_point(bench, name, value, stop, data=data, extra="\n".join(extra),
                                        saves=saves)
     names = ["i_cell"] + (["i_chain"] if window else [])
@@ -82,17 +85,18 @@ def point(bench, name, value, stop, data=False, window=None):
 
 
 def delays_at_start(bench, name):
-    names = CLOCK_TAPS + DATA_TAPS + [FLOP_CLOCK, FLOP_Q]
+    names = CLOCK_TAPS + DATA_TAPS + MATCH_CLOCK + MATCH_DATA + [FLOP_CLOCK, FLOP_Q]
     traces = ngspice.read_wrdata(bench.folder / ("%s.dat" % name), ["v(%s)" % n for n in names])
     level = bench.vdd / 2
 
     def edges(node, direction):
         return waves.crossings(traces["time"], traces["v(%s)" % node], level, direction)
 
+    # both ends of each segment are cell outputs, so a falling tap's NAND delay cancels
     matches = []
     for direction in ("rising", "falling"):
-        clock = chain.chain_delay([edges(n, direction) for n in CLOCK_TAPS], 0.0, PERIOD) / 32
-        data = chain.chain_delay([edges(n, direction) for n in DATA_TAPS], decks.DATA_START, PERIOD) / 16
+        clock = chain.chain_delay([edges(n, direction) for n in MATCH_CLOCK], 0.0, PERIOD) / 6
+        data = chain.chain_delay([edges(n, direction) for n in MATCH_DATA], decks.DATA_START, PERIOD) / 3
         matches.append(chain.match_pct(data, clock))
     flop_q = np.sort(np.concatenate([edges(FLOP_Q, "rising"), edges(FLOP_Q, "falling")]))
     clock_q = chain.clock_to_q(edges(FLOP_CLOCK, "rising"), flop_q, PERIOD)

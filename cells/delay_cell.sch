@@ -15,12 +15,12 @@ C {ipin.sym} -400 -40 0 0 {name=p5 lab=vbn}
 C {ipin.sym} -400 0 0 0 {name=p6 lab=vbp}
 C {iopin.sym} -400 40 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 80 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MPWp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MPWp l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 sig_type=std_logic lab=rp}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {precharge of the ramp, unstarved so it ends well before the other side crosses} -60 -50 0 0 0.2 0.2 {}
+T {precharge of the ramp, unstarved: it must end before the other side rises, or falling edges slip cell by cell} -60 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=MNWp l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 0 {name=l5 sig_type=std_logic lab=rp}
 C {lab_pin.sym} 180 -100 0 0 {name=l6 sig_type=std_logic lab=inp}
@@ -51,18 +51,18 @@ C {lab_pin.sym} 980 -100 0 0 {name=l22 sig_type=std_logic lab=rp}
 C {lab_pin.sym} 1020 -70 0 0 {name=l23 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1020 -100 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {NAND stack, ramp input} 940 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MNOp l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MNOp l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l25 sig_type=std_logic lab=xp}
 C {lab_pin.sym} -20 160 0 0 {name=l26 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 190 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 160 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {NAND stack, other output: the output falls one gate after the other side rises} -60 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 160 0 0 {name=MPWn l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 160 0 0 {name=MPWn l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 130 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 160 0 0 {name=l30 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 220 190 0 0 {name=l31 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 220 160 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {precharge of the ramp, unstarved so it ends well before the other side crosses} 140 210 0 0 0.2 0.2 {}
+T {precharge of the ramp, unstarved: it must end before the other side rises, or falling edges slip cell by cell} 140 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 160 0 0 {name=MNWn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 130 0 0 {name=l33 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 380 160 0 0 {name=l34 sig_type=std_logic lab=inn}
@@ -93,7 +93,7 @@ C {lab_pin.sym} -20 420 0 0 {name=l50 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 20 450 0 0 {name=l51 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 20 420 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {NAND stack, ramp input} -60 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 420 0 0 {name=MNOn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 420 0 0 {name=MNOn l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 390 0 0 {name=l53 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 180 420 0 0 {name=l54 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 220 450 0 0 {name=l55 sig_type=std_logic lab=vss}

@@ -164,12 +164,12 @@ C {sg13g2_pr/cap_cmim.sym} 240 840 0 0 {name=CD model=cap_cmim w=20u l=20u m=1 s
 C {lab_pin.sym} 240 810 0 0 {name=l97 sig_type=std_logic lab=vdum}
 C {lab_pin.sym} 240 870 0 0 {name=l98 sig_type=std_logic lab=vss}
 T {0.6 pF on vdum carries the idle current through a pump pulse} 190 900 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 840 0 0 {name=MNRS l=6u w=2.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 840 0 0 {name=MNRS l=6u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 810 0 0 {name=l99 sig_type=std_logic lab=rst_src}
 C {lab_pin.sym} 460 840 0 0 {name=l100 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 500 870 0 0 {name=l101 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 840 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {reset sink: 6.75 uA, about 30 ps of chain delay a period at the steepest vctl} 430 900 0 0 0.15 0.15 {}
+T {reset sink: 4.5 uA, 1.4 mV a period, under 50 ps of chain delay a period at the steepest vctl} 430 900 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 840 0 0 {name=MNRW l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 810 0 0 {name=l103 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 700 840 0 0 {name=l104 sig_type=std_logic lab=rst}

@@ -17,7 +17,7 @@ SWEEP_FIRST = 2.0 * PERIOD
 SWEEP_MARGIN = 0.6e-9
 SWEEP_RETRIES = 3
 FILL = 2.2 * PERIOD
-SETTLE_MAX = 6 * PERIOD
+SETTLE_MAX = 3 * PERIOD
 MEASURE = 3
 LOCKED_PS = 5.0
 COMPLIANCE = 0.3
@@ -262,6 +262,32 @@ RETIMER = ([("xs.s%d" % k, "clk_rt") for k in range(1, 17)]
            + [("xs.a%d" % k, "clk_rt") for k in range(1, 9)])
 
 
+def fill_drift(bench, vctl):
+    """vctl change (V) while dll_rst holds the pump in reset for FILL, pump alone.
+
+    The closed deck starts this much above the lock point, so that the reset
+    current during the fill brings vctl to the lock point when the detector
+    starts.
+    """
+    body = "\n".join([
+        "vdd vdd 0 {vdd}",
+        "iref 0 iref %g" % IREF,
+        "rshunt iref 0 1meg",
+        "xbias_gen iref vbn_tail idac idll icp vdd 0 bias_gen",
+        "xdac_diode idac idac 0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1",
+        "xdll_diode idll idll 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=4",
+        "vup up 0 0",
+        "vdn dn 0 0",
+        "vrst rst 0 {vdd}",
+        "xcp up dn vctl rst icp vdd 0 dll_cp",
+        ".ic v(vctl)=%.6f" % vctl,
+        ".tran 20p %.4g" % FILL,
+        ".meas tran vctl_fill find v(vctl) at=%.4g" % FILL,
+    ])
+    log = ngspice.run(bench.deck("fill.sp", "pump reset drift over the chain fill", body))
+    return ngspice.measures(log, ["vctl_fill"])["vctl_fill"] - vctl
+
+
 def closed_deck(bench, vctl, stop=FILL + SETTLE_MAX + MEASURE * PERIOD):
     retimer = sorted({name for pair in RETIMER for name in pair})
     body = "\n".join([
@@ -373,7 +399,8 @@ def measure_closed(bench, vctl):
 def locked_steps(bench, vctl):
     """Closed DLL started at vctl, measured once |c16 - c0| is within 5 ps."""
     before = ngspice.cpu_seconds()
-    ngspice.run(closed_deck(bench, vctl))
+    drift = fill_drift(bench, vctl)
+    ngspice.run(closed_deck(bench, vctl - drift))
     found = measure_closed(bench, vctl)
     rise = found["results"]["rise"]
     combined = steps.worst(list(found["results"].values()), found["period"])
@@ -383,6 +410,7 @@ def locked_steps(bench, vctl):
         "span_ns": float(rise["span"] * 1e9),
         "step_min_ps": combined["step_min"] * 1e12, "step_max_ps": combined["step_max"] * 1e12,
         "span_worst_ns": combined["span"] * 1e9,
+        "fill_drift_mv": drift * 1e3,
         "cpu_s": ngspice.cpu_seconds() - before,
     })
     return found

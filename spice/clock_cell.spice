@@ -9,18 +9,21 @@
 * ------------------------------------------------------------------------------
 * Input dummies
 * ------------------------------------------------------------------------------
-* Each dummy is an inverter of the real input's widths (flop D: pmos 1.2u,
-* nmos 0.3u; flop clock: pmos 1.8u, nmos 1.6u) whose output swings, so it
-* carries the Miller charge of the real input and not only its gate area.
+* Each dummy is an inverter whose output swings, so it carries the Miller
+* charge of a real input and not only its gate area. The D dummy has the
+* widths of the flop's D input (pmos 2.5u, nmos 0.2u). The clock dummy counts
+* the devices whose source sits on a rail in full (MP4 0.45u, MN6 3u) and the
+* stacked ones (MP2 2.5u, MN8 1.2u) at half, because their channels form
+* only in part of the cycle.
 
 .subckt flop_d_dummy a vdd vss
-xp y a vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xp y a vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1
+xn y a vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
 .ends flop_d_dummy
 
 .subckt flop_clk_dummy a vdd vss
-xp y a vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=1 m=1
-xn y a vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
+xp y a vdd vdd sg13_lv_pmos w=1.7u l=0.13u ng=1 m=1
+xn y a vss vss sg13_lv_nmos w=3.6u l=0.13u ng=1 m=1
 .ends flop_clk_dummy
 
 * first stage of rt_buf and the gate of its second stage
