@@ -275,13 +275,13 @@ C {lab_pin.sym} 580 1100 0 0 {name=l56 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 620 1130 0 0 {name=l57 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1100 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {tail, 20 uA} 650 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1100 0 0 {name=MA l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1100 0 0 {name=MA l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1070 0 0 {name=l59 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 880 1100 0 0 {name=l60 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 920 1130 0 0 {name=l61 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 920 1100 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {sense input, mirror side} 950 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=MR l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sense input, mirror side; long and narrow so the tail sits low and the output keeps its gain down to the pass gate level of 15 mA} 950 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=MR l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1070 0 0 {name=l63 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1180 1100 0 0 {name=l64 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1220 1130 0 0 {name=l65 sig_type=std_logic lab=tail}
@@ -304,7 +304,7 @@ C {lab_pin.sym} 1620 1370 0 0 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 1400 0 0 {name=l76 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1620 1430 0 0 {name=l77 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1620 1400 0 0 {name=l78 sig_type=std_logic lab=vdd}
-T {pass device: sources the 15 mA that charges the board coupling at power-up, off once vcm holds} 1650 1390 0 0 0.15 0.15 {}
+T {pass device: up to 19 mA into the board coupling at power-up, then the centre-tap load} 1650 1390 0 0 0.15 0.15 {}
 C {devices/capa.sym} 1900 1400 0 0 {name=CWG value=5f m=1}
 C {lab_pin.sym} 1900 1370 0 0 {name=l79 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1900 1430 0 0 {name=l80 sig_type=std_logic lab=vss}
