@@ -1,11 +1,7 @@
 # ==============================================================================
 # test_logic.py             closed-loop cases of ormatch_logic
 # ==============================================================================
-"""Each case resets the logic, closes its loops around a link and checks itself.
-
-Cases print one line `case NAME: key = value ...`; benches/logic.py reads the
-pass or failure of each from cocotb's results.
-"""
+"""Closed-loop cases of ormatch_logic, each printing one line of figures."""
 
 import os
 import pathlib
@@ -274,6 +270,63 @@ async def dac_reversed_locks(dut):
     require(errors == 0 and bits >= 4000, "PRBS7 %d errors in %d bits" % (errors, bits))
     require((phase >> 10) & 1 == 0, "the calibration did not see the reversed direction")
     check_updates(driver)
+
+
+def calibration_check(delays, steps, direction_up, table, sample_ps):
+    """Problems of a calibration table against the DAC law it was made on.
+
+    Every table step must move the clock by one sample the way the law runs,
+    and the steps must cover the law's range to within one sample; the
+    direction bit says whether the crossing moves up with the code, which it
+    does when the clock delay falls.
+    """
+    problems = []
+    falling = delays[-1] < delays[0]
+    if direction_up != int(falling):
+        problems.append("direction %d on a %s law" % (direction_up, "falling" if falling else "rising"))
+    span = abs(delays[-1] - delays[0])
+    if not span / sample_ps - 1.5 <= steps <= span / sample_ps + 0.5:
+        problems.append("%d steps over a %.0f ps range" % (steps, span))
+    codes = [table[k] for k in range(1, steps + 1) if k in table]
+    if len(codes) != steps:
+        problems.append("%d steps recorded of %d" % (len(codes), steps))
+    for first, second in zip(codes, codes[1:]):
+        move = delays[second] - delays[first]
+        if (move < 0) != falling or not 0.7 * sample_ps <= abs(move) <= 1.3 * sample_ps:
+            problems.append("codes %d to %d move the clock %.0f ps" % (first, second, move))
+    return problems
+
+
+@cocotb.test()
+async def dac_cal_both_directions(dut):
+    found = {}
+    for label, reversed_law in (("plain", False), ("reversed", True)):
+        source = link(dac_reversed=reversed_law)
+        driver = training.Driver(dut, source)
+        table = {}
+
+        def record(driver, table=table):
+            if driver.state == "DAC_CAL" and driver.inner("sequencer.table_record"):
+                table[driver.inner("sequencer.record_step")] = driver.inner("sequencer.record_code")
+
+        driver.hooks.append(record)
+        await driver.start()
+        await driver.wait_state({"DAC_CAL"}, 2000)
+        state = await driver.wait_state({"CTLE_SEARCH", "PHASE_LOCK"} | training.FAILURES, 3000)
+        phase = await driver.read(PHASE)
+        steps, direction_up = (phase >> 12) & 0xF, (phase >> 10) & 1
+        delays = delays_of(source)
+        sample_ps = float(np.mean(source.params.steps_ps[:15]))
+        problems = calibration_check(delays, steps, direction_up, table, sample_ps)
+        found[label] = (state, steps, direction_up, [table.get(k) for k in range(1, steps + 1)], problems)
+    for label, (state, steps, direction_up, codes, problems) in found.items():
+        report("dac_cal_both_directions", law=label, state=state, steps=steps, direction_up=direction_up,
+               table="/".join(str(code) for code in codes))
+        for problem in problems:
+            print("  %s: %s" % (label, problem))
+    for label, (state, _, _, _, problems) in found.items():
+        require(state == "CTLE_SEARCH", "%s law: calibration ended in %s" % (label, state))
+        require(not problems, "%s law: %s" % (label, "; ".join(problems)))
 
 
 # ------------------------------------------------------------------------------
@@ -565,6 +618,62 @@ async def tighter_of_two_codes(dut):
            spreads_100ps="/".join(str(value) for value in spreads))
     require(state == "LOCKED", "training ended in %s" % state)
     require(ctle & 7 == TIGHT_CODE, "picked code %d, not the tighter code" % (ctle & 7))
+
+
+OUTLIER_CODE = 2
+UNIFORM_CODE = 5
+BULK_PS = 300.0
+UNIFORM_PS = 320.0
+OUTLIER_PS = 120.0
+
+
+def bulk_and_uniform(code, rng, count):
+    """A 300 ps bulk for one code, a 320 ps uniform spread for another; the rest 460 ps wide."""
+    if code == OUTLIER_CODE:
+        return rng.uniform(-BULK_PS / 2, BULK_PS / 2, count)
+    if code == UNIFORM_CODE:
+        return rng.uniform(-UNIFORM_PS / 2, UNIFORM_PS / 2, count)
+    return rng.uniform(-230.0, 230.0, count)
+
+
+@cocotb.test()
+async def one_pattern_outlier(dut):
+    # PRBS7 holds each pattern once a period, so the crossing after the seven
+    # ones (bit 0 of every period) recurs about 8 times in a quarter's 516
+    # transitions. On the outlier code it lies 120 ps beyond the bulk, which
+    # the extent must still see.
+    source = WordSource(rj_ps=10.0, latency_words=2, spread=lambda code, rng, count: np.zeros(count))
+    displaced = {"count": 0}
+
+    def outlier(index):
+        if source.ctle_code == OUTLIER_CODE and index > 0 and index % 127 == 0:
+            displaced["count"] += 1
+            return BULK_PS / 2 + OUTLIER_PS
+        return None
+
+    driver = training.Driver(dut, source)
+
+    def search(driver):
+        if driver.state == "CTLE_SEARCH" and source.crossing_offset is None:
+            source.spread = bulk_and_uniform
+            source.crossing_offset = outlier
+
+    extents = []
+
+    def record(driver):
+        if driver.state == "CTLE_SEARCH" and driver.inner("histogram.done"):
+            extents.append(driver.inner("histogram.extent"))
+
+    driver.hooks += [search, record]
+    state = await reset_and_train(driver)
+    ctle = await driver.read(CTLE)
+    spreads = [(ctle >> (8 + 3 * code)) & 7 for code in range(8)]
+    report("one_pattern_outlier", state=state, trained_code=ctle & 7, displaced=displaced["count"],
+           spreads_100ps="/".join(str(value) for value in spreads),
+           extents_50ps="/".join(str(value) for value in extents))
+    require(displaced["count"] >= 24, "only %d crossings were displaced" % displaced["count"])
+    require(state == "LOCKED", "training ended in %s" % state)
+    require(ctle & 7 == UNIFORM_CODE, "picked code %d, not the uniform code" % (ctle & 7))
 
 
 # ------------------------------------------------------------------------------
