@@ -44,12 +44,13 @@ def measure_ctle(bench):
     return blocks.read_ctle_ac(bench.folder)
 
 
-def measure_limiter(bench, gain):
+def measure_limiter(bench):
     deck = bench.deck("limiter_tran.sp", "model bench: limiter delay behind the host channel",
                       blocks.limiter_tran_body(CHANNELS["host15"]), levels=["ctle"])
     ngspice.run(deck)
     wave = ngspice.read_wrdata(bench.folder / "limiter_tran.dat", ["ctle", "data", "v(data_p)"])
     delay = blocks.limiter_delay(wave["time"], wave["ctle"], wave["data"])
+    gain = blocks.limiter_gain(wave["time"], wave["ctle"], wave["data"])
     settled = wave["time"] > 10e-9
     swing = float(np.ptp(wave["v(data_p)"][settled]))
     return {"gain": round(gain, 4), "delay_ps": round(delay * 1e12, 3), "swing_v": round(swing, 4)}
@@ -97,9 +98,10 @@ def measure_pump(bench):
 
 def measure(bench, log):
     """Every block parameter of this corner, as a parameter tree."""
-    ctle, limiter_gain = measure_ctle(bench)
+    ctle, small_signal = measure_ctle(bench)
     log("ctle", ctle)
-    limiter = measure_limiter(bench, limiter_gain)
+    log("limiter_ac_gain", small_signal)
+    limiter = measure_limiter(bench)
     log("limiter", limiter)
     flop = measure_flop(bench)
     log("flop", flop)

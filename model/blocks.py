@@ -182,6 +182,31 @@ def limiter_delay(time, ctle, data, settle=10e-9):
     return float(np.mean(delays))
 
 
+def limiter_gain(time, ctle, data, settle=10e-9):
+    """Median ratio of output to input slope at the crossings of the limiter run.
+
+    The limiter runs open loop at a gain of hundreds, so at its operating
+    point any offset drives it to a rail and its AC gain there reads near
+    zero; the slopes at the crossings give the gain that the signal sees.
+    """
+    keep = np.asarray(time) >= settle
+    time, ctle, data = np.asarray(time)[keep], np.asarray(ctle)[keep], np.asarray(data)[keep]
+    inputs = crossings(time, ctle, 0.0, "both")
+    outputs = crossings(time, data, 0.0, "both")
+    if inputs.size < 4 or outputs.size < 4:
+        raise BlockError("limiter run shows %d input and %d output crossings, too few"
+                         % (inputs.size, outputs.size))
+    after = np.searchsorted(outputs, inputs)
+    valid = (after < outputs.size)
+    inputs, outputs = inputs[valid], outputs[after[valid]]
+    near = outputs - inputs < UI / 2
+    if np.count_nonzero(near) < 4:
+        raise BlockError("fewer than four limiter crossings follow their input within half a UI")
+    slope_in = np.interp(inputs[near], time, np.gradient(ctle, time))
+    slope_out = np.interp(outputs[near], time, np.gradient(data, time))
+    return float(np.median(np.abs(slope_out / slope_in)))
+
+
 # ------------------------------------------------------------------------------
 # Flop aperture
 # ------------------------------------------------------------------------------

@@ -152,3 +152,13 @@ def test_clock_entry_delay_known_answer():
     assert blocks.clock_entry_delay(time, clock, VDD) == pytest.approx(90e-12, abs=2e-12)
     with pytest.raises(blocks.BlockError, match="no settled"):
         blocks.clock_entry_delay(time, np.zeros_like(time), VDD)
+
+
+def test_limiter_gain_from_crossing_slopes():
+    time = np.arange(0.0, 40e-9, 1e-12)
+    ctle = 0.1 * np.sin(2 * np.pi * time / 1.6e-9)
+    data = np.clip(30 * np.sin(2 * np.pi * (time - 100e-12) / 1.6e-9), -0.6, 0.6)
+    assert blocks.limiter_gain(time, ctle, data) == pytest.approx(300.0, rel=0.01)
+    assert blocks.limiter_gain(time, ctle, data / 2) == pytest.approx(150.0, rel=0.01)
+    with pytest.raises(blocks.BlockError, match="too few"):
+        blocks.limiter_gain(time, ctle, np.ones_like(time))
