@@ -281,7 +281,7 @@ def fill_drift(bench, vctl):
         "vrst rst 0 {vdd}",
         "xcp up dn vctl rst icp vdd 0 dll_cp",
         ".ic v(vctl)=%.6f" % vctl,
-        ".tran 20p %.4g" % FILL,
+        ".tran 20p %.4g" % (FILL + 0.2e-9),
         ".meas tran vctl_fill find v(vctl) at=%.4g" % FILL,
     ])
     log = ngspice.run(bench.deck("fill.sp", "pump reset drift over the chain fill", body))
