@@ -20,7 +20,10 @@ from word_source import WordSource, prbs7  # noqa: E402
 
 PARAMS = pathlib.Path(os.environ.get("ORMATCH_PARAMS", ROOT / "tests" / "cases" / "model_nominal.json"))
 WORD_PS = 6400.0
+UI_PS = 800.0
 MAX_STEP_PS = 100.0
+SLIP_ERROR_PS = 5.0
+SLIP_DRIFT_PS = 0.5
 LOCK_BUDGET_WORDS = int(100e-6 / 6.4e-9)
 PATTERN = [int(bit) for bit in prbs7(127)]
 
@@ -128,6 +131,20 @@ class WideMap:
         return first - 1, 8 + index
 
 
+def pick_error_ps(driver, wide_map):
+    """Mean position (ps) of this word's picks from their bits' centres, the data's own offset and jitter taken out."""
+    source = driver.link
+    cursors = source._cursors(source._code_at(0))
+    start = cursors.reference_ps + source.params.limiter_delay_ps
+    boundary = driver.inner("loop.boundary")
+    errors = []
+    for m in range(1, 9):
+        word, sample = wide_map.sample(driver, 4 * m + boundary + 2)
+        time = source.sample_times[word][sample]
+        errors.append((time - source._shift(time) - start) % UI_PS - UI_PS / 2)
+    return float(np.mean(errors))
+
+
 def centring(driver):
     """Distance (steps) of the phase from the range centre when LOCKED was entered."""
     return driver.locked_phase_error
@@ -158,8 +175,19 @@ async def reset_and_train(driver, ctrl=None, max_words=16000):
 async def training_to_locked(dut):
     driver = training.Driver(dut, link())
     watch_centre(driver)
+    search = {"extents": [], "ramp_words": 0}
+
+    def record(driver):
+        if driver.state == "CTLE_SEARCH":
+            if driver.inner("histogram.done"):
+                search["extents"].append(driver.inner("histogram.extent"))
+            search["ramp_words"] += driver.inner("loop.ramp_active")
+
+    driver.hooks.append(record)
     state = await reset_and_train(driver)
     training.print_trace(driver.trace)
+    print("  search extents (50 ps): %s, ramp words %d" % (
+        "/".join(str(value) for value in search["extents"]), search["ramp_words"]))
     require(state == "LOCKED", "training ended in %s" % state)
     await driver.wait_words(1500)
     errors = await driver.read(PRBS_ERRORS)
@@ -446,6 +474,26 @@ def wrap_step(boundary, moving_up):
     return 4 - boundary if moving_up else boundary + 1
 
 
+def slip_figures(words):
+    """Mean pick error (ps) before and in the first slip, and the bits it gained.
+
+    words holds (ramp active, mean pick error, bit count) of every word. The
+    error is taken over the 64 words before the ramp and over the ramp and
+    one loop latency after it; the bits over the ramp and 16 words after.
+    """
+    active = [i for i, item in enumerate(words) if item[0]]
+    require(active and active[0] >= 64, "no slip with 64 words before it")
+    first = active[0]
+    last = first
+    while last + 1 < len(words) and words[last + 1][0]:
+        last += 1
+    before = float(np.mean([item[1] for item in words[first - 64:first]]))
+    during = float(np.mean([item[1] for item in words[first:last + 1 + training.loop_latency_words()]]))
+    gained = sum(item[2] - 8 for item in words[first:last + 17])
+    odd_words = sum(item[2] != 8 for item in words[first:last + 17])
+    return before, during, gained, odd_words
+
+
 async def slip_case(dut, name, end, drift, run_length, alternate, early=False):
     bits = RunInserter(run_length, alternate)
     source = link(bits=bits)
@@ -508,7 +556,15 @@ async def slip_case(dut, name, end, drift, run_length, alternate, early=False):
             armed["covered"] = all(start <= index < stop for index in indices)
             armed["picks"] = (min(indices), max(indices))
 
-    driver.hooks.append(arm)
+    # pick error and bits of every word, ramp flag as seen by the finder
+    words = []
+
+    def follow(driver):
+        if wide_map.lag is not None:
+            words.append((driver.inner("loop.ramp_active"), pick_error_ps(driver, wide_map),
+                          driver.inner("finder.bit_count")))
+
+    driver.hooks += [arm, follow]
     slips = (await driver.read(PHASE)) >> 16
     for _ in range(40):
         await driver.wait_words(100)
@@ -517,12 +573,18 @@ async def slip_case(dut, name, end, drift, run_length, alternate, early=False):
     slips_after = (await driver.read(PHASE)) >> 16
     wrong, compared = compare_bits(driver, skip)
     largest = check_updates(driver)
+
+    before, during, gained, odd_words = slip_figures(words)
     report(name, end=armed["end"], run_bits="%s-%s" % armed["run_bits"],
            wrap_picks="%s-%s" % armed.get("picks", (None, None)),
            slips=slips_after - slips, wrap_in_run=armed["covered"], wrong_bits=wrong,
            compared_bits=compared, state=driver.state, largest_update_ps="%.1f" % largest,
-           overflow=(driver.inner("elastic.overflow")))
+           overflow=(driver.inner("elastic.overflow")), error_before_ps="%.1f" % before,
+           error_in_slip_ps="%.1f" % during, error_shift_ps="%.1f" % (during - before),
+           bits_gained=gained, odd_words=odd_words)
     require(slips_after - slips >= 1, "no slip happened")
+    require(abs(gained) == 1 and odd_words == 1,
+            "the slip changed the bit count by %d in %d words" % (gained, odd_words))
     require(armed["end"] == end, "the first slip was at the %s end" % armed["end"])
     require(driver.state == "LOCKED", "left LOCKED in the slip")
     require(armed["covered"], "the boundary wrapped outside the forced run")
@@ -539,6 +601,68 @@ async def slip_low_end_7_bit_runs(dut):
 @cocotb.test()
 async def slip_high_end_48_equal_bits(dut):
     await slip_case(dut, "slip_high_end_48_equal_bits", "high", drift=-4.0, run_length=48, alternate=False)
+
+
+async def exact_table_slip(dut, drift):
+    """Figures of the first slip on the word source at a drift (ps a word)."""
+    source = WordSource(rj_ps=10.0, latency_words=2, code_periods=3)
+    driver = training.Driver(dut, source)
+    state = await reset_and_train(driver, ctrl=override(5))
+    require(state == "LOCKED", "training ended in %s" % state)
+    await driver.wait_words(100)
+    wide_map = WideMap()
+    words = []
+
+    def follow(driver):
+        if wide_map.lag is None and not wide_map.locate(driver):
+            return
+        boundary = driver.inner("loop.boundary")
+        errors = []
+        for m in range(1, 9):
+            early, late, _ = source.margins(*wide_map.sample(driver, 4 * m + boundary + 2))
+            errors.append((early - late) / 2)
+        words.append((driver.inner("loop.ramp_active"), float(np.mean(errors)), driver.inner("finder.bit_count")))
+
+    driver.hooks.append(follow)
+    skip = len(driver.rx_bits)
+    slips = (await driver.read(PHASE)) >> 16
+    source.drift_ps_per_word = drift
+    for _ in range(80):
+        await driver.wait_words(50)
+        ends = [i for i in range(1, len(words)) if words[i - 1][0] and not words[i][0]]
+        if ends and len(words) > ends[0] + 64:
+            break
+    slips_after = (await driver.read(PHASE)) >> 16
+    before, during, gained, odd_words = slip_figures(words)
+    wrong, compared = compare_bits(driver, skip)
+    return {"drift_ps": drift, "slips": slips_after - slips, "error_before_ps": before,
+            "error_in_slip_ps": during, "error_shift_ps": during - before, "bits_gained": gained,
+            "odd_words": odd_words, "wrong_bits": wrong, "compared_bits": compared, "state": driver.state}
+
+
+@cocotb.test()
+async def slip_exact_table(dut):
+    # On the direct word source every step is 8 codes of 25 ps and the code
+    # reaches the samples three clock periods after its edge, as in the link,
+    # so the table holds no gain error and only the slip's own handling can
+    # move the mean pick error. The drift that brings the slip on is slow,
+    # because the loop's lag behind a drift grows in the slip, where the
+    # sweep of the pick over the bit makes the detector linear. Both
+    # directions are run, one losing a bit and one gaining one.
+    runs = [await exact_table_slip(dut, drift) for drift in (SLIP_DRIFT_PS, -SLIP_DRIFT_PS)]
+    for figures in runs:
+        report("slip_exact_table", **{key: ("%.1f" % value if isinstance(value, float) else value)
+                                      for key, value in figures.items()})
+    for figures in runs:
+        drift = figures["drift_ps"]
+        require(figures["slips"] >= 1, "no slip happened at %.1f ps a word" % drift)
+        require(figures["state"] == "LOCKED", "left LOCKED in the slip at %.1f ps a word" % drift)
+        require(abs(figures["bits_gained"]) == 1 and figures["odd_words"] == 1,
+                "the slip changed the bit count by %d in %d words" % (figures["bits_gained"], figures["odd_words"]))
+        require(figures["wrong_bits"] == 0, "%d bits lost, repeated or wrong" % figures["wrong_bits"])
+    for figures in runs:
+        require(abs(figures["error_shift_ps"]) <= SLIP_ERROR_PS, "the mean pick error moved %.1f ps in the slip at "
+                "%.1f ps a word" % (figures["error_shift_ps"], figures["drift_ps"]))
 
 
 # ------------------------------------------------------------------------------
@@ -734,6 +858,80 @@ async def dll_lock_drop_in_slip(dut):
     require(kept == "LOCKED", "a dll_lock drop in a slip left LOCKED")
     require(largest <= MAX_STEP_PS, "a phase_code update moved %.1f ps" % largest)
     require(left == "DLL_WAIT", "20 words of dll_lock loss outside a slip kept LOCKED")
+
+
+# ------------------------------------------------------------------------------
+# Loop error under sinusoidal jitter
+# ------------------------------------------------------------------------------
+
+JITTER_UI_PP = 0.5
+JITTER_HZ = 1e6
+JITTER_PERIODS = 6
+TABLE_GAINS = (1.0, 0.8, 1.2)
+JITTER_CODES = (4, 3)
+LOOP_ERROR_PS = 100.0
+
+
+async def jitter_run(dut, code, gain):
+    """Peak and rms loop error (ps) under 0.5 UIpp at 1 MHz at a CTLE code, the DAC law scaled by gain once LOCKED.
+
+    The error is the pick's distance from its bit's centre moving with the
+    data, against its mean with random jitter only. Scaling the law about
+    the code in use makes every table step move the clock gain samples.
+    """
+    source = link()
+    driver = training.Driver(dut, source)
+    state = await reset_and_train(driver, ctrl=override(code))
+    require(state == "LOCKED", "training ended in %s" % state)
+    centre = source.dac[int(dut.phase_code.value)]
+    source.dac = [centre + gain * (delay - centre) for delay in source.dac]
+    wide_map = WideMap()
+    errors = []
+
+    def follow(driver):
+        if wide_map.lag is not None or wide_map.locate(driver):
+            errors.append(pick_error_ps(driver, wide_map))
+
+    await driver.wait_words(200)
+    driver.hooks.append(follow)
+    await driver.wait_words(300)
+    settled = float(np.mean(errors))
+
+    slips = (await driver.read(PHASE)) >> 16
+    await driver.write(CTRL, override(code) | 0x80)
+    source.set_jitter(JITTER_UI_PP, JITTER_HZ)
+    period_words = 1.0 / JITTER_HZ / (WORD_PS * 1e-12)
+    await driver.wait_words(period_words)
+    del errors[:]
+    await driver.wait_words(JITTER_PERIODS * period_words)
+    moving = np.array(errors) - settled
+    prbs_errors = await driver.read(PRBS_ERRORS)
+    bits = await driver.read(PRBS_BITS)
+    slips_after = (await driver.read(PHASE)) >> 16
+    require(len(moving) >= 2 * period_words, "only %d words measured" % len(moving))
+    return {"ctle_code": code, "table_gain": gain, "settled_error_ps": "%.1f" % settled,
+            "loop_error_peak_ps": "%.1f" % float(np.max(np.abs(moving))),
+            "loop_error_rms_ps": "%.1f" % float(np.sqrt(np.mean(moving ** 2))), "words": len(moving),
+            "prbs_errors": prbs_errors, "prbs_bits": bits, "slips": slips_after - slips,
+            "state": driver.state}
+
+
+@cocotb.test()
+async def jitter_tracking(dut):
+    # the trained code first, then the code the front end was designed flat at
+    runs = [await jitter_run(dut, code, gain) for code in JITTER_CODES for gain in TABLE_GAINS]
+    for figures in runs:
+        print("  jitter ctle %d table_gain %.1f: %s" % (figures["ctle_code"], figures["table_gain"], " ".join(
+            "%s = %s" % (key, value) for key, value in figures.items() if key not in ("ctle_code", "table_gain"))))
+    report("jitter_tracking", loop_error_peak_ps=runs[0]["loop_error_peak_ps"],
+           loop_error_peak_worst_ps=max((figures["loop_error_peak_ps"] for figures in runs), key=float),
+           prbs_errors=sum(figures["prbs_errors"] for figures in runs),
+           slips=sum(figures["slips"] for figures in runs))
+    for figures in runs:
+        require(figures["state"] == "LOCKED", "left LOCKED under jitter at ctle %d, table gain %.1f"
+                % (figures["ctle_code"], figures["table_gain"]))
+    require(float(runs[0]["loop_error_peak_ps"]) <= LOOP_ERROR_PS,
+            "loop error %s ps on the calibrated table" % runs[0]["loop_error_peak_ps"])
 
 
 # ------------------------------------------------------------------------------
