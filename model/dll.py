@@ -2,7 +2,7 @@
 # dll.py                    DLL of the clock chain, period by period
 # ==============================================================================
 
-import math
+import bisect
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
@@ -54,8 +54,15 @@ class PumpLaw:
         self.down = list(down_ua)
 
     def __call__(self, vctl):
-        return (float(np.interp(vctl, self.vctl, self.up)),
-                float(np.interp(vctl, self.vctl, self.down)))
+        points = self.vctl
+        if vctl <= points[0]:
+            return self.up[0], self.down[0]
+        if vctl >= points[-1]:
+            return self.up[-1], self.down[-1]
+        index = bisect.bisect_right(points, vctl) - 1
+        fraction = (vctl - points[index]) / (points[index + 1] - points[index])
+        return (self.up[index] + fraction * (self.up[index + 1] - self.up[index]),
+                self.down[index] + fraction * (self.down[index + 1] - self.down[index]))
 
 
 class Dll:
@@ -71,7 +78,7 @@ class Dll:
         self.pump = PumpLaw(params.dll_pump_vctl_v, params.dll_pump_up_ua, params.dll_pump_dn_ua)
         self.filter_pf = params.dll_filter_pf
         self.start_v = params.dll_start_v
-        self.reset_rate = params.dll_reset_ps_per_period
+        self.reset_step_v = params.dll_reset_ua * PERIOD_PS * 1e-6 / params.dll_filter_pf
         self.acquire = params.dll_lock_acquire_ps
         self.release = params.dll_lock_release_ps
         self.vctl = self.chain.lock_v if locked else self.start_v
@@ -86,10 +93,8 @@ class Dll:
         if reset:
             self.lock = 0
             self.error_ps = 0.0
-            gap = self.start_v - self.vctl
-            if gap:
-                limit = self.reset_rate / max(abs(self.chain.gain(self.vctl)), 1e-9)
-                self.vctl += math.copysign(min(abs(gap), limit), gap)
+            # the reset sink only pulls vctl down, towards the start point
+            self.vctl = max(self.start_v, self.vctl - self.reset_step_v)
             return
         error = self.chain(self.vctl) - 2 * PERIOD_PS + c0_before_ps - c0_now_ps
         error = min(max(error, -PERIOD_PS), PERIOD_PS)

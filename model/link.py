@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import bisect
+import importlib
 import math
 
 import numpy as np
@@ -78,6 +79,18 @@ class Bits:
         return np.array([2 * self(index) - 1 for index in range(first, first + count)], dtype=float)
 
 
+def resolve(spread):
+    """A spread callable, or one named "module:function" so that it can pass through JSON."""
+    if spread is None or callable(spread):
+        return spread
+    if isinstance(spread, str) and spread.count(":") == 1:
+        module, name = spread.split(":")
+        function = getattr(importlib.import_module(module), name, None)
+        if callable(function):
+            return function
+    raise LinkError("spread %r is neither callable nor a module:function name" % (spread,))
+
+
 # ------------------------------------------------------------------------------
 # Link
 # ------------------------------------------------------------------------------
@@ -87,7 +100,8 @@ class Link:
 
     def __init__(self, params, channel="host15", bits=None, seed=1, rj_ps=10.0, sj_ui_pp=0.0,
                  sj_hz=1e6, sj_phase=0.0, offset_ps=0.0, drift_ps_per_word=0.0,
-                 dac_reversed=False, spread=None, dll_locked=False, grid_ps=4.0):
+                 dac_reversed=False, spread=None, dll_locked=False, grid_ps=4.0,
+                 clock_origin_ps=None):
         if rj_ps < 0 or sj_ui_pp < 0:
             raise LinkError("jitter must not be negative")
         self.params = params
@@ -97,11 +111,12 @@ class Link:
         self.rj_ps = float(rj_ps)
         self.offset_ps = float(offset_ps)
         self.drift = float(drift_ps_per_word) / WORD_PS
-        self.spread = spread
+        self.spread = resolve(spread)
         self.grid_ps = grid_ps
         self.set_jitter(sj_ui_pp, sj_hz, sj_phase)
 
         self.dac = dac.law(params, dac_reversed)
+        self.offsets = sampler.offsets(params.steps_ps).tolist()
         self.decision = {flop.RISE: flop.decision_ps(params, flop.RISE),
                          flop.FALL: flop.decision_ps(params, flop.FALL)}
         self.cursors = {}
@@ -113,8 +128,15 @@ class Link:
         self.dll_rst = 0
         self.dll = Dll(params, locked=dll_locked)
         self.settle = math.exp(-PERIOD_PS / params.dac_settle_ps) if params.dac_settle_ps > 0 else 0.0
-        self.origin_ps = (self._cursors(CTLE_START).reference_ps + params.limiter_delay_ps
-                          - self.dac[PARK_CODE])
+        # Sample 0 of c0 edge m lies at m T + c0 + origin in data time at the
+        # limiter output. With clock_origin_ps (the clock source edge ahead of
+        # the variable delay, in the pulse's own time frame) the origin adds
+        # the first stage increment; otherwise code 32 samples on a boundary.
+        if clock_origin_ps is None:
+            self.origin_ps = (self._cursors(CTLE_START).reference_ps + params.limiter_delay_ps
+                              - self.dac[PARK_CODE])
+        else:
+            self.origin_ps = float(clock_origin_ps) + params.first_increment_ps
 
         # State of each c0 edge, from edge -RETIME_PERIODS on
         scale = self.dll.delay_ps() / (2 * PERIOD_PS)
@@ -219,8 +241,8 @@ class Link:
         slot = index  # list slot of edge index - RETIME_PERIODS
         c0 = self.c0_ps[slot]
         start = (index - RETIME_PERIODS) * PERIOD_PS + c0 + self.origin_ps
-        offsets = sampler.offsets(self.params.steps_ps, self.scale[slot])
-        return (start + offsets).tolist()
+        scale = self.scale[slot]
+        return [start + offset * scale for offset in self.offsets]
 
     def _edge_time(self, index):
         return index * PERIOD_PS + self.origin_ps + self.dac[self.phase_code]
@@ -377,6 +399,15 @@ class Link:
             late = flop.late_margin_ps(self.params, clock, time, polarity)
             plain_late = time - clock
         return early, late, min(abs(plain_early), abs(plain_late))
+
+    def crossing_deviations_ps(self):
+        """Every crossing made so far less its boundary's lone-edge time, random jitter left out."""
+        deviations = []
+        for det, boundary in zip(self.cross_det, self.cross_boundary):
+            cursors = self._cursors(self._code_at(boundary))
+            nominal = boundary * UI_PS + cursors.reference_ps + self.params.limiter_delay_ps
+            deviations.append(det - nominal)
+        return deviations
 
     def bit_at(self, word, sample):
         """Index of the bit sent that a delivered sample lies in."""
