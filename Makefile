@@ -56,29 +56,31 @@ configs:
 signoff: configs all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
+# CPU seconds that every bench printed in the last signoff runs, and their sum
+CPU_TABLE = echo "== CPU seconds by bench run"; \
+	logs=$$(for config in $(CONFIGS); do \
+	    find build/signoff/$$(basename $$config .toml) \( -name command.log -o -name run.log \) \
+	    2>/dev/null; done | sort); \
+	[ -n "$$logs" ] || { echo "make: no bench log under build/signoff"; exit 1; }; \
+	for log in $$logs; do \
+	    run=$${log\#build/signoff/}; run=$${run%/*.log}; \
+	    value=$$(sed -n 's/^cpu_s = \([0-9.eE+-]*\)$$/\1/p' $$log | tail -1); \
+	    printf '%-48s %s\n' "$$run" "$${value:-not printed}"; \
+	done; \
+	for log in $$logs; do sed -n 's/^cpu_s = \([0-9.eE+-]*\)$$/\1/p' $$log | tail -1; done \
+	    | awk '{ sum += $$1 } END { printf "%-48s %.0f\n", "total", sum }'
+
 # The CPU table is printed even when a configuration fails, and the failure
 # still ends the check.
 check: configs test
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; \
-	$(MAKE) --no-print-directory cpu || status=1; \
+	( $(CPU_TABLE) ) || status=1; \
 	exit $$status
 
-# CPU seconds that every bench printed in the last signoff runs
 cpu: configs
-	@echo "== CPU seconds by bench run"
-	@logs=$$(for config in $(CONFIGS); do \
-	    find build/signoff/$$(basename $$config .toml) \( -name command.log -o -name run.log \) \
-	    2>/dev/null; done | sort); \
-	[ -n "$$logs" ] || { echo "make: no bench log under build/signoff"; exit 1; }; \
-	for log in $$logs; do \
-	    run=$${log#build/signoff/}; run=$${run%/*.log}; \
-	    value=$$(sed -n 's/^cpu_s = \([0-9.eE+-]*\)$$/\1/p' $$log | tail -1); \
-	    printf '%-48s %s\n' "$$run" "$${value:-not printed}"; \
-	done; \
-	for log in $$logs; do sed -n 's/^cpu_s = \([0-9.eE+-]*\)$$/\1/p' $$log | tail -1; done \
-	    | awk '{ sum += $$1 } END { printf "%-48s %.0f\n", "total", sum }'
+	@$(CPU_TABLE)
 
 clean:
 	rm -rf build
