@@ -34,6 +34,7 @@ def main():
     print("fill_drift_mv = %.3f" % found["fill_drift_mv"])
     print("settled_after_ns = %.3f" % ((found["settled_at"] - decks.FILL) * 1e9))
     print("c16_error_ps = %.2f" % found["c16_error_ps"])
+    print("c16_wander_ps = %.2f" % found["c16_wander_ps"])
     print("vctl_final = %.4f" % found["vctl_final"])
     print("vctl_drift_mv = %.2f" % ((found["vctl_final"] - vctl) * 1e3))
     print("vbn_ripple_mv = %.2f" % found["vbn_ripple_mv"])

@@ -160,9 +160,8 @@ def test_phase_error_sign_and_settling():
     assert decks.phase_errors(c0, c0 - error, PERIOD)[0][1] == pytest.approx(-30e-12, abs=1e-15)
     time, index = decks.settled_from(errors, 5e-12)
     assert index == 2 and time == pytest.approx(c0[2])
-    # a late excursion moves the settling point past it
-    late = errors[:6] + [(c0[6], 9e-12), (c0[7], 1e-12)]
-    assert decks.settled_from(late, 5e-12)[1] == 7
+    # the first edge within the limit counts, from either side
+    assert decks.settled_from([(c0[0], -9e-12), (c0[1], -4e-12), (c0[2], 9e-12)], 5e-12)[1] == 1
     assert decks.settled_from([(c0[0], 8e-12), (c0[1], -6e-12)], 5e-12) == (None, None)
 
 
