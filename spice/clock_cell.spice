@@ -28,10 +28,10 @@ xn y a vss vss sg13_lv_nmos w=3.6u l=0.13u ng=1 m=1
 
 * first stage of rt_buf and the gate of its second stage
 .subckt rt_buf_dummy a vdd vss
-xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xgp vdd y vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1
-xgn vss y vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xgn vss y vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 .ends rt_buf_dummy
 
 * ------------------------------------------------------------------------------
