@@ -204,22 +204,8 @@ def mismatch_header(corner, seed):
 
 def local_bench(corner, name, cells, seed=None):
     """A bench folder under build/chain with the corner's models and the given cells."""
-    folder = ROOT / "build" / "chain" / name
-    folder.mkdir(parents=True, exist_ok=True)
-    texts = []
-    for cell in cells:
-        path = ROOT / "build" / "xschem" / ("%s.spice" % cell)
-        if not path.is_file():
-            raise ngspice.SimulationError("%s is missing; run make netlists" % path)
-        texts.append(path.read_text())
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join(texts))
-    header = folder / "header.spice"
-    header.write_text(mismatch_header(corner, seed) if seed else ngspice.local_header(corner))
-    environ = dict(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder),
-                   SIGNOFF_CORNER=corner, SIGNOFF_VDD=str(CORNERS[corner]["vdd"]),
-                   SIGNOFF_TEMP=str(CORNERS[corner]["temp"]))
-    return ngspice.Bench(environ)
+    header = mismatch_header(corner, seed) if seed else None
+    return ngspice.local_bench(corner, ROOT / "build" / "chain" / name, cells, header)
 
 
 def mismatch(corner, seeds):

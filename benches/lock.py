@@ -3,6 +3,7 @@
 # lock.py                   dll_lock windows, harmonics and a slip
 # ==============================================================================
 
+import argparse
 import pathlib
 import sys
 
@@ -10,9 +11,19 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from ormatch import lock, ngspice, waves  # noqa: E402
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CELLS = ("dll_lock", "delay_cell", "dll_bias", "bias_gen", "tspc_flop")
+
 
 def main():
-    bench = ngspice.Bench()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", choices=sorted(ngspice.CORNERS),
+                        help="run outside signoff at this corner, in build/lock/CORNER")
+    options = parser.parse_args()
+    if options.corner:
+        bench = ngspice.local_bench(options.corner, ROOT / "build" / "lock" / options.corner, CELLS)
+    else:
+        bench = ngspice.Bench()
     counter = [0]
     for sign, label in ((-1, "early"), (1, "late")):
         edge, miss, gaps = lock.acquire_window(bench, sign, counter)

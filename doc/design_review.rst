@@ -14,6 +14,14 @@ the PFD reset port and the DLL control direction) was given to one fresh
 reviewer with the specification and the plan, and its findings A1 to A3 were
 folded into the change before the blocks were designed.
 
+The first-cut lane was then reviewed at a design review (findings L1 to L21),
+a second review of the plan gave five cases (C1 to C5), and a fresh reviewer
+worked cases through the amended plan (P1 to P5). After the corners, the logic
+and the model were built, the amendments they made to the plan (loop latency
+and gain, rate limiter, lock detector windows, code search, delay cell,
+retiming buffer, front end) were given with the specification and the plan to
+one fresh reviewer, whose findings are B1 to B7. No requirement was eased.
+
 2 Findings
 ==========
 
@@ -38,16 +46,19 @@ not built yet is named as not built, and the finding stays open until it is.
      - A transition first seen at j counts (j - b - 1/2); the pick is always
        b + 2.
      - Lane bit recovery uses this rule (``ormatch/lane_measure.py``, tested
-       in ``tests/test_lane_measure.py``). The logic bench phase sweep and the
-       model's early and late margins are not built yet.
+       in ``tests/test_lane_measure.py``), and so does the RTL. The logic bench
+       case settled_pick_sweep puts the settled pick 13.4 ps from the eye
+       centre with ISI and 2.0 ps with random jitter only, and the model bench
+       prints its early and late margins apart.
    * - R2
      - Bits cut at fixed groups of four lose a bit when a crossing moves 100 to
        200 ps early.
      - serious
      - Each bit is searched from b - 2 to b + 2 over a widened word that keeps
        the last eight samples of the previous word.
-     - The lane recovery widens two words before it picks. The logic bench
-       case with crossings moved by -300 to +300 ps is not built yet.
+     - The lane recovery and the RTL widen two words before they pick. The
+       logic bench case crossings_moved moves 264 crossings by -300 to
+       +300 ps with no error and no slip.
    * - R3
      - A current-starved delay under a linear DAC spreads its steps 5 to 30 ps,
        and the loop gain reaches 0.30 against a bound of 0.209.
@@ -55,16 +66,18 @@ not built yet is named as not built, and the finding stays open until it is.
      - DAC_CAL measures the codes of every sample step; the loop works in
        sample steps; d counts the chain (6 words, bound 0.241).
      - The phase bench prints every code's delay, the largest and smallest
-       step and the direction at each corner. The stability script and the
-       model's jitter run at the steepest and flattest codes are not built
-       yet.
+       step and the direction at each corner. The stability script
+       (``make stability``) gives the bound, the bang-bang gain and the
+       hunting at the steepest and flattest codes, and the model's jitter run
+       parks the loop at both. The loop latency is now 5 words (bound 0.285)
+       and K = 3/32.
    * - R4
      - A 1 UI range slips back and forth under 0.5 UIpp of jitter.
      - serious
      - The range is at least 1.6 UI, the code is centred before LOCKED, and
        the model counts a lost or repeated bit as an error.
-     - The phase bench's range_ui at every corner. The model's jitter run from
-       eight start phases is not built yet.
+     - The phase bench's range_ui at every corner. The model bench's jitter
+       run from eight start phases counts slips and lost or repeated bits.
    * - R5
      - A slip or a DLL reset jumps the clock path and shortens one clk_word
        cycle to 5.6 ns.
@@ -72,8 +85,9 @@ not built yet is named as not built, and the finding stays open until it is.
      - A slip is a ramp of at most 100 ps a period with the loop frozen;
        dll_rst moves the chain at most 50 ps a period; the flow is closed at
        6.0 ns.
-     - The sampler deck at ss and ff that steps phase_code through a slip is
-       not built yet.
+     - The logic bench checks every phase_code update (at most 2 codes,
+       67.1 ps seen). The sampler deck at ss and ff that steps phase_code
+       through a slip is not built yet (pending slip_deck).
    * - R6
      - The word-boundary step takes the whole span error, with 33 to 39 ps
        sigma at 4 % cell sigma.
@@ -90,8 +104,9 @@ not built yet is named as not built, and the finding stays open until it is.
      - serious
      - The start point is defined by iref (1.2 T to 1.8 T, row dll_start);
        the lock detector also needs c4 half a period after c0.
-     - The dll bench prints start_periods at every corner. The recorded
-       reset-to-lock make target is not built yet.
+     - The dll bench prints start_periods at every corner. ``make dll-lock``
+       is written but not run (about 1e5 CPU s a corner, pending
+       dll_lock_transient).
    * - R8
      - DLL lock transients in every bench blow the CPU budget.
      - serious
@@ -104,43 +119,46 @@ not built yet is named as not built, and the finding stays open until it is.
      - serious
      - A histogram needs 1000 transitions, spread is a fraction of the count,
        no qualifying code raises EYE_FAIL, and loss of transitions restarts.
-     - Logic bench cases for an idle line, run-end edges only and data removed
-       while locked are not built yet.
+     - Logic bench cases dead_input_cal_fail, idle_line_never_locks,
+       data_removed_restarts and closed_eye_eye_fail.
    * - R10
      - The search histogram cannot tell codes apart when every spread is under
        one step.
      - minor
      - Each histogram is taken at four quarter-step phase offsets.
-     - The model case with two codes 50 ps apart is not built yet.
+     - Logic bench case tighter_of_two_codes. The model case with two codes
+       50 ps apart is a listed miss (pending model_code_search_cases).
    * - R11
      - The APB on a recovered clock cannot serve an SoC master, and word races
        its capture edge.
      - minor
      - The APB runs on pclk with synchronisers; the flow constrains the inputs
        from the retimer's clock-to-q.
-     - The flow's hold slack and the logic bench case with an unrelated pclk
-       are not built yet.
+     - Logic bench case apb_unrelated_pclk. The flow's hold slack is not
+       built yet.
    * - R12
      - The sign of the DAC is not tied down.
      - minor
      - DAC_CAL records the direction.
-     - The phase bench prints the direction. The logic bench case with the
-       direction reversed is not built yet.
+     - The phase bench prints the direction. Logic bench cases
+       dac_reversed_locks and dac_cal_both_directions.
    * - R13
      - Power-up needs clocks that only a released DLL gives.
      - minor
      - rst_n asserts dll_rst at once; the start point is reached without a
        clock.
-     - dll_cp's reset path needs no clock. The reset test and the recorded
-       start-up run from vctl at the slow rail are not built yet.
+     - dll_cp's reset path needs no clock. The reset test checks dll_rst
+       during reset without a clock (dll_rst_async = 1). The start-up run from
+       vctl at the slow rail is not run (pending startup_slow_rail).
    * - R14
      - 60 ps of setup plus hold does not fit a 20 ps side, and a 200 ps lock
        window leaves the boundary gap 100 ps off.
      - minor
      - Setup plus hold at most 50 ps; dll_lock within 50 ps.
-     - The dll bench prints the flop's clock-to-q; the steps bench runs at its
-       DLL lock point. The flop aperture among the model's parameters is not
-       built yet.
+     - The flop bench prints setup, hold and clock to q of each polarity
+       (aperture 38.7 / 35.9 / 26.1 ps at ss / tt / ff), and the model bench
+       measures the aperture for the model. The lock bench gives the acquire
+       window (pending dll_lock_window at ff).
    * - A1
      - With only a lower bound on the delay at vctl = vdd, the slow end reaches
        5.8 T at ff; a rate-limited reset then leaves the chain at 2.17 T after
@@ -149,8 +167,10 @@ not built yet is named as not built, and the finding stays open until it is.
      - The subtraction in dll_bias is capped at a fixed fraction of the start
        current (the delay at vctl = vdd is at most 2.5 D0), and dll_cp gets
        its own 20 uA from bias_gen.
-     - The dll bench prints the chain delay at vctl = vdd at every corner. The
-       recorded start-up run from vctl = vdd at ff is not built yet.
+     - The dll bench prints the slow end at every corner, and
+       ``make dll-startup`` runs 14 periods from the start point at ss and ff.
+       The start-up run from vctl = vdd at ff is not run (pending
+       startup_slow_rail).
    * - A2
      - The slow end at vctl = vdd leaves the up source of dll_cp in triode at
        the lock point (ss, -40 C), with an 80 ps static offset.
@@ -158,8 +178,9 @@ not built yet is named as not built, and the finding stays open until it is.
      - At least 2.2 T at vctl = vdd - 0.3 V at ss; the locked vctl lies
        between 0.3 V and vdd - 0.3 V at every corner; up and dn match within
        10 % over that band.
-     - The dll bench prints lock_vctl and its margins to that band at every
-       corner. A charge-pump bench of the static offset is not built yet.
+     - The dll bench prints lock_vctl at every corner (0.580 to 0.626 V). A
+       charge-pump bench of the static offset is not built yet (pending
+       pump_offset_bench).
    * - A3
      - One small diode sets every bias, about 6 % sigma on the DLL current, so
        a 1 sigma part misses the start window and a 2.3 sigma part locks at
@@ -167,5 +188,343 @@ not built yet is named as not built, and the finding stays open until it is.
      - serious
      - Large long-L devices in the reference path and a separate replica for
        vbn; 3 sigma of mismatch inside the start window.
-     - The start-point mismatch run over 50 seeds at ss and ff
-       (``make dll-mismatch``) is a recorded make target.
+     - ``make dll-mismatch`` is a make target. Four seeds at ss gave 1.706 to
+       1.721 T (0.38 % sigma); the 50-seed runs are not run (pending
+       dll_mismatch).
+
+3 Review of the first-cut lane
+==============================
+
+The table below lists the findings of the review of the first-cut lane with the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The first-cut delay cell's delay is not set by its current: about
+       205 of 226 ps of a half cell is fixed at ss, so the start point
+       spreads from 1.265 T at ff to 2.26 T at ss.
+     - serious
+     - An nmos-ramp cell with an unstarved precharge and a NAND latch, and
+       a replica bias in strong inversion whose start current is flat over
+       corners (dll_start, attempt 3).
+     - dll bench: start point 1.404 / 1.690 / 1.239 T, slow end 2.956 /
+       2.743 / 3.003 T, fixed and current-set parts printed (fixed part 57
+       % at ss, above the quarter aimed at).
+   * - L2
+     - rt_buf is 270 ps at ss, 100 fF of clk_rt wire adds 77 ps, and the
+       retimer hold of stages 1 and 9 falls to about -47 ps.
+     - serious
+     - A four-stage rt_buf sized for the rising edge, with its own clk_rt
+       wire estimate (Metal4 spine, 51 fF and 32 ohm).
+     - flop bench: least retimer setup and hold slack 212.7 / 141.1, 210.2
+       / 127.0 and 217.1 / 95.4 ps at ss, tt and ff. The steps bench prints
+       the retimer slack in the whole sampler.
+   * - L3
+     - The TSPC aperture at ss is 60 to 85 ps against 50 ps and lopsided
+       between data polarities.
+     - serious
+     - tspc_flop resized for balanced polarities.
+     - flop bench: aperture 38.7 / 35.9 / 26.1 ps and clock to q at most
+       139.3 / 103.7 / 82.2 ps at ss / tt / ff.
+   * - L4
+     - The steps bench measures a chain still 200 to 300 ps off lock at ff,
+       and vbn and vbp carry 13.7 mV of ripple.
+     - serious
+     - Fill drift compensated, eight settling periods, measurement from the
+       first period with |c16 - c0| within 5 ps; cap_cmim on vbn and vbp.
+     - steps bench: c16_error_ps, vbn and vbp ripple (5.7 / 4.6 mV at tt)
+       and the gap per direction; the ff gap is 192.5 ps. At ss the loop
+       never comes within 5 ps (pending step rows).
+   * - L5
+     - Clock cells 4, 9 and 16 carry loads their neighbours lack, and the
+       dummies carry no Miller charge.
+     - moderate
+     - Dummies as inverters that swing, rt_buf, PFD and lock input copies
+       mirrored on every tap, equal PFD input loads.
+     - dll bench cell match -0.13 / 0.93 / -0.49 %; steps bench steps 194.2
+       to 205.3 ps at tt and ff.
+   * - L6
+     - dll_lock's window leaves no margin over the pump's residue and drops
+       during every slip.
+     - serious
+     - Acquire and hold windows (hysteresis); the logic ignores dll_lock in
+       a slip and restarts only after 16 words of loss.
+     - lock bench (make lock-bench): hold window 296 to 605 ps, no drop
+       through two 16-period ramps at ss and ff, no lock at 1, 3 or 4 T;
+       the acquire window at ff is 52.4 / 52.6 ps (pending
+       dll_lock_window). Logic bench case dll_lock_drop_in_slip.
+   * - L7
+     - The dll bench has no PFD, lock or rt_buf loads and no bench runs
+       dll_rst and the PFD enable.
+     - moderate
+     - The dll bench runs on the sampler's loads, and a start-up deck runs
+       dll_rst, the enable and the first comparisons.
+     - dll bench; make dll-startup at ss and ff (largest chain change 32 ps
+       in a period).
+   * - L8
+     - The flattest CTLE code at ss is the top code and still 1.5 dB short.
+     - serious
+     - 490 ohm degeneration and 0.34 pF bank units.
+     - ctle deck at ss (boost 1.577 / 16.891 dB); the lane's code rule
+       finds code 3 flattest at every corner, with four codes above it.
+   * - L9
+     - The input common mode settles in about 1.7 ms after power-up.
+     - serious
+     - A start-up regulator on the centre tap.
+     - make vcm-startup: vcm 13.65 mV from its final value 5 us after
+       power-up at ss. The pads still settle with about 10 us (pending
+       pad_common_mode).
+   * - L10
+     - phase_delay leaves 2 % margin on the range at ff and 0.65 % on the
+       largest step at ss, without wire, mismatch or iref tolerance.
+     - serious
+     - Gate-capacitance ramp loads with wire estimates and a DAC offset of
+       125 units.
+     - phase bench with iref 5 % low and high: range 1.7449 UI at ff (iref
+       high), largest step 35.83 ps at ss (iref low).
+   * - L11
+     - The phase bench reads each code before the bias settles.
+     - moderate
+     - Each anchor code from its own operating point with the clock
+       running, the fifth period read and the first printed apart.
+     - phase bench; make phase-settling and make phase-check.
+   * - L12
+     - The clock path moves about 2.5 ps per mV of vdd, and no supply term
+       is in the timing budget.
+     - moderate
+     - Measured; below the 3.25 ps/mV that would take half the margin with
+       10 mVpp, so no change.
+     - make supply-sensitivity: -2.09 ps/mV at tt, code 32 (about 21 ps for
+       10 mVpp).
+   * - L13
+     - CTLE and limiter offset about 18 mV at 3 sigma against the 80 mVppd
+       eye.
+     - moderate
+     - An offset loop in the limiter (1.6 us).
+     - make offset-mismatch, 30 seeds at tt: 4.99 mV at 3 sigma (29 mV
+       before).
+   * - L14
+     - The phase bench feeds the DAC from an ideal source, and the dll
+       bench falls back to one when bias_gen is missing.
+     - moderate
+     - Both feed the bias through bias_gen; the dll bench fails with a
+       message without it.
+     - phase and dll benches; tests/test_chain.py refuses a netlist without
+       bias_gen.
+   * - L15
+     - The pending row step_* also covers the rows that pass.
+     - minor
+     - Pending rows by name.
+     - signoff/pending.
+   * - L16
+     - Two mutations of the margin measure pass every test, and several
+       measures are untested.
+     - moderate
+     - Cases with the nearest crossing after the clock and the worst stage
+       in either order, and tests of the read, tie-break, guard and code
+       rule.
+     - tests/test_lane_measure.py and tests/test_lane.py; each mutation
+       fails a test (applied by hand and reverted).
+   * - L17
+     - Figures name no commit, and review runs not built are missing from
+       the pending list.
+     - minor
+     - Each figure names its run; unbuilt runs are pending rows.
+     - README results table; signoff/pending.
+   * - L18
+     - make check passes with no configuration, and the Python packages are
+       unpinned.
+     - minor
+     - A guard in the Makefile and pinned requirements.
+     - make check with an empty signoff/ fails; requirements.txt.
+   * - L19
+     - The lane costs about 17 CPU s a bit and the whole check about 13,000
+       CPU s with most of it unbuilt.
+     - serious
+     - PWL driver (no XSPICE device), source stepping for the operating
+       point, a shorter run plan.
+     - The lane deck takes 734 to 781 CPU s a corner. make check prints
+       every run's CPU s and their total. The whole check is over budget
+       (pending cpu_budget).
+   * - L20
+     - The dll bench exits 1 after printing a missed figure.
+     - minor
+     - Benches print their figures and exit 0 when a figure misses.
+     - dll, steps and lane benches.
+   * - L21
+     - make lane ends with an error because margin_agreement has no value.
+     - minor
+     - The lane bench now prints margin_error_pct.
+     - make lane at tt.
+
+4 Second review of the plan
+===========================
+
+The five cases of the second review of the plan are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - Every slip makes dll_lock drop and restarts a working link.
+     - serious
+     - dll_lock ignored during a slip and 32 words after it; restart only
+       after 16 words of loss; detector hysteresis.
+     - Logic bench case dll_lock_drop_in_slip (83 words low in a slip, no
+       restart); lock bench slip case.
+   * - C2
+     - Phase code jumps outside a slip shorten clk_word below the flow's
+       period.
+     - serious
+     - Every update passes the rate limiter (at most 2 codes), the DAC
+       sweep and restarts included.
+     - Every logic bench case checks each update (largest 67.1 ps, shortest
+       word about 6.33 ns). The sampler deck is not built (pending
+       slip_deck).
+   * - C3
+     - EYE_FAIL has no eye criterion, so a closed eye is accepted.
+     - serious
+     - Codes rejected on the extent of the merged histogram.
+     - Logic bench case closed_eye_eye_fail.
+   * - C4
+     - The frozen hunting loop lets a poor code score better than a good
+       one.
+     - moderate
+     - Four offset histograms merged into 50 ps bins and ranked by extent
+       about their own spread.
+     - Logic bench cases bimodal_beats_broad and tighter_of_two_codes.
+   * - C5
+     - A slip during a run of equal bits shifts the data by one bit without
+       a flag.
+     - serious
+     - The boundary index and bit count follow the commanded ramp;
+       transitions correct by one sample.
+     - Logic bench cases slip_low_end_7_bit_runs and
+       slip_high_end_48_equal_bits (one bit gained or lost, no wrong bit).
+
+5 Review of the amended plan
+============================
+
+The findings on the amended plan are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - The bang-bang detector makes K = 1/8 an effective gain of 0.5
+       against 0.241.
+     - serious
+     - d = 5 words, K = 3/32, slew 9.4 ps a word; PHASE_LOCK exits on a
+       256-word mean; LOCKED entered within 0.25 UI of centre.
+     - Logic bench cases training_to_locked and jitter_tracking; stability
+       script.
+   * - P2
+     - Ranking by rms can take a broad closed eye over a bimodal open one.
+     - serious
+     - Rank and reject on the extent of the merged histogram.
+     - Logic bench case bimodal_beats_broad; the model case is a listed
+       miss (pending model_code_search_cases).
+   * - P3
+     - The boundary index follows a slip one loop latency late.
+     - moderate
+     - The index follows the commanded ramp after the forward path (2 words
+       here).
+     - Logic bench slip cases.
+   * - P4
+     - One 200 ps change per word leaves the retimer about 20 ps.
+     - moderate
+     - At most 2 codes an update, the loop closed during the slip with the
+       ramp fed forward.
+     - Logic bench cases check every update. The sampler deck is not built
+       (pending slip_deck).
+   * - P5
+     - The CPU budget did not start from measured costs.
+     - moderate
+     - Budgets per bench from measured costs.
+     - make check prints every run's CPU s and the total; over budget
+       (pending cpu_budget).
+
+6 Review of the amendments
+==========================
+
+The findings on the amendments made while the corners, the logic and the model were built are listed below. They were worked by hand and by a short iteration of the loop equation, and are estimates where so marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - Hunting plus tracking reaches 96 to 119 ps in the relay limit
+       against the 100 ps loop term (hand and a short loop iteration).
+     - moderate
+     - Remove a word of latency, or count the DAC step in the loop term.
+     - Logic bench case jitter_tracking: 77.3 ps at the trained code, 91.8
+       ps worst of two codes and three table gains, 104.9 ps in one shorter
+       run (pending loop_error). Removing a word would double the slowest
+       path.
+   * - B2
+     - The NAND latch gives every tap a rise and fall skew of one gate
+       delay, up to about 85 ps at ss.
+     - moderate
+     - Equal gate counts for both edges, or a budget term.
+     - The chain's dll bench shows the falling tap one NAND delay (about 40
+       to 60 ps) late. Not fixed (pending polarity_skew).
+   * - B3
+     - The pads' common mode cannot settle in 5 us: its time constant is at
+       least 10 us through the board coupling.
+     - moderate
+     - State the time constant and hold training until the common mode
+       settles.
+     - make vcm-startup shows the pads 260 mV low at 5 us and 140 mV low at
+       12 us at ss. Not fixed (pending pad_common_mode).
+   * - B4
+     - The boundary index leads the data by one to two words in a slip.
+     - minor
+     - Derive the index delay from the RTL's register count.
+     - Wrong for this RTL (the word reaches the finder two words after
+       phase_code); a residual bias was found and cut. Case
+       slip_exact_table leaves -7.7 / -4.4 ps against 5 ps, a listed miss
+       (pending logic_slip_exact).
+   * - B5
+     - If the later bit owned the shared sample, DAC_CAL would step the
+       wrong way.
+     - minor
+     - The earlier bit owns it.
+     - Logic bench case dac_cal_both_directions (fails on a copy where the
+       later bit owns it).
+   * - B6
+     - A trim at 1/64 hides exactly one PRBS7 pattern on each side of a
+       histogram.
+     - minor
+     - Trim at 1/256.
+     - Logic bench case one_pattern_outlier (fails on a copy with the 1/64
+       trim).
+   * - B7
+     - The lane's 1500 s budget is below the 2159 s that 127 bits cost.
+     - minor
+     - Cut the lane's cost.
+     - The lane deck takes 734 to 781 CPU s a corner after the CPU cuts.

@@ -2,9 +2,11 @@
 Ormatch design failures
 ==========================
 
-Every design that did not work while the first-cut lane was built is kept
-here with its cause and its fix, block by block. Figures are from the
-schematic benches named in each entry.
+Every design that did not work is kept here with its cause and its fix,
+block by block, first for the first-cut lane and then for the second pass
+over the corners, the logic and the model. Figures are from the benches
+named in each entry, on the schematic unless the entry names the model or the
+RTL.
 
 Channel model
 =============
@@ -239,10 +241,8 @@ With a start current of 10 units of ibias, the chain at vctl = vss measured
 from ff to ss is close to that of a
 plain inverter chain, because most of a cell's delay (buffer, switches and
 the charge shared with the starving devices) is not set by the starving
-current, so a start point defined by iref does not hold the delay. This is
-not fixed yet. The cell needs a ramp node whose swing is set by the starving
-current, which means a larger ramp capacitance against that of the starving
-devices, and a faster buffer.
+current, so a start point defined by iref does not hold the delay. The cell
+of the second pass fixes it (Delay cell and DLL, second pass, entry 3).
 
 10. Flop sampling skew between data polarities
 ----------------------------------------------
@@ -252,7 +252,8 @@ data was captured up to 15 ps after the clock edge, but falling data was
 still read as high when it fell 65 ps before the clock. The first stage pulls
 x up through two series pmos, which is slow. Widening both to 1.2u cut the
 skew to about 55 ps (about 10 ps and -45 ps), and 2u gave about 47 ps at the
-cost of a slower clock to q. The skew still exceeds the 50 ps aperture.
+cost of a slower clock to q. The skew still exceeded the 50 ps aperture
+until the flop was resized (Flop, retiming buffer and lock detector, entry 1).
 
 DLL loop, retiming clock and steps bench
 ========================================
@@ -641,3 +642,399 @@ point: KLU reported a singular matrix at a noise node of a PSP device in the
 retimer and in the divider, and gmin and source stepping both failed. The lane
 runs on the default solver again and takes about 30 CPU minutes at typical.
 
+Delay cell and DLL, second pass
+===============================
+
+Figures are from the schematic benches named in each entry.
+
+1. Start point of the first-cut cell (dll_start, attempt 1)
+-----------------------------------------------------------
+
+The first-cut cell gave a start point of 1.651 / 2.26 / 1.265 periods at
+tt / ss / ff (dll bench), so the ss lane, steps and dll benches had no lock
+point. Six-cell chains at ss gave 226 ps a half cell at 200 uA of starving
+current and 247 ps at 100 uA, so about 205 ps of the cell was fixed. Both
+starving devices sat in triode at the start point, and the ramp node had no
+capacitance of its own (entry 9 above).
+
+2. More chain current (dll_start, attempt 2, not landed)
+--------------------------------------------------------
+
+Raising the chain current moved the start point to 1.454 / 1.792 / 1.215
+periods at tt / ss / ff, with the locked vctl at 0.528 / 0.400 / 0.616 V.
+The chain current doubled to 4.04 mA at tt, the cell match reached -2.42 % at
+ff and the flop's clock to q 159 ps at ss, so the design was not landed.
+
+3. Ramps timed by nmos alone (dll_start, attempt 3)
+---------------------------------------------------
+
+Seven variants were tried on a one-window deck at ss, each with the fixed part
+found from the delay at two starving currents (d = a + b / I). The first-cut
+topology with a cap_cmim ramp gave 483 ps a half cell with 264 ps fixed,
+because the output latch held the buffer until both ramps passed. A weak latch
+put the starving nmos in triode (132 of 156 ps fixed). Wider switches let the
+p and n sides skew apart, and starving devices next to the ramp let the n side
+lag by up to 200 ps. A NAND latch with the switch at the rail left a floating
+node that had to discharge first (118 of 263 ps fixed), and a precharge starved
+by vbp made falling outputs wait (1.72 T rising against 2.18 T falling). The
+committed cell precharges each ramp through an unstarved pmos, discharges it
+through an nmos switch and a starving nmos at the rail, and drives the outputs
+from a NAND latch. Its start point is 1.404 / 1.690 / 1.239 periods at tt / ss
+/ ff, the slow end 2.956 / 2.743 / 3.003 periods and the locked vctl 0.626 /
+0.580 / 0.602 V (dll bench). The fixed part is still 57 % of the half cell at
+ss against the quarter aimed at, because of the NAND gate delay. The row is met
+because iref sets the current and a resistor under the start mirror keeps that
+current flat over the corners. The margin to the row is 3 % at ff.
+
+4. Falling edges slipping cell by cell
+--------------------------------------
+
+Once the flop's larger inputs loaded the chain, an 800 ps pulse shrank to 560,
+419 and 264 ps along the chain and was gone at d16p. An output falls only once
+its own ramp node is precharged, and the precharge and the NAND pull-down lost
+the race against the other side's ramp. A 3u precharge and a 3u stack device
+keep the falling tap exactly one NAND delay behind the rising one (181.0 ps
+rising and 190.2 ps falling a half cell at ss). That delay remains as a
+constant skew between the polarities of every tap.
+
+5. Start current that followed the corner
+-----------------------------------------
+
+The cell current at the start point read 126 / 136 / 149 uA at ss / tt / ff for
+the same iref, because the mirror ran in weak inversion with drain voltages
+0.3 V apart and bias_gen's own output moves 3 % over the corners. Mirror units
+of 2u x 4u and a 0.8 kohm rppd under the start mirror give 147 / 155 / 160 uA,
+and the ss to ff start ratio fell from 1.42 to 1.36.
+
+6. Steering too steep for the reset rate
+----------------------------------------
+
+With a 6u x 1u steering device the chain moved about 19 ns a volt near lock,
+and the pump's reset sink then moved it 40 to 80 ps a period against the 50 ps
+limit. A 10u x 0.5u steering device behind a 5 kohm rppd and a 4.5 uA reset
+sink give about 9 ns a volt. From the start point at ss and ff the largest
+chain change was 32 ps in one period (make dll-startup).
+
+7. Closed loop measured short of lock
+-------------------------------------
+
+The steps bench's closed loop started 286 ps and then 120 ps short of lock,
+from the pump's drift during the fill and the slower first edge from rest. The
+bench now compensates the fill drift, lets the loop settle for eight periods
+and measures from the first period with |c16 - c0| within 5 ps. The 60 ps
+word-boundary gap of the first cut at ff came from measuring a chain 200 to
+300 ps off lock and from loads that were not mirrored. It is now 192.5 ps.
+
+8. Cell match with full-width dummies
+-------------------------------------
+
+Dummies that carry the Miller charge of the real flop inputs first put the
+data cell and the clock half cell 2.0 to 2.5 % apart. A clock-input dummy of
+1.7u / 3.6u gives -0.13 / 0.93 / -0.49 % at tt / ss / ff.
+
+9. Static error of the DLL at ss (open)
+---------------------------------------
+
+At ss the closed DLL settles with c16 - c0 at -37 to -62 ps and never comes
+within the 5 ps the steps bench waits for, so the steps, model and lane benches
+give no value at ss. A mismatch of the pump's up and down currents at 125 C,
+times the 358 ps overlap of the reset pulses, is the likely cause. It is not
+analysed yet.
+
+Model
+=====
+
+1. Link slowed by threaded matrix products
+------------------------------------------
+
+The link took 470 us a word, because OpenBLAS threaded its small matrix
+products. A 20 ps grid with refinement at the crossings brought it to about
+45 us a word.
+
+2. Sinusoidal jitter switched on with a step
+--------------------------------------------
+
+A data phase step of 180 ps made the loop run away. The first-transition
+finder is monotonic only within about one sample, so a transition seen at b + 2
+also reads as b - 2 of the next bit. The jitter now starts at its stated phase
+with no step. Any step of more than about 150 ps in LOCKED would do the same.
+
+3. Flop deck with a slow clock
+------------------------------
+
+One inverter drove 42 flop clocks in the first aperture deck, and its edge came
+305 ps late. A larger clock driver was added, and the offsets are measured at
+the flop pins.
+
+4. A file name that ngspice read as a variable
+----------------------------------------------
+
+``wrdata ctle_ac_$code.dat`` read a variable named ``code.dat``. The files are
+now named ``ctle_ac_$code``.
+
+5. Limiter gain at the operating point
+--------------------------------------
+
+With the offset loop in the limiter, its AC gain at the operating point read
+near zero at ff, and the model bench stopped. The gain is now taken from the
+slopes at the crossings of a transient.
+
+Lane and measurements
+=====================
+
+1. XSPICE driver cut the truncation tolerance
+---------------------------------------------
+
+The lane driver was an XSPICE filesource, and any XSPICE device makes ngspice
+reduce trtol to 1. The driver is now two plain PWL sources. On a 30 ns copy of
+the tt deck that saved about 37 % of the CPU, and the taps moved by at most
+6 ps, clock and data chains together.
+
+2. Operating point by gmin stepping
+-----------------------------------
+
+Plain Newton and both gmin steppings always failed on the lane deck before
+source stepping solved it. The deck now goes straight to source stepping
+(``noopiter gminsteps=0``), which cut the operating point from 3828 to 1283
+iterations with every node within 0.1 mV of the full sequence. If source
+stepping fails, the deck is rerun with the whole sequence.
+
+3. Tests that passed mutations
+------------------------------
+
+Taking only the setup side of the sampling margin and letting the last stage
+win the worst pick passed every test, because in every case the nearest
+crossing came before the clock and the last stage was the worst. Cases with
+the nearest crossing after the clock and the worst stage in either order now
+fail both mutations, and four more mutations (a read after the clock edge, two
+boundary tie-breaks and the widest-run guard) each fail a test.
+
+Front end and clock path, second pass
+=====================================
+
+Figures are from the schematic benches named in each entry, run with
+``signoff sim`` at the corner given.
+
+1. Phase bench with a coarse time step
+--------------------------------------
+
+One transient a code with a 100 ps (and 40 ps) maximum step gave steps from 1
+to 86 ps at ss where the delay law is smooth, because the ramp stages' timing
+error depends on the step. A 20 ps maximum step gives steps within about
+0.5 ps of a smooth curve but costs about 7 CPU s a code with a running clock.
+The bench now runs transients at seven anchor codes for each iref value and
+interpolates the other codes on the delay line's current. A transient of every
+code at ss (``make phase-check``) differs from the interpolation by at most
+1.8 ps in delay and 1.7 ps in step.
+
+2. Isolated pulse against a running clock
+-----------------------------------------
+
+Reading one pulse from the operating point put the delays 4.7 ps (code 0) to
+17 ps (code 63) below the running-clock value at ss, and the first period of a
+running clock reads up to 38.5 ps short at ff, because every edge kicks ictl
+and vbn. The bench runs the clock, reads the fifth period and prints the first
+one apart.
+
+3. Interpolation across iref values
+-----------------------------------
+
+The first interpolation used the static supply current of the DAC and the
+delay line over every iref scale together. The DAC dumps the current of its off
+bits into the same supply, so that current is not a function of ictl alone, and
+the steps at high codes came out between 3.9 and 27 ps at ss. The DAC now has a
+supply of its own in the deck, and each iref scale is interpolated on its own
+anchors.
+
+4. First-cut phase delay against the margins
+--------------------------------------------
+
+With the DAC fed through bias_gen and 1.5 fF of wire on every ramp node, the
+largest step at ss was 48.31 ps with iref 5 % low against the 38 ps that leave
+5 % margin, and the range at ff with iref 5 % high was 1.7054 UI. The ratio of
+range to largest step over the two worst cases must be at least 35.4. It was
+28.2, because the range spread from ss with iref low to ff with iref high was
+1.46 with cap_cmim ramps.
+
+5. More DAC offset with cap_cmim ramps
+--------------------------------------
+
+An offset of 200 units gave a ratio of 54.6 at ff, but the delay at ff code 0
+rose to 7.6 ns and at ss code 63 the clock pulse vanished in the second stage,
+because each stage then needed more than half a clock period for its ramp. The
+ramps are now loaded by gate capacitance (an nmos gate at vdd and a pmos gate
+at vss), which tracks the devices' own corner, and the offset is 125 units. The
+range spread fell from 1.46 to 1.15. Range and largest step now read
+1.7449 UI at ff with iref 5 % high and 35.83 ps at ss with iref 5 % low.
+
+6. Start-up regulator, pass device too small
+--------------------------------------------
+
+A 160 um pass pmos held vcm at only 0.644 V 5 us after power-up at ss, because
+it gave about 8 mA at 0.5 V of drain voltage against 9 to 15 mA of charging
+current. It is now 1440 um wide.
+
+7. Start-up regulator, amplifier swing and final value
+------------------------------------------------------
+
+With a 2u x 0.5u pmos mirror the amplifier's mirror node fell to 0.41 V, the
+sense device went into triode and vcm settled at 1.046 V. A second gain stage
+either could not pull the pass gate low enough or conducted at the amplifier's
+low level at ss and 125 C, so it was dropped. With the old divider kept on vcm
+the pass device leaked and held vcm 25 to 32 mV above its reference. The upper
+divider was removed and the centre-tap load raised to 114 uA, which keeps the
+pass device in the amplifier's linear range. vcm is now 13.65 mV from its final
+value 5 us after power-up at ss (``make vcm-startup``).
+
+8. Input common mode of the pads after power-up (open)
+------------------------------------------------------
+
+The centre tap settles within 5 us, but the pads cannot. The two board
+coupling capacitors charge through the driver's and the termination's 50 ohm
+legs, a time constant of about 10 us whatever the centre tap does. At ss the
+pad common mode is 260 mV low 5 us after power-up and 140 mV low at 12 us. A
+scratch AC run at ss showed the CTLE still passing data with the pads low, with
+at most 1 dB less gain at 625 MHz. The training that runs during this time was
+not simulated with the pads settling.
+
+9. Offset by sizing
+-------------------
+
+Longer CTLE tails doubled the CTLE output offset with the higher DC gain, and a
+wider CTLE pair did not reduce it. The kit's mismatch gives every instance one
+length error whatever its multiplier, so the pair and tail currents mismatch by
+0.4 to 1.5 %, and the 490 ohm degeneration refers that current to the input.
+Larger limiter pairs brought the limiter's own offset from 7.3 to 2.2 mV sigma,
+but the total stayed at 18.6 mV at 3 sigma. An offset loop in the limiter
+(1.6 us) gives 4.99 mV at 3 sigma over 30 fixed seeds at tt
+(``make offset-mismatch``), against 29 mV before.
+
+10. Limiter bench with the offset loop
+--------------------------------------
+
+The old stimulus started at a full level, so the operating point stored that
+input as an offset, which the 1.6 us loop could not remove within the run, and
+the duty error read 490 ps at ss. Every transient deck must start its driver at
+the mid level, as the lane already does.
+
+Flop, retiming buffer and lock detector
+=======================================
+
+1. Flop polarity skew
+---------------------
+
+With the first-cut sizes the decision points of tspc_flop at ss were +20 ps
+for rising data and -84 ps for falling data, with 136 and 183 ps of clock to
+q. A wider evaluate stack alone left 91 ps of skew. A 2.5u input stack over a
+0.15u pull-down balanced the polarities but slowed the first stage, so the
+aperture was 57 ps. The final sizes give an aperture of 38.7 / 35.9 / 26.1 ps
+and a clock to q of at most 139.3 / 103.7 / 82.2 ps at ss / tt / ff (flop
+bench). A keeper on the second stage (clock to q 178 to 190 ps), an input
+inverter (a 45 % glitch on q) and a 2u foot (47.1 ps aperture) were dropped.
+
+2. Retiming buffer too slow
+---------------------------
+
+The first rt_buf of single-finger devices with a Metal2 clk_rt took 383 to
+453 ps at ss, so stage 9's hold slack was -1 to +24 ps. clk_rt now runs on a
+Metal4 spine with 24 Metal2 stubs (51 fF and 32 ohm, estimated from the kit's
+wire RC for a 200 um sampler), and the four stages are sized for the rising
+edge. It takes 256 ps at ss, and the least retimer setup and hold slacks are
+212.7 and 95.4 ps over the corners (flop bench).
+
+3. Hold delay of the lock detector
+----------------------------------
+
+The lock detector holds over a wider window once locked by a hold delay that
+the locked detector skips. A delay with l = 1u gave 1.5 ns of hold, wider than
+the start point's offset, and l = 0.3u gave 199 ps at ff, too short for the
+200 ps that c16 lies from c0 during a slip. With l = 0.37u the hold windows are
+296 to 605 ps, and the detector holds through two 16-period ramps of c0 at
+100 ps a period at ss and ff (lock bench).
+
+4. Acquire window split at ff (open)
+------------------------------------
+
+The TSPC checks capture a late edge again after their first miss, so at ff
+the late side locks to 25.6 ps, misses at 30.8 ps and locks again from 35.9 to
+50.7 ps. The acquire window reads 52.4 / 52.6 ps early / late at ff against
+the 50 ps of the architecture, and 47.3 / 45.6 ps at ss. Equal loads on c16
+and c4 made ff symmetric but pushed the ss early side to 53.0 ps, and checks
+sized like tspc_flop never locked. Faster checks with an explicit window delay
+are needed.
+
+5. c4 window at ss
+------------------
+
+The c4 window was -188 / +388 ps at ss, wider than one data cell. Shorter
+delays give -150 / +188 ps.
+
+Logic
+=====
+
+1. Calibration stepped twice per sample step
+--------------------------------------------
+
+The sample shared by two bit windows was counted by both bits, so DAC_CAL
+stepped twice per sample step and its table read [2, 3, 13, 14, 27, 28, 46,
+47]. The sample is counted once, by the earlier bit, and a step is taken at a
+mean error of 0.75 sample. The table reads [7, 12, 19, 26, 34, 45, 54] on the
+nominal model.
+
+2. Merged histogram spread a sharp crossing over four bins
+----------------------------------------------------------
+
+Merging the four quarter-step histograms bin by bin spread a crossing of
+10 ps rms over four 50 ps bins. The quarters are merged through their
+cumulative distributions, and the same eye reads one or two bins.
+
+3. Broad code trained with an extent of zero
+--------------------------------------------
+
+With the set count raised above the steps that unequal quarter counts leave,
+a broad code read an extent of zero and was trained, with 153 PRBS7 errors.
+The extent is taken per quarter between fixed points of its own count.
+
+4. One PRBS7 pattern hidden by the trim
+---------------------------------------
+
+A quarter holds about 516 transitions, and a trim at 1/64 of it removed the 8
+crossings of exactly one pattern on each side, the one after the longest run.
+A 300 ps bulk with one pattern 120 ps beyond it read 6 bins, like a 320 ps
+uniform code, and was trained. The trim is now 1/256, the outlier code reads 9
+bins and is rejected, and the uniform code is trained (logic bench case
+one_pattern_outlier).
+
+5. Slip feed one word out of step
+---------------------------------
+
+The ramp fed forward into the loop came from a ramp value one word newer than
+the word in the error sum, which biased the loop through every slip (-20.3 ps
+at the low end, +34.8 ps at the high end). It is now the mean of the ramp values
+of the word's two clock periods, less that word's boundary, and the shifts read
+-6.5 and +12.8 ps. On an exact table about 8 ps is left (-7.7 and -4.4 ps
+against 5 ps, listed miss slip_exact_table), with no cause found.
+
+6. Loop latency of six words
+----------------------------
+
+A pair register in the widening path made the loop latency 6 words. Without
+it the latency is 5 words (2 in the link and 3 in the logic), the bound
+2 sin(pi/22) is 0.285, and the gain is K = 3/32.
+
+7. Logic paths too slow (open)
+------------------------------
+
+The first RTL's accumulator path took 17.7 ns before repair. After
+restructuring, a scratch synthesis estimate on the slow library (Yosys, then
+OpenROAD placement and repair with ideal clocks, 12,911 cells) still misses
+6.0 ns on clk_word by 1.41 ns in the code lookup, 1.28 ns in the finder and
+1.08 ns in the accumulator. clk_rt meets. The flow itself is not built yet.
+
+8. Bench comparison that accepted a short tail
+----------------------------------------------
+
+The planted logic fault gave 65 PRBS7 errors but no wrong received bit,
+because the bench's bit comparison accepted an alignment that covered only
+the tail of the received stream. Only alignments that cover the whole stream
+are tried now.

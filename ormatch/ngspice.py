@@ -90,6 +90,28 @@ def local_header(corner):
     ]) + "\n"
 
 
+def local_bench(corner, folder, cells, header=None):
+    """A bench folder outside signoff: a corner header and the named leaf netlists."""
+    if corner not in CORNERS:
+        raise SimulationError("no corner %s" % corner)
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    texts = []
+    for cell in cells:
+        path = ROOT / "build" / "xschem" / ("%s.spice" % cell)
+        if not path.is_file():
+            raise SimulationError("%s is missing; run make netlists" % path)
+        texts.append(path.read_text())
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join(texts))
+    header_path = folder / "header.spice"
+    header_path.write_text(header if header is not None else local_header(corner))
+    vdd, temp = CORNERS[corner][3:]
+    return Bench(dict(SIGNOFF_HEADER=str(header_path), SIGNOFF_NETLIST=str(netlist),
+                      SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner,
+                      SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp)))
+
+
 # ------------------------------------------------------------------------------
 # Running ngspice
 # ------------------------------------------------------------------------------

@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import argparse
-import os
 import pathlib
 import sys
 

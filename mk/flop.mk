@@ -1,0 +1,11 @@
+# ==============================================================================
+# flop.mk                   lock detector runs beyond the signoff benches
+# ==============================================================================
+
+.PHONY: lock-bench
+
+# acquire, hold and c4 windows, harmonics and a slip of c0; about 700 CPU s a corner
+lock-bench: all
+	mkdir -p build/lock
+	$(PYTHON) benches/lock.py --corner ss | tee build/lock/lock_ss.txt
+	$(PYTHON) benches/lock.py --corner ff | tee build/lock/lock_ff.txt
