@@ -55,8 +55,12 @@ module ormatch_finder (
     // saw none before it, and to the later bit (offset 0) only otherwise. If
     // the later bit took it, a crossing 1.5 samples late would read 2.5
     // samples early and the calibration would step the wrong way.
+    // The earlier bit's own B - 2 sample is judged after its mask, so the
+    // decision ripples along the slots. Judged on the raw changes, two late
+    // crossings in a row (as in 0-1-0) counted the second one twice.
     logic [SLOTS-1:0] slot_used;
     logic [4:0]       slot_masked [SLOTS];
+    logic [SLOTS-1:0] slot_before;
     logic             carried;
 
     assign slot_used = {{(SLOTS-2){1'b1}}, ~skip_first, extra_first};
@@ -68,12 +72,13 @@ module ormatch_finder (
         if (m == 0) begin : first
             assign shared = 1'b0;
         end else if (m == 1) begin : second
-            assign shared = extra_first ? ~|slot_edges[0][3:0] : carried;
+            assign shared = extra_first ? ~slot_before[0] : carried;
         end else begin : later
-            assign shared = slot_used[m-1] ? ~|slot_edges[m-1][3:0] : 1'b0;
+            assign shared = slot_used[m-1] ? ~slot_before[m-1] : 1'b0;
         end
 
         assign slot_masked[m] = {slot_edges[m][4:1], slot_edges[m][0] & ~shared};
+        assign slot_before[m] = |slot_masked[m][3:0];
         assign slot_seen[m]   = slot_used[m] & |slot_masked[m];
 
         always_comb begin
@@ -130,7 +135,7 @@ module ormatch_finder (
             offset_counts <= '0;
             shared_last   <= 1'b0;
         end else begin
-            shared_last   <= ~|slot_edges[SLOTS-1][3:0];
+            shared_last   <= ~slot_before[SLOTS-1];
             bits          <= bits_next;
             bit_count     <= count_next;
             transitions   <= seen_next;
