@@ -38,7 +38,10 @@ module ormatch_histogram (
     // the four interleave on the 50 ps grid, and their differences are the
     // histogram. The extent is read from the distribution functions on the
     // way, then come the sums and the variance S2 / n - (S1 / n)^2 in bins
-    // squared, Q4, by serial division and shift and add.
+    // squared, Q4, by serial division and shift and add. The mean is taken
+    // to Q10 before it is squared. At Q4 its truncation alone moved the
+    // variance by up to 1.5 bins squared near the middle bins, more than the
+    // difference between two codes 50 ps apart in width.
     // ------------------------------------------------------------------------
 
     typedef enum logic [2:0] {
@@ -58,10 +61,11 @@ module ormatch_histogram (
     logic [12:0] remainder;
     logic [16:0] quotient;
     logic [17:0] second_mean;
-    logic [8:0]  square_bits;
-    logic [17:0] square;
-    logic [17:0] square_addend;
+    logic [14:0] square_bits;
+    logic [29:0] square;
+    logic [29:0] square_addend;
     logic [13:0] trial;
+    logic [17:0] square_q8;
 
     logic [12:0] current;
     logic [12:0] current_reg;
@@ -93,6 +97,8 @@ module ormatch_histogram (
     assign quarter_of = direction_up ? 2'(-int'(index)) : index[1:0];
     assign word_total = offset_counts[3:0] + offset_counts[7:4] + offset_counts[11:8]
                       + offset_counts[15:12] + offset_counts[19:16];
+
+    assign square_q8  = 18'(square >> 12);
 
     // one restoring division step: the next dividend bit into the remainder
     assign trial = {remainder[12:0], dividend[27]};
@@ -249,7 +255,7 @@ module ormatch_histogram (
                     end
                 end
 
-                // S2 / n in Q8, then S1 / n in Q4, one bit a word, both within
+                // S2 / n in Q8, then S1 / n in Q10, one bit a word, both within
                 // 14-bit subtractions
                 DIVIDE: begin
                     dividend <= dividend << 1;
@@ -267,21 +273,21 @@ module ormatch_histogram (
                                      ? {quotient[16:0], 1'b1} : {quotient[16:0], 1'b0};
                         second_pass <= 1'b1;
                         bit_index   <= 5'd27;
-                        dividend    <= {7'd0, sum_first[16:0], 4'd0};
+                        dividend    <= {1'd0, sum_first[16:0], 10'd0};
                         remainder   <= '0;
                         quotient    <= '0;
                     end else begin
                         square_bits   <= (counted != 13'd0 && trial >= {1'b0, counted})
-                                       ? 9'({quotient[16:0], 1'b1}) : 9'({quotient[16:0], 1'b0});
+                                       ? 15'({quotient[16:0], 1'b1}) : 15'({quotient[16:0], 1'b0});
                         square_addend <= (counted != 13'd0 && trial >= {1'b0, counted})
-                                       ? 18'({quotient[16:0], 1'b1}) : 18'({quotient[16:0], 1'b0});
+                                       ? 30'({quotient[16:0], 1'b1}) : 30'({quotient[16:0], 1'b0});
                         square        <= '0;
-                        bit_index     <= 5'd8;
+                        bit_index     <= 5'd14;
                         step          <= SQUARE;
                     end
                 end
 
-                // mean squared in Q8 by shift and add
+                // mean squared in Q20 by shift and add
                 SQUARE: begin
                     if (square_bits[0]) square <= square + square_addend;
                     square_bits   <= square_bits >> 1;
@@ -293,7 +299,7 @@ module ormatch_histogram (
                 FINISH: begin
                     extent   <= (found && found_high && highest >= lowest) ? highest - lowest : 5'd31;
                     variance <= (counted == 13'd0) ? 12'hfff
-                              : (second_mean > square) ? 12'((second_mean - square) >> 4) : 12'd0;
+                              : (second_mean > square_q8) ? 12'((second_mean - square_q8) >> 4) : 12'd0;
                     done     <= 1'b1;
                     step     <= IDLE;
                 end
