@@ -357,6 +357,46 @@ async def dac_cal_both_directions(dut):
         require(not problems, "%s law: %s" % (label, "; ".join(problems)))
 
 
+WIDE_SPREAD_PS = 100.0
+
+
+def uniform_spread(code, rng, count):
+    return rng.uniform(-WIDE_SPREAD_PS, WIDE_SPREAD_PS, count)
+
+
+@cocotb.test()
+async def dac_cal_wide_spread(dut):
+    source = link(spread=uniform_spread)
+    driver = training.Driver(dut, source)
+    table = {}
+
+    def record(driver):
+        if driver.state == "DAC_CAL" and driver.inner("sequencer.table_record"):
+            table[driver.inner("sequencer.record_step")] = driver.inner("sequencer.record_code")
+
+    driver.hooks.append(record)
+    state = await reset_and_train(driver)
+    phase = await driver.read(PHASE)
+    steps, direction_up = (phase >> 12) & 0xF, (phase >> 10) & 1
+    sample_ps = float(np.mean(source.params.steps_ps[:15]))
+    problems = calibration_check(delays_of(source), steps, direction_up, table, sample_ps)
+    errors = bits = 0
+    if state == "LOCKED":
+        await driver.write(CTRL, CTRL_ENABLE | 0x80)
+        await driver.wait_words(600)
+        errors = await driver.read(PRBS_ERRORS)
+        bits = await driver.read(PRBS_BITS)
+    ctle = await driver.read(CTLE)
+    report("dac_cal_wide_spread", spread_ps="+-%.0f" % WIDE_SPREAD_PS, state=state, steps=steps,
+           direction_up=direction_up, table="/".join(str(table.get(k)) for k in range(1, steps + 1)),
+           ctle_code=ctle & 7, prbs_errors=errors, prbs_bits=bits)
+    for problem in problems:
+        print("  %s" % problem)
+    require(not problems, "; ".join(problems))
+    require(state == "LOCKED", "training ended in %s" % state)
+    require(errors == 0 and bits >= 4000, "PRBS7 %d errors in %d bits" % (errors, bits))
+
+
 # ------------------------------------------------------------------------------
 # Single crossings moved by -300 to +300 ps
 # ------------------------------------------------------------------------------
