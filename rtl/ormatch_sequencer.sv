@@ -132,6 +132,7 @@ module ormatch_sequencer (
     logic [13:0] centre_half;
     logic signed [15:0] centre_error;
     logic        transitions_seen;
+    logic [13:0] quarters_top;
 
     always_comb begin
         case (state)
@@ -149,6 +150,7 @@ module ormatch_sequencer (
     assign transitions_seen = transitions != 4'd0;
     assign phase_min        = 14'(ONE_STEP);
     assign phase_max        = {steps, 10'd0};
+    assign quarters_top     = phase_max - 14'(3 * ONE_STEP / 4);
 
     function automatic logic [15:0] magnitude(input logic signed [15:0] value);
         return value < 0 ? 16'(-value) : 16'(value);
@@ -435,7 +437,11 @@ module ormatch_sequencer (
                             loop_run       <= 1'b1;
                             correct_enable <= 1'b1;
                             quarter        <= '0;
-                            settled_phase  <= phase;
+                            // The quarter steps need three quarters of a step
+                            // below the range end. A closed code before this one
+                            // can leave the phase at the end, and offsets cut off
+                            // there all read the same whole-sample histogram.
+                            settled_phase  <= (phase > quarters_top) ? quarters_top : phase;
                             if (count == 16'(SETTLE_WORDS - 1)) begin
                                 histogram_clear <= 1'b1;
                                 part            <= SECOND;
