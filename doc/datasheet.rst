@@ -43,9 +43,14 @@ holds stages 1 to 8, bank A2 holds bank A one period later, and bank B holds
 stages 9 to 16, all on one retiming clock clk_rt, the mid tap of the ninth
 clock cell behind a buffer. {A2, B} is one aligned word.
 
-Until the logic is built, the lane bench picks the bits itself by the rule of
-the logic: the boundary b is the sample that, with b + 1, holds most of the
-transitions, and sample b + 2 of each bit is taken.
+The logic, ormatch_logic in SystemVerilog under ``rtl/``, widens two words
+into one, finds the first transition of each bit in b - 2 to b + 2, picks
+sample b + 2 and steers phase_code through a calibration table of the sample
+steps. A sequencer waits for dll_lock, calibrates the DAC, picks the CTLE code
+with the tightest merged transition histogram and locks the phase. The lane
+bench trains the logic on the link model of the same corner and runs the
+transistor lane with the codes that the logic found. The lane bench also picks
+the bits itself by the rule of the logic, to compare them with those sent.
 
 3 Ports
 =======
@@ -84,7 +89,8 @@ The ports of ormatch_rx are listed in the next table.
      - 312.5 MHz retiming clock and 156.25 MHz word clock
    * - dll_lock
      - out
-     - DLL lock, c16 within 50 ps of c0 and c4 near half a period
+     - DLL lock: acquired with c16 within about 50 ps of c0 and c4 near half
+       a period, held over a window of 296 to 605 ps
    * - vdd, vss
      - supply
      - 1.2 V +/- 5 %, ground
@@ -94,8 +100,11 @@ The ports of ormatch_rx are listed in the next table.
 
 Every leaf is an xschem schematic on the kit's 1.2 V devices, rppd
 resistors and cap_cmim capacitors. The next table lists the leaves with their
-first-cut design and their supply current at the typical corner, from the
-development decks named in the last column (schematic, no mismatch).
+design. The currents at the typical corner are those of the first-cut design,
+from the decks named in the last column (schematic, no mismatch). Blocks whose
+design changed in the second pass carry a current from that pass where one was
+measured, and "first cut" where it was not measured again. Power by block is
+not yet measured on the final design.
 
 .. list-table::
    :header-rows: 1
@@ -109,18 +118,19 @@ development decks named in the last column (schematic, no mismatch).
      - none
      - ctle bench, operating point
    * - rx_term
-     - two 50 ohm rppd legs to the centre tap, rppd divider with cap_cmim
-       sets 0.84 V of input common mode
-     - 30 uA
-     - ctle bench, operating point
+     - two 50 ohm rppd legs to the centre tap, held by a start-up regulator
+       (five-transistor amplifier, 1440 um pmos pass device) at 0.85 V
+     - about 180 uA
+     - make vcm-startup
    * - ctle_stage, ctle
-     - source-degenerated NMOS pair, rppd loads and degeneration, 3-bit
-       binary cap_cmim bank; two stages on one code
-     - 4.46 mA
+     - source-degenerated NMOS pair, rppd loads, 490 ohm degeneration, 3-bit
+       binary cap_cmim bank of 0.34 pF units; two stages on one code
+     - 4.23 mA at ss
      - ctle bench
    * - limiter
-     - three CML gain stages and a converter to a rail-to-rail pair
-     - 1.65 mA
+     - three CML gain stages, an offset loop (100 kohm, 8 pF, 1.6 us) and a
+       converter to a rail-to-rail pair
+     - 1.82 mA
      - benches/blocks/limiter.sp
    * - bias_gen
      - w=8u l=4u reference diode for iref, replica unit for vbn, PMOS
@@ -133,52 +143,55 @@ development decks named in the last column (schematic, no mismatch).
      - 0.05 mA
      - benches/blocks/clkbuf.sp
    * - phase_dac
-     - 6-bit steering current DAC, offset of 105 units, 1.5 uA a unit
-     - 0.59 mA with phase_delay
+     - 6-bit steering current DAC, offset of 125 units, 1.5 uA a unit
+     - 0.645 mA with phase_delay
      - phase bench
    * - phase_delay
-     - seven current-starved ramp units with bypass devices, output splitter,
-       decoupled ictl and vbn
+     - seven current-starved ramp units loaded by gate capacitance with wire
+       estimates, bypass devices, output splitter, decoupled ictl and vbn
      - see phase_dac
      - phase bench
    * - delay_cell
-     - current-starved inverters on internal ramp nodes, buffer inverters and
-       a weak output latch
-     - 1.58 mA for all chain cells
+     - nmos ramps (unstarved pmos precharge, nmos switch, starving nmos at the
+       rail) into a NAND latch
+     - 2.93 mA for all chain cells, with PRBS data
      - dll bench
    * - tspc_flop
-     - three-stage TSPC flop with an output inverter
+     - three-stage TSPC flop with an output inverter, sized for balanced data
+       polarities
      - in the chain figure
      - dll bench
    * - dll_bias
-     - replica bias, start current of ten units of ibias, vctl steers up to
-       eight units away
-     - 0.60 mA
+     - replica bias in strong inversion, start current of 30 units over an
+       rppd, vctl steers up to 12 units away through a degenerated device,
+       cap_cmim on vbn and vbp
+     - first cut: 0.60 mA
      - dll bench
    * - dll_pfd
      - TSPC phase-frequency detector with start enable on the first ref edge
-       after rst falls
-     - 23 uA
-     - development deck of the DLL leaves
+       after rst falls, equal loads on both inputs
+     - first cut: 23 uA
+     - first-cut deck, not kept in the tree
    * - dll_cp
      - steered 20 uA pump, follower-held dummy node, 10 pF cap_cmim filter,
-       6.75 uA rate-limited reset sink
-     - 58 uA
-     - development deck of the DLL leaves
+       4.5 uA rate-limited reset sink
+     - first cut: 58 uA
+     - first-cut deck, not kept in the tree
    * - dll_lock
-     - buffered taps into crossed flops for the c16 and c4 windows
-     - 46 uA
-     - development deck of the DLL leaves
+     - buffered taps into crossed flops for the c16 and c4 windows, with a
+       hold delay that the locked detector skips (acquire and hold windows)
+     - first cut: 46 uA
+     - first-cut deck, not kept in the tree; lock bench for the windows
    * - rt_buf, clk_div
-     - buffer for 24 flop clocks; TSPC divide-by-two
-     - 56 uA, 7.5 uA
-     - development deck of the DLL leaves
+     - four-stage buffer for 24 flop clocks with a clk_rt wire estimate;
+       TSPC divide-by-two
+     - first cut: 56 uA, 7.5 uA
+     - first-cut deck, not kept in the tree; flop bench for the timing
 
 5 Figures
 =========
 
 The figure of every row of the specification, with the run that made it and
-whether it comes from the schematic or the model, is given in the results table
-of the README. The first-cut lane carries PRBS7 without error at tt and ff, and
-at ss the DLL finds no lock point because the chain at its start point is 2.26
-periods against at most 1.8.
+whether it comes from the schematic, the RTL or the model, is given in the
+results table of the README. Figures from the model are estimates, with the
+jitter that they assume.
