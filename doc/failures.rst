@@ -741,6 +741,29 @@ give no value at ss. A mismatch of the pump's up and down currents at 125 C,
 times the 358 ps overlap of the reset pulses, is the likely cause. It is not
 analysed yet.
 
+10. Mismatch samples started off lock (open)
+-------------------------------------------
+
+In a whole check of commit f72e46f (stopped before its end), the tt mismatch
+samples of the steps bench that had finished started the closed DLL 128 to
+339 ps off their swept lock point, while the nominal run started 3.8 ps off. The open-loop sweep leaves the pump
+out of the sampler, and the pump stood between the PFD and dll_bias, so the
+two decks held the devices after it in a different netlist order. With the
+pump moved last (whole check of commit aa9d8ce), samples 1, 2, 4 and 5 come
+within 5 ps (0.09 to 1.86 ps), but samples 3, 6, 7 and 8 still start 119 to
+133 ps off and then wander by 30 to 45 ps from period to period with PRBS
+data, so they never come within 5 ps early enough for the six measured
+periods. The cause of the remaining offset is not found.
+
+11. Too few data edges in three periods
+---------------------------------------
+
+With PRBS7 data, three measured periods left some stages at ff with a single
+falling edge, and the bench stopped ("only 1 edge pairs"). The closed run now
+measures six periods. The steps at ff then read 159.3 to 208.9 ps, against
+192.5 to 205.3 ps over three periods, because the window holds more of the
+period-to-period wander.
+
 Model
 =====
 

@@ -26,8 +26,8 @@ xn2 y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 * ------------------------------------------------------------------------------
 * The open-loop benches take this subcircuit without the line of xcp and
 * drive vctl from outside, so the pump line stays on one line of its own. It
-* stands last because a mismatch sample draws its devices in netlist order, and
-* only there does leaving it out keep every other device's draw.
+* stands last, so that the open-loop decks, which leave it out, hold every
+* other device in the same netlist order as the closed loop.
 .subckt sampler din_p din_n cin_p cin_n ibias icp dll_rst
 + word0 word1 word2 word3 word4 word5 word6 word7
 + word8 word9 word10 word11 word12 word13 word14 word15
