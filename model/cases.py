@@ -5,36 +5,51 @@
 # code that a case does not name gets a closed eye, so the search must choose
 # between the named codes alone. DAC_CAL runs at code 4, which therefore
 # always holds an eye that the calibration can follow.
+#
+# The link adds these offsets to the channel's own crossing spread, so each
+# case is sized for the total. CHANNEL_EXTENT_PS is the extent of the
+# channel's own offsets (host15, nominal parameters, PRBS7, no random
+# jitter); tests/test_model_cases.py measures it again and fails if it moves.
 
 import numpy as np
 
 CLOSED_PS = 400.0
+
+CHANNEL_EXTENT_PS = {4: 33.0, 5: 55.0, 6: 87.0}
 
 
 def _closed(rng, count):
     return rng.uniform(-CLOSED_PS, CLOSED_PS, count)
 
 
+def _uniform_total(code, total_ps, rng, count):
+    """Uniform offsets that give a total extent of total_ps with the channel's own."""
+    half = (total_ps - CHANNEL_EXTENT_PS[code]) / 2
+    return rng.uniform(-half, half, count)
+
+
 def tighter_by_50(code, rng, count):
-    """Code 5 spreads 200 ps, code 4 spreads 250 ps; the search must take code 5."""
+    """Code 5 spreads 200 ps, code 4 spreads 250 ps, each with the channel; the search must take code 5."""
     if code == 5:
-        return rng.uniform(-100.0, 100.0, count)
+        return _uniform_total(5, 200.0, rng, count)
     if code == 4:
-        return rng.uniform(-125.0, 125.0, count)
+        return _uniform_total(4, 250.0, rng, count)
     return _closed(rng, count)
 
 
 def bimodal_against_broad(code, rng, count):
-    """Code 6: two tight groups 240 ps apart (120 ps rms, open eye); code 5: one broad
-    group of 100 ps rms, about 620 ps over a thousand transitions; code 4, for the
-    calibration, 300 ps wide and 87 ps rms.
+    """Code 6: two groups 174 ps apart, each as wide as the channel's own
+    spread (about 260 ps in all and 92 ps rms, open eye); code 5: one broad
+    group of about 74 ps rms, some 450 ps over a thousand transitions;
+    code 4, for the calibration, 300 ps wide before the channel's 33 ps and
+    87 ps rms.
 
     Ranked by rms the broad code would win; by extent the bimodal one must.
     """
     if code == 6:
-        return np.where(rng.random(count) < 0.5, -120.0, 120.0) + rng.normal(0.0, 5.0, count)
+        return np.where(rng.random(count) < 0.5, -87.0, 87.0)
     if code == 5:
-        return rng.normal(0.0, 100.0, count)
+        return rng.normal(0.0, 72.0, count)
     if code == 4:
         return rng.uniform(-150.0, 150.0, count)
     return _closed(rng, count)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model import cases
-from model.link import Link, LinkError
+from model.link import UI_PS, Link, LinkError
 from model.params import Params
 
 from ormatch import training
@@ -17,15 +17,54 @@ def spread_of(function, code):
     return function(code, np.random.default_rng(1), 20000)
 
 
-def test_crafted_spreads_are_what_they_claim():
-    tight, wide = spread_of(cases.tighter_by_50, 5), spread_of(cases.tighter_by_50, 4)
-    assert np.ptp(wide) - np.ptp(tight) == pytest.approx(50.0, abs=2.0)
-    bimodal, broad = spread_of(cases.bimodal_against_broad, 6), spread_of(cases.bimodal_against_broad, 5)
-    calibration = spread_of(cases.bimodal_against_broad, 4)
-    assert np.std(bimodal) > np.std(broad) > np.std(calibration)
-    assert np.percentile(bimodal, 99.9) - np.percentile(bimodal, 0.1) < 280.0
-    assert np.ptp(calibration) == pytest.approx(300.0, abs=2.0)
-    assert np.percentile(broad, 99.9) - np.percentile(broad, 0.1) > 600.0
+@pytest.fixture(scope="module")
+def channel_offsets():
+    """The channel's own crossing offsets (ps, mean removed) at codes 4 to 6, no random jitter."""
+    params = Params.load(NOMINAL)
+    offsets = {}
+    for code in (4, 5, 6):
+        link = Link(params, rj_ps=0.0, dll_locked=True)
+        link.set_codes(code, 32)
+        for _ in range(400):
+            link.next_word()
+        cursors = link._cursors(code)
+        times = np.array(link.cross_det)
+        nominal = np.array(link.cross_boundary) * UI_PS + cursors.reference_ps + params.limiter_delay_ps
+        values = (times - nominal)[len(times) // 4:]
+        offsets[code] = values - np.mean(values)
+    return offsets
+
+
+def total_of(function, code, channel):
+    """Crafted offsets with the channel's own added, as the link adds them."""
+    rng = np.random.default_rng(2)
+    crafted = function(code, rng, 20000)
+    return crafted + rng.choice(channel[code], crafted.size)
+
+
+def extent(values):
+    return np.percentile(values, 99.9) - np.percentile(values, 0.1)
+
+
+def test_channel_extents_are_the_ones_the_cases_assume(channel_offsets):
+    for code, value in cases.CHANNEL_EXTENT_PS.items():
+        assert np.ptp(channel_offsets[code]) == pytest.approx(value, abs=5.0)
+
+
+def test_crafted_spreads_with_the_channel_are_what_they_claim(channel_offsets):
+    tight = total_of(cases.tighter_by_50, 5, channel_offsets)
+    wide = total_of(cases.tighter_by_50, 4, channel_offsets)
+    assert np.ptp(tight) == pytest.approx(200.0, abs=8.0)
+    assert np.ptp(wide) - np.ptp(tight) == pytest.approx(50.0, abs=8.0)
+
+    bimodal = total_of(cases.bimodal_against_broad, 6, channel_offsets)
+    broad = total_of(cases.bimodal_against_broad, 5, channel_offsets)
+    calibration = total_of(cases.bimodal_against_broad, 4, channel_offsets)
+    # the broad code has the least rms, the bimodal one the least extent by over a 50 ps bin
+    assert np.std(bimodal) > np.std(calibration) > np.std(broad)
+    assert extent(calibration) - extent(bimodal) > 50.0
+    assert extent(broad) > 400.0
+    assert np.ptp(calibration) == pytest.approx(333.0, abs=8.0)
 
 
 def test_spread_by_name_and_a_bad_name():
@@ -36,18 +75,12 @@ def test_spread_by_name_and_a_bad_name():
         Link(params, spread="model.cases:nothing")
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: with the logic merged at 5513aae DAC_CAL ends in "
-                                        "CAL_FAIL when code 4 has a uniform spread of +-50 ps or more; "
-                                        "the logic at 8e59dae passed this case")
 def test_search_takes_the_tighter_of_two_codes(tmp_path):
     result = training.train(str(NOMINAL), str(tmp_path), link_options={"spread": "model.cases:tighter_by_50"})
     assert result["state"] == "LOCKED"
     assert result["ctle_code"] == 5
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: the logic takes code 4 (uniform, 300 ps wide) "
-                                        "over the bimodal code 6 (two groups 240 ps apart); the cause "
-                                        "is not found yet")
 def test_search_takes_the_bimodal_code_over_the_broad_one(tmp_path):
     result = training.train(str(NOMINAL), str(tmp_path),
                             link_options={"spread": "model.cases:bimodal_against_broad"})
