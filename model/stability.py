@@ -16,9 +16,10 @@ import sys
 import numpy as np
 from scipy import optimize, special
 
-STEP_PS = 200.0
-UI_PS   = 800.0
-WORD_S  = 6.4e-9
+STEP_PS     = 200.0
+UI_PS       = 800.0
+WORD_S      = 6.4e-9
+TABLE_ERROR = 0.2
 
 
 class StabilityError(ValueError):
@@ -91,6 +92,11 @@ def slew_ps_per_word(gain, step_ps=STEP_PS):
     return gain * 0.5 * step_ps
 
 
+def low_table_slew_ps_per_word(gain, step_ps=STEP_PS):
+    """Slew with the calibration table's steps the most they may be too short."""
+    return slew_ps_per_word(gain * (1 - TABLE_ERROR), step_ps)
+
+
 def jitter_slope_ps_per_word(ui_pp=0.5, hertz=1e6):
     return math.pi * ui_pp * UI_PS * hertz * WORD_S
 
@@ -116,6 +122,7 @@ def summary(latency, gain, spread_ps, code_steps_ps=None, step_ps=STEP_PS):
         "effective_over_bound": gain * detector / limit,
         "hunting_ps": hunting_ps(latency, gain, spread_ps, step_ps),
         "slew_ps_per_word": slew,
+        "low_table_slew_ps_per_word": low_table_slew_ps_per_word(gain, step_ps),
         "jitter_slope_ps_per_word": slope,
         "tracking_ps": (slew + slope) * latency,
     }

@@ -40,6 +40,7 @@ PHASE = 0x0C
 PRBS_ERRORS = 0x10
 PRBS_BITS = 0x14
 TIMEOUTS = 0x18
+STARTUP = 0x1C
 
 
 class TrainingError(RuntimeError):

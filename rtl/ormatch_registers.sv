@@ -28,7 +28,8 @@ module ormatch_registers (
     output logic      [2:0]  ctle_override_code,
     output logic             phase_hold,
     output logic             prbs_clear,
-    output logic      [31:0] timeouts
+    output logic      [31:0] timeouts,
+    output logic      [7:0]  common_mode_wait
 );
 
     localparam logic [3:0] CTRL        = 4'h0;
@@ -38,9 +39,15 @@ module ormatch_registers (
     localparam logic [3:0] PRBS_ERRORS = 4'h4;
     localparam logic [3:0] PRBS_BITS   = 4'h5;
     localparam logic [3:0] TIMEOUTS    = 4'h6;
+    localparam logic [3:0] STARTUP     = 4'h7;
 
     // DLL 40, calibration 24, search 96, phase 32, in units of 64 words
     localparam logic [31:0] TIMEOUTS_RESET = {8'd32, 8'd96, 8'd24, 8'd40};
+
+    // 84 x 64 words (34.4 us) from rst_n: the pads' common mode settles
+    // through the board coupling with a time constant of about 11 us, and
+    // is extrapolated to within 20 mV by then.
+    localparam logic [7:0] COMMON_MODE_WAIT_RESET = 8'd84;
 
     // ------------------------------------------------------------------------
     // APB side
@@ -110,6 +117,7 @@ module ormatch_registers (
             PRBS_ERRORS: read_value = prbs_errors;
             PRBS_BITS:   read_value = prbs_bits;
             TIMEOUTS:    read_value = timeouts;
+            STARTUP:     read_value = {24'd0, common_mode_wait};
             default:     read_value = '0;
         endcase
     end
@@ -127,6 +135,7 @@ module ormatch_registers (
             phase_hold         <= 1'b0;
             prbs_clear         <= 1'b0;
             timeouts           <= TIMEOUTS_RESET;
+            common_mode_wait   <= COMMON_MODE_WAIT_RESET;
         end else begin
             restart    <= 1'b0;
             prbs_clear <= 1'b0;
@@ -143,6 +152,7 @@ module ormatch_registers (
                     prbs_clear         <= write_data[7];
                 end
                 if (writing && address == TIMEOUTS) timeouts <= write_data;
+                if (writing && address == STARTUP)  common_mode_wait <= write_data[7:0];
             end
         end
     end

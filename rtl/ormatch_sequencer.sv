@@ -14,6 +14,7 @@ module ormatch_sequencer (
     input  wire logic               ctle_override,
     input  wire logic        [2:0]  ctle_override_code,
     input  wire logic        [31:0] timeouts,
+    input  wire logic        [7:0]  common_mode_wait,
 
     // data path
     input  wire logic               dll_lock,
@@ -128,6 +129,8 @@ module ormatch_sequencer (
 
     logic [15:0] limit;
     logic        timed_out;
+    logic [13:0] startup_count;
+    logic        common_mode_ready;
     logic [13:0] centre;
     logic [13:0] centre_half;
     logic signed [15:0] centre_error;
@@ -205,6 +208,21 @@ module ormatch_sequencer (
         count <= '0;
         timer <= '0;
     endtask
+
+    // ------------------------------------------------------------------------
+    // Common-mode wait after rst_n
+    // ------------------------------------------------------------------------
+
+    // Only rst_n restarts the wait; a restart or a later write finds it over.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            startup_count     <= '0;
+            common_mode_ready <= 1'b0;
+        end else if (!common_mode_ready) begin
+            startup_count     <= startup_count + 14'd1;
+            common_mode_ready <= startup_count >= {common_mode_wait, 6'd0};
+        end
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -316,7 +334,13 @@ module ormatch_sequencer (
                     end else begin
                         lock_run <= dll_lock ? lock_run + 9'd1 : '0;
                         if (dll_lock && lock_run == 9'(DLL_STEADY_WORDS - 1) && phase_code == 6'd0) begin
-                            go(DAC_CAL);
+                            // a steady lock waits for the common mode, its time-out held
+                            if (common_mode_ready) begin
+                                go(DAC_CAL);
+                            end else begin
+                                lock_run <= lock_run;
+                                timer    <= '0;
+                            end
                         end else if (timed_out) begin
                             if (32'(tries) == DLL_TRIES - 1) begin
                                 go(DLL_FAIL);

@@ -68,6 +68,16 @@ def test_summary_evaluates_both_codes_in_either_order():
     assert first["jitter_slope_ps_per_word"] == pytest.approx(8.04, abs=0.01)
 
 
+def test_low_table_slew_against_the_jitter_slope():
+    # a table 20 % short leaves K = 3/32 below the slope of 0.5 UIpp at 1 MHz, and K = 7/64 above it
+    slope = stability.jitter_slope_ps_per_word()
+    assert stability.low_table_slew_ps_per_word(3 / 32) == pytest.approx(7.5)
+    assert stability.low_table_slew_ps_per_word(7 / 64) == pytest.approx(8.75)
+    assert stability.low_table_slew_ps_per_word(3 / 32) < slope < stability.low_table_slew_ps_per_word(7 / 64)
+    summary = stability.summary(5, 7 / 64, 20.0)
+    assert summary["low_table_slew_ps_per_word"] == pytest.approx(0.8 * summary["slew_ps_per_word"])
+
+
 def test_command_line_prints_the_bound(capsys):
     assert stability.main(["--latency", "5", "--gain", "0.09375", "--spread-ps", "20"]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)

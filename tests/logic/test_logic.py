@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from ormatch import training  # noqa: E402
-from ormatch.training import CTLE, CTRL, PHASE, PRBS_BITS, PRBS_ERRORS, STATUS, TIMEOUTS  # noqa: E402
+from ormatch.training import CTLE, CTRL, PHASE, PRBS_BITS, PRBS_ERRORS, STARTUP, STATUS, TIMEOUTS  # noqa: E402
 from word_source import WordSource, prbs7  # noqa: E402
 
 PARAMS = pathlib.Path(os.environ.get("ORMATCH_PARAMS", ROOT / "tests" / "cases" / "model_nominal.json"))
@@ -25,6 +25,8 @@ MAX_STEP_PS = 100.0
 SLIP_ERROR_PS = 5.0
 SLIP_DRIFT_PS = 0.5
 LOCK_BUDGET_WORDS = int(100e-6 / 6.4e-9)
+COMMON_MODE_RESET = 84
+COMMON_MODE_WORDS = COMMON_MODE_RESET * 64
 PATTERN = [int(bit) for bit in prbs7(127)]
 
 CTRL_ENABLE = 0x01
@@ -160,8 +162,11 @@ def watch_centre(driver):
     driver.hooks.append(hook)
 
 
-async def reset_and_train(driver, ctrl=None, max_words=16000):
+async def reset_and_train(driver, ctrl=None, max_words=16000, common_mode_wait=0):
+    """Reset and train; the common-mode wait is written first unless it is None (reset value)."""
     await driver.start()
+    if common_mode_wait is not None:
+        await driver.write(STARTUP, common_mode_wait)
     if ctrl is not None:
         await driver.write(CTRL, ctrl)
     return await driver.train(max_words)
@@ -184,7 +189,7 @@ async def training_to_locked(dut):
             search["ramp_words"] += driver.inner("loop.ramp_active")
 
     driver.hooks.append(record)
-    state = await reset_and_train(driver)
+    state = await reset_and_train(driver, common_mode_wait=None)
     training.print_trace(driver.trace)
     print("  search extents (50 ps): %s, ramp words %d" % (
         "/".join(str(value) for value in search["extents"]), search["ramp_words"]))
@@ -207,6 +212,55 @@ async def training_to_locked(dut):
     require(status & 0x20, "STATUS does not show locked")
     require(bits >= 8000 and errors == 0, "PRBS7 %d errors in %d bits" % (errors, bits))
     require(wrong == 0, "%d received bits differ from those sent" % wrong)
+
+
+# ------------------------------------------------------------------------------
+# Common-mode wait after rst_n
+# ------------------------------------------------------------------------------
+
+def calibration_start(driver):
+    """Word of the first DAC_CAL after rst_n, from the trace."""
+    words = [word for word, state, _, _ in driver.trace if state == "DAC_CAL"]
+    require(words, "DAC_CAL never entered")
+    return words[0]
+
+
+@cocotb.test()
+async def common_mode_wait(dut):
+    # The reset wait holds a locked DLL in DLL_WAIT without its time-out,
+    # a restart does not wait again, and a short wait written after rst_n
+    # lets the calibration start when the DLL is steady.
+    short = 8
+    runs = {}
+    for label in ("reset", "written"):
+        driver = training.Driver(dut, link())
+        await driver.start()
+        if label == "written":
+            await driver.write(STARTUP, short)
+        wait = await driver.read(STARTUP)
+        await driver.wait_state({"DAC_CAL"} | training.FAILURES, 2000 + COMMON_MODE_WORDS)
+        entered = calibration_start(driver)
+        tries = driver.inner("sequencer.tries")
+        runs[label] = {"wait": wait, "entered": entered, "tries": tries}
+        if label == "reset":
+            await driver.write(CTRL, CTRL_ENABLE | CTRL_RESTART)
+            await driver.wait_state({"DLL_WAIT"}, 100)
+            restarted = driver.words
+            await driver.wait_state({"DAC_CAL"} | training.FAILURES, 2000 + COMMON_MODE_WORDS)
+            runs[label]["restart_words"] = driver.words - restarted
+    reset, written = runs["reset"], runs["written"]
+    report("common_mode_wait", reset_wait=reset["wait"], cal_word=reset["entered"],
+           cal_us="%.1f" % (reset["entered"] * WORD_PS * 1e-6), dll_tries=reset["tries"],
+           restart_to_cal_words=reset["restart_words"], written_wait=written["wait"],
+           written_cal_word=written["entered"])
+    require(reset["wait"] == COMMON_MODE_RESET, "STARTUP reads %d after reset" % reset["wait"])
+    require(COMMON_MODE_WORDS <= reset["entered"] <= COMMON_MODE_WORDS + 8,
+            "calibration began at word %d against a wait of %d" % (reset["entered"], COMMON_MODE_WORDS))
+    require(reset["tries"] == 0, "the DLL timed out %d times in the wait" % reset["tries"])
+    require(reset["restart_words"] < COMMON_MODE_WORDS // 2, "a restart waited %d words" % reset["restart_words"])
+    require(written["wait"] == short, "STARTUP reads %d after a write of %d" % (written["wait"], short))
+    require(short * 64 <= written["entered"] < COMMON_MODE_WORDS // 2,
+            "with a wait of %d words calibration began at word %d" % (short * 64, written["entered"]))
 
 
 # ------------------------------------------------------------------------------
@@ -339,6 +393,7 @@ async def dac_cal_both_directions(dut):
 
         driver.hooks.append(record)
         await driver.start()
+        await driver.write(STARTUP, 0)
         await driver.wait_state({"DAC_CAL"}, 2000)
         state = await driver.wait_state({"CTLE_SEARCH", "PHASE_LOCK"} | training.FAILURES, 3000)
         phase = await driver.read(PHASE)
@@ -910,6 +965,7 @@ JITTER_PERIODS = 6
 TABLE_GAINS = (1.0, 0.8, 1.2)
 JITTER_CODES = (4, 3)
 LOOP_ERROR_PS = 100.0
+LOOP_MARGIN_PS = 10.0
 
 
 async def jitter_run(dut, code, gain):
@@ -963,15 +1019,19 @@ async def jitter_tracking(dut):
     for figures in runs:
         print("  jitter ctle %d table_gain %.1f: %s" % (figures["ctle_code"], figures["table_gain"], " ".join(
             "%s = %s" % (key, value) for key, value in figures.items() if key not in ("ctle_code", "table_gain"))))
+    worst = max(runs, key=lambda figures: float(figures["loop_error_peak_ps"]))
     report("jitter_tracking", loop_error_peak_ps=runs[0]["loop_error_peak_ps"],
-           loop_error_peak_worst_ps=max((figures["loop_error_peak_ps"] for figures in runs), key=float),
+           loop_error_peak_worst_ps=worst["loop_error_peak_ps"], worst_ctle_code=worst["ctle_code"],
+           worst_table_gain="%.1f" % worst["table_gain"],
            prbs_errors=sum(figures["prbs_errors"] for figures in runs),
            slips=sum(figures["slips"] for figures in runs))
     for figures in runs:
         require(figures["state"] == "LOCKED", "left LOCKED under jitter at ctle %d, table gain %.1f"
                 % (figures["ctle_code"], figures["table_gain"]))
-    require(float(runs[0]["loop_error_peak_ps"]) <= LOOP_ERROR_PS,
-            "loop error %s ps on the calibrated table" % runs[0]["loop_error_peak_ps"])
+    require(float(worst["loop_error_peak_ps"]) <= LOOP_ERROR_PS - LOOP_MARGIN_PS,
+            "loop error %s ps at ctle %d, table gain %.1f, against %.0f ps less a %.0f ps margin"
+            % (worst["loop_error_peak_ps"], worst["ctle_code"], worst["table_gain"], LOOP_ERROR_PS,
+               LOOP_MARGIN_PS))
 
 
 # ------------------------------------------------------------------------------
@@ -990,6 +1050,10 @@ async def apb_unrelated_pclk(dut):
 
     expect("CTRL reset", await driver.read(CTRL), 0x21)
     expect("TIMEOUTS reset", await driver.read(TIMEOUTS), 0x20601828)
+    expect("STARTUP reset", await driver.read(STARTUP), COMMON_MODE_RESET)
+    await driver.write(STARTUP, 0xFFFFFF33)
+    expect("STARTUP written", await driver.read(STARTUP), 0x33)
+    await driver.write(STARTUP, COMMON_MODE_RESET)
     await driver.write(TIMEOUTS, 0x30704050)
     expect("TIMEOUTS written", await driver.read(TIMEOUTS), 0x30704050)
     await driver.write(TIMEOUTS, 0x20601828)
