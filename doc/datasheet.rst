@@ -52,6 +52,35 @@ bench trains the logic on the link model of the same corner and runs the
 transistor lane with the codes that the logic found. The lane bench also picks
 the bits itself by the rule of the logic, to compare them with those sent.
 
+2.1 Start-up
+------------
+
+After power-up the pads' common mode settles through the board coupling,
+100 nF on each leg charged through the driver's and the termination's 50 ohm
+legs, so its time constant is 10 us by the component values. The two points
+of ``make vcm-startup`` at ss (260 mV low at 5 us and 140 mV low at 12 us,
+schematic, commit a4a154a) give 11.3 us. The sequencer therefore holds a
+locked DLL in DLL_WAIT, with its time-out stopped, until a wait counted in
+words from rst_n has passed, and only then calibrates the DAC. The reset
+value of the wait, 84 x 64 words (34.4 us), puts the pads within about 20 mV
+of their final value by extrapolation of those two points, since the
+transient was not run that long. A restart does not wait again. The register is given in
+the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset
+     - Name
+     - Bits
+     - Reset
+     - Description
+   * - 0x1C
+     - STARTUP
+     - 7:0
+     - 0x54 (84)
+     - common-mode wait after rst_n in units of 64 words (bits 31:8 read 0)
+
 3 Ports
 =======
 

@@ -126,8 +126,9 @@ not built yet is named as not built, and the finding stays open until it is.
        one step.
      - minor
      - Each histogram is taken at four quarter-step phase offsets.
-     - Logic bench case tighter_of_two_codes. The model case with two codes
-       50 ps apart is a listed miss (pending model_code_search_cases).
+     - Logic bench case tighter_of_two_codes, and the model case with two
+       codes 50 ps apart with the channel's own spread included
+       (``tests/test_model_cases.py``).
    * - R11
      - The APB on a recovered clock cannot serve an SoC master, and word races
        its capture edge.
@@ -441,8 +442,8 @@ The findings on the amended plan are listed below.
      - Ranking by rms can take a broad closed eye over a bimodal open one.
      - serious
      - Rank and reject on the extent of the merged histogram.
-     - Logic bench case bimodal_beats_broad; the model case is a listed
-       miss (pending model_code_search_cases).
+     - Logic bench case bimodal_beats_broad, and the model case with the
+       channel's own spread included (``tests/test_model_cases.py``).
    * - P3
      - The boundary index follows a slip one loop latency late.
      - moderate
@@ -482,10 +483,12 @@ The findings on the amendments made while the corners, the logic and the model w
        against the 100 ps loop term (hand and a short loop iteration).
      - moderate
      - Remove a word of latency, or count the DAC step in the loop term.
-     - Logic bench case jitter_tracking: 77.3 ps at the trained code, 91.8
-       ps worst of two codes and three table gains, 104.9 ps in one shorter
-       run (pending loop_error). Removing a word would double the slowest
-       path.
+     - Logic bench case jitter_tracking, which requires the worst of two
+       codes and three table gains 10 ps inside the loop term: 77.3 ps at
+       the trained code and 91.8 ps worst, a listed miss (pending
+       loop_error). A word less latency, K = 1/8, K = 7/64 and a rate path
+       were tried and none held the worst under 90 ps over several link
+       seeds (design failures, logic, entry 9).
    * - B2
      - The NAND latch gives every tap a rise and fall skew of one gate
        delay, up to about 85 ps at ss.
@@ -500,7 +503,10 @@ The findings on the amendments made while the corners, the logic and the model w
      - State the time constant and hold training until the common mode
        settles.
      - make vcm-startup shows the pads 260 mV low at 5 us and 140 mV low at
-       12 us at ss. Not fixed (pending pad_common_mode).
+       12 us at ss, a time constant of 11.3 us. The STARTUP register holds
+       calibration for 34.4 us after rst_n (logic bench case
+       common_mode_wait). The settling to 20 mV by then is extrapolated,
+       not simulated.
    * - B4
      - The boundary index leads the data by one to two words in a slip.
      - minor
@@ -508,7 +514,10 @@ The findings on the amendments made while the corners, the logic and the model w
      - Wrong for this RTL (the word reaches the finder two words after
        phase_code); a residual bias was found and cut. Case
        slip_exact_table leaves -7.7 / -4.4 ps against 5 ps, a listed miss
-       (pending logic_slip_exact).
+       (pending logic_slip_exact). Feeding the index a word earlier moved
+       the two shifts in opposite directions (+1.8 / -16.6 ps at K = 7/64),
+       so about -6 ps is common to both slips and no index delay removes
+       it (design failures, logic, entry 5).
    * - B5
      - If the later bit owned the shared sample, DAC_CAL would step the
        wrong way.

@@ -802,6 +802,20 @@ With the offset loop in the limiter, its AC gain at the operating point read
 near zero at ff, and the model bench stopped. The gain is now taken from the
 slopes at the crossings of a transient.
 
+6. Code search cases without the channel's own spread
+-----------------------------------------------------
+
+The crafted eyes of the model's code search cases were sized without the
+channel's own crossing spread, which the link adds to them and which differs
+by code (33, 55 and 87 ps at codes 4, 5 and 6, host15, nominal parameters,
+PRBS7). Code 5 of the case of two codes then read about 255 ps against 283 ps
+for code 4, and the bimodal code 6 about 357 ps against 333 ps for the
+calibration code 4, so the cases did not test what they claimed. The cases
+now give each total extent with the channel's, and a test measures the
+channel's extents again and the totals they give. Both cases now train the
+code they name, code 5 and code 6 (``tests/test_model_cases.py``, RTL on the
+model, commit 59806e5).
+
 Lane and measurements
 =====================
 
@@ -909,16 +923,23 @@ divider was removed and the centre-tap load raised to 114 uA, which keeps the
 pass device in the amplifier's linear range. vcm is now 13.65 mV from its final
 value 5 us after power-up at ss (``make vcm-startup``).
 
-8. Input common mode of the pads after power-up (open)
-------------------------------------------------------
+8. Input common mode of the pads after power-up
+-----------------------------------------------
 
 The centre tap settles within 5 us, but the pads cannot. The two board
 coupling capacitors charge through the driver's and the termination's 50 ohm
 legs, a time constant of about 10 us whatever the centre tap does. At ss the
 pad common mode is 260 mV low 5 us after power-up and 140 mV low at 12 us. A
 scratch AC run at ss showed the CTLE still passing data with the pads low, with
-at most 1 dB less gain at 625 MHz. The training that runs during this time was
-not simulated with the pads settling.
+at most 1 dB less gain at 625 MHz. The training ran during this time.
+
+The two points give a time constant of 11.3 us and 405 mV at power-up. The
+sequencer now holds a locked DLL in DLL_WAIT, with its time-out stopped, until
+the register STARTUP's wait after rst_n has passed (reset value 84 x 64 words,
+34.4 us, when the pads are about 20 mV from their final value by
+extrapolation). The transient was not run past 12 us. The logic bench case
+common_mode_wait shows DAC_CAL entered at word 5379, and the training case
+reaches LOCKED at 79.9 us against the 100 us of lock_time.
 
 9. Offset by sizing
 -------------------
@@ -1038,6 +1059,16 @@ of the word's two clock periods, less that word's boundary, and the shifts read
 -6.5 and +12.8 ps. On an exact table about 8 ps is left (-7.7 and -4.4 ps
 against 5 ps, listed miss slip_exact_table), with no cause found.
 
+A word-by-word trace of that case (scratch run at K = 7/64, shifts -8.9 and
+-2.7 ps) shows the pick error as a sawtooth of one sample in each step of the
+ramp. In the slip from the high end the index moves when the pick error
+has reached -99 to -116 ps, and it starts each step at +74 to +100 ps, so
+the moves come late by up to a word of ramp. In the slip from the low end
+each step runs from -87 to -103 ps up to +97 to +112 ps. Taking the index
+from the ramp one word earlier gave +1.8 and -16.6 ps, so the delay of the
+index moves the two slips in opposite directions, and about -6 ps is common
+to both. That common part is not explained, and the RTL is unchanged.
+
 6. Loop latency of six words
 ----------------------------
 
@@ -1061,3 +1092,43 @@ The planted logic fault gave 65 PRBS7 errors but no wrong received bit,
 because the bench's bit comparison accepted an alignment that covered only
 the tail of the received stream. Only alignments that cover the whole stream
 are tried now.
+
+9. Loop error under sinusoidal jitter (open)
+--------------------------------------------
+
+The jitter_tracking case reads the peak pick error, over six periods of 0.5
+UIpp at 1 MHz, at CTLE codes 4 and 3 with the DAC law scaled by 0.8, 1.0 and
+1.2 about the locked code. The peak is set by two parts of similar size. The
+first is a lag at the jitter's steepest slope, about 42 ps as a 1 MHz sine,
+because K = 3/32 slews 9.4 ps a word against 8.04 ps a word of jitter. With
+the table 20 % short the slew is 7.5 ps a word, below the jitter's slope,
+which gives the worst rms (48 to 51 ps) at table gain 0.8. The second is
+hunting and DAC code steps (30 to 37 ps a code near the locked codes), which
+add bursts of 35 to 70 ps at the higher gains. The attempts, all on the RTL
+of commit 7531d63 with the nominal parameters, were these.
+
+1. The first pass read 77.3 ps at the trained code, 91.8 ps worst of the six
+   runs and 104.9 ps in one shorter run.
+2. One word less latency, phase_code registered from the accumulator's next
+   value (d = 4). Worst 95.9 ps at K = 3/32 and 93.4 ps at K = 1/8 (scratch
+   runs of the case). A scratch synthesis of that code path (Yosys, then
+   OpenROAD repair without placement, slow library) took 11.2 ns against
+   6.1 ns for the old one, nearly twice the slowest path of the design, so it
+   was not kept.
+3. K = 1/8 at d = 5. Worst 107.7 ps, a hunting burst at table gain 1.0.
+4. A rate path in LOCKED, a second accumulator of the error added to the
+   phase each word (K / 16 and K / 64, bounded to 4.7 or 9.4 ps a word). The
+   rms fell to 23 to 32 ps, but the hunting at table gain 1.2 grew, and the
+   worst read 102.1 to 182.0 ps over four settings.
+5. K = 7/64, whose slew with the table 20 % short is 8.75 ps a word. Over
+   five link seeds the worst read 86.5 to 101.0 ps, against 90.8 to 102.5 ps
+   at K = 3/32 (scratch runs), and on the bench's own seed with the
+   common-mode wait it read 102.2 ps. It also broadened the search histograms
+   enough that case one_pattern_outlier ended in EYE_FAIL, so it was not
+   kept.
+
+The case now requires the worst of its six runs to stay 10 ps inside the
+100 ps loop term and is a listed miss of the logic bench. At commit 61f6bd3
+it reads 77.3 ps at the trained code and 91.8 ps worst (code 3, table gain
+0.8). ``make stability`` prints the slew with the table 20 % short beside the
+jitter's slope.

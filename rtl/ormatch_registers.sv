@@ -44,9 +44,9 @@ module ormatch_registers (
     // DLL 40, calibration 24, search 96, phase 32, in units of 64 words
     localparam logic [31:0] TIMEOUTS_RESET = {8'd32, 8'd96, 8'd24, 8'd40};
 
-    // 84 x 64 words (34.4 us) from rst_n: the pads' common mode settles
-    // through the board coupling with a time constant of about 11 us, and
-    // is extrapolated to within 20 mV by then.
+    // The wait of 84 x 64 words (34.4 us) after rst_n covers the pads' common
+    // mode, which settles through the board coupling with a time constant of
+    // about 11 us and is extrapolated to within 20 mV by then.
     localparam logic [7:0] COMMON_MODE_WAIT_RESET = 8'd84;
 
     // ------------------------------------------------------------------------

@@ -213,7 +213,8 @@ module ormatch_sequencer (
     // Common-mode wait after rst_n
     // ------------------------------------------------------------------------
 
-    // Only rst_n restarts the wait; a restart or a later write finds it over.
+    // Only rst_n starts the wait again, so a restart, or a write once the
+    // wait is over, does not wait again.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             startup_count     <= '0;

@@ -67,8 +67,8 @@ the next table, with the commit they ran on.
 | `make supply-sensitivity` | clock phase against data per mV of vdd at tt, code 32 | -2.09 ps/mV, commit a4a154a |
 | `make phase-check` | every phase code by transient at ss against the phase bench's interpolation | at most 1.8 ps of delay and 1.7 ps of step error |
 | `make phase-settling` | code steps with the clock running at ss | a step of 24.3 ps settles within 1 ps in 9.9 ns; a full-range step leaves a 1 % tail of about 20 ns |
-| `make stability` | the loop bound, bang-bang gain and hunting, with d from the RTL | d = 5 words, bound 0.285, K = 3/32 |
-| `make training` | one training run of the logic on the nominal parameters, with its state trace | LOCKED at word 8339 with CTLE code 4, 0 PRBS7 errors in 4048 bits, commit 457c0ba (RTL on the model) |
+| `make stability` | the loop bound, bang-bang gain and hunting, with d from the RTL | d = 5 words, bound 0.285, K = 3/32; slew 9.4 ps a word, 7.5 ps a word with the table 20 % short, against 8.04 ps a word of jitter, commit 61f6bd3 |
+| `make training` | one training run of the logic on the nominal parameters, with its state trace | DAC_CAL at word 5379 after the common-mode wait, LOCKED at word 12486 (79.9 us) with CTLE code 4, 0 PRBS7 errors in 4048 bits, commit 61f6bd3 (RTL on the model) |
 | `make lane-behavioural` | the development lane on behavioural leaves | first landing only; not run again |
 
 ## 3 Results
@@ -197,6 +197,13 @@ heaviest are these:
   time, so the three sample rows have no value for them.
 - The logic's OpenROAD flow is not built. A scratch synthesis estimate on the
   slow library misses 6.0 ns on clk_word by 1.41 ns.
+- The phase loop's error under 0.5 UIpp at 1 MHz reads 91.8 ps worst of two
+  codes and three table gains (logic bench, RTL on the model, commit
+  61f6bd3), not 10 ps inside the 100 ps loop term. None of the variants tried
+  gave that margin over several link seeds.
+- The common-mode wait after rst_n (34.4 us) brings the training to LOCKED
+  at 79.9 us in the logic bench (commit 61f6bd3). The model bench's lock_time
+  has not been run with it.
 - The whole check takes more CPU than the 12,000 s that a two-core CI
   machine can run in 120 minutes (CPU table above). The five-point chain
   sweep runs in the steps, model and lane benches and costs 470 to 700 CPU s
