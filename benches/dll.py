@@ -17,7 +17,8 @@ from ormatch import chain_decks as decks  # noqa: E402
 PERIOD = decks.PERIOD
 LOCK_PERIODS = 2.0
 COMPLIANCE = 0.3
-NEEDED_CELLS = ("bias_gen", "dll_bias", "delay_cell", "tspc_flop", "dll_pfd", "dll_lock", "rt_buf", "clk_div")
+NEEDED_CELLS = ("bias_gen", "dll_bias", "delay_cell", "tspc_flop", "dll_pfd", "dll_cp", "dll_lock", "rt_buf",
+                "clk_div")
 
 # window 2, stages 1 to 3: cells that carry no mirror load
 MATCH_CLOCK = ["xs.xwin2.c0p", "xs.xwin2.c1p", "xs.xwin2.c2p", "xs.c8p"]
@@ -46,20 +47,26 @@ def check_cells(cells):
                                       % ", ".join(missing))
 
 
-def chain_supply(open_text):
-    """Windows and chain ends of the open sampler on a supply of their own."""
+def chain_supply(sampler):
+    """The sampler with its windows and chain ends on a supply of their own and vbn as a port."""
     lines = []
-    for line in open_text.splitlines():
+    for line in sampler.splitlines():
         words = line.split()
         if words[:1] and words[0] in ("xwin1", "xwin2", "xwin3", "xwin4", "xdend", "xcend"):
             line = line.replace(" vdd vss ", " vchain vss ")
         lines.append(line)
-    lines[0] = lines[0].replace(".subckt sampler_open vctl ", ".subckt sampler_open vctl vchain ", 1)
+    if not lines[0].startswith(".subckt sampler ") or lines[-1] != ".ends sampler":
+        raise ngspice.SimulationError("the sampler subcircuit has no header or end line")
+    lines[0] = lines[0].replace(".subckt sampler ", ".subckt sampler_supply vchain vbn ", 1)
+    lines[-1] = ".ends sampler_supply"
     return "\n".join(lines)
 
 
+SUPPLY_INSTANCE = decks.CLOSED.replace("xs ", "xs vchain vbn ", 1)[:-len("sampler")] + "sampler_supply"
+
+
 class OpenBench:
-    """A bench whose open-loop decks carry the chain supply and the current probe."""
+    """A bench whose sampler decks carry the chain supply and the current probe."""
 
     def __init__(self, bench):
         self.bench = bench
@@ -67,8 +74,9 @@ class OpenBench:
         self.vdd = bench.vdd
 
     def deck(self, name, title, body, levels=()):
-        body = body.replace(decks.open_sampler(), chain_supply(decks.open_sampler()))
-        body = body.replace("xs vctl vbn", "xs vctl vchain vbn")
+        if decks.CLOSED not in body:
+            raise ngspice.SimulationError("%s holds no sampler instance" % name)
+        body = body.replace(decks.CLOSED, chain_supply(decks.sampler_text()) + "\n" + SUPPLY_INSTANCE)
         return self.bench.deck(name, title, body, levels)
 
 
@@ -78,8 +86,9 @@ def point(bench, name, value, stop, data=False, window=None):
     if window:
         extra.append(".meas tran i_chain avg i(vchain) from=%.4g to=%.4g" % window)
     saves = DATA_TAPS + MATCH_CLOCK + MATCH_DATA + [FLOP_CLOCK, FLOP_Q] if data else ()
+    currents = ["vprobe"] + (["vchain"] if window else [])
     delay, log, stop = decks.run_point(bench, name, value, stop, data=data, extra="\n".join(extra),
-                                       saves=saves)
+                                       saves=saves, currents=currents)
     names = ["i_cell"] + (["i_chain"] if window else [])
     return delay, ngspice.measures(log, names), stop
 
@@ -228,7 +237,7 @@ def mismatch(corner, seeds):
 # ------------------------------------------------------------------------------
 
 def closed_run(corner, name, periods, vctl, release):
-    bench = local_bench(corner, name, NEEDED_CELLS + ("dll_cp",))
+    bench = local_bench(corner, name, NEEDED_CELLS)
     check_cells(bench.cells)
     ngspice.run(decks.startup_deck(bench, vctl, release, periods * PERIOD))
     return bench, decks.measure_startup(bench, release)

@@ -110,7 +110,7 @@ def measure(bench, log):
 
     from ormatch import chain_decks, phase_decks
     log("cpu_own_decks_s", cpu_seconds())
-    vctl, points, delays = chain_decks.lock_vctl(bench)
+    vctl, points, delays = chain_decks.lock_vctl(bench, ends=True)
     log("chain sweep", {"lock_vctl": vctl, "points": list(points), "delays": list(delays)})
     log("cpu_sweep_s", cpu_seconds())
     locked = chain_decks.locked_steps(bench, vctl)

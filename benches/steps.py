@@ -23,8 +23,10 @@ def main():
         print("sweep_vctl_%d = %.4f" % (index, point))
         print("sweep_periods_%d = %.4f" % (index, delay / decks.PERIOD))
     print("lock_vctl = %.4f" % vctl)
+    print("sweep_cpu_s = %.1f" % ngspice.cpu_seconds())
 
     found = decks.locked_steps(bench, vctl)
+    print("held_error_ps = %.2f" % found["held_error_ps"])
     for direction, result in found["results"].items():
         for k, step in enumerate(result["steps"], start=1):
             print("step_%s_%02d_ps = %.2f" % (direction, k, step * 1e12))
@@ -45,6 +47,9 @@ def main():
     print("step_min_ps = %.2f" % found["step_min_ps"])
     print("step_max_ps = %.2f" % found["step_max_ps"])
     print("span_ns = %.4f" % found["span_worst_ns"])
+    print("closed_runs = %d" % found["closed_runs"])
+    print("closed_op_s = %.1f" % found["closed_op_s"])
+    print("closed_cpu_s = %.1f" % found["cpu_s"])
     print("cpu_s = %.1f" % ngspice.cpu_seconds())
 
 

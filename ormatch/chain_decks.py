@@ -1,5 +1,5 @@
 # ==============================================================================
-# chain_decks.py            sampler decks: chain sweep and closed DLL
+# chain_decks.py            sampler decks: lock search and closed DLL
 # ==============================================================================
 
 import numpy as np
@@ -12,11 +12,16 @@ UNIT = PERIOD / 4
 CLOCK_START = 0.2e-9
 DATA_START = 0.5e-9
 EDGE = 60e-12
-SWEEP_POINTS = 5
 SWEEP_FIRST = 2.0 * PERIOD
 SWEEP_MARGIN = 0.6e-9
 SWEEP_RETRIES = 3
+SEARCH_POINTS_MAX = 4
+SEARCH_CLOSE = 20e-12
+SLOPE_GUESS = 9e-9       # s/V near lock, first step of the search only
+SEARCH_STEP_MIN = 0.01
+SEARCH_STEP_MAX = 0.15
 FILL = 2.2 * PERIOD
+SETTLE = 2 * PERIOD
 SETTLE_MAX = 8 * PERIOD
 MEASURE = 6
 LOCKED_PS = 5.0
@@ -91,32 +96,37 @@ xdac_diode idac idac 0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1
        "data_p": data_p, "data_n": data_n, "iref": iref}
 
 
-def open_sampler():
-    """The sampler level without its charge pump, with vctl, vbn and vbp as ports.
-
-    It is cut from spice/sampler.spice, so the open-loop decks and the closed
-    ones always carry the same chains, loads and mirrors.
-    """
+def sampler_text():
+    """The sampler subcircuit of spice/sampler.spice, for benches that derive a variant."""
     text = (ngspice.LEVELS / "sampler.spice").read_text()
     start = text.find(".subckt sampler ")
     end = text.find(".ends sampler", start)
     if start < 0 or end < 0:
         raise ngspice.SimulationError("spice/sampler.spice holds no sampler subcircuit")
-    lines = text[start:end].splitlines()
-    pumps = [line for line in lines if line.split()[:1] == ["xcp"]]
-    if len(pumps) != 1:
+    body = text[start:end + len(".ends sampler")]
+    if len([line for line in body.splitlines() if line.split()[:1] == ["xcp"]]) != 1:
         raise ngspice.SimulationError("the sampler must hold exactly one charge pump line xcp")
-    body = [line for line in lines[1:] if line not in pumps]
-    header = lines[0].replace(".subckt sampler ", ".subckt sampler_open vctl vbn vbp ", 1)
-    return "\n".join([header] + body + [".ends sampler_open"])
+    return body
 
 
 WORDS = " ".join("w%d" % index for index in range(16))
-OPEN = "xs vctl vbn vbp din_p din_n cin_p cin_n idll icp pfd_rst %s clk_rt clk_word dll_lock vdd 0 sampler_open" % WORDS
-CLOSED = "xs din_p din_n cin_p cin_n idll icp dll_rst %s clk_rt clk_word dll_lock vdd 0 sampler" % WORDS
+VCTL = "vctl"
+CLOSED = ("xs din_p din_n cin_p cin_n idll icp dll_rst %s %s clk_rt clk_word dll_lock vdd 0 sampler"
+          % (VCTL, WORDS))
 
-# the pump's bias input, unloaded in the open-loop decks
-ICP_DIODE = "xicp_diode icp icp 0 0 sg13_lv_nmos w=4u l=6u ng=1 m=2"
+# vctl follows vset while hold is high; the switch is ideal, so it injects no charge
+FORCE = """
+vset vset 0 %(value).6f
+vhold hold 0 %(hold)s
+sforce vset vctl hold 0 force_switch
+.model force_switch sw vt={vdd/2} vh=0.1 ron=1 roff=1e12
+vrst dll_rst 0 %(hold)s
+"""
+
+# Newton and both gmin stepping methods fail on this deck before source
+# stepping finds the state, so the operating point goes straight to it.
+OP_OPTIONS = ".options noopiter gminsteps=0"
+OP_FAILED = "operating point could not be simulated"
 
 
 def clock_taps():
@@ -160,26 +170,50 @@ def save_line(names):
 
 
 # ------------------------------------------------------------------------------
-# Open-loop sweep of the clock chain
+# Sampler deck: vctl forced, then released into the closed loop
 # ------------------------------------------------------------------------------
 
-def sweep_deck(bench, name, value, stop, data=False, iref=IREF, extra="", saves=()):
-    """Open loop at one vctl from its own operating point, detector held in reset."""
+def sampler_deck(bench, name, value, stop, release=None, data=True, iref=IREF, extra="", saves=(),
+                 currents=(), options=OP_OPTIONS):
+    """Closed sampler with vctl forced to value and dll_rst high until release (for ever if None).
+
+    Every sweep point and the closed loop share this netlist, so a mismatch
+    seed draws the same devices in all of them.
+    """
+    if release is None:
+        hold = "{vdd}"
+    else:
+        hold = "pwl(0 {vdd} %.4g {vdd} %.4g 0)" % (release, release + 50e-12)
+    vectors = save_line(list(dict.fromkeys(list(clock_taps()) + list(saves))))
+    kept = " ".join([vectors] + ["i(%s)" % name for name in currents])
     body = "\n".join([
-        drivers(data, iref), open_sampler(), OPEN, ICP_DIODE, nodesets(),
-        "vsweep vctl 0 %.6f" % value,
-        "vrst pfd_rst 0 {vdd}",
+        drivers(data, iref), CLOSED, FORCE % {"value": value, "hold": hold}, nodesets(),
         extra,
+        options,
         ".tran 20p %.4g" % stop,
         ".control",
+        "save %s" % kept,
         "run",
+        "rusage all",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata %s.dat %s" % (name, save_line(list(clock_taps()) + list(saves))),
+        "wrdata %s.dat %s" % (name, vectors),
         ".endc",
     ])
-    return bench.deck("%s.sp" % name, "open-loop chain delay at vctl %.3f V" % value, body,
-                      levels=["clock_cell", "window", "sampler"])
+    title = ("sampler with vctl held at %.4f V" % value if release is None else
+             "sampler from vctl %.4f V, released at %.3g s" % (value, release))
+    return bench.deck("%s.sp" % name, title, body, levels=["clock_cell", "window", "sampler"])
+
+
+def run_sampler(bench, name, *args, **settings):
+    """Run a sampler deck; where source stepping finds no operating point, run the full sequence."""
+    try:
+        return ngspice.run(sampler_deck(bench, name, *args, **settings))
+    except ngspice.SimulationError:
+        log = bench.folder / ("%s.log" % name)
+        if OP_FAILED not in (log.read_text() if log.is_file() else ""):
+            raise
+    return ngspice.run(sampler_deck(bench, name, *args, options="", **settings))
 
 
 def first_edge_delay(bench, name):
@@ -205,29 +239,14 @@ def guess_stop(delays):
 
 
 def run_point(bench, name, value, stop, **options):
-    """One sweep point, repeated a period longer until its first edge has left c16."""
+    """One point with vctl held, repeated a period longer until its first edge has left c16."""
     for _ in range(SWEEP_RETRIES):
-        log = ngspice.run(sweep_deck(bench, name, value, stop, **options))
+        log = run_sampler(bench, name, value, stop, **options)
         delay = first_edge_delay(bench, name)
         if delay is not None:
             return delay, log, stop
         stop += PERIOD
     raise ngspice.SimulationError("%s: no edge reached c16" % name)
-
-
-def sweep(bench, points):
-    """Chain delay at each vctl point, each from its own operating point.
-
-    The first edge through a resting chain is within a few ps of the edges
-    that follow it, so every run stops once that edge has left c16. Each run
-    is sized from the delays already found and is repeated one period longer
-    when the edge has not arrived.
-    """
-    delays = []
-    for index, value in enumerate(points):
-        delay, _, _ = run_point(bench, "sweep%d" % index, value, guess_stop(delays))
-        delays.append(delay)
-    return delays
 
 
 def lock_point(points, delays):
@@ -247,65 +266,77 @@ def lock_point(points, delays):
     return float(curve(2 * PERIOD))
 
 
-def lock_vctl(bench):
-    """Swept DLL lock point of this corner and the sweep behind it."""
-    points = np.linspace(COMPLIANCE, bench.vdd - COMPLIANCE, SWEEP_POINTS)
-    delays = sweep(bench, points)
-    return lock_point(points, delays), points, delays
+def next_point(points, delays, low, high):
+    """Next vctl (V) of the search: a step on the expected slope, then secant steps.
+
+    The secant runs through the last two points and may reach past them,
+    within the band from low to high.
+    """
+    if not points or len(points) != len(delays) or not np.all(np.isfinite(delays)):
+        raise ngspice.SimulationError("the lock search needs matching finite points")
+    target = 2 * PERIOD
+    if len(points) == 1:
+        step = (target - delays[0]) / SLOPE_GUESS
+        step = np.sign(step) * min(max(abs(step), SEARCH_STEP_MIN), SEARCH_STEP_MAX)
+        value = points[0] + step
+    else:
+        (first, second), (early, late) = points[-2:], delays[-2:]
+        if first == second:
+            raise ngspice.SimulationError("the lock search ran one point twice: %.4f V" % first)
+        slope = (late - early) / (second - first)
+        if not slope > 0:
+            raise ngspice.SimulationError("chain delay is not increasing with vctl: %.4g s at %.4f V, "
+                                          "%.4g s at %.4f V" % (early, first, late, second))
+        value = second + (target - late) / slope
+    if not low <= value <= high:
+        raise ngspice.SimulationError("the lock point lies outside %.2f to %.2f V (next point %.4f V)"
+                                      % (low, high, value))
+    return float(value)
+
+
+def lock_vctl(bench, ends=False):
+    """vctl (V) of a two-period chain, and the points (V) and delays (s) run to find it.
+
+    The search runs vdd / 2, one step on the expected slope and then secant
+    steps until a point comes within SEARCH_CLOSE of two periods, and the lock
+    point is the secant through the last two. A point that close keeps the
+    error of the secant from the curvature below a picosecond. With ends, the
+    points at both edges of the pump's compliance are run too, for a curve of
+    the whole range.
+    """
+    low, high = COMPLIANCE, bench.vdd - COMPLIANCE
+    points, delays = [bench.vdd / 2], []
+    for index in range(SEARCH_POINTS_MAX):
+        if index:
+            points.append(next_point(points, delays, low, high))
+        delay, _, _ = run_point(bench, "sweep%d" % index, points[-1], guess_stop(delays[-1:]))
+        delays.append(delay)
+        if index and abs(delay - 2 * PERIOD) <= SEARCH_CLOSE:
+            break
+    vctl = next_point(points, delays, low, high)
+    if ends:
+        for index, value in enumerate((low, high), start=len(points)):
+            delay, _, _ = run_point(bench, "sweep%d" % index, value, guess_stop([max(delays)]))
+            points.append(value)
+            delays.append(delay)
+    order = np.argsort(points)
+    return vctl, np.asarray(points)[order], np.asarray(delays)[order]
 
 
 # ------------------------------------------------------------------------------
-# Closed loop from the swept lock point
+# Closed loop from the lock point
 # ------------------------------------------------------------------------------
 
 RETIMER = ([("xs.s%d" % k, "clk_rt") for k in range(1, 17)]
            + [("xs.a%d" % k, "clk_rt") for k in range(1, 9)])
+CLOSED_SAVES = (data_taps() + sorted({name for pair in RETIMER for name in pair})
+                + [VCTL, "xs.vbn", "xs.vbp", "dll_lock"])
 
 
-def fill_drift(bench, vctl):
-    """vctl change (V) while dll_rst holds the pump in reset for FILL, pump alone.
-
-    The closed deck starts this much above the lock point, so that the reset
-    current during the fill brings vctl to the lock point when the detector
-    starts.
-    """
-    body = "\n".join([
-        "vdd vdd 0 {vdd}",
-        "iref 0 iref %g" % IREF,
-        "rshunt iref 0 1meg",
-        "xbias_gen iref vbn_tail idac idll icp vdd 0 bias_gen",
-        "xdac_diode idac idac 0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1",
-        "xdll_diode idll idll 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=4",
-        "vup up 0 0",
-        "vdn dn 0 0",
-        "vrst rst 0 {vdd}",
-        "xcp up dn vctl rst icp vdd 0 dll_cp",
-        ".ic v(vctl)=%.6f" % vctl,
-        ".tran 20p %.4g" % (FILL + 0.2e-9),
-        ".meas tran vctl_fill find v(vctl) at=%.4g" % FILL,
-    ])
-    log = ngspice.run(bench.deck("fill.sp", "pump reset drift over the chain fill", body))
-    return ngspice.measures(log, ["vctl_fill"])["vctl_fill"] - vctl
-
-
-def closed_deck(bench, vctl, stop=FILL + SETTLE_MAX + MEASURE * PERIOD):
-    retimer = sorted({name for pair in RETIMER for name in pair})
-    body = "\n".join([
-        drivers(True), CLOSED, nodesets(),
-        "* the detector and pump wait while the chain fills, so the loop starts at lock",
-        "vrst dll_rst 0 pwl(0 {vdd} %.4g {vdd} %.4g 0)" % (FILL, FILL + 50e-12),
-        ".ic v(xs.vctl)=%.6f" % vctl,
-        ".tran 20p %.4g" % stop,
-        ".control",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata closed.dat %s %s %s v(xs.vctl) v(xs.vbn) v(xs.vbp) v(dll_lock)"
-        % (save_line(clock_taps()), save_line(data_taps()), save_line(retimer)),
-        ".endc",
-    ])
-    return bench.deck("closed.sp", "closed DLL from the swept lock point", body,
-                      levels=["clock_cell", "window", "sampler"])
+def run_closed(bench, vctl, settle=SETTLE):
+    """Sampler forced to vctl for FILL and then closed, run for settle and MEASURE periods."""
+    stop = FILL + settle + (MEASURE + 0.5) * PERIOD
+    return run_sampler(bench, "closed", vctl, stop, release=FILL, saves=CLOSED_SAVES)
 
 
 def phase_errors(c0, c16, period):
@@ -345,10 +376,12 @@ def edge_margins(data, clock, period):
     return (min(setups) if setups else None), (min(holds) if holds else None)
 
 
+class NotSettled(steps.StepError):
+    pass
+
+
 def measure_closed(bench, vctl):
-    names = (["v(%s)" % n for n in clock_taps() + data_taps()]
-             + ["v(%s)" % n for n in sorted({name for pair in RETIMER for name in pair})]
-             + ["v(xs.vctl)", "v(xs.vbn)", "v(xs.vbp)", "v(dll_lock)"])
+    names = ["v(%s)" % n for n in dict.fromkeys(clock_taps() + CLOSED_SAVES)]
     wave = ngspice.read_wrdata(bench.folder / "closed.dat", names)
     time = wave["time"]
     level = bench.vdd / 2
@@ -357,14 +390,19 @@ def measure_closed(bench, vctl):
         found = waves.crossings(time, wave["v(%s)" % name], level, direction)
         return found[(found >= after) & (found <= before)]
 
+    held = [edges(name, "rising", 0.0, FILL) for name in ("cin_p", "xs.c16p")]
+    if held[0].size == 0 or held[1].size == 0:
+        raise steps.StepError("no edge left c16 while vctl was held")
+    held_delay = float(held[1][0] - held[0][0])
+
     period = steps.period(edges("cin_p", "rising", FILL))
     errors = phase_errors(edges("cin_p", "rising", FILL), edges("xs.c16p", "rising", FILL), period)
     if len(errors) < MEASURE + 1:
         raise steps.StepError("fewer than %d c16 edges to compare with c0" % (MEASURE + 1))
     start, index = settled_from(errors, LOCKED_PS * 1e-12)
     if start is None or len(errors) - index < MEASURE + 1:
-        raise steps.StepError("|c16 - c0| did not reach %.0f ps %d periods before the end: %s"
-                              % (LOCKED_PS, MEASURE, ", ".join("%.1f" % (e * 1e12) for _, e in errors)))
+        raise NotSettled("|c16 - c0| did not reach %.0f ps %d periods before the end: %s"
+                         % (LOCKED_PS, MEASURE, ", ".join("%.1f" % (e * 1e12) for _, e in errors)))
     stop = start + MEASURE * period + period / 2
 
     clock = [edges(name, "rising", start, stop) for name in clock_taps()]
@@ -388,9 +426,11 @@ def measure_closed(bench, vctl):
     ripple = {node: float(np.ptp(wave["v(xs.%s)" % node][window])) for node in ("vbn", "vbp")}
     return {
         "results": results, "period": period, "errors": errors, "settled_at": start,
+        "held_error_ps": (held_delay - 2 * PERIOD) * 1e12,
+        "fill_drift_mv": (float(np.interp(FILL, time, wave["v(%s)" % VCTL])) - vctl) * 1e3,
         "c16_error_ps": abs(errors[index][1]) * 1e12,
         "c16_wander_ps": max(abs(error) for _, error in errors[index:index + MEASURE + 1]) * 1e12,
-        "vctl_final": float(wave["v(xs.vctl)"][-1]), "vctl_start": vctl,
+        "vctl_final": float(wave["v(%s)" % VCTL][-1]), "vctl_start": vctl,
         "lock_high_fraction": float(np.mean(wave["v(dll_lock)"][window] > level)),
         "setup_ps": min(setup) * 1e12, "hold_ps": min(hold) * 1e12,
         "vbn_ripple_mv": ripple["vbn"] * 1e3, "vbp_ripple_mv": ripple["vbp"] * 1e3,
@@ -398,11 +438,20 @@ def measure_closed(bench, vctl):
 
 
 def locked_steps(bench, vctl):
-    """Closed DLL started at vctl, measured once |c16 - c0| is within 5 ps."""
+    """Closed DLL started at vctl, measured once |c16 - c0| is within 5 ps.
+
+    The run is sized for a loop that settles within SETTLE. One that does
+    not is run again with SETTLE_MAX, as long as the limit of the settling.
+    """
     before = ngspice.cpu_seconds()
-    drift = fill_drift(bench, vctl)
-    ngspice.run(closed_deck(bench, vctl - drift))
-    found = measure_closed(bench, vctl)
+    log = run_closed(bench, vctl)
+    runs = 1
+    try:
+        found = measure_closed(bench, vctl)
+    except NotSettled:
+        log = run_closed(bench, vctl, SETTLE_MAX)
+        runs = 2
+        found = measure_closed(bench, vctl)
     rise = found["results"]["rise"]
     combined = steps.worst(list(found["results"].values()), found["period"])
     found.update({
@@ -411,7 +460,8 @@ def locked_steps(bench, vctl):
         "span_ns": float(rise["span"] * 1e9),
         "step_min_ps": combined["step_min"] * 1e12, "step_max_ps": combined["step_max"] * 1e12,
         "span_worst_ns": combined["span"] * 1e9,
-        "fill_drift_mv": drift * 1e3,
+        "closed_runs": runs,
+        "closed_op_s": ngspice.operating_point_seconds(log),
         "cpu_s": ngspice.cpu_seconds() - before,
     })
     return found
@@ -430,13 +480,13 @@ def startup_deck(bench, vctl, release, stop):
     body = "\n".join([
         drivers("toggle"), CLOSED, nodesets(),
         "vrst dll_rst 0 pwl(0 {vdd} %.4g {vdd} %.4g 0)" % (release, release + 50e-12),
-        ".ic v(xs.vctl)=%.6f" % vctl,
+        ".ic v(%s)=%.6f" % (VCTL, vctl),
         ".tran 20p %.4g" % stop,
         ".control",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata startup.dat %s %s v(xs.vctl) v(xs.up) v(xs.dn) v(dll_lock)"
+        "wrdata startup.dat %s %s v(vctl) v(xs.up) v(xs.dn) v(dll_lock)"
         % (save_line(clock_taps()), save_line(data_taps())),
         ".endc",
     ])
@@ -473,7 +523,7 @@ def chain_delays(c0, c16):
 
 def measure_startup(bench, release):
     names = (["v(%s)" % n for n in clock_taps() + data_taps()]
-             + ["v(xs.vctl)", "v(xs.up)", "v(xs.dn)", "v(dll_lock)"])
+             + ["v(vctl)", "v(xs.up)", "v(xs.dn)", "v(dll_lock)"])
     wave = ngspice.read_wrdata(bench.folder / "startup.dat", names)
     time, level = wave["time"], bench.vdd / 2
 
@@ -483,7 +533,7 @@ def measure_startup(bench, release):
     c0, c16 = edges("cin_p", "rising"), edges("xs.c16p", "rising")
     delays = chain_delays(c0, c16)
     rates = np.diff(delays)
-    vctl = [float(np.interp(edge, time, wave["v(xs.vctl)"])) for edge in c16[:delays.size]]
+    vctl = [float(np.interp(edge, time, wave["v(vctl)"])) for edge in c16[:delays.size]]
     pulses = list(zip(pulse_widths(edges("xs.up", "rising"), edges("xs.up", "falling")),
                       pulse_widths(edges("xs.dn", "rising"), edges("xs.dn", "falling"))))
     lock = wave["v(dll_lock)"] > level

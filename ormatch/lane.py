@@ -146,7 +146,7 @@ def deck_body(driver, stop, channel="host15", ctle_code=4, phase_code=32, vctl=N
         add("cload_%s %s 0 10f" % (port, port))
 
     if vctl is not None:
-        add(".ic v(xrx.xsmp.vctl)=%.4f" % vctl)
+        add(".ic v(xrx.vctl)=%.4f" % vctl)
 
     vectors = ["v(padp)", "v(padn)", "v(xrx.ctle_p)", "v(xrx.ctle_n)", "v(clk_rt)",
                "v(clk_word)", "v(dll_lock)", "i(vdd_ip)"]

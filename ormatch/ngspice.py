@@ -156,6 +156,27 @@ def run(deck, timeout=3600):
     return text
 
 
+def operating_point_seconds(log):
+    """Analysis time (s) outside the transient, from the last `rusage all` of a log."""
+    total, transient = None, None
+    for line in log.splitlines():
+        words = line.split("=")
+        if len(words) != 2:
+            continue
+        key = words[0].strip()
+        try:
+            value = float(words[1])
+        except ValueError:
+            continue
+        if key == "Total analysis time (seconds)":
+            total = value
+        elif key == "Transient analysis time":
+            transient = value
+    if total is None or transient is None:
+        raise SimulationError("the log holds no analysis times (rusage all)")
+    return total - transient
+
+
 def measures(log, names):
     """Values of .meas results by name; a failed or missing measure raises."""
     values = {}

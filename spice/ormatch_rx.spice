@@ -31,7 +31,7 @@ xvdl  clk_p clk_n c0_p c0_n ictl vdd vss phase_delay
 * ------------------------------------------------------------------------------
 * Sampler
 * ------------------------------------------------------------------------------
-xsmp data_p data_n c0_p c0_n idll icp dll_rst
+xsmp data_p data_n c0_p c0_n idll icp dll_rst vctl
 +    word0 word1 word2 word3 word4 word5 word6 word7
 +    word8 word9 word10 word11 word12 word13 word14 word15
 +    clk_rt clk_word dll_lock vdd vss sampler

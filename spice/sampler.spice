@@ -24,11 +24,9 @@ xn2 y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 * ------------------------------------------------------------------------------
 * Sampler
 * ------------------------------------------------------------------------------
-* The open-loop benches take this subcircuit without the line of xcp and
-* drive vctl from outside, so the pump line stays on one line of its own. It
-* stands last, so that the open-loop decks, which leave it out, hold every
-* other device in the same netlist order as the closed loop.
-.subckt sampler din_p din_n cin_p cin_n ibias icp dll_rst
+* vctl is a port so that a bench can force it through a switch and release it,
+* with every device of the closed loop in place.
+.subckt sampler din_p din_n cin_p cin_n ibias icp dll_rst vctl
 + word0 word1 word2 word3 word4 word5 word6 word7
 + word8 word9 word10 word11 word12 word13 word14 word15
 + clk_rt clk_word dll_lock vdd vss
@@ -47,6 +45,7 @@ xcend c16p c16n cendp cendn vbn vbp vdd vss delay_cell
 xpfd  cin_p c16p dll_rst up dn vdd vss dll_pfd
 xbias vctl ibias vbn vbp vdd vss dll_bias
 xlock cin_p c4p c16p dll_lock vdd vss dll_lock
+xcp   up dn vctl dll_rst icp vdd vss dll_cp
 
 * mirrors: every load of a clock tap is copied on its n side and on the data
 * cell of the same stage, so the stage increment does not see it
@@ -98,7 +97,4 @@ xb13 s13 clk_rt word12 vdd vss tspc_flop
 xb14 s14 clk_rt word13 vdd vss tspc_flop
 xb15 s15 clk_rt word14 vdd vss tspc_flop
 xb16 s16 clk_rt word15 vdd vss tspc_flop
-
-* DLL charge pump
-xcp   up dn vctl dll_rst icp vdd vss dll_cp
 .ends sampler

@@ -183,17 +183,195 @@ def test_prbs7_is_maximal_length():
     assert "1" * 7 in runs and "1" * 8 not in runs and "0" * 7 not in runs
 
 
-def test_open_sampler_drops_the_pump(tmp_path, monkeypatch):
-    text = decks.open_sampler()
-    assert text.startswith(".subckt sampler_open vctl vbn vbp ")
-    assert "dll_cp" not in text and text.rstrip().endswith(".ends sampler_open")
+def test_sampler_text_keeps_the_pump(tmp_path, monkeypatch):
+    text = decks.sampler_text()
+    assert text.startswith(".subckt sampler din_p din_n cin_p cin_n ibias icp dll_rst vctl")
+    assert text.rstrip().endswith(".ends sampler")
+    assert sum(line.split()[:1] == ["xcp"] for line in text.splitlines()) == 1
     (tmp_path / "sampler.spice").write_text(".subckt sampler a b\nxwin1 a b window\n.ends sampler\n")
     monkeypatch.setattr(ngspice, "LEVELS", tmp_path)
     with pytest.raises(ngspice.SimulationError, match="charge pump"):
-        decks.open_sampler()
+        decks.sampler_text()
     (tmp_path / "sampler.spice").write_text("* nothing here\n")
     with pytest.raises(ngspice.SimulationError, match="no sampler"):
-        decks.open_sampler()
+        decks.sampler_text()
+
+
+class DeckBench:
+    """Writes decks into a folder, as a signoff bench would."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.vdd = 1.2
+
+    def deck(self, name, title, body, levels=()):
+        path = self.folder / name
+        path.write_text(title + "\n" + body + "\n.end\n")
+        return path
+
+
+def netlist_lines(path):
+    """Device and subcircuit lines of a deck, without its sources, analysis and control."""
+    text = path.read_text()
+    kept = []
+    for line in text[:text.index(".control")].splitlines()[1:]:
+        words = line.split()
+        if words and words[0][0].lower() in "xmrcdqs.+" and words[0].lower() != ".tran":
+            kept.append(line)
+    return kept
+
+
+def test_sweep_and_closed_decks_share_one_netlist(tmp_path):
+    bench = DeckBench(tmp_path)
+    held = decks.sampler_deck(bench, "held", 0.61, 7e-9)
+    closed = decks.sampler_deck(bench, "closed", 0.64, 30e-9, release=decks.FILL, saves=decks.CLOSED_SAVES)
+    assert netlist_lines(held) == netlist_lines(closed)
+    assert decks.CLOSED in held.read_text()
+    text = closed.read_text()
+    assert "vset vset 0 0.640000" in text
+    assert "vhold hold 0 pwl(0 {vdd} %.4g {vdd}" % decks.FILL in text
+    assert "vrst dll_rst 0 pwl(0 {vdd} %.4g {vdd}" % decks.FILL in text
+    assert "vhold hold 0 {vdd}" in held.read_text() and "vrst dll_rst 0 {vdd}" in held.read_text()
+    assert "v(vctl)" in text and decks.OP_OPTIONS in text
+
+
+def test_sampler_retry_only_for_a_failed_operating_point(tmp_path, monkeypatch):
+    bench = DeckBench(tmp_path)
+    calls = []
+
+    def fake_run(deck):
+        calls.append(deck.read_text())
+        if len(calls) == 1:
+            deck.with_suffix(".log").write_text(message)
+            raise ngspice.SimulationError("failed")
+        return "log"
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    message = "Error: The operating point could not be simulated successfully."
+    assert decks.run_sampler(bench, "held", 0.6, 7e-9) == "log"
+    assert decks.OP_OPTIONS in calls[0] and decks.OP_OPTIONS not in calls[1]
+    calls.clear()
+    message = "Error: unknown subckt"
+    with pytest.raises(ngspice.SimulationError):
+        decks.run_sampler(bench, "held", 0.6, 7e-9)
+    assert len(calls) == 1
+
+
+# ------------------------------------------------------------------------------
+# Lock search
+# ------------------------------------------------------------------------------
+
+def test_first_search_step_on_the_expected_slope():
+    # 90 ps short at 9 ns/V is 10 mV up; 900 ps long is 100 mV down
+    assert decks.next_point([0.6], [2 * PERIOD - 90e-12], 0.3, 0.9) == pytest.approx(0.61)
+    assert decks.next_point([0.6], [2 * PERIOD + 900e-12], 0.3, 0.9) == pytest.approx(0.5)
+    # steps are kept between the least and the greatest step
+    assert decks.next_point([0.6], [2 * PERIOD - 1e-12], 0.3, 0.9) == pytest.approx(0.61)
+    assert decks.next_point([0.6], [2 * PERIOD - 5e-9], 0.3, 0.9) == pytest.approx(0.75)
+
+
+def test_secant_step_known_answer_in_both_orders():
+    # 18 ns/V through 2T at 0.62 V, twice the expected slope
+    def delay(value):
+        return 2 * PERIOD + 18e-9 * (value - 0.62)
+    points = [0.6, 0.66]
+    assert decks.next_point(points, [delay(v) for v in points], 0.3, 0.9) == pytest.approx(0.62)
+    assert decks.next_point(points[::-1], [delay(v) for v in points[::-1]], 0.3, 0.9) == pytest.approx(0.62)
+    # the secant may reach past both points
+    points = [0.64, 0.7]
+    assert decks.next_point(points, [delay(v) for v in points], 0.3, 0.9) == pytest.approx(0.62)
+
+
+def test_search_refuses_a_falling_or_garbled_curve():
+    with pytest.raises(ngspice.SimulationError, match="not increasing"):
+        decks.next_point([0.6, 0.62], [2 * PERIOD, 2 * PERIOD - 50e-12], 0.3, 0.9)
+    with pytest.raises(ngspice.SimulationError, match="outside"):
+        decks.next_point([0.6, 0.62], [1.0 * PERIOD, 1.0 * PERIOD + 50e-12], 0.3, 0.9)
+    with pytest.raises(ngspice.SimulationError):
+        decks.next_point([0.6], [float("nan")], 0.3, 0.9)
+    with pytest.raises(ngspice.SimulationError):
+        decks.next_point([], [], 0.3, 0.9)
+    with pytest.raises(ngspice.SimulationError, match="twice"):
+        decks.next_point([0.6, 0.6], [2 * PERIOD, 2 * PERIOD], 0.3, 0.9)
+
+
+def test_lock_search_on_a_curved_chain(monkeypatch):
+    # the curve bends, so the secant lands within a fraction of a ps, not exactly
+    def delay(value):
+        return 2 * PERIOD + 9e-9 * (value - 0.626) + 8e-9 * (value - 0.626) ** 2
+
+    runs = []
+
+    def fake_point(bench, name, value, stop, **options):
+        runs.append(value)
+        return delay(value), "", stop
+
+    monkeypatch.setattr(decks, "run_point", fake_point)
+    bench = DeckBench(None)
+    vctl, points, delays = decks.lock_vctl(bench)
+    assert len(runs) == 2 and runs[0] == pytest.approx(0.6)
+    assert abs(delay(vctl) - 2 * PERIOD) < 0.5e-12
+    assert list(points) == sorted(runs)
+    vctl_ends, points, delays = decks.lock_vctl(bench, ends=True)
+    assert vctl_ends == pytest.approx(vctl)
+    assert points[0] == pytest.approx(0.3) and points[-1] == pytest.approx(0.9) and len(points) == 4
+    assert np.all(np.diff(delays) > 0)
+
+
+def test_lock_search_goes_on_until_a_point_is_close(monkeypatch):
+    # lock far from vdd / 2: the first step is clipped, and secant steps follow
+    def delay(value):
+        return 2 * PERIOD + 9e-9 * (value - 0.4) + 8e-9 * (value - 0.4) ** 2
+
+    runs = []
+
+    def fake_point(bench, name, value, stop, **options):
+        runs.append(value)
+        return delay(value), "", stop
+
+    monkeypatch.setattr(decks, "run_point", fake_point)
+    vctl, points, _ = decks.lock_vctl(DeckBench(None))
+    assert 3 <= len(runs) <= decks.SEARCH_POINTS_MAX
+    assert runs[1] == pytest.approx(0.6 - decks.SEARCH_STEP_MAX)
+    assert abs(delay(runs[-1]) - 2 * PERIOD) <= decks.SEARCH_CLOSE
+    assert abs(delay(vctl) - 2 * PERIOD) < 0.5e-12
+
+
+def test_closed_loop_runs_again_when_it_settles_late(monkeypatch):
+    lengths, outcomes = [], [decks.NotSettled("late"), None]
+
+    def fake_closed(bench, vctl, settle=decks.SETTLE):
+        lengths.append(settle)
+        return "Total analysis time (seconds) = 30\nTransient analysis time = 20\n"
+
+    def fake_measure(bench, vctl):
+        outcome = outcomes.pop(0)
+        if outcome is not None:
+            raise outcome
+        return {"results": {"rise": {"steps": np.full(16, 200e-12), "span": 3.2e-9, "step_min": 190e-12,
+                                     "step_max": 210e-12},
+                            "fall": {"steps": np.full(16, 200e-12), "span": 3.1e-9, "step_min": 180e-12,
+                                     "step_max": 205e-12}},
+                "period": PERIOD}
+
+    monkeypatch.setattr(decks, "run_closed", fake_closed)
+    monkeypatch.setattr(decks, "measure_closed", fake_measure)
+    found = decks.locked_steps(None, 0.6)
+    assert lengths == [decks.SETTLE, decks.SETTLE_MAX] and found["closed_runs"] == 2
+    assert found["closed_op_s"] == pytest.approx(10.0)
+    assert found["step_min_ps"] == pytest.approx(180.0) and found["step_max_ps"] == pytest.approx(210.0)
+    outcomes[:] = [decks.NotSettled("late"), decks.NotSettled("still late")]
+    with pytest.raises(steps.StepError):
+        decks.locked_steps(None, 0.6)
+
+
+def test_operating_point_seconds_from_the_log():
+    log = "Total analysis time (seconds) = 71.5\nTransient analysis time = 53.25\n"
+    assert ngspice.operating_point_seconds(log) == pytest.approx(18.25)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.operating_point_seconds("Transient analysis time = 53.25\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.operating_point_seconds("Total analysis time (seconds) = abc\nTransient analysis time = 1\n")
 
 
 def load_dll_bench():
@@ -212,6 +390,21 @@ def test_start_point_split_known_answer():
     assert fixed == pytest.approx(40e-12) and current == pytest.approx(200e-12)
     with pytest.raises(chain.ExtractionError):
         dll.split_delay((140e-12, 100e-6), (141e-12, 99e-6))
+
+
+def test_dll_bench_moves_the_chain_onto_its_own_supply():
+    dll = load_dll_bench()
+    text = dll.chain_supply(decks.sampler_text())
+    lines = text.splitlines()
+    assert lines[0].startswith(".subckt sampler_supply vchain vbn din_p ")
+    assert lines[-1] == ".ends sampler_supply"
+    windows = [line for line in lines if line.split()[:1] and line.split()[0] in ("xwin1", "xcend")]
+    assert len(windows) == 2 and all(" vchain vss " in line for line in windows)
+    assert all(" vdd vss " in line for line in lines if line.split()[:1] == ["xpfd"])
+    assert dll.SUPPLY_INSTANCE.startswith("xs vchain vbn din_p ")
+    assert dll.SUPPLY_INSTANCE.endswith(" sampler_supply")
+    with pytest.raises(ngspice.SimulationError):
+        dll.chain_supply("xwin1 a b vdd vss window\n")
 
 
 def test_dll_bench_refuses_a_netlist_without_bias_gen():

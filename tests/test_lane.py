@@ -124,7 +124,7 @@ def test_lane_deck_holds_the_run_plan(tmp_path, monkeypatch):
     assert "noopiter gminsteps=0" in text
     assert "filesource" not in text and "\nadriver" not in text
     assert text.count("pwl(") == 3
-    assert ".ic v(xrx.xsmp.vctl)=0.4700" in text
+    assert ".ic v(xrx.vctl)=0.4700" in text
     assert "v(xrx.xsmp.c16p)" in text
 
 
