@@ -34,7 +34,7 @@ def main():
         print("span_%s_ns = %.4f" % (direction, result["span"] * 1e9))
     print("period_ns = %.4f" % (found["period"] * 1e9))
     print("fill_drift_mv = %.3f" % found["fill_drift_mv"])
-    print("settled_after_ns = %.3f" % ((found["settled_at"] - decks.FILL) * 1e9))
+    print("settled_after_ns = %.3f" % (found["settled_after"] * 1e9))
     print("c16_error_ps = %.2f" % found["c16_error_ps"])
     print("c16_wander_ps = %.2f" % found["c16_wander_ps"])
     print("vctl_final = %.4f" % found["vctl_final"])

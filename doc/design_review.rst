@@ -110,8 +110,9 @@ not built yet is named as not built, and the finding stays open until it is.
    * - R8
      - DLL lock transients in every bench blow the CPU budget.
      - serious
-     - Short open-loop sweeps find the lock point, every run starts the closed
-       DLL there, and the full transient is a make target.
+     - Two to four short runs with vctl held find the lock point by secant
+       steps, every run starts the closed DLL there from the same netlist,
+       and the full transient is a make target.
      - Every bench prints cpu_s; the wall time of one whole check on this
        machine is recorded in the README.
    * - R9
@@ -237,8 +238,9 @@ The table below lists the findings of the review of the first-cut lane with the 
      - The steps bench measures a chain still 200 to 300 ps off lock at ff,
        and vbn and vbp carry 13.7 mV of ripple.
      - serious
-     - Fill drift compensated, eight settling periods, measurement from the
-       first period with |c16 - c0| within 5 ps; cap_cmim on vbn and vbp.
+     - vctl held through the fill by a switch, at most eight settling
+       periods, measurement from the first period with |c16 - c0| within
+       5 ps; cap_cmim on vbn and vbp.
      - steps bench: c16_error_ps, vbn and vbp ripple (5.7 / 4.6 mV at tt)
        and the gap per direction; the ff gap is 192.5 ps. At ss the loop
        never comes within 5 ps (pending step rows).

@@ -2,6 +2,8 @@
 # chain_decks.py            sampler decks: lock search and closed DLL
 # ==============================================================================
 
+import pathlib
+
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
@@ -20,8 +22,9 @@ SEARCH_CLOSE = 20e-12
 SLOPE_GUESS = 9e-9       # s/V near lock, first step of the search only
 SEARCH_STEP_MIN = 0.01
 SEARCH_STEP_MAX = 0.15
-FILL = 2.2 * PERIOD
-SETTLE = 2 * PERIOD
+FILL = 1.9 * PERIOD                      # between c0's second edge and c16's first
+FIRST_COMPARE = CLOCK_START + 2 * PERIOD  # c0's third edge against c16's first
+SETTLE = PERIOD
 SETTLE_MAX = 8 * PERIOD
 MEASURE = 6
 LOCKED_PS = 5.0
@@ -126,6 +129,9 @@ vrst dll_rst 0 %(hold)s
 # Newton and both gmin stepping methods fail on this deck before source
 # stepping finds the state, so the operating point goes straight to it.
 OP_OPTIONS = ".options noopiter gminsteps=0"
+# from the nodesets of an earlier run Newton converges, and source stepping backs it up
+STATE_OPTIONS = ".options gminsteps=0"
+STATE = "sweep0_state.raw"
 OP_FAILED = "operating point could not be simulated"
 
 
@@ -174,11 +180,13 @@ def save_line(names):
 # ------------------------------------------------------------------------------
 
 def sampler_deck(bench, name, value, stop, release=None, data=True, iref=IREF, extra="", saves=(),
-                 currents=(), options=OP_OPTIONS):
+                 currents=(), options=OP_OPTIONS, state=None, keep_state=False):
     """Closed sampler with vctl forced to value and dll_rst high until release (for ever if None).
 
     Every sweep point and the closed loop share this netlist, so a mismatch
-    seed draws the same devices in all of them.
+    seed draws the same devices in all of them. keep_state writes every node
+    at the operating point to NAME_state.raw, and state takes such a file
+    as the nodesets of a later run.
     """
     if release is None:
         hold = "{vdd}"
@@ -186,14 +194,20 @@ def sampler_deck(bench, name, value, stop, release=None, data=True, iref=IREF, e
         hold = "pwl(0 {vdd} %.4g {vdd} %.4g 0)" % (release, release + 50e-12)
     vectors = save_line(list(dict.fromkeys(list(clock_taps()) + list(saves))))
     kept = " ".join([vectors] + ["i(%s)" % name for name in currents])
+    start = nodesets()
+    if state is not None:
+        start, options = state_nodesets(state), STATE_OPTIONS if options else options
+    control = ["save %s" % kept, "run"]
+    if keep_state:
+        # every vector is kept in this run, and the first point of each is the operating point
+        control = ["run", "set filetype=ascii", "write %s_state.raw" % name]
     body = "\n".join([
-        drivers(data, iref), CLOSED, FORCE % {"value": value, "hold": hold}, nodesets(),
+        drivers(data, iref), CLOSED, FORCE % {"value": value, "hold": hold}, start,
         extra,
         options,
         ".tran 20p %.4g" % stop,
         ".control",
-        "save %s" % kept,
-        "run",
+    ] + control + [
         "rusage all",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -205,8 +219,46 @@ def sampler_deck(bench, name, value, stop, release=None, data=True, iref=IREF, e
     return bench.deck("%s.sp" % name, title, body, levels=["clock_cell", "window", "sampler"])
 
 
+def state_nodesets(path):
+    """Nodesets of every node voltage at the first point of an ASCII raw file."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ngspice.SimulationError("%s is missing" % path)
+    names, values, count = [], [], None
+    with open(path) as handle:
+        for line in handle:
+            if line.startswith("No. Variables:"):
+                count = int(line.split(":")[1])
+            elif line.startswith("Variables:"):
+                if count is None:
+                    raise ngspice.SimulationError("%s gives no variable count" % path)
+                for _ in range(count):
+                    words = handle.readline().split()
+                    if len(words) < 3:
+                        raise ngspice.SimulationError("%s has a short variable list" % path)
+                    names.append((words[1], words[2]))
+            elif line.startswith("Values:"):
+                while len(values) < len(names):
+                    words = handle.readline().split()
+                    if not words:
+                        raise ngspice.SimulationError("%s ends inside its first point" % path)
+                    values.append(float(words[-1]))
+                break
+    if not names or len(values) != len(names):
+        raise ngspice.SimulationError("%s holds no first point" % path)
+    entries = []
+    for (name, kind), value in zip(names, values):
+        if kind != "voltage" or "#" in name:
+            continue
+        node = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
+        entries.append("+ v(%s)=%.6g" % (node, value))
+    if len(entries) < 2 * len(clock_taps()):
+        raise ngspice.SimulationError("%s holds only %d node voltages" % (path, len(entries)))
+    return ".nodeset\n" + "\n".join(entries)
+
+
 def run_sampler(bench, name, *args, **settings):
-    """Run a sampler deck; where source stepping finds no operating point, run the full sequence."""
+    """Run a sampler deck; where the short start finds no operating point, run the full sequence."""
     try:
         return ngspice.run(sampler_deck(bench, name, *args, **settings))
     except ngspice.SimulationError:
@@ -306,17 +358,19 @@ def lock_vctl(bench, ends=False):
     """
     low, high = COMPLIANCE, bench.vdd - COMPLIANCE
     points, delays = [bench.vdd / 2], []
+    state = bench.folder / STATE
     for index in range(SEARCH_POINTS_MAX):
         if index:
             points.append(next_point(points, delays, low, high))
-        delay, _, _ = run_point(bench, "sweep%d" % index, points[-1], guess_stop(delays[-1:]))
+        start = {"state": state} if index else {"keep_state": True}
+        delay, _, _ = run_point(bench, "sweep%d" % index, points[-1], guess_stop([]), **start)
         delays.append(delay)
         if index and abs(delay - 2 * PERIOD) <= SEARCH_CLOSE:
             break
     vctl = next_point(points, delays, low, high)
     if ends:
         for index, value in enumerate((low, high), start=len(points)):
-            delay, _, _ = run_point(bench, "sweep%d" % index, value, guess_stop([max(delays)]))
+            delay, _, _ = run_point(bench, "sweep%d" % index, value, guess_stop([max(delays)]), state=state)
             points.append(value)
             delays.append(delay)
     order = np.argsort(points)
@@ -334,9 +388,15 @@ CLOSED_SAVES = (data_taps() + sorted({name for pair in RETIMER for name in pair}
 
 
 def run_closed(bench, vctl, settle=SETTLE):
-    """Sampler forced to vctl for FILL and then closed, run for settle and MEASURE periods."""
-    stop = FILL + settle + (MEASURE + 0.5) * PERIOD
-    return run_sampler(bench, "closed", vctl, stop, release=FILL, saves=CLOSED_SAVES)
+    """Sampler forced to vctl for FILL and then closed, run for settle and MEASURE periods.
+
+    The detector is released before the first edge reaches c16, so the first
+    comparison is of that edge with the third edge at c0.
+    """
+    stop = FIRST_COMPARE + settle + (MEASURE + 0.5) * PERIOD + 4 * EDGE
+    state = bench.folder / STATE
+    return run_sampler(bench, "closed", vctl, stop, release=FILL, saves=CLOSED_SAVES,
+                       state=state if state.is_file() else None)
 
 
 def phase_errors(c0, c16, period):
@@ -390,9 +450,12 @@ def measure_closed(bench, vctl):
         found = waves.crossings(time, wave["v(%s)" % name], level, direction)
         return found[(found >= after) & (found <= before)]
 
-    held = [edges(name, "rising", 0.0, FILL) for name in ("cin_p", "xs.c16p")]
+    held = [edges(name, "rising") for name in ("cin_p", "xs.c16p")]
     if held[0].size == 0 or held[1].size == 0:
-        raise steps.StepError("no edge left c16 while vctl was held")
+        raise steps.StepError("no edge reached c16")
+    if held[1][0] < FILL + 2 * EDGE:
+        raise steps.StepError("the first edge reached c16 at %.3g s, before the detector was released"
+                              % held[1][0])
     held_delay = float(held[1][0] - held[0][0])
 
     period = steps.period(edges("cin_p", "rising", FILL))
@@ -426,6 +489,7 @@ def measure_closed(bench, vctl):
     ripple = {node: float(np.ptp(wave["v(xs.%s)" % node][window])) for node in ("vbn", "vbp")}
     return {
         "results": results, "period": period, "errors": errors, "settled_at": start,
+        "settled_after": start - errors[0][0],
         "held_error_ps": (held_delay - 2 * PERIOD) * 1e12,
         "fill_drift_mv": (float(np.interp(FILL, time, wave["v(%s)" % VCTL])) - vctl) * 1e3,
         "c16_error_ps": abs(errors[index][1]) * 1e12,

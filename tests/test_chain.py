@@ -295,21 +295,24 @@ def test_search_refuses_a_falling_or_garbled_curve():
         decks.next_point([0.6, 0.6], [2 * PERIOD, 2 * PERIOD], 0.3, 0.9)
 
 
-def test_lock_search_on_a_curved_chain(monkeypatch):
+def test_lock_search_on_a_curved_chain(monkeypatch, tmp_path):
     # the curve bends, so the secant lands within a fraction of a ps, not exactly
     def delay(value):
         return 2 * PERIOD + 9e-9 * (value - 0.626) + 8e-9 * (value - 0.626) ** 2
 
-    runs = []
+    runs, starts = [], []
 
     def fake_point(bench, name, value, stop, **options):
         runs.append(value)
+        starts.append(options)
         return delay(value), "", stop
 
     monkeypatch.setattr(decks, "run_point", fake_point)
-    bench = DeckBench(None)
+    bench = DeckBench(tmp_path)
     vctl, points, delays = decks.lock_vctl(bench)
     assert len(runs) == 2 and runs[0] == pytest.approx(0.6)
+    # the first run keeps its operating point for the others
+    assert starts[0] == {"keep_state": True} and starts[1] == {"state": tmp_path / decks.STATE}
     assert abs(delay(vctl) - 2 * PERIOD) < 0.5e-12
     assert list(points) == sorted(runs)
     vctl_ends, points, delays = decks.lock_vctl(bench, ends=True)
@@ -318,7 +321,7 @@ def test_lock_search_on_a_curved_chain(monkeypatch):
     assert np.all(np.diff(delays) > 0)
 
 
-def test_lock_search_goes_on_until_a_point_is_close(monkeypatch):
+def test_lock_search_goes_on_until_a_point_is_close(monkeypatch, tmp_path):
     # lock far from vdd / 2: the first step is clipped, and secant steps follow
     def delay(value):
         return 2 * PERIOD + 9e-9 * (value - 0.4) + 8e-9 * (value - 0.4) ** 2
@@ -330,7 +333,7 @@ def test_lock_search_goes_on_until_a_point_is_close(monkeypatch):
         return delay(value), "", stop
 
     monkeypatch.setattr(decks, "run_point", fake_point)
-    vctl, points, _ = decks.lock_vctl(DeckBench(None))
+    vctl, points, _ = decks.lock_vctl(DeckBench(tmp_path))
     assert 3 <= len(runs) <= decks.SEARCH_POINTS_MAX
     assert runs[1] == pytest.approx(0.6 - decks.SEARCH_STEP_MAX)
     assert abs(delay(runs[-1]) - 2 * PERIOD) <= decks.SEARCH_CLOSE
@@ -363,6 +366,68 @@ def test_closed_loop_runs_again_when_it_settles_late(monkeypatch):
     outcomes[:] = [decks.NotSettled("late"), decks.NotSettled("still late")]
     with pytest.raises(steps.StepError):
         decks.locked_steps(None, 0.6)
+
+
+RAW = """Title: sampler
+Plotname: Transient Analysis
+Flags: real
+No. Variables: %d
+No. Points: 2
+Variables:
+%s
+Values:
+%s
+"""
+
+
+def raw_text(nodes, first, points=2):
+    names = [("time", "time")] + [(name, "voltage") for name in nodes] + [("vdd#branch", "current")]
+    variables = "\n".join("\t%d\t%s\t%s" % (index, name, kind) for index, (name, kind) in enumerate(names))
+    values = []
+    for point in range(points):
+        row = [point * 1e-12] + [value + point for value in first] + [-1e-3]
+        values.append(" %d\t%.6e" % (point, row[0]))
+        values += ["\t%.6e" % value for value in row[1:]]
+    return RAW % (len(names), variables, "\n".join(values))
+
+
+def test_state_nodesets_take_the_first_point(tmp_path):
+    nodes = decks.clock_taps() + decks.data_taps() + ["xs.vbn", "xs.xm1#gp"]
+    first = [0.1 * (index % 12) for index in range(len(nodes))]
+    path = tmp_path / "state.raw"
+    path.write_text(raw_text(nodes, first))
+    text = decks.state_nodesets(path)
+    assert text.startswith(".nodeset\n")
+    assert "+ v(xs.c16p)=%.6g" % first[nodes.index("xs.c16p")] in text
+    assert "+ v(xs.vbn)=%.6g" % first[nodes.index("xs.vbn")] in text
+    # internal device nodes and branch currents stay out
+    assert "#" not in text and text.count("+ v(") == len(nodes) - 1
+
+
+def test_state_nodesets_of_a_missing_or_garbled_file_fail(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="missing"):
+        decks.state_nodesets(tmp_path / "none.raw")
+    nodes = decks.clock_taps() + decks.data_taps()
+    text = raw_text(nodes, [0.5] * len(nodes))
+    path = tmp_path / "state.raw"
+    path.write_text(text[:text.index("Values:") + 40])
+    with pytest.raises(ngspice.SimulationError, match="inside its first point"):
+        decks.state_nodesets(path)
+    path.write_text(raw_text(nodes[:5], [0.5] * 5))
+    with pytest.raises(ngspice.SimulationError, match="only 5"):
+        decks.state_nodesets(path)
+
+
+def test_deck_from_a_state_starts_with_newton(tmp_path):
+    nodes = decks.clock_taps() + decks.data_taps()
+    (tmp_path / "state.raw").write_text(raw_text(nodes, [0.5] * len(nodes)))
+    bench = DeckBench(tmp_path)
+    text = decks.sampler_deck(bench, "later", 0.62, 7e-9, state=tmp_path / "state.raw").read_text()
+    assert decks.STATE_OPTIONS in text and decks.OP_OPTIONS not in text
+    assert "+ v(xs.c16p)=0.5" in text
+    first = decks.sampler_deck(bench, "first", 0.6, 7e-9, keep_state=True).read_text()
+    assert "write first_state.raw" in first and "\nsave " not in first
+    assert decks.STATE == "sweep0_state.raw"
 
 
 def test_operating_point_seconds_from_the_log():
@@ -432,3 +497,72 @@ def test_pulse_widths_pair_each_rise_with_the_next_fall():
     assert decks.pulse_widths([1e-9, 4e-9], [1.3e-9, 4.05e-9]) == pytest.approx([0.3e-9, 0.05e-9])
     assert decks.pulse_widths([1e-9, 4e-9], [0.9e-9, 1.3e-9]) == pytest.approx([0.3e-9])
     assert decks.pulse_widths([], [1e-9]) == []
+
+
+# ------------------------------------------------------------------------------
+# Closed-loop measurement on synthetic waves
+# ------------------------------------------------------------------------------
+
+def arriving_clock(time, delay):
+    """Clock of the bench delayed by delay, low until its first edge arrives."""
+    return np.where(time < decks.CLOCK_START + delay - 1e-12, 0.0, square(time, decks.CLOCK_START + delay))
+
+
+def data_wave(time, delay, vdd=1.2):
+    pairs = [float(word) for word in decks.data_pwl(decks.prbs7(decks.PRBS_BITS), str(vdd)).split()]
+    return np.interp(time - delay, pairs[0::2], pairs[1::2])
+
+
+def write_closed(folder, vctl, c16_offset=2e-12, stop=31e-9, drop=None):
+    """closed.dat of a locked sampler: 400 ps clock cells, 200 ps data cells."""
+    time = np.arange(0, stop, 5e-12)
+    columns = {}
+    for k, name in enumerate(decks.clock_taps()):
+        columns[name] = arriving_clock(time, 400e-12 * k + (c16_offset if k == 16 else 0.0))
+    for k, name in enumerate(decks.data_taps()):
+        columns[name] = data_wave(time, 200e-12 * k)
+    for name in sorted({name for pair in decks.RETIMER for name in pair}):
+        columns[name] = data_wave(time, 1.0e-9) if name != "clk_rt" else arriving_clock(time, 1.6e-9)
+    columns[decks.VCTL] = np.full(time.size, vctl)
+    columns["xs.vbn"] = 0.5 + 2e-3 * np.sin(2 * np.pi * time / PERIOD)
+    columns["xs.vbp"] = np.full(time.size, 0.6)
+    columns["dll_lock"] = np.full(time.size, 1.2)
+    names = [name for name in columns if name != drop]
+    with open(folder / "closed.dat", "w") as handle:
+        handle.write(" ".join(["time"] + ["v(%s)" % name for name in names]) + "\n")
+        np.savetxt(handle, np.column_stack([time] + [columns[name] for name in names]), fmt="%.6e")
+
+
+def test_closed_measurement_known_answer(tmp_path):
+    write_closed(tmp_path, 0.62)
+    found = decks.measure_closed(DeckBench(tmp_path), 0.62)
+    rise = found["results"]["rise"]
+    # the last clock cell is 2 ps slow, which moves step 15 and the gap only
+    assert rise["steps"][:14] * 1e12 == pytest.approx(np.full(14, 200.0), abs=0.05)
+    assert rise["steps"][14] * 1e12 == pytest.approx(202.0, abs=0.05)
+    assert rise["gap"] * 1e12 == pytest.approx(198.0, abs=0.05)
+    assert found["results"]["fall"]["steps"][14] * 1e12 == pytest.approx(202.0, abs=0.05)
+    assert found["held_error_ps"] == pytest.approx(2.0, abs=0.05)
+    assert found["c16_error_ps"] == pytest.approx(2.0, abs=0.05)
+    assert found["settled_after"] == pytest.approx(0.0, abs=1e-15)
+    assert found["fill_drift_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert found["vbn_ripple_mv"] == pytest.approx(4.0, abs=0.05)
+    # retimer data moves 300 ps before and 500 ps after each clk_rt edge
+    assert found["setup_ps"] == pytest.approx(300.0, abs=0.5)
+    assert found["hold_ps"] == pytest.approx(500.0, abs=0.5)
+
+
+def test_closed_measurement_of_a_loop_off_lock_is_not_settled(tmp_path):
+    write_closed(tmp_path, 0.62, c16_offset=-8e-12)
+    with pytest.raises(decks.NotSettled):
+        decks.measure_closed(DeckBench(tmp_path), 0.62)
+
+
+def test_closed_measurement_with_a_missing_tap_or_an_early_edge_fails(tmp_path):
+    write_closed(tmp_path, 0.62, drop="xs.c8p")
+    with pytest.raises(ngspice.SimulationError, match="no column"):
+        decks.measure_closed(DeckBench(tmp_path), 0.62)
+    # a chain 1.5 periods long reaches c16 before the detector is released
+    write_closed(tmp_path, 0.62, c16_offset=-1.6e-9)
+    with pytest.raises(steps.StepError, match="before the detector"):
+        decks.measure_closed(DeckBench(tmp_path), 0.62)
