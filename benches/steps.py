@@ -25,7 +25,8 @@ def main():
     print("lock_vctl = %.4f" % vctl)
     print("sweep_cpu_s = %.1f" % ngspice.cpu_seconds())
 
-    found = decks.locked_steps(bench, vctl)
+    found = decks.locked_steps(bench, vctl, points, delays)
+    print("closed_vctl = %.4f" % found["vctl_start"])
     print("held_error_ps = %.2f" % found["held_error_ps"])
     for direction, result in found["results"].items():
         for k, step in enumerate(result["steps"], start=1):

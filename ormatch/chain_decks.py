@@ -18,13 +18,13 @@ SWEEP_FIRST = 2.0 * PERIOD
 SWEEP_MARGIN = 0.6e-9
 SWEEP_RETRIES = 3
 SEARCH_POINTS_MAX = 4
-SEARCH_CLOSE = 20e-12
+SEARCH_CLOSE = 50e-12
 SLOPE_GUESS = 9e-9       # s/V near lock, first step of the search only
-SEARCH_STEP_MIN = 0.01
+SEARCH_STEP_MIN = 0.002
 SEARCH_STEP_MAX = 0.15
 FILL = 1.9 * PERIOD                      # between c0's second edge and c16's first
 FIRST_COMPARE = CLOCK_START + 2 * PERIOD  # c0's third edge against c16's first
-SETTLE = PERIOD
+SETTLE = 0.0
 SETTLE_MAX = 8 * PERIOD
 MEASURE = 6
 LOCKED_PS = 5.0
@@ -131,7 +131,7 @@ vrst dll_rst 0 %(hold)s
 OP_OPTIONS = ".options noopiter gminsteps=0"
 # from the nodesets of an earlier run Newton converges, and source stepping backs it up
 STATE_OPTIONS = ".options gminsteps=0"
-STATE = "sweep0_state.raw"
+STATE = "state.nodeset"
 OP_FAILED = "operating point could not be simulated"
 
 
@@ -185,8 +185,8 @@ def sampler_deck(bench, name, value, stop, release=None, data=True, iref=IREF, e
 
     Every sweep point and the closed loop share this netlist, so a mismatch
     seed draws the same devices in all of them. keep_state writes every node
-    at the operating point to NAME_state.raw, and state takes such a file
-    as the nodesets of a later run.
+    at the operating point to NAME_state.raw (see keep_state_of), and state
+    takes the nodesets made from it for a later run.
     """
     if release is None:
         hold = "{vdd}"
@@ -196,7 +196,7 @@ def sampler_deck(bench, name, value, stop, release=None, data=True, iref=IREF, e
     kept = " ".join([vectors] + ["i(%s)" % name for name in currents])
     start = nodesets()
     if state is not None:
-        start, options = state_nodesets(state), STATE_OPTIONS if options else options
+        start, options = read_state(state), STATE_OPTIONS if options else options
     control = ["save %s" % kept, "run"]
     if keep_state:
         # every vector is kept in this run, and the first point of each is the operating point
@@ -255,6 +255,25 @@ def state_nodesets(path):
     if len(entries) < 2 * len(clock_taps()):
         raise ngspice.SimulationError("%s holds only %d node voltages" % (path, len(entries)))
     return ".nodeset\n" + "\n".join(entries)
+
+
+def read_state(path):
+    """Nodesets written by keep_state_of."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ngspice.SimulationError("%s is missing" % path)
+    text = path.read_text()
+    if not text.startswith(".nodeset\n"):
+        raise ngspice.SimulationError("%s holds no nodesets" % path)
+    return text
+
+
+def keep_state_of(bench, name):
+    """Turn the raw file of run name into the nodesets of later runs, and drop the raw file."""
+    raw = bench.folder / ("%s_state.raw" % name)
+    (bench.folder / STATE).write_text(state_nodesets(raw))
+    raw.unlink()
+    return bench.folder / STATE
 
 
 def run_sampler(bench, name, *args, **settings):
@@ -351,8 +370,8 @@ def lock_vctl(bench, ends=False):
 
     The search runs vdd / 2, one step on the expected slope and then secant
     steps until a point comes within SEARCH_CLOSE of two periods, and the lock
-    point is the secant through the last two. A point that close keeps the
-    error of the secant from the curvature below a picosecond. With ends, the
+    point is the secant through the last two. A point that close kept the
+    error of the secant from the curvature within 3 ps at tt and ff. With ends, the
     points at both edges of the pump's compliance are run too, for a curve of
     the whole range.
     """
@@ -365,6 +384,8 @@ def lock_vctl(bench, ends=False):
         start = {"state": state} if index else {"keep_state": True}
         delay, _, _ = run_point(bench, "sweep%d" % index, points[-1], guess_stop([]), **start)
         delays.append(delay)
+        if not index:
+            keep_state_of(bench, "sweep0")
         if index and abs(delay - 2 * PERIOD) <= SEARCH_CLOSE:
             break
     vctl = next_point(points, delays, low, high)
@@ -437,7 +458,9 @@ def edge_margins(data, clock, period):
 
 
 class NotSettled(steps.StepError):
-    pass
+    def __init__(self, message, held_delay):
+        super().__init__(message)
+        self.held_delay = held_delay
 
 
 def measure_closed(bench, vctl):
@@ -465,7 +488,8 @@ def measure_closed(bench, vctl):
     start, index = settled_from(errors, LOCKED_PS * 1e-12)
     if start is None or len(errors) - index < MEASURE + 1:
         raise NotSettled("|c16 - c0| did not reach %.0f ps %d periods before the end: %s"
-                         % (LOCKED_PS, MEASURE, ", ".join("%.1f" % (e * 1e12) for _, e in errors)))
+                         % (LOCKED_PS, MEASURE, ", ".join("%.1f" % (e * 1e12) for _, e in errors)),
+                         held_delay)
     stop = start + MEASURE * period + period / 2
 
     clock = [edges(name, "rising", start, stop) for name in clock_taps()]
@@ -501,20 +525,30 @@ def measure_closed(bench, vctl):
     }
 
 
-def locked_steps(bench, vctl):
+def locked_steps(bench, vctl, points=(), delays=()):
     """Closed DLL started at vctl, measured once |c16 - c0| is within 5 ps.
 
-    The run is sized for a loop that settles within SETTLE. One that does
-    not is run again with SETTLE_MAX, as long as the limit of the settling.
+    The first run is sized for a loop whose first comparison is within 5 ps.
+    Where it is not, and the search points are given, the first edge of that
+    run is one more point, the secant through the two points nearest lock
+    gives a new start and a run one period longer follows. Without them the
+    loop is run again from vctl for SETTLE_MAX.
     """
     before = ngspice.cpu_seconds()
     log = run_closed(bench, vctl)
     runs = 1
     try:
         found = measure_closed(bench, vctl)
-    except NotSettled:
-        log = run_closed(bench, vctl, SETTLE_MAX)
+    except NotSettled as error:
         runs = 2
+        if len(points):
+            known = sorted(zip(list(points) + [vctl], list(delays) + [error.held_delay]),
+                           key=lambda pair: -abs(pair[1] - 2 * PERIOD))
+            vctl = next_point([p for p, _ in known[-2:]], [d for _, d in known[-2:]],
+                              COMPLIANCE, bench.vdd - COMPLIANCE)
+            log = run_closed(bench, vctl, PERIOD)
+        else:
+            log = run_closed(bench, vctl, SETTLE_MAX)
         found = measure_closed(bench, vctl)
     rise = found["results"]["rise"]
     combined = steps.worst(list(found["results"].values()), found["period"])

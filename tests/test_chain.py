@@ -266,7 +266,7 @@ def test_first_search_step_on_the_expected_slope():
     assert decks.next_point([0.6], [2 * PERIOD - 90e-12], 0.3, 0.9) == pytest.approx(0.61)
     assert decks.next_point([0.6], [2 * PERIOD + 900e-12], 0.3, 0.9) == pytest.approx(0.5)
     # steps are kept between the least and the greatest step
-    assert decks.next_point([0.6], [2 * PERIOD - 1e-12], 0.3, 0.9) == pytest.approx(0.61)
+    assert decks.next_point([0.6], [2 * PERIOD - 1e-12], 0.3, 0.9) == pytest.approx(0.602)
     assert decks.next_point([0.6], [2 * PERIOD - 5e-9], 0.3, 0.9) == pytest.approx(0.75)
 
 
@@ -295,6 +295,11 @@ def test_search_refuses_a_falling_or_garbled_curve():
         decks.next_point([0.6, 0.6], [2 * PERIOD, 2 * PERIOD], 0.3, 0.9)
 
 
+def write_raw(bench, name):
+    nodes = decks.clock_taps() + decks.data_taps()
+    (bench.folder / ("%s_state.raw" % name)).write_text(raw_text(nodes, [0.5] * len(nodes)))
+
+
 def test_lock_search_on_a_curved_chain(monkeypatch, tmp_path):
     # the curve bends, so the secant lands within a fraction of a ps, not exactly
     def delay(value):
@@ -305,6 +310,7 @@ def test_lock_search_on_a_curved_chain(monkeypatch, tmp_path):
     def fake_point(bench, name, value, stop, **options):
         runs.append(value)
         starts.append(options)
+        write_raw(bench, name)
         return delay(value), "", stop
 
     monkeypatch.setattr(decks, "run_point", fake_point)
@@ -330,6 +336,7 @@ def test_lock_search_goes_on_until_a_point_is_close(monkeypatch, tmp_path):
 
     def fake_point(bench, name, value, stop, **options):
         runs.append(value)
+        write_raw(bench, name)
         return delay(value), "", stop
 
     monkeypatch.setattr(decks, "run_point", fake_point)
@@ -340,10 +347,17 @@ def test_lock_search_goes_on_until_a_point_is_close(monkeypatch, tmp_path):
     assert abs(delay(vctl) - 2 * PERIOD) < 0.5e-12
 
 
-def test_closed_loop_runs_again_when_it_settles_late(monkeypatch):
-    lengths, outcomes = [], [decks.NotSettled("late"), None]
+def fake_found():
+    return {"results": {"rise": {"steps": np.full(16, 200e-12), "span": 3.2e-9, "step_min": 190e-12,
+                                 "step_max": 210e-12},
+                        "fall": {"steps": np.full(16, 200e-12), "span": 3.1e-9, "step_min": 180e-12,
+                                 "step_max": 205e-12}},
+            "period": PERIOD}
 
+
+def patch_closed(monkeypatch, outcomes, starts, lengths):
     def fake_closed(bench, vctl, settle=decks.SETTLE):
+        starts.append(vctl)
         lengths.append(settle)
         return "Total analysis time (seconds) = 30\nTransient analysis time = 20\n"
 
@@ -351,21 +365,35 @@ def test_closed_loop_runs_again_when_it_settles_late(monkeypatch):
         outcome = outcomes.pop(0)
         if outcome is not None:
             raise outcome
-        return {"results": {"rise": {"steps": np.full(16, 200e-12), "span": 3.2e-9, "step_min": 190e-12,
-                                     "step_max": 210e-12},
-                            "fall": {"steps": np.full(16, 200e-12), "span": 3.1e-9, "step_min": 180e-12,
-                                     "step_max": 205e-12}},
-                "period": PERIOD}
+        return fake_found()
 
     monkeypatch.setattr(decks, "run_closed", fake_closed)
     monkeypatch.setattr(decks, "measure_closed", fake_measure)
-    found = decks.locked_steps(None, 0.6)
-    assert lengths == [decks.SETTLE, decks.SETTLE_MAX] and found["closed_runs"] == 2
-    assert found["closed_op_s"] == pytest.approx(10.0)
+
+
+def test_closed_loop_runs_again_when_it_settles_late(monkeypatch):
+    starts, lengths = [], []
+    patch_closed(monkeypatch, [decks.NotSettled("late", 2 * PERIOD + 9e-12), None], starts, lengths)
+    found = decks.locked_steps(DeckBench(None), 0.6)
+    assert lengths == [decks.SETTLE, decks.SETTLE_MAX] and starts == [0.6, 0.6]
+    assert found["closed_runs"] == 2 and found["closed_op_s"] == pytest.approx(10.0)
     assert found["step_min_ps"] == pytest.approx(180.0) and found["step_max_ps"] == pytest.approx(210.0)
-    outcomes[:] = [decks.NotSettled("late"), decks.NotSettled("still late")]
+    patch_closed(monkeypatch, [decks.NotSettled("late", 0.0), decks.NotSettled("still late", 0.0)], [], [])
     with pytest.raises(steps.StepError):
-        decks.locked_steps(None, 0.6)
+        decks.locked_steps(DeckBench(None), 0.6)
+
+
+def test_closed_loop_start_is_refined_from_its_own_first_edge(monkeypatch):
+    # 10 ns/V through 2T at 0.62 V; the first closed run at 0.621 V is 10 ps long
+    def delay(value):
+        return 2 * PERIOD + 10e-9 * (value - 0.62)
+
+    starts, lengths = [], []
+    patch_closed(monkeypatch, [decks.NotSettled("late", delay(0.621)), None], starts, lengths)
+    points = [0.6, 0.63]
+    found = decks.locked_steps(DeckBench(None), 0.621, points, [delay(v) for v in points])
+    assert starts[0] == 0.621 and starts[1] == pytest.approx(0.62, abs=1e-9)
+    assert lengths == [decks.SETTLE, PERIOD] and found["closed_runs"] == 2
 
 
 RAW = """Title: sampler
@@ -420,14 +448,18 @@ def test_state_nodesets_of_a_missing_or_garbled_file_fail(tmp_path):
 
 def test_deck_from_a_state_starts_with_newton(tmp_path):
     nodes = decks.clock_taps() + decks.data_taps()
-    (tmp_path / "state.raw").write_text(raw_text(nodes, [0.5] * len(nodes)))
+    (tmp_path / "first_state.raw").write_text(raw_text(nodes, [0.5] * len(nodes)))
     bench = DeckBench(tmp_path)
-    text = decks.sampler_deck(bench, "later", 0.62, 7e-9, state=tmp_path / "state.raw").read_text()
+    state = decks.keep_state_of(bench, "first")
+    assert state == tmp_path / decks.STATE and not (tmp_path / "first_state.raw").exists()
+    text = decks.sampler_deck(bench, "later", 0.62, 7e-9, state=state).read_text()
     assert decks.STATE_OPTIONS in text and decks.OP_OPTIONS not in text
     assert "+ v(xs.c16p)=0.5" in text
     first = decks.sampler_deck(bench, "first", 0.6, 7e-9, keep_state=True).read_text()
     assert "write first_state.raw" in first and "\nsave " not in first
-    assert decks.STATE == "sweep0_state.raw"
+    state.write_text("v(a)=1\n")
+    with pytest.raises(ngspice.SimulationError, match="no nodesets"):
+        decks.sampler_deck(bench, "later", 0.62, 7e-9, state=state)
 
 
 def test_operating_point_seconds_from_the_log():
