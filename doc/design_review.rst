@@ -239,7 +239,7 @@ The table below lists the findings of the review of the first-cut lane with the 
        and vbn and vbp carry 13.7 mV of ripple.
      - serious
      - vctl held through the fill by a switch, at most eight settling
-       periods, measurement from the first period with |c16 - c0| within
+       periods, measurement from the first period with ``|c16 - c0|`` within
        5 ps; cap_cmim on vbn and vbp.
      - steps bench: c16_error_ps, vbn and vbp ripple (5.7 / 4.6 mV at tt)
        and the gap per direction; the ff gap is 192.5 ps. At ss the loop

@@ -721,7 +721,7 @@ chain change was 32 ps in one period (make dll-startup).
 The steps bench's closed loop started 286 ps and then 120 ps short of lock,
 from the pump's drift during the fill and the slower first edge from rest. The
 bench now compensates the fill drift, lets the loop settle for eight periods
-and measures from the first period with |c16 - c0| within 5 ps. The 60 ps
+and measures from the first period with ``|c16 - c0|`` within 5 ps. The 60 ps
 word-boundary gap of the first cut at ff came from measuring a chain 200 to
 300 ps off lock and from loads that were not mirrored. It is now 192.5 ps.
 
@@ -741,19 +741,73 @@ give no value at ss. A mismatch of the pump's up and down currents at 125 C,
 times the 358 ps overlap of the reset pulses, is the likely cause. It is not
 analysed yet.
 
-10. Mismatch samples started off lock (open)
--------------------------------------------
+10. Mismatch samples started off lock
+-------------------------------------
 
 In a whole check of commit f72e46f (stopped before its end), the tt mismatch
 samples of the steps bench that had finished started the closed DLL 128 to
-339 ps off their swept lock point, while the nominal run started 3.8 ps off. The open-loop sweep leaves the pump
-out of the sampler, and the pump stood between the PFD and dll_bias, so the
-two decks held the devices after it in a different netlist order. With the
-pump moved last (whole check of commit aa9d8ce), samples 1, 2, 4 and 5 come
-within 5 ps (0.09 to 1.86 ps), but samples 3, 6, 7 and 8 still start 119 to
-133 ps off and then wander by 30 to 45 ps from period to period with PRBS
-data, so they never come within 5 ps early enough for the six measured
-periods. The cause of the remaining offset is not found.
+339 ps off their swept lock point, while the nominal run started 3.8 ps off.
+The open-loop sweep left the pump out of the sampler, and the pump stood
+between the PFD and dll_bias, so the two decks held the devices after it in a
+different netlist order. With the pump moved last (whole check of commit
+aa9d8ce), samples 1, 2, 4 and 5 came within 5 ps (0.09 to 1.86 ps), but
+samples 3, 6, 7 and 8 still started 119 to 133 ps off and then wandered by 30
+to 45 ps from period to period with PRBS data, so they never came within 5 ps
+early enough for the six measured periods.
+
+The netlist order was not the remaining cause. Sample 3 (seed 3) was run
+outside the bench with vctl held at 0.640644 V, and the first edge through
+the chain is given in the next table against two periods.
+
+============================================  ==========  ================
+Deck                                          Data        First edge (ps)
+============================================  ==========  ================
+open-loop deck of aa9d8ce (no pump)           held        +72.12
+sampler deck of b75d458 (whole sampler)       held        +72.25
+sampler deck of b75d458 (whole sampler)       PRBS7       +2.99
+closed run of b75d458, before its release     PRBS7       +2.84
+============================================  ==========  ================
+
+The two netlists differ by 0.13 ps, but PRBS7 data on the data chain makes
+the clock chain about 69 ps faster, because the data cells share vbn and vbp
+with the clock cells. The held deck and the closed run agree within 0.001 ps
+from c0 to c4, c8 and c12. At c16 they differ by 0.15 ps, because the closed
+run releases the detector 0.57 ns before that edge arrives. The old sweep held its data input, while the closed loop
+ran PRBS7. The old closed loop also made its first comparison on the second
+edge through the chain. With PRBS7 data that edge came 64.6 ps earlier than
+the first at tt (closed run at 0.6380 V with a 2.2-period fill), while vctl
+stayed within 0.1 mV and vbn rose from 0.5488 to 0.5520 V as the data started.
+Both offsets are of the size seen in samples 3, 6, 7 and 8. Why the nominal
+run and samples 1, 2, 4 and 5 started within 5 ps is not explained by them.
+
+The sampler now takes vctl as a port. Every search point and the closed loop
+run one deck with PRBS7 data, and an ideal switch holds vctl at the source
+value until the detector is released, so the fill drift deck and its
+compensation are gone. The detector is released 1.9 periods after the start,
+before the first edge reaches c16, so the first comparison is made on the
+edge that the search sets to two periods. In the run of commit b75d458 at tt
+with eight samples, every sample and the nominal run came within 5 ps at that
+comparison (held edge -0.40 to +3.03 ps), as given in the next table.
+
+======  ===========  ===========  =============  ============  ============  ===========
+Run     vctl (V)     Held (ps)    Wander (ps)    Min (ps)      Max (ps)      Span (ns)
+======  ===========  ===========  =============  ============  ============  ===========
+tt      0.6380       +3.03        61.46          193.06        207.66        3.1137
+1       0.6207       +0.41        64.68          180.24        220.02        3.0974
+2       0.6247       +0.81        64.22          178.93        214.17        3.1024
+3       0.6406       +2.84        62.57          187.72        225.07        3.1139
+4       0.6232       +0.97        64.60          187.58        210.29        3.1042
+5       0.6268       +0.82        63.76          188.17        219.18        3.1081
+6       0.6508       -0.23        61.22          186.87        212.35        3.1424
+7       0.6584       -0.02        65.93          188.09        213.76        3.1113
+8       0.6747       -0.40        67.20          182.98        222.92        3.0969
+======  ===========  ===========  =============  ============  ============  ===========
+
+Wander is the largest ``|c16 - c0|`` over the seven comparisons of the measured
+periods. It comes from the data pattern through vbn and vbp, which move by
+about 4 mV while vctl moves by less than 0.3 mV, and the loop is far too slow
+to follow it. Only the first comparison is within 5 ps, and the measured
+steps hold up to about 67 ps of chain error at tt and WANDER_FF ps at ff.
 
 11. Too few data edges in three periods
 ---------------------------------------
@@ -763,6 +817,44 @@ falling edge, and the bench stopped ("only 1 edge pairs"). The closed run now
 measures six periods. The steps at ff then read 159.3 to 208.9 ps, against
 192.5 to 205.3 ps over three periods, because the window holds more of the
 period-to-period wander.
+
+12. Steps bench run time, second attempt (cpu_budget)
+-----------------------------------------------------
+
+The whole check of commit aa9d8ce spent 770 to 1040 CPU s on each steps run,
+and the five-point sweep behind it ran again in every model and lane run. One
+open-loop point of that bench at tt and 0.6 V (a local run of its deck) took
+199 CPU s: about 10 s to read the netlist, 150 s for the operating point and
+51 s for 7.2 ns of transient. Newton, dynamic gmin stepping and true gmin
+stepping all failed on the deck before source stepping found the state, and
+source stepping alone took 18 s for the same state and the same delay. The
+transient costs about 7.5 CPU s a nanosecond at tt.
+
+The sampler decks now go straight to source stepping, and every run after the
+first starts from the first run's operating point as nodesets, which takes 1
+to 2 s. The lock search runs two or three short points in place of five. The
+closed run starts comparing at the first edge through the chain and runs 27.7
+ns (one comparison and six measured periods) in place of 51.8 ns, and a second
+run follows only when the first comparison is not within 5 ps. The six
+measured periods and the 5 ps criterion are unchanged. The results are given
+in the next table, each for a whole steps run on the schematic.
+
+=====================  ==========  ===========  ============  ==========
+Run                    Commit      Sweep (s)    Closed (s)    Total (s)
+=====================  ==========  ===========  ============  ==========
+tt, before             aa9d8ce     --           --            1038
+tt                     9d00b26     189.6        245.5         435.1
+ff                     9d00b26     200.0        273.1         473.1
+tt                     b75d458     137.4        191.3         328.7
+ff                     b75d458     FF_SWEEP     FF_CLOSED     FF_TOTAL
+tt, samples 1 to 8     b75d458     121.9-204.9  200.9-218.9   328.1-423.7
+=====================  ==========  ===========  ============  ==========
+
+The runs of commit 9d00b26 still searched until a point was within 20 ps and
+ran the closed loop one period longer. Samples 6, 7 and 8 needed a third
+search point. The 150 CPU s aimed for are not reached, because the closed run
+alone needs about 200 s: six measured periods after a chain delay of two
+periods are some 27 ns of transient.
 
 Model
 =====

@@ -212,6 +212,8 @@ def sampler_deck(bench, name, value, stop, release=None, data=True, iref=IREF, e
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata %s.dat %s" % (name, vectors),
+        # ngspice -b runs the analysis again after the control block when the deck holds .meas
+        "quit",
         ".endc",
     ])
     title = ("sampler with vctl held at %.4f V" % value if release is None else

@@ -233,6 +233,7 @@ def test_sweep_and_closed_decks_share_one_netlist(tmp_path):
     assert "vrst dll_rst 0 pwl(0 {vdd} %.4g {vdd}" % decks.FILL in text
     assert "vhold hold 0 {vdd}" in held.read_text() and "vrst dll_rst 0 {vdd}" in held.read_text()
     assert "v(vctl)" in text and decks.OP_OPTIONS in text
+    assert text.index("quit") < text.index(".endc")
 
 
 def test_sampler_retry_only_for_a_failed_operating_point(tmp_path, monkeypatch):
