@@ -807,7 +807,7 @@ Wander is the largest ``|c16 - c0|`` over the seven comparisons of the measured
 periods. It comes from the data pattern through vbn and vbp, which move by
 about 4 mV while vctl moves by less than 0.3 mV, and the loop is far too slow
 to follow it. Only the first comparison is within 5 ps, and the measured
-steps hold up to about 67 ps of chain error at tt and WANDER_FF ps at ff.
+steps hold up to about 67 ps of chain error at tt and 106 ps at ff.
 
 11. Too few data edges in three periods
 ---------------------------------------
@@ -846,9 +846,16 @@ tt, before             aa9d8ce     --           --            1038
 tt                     9d00b26     189.6        245.5         435.1
 ff                     9d00b26     200.0        273.1         473.1
 tt                     b75d458     137.4        191.3         328.7
-ff                     b75d458     FF_SWEEP     FF_CLOSED     FF_TOTAL
+ff                     b75d458     131.1        232.4         363.5
 tt, samples 1 to 8     b75d458     121.9-204.9  200.9-218.9   328.1-423.7
 =====================  ==========  ===========  ============  ==========
+
+The dll bench builds its points from the same deck, with its own chain
+supply, and its decks hold .meas lines. ngspice -b then ran every analysis a
+second time after the control block, so each dll point cost twice its
+transient. The sampler decks now end their control block with quit. The dll
+bench at tt (commit 456f1df) took 507 CPU s for its four points and the start
+point and read a start point of 1.407 periods.
 
 The runs of commit 9d00b26 still searched until a point was within 20 ps and
 ran the closed loop one period longer. Samples 6, 7 and 8 needed a third
