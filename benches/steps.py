@@ -23,8 +23,11 @@ def main():
         print("sweep_vctl_%d = %.4f" % (index, point))
         print("sweep_periods_%d = %.4f" % (index, delay / decks.PERIOD))
     print("lock_vctl = %.4f" % vctl)
+    print("sweep_cpu_s = %.1f" % ngspice.cpu_seconds())
 
-    found = decks.locked_steps(bench, vctl)
+    found = decks.locked_steps(bench, vctl, points, delays)
+    print("closed_vctl = %.4f" % found["vctl_start"])
+    print("held_error_ps = %.2f" % found["held_error_ps"])
     for direction, result in found["results"].items():
         for k, step in enumerate(result["steps"], start=1):
             print("step_%s_%02d_ps = %.2f" % (direction, k, step * 1e12))
@@ -32,7 +35,7 @@ def main():
         print("span_%s_ns = %.4f" % (direction, result["span"] * 1e9))
     print("period_ns = %.4f" % (found["period"] * 1e9))
     print("fill_drift_mv = %.3f" % found["fill_drift_mv"])
-    print("settled_after_ns = %.3f" % ((found["settled_at"] - decks.FILL) * 1e9))
+    print("settled_after_ns = %.3f" % (found["settled_after"] * 1e9))
     print("c16_error_ps = %.2f" % found["c16_error_ps"])
     print("c16_wander_ps = %.2f" % found["c16_wander_ps"])
     print("vctl_final = %.4f" % found["vctl_final"])
@@ -45,6 +48,9 @@ def main():
     print("step_min_ps = %.2f" % found["step_min_ps"])
     print("step_max_ps = %.2f" % found["step_max_ps"])
     print("span_ns = %.4f" % found["span_worst_ns"])
+    print("closed_runs = %d" % found["closed_runs"])
+    print("closed_op_s = %.1f" % found["closed_op_s"])
+    print("closed_cpu_s = %.1f" % found["cpu_s"])
     print("cpu_s = %.1f" % ngspice.cpu_seconds())
 
 
