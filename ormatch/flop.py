@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from ormatch import ngspice, waves
+from ormatch import deck_parts, ngspice, waves
 
 PERIOD = 3.2e-9
 SOURCE_EDGE = 60e-12
@@ -54,23 +54,10 @@ def sources(vdd, offset, rising):
 
 
 BODY = """
-.subckt stim_inv a y vdd vss
-xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-.ends stim_inv
+%(stim_inv)s
 
 * supplies and bias: 20 uA into iref with a 1 Mohm shunt
-vdd   vdd  0 {vdd}
-vbias vddb 0 {vdd}
-vss   vss  0 0
-iref  vddb iref 20u
-rref  iref 0 1meg
-xbg   iref bg_vbn idac ibias icp vddb 0 bias_gen
-xdac  idac idac 0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1
-xicp  icp  icp  0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1
-xbgn  0 bg_vbn 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=10
-vctl  vctl 0 %(vctl).4f
-xbias vctl ibias vbn vbp vddb 0 dll_bias
+%(bias)s
 
 * sources with 60 ps edges behind kit inverters
 vck_p ck_p 0 %(clock_n)s
@@ -104,14 +91,7 @@ cw_dn   dn   0 2f
 cw_q    q    0 %(q_wire)s
 
 * the flops' dynamic nodes float at the operating point
-.option rshunt=1e12
-.tran %(step)g %(stop)g
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata %(name)s.dat v(d) v(clk) v(q) v(cki_p) v(dti_p)
-.endc
+%(run)s
 """
 
 # the window's own q wire estimate; the retimer flop sits beside its stage
@@ -121,9 +101,10 @@ PROBES = ["v(d)", "v(clk)", "v(q)", "v(cki_p)", "v(dti_p)"]
 
 def aperture_deck(bench, name, offset, rising, vctl):
     clock_p, clock_n, data_p, data_n = sources(bench.vdd, offset, rising)
-    body = BODY % dict(vctl=vctl, clock_p=pwl(clock_p), clock_n=pwl(clock_n),
+    body = BODY % dict(stim_inv=deck_parts.stim_inv(), bias=deck_parts.chain_bias("%.4f" % vctl),
+                       clock_p=pwl(clock_p), clock_n=pwl(clock_n),
                        data_p=pwl(data_p), data_n=pwl(data_n), q_wire="%gf" % (Q_WIRE * 1e15),
-                       step=TIME_STEP, stop=TEST_EDGE + RECORD_AFTER, name=name)
+                       run=deck_parts.transient("%g" % TIME_STEP, "%g" % (TEST_EDGE + RECORD_AFTER), name, PROBES))
     title = "flop bench: %s data edge %+.1f ps from the clock" % ("rising" if rising else "falling",
                                                                  offset * 1e12)
     return bench.deck(name + ".sp", title, body)
@@ -335,23 +316,10 @@ WORD_WIRE = 20e-15
 LOGIC_CLOCK_WIRE = 50e-15
 
 RETIMER_BODY = """
-.subckt stim_inv a y vdd vss
-xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-.ends stim_inv
+%(stim_inv)s
 
 * supplies and bias: 20 uA into iref with a 1 Mohm shunt
-vdd   vdd  0 {vdd}
-vbias vddb 0 {vdd}
-vss   vss  0 0
-iref  vddb iref 20u
-rref  iref 0 1meg
-xbg   iref bg_vbn idac ibias icp vddb 0 bias_gen
-xdac  idac idac 0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1
-xicp  icp  icp  0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1
-xbgn  0 bg_vbn 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=10
-vctl  vctl 0 %(vctl).4f
-xbias vctl ibias vbn vbp vddb 0 dll_bias
+%(bias)s
 
 * clock every period, data toggling every period, behind kit inverters
 vck_p ck_p 0 pulse({vdd} 0 %(clock_delay)g 60p 60p %(clock_width)g %(period)g)
@@ -399,14 +367,7 @@ xb12 s12 clk_rt b12 vdd 0 tspc_flop
 %(static)s
 %(word_wires)s
 
-.option rshunt=1e12
-.tran 10p %(stop)g
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata %(name)s.dat %(probes)s
-.endc
+%(run)s
 """
 
 RETIMER_PAIRS = [
@@ -435,11 +396,11 @@ def retimer_deck(bench, vctl, name="retimer"):
     wires += ["cw_a%d a%d 0 5f" % (index, index) for index in range(1, 9)]
     stop = RETIMER_START + RETIMER_PERIODS * PERIOD
     body = RETIMER_BODY % dict(
-        vctl=vctl, clock_delay=RETIMER_START, clock_width=PERIOD / 2 - 60e-12, period=PERIOD,
+        stim_inv=deck_parts.stim_inv(), bias=deck_parts.chain_bias("%.4f" % vctl), clock_delay=RETIMER_START, clock_width=PERIOD / 2 - 60e-12, period=PERIOD,
         data_delay=RETIMER_START + DATA_LAG, data_width=PERIOD - 60e-12, data_period=2 * PERIOD,
         logic_wire="%gf" % (LOGIC_CLOCK_WIRE * 1e15), static="\n".join(static),
-        word_wires="\n".join(wires), stop=stop, name=name,
-        probes=" ".join("v(%s)" % probe for probe in RETIMER_PROBES))
+        word_wires="\n".join(wires),
+        run=deck_parts.transient("10p", "%g" % stop, name, ["v(%s)" % probe for probe in RETIMER_PROBES]))
     return bench.deck(name + ".sp", "flop bench: stage flops of window 3 and stage 8 into the retimer",
                       body, levels=["clock_cell", "window"])
 

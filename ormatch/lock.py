@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from ormatch import ngspice, waves
+from ormatch import deck_parts, ngspice, waves
 
 PERIOD = 3.2e-9
 SOURCE_EDGE = 60e-12
@@ -52,23 +52,10 @@ def pulses(rises, vdd, width=PERIOD / 2):
 
 
 BODY = """
-.subckt stim_inv a y vdd vss
-xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-.ends stim_inv
+%(stim_inv)s
 
 * supplies and bias at the start point: 20 uA into iref with a 1 Mohm shunt
-vdd   vdd  0 {vdd}
-vbias vddb 0 {vdd}
-vss   vss  0 0
-iref  vddb iref 20u
-rref  iref 0 1meg
-xbg   iref bg_vbn idac ibias icp vddb 0 bias_gen
-xdac  idac idac 0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1
-xicp  icp  icp  0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1
-xbgn  0 bg_vbn 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=10
-vctl  vctl 0 0
-xbias vctl ibias vbn vbp vddb 0 dll_bias
+%(bias)s
 
 * c0, c4 and c16 from their own sources, each through kit inverters and a cell
 %(sources)s
@@ -78,15 +65,10 @@ xlock c0 c4 c16 lock vdd 0 dll_lock
 xsync lock vss sync vdd 0 tspc_flop
 cw_lock lock 0 %(wire)s
 
-.option rshunt=1e12
-.tran %(step)g %(stop)g
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata %(name)s.dat v(c0) v(c4) v(c16) v(lock)
-.endc
+%(run)s
 """
+
+PROBES = ["v(c0)", "v(c4)", "v(c16)", "v(lock)"]
 
 TAP = """
 vs_%(tap)s_p s_%(tap)s_p 0 %(inverse)s
@@ -124,8 +106,9 @@ def lock_deck(bench, name, c0, c4, c16, stop):
     for tap, rises in (("c0", c0), ("c4", c4), ("c16", c16)):
         direct, inverse = pulses(rises, bench.vdd)
         sources.append(TAP % dict(tap=tap, direct=direct, inverse=inverse))
-    body = BODY % dict(sources="\n".join(sources), wire="%gf" % (LOGIC_WIRE * 1e15),
-                       step=TIME_STEP, stop=stop, name=name)
+    body = BODY % dict(stim_inv=deck_parts.stim_inv(), bias=deck_parts.chain_bias("0"),
+                       sources="\n".join(sources), wire="%gf" % (LOGIC_WIRE * 1e15),
+                       run=deck_parts.transient("%g" % TIME_STEP, "%g" % stop, name, PROBES))
     return bench.deck(name + ".sp", "lock bench: %s" % name, body)
 
 
@@ -171,7 +154,7 @@ def pin_offsets(time, c0, c16, vdd):
 def run(bench, name, c0, c4, c16, stop):
     """lock readings by period and the c16 offset at the pins at each c0 edge."""
     ngspice.run(lock_deck(bench, name, c0, c4, c16, stop))
-    wave = ngspice.read_wrdata(bench.folder / (name + ".dat"), ["v(c0)", "v(c16)", "v(lock)"])
+    wave = ngspice.read_wrdata(bench.folder / (name + ".dat"), PROBES)
     readings = lock_by_period(wave["time"], wave["v(c0)"], wave["v(lock)"], bench.vdd)
     return readings, pin_offsets(wave["time"], wave["v(c0)"], wave["v(c16)"], bench.vdd)
 

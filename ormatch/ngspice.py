@@ -71,23 +71,31 @@ CORNERS = {
 }
 
 
-def local_header(corner):
-    """Model lines of a corner for development decks that signoff does not run."""
+def local_header(corner, vdd=None, seed=None):
+    """Model lines of a corner for development decks that signoff does not run.
+
+    vdd replaces the corner's supply. A seed selects the mismatch libraries of
+    the MOS devices and resistors, and adds the bondpad model.
+    """
     if corner not in CORNERS:
         raise SimulationError("no corner %s" % corner)
-    mos, rc, diode, vdd, temp = CORNERS[corner]
+    mos, rc, diode, nominal, temp = CORNERS[corner]
+    vdd = nominal if vdd is None else vdd
     models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-    return "\n".join([
-        "* %s, development header" % corner,
-        ".lib %s/cornerMOSlv.lib mos_%s" % (models, mos),
-        ".lib %s/cornerMOShv.lib mos_%s" % (models, mos),
-        ".lib %s/cornerRES.lib res_%s" % (models, rc),
+    varied = "" if seed is None else "_mismatch"
+    lines = [
+        "* %s, development header" % corner if seed is None else "* %s with mismatch, seed %d" % (corner, seed),
+        ".lib %s/cornerMOSlv.lib mos_%s%s" % (models, mos, varied),
+        ".lib %s/cornerMOShv.lib mos_%s%s" % (models, mos, varied),
+        ".lib %s/cornerRES.lib res_%s%s" % (models, rc, varied),
         ".lib %s/cornerCAP.lib cap_%s" % (models, rc),
         ".lib %s/cornerHBT.lib hbt_%s" % (models, rc),
         ".lib %s/cornerDIO.lib dio_%s" % (models, diode),
-        ".temp %g" % temp,
-        ".param vdd=%g" % vdd,
-    ]) + "\n"
+    ]
+    if seed is not None:
+        lines += [".include %s/sg13g2_bondpad.lib" % models, ".option seed=%d" % seed]
+    lines += [".temp %g" % temp, ".param vdd=%g" % vdd]
+    return "\n".join(lines) + "\n"
 
 
 def local_bench(corner, folder, cells, header=None):

@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import argparse
-import os
 import pathlib
 import sys
 
@@ -13,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from ormatch import ngspice
+from ormatch import deck_parts, ngspice
 
 CELLS = ["rx_pad", "rx_term", "ctle_stage", "limiter", "bias_gen"]
 CTLE_CODE = 3
@@ -26,11 +25,7 @@ LIMIT_MV = 8.0
 DECK = """
 vsupply vdd 0 {vdd}
 iiref   vdd iref 20u
-rshunt  iref 0 1meg
-xbias   iref vbn idac idll icp vdd 0 bias_gen
-xdac    idac idac 0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1
-xdll    idll idll 0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1
-xcp     icp  icp  0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1
+%(bias)s
 
 vdiff  diff 0 dc 0 ac 1
 bsrcp  srcp 0 v=v(vcm)+v(diff)/2
@@ -39,11 +34,7 @@ rsrcp  srcp padp 50
 rsrcn  srcn padn 50
 
 %(codes)s
-xpadp  padp inp vdd 0 rx_pad
-xpadn  padn inn vdd 0 rx_pad
-xterm  inp inn vcm vdd 0 rx_term
-xctle  inp inn ctlep ctlen c0 c1 c2 vbn vdd 0 ctle
-xlim   ctlep ctlen datap datan vbn vdd 0 limiter
+%(front_end)s
 cdatap datap 0 10f
 cdatan datan 0 10f
 
@@ -60,45 +51,13 @@ echo "limiter_gain = $&gain"
 """
 
 
-def header(corner, seed):
-    models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-    mos, rc, diode, vdd, temp = ngspice.CORNERS[corner]
-    return "\n".join([
-        "* %s with mismatch, seed %d" % (corner, seed),
-        ".lib %s/cornerMOSlv.lib mos_%s_mismatch" % (models, mos),
-        ".lib %s/cornerMOShv.lib mos_%s_mismatch" % (models, mos),
-        ".lib %s/cornerRES.lib res_%s_mismatch" % (models, rc),
-        ".lib %s/cornerCAP.lib cap_%s" % (models, rc),
-        ".lib %s/cornerHBT.lib hbt_%s" % (models, rc),
-        ".lib %s/cornerDIO.lib dio_%s" % (models, diode),
-        ".include %s/sg13g2_bondpad.lib" % models,
-        ".option seed=%d" % seed,
-        ".temp %g" % temp,
-        ".param vdd=%g" % vdd,
-    ])
-
-
-def code_lines(vdd):
-    lines = []
-    for bit in range(3):
-        lines.append("vcode%d code%d 0 %g" % (bit, bit, vdd * ((CTLE_CODE >> bit) & 1)))
-        lines.append("rcode%d code%d c%d 1k" % (bit, bit, bit))
-    return "\n".join(lines)
-
-
 def run_seed(folder, corner, seed, cells):
     vdd = ngspice.CORNERS[corner][3]
-    lines = ["CTLE and limiter offset, seed %d" % seed, header(corner, seed)]
-    for cell in CELLS:
-        path = cells / ("%s.spice" % cell)
-        if not path.is_file():
-            raise ngspice.SimulationError("%s is missing; run make netlists" % path)
-        lines.append(".include %s" % path)
-    lines.append(".include %s" % (ngspice.LEVELS / "ctle.spice"))
-    lines.append(DECK % {"codes": code_lines(vdd)})
-    lines.append(".end")
-    deck = folder / ("offset_%d.sp" % seed)
-    deck.write_text("\n".join(lines) + "\n")
+    body = DECK % {"bias": deck_parts.bias_gen_loads(), "codes": deck_parts.ctle_code(vdd, CTLE_CODE),
+                   "front_end": deck_parts.front_end("ctlep", "ctlen")}
+    deck = deck_parts.write_deck(folder / ("offset_%d.sp" % seed), "CTLE and limiter offset, seed %d" % seed,
+                                 ngspice.local_header(corner, seed=seed),
+                                 deck_parts.includes(CELLS, ["ctle"], netlists=cells), body)
     return ngspice.measures(ngspice.run(deck), ["ctle_output_v", "s3_residual_v", "limiter_gain"])
 
 

@@ -18,30 +18,12 @@ from ormatch import ngspice, phase, phase_decks
 CELLS = ["phase_dac", "phase_delay", "clkbuf", "bias_gen", "delay_cell", "dll_bias"]
 
 
-def bench_for(corner, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(ngspice.local_header(corner))
-    cells = folder / "cells.spice"
-    texts = []
-    for cell in CELLS:
-        path = ROOT / "build" / "xschem" / ("%s.spice" % cell)
-        if not path.is_file():
-            raise ngspice.SimulationError("%s is missing; run make netlists" % path)
-        texts.append(path.read_text())
-    cells.write_text("\n".join(texts))
-    vdd, temp = ngspice.CORNERS[corner][3:5]
-    environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(cells), "SIGNOFF_DIR": str(folder),
-               "SIGNOFF_CORNER": corner, "SIGNOFF_VDD": str(vdd), "SIGNOFF_TEMP": str(temp)}
-    return ngspice.Bench(environ)
-
-
 def main():
     parser = argparse.ArgumentParser(description="every code by transient against the interpolated anchors")
     parser.add_argument("--corner", default="ss")
     parser.add_argument("--folder", default=str(ROOT / "build" / "frontend" / "phase_check"))
     args = parser.parse_args()
-    bench = bench_for(args.corner, pathlib.Path(args.folder))
+    bench = ngspice.local_bench(args.corner, args.folder, CELLS)
 
     codes = list(range(64))
     result = phase_decks.sweep(bench, codes, (1.0,), every=True)

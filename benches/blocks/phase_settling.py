@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np
 
 from ormatch import ngspice, phase, phase_decks, waves
-from benches.blocks.phase_check import bench_for
+from benches.blocks.phase_check import CELLS
 
 PERIOD = phase_decks.PERIOD
 STEP_AT = 19.5e-9
@@ -70,7 +70,7 @@ def main():
     parser.add_argument("--corner", default="ss")
     parser.add_argument("--folder", default=str(ROOT / "build" / "frontend" / "phase_settling"))
     args = parser.parse_args()
-    bench = bench_for(args.corner, pathlib.Path(args.folder))
+    bench = ngspice.local_bench(args.corner, args.folder, CELLS)
     print("corner = %s" % args.corner)
     for start, end in STEPS:
         before, final, settled, delays = settle(bench, start, end)

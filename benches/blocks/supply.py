@@ -10,7 +10,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from ormatch import ngspice, phase_decks
+from ormatch import deck_parts, ngspice, phase_decks
 
 CELLS = ["rx_pad", "rx_term", "ctle_stage", "limiter", "bias_gen", "clkbuf", "phase_dac", "phase_delay",
          "delay_cell", "dll_bias"]
@@ -24,11 +24,7 @@ MARGIN_PS = 65.0
 DATA = """
 vdd    vdd 0 {vdd}
 iiref  vdd iref 20u
-rshunt iref 0 1meg
-xbias  iref vbn idac idll icp vdd 0 bias_gen
-xdac   idac idac 0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1
-xdll   idll idll 0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1
-xcp    icp  icp  0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1
+%(bias)s
 
 vsrcp  srcp 0 pwl(0 0 0.5n 0 0.58n -0.2 2.5n -0.2 2.58n 0.2)
 esrcn  srcn 0 srcp 0 -1
@@ -38,11 +34,7 @@ ccplp  boardp padp 100n
 ccpln  boardn padn 100n
 
 %(codes)s
-xpadp  padp inp vdd 0 rx_pad
-xpadn  padn inn vdd 0 rx_pad
-xterm  inp inn vcm vdd 0 rx_term
-xctle  inp inn ctlep ctlen c0 c1 c2 vbn vdd 0 ctle
-xlim   ctlep ctlen datap datan vbn vdd 0 limiter
+%(front_end)s
 xlp    vdd datap vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
 xln    0   datap 0   0   sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
 xmp    vdd datan vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
@@ -58,21 +50,9 @@ echo "data_delay_s = $&data_delay"
 """
 
 
-def header(corner, vdd):
-    lines = ngspice.local_header(corner).splitlines()
-    return "\n".join(line if not line.startswith(".param vdd=") else ".param vdd=%g" % vdd for line in lines)
-
-
-def includes():
-    lines = []
-    for cell in CELLS:
-        path = ROOT / "build" / "xschem" / ("%s.spice" % cell)
-        if not path.is_file():
-            raise ngspice.SimulationError("%s is missing; run make netlists" % path)
-        lines.append(".include %s" % path)
-    for level in ("ctle", "clock_cell"):
-        lines.append(".include %s" % (ngspice.LEVELS / ("%s.spice" % level)))
-    return "\n".join(lines)
+def write(path, title, corner, vdd, body):
+    lines = deck_parts.includes(CELLS, ["ctle", "clock_cell"])
+    return deck_parts.write_deck(path, title, ngspice.local_header(corner, vdd=vdd), lines, body)
 
 
 def clock_delay(folder, corner, vdd):
@@ -83,20 +63,15 @@ def clock_delay(folder, corner, vdd):
                          "meas tran clock_delay trig v(clksrc) val=%g rise=%d targ v(c0p) val=%g rise=%d"
                          % (vdd / 2, late, vdd / 2, late),
                          "echo \"clock_delay_s = $&clock_delay\"", ".endc"])
-    deck = folder / ("clock_%.3f.sp" % vdd)
-    deck.write_text("\n".join(["clock path delay at code %d" % CODE, header(corner, vdd), includes(),
-                               phase_decks.circuit(), control, ".end"]) + "\n")
+    deck = write(folder / ("clock_%.3f.sp" % vdd), "clock path delay at code %d" % CODE, corner, vdd,
+                 phase_decks.circuit() + "\n" + control)
     return ngspice.measures(ngspice.run(deck), ["clock_delay_s"])["clock_delay_s"]
 
 
 def data_delay(folder, corner, vdd):
-    codes = []
-    for bit in range(3):
-        codes.append("vcode%d code%d 0 %g" % (bit, bit, vdd * ((CTLE_CODE >> bit) & 1)))
-        codes.append("rcode%d code%d c%d 1k" % (bit, bit, bit))
-    deck = folder / ("data_%.3f.sp" % vdd)
-    deck.write_text("\n".join(["data path delay", header(corner, vdd), includes(),
-                               DATA % {"codes": "\n".join(codes)}, ".end"]) + "\n")
+    body = DATA % {"bias": deck_parts.bias_gen_loads(7), "codes": deck_parts.ctle_code(vdd, CTLE_CODE),
+                   "front_end": deck_parts.front_end("ctlep", "ctlen")}
+    deck = write(folder / ("data_%.3f.sp" % vdd), "data path delay", corner, vdd, body)
     return ngspice.measures(ngspice.run(deck), ["data_delay_s"])["data_delay_s"]
 
 

@@ -10,7 +10,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from ormatch import ngspice
+from ormatch import deck_parts, ngspice
 
 CELLS = ["rx_pad", "rx_term", "ctle_stage", "limiter", "bias_gen"]
 RAMP = 100e-9
@@ -26,11 +26,7 @@ DECK = """
 * ------------------------------------------------------------------------------
 vsupply vdd 0 dc {vdd} pwl(0 0 %(ramp)g {vdd})
 iiref   vdd iref dc 20u pwl(0 0 %(ramp)g 20u)
-rshunt  iref 0 1meg
-xbias   iref vbn idac idll icp vdd 0 bias_gen
-xdac    idac idac 0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1
-xdll    idll idll 0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1
-xcp     icp  icp  0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1
+%(bias)s
 
 * ------------------------------------------------------------------------------
 * Host driver at its mid level, board coupling, channel
@@ -49,11 +45,7 @@ xchannel chp chn padp padn 0 host15
 rcode0 c0 0 1k
 rcode1 c1 0 1k
 rcode2 c2 0 1k
-xpadp  padp inp vdd 0 rx_pad
-xpadn  padn inn vdd 0 rx_pad
-xterm  inp inn vcm vdd 0 rx_term
-xctle  inp inn outp outn c0 c1 c2 vbn vdd 0 ctle
-xlim   outp outn datap datan vbn vdd 0 limiter
+%(front_end)s
 cdatap datap 0 10f
 cdatan datan 0 10f
 
@@ -95,18 +87,11 @@ def main():
     folder = pathlib.Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = ngspice.CORNERS[args.corner][3]
-    lines = ["vcm start-up from power-up, board coupling at 0 V", ngspice.local_header(args.corner)]
-    for cell in CELLS:
-        path = ROOT / "build" / "xschem" / ("%s.spice" % cell)
-        if not path.is_file():
-            raise ngspice.SimulationError("%s is missing; run make netlists" % path)
-        lines.append(".include %s" % path)
-    lines.append(".include %s" % (ngspice.LEVELS / "ctle.spice"))
-    lines.append(".include %s" % (ROOT / "channel" / "host15.spice"))
-    lines.append(DECK % {"ramp": RAMP, "stop": STOP, "check": CHECK, "tolerance": TOLERANCE})
-    lines.append(".end")
-    deck = folder / "vcm_startup.sp"
-    deck.write_text("\n".join(lines) + "\n")
+    body = DECK % {"bias": deck_parts.bias_gen_loads(), "front_end": deck_parts.front_end("outp", "outn"),
+                   "ramp": RAMP, "stop": STOP, "check": CHECK, "tolerance": TOLERANCE}
+    lines = deck_parts.includes(CELLS, ["ctle"], [ROOT / "channel" / "host15.spice"])
+    deck = deck_parts.write_deck(folder / "vcm_startup.sp", "vcm start-up from power-up, board coupling at 0 V",
+                                 ngspice.local_header(args.corner), lines, body)
 
     log = ngspice.run(deck)
     names = ["vcm_final_v", "pad_cm_final_v", "vcm_check_v", "pad_cm_check_v", "vcm_peak_v",
