@@ -975,16 +975,60 @@ the start point's offset, and l = 0.3u gave 199 ps at ff, too short for the
 296 to 605 ps, and the detector holds through two 16-period ramps of c0 at
 100 ps a period at ss and ff (lock bench).
 
-4. Acquire window split at ff (open)
-------------------------------------
+4. Acquire window split at ff
+-----------------------------
 
-The TSPC checks capture a late edge again after their first miss, so at ff
-the late side locks to 25.6 ps, misses at 30.8 ps and locks again from 35.9 to
-50.7 ps. The acquire window reads 52.4 / 52.6 ps early / late at ff against
-the 50 ps of the architecture, and 47.3 / 45.6 ps at ss. Equal loads on c16
-and c4 made ff symmetric but pushed the ss early side to 53.0 ps, and checks
-sized like tspc_flop never locked. Faster checks with an explicit window delay
-are needed.
+The acquire window is set by the late capture of the c16 checks. Unlocked,
+their d and clock paths are matched, so at every offset on the late side of a
+check its d edge comes after its clock edge, and the check still takes it
+until the evaluate node n2 has fallen past the output stage's threshold. n2
+stops part-way, at a level that also depends on the stack node's charge from
+the previous period, so the window has no single edge. Offsets are at the pins of the detector
+(schematic). Attempts 3 to 6 are single acquire runs of the lock bench's deck
+at the offsets named, not full scans. The attempts were:
+
+1. Equal loads on c16 and c4 made ff symmetric but pushed the ss early side
+   to 53.0 ps.
+2. Checks sized like tspc_flop never locked.
+3. At commit b640e38 (0.5u evaluate stacks) single probes at ff missed at
+   48.3 ps early, locked again at 52.3 ps and missed from 56.4 ps. The late
+   side locked at 4.9 to 46.9 ps and missed from 51.0 ps.
+4. Stacks of 0.8u over 0.8u locked to 44.0 / 38.9 ps early / late at ff and
+   to 46.3 / 38.9 ps at ss, but the ff late side locked again at 46.9 ps
+   after a miss at 42.7 ps. With d 33.4 and
+   35.4 ps behind the clock at the check, n2 stopped at 0.55 V (miss) and
+   0.68 V (lock).
+5. The same stacks with a 0.3u d pull-down no longer locked at 43.2 ps early
+   at ss, which trims ss more than ff.
+6. A 0.40u second stage in each d-path hold delay (0.5u stacks) locked to
+   44.0 ps early at ff, but missed at 40.0 ps early and at 9.9 ps late.
+7. The n2 pull-down at 1.2u over a 0.8u clock foot (commit a446582) is kept.
+   The hold windows stay at 296 to 604 ps (entry 3), the c4 window is
+   within one 12.5 ps bisection step of entry 5, and the harmonic and slip
+   cases pass as before.
+
+The next table gives the lock bench figures of attempt 7 (commit a446582,
+schematic).
+
+=====================  ================  ================
+Figure                 ss                ff
+=====================  ================  ================
+acquire early / late   43.2 / 38.9 ps    44.0 / 38.9 ps
+misses inside          none              40.0 ps early, 9.9 ps late
+hold early / late      603.8 / 596.3 ps  299.3 / 295.9 ps
+c4 early / late        162.5 / 175.0 ps  75.0 / 100.0 ps
+lock at 1, 3 or 4 T    none              none
+slip                   no drop           no drop
+CPU time               1088 s            1184 s
+=====================  ================  ================
+
+The window is within the 50 ps of the architecture at ss and ff but still
+split at ff. At 40.0 ps early the detector stays unlocked for four periods,
+and at 9.9 ps late, where attempt 3 locked, it asserts one period after the
+bench reads it (n2 stopped at 0.66 V with d 3.4 ps behind the clock). Resizing
+only moves these points.
+A single edge needs a check whose first stage cannot follow d while its clock
+is high, with an explicit window delay in the clock paths.
 
 5. c4 window at ss
 ------------------

@@ -4,7 +4,7 @@
 
 .PHONY: lock-bench
 
-# acquire, hold and c4 windows, harmonics and a slip of c0; about 700 CPU s a corner
+# acquire, hold and c4 windows, harmonics and a slip of c0; about 1100 to 1200 CPU s a corner
 # pipefail, so a bench that fails is not hidden behind tee
 lock-bench: all
 	mkdir -p build/lock
