@@ -10,6 +10,12 @@ def elements(text):
     return [line.split() for line in text.splitlines() if line.strip() and not line.startswith("*")]
 
 
+def write(folder, name, text="* empty\n"):
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
 # ------------------------------------------------------------------------------
 # Stimulus and chain bias
 # ------------------------------------------------------------------------------
@@ -43,12 +49,6 @@ def test_lock_and_flop_decks_carry_one_stim_inv_and_one_bias_block(tmp_path):
         assert text.count(".subckt stim_inv") == 1 and text.count("bias_gen") == 1
         assert "vctl  vctl 0 %s\n" % vctl in text
         assert text.splitlines()[-1] == ".end"
-
-
-def write(folder, name, text="* empty\n"):
-    path = folder / name
-    path.write_text(text)
-    return path
 
 
 # ------------------------------------------------------------------------------
