@@ -158,8 +158,8 @@ not built yet is named as not built, and the finding stays open until it is.
      - The flop bench prints setup, hold and clock to q of each polarity
        (aperture 38.7 / 35.9 / 26.1 ps at ss / tt / ff), and the model bench
        measures the aperture for the model. The lock bench gives the acquire
-       window, 43.2 / 38.9 ps early / late at ss and 44.0 / 38.9 ps at ff,
-       split at ff (pending dll_lock_window).
+       window, 43.2 / 41.2 / 44.0 ps early and 38.9 / 41.8 / 38.9 ps late
+       at ss / tt / ff, split at tt and ff (pending dll_lock_window).
    * - A1
      - With only a lower bound on the delay at vctl = vdd, the slow end reaches
        5.8 T at ff; a rate-limited reset then leaves the chain at 2.17 T after
@@ -259,8 +259,8 @@ The table below lists the findings of the review of the first-cut lane with the 
        a slip and restarts only after 16 words of loss.
      - lock bench (make lock-bench): hold window 296 to 605 ps, no drop
        through two 16-period ramps at ss and ff, no lock at 1, 3 or 4 T;
-       the acquire window is 43.2 / 38.9 ps at ss and 44.0 / 38.9 ps at
-       ff, split at ff (pending dll_lock_window). Logic bench case
+       the acquire window is at most 44.0 ps at ss, tt and ff, split at
+       tt and ff (pending dll_lock_window). Logic bench case
        dll_lock_drop_in_slip.
    * - L7
      - The dll bench has no PFD, lock or rt_buf loads and no bench runs

@@ -1008,27 +1008,29 @@ at the offsets named, not full scans. The attempts were:
    cases pass as before.
 
 The next table gives the lock bench figures of attempt 7 (commit a446582,
-schematic).
+schematic). The tt column is a run of benches/lock.py at tt, which make
+lock-bench does not include.
 
-=====================  ================  ================
-Figure                 ss                ff
-=====================  ================  ================
-acquire early / late   43.2 / 38.9 ps    44.0 / 38.9 ps
-misses inside          none              40.0 ps early, 9.9 ps late
-hold early / late      603.8 / 596.3 ps  299.3 / 295.9 ps
-c4 early / late        162.5 / 175.0 ps  75.0 / 100.0 ps
-lock at 1, 3 or 4 T    none              none
-slip                   no drop           no drop
-CPU time               1088 s            1184 s
-=====================  ================  ================
+=====================  ================  ================  ================
+Figure                 ss                tt                ff
+=====================  ================  ================  ================
+acquire early / late   43.2 / 38.9 ps    41.2 / 41.8 ps    44.0 / 38.9 ps
+misses inside          none              38.7 ps late      40.0 ps early,
+                                                           9.9 ps late
+hold early / late      603.8 / 596.3 ps  401.2 / 395.6 ps  299.3 / 295.9 ps
+c4 early / late        162.5 / 175.0 ps  112.5 / 125.0 ps  75.0 / 100.0 ps
+lock at 1, 3 or 4 T    none              none              none
+slip                   no drop           no drop           no drop
+CPU time               1088 s            1123 s            1184 s
+=====================  ================  ================  ================
 
-The window is within the 50 ps of the architecture at ss and ff but still
-split at ff. At 40.0 ps early the detector stays unlocked for four periods,
-and at 9.9 ps late, where attempt 3 locked, it asserts one period after the
-bench reads it (n2 stopped at 0.66 V with d 3.4 ps behind the clock). Resizing
-only moves these points.
-A single edge needs a check whose first stage cannot follow d while its clock
-is high, with an explicit window delay in the clock paths.
+The window is within the 50 ps of the architecture at every corner but still
+split at tt and ff. At 40.0 ps early at ff the detector stays unlocked for
+four periods, and at 9.9 ps late at ff, where attempt 3 locked, it asserts one
+period after the bench reads it (n2 stopped at 0.66 V with d 3.4 ps behind
+the clock). Resizing only moves these points. A single edge needs a check
+whose first stage cannot follow d while its clock is high, with an explicit
+window delay in the clock paths.
 
 5. c4 window at ss
 ------------------
