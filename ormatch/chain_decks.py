@@ -7,7 +7,7 @@ import pathlib
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from ormatch import ngspice, steps, waves
+from ormatch import deck_parts, ngspice, steps, waves
 
 PERIOD = 3.2e-9
 UNIT = PERIOD / 4
@@ -75,10 +75,7 @@ def drivers(data=True, iref=IREF):
         data_p, data_n = "0", "{vdd}"
     return """
 * stimulus drivers: kit inverters behind sources with 60 ps edges
-.subckt stim_inv a y vdd vss
-xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-.ends stim_inv
+%(stim_inv)s
 
 vdd vdd 0 {vdd}
 vck_p ck_p 0 pulse(0 {vdd} %(clock_delay)g 60p 60p %(clock_width)g %(period)g)
@@ -96,7 +93,7 @@ rshunt iref 0 1meg
 xbias_gen iref vbn_tail idac idll icp vdd 0 bias_gen
 xdac_diode idac idac 0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1
 """ % {"clock_delay": CLOCK_START, "clock_width": PERIOD / 2 - 60e-12, "period": PERIOD,
-       "data_p": data_p, "data_n": data_n, "iref": iref}
+       "data_p": data_p, "data_n": data_n, "iref": iref, "stim_inv": deck_parts.stim_inv()}
 
 
 def sampler_text():
