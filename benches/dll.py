@@ -208,18 +208,38 @@ def local_bench(corner, name, cells, seed=None):
     return ngspice.local_bench(corner, ROOT / "build" / "chain" / name, cells, header)
 
 
+# Gmin stepping fails on every mismatch deck tried and costs about 110 CPU s
+# before source stepping takes over, so source stepping is run alone. Seed 1
+# at ss gives the same start point both ways (1.72607 T).
+SOURCE_STEPPING = ".option gminsteps=0"
+
+
+def spread(corner, values):
+    """Least, largest, mean and sigma (periods and % of the mean) of the start points."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise chain.ExtractionError("%s: the spread needs two or more finite start points, got %s"
+                                    % (corner, values.tolist()))
+    sigma = float(values.std(ddof=1))
+    return {
+        "%s_start_min" % corner: float(values.min()),
+        "%s_start_max" % corner: float(values.max()),
+        "%s_start_mean" % corner: float(values.mean()),
+        "%s_start_sigma" % corner: sigma,
+        "%s_start_sigma_pct" % corner: 100 * sigma / float(values.mean()),
+    }
+
+
 def mismatch(corner, seeds):
     results = []
     for seed in range(1, seeds + 1):
         bench = local_bench(corner, "mismatch_%s" % corner, NEEDED_CELLS, seed)
         check_cells(bench.cells)
-        delay, _, _ = decks.run_point(bench, "start", 0.0, decks.guess_stop([]))
+        delay, _, _ = decks.run_point(bench, "start", 0.0, decks.guess_stop([]), extra=SOURCE_STEPPING)
         results.append(delay / PERIOD)
         print("seed %d start_periods = %.4f" % (seed, results[-1]), flush=True)
-    results = np.array(results)
-    print("%s_start_min = %.4f" % (corner, results.min()))
-    print("%s_start_max = %.4f" % (corner, results.max()))
-    print("%s_start_sigma_pct = %.3f" % (corner, 100 * results.std(ddof=1) / results.mean()))
+    for name, value in spread(corner, results).items():
+        print("%s = %.4f" % (name, value))
     print("cpu_s = %.1f" % ngspice.cpu_seconds())
 
 

@@ -8,6 +8,9 @@ DLL_SEEDS       ?= 20
 STARTUP_PERIODS ?= 14
 LOCK_PERIODS    ?= 3200
 
+# a failed run must fail the target, not vanish behind tee
+dll-startup dll-lock dll-mismatch: SHELL := bash -o pipefail
+
 # dll_rst, the detector enable and the first comparisons from the start point
 dll-startup: all
 	mkdir -p build/chain
