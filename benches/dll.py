@@ -8,6 +8,7 @@ import pathlib
 import sys
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
@@ -271,6 +272,127 @@ def report_run(found, limit_ps=None):
     print("cpu_s = %.1f" % ngspice.cpu_seconds())
 
 
+# ------------------------------------------------------------------------------
+# Start-up from the slow rail, outside signoff
+# ------------------------------------------------------------------------------
+
+RAIL_PERIODS = 12
+DESCENT_STEP = 1e-9
+DESCENT_POINTS = 7
+
+
+def with_option(path, option):
+    """The written deck with an option line placed ahead of its .tran line."""
+    path = pathlib.Path(path)
+    lines = path.read_text().splitlines()
+    found = [index for index, line in enumerate(lines) if line.lower().startswith(".tran ")]
+    if len(found) != 1:
+        raise ngspice.SimulationError("%s: expected one .tran line, found %d" % (path.name, len(found)))
+    lines.insert(found[0], option)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def descent_deck(bench, vctl, stop):
+    """Pump, bias_gen and dll_bias alone, dll_rst held and no clock, from vctl."""
+    body = "\n".join([
+        "vdd vdd 0 {vdd}",
+        "iref 0 iref %g" % decks.IREF,
+        "rshunt iref 0 1meg",
+        "xbias_gen iref vbn_tail idac idll icp vdd 0 bias_gen",
+        "xdac_diode idac idac 0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1",
+        "xbias vctl idll vbn vbp vdd 0 dll_bias",
+        "vup up 0 0",
+        "vdn dn 0 0",
+        "vrst rst 0 {vdd}",
+        "xcp up dn vctl rst icp vdd 0 dll_cp",
+        ".ic v(vctl)=%.6f" % vctl,
+        ".tran %g %.4g" % (DESCENT_STEP, stop),
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata descent.dat v(vctl)",
+        ".endc",
+    ])
+    return bench.deck("descent.sp", "pump reset from the slow rail without a clock", body)
+
+
+def vctl_at(wave, time):
+    times = wave["time"]
+    if not times[0] <= time <= times[-1]:
+        raise chain.ExtractionError("%.4g s lies outside the descent run (%.4g to %.4g s)"
+                                    % (time, times[0], times[-1]))
+    return float(np.interp(time, times, wave["v(vctl)"]))
+
+
+def reset_changes(times, vctl, points, delays, period):
+    """Chain delay change (s) in each period of the reset, from vctl(t) and the open-loop delays.
+
+    Returns the period start times, the vctl and delay at each, and the change
+    over the period that ends there.
+    """
+    points, delays = np.asarray(points, dtype=float), np.asarray(delays, dtype=float)
+    if points.size < 3 or np.any(np.diff(points) <= 0) or np.any(np.diff(delays) <= 0):
+        raise chain.ExtractionError("the open-loop delays must rise with vctl over three or more points: %s"
+                                    % delays.tolist())
+    times, vctl = np.asarray(times, dtype=float), np.asarray(vctl, dtype=float)
+    ticks = np.arange(times[0], times[-1] + period / 2, period)
+    levels = np.interp(ticks, times, vctl)
+    if levels.min() < points[0] - 1e-3 or levels.max() > points[-1] + 1e-3:
+        raise chain.ExtractionError("vctl %.3f to %.3f V leaves the swept %.3f to %.3f V"
+                                    % (levels.min(), levels.max(), points[0], points[-1]))
+    chain_delay = PchipInterpolator(points, delays)(np.clip(levels, points[0], points[-1]))
+    return ticks, levels, chain_delay, np.diff(chain_delay)
+
+
+def startup_slow(corner, periods):
+    vdd = CORNERS[corner]["vdd"]
+    release = decks.LOCK_RELEASE
+
+    # pump alone through the 2 us of dll_rst
+    bench = local_bench(corner, "slow_%s_descent" % corner, ("bias_gen", "dll_bias", "dll_cp"))
+    ngspice.run(descent_deck(bench, vdd, release + DESCENT_STEP))
+    wave = ngspice.read_wrdata(bench.folder / "descent.dat", ["v(vctl)"])
+    at_release = vctl_at(wave, release)
+    print("descent vctl_release = %.4f" % at_release)
+    print("descent slew_mv_per_period = %.4f"
+          % (1e3 * (vdd - at_release) / (release / PERIOD)))
+
+    # open-loop chain delay over the swept vctl range
+    bench = local_bench(corner, "slow_%s_sweep" % corner, NEEDED_CELLS)
+    check_cells(bench.cells)
+    points = np.linspace(np.floor(100 * at_release) / 100, vdd, DESCENT_POINTS)
+    delays = []
+    for index, value in enumerate(points):
+        delay, _, _ = decks.run_point(bench, "point%d" % index, value, decks.guess_stop(delays),
+                                      extra=SOURCE_STEPPING)
+        delays.append(delay)
+        print("sweep vctl = %.4f chain_periods = %.4f" % (value, delay / PERIOD), flush=True)
+    ticks, levels, chain_delay, changes = reset_changes(wave["time"], wave["v(vctl)"], points, delays, PERIOD)
+    worst = int(np.argmax(np.abs(changes)))
+    print("reset largest_change_ps = %.2f at vctl = %.4f" % (1e12 * changes[worst], levels[worst + 1]))
+    print("reset release_chain_periods = %.4f" % (float(np.interp(release, ticks, chain_delay)) / PERIOD))
+
+    # closed sampler at the rail with dll_rst held, against the pump alone
+    bench = local_bench(corner, "slow_%s_rail" % corner, NEEDED_CELLS + ("dll_cp",))
+    stop = RAIL_PERIODS * PERIOD
+    ngspice.run(with_option(decks.startup_deck(bench, vdd, 2 * stop, stop), SOURCE_STEPPING))
+    found = decks.measure_startup(bench, 2 * stop)
+    closed = ngspice.read_wrdata(bench.folder / "startup.dat", ["v(xs.vctl)"])
+    print("rail vctl_end_closed = %.5f" % float(closed["v(xs.vctl)"][-1]))
+    print("rail vctl_end_pump_alone = %.5f" % vctl_at(wave, float(closed["time"][-1])))
+    report_run(found)
+
+    # closed sampler from the vctl of the pump three periods before release
+    bench = local_bench(corner, "slow_%s_release" % corner, NEEDED_CELLS + ("dll_cp",))
+    start = vctl_at(wave, release - decks.STARTUP_RELEASE)
+    ngspice.run(with_option(decks.startup_deck(bench, start, decks.STARTUP_RELEASE, periods * PERIOD),
+                            SOURCE_STEPPING))
+    print("release run from vctl = %.4f" % start)
+    report_run(decks.measure_startup(bench, decks.STARTUP_RELEASE))
+
+
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--mismatch", type=int, metavar="SEEDS",
@@ -279,6 +401,8 @@ if __name__ == "__main__":
                         help="closed loop from the start point through dll_rst and the first comparisons")
     parser.add_argument("--lock", type=int, metavar="PERIODS",
                         help="closed loop from the slow rail through reset to lock")
+    parser.add_argument("--startup-slow", type=int, metavar="PERIODS",
+                        help="from vctl at the slow rail: the reset descent, then the release and comparisons")
     parser.add_argument("--corner", choices=sorted(CORNERS), default="ss")
     options = parser.parse_args()
     try:
@@ -288,6 +412,8 @@ if __name__ == "__main__":
             bench, found = closed_run(options.corner, "startup_%s" % options.corner, options.startup,
                                       0.0, decks.STARTUP_RELEASE)
             report_run(found)
+        elif options.startup_slow:
+            startup_slow(options.corner, options.startup_slow)
         elif options.lock:
             bench, found = closed_run(options.corner, "lock_%s" % options.corner, options.lock,
                                       CORNERS[options.corner]["vdd"], decks.LOCK_RELEASE)

@@ -2,20 +2,25 @@
 # chain.mk                  delay chain runs beyond the signoff benches
 # ==============================================================================
 
-.PHONY: dll-startup dll-lock dll-mismatch
+.PHONY: dll-startup dll-startup-slow dll-lock dll-mismatch
 
 DLL_SEEDS       ?= 20
 STARTUP_PERIODS ?= 14
 LOCK_PERIODS    ?= 3200
 
 # a failed run must fail the target, not vanish behind tee
-dll-startup dll-lock dll-mismatch: SHELL := bash -o pipefail
+dll-startup dll-startup-slow dll-lock dll-mismatch: SHELL := bash -o pipefail
 
 # dll_rst, the detector enable and the first comparisons from the start point
 dll-startup: all
 	mkdir -p build/chain
 	$(PYTHON) benches/dll.py --startup $(STARTUP_PERIODS) --corner ss | tee build/chain/startup_ss.txt
 	$(PYTHON) benches/dll.py --startup $(STARTUP_PERIODS) --corner ff | tee build/chain/startup_ff.txt
+
+# dll_rst from the slow rail at ff: pump descent, chain delays, rail and release
+dll-startup-slow: all
+	mkdir -p build/chain
+	$(PYTHON) benches/dll.py --startup-slow $(STARTUP_PERIODS) --corner ff | tee build/chain/startup_slow_ff.txt
 
 # reset to lock from the slow rail, 2 us of dll_rst and about 8 us after it
 dll-lock: all
