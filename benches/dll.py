@@ -209,10 +209,7 @@ def local_bench(corner, name, cells, seed=None):
     return ngspice.local_bench(corner, ROOT / "build" / "chain" / name, cells, header)
 
 
-# Gmin stepping fails on every mismatch deck tried and costs about 110 CPU s
-# before source stepping takes over, so source stepping is run alone. Seed 1
-# at ss gives the same start point both ways (1.72607 T).
-SOURCE_STEPPING = ".option gminsteps=0"
+SOURCE_STEPPING = ngspice.SOURCE_STEPPING
 
 
 def spread(corner, values):

@@ -2,14 +2,14 @@
 # chain.mk                  delay chain runs beyond the signoff benches
 # ==============================================================================
 
-.PHONY: dll-startup dll-startup-slow dll-lock dll-mismatch
+.PHONY: dll-startup dll-startup-slow dll-lock dll-mismatch dll-slip
 
 DLL_SEEDS       ?= 20
 STARTUP_PERIODS ?= 14
 LOCK_PERIODS    ?= 3200
 
 # a failed run must fail the target, not vanish behind tee
-dll-startup dll-startup-slow dll-lock dll-mismatch: SHELL := bash -o pipefail
+dll-startup dll-startup-slow dll-lock dll-mismatch dll-slip: SHELL := bash -o pipefail
 
 # dll_rst, the detector enable and the first comparisons from the start point
 dll-startup: all
@@ -34,3 +34,9 @@ dll-mismatch: all
 	mkdir -p build/chain
 	$(PYTHON) benches/dll.py --mismatch $(DLL_SEEDS) --corner ss | tee build/chain/mismatch_ss.txt
 	$(PYTHON) benches/dll.py --mismatch $(DLL_SEEDS) --corner ff | tee build/chain/mismatch_ff.txt
+
+# closed sampler through a one-UI slip of the clock and a dll_rst pulse
+dll-slip: all
+	mkdir -p build/chain
+	$(PYTHON) benches/slip.py --corner ss | tee build/chain/slip_ss.txt
+	$(PYTHON) benches/slip.py --corner ff | tee build/chain/slip_ff.txt

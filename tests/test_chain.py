@@ -239,3 +239,51 @@ def test_pulse_widths_pair_each_rise_with_the_next_fall():
     assert decks.pulse_widths([1e-9, 4e-9], [1.3e-9, 4.05e-9]) == pytest.approx([0.3e-9, 0.05e-9])
     assert decks.pulse_widths([1e-9, 4e-9], [0.9e-9, 1.3e-9]) == pytest.approx([0.3e-9])
     assert decks.pulse_widths([], [1e-9]) == []
+
+
+def test_mismatch_spread_known_answer_and_refusals():
+    dll = load_dll_bench()
+    found = dll.spread("ss", [1.70, 1.74, 1.72])
+    assert found["ss_start_min"] == pytest.approx(1.70) and found["ss_start_max"] == pytest.approx(1.74)
+    assert found["ss_start_mean"] == pytest.approx(1.72)
+    assert found["ss_start_sigma"] == pytest.approx(0.02)
+    assert found["ss_start_sigma_pct"] == pytest.approx(100 * 0.02 / 1.72)
+    assert dll.spread("ss", [1.74, 1.72, 1.70]) == found
+    for values in ([1.7], [1.7, float("nan")], [1.7, 0.0], []):
+        with pytest.raises(chain.ExtractionError):
+            dll.spread("ss", values)
+
+
+def test_reset_changes_follow_the_slope_and_slew():
+    dll = load_dll_bench()
+    # 10 ns a volt and 1 mV a period gives 10 ps a period, shortening
+    points = np.linspace(0.2, 1.3, 6)
+    delays = 2e-9 + 10e-9 * points
+    times = np.linspace(0, 100 * PERIOD, 500)
+    vctl = 1.2 - 1e-3 * times / PERIOD
+    ticks, levels, delay, changes = dll.reset_changes(times, vctl, points, delays, PERIOD)
+    assert ticks.size == 101 and levels[0] == pytest.approx(1.2) and levels[-1] == pytest.approx(1.1)
+    assert changes == pytest.approx(np.full(100, -10e-12), abs=1e-15)
+    # the steep end of the curve gives the largest change, wherever it lies
+    # a slope of 10 + 20 vctl ns a volt is steepest at the rail: 34 ps, and 16 ps at 0.3 V
+    fine = np.linspace(0.2, 1.3, 12)
+    steep = 2e-9 + 10e-9 * fine + 10e-9 * fine ** 2
+    long_times = np.linspace(0, 900 * PERIOD, 5000)
+    changes = dll.reset_changes(long_times, 1.2 - 1e-3 * long_times / PERIOD, fine, steep, PERIOD)[3]
+    assert np.argmax(np.abs(changes)) < 5 and np.abs(changes).max() == pytest.approx(34e-12, rel=0.02)
+    assert changes[-1] == pytest.approx(-16e-12, rel=0.03)
+    with pytest.raises(chain.ExtractionError):
+        dll.reset_changes(times, vctl, points, delays[::-1], PERIOD)
+    with pytest.raises(chain.ExtractionError):
+        dll.reset_changes(times, vctl + 0.5, points, delays, PERIOD)
+
+
+def test_option_goes_ahead_of_the_one_tran_line(tmp_path):
+    dll = load_dll_bench()
+    deck = tmp_path / "a.sp"
+    deck.write_text("title\nr1 a 0 1\n.tran 1p 1n\n.end\n")
+    dll.with_option(deck, ".option gminsteps=0")
+    assert deck.read_text().splitlines() == ["title", "r1 a 0 1", ".option gminsteps=0", ".tran 1p 1n", ".end"]
+    deck.write_text("title\n.end\n")
+    with pytest.raises(ngspice.SimulationError):
+        dll.with_option(deck, ".option gminsteps=0")

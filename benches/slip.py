@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# slip.py                   closed sampler through a slip and dll_rst
+# ==============================================================================
+import argparse
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ormatch import ngspice, slip, steps, waves  # noqa: E402
+from ormatch import chain_decks as decks  # noqa: E402
+
+PERIOD = decks.PERIOD
+CELLS = ("bias_gen", "dll_bias", "delay_cell", "tspc_flop", "dll_pfd", "dll_lock", "rt_buf", "clk_div",
+         "dll_cp")
+
+
+def swept_lock(bench):
+    """Lock vctl from the five-point open-loop sweep, each point by source stepping."""
+    points = np.linspace(decks.COMPLIANCE, bench.vdd - decks.COMPLIANCE, decks.SWEEP_POINTS)
+    delays = []
+    for index, value in enumerate(points):
+        delay, _, _ = decks.run_point(bench, "sweep%d" % index, value, decks.guess_stop(delays),
+                                      extra=ngspice.SOURCE_STEPPING)
+        delays.append(delay)
+        print("sweep vctl = %.4f chain_periods = %.4f" % (value, delay / PERIOD), flush=True)
+    return decks.lock_point(points, delays)
+
+
+def chain_by_period(found):
+    """Chain delay (s) of every c0 edge, from the c16 edge nearest two periods after it."""
+    edges_of = found["edges_of"]
+    c0, c16 = edges_of("cin_p", "rising"), edges_of("xs.c16p", "rising")
+    rows = []
+    for edge in c0[c0 > slip.FILL_END]:
+        near = c16[np.abs(c16 - edge - 2 * PERIOD) < PERIOD / 2]
+        if near.size:
+            rows.append((edge, float(near[0] - edge)))
+    return rows
+
+
+def report(found):
+    rows = chain_by_period(found)
+    compared = {time: (error, vctl) for (time, error), vctl in zip(found["errors"], found["vctl"])}
+    for index, (edge, delay) in enumerate(rows):
+        change = delay - rows[index - 1][1] if index else 0.0
+        error, vctl = compared.get(edge, (None, float("nan")))
+        print("period %3d c0_ns = %7.3f chain_delay_ps = %.1f change_ps = %+.1f c16_c0_ps = %s vctl = %.4f"
+              % (index, edge * 1e9, delay * 1e12, change * 1e12,
+                 "none" if error is None else "%+.1f" % (error * 1e12), vctl))
+    if len(rows) < 2:
+        raise steps.StepError("fewer than two c0 edges with a c16 edge two periods later")
+    changes = [abs(rows[index][1] - rows[index - 1][1]) for index in range(1, len(rows))]
+    print("largest_chain_change_ps = %.2f" % (max(changes) * 1e12))
+    for name in ("clk_word_min_ns", "clk_rt_min_ns", "c0_min_ns", "setup_min_ps", "hold_min_ps"):
+        print("%s = %.4f" % (name, found[name]))
+    print("words_checked = %d" % found["words"])
+    print("words_missed = %d" % found["words_missed"])
+    for edge, outputs in sorted(found["missed"].items()):
+        print("missed at clk_rt %.3f ns: %s" % (edge * 1e9, " ".join(outputs)))
+    print("dll_lock_low_after_settle = %d" % found["lock_low_after_fill"])
+
+
+def report_steps(found):
+    failed = []
+    for name, window in found["windows"].items():
+        try:
+            result = slip.window_steps(found["edges_of"], window)
+        except waves.WaveformError as error:
+            failed.append("%s window: %s" % (name, error))
+            continue
+        print("%s steps_ps = %s" % (name, " ".join("%.1f" % (step * 1e12) for step in result["steps"])))
+        print("%s step_min_ps = %.2f step_max_ps = %.2f span_ns = %.4f"
+              % (name, result["step_min"] * 1e12, result["step_max"] * 1e12, result["span"] * 1e9))
+    return failed
+
+
+def main():
+    parser = argparse.ArgumentParser(description="closed sampler through a one-UI slip and a dll_rst pulse")
+    parser.add_argument("--corner", choices=sorted(ngspice.CORNERS), default="ss")
+    parser.add_argument("--vctl", type=float, help="start at this lock vctl instead of sweeping")
+    options = parser.parse_args()
+    bench = ngspice.local_bench(options.corner, ROOT / "build" / "chain" / ("slip_%s" % options.corner), CELLS)
+    try:
+        vctl = options.vctl if options.vctl is not None else swept_lock(bench)
+        drift = decks.fill_drift(bench, vctl)
+        print("lock_vctl = %.5f fill_drift_mv = %.3f" % (vctl, drift * 1e3), flush=True)
+        ngspice.run(slip.slip_deck(bench, vctl - drift, ngspice.SOURCE_STEPPING))
+        found = slip.measure(bench)
+        report(found)
+        failed = report_steps(found)
+    except (ngspice.SimulationError, waves.WaveformError) as error:
+        print("slip bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)
+    print("cpu_s = %.1f" % ngspice.cpu_seconds())
+    if failed:
+        print("slip bench failed: %s" % "; ".join(failed), file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
