@@ -233,9 +233,15 @@ def mismatch(corner, seeds):
     for seed in range(1, seeds + 1):
         bench = local_bench(corner, "mismatch_%s" % corner, NEEDED_CELLS, seed)
         check_cells(bench.cells)
-        delay, _, _ = decks.run_point(bench, "start", 0.0, decks.guess_stop([]), extra=SOURCE_STEPPING)
+        method = "source stepping"
+        try:
+            delay, _, _ = decks.run_point(bench, "start", 0.0, decks.guess_stop([]), extra=SOURCE_STEPPING)
+        except ngspice.SimulationError:
+            # some seeds only converge through gmin stepping first
+            method = "gmin, then source stepping"
+            delay, _, _ = decks.run_point(bench, "start", 0.0, decks.guess_stop([]))
         results.append(delay / PERIOD)
-        print("seed %d start_periods = %.4f" % (seed, results[-1]), flush=True)
+        print("seed %d start_periods = %.4f (%s)" % (seed, results[-1], method), flush=True)
     for name, value in spread(corner, results).items():
         print("%s = %.4f" % (name, value))
     print("cpu_s = %.1f" % ngspice.cpu_seconds())
