@@ -65,6 +65,16 @@ def report(found):
     print("dll_lock_low_after_settle = %d" % found["lock_low_after_fill"])
 
 
+def report_margins(found):
+    clock = found["edges_of"]("clk_rt", "rising")
+    for name, window in found["windows"].items():
+        margins = slip.window_margins(found["edges_of"], clock, window)
+        setup = min(margins, key=lambda output: margins[output][0])
+        hold = min(margins, key=lambda output: margins[output][1])
+        print("%s setup_min_ps = %.1f (%s) hold_min_ps = %.1f (%s)"
+              % (name, margins[setup][0] * 1e12, setup, margins[hold][1] * 1e12, hold))
+
+
 def report_steps(found):
     failed = []
     for name, window in found["windows"].items():
@@ -83,15 +93,18 @@ def main():
     parser = argparse.ArgumentParser(description="closed sampler through a one-UI slip and a dll_rst pulse")
     parser.add_argument("--corner", choices=sorted(ngspice.CORNERS), default="ss")
     parser.add_argument("--vctl", type=float, help="start at this lock vctl instead of sweeping")
+    parser.add_argument("--measure-only", action="store_true", help="measure the slip.dat of the last run again")
     options = parser.parse_args()
     bench = ngspice.local_bench(options.corner, ROOT / "build" / "chain" / ("slip_%s" % options.corner), CELLS)
     try:
-        vctl = options.vctl if options.vctl is not None else swept_lock(bench)
-        drift = decks.fill_drift(bench, vctl)
-        print("lock_vctl = %.5f fill_drift_mv = %.3f" % (vctl, drift * 1e3), flush=True)
-        ngspice.run(slip.slip_deck(bench, vctl - drift, ngspice.SOURCE_STEPPING))
+        if not options.measure_only:
+            vctl = options.vctl if options.vctl is not None else swept_lock(bench)
+            drift = decks.fill_drift(bench, vctl)
+            print("lock_vctl = %.5f fill_drift_mv = %.3f" % (vctl, drift * 1e3), flush=True)
+            ngspice.run(slip.slip_deck(bench, vctl - drift, ngspice.SOURCE_STEPPING))
         found = slip.measure(bench)
         report(found)
+        report_margins(found)
         failed = report_steps(found)
     except (ngspice.SimulationError, waves.WaveformError) as error:
         print("slip bench failed: %s" % error, file=sys.stderr)

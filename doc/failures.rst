@@ -764,6 +764,24 @@ measures six periods. The steps at ff then read 159.3 to 208.9 ps, against
 192.5 to 205.3 ps over three periods, because the window holds more of the
 period-to-period wander.
 
+12. Chain settling at the slow rail (open)
+------------------------------------------
+
+The start-up run from the slow rail at ff (``make dll-startup-slow``, commit
+f916e47, schematic) started the closed sampler with vctl at vdd and held
+dll_rst for twelve periods. vctl followed the descent of the pump alone within
+0.01 mV, but the delay of successive edges through the chain rose from
+9.30 ns to 9.72 ns, by up to 123 ps in one period and still by 34.5 ps at the
+ninth edge. The pump's own rate over the 2 us of dll_rst, taken from its
+descent and the open-loop chain delays, is at most 24.9 ps a period. The
+excess comes from the chain and its bias settling once the clock runs through
+a chain at rest at its slowest, so the 50 ps a period of the reset holds for
+the pump but not for the first periods after the clock starts at the rail.
+This happens at power-up, while rst_n holds the logic in reset. The
+open-loop sweep's first edge at vdd read 9.62 ns with the data held, below
+the running delay of the closed run, so the slow end that finding A1 bounds
+is understated there. Neither effect is analysed yet.
+
 Model
 =====
 
@@ -991,6 +1009,22 @@ are needed.
 
 The c4 window was -188 / +388 ps at ss, wider than one data cell. Shorter
 delays give -150 / +188 ps.
+
+6. Stage 1 retimer hold through a slip (open)
+---------------------------------------------
+
+The slip deck at ss (``make dll-slip``, commit 3b6eba8, schematic) moves c0
+one UI earlier in eight updates of 100 ps, one a word. In five of the 41
+retimed words that it checked, a1 took the stage 1 sample of the next period,
+each time on the first clk_rt edge after an update at which s1 changed. Every
+other retimer flop took its data. Before the slip the hold of a1 was 69.5 ps,
+because s1 changes about 70 ps after clk_rt. s1 follows the new c0 edge at
+once, but clk_rt comes from the mid tap of window 3 and keeps the old phase
+for one more period, so an update larger than that hold overtakes it. The
+deck steps c0 at once where the variable delay spreads an update over about
+three periods, but the logic's largest update of two codes (68.6 ps at ss)
+still leaves under 1 ps of this hold. The first bank needs more hold against
+clk_rt than the largest update. The fix is not made.
 
 Logic
 =====

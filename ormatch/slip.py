@@ -168,6 +168,21 @@ def window_steps(edges_of, window):
     return steps.summary(data, clock, PERIOD, decks.UNIT / 2, PERIOD / 2)
 
 
+def window_margins(edges_of, clock, window):
+    """Least setup and hold (s) of every retimer flop over the clk_rt edges of a window."""
+    start, stop = window
+    edges = clock[(clock >= start) & (clock < stop)]
+    margins = {}
+    for data, output in CAPTURES:
+        moves = np.sort(np.concatenate([edges_of(data, "rising"), edges_of(data, "falling")]))
+        setup, hold = decks.edge_margins(moves, edges, PERIOD)
+        if setup is not None and hold is not None:
+            margins[output] = (setup, hold)
+    if not margins:
+        raise steps.StepError("no retimer data edge near a clk_rt edge in %.4g to %.4g s" % window)
+    return margins
+
+
 def measure(bench):
     names = ["v(%s)" % node for node in saved_nodes()]
     wave = ngspice.read_wrdata(bench.folder / "slip.dat", names)

@@ -126,3 +126,19 @@ def test_captures_cover_every_word_bit_once():
     outputs = [output for _, output in slip.CAPTURES if output.startswith("w")]
     assert sorted(outputs) == sorted(slip.WORDS)
     assert len(slip.CAPTURES) == 24
+
+
+def test_window_margins_take_the_least_of_each_flop(monkeypatch):
+    time, data, output, clock = flop_waves()
+    monkeypatch.setattr(slip, "CAPTURES", [("xs.s1", "xs.a1"), ("xs.s9", "w8")])
+    moves = {"xs.s1": clock - PERIOD / 2, "xs.s9": clock + 70e-12}
+
+    def edges_of(name, direction):
+        found = moves[name]
+        return found[::2] if direction == "rising" else found[1::2]
+
+    margins = slip.window_margins(edges_of, clock, (clock[2], clock[8]))
+    assert margins["xs.a1"][0] == pytest.approx(PERIOD / 2) and margins["xs.a1"][1] == pytest.approx(PERIOD / 2)
+    assert margins["w8"][1] == pytest.approx(70e-12) and margins["w8"][0] == pytest.approx(PERIOD - 70e-12)
+    with pytest.raises(steps.StepError):
+        slip.window_margins(edges_of, clock, (1.0, 2.0))
