@@ -86,8 +86,11 @@ not built yet is named as not built, and the finding stays open until it is.
        dll_rst moves the chain at most 50 ps a period; the flow is closed at
        6.0 ns.
      - The logic bench checks every phase_code update (at most 2 codes,
-       67.1 ps seen). The sampler deck at ss and ff that steps phase_code
-       through a slip is not built yet (pending slip_deck).
+       67.1 ps seen). ``make dll-slip`` at ss (commit 3b6eba8) moves c0 one UI
+       earlier in eight updates of 100 ps and then holds dll_rst for four
+       periods. The shortest clk_word period is 6.271 ns, but a1 missed its
+       data in 5 of 41 retimed words (design failures, Flop, retiming buffer
+       and lock detector, entry 6).
    * - R6
      - The word-boundary step takes the whole span error, with 33 to 39 ps
        sigma at 4 % cell sigma.
@@ -148,8 +151,9 @@ not built yet is named as not built, and the finding stays open until it is.
      - rst_n asserts dll_rst at once; the start point is reached without a
        clock.
      - dll_cp's reset path needs no clock. The reset test checks dll_rst
-       during reset without a clock (dll_rst_async = 1). The start-up run from
-       vctl at the slow rail is not run (pending startup_slow_rail).
+       during reset without a clock (dll_rst_async = 1). In
+       ``make dll-startup-slow`` at ff the pump alone, with no clock, takes
+       vctl from the slow rail to 0.283 V in 2 us, 1.56 mV a period.
    * - R14
      - 60 ps of setup plus hold does not fit a 20 ps side, and a 200 ps lock
        window leaves the boundary gap 100 ps off.
@@ -169,8 +173,11 @@ not built yet is named as not built, and the finding stays open until it is.
        its own 20 uA from bias_gen.
      - The dll bench prints the slow end at every corner, and
        ``make dll-startup`` runs 14 periods from the start point at ss and ff.
-       The start-up run from vctl = vdd at ff is not run (pending
-       startup_slow_rail).
+       ``make dll-startup-slow`` at ff (commit f916e47) brings vctl from vdd
+       to 0.283 V in the 2 us of dll_rst, so the chain is at 1.318 T at
+       release and the first comparisons only lengthen it. The first periods
+       at the rail move the chain by up to 123 ps a period (design failures,
+       Delay cell and DLL, second pass, entry 12).
    * - A2
      - The slow end at vctl = vdd leaves the up source of dll_cp in triode at
        the lock point (ss, -40 C), with an 80 ps static offset.
@@ -454,8 +461,10 @@ The findings on the amended plan are listed below.
      - moderate
      - At most 2 codes an update, the loop closed during the slip with the
        ramp fed forward.
-     - Logic bench cases check every update. The sampler deck is not built
-       (pending slip_deck).
+     - Logic bench cases check every update. In the sampler deck
+       (``make dll-slip``) at ss, updates of 100 ps exceed the 69.5 ps hold
+       of a1, which missed its data in 5 of 41 words (design failures, Flop,
+       retiming buffer and lock detector, entry 6).
    * - P5
      - The CPU budget did not start from measured costs.
      - moderate
