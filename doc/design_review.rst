@@ -195,9 +195,11 @@ not built yet is named as not built, and the finding stays open until it is.
      - serious
      - Large long-L devices in the reference path and a separate replica for
        vbn; 3 sigma of mismatch inside the start window.
-     - ``make dll-mismatch`` is a make target. Four seeds at ss gave 1.706 to
-       1.721 T (0.38 % sigma); the 50-seed runs are not run (pending
-       dll_mismatch).
+     - ``make dll-mismatch`` ran 20 fixed seeds (1 to 20) at ss and ff, not
+       the 50 asked for. ss gave 1.693 to 1.740 T (sigma 0.67 %) and ff 1.216
+       to 1.318 T (sigma 1.98 %), so three sigma at ff reaches 1.182 T,
+       outside the window (design failures, Delay cell and DLL, second pass,
+       entry 13).
 
 3 Review of the first-cut lane
 ==============================

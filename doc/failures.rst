@@ -782,6 +782,17 @@ open-loop sweep's first edge at vdd read 9.62 ns with the data held, below
 the running delay of the closed run, so the slow end that finding A1 bounds
 is understated there. Neither effect is analysed yet.
 
+13. Start point spread at ff (open)
+-----------------------------------
+
+Over 20 fixed mismatch seeds (``make dll-mismatch``, schematic) the start point
+read 1.693 to 1.740 T with a sigma of 0.0114 T (0.67 %) at ss (commit a421128)
+and 1.216 to 1.318 T with a sigma of 0.0249 T (1.98 %) at ff (commit
+946808c). The mean less three sigma at ff is 1.182 T, below the 1.2 T of the
+start window, so the three sigma that finding A3 asks for does not fit at ff,
+although every seed run lies inside. The sigma at ff is three times that at
+ss. The cause is not analysed yet.
+
 Model
 =====
 
