@@ -90,7 +90,9 @@ not built yet is named as not built, and the finding stays open until it is.
        earlier in eight updates of 100 ps and then holds dll_rst for four
        periods. The shortest clk_word period is 6.271 ns, but a1 missed its
        data in 5 of 41 retimed words (design failures, Flop, retiming buffer
-       and lock detector, entry 6).
+       and lock detector, entry 6). At ff (commit 8e73a94) the shortest
+       clk_word period is 6.260 ns and every word is kept, with 1.5 ps of hold
+       left on a1.
    * - R6
      - The word-boundary step takes the whole span error, with 33 to 39 ps
        sigma at 4 % cell sigma.
@@ -465,8 +467,9 @@ The findings on the amended plan are listed below.
        ramp fed forward.
      - Logic bench cases check every update. In the sampler deck
        (``make dll-slip``) at ss, updates of 100 ps exceed the 69.5 ps hold
-       of a1, which missed its data in 5 of 41 words (design failures, Flop,
-       retiming buffer and lock detector, entry 6).
+       of a1, which missed its data in 5 of 41 words, and at ff 1.5 ps of that
+       hold is left (design failures, Flop, retiming buffer and lock
+       detector, entry 6).
    * - P5
      - The CPU budget did not start from measured costs.
      - moderate

@@ -1034,8 +1034,9 @@ once, but clk_rt comes from the mid tap of window 3 and keeps the old phase
 for one more period, so an update larger than that hold overtakes it. The
 deck steps c0 at once where the variable delay spreads an update over about
 three periods, but the logic's largest update of two codes (68.6 ps at ss)
-still leaves under 1 ps of this hold. The first bank needs more hold against
-clk_rt than the largest update. The fix is not made.
+still leaves under 1 ps of this hold. At ff (commit 8e73a94) every word was
+kept, but the hold of a1 fell to 1.5 ps during the slip. The first bank needs
+more hold against clk_rt than the largest update. The fix is not made.
 
 Logic
 =====
