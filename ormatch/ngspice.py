@@ -18,9 +18,9 @@ class SimulationError(RuntimeError):
     pass
 
 
-# Gmin stepping fails on the sampler decks with mismatch and costs about
-# 110 CPU s before source stepping takes over, so those decks run source
-# stepping alone. Seed 1 at ss gives the same start point both ways (1.72607 T).
+# Gmin stepping fails on most sampler decks and costs about 110 CPU s before
+# source stepping takes over, so the runs outside signoff try source stepping
+# alone. Seed 1 at ss gives the same start point both ways (1.72607 T).
 SOURCE_STEPPING = ".option gminsteps=0"
 
 
