@@ -863,6 +863,35 @@ search point. The 150 CPU s aimed for are not reached, because the closed run
 alone needs about 200 s: six measured periods after a chain delay of two
 periods are some 27 ns of transient.
 
+13. Chain settling at the slow rail (open)
+------------------------------------------
+
+The start-up run from the slow rail at ff (``make dll-startup-slow``, commit
+f916e47, schematic) started the closed sampler with vctl at vdd and held
+dll_rst for twelve periods. vctl followed the descent of the pump alone within
+0.01 mV, but the delay of successive edges through the chain rose from
+9.30 ns to 9.72 ns, by up to 123 ps in one period and still by 34.5 ps at the
+ninth edge. The pump's own rate over the 2 us of dll_rst, taken from its
+descent and the open-loop chain delays, is at most 24.9 ps a period. The
+excess comes from the chain and its bias settling once the clock runs through
+a chain at rest at its slowest, so the 50 ps a period of the reset holds for
+the pump but not for the first periods after the clock starts at the rail.
+This happens at power-up, while rst_n holds the logic in reset. The
+open-loop sweep's first edge at vdd read 9.62 ns with the data held, below
+the running delay of the closed run, so the slow end that finding A1 bounds
+is understated there. Neither effect is analysed yet.
+
+14. Start point spread at ff (open)
+-----------------------------------
+
+Over 20 fixed mismatch seeds (``make dll-mismatch``, schematic) the start point
+read 1.693 to 1.740 T with a sigma of 0.0114 T (0.67 %) at ss (commit a421128)
+and 1.216 to 1.318 T with a sigma of 0.0249 T (1.98 %) at ff (commit
+946808c). The mean less three sigma at ff is 1.182 T, below the 1.2 T of the
+start window, so the three sigma that finding A3 asks for does not fit at ff,
+although every seed run lies inside. The sigma at ff is three times that at
+ss. The cause is not analysed yet.
+
 Model
 =====
 
@@ -1157,6 +1186,23 @@ window delay in the clock paths.
 
 The c4 window was -188 / +388 ps at ss, wider than one data cell. Shorter
 delays give -150 / +188 ps.
+
+6. Stage 1 retimer hold through a slip (open)
+---------------------------------------------
+
+The slip deck at ss (``make dll-slip``, commit 3b6eba8, schematic) moves c0
+one UI earlier in eight updates of 100 ps, one a word. In five of the 41
+retimed words that it checked, a1 took the stage 1 sample of the next period,
+each time on the first clk_rt edge after an update at which s1 changed. Every
+other retimer flop took its data. Before the slip the hold of a1 was 69.5 ps,
+because s1 changes about 70 ps after clk_rt. s1 follows the new c0 edge at
+once, but clk_rt comes from the mid tap of window 3 and keeps the old phase
+for one more period, so an update larger than that hold overtakes it. The
+deck steps c0 at once where the variable delay spreads an update over about
+three periods, but the logic's largest update of two codes (68.6 ps at ss)
+still leaves under 1 ps of this hold. At ff (commit 8e73a94) every word was
+kept, but the hold of a1 fell to 1.5 ps during the slip. The first bank needs
+more hold against clk_rt than the largest update. The fix is not made.
 
 Logic
 =====
