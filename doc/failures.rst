@@ -802,6 +802,18 @@ With the offset loop in the limiter, its AC gain at the operating point read
 near zero at ff, and the model bench stopped. The gain is now taken from the
 slopes at the crossings of a transient.
 
+6. Limiter crossings paired within half a UI
+--------------------------------------------
+
+The limiter delay and gain paired each CTLE output crossing with the next
+limiter output crossing of either direction and kept only pairs within half a
+UI. The limiter takes about 362 ps at tt and 430 ps at ss (local deck of the
+limiter run at ss), so at ss every pair was rejected and the model bench
+stopped. Both figures now share one pairing, which takes the next output
+crossing of the same direction within one UI. The alternating bits put
+same-direction crossings two UI apart, so an inverted or early output still
+finds no partner, and a missing or extra output crossing fails the run.
+
 Lane and measurements
 =====================
 

@@ -164,46 +164,68 @@ def limiter_tran_body(channel_file):
     return "\n".join(lines)
 
 
+def limiter_pairs(time, ctle, data, settle=10e-9):
+    """CTLE output zero crossings (s) and the limiter output crossings (s) paired with them.
+
+    Each input crossing pairs with the next output crossing of the same
+    direction. The limiter run sends alternating bits, so crossings of one
+    direction lie two UI apart, and a pair is valid only within one UI. An
+    inverted or early output then finds no partner in time.
+    """
+    time = np.asarray(time, dtype=float)
+    keep = time >= settle
+    time, ctle, data = time[keep], np.asarray(ctle)[keep], np.asarray(data)[keep]
+    if time.size < 2:
+        raise BlockError("limiter run holds no points after %.1f ns" % (settle * 1e9))
+    counts = [crossings(time, wave, 0.0, "both").size for wave in (ctle, data)]
+    if min(counts) < 4:
+        raise BlockError("limiter run shows %d input and %d output crossings, too few" % tuple(counts))
+
+    # Same-direction pairs
+    inputs, outputs = [], []
+    for edge in ("rising", "falling"):
+        starts = crossings(time, ctle, 0.0, edge)
+        ends = crossings(time, data, 0.0, edge)
+        after = np.searchsorted(ends, starts)
+        for start, index in zip(starts, after):
+            if index < ends.size and ends[index] - start < UI:
+                inputs.append(start)
+                outputs.append(ends[index])
+            elif start < time[-1] - UI:
+                raise BlockError("no limiter output crossing follows the input crossing at %.3f ns "
+                                 "within one UI" % (start * 1e9))
+    if len(inputs) < 4:
+        raise BlockError("fewer than four limiter output crossings follow their input within one UI")
+    order = np.argsort(inputs)
+    inputs, outputs = np.asarray(inputs)[order], np.asarray(outputs)[order]
+
+    # Every output crossing among the pairs must belong to one
+    every = crossings(time, data, 0.0, "both")
+    inside = every[(every >= outputs.min()) & (every <= outputs.max())]
+    if inside.size != np.unique(outputs).size or outputs.size != np.unique(outputs).size:
+        raise BlockError("the limiter output crosses %d times where its input crosses %d times"
+                         % (inside.size, outputs.size))
+    return inputs, outputs
+
+
 def limiter_delay(time, ctle, data, settle=10e-9):
-    """Mean delay (s) from each CTLE output zero crossing to the limiter output's next one, and its swing (V)."""
-    keep = np.asarray(time) >= settle
-    time, ctle, data = np.asarray(time)[keep], np.asarray(ctle)[keep], np.asarray(data)[keep]
-    inputs = crossings(time, ctle, 0.0, "both")
-    outputs = crossings(time, data, 0.0, "both")
-    if inputs.size < 4 or outputs.size < 4:
-        raise BlockError("limiter run shows %d input and %d output crossings, too few"
-                         % (inputs.size, outputs.size))
-    after = np.searchsorted(outputs, inputs)
-    valid = after < outputs.size
-    delays = outputs[after[valid]] - inputs[valid]
-    delays = delays[delays < UI / 2]
-    if delays.size < 4:
-        raise BlockError("fewer than four limiter crossings follow their input within half a UI")
-    return float(np.mean(delays))
+    """Mean delay (s) from each CTLE output zero crossing to its limiter output crossing."""
+    inputs, outputs = limiter_pairs(time, ctle, data, settle)
+    return float(np.mean(outputs - inputs))
 
 
 def limiter_gain(time, ctle, data, settle=10e-9):
-    """Median ratio of output to input slope at the crossings of the limiter run.
+    """Median ratio of output to input slope at the paired crossings of the limiter run.
 
     The limiter runs open loop at a gain of hundreds, so at its operating
     point any offset drives it to a rail and its AC gain there reads near
     zero; the slopes at the crossings give the gain that the signal sees.
     """
+    inputs, outputs = limiter_pairs(time, ctle, data, settle)
     keep = np.asarray(time) >= settle
     time, ctle, data = np.asarray(time)[keep], np.asarray(ctle)[keep], np.asarray(data)[keep]
-    inputs = crossings(time, ctle, 0.0, "both")
-    outputs = crossings(time, data, 0.0, "both")
-    if inputs.size < 4 or outputs.size < 4:
-        raise BlockError("limiter run shows %d input and %d output crossings, too few"
-                         % (inputs.size, outputs.size))
-    after = np.searchsorted(outputs, inputs)
-    valid = (after < outputs.size)
-    inputs, outputs = inputs[valid], outputs[after[valid]]
-    near = outputs - inputs < UI / 2
-    if np.count_nonzero(near) < 4:
-        raise BlockError("fewer than four limiter crossings follow their input within half a UI")
-    slope_in = np.interp(inputs[near], time, np.gradient(ctle, time))
-    slope_out = np.interp(outputs[near], time, np.gradient(data, time))
+    slope_in = np.interp(inputs, time, np.gradient(ctle, time))
+    slope_out = np.interp(outputs, time, np.gradient(data, time))
     return float(np.median(np.abs(slope_out / slope_in)))
 
 

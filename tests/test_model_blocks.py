@@ -14,22 +14,43 @@ VDD = 1.2
 # Limiter delay
 # ------------------------------------------------------------------------------
 
+def alternating(delay, invert=False):
+    time = np.arange(0.0, 40e-9, 2e-12)
+    ctle = np.sin(2 * np.pi * time / 1.6e-9)
+    data = np.tanh(20 * np.sin(2 * np.pi * (time - delay) / 1.6e-9))
+    return time, ctle, -data if invert else data
+
+
 def test_limiter_delay_known_answer():
-    time = np.arange(0.0, 40e-9, 2e-12)
-    ctle = np.sin(2 * np.pi * time / 1.6e-9)
-    data = np.tanh(20 * np.sin(2 * np.pi * (time - 150e-12) / 1.6e-9))
-    assert blocks.limiter_delay(time, ctle, data) == pytest.approx(150e-12, abs=1e-12)
+    assert blocks.limiter_delay(*alternating(150e-12)) == pytest.approx(150e-12, abs=1e-12)
 
 
-def test_limiter_delay_sign_and_missing_output():
-    time = np.arange(0.0, 40e-9, 2e-12)
-    ctle = np.sin(2 * np.pi * time / 1.6e-9)
-    # an output ahead of its input pairs with the next input's crossing, more than half a UI away
-    early = np.sin(2 * np.pi * (time + 150e-12) / 1.6e-9)
-    with pytest.raises(blocks.BlockError, match="half a UI"):
-        blocks.limiter_delay(time, ctle, early)
+def test_limiter_delay_above_half_a_ui():
+    # the ss limiter takes about 430 ps, past the half UI of the first pairing
+    assert blocks.limiter_delay(*alternating(520e-12)) == pytest.approx(520e-12, abs=1e-12)
+    assert blocks.limiter_delay(*alternating(60e-12)) == pytest.approx(60e-12, abs=1e-12)
+
+
+def test_limiter_delay_sign_polarity_and_missing_output():
+    # an early output pairs 1450 ps late, an inverted one 950 ps late
+    with pytest.raises(blocks.BlockError, match="one UI"):
+        blocks.limiter_delay(*alternating(-150e-12))
+    with pytest.raises(blocks.BlockError, match="one UI"):
+        blocks.limiter_delay(*alternating(150e-12, invert=True))
+    time, ctle, _ = alternating(0.0)
     with pytest.raises(blocks.BlockError, match="too few"):
         blocks.limiter_delay(time, ctle, np.ones_like(time))
+
+
+def test_limiter_delay_garbled_output():
+    time, ctle, data = alternating(150e-12)
+    glitch = (time > 20.3e-9) & (time < 20.32e-9)
+    garbled = np.where(glitch, -data, data)
+    with pytest.raises(blocks.BlockError, match="crosses"):
+        blocks.limiter_delay(time, ctle, garbled)
+    dropped = np.where((time > 20e-9) & (time < 21.6e-9), 1.0, data)
+    with pytest.raises(blocks.BlockError, match="within one UI"):
+        blocks.limiter_delay(time, ctle, dropped)
 
 
 # ------------------------------------------------------------------------------
@@ -157,8 +178,11 @@ def test_clock_entry_delay_known_answer():
 def test_limiter_gain_from_crossing_slopes():
     time = np.arange(0.0, 40e-9, 1e-12)
     ctle = 0.1 * np.sin(2 * np.pi * time / 1.6e-9)
-    data = np.clip(30 * np.sin(2 * np.pi * (time - 100e-12) / 1.6e-9), -0.6, 0.6)
-    assert blocks.limiter_gain(time, ctle, data) == pytest.approx(300.0, rel=0.01)
-    assert blocks.limiter_gain(time, ctle, data / 2) == pytest.approx(150.0, rel=0.01)
+    for delay in (100e-12, 430e-12):
+        data = np.clip(30 * np.sin(2 * np.pi * (time - delay) / 1.6e-9), -0.6, 0.6)
+        assert blocks.limiter_gain(time, ctle, data) == pytest.approx(300.0, rel=0.01)
+        assert blocks.limiter_gain(time, ctle, data / 2) == pytest.approx(150.0, rel=0.01)
     with pytest.raises(blocks.BlockError, match="too few"):
         blocks.limiter_gain(time, ctle, np.ones_like(time))
+    with pytest.raises(blocks.BlockError, match="one UI"):
+        blocks.limiter_gain(time, ctle, -data)
