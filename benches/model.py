@@ -33,8 +33,15 @@ SJ_HZ = 1e6
 # Block measurements of this corner
 # ------------------------------------------------------------------------------
 
-FLOP_COARSE = np.arange(-150e-12, 201e-12, 25e-12)
+# Source offsets. The clock pin lags its source by 100 to 230 ps more than the
+# data pin lags its own (ff to ss), so the coarse grid runs late to bracket the
+# decision at ss. Both runs load the clock driver with 22 flops, because the
+# clock edge at the pins, and with it the decision, moves with that load.
+FLOP_COARSE_STEP = 50e-12
+FLOP_COARSE = np.arange(-100e-12, 401e-12, FLOP_COARSE_STEP)
+FLOP_FINE_MARGIN = 12.5e-12
 FLOP_FINE_POINTS = 11
+FLOP_SLOW = 1.2
 
 
 def measure_ctle(bench):
@@ -69,20 +76,30 @@ def flop_run(bench, name, rise, fall):
 
 
 def measure_flop(bench):
-    """Coarse offsets find each polarity's decision, fine ones around it the aperture."""
+    """Coarse offsets find each polarity's decision, fine ones around it the aperture.
+
+    The clock-to-q of the earliest coarse edge, far ahead of the clock, is
+    the settled one of both runs, so the aperture does not move with the
+    fine grid.
+    """
     rise, fall = flop_run(bench, "flop_coarse", FLOP_COARSE, FLOP_COARSE)
-    fine = {}
+    fine, settled = {}, {}
     for polarity, outcomes in (("rise", rise), ("fall", fall)):
         taken = [new for _, new, _ in outcomes]
         if not taken[0] or taken[-1]:
             raise blocks.BlockError("flop %s decision lies outside the coarse offsets" % polarity)
+        settled[polarity] = outcomes[0][2]
         flip = taken.index(False)
-        fine[polarity] = np.linspace(FLOP_COARSE[flip - 1] - 25e-12, FLOP_COARSE[flip] + 25e-12,
-                                     FLOP_FINE_POINTS)
+
+        # At ss a falling edge can be taken slowly over more than one coarse
+        # step, so the fine run starts at the latest clean coarse edge.
+        clean = max(k for k in range(flip) if outcomes[k][2] <= FLOP_SLOW * settled[polarity])
+        fine[polarity] = np.linspace(FLOP_COARSE[clean] - FLOP_FINE_MARGIN,
+                                     FLOP_COARSE[flip] + FLOP_FINE_MARGIN, FLOP_FINE_POINTS)
     rise, fall = flop_run(bench, "flop_fine", fine["rise"], fine["fall"])
     result = {}
     for polarity, outcomes in (("rise", rise), ("fall", fall)):
-        setup, hold = blocks.aperture(outcomes)
+        setup, hold = blocks.aperture(outcomes, FLOP_SLOW, settled[polarity])
         result[polarity] = {"setup_ps": round(setup * 1e12, 3), "hold_ps": round(hold * 1e12, 3)}
     return result
 

@@ -814,6 +814,22 @@ crossing of the same direction within one UI. The alternating bits put
 same-direction crossings two UI apart, so an inverted or early output still
 finds no partner, and a missing or extra output crossing fails the run.
 
+7. Flop decision outside the coarse offsets at ss
+-------------------------------------------------
+
+The coarse flop run placed data edges from -150 to +200 ps around the clock
+source. The clock pin lags its source by about 230 ps more than the data pin
+at ss, so every edge came 30 ps or more ahead of the clock pin, every one was
+taken, and the model bench stopped. The coarse run now spans -100 to +400 ps
+in 50 ps steps with 22 flops, as many as the fine run, because a coarse run of
+42 flops moved the decision far enough that the fine run no longer bracketed
+it. The settled clock-to-q is now that of the earliest coarse edge, and the
+fine run starts at the latest coarse edge taken within 1.2 times it, because a
+falling edge at ss is taken slowly over more than one coarse step. The local
+decks give setup / hold of 22.7 / 7.6 ps (rise) and 65.6 / -27.9 ps (fall) at
+tt, 48.7 / 1.5 and 86.4 / -48.7 ps at ss, and 18.8 / 3.9 and 45.4 / -15.2 ps
+at ff, in about 33 CPU s a corner.
+
 Lane and measurements
 =====================
 

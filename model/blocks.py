@@ -311,13 +311,14 @@ def flop_outcomes(time, clock, flops, vdd):
     return results
 
 
-def aperture(outcomes, slow=1.2):
+def aperture(outcomes, slow=1.2, settled=None):
     """Setup and hold (s) from flop outcomes (offset, taken, clock-to-q) of one data polarity.
 
     An edge is resolved cleanly when the flop takes the new value within
-    slow times its settled clock-to-q, or keeps the old value. Setup is the
-    latest clean new-value edge ahead of the clock, hold the earliest clean
-    old-value edge after it, both as times away from the clock.
+    slow times its settled clock-to-q, or keeps the old value. The settled
+    clock-to-q (s) is that of the earliest outcome unless it is given. Setup
+    is the latest clean new-value edge ahead of the clock, hold the earliest
+    clean old-value edge after it, both as times away from the clock.
     """
     if len(outcomes) < 3:
         raise BlockError("the aperture needs three or more flop outcomes")
@@ -329,11 +330,16 @@ def aperture(outcomes, slow=1.2):
     if not taken[0] or taken[-1]:
         raise BlockError("the offsets do not bracket the flop's decision: the earliest edge must be "
                          "taken and the latest missed")
-    settled = outcomes[0][2]
+    if settled is None:
+        settled = outcomes[0][2]
+    elif not settled > 0:
+        raise BlockError("the settled clock-to-q must be positive, not %r" % (settled,))
     prefix = 0
     while prefix < len(taken) and taken[prefix]:
         prefix += 1
     clean_new = [k for k in range(prefix) if outcomes[k][2] <= slow * settled]
+    if not clean_new:
+        raise BlockError("no new-value edge is taken within %g times the settled clock-to-q" % slow)
     suffix = len(taken)
     while suffix > 0 and not taken[suffix - 1]:
         suffix -= 1

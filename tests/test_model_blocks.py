@@ -83,6 +83,18 @@ def test_aperture_in_either_order():
     assert blocks.aperture(forward) == blocks.aperture(forward[::-1])
 
 
+def test_aperture_with_a_given_settled_clock_to_q():
+    # against a slower settled reference every slow edge reads clean
+    setup, hold = blocks.aperture(outcomes(12e-12, 22e-12), settled=260e-12)
+    assert setup == pytest.approx(-10e-12, abs=1e-15)
+    assert hold == pytest.approx(15e-12, abs=1e-15)
+    # against a faster one no taken edge is clean, which must fail
+    with pytest.raises(blocks.BlockError, match="settled"):
+        blocks.aperture(outcomes(12e-12, 22e-12), settled=100e-12)
+    with pytest.raises(blocks.BlockError, match="positive"):
+        blocks.aperture(outcomes(12e-12, 22e-12), settled=0.0)
+
+
 def test_aperture_needs_a_bracket():
     with pytest.raises(blocks.BlockError, match="bracket"):
         blocks.aperture([(o, True, 1e-10) for o in (-1e-11, 0.0, 1e-11)])
