@@ -115,28 +115,44 @@ def measure_pump(bench):
 
 def measure(bench, log):
     """Every block parameter of this corner, as a parameter tree."""
+    from ormatch import chain_decks, phase_decks
+
+    # Each part prints its own CPU seconds, so a run that stops still shows them
+    last = [cpu_seconds()]
+
+    def spent(name):
+        now = cpu_seconds()
+        print_figure("cpu_%s_s" % name, now - last[0])
+        sys.stdout.flush()
+        log("cpu_%s_s" % name, now - last[0])
+        last[0] = now
+
     ctle, small_signal = measure_ctle(bench)
     log("ctle", ctle)
     log("limiter_ac_gain", small_signal)
+    spent("ctle")
     limiter = measure_limiter(bench)
     log("limiter", limiter)
+    spent("limiter")
     flop = measure_flop(bench)
     log("flop", flop)
+    spent("flop")
     pump = measure_pump(bench)
     log("pump", pump)
-
-    from ormatch import chain_decks, phase_decks
-    log("cpu_own_decks_s", cpu_seconds())
-    vctl, points, delays = chain_decks.lock_vctl(bench)
-    log("chain sweep", {"lock_vctl": vctl, "points": list(points), "delays": list(delays)})
-    log("cpu_sweep_s", cpu_seconds())
-    locked = chain_decks.locked_steps(bench, vctl)
-    steps = [float(step) for step in locked["steps_ps"]]
-    log("steps", {"steps_ps": steps, "span_ns": float(locked["span_ns"])})
-    log("cpu_steps_s", cpu_seconds())
+    spent("pump")
     codes = np.asarray(phase_decks.code_delays(bench), dtype=float)
     log("dac", codes.tolist())
-    log("cpu_dac_s", cpu_seconds())
+    spent("dac")
+    print_figure("cpu_own_decks_s", cpu_seconds())
+
+    vctl, points, delays = chain_decks.lock_vctl(bench)
+    log("chain sweep", {"lock_vctl": vctl, "points": list(points), "delays": list(delays)})
+    spent("sweep")
+    locked = chain_decks.locked_steps(bench, vctl)
+    steps = [float(step) for step in locked["steps_ps"]]
+    log("steps", {"steps_ps": steps, "steps_fall_ps": [float(step) for step in locked["steps_fall_ps"]],
+                  "span_ns": float(locked["span_ns"])})
+    spent("steps")
 
     # The reset sink pulls vctl to vss, below the swept points, so the start
     # point's delay comes from the sweep's first segment.
