@@ -153,6 +153,9 @@ def measure(bench, log):
     log("steps", {"steps_ps": steps, "steps_fall_ps": [float(step) for step in locked["steps_fall_ps"]],
                   "span_ns": float(locked["span_ns"])})
     spent("steps")
+    results = locked["results"]
+    skew = blocks.fall_skew(results["rise"]["data_delays"], results["fall"]["data_delays"])
+    log("fall_skew_ps", skew * 1e12)
 
     # The reset sink pulls vctl to vss, below the swept points, so the start
     # point's delay comes from the sweep's first segment.
@@ -177,6 +180,7 @@ def measure(bench, log):
             "lock_acquire_ps": 30.0,
             "lock_release_ps": 60.0,
         },
+        "fall_skew_ps": round(skew * 1e12, 3),
         "measured_gap_ps": steps[15],
         "first_increment_ps": round(float(locked["span_ns"]) * 1e3 - sum(steps[:15]), 3),
         "lock_vctl": vctl,
@@ -342,6 +346,7 @@ def main(argv=None):
     print_figure("pump_dn_ua", float(np.median(params.dll_pump_dn_ua)))
     print_figure("filter_pf", params.dll_filter_pf)
     print_figure("gap_ps", params.steps_ps[15])
+    print_figure("fall_skew_ps", params.fall_skew_ps)
     print_figure("dac_range_ps", max(params.dac_ps) - min(params.dac_ps))
 
     print_figure("cpu_blocks_s", cpu_seconds())

@@ -347,6 +347,26 @@ def aperture(outcomes, slow=1.2, settled=None):
 
 
 # ------------------------------------------------------------------------------
+# Falling data edges at the flop pins
+# ------------------------------------------------------------------------------
+
+def fall_skew(rise_delays, fall_delays):
+    """Mean delay (s) of a falling data edge behind a rising one at the sixteen taps.
+
+    The arguments are the data cell delays (s) of each direction from the
+    locked chain, chain input first; the skew at a tap is the sum of the
+    differences up to it.
+    """
+    rise = np.asarray(rise_delays, dtype=float)
+    fall = np.asarray(fall_delays, dtype=float)
+    if rise.shape != (16,) or fall.shape != (16,):
+        raise BlockError("the fall skew needs sixteen data cell delays of each direction")
+    if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))) or np.any(rise <= 0) or np.any(fall <= 0):
+        raise BlockError("a data cell delay is not a positive finite number")
+    return float(np.mean(np.cumsum(fall - rise)))
+
+
+# ------------------------------------------------------------------------------
 # Charge pump: currents against vctl and the filter capacitance
 # ------------------------------------------------------------------------------
 

@@ -333,7 +333,8 @@ class Link:
         times = base + tau
         rising = above[rows, cols + 1].astype(int)
 
-        # Jitter
+        # Falling edges at the flop pins, then jitter
+        times = times + np.where(rising == 1, 0.0, self.params.fall_skew_ps)
         det = times + self.offset_ps + self.drift * times
         if self.sj_ps:
             since = np.maximum(times - self.sj_on_ps, 0.0)

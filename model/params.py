@@ -135,6 +135,12 @@ class Params:
             raise ParamsError("the sixteen steps add to %.1f ps, not one period of %.0f ps"
                               % (span, PERIOD_PS))
 
+        # A falling data edge reaches the flop pins one NAND delay behind a
+        # rising one, because each data cell's output falls only after its
+        # other output has risen. The nominal first cut carries no skew.
+        self.fall_skew_ps = (_number(tree, "fall_skew_ps", -200.0, 200.0)
+                             if "fall_skew_ps" in tree else 0.0)
+
         # DAC law
         self.dac_ps = _numbers(tree, "dac.delay_ps", CODES_DAC, low=0.0)
         self.dac_settle_ps = _number(tree, "dac.settle_ps", low=0.0)

@@ -118,6 +118,29 @@ def test_flop_outcomes_from_waveforms():
 
 
 # ------------------------------------------------------------------------------
+# Falling-edge skew
+# ------------------------------------------------------------------------------
+
+def test_fall_skew_known_answer_and_sign():
+    rise = np.full(16, 200e-12)
+    fall = rise.copy()
+    fall[0] += 60e-12          # one NAND delay at the first tap, carried by every tap
+    assert blocks.fall_skew(rise, fall) == pytest.approx(60e-12, abs=1e-15)
+    assert blocks.fall_skew(fall, rise) == pytest.approx(-60e-12, abs=1e-15)
+    fall[8] += 16e-12          # 16 ps more from tap 9 on: half the taps
+    assert blocks.fall_skew(rise, fall) == pytest.approx(68e-12, abs=1e-15)
+
+
+def test_fall_skew_garbled_input():
+    with pytest.raises(blocks.BlockError, match="sixteen"):
+        blocks.fall_skew(np.full(15, 2e-10), np.full(16, 2e-10))
+    bad = np.full(16, 2e-10)
+    bad[3] = np.nan
+    with pytest.raises(blocks.BlockError, match="positive"):
+        blocks.fall_skew(np.full(16, 2e-10), bad)
+
+
+# ------------------------------------------------------------------------------
 # Charge pump
 # ------------------------------------------------------------------------------
 

@@ -146,3 +146,33 @@ def test_dll_locks_after_reset_and_drops_in_a_slip(params):
         link.next_word()
         link.next_word()
     assert link.dll_lock() == 0
+
+
+# ------------------------------------------------------------------------------
+# Falling-edge skew at the flop pins
+# ------------------------------------------------------------------------------
+
+def crossing_times(params, skew):
+    tree = params.to_dict()
+    tree["fall_skew_ps"] = skew
+    link = Link(Params.from_dict(tree), rj_ps=0.0, dll_locked=True)
+    for _ in range(40):
+        link.next_word()
+    order = np.argsort(link.cross_boundary, kind="stable")
+    return (np.array(link.cross_det)[order], np.array(link.cross_polarity)[order])
+
+
+def test_fall_skew_delays_only_falling_crossings(params):
+    plain, polarity = crossing_times(params, 0.0)
+    late, again = crossing_times(params, 60.0)
+    assert np.array_equal(polarity, again) and polarity.any() and not polarity.all()
+    shift = late - plain
+    assert np.allclose(shift[polarity == 1], 0.0, atol=1e-9)
+    assert np.allclose(shift[polarity == 0], 60.0, atol=1e-9)
+
+
+def test_fall_skew_out_of_range_fails(params):
+    tree = params.to_dict()
+    tree["fall_skew_ps"] = "late"
+    with pytest.raises(ParamsError, match="fall_skew_ps"):
+        Params.from_dict(tree)
