@@ -156,6 +156,8 @@ def measure(bench, log):
     results = locked["results"]
     skew = blocks.fall_skew(results["rise"]["data_delays"], results["fall"]["data_delays"])
     log("fall_skew_ps", skew * 1e12)
+    clock_span = float(np.sum(results["rise"]["clock_delays"][1:]))
+    log("clock_span_ps", clock_span * 1e12)
 
     # The reset sink pulls vctl to vss, below the swept points, so the start
     # point's delay comes from the sweep's first segment.
@@ -181,6 +183,7 @@ def measure(bench, log):
             "lock_release_ps": 60.0,
         },
         "fall_skew_ps": round(skew * 1e12, 3),
+        "clock_span_ps": round(clock_span * 1e12, 3),
         "measured_gap_ps": steps[15],
         "first_increment_ps": round(float(locked["span_ns"]) * 1e3 - sum(steps[:15]), 3),
         "lock_vctl": vctl,
@@ -351,16 +354,17 @@ def main(argv=None):
 
     print_figure("cpu_blocks_s", cpu_seconds())
     if arguments.lane:
-        lane_figures(bench, params, params_path, tree["lock_vctl"], print_figure)
+        lane_figures(bench, params, params_path, tree, print_figure)
     else:
         model_figures(params, params_path, bench.folder, print_figure)
     print_figure("cpu_s", cpu_seconds())
 
 
-def lane_figures(bench, params, params_path, vctl, print_figure):
+def lane_figures(bench, params, params_path, tree, print_figure):
     """Train on the model in the lane's own timing, run the transistor lane at those codes, compare."""
     from ormatch import lane_measure, lane_run
 
+    vctl = tree["lock_vctl"]
     deck = bench.deck("clock_entry.sp", "model bench: clock source to the variable delay",
                       blocks.clock_entry_body())
     ngspice.run(deck)
@@ -384,9 +388,16 @@ def lane_figures(bench, params, params_path, vctl, print_figure):
         print_figure(name, values[name])
     print_figure("lane_cpu_s", values["cpu_s"])
 
+    # Stage 1 to stage 16 of the clock chain, lane against the steps deck
     first_bit = int(math.ceil((lane_run.READ_START - lane_run.DATA_START) / 800e-12))
+    scale = values["clock_span_ps"] / tree["clock_span_ps"]
+    print_figure("lane_clock_span_ps", values["clock_span_ps"])
+    print_figure("steps_clock_span_ps", tree["clock_span_ps"])
+    print_figure("chain_scale", scale)
     model = compare.sampling_margin(params, ctle_code, phase_code, origin, first_bit,
-                                    lane_run.BITS_COMPARED)
+                                    lane_run.BITS_COMPARED, chain_scale=scale)
+    print_figure("model_margin_at_steps_ps", compare.sampling_margin(
+        params, ctle_code, phase_code, origin, first_bit, lane_run.BITS_COMPARED).least_ps)
     print_figure("model_margin_ps", model.least_ps)
     print_figure("model_margin_stage", model.stage)
     print_figure("model_errors", model.errors)

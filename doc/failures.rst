@@ -830,6 +830,32 @@ decks give setup / hold of 22.7 / 7.6 ps (rise) and 65.6 / -27.9 ps (fall) at
 tt, 48.7 / 1.5 and 86.4 / -48.7 ps at ss, and 18.8 / 3.9 and 45.4 / -15.2 ps
 at ff, in about 33 CPU s a corner.
 
+8. Margin agreement at ff, attempt 1
+------------------------------------
+
+The lane bench at ff (commit 7531d63, schematic, codes ctle 4 and phase 25)
+gave a transistor margin of 207.7 ps at stage 5 against 355.4 ps in the model
+at stage 16, 71.1 % apart. The model's CTLE crossings lay 5.6 ps from the
+lane's (4.7 ps rms), and its sampling instant at stage 1 lay 4.7 ps from the
+lane's, so the channel, CTLE, limiter, clock entry and DAC were not the cause.
+The instant drifted by about 3 ps a stage, to 45 ps at stage 13, because
+neither DLL was settled. The closed deck that gave the steps held c16 - c0
+between +1 and +90 ps while it measured them (stage 1 to 16 of the clock chain
+6056.6 ps), and the lane's DLL, started at the swept lock point, held it near
+-50 ps (5952.9 ps). All 64 lane transitions then fell in one sample, so the
+boundary was a tie that the recovery broke one sample later, and the lane's
+picks (stages 1, 5, 9, 13) came 155 ps late in the eye, against the model's
+(4, 8, 12, 16).
+
+Two fixes were made. The model compares at the lane's chain delay: it scales
+its stage increments by the ratio of the two clock chain spans (0.983 in this
+run). Each falling data edge also reaches the flop pins one NAND delay behind
+a rising one (67.4 ps at ff, 62 to 74 ps over the taps), because a data cell's
+output falls only after its other output has risen, and the model had no such
+term. Recomputed from the same lane waveforms, the model margin at the same
+codes is 206.3 ps at stage 5, with the lane's picks, 0.6 % from the
+transistors.
+
 Lane and measurements
 =====================
 

@@ -26,13 +26,29 @@ def lane_frame(clock_edge_ps, data_start_ps):
     return clock_edge_ps + START_PS - data_start_ps
 
 
+def scaled_chain(params, chain_scale):
+    """Parameters with every stage increment scaled, as in a chain whose cells are all that much longer."""
+    scale = float(chain_scale)
+    if not np.isfinite(scale) or not 0.9 < scale < 1.1:
+        raise ValueError("chain scale %r lies outside 0.9 to 1.1" % (chain_scale,))
+    tree = params.to_dict()
+    inner = [step * scale for step in params.steps_ps[:15]]
+    tree["steps_ps"] = inner + [PERIOD_PS - sum(inner)]
+    tree["first_increment_ps"] = params.first_increment_ps * scale
+    return type(params).from_dict(tree)
+
+
 def sampling_margin(params, ctle_code, phase_code, clock_origin_ps, first_bit, count,
-                    channel="host15"):
+                    channel="host15", chain_scale=1.0):
     """Least distance (ps) from a picked stage's sample to the nearest data crossing, fixed codes.
 
     The codes stay as the lane holds them, without random or sinusoidal
     jitter, and the bits are picked as the lane's own recovery picks them.
+    chain_scale is the lane's clock chain delay over that of the deck the
+    steps came from, because the lane's DLL is not settled when it is read.
     """
+    if chain_scale != 1.0:
+        params = scaled_chain(params, chain_scale)
     link = Link(params, channel=channel, rj_ps=0.0, dll_locked=True, clock_origin_ps=clock_origin_ps)
     link.set_codes(ctle_code, phase_code)
     start = first_bit * UI_PS + START_PS

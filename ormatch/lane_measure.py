@@ -542,6 +542,29 @@ def sampling_margin(clock_edges, data_crossings, stages, start, stop):
                   per_stage=per_stage)
 
 
+def chain_span(first, last, start, stop, nominal):
+    """Mean delay (s) from each rising edge (s) of one clock tap in start to stop to its edge at a later tap.
+
+    An edge pairs with the later tap's edge within a quarter period of
+    nominal (s) after it, so an edge of the wrong period or a swapped pair
+    of taps finds none.
+    """
+    first = _time("first tap edges", first, 1)
+    last = _time("last tap edges", last, 1)
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    nominal = _number("nominal", nominal, 0.0)
+    first = first[(first >= start) & (first <= stop)]
+    index = np.searchsorted(last, first + nominal - PERIOD / 4)
+    valid = index < last.size
+    delays = last[index[valid]] - first[valid]
+    delays = delays[delays < nominal + PERIOD / 4]
+    if delays.size < 2:
+        raise MeasurementError("only %d clock edges pair within a quarter period of %.3f ns"
+                               % (delays.size, nominal * 1e9))
+    return float(np.mean(delays))
+
+
 def margin_error_pct(model_ps, transistor_ps):
     """Difference (%) of the model's sampling margin (ps) from the transistors' margin (ps)."""
     model_ps = _number("model margin", model_ps, 0.0, strict=False)

@@ -128,6 +128,11 @@ def figures(bits, waves, vdd, eye_png=None):
                                          last_word)
         values["margin_ps"] = margin.least_ps
         values["margin_stage"] = margin.stage
+
+        # The DLL starts at its swept lock point and is still moving, so the
+        # model is compared at this chain delay rather than at lock.
+        values["clock_span_ps"] = measure.chain_span(clocks[0], clocks[-1], first_word, last_word,
+                                                     15 * lane.PERIOD / 8) * 1e12
     return values
 
 

@@ -519,3 +519,28 @@ def test_margin_error_pct():
     for model, transistor in ((90.0, 0.0), (90.0, -5.0), (np.nan, 100.0), (-1.0, 100.0)):
         with pytest.raises(MeasurementError):
             lm.margin_error_pct(model, transistor)
+
+
+# ------------------------------------------------------------------------------
+# Clock chain span
+# ------------------------------------------------------------------------------
+
+def test_chain_span_known_answer():
+    first = np.arange(0.0, 40e-9, 3.2e-9)
+    last = first + 5.95e-9
+    span = lm.chain_span(first, last, 5e-9, 30e-9, 6.0e-9)
+    assert span == pytest.approx(5.95e-9, abs=1e-15)
+    # a later tap one period off the nominal pairs with no edge
+    with pytest.raises(lm.MeasurementError, match="quarter period"):
+        lm.chain_span(first, first + 5.95e-9 - 3.2e-9 / 2, 5e-9, 30e-9, 6.0e-9)
+
+
+def test_chain_span_swapped_taps_and_garbage():
+    first = np.arange(0.0, 40e-9, 3.2e-9)
+    last = first + 5.95e-9
+    with pytest.raises(lm.MeasurementError, match="quarter period"):
+        lm.chain_span(last, first, 5e-9, 30e-9, 6.0e-9)
+    with pytest.raises(lm.MeasurementError, match="runs backwards"):
+        lm.chain_span(first[::-1], last, 5e-9, 30e-9, 6.0e-9)
+    with pytest.raises(lm.MeasurementError, match="NaN"):
+        lm.chain_span(first, np.full_like(last, np.nan), 5e-9, 30e-9, 6.0e-9)
