@@ -862,13 +862,20 @@ transistors.
 With the falling-edge skew in the model (85.2 ps at tt), the model bench at
 tt (commit 8ec0c49, schematic blocks) trained CTLE code 2 and phase code 30
 and estimated a log10 error rate of -2.68, with 4 to 14 slips in each of the
-eight start phases and margins of -18 ps. The skew adds the same 85 ps to the
-transition histogram of every code, so the search no longer separates the
-codes and takes code 2. At code 2 one start phase reads -2.68 with 3 slips,
-and -126.2 without the skew. At code 4 it reads -85.0 with the skew and
--165.7 without it (Python jitter runs on the same parameters). No fix has been
-made. A data cell that delays both output edges alike, or a CTLE search that
-ranks the codes on each polarity's transitions apart, is needed.
+eight start phases and margins of -18 ps. One start phase on the same
+parameters (Python jitter runs, phase code from the loop) reads as follows.
+
+====  ==================  =================
+CTLE  without skew        with 85.2 ps skew
+====  ==================  =================
+2     -126.2              -2.68, 3 slips
+3     -181.7              -82.4
+4     -165.7              -85.0
+====  ==================  =================
+
+So the skew takes about 90 ps of margin at codes 3 and 4, and at code 2 the
+loop slips. Why the search took code 2 with the skew was not analysed. No fix
+has been made.
 
 Lane and measurements
 =====================
