@@ -856,6 +856,26 @@ term. Recomputed from the same lane waveforms, the model margin at the same
 codes is 206.3 ps at stage 5, with the lane's picks, 0.6 % from the
 transistors.
 
+In attempt 2 (lane bench at ff, commit e3af696, schematic) the model trained
+ctle 4 and phase 31, and the row read 10.5 % (model 345.1 ps at stage 1,
+transistors 312.3 ps at stage 13, chain scale 0.983). The margins of the
+picked stages are given in the next table (ps, early / late side).
+
+=====  ===========  ==================  ====================
+Stage  Transistors  Model, lane chain   Model, steps chain
+=====  ===========  ==================  ====================
+1      356 / 345    368 / 345           371 / 342
+5      351 / 346    373 / 346           390 / 328
+9      333 / 355    366 / 347           397 / 316
+13     312 / 359    353 / 349           398 / 304
+=====  ===========  ==================  ====================
+
+The model at the steps deck's chain read 304.2 ps, close to the transistors'
+figure but on the other side of the eye. At the lane's chain it follows the
+transistors on both sides. What is left is on the early side of the later
+stages, because the scale is the mean over the run, while the lane's c16 - c1
+moves from -94 to +18 ps about its 6000 ps within it.
+
 9. Jitter tolerance with the falling-edge skew (open)
 ----------------------------------------------------
 
