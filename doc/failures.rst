@@ -830,11 +830,11 @@ decks give setup / hold of 22.7 / 7.6 ps (rise) and 65.6 / -27.9 ps (fall) at
 tt, 48.7 / 1.5 and 86.4 / -48.7 ps at ss, and 18.8 / 3.9 and 45.4 / -15.2 ps
 at ff, in about 33 CPU s a corner.
 
-8. Margin agreement at ff, attempt 1
-------------------------------------
+8. Margin agreement at ff
+-------------------------
 
-The lane bench at ff (commit 7531d63, schematic, codes ctle 4 and phase 25)
-gave a transistor margin of 207.7 ps at stage 5 against 355.4 ps in the model
+In attempt 1 the lane bench at ff (commit 7531d63, schematic, codes ctle 4
+and phase 25) gave a transistor margin of 207.7 ps at stage 5 against 355.4 ps in the model
 at stage 16, 71.1 % apart. The model's CTLE crossings lay 5.6 ps from the
 lane's (4.7 ps rms), and its sampling instant at stage 1 lay 4.7 ps from the
 lane's, so the channel, CTLE, limiter, clock entry and DAC were not the cause.
@@ -856,7 +856,7 @@ term. Recomputed from the same lane waveforms, the model margin at the same
 codes is 206.3 ps at stage 5, with the lane's picks, 0.6 % from the
 transistors.
 
-In attempt 2 (lane bench at ff, commit e3af696, schematic) the model trained
+In attempt 2 (lane bench at ff, commit 08c9d1e, schematic) the model trained
 ctle 4 and phase 31, and the row read 10.5 % (model 345.1 ps at stage 1,
 transistors 312.3 ps at stage 13, chain scale 0.983). The margins of the
 picked stages are given in the next table (ps, early / late side).
