@@ -33,8 +33,15 @@ SJ_HZ = 1e6
 # Block measurements of this corner
 # ------------------------------------------------------------------------------
 
-FLOP_COARSE = np.arange(-150e-12, 201e-12, 25e-12)
+# Source offsets. The clock pin lags its source by 100 to 230 ps more than the
+# data pin lags its own (ff to ss), so the coarse grid runs late to bracket the
+# decision at ss. Both runs load the clock driver with 22 flops, because the
+# clock edge at the pins, and with it the decision, moves with that load.
+FLOP_COARSE_STEP = 50e-12
+FLOP_COARSE = np.arange(-100e-12, 401e-12, FLOP_COARSE_STEP)
+FLOP_FINE_MARGIN = 12.5e-12
 FLOP_FINE_POINTS = 11
+FLOP_SLOW = 1.2
 
 
 def measure_ctle(bench):
@@ -69,20 +76,30 @@ def flop_run(bench, name, rise, fall):
 
 
 def measure_flop(bench):
-    """Coarse offsets find each polarity's decision, fine ones around it the aperture."""
+    """Coarse offsets find each polarity's decision, fine ones around it the aperture.
+
+    The clock-to-q of the earliest coarse edge, far ahead of the clock, is
+    the settled one of both runs, so the aperture does not move with the
+    fine grid.
+    """
     rise, fall = flop_run(bench, "flop_coarse", FLOP_COARSE, FLOP_COARSE)
-    fine = {}
+    fine, settled = {}, {}
     for polarity, outcomes in (("rise", rise), ("fall", fall)):
         taken = [new for _, new, _ in outcomes]
         if not taken[0] or taken[-1]:
             raise blocks.BlockError("flop %s decision lies outside the coarse offsets" % polarity)
+        settled[polarity] = outcomes[0][2]
         flip = taken.index(False)
-        fine[polarity] = np.linspace(FLOP_COARSE[flip - 1] - 25e-12, FLOP_COARSE[flip] + 25e-12,
-                                     FLOP_FINE_POINTS)
+
+        # At ss a falling edge can be taken slowly over more than one coarse
+        # step, so the fine run starts at the latest clean coarse edge.
+        clean = max(k for k in range(flip) if outcomes[k][2] <= FLOP_SLOW * settled[polarity])
+        fine[polarity] = np.linspace(FLOP_COARSE[clean] - FLOP_FINE_MARGIN,
+                                     FLOP_COARSE[flip] + FLOP_FINE_MARGIN, FLOP_FINE_POINTS)
     rise, fall = flop_run(bench, "flop_fine", fine["rise"], fine["fall"])
     result = {}
     for polarity, outcomes in (("rise", rise), ("fall", fall)):
-        setup, hold = blocks.aperture(outcomes)
+        setup, hold = blocks.aperture(outcomes, FLOP_SLOW, settled[polarity])
         result[polarity] = {"setup_ps": round(setup * 1e12, 3), "hold_ps": round(hold * 1e12, 3)}
     return result
 
@@ -98,28 +115,49 @@ def measure_pump(bench):
 
 def measure(bench, log):
     """Every block parameter of this corner, as a parameter tree."""
+    from ormatch import chain_decks, phase_decks
+
+    # Each part prints its own CPU seconds, so a run that stops still shows them
+    last = [cpu_seconds()]
+
+    def spent(name):
+        now = cpu_seconds()
+        print_figure("cpu_%s_s" % name, now - last[0])
+        sys.stdout.flush()
+        log("cpu_%s_s" % name, now - last[0])
+        last[0] = now
+
     ctle, small_signal = measure_ctle(bench)
     log("ctle", ctle)
     log("limiter_ac_gain", small_signal)
+    spent("ctle")
     limiter = measure_limiter(bench)
     log("limiter", limiter)
+    spent("limiter")
     flop = measure_flop(bench)
     log("flop", flop)
+    spent("flop")
     pump = measure_pump(bench)
     log("pump", pump)
-
-    from ormatch import chain_decks, phase_decks
-    log("cpu_own_decks_s", cpu_seconds())
-    vctl, points, delays = chain_decks.lock_vctl(bench, ends=True)
-    log("chain sweep", {"lock_vctl": vctl, "points": list(points), "delays": list(delays)})
-    log("cpu_sweep_s", cpu_seconds())
-    locked = chain_decks.locked_steps(bench, vctl)
-    steps = [float(step) for step in locked["steps_ps"]]
-    log("steps", {"steps_ps": steps, "span_ns": float(locked["span_ns"])})
-    log("cpu_steps_s", cpu_seconds())
+    spent("pump")
     codes = np.asarray(phase_decks.code_delays(bench), dtype=float)
     log("dac", codes.tolist())
-    log("cpu_dac_s", cpu_seconds())
+    spent("dac")
+    print_figure("cpu_own_decks_s", cpu_seconds())
+
+    vctl, points, delays = chain_decks.lock_vctl(bench, ends=True)
+    log("chain sweep", {"lock_vctl": vctl, "points": list(points), "delays": list(delays)})
+    spent("sweep")
+    locked = chain_decks.locked_steps(bench, vctl)
+    steps = [float(step) for step in locked["steps_ps"]]
+    log("steps", {"steps_ps": steps, "steps_fall_ps": [float(step) for step in locked["steps_fall_ps"]],
+                  "span_ns": float(locked["span_ns"])})
+    spent("steps")
+    results = locked["results"]
+    skew = blocks.fall_skew(results["rise"]["data_delays"], results["fall"]["data_delays"])
+    log("fall_skew_ps", skew * 1e12)
+    clock_span = float(np.sum(results["rise"]["clock_delays"][1:]))
+    log("clock_span_ps", clock_span * 1e12)
 
     # The reset sink pulls vctl to vss, below the swept points, so the start
     # point's delay comes from the sweep's first segment.
@@ -144,6 +182,8 @@ def measure(bench, log):
             "lock_acquire_ps": 30.0,
             "lock_release_ps": 60.0,
         },
+        "fall_skew_ps": round(skew * 1e12, 3),
+        "clock_span_ps": round(clock_span * 1e12, 3),
         "measured_gap_ps": steps[15],
         "first_increment_ps": round(float(locked["span_ns"]) * 1e3 - sum(steps[:15]), 3),
         "lock_vctl": vctl,
@@ -309,20 +349,22 @@ def main(argv=None):
     print_figure("pump_dn_ua", float(np.median(params.dll_pump_dn_ua)))
     print_figure("filter_pf", params.dll_filter_pf)
     print_figure("gap_ps", params.steps_ps[15])
+    print_figure("fall_skew_ps", params.fall_skew_ps)
     print_figure("dac_range_ps", max(params.dac_ps) - min(params.dac_ps))
 
     print_figure("cpu_blocks_s", cpu_seconds())
     if arguments.lane:
-        lane_figures(bench, params, params_path, tree["lock_vctl"], print_figure)
+        lane_figures(bench, params, params_path, tree, print_figure)
     else:
         model_figures(params, params_path, bench.folder, print_figure)
     print_figure("cpu_s", cpu_seconds())
 
 
-def lane_figures(bench, params, params_path, vctl, print_figure):
+def lane_figures(bench, params, params_path, tree, print_figure):
     """Train on the model in the lane's own timing, run the transistor lane at those codes, compare."""
     from ormatch import lane_measure, lane_run
 
+    vctl = tree["lock_vctl"]
     deck = bench.deck("clock_entry.sp", "model bench: clock source to the variable delay",
                       blocks.clock_entry_body())
     ngspice.run(deck)
@@ -346,9 +388,16 @@ def lane_figures(bench, params, params_path, vctl, print_figure):
         print_figure(name, values[name])
     print_figure("lane_cpu_s", values["cpu_s"])
 
+    # Stage 1 to stage 16 of the clock chain, lane against the steps deck
     first_bit = int(math.ceil((lane_run.READ_START - lane_run.DATA_START) / 800e-12))
+    scale = values["clock_span_ps"] / tree["clock_span_ps"]
+    print_figure("lane_clock_span_ps", values["clock_span_ps"])
+    print_figure("steps_clock_span_ps", tree["clock_span_ps"])
+    print_figure("chain_scale", scale)
     model = compare.sampling_margin(params, ctle_code, phase_code, origin, first_bit,
-                                    lane_run.BITS_COMPARED)
+                                    lane_run.BITS_COMPARED, chain_scale=scale)
+    print_figure("model_margin_at_steps_ps", compare.sampling_margin(
+        params, ctle_code, phase_code, origin, first_bit, lane_run.BITS_COMPARED).least_ps)
     print_figure("model_margin_ps", model.least_ps)
     print_figure("model_margin_stage", model.stage)
     print_figure("model_errors", model.errors)

@@ -944,6 +944,101 @@ channel's extents again and the totals they give. Both cases now train the
 code they name, code 5 and code 6 (``tests/test_model_cases.py``, RTL on the
 model, commit 59806e5).
 
+7. Limiter crossings paired within half a UI
+--------------------------------------------
+
+The limiter delay and gain paired each CTLE output crossing with the next
+limiter output crossing of either direction and kept only pairs within half a
+UI. The limiter takes about 362 ps at tt and 430 ps at ss (local deck of the
+limiter run at ss), so at ss every pair was rejected and the model bench
+stopped. Both figures now share one pairing, which takes the next output
+crossing of the same direction within one UI. The alternating bits put
+same-direction crossings two UI apart, so an inverted or early output still
+finds no partner, and a missing or extra output crossing fails the run.
+
+8. Flop decision outside the coarse offsets at ss
+-------------------------------------------------
+
+The coarse flop run placed data edges from -150 to +200 ps around the clock
+source. The clock pin lags its source by about 230 ps more than the data pin
+at ss, so every edge came 30 ps or more ahead of the clock pin, every one was
+taken, and the model bench stopped. The coarse run now spans -100 to +400 ps
+in 50 ps steps with 22 flops, as many as the fine run, because a coarse run of
+42 flops moved the decision far enough that the fine run no longer bracketed
+it. The settled clock-to-q is now that of the earliest coarse edge, and the
+fine run starts at the latest coarse edge taken within 1.2 times it, because a
+falling edge at ss is taken slowly over more than one coarse step. The local
+decks give setup / hold of 22.7 / 7.6 ps (rise) and 65.6 / -27.9 ps (fall) at
+tt, 48.7 / 1.5 and 86.4 / -48.7 ps at ss, and 18.8 / 3.9 and 45.4 / -15.2 ps
+at ff, in about 33 CPU s a corner.
+
+9. Margin agreement at ff
+-------------------------
+
+In attempt 1 the lane bench at ff (commit 7531d63, schematic, codes ctle 4
+and phase 25) gave a transistor margin of 207.7 ps at stage 5 against 355.4 ps in the model
+at stage 16, 71.1 % apart. The model's CTLE crossings lay 5.6 ps from the
+lane's (4.7 ps rms), and its sampling instant at stage 1 lay 4.7 ps from the
+lane's, so the channel, CTLE, limiter, clock entry and DAC were not the cause.
+The instant drifted by about 3 ps a stage, to 45 ps at stage 13, because
+neither DLL was settled. The closed deck that gave the steps held c16 - c0
+between +1 and +90 ps while it measured them (stage 1 to 16 of the clock chain
+6056.6 ps), and the lane's DLL, started at the swept lock point, held it near
+-50 ps (5952.9 ps). All 64 lane transitions then fell in one sample, so the
+boundary was a tie that the recovery broke one sample later, and the lane's
+picks (stages 1, 5, 9, 13) came 155 ps late in the eye, against the model's
+(4, 8, 12, 16).
+
+Two fixes were made. The model compares at the lane's chain delay: it scales
+its stage increments by the ratio of the two clock chain spans (0.983 in this
+run). Each falling data edge also reaches the flop pins one NAND delay behind
+a rising one (67.4 ps at ff, 62 to 74 ps over the taps), because a data cell's
+output falls only after its other output has risen, and the model had no such
+term. Recomputed from the same lane waveforms, the model margin at the same
+codes is 206.3 ps at stage 5, with the lane's picks, 0.6 % from the
+transistors.
+
+In attempt 2 (lane bench at ff, commit 08c9d1e, schematic) the model trained
+ctle 4 and phase 31, and the row read 10.5 % (model 345.1 ps at stage 1,
+transistors 312.3 ps at stage 13, chain scale 0.983). The margins of the
+picked stages are given in the next table (ps, early / late side).
+
+=====  ===========  ==================  ====================
+Stage  Transistors  Model, lane chain   Model, steps chain
+=====  ===========  ==================  ====================
+1      356 / 345    368 / 345           371 / 342
+5      351 / 346    373 / 346           390 / 328
+9      333 / 355    366 / 347           397 / 316
+13     312 / 359    353 / 349           398 / 304
+=====  ===========  ==================  ====================
+
+The model at the steps deck's chain read 304.2 ps, close to the transistors'
+figure but on the other side of the eye. At the lane's chain it follows the
+transistors on both sides. What is left is on the early side of the later
+stages, because the scale is the mean over the run, while the lane's c16 - c1
+moves from -94 to +18 ps about its 6000 ps within it.
+
+10. Jitter tolerance with the falling-edge skew (open)
+------------------------------------------------------
+
+With the falling-edge skew in the model (85.2 ps at tt), the model bench at
+tt (commit 8ec0c49, schematic blocks) trained CTLE code 2 and phase code 30
+and estimated a log10 error rate of -2.68, with 4 to 14 slips in each of the
+eight start phases and margins of -18 ps. One start phase on the same
+parameters (Python jitter runs, phase code from the loop) reads as follows.
+
+====  ==================  =================
+CTLE  without skew        with 85.2 ps skew
+====  ==================  =================
+2     -126.2              -2.68, 3 slips
+3     -181.7              -82.4
+4     -165.7              -85.0
+====  ==================  =================
+
+So the skew takes about 90 ps of margin at codes 3 and 4, and at code 2 the
+loop slips. Why the search took code 2 with the skew was not analysed. No fix
+has been made.
+
 Lane and measurements
 =====================
 

@@ -14,22 +14,43 @@ VDD = 1.2
 # Limiter delay
 # ------------------------------------------------------------------------------
 
+def alternating(delay, invert=False):
+    time = np.arange(0.0, 40e-9, 2e-12)
+    ctle = np.sin(2 * np.pi * time / 1.6e-9)
+    data = np.tanh(20 * np.sin(2 * np.pi * (time - delay) / 1.6e-9))
+    return time, ctle, -data if invert else data
+
+
 def test_limiter_delay_known_answer():
-    time = np.arange(0.0, 40e-9, 2e-12)
-    ctle = np.sin(2 * np.pi * time / 1.6e-9)
-    data = np.tanh(20 * np.sin(2 * np.pi * (time - 150e-12) / 1.6e-9))
-    assert blocks.limiter_delay(time, ctle, data) == pytest.approx(150e-12, abs=1e-12)
+    assert blocks.limiter_delay(*alternating(150e-12)) == pytest.approx(150e-12, abs=1e-12)
 
 
-def test_limiter_delay_sign_and_missing_output():
-    time = np.arange(0.0, 40e-9, 2e-12)
-    ctle = np.sin(2 * np.pi * time / 1.6e-9)
-    # an output ahead of its input pairs with the next input's crossing, more than half a UI away
-    early = np.sin(2 * np.pi * (time + 150e-12) / 1.6e-9)
-    with pytest.raises(blocks.BlockError, match="half a UI"):
-        blocks.limiter_delay(time, ctle, early)
+def test_limiter_delay_above_half_a_ui():
+    # the ss limiter takes about 430 ps, past the half UI of the first pairing
+    assert blocks.limiter_delay(*alternating(520e-12)) == pytest.approx(520e-12, abs=1e-12)
+    assert blocks.limiter_delay(*alternating(60e-12)) == pytest.approx(60e-12, abs=1e-12)
+
+
+def test_limiter_delay_sign_polarity_and_missing_output():
+    # an early output pairs 1450 ps late, an inverted one 950 ps late
+    with pytest.raises(blocks.BlockError, match="one UI"):
+        blocks.limiter_delay(*alternating(-150e-12))
+    with pytest.raises(blocks.BlockError, match="one UI"):
+        blocks.limiter_delay(*alternating(150e-12, invert=True))
+    time, ctle, _ = alternating(0.0)
     with pytest.raises(blocks.BlockError, match="too few"):
         blocks.limiter_delay(time, ctle, np.ones_like(time))
+
+
+def test_limiter_delay_garbled_output():
+    time, ctle, data = alternating(150e-12)
+    glitch = (time > 20.3e-9) & (time < 20.32e-9)
+    garbled = np.where(glitch, -data, data)
+    with pytest.raises(blocks.BlockError, match="crosses"):
+        blocks.limiter_delay(time, ctle, garbled)
+    dropped = np.where((time > 20e-9) & (time < 21.6e-9), 1.0, data)
+    with pytest.raises(blocks.BlockError, match="within one UI"):
+        blocks.limiter_delay(time, ctle, dropped)
 
 
 # ------------------------------------------------------------------------------
@@ -62,6 +83,18 @@ def test_aperture_in_either_order():
     assert blocks.aperture(forward) == blocks.aperture(forward[::-1])
 
 
+def test_aperture_with_a_given_settled_clock_to_q():
+    # against a slower settled reference every slow edge reads clean
+    setup, hold = blocks.aperture(outcomes(12e-12, 22e-12), settled=260e-12)
+    assert setup == pytest.approx(-10e-12, abs=1e-15)
+    assert hold == pytest.approx(15e-12, abs=1e-15)
+    # against a faster one no taken edge is clean, which must fail
+    with pytest.raises(blocks.BlockError, match="settled"):
+        blocks.aperture(outcomes(12e-12, 22e-12), settled=100e-12)
+    with pytest.raises(blocks.BlockError, match="positive"):
+        blocks.aperture(outcomes(12e-12, 22e-12), settled=0.0)
+
+
 def test_aperture_needs_a_bracket():
     with pytest.raises(blocks.BlockError, match="bracket"):
         blocks.aperture([(o, True, 1e-10) for o in (-1e-11, 0.0, 1e-11)])
@@ -82,6 +115,29 @@ def test_flop_outcomes_from_waveforms():
     assert result[1][1] is False
     with pytest.raises(blocks.BlockError, match="already held"):
         blocks.flop_outcomes(time, clock, [(VDD * np.ones_like(time), data, True)], VDD)
+
+
+# ------------------------------------------------------------------------------
+# Falling-edge skew
+# ------------------------------------------------------------------------------
+
+def test_fall_skew_known_answer_and_sign():
+    rise = np.full(16, 200e-12)
+    fall = rise.copy()
+    fall[0] += 60e-12          # one NAND delay at the first tap, carried by every tap
+    assert blocks.fall_skew(rise, fall) == pytest.approx(60e-12, abs=1e-15)
+    assert blocks.fall_skew(fall, rise) == pytest.approx(-60e-12, abs=1e-15)
+    fall[8] += 16e-12          # 16 ps more from tap 9 on: half the taps
+    assert blocks.fall_skew(rise, fall) == pytest.approx(68e-12, abs=1e-15)
+
+
+def test_fall_skew_garbled_input():
+    with pytest.raises(blocks.BlockError, match="sixteen"):
+        blocks.fall_skew(np.full(15, 2e-10), np.full(16, 2e-10))
+    bad = np.full(16, 2e-10)
+    bad[3] = np.nan
+    with pytest.raises(blocks.BlockError, match="positive"):
+        blocks.fall_skew(np.full(16, 2e-10), bad)
 
 
 # ------------------------------------------------------------------------------
@@ -157,8 +213,11 @@ def test_clock_entry_delay_known_answer():
 def test_limiter_gain_from_crossing_slopes():
     time = np.arange(0.0, 40e-9, 1e-12)
     ctle = 0.1 * np.sin(2 * np.pi * time / 1.6e-9)
-    data = np.clip(30 * np.sin(2 * np.pi * (time - 100e-12) / 1.6e-9), -0.6, 0.6)
-    assert blocks.limiter_gain(time, ctle, data) == pytest.approx(300.0, rel=0.01)
-    assert blocks.limiter_gain(time, ctle, data / 2) == pytest.approx(150.0, rel=0.01)
+    for delay in (100e-12, 430e-12):
+        data = np.clip(30 * np.sin(2 * np.pi * (time - delay) / 1.6e-9), -0.6, 0.6)
+        assert blocks.limiter_gain(time, ctle, data) == pytest.approx(300.0, rel=0.01)
+        assert blocks.limiter_gain(time, ctle, data / 2) == pytest.approx(150.0, rel=0.01)
     with pytest.raises(blocks.BlockError, match="too few"):
         blocks.limiter_gain(time, ctle, np.ones_like(time))
+    with pytest.raises(blocks.BlockError, match="one UI"):
+        blocks.limiter_gain(time, ctle, -data)
