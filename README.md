@@ -60,8 +60,10 @@ the next table, with the commit they ran on.
 |---|---|---|
 | `make dll-startup` | dll_rst, the PFD enable and 14 periods from the start point at ss and ff | start 1.701 T (ss), 1.245 T (ff); the output leads at the first comparison and the loop only lengthens the delay; largest chain change 32 ps (ss) and 16.9 ps (ff) in one period, commit fa1388c |
 | `make dll-lock` | reset to lock at every corner | not run: about 1e5 CPU s a corner |
-| `make dll-mismatch` | start point over 20 fixed seeds at ss and ff | run with 4 seeds at ss only: 1.706 to 1.721 T, 0.38 % sigma, commit fa1388c |
-| `make lock-bench` | dll_lock acquire, hold and c4 windows, harmonics and two 16-period slips of c0 at ss and ff | acquire 47.3 / 45.6 ps (ss) and 52.4 / 52.6 ps, split (ff); hold 604.7 / 595.5 ps (ss) and 300.6 / 295.7 ps (ff); no lock at 1, 3 or 4 T; no drop in the slips; run as a signoff bench at commit fc1ffb9 |
+| `make dll-startup-slow` | from vctl at the slow rail at ff: the pump alone through 2 us of dll_rst, the chain delay over that range, the closed sampler at the rail and through the release | vctl falls from 1.26 to 0.283 V in 2 us with no clock, at most 24.9 ps of chain a period from the pump, 1.318 T at release; the first comparisons only lengthen the delay (11 to 17 ps a period); at the rail the first periods move the chain by up to 123 ps a period; commit f916e47 (schematic) |
+| `make dll-slip` | closed sampler through a one-UI slip in eight 100 ps word updates and four periods of dll_rst, ss and ff | ss: shortest clk_word 6.271 ns, retimer flop a1 missed its data in 5 of 41 words, commit 3b6eba8; ff: 6.260 ns, no word missed, 1.5 ps of hold left on a1, commit 8e73a94 (schematic) |
+| `make dll-mismatch` | start point over 20 fixed seeds (1 to 20) at ss and ff | ss 1.693 to 1.740 T, sigma 0.67 %, commit a421128; ff 1.216 to 1.318 T, sigma 1.98 %, three sigma down to 1.182 T, commit 946808c (schematic) |
+| `make lock-bench` | dll_lock acquire, hold and c4 windows, harmonics and two 16-period slips of c0 at ss and ff | acquire 43.2 / 38.9 ps (ss) and 44.0 / 38.9 ps, split (ff); hold 603.8 / 596.3 ps (ss) and 299.3 / 295.9 ps (ff); no lock at 1, 3 or 4 T; no drop in the slips; 1088 / 1184 CPU s; commit a446582 (schematic); tt by `benches/lock.py --corner tt`: 41.2 / 41.8 ps, split, hold 401.2 / 395.6 ps |
 | `make vcm-startup` | input common mode from power-up with the board coupling at 0 V, ss | vcm 13.65 mV from its final value 5 us after power-up; the pads 260 mV low at 5 us and 140 mV low at 12 us, commit a4a154a |
 | `make offset-mismatch` | offset at the limiter input, 30 fixed seeds at tt | 4.99 mV at 3 sigma, commit a4a154a |
 | `make supply-sensitivity` | clock phase against data per mV of vdd at tt, code 32 | -2.09 ps/mV, commit a4a154a |
