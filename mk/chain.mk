@@ -2,7 +2,7 @@
 # chain.mk                  delay chain runs beyond the signoff benches
 # ==============================================================================
 
-.PHONY: dll-startup dll-lock dll-mismatch
+.PHONY: dll-startup dll-lock dll-mismatch pump-offset
 
 DLL_SEEDS       ?= 20
 STARTUP_PERIODS ?= 14
@@ -26,3 +26,10 @@ dll-mismatch: all
 	mkdir -p build/chain
 	$(PYTHON) benches/dll.py --mismatch $(DLL_SEEDS) --corner ss | tee build/chain/mismatch_ss.txt
 	$(PYTHON) benches/dll.py --mismatch $(DLL_SEEDS) --corner ff | tee build/chain/mismatch_ff.txt
+
+# net pump charge of equal up and dn pulses against a held vctl, every corner
+pump-offset: all
+	mkdir -p build/chain
+	$(PYTHON) benches/blocks/pump_offset.py --corner tt | tee build/chain/pump_offset_tt.txt
+	$(PYTHON) benches/blocks/pump_offset.py --corner ss | tee build/chain/pump_offset_ss.txt
+	$(PYTHON) benches/blocks/pump_offset.py --corner ff | tee build/chain/pump_offset_ff.txt
