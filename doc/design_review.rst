@@ -178,9 +178,11 @@ not built yet is named as not built, and the finding stays open until it is.
      - At least 2.2 T at vctl = vdd - 0.3 V at ss; the locked vctl lies
        between 0.3 V and vdd - 0.3 V at every corner; up and dn match within
        10 % over that band.
-     - The dll bench prints lock_vctl at every corner (0.580 to 0.626 V). A
-       charge-pump bench of the static offset is not built yet (pending
-       pump_offset_bench).
+     - The dll bench prints lock_vctl at every corner (0.580 to 0.626 V).
+       ``make pump-offset`` gives the net charge of equal up and dn pulses
+       over 0.3 V to vdd - 0.3 V at tt, ss and ff, with up over dn between
+       0.956 and 1.073 (Ormatch design failures, Delay cell and DLL,
+       second pass, entry 9).
    * - A3
      - One small diode sets every bias, about 6 % sigma on the DLL current, so
        a 1 sigma part misses the start window and a 2.3 sigma part locks at

@@ -735,11 +735,68 @@ data cell and the clock half cell 2.0 to 2.5 % apart. A clock-input dummy of
 9. Static error of the DLL at ss (open)
 ---------------------------------------
 
-At ss the closed DLL settles with c16 - c0 at -37 to -62 ps and never comes
-within the 5 ps the steps bench waits for, so the steps, model and lane benches
-give no value at ss. A mismatch of the pump's up and down currents at 125 C,
-times the 358 ps overlap of the reset pulses, is the likely cause. It is not
-analysed yet.
+Attempt 1 is the pump of entries 1 and 2 of the DLL section with its 10 pF
+filter (whole check of commit aa9d8ce). At ss the closed DLL held c16 - c0 at
+-37 to -110 ps and never came within the 5 ps the steps bench waits for, so
+the steps, model and lane benches gave no value at ss.
+
+Short decks of the sampler at ss (schematic, commit 7531d63) found two causes.
+
+- The loop was too slow for the bench. The swept chain at ss runs 1.776 /
+  1.861 / 1.988 / 2.177 / 2.439 T from 0.3 V to 0.84 V, which is 3.8 ns a volt
+  at the lock point (0.580 V), against 8.2 ns a volt at tt and 10.7 ns a volt
+  at ff. With 20 uA into 10 pF the loop corrected 0.8 % of its error a period
+  at ss, so it stayed where the closed run started. That run started 70 to
+  140 ps short of c0 at the swept lock point, because the bias lines settle
+  once the chain toggles (DLL loop, retiming clock and steps bench, entry 4).
+- The pump settled c16 late. With the filter cut to 1 pF for the run, the
+  loop crossed zero after 20 periods and went on towards +40 ps, with dn
+  pulses 58 ps longer than up. The pump-offset bench (make pump-offset) gave
+  the same residue for equal 400 ps pulses at ss: +55 ps at 0.57 V, +42 to
+  +75 ps over 0.39 V to 0.66 V and +155 ps at 0.3 V. Its cause is the order of
+  the up switches. MPUD (driven by up) opened one inverter delay before MPUS
+  (driven by up_b) closed, so up_src rose while it floated and dumped that
+  charge into vctl over the next 100 ps, while on the dn side the vctl switch
+  closes first. A mismatch of the currents is not the cause, since up and dn
+  differ by 0.5 % at 0.57 V.
+
+Attempt 2 (commit edab142) takes MPUD from a second inverter, so that on both
+sides the vctl switch closes first and opens first. A 1.5u / 1u first inverter
+keeps MPUS closed as long as dn keeps MNDS closed. The filter is now 0.18 pF
+(0.27 pF with the gates on vctl), so the loop corrects about 0.3 of its error
+a period at ss, 0.6 at tt and 0.8 at ff, and the reset sink is two 0.15u x
+10u devices in series (0.11 uA), which keeps its 1.3 mV a period. Higher pump
+currents (40 and 80 uA) and a transmission gate in the true switch path were
+tried on the pump-offset bench and left 17 to 80 ps at ss, so they were not
+kept.
+
+The next table gives the static offset that the pump-offset bench finds for
+equal pulses (schematic, commit edab142), at the point of its sweep nearest
+each corner's lock point and as the largest over 0.3 V to vdd - 0.3 V.
+
+=======  ======  ===========  ===========  ==========================  ==============
+Corner   vctl    200 ps (ps)  400 ps (ps)  Largest over the band (ps)  Up over dn
+=======  ======  ===========  ===========  ==========================  ==============
+tt       0.60 V  -5.0         -0.7         -26.2 (0.40 V, 200 ps)      0.975 to 1.049
+ss       0.57 V  -8.0         -2.7         85.0 (0.30 V, 400 ps)       0.956 to 1.073
+ff       0.63 V  1.2          4.7          40.5 (0.85 V, 200 ps)       0.985 to 1.071
+=======  ======  ===========  ===========  ==========================  ==============
+
+The steps bench ran on commit edab142 with the nominal sample only
+(schematic). At ff the loop came within 5 ps 15.6 ns after the fill
+(c16_error_ps 2.08), and the steps read 193.36 to 206.53 ps with a span of
+3.1304 ns, against 159.3 to 208.9 ps before. At ss the signoff run stopped at
+its 20 minute limit on a loaded machine, so its closed loop was run again
+from that run's own sweep (lock_vctl 0.5801) outside signoff. c16 - c0 read
+-107.7, -66.6, -61.8, -43.5, -52.8, -44.7, -19.4, -17.5, -4.1, -5.0, -17.9,
+51.2, 43.4 and 48.3 ps. The loop now comes within 5 ps, but at the ninth
+comparison, one too late for the six measured periods. The PRBS data then
+moved c16 - c0 by 70 ps between two periods at an unchanged vctl. A
+diagnostic run with 24 pF on vbn and vbp shows the same jumps, so they come
+from the data pattern in the windows and not from the bias lines. With
+toggling data the error fell from -84 ps to -3 ps in seven periods and then
+rose to +19 ps while vbn was still settling. The row stays open on the start
+error of the closed run and on the data-dependent chain delay.
 
 10. Mismatch samples started off lock (open)
 -------------------------------------------
