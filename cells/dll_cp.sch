@@ -164,22 +164,22 @@ C {sg13g2_pr/cap_cmim.sym} 240 840 0 0 {name=CD model=cap_cmim w=20u l=20u m=1 s
 C {lab_pin.sym} 240 810 0 0 {name=l97 sig_type=std_logic lab=vdum}
 C {lab_pin.sym} 240 870 0 0 {name=l98 sig_type=std_logic lab=vss}
 T {0.6 pF on vdum carries the idle current through a pump pulse} 190 900 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 840 0 0 {name=MNRS l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 840 0 0 {name=MNRS l=6u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 810 0 0 {name=l99 sig_type=std_logic lab=rst_src}
 C {lab_pin.sym} 460 840 0 0 {name=l100 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 500 870 0 0 {name=l101 sig_type=std_logic lab=rst_mid}
+C {lab_pin.sym} 500 870 0 0 {name=l101 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 840 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {reset sink with MNRS2: 0.11 uA, 1.3 mV a period on the filter, under 50 ps of chain delay a period} 430 900 0 0 0.15 0.15 {}
+T {reset sink: 4.5 uA, 1.4 mV a period, under 50 ps of chain delay a period at the steepest vctl} 430 900 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 840 0 0 {name=MNRW l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 810 0 0 {name=l103 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 700 840 0 0 {name=l104 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 740 870 0 0 {name=l105 sig_type=std_logic lab=rst_src}
 C {lab_pin.sym} 740 840 0 0 {name=l106 sig_type=std_logic lab=vss}
 T {reset switch, needs no clock} 670 900 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 960 840 0 0 {name=CF model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 840 0 0 {name=CF model=cap_cmim w=47u l=47u m=3 spiceprefix=X}
 C {lab_pin.sym} 960 810 0 0 {name=l107 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 960 870 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {loop filter: 11 x 11 um cmim, 0.18 pF, 0.27 pF with vctl's gates: about 0.3 of the error corrected a period at ss} 910 900 0 0 0.15 0.15 {}
+T {loop filter: 3 x 47 x 47 um cmim, 10 pF} 910 900 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 840 0 0 {name=MPUPD l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 810 0 0 {name=l109 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 840 0 0 {name=l110 sig_type=std_logic lab=up_b}
@@ -192,9 +192,3 @@ C {lab_pin.sym} 1420 840 0 0 {name=l114 sig_type=std_logic lab=up_b}
 C {lab_pin.sym} 1460 870 0 0 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1460 840 0 0 {name=l116 sig_type=std_logic lab=vss}
 T {n half of the inverter} 1390 900 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 840 0 0 {name=MNRS2 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 810 0 0 {name=l117 sig_type=std_logic lab=rst_mid}
-C {lab_pin.sym} 1660 840 0 0 {name=l118 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1700 870 0 0 {name=l119 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1700 840 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {lower half of the reset sink stack, 0.15 / 20 um in all} 1630 900 0 0 0.15 0.15 {}

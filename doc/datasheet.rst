@@ -174,8 +174,8 @@ not yet measured on the final design.
      - first-cut deck, not kept in the tree
    * - dll_cp
      - steered 20 uA pump whose vctl switches close first on both sides,
-       follower-held dummy node, 0.18 pF cap_cmim filter, 0.11 uA
-       rate-limited reset sink
+       follower-held dummy node, 10 pF cap_cmim filter, 4.5 uA rate-limited
+       reset sink
      - first cut: 58 uA
      - first-cut deck, not kept in the tree
    * - dll_lock

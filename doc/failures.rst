@@ -762,13 +762,12 @@ Short decks of the sampler at ss (schematic, commit 7531d63) found two causes.
 
 Attempt 2 (commit edab142) takes MPUD from a second inverter, so that on both
 sides the vctl switch closes first and opens first. A 1.5u / 1u first inverter
-keeps MPUS closed as long as dn keeps MNDS closed. The filter is now 0.18 pF
-(0.27 pF with the gates on vctl), so the loop corrects about 0.3 of its error
-a period at ss, 0.6 at tt and 0.8 at ff, and the reset sink is two 0.15u x
-10u devices in series (0.11 uA), which keeps its 1.3 mV a period. Higher pump
-currents (40 and 80 uA) and a transmission gate in the true switch path were
-tried on the pump-offset bench and left 17 to 80 ps at ss, so they were not
-kept.
+keeps MPUS closed as long as dn keeps MNDS closed. It also cut the filter to
+0.18 pF (0.27 pF with the gates on vctl), so that the loop corrected about 0.3
+of its error a period at ss, 0.6 at tt and 0.8 at ff, with the reset sink
+scaled to 0.11 uA. Higher pump currents (40 and 80 uA) and a transmission gate
+in the true switch path were tried on the pump-offset bench and left 17 to
+80 ps at ss, so they were not kept.
 
 The next table gives the static offset that the pump-offset bench finds for
 equal pulses (schematic, commit edab142), at the point of its sweep nearest
@@ -782,8 +781,8 @@ ss       0.57 V  -8.0         -2.7         85.0 (0.30 V, 400 ps)       0.956 to 
 ff       0.63 V  1.2          4.7          40.5 (0.85 V, 200 ps)       0.985 to 1.071
 =======  ======  ===========  ===========  ==========================  ==============
 
-The steps bench ran on commit edab142 with the nominal sample only
-(schematic). At ff the loop came within 5 ps 15.6 ns after the fill
+The steps bench ran on attempt 2 (commit edab142) with the nominal sample
+only (schematic). At ff the loop came within 5 ps 15.6 ns after the fill
 (c16_error_ps 2.08), and the steps read 193.36 to 206.53 ps with a span of
 3.1304 ns, against 159.3 to 208.9 ps before. At ss the signoff run stopped at
 its 20 minute limit on a loaded machine, so its closed loop was run again
@@ -795,8 +794,18 @@ moved c16 - c0 by 70 ps between two periods at an unchanged vctl. A
 diagnostic run with 24 pF on vbn and vbp shows the same jumps, so they come
 from the data pattern in the windows and not from the bias lines. With
 toggling data the error fell from -84 ps to -3 ps in seven periods and then
-rose to +19 ps while vbn was still settling. The row stays open on the start
-error of the closed run and on the data-dependent chain delay.
+rose to +19 ps while vbn was still settling. The signoff run at tt also
+stopped at its limit, so its closed loop was run from 0.6299 V, the lock
+point of four of the five points of that run's sweep (all five give
+0.6287 V). It overshot the lock point and read -102.2, -55.7, -47.2, -32.7,
+-17.0, 12.5, 37.6, 23.6, 24.7, 42.4, 34.1, 57.7, 25.8 and 5.0 ps, so the bench
+gave no value at tt, where it had measured before. vbn lags vctl by several
+periods, so a loop as fast as this one overshoots.
+
+Attempt 3 keeps the switch order of attempt 2 and returns to the 10 pF filter
+and the 4.5 uA reset sink, so the loop is as slow as in attempt 1 and the
+residue of the pump is gone. The row stays open on the start error of the
+closed run, the slow loop at ss and the data-dependent chain delay.
 
 10. Mismatch samples started off lock (open)
 -------------------------------------------
