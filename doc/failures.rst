@@ -805,7 +805,14 @@ periods, so a loop as fast as this one overshoots.
 Attempt 3 keeps the switch order of attempt 2 and returns to the 10 pF filter
 and the 4.5 uA reset sink, so the loop is as slow as in attempt 1 and the
 residue of the pump is gone. The row stays open on the start error of the
-closed run, the slow loop at ss and the data-dependent chain delay.
+closed run, the slow loop at ss and the data-dependent chain delay. The
+closed loop of attempt 3 (commit aaee18d, schematic), run from the sweep of
+the signoff run of attempt 2 at tt (lock_vctl 0.6287, the sweep leaves the
+pump out), came within 5 ps 22.0 ns after the fill (c16_error_ps 4.55) and
+measured steps of 190.28 to 207.03 ps with a span of 3.1212 ns, as before.
+At ff, from the sweep of the signoff run of attempt 2 at ff (lock_vctl
+0.6189), it came within 5 ps after 25.2 ns (c16_error_ps 0.43) and measured
+160.79 to 208.76 ps with a span of 3.2402 ns. Attempt 3 was not run at ss.
 
 10. Mismatch samples started off lock (open)
 -------------------------------------------
