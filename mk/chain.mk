@@ -2,14 +2,14 @@
 # chain.mk                  delay chain runs beyond the signoff benches
 # ==============================================================================
 
-.PHONY: dll-startup dll-startup-slow dll-lock dll-mismatch dll-slip
+.PHONY: dll-startup dll-startup-slow dll-lock dll-mismatch dll-slip pump-offset
 
 DLL_SEEDS       ?= 20
 STARTUP_PERIODS ?= 14
 LOCK_PERIODS    ?= 3200
 
 # a failed run must fail the target, not vanish behind tee
-dll-startup dll-startup-slow dll-lock dll-mismatch dll-slip: SHELL := bash -o pipefail
+dll-startup dll-startup-slow dll-lock dll-mismatch dll-slip pump-offset: SHELL := bash -o pipefail
 
 # dll_rst, the detector enable and the first comparisons from the start point
 dll-startup: all
@@ -40,3 +40,10 @@ dll-slip: all
 	mkdir -p build/chain
 	$(PYTHON) benches/slip.py --corner ss | tee build/chain/slip_ss.txt
 	$(PYTHON) benches/slip.py --corner ff | tee build/chain/slip_ff.txt
+
+# net pump charge of equal up and dn pulses against a held vctl, every corner
+pump-offset: all
+	mkdir -p build/chain
+	$(PYTHON) benches/blocks/pump_offset.py --corner tt | tee build/chain/pump_offset_tt.txt
+	$(PYTHON) benches/blocks/pump_offset.py --corner ss | tee build/chain/pump_offset_ss.txt
+	$(PYTHON) benches/blocks/pump_offset.py --corner ff | tee build/chain/pump_offset_ff.txt

@@ -64,6 +64,7 @@ the next table, with the commit they ran on.
 | `make dll-slip` | closed sampler through a one-UI slip in eight 100 ps word updates and four periods of dll_rst, ss and ff | ss: shortest clk_word 6.271 ns, retimer flop a1 missed its data in 5 of 41 words, commit 3b6eba8; ff: 6.260 ns, no word missed, 1.5 ps of hold left on a1, commit 8e73a94 (schematic) |
 | `make dll-mismatch` | start point over 20 fixed seeds (1 to 20) at ss and ff | ss 1.693 to 1.740 T, sigma 0.67 %, commit a421128; ff 1.216 to 1.318 T, sigma 1.98 %, three sigma down to 1.182 T, commit 946808c (schematic) |
 | `make lock-bench` | dll_lock acquire, hold and c4 windows, harmonics and two 16-period slips of c0 at ss and ff | acquire 43.2 / 38.9 ps (ss) and 44.0 / 38.9 ps, split (ff); hold 603.8 / 596.3 ps (ss) and 299.3 / 295.9 ps (ff); no lock at 1, 3 or 4 T; no drop in the slips; 1088 / 1184 CPU s; commit a446582 (schematic); tt by `benches/lock.py --corner tt`: 41.2 / 41.8 ps, split, hold 401.2 / 395.6 ps |
+| `make pump-offset` | net dll_cp charge of equal up and dn pulses (200 and 400 ps) against a held vctl from 0.3 V to vdd - 0.3 V, tt, ss and ff | static offset with 400 ps pulses at 0.60 / 0.57 / 0.63 V (tt / ss / ff, near the lock points): -0.7 / -2.7 / 4.7 ps; largest over the band -26.2 / 85.0 / 40.5 ps; up over dn 0.956 to 1.073, commit edab142, whose pump switches the final cell keeps (schematic) |
 | `make vcm-startup` | input common mode from power-up with the board coupling at 0 V, ss | vcm 13.65 mV from its final value 5 us after power-up; the pads 260 mV low at 5 us and 140 mV low at 12 us, commit a4a154a |
 | `make offset-mismatch` | offset at the limiter input, 30 fixed seeds at tt | 4.99 mV at 3 sigma, commit a4a154a |
 | `make supply-sensitivity` | clock phase against data per mV of vdd at tt, code 32 | -2.09 ps/mV, commit a4a154a |
@@ -187,10 +188,12 @@ The planted faults rerun their rows' benches in copies of the project. That chec
 Every open item is on `signoff/pending`, which `make check` prints. The
 heaviest are these:
 
-- At ss the closed DLL holds c16 - c0 tens of ps from lock (-37 to -110 ps
-  seen), so the steps bench never measures there, and the model and lane
-  benches stop in their block measurements at ss (first in the model's
-  limiter delay deck). With an earlier version of the chain cells, the
+- At ss the closed run starts about 108 ps short of c0 at the swept lock
+  point, and the 10 pF loop corrects under 1 % of that a period, so the steps
+  bench never measures there. PRBS data also moves c16 - c0 by up to 70 ps
+  from one period to the next. The pump's own static offset is removed
+  (make pump-offset). The model and lane benches stop in their block
+  measurements at ss (first in the model's limiter delay deck). With an earlier version of the chain cells, the
   first-cut front end and the CTLE code rule, the lane at ss carried 127 bits
   without error (schematic, commit 208eecf), but no run at ss has used
   trained codes.
