@@ -1018,8 +1018,8 @@ transistors on both sides. What is left is on the early side of the later
 stages, because the scale is the mean over the run, while the lane's c16 - c1
 moves from -94 to +18 ps about its 6000 ps within it.
 
-10. Jitter tolerance with the falling-edge skew (open)
-------------------------------------------------------
+10. Jitter tolerance with the falling-edge skew
+-----------------------------------------------
 
 With the falling-edge skew in the model (85.2 ps at tt), the model bench at
 tt (commit 8ec0c49, schematic blocks) trained CTLE code 2 and phase code 30
@@ -1036,8 +1036,9 @@ CTLE  without skew        with 85.2 ps skew
 ====  ==================  =================
 
 So the skew takes about 90 ps of margin at codes 3 and 4, and at code 2 the
-loop slips. Why the search took code 2 with the skew was not analysed. No fix
-has been made.
+loop slips. The search took code 2 because it merged both edge polarities,
+which is fixed in the logic (Logic, entry 10). The margin that the skew takes
+at codes 3 and 4 is the sampler's own and is not changed by that fix.
 
 Lane and measurements
 =====================
@@ -1418,3 +1419,41 @@ The case now requires the worst of its six runs to stay 10 ps inside the
 it reads 77.3 ps at the trained code and 91.8 ps worst (code 3, table gain
 0.8). ``make stability`` prints the slew with the table 20 % short beside the
 jitter's slope.
+
+10. Search histogram merged the two edge polarities
+---------------------------------------------------
+
+On the model with the falling-edge skew (Model, entry 10), the rising and
+falling transitions of a code form two peaks 85.2 ps apart at tt, each 29 to
+62 ps wide at codes 3 to 5 (link model without random jitter). One merged
+histogram then read 4 bins at codes 2 to 5 alike, so CTLE_PICK fell back on
+the variance, which the skew dominates. The variance was least at code 2,
+whose own polarities are about 130 ps wide, and code 2 was trained. The finder
+now also counts the rising transitions at each offset, and two histograms
+take the rising and the falling ones apart. A code reads the larger of the two
+extents, the sum of the two variances and the total of both counts, so the
+set count and the limits are unchanged. The logic bench case
+skewed_falling_edges trains on the nominal model with 85.2 ps of skew and
+requires the trained code to read less than the skew plus one bin.
+
+The next table gives scratch training runs (ormatch.training on the saved tt
+parameters of the model bench run of Model, entry 10, skew 85.2 ps) and the
+Python jitter runs of the eight start phases at the trained code, both
+on the model of commit 7d9cfa0. The
+figures are model estimates with 10 ps rms random jitter and 0.5 UIpp at
+1 MHz. The parked-code runs of the bench were not repeated.
+
+=================  ===================  ==================  ======================
+RTL                extents, codes 0-7   trained codes       jitter log10, worst
+=================  ===================  ==================  ======================
+8ec0c49            12/7/4/4/4/4/5/6     ctle 2, phase 30    -2.68, 1 to 3 slips
+8ec0c49 and fix    12/5/3/2/2/2/2/3     ctle 4, phase 30    -75.4, no slip
+7d9cfa0            12/7/6/4/4/4/5/6     ctle 3, phase 30    -68.2, no slip
+7d9cfa0 and fix    12/5/3/2/2/2/3/3     ctle 3, phase 30    -68.2, no slip
+=================  ===================  ==================  ======================
+
+The RTL of commit 7d9cfa0 (with the common-mode wait) already trained code 3
+on these parameters, because the search saw other noise. Why code 2 slips
+under the sinusoidal jitter with the skew was not analysed further. Its
+transitions spread over 213 ps against 115 to 141 ps at codes 3 and 4, and
+in every start phase its phase code ran to the end of the range.

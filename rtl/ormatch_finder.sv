@@ -17,7 +17,8 @@ module ormatch_finder (
     output logic            [3:0]  bit_count,
     output logic            [3:0]  transitions,
     output logic signed     [6:0]  error_sum,
-    output logic            [19:0] offset_counts
+    output logic            [19:0] offset_counts,
+    output logic            [19:0] rise_counts
 );
 
     localparam int SLOTS = 9;
@@ -100,6 +101,7 @@ module ormatch_finder (
     logic [5:0]        offset_total;
     logic signed [6:0] sum_next;
     logic [19:0]       offsets_next;
+    logic [19:0]       rises_next;
 
     always_comb begin
         if (extra_first) begin
@@ -118,10 +120,15 @@ module ormatch_finder (
             seen_next    = seen_next + 4'(slot_seen[m]);
             offset_total = offset_total + (slot_seen[m] ? 6'(slot_offset[m]) : 6'd0);
         end
+        // A bit's first transition is rising when the bit it leads to is a one
         for (int d = 0; d < 5; d++) begin
             offsets_next[4*d +: 4] = '0;
-            for (int m = 0; m < SLOTS; m++)
+            rises_next[4*d +: 4]   = '0;
+            for (int m = 0; m < SLOTS; m++) begin
                 offsets_next[4*d +: 4] = offsets_next[4*d +: 4] + 4'(slot_seen[m] && slot_offset[m] == 3'(d));
+                rises_next[4*d +: 4]   = rises_next[4*d +: 4]
+                                       + 4'(slot_seen[m] && slot_bit[m] && slot_offset[m] == 3'(d));
+            end
         end
         sum_next = 7'($signed({1'b0, offset_total, 1'b0}) - 8'sd5 * $signed({4'd0, seen_next}));
     end
@@ -133,6 +140,7 @@ module ormatch_finder (
             transitions   <= '0;
             error_sum     <= '0;
             offset_counts <= '0;
+            rise_counts   <= '0;
             shared_last   <= 1'b0;
         end else begin
             shared_last   <= ~slot_before[SLOTS-1];
@@ -141,6 +149,7 @@ module ormatch_finder (
             transitions   <= seen_next;
             error_sum     <= sum_next;
             offset_counts <= offsets_next;
+            rise_counts   <= rises_next;
         end
     end
 

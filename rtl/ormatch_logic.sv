@@ -61,13 +61,15 @@ module ormatch_logic #(
     logic [3:0]         transitions;
     logic signed [6:0]  error_sum;
     logic [19:0]        offset_counts;
+    logic [19:0]        rise_counts;
 
     ormatch_widen widen (
         .clk_rt, .clk_word, .rst_rt_n, .rst_word_n, .word, .filtered, .changes);
 
     ormatch_finder finder (
         .clk(clk_word), .rst_n(rst_word_n), .filtered, .changes, .boundary, .skip_first,
-        .extra_first, .boundary_moved, .bits, .bit_count, .transitions, .error_sum, .offset_counts);
+        .extra_first, .boundary_moved, .bits, .bit_count, .transitions, .error_sum, .offset_counts,
+        .rise_counts);
 
     // ------------------------------------------------------------------------
     // Phase loop and calibration table
@@ -125,10 +127,41 @@ module ormatch_logic #(
     logic [4:0]  histogram_extent;
     logic [11:0] histogram_variance;
 
-    ormatch_histogram histogram (
+    // Rising and falling transitions are histogrammed apart. The sampler's
+    // falling data edges lag its rising ones by a NAND delay, and one merged
+    // histogram of two narrow peaks reads wider than one broad peak, so the
+    // search could train a code with more ISI.
+    logic [19:0] fall_counts;
+    logic        rise_done;
+    logic        fall_done;
+    logic [12:0] rise_total;
+    logic [12:0] fall_total;
+    logic [4:0]  rise_extent;
+    logic [4:0]  fall_extent;
+    logic [11:0] rise_variance;
+    logic [11:0] fall_variance;
+    logic [12:0] variance_sum;
+
+    for (genvar d = 0; d < 5; d++) begin : polarity
+        assign fall_counts[4*d +: 4] = offset_counts[4*d +: 4] - rise_counts[4*d +: 4];
+    end
+
+    ormatch_histogram rise_histogram (
         .clk(clk_word), .rst_n(rst_word_n), .clear(histogram_clear), .count(histogram_count),
-        .quarter, .direction_up, .offset_counts, .start(histogram_start), .done(histogram_done),
-        .total(histogram_total), .extent(histogram_extent), .variance(histogram_variance));
+        .quarter, .direction_up, .offset_counts(rise_counts), .start(histogram_start),
+        .done(rise_done), .total(rise_total), .extent(rise_extent), .variance(rise_variance));
+
+    ormatch_histogram fall_histogram (
+        .clk(clk_word), .rst_n(rst_word_n), .clear(histogram_clear), .count(histogram_count),
+        .quarter, .direction_up, .offset_counts(fall_counts), .start(histogram_start),
+        .done(fall_done), .total(fall_total), .extent(fall_extent), .variance(fall_variance));
+
+    // widest polarity, summed variances
+    assign variance_sum       = {1'b0, rise_variance} + {1'b0, fall_variance};
+    assign histogram_done     = rise_done & fall_done;
+    assign histogram_total    = rise_total + fall_total;
+    assign histogram_extent   = (rise_extent > fall_extent) ? rise_extent : fall_extent;
+    assign histogram_variance = variance_sum[12] ? 12'hfff : variance_sum[11:0];
 
     // ------------------------------------------------------------------------
     // Sequencer

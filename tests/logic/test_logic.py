@@ -3,6 +3,7 @@
 # ==============================================================================
 """Closed-loop cases of ormatch_logic, each printing one line of figures."""
 
+import json
 import os
 import pathlib
 import sys
@@ -184,8 +185,8 @@ async def training_to_locked(dut):
 
     def record(driver):
         if driver.state == "CTLE_SEARCH":
-            if driver.inner("histogram.done"):
-                search["extents"].append(driver.inner("histogram.extent"))
+            if driver.inner("histogram_done"):
+                search["extents"].append(driver.inner("histogram_extent"))
             search["ramp_words"] += driver.inner("loop.ramp_active")
 
     driver.hooks.append(record)
@@ -325,10 +326,10 @@ async def closed_eye_eye_fail(dut):
     ctle = await driver.read(CTLE)
     status = await driver.read(STATUS)
     report("closed_eye_eye_fail", state=state, spreads="%06x" % (ctle >> 8),
-           transitions_last_code=driver.inner("histogram.total"))
+           transitions_last_code=driver.inner("histogram_total"))
     require(state == "EYE_FAIL", "a closed eye ended in %s" % state)
     require(status & 0x80, "STATUS does not show EYE_FAIL")
-    require(driver.inner("histogram.total") >= 1000, "too few transitions to test the extent rule")
+    require(driver.inner("histogram_total") >= 1000, "too few transitions to test the extent rule")
 
 
 # ------------------------------------------------------------------------------
@@ -880,8 +881,8 @@ async def one_pattern_outlier(dut):
     extents = []
 
     def record(driver):
-        if driver.state == "CTLE_SEARCH" and driver.inner("histogram.done"):
-            extents.append(driver.inner("histogram.extent"))
+        if driver.state == "CTLE_SEARCH" and driver.inner("histogram_done"):
+            extents.append(driver.inner("histogram_extent"))
 
     driver.hooks += [search, record]
     state = await reset_and_train(driver)
@@ -893,6 +894,41 @@ async def one_pattern_outlier(dut):
     require(displaced["count"] >= 24, "only %d crossings were displaced" % displaced["count"])
     require(state == "LOCKED", "training ended in %s" % state)
     require(ctle & 7 == UNIFORM_CODE, "picked code %d, not the uniform code" % (ctle & 7))
+
+
+SKEW_PS  = 85.2
+BIN_PS   = 50.0
+
+
+@cocotb.test()
+async def skewed_falling_edges(dut):
+    # Falling data edges reach the flops one NAND delay after rising ones
+    # (85.2 ps at tt). Both peaks in one histogram would read at least the
+    # skew plus a bin, so the trained code must read less.
+    tree = json.loads(PARAMS.read_text())
+    tree["fall_skew_ps"] = SKEW_PS
+    skewed = pathlib.Path("model_skewed.json").resolve()
+    skewed.write_text(json.dumps(tree))
+    driver = training.Driver(dut, training.make_link(skewed))
+    extents = []
+
+    def record(driver):
+        if driver.state == "CTLE_SEARCH" and driver.inner("histogram_done"):
+            extents.append(driver.inner("histogram_extent"))
+
+    driver.hooks.append(record)
+    state = await reset_and_train(driver)
+    require(state == "LOCKED", "training ended in %s" % state)
+    await driver.wait_words(1500)
+    errors = await driver.read(PRBS_ERRORS)
+    bits = await driver.read(PRBS_BITS)
+    ctle = await driver.read(CTLE)
+    require(len(extents) == 8, "%d histograms in the search" % len(extents))
+    report("skewed_falling_edges", state=state, trained_code=ctle & 7, prbs_errors=errors,
+           prbs_bits=bits, extents_50ps="/".join(str(value) for value in extents))
+    require(extents[ctle & 7] * BIN_PS < SKEW_PS + BIN_PS,
+            "trained code reads %d bins, as wide as both polarities together" % extents[ctle & 7])
+    require(bits >= 8000 and errors == 0, "PRBS7 %d errors in %d bits" % (errors, bits))
 
 
 # ------------------------------------------------------------------------------
