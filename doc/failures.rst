@@ -1452,6 +1452,11 @@ RTL                extents, codes 0-7   trained codes       jitter log10, worst
 7d9cfa0 and fix    12/5/3/2/2/2/3/3     ctle 3, phase 30    -68.2, no slip
 =================  ===================  ==================  ======================
 
+On the saved ff parameters of the lane run at ff (skew 67.4 ps), the RTL of
+commit 7d9cfa0 trained code 4 and phase code 33 with extents
+12/8/5/4/3/4/5/5, and with the fix the same codes with extents
+12/6/4/3/2/2/3/3. The jitter runs at code 4 read -98.7 worst, with no slip.
+
 The RTL of commit 7d9cfa0 (with the common-mode wait) already trained code 3
 on these parameters, because the search saw other noise. Why code 2 slips
 under the sinusoidal jitter with the skew was not analysed further. Its
