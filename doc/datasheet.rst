@@ -47,10 +47,11 @@ The logic, ormatch_logic in SystemVerilog under ``rtl/``, widens two words
 into one, finds the first transition of each bit in b - 2 to b + 2, picks
 sample b + 2 and steers phase_code through a calibration table of the sample
 steps. A sequencer waits for dll_lock, calibrates the DAC, picks the CTLE code
-with the tightest merged transition histogram and locks the phase. The lane
-bench trains the logic on the link model of the same corner and runs the
-transistor lane with the codes that the logic found. The lane bench also picks
-the bits itself by the rule of the logic, to compare them with those sent.
+whose rising and falling transition histograms are the tightest and locks
+the phase. The lane bench trains the logic on the link model of the same
+corner and runs the transistor lane with the codes that the logic found. The
+lane bench also picks the bits itself by the rule of the logic, to compare
+them with those sent.
 
 2.1 Start-up
 ------------

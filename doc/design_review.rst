@@ -513,7 +513,12 @@ The findings on the amendments made while the corners, the logic and the model w
      - moderate
      - Equal gate counts for both edges, or a budget term.
      - The chain's dll bench shows the falling tap one NAND delay (about 40
-       to 60 ps) late. Not fixed (pending polarity_skew).
+       to 60 ps) late, and the model carries 85.2 ps at tt and 67.4 ps at ff
+       from the locked chain. The CTLE search histograms rising and falling
+       transitions apart (design failures, logic, entry 10). The loop's
+       detector has no gain across the gap, which doubles the pick error
+       (design failures, model, entry 10). Not fixed (pending
+       polarity_skew).
    * - B3
      - The pads' common mode cannot settle in 5 us: its time constant is at
        least 10 us through the board coupling.

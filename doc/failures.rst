@@ -1040,6 +1040,27 @@ loop slips. The search took code 2 because it merged both edge polarities,
 which is fixed in the logic (Logic, entry 10). The margin that the skew takes
 at codes 3 and 4 is the sampler's own and is not changed by that fix.
 
+The skew also widens the loop error. Between the two peaks every rising
+transition reads early and every falling one late, and because the two
+alternate, a word's mean error is zero there. So the detector has no gain over
+75 to 100 ps at codes 3 and 4 (scratch error curves of the Python loop, random
+jitter included). Scratch Python loop runs (start phase 3, 800 updates with
+the sinusoidal jitter, commit 7d9cfa0) give the pick error against the centre
+of every single-bit eye in the next table.
+
+====  ============================  ============================
+CTLE  without skew, sd / min / max  with 85.2 ps, sd / min / max
+====  ============================  ============================
+2     42.0 / -115.0 / 69.7 ps       88.0 / -469.1 / 399.1 ps
+3     29.8 / -72.3 / 56.2 ps        64.9 / -136.4 / 112.2 ps
+4     30.9 / -77.1 / 69.4 ps        62.5 / -113.9 / 127.2 ps
+====  ============================  ============================
+
+At code 2 the peaks overlap, so the gain stays low over about 125 ps, and its
+least single-bit eye is 560 ps. The pick then reaches the eye edges and the
+loop slips. The detector is unchanged, which leaves the loop error with the
+skew open.
+
 Lane and measurements
 =====================
 
@@ -1458,7 +1479,7 @@ commit 7d9cfa0 trained code 4 and phase code 33 with extents
 12/6/4/3/2/2/3/3. The jitter runs at code 4 read -98.7 worst, with no slip.
 
 The RTL of commit 7d9cfa0 (with the common-mode wait) already trained code 3
-on these parameters, because the search saw other noise. Why code 2 slips
-under the sinusoidal jitter with the skew was not analysed further. Its
-transitions spread over 213 ps against 115 to 141 ps at codes 3 and 4, and
-in every start phase its phase code ran to the end of the range.
+on these parameters, because the search saw other noise. Case
+skewed_falling_edges fails on that RTL, which trains code 3 with extents
+12/12/7/5/5/5/6/7, and passes with the fix at code 4 (extents
+12/12/4/2/2/3/3/4, no PRBS7 error in 12,064 bits).

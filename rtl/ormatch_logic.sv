@@ -129,8 +129,8 @@ module ormatch_logic #(
 
     // Rising and falling transitions are histogrammed apart. The sampler's
     // falling data edges lag its rising ones by a NAND delay, and one merged
-    // histogram of two narrow peaks reads wider than one broad peak, so the
-    // search could train a code with more ISI.
+    // histogram of the two narrow peaks read as wide as a broad code's, which
+    // the search then trained on its variance.
     logic [19:0] fall_counts;
     logic        rise_done;
     logic        fall_done;
