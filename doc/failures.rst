@@ -1483,3 +1483,10 @@ on these parameters, because the search saw other noise. Case
 skewed_falling_edges fails on that RTL, which trains code 3 with extents
 12/12/7/5/5/5/6/7, and passes with the fix at code 4 (extents
 12/12/4/2/2/3/3/4, no PRBS7 error in 12,064 bits).
+
+On the nominal model without skew the split moves case training_to_locked
+from code 4 to code 5 (commit 6857fcb against 7d9cfa0, logic bench at tt).
+Codes 3 to 6 now read at most 2 bins, and code 5 had the least summed
+variance. Python jitter runs of the eight start phases on the nominal model
+read -138.1 worst at code 5 against -160.2 at code 4, with about 15 ps less
+margin on each side. LOCKED comes at 81.7 us instead of 79.9 us.
