@@ -1091,8 +1091,8 @@ transistors on both sides. What is left is on the early side of the later
 stages, because the scale is the mean over the run, while the lane's c16 - c1
 moves from -94 to +18 ps about its 6000 ps within it.
 
-10. Jitter tolerance with the falling-edge skew (open)
-------------------------------------------------------
+10. Jitter tolerance with the falling-edge skew
+-----------------------------------------------
 
 With the falling-edge skew in the model (85.2 ps at tt), the model bench at
 tt (commit 8ec0c49, schematic blocks) trained CTLE code 2 and phase code 30
@@ -1109,8 +1109,30 @@ CTLE  without skew        with 85.2 ps skew
 ====  ==================  =================
 
 So the skew takes about 90 ps of margin at codes 3 and 4, and at code 2 the
-loop slips. Why the search took code 2 with the skew was not analysed. No fix
-has been made.
+loop slips. The search took code 2 because it merged both edge polarities,
+which is fixed in the logic (Logic, entry 10). The margin that the skew takes
+at codes 3 and 4 is the sampler's own and is not changed by that fix.
+
+The skew also widens the loop error. Between the two peaks every rising
+transition reads early and every falling one late, and because the two
+alternate, a word's mean error is zero there. So the detector has no gain over
+75 to 100 ps at codes 3 and 4 (scratch error curves of the Python loop, random
+jitter included). Scratch Python loop runs (start phase 3, 800 updates with
+the sinusoidal jitter, commit 7d9cfa0) give the pick error against the centre
+of every single-bit eye in the next table.
+
+====  ============================  ============================
+CTLE  without skew, sd / min / max  with 85.2 ps, sd / min / max
+====  ============================  ============================
+2     42.0 / -115.0 / 69.7 ps       88.0 / -469.1 / 399.1 ps
+3     29.8 / -72.3 / 56.2 ps        64.9 / -136.4 / 112.2 ps
+4     30.9 / -77.1 / 69.4 ps        62.5 / -113.9 / 127.2 ps
+====  ============================  ============================
+
+At code 2 the peaks overlap, so the gain stays low over about 125 ps, and its
+least single-bit eye is 560 ps. The pick then reaches the eye edges and the
+loop slips. The detector is unchanged, which leaves the loop error with the
+skew open.
 
 Lane and measurements
 =====================
@@ -1491,3 +1513,53 @@ The case now requires the worst of its six runs to stay 10 ps inside the
 it reads 77.3 ps at the trained code and 91.8 ps worst (code 3, table gain
 0.8). ``make stability`` prints the slew with the table 20 % short beside the
 jitter's slope.
+
+10. Search histogram merged the two edge polarities
+---------------------------------------------------
+
+On the model with the falling-edge skew (Model, entry 10), the rising and
+falling transitions of a code form two peaks 85.2 ps apart at tt, each 29 to
+62 ps wide at codes 3 to 5 (link model without random jitter). One merged
+histogram then read 4 bins at codes 2 to 5 alike, so CTLE_PICK fell back on
+the variance, which the skew dominates. The variance was least at code 2,
+whose own polarities are about 130 ps wide, and code 2 was trained. The finder
+now also counts the rising transitions at each offset, and two histograms
+take the rising and the falling ones apart. A code reads the larger of the two
+extents, the sum of the two variances and the total of both counts, so the
+set count and the limits are unchanged. The logic bench case
+skewed_falling_edges trains on the nominal model with 85.2 ps of skew and
+requires the trained code to read less than the skew plus one bin.
+
+The next table gives scratch training runs (ormatch.training on the saved tt
+parameters of the model bench run of Model, entry 10, skew 85.2 ps) and the
+Python jitter runs of the eight start phases at the trained code, both
+on the model of commit 7d9cfa0. The
+figures are model estimates with 10 ps rms random jitter and 0.5 UIpp at
+1 MHz. The parked-code runs of the bench were not repeated.
+
+=================  ===================  ==================  ======================
+RTL                extents, codes 0-7   trained codes       jitter log10, worst
+=================  ===================  ==================  ======================
+8ec0c49            12/7/4/4/4/4/5/6     ctle 2, phase 30    -2.68, 1 to 3 slips
+8ec0c49 and fix    12/5/3/2/2/2/2/3     ctle 4, phase 30    -75.4, no slip
+7d9cfa0            12/7/6/4/4/4/5/6     ctle 3, phase 30    -68.2, no slip
+7d9cfa0 and fix    12/5/3/2/2/2/3/3     ctle 3, phase 30    -68.2, no slip
+=================  ===================  ==================  ======================
+
+On the saved ff parameters of the lane run at ff (skew 67.4 ps), the RTL of
+commit 7d9cfa0 trained code 4 and phase code 33 with extents
+12/8/5/4/3/4/5/5, and with the fix the same codes with extents
+12/6/4/3/2/2/3/3. The jitter runs at code 4 read -98.7 worst, with no slip.
+
+The RTL of commit 7d9cfa0 (with the common-mode wait) already trained code 3
+on these parameters, because the search saw other noise. Case
+skewed_falling_edges fails on that RTL, which trains code 3 with extents
+12/12/7/5/5/5/6/7, and passes with the fix at code 4 (extents
+12/12/4/2/2/3/3/4, no PRBS7 error in 12,064 bits).
+
+On the nominal model without skew the split moves case training_to_locked
+from code 4 to code 5 (commit 6857fcb against 7d9cfa0, logic bench at tt).
+Codes 3 to 6 now read at most 2 bins, and code 5 had the least summed
+variance. Python jitter runs of the eight start phases on the nominal model
+read -138.1 worst at code 5 against -160.2 at code 4, with about 15 ps less
+margin on each side. LOCKED comes at 81.7 us instead of 79.9 us.
