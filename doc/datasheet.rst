@@ -219,7 +219,72 @@ not yet measured on the final design.
      - first cut: 56 uA, 7.5 uA
      - first-cut deck, not kept in the tree; flop bench for the timing
 
-5 Figures
+5 Timing budget
+===============
+
+The budget is counted on each side of the picked sample, against the 400 ps
+that half a UI gives, and assumes an eye at the CTLE output of at least 0.75
+UI with the trained code. The next table gives each term of the plan beside
+the figure measured for it, with its run and its source. Two terms were added
+after the first lane: the supply term and the skew between the rising and the
+falling edges of the data taps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Budget a side
+     - Measured
+     - Run and source
+   * - step error at the pick, mismatch and corners
+     - 60 ps
+     - steps 178.9 to 225.1 ps over the eight tt samples, 183.0 to 208.0 ps
+       at ff, 192.3 to 220.5 ps at ss; with PRBS7 data c16 - c0 wanders
+       54 / 61 / 106 ps (ss / tt / ff) over six periods, inside those steps
+     - steps bench, commit b75d458 (tt, ff, samples) and 78c80ac (ss),
+       schematic
+   * - residual ISI at the sampler input
+     - 80 ps
+     - eye width 0.930 UI at tt and 0.946 UI at ff at the trained code,
+       about 28 ps a side closed
+     - lane bench, commit aa9d8ce, schematic
+   * - phase loop error under 0.5 UIpp at 1 MHz
+     - 100 ps
+     - 77.3 ps at the trained code, 91.8 ps worst of two codes and three
+       table gains
+     - logic bench case jitter_tracking, RTL on the model
+   * - random jitter, 10 ps rms at 1e-12
+     - 70 ps
+     - model input, not measured (ngspice devices are silent in transient)
+     - none
+   * - flop aperture
+     - 25 ps
+     - setup plus hold 35.9 / 38.7 / 26.1 ps (tt / ss / ff), worse polarity
+     - flop bench, commit 186c844, schematic
+   * - supply, 10 mVpp on vdd
+     - added
+     - -2.09 ps per mV of clock phase against data, so 20.9 ps peak to peak,
+       10.5 ps a side
+     - make supply-sensitivity at tt, commit a4a154a, schematic
+   * - falling edges of the data taps one NAND delay late
+     - added
+     - 85.2 ps at tt and 67.4 ps at ff between the two polarities, so about
+       43 ps a side at tt
+     - model bench, commit 8ec0c49, from the locked chain on the schematic
+   * - margin
+     - 65 ps
+     - about 12 ps left at tt once both added terms are counted
+     - sum of the rows above
+
+The supply term takes less than half of the margin that is left, so it was
+not reduced. The skew term is the larger one. It comes from the latch of the
+delay cell, which restores every falling output through one NAND gate. The
+CTLE search histograms the two polarities apart, so the skew no longer steers
+the code choice, but the phase loop treats both polarities as one population
+and has no gain across the gap between them. Equal gate counts for both edges
+in the delay cell would remove the term; that change is not made yet.
+
+6 Figures
 =========
 
 The figure of every row of the specification, with the run that made it and
