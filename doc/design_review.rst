@@ -562,3 +562,96 @@ The findings on the amendments made while the corners, the logic and the model w
      - minor
      - Cut the lane's cost.
      - The lane deck takes 734 to 781 CPU s a corner after the CPU cuts.
+
+7 Review of the start-up wait and the two search histograms
+============================================================
+
+Two later amendments to the logic, the common-mode wait before calibration
+(M1, register STARTUP) and the search histograms kept apart for the two
+transition polarities (M2), were given with the specification and the plan to
+one fresh reviewer, whose findings are N1 to N9. The reviewer read only those
+documents and ran nothing, and marked its own estimates as such.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - The 10 us of the wait is the differential time constant; a centre
+       tap on an rppd divider of 300 to 600 ohm would give 70 to 130 us
+       (reviewer's estimate), so no fixed wait fits the lock time row.
+     - serious
+     - Take the time constant from the real centre-tap impedance at every
+       corner, or add a fast-charge path.
+     - The centre tap is held by the start-up regulator of rx_term, not by
+       a divider, so its impedance is low. make vcm-startup (ss, commit
+       a4a154a) gives 11.3 us from two points of the whole pad, termination
+       and regulator. The other corners are not run (pending
+       pad_common_mode).
+   * - N2
+     - The reset value of the wait is not derived from the common-mode
+       error that calibration and the search tolerate.
+     - moderate
+     - Measure the CTLE's common-mode tolerance and set the wait from the
+       worst corner's time constant.
+     - Not done (pending pad_common_mode).
+   * - N3
+     - No bench shows that the wait is long enough; a whole transistor
+       start-up of 34.4 us would cost about 7e5 CPU s (reviewer's estimate).
+     - moderate
+     - A reduced start-up target of pads, termination and CTLE at every
+       corner, and a common-mode offset input to the model.
+     - Not built (pending pad_common_mode).
+   * - N4
+     - A restart on loss of transitions does not wait again, so a re-plugged
+       cable calibrates through the same transient.
+     - minor
+     - Wait again on a restart from loss of transitions.
+     - Not done (pending startup_review).
+   * - N5
+     - The plan does not say what a loss of dll_lock during the wait does
+       while the DLL time-out is stopped.
+     - minor
+     - Restart the time-out and the steady count on loss of dll_lock.
+     - Not checked by a case (pending startup_review).
+   * - N6
+     - The skew adds the same amount to every code's merged extent, and the
+       summed variance ranks codes as the old rms did, so the same code can
+       be picked again when extents tie.
+     - serious
+     - Rerun the failing case without the skew before adopting the change.
+     - Run on the saved tt parameters (RTL on the model, commit 9602047):
+       merged extents 12/7/4/4/4/4/5/6 bins over codes 0 to 7 tie at codes
+       2 to 5, the per-polarity extents 12/5/3/2/2/2/2/3 do not, and the
+       trained code moves from 2 to 4. Logic bench case
+       skewed_falling_edges fails on the RTL before the change and passes
+       after it (design failures, logic, entry 10).
+   * - N7
+     - The per-polarity extent leaves out the skew that the sampler sees, so
+       EYE_FAIL passes a code whose merged extent exceeds 400 ps less one
+       bin.
+     - moderate
+     - Keep the EYE_FAIL test on the merged extent, or on the larger
+       per-polarity extent plus the gap between the polarity means.
+     - Not done (pending search_eye_fail).
+   * - N8
+     - The skew has no term in the timing budget, and the bang-bang
+       detector's gain at lock falls to about 0.4 at 85 ps of skew
+       (reviewer's estimate).
+     - moderate
+     - A budget term, the detector gain from the two histograms, or equal
+       gate counts in the delay cell.
+     - The datasheet's timing budget carries the term (about 43 ps a side
+       at tt). The detector and the cell are unchanged (pending
+       polarity_skew).
+   * - N9
+     - The CTLE register's spread of each code is undefined with two
+       histograms.
+     - minor
+     - Define the figure that the register reports.
+     - Not done (pending startup_review).
