@@ -31,36 +31,36 @@ C {lab_pin.sym} 380 -100 0 0 {name=l10 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 420 -70 0 0 {name=l11 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 420 -100 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {pmos diode of the start current} 340 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=MP2 l=2u w=2u ng=1 m=30 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=MP2 l=2u w=2u ng=1 m=120 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -100 0 0 {name=l14 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 620 -70 0 0 {name=l15 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 -100 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {start current into the vbn replica} 540 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=MNX l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {start current into the vbn replica, 4 times the start mirror for the 4-unit replica} 540 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=MNX l=0.5u w=10u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 0 {name=l17 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 780 -100 0 0 {name=l18 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 820 -70 0 0 {name=l19 sig_type=std_logic lab=sr}
 C {lab_pin.sym} 820 -100 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {vctl steers the subtraction through RX} 740 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=MNL l=4u w=2u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
+T {vctl steers the subtraction through RX, 4 units to keep the replica ratio} 740 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=MNL l=4u w=2u ng=1 m=48 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 0 {name=l21 sig_type=std_logic lab=sx}
 C {lab_pin.sym} 980 -100 0 0 {name=l22 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1020 -70 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 -100 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {subtraction cap, 12 units, sets the slow end} 940 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MNBW l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {subtraction cap, 12 units for each replica unit, sets the slow end} 940 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MNBW l=0.13u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l25 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -20 160 0 0 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 190 0 0 {name=l27 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 20 160 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {copy of the cell switch, always on} -60 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 160 0 0 {name=MNB l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {copy of the cell switch, always on, one for each replica unit} -60 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 160 0 0 {name=MNB l=0.5u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 130 0 0 {name=l29 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 180 160 0 0 {name=l30 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 220 190 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 160 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {replica: one unit of the starving nmos} 140 210 0 0 0.2 0.2 {}
+T {replica: 4 units of the starving nmos. Data activity moves vbn by its current times 1/gm, so the replica is 4 units and vbn sits near 760 ohm at tt} 140 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 160 0 0 {name=MNC l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 130 0 0 {name=l33 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 380 160 0 0 {name=l34 sig_type=std_logic lab=vbn}
@@ -91,14 +91,14 @@ model=rppd
 body=vss
 spiceprefix=X
 b=0
-m=1}
+m=4}
 C {lab_pin.sym} 200 470 0 0 {name=l43 sig_type=std_logic lab=sr}
 C {lab_pin.sym} 200 530 0 0 {name=l44 sig_type=std_logic lab=sx}
-T {about 5 kohm: the subtraction follows vctl nearly linearly and the lock vctl stays near mid-supply} 140 550 0 0 0.2 0.2 {}
+T {about 5 kohm a unit, 4 in parallel: the subtraction follows vctl nearly linearly and the lock vctl stays near mid-supply} 140 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 500 0 0 {name=CN model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 470 0 0 {name=l45 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 400 530 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {0.6 pF on vbn takes the switching kicks of every starving gate} 340 550 0 0 0.2 0.2 {}
+T {0.6 pF on vbn beside about 2.5 pF of cell gates takes the fast kicks. 2.4 pF gave more wander, because the activity step then settles over more periods} 340 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=CP model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 470 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 530 0 0 {name=l48 sig_type=std_logic lab=vbp}
