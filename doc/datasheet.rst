@@ -192,10 +192,11 @@ not yet measured on the final design.
      - dll bench
    * - dll_bias
      - replica bias in strong inversion, start current of 30 units over an
-       rppd, vctl steers up to 12 units away through a degenerated device,
-       cap_cmim on vbn and vbp
-     - first cut: 0.60 mA
-     - dll bench
+       rppd mirrored four times into a replica of four starving units, vctl
+       steers up to 48 units away through a degenerated device, cap_cmim on
+       vbn and vbp
+     - 0.45 mA at vctl = 0.6 V
+     - operating point of the block alone, commit 2ff114e
    * - dll_pfd
      - TSPC phase-frequency detector with start enable on the first ref edge
        after rst falls, equal loads on both inputs

@@ -337,6 +337,98 @@ cannot be driven faster. The retiming edge therefore sits about 90 ps late in
 the 400 ps window of each bank. The lock windows are built from inverters, so
 they grow at ss and shrink at ff.
 
+6 Data-dependent wander of the chain bias
+-----------------------------------------
+
+Every delay cell of both chains takes its starving gate from the one vbn
+line of dll_bias. In commit 43fc6a5 that line was held by a replica diode of
+a single starving unit, about 3.0 kohm at tt, against 3.1 pF (0.6 pF of
+cap_cmim and about 2.5 pF of cell gates), so the node settled with a time
+constant of 9.4 ns, about three clock periods. The data cells' switching moves
+vbn with the data activity, and the clock chain then follows the pattern. In
+the steps bench at tt (commit 43fc6a5, schematic, no mismatch) the mean of
+vbn over the travel of each c16 edge fell from 551.1 to 548.6 mV over the
+measured periods while vctl moved by less than 8 mV, and c16 - c0 read +3.0,
+-62.6, -6.6, +14.9, +34.5, +41.5 and +54.5 ps at the seven comparisons. The
+node figures below come from an operating point and AC run of dll_bias alone
+at tt with vctl = 0.6 V and 200 starving units on vbn (a deck outside the
+benches).
+
+The replica, its start current, the steering device, RX and the subtraction
+cap were scaled together, so vbn against vctl is unchanged (558.75 mV at
+0.6 V in every attempt) while the node impedance falls by the same factor. The
+attempts are given in the next table, each a steps run at tt on the
+schematic with no mismatch. The second comparison is the first after the
+detector is released.
+
+=========  =====  =====  ==========  ==========  ========  ===========  ==========  ==========  ========
+Attempt    Units  CN     vbn node    Node pole   dll_bias  Wander       vbn ripple  vbp ripple  cpu_s
+                  (pF)   (ohm)       (MHz)       (uA)      (ps)         (mV)        (mV)        (s)
+=========  =====  =====  ==========  ==========  ========  ===========  ==========  ==========  ========
+43fc6a5    1      0.6    3038        16.9        207       62.59        5.48        4.45        349.5
+1          4      0.6    760         60.4        447       34.79        3.69        2.26        372.3
+2          4      2.4    760         38.9        447       39.36        2.35        1.50        362.1
+3          8      2.4    380         74.5        767       32.96        2.17        1.31        329.9
+4          8      0.6    380         113.6       767       30.33        3.07        1.73        327.9
+=========  =====  =====  ==========  ==========  ========  ===========  ==========  ==========  ========
+
+More capacitance lowers the ripple but not the wander, because the activity
+step then settles over more periods, and 2.4 pF costs 1600 um2 of cap_cmim in
+place of 400 um2. Four units cost 240 uA and four times the gate area of the
+vbn mirror MP2 (480 um2 in place of 120 um2), of the subtraction cap MNL (384
+um2 in place of 96 um2) and of the replica. Eight
+units cost 560 uA for another 4.5 ps, so four units with 0.6 pF were kept
+(commit 2ff114e, attempt 1). The node pole moves from about three periods to
+less than one, and the closed loop still settles at the first comparison
+(settled_after_ns = 0, c16_error_ps = 2.03). The attempts were run on copies
+of the tree that differ from commit 43fc6a5 only in these sizes, and the
+netlist of attempt 1 is that of commit 2ff114e.
+
+In attempts 1 to 4 the largest error is that of the second comparison (-30.3
+to -39.4 ps). Once the replica has four units, halving the node impedance or
+quadrupling its cap moves that error by less than 5 ps, so the residue is not
+set by the bias node. It was not analysed further. Separate bias lines for the data and the clock
+chains would need a change of the sampler netlist and were not tried.
+
+The kept design was also run at ss and ff, with the figures in the next
+table (steps bench, schematic, no mismatch). Every run settled at the first
+comparison, with one closed run. Before this change the ff figure was 106 ps
+in commit b75d458 (Delay cell and DLL, second pass, entry 10), which still
+had the 10 pF pump.
+
+======  ==========  =========  ===========  ==========  ==========  ===========  ==========  ========
+Corner  Commit      vctl (V)   Wander (ps)  vbn ripple  vbp ripple  Min (ps)     Max (ps)    cpu_s
+                                            (mV)        (mV)                                 (s)
+======  ==========  =========  ===========  ==========  ==========  ===========  ==========  ========
+tt      43fc6a5     0.6379     62.59        5.48        4.45        193.05       207.82      349.5
+tt      2ff114e     0.6335     34.79        3.69        2.26        193.05       208.33      372.3
+ss      2ff114e     0.5932     41.63        3.21        1.61        192.18       218.22      358.0
+ff      2ff114e     0.6215     39.57        4.55        3.60        193.49       214.73      351.5
+======  ==========  =========  ===========  ==========  ==========  ===========  ==========  ========
+
+At ss c16 - c0 read +1.5, -39.9, +7.6, +14.7, +30.6, +10.0 and +1.0 ps, the
+same shape as at tt. At ff it read -3.6, -24.2, +36.6, +27.9, +6.6, -19.3 and
+-34.5 ps, so the wander there swings both ways with the pattern and is not
+confined to the second comparison. At ss the closed loop of the edab142 pump
+now settles, and the step rows have a value there.
+
+The scaled replica leaves vbn against vctl unchanged at DC, but vbn moves
+less with the data that the dll bench runs, so the start point was run again.
+The results are given in the next table (dll bench, schematic, no mismatch,
+commit 2ff114e).
+
+======  ==========  ===============  ==========  ==============  ==========  ========
+Corner  Commit      Start (periods)  Lock vctl   Cell match (%)  Chain (mA)  cpu_s
+                                     (V)                                     (s)
+======  ==========  ===============  ==========  ==============  ==========  ========
+ss      2ff114e     1.6966           0.5755      +1.22           2.727       267.9
+tt      2ff114e     1.4100           0.6219      -0.51           2.938       487.7
+ff      2ff114e     1.2457           0.5896      -0.76           3.220       490.5
+BASE_FF_ROW
+======  ==========  ===============  ==========  ==============  ==========  ========
+
+The dll_start row (1.2 to 1.8 periods) is met at every corner.
+
 Phase DAC and variable delay
 ============================
 
