@@ -36,13 +36,13 @@ C {lab_pin.sym} 620 -130 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -100 0 0 {name=l14 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 620 -70 0 0 {name=l15 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 -100 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {start current into the vbn replica, 4 times the start mirror for the 4-unit replica} 540 -50 0 0 0.2 0.2 {}
+T {start current into the vbn replica, four times the start mirror for the four-unit replica} 540 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=MNX l=0.5u w=10u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 0 {name=l17 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 780 -100 0 0 {name=l18 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 820 -70 0 0 {name=l19 sig_type=std_logic lab=sr}
 C {lab_pin.sym} 820 -100 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {vctl steers the subtraction through RX, 4 units to keep the replica ratio} 740 -50 0 0 0.2 0.2 {}
+T {vctl steers the subtraction through RX, four units to keep the replica ratio} 740 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=MNL l=4u w=2u ng=1 m=48 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 0 {name=l21 sig_type=std_logic lab=sx}
 C {lab_pin.sym} 980 -100 0 0 {name=l22 sig_type=std_logic lab=ibias}
@@ -60,13 +60,13 @@ C {lab_pin.sym} 220 130 0 0 {name=l29 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 180 160 0 0 {name=l30 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 220 190 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 160 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {replica: 4 units of the starving nmos. Data activity moves vbn by its current times 1/gm, so the replica is 4 units and vbn sits near 760 ohm at tt} 140 210 0 0 0.2 0.2 {}
+T {replica: four units of the starving nmos, so vbn sits near 760 ohm at tt and data activity moves it a quarter as far as with one. Eight units gave only 4.5 ps less wander for 320 uA more} 140 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 160 0 0 {name=MNC l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 130 0 0 {name=l33 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 380 160 0 0 {name=l34 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 420 190 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 160 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {copies the replica current to vbp} 340 210 0 0 0.2 0.2 {}
+T {copies one unit of the replica current to vbp} 340 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 160 0 0 {name=MPB l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 130 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 160 0 0 {name=l38 sig_type=std_logic lab=vbp}
@@ -94,7 +94,7 @@ b=0
 m=4}
 C {lab_pin.sym} 200 470 0 0 {name=l43 sig_type=std_logic lab=sr}
 C {lab_pin.sym} 200 530 0 0 {name=l44 sig_type=std_logic lab=sx}
-T {about 5 kohm a unit, 4 in parallel: the subtraction follows vctl nearly linearly and the lock vctl stays near mid-supply} 140 550 0 0 0.2 0.2 {}
+T {about 5 kohm a unit, four in parallel: the subtraction follows vctl nearly linearly and the lock vctl stays near mid-supply} 140 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 500 0 0 {name=CN model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 470 0 0 {name=l45 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 400 530 0 0 {name=l46 sig_type=std_logic lab=vss}

@@ -392,9 +392,8 @@ chains would need a change of the sampler netlist and were not tried.
 
 The kept design was also run at ss and ff, with the figures in the next
 table (steps bench, schematic, no mismatch). Every run settled at the first
-comparison, with one closed run. Before this change the ff figure was 106 ps
-in commit b75d458 (Delay cell and DLL, second pass, entry 10), which still
-had the 10 pF pump.
+comparison, with one closed run. Commit 43fc6a5 was run at ff as well for
+the figures before the change.
 
 ======  ==========  =========  ===========  ==========  ==========  ===========  ==========  ========
 Corner  Commit      vctl (V)   Wander (ps)  vbn ripple  vbp ripple  Min (ps)     Max (ps)    cpu_s
@@ -403,19 +402,22 @@ Corner  Commit      vctl (V)   Wander (ps)  vbn ripple  vbp ripple  Min (ps)    
 tt      43fc6a5     0.6379     62.59        5.48        4.45        193.05       207.82      349.5
 tt      2ff114e     0.6335     34.79        3.69        2.26        193.05       208.33      372.3
 ss      2ff114e     0.5932     41.63        3.21        1.61        192.18       218.22      358.0
+ff      43fc6a5     0.6267     64.71        5.01        4.17        192.80       207.78      411.0
 ff      2ff114e     0.6215     39.57        4.55        3.60        193.49       214.73      351.5
 ======  ==========  =========  ===========  ==========  ==========  ===========  ==========  ========
 
-At ss c16 - c0 read +1.5, -39.9, +7.6, +14.7, +30.6, +10.0 and +1.0 ps, the
-same shape as at tt. At ff it read -3.6, -24.2, +36.6, +27.9, +6.6, -19.3 and
--34.5 ps, so the wander there swings both ways with the pattern and is not
-confined to the second comparison. At ss the closed loop of the edab142 pump
-now settles, and the step rows have a value there.
+At ss c16 - c0 read -0.2, -41.6, +5.6, +12.8, +28.6, +8.3 and -0.5 ps, the
+same shape as at tt. At ff it read -0.1, -64.7, +6.3, +37.3, +52.4, +61.8 and
++61.5 ps before the change and -0.7, -21.3, +39.6, +30.9, +9.5, -16.8 and
+-32.0 ps after it, so the wander at ff swings both ways with the pattern and
+is not confined to the second comparison. The largest step rose from 207.8 to
+214.7 ps at ff and by 0.5 ps at tt, which was not analysed. At ss the closed
+loop of the edab142 pump now settles, and the step rows have a value there.
 
 The scaled replica leaves vbn against vctl unchanged at DC, but vbn moves
 less with the data that the dll bench runs, so the start point was run again.
-The results are given in the next table (dll bench, schematic, no mismatch,
-commit 2ff114e).
+The results are given in the next table (dll bench, schematic, no mismatch),
+with commit 43fc6a5 at ff for comparison.
 
 ======  ==========  ===============  ==========  ==============  ==========  ========
 Corner  Commit      Start (periods)  Lock vctl   Cell match (%)  Chain (mA)  cpu_s
@@ -423,11 +425,12 @@ Corner  Commit      Start (periods)  Lock vctl   Cell match (%)  Chain (mA)  cpu
 ======  ==========  ===============  ==========  ==============  ==========  ========
 ss      2ff114e     1.6966           0.5755      +1.22           2.727       267.9
 tt      2ff114e     1.4100           0.6219      -0.51           2.938       487.7
+ff      43fc6a5     1.2414           0.5996      -0.70           3.218       600.0
 ff      2ff114e     1.2457           0.5896      -0.76           3.220       490.5
-BASE_FF_ROW
 ======  ==========  ===============  ==========  ==============  ==========  ========
 
-The dll_start row (1.2 to 1.8 periods) is met at every corner.
+The dll_start row (1.2 to 1.8 periods) is met at every corner, and at ff the
+start point moved by +0.004 periods and the lock vctl by -10 mV.
 
 Phase DAC and variable delay
 ============================
