@@ -376,9 +376,10 @@ More capacitance lowers the ripple but not the wander, because the activity
 step then settles over more periods, and 2.4 pF costs 1600 um2 of cap_cmim in
 place of 400 um2. Four units cost 240 uA and four times the gate area of the
 vbn mirror MP2 (480 um2 in place of 120 um2), of the subtraction cap MNL (384
-um2 in place of 96 um2) and of the replica. Eight
-units cost 560 uA for another 4.5 ps, so four units with 0.6 pF were kept
-(commit 2ff114e, attempt 1). The node pole moves from about three periods to
+um2 in place of 96 um2) and of the replica. Eight units cost another 320 uA
+for 4.5 ps less, so four units with 0.6 pF were kept (commit 2ff114e,
+attempt 1). The delay cell does not use vbp, so its ripple is given for
+completeness only. The node pole moves from about three periods to
 less than one, and the closed loop still settles at the first comparison
 (settled_after_ns = 0, c16_error_ps = 2.03). The attempts were run on copies
 of the tree that differ from commit 43fc6a5 only in these sizes, and the
@@ -387,8 +388,9 @@ netlist of attempt 1 is that of commit 2ff114e.
 In attempts 1 to 4 the largest error is that of the second comparison (-30.3
 to -39.4 ps). Once the replica has four units, halving the node impedance or
 quadrupling its cap moves that error by less than 5 ps, so the residue is not
-set by the bias node. It was not analysed further. Separate bias lines for the data and the clock
-chains would need a change of the sampler netlist and were not tried.
+set by the bias node. It was not analysed further. Separate bias lines for
+the data and the clock chains would need a change of the sampler netlist and
+were not tried.
 
 The kept design was also run at ss and ff, with the figures in the next
 table (steps bench, schematic, no mismatch). Every run settled at the first
