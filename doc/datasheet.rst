@@ -239,16 +239,16 @@ falling edges of the data taps.
      - Run and source
    * - step error at the pick, mismatch and corners
      - 60 ps
-     - steps 178.9 to 225.1 ps over the eight tt samples, 183.0 to 208.0 ps
-       at ff, 192.3 to 220.5 ps at ss; with PRBS7 data c16 - c0 wanders
-       54 / 61 / 106 ps (ss / tt / ff) over six periods, inside those steps
-     - steps bench, commit b75d458 (tt, ff, samples) and 78c80ac (ss),
-       schematic
+     - steps 175.2 to 225.5 ps over the eight tt samples, 182.9 to 208.2 ps
+       at ff, 192.3 to 216.9 ps at ss; with PRBS7 data c16 - c0 wanders
+       42.3 / 40.7 / 66.9 ps (tt / ss / ff) over six periods, inside those
+       steps
+     - steps bench, whole check of commit 7ccd128, schematic
    * - residual ISI at the sampler input
      - 80 ps
-     - eye width 0.930 UI at tt and 0.946 UI at ff at the trained code,
-       about 28 ps a side closed
-     - lane bench, commit aa9d8ce, schematic
+     - eye width 0.946 / 0.944 / 0.946 UI (tt / ss / ff) at the CTLE
+       output with the trained code, about 22 ps a side closed
+     - lane bench, whole check of commit 7ccd128, schematic
    * - phase loop error under 0.5 UIpp at 1 MHz
      - 100 ps
      - 77.3 ps at the trained code, 91.8 ps worst of two codes and three
@@ -269,12 +269,14 @@ falling edges of the data taps.
      - make supply-sensitivity at tt, commit a4a154a, schematic
    * - falling edges of the data taps one NAND delay late
      - added
-     - 85.2 ps at tt and 67.4 ps at ff between the two polarities, so about
-       43 ps a side at tt
-     - model bench, commit 8ec0c49, from the locked chain on the schematic
+     - 85.2 / 112.4 / 66.9 ps (tt / ss / ff) between the two polarities, so
+       about 43 ps a side at tt and 56 ps at ss
+     - model bench, whole check of commit 7ccd128, from the locked chain on
+       the schematic
    * - margin
      - 65 ps
-     - about 12 ps left at tt once both added terms are counted
+     - about 12 ps left at tt once both added terms are counted, none at
+       ss
      - sum of the rows above
 
 The supply term takes less than half of the margin that is left, so it was

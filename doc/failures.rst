@@ -1231,6 +1231,17 @@ least single-bit eye is 560 ps. The pick then reaches the eye edges and the
 loop slips. The detector is unchanged, which leaves the loop error with the
 skew open.
 
+The whole check of commit 7ccd128 (model bench, schematic blocks, RTL on the
+model) shows the same at ss, where the chain measures 112.4 ps of skew. There
+the logic trained CTLE code 3 and phase code 27, and the estimate reads -2.01
+with 22 to 44 slips in each of the eight start phases and margins of -25 ps.
+At tt (85 ps of skew, the skew measured in that run) it reads -72.7 and at
+ff (66.9 ps) -105.8, both with no slip. So the row is missed at ss only, and
+the cause is the detector's dead band across the gap, which grows with the
+skew. Two fixes remain open: equal gate counts for both edges in the delay
+cell, or a detector that offsets the falling transitions by the gap between
+the two polarity histograms that the search already keeps.
+
 Lane and measurements
 =====================
 

@@ -77,8 +77,8 @@ the next table, with the commit they ran on.
 ## 3 Results
 
 The table holds every row of the specification's limits. Every figure comes
-from one whole `make check` of commit aa9d8ce on this machine (`.ci/run` in a
-clean clone with an empty HOME, log of that run; signoff verdict SIGNOFF FAIL, with spec OPEN (12 of 32 rows met, every other on signoff/pending) and one fault item failed: signoff reported that the planted DAC fault cannot catch anything while jitter_tolerance has no value at ss, and asked for the row ormatch:faults:phase_dac_bits_swapped on the pending list, which was added after the run; no check was run again).
+from one whole `make check` of commit 7ccd128 on this machine (`.ci/run` in a
+clean clone with an empty HOME, log of that run; @@VERDICT@@).
 Transistor figures are from the schematics, with junction areas and estimated
 wire loads and no extracted layout. A lane figure counts the bits that ngspice
 simulated; ngspice's devices are silent in transient, so no error rate is
@@ -89,31 +89,31 @@ around the link model) and Icarus (reset test).
 
 | Row | Limit | Figure | Corner | Run | From | Status |
 |---|---|---|---|---|---|---|
-| prbs_typical | at most 0 bits | 0 errors in 127 bits, trained CTLE code 3, phase code 24 | tt | bench lane | schematic | met |
-| prbs_corners | at most 0 bits | 0 in 127 at tt, 0 in 127 at ff (code 4, phase 25), none at ss | every | bench lane | schematic | pending: ss |
-| prbs_bits | at least 127 | 127 at tt and ff, none at ss | every | bench lane | schematic | pending: ss |
-| eye_height | at least 80 mV | 385.3 mV at tt, 429.7 mV at ff, none at ss | every | bench lane, trained code | schematic | pending: ss |
-| eye_width | at least 0.5 UI | 0.930 UI at tt, 0.946 UI at ff, none at ss | every | bench lane, trained code | schematic | pending: ss |
-| energy | at most 30 pJ/bit | 10.51 pJ/bit | tt | bench lane, 127 bits | schematic | met |
-| energy_stretch | at most 20 pJ/bit | 10.51 pJ/bit | tt | bench lane | schematic | met (stretch) |
-| margin_agreement | at most 20 % | 9.7 % at tt (model 319.3 ps, transistors 291.1 ps), 71.1 % at ff (355.4 against 207.7 ps), none at ss | every | bench lane | model against schematic | pending: ff, ss |
-| step_min | at least 150 ps | 168.6 ps worst of samples 1, 2, 4, 5; samples 3, 6, 7, 8 give no value | tt, 8 seeds | bench steps | schematic | pending |
-| step_max | at most 250 ps | 215.0 ps worst of samples 1, 2, 4, 5; no value in 3, 6, 7, 8 | tt, 8 seeds | bench steps | schematic | pending |
-| step_span | 3.0 to 3.4 ns | 3.110 to 3.118 ns in samples 1, 2, 4, 5; no value in 3, 6, 7, 8 | tt, 8 seeds | bench steps | schematic | pending |
-| step_min_corners | at least 150 ps | 188.9 ps at tt, 159.3 ps at ff, none at ss | every | bench steps | schematic | pending: ss |
-| step_max_corners | at most 250 ps | 207.1 ps at tt, 208.9 ps at ff, none at ss | every | bench steps | schematic | pending: ss |
-| step_span_corners | 3.0 to 3.4 ns | 3.123 ns at tt, 3.242 ns at ff, none at ss | every | bench steps | schematic | pending: ss |
+| prbs_typical | at most 0 bits | 0 errors in 127 bits, trained CTLE code 4, phase code 30 | tt | bench lane | schematic | met |
+| prbs_corners | at most 0 bits | 0 in 127 at tt, 0 in 127 at ss (code 3, phase 30), 0 in 127 at ff (code 4, phase 31) | every | bench lane | schematic | met |
+| prbs_bits | at least 127 | 127 at tt, ss and ff | every | bench lane | schematic | met |
+| eye_height | at least 80 mV | 436.4 / 393.4 / 429.7 mV | tt / ss / ff | bench lane, trained code | schematic | met |
+| eye_width | at least 0.5 UI | 0.946 / 0.944 / 0.946 UI | tt / ss / ff | bench lane, trained code | schematic | met |
+| energy | at most 30 pJ/bit | 10.74 pJ/bit | tt | bench lane, 127 bits | schematic | met |
+| energy_stretch | at most 20 pJ/bit | 10.74 pJ/bit | tt | bench lane | schematic | met (stretch) |
+| margin_agreement | at most 20 % | 0.5 % at tt (model 280.6 ps, transistors 282.0 ps), 4.2 % at ss (239.8 against 250.3 ps), 9.4 % at ff (344.6 against 315.0 ps) | tt / ss / ff | bench lane | model against schematic | met |
+| step_min | at least 150 ps | 175.2 to 188.6 ps over the eight samples | tt, 8 seeds | bench steps | schematic | met |
+| step_max | at most 250 ps | 210.3 to 225.5 ps over the eight samples | tt, 8 seeds | bench steps | schematic | met |
+| step_span | 3.0 to 3.4 ns | 3.101 to 3.146 ns over the eight samples | tt, 8 seeds | bench steps | schematic | met |
+| step_min_corners | at least 150 ps | 193.2 / 192.3 / 182.9 ps | tt / ss / ff | bench steps | schematic | met |
+| step_max_corners | at most 250 ps | 207.9 / 216.9 / 208.2 ps | tt / ss / ff | bench steps | schematic | met |
+| step_span_corners | 3.0 to 3.4 ns | 3.117 / 3.080 / 3.146 ns | tt / ss / ff | bench steps | schematic | met |
 | phase_range | at least 1.6 UI | 1.863 / 1.872 / 1.804 UI (1.747 UI at ff with iref 5 % high) | tt / ss / ff | bench phase | schematic | met |
-| dll_start | 1.2 to 1.8 periods | 1.407 / 1.695 / 1.241 | tt / ss / ff | bench dll | schematic | met |
+| dll_start | 1.2 to 1.8 periods | 1.410 / 1.697 / 1.246 | tt / ss / ff | bench dll | schematic | met |
 | boost_low | at most 3 dB | 1.58 dB | ss | bench ctle | schematic | met |
 | boost_high | at least 12 dB | 16.89 dB | ss | bench ctle | schematic | met |
 | channel_loss | 15.0 to 15.5 dB | 15.25 dB | tt | bench channel | channel model | met |
 | channel_pulse | at most 5 % | 0.27 % | tt | bench channel | channel model | met |
-| jitter_tolerance | at most -12 | -169.4 at tt, none at ss, -155.8 at ff | every | bench model | model (estimate) | pending: ss |
-| lock_time | at most 100 us | 50.4 us at tt, none at ss, 50.0 us at ff | every | bench model | model and RTL | pending: ss |
-| channel18_stretch | at most -12 | -173.8 at tt, none at ss, -146.3 at ff | every | bench model | model (estimate) | stretch |
-| logic_failures | at most 0 | 0 failures in 19 cases (listed miss slip_exact_table) | tt | bench logic | RTL on the model | met |
-| logic_cases | at least 6 | 19 | tt | bench logic | RTL on the model | met |
+| jitter_tolerance | at most -12 | -72.7 / -2.01 / -105.8 | tt / ss / ff | bench model | model (estimate) | pending: ss |
+| lock_time | at most 100 us | 79.9 us at every corner | tt / ss / ff | bench model | model and RTL | met |
+| channel18_stretch | at most -12 | -2.16 / -1.99 / -93.4 | tt / ss / ff | bench model | model (estimate) | stretch, missed at tt and ss |
+| logic_failures | at most 0 | 0 failures in 21 cases (listed misses slip_exact_table and jitter_tracking) | tt | bench logic | RTL on the model | met |
+| logic_cases | at least 6 | 21 | tt | bench logic | RTL on the model | met |
 | reset_unknown | at most 0 | 0 unknown of 52 output bits | tt | bench reset | RTL | met |
 | reset_checked | at least 16 | 52 | tt | bench reset | RTL | met |
 | flow_period | at most 6.4 ns | not built | tt | bench flow | routed logic | pending |
@@ -135,13 +135,16 @@ sets and no row of the specification holds (same run).
 
 | Figure | Value | Corner | Bench |
 |---|---|---|---|
-| DLL slow end | 2.961 / 2.749 / 3.007 periods | tt / ss / ff | dll |
-| locked vctl | 0.624 / 0.577 / 0.600 V | tt / ss / ff | dll |
-| data cell against clock half cell | -0.43 / 1.24 / -0.70 % | tt / ss / ff | dll |
+| DLL slow end | 2.986 / 2.760 / 3.047 periods | tt / ss / ff | dll |
+| locked vctl | 0.622 / 0.576 / 0.590 V | tt / ss / ff | dll |
+| fixed and current-set parts of a half-cell delay at the start point | 63.5 and 77.5 / 97.2 and 72.4 / 44.6 and 79.9 ps | tt / ss / ff | dll |
+| data cell against clock half cell | -0.51 / 1.22 / -0.76 % | tt / ss / ff | dll |
 | chain supply with PRBS data | 2.94 / 2.73 / 3.22 mA | tt / ss / ff | dll |
-| retimer least setup / hold slack | 296.1 / 75.9 ps (tt), 221.6 / 59.5 ps (ff) | tt, ff | steps |
+| retimer least setup / hold slack | 277.1 / 78.5 ps (tt), 312.5 / 63.6 ps (ss), 247.6 / 60.4 ps (ff) | tt, ss, ff | steps |
+| c16 - c0 wander over six PRBS7 periods | 42.3 / 40.7 / 66.9 ps | tt / ss / ff | steps |
+| falling data edges behind rising ones, locked chain | 85.2 / 112.4 / 66.9 ps | tt / ss / ff | model |
 | largest phase step | 33.7 / 34.3 / 31.9 ps (35.6 ps at ss with iref 5 % low) | tt / ss / ff | phase |
-| loop error under 0.5 UIpp at 1 MHz | 77.3 ps at the trained code, 91.8 ps worst of two codes and three table gains | none | logic |
+| loop error under 0.5 UIpp at 1 MHz | 77.3 ps at the trained code, 91.8 ps worst of two codes and three table gains (listed miss: not 10 ps inside the 100 ps loop term) | none | logic |
 | flop aperture (setup plus hold, worse polarity) | 35.9 / 38.7 / 26.1 ps, from `signoff sim ... flop` at commit 186c844 (the flop bench holds no row, so the whole check does not run it) | tt / ss / ff | flop |
 
 The CPU seconds of every bench run of that check are given in the next table,
@@ -188,31 +191,27 @@ The planted faults rerun their rows' benches in copies of the project. That chec
 Every open item is on `signoff/pending`, which `make check` prints. The
 heaviest are these:
 
-- At ss the closed run starts about 108 ps short of c0 at the swept lock
-  point, and the 10 pF loop corrects under 1 % of that a period, so the steps
-  bench never measures there. PRBS data also moves c16 - c0 by up to 70 ps
-  from one period to the next. The pump's own static offset is removed
-  (make pump-offset). The model and lane benches stop in their block
-  measurements at ss (first in the model's limiter delay deck). With an earlier version of the chain cells, the
-  first-cut front end and the CTLE code rule, the lane at ss carried 127 bits
-  without error (schematic, commit 208eecf), but no run at ss has used
-  trained codes.
-- Four of the eight tt mismatch samples of the steps bench start the closed
-  DLL 119 to 133 ps off the swept lock point and do not settle within 5 ps in
-  time, so the three sample rows have no value for them.
+- Every data tap's falling edge lags its rising edge by one NAND delay of the
+  delay cell's latch (85.2 / 112.4 / 66.9 ps at tt / ss / ff, from the locked
+  chain in the model bench). The CTLE search histograms the two polarities
+  apart, but the bang-bang phase detector has no gain across the gap, so at
+  ss the model's loop slips under 0.5 UIpp at 1 MHz and jitter_tolerance
+  reads -2.01 there (estimate with 10 ps rms random jitter). The timing budget
+  keeps about 12 ps of margin at tt (datasheet, section 5). Equal gate counts
+  for both edges in the delay cell, or a detector that offsets the falling
+  transitions, would remove it, and the delay cell must be final before the
+  window is drawn.
+- With PRBS7 data c16 - c0 wanders 40.7 to 66.9 ps over six periods at a
+  steady vctl (steps bench). A four-unit replica in dll_bias lowered it, and
+  the rest does not come from vbn.
+- In the slip deck at ss the first retimer flop misses its data in 5 of 41
+  words after 100 ps clock updates (make dll-slip), so the retimer has too
+  little hold for a clock step.
+- The phase loop's error under 0.5 UIpp at 1 MHz reads 91.8 ps worst of two
+  codes and three table gains (logic bench, RTL on the model), not 10 ps
+  inside the 100 ps loop term.
 - The logic's OpenROAD flow is not built. A scratch synthesis estimate on the
   slow library misses 6.0 ns on clk_word by 1.41 ns.
-- The phase loop's error under 0.5 UIpp at 1 MHz reads 91.8 ps worst of two
-  codes and three table gains (logic bench, RTL on the model, commit
-  61f6bd3), not 10 ps inside the 100 ps loop term. None of the variants tried
-  gave that margin over several link seeds.
-- The common-mode wait after rst_n (34.4 us) brings the training to LOCKED
-  at 79.9 us in the logic bench (commit 61f6bd3). The model bench's lock_time
-  has not been run with it.
-- The whole check takes more CPU than the 12,000 s that a two-core CI
-  machine can run in 120 minutes (CPU table above). The five-point chain
-  sweep runs in the steps, model and lane benches and costs 470 to 700 CPU s
-  each time.
 - The sampling window is not drawn yet.
 
 ## 5 Documents
