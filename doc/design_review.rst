@@ -256,9 +256,11 @@ The table below lists the findings of the review of the first-cut lane with the 
      - vctl held through the fill by a switch, at most eight settling
        periods, measurement from the first period with ``|c16 - c0|`` within
        5 ps; cap_cmim on vbn and vbp.
-     - steps bench: c16_error_ps, vbn and vbp ripple (5.7 / 4.6 mV at tt)
-       and the gap per direction; the ff gap is 192.5 ps. At ss the loop
-       never comes within 5 ps (pending step rows).
+     - steps bench: c16_error_ps, vbn and vbp ripple and the gap per
+       direction. The lock search now runs the closed loop's own netlist with
+       PRBS7 data, and in the whole check of commit 7ccd128 every corner and
+       all eight tt samples settle at the first comparison (c16_error 2.09 /
+       0.18 / 0.56 ps at tt / ss / ff) and meet the step rows.
    * - L5
      - Clock cells 4, 9 and 16 carry loads their neighbours lack, and the
        dummies carry no Miller charge.
@@ -410,8 +412,10 @@ The five cases of the second review of the plan are listed below.
      - Every update passes the rate limiter (at most 2 codes), the DAC
        sweep and restarts included.
      - Every logic bench case checks each update (largest 67.1 ps, shortest
-       word about 6.33 ns). The sampler deck is not built (pending
-       slip_deck).
+       word about 6.33 ns). make dll-slip runs the sampler through eight
+       100 ps updates: the shortest clk_word is 6.271 ns at ss, but retimer
+       flop a1 misses its data in 5 of 41 words there (pending
+       slip_retimer_hold).
    * - C3
      - EYE_FAIL has no eye criterion, so a closed eye is accepted.
      - serious
