@@ -78,7 +78,7 @@ the next table, with the commit they ran on.
 
 The table holds every row of the specification's limits. Every figure comes
 from one whole `make check` of commit 7ccd128 on this machine (`.ci/run` in a
-clean clone with an empty HOME, log of that run; @@VERDICT@@).
+clean clone with an empty HOME, log of that run; signoff verdict SIGNOFF FAIL only because six pending rows had become met (prbs_corners, prbs_bits, eye_height, eye_width, margin_agreement and lock_time), which signoff asks to remove; they were removed after the run, and no check was run again. Otherwise spec fails only in jitter_tolerance at ss and the seven flow rows, and faults is OPEN with the planted DAC fault on the pending list).
 Transistor figures are from the schematics, with junction areas and estimated
 wire loads and no extracted layout. A lane figure counts the bits that ngspice
 simulated; ngspice's devices are silent in transient, so no error rate is
@@ -148,43 +148,52 @@ sets and no row of the specification holds (same run).
 | flop aperture (setup plus hold, worse polarity) | 35.9 / 38.7 / 26.1 ps, from `signoff sim ... flop` at commit 186c844 (the flop bench holds no row, so the whole check does not run it) | tt / ss / ff | flop |
 
 The CPU seconds of every bench run of that check are given in the next table,
-as `make check` prints them. The whole check is over the 12,000 CPU s that a
-two-core CI machine can run in 120 minutes, mostly because the five-point chain
-sweep (470 to 700 CPU s) runs in every steps, model and lane run.
+as `make check` prints them. The whole check is still over the 12,000 CPU s
+that a two-core CI machine can run in 120 minutes. Every run now gives its
+figures, and the heaviest are the three lane runs (1710 to 2029 CPU s, of which
+about 600 s are the block measurements that the model bench makes again) and
+the eleven steps runs (314 to 410 CPU s each).
 
 | Bench run | CPU s |
 |---|---|
-| channel/tt | 5 |
-| dll/ff | 1252 |
-| dll/ss | 612 |
-| dll/tt | 668 |
-| lane/ff | 1858 |
-| lane/ss | not printed (the run stopped with an error) |
-| lane/tt | 1902 |
-| logic/tt | 77 |
-| model/ff | 1019 |
-| model/ss | not printed (the run stopped with an error) |
-| model/tt | 1150 |
-| phase/ff | 189 |
-| phase/ss | 168 |
-| phase/tt | 173 |
-| reset/tt | 0 |
-| steps/ff | 890 |
-| steps/ss | not printed (the run stopped with an error) |
-| steps/tt | 1038 |
-| steps/tt_sample_1 | 771 |
-| steps/tt_sample_2 | 797 |
-| steps/tt_sample_3 | not printed (the run stopped with an error) |
-| steps/tt_sample_4 | 959 |
-| steps/tt_sample_5 | 1045 |
-| steps/tt_sample_6 | not printed (the run stopped with an error) |
-| steps/tt_sample_7 | not printed (the run stopped with an error) |
-| steps/tt_sample_8 | not printed (the run stopped with an error) |
+| channel/tt | 10 |
 | ctle/ss | not printed (a plain deck of about 2 s) |
-| sum of the printed figures | 14572 |
-| planted faults, sum of their printed figures | 2275 |
+| dll/ff | 569 |
+| dll/ss | 255 |
+| dll/tt | 444 |
+| lane/ff | 2029 |
+| lane/ss | 1710 |
+| lane/tt | 1911 |
+| logic/tt | 152 |
+| model/ff | 921 |
+| model/ss | 753 |
+| model/tt | 853 |
+| phase/ff | 270 |
+| phase/ss | 268 |
+| phase/tt | 268 |
+| reset/tt | 0 |
+| steps/ff | 355 |
+| steps/ss | 371 |
+| steps/tt | 357 |
+| steps/tt_sample_1 | 326 |
+| steps/tt_sample_2 | 325 |
+| steps/tt_sample_3 | 331 |
+| steps/tt_sample_4 | 345 |
+| steps/tt_sample_5 | 314 |
+| steps/tt_sample_6 | 338 |
+| steps/tt_sample_7 | 410 |
+| steps/tt_sample_8 | 397 |
+| ctle_bank_on_supply fault, ctle/ss | not printed |
+| logic_half_sample fault, logic/tt | 147 |
+| phase_dac_bits_swapped fault, model/ff | 802 |
+| phase_dac_bits_swapped fault, model/ss | 758 |
+| phase_dac_bits_swapped fault, model/tt | 834 |
+| ctle_bank_on_supply fault, ctle/ss | not printed (a plain deck of about 2 s) |
+| sum of the bench runs | 14282 |
+| sum of the planted faults | 2541 |
+| total printed by make check | 16823 |
 
-The planted faults rerun their rows' benches in copies of the project. That check took about 71 minutes of wall time on 8 cores (12:11 to 13:23 UTC), and `make check` printed a total of 16,846 CPU s, faults included.
+The planted faults rerun their rows' benches in copies of the project. That check took about 63 minutes of wall time on 8 cores (17:14 to 18:17 UTC), and `make check` printed a total of 16,823 CPU s, faults included.
 
 ## 4 Open items
 
