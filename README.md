@@ -71,7 +71,7 @@ the next table, with the commit they ran on.
 | `make phase-check` | every phase code by transient at ss against the phase bench's interpolation | at most 1.8 ps of delay and 1.7 ps of step error |
 | `make phase-settling` | code steps with the clock running at ss | a step of 24.3 ps settles within 1 ps in 9.9 ns; a full-range step leaves a 1 % tail of about 20 ns |
 | `make stability` | the loop bound, bang-bang gain and hunting, with d from the RTL | d = 5 words, bound 0.285, K = 3/32; slew 9.4 ps a word, 7.5 ps a word with the table 20 % short, against 8.04 ps a word of jitter, commit 61f6bd3 |
-| `make training` | one training run of the logic on the nominal parameters, with its state trace | DAC_CAL at word 5379 after the common-mode wait, LOCKED at word 12486 (79.9 us) with CTLE code 4, 0 PRBS7 errors in 4048 bits, commit 61f6bd3 (RTL on the model) |
+| `make training` | one training run of the logic on the nominal parameters, with its state trace | LOCKED at word 12766 (81.7 us) with CTLE code 5 and phase code 26, 0 PRBS7 errors in 4048 bits, commit 557efc2 (RTL on the model); DAC_CAL starts at word 5379 after the common-mode wait |
 | `make lane-behavioural` | the development lane on behavioural leaves | first landing only; not run again |
 
 ## 3 Results
