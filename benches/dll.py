@@ -242,15 +242,10 @@ def mismatch(corner, seeds):
     for seed in range(1, seeds + 1):
         bench = local_bench(corner, "mismatch_%s" % corner, NEEDED_CELLS, seed)
         check_cells(bench.cells)
-        method = "source stepping"
-        try:
-            delay, _, _ = decks.run_point(bench, "start", 0.0, decks.guess_stop([]), extra=SOURCE_STEPPING)
-        except ngspice.SimulationError:
-            # some seeds only converge through gmin stepping first
-            method = "gmin, then source stepping"
-            delay, _, _ = decks.run_point(bench, "start", 0.0, decks.guess_stop([]))
+        # the sampler deck starts by source stepping and falls back to gmin stepping itself
+        delay, _, _ = decks.run_point(bench, "start", 0.0, decks.guess_stop([]))
         results.append(delay / PERIOD)
-        print("seed %d start_periods = %.4f (%s)" % (seed, results[-1], method), flush=True)
+        print("seed %d start_periods = %.4f" % (seed, results[-1]), flush=True)
     for name, value in spread(corner, results).items():
         print("%s = %.4f" % (name, value))
     print("cpu_s = %.1f" % ngspice.cpu_seconds())
@@ -377,8 +372,7 @@ def startup_slow(corner, periods):
     points = np.linspace(np.floor(100 * at_release) / 100, vdd, DESCENT_POINTS)
     delays = []
     for index, value in enumerate(points):
-        delay, _, _ = decks.run_point(bench, "point%d" % index, value, decks.guess_stop(delays),
-                                      extra=SOURCE_STEPPING)
+        delay, _, _ = decks.run_point(bench, "point%d" % index, value, decks.guess_stop(delays))
         delays.append(delay)
         print("sweep vctl = %.4f chain_periods = %.4f" % (value, delay / PERIOD), flush=True)
     ticks, levels, chain_delay, changes = reset_changes(wave["time"], wave["v(vctl)"], points, delays, PERIOD)
