@@ -196,17 +196,20 @@ def measure(bench, log):
 # ------------------------------------------------------------------------------
 
 def loop_settings(result):
-    """Loop latency d from the training run and gain K from the RTL's parameters."""
+    """Loop latency d and tracked polarity from the training run, gain K from the RTL's parameters."""
     from ormatch import training
     latency = result.get("latency_words")
     if latency is None:
         raise ngspice.SimulationError("training gives no loop latency")
     settings = training.parameters()
+    falling = result.get("falling_only")
+    if falling is None:
+        raise ngspice.SimulationError("training gives no tracked polarity")
     for name in ("GAIN_NUMERATOR", "GAIN_SHIFT"):
         if name not in settings:
             raise ngspice.SimulationError("the RTL parameters hold no %s" % name)
     gain = settings["GAIN_NUMERATOR"] / 2 ** settings["GAIN_SHIFT"]
-    return int(round(latency)), float(gain)
+    return int(round(latency)), float(gain), bool(falling)
 
 
 def train(params_path, folder, channel="host15", options=None):
@@ -227,30 +230,33 @@ def transition_spread_ps(params, ctle_code, channel="host15"):
     return float(math.sqrt(np.var(link.crossing_deviations_ps()) + RJ_PS ** 2))
 
 
-def jitter_row(params, ctle_code, latency, gain, channel="host15"):
+def jitter_row(params, ctle_code, latency, gain, falling_only, channel="host15"):
     runs = []
     for offset, phase in jitter.start_phases():
         runs.append(jitter.run(params, ctle_code, latency, gain, channel=channel, offset_ps=offset,
-                               sj_phase=phase, rj_ps=RJ_PS, sj_ui_pp=SJ_UI_PP, sj_hz=SJ_HZ))
+                               sj_phase=phase, rj_ps=RJ_PS, sj_ui_pp=SJ_UI_PP, sj_hz=SJ_HZ,
+                               falling_only=falling_only))
     return runs
 
 
-def parked_runs(params, ctle_code, latency, gain):
+def parked_runs(params, ctle_code, latency, gain, falling_only):
     """Jitter runs with the loop locked at the steepest and the flattest DAC codes."""
     result = {}
     for name, code in zip(("steepest", "flattest"), jitter.parked_codes(params)):
         result[name] = (code, jitter.run(params, ctle_code, latency, gain, start_code=code, centre=False,
-                                         rj_ps=RJ_PS, sj_ui_pp=SJ_UI_PP, sj_hz=SJ_HZ))
+                                         rj_ps=RJ_PS, sj_ui_pp=SJ_UI_PP, sj_hz=SJ_HZ,
+                                         falling_only=falling_only))
     return result
 
 
 def model_figures(params, params_path, folder, print_figure):
     result = train(params_path, folder / "rtl")
-    latency, gain = loop_settings(result)
+    latency, gain, falling = loop_settings(result)
     print_figure("loop_latency_words", latency)
     print_figure("loop_gain", gain)
-    print("loop source: rtl (d from ormatch.training, K from the RTL; the jitter runs use the "
-          "Python equivalent of the loop with them)")
+    print_figure("loop_falling_only", int(falling))
+    print("loop source: rtl (d and the tracked polarity from ormatch.training, K from the RTL; the "
+          "jitter runs use the Python equivalent of the loop with them)")
     print_figure("trained_state_locked", int(result["state"] == "LOCKED"))
     print_figure("trained_ctle_code", result["ctle_code"])
     print_figure("trained_phase_code", result["phase_code"])
@@ -266,11 +272,11 @@ def model_figures(params, params_path, folder, print_figure):
 
     # Jitter tolerance
     ctle_code = int(result["ctle_code"])
-    runs = jitter_row(params, ctle_code, latency, gain)
+    runs = jitter_row(params, ctle_code, latency, gain, falling)
     for index, run in enumerate(runs):
         print_figure("jtol_ber_log10_phase%d" % index, run.estimate.log10_rate)
         print_figure("jtol_slips_phase%d" % index, run.slips + run.lost_or_repeated)
-    parked = parked_runs(params, ctle_code, latency, gain)
+    parked = parked_runs(params, ctle_code, latency, gain, falling)
     for name, (code, run) in parked.items():
         print_figure("jtol_code_%s" % name, code)
         print_figure("jtol_ber_log10_%s" % name, run.estimate.log10_rate)
@@ -300,7 +306,7 @@ def model_figures(params, params_path, folder, print_figure):
     result18 = train(params_path, folder / "rtl", channel="host18")
     code18 = int(result18["ctle_code"])
     print_figure("ctle_code_host18", code18)
-    runs18 = jitter_row(params, code18, latency, gain, channel="host18")
+    runs18 = jitter_row(params, code18, latency, gain, bool(result18["falling_only"]), channel="host18")
     print("ber18 note: host18 with the jitter of the jitter row, CTLE code from training on host18")
     print_figure("ber18_log10", ber.worst([run.estimate for run in runs18]).log10_rate)
     return result

@@ -34,12 +34,12 @@ class Run:
 
 def run(params, ctle_code, latency_words, gain, channel="host15", offset_ps=0.0, sj_phase=0.0,
         rj_ps=10.0, sj_ui_pp=0.5, sj_hz=1e6, start_code=32, seed=1, centre=True,
-        measure_updates=MEASURE_UPDATES, spread=None):
+        measure_updates=MEASURE_UPDATES, spread=None, falling_only=False):
     """Lock, centre, hunt, then apply sinusoidal jitter and estimate the error rate."""
     link = Link(params, channel=channel, rj_ps=rj_ps, offset_ps=offset_ps, seed=seed,
                 dll_locked=True, spread=spread)
     link.set_codes(ctle_code, start_code)
-    loop = PhaseLoop(link, latency_words, gain, ctle_code, start_code)
+    loop = PhaseLoop(link, latency_words, gain, ctle_code, start_code, falling_only=falling_only)
     loop.run(ACQUIRE_UPDATES)
     if centre:
         loop.centre()

@@ -3,10 +3,11 @@
 # ==============================================================================
 # The recovery rules of the logic for long model runs: widening, isolated
 # sample filter, first transition of each bit in b - 2 to b + 2, error
-# (j - b - 1/2), pick b + 2, accumulator at gain K in sample steps, the
-# calibration table to phase_code, and a slip of one UI at either end of the
-# range. The loop latency d and the gain K are given by the caller, taken
-# from the RTL.
+# (j - b - 1/2), pick b + 2, accumulator at gain K in sample steps, on the
+# falling transitions only when the search chose so, the calibration table
+# to phase_code, and a slip of one UI at either end of the range. The loop
+# latency d, the gain K and that choice are given by the caller, taken from
+# the RTL.
 
 import math
 from collections import deque
@@ -56,11 +57,12 @@ class Calibration:
 class PhaseLoop:
     """Bit picker and phase loop around a Link, one clk_word update per call of step()."""
 
-    def __init__(self, link, latency_words, gain, ctle_code, start_code=None):
+    def __init__(self, link, latency_words, gain, ctle_code, start_code=None, falling_only=False):
         if gain <= 0:
             raise LoopError("loop gain must be positive")
         self.link = link
         self.gain = float(gain)
+        self.falling_only = bool(falling_only)
         self.ctle_code = int(ctle_code)
         self.calibration = Calibration(link.dac)
         logic_words = int(round(latency_words - link.latency_words))
@@ -152,7 +154,8 @@ class PhaseLoop:
             q = self.next_bit
             for p in range(max(q - 2, 1), q + 3):
                 if stream[p] != stream[p - 1]:
-                    errors.append(p - q - 0.5)
+                    if not (self.falling_only and stream[q + 2]):
+                        errors.append(p - q - 0.5)
                     break
             self.picks.append(q + 2)
             self.next_bit += SAMPLES_PER_UI

@@ -240,6 +240,7 @@ class Driver:
             "latency_words": loop_latency_words(),
             "prbs_errors": self.inner("prbs7.errors"),
             "prbs_bits": self.inner("prbs7.checked"),
+            "falling_only": self.inner("falling_only"),
             "trace": [list(item) for item in self.trace],
         }
 

@@ -13,10 +13,13 @@ module ormatch_finder (
     input  wire logic              skip_first,
     input  wire logic              extra_first,
     input  wire logic              boundary_moved,
+    input  wire logic              falling_only,
     output logic            [8:0]  bits,
     output logic            [3:0]  bit_count,
     output logic            [3:0]  transitions,
     output logic signed     [6:0]  error_sum,
+    output logic            [3:0]  loop_transitions,
+    output logic signed     [6:0]  loop_error_sum,
     output logic            [19:0] offset_counts,
     output logic            [19:0] rise_counts
 );
@@ -94,7 +97,11 @@ module ormatch_finder (
     end
 
     // bits and errors of the word: the error sum in half samples is
-    // 2 (sum of offsets) - 5 (transitions), offsets 0 to 4 from B - 2
+    // 2 (sum of offsets) - 5 (transitions), offsets 0 to 4 from B - 2.
+    // The loop's own sum leaves out the rising transitions when falling_only
+    // is set. Where the sampler's falling data edges reach the flops far
+    // later than its rising ones, the two polarities cancel across the gap,
+    // so a loop on both has no gain there and drifts.
     logic [8:0]        bits_next;
     logic [3:0]        count_next;
     logic [3:0]        seen_next;
@@ -102,6 +109,10 @@ module ormatch_finder (
     logic signed [6:0] sum_next;
     logic [19:0]       offsets_next;
     logic [19:0]       rises_next;
+    logic [3:0]        loop_seen_next;
+    logic [5:0]        loop_offset_total;
+    logic signed [6:0] loop_sum_next;
+    logic              loop_edge;
 
     always_comb begin
         if (extra_first) begin
@@ -114,11 +125,16 @@ module ormatch_finder (
             bits_next  = {1'b0, slot_bit[8:1]};
             count_next = 4'd8;
         end
-        seen_next    = '0;
-        offset_total = '0;
+        seen_next         = '0;
+        offset_total      = '0;
+        loop_seen_next    = '0;
+        loop_offset_total = '0;
         for (int m = 0; m < SLOTS; m++) begin
-            seen_next    = seen_next + 4'(slot_seen[m]);
-            offset_total = offset_total + (slot_seen[m] ? 6'(slot_offset[m]) : 6'd0);
+            loop_edge         = slot_seen[m] && !(falling_only && slot_bit[m]);
+            seen_next         = seen_next + 4'(slot_seen[m]);
+            offset_total      = offset_total + (slot_seen[m] ? 6'(slot_offset[m]) : 6'd0);
+            loop_seen_next    = loop_seen_next + 4'(loop_edge);
+            loop_offset_total = loop_offset_total + (loop_edge ? 6'(slot_offset[m]) : 6'd0);
         end
         // A bit's first transition is rising when the bit it leads to is a one
         for (int d = 0; d < 5; d++) begin
@@ -130,26 +146,31 @@ module ormatch_finder (
                                        + 4'(slot_seen[m] && slot_bit[m] && slot_offset[m] == 3'(d));
             end
         end
-        sum_next = 7'($signed({1'b0, offset_total, 1'b0}) - 8'sd5 * $signed({4'd0, seen_next}));
+        sum_next      = 7'($signed({1'b0, offset_total, 1'b0}) - 8'sd5 * $signed({4'd0, seen_next}));
+        loop_sum_next = 7'($signed({1'b0, loop_offset_total, 1'b0}) - 8'sd5 * $signed({4'd0, loop_seen_next}));
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            bits          <= '0;
-            bit_count     <= '0;
-            transitions   <= '0;
-            error_sum     <= '0;
-            offset_counts <= '0;
-            rise_counts   <= '0;
-            shared_last   <= 1'b0;
+            bits             <= '0;
+            bit_count        <= '0;
+            transitions      <= '0;
+            error_sum        <= '0;
+            loop_transitions <= '0;
+            loop_error_sum   <= '0;
+            offset_counts    <= '0;
+            rise_counts      <= '0;
+            shared_last      <= 1'b0;
         end else begin
-            shared_last   <= ~slot_before[SLOTS-1];
-            bits          <= bits_next;
-            bit_count     <= count_next;
-            transitions   <= seen_next;
-            error_sum     <= sum_next;
-            offset_counts <= offsets_next;
-            rise_counts   <= rises_next;
+            shared_last      <= ~slot_before[SLOTS-1];
+            bits             <= bits_next;
+            bit_count        <= count_next;
+            transitions      <= seen_next;
+            error_sum        <= sum_next;
+            loop_transitions <= loop_seen_next;
+            loop_error_sum   <= loop_sum_next;
+            offset_counts    <= offsets_next;
+            rise_counts      <= rises_next;
         end
     end
 

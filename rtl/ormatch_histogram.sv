@@ -16,7 +16,8 @@ module ormatch_histogram (
     output logic             done,
     output logic      [12:0] total,
     output logic      [4:0]  extent,
-    output logic      [11:0] variance
+    output logic      [11:0] variance,
+    output logic      [8:0]  mean
 );
 
     localparam int BINS = 24;
@@ -38,8 +39,8 @@ module ormatch_histogram (
     // the four interleave on the 50 ps grid, and their differences are the
     // histogram. The extent is read from the distribution functions on the
     // way, then come the sums and the variance S2 / n - (S1 / n)^2 in bins
-    // squared, Q4, by serial division and shift and add. The mean is taken
-    // to Q10 before it is squared. At Q4 its truncation alone moved the
+    // squared, Q4, by serial division and shift and add. The mean, given out
+    // in bins at Q4, is taken to Q10 before it is squared. At Q4 its truncation alone moved the
     // variance by up to 1.5 bins squared near the middle bins, more than the
     // difference between two codes 50 ps apart in width.
     // ------------------------------------------------------------------------
@@ -146,6 +147,7 @@ module ormatch_histogram (
             square_addend <= '0;
             extent        <= '0;
             variance      <= '0;
+            mean          <= '0;
             done          <= 1'b0;
         end else begin
             done <= 1'b0;
@@ -279,6 +281,8 @@ module ormatch_histogram (
                     end else begin
                         square_bits   <= (counted != 13'd0 && trial >= {1'b0, counted})
                                        ? 15'({quotient[16:0], 1'b1}) : 15'({quotient[16:0], 1'b0});
+                        mean          <= (counted != 13'd0 && trial >= {1'b0, counted})
+                                       ? 9'({quotient[16:0], 1'b1} >> 6) : 9'({quotient[16:0], 1'b0} >> 6);
                         square_addend <= (counted != 13'd0 && trial >= {1'b0, counted})
                                        ? 30'({quotient[16:0], 1'b1}) : 30'({quotient[16:0], 1'b0});
                         square        <= '0;

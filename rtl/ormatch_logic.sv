@@ -60,16 +60,20 @@ module ormatch_logic #(
     logic [3:0]         bit_count;
     logic [3:0]         transitions;
     logic signed [6:0]  error_sum;
+    logic [3:0]         loop_transitions;
+    logic signed [6:0]  loop_error_sum;
     logic [19:0]        offset_counts;
     logic [19:0]        rise_counts;
 
     ormatch_widen widen (
         .clk_rt, .clk_word, .rst_rt_n, .rst_word_n, .word, .filtered, .changes);
 
+    logic               falling_only;
+
     ormatch_finder finder (
         .clk(clk_word), .rst_n(rst_word_n), .filtered, .changes, .boundary, .skip_first,
-        .extra_first, .boundary_moved, .bits, .bit_count, .transitions, .error_sum, .offset_counts,
-        .rise_counts);
+        .extra_first, .boundary_moved, .falling_only, .bits, .bit_count, .transitions, .error_sum,
+        .loop_transitions, .loop_error_sum, .offset_counts, .rise_counts);
 
     // ------------------------------------------------------------------------
     // Phase loop and calibration table
@@ -105,7 +109,8 @@ module ormatch_logic #(
     ormatch_phase_loop #(
         .GAIN_NUMERATOR(GAIN_NUMERATOR), .GAIN_SHIFT(GAIN_SHIFT), .FORWARD_WORDS(FORWARD_WORDS)
     ) loop (
-        .clk(clk_word), .rst_n(rst_word_n), .transitions, .error_sum, .direction_up, .use_table,
+        .clk(clk_word), .rst_n(rst_word_n), .transitions(loop_transitions),
+        .error_sum(loop_error_sum), .direction_up, .use_table,
         .code_target, .loop_run, .correct_enable, .slip_enable, .hold(phase_hold),
         .phase_load, .phase_load_value, .ramp_request, .ramp_amount, .boundary_step,
         .boundary_up, .phase_min, .phase_max, .table_phase, .table_code, .phase_code,
@@ -140,7 +145,10 @@ module ormatch_logic #(
     logic [4:0]  fall_extent;
     logic [11:0] rise_variance;
     logic [11:0] fall_variance;
+    logic [8:0]  rise_mean;
+    logic [8:0]  fall_mean;
     logic [12:0] variance_sum;
+    logic signed [9:0] histogram_gap;
 
     for (genvar d = 0; d < 5; d++) begin : polarity
         assign fall_counts[4*d +: 4] = offset_counts[4*d +: 4] - rise_counts[4*d +: 4];
@@ -149,12 +157,14 @@ module ormatch_logic #(
     ormatch_histogram rise_histogram (
         .clk(clk_word), .rst_n(rst_word_n), .clear(histogram_clear), .count(histogram_count),
         .quarter, .direction_up, .offset_counts(rise_counts), .start(histogram_start),
-        .done(rise_done), .total(rise_total), .extent(rise_extent), .variance(rise_variance));
+        .done(rise_done), .total(rise_total), .extent(rise_extent), .variance(rise_variance),
+        .mean(rise_mean));
 
     ormatch_histogram fall_histogram (
         .clk(clk_word), .rst_n(rst_word_n), .clear(histogram_clear), .count(histogram_count),
         .quarter, .direction_up, .offset_counts(fall_counts), .start(histogram_start),
-        .done(fall_done), .total(fall_total), .extent(fall_extent), .variance(fall_variance));
+        .done(fall_done), .total(fall_total), .extent(fall_extent), .variance(fall_variance),
+        .mean(fall_mean));
 
     // widest polarity, summed variances
     assign variance_sum       = {1'b0, rise_variance} + {1'b0, fall_variance};
@@ -162,6 +172,7 @@ module ormatch_logic #(
     assign histogram_total    = rise_total + fall_total;
     assign histogram_extent   = (rise_extent > fall_extent) ? rise_extent : fall_extent;
     assign histogram_variance = variance_sum[12] ? 12'hfff : variance_sum[11:0];
+    assign histogram_gap      = $signed({1'b0, fall_mean}) - $signed({1'b0, rise_mean});
 
     // ------------------------------------------------------------------------
     // Sequencer
@@ -185,15 +196,14 @@ module ormatch_logic #(
     ormatch_sequencer sequencer (
         .clk(clk_word), .rst_n(rst_word_n), .enable, .restart, .ctle_override,
         .ctle_override_code, .timeouts, .common_mode_wait, .dll_lock(dll_lock_sync),
-        .transitions, .error_sum,
-        .offset_counts,
+        .transitions, .error_sum, .loop_transitions, .loop_error_sum, .offset_counts,
         .phase_code, .settled, .phase, .ramp_busy, .slip, .histogram_done, .histogram_total,
-        .histogram_extent, .histogram_variance, .state, .dll_rst(dll_rst_request), .ctle_code,
+        .histogram_extent, .histogram_variance, .histogram_gap, .state, .dll_rst(dll_rst_request), .ctle_code,
         .direction_up, .use_table, .code_target, .loop_run, .correct_enable, .slip_enable,
         .quarter, .phase_load, .phase_load_value, .ramp_request, .ramp_amount, .boundary_step,
         .boundary_up, .phase_min, .phase_max, .table_clear, .table_record, .record_step,
         .record_code, .histogram_clear, .histogram_count, .histogram_start, .locked,
-        .loss_of_signal, .steps, .trained_code, .spreads, .slip_count);
+        .loss_of_signal, .steps, .trained_code, .spreads, .slip_count, .falling_only);
 
     // rst_n sets dll_rst without a clock
     always_ff @(posedge clk_word or negedge rst_n) begin
@@ -231,7 +241,7 @@ module ormatch_logic #(
                            state == 4'd11, state == 4'd9, state == 4'd10, state == 4'd8,
                            locked, dll_lock_sync, state};
     assign ctle_value   = {spreads, 5'd0, trained_code};
-    assign phase_value  = {slip_count, steps, 1'b0, direction_up, boundary, 2'b0, phase_code};
+    assign phase_value  = {slip_count, steps, falling_only, direction_up, boundary, 2'b0, phase_code};
 
     ormatch_registers registers (
         .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,

@@ -20,6 +20,8 @@ module ormatch_sequencer (
     input  wire logic               dll_lock,
     input  wire logic        [3:0]  transitions,
     input  wire logic signed [6:0]  error_sum,
+    input  wire logic        [3:0]  loop_transitions,
+    input  wire logic signed [6:0]  loop_error_sum,
     // Transitions at B and B + 1 decide no calibration step.
     /* verilator lint_off UNUSEDSIGNAL */
     input  wire logic        [19:0] offset_counts,
@@ -33,6 +35,7 @@ module ormatch_sequencer (
     input  wire logic        [12:0] histogram_total,
     input  wire logic        [4:0]  histogram_extent,
     input  wire logic        [11:0] histogram_variance,
+    input  wire logic signed [9:0]  histogram_gap,
 
     output logic             [3:0]  state,
     output logic                    dll_rst,
@@ -64,7 +67,8 @@ module ormatch_sequencer (
     output logic             [3:0]  steps,
     output logic             [2:0]  trained_code,
     output logic             [23:0] spreads,
-    output logic             [15:0] slip_count
+    output logic             [15:0] slip_count,
+    output logic                    falling_only
 );
 
     // ------------------------------------------------------------------------
@@ -98,6 +102,7 @@ module ormatch_sequencer (
     localparam int MIN_CAL_EDGES     = 1000;
     localparam int MIN_CODE_EDGES    = 1000;
     localparam int MAX_EXTENT_BINS   = 7;
+    localparam int GAP_LIMIT         = 32;     // two 50 ps bins at Q4
     localparam int ONE_STEP          = 1024;
 
     // Sub-steps inside a state
@@ -126,6 +131,7 @@ module ormatch_sequencer (
     logic [2:0]         best_code;
     logic [4:0]         best_extent;
     logic [11:0]        best_variance;
+    logic signed [9:0]  best_gap;
 
     logic [15:0] limit;
     logic        timed_out;
@@ -275,6 +281,8 @@ module ormatch_sequencer (
             best_code        <= '0;
             best_extent      <= '0;
             best_variance    <= '0;
+            best_gap         <= '0;
+            falling_only     <= 1'b0;
             error_magnitude  <= '0;
             cal_up           <= 1'b0;
             cal_down         <= 1'b0;
@@ -506,6 +514,7 @@ module ormatch_sequencer (
                                     best_code     <= code_index[2:0];
                                     best_extent   <= histogram_extent;
                                     best_variance <= histogram_variance;
+                                    best_gap      <= histogram_gap;
                                 end
                                 if (code_index == 6'd7) begin
                                     state <= CTLE_PICK;
@@ -524,10 +533,14 @@ module ormatch_sequencer (
                     if (timed_out) go(EYE_FAIL);
                 end
 
+                // One polarity is tracked when the falling transitions of the
+                // picked code lie 100 ps or more after the rising ones; the
+                // override keeps the choice of the last search.
                 CTLE_PICK: begin
                     if (best_valid) begin
                         trained_code <= best_code;
                         ctle_code    <= best_code;
+                        falling_only <= best_gap >= 10'(GAP_LIMIT);
                         go(PHASE_LOCK);
                     end else begin
                         go(EYE_FAIL);
@@ -550,8 +563,8 @@ module ormatch_sequencer (
                         end
                     end else if (part == SECOND) begin
                         if (count < 16'(AVERAGE_WORDS)) begin
-                            error_total <= error_total + 17'(error_sum);
-                            edge_total  <= edge_total + 17'(transitions);
+                            error_total <= error_total + 17'(loop_error_sum);
+                            edge_total  <= edge_total + 17'(loop_transitions);
                         end
                         // decided two words after the window, from registers
                         if (count == 16'(AVERAGE_WORDS + 1)) begin

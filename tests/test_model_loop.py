@@ -2,6 +2,8 @@
 # test_model_loop.py        Python phase loop and jitter runs
 # ==============================================================================
 
+import copy
+
 import numpy as np
 import pytest
 
@@ -78,3 +80,32 @@ def test_eight_start_phases_cover_one_ui():
     assert len(phases) == 8 and len(set(offsets)) == 8
     assert min(offsets) == 0.0 and max(offsets) == pytest.approx(700.0)
     assert sorted({round(phase, 6) for _, phase in phases}) == [0.0, round(np.pi, 6)]
+
+
+def polarity_errors(loop, first_pick):
+    """Mean error (samples) of the rising and of the falling transitions from first_pick on."""
+    stream = loop.filtered
+    errors = {0: [], 1: []}
+    for pick in loop.picks[first_pick:]:
+        q = pick - 2
+        for p in range(q - 2, q + 3):
+            if stream[p] != stream[p - 1]:
+                errors[stream[pick]].append(p - q - 0.5)
+                break
+    return np.mean(errors[1]), np.mean(errors[0])
+
+
+def test_falling_only_locks_the_falling_transitions(params):
+    # falling edges 80 ps late, and about 55 ps more from the nominal flop's
+    # polarity skew: the falling ones balance at the boundary and every rising
+    # one reads half a sample early
+    skewed = copy.deepcopy(params)
+    skewed.fall_skew_ps = 80.0
+    link = Link(skewed, dll_locked=True, rj_ps=5.0)
+    link.set_codes(6, 32)
+    loop = PhaseLoop(link, 6, 0.125, 6, falling_only=True)
+    loop.run(800)
+    rising, falling = polarity_errors(loop, len(loop.picks) - 1500)
+    assert abs(falling) < 0.2
+    assert rising == pytest.approx(-0.5, abs=0.05)
+    assert loop.slips == 0

@@ -200,10 +200,12 @@ async def training_to_locked(dut):
     bits = await driver.read(PRBS_BITS)
     status = await driver.read(STATUS)
     ctle = await driver.read(CTLE)
+    phase = await driver.read(PHASE)
     wrong, compared = compare_bits(driver)
     largest = check_updates(driver)
     report("training_to_locked", words_to_locked=driver.words_to_locked,
            lock_us="%.1f" % (driver.words_to_locked * WORD_PS * 1e-6), ctle_code=ctle & 7,
+           falling_only=(phase >> 11) & 1,
            spreads="%06x" % (ctle >> 8), prbs_errors=errors, prbs_bits=bits, wrong_bits=wrong,
            compared_bits=compared, largest_update_ps="%.1f" % largest,
            shortest_word_ns="%.2f" % ((WORD_PS - largest) / 1000),
@@ -213,6 +215,7 @@ async def training_to_locked(dut):
     require(status & 0x20, "STATUS does not show locked")
     require(bits >= 8000 and errors == 0, "PRBS7 %d errors in %d bits" % (errors, bits))
     require(wrong == 0, "%d received bits differ from those sent" % wrong)
+    require(not (phase >> 11) & 1, "the loop tracks one polarity with no skew between them")
 
 
 # ------------------------------------------------------------------------------
@@ -932,6 +935,39 @@ async def skewed_falling_edges(dut):
 
 
 # ------------------------------------------------------------------------------
+# A polarity gap wider than the loop can straddle
+# ------------------------------------------------------------------------------
+
+WIDE_SKEW_PS = 112.4
+
+
+@cocotb.test()
+async def wide_polarity_gap(dut):
+    # With the falling edges 112.4 ps late (the cells at ss) and the flop's own
+    # polarity skew, the two polarities lie most of a sample apart. A loop on
+    # both has no gain across that gap and wanders over it under 0.5 UIpp at
+    # 1 MHz, so the search must leave the loop on the falling ones.
+    tree = json.loads(PARAMS.read_text())
+    tree["fall_skew_ps"] = WIDE_SKEW_PS
+    skewed = pathlib.Path("model_wide_gap.json").resolve()
+    skewed.write_text(json.dumps(tree))
+    source = training.make_link(skewed)
+    driver = training.Driver(dut, source)
+    state = await reset_and_train(driver)
+    require(state == "LOCKED", "training ended in %s" % state)
+    phase = await driver.read(PHASE)
+    ctle = await driver.read(CTLE)
+    figures = await tracking_error(driver, source, ctle & 7)
+    report("wide_polarity_gap", falling_only=(phase >> 11) & 1, trained_code=ctle & 7, **figures)
+    require((phase >> 11) & 1, "the loop tracks both polarities across a %.1f ps skew" % WIDE_SKEW_PS)
+    require(figures["state"] == "LOCKED", "left LOCKED under jitter")
+    require(figures["slips"] == 0, "%d slips under jitter" % figures["slips"])
+    require(figures["prbs_errors"] == 0, "%d PRBS7 errors under jitter" % figures["prbs_errors"])
+    require(float(figures["loop_error_peak_ps"]) <= LOOP_ERROR_PS,
+            "loop error %s ps against the %.0f ps loop term" % (figures["loop_error_peak_ps"], LOOP_ERROR_PS))
+
+
+# ------------------------------------------------------------------------------
 # dll_lock dropping in a slip, and outside one
 # ------------------------------------------------------------------------------
 
@@ -1017,6 +1053,13 @@ async def jitter_run(dut, code, gain):
     require(state == "LOCKED", "training ended in %s" % state)
     centre = source.dac[int(dut.phase_code.value)]
     source.dac = [centre + gain * (delay - centre) for delay in source.dac]
+    figures = await tracking_error(driver, source, code)
+    figures.update(ctle_code=code, table_gain=gain)
+    return figures
+
+
+async def tracking_error(driver, source, code):
+    """Settled pick error and the loop error about it under 0.5 UIpp at 1 MHz, from LOCKED."""
     wide_map = WideMap()
     errors = []
 
@@ -1041,7 +1084,7 @@ async def jitter_run(dut, code, gain):
     bits = await driver.read(PRBS_BITS)
     slips_after = (await driver.read(PHASE)) >> 16
     require(len(moving) >= 2 * period_words, "only %d words measured" % len(moving))
-    return {"ctle_code": code, "table_gain": gain, "settled_error_ps": "%.1f" % settled,
+    return {"settled_error_ps": "%.1f" % settled,
             "loop_error_peak_ps": "%.1f" % float(np.max(np.abs(moving))),
             "loop_error_rms_ps": "%.1f" % float(np.sqrt(np.mean(moving ** 2))), "words": len(moving),
             "prbs_errors": prbs_errors, "prbs_bits": bits, "slips": slips_after - slips,
