@@ -182,6 +182,7 @@ module ormatch_logic #(
     logic        restart;
     logic        ctle_override;
     logic [2:0]  ctle_override_code;
+    logic        override_falling;
     logic [31:0] timeouts;
     logic [7:0]  common_mode_wait;
     logic [3:0]  state;
@@ -195,7 +196,7 @@ module ormatch_logic #(
 
     ormatch_sequencer sequencer (
         .clk(clk_word), .rst_n(rst_word_n), .enable, .restart, .ctle_override,
-        .ctle_override_code, .timeouts, .common_mode_wait, .dll_lock(dll_lock_sync),
+        .ctle_override_code, .override_falling, .timeouts, .common_mode_wait, .dll_lock(dll_lock_sync),
         .transitions, .error_sum, .loop_transitions, .loop_error_sum, .offset_counts,
         .phase_code, .settled, .phase, .ramp_busy, .slip, .histogram_done, .histogram_total,
         .histogram_extent, .histogram_variance, .histogram_gap, .state, .dll_rst(dll_rst_request), .ctle_code,
@@ -247,7 +248,7 @@ module ormatch_logic #(
         .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
         .clk_word, .rst_word_n, .status(status_value), .ctle(ctle_value), .phase(phase_value),
         .prbs_errors, .prbs_bits, .enable, .restart, .ctle_override, .ctle_override_code,
-        .phase_hold, .prbs_clear, .timeouts, .common_mode_wait);
+        .override_falling, .phase_hold, .prbs_clear, .timeouts, .common_mode_wait);
 
 endmodule
 

@@ -26,6 +26,7 @@ module ormatch_registers (
     output logic             restart,
     output logic             ctle_override,
     output logic      [2:0]  ctle_override_code,
+    output logic             override_falling,
     output logic             phase_hold,
     output logic             prbs_clear,
     output logic      [31:0] timeouts,
@@ -109,8 +110,8 @@ module ormatch_registers (
 
     always_comb begin
         case (address)
-            CTRL:        read_value = {24'd0, 1'b0, phase_hold, ctle_override_code, ctle_override,
-                                       1'b0, enable};
+            CTRL:        read_value = {23'd0, override_falling, 1'b0, phase_hold, ctle_override_code,
+                                       ctle_override, 1'b0, enable};
             STATUS:      read_value = status;
             CTLE:        read_value = ctle;
             PHASE:       read_value = phase;
@@ -132,6 +133,7 @@ module ormatch_registers (
             restart            <= 1'b0;
             ctle_override      <= 1'b0;
             ctle_override_code <= 3'd4;
+            override_falling   <= 1'b0;
             phase_hold         <= 1'b0;
             prbs_clear         <= 1'b0;
             timeouts           <= TIMEOUTS_RESET;
@@ -150,6 +152,7 @@ module ormatch_registers (
                     ctle_override_code <= write_data[5:3];
                     phase_hold         <= write_data[6];
                     prbs_clear         <= write_data[7];
+                    override_falling   <= write_data[8];
                 end
                 if (writing && address == TIMEOUTS) timeouts <= write_data;
                 if (writing && address == STARTUP)  common_mode_wait <= write_data[7:0];
@@ -158,7 +161,7 @@ module ormatch_registers (
     end
 
     logic unused;
-    assign unused = ^{paddr[1:0], write_data[31:8]};
+    assign unused = ^{paddr[1:0], write_data[31:9]};
 
 endmodule
 

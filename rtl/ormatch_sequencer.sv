@@ -13,6 +13,7 @@ module ormatch_sequencer (
     input  wire logic               restart,
     input  wire logic               ctle_override,
     input  wire logic        [2:0]  ctle_override_code,
+    input  wire logic               override_falling,
     input  wire logic        [31:0] timeouts,
     input  wire logic        [7:0]  common_mode_wait,
 
@@ -534,8 +535,8 @@ module ormatch_sequencer (
                 end
 
                 // One polarity is tracked when the falling transitions of the
-                // picked code lie 100 ps or more after the rising ones; the
-                // override keeps the choice of the last search.
+                // picked code lie 100 ps or more after the rising ones. With
+                // the override, which skips the search, CTRL sets the choice.
                 CTLE_PICK: begin
                     if (best_valid) begin
                         trained_code <= best_code;
@@ -552,7 +553,10 @@ module ormatch_sequencer (
                     loop_run       <= 1'b1;
                     correct_enable <= 1'b1;
                     quarter        <= '0;
-                    if (ctle_override) ctle_code <= ctle_override_code;
+                    if (ctle_override) begin
+                        ctle_code    <= ctle_override_code;
+                        falling_only <= override_falling;
+                    end
                     if (part == FIRST) begin
                         centred <= 1'b0;
                         if (count == 16'(SETTLE_WORDS - 1)) begin
@@ -604,7 +608,10 @@ module ormatch_sequencer (
                     correct_enable <= 1'b1;
                     slip_enable    <= 1'b1;
                     timer          <= '0;
-                    if (ctle_override) ctle_code <= ctle_override_code;
+                    if (ctle_override) begin
+                        ctle_code    <= ctle_override_code;
+                        falling_only <= override_falling;
+                    end
                     if (ramp_busy)                slip_settle <= 6'(SLIP_SETTLE_WORDS);
                     else if (slip_settle != 6'd0) slip_settle <= slip_settle - 6'd1;
                     if (ramp_busy || slip_settle != 6'd0 || dll_lock) lock_loss <= '0;
