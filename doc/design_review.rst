@@ -20,7 +20,10 @@ worked cases through the amended plan (P1 to P5). After the corners, the logic
 and the model were built, the amendments they made to the plan (loop latency
 and gain, rate limiter, lock detector windows, code search, delay cell,
 retiming buffer, front end) were given with the specification and the plan to
-one fresh reviewer, whose findings are B1 to B7. No requirement was eased.
+one fresh reviewer, whose findings are B1 to B7. The start-up wait and the
+two search histograms (N1 to N9) and the polarity choice of the phase loop (Q1
+to Q12) were each given to one fresh reviewer in the same way. No requirement
+was eased.
 
 2 Findings
 ==========
@@ -616,13 +619,18 @@ documents and ran nothing, and marked its own estimates as such.
        cable calibrates through the same transient.
      - minor
      - Wait again on a restart from loss of transitions.
-     - Not done (pending startup_review).
+     - A loss of transitions while LOCKED starts the wait again; a CTRL
+       restart and a loss of dll_lock do not. Logic bench case
+       wait_after_losses (1283 words from the loss to DAC_CAL with a wait
+       of 1280).
    * - N5
      - The plan does not say what a loss of dll_lock during the wait does
        while the DLL time-out is stopped.
      - minor
      - Restart the time-out and the steady count on loss of dll_lock.
-     - Not checked by a case (pending startup_review).
+     - The RTL already did so. Logic bench case wait_after_losses drops
+       dll_lock for 10 words 76 words before the wait ends; DAC_CAL
+       follows 256 steady words after the drop, with no DLL try spent.
    * - N6
      - The skew adds the same amount to every code's merged extent, and the
        summed variance ranks codes as the old rms did, so the same code can
@@ -650,12 +658,134 @@ documents and ran nothing, and marked its own estimates as such.
      - moderate
      - A budget term, the detector gain from the two histograms, or equal
        gate counts in the delay cell.
-     - The datasheet's timing budget carries the term (about 43 ps a side
-       at tt). The detector and the cell are unchanged (pending
+     - The datasheet's timing budget carries the term. The loop now
+       tracks the falling transitions alone when the search finds the gap
+       at 100 ps or more (section 8). The cell is unchanged (pending
        polarity_skew).
    * - N9
      - The CTLE register's spread of each code is undefined with two
        histograms.
      - minor
      - Define the figure that the register reports.
-     - Not done (pending startup_review).
+     - The spread is the larger extent of the two polarities in 100 ps,
+       rounded up, and 7 for a code with too few transitions or an extent
+       over 650 ps (RTL; the register table stands on pending datasheet).
+
+8 Review of the polarity choice of the phase loop
+=================================================
+
+The amendment M3 makes the loop track the falling transitions alone when the
+search finds the falling mean of the picked code 100 ps or more after the
+rising one (PHASE bit 11), because across that gap a loop on both polarities
+has no gain. It was given with the specification and the plan to one fresh
+reviewer, whose findings are Q1 to Q12. The reviewer read only those
+documents, ran no simulation, and marked its own estimates as such. The CTRL
+bit of Q3 was added after the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - With one polarity the pick sits half the gap late of the merged eye
+       centre, so the late side loses the whole gap (156 ps at ss), and a
+       linear sum of the budget terms is about 90 ps short there (reviewer's
+       estimate).
+     - serious
+     - Budget rows for the gap; a smaller gap in the cells; or the ss margin
+       shown with mismatch and supply.
+     - The datasheet's budget carries the gap on the late side. The
+       linear budget is over at ss and tt; the model's estimate, which
+       adds the terms as distributions, meets the row. The cell is
+       unchanged and the mismatch run of the model is not built (pending
+       polarity_skew).
+   * - Q2
+     - DAC_CAL on both polarities could step anywhere on a 50 % plateau as
+       wide as the gap.
+     - serious
+     - Calibrate on one polarity or at a 25 % point.
+     - The step is taken when the mean error passes 0.75 sample, which
+       happens when one cluster crosses a sample, not on a plateau. Case
+       dac_cal_both_directions on the ss parameters (RTL on the model,
+       scratch run) gave table steps within one code of the law, two in one
+       step.
+   * - Q3
+     - After rst_n the CTLE override skips the search and leaves the loop
+       on both polarities, which is the failing case at ss.
+     - serious
+     - A CTRL field with the override, or a measurement of the picked
+       code.
+     - CTRL bit 8 sets the polarity under the override. Logic bench case
+       override_sets_polarity.
+   * - Q4
+     - The 100 ps threshold is not justified, the 50 ps bins quantise the
+       means, and the choice can flip near it.
+     - serious
+     - Always track one polarity, or set the threshold at the measured
+       crossover.
+     - Python jitter runs on the ss parameters with both polarities forced
+       gave -63.2 at a cell skew of 90 ps and -2.37 at 100 ps, and on the
+       tt parameters -72.7 at 85 ps; one polarity gave -39.8 to -112.7 over
+       0 to 112.4 ps. So both modes meet the row within about 30 ps of the
+       threshold and a flip there is harmless. One polarity everywhere was
+       not taken, because case crossings_moved fails with it on the nominal
+       parameters.
+   * - Q5
+     - A gap that grows after training (temperature, supply) leaves the
+       loop on both polarities.
+     - moderate
+     - Always one polarity, or a periodic check in LOCKED.
+     - Not done; no bench gives the gap over temperature (pending
+       polarity_skew).
+   * - Q6
+     - EYE_FAIL and the ranking still assume a centred pick.
+     - moderate
+     - Rank and test on the worse side with one polarity.
+     - Not done (pending search_eye_fail).
+   * - Q7
+     - The transistor margin and the model's inputs may leave out the
+       flop's polarity skew.
+     - moderate
+     - Margins per polarity at the flop threshold, both skews from block
+       benches.
+     - The model takes the cell skew from the locked chain and the flop's
+       windows per polarity from the flop deck of the same corner. Margins
+       per polarity in the lane are not printed.
+   * - Q8
+     - The loop error with one polarity is given against the falling
+       cluster, and hunting plus tracking reach about 105 ps.
+     - moderate
+     - Quote both modes against one reference and revise the loop term.
+     - Cases wide_polarity_gap and override_sets_polarity print 98.8 and
+       105.4 ps peak about the settled pick (pending loop_error).
+   * - Q9
+     - A negative gap never selects one polarity.
+     - minor
+     - Compare the size of the gap and track the later polarity.
+     - Not done. The latch of the delay cell makes the falling edges the
+       later ones at every corner.
+   * - Q10
+     - The mode during the search, after EYE_FAIL and after a restart is
+       undefined.
+     - minor
+     - Define it.
+     - The search runs in the current mode, EYE_FAIL and restarts leave it,
+       and only rst_n, CTLE_PICK and the override change it (RTL).
+   * - Q11
+     - The PHASE layout is not given, the gap cannot be read, and a Q4 mean
+       needs a divider.
+     - minor
+     - Give the fields, add a gap field, compare by cross-multiplication.
+     - The means come from the histogram's own serial divider. The
+       register layout stands on pending datasheet; no gap field.
+   * - Q12
+     - The gap differs from tap to tap with mismatch.
+     - minor
+     - Count the spread in the step-error row.
+     - Not done (pending polarity_skew).
+

@@ -138,6 +138,7 @@ module ormatch_sequencer (
     logic        timed_out;
     logic [13:0] startup_count;
     logic        common_mode_ready;
+    logic        wait_again;
     logic [13:0] centre;
     logic [13:0] centre_half;
     logic signed [15:0] centre_error;
@@ -220,10 +221,14 @@ module ormatch_sequencer (
     // Common-mode wait after rst_n
     // ------------------------------------------------------------------------
 
-    // Only rst_n starts the wait again, so a restart, or a write once the
-    // wait is over, does not wait again.
+    // rst_n and a loss of transitions start the wait again, because a cable
+    // plugged back in recharges the coupling capacitors. A CTRL restart, a
+    // loss of dll_lock, or a write once the wait is over does not.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            startup_count     <= '0;
+            common_mode_ready <= 1'b0;
+        end else if (wait_again) begin
             startup_count     <= '0;
             common_mode_ready <= 1'b0;
         end else if (!common_mode_ready) begin
@@ -275,6 +280,7 @@ module ormatch_sequencer (
             lock_run         <= '0;
             lock_loss        <= '0;
             quiet            <= '0;
+            wait_again       <= 1'b0;
             slip_settle      <= '0;
             centred          <= 1'b0;
             settled_phase    <= '0;
@@ -307,6 +313,7 @@ module ormatch_sequencer (
             histogram_clear <= 1'b0;
             histogram_start <= 1'b0;
             histogram_count <= 1'b0;
+            wait_again      <= 1'b0;
             if (slip && slip_count != 16'hffff) slip_count <= slip_count + 16'd1;
 
             case (state)
@@ -506,6 +513,9 @@ module ormatch_sequencer (
                                 phase_load_value <= settled_phase;
                             end
                             if (count == 16'd1) histogram_start <= 1'b1;
+                            // the CTLE register's spread is the larger extent of
+                            // the two polarities in 100 ps, rounded up, and 7 for
+                            // a code with too few transitions or over 650 ps
                             if (histogram_done) begin
                                 spreads[3*code_index[2:0] +: 3] <=
                                     (histogram_total < 13'(MIN_CODE_EDGES) || histogram_extent > 5'd13)
@@ -624,6 +634,7 @@ module ormatch_sequencer (
                     end else if (quiet == 5'(LOSS_WORDS - 1) && !transitions_seen) begin
                         locked         <= 1'b0;
                         loss_of_signal <= 1'b1;
+                        wait_again     <= 1'b1;
                         tries          <= '0;
                         go(DLL_WAIT);
                     end

@@ -268,6 +268,46 @@ async def common_mode_wait(dut):
             "with a wait of %d words calibration began at word %d" % (short * 64, written["entered"]))
 
 
+LOSS_WAIT = 20
+DLL_STEADY_WORDS = 256
+DROP_BEFORE_END = 76
+DROP_WORDS = 10
+
+
+@cocotb.test()
+async def wait_after_losses(dut):
+    # A loss of dll_lock in the wait restarts the steady count and the DLL
+    # time-out, so a drop 76 words before the wait ends delays calibration to
+    # 256 steady words after it. A loss of transitions while LOCKED starts
+    # the wait again.
+    driver = training.Driver(dut, link())
+    await driver.start()
+    drop_at = COMMON_MODE_WORDS - DROP_BEFORE_END
+    driver.lock_force = lambda words: 0 if drop_at <= words < drop_at + DROP_WORDS else None
+    await driver.wait_state({"DAC_CAL"} | training.FAILURES, 2000 + COMMON_MODE_WORDS)
+    entered = calibration_start(driver)
+    tries = driver.inner("sequencer.tries")
+    driver.lock_force = None
+
+    bits = Removable()
+    driver = training.Driver(dut, link(bits=bits))
+    state = await reset_and_train(driver, ctrl=override(5), common_mode_wait=LOSS_WAIT)
+    require(state == "LOCKED", "training ended in %s" % state)
+    await driver.wait_words(100)
+    bits.from_index = len(driver.link.sent_bits(None)) + 100
+    left = await driver.wait_state({"DLL_WAIT"}, 200)
+    lost_at = driver.words
+    after = await driver.wait_state({"DAC_CAL"} | training.FAILURES, 4000)
+    waited = driver.words - lost_at
+    report("wait_after_losses", drop_word=drop_at, cal_word=entered, dll_tries=tries,
+           left=left, loss_to_cal_words=waited, state_after=after)
+    require(entered >= drop_at + DROP_WORDS + DLL_STEADY_WORDS,
+            "calibration began at word %d, %d words after the drop ended" % (entered, entered - drop_at - DROP_WORDS))
+    require(tries == 0, "the drop in the wait cost %d DLL tries" % tries)
+    require(left == "DLL_WAIT" and after == "DAC_CAL", "after the loss of data: %s, then %s" % (left, after))
+    require(waited >= LOSS_WAIT * 64, "the restart after a loss of transitions waited %d words" % waited)
+
+
 # ------------------------------------------------------------------------------
 # Failures: dead input, idle line, closed eye
 # ------------------------------------------------------------------------------
