@@ -944,16 +944,21 @@ SKEW_PS  = 85.2
 BIN_PS   = 50.0
 
 
+def skewed_link(skew_ps):
+    """Link on the nominal parameters with the falling edges skew_ps late."""
+    tree = json.loads(PARAMS.read_text())
+    tree["fall_skew_ps"] = skew_ps
+    path = pathlib.Path("model_skew_%.0f.json" % skew_ps).resolve()
+    path.write_text(json.dumps(tree))
+    return training.make_link(path)
+
+
 @cocotb.test()
 async def skewed_falling_edges(dut):
     # Falling data edges reach the flops one NAND delay after rising ones
     # (85.2 ps at tt). Both peaks in one histogram would read at least the
     # skew plus a bin, so the trained code must read less.
-    tree = json.loads(PARAMS.read_text())
-    tree["fall_skew_ps"] = SKEW_PS
-    skewed = pathlib.Path("model_skewed.json").resolve()
-    skewed.write_text(json.dumps(tree))
-    driver = training.Driver(dut, training.make_link(skewed))
+    driver = training.Driver(dut, skewed_link(SKEW_PS))
     extents = []
 
     def record(driver):
@@ -985,17 +990,21 @@ WIDE_SKEW_PS = 112.4
 MODE_ERROR_PS = 150.0
 
 
+def require_one_polarity_tracking(figures):
+    require(figures["state"] == "LOCKED", "left LOCKED under jitter")
+    require(figures["slips"] == 0 and figures["prbs_errors"] == 0,
+            "%d slips and %d PRBS7 errors under jitter" % (figures["slips"], figures["prbs_errors"]))
+    require(float(figures["loop_error_peak_ps"]) <= MODE_ERROR_PS,
+            "loop error %s ps, as wide as both polarities give" % figures["loop_error_peak_ps"])
+
+
 @cocotb.test()
 async def wide_polarity_gap(dut):
     # With the falling edges 112.4 ps late (the cells at ss) and the flop's own
     # polarity skew, the two polarities lie most of a sample apart. A loop on
     # both has no gain across that gap and wanders over it under 0.5 UIpp at
     # 1 MHz, so the search must leave the loop on the falling ones.
-    tree = json.loads(PARAMS.read_text())
-    tree["fall_skew_ps"] = WIDE_SKEW_PS
-    skewed = pathlib.Path("model_wide_gap.json").resolve()
-    skewed.write_text(json.dumps(tree))
-    source = training.make_link(skewed)
+    source = skewed_link(WIDE_SKEW_PS)
     driver = training.Driver(dut, source)
     state = await reset_and_train(driver)
     require(state == "LOCKED", "training ended in %s" % state)
@@ -1004,11 +1013,7 @@ async def wide_polarity_gap(dut):
     figures = await tracking_error(driver, source, override(ctle & 7) | ((phase >> 3) & CTRL_FALLING))
     report("wide_polarity_gap", falling_only=(phase >> 11) & 1, trained_code=ctle & 7, **figures)
     require((phase >> 11) & 1, "the loop tracks both polarities across a %.1f ps skew" % WIDE_SKEW_PS)
-    require(figures["state"] == "LOCKED", "left LOCKED under jitter")
-    require(figures["slips"] == 0, "%d slips under jitter" % figures["slips"])
-    require(figures["prbs_errors"] == 0, "%d PRBS7 errors under jitter" % figures["prbs_errors"])
-    require(float(figures["loop_error_peak_ps"]) <= MODE_ERROR_PS,
-            "loop error %s ps, as wide as both polarities give" % figures["loop_error_peak_ps"])
+    require_one_polarity_tracking(figures)
 
 
 @cocotb.test()
@@ -1016,11 +1021,7 @@ async def override_sets_polarity(dut):
     # The override skips the search, so CTRL bit 8 gives the polarity. Bit 8
     # set holds the wide-gap link as the search would; cleared, the loop
     # returns to both polarities while LOCKED.
-    tree = json.loads(PARAMS.read_text())
-    tree["fall_skew_ps"] = WIDE_SKEW_PS
-    skewed = pathlib.Path("model_wide_gap.json").resolve()
-    skewed.write_text(json.dumps(tree))
-    source = training.make_link(skewed)
+    source = skewed_link(WIDE_SKEW_PS)
     driver = training.Driver(dut, source)
     state = await reset_and_train(driver, ctrl=override(4) | CTRL_FALLING)
     require(state == "LOCKED", "training ended in %s" % state)
@@ -1034,10 +1035,7 @@ async def override_sets_polarity(dut):
            after_clear=(cleared >> 11) & 1, **figures)
     require((phase >> 11) & 1 and ctrl & CTRL_FALLING, "CTRL bit 8 did not set the polarity")
     require(not (cleared >> 11) & 1, "clearing CTRL bit 8 left the loop on one polarity")
-    require(figures["slips"] == 0 and figures["prbs_errors"] == 0,
-            "%d slips and %d PRBS7 errors under jitter" % (figures["slips"], figures["prbs_errors"]))
-    require(float(figures["loop_error_peak_ps"]) <= MODE_ERROR_PS,
-            "loop error %s ps, as wide as both polarities give" % figures["loop_error_peak_ps"])
+    require_one_polarity_tracking(figures)
 
 
 # ------------------------------------------------------------------------------
