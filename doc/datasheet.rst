@@ -269,23 +269,31 @@ falling edges of the data taps.
      - make supply-sensitivity at tt, commit a4a154a, schematic
    * - falling edges of the data taps one NAND delay late
      - added
-     - 85.2 / 112.4 / 66.9 ps (tt / ss / ff) between the two polarities, so
-       about 43 ps a side at tt and 56 ps at ss
-     - model bench, whole check of commit 7ccd128, from the locked chain on
-       the schematic
+     - 85.2 / 112.4 / 66.9 ps (tt / ss / ff) at the taps, about 124 / 156 /
+       90 ps in the sample frame with the flop's own polarity skew; with one
+       polarity tracked (tt and ss) the whole gap falls on the late side,
+       with both (ff) about half of it a side
+     - model bench, whole check of commit 7ccd128, from the locked chain and
+       the flop deck on the schematic
    * - margin
      - 65 ps
-     - about 12 ps left at tt once both added terms are counted, none at
-       ss
+     - none left at tt or ss once both added terms are counted, so the
+       linear sum is over there
      - sum of the rows above
 
-The supply term takes less than half of the margin that is left, so it was
-not reduced. The skew term is the larger one. It comes from the latch of the
-delay cell, which restores every falling output through one NAND gate. The
-CTLE search histograms the two polarities apart, so the skew no longer steers
-the code choice, but the phase loop treats both polarities as one population
-and has no gain across the gap between them. Equal gate counts for both edges
-in the delay cell would remove the term; that change is not made yet.
+The supply term takes less than half of the margin of the plan, so it was not
+reduced. The skew term is the larger one. It comes from the latch of the
+delay cell, which restores every falling output through one NAND gate, and
+the flop adds its own polarity skew. The CTLE search histograms the two
+polarities apart, so the skew does not steer the code choice. A loop on both
+polarities has no gain across the gap between them, so when the search finds
+the falling mean of the picked code 100 ps or more after the rising one the
+loop tracks the falling transitions alone (PHASE bit 11, or CTRL bit 8 under
+the CTLE override). The pick then sits half the gap from the centre of the
+merged eye. The linear sum of the budget is over at tt and ss, while the
+model's estimate of the error rate, which adds the terms as distributions,
+meets the jitter tolerance row at every corner. Equal gate counts for both
+edges in the delay cell would remove the term; that change is not made yet.
 
 6 Figures
 =========

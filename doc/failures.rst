@@ -1242,6 +1242,49 @@ skew. Two fixes remain open: equal gate counts for both edges in the delay
 cell, or a detector that offsets the falling transitions by the gap between
 the two polarity histograms that the search already keeps.
 
+11. Jitter tolerance with one polarity tracked
+----------------------------------------------
+
+A detector that offsets the falling transitions by the gap cannot work with
+four samples a bit. A transition only tells on which side of a sample it
+lies, so once the loop is moved off a cluster its transitions all read the
+same way and give no gain. The pick is then always half the gap from the
+centre of the merged eye, or somewhere within that half gap across the
+dead band. The figures in the flop's polarity skew add to the cells' own, so
+the two clusters lie about 90, 124 and 156 ps apart in the sample frame at
+ff, tt and ss.
+
+The search now takes each polarity's mean from its histogram. When the
+falling mean of the picked code lies 100 ps or more after the rising one, the
+loop's error and its count take the falling transitions alone (PHASE bit 11).
+The Python loop of the model follows the RTL's choice. Python jitter runs on
+the block parameters of model bench runs of commit 2f001ed (schematic
+blocks, RTL of commit 3cc9f07) gave the figures in the next table, each the
+worst of the eight start phases and the two parked codes.
+
+=====  ========  =============  ===============  ==================  ==========
+Mode   Corner    log10 rate     Slips            Margin early/late   Hunting
+=====  ========  =============  ===============  ==================  ==========
+both   tt        -72.7          0                182.4 / 175.3 ps    23.5 ps
+one    tt        -53.9          0                262.0 / 148.7 ps    56.6 ps
+both   ss        -2.01          9 to 15          -25.0 / -25.1 ps    22.0 ps
+one    ss        -29.9          0                268.1 / 105.6 ps    58.8 ps
+both   ff        -105.8         0                228.5 / 214.3 ps    23.4 ps
+=====  ========  =============  ===============  ==================  ==========
+
+The search chose one polarity at tt and ss and both at ff. Tracking the rising
+transitions instead gave -46.6 at tt and -20.3 at ss, so the later polarity is
+the one tracked. On the ss parameters the RTL itself did not slip with both
+polarities in six periods of the jitter, but its pick moved by 163 to 183 ps
+peak (77 to 90 ps rms) about its settled mean, against 75 to 99 ps peak (31 to
+42 ps rms) with one polarity (logic bench case jitter_tracking run on the ss
+parameters, scratch run). The Python loop lacks the RTL's boundary correction,
+which is why only it slipped. The nominal parameters of the logic bench put
+the clusters about 55 ps apart, so the loop there tracks both, and case
+crossings_moved, which leaves 100 ps to a moved crossing, failed with 11 PRBS
+errors in 19,288 bits when one polarity was forced. The cost of one polarity
+is half the gap on one side of the pick and hunting about twice as large.
+
 Lane and measurements
 =====================
 
