@@ -252,8 +252,10 @@ falling edges of the data taps.
    * - phase loop error under 0.5 UIpp at 1 MHz
      - 100 ps
      - 77.3 ps at the trained code, 91.8 ps worst of two codes and three
-       table gains
-     - logic bench case jitter_tracking, RTL on the model
+       table gains, both polarities tracked; 98.8 and 105.4 ps with the
+       falling transitions alone across a 112.4 ps cell skew
+     - logic bench cases jitter_tracking, wide_polarity_gap and
+       override_sets_polarity, RTL on the nominal model
    * - random jitter, 10 ps rms at 1e-12
      - 70 ps
      - model input, not measured (ngspice devices are silent in transient)

@@ -1257,25 +1257,29 @@ ff, tt and ss.
 The search now takes each polarity's mean from its histogram. When the
 falling mean of the picked code lies 100 ps or more after the rising one, the
 loop's error and its count take the falling transitions alone (PHASE bit 11).
-The Python loop of the model follows the RTL's choice. Python jitter runs on
-the block parameters of model bench runs of commit 2f001ed (schematic
-blocks, RTL of commit 3cc9f07) gave the figures in the next table, each the
-worst of the eight start phases and the two parked codes.
+The Python loop of the model follows the RTL's choice. The next table gives
+the model bench (schematic blocks, RTL on the model, each figure the worst of
+the eight start phases and the two parked codes). Both polarities at tt and ss
+come from model bench runs of commit 2f001ed, whose blocks and loop are those
+of the whole check of commit 7ccd128, and the rest from the whole check of
+commit b2e1b4b, where the search chose the mode. Slips count lost or repeated
+bits with them, in each start phase.
 
 =====  ========  =============  ===============  ==================  ==========
 Mode   Corner    log10 rate     Slips            Margin early/late   Hunting
 =====  ========  =============  ===============  ==================  ==========
 both   tt        -72.7          0                182.4 / 175.3 ps    23.5 ps
 one    tt        -53.9          0                262.0 / 148.7 ps    56.6 ps
-both   ss        -2.01          9 to 15          -25.0 / -25.1 ps    22.0 ps
+both   ss        -2.01          22 to 44         -25.0 / -25.1 ps    32.1 ps
 one    ss        -29.9          0                268.1 / 105.6 ps    58.8 ps
 both   ff        -105.8         0                228.5 / 214.3 ps    23.4 ps
 =====  ========  =============  ===============  ==================  ==========
 
 The search chose one polarity at tt and ss and both at ff. Tracking the rising
-transitions instead gave -46.6 at tt and -20.3 at ss, so the later polarity is
-the one tracked. On the ss parameters the RTL itself did not slip with both
-polarities in six periods of the jitter, but its pick moved by 163 to 183 ps
+transitions instead gave -46.6 at tt and -20.3 at ss (scratch Python jitter
+runs on the same block parameters), so the later polarity is the one tracked.
+On the ss parameters the RTL itself did not slip with both polarities in six
+periods of the jitter, but its pick moved by 163 to 183 ps
 peak (77 to 90 ps rms) about its settled mean, against 75 to 99 ps peak (31 to
 42 ps rms) with one polarity (logic bench case jitter_tracking run on the ss
 parameters, scratch run). The Python loop lacks the RTL's boundary correction,

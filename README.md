@@ -71,14 +71,16 @@ the next table, with the commit they ran on.
 | `make phase-check` | every phase code by transient at ss against the phase bench's interpolation | at most 1.8 ps of delay and 1.7 ps of step error |
 | `make phase-settling` | code steps with the clock running at ss | a step of 24.3 ps settles within 1 ps in 9.9 ns; a full-range step leaves a 1 % tail of about 20 ns |
 | `make stability` | the loop bound, bang-bang gain and hunting, with d from the RTL | d = 5 words, bound 0.285, K = 3/32; slew 9.4 ps a word, 7.5 ps a word with the table 20 % short, against 8.04 ps a word of jitter, commit 61f6bd3 |
-| `make training` | one training run of the logic on the nominal parameters, with its state trace | LOCKED at word 12766 (81.7 us) with CTLE code 5 and phase code 26, 0 PRBS7 errors in 4048 bits, commit 557efc2 (RTL on the model); DAC_CAL starts at word 5379 after the common-mode wait |
+| `make training` | one training run of the logic on the nominal parameters, with its state trace | LOCKED at word 12766 (81.7 us) with CTLE code 5 and phase code 26, 0 PRBS7 errors in 4048 bits, commit e43cf42 (RTL on the model); DAC_CAL starts at word 5379 after the common-mode wait |
 | `make lane-behavioural` | the development lane on behavioural leaves | first landing only; not run again |
 
 ## 3 Results
 
 The table holds every row of the specification's limits. Every figure comes
-from one whole `make check` of commit 7ccd128 on this machine (`.ci/run` in a
-clean clone with an empty HOME, log of that run; signoff verdict SIGNOFF FAIL only because six pending rows had become met (prbs_corners, prbs_bits, eye_height, eye_width, margin_agreement and lock_time), which signoff asks to remove; they were removed after the run, and no check was run again. Otherwise spec fails only in jitter_tolerance at ss and the seven flow rows, and faults is OPEN with the planted DAC fault on the pending list).
+from one whole `make check` of commit b2e1b4b on this machine (`.ci/run` in a
+clean clone with an empty HOME, log of that run; signoff verdict SIGNOFF OPEN:
+spec is open only with the seven flow rows, which are on the pending list, and
+the three planted faults are caught).
 Transistor figures are from the schematics, with junction areas and estimated
 wire loads and no extracted layout. A lane figure counts the bits that ngspice
 simulated; ngspice's devices are silent in transient, so no error rate is
@@ -90,13 +92,13 @@ around the link model) and Icarus (reset test).
 | Row | Limit | Figure | Corner | Run | From | Status |
 |---|---|---|---|---|---|---|
 | prbs_typical | at most 0 bits | 0 errors in 127 bits, trained CTLE code 4, phase code 30 | tt | bench lane | schematic | met |
-| prbs_corners | at most 0 bits | 0 in 127 at tt, 0 in 127 at ss (code 3, phase 30), 0 in 127 at ff (code 4, phase 31) | every | bench lane | schematic | met |
+| prbs_corners | at most 0 bits | 0 in 127 at tt, 0 in 127 at ss (code 3, phase 28), 0 in 127 at ff (code 4, phase 31) | every | bench lane | schematic | met |
 | prbs_bits | at least 127 | 127 at tt, ss and ff | every | bench lane | schematic | met |
 | eye_height | at least 80 mV | 436.4 / 393.4 / 429.7 mV | tt / ss / ff | bench lane, trained code | schematic | met |
 | eye_width | at least 0.5 UI | 0.946 / 0.944 / 0.946 UI | tt / ss / ff | bench lane, trained code | schematic | met |
 | energy | at most 30 pJ/bit | 10.74 pJ/bit | tt | bench lane, 127 bits | schematic | met |
 | energy_stretch | at most 20 pJ/bit | 10.74 pJ/bit | tt | bench lane | schematic | met (stretch) |
-| margin_agreement | at most 20 % | 0.5 % at tt (model 280.6 ps, transistors 282.0 ps), 4.2 % at ss (239.8 against 250.3 ps), 9.4 % at ff (344.6 against 315.0 ps) | tt / ss / ff | bench lane | model against schematic | met |
+| margin_agreement | at most 20 % | 0.5 % at tt (model 280.6 ps, transistors 282.0 ps), 4.9 % at ss (192.5 against 202.4 ps), 9.4 % at ff (344.6 against 315.0 ps) | tt / ss / ff | bench lane | model against schematic | met |
 | step_min | at least 150 ps | 175.2 to 188.6 ps over the eight samples | tt, 8 seeds | bench steps | schematic | met |
 | step_max | at most 250 ps | 210.3 to 225.5 ps over the eight samples | tt, 8 seeds | bench steps | schematic | met |
 | step_span | 3.0 to 3.4 ns | 3.101 to 3.146 ns over the eight samples | tt, 8 seeds | bench steps | schematic | met |
@@ -109,11 +111,11 @@ around the link model) and Icarus (reset test).
 | boost_high | at least 12 dB | 16.89 dB | ss | bench ctle | schematic | met |
 | channel_loss | 15.0 to 15.5 dB | 15.25 dB | tt | bench channel | channel model | met |
 | channel_pulse | at most 5 % | 0.27 % | tt | bench channel | channel model | met |
-| jitter_tolerance | at most -12 | -72.7 / -2.01 / -105.8 | tt / ss / ff | bench model | model (estimate) | pending: ss |
+| jitter_tolerance | at most -12 | -53.9 / -29.9 / -105.8, the loop on the falling transitions alone at tt and ss and on both at ff | tt / ss / ff | bench model | model (estimate) | met |
 | lock_time | at most 100 us | 79.9 us at every corner | tt / ss / ff | bench model | model and RTL | met |
-| channel18_stretch | at most -12 | -2.16 / -1.99 / -93.4 | tt / ss / ff | bench model | model (estimate) | stretch, missed at tt and ss |
-| logic_failures | at most 0 | 0 failures in 21 cases (listed misses slip_exact_table and jitter_tracking) | tt | bench logic | RTL on the model | met |
-| logic_cases | at least 6 | 21 | tt | bench logic | RTL on the model | met |
+| channel18_stretch | at most -12 | -45.8 / -27.1 / -93.4 | tt / ss / ff | bench model | model (estimate) | met (stretch) |
+| logic_failures | at most 0 | 0 failures in 24 cases (listed misses slip_exact_table and jitter_tracking) | tt | bench logic | RTL on the model | met |
+| logic_cases | at least 6 | 24 | tt | bench logic | RTL on the model | met |
 | reset_unknown | at most 0 | 0 unknown of 52 output bits | tt | bench reset | RTL | met |
 | reset_checked | at least 16 | 52 | tt | bench reset | RTL | met |
 | flow_period | at most 6.4 ns | not built | tt | bench flow | routed logic | pending |
@@ -144,56 +146,59 @@ sets and no row of the specification holds (same run).
 | c16 - c0 wander over six PRBS7 periods | 42.3 / 40.7 / 66.9 ps | tt / ss / ff | steps |
 | falling data edges behind rising ones, locked chain | 85.2 / 112.4 / 66.9 ps | tt / ss / ff | model |
 | largest phase step | 33.7 / 34.3 / 31.9 ps (35.6 ps at ss with iref 5 % low) | tt / ss / ff | phase |
-| loop error under 0.5 UIpp at 1 MHz | 77.3 ps at the trained code, 91.8 ps worst of two codes and three table gains (listed miss: not 10 ps inside the 100 ps loop term) | none | logic |
+| loop error under 0.5 UIpp at 1 MHz | 77.3 ps at the trained code, 91.8 ps worst of two codes and three table gains (listed miss: not 10 ps inside the 100 ps loop term); with the falling transitions alone across a 112.4 ps cell skew 98.8 and 105.4 ps (cases wide_polarity_gap and override_sets_polarity) | none | logic |
+| polarity the loop tracks, as the search chose | falling alone / falling alone / both | tt / ss / ff | model |
+| model margin early / late of the recovered bits | 262.0 / 148.7 ps, 268.1 / 105.6 ps, 228.5 / 214.3 ps | tt / ss / ff | model |
 | flop aperture (setup plus hold, worse polarity) | 35.9 / 38.7 / 26.1 ps, from `signoff sim ... flop` at commit 186c844 (the flop bench holds no row, so the whole check does not run it) | tt / ss / ff | flop |
 
 The CPU seconds of every bench run of that check are given in the next table,
-as `make check` prints them. The whole check is still over the 12,000 CPU s
-that a two-core CI machine can run in 120 minutes. Every run now gives its
-figures, and the heaviest are the three lane runs (1710 to 2029 CPU s, of which
-about 600 s are the block measurements that the model bench makes again) and
-the eleven steps runs (314 to 410 CPU s each).
+as `make check` prints them. The total, 11,603 CPU s with the faults, is under
+the 12,000 CPU s that a two-core CI machine can run in 120 minutes, by 3 %.
+The whole check of commit 7ccd128, on another machine of the same kind and
+with nearly the same benches, printed 16,823 CPU s, so the margin depends on
+the machine. The heaviest runs are the three lanes (1231 to 1416 CPU s, of
+which 422 to 510 s are the block measurements that the model bench makes
+again) and the eleven steps runs (219 to 281 CPU s each).
 
 | Bench run | CPU s |
 |---|---|
-| channel/tt | 10 |
-| ctle/ss | not printed (a plain deck of about 2 s) |
-| dll/ff | 569 |
-| dll/ss | 255 |
-| dll/tt | 444 |
-| lane/ff | 2029 |
-| lane/ss | 1710 |
-| lane/tt | 1911 |
-| logic/tt | 152 |
-| model/ff | 921 |
-| model/ss | 753 |
-| model/tt | 853 |
-| phase/ff | 270 |
-| phase/ss | 268 |
-| phase/tt | 268 |
-| reset/tt | 0 |
-| steps/ff | 355 |
-| steps/ss | 371 |
-| steps/tt | 357 |
-| steps/tt_sample_1 | 326 |
-| steps/tt_sample_2 | 325 |
-| steps/tt_sample_3 | 331 |
-| steps/tt_sample_4 | 345 |
-| steps/tt_sample_5 | 314 |
-| steps/tt_sample_6 | 338 |
-| steps/tt_sample_7 | 410 |
-| steps/tt_sample_8 | 397 |
-| ctle_bank_on_supply fault, ctle/ss | not printed |
-| logic_half_sample fault, logic/tt | 147 |
-| phase_dac_bits_swapped fault, model/ff | 802 |
-| phase_dac_bits_swapped fault, model/ss | 758 |
-| phase_dac_bits_swapped fault, model/tt | 834 |
 | ctle_bank_on_supply fault, ctle/ss | not printed (a plain deck of about 2 s) |
-| sum of the bench runs | 14282 |
-| sum of the planted faults | 2541 |
-| total printed by make check | 16823 |
+| logic_half_sample fault, logic/tt | 77 |
+| phase_dac_bits_swapped fault, model/ff | 559 |
+| phase_dac_bits_swapped fault, model/ss | 406 |
+| phase_dac_bits_swapped fault, model/tt | 476 |
+| channel/tt | 4 |
+| ctle/ss | not printed (a plain deck of about 2 s) |
+| dll/ff | 446 |
+| dll/ss | 213 |
+| dll/tt | 366 |
+| lane/ff | 1416 |
+| lane/ss | 1231 |
+| lane/tt | 1345 |
+| logic/tt | 103 |
+| model/ff | 592 |
+| model/ss | 534 |
+| model/tt | 593 |
+| phase/ff | 194 |
+| phase/ss | 179 |
+| phase/tt | 191 |
+| reset/tt | 0 |
+| steps/ff | 281 |
+| steps/ss | 255 |
+| steps/tt | 243 |
+| steps/tt_sample_1 | 219 |
+| steps/tt_sample_2 | 221 |
+| steps/tt_sample_3 | 227 |
+| steps/tt_sample_4 | 230 |
+| steps/tt_sample_5 | 220 |
+| steps/tt_sample_6 | 229 |
+| steps/tt_sample_7 | 278 |
+| steps/tt_sample_8 | 276 |
+| sum of the bench runs | 10086 |
+| sum of the planted faults | 1518 |
+| total printed by make check | 11603 |
 
-The planted faults rerun their rows' benches in copies of the project. That check took about 63 minutes of wall time on 8 cores (17:14 to 18:17 UTC), and `make check` printed a total of 16,823 CPU s, faults included.
+The planted faults rerun their rows' benches in copies of the project. That check took 2489 s (41 minutes) of wall time on 8 cores (21:20 to 22:02 UTC).
 
 ## 4 Open items
 
@@ -202,14 +207,15 @@ heaviest are these:
 
 - Every data tap's falling edge lags its rising edge by one NAND delay of the
   delay cell's latch (85.2 / 112.4 / 66.9 ps at tt / ss / ff, from the locked
-  chain in the model bench). The CTLE search histograms the two polarities
-  apart, but the bang-bang phase detector has no gain across the gap, so at
-  ss the model's loop slips under 0.5 UIpp at 1 MHz and jitter_tolerance
-  reads -2.01 there (estimate with 10 ps rms random jitter). The timing budget
-  keeps about 12 ps of margin at tt (datasheet, section 5). Equal gate counts
-  for both edges in the delay cell, or a detector that offsets the falling
-  transitions, would remove it, and the delay cell must be final before the
-  window is drawn.
+  chain in the model bench), and the flop adds its own polarity skew. A loop
+  on both polarities has no gain across that gap, so the loop now tracks the
+  falling transitions alone when the search finds the gap at 100 ps or more
+  (tt and ss). The pick then sits half the gap from the centre of the merged
+  eye, the linear sum of the timing budget is over at tt and ss (datasheet,
+  section 5), and only the model's estimate, which adds the terms as
+  distributions, meets the jitter tolerance row there. Equal gate counts for
+  both edges in the delay cell would remove the term, and the delay cell must
+  be final before the window is drawn.
 - With PRBS7 data c16 - c0 wanders 40.7 to 66.9 ps over six periods at a
   steady vctl (steps bench). A four-unit replica in dll_bias lowered it, and
   the rest does not come from vbn.
@@ -217,8 +223,10 @@ heaviest are these:
   words after 100 ps clock updates (make dll-slip), so the retimer has too
   little hold for a clock step.
 - The phase loop's error under 0.5 UIpp at 1 MHz reads 91.8 ps worst of two
-  codes and three table gains (logic bench, RTL on the model), not 10 ps
-  inside the 100 ps loop term.
+  codes and three table gains with both polarities tracked, and 98.8 and
+  105.4 ps with the falling transitions alone across a 112.4 ps cell skew
+  (logic bench, RTL on the nominal model), so it is not 10 ps inside the 100
+  ps loop term.
 - The logic's OpenROAD flow is not built. A scratch synthesis estimate on the
   slow library misses 6.0 ns on clk_word by 1.41 ns.
 - The sampling window is not drawn yet.
