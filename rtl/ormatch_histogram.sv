@@ -40,9 +40,10 @@ module ormatch_histogram (
     // histogram. The extent is read from the distribution functions on the
     // way, then come the sums and the variance S2 / n - (S1 / n)^2 in bins
     // squared, Q4, by serial division and shift and add. The mean, given out
-    // in bins at Q4, is taken to Q10 before it is squared. At Q4 its truncation alone moved the
-    // variance by up to 1.5 bins squared near the middle bins, more than the
-    // difference between two codes 50 ps apart in width.
+    // in bins at Q4, is taken to Q10 before it is squared. At Q4 its
+    // truncation alone moved the variance by up to 1.5 bins squared near the
+    // middle bins, more than the difference between two codes 50 ps apart in
+    // width.
     // ------------------------------------------------------------------------
 
     typedef enum logic [2:0] {

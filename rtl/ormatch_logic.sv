@@ -148,7 +148,7 @@ module ormatch_logic #(
     logic [8:0]  rise_mean;
     logic [8:0]  fall_mean;
     logic [12:0] variance_sum;
-    logic signed [9:0] histogram_gap;
+    logic signed [9:0] histogram_gap;   // falling mean less rising, bins at Q4
 
     for (genvar d = 0; d < 5; d++) begin : polarity
         assign fall_counts[4*d +: 4] = offset_counts[4*d +: 4] - rise_counts[4*d +: 4];
@@ -196,10 +196,12 @@ module ormatch_logic #(
 
     ormatch_sequencer sequencer (
         .clk(clk_word), .rst_n(rst_word_n), .enable, .restart, .ctle_override,
-        .ctle_override_code, .override_falling, .timeouts, .common_mode_wait, .dll_lock(dll_lock_sync),
+        .ctle_override_code, .override_falling, .timeouts, .common_mode_wait,
+        .dll_lock(dll_lock_sync),
         .transitions, .error_sum, .loop_transitions, .loop_error_sum, .offset_counts,
         .phase_code, .settled, .phase, .ramp_busy, .slip, .histogram_done, .histogram_total,
-        .histogram_extent, .histogram_variance, .histogram_gap, .state, .dll_rst(dll_rst_request), .ctle_code,
+        .histogram_extent, .histogram_variance, .histogram_gap, .state,
+        .dll_rst(dll_rst_request), .ctle_code,
         .direction_up, .use_table, .code_target, .loop_run, .correct_enable, .slip_enable,
         .quarter, .phase_load, .phase_load_value, .ramp_request, .ramp_amount, .boundary_step,
         .boundary_up, .phase_min, .phase_max, .table_clear, .table_record, .record_step,
