@@ -306,7 +306,8 @@ def model_figures(params, params_path, folder, print_figure):
     result18 = train(params_path, folder / "rtl", channel="host18")
     code18 = int(result18["ctle_code"])
     print_figure("ctle_code_host18", code18)
-    runs18 = jitter_row(params, code18, latency, gain, bool(result18["falling_only"]), channel="host18")
+    _, _, falling18 = loop_settings(result18)
+    runs18 = jitter_row(params, code18, latency, gain, falling18, channel="host18")
     print("ber18 note: host18 with the jitter of the jitter row, CTLE code from training on host18")
     print_figure("ber18_log10", ber.worst([run.estimate for run in runs18]).log10_rate)
     return result

@@ -67,6 +67,8 @@ module ormatch_histogram (
     logic [29:0] square;
     logic [29:0] square_addend;
     logic [13:0] trial;
+    logic        quotient_bit;
+    logic [17:0] quotient_final;
     logic [17:0] square_q8;
 
     logic [12:0] current;
@@ -102,8 +104,11 @@ module ormatch_histogram (
 
     assign square_q8  = 18'(square >> 12);
 
-    // one restoring division step: the next dividend bit into the remainder
-    assign trial = {remainder[12:0], dividend[27]};
+    // one restoring division step: the next dividend bit into the remainder,
+    // and the quotient with that step's bit
+    assign trial          = {remainder[12:0], dividend[27]};
+    assign quotient_bit   = counted != 13'd0 && trial >= {1'b0, counted};
+    assign quotient_final = {quotient[16:0], quotient_bit};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -262,7 +267,7 @@ module ormatch_histogram (
                 // 14-bit subtractions
                 DIVIDE: begin
                     dividend <= dividend << 1;
-                    if (counted != 13'd0 && trial >= {1'b0, counted}) begin
+                    if (quotient_bit) begin
                         remainder <= 13'(trial - {1'b0, counted});
                         quotient  <= {quotient[15:0], 1'b1};
                     end else begin
@@ -272,20 +277,16 @@ module ormatch_histogram (
                     if (bit_index != 5'd0) begin
                         bit_index <= bit_index - 5'd1;
                     end else if (!second_pass) begin
-                        second_mean <= counted != 13'd0 && trial >= {1'b0, counted}
-                                     ? {quotient[16:0], 1'b1} : {quotient[16:0], 1'b0};
+                        second_mean <= quotient_final;
                         second_pass <= 1'b1;
                         bit_index   <= 5'd27;
                         dividend    <= {1'd0, sum_first[16:0], 10'd0};
                         remainder   <= '0;
                         quotient    <= '0;
                     end else begin
-                        square_bits   <= (counted != 13'd0 && trial >= {1'b0, counted})
-                                       ? 15'({quotient[16:0], 1'b1}) : 15'({quotient[16:0], 1'b0});
-                        mean          <= (counted != 13'd0 && trial >= {1'b0, counted})
-                                       ? 9'({quotient[16:0], 1'b1} >> 6) : 9'({quotient[16:0], 1'b0} >> 6);
-                        square_addend <= (counted != 13'd0 && trial >= {1'b0, counted})
-                                       ? 30'({quotient[16:0], 1'b1}) : 30'({quotient[16:0], 1'b0});
+                        square_bits   <= 15'(quotient_final);
+                        mean          <= 9'(quotient_final >> 6);
+                        square_addend <= 30'(quotient_final);
                         square        <= '0;
                         bit_index     <= 5'd14;
                         step          <= SQUARE;
