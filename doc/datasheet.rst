@@ -255,7 +255,8 @@ falling edges of the data taps.
        table gains, both polarities tracked; 98.8 and 105.4 ps with the
        falling transitions alone across a 112.4 ps cell skew
      - logic bench cases jitter_tracking, wide_polarity_gap and
-       override_sets_polarity, RTL on the nominal model
+       override_sets_polarity, whole check of commit b2e1b4b, RTL on the
+       nominal model
    * - random jitter, 10 ps rms at 1e-12
      - 70 ps
      - model input, not measured (ngspice devices are silent in transient)
