@@ -200,7 +200,7 @@ again) and the eleven steps runs (219 to 281 CPU s each).
 
 The planted faults rerun their rows' benches in copies of the project. That check took 2489 s (41 minutes) of wall time on 8 cores (21:20 to 22:02 UTC).
 
-A last whole check of commit 69cbdef, which adds to b2e1b4b only documents, RTL comment and port-list layout and one test, gave the same table of figures and the same verdict, with 10,535 CPU s and 2311 s of wall time (22:12 to 22:51 UTC).
+Two later whole checks gave the same table of figures and the same verdict: commit 69cbdef (b2e1b4b with documents, RTL comment and port-list layout and one test), 10,535 CPU s and 2311 s of wall time, and commit 8769cde (a shared quotient bit in the histogram divider and the host18 polarity read through the bench's own check), 11,054 CPU s and 2533 s of wall time (22:57 to 23:39 UTC).
 
 ## 4 Open items
 
