@@ -243,10 +243,27 @@ def parked_runs(params, ctle_code, latency, gain, falling_only):
     """Jitter runs with the loop locked at the steepest and the flattest DAC codes."""
     result = {}
     for name, code in zip(("steepest", "flattest"), jitter.parked_codes(params)):
-        result[name] = (code, jitter.run(params, ctle_code, latency, gain, start_code=code, centre=False,
-                                         rj_ps=RJ_PS, sj_ui_pp=SJ_UI_PP, sj_hz=SJ_HZ,
-                                         falling_only=falling_only))
+        result[name] = (code, jitter.parked(params, ctle_code, latency, gain, code, rj_ps=RJ_PS,
+                                            sj_ui_pp=SJ_UI_PP, sj_hz=SJ_HZ, falling_only=falling_only))
     return result
+
+
+def parked_figures(params, parked, print_figure):
+    """Where each parked run locked, what it held under jitter and how near it came to a slip."""
+    low, high = jitter.loop_ends_ps(params)
+    for name, (code, run) in parked.items():
+        print_figure("jtol_code_%s" % name, code)
+        print_figure("jtol_lock_code_%s" % name, run.lock_code)
+        print_figure("jtol_code_min_%s" % name, run.code_min)
+        print_figure("jtol_code_max_%s" % name, run.code_max)
+        print_figure("jtol_offset_%s_ps" % name, run.offset_ps)
+        print_figure("jtol_low_end_%s_ui" % name, (run.lock_ps - low) / jitter.UI_PS)
+        print_figure("jtol_high_end_%s_ui" % name, (high - run.lock_ps) / jitter.UI_PS)
+        print_figure("jtol_swing_low_%s_ps" % name, -run.phase_min_ps)
+        print_figure("jtol_swing_high_%s_ps" % name, run.phase_max_ps)
+        print_figure("jtol_peak_error_%s_ps" % name, run.peak_error_ps)
+        print_figure("jtol_slips_%s" % name, run.slips + run.lost_or_repeated)
+        print_figure("jtol_ber_log10_%s" % name, run.estimate.log10_rate)
 
 
 def model_figures(params, params_path, folder, print_figure):
@@ -276,10 +293,9 @@ def model_figures(params, params_path, folder, print_figure):
     for index, run in enumerate(runs):
         print_figure("jtol_ber_log10_phase%d" % index, run.estimate.log10_rate)
         print_figure("jtol_slips_phase%d" % index, run.slips + run.lost_or_repeated)
+    print_figure("jtol_peak_error_ps", max(run.peak_error_ps for run in runs))
     parked = parked_runs(params, ctle_code, latency, gain, falling)
-    for name, (code, run) in parked.items():
-        print_figure("jtol_code_%s" % name, code)
-        print_figure("jtol_ber_log10_%s" % name, run.estimate.log10_rate)
+    parked_figures(params, parked, print_figure)
     everything = runs + [run for _, run in parked.values()]
     worst = ber.worst([run.estimate for run in everything])
     print_figure("jtol_bits", sum(run.estimate.bits for run in everything))
@@ -463,6 +479,7 @@ if __name__ == "__main__":
     try:
         main()
     except (ngspice.SimulationError, waves.WaveformError, ParamsError, ImportError,
-            blocks.BlockError, ber.EstimateError, compare.ComparisonError, RuntimeError) as error:
+            blocks.BlockError, ber.EstimateError, jitter.JitterError, compare.ComparisonError,
+            RuntimeError) as error:
         print("model: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -3,6 +3,8 @@
 # ==============================================================================
 
 import copy
+import dataclasses
+import types
 
 import numpy as np
 import pytest
@@ -65,13 +67,47 @@ def test_jitter_run_without_slips_is_far_below_the_row(params):
     assert 100.0 < run.estimate.early_ps < 400.0 and 100.0 < run.estimate.late_ps < 400.0
 
 
-def test_parked_codes_lie_inside_the_range(params):
+def test_loop_ends_follow_the_whole_table_steps():
+    # 1575 ps of range holds seven whole sample steps, so the loop slips 175 ps short of the top
+    falling = 2000.0 - 25.0 * np.arange(64)
+    for delays in (falling, falling[::-1]):
+        low, high = jitter.loop_ends_ps(types.SimpleNamespace(dac_ps=list(delays)))
+        assert (low, high) == (425.0, 1825.0)
+
+
+def test_parked_codes_lie_inside_the_loop_range(params):
     steep, flat = jitter.parked_codes(params)
     steps = np.abs(np.diff(params.dac_ps))
     assert steps[steep] > steps[flat]
-    delays = np.asarray(params.dac_ps)
+    low, high = jitter.loop_ends_ps(params)
+    assert high < max(params.dac_ps) - 100.0
     for code in (steep, flat):
-        assert delays.min() + 320 <= delays[code] <= delays.max() - 320
+        for delay in params.dac_ps[code:code + 2]:
+            assert low + 320.0 <= delay <= high - 320.0
+
+
+def test_parked_run_holds_its_code(params):
+    steep, _ = jitter.parked_codes(params)
+    run = jitter.parked(params, 6, 6, 0.125, steep, measure_updates=600)
+    assert abs(run.lock_code - steep) <= jitter.HOLD_CODES
+    assert abs(run.lock_ps - params.dac_ps[steep]) < 15.0
+    assert run.code_min < steep < run.code_max
+    assert run.slips == 0 and run.lost_or_repeated == 0
+
+    # 0.5 UIpp swings the phase 200 ps each way, with the loop's error on top
+    assert 180.0 < run.phase_max_ps < 320.0 and -320.0 < run.phase_min_ps < -180.0
+    assert 10.0 < run.peak_error_ps < 120.0
+
+
+def test_parked_run_without_its_offset_fails(params):
+    steep, _ = jitter.parked_codes(params)
+    released = jitter.run(params, 6, 6, 0.125, start_code=steep, centre=False, measure_updates=300)
+    assert abs(released.lock_code - steep) > jitter.HOLD_CODES
+    with pytest.raises(jitter.JitterError, match="locked at code"):
+        jitter.require_held(released)
+    walked = dataclasses.replace(released, lock_code=steep, code_min=steep + 2)
+    with pytest.raises(jitter.JitterError, match="held codes"):
+        jitter.require_held(walked)
 
 
 def test_eight_start_phases_cover_one_ui():
