@@ -113,18 +113,50 @@ def measure_pump(bench):
     return blocks.pump_fragment(dc["v-sweep"], dc["iup"], dc["idn"], dc["irst"], impedance)
 
 
+class DeckTimes:
+    """CPU seconds of the ngspice runs, by deck name, retries included."""
+
+    def __init__(self, run):
+        self.run = run
+        self.seconds = {}
+
+    def __call__(self, deck, *arguments, **options):
+        before = ngspice.cpu_seconds()
+        try:
+            return self.run(deck, *arguments, **options)
+        finally:
+            name = pathlib.Path(deck).stem
+            self.seconds[name] = self.seconds.get(name, 0.0) + ngspice.cpu_seconds() - before
+
+
 def measure(bench, log):
     """Every block parameter of this corner, as a parameter tree."""
+    # The shared deck modules call ngspice.run, so the split is taken there
+    decks = DeckTimes(ngspice.run)
+    ngspice.run = decks
+    try:
+        return measure_blocks(bench, log, decks)
+    finally:
+        ngspice.run = decks.run
+
+
+def measure_blocks(bench, log, decks):
     from ormatch import chain_decks, phase_decks
 
-    # Each part prints its own CPU seconds, so a run that stops still shows them
+    # Each part prints its own CPU seconds and those of its decks, so a run
+    # that stops still shows them
     last = [cpu_seconds()]
+    printed = set()
 
     def spent(name):
         now = cpu_seconds()
         print_figure("cpu_%s_s" % name, now - last[0])
+        for deck in sorted(set(decks.seconds) - printed):
+            print_figure("cpu_deck_%s_s" % deck, decks.seconds[deck])
+            printed.add(deck)
         sys.stdout.flush()
         log("cpu_%s_s" % name, now - last[0])
+        log("cpu_deck_s", decks.seconds)
         last[0] = now
 
     ctle, small_signal = measure_ctle(bench)

@@ -30,6 +30,23 @@ def test_loop_settings_fail_on_a_missing_figure(result, missing):
         bench.loop_settings(result)
 
 
+def test_deck_times_add_retries_and_keep_a_failed_run(monkeypatch):
+    clock = iter([0.0, 4.0, 10.0, 11.5, 20.0, 27.0])
+    monkeypatch.setattr(ngspice, "cpu_seconds", lambda: next(clock))
+
+    def run(deck):
+        if deck.endswith("bad.sp"):
+            raise ngspice.SimulationError("bad.sp failed")
+        return "log"
+
+    times = bench.DeckTimes(run)
+    assert times("/runs/sweep0.sp") == "log"
+    times("/runs/sweep0.sp")
+    with pytest.raises(ngspice.SimulationError):
+        times("/runs/bad.sp")
+    assert times.seconds == {"sweep0": 5.5, "bad": 7.0}
+
+
 # ------------------------------------------------------------------------------
 # Lane checks after the transistor run
 # ------------------------------------------------------------------------------
