@@ -26,7 +26,9 @@ class BlockError(ValueError):
 AC_POINTS_PER_DECADE = 20
 AC_START = 1e6
 AC_STOP = 20e9
-LIMITER_BITS = 24
+# The front end still drifts by about 0.08 ps a bit pair after 10 ns, so the
+# mean delay moves 0.17 ps between 16 and 24 bits, inside its 0.2 ps spread.
+LIMITER_BITS = 16
 LIMITER_CODE = 4
 
 
@@ -238,6 +240,9 @@ FLOP_CLOCK = 1.0e-9         # first clock edge, presets q
 FLOP_TEST = FLOP_CLOCK + PERIOD
 FLOP_STOP = FLOP_TEST + 1.2e-9
 FLOP_CLOCK_M = 8
+# Steps of 10 ps put setup and hold within 0.11 ps of those with 5 ps steps
+# at tt, for two thirds of the CPU.
+FLOP_MAX_STEP = 10e-12
 
 
 def flop_body(offsets_rise, offsets_fall):
@@ -272,7 +277,7 @@ def flop_body(offsets_rise, offsets_fall):
             names.append((polarity, offset, "q%d" % index))
             index += 1
     lines += [
-        ".tran 5p %.4g" % FLOP_STOP,
+        ".tran %.4g %.4g" % (FLOP_MAX_STEP, FLOP_STOP),
         ".control",
         "run",
         "set wr_singlescale",

@@ -47,6 +47,27 @@ def test_deck_times_add_retries_and_keep_a_failed_run(monkeypatch):
     assert times.seconds == {"sweep0": 5.5, "bad": 7.0}
 
 
+def test_parked_figures_give_both_ends_and_the_swing():
+    import types
+    import numpy as np
+    from model import ber, jitter
+    law = types.SimpleNamespace(dac_ps=list(2000.0 - 25.0 * np.arange(64)))
+    estimate = ber.Estimate(log10_rate=-40.0, bits=100, slips=0, early_ps=200.0, late_ps=150.0,
+                            sigma_ps=10.0)
+    run = jitter.Run(estimate=estimate, offset_ps=-12.5, sj_phase=0.0, start_code=20, lock_code=20,
+                     lock_ps=1505.0, code_min=11, code_max=28, phase_min_ps=-230.0, phase_max_ps=250.0,
+                     peak_error_ps=60.0, slips=1, lost_or_repeated=2, value_errors=0,
+                     hunting_ps=20.0, plain_ps=100.0)
+    printed = {}
+    bench.parked_figures(law, {"steepest": (20, run)}, printed.__setitem__)
+    # the loop's range is 425 to 1825 ps, seven whole sample steps
+    assert printed["jtol_high_end_steepest_ui"] == pytest.approx(0.4)
+    assert printed["jtol_low_end_steepest_ui"] == pytest.approx(1.35)
+    assert (printed["jtol_swing_low_steepest_ps"], printed["jtol_swing_high_steepest_ps"]) == (230.0, 250.0)
+    assert (printed["jtol_code_min_steepest"], printed["jtol_code_max_steepest"]) == (11, 28)
+    assert printed["jtol_slips_steepest"] == 3
+
+
 # ------------------------------------------------------------------------------
 # Lane checks after the transistor run
 # ------------------------------------------------------------------------------
