@@ -43,6 +43,11 @@ FLOP_FINE_MARGIN = 12.5e-12
 FLOP_FINE_POINTS = 11
 FLOP_SLOW = 1.2
 
+# The steps are averaged over five locked periods, one less than the steps
+# bench. At tt each of the sixteen steps moved by less than its standard error
+# over the window (at most 1.22 ps), and the closed run is 3.2 ns shorter.
+CLOSED_PERIODS = 5
+
 
 def measure_ctle(bench):
     deck = bench.deck("ctle_ac.sp", "model bench: CTLE and limiter AC of every code",
@@ -180,7 +185,7 @@ def measure_blocks(bench, log, decks):
     vctl, points, delays = chain_decks.lock_vctl(bench, ends=True)
     log("chain sweep", {"lock_vctl": vctl, "points": list(points), "delays": list(delays)})
     spent("sweep")
-    locked = chain_decks.locked_steps(bench, vctl)
+    locked = chain_decks.locked_steps(bench, vctl, measure=CLOSED_PERIODS)
     steps = [float(step) for step in locked["steps_ps"]]
     log("steps", {"steps_ps": steps, "steps_fall_ps": [float(step) for step in locked["steps_fall_ps"]],
                   "span_ns": float(locked["span_ns"])})

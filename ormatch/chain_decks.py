@@ -437,13 +437,13 @@ CLOSED_SAVES = (data_taps() + sorted({name for pair in RETIMER for name in pair}
                 + [VCTL, "xs.vbn", "xs.vbp", "dll_lock"])
 
 
-def run_closed(bench, vctl, settle=SETTLE):
-    """Sampler forced to vctl for FILL and then closed, run for settle and MEASURE periods.
+def run_closed(bench, vctl, settle=SETTLE, measure=MEASURE):
+    """Sampler forced to vctl for FILL and then closed, run for settle and measure periods.
 
     The detector is released before the first edge reaches c16, so the first
     comparison is of that edge with the third edge at c0.
     """
-    stop = FIRST_COMPARE + settle + (MEASURE + 0.5) * PERIOD + 4 * EDGE
+    stop = FIRST_COMPARE + settle + (measure + 0.5) * PERIOD + 4 * EDGE
     state = bench.folder / STATE
     return run_sampler(bench, "closed", vctl, stop, release=FILL, saves=CLOSED_SAVES,
                        state=state if state.is_file() else None)
@@ -507,7 +507,7 @@ class NotSettled(steps.StepError):
         self.held_delay = held_delay
 
 
-def measure_closed(bench, vctl):
+def measure_closed(bench, vctl, measure=MEASURE):
     names = ["v(%s)" % n for n in dict.fromkeys(clock_taps() + CLOSED_SAVES)]
     wave = ngspice.read_wrdata(bench.folder / "closed.dat", names)
     time = wave["time"]
@@ -527,14 +527,14 @@ def measure_closed(bench, vctl):
 
     period = steps.period(edges("cin_p", "rising", FILL))
     errors = phase_errors(edges("cin_p", "rising", FILL), edges("xs.c16p", "rising", FILL), period)
-    if len(errors) < MEASURE + 1:
-        raise steps.StepError("fewer than %d c16 edges to compare with c0" % (MEASURE + 1))
+    if len(errors) < measure + 1:
+        raise steps.StepError("fewer than %d c16 edges to compare with c0" % (measure + 1))
     start, index = settled_from(errors, LOCKED_PS * 1e-12)
-    if start is None or len(errors) - index < MEASURE + 1:
+    if start is None or len(errors) - index < measure + 1:
         raise NotSettled("|c16 - c0| did not reach %.0f ps %d periods before the end: %s"
-                         % (LOCKED_PS, MEASURE, ", ".join("%.1f" % (e * 1e12) for _, e in errors)),
+                         % (LOCKED_PS, measure, ", ".join("%.1f" % (e * 1e12) for _, e in errors)),
                          held_delay)
-    stop = start + MEASURE * period + period / 2
+    stop = start + measure * period + period / 2
 
     clock = [edges(name, "rising", start, stop) for name in clock_taps()]
     results = {}
@@ -570,8 +570,8 @@ def measure_closed(bench, vctl):
     }
 
 
-def locked_steps(bench, vctl, points=(), delays=()):
-    """Closed DLL started at vctl, measured once |c16 - c0| is within 5 ps.
+def locked_steps(bench, vctl, points=(), delays=(), measure=MEASURE):
+    """Closed DLL started at vctl, measured over measure periods once |c16 - c0| is within 5 ps.
 
     The first run is sized for a loop whose first comparison is within 5 ps.
     Where it is not, and the search points are given, the first edge of that
@@ -580,10 +580,10 @@ def locked_steps(bench, vctl, points=(), delays=()):
     loop is run again from vctl for SETTLE_MAX.
     """
     before = ngspice.cpu_seconds()
-    log = run_closed(bench, vctl)
+    log = run_closed(bench, vctl, measure=measure)
     runs = 1
     try:
-        found = measure_closed(bench, vctl)
+        found = measure_closed(bench, vctl, measure)
     except NotSettled as error:
         runs = 2
         if len(points):
@@ -591,10 +591,10 @@ def locked_steps(bench, vctl, points=(), delays=()):
                            key=lambda pair: -abs(pair[1] - 2 * PERIOD))
             vctl = next_point([p for p, _ in known[-2:]], [d for _, d in known[-2:]],
                               COMPLIANCE, bench.vdd - COMPLIANCE)
-            log = run_closed(bench, vctl, PERIOD)
+            log = run_closed(bench, vctl, PERIOD, measure)
         else:
-            log = run_closed(bench, vctl, SETTLE_MAX)
-        found = measure_closed(bench, vctl)
+            log = run_closed(bench, vctl, SETTLE_MAX, measure)
+        found = measure_closed(bench, vctl, measure)
     rise = found["results"]["rise"]
     combined = steps.worst(list(found["results"].values()), found["period"])
     found.update({

@@ -399,13 +399,17 @@ def fake_found():
             "period": PERIOD}
 
 
-def patch_closed(monkeypatch, outcomes, starts, lengths):
-    def fake_closed(bench, vctl, settle=decks.SETTLE):
+def patch_closed(monkeypatch, outcomes, starts, lengths, windows=None):
+    windows = [] if windows is None else windows
+
+    def fake_closed(bench, vctl, settle=decks.SETTLE, measure=decks.MEASURE):
         starts.append(vctl)
         lengths.append(settle)
+        windows.append(measure)
         return "Total analysis time (seconds) = 30\nTransient analysis time = 20\n"
 
-    def fake_measure(bench, vctl):
+    def fake_measure(bench, vctl, measure=decks.MEASURE):
+        windows.append(measure)
         outcome = outcomes.pop(0)
         if outcome is not None:
             raise outcome
@@ -425,6 +429,13 @@ def test_closed_loop_runs_again_when_it_settles_late(monkeypatch):
     patch_closed(monkeypatch, [decks.NotSettled("late", 0.0), decks.NotSettled("still late", 0.0)], [], [])
     with pytest.raises(steps.StepError):
         decks.locked_steps(DeckBench(None), 0.6)
+
+
+def test_closed_loop_window_reaches_every_run(monkeypatch):
+    windows = []
+    patch_closed(monkeypatch, [decks.NotSettled("late", 2 * PERIOD), None], [], [], windows)
+    decks.locked_steps(DeckBench(None), 0.6, measure=4)
+    assert windows == [4, 4, 4, 4]
 
 
 def test_closed_loop_start_is_refined_from_its_own_first_edge(monkeypatch):
@@ -653,6 +664,15 @@ def test_closed_wander_from_three_periods_on(tmp_path):
 
     write_closed(tmp_path, 0.62, c16_offset=-8e-12)
     with pytest.raises(decks.NotSettled):
+        decks.measure_closed(DeckBench(tmp_path), 0.62)
+
+
+def test_closed_window_of_five_periods_fits_its_own_run(tmp_path):
+    stop = decks.FIRST_COMPARE + 5.5 * PERIOD + 4 * decks.EDGE
+    write_closed(tmp_path, 0.62, stop=stop)
+    found = decks.measure_closed(DeckBench(tmp_path), 0.62, measure=5)
+    assert found["results"]["rise"]["steps"][:14] * 1e12 == pytest.approx(np.full(14, 200.0), abs=0.05)
+    with pytest.raises(steps.StepError, match="fewer than 7"):
         decks.measure_closed(DeckBench(tmp_path), 0.62)
 
 
