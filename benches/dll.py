@@ -12,14 +12,14 @@ from scipy.interpolate import PchipInterpolator
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from ormatch import chain, ngspice, waves  # noqa: E402
+from ormatch import chain, deck_parts, ngspice, waves  # noqa: E402
 from ormatch import chain_decks as decks  # noqa: E402
 
 PERIOD = decks.PERIOD
 LOCK_PERIODS = 2.0
 COMPLIANCE = 0.3
-NEEDED_CELLS = ("bias_gen", "dll_bias", "delay_cell", "tspc_flop", "dll_pfd", "dll_cp", "dll_lock", "rt_buf",
-                "clk_div")
+NEEDED_CELLS = ("bias_gen", "dll_bias", "delay_cell", "tap_cell", "tspc_flop", "dll_pfd", "dll_cp", "dll_lock",
+                "rt_buf", "clk_div")
 
 # window 2, stages 1 to 3: cells that carry no mirror load
 MATCH_CLOCK = ["xs.xwin2.c0p", "xs.xwin2.c1p", "xs.xwin2.c2p", "xs.c8p"]
@@ -27,7 +27,7 @@ MATCH_DATA = ["xs.xwin2.d0p", "xs.xwin2.d1p", "xs.xwin2.d2p", "xs.d8p"]
 CLOCK_TAPS = ["cin_p", "xs.xwin1.c1p", "xs.c4p", "xs.xwin2.c1p", "xs.c8p", "xs.xwin3.c1p", "xs.c12p",
               "xs.xwin4.c1p", "xs.c16p"]
 DATA_TAPS = ["din_p", "xs.d4p", "xs.d8p", "xs.d12p", "xs.d16p"]
-FLOP_CLOCK, FLOP_Q = "xs.xwin1.c0p", "xs.s1"
+FLOP_CLOCK, FLOP_Q = "xs.xwin1.tc0p", "xs.s1"
 
 # a copy of one starving unit pair and its switch reads the cell current
 PROBE = """
@@ -124,6 +124,169 @@ def split_delay(first, second):
 
 
 # ------------------------------------------------------------------------------
+# Polarity gap of the data taps
+# ------------------------------------------------------------------------------
+
+DATA_FLOP_TAPS = ["xs.xwin%d.td%dp" % (window, stage) for window in range(1, 5) for stage in range(4)]
+GAP_SKIPPED = 1
+GAP_TRANSITIONS = 4
+GAP_SLACK = 0.3e-9
+
+
+def paired_delays(reference, tap):
+    """Delay (s) of each tap edge from the reference transition that launched it.
+
+    The chain starts from rest, so the k-th tap edge of a polarity is the k-th
+    reference transition of that polarity. Every delay must be positive, and
+    they may drift by less than half a UI over the run.
+    """
+    reference, tap = np.sort(np.asarray(reference, dtype=float)), np.sort(np.asarray(tap, dtype=float))
+    count = min(reference.size, tap.size)
+    if count == 0:
+        raise chain.ExtractionError("a tap has no edge to pair with the chain input")
+    delays = tap[:count] - reference[:count]
+    if np.any(delays <= 0) or np.ptp(delays) >= decks.UNIT / 2:
+        raise chain.ExtractionError("tap edges do not pair with the chain input: %s"
+                                    % ", ".join("%.1f" % (delay * 1e12) for delay in delays))
+    return reference[:count], delays
+
+
+def polarity_gap(rise_reference, fall_reference, rise_tap, fall_tap, skipped=GAP_SKIPPED,
+                 needed=GAP_TRANSITIONS):
+    """Mean fall less rise delay (s) of one tap on an alternating pattern.
+
+    Every transition after the skipped ones is compared with the mean of the
+    two transitions of the other polarity beside it, so a chain delay that
+    drifts under data drops out. needed transitions must have both neighbours.
+    """
+    rise_times, rise = paired_delays(rise_reference, rise_tap)
+    fall_times, fall = paired_delays(fall_reference, fall_tap)
+    order = np.argsort(np.concatenate([rise_times, fall_times]))
+    delays = np.concatenate([rise, fall])[order]
+    falling = np.concatenate([np.zeros(rise.size, bool), np.ones(fall.size, bool)])[order]
+    if np.any(falling[1:] == falling[:-1]):
+        raise chain.ExtractionError("the transitions do not alternate")
+    gaps = []
+    for index in range(skipped + 1, delays.size - 1):
+        other = 0.5 * (delays[index - 1] + delays[index + 1])
+        gaps.append(delays[index] - other if falling[index] else other - delays[index])
+    if len(gaps) < needed:
+        raise chain.ExtractionError("%d transitions with both neighbours, %d needed" % (len(gaps), needed))
+    return float(np.mean(gaps[:needed]))
+
+
+def gap_figures(gaps):
+    """Worst gap (sign kept), spread and worst tap index (1 to 16) over the taps."""
+    gaps = np.asarray(gaps, dtype=float)
+    if gaps.size != len(DATA_FLOP_TAPS) or not np.all(np.isfinite(gaps)):
+        raise chain.ExtractionError("%d tap gaps, %d taps" % (gaps.size, len(DATA_FLOP_TAPS)))
+    worst = int(np.argmax(np.abs(gaps)))
+    return {"fall_rise_gap_ps": gaps[worst] * 1e12, "fall_rise_gap_spread_ps": float(np.ptp(gaps)) * 1e12,
+            "fall_rise_gap_tap": worst + 1}
+
+
+def tap_gaps(bench, vctl):
+    """Gap of every stage's data tap, vctl held, data toggling every UI."""
+    slowest = 16 * decks.UNIT / 4 + decks.UNIT / 2
+    stop = decks.DATA_START + (GAP_SKIPPED + GAP_TRANSITIONS + 1) * decks.UNIT + slowest + GAP_SLACK
+    saves = ["din_p", "din_n"] + DATA_FLOP_TAPS
+    decks.run_sampler(bench, "taps", vctl, stop, data="toggle", saves=saves)
+    wave = ngspice.read_wrdata(bench.folder / "taps.dat", ["v(%s)" % name for name in saves])
+    time = wave["time"]
+    crossing = wave["v(din_p)"] - wave["v(din_n)"]
+    rise_reference = waves.crossings(time, crossing, 0.0, "rising")
+    fall_reference = waves.crossings(time, crossing, 0.0, "falling")
+    gaps = []
+    for name in DATA_FLOP_TAPS:
+        tap = wave["v(%s)" % name]
+        gaps.append(polarity_gap(rise_reference, fall_reference,
+                                 waves.crossings(time, tap, bench.vdd / 2, "rising"),
+                                 waves.crossings(time, tap, bench.vdd / 2, "falling")))
+    return gaps
+
+
+# ------------------------------------------------------------------------------
+# Clock tap against the flop's data
+# ------------------------------------------------------------------------------
+
+# one window with its next cells and the cmid load of the sampler; the flops'
+# D is held, so only their clock charge differs between the two runs
+WINDOW_DECK = """
+%(stim_inv)s
+%(bias)s
+vck_p ck_p 0 pulse(0 {vdd} %(clock_delay)g 60p 60p %(clock_width)g %(period)g)
+vck_n ck_n 0 pulse({vdd} 0 %(clock_delay)g 60p 60p %(clock_width)g %(period)g)
+xick_p ck_n cin_p vdd 0 stim_inv
+xick_n ck_p cin_n vdd 0 stim_inv
+vdin_p din_p 0 %(data_p)s
+vdin_n din_n 0 %(data_n)s
+xw din_p din_n dout_p dout_n cin_p cin_n cout_p cout_n cmid q0 q1 q2 q3 vbn vbp vdd 0 window
+xdnext dout_p dout_n dnp dnn dtp dtn vbn vbp vdd 0 tap_cell
+xcnext cout_p cout_n cnp cnn ctp ctn vbn vbp vdd 0 tap_cell
+xrd cmid vdd 0 rt_buf_dummy
+%(run)s
+"""
+WINDOW_EDGES = 3
+CLOCK_PIN = "xw.tc1p"
+WINDOW_PROBES = ["cin_p", "cout_p", CLOCK_PIN]
+
+
+def window_deck(bench, name, vctl, high):
+    level = "{vdd}" if high else "0"
+    other = "0" if high else "{vdd}"
+    stop = decks.CLOCK_START + WINDOW_EDGES * PERIOD - 0.2e-9
+    body = WINDOW_DECK % dict(
+        stim_inv=deck_parts.stim_inv(), bias=deck_parts.chain_bias("%.4f" % vctl),
+        clock_delay=decks.CLOCK_START, clock_width=PERIOD / 2 - 60e-12, period=PERIOD,
+        data_p=level, data_n=other,
+        run=deck_parts.transient("20p", "%.4g" % stop, name, ["v(%s)" % probe for probe in WINDOW_PROBES]))
+    return bench.deck(name + ".sp", "one window, flop D held %s" % ("high" if high else "low"), body,
+                      levels=["clock_cell", "window"])
+
+
+def last_delay(inputs, outputs):
+    """Delay (s) from the last input edge to the output edge that follows it."""
+    inputs, outputs = np.asarray(inputs, dtype=float), np.asarray(outputs, dtype=float)
+    if inputs.size < WINDOW_EDGES:
+        raise chain.ExtractionError("%d clock edges, %d needed" % (inputs.size, WINDOW_EDGES))
+    later = outputs[outputs > inputs[-1]]
+    if later.size == 0:
+        raise chain.ExtractionError("no output edge after the last clock edge")
+    return float(later[0] - inputs[-1])
+
+
+def edge_time(time, values, vdd, direction, after):
+    """20 to 80 % time (s) of the first edge of a direction after a time."""
+    low = waves.crossings(time, values, 0.2 * vdd, direction)
+    high = waves.crossings(time, values, 0.8 * vdd, direction)
+    low, high = low[low > after], high[high > after]
+    if not (low.size and high.size):
+        raise chain.ExtractionError("no %s edge after %.4g s" % (direction, after))
+    return float(abs(high[0] - low[0]))
+
+
+def clock_tap(bench, vctl):
+    """Clock cell and clock tap delay, D high less D low, and the edges at the flop clock pin."""
+    found = {}
+    for high in (True, False):
+        name = "window_d_%s" % ("high" if high else "low")
+        ngspice.run(window_deck(bench, name, vctl, high))
+        wave = ngspice.read_wrdata(bench.folder / (name + ".dat"), ["v(%s)" % probe for probe in WINDOW_PROBES])
+        time, level = wave["time"], bench.vdd / 2
+        edges = {probe: waves.crossings(time, wave["v(%s)" % probe], level, "rising") for probe in WINDOW_PROBES}
+        found[high] = {"cell": last_delay(edges["cin_p"], edges["cout_p"]) / 4,
+                       "tap": last_delay(edges["cin_p"], edges[CLOCK_PIN])}
+        if not high:
+            after = edges["cin_p"][-2]
+            pin = wave["v(%s)" % CLOCK_PIN]
+            found["rise"] = edge_time(time, pin, bench.vdd, "rising", after)
+            found["fall"] = edge_time(time, pin, bench.vdd, "falling", after)
+    return {"clock_cell_d_load_ps": (found[True]["cell"] - found[False]["cell"]) * 1e12,
+            "clock_tap_d_load_ps": (found[True]["tap"] - found[False]["tap"]) * 1e12,
+            "clock_pin_rise_ps": found["rise"] * 1e12, "clock_pin_fall_ps": found["fall"] * 1e12}
+
+
+# ------------------------------------------------------------------------------
 # Signoff bench
 # ------------------------------------------------------------------------------
 
@@ -175,10 +338,18 @@ def main():
         lock = chain.interpolate(points, periods, LOCK_PERIODS)
     except chain.ExtractionError as error:
         print("dll bench: no lock point in the sweep: %s" % error, file=sys.stderr)
-    else:
-        print("lock_vctl = %.6g" % lock)
-        print("lock_margin_low = %.6g" % (lock - COMPLIANCE))
-        print("lock_margin_high = %.6g" % (bench.vdd - COMPLIANCE - lock))
+        print("cpu_s = %.1f" % ngspice.cpu_seconds())
+        raise ngspice.SimulationError("the taps are measured at the lock point, and there is none")
+    print("lock_vctl = %.6g" % lock)
+    print("lock_margin_low = %.6g" % (lock - COMPLIANCE))
+    print("lock_margin_high = %.6g" % (bench.vdd - COMPLIANCE - lock))
+
+    # taps at the lock point
+    gaps = tap_gaps(bench, lock)
+    for index, gap in enumerate(gaps, start=1):
+        print("fall_rise_gap_s%d_ps = %.2f" % (index, gap * 1e12))
+    for name, value in list(gap_figures(gaps).items()) + list(clock_tap(bench, lock).items()):
+        print("%s = %.6g" % (name, value))
     print("cpu_s = %.1f" % ngspice.cpu_seconds())
 
 

@@ -33,12 +33,10 @@ SJ_HZ = 1e6
 # Block measurements of this corner
 # ------------------------------------------------------------------------------
 
-# Source offsets. The clock pin lags its source by 100 to 230 ps more than the
-# data pin lags its own (ff to ss), so the coarse grid runs late to bracket the
-# decision at ss. Both runs load the clock driver with 22 flops, because the
-# clock edge at the pins, and with it the decision, moves with that load.
+# Source offsets. D and clock reach the pins through matched tap cells, so the
+# coarse grid is centred on the source offset of zero.
 FLOP_COARSE_STEP = 50e-12
-FLOP_COARSE = np.arange(-100e-12, 401e-12, FLOP_COARSE_STEP)
+FLOP_COARSE = np.arange(-250e-12, 251e-12, FLOP_COARSE_STEP)
 FLOP_FINE_MARGIN = 12.5e-12
 FLOP_FINE_POINTS = 11
 FLOP_SLOW = 1.2
@@ -63,26 +61,34 @@ def measure_limiter(bench):
     return {"gain": round(gain, 4), "delay_ps": round(delay * 1e12, 3), "swing_v": round(swing, 4)}
 
 
-def flop_run(bench, name, rise, fall):
-    """Outcomes of each polarity; offsets are source times, the outcomes hold the measured ones."""
-    body, names = blocks.flop_body(rise, fall)
-    ngspice.run(bench.deck(name + ".sp", "model bench: flop aperture, %s" % name, body))
-    probes = ["v(clk)"] + ["v(%s)" % q for _, _, q in names] + ["v(d%s)" % q[1:] for _, _, q in names]
+def flop_run(bench, name, rise, fall, vctl):
+    """Outcomes and D pin delays of each polarity; the outcomes hold the measured offsets."""
+    from ormatch import deck_parts
+
+    body, names = blocks.flop_body(rise, fall, deck_parts.chain_bias("%.4f" % vctl), bench.cells)
+    ngspice.run(bench.deck(name + ".sp", "model bench: flop aperture, %s" % name, body, levels=["clock_cell"]))
+    probes = ["v(clk)"]
+    for _, _, q in names:
+        probes += ["v(%s)" % q, "v(d%s)" % q[1:], "v(di%s_p)" % q[1:], "v(di%s_n)" % q[1:]]
     wave = ngspice.read_wrdata(bench.folder / "flop.dat", probes)
     flops = [(wave["v(%s)" % q], wave["v(d%s)" % q[1:]], polarity == "rise") for polarity, _, q in names]
     outcomes = blocks.flop_outcomes(wave["time"], wave["v(clk)"], flops, bench.vdd)
+    pins = {"rise": [], "fall": []}
+    for polarity, _, q in names:
+        pins[polarity].append(blocks.pin_delay(wave["time"], wave["v(di%s_p)" % q[1:]], wave["v(di%s_n)" % q[1:]],
+                                               wave["v(d%s)" % q[1:]], bench.vdd, polarity == "rise"))
     split = len(rise)
-    return outcomes[:split], outcomes[split:]
+    return outcomes[:split], outcomes[split:], pins
 
 
-def measure_flop(bench):
+def measure_flop(bench, vctl):
     """Coarse offsets find each polarity's decision, fine ones around it the aperture.
 
     The clock-to-q of the earliest coarse edge, far ahead of the clock, is
     the settled one of both runs, so the aperture does not move with the
-    fine grid.
+    fine grid. The fall skew is the mean over the D pins of both runs.
     """
-    rise, fall = flop_run(bench, "flop_coarse", FLOP_COARSE, FLOP_COARSE)
+    rise, fall, coarse_pins = flop_run(bench, "flop_coarse", FLOP_COARSE, FLOP_COARSE, vctl)
     fine, settled = {}, {}
     for polarity, outcomes in (("rise", rise), ("fall", fall)):
         taken = [new for _, new, _ in outcomes]
@@ -96,12 +102,13 @@ def measure_flop(bench):
         clean = max(k for k in range(flip) if outcomes[k][2] <= FLOP_SLOW * settled[polarity])
         fine[polarity] = np.linspace(FLOP_COARSE[clean] - FLOP_FINE_MARGIN,
                                      FLOP_COARSE[flip] + FLOP_FINE_MARGIN, FLOP_FINE_POINTS)
-    rise, fall = flop_run(bench, "flop_fine", fine["rise"], fine["fall"])
+    rise, fall, fine_pins = flop_run(bench, "flop_fine", fine["rise"], fine["fall"], vctl)
     result = {}
     for polarity, outcomes in (("rise", rise), ("fall", fall)):
         setup, hold = blocks.aperture(outcomes, FLOP_SLOW, settled[polarity])
         result[polarity] = {"setup_ps": round(setup * 1e12, 3), "hold_ps": round(hold * 1e12, 3)}
-    return result
+    skew = blocks.pin_skew(coarse_pins["rise"] + fine_pins["rise"], coarse_pins["fall"] + fine_pins["fall"])
+    return result, skew
 
 
 def measure_pump(bench):
@@ -134,9 +141,6 @@ def measure(bench, log):
     limiter = measure_limiter(bench)
     log("limiter", limiter)
     spent("limiter")
-    flop = measure_flop(bench)
-    log("flop", flop)
-    spent("flop")
     pump = measure_pump(bench)
     log("pump", pump)
     spent("pump")
@@ -148,14 +152,18 @@ def measure(bench, log):
     vctl, points, delays = chain_decks.lock_vctl(bench, ends=True)
     log("chain sweep", {"lock_vctl": vctl, "points": list(points), "delays": list(delays)})
     spent("sweep")
+
+    # the flop's taps run at the lock point
+    flop, skew = measure_flop(bench, vctl)
+    log("flop", flop)
+    log("fall_skew_ps", skew * 1e12)
+    spent("flop")
     locked = chain_decks.locked_steps(bench, vctl)
     steps = [float(step) for step in locked["steps_ps"]]
     log("steps", {"steps_ps": steps, "steps_fall_ps": [float(step) for step in locked["steps_fall_ps"]],
                   "span_ns": float(locked["span_ns"])})
     spent("steps")
     results = locked["results"]
-    skew = blocks.fall_skew(results["rise"]["data_delays"], results["fall"]["data_delays"])
-    log("fall_skew_ps", skew * 1e12)
     clock_span = float(np.sum(results["rise"]["clock_delays"][1:]))
     log("clock_span_ps", clock_span * 1e12)
 

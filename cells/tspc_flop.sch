@@ -24,12 +24,12 @@ C {lab_pin.sym} 180 -100 0 0 {name=l6 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 220 -70 0 0 {name=l7 sig_type=std_logic lab=x}
 C {lab_pin.sym} 220 -100 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {clock-low pass, as wide as MP1} 140 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=MN3 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=MN3 l=0.6u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 0 {name=l9 sig_type=std_logic lab=x}
 C {lab_pin.sym} 380 -100 0 0 {name=l10 sig_type=std_logic lab=d}
 C {lab_pin.sym} 420 -70 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 -100 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {narrow pull-down balances the two data polarities} 340 -50 0 0 0.2 0.2 {}
+T {long pull-down: 0.24 um2 gives about 8 mV of threshold sigma, and W/L below 1 keeps x from falling early on a rising D} 340 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=MP4 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -100 0 0 {name=l14 sig_type=std_logic lab=clk}

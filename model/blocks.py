@@ -237,50 +237,163 @@ FLOP_EDGE = 60e-12
 FLOP_CLOCK = 1.0e-9         # first clock edge, presets q
 FLOP_TEST = FLOP_CLOCK + PERIOD
 FLOP_STOP = FLOP_TEST + 1.2e-9
-FLOP_CLOCK_M = 8
+
+# D reaches every flop through a tap cell of its own, loaded as in the window.
+# One clock tap cell, whose tap carries a dummy of the flop clock, gives the
+# reference clock edge. Each flop's clock pin has a copy of that cell's output
+# inverter, driven by an ideal copy of its replica node, so every pin carries
+# the charge of its own flop and of no other.
+FLOP_TAP = """.subckt stim_inv a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.ends stim_inv
+
+* the gates of the next cell's ramp switch on a chain output
+.subckt cell_input_dummy a vdd vss
+xp y a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
+xn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+.ends cell_input_dummy
+
+* a tap cell with its next cell, the flop's other input and the wires
+.subckt flop_data_tap inp inn tap vbn vbp vdd vss
+xcell  inp inn outp outn tap tapn vbn vbp vdd vss tap_cell
+xnextp outp vdd vss cell_input_dummy
+xnextn outn vdd vss cell_input_dummy
+xother tap vdd vss flop_clk_dummy
+cwp  outp vss 2f
+cwn  outn vss 2f
+cwt  tap  vss 2f
+cwtn tapn vss 2f
+.ends flop_data_tap
+
+.subckt flop_clock_tap inp inn tap vbn vbp vdd vss
+xcell  inp inn outp outn tap tapn vbn vbp vdd vss tap_cell
+xnextp outp vdd vss cell_input_dummy
+xnextn outn vdd vss cell_input_dummy
+xflop  tap vdd vss flop_clk_dummy
+xother tap vdd vss flop_d_dummy
+cwp  outp vss 2f
+cwn  outn vss 2f
+cwt  tap  vss 2f
+cwtn tapn vss 2f
+.ends flop_clock_tap
+
+.subckt clock_pin in pin vdd vss
+xp pin in vdd vdd %(pull_up)s
+xn pin in vss vss %(pull_down)s
+xother pin vdd vss flop_d_dummy
+cw pin vss 2f
+.ends clock_pin"""
+
+# replica node of the clock tap that its p tap inverter reads
+CLOCK_REPLICA = "xclock.xcell.ln"
 
 
-def flop_body(offsets_rise, offsets_fall):
-    """Flops with a data edge at each offset (s) from the second rising clock edge."""
+def tap_inverter(cells):
+    """Model and sizes of the p tap inverter (pull-up, pull-down) of tap_cell in a cell netlist."""
+    found = {}
+    inside = False
+    for line in cells.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "tap_cell"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and words[0].upper() in ("XMPTP", "XMNTP"):
+            if len(words) < 6 or words[1:3] != ["tp", "ln"]:
+                raise BlockError("tap_cell line %s is not the p tap inverter on ln" % words[0])
+            found[words[0].upper()] = " ".join(words[5:])
+    if sorted(found) != ["XMNTP", "XMPTP"]:
+        raise BlockError("the cell netlist holds no tap_cell with XMPTp and XMNTp")
+    return found["XMPTP"], found["XMNTP"]
+
+
+def flop_pwl(times, start, end):
+    """Source that steps from start to end at each time, with FLOP_EDGE edges."""
+    points = ["0 %s" % start]
+    level, other = start, end
+    for time in times:
+        points.append("%.6g %s %.6g %s" % (time - FLOP_EDGE / 2, level, time + FLOP_EDGE / 2, other))
+        level, other = other, level
+    return "pwl(%s)" % " ".join(points)
+
+
+def flop_body(offsets_rise, offsets_fall, bias, cells):
+    """Flops with a data edge at each offset (s) from the second rising clock edge.
+
+    bias is the deck text of the supplies and the chain bias, with vbn and
+    vbp; cells is the cell netlist, which gives the tap inverter.
+    """
+    pull_up, pull_down = tap_inverter(cells)
+    clock_times = (FLOP_CLOCK, FLOP_CLOCK + PERIOD / 2, FLOP_TEST)
     lines = [
-        ".subckt stim_inv a y vdd vss",
-        "xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
-        "xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
-        ".ends stim_inv",
-        "vdd vdd 0 {vdd}",
-        "* clock: two inverters behind a source with 60 ps edges, the second sized for every flop",
-        "vck ck_src 0 pwl(0 0 %.4g 0 %.4g {vdd} %.4g {vdd} %.4g 0 %.4g 0 %.4g {vdd})"
-        % (FLOP_CLOCK - FLOP_EDGE / 2, FLOP_CLOCK + FLOP_EDGE / 2,
-           FLOP_CLOCK + PERIOD / 2, FLOP_CLOCK + PERIOD / 2 + FLOP_EDGE,
-           FLOP_TEST - FLOP_EDGE / 2, FLOP_TEST + FLOP_EDGE / 2),
-        "xck1 ck_src ck_mid vdd 0 stim_inv",
-        "xck2p clk ck_mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=%d" % FLOP_CLOCK_M,
-        "xck2n clk ck_mid 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=%d" % FLOP_CLOCK_M,
+        bias,
+        "* clock: one source pair behind kit inverters into the reference clock tap",
+        "vck_p ck_p 0 %s" % flop_pwl(clock_times, "{vdd}", "0"),
+        "vck_n ck_n 0 %s" % flop_pwl(clock_times, "0", "{vdd}"),
+        "xick_p ck_p cki_p vdd 0 stim_inv",
+        "xick_n ck_n cki_n vdd 0 stim_inv",
+        "xclock cki_p cki_n clk vbn vbp vdd 0 flop_clock_tap",
     ]
     index = 0
     names = []
     for polarity, offsets in (("rise", offsets_rise), ("fall", offsets_fall)):
         for offset in offsets:
-            # the driver inverts, so its source moves the other way
+            # the drivers invert, so the p source moves the other way
             start, end = ("{vdd}", "0") if polarity == "rise" else ("0", "{vdd}")
             edge = FLOP_TEST + offset
-            lines.append("vd%d ds%d 0 pwl(0 %s %.6g %s %.6g %s)"
-                         % (index, index, start, edge - FLOP_EDGE / 2, start, edge + FLOP_EDGE / 2, end))
-            lines.append("xd%d ds%d d%d vdd 0 stim_inv" % (index, index, index))
-            lines.append("xf%d d%d clk q%d vdd 0 tspc_flop" % (index, index, index))
-            lines.append("xl%d q%d ql%d vdd 0 stim_inv" % (index, index, index))
+            lines += [
+                "vd%d_p ds%d_p 0 %s" % (index, index, flop_pwl([edge], start, end)),
+                "vd%d_n ds%d_n 0 %s" % (index, index, flop_pwl([edge], end, start)),
+                "xid%d_p ds%d_p di%d_p vdd 0 stim_inv" % (index, index, index),
+                "xid%d_n ds%d_n di%d_n vdd 0 stim_inv" % (index, index, index),
+                "xt%d di%d_p di%d_n d%d vbn vbp vdd 0 flop_data_tap" % (index, index, index, index),
+                "ecopy%d ck%d_in 0 %s 0 1" % (index, index, CLOCK_REPLICA),
+                "xpin%d ck%d_in ck%d vdd 0 clock_pin" % (index, index, index),
+                "xf%d d%d ck%d q%d vdd 0 tspc_flop" % (index, index, index, index),
+                "xl%d q%d ql%d vdd 0 stim_inv" % (index, index, index),
+            ]
             names.append((polarity, offset, "q%d" % index))
             index += 1
+    probes = ["v(clk)"]
+    for _, _, name in names:
+        probes += ["v(%s)" % name, "v(d%s)" % name[1:], "v(di%s_p)" % name[1:], "v(di%s_n)" % name[1:]]
     lines += [
+        ".option rshunt=1e12",
         ".tran 5p %.4g" % FLOP_STOP,
         ".control",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata flop.dat v(clk) " + " ".join("v(%s) v(d%s)" % (name, name[1:]) for _, _, name in names),
+        "wrdata flop.dat " + " ".join(probes),
         ".endc",
     ]
-    return "\n".join(lines), names
+    parts = FLOP_TAP % {"pull_up": pull_up, "pull_down": pull_down}
+    return parts + "\n" + "\n".join(lines), names
+
+
+def pin_delay(time, tap_p, tap_n, pin, vdd, rising):
+    """Delay (s) from the tap cell's differential input crossing to its D pin at vdd/2."""
+    direction = "rising" if rising else "falling"
+    launched = crossings(time, np.asarray(tap_p) - np.asarray(tap_n), 0.0, direction)
+    if launched.size != 1:
+        raise BlockError("a data tap input crosses %d times, not once" % launched.size)
+    arrived = crossings(time, pin, vdd / 2, direction)
+    arrived = arrived[arrived > launched[0]]
+    if arrived.size != 1:
+        raise BlockError("a D pin shows %d %s edges after its tap input, not one" % (arrived.size, direction))
+    return float(arrived[0] - launched[0])
+
+
+def pin_skew(rise_delays, fall_delays):
+    """Mean delay (s) of a falling data edge at the D pin behind a rising one."""
+    rise = np.asarray(rise_delays, dtype=float)
+    fall = np.asarray(fall_delays, dtype=float)
+    if rise.size == 0 or fall.size == 0:
+        raise BlockError("the pin skew needs delays of both directions")
+    if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))) or np.any(rise <= 0) or np.any(fall <= 0):
+        raise BlockError("a pin delay is not a positive finite number")
+    return float(fall.mean() - rise.mean())
 
 
 def flop_outcomes(time, clock, flops, vdd):
@@ -344,26 +457,6 @@ def aperture(outcomes, slow=1.2, settled=None):
     while suffix > 0 and not taken[suffix - 1]:
         suffix -= 1
     return -float(offsets[max(clean_new)]), float(offsets[suffix])
-
-
-# ------------------------------------------------------------------------------
-# Falling data edges at the flop pins
-# ------------------------------------------------------------------------------
-
-def fall_skew(rise_delays, fall_delays):
-    """Mean delay (s) of a falling data edge behind a rising one at the sixteen taps.
-
-    The arguments are the data cell delays (s) of each direction from the
-    locked chain, chain input first; the skew at a tap is the sum of the
-    differences up to it.
-    """
-    rise = np.asarray(rise_delays, dtype=float)
-    fall = np.asarray(fall_delays, dtype=float)
-    if rise.shape != (16,) or fall.shape != (16,):
-        raise BlockError("the fall skew needs sixteen data cell delays of each direction")
-    if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))) or np.any(rise <= 0) or np.any(fall <= 0):
-        raise BlockError("a data cell delay is not a positive finite number")
-    return float(np.mean(np.cumsum(fall - rise)))
 
 
 # ------------------------------------------------------------------------------

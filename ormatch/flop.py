@@ -69,26 +69,28 @@ xick_n ck_n cki_n vdd 0 stim_inv
 xidt_p dt_p dti_p vdd 0 stim_inv
 xidt_n dt_n dti_n vdd 0 stim_inv
 
-* clock and data cells, each loaded as in the window
-xclock cki_p cki_n clk  clkn vbn vbp vdd 0 delay_cell
-xdata  dti_p dti_n d    dn   vbn vbp vdd 0 delay_cell
-xclock_next clk clkn clk2 clk2n vbn vbp vdd 0 delay_cell
-xdata_next  d   dn   d2   d2n   vbn vbp vdd 0 delay_cell
-xload_clk  clk  vss  load1 vdd 0 tspc_flop
-xload_d    vss  d    load2 vdd 0 tspc_flop
-xload_dn   dn   dn   load3 vdd 0 tspc_flop
-xload_clkn clkn clkn load4 vdd 0 tspc_flop
+* clock and data tap cells, each tap loaded as in the window
+xclock cki_p cki_n clkc clkcn clk clkt vbn vbp vdd 0 tap_cell
+xdata  dti_p dti_n dc   dcn   d   dt   vbn vbp vdd 0 tap_cell
+xclock_next clkc clkcn clk2c clk2cn clk2 clk2t vbn vbp vdd 0 tap_cell
+xdata_next  dc   dcn   d2c   d2cn   d2   d2t   vbn vbp vdd 0 tap_cell
+xload_clk clk vdd 0 flop_d_dummy
+xload_d   d   vdd 0 flop_clk_dummy
 
 * flop under test, loaded by the retimer flop it feeds
 xdut  d clk q vdd 0 tspc_flop
 xnext q clk2 next vdd 0 tspc_flop
 
 * wire estimates as in the window, and the q route to the retimer
-cw_clk  clk  0 2f
-cw_clkn clkn 0 2f
-cw_d    d    0 2f
-cw_dn   dn   0 2f
-cw_q    q    0 %(q_wire)s
+cw_clkc  clkc  0 2f
+cw_clkcn clkcn 0 2f
+cw_dc    dc    0 2f
+cw_dcn   dcn   0 2f
+cw_clk   clk   0 2f
+cw_clkt  clkt  0 2f
+cw_d     d     0 2f
+cw_dt    dt    0 2f
+cw_q     q     0 %(q_wire)s
 
 * the flops' dynamic nodes float at the operating point
 %(run)s
@@ -96,7 +98,7 @@ cw_q    q    0 %(q_wire)s
 
 # the window's own q wire estimate; the retimer flop sits beside its stage
 Q_WIRE = 5e-15
-PROBES = ["v(d)", "v(clk)", "v(q)", "v(cki_p)", "v(dti_p)"]
+PROBES = ["v(d)", "v(clk)", "v(clkc)", "v(q)", "v(cki_p)", "v(dti_p)"]
 
 
 def aperture_deck(bench, name, offset, rising, vctl):
@@ -107,7 +109,7 @@ def aperture_deck(bench, name, offset, rising, vctl):
                        run=deck_parts.transient("%g" % TIME_STEP, "%g" % (TEST_EDGE + RECORD_AFTER), name, PROBES))
     title = "flop bench: %s data edge %+.1f ps from the clock" % ("rising" if rising else "falling",
                                                                  offset * 1e12)
-    return bench.deck(name + ".sp", title, body)
+    return bench.deck(name + ".sp", title, body, levels=["clock_cell"])
 
 
 # ------------------------------------------------------------------------------
@@ -210,6 +212,14 @@ def combine(figures):
     return {"setup": setup, "hold": hold, "aperture": setup + hold}
 
 
+def decision_centre(figures):
+    """Middle (s) of the combined aperture, from the clock edge; negative ahead of it."""
+    for name in ("setup", "hold"):
+        if not np.isfinite(figures.get(name, np.nan)):
+            raise FlopError("no finite %s" % name)
+    return (figures["hold"] - figures["setup"]) / 2
+
+
 # ------------------------------------------------------------------------------
 # The bench
 # ------------------------------------------------------------------------------
@@ -224,14 +234,14 @@ def measure(bench, offset, rising, vctl, name):
 
 
 def cell_delay(wave, vdd):
-    """Clock cell delay and the 20 to 80 % rise of the clock, at the test edge."""
+    """Clock cell delay to its chain output and the 20 to 80 % rise at the flop clock pin."""
     time = wave["time"]
     after = TEST_EDGE - PERIOD / 4
     launched = waves.crossings(time, wave["v(cki_p)"], vdd / 2, "rising")
     launched = launched[launched > after]
     if launched.size == 0:
         raise FlopError("no clock edge into the clock cell")
-    arrived = waves.crossings(time, wave["v(clk)"], vdd / 2, "rising")
+    arrived = waves.crossings(time, wave["v(clkc)"], vdd / 2, "rising")
     arrived = arrived[arrived > launched[0]]
     low = waves.crossings(time, wave["v(clk)"], 0.2 * vdd, "rising")
     high = waves.crossings(time, wave["v(clk)"], 0.8 * vdd, "rising")
@@ -331,24 +341,26 @@ xick_n ck_n cki_n vdd 0 stim_inv
 xidt_p dt_p dti_p vdd 0 stim_inv
 xidt_n dt_n dti_n vdd 0 stim_inv
 
-* clock cell 8 and data cell 8 with the loads of the last stage of window 2
-xc8 cki_p cki_n m8 c8p c8n vbn vbp vdd 0 clock_cell
-xd8 dti_p dti_n d8p d8n vbn vbp vdd 0 delay_cell
-xs8 d8p c8p s8 vdd 0 tspc_flop
-xload_c8p  c8p vss  load1 vdd 0 tspc_flop
-xload_c8n  c8n c8n  load2 vdd 0 tspc_flop
-xload_d8p  vss d8p  load3 vdd 0 tspc_flop
-xload_d8n  d8n d8n  load4 vdd 0 tspc_flop
-cw_c8p c8p 0 2f
-cw_c8n c8n 0 2f
-cw_d8p d8p 0 2f
-cw_d8n d8n 0 2f
-cw_s8  s8  0 5f
+* clock cell 8 and data cell 8 with the tap loads of the last stage of window 2
+xc8 cki_p cki_n m8 c8p c8n tc8p tc8n vbn vbp vdd 0 clock_tap_cell
+xd8 dti_p dti_n d8p d8n td8p td8n vbn vbp vdd 0 tap_cell
+xs8 td8p tc8p s8 vdd 0 tspc_flop
+xload_c8 tc8p vdd 0 flop_d_dummy
+xload_d8 td8p vdd 0 flop_clk_dummy
+cw_c8p  c8p  0 2f
+cw_c8n  c8n  0 2f
+cw_d8p  d8p  0 2f
+cw_d8n  d8n  0 2f
+cw_tc8p tc8p 0 2f
+cw_tc8n tc8n 0 2f
+cw_td8p td8p 0 2f
+cw_td8n td8n 0 2f
+cw_s8   s8   0 5f
 
 * window 3 and the next cells
 xwin3 d8p d8n d12p d12n c8p c8n c12p c12n cmid3 s9 s10 s11 s12 vbn vbp vdd 0 window
-xd13 d12p d12n d13p d13n vbn vbp vdd 0 delay_cell
-xc13 c12p c12n c13p c13n vbn vbp vdd 0 delay_cell
+xd13 d12p d12n d13p d13n td13p td13n vbn vbp vdd 0 tap_cell
+xc13 c12p c12n c13p c13n tc13p tc13n vbn vbp vdd 0 tap_cell
 
 * retiming clock and word clock; the logic clock root is an inverter and a route
 xrtb cmid3 clk_rt vdd 0 rt_buf
@@ -371,15 +383,16 @@ xb12 s12 clk_rt b12 vdd 0 tspc_flop
 """
 
 RETIMER_PAIRS = [
-    ("s8",  "a8",  "c8p",       "after_tap"),
-    ("a8",  "r8",  "clk_rt",    "next"),
-    ("s9",  "b9",  "xwin3.c0p", "next_after_tap"),
-    ("s10", "b10", "xwin3.c1p", "next_after_tap"),
-    ("s11", "b11", "xwin3.c2p", "next_after_tap"),
-    ("s12", "b12", "c12p",      "next_after_tap"),
+    ("s8",  "a8",  "tc8p",       "after_tap"),
+    ("a8",  "r8",  "clk_rt",     "next"),
+    ("s9",  "b9",  "xwin3.tc0p", "next_after_tap"),
+    ("s10", "b10", "xwin3.tc1p", "next_after_tap"),
+    ("s11", "b11", "xwin3.tc2p", "next_after_tap"),
+    ("s12", "b12", "xwin3.tc3p", "next_after_tap"),
 ]
-RETIMER_PROBES = ["cmid3", "clk_rt", "clk_word", "c8p", "xwin3.c0p", "xwin3.c1p", "xwin3.c2p",
-                  "c12p", "s8", "s9", "s10", "s11", "s12", "a8", "r8", "b9", "b10", "b11", "b12"]
+RETIMER_PROBES = ["cmid3", "clk_rt", "clk_word", "c8p", "xwin3.m0p", "tc8p", "xwin3.tc0p", "xwin3.tc1p",
+                  "xwin3.tc2p", "xwin3.tc3p", "s8", "s9", "s10", "s11", "s12", "a8", "r8", "b9", "b10",
+                  "b11", "b12"]
 
 
 def retimer_deck(bench, vctl, name="retimer"):
@@ -482,7 +495,9 @@ def retimer(bench, figures):
 
     mark = first_after(tap, after)
     results["rt_buf"] = float(first_after(retiming, mark) - mark)
-    results["half_cell"] = float(mark - last_before(edges("c8p"), mark))
+    # cmid3 is a tap, so the half cell is read on the chain node behind it
+    launch = last_before(edges("c8p"), mark)
+    results["half_cell"] = float(first_after(edges("xwin3.m0p"), launch) - launch)
     low = waves.crossings(time, wave["v(clk_rt)"], 0.2 * bench.vdd, "rising")
     high = waves.crossings(time, wave["v(clk_rt)"], 0.8 * bench.vdd, "rising")
     results["clk_rt_edge"] = float(first_after(high, mark) - first_after(low, mark))

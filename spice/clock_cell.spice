@@ -1,5 +1,5 @@
 * ==============================================================================
-* clock_cell.spice          two delay cells under one bias, mid tap
+* clock_cell.spice          clock cells of two half cells, input dummies
 * ==============================================================================
 
 * The n side of the mid tap is internal, so both sides of the mid tap carry
@@ -11,14 +11,14 @@
 * ------------------------------------------------------------------------------
 * Each dummy is an inverter whose output swings, so it carries the Miller
 * charge of a real input and not only its gate area. The D dummy has the
-* widths of the flop's D input (pmos 2.5u, nmos 0.2u). The clock dummy counts
+* sizes of the flop's D input (pmos 2.5u, nmos 0.4u by 0.6u). The clock dummy counts
 * the devices whose source sits on a rail in full (MP4 0.45u, MN6 3u) and the
 * stacked ones (MP2 2.5u, MN8 1.2u) at half, because their channels form
 * only in part of the cycle.
 
 .subckt flop_d_dummy a vdd vss
 xp y a vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1
-xn y a vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
+xn y a vss vss sg13_lv_nmos w=0.4u l=0.6u ng=1 m=1
 .ends flop_d_dummy
 
 .subckt flop_clk_dummy a vdd vss
@@ -53,3 +53,20 @@ xknm midn vdd vss flop_clk_dummy
 cwm  mid  vss 2f
 cwmn midn vss 2f
 .ends clock_cell
+
+* ------------------------------------------------------------------------------
+* Clock tap cell
+* ------------------------------------------------------------------------------
+* Both halves are tap cells, so their ramps carry the same replica load as a
+* data cell. mid is the tap of the first half and drives nothing in the
+* window, so it is left with its wire alone.
+.subckt clock_tap_cell inp inn mid outp outn tp tn vbn vbp vdd vss
+xfirst  inp  inn  midp midn mid  midt vbn vbp vdd vss tap_cell
+xsecond midp midn outp outn tp   tn   vbn vbp vdd vss tap_cell
+
+* wire estimates
+cwmp midp vss 2f
+cwmn midn vss 2f
+cwm  mid  vss 2f
+cwmt midt vss 2f
+.ends clock_tap_cell

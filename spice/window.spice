@@ -2,9 +2,11 @@
 * window.spice              four sampling stages, schematic view
 * ==============================================================================
 
-* Every cell output carries one D input and one clock input of tspc_flop,
-* real or dummy, so data cells and clock half cells see equal loads. The
-* dummies are defined with clock_cell, which is included first.
+* Every flop pin hangs on a tap output of a tap cell, so the chain outputs
+* carry only the next cell and the wire. Each used tap carries one D input and
+* one clock input of tspc_flop, real or dummy, so data taps and clock taps
+* have equal latency. The dummies are defined with clock_cell, which is
+* included first.
 
 .subckt window din_p din_n dout_p dout_n cin_p cin_n cout_p cout_n cmid
 + q0 q1 q2 q3 vbn vbp vdd vss
@@ -12,77 +14,54 @@
 * ------------------------------------------------------------------------------
 * Stage 0
 * ------------------------------------------------------------------------------
-* The mid tap of this stage drives rt_buf in one of the four windows (and a
-* copy of its input in the others), so the clock cell is drawn as two cells
-* and the data cell and the n side of the mid tap get the same load.
-xd0  din_p din_n d0p d0n vbn vbp vdd vss delay_cell
-xc0a cin_p cin_n cmid m0n vbn vbp vdd vss delay_cell
-xc0b cmid  m0n   c0p c0n vbn vbp vdd vss delay_cell
-xf0  d0p c0p q0 vdd vss tspc_flop
+* The clock cell of this stage is drawn as two tap cells, because the tap of
+* its first half is cmid. rt_buf hangs on cmid in one of the four windows and
+* a copy of its input in the others, so the retiming clock carries the same
+* tap latency as the stage flops.
+xd0  din_p din_n d0p d0n td0p td0n vbn vbp vdd vss tap_cell
+xc0a cin_p cin_n m0p m0n cmid tm0n vbn vbp vdd vss tap_cell
+xc0b m0p   m0n   c0p c0n tc0p tc0n vbn vbp vdd vss tap_cell
+xf0  td0p tc0p q0 vdd vss tspc_flop
 
-xm0pd cmid vdd vss flop_d_dummy
-xm0pk cmid vdd vss flop_clk_dummy
-xm0nd m0n  vdd vss flop_d_dummy
-xm0nk m0n  vdd vss flop_clk_dummy
-xm0nr m0n  vdd vss rt_buf_dummy
-xd0pr d0p  vdd vss rt_buf_dummy
-xd0nr d0n  vdd vss rt_buf_dummy
-cwm0p cmid vss 2f
+cwm0p m0p  vss 2f
 cwm0n m0n  vss 2f
+cwt0m cmid vss 2f
+cwt0n tm0n vss 2f
 
 * ------------------------------------------------------------------------------
 * Stages 1 to 3
 * ------------------------------------------------------------------------------
-xd1 d0p d0n d1p d1n vbn vbp vdd vss delay_cell
-xc1 c0p c0n m1 c1p c1n vbn vbp vdd vss clock_cell
-xf1 d1p c1p q1 vdd vss tspc_flop
+xd1 d0p d0n d1p d1n td1p td1n vbn vbp vdd vss tap_cell
+xc1 c0p c0n m1 c1p c1n tc1p tc1n vbn vbp vdd vss clock_tap_cell
+xf1 td1p tc1p q1 vdd vss tspc_flop
 
-xd2 d1p d1n d2p d2n vbn vbp vdd vss delay_cell
-xc2 c1p c1n m2 c2p c2n vbn vbp vdd vss clock_cell
-xf2 d2p c2p q2 vdd vss tspc_flop
+xd2 d1p d1n d2p d2n td2p td2n vbn vbp vdd vss tap_cell
+xc2 c1p c1n m2 c2p c2n tc2p tc2n vbn vbp vdd vss clock_tap_cell
+xf2 td2p tc2p q2 vdd vss tspc_flop
 
-xd3 d2p d2n dout_p dout_n vbn vbp vdd vss delay_cell
-xc3 c2p c2n m3 cout_p cout_n vbn vbp vdd vss clock_cell
-xf3 dout_p cout_p q3 vdd vss tspc_flop
+xd3 d2p d2n dout_p dout_n td3p td3n vbn vbp vdd vss tap_cell
+xc3 c2p c2n m3 cout_p cout_n tc3p tc3n vbn vbp vdd vss clock_tap_cell
+xf3 td3p tc3p q3 vdd vss tspc_flop
 
 * ------------------------------------------------------------------------------
-* Dummy flop inputs
+* Dummy flop inputs on the taps
 * ------------------------------------------------------------------------------
-* data p: clock input
-xkd0 d0p    vdd vss flop_clk_dummy
-xkd1 d1p    vdd vss flop_clk_dummy
-xkd2 d2p    vdd vss flop_clk_dummy
-xkd3 dout_p vdd vss flop_clk_dummy
+* data taps: clock input
+xkd0 td0p vdd vss flop_clk_dummy
+xkd1 td1p vdd vss flop_clk_dummy
+xkd2 td2p vdd vss flop_clk_dummy
+xkd3 td3p vdd vss flop_clk_dummy
 
-* data n: D and clock inputs
-xbd0 d0n    vdd vss flop_d_dummy
-xbk0 d0n    vdd vss flop_clk_dummy
-xbd1 d1n    vdd vss flop_d_dummy
-xbk1 d1n    vdd vss flop_clk_dummy
-xbd2 d2n    vdd vss flop_d_dummy
-xbk2 d2n    vdd vss flop_clk_dummy
-xbd3 dout_n vdd vss flop_d_dummy
-xbk3 dout_n vdd vss flop_clk_dummy
-
-* clock p: D input
-xed0 c0p    vdd vss flop_d_dummy
-xed1 c1p    vdd vss flop_d_dummy
-xed2 c2p    vdd vss flop_d_dummy
-xed3 cout_p vdd vss flop_d_dummy
-
-* clock n: D and clock inputs
-xgd0 c0n    vdd vss flop_d_dummy
-xgk0 c0n    vdd vss flop_clk_dummy
-xgd1 c1n    vdd vss flop_d_dummy
-xgk1 c1n    vdd vss flop_clk_dummy
-xgd2 c2n    vdd vss flop_d_dummy
-xgk2 c2n    vdd vss flop_clk_dummy
-xgd3 cout_n vdd vss flop_d_dummy
-xgk3 cout_n vdd vss flop_clk_dummy
+* clock taps: D input
+xec0 tc0p vdd vss flop_d_dummy
+xec1 tc1p vdd vss flop_d_dummy
+xec2 tc2p vdd vss flop_d_dummy
+xec3 tc3p vdd vss flop_d_dummy
 
 * ------------------------------------------------------------------------------
 * Wire estimates
 * ------------------------------------------------------------------------------
+* chain outputs
 cwd0p d0p    vss 2f
 cwd0n d0n    vss 2f
 cwd1p d1p    vss 2f
@@ -99,6 +78,26 @@ cwc2p c2p    vss 2f
 cwc2n c2n    vss 2f
 cwc3p cout_p vss 2f
 cwc3n cout_n vss 2f
+
+* taps
+cwe0p td0p   vss 2f
+cwe0n td0n   vss 2f
+cwe1p td1p   vss 2f
+cwe1n td1n   vss 2f
+cwe2p td2p   vss 2f
+cwe2n td2n   vss 2f
+cwe3p td3p   vss 2f
+cwe3n td3n   vss 2f
+cwk0p tc0p   vss 2f
+cwk0n tc0n   vss 2f
+cwk1p tc1p   vss 2f
+cwk1n tc1n   vss 2f
+cwk2p tc2p   vss 2f
+cwk2n tc2n   vss 2f
+cwk3p tc3p   vss 2f
+cwk3n tc3n   vss 2f
+
+* flop outputs
 cwq0  q0     vss 5f
 cwq1  q1     vss 5f
 cwq2  q2     vss 5f

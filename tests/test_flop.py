@@ -240,3 +240,35 @@ def test_divider_refuses_a_missing_or_extra_toggle(fault):
     clock, word = divided(**{fault: True})
     with pytest.raises(flop.FlopError, match="toggle"):
         flop.divider(TIME_LONG, clock, word, VDD, 1.0e-9)
+
+
+# ------------------------------------------------------------------------------
+# Decision centre and the seed spread
+# ------------------------------------------------------------------------------
+
+def test_decision_centre_sign():
+    assert flop.decision_centre({"setup": 30e-12, "hold": -10e-12}) == pytest.approx(-20e-12)
+    assert flop.decision_centre({"setup": -10e-12, "hold": 30e-12}) == pytest.approx(20e-12)
+    with pytest.raises(flop.FlopError):
+        flop.decision_centre({"setup": 30e-12})
+
+
+def load_flop_bench():
+    import importlib.util
+    import pathlib
+    path = pathlib.Path(__file__).resolve().parent.parent / "benches" / "flop.py"
+    spec = importlib.util.spec_from_file_location("flop_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_seed_spread_known_answer_and_refusals():
+    bench = load_flop_bench()
+    mean, sigma, high = bench.spread([28e-12, 30e-12, 32e-12])
+    assert mean == pytest.approx(30e-12) and sigma == pytest.approx(2e-12)
+    assert high == pytest.approx(36e-12)
+    with pytest.raises(flop.FlopError):
+        bench.spread([30e-12])
+    with pytest.raises(flop.FlopError):
+        bench.spread([30e-12, np.nan])

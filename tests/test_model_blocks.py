@@ -118,26 +118,76 @@ def test_flop_outcomes_from_waveforms():
 
 
 # ------------------------------------------------------------------------------
-# Falling-edge skew
+# Flop deck through tap cells
 # ------------------------------------------------------------------------------
 
-def test_fall_skew_known_answer_and_sign():
-    rise = np.full(16, 200e-12)
-    fall = rise.copy()
-    fall[0] += 60e-12          # one NAND delay at the first tap, carried by every tap
-    assert blocks.fall_skew(rise, fall) == pytest.approx(60e-12, abs=1e-15)
-    assert blocks.fall_skew(fall, rise) == pytest.approx(-60e-12, abs=1e-15)
-    fall[8] += 16e-12          # 16 ps more from tap 9 on: half the taps
-    assert blocks.fall_skew(rise, fall) == pytest.approx(68e-12, abs=1e-15)
+TAP_CELLS = """.subckt delay_cell inp inn outp outn vbn vbp vdd vss
+XMPTp tp ln vdd vdd sg13_lv_pmos w=9u l=0.13u ng=1 m=1
+.ends
+.subckt tap_cell inp inn outp outn tp tn vbn vbp vdd vss
+XMPRp outp rp vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 m=1
+XMPTp tp ln vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMNTp tp ln vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMPTn tn lp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+.ends
+"""
 
 
-def test_fall_skew_garbled_input():
-    with pytest.raises(blocks.BlockError, match="sixteen"):
-        blocks.fall_skew(np.full(15, 2e-10), np.full(16, 2e-10))
-    bad = np.full(16, 2e-10)
-    bad[3] = np.nan
+def test_tap_inverter_is_read_from_the_tap_cell_alone():
+    pull_up, pull_down = blocks.tap_inverter(TAP_CELLS)
+    assert pull_up == "sg13_lv_pmos w=2u l=0.13u ng=1 m=1"
+    assert pull_down == "sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1"
+
+
+def test_tap_inverter_missing_or_rewired_fails():
+    with pytest.raises(blocks.BlockError, match="no tap_cell"):
+        blocks.tap_inverter(TAP_CELLS.replace("XMNTp", "XMNXp"))
+    with pytest.raises(blocks.BlockError, match="not the p tap inverter"):
+        blocks.tap_inverter(TAP_CELLS.replace("XMNTp tp ln", "XMNTp tp lp"))
+
+
+def test_flop_deck_drives_every_pin_through_a_tap():
+    body, names = blocks.flop_body([-50e-12, 0.0], [25e-12], "* bias", TAP_CELLS)
+    assert [name for _, _, name in names] == ["q0", "q1", "q2"]
+    assert body.count(" vdd 0 flop_data_tap") == 3 and body.count(" vdd 0 flop_clock_tap") == 1
+    assert "xf2 d2 ck2 q2 vdd 0 tspc_flop" in body
+    assert "ecopy2 ck2_in 0 %s 0 1" % blocks.CLOCK_REPLICA in body
+    assert "xp pin in vdd vdd sg13_lv_pmos w=2u l=0.13u" in body
+    # a falling flop's p source rises, since the driver inverts
+    line = [text for text in body.splitlines() if text.startswith("vd2_p ")][0]
+    assert line.split("pwl(")[1].startswith("0 0 ")
+
+
+def pin_waves(delay, rising, start=1e-9):
+    time = np.arange(0.0, 3e-9, 1e-12)
+    step = time > start if rising else time <= start
+    tap_p = VDD * step.astype(float)
+    tap_n = VDD - tap_p
+    pin = np.interp(time - delay, time, tap_p)
+    return time, tap_p, tap_n, pin
+
+
+def test_pin_delay_known_answer_both_directions():
+    assert blocks.pin_delay(*pin_waves(300e-12, True), VDD, True) == pytest.approx(300e-12, abs=2e-12)
+    assert blocks.pin_delay(*pin_waves(310e-12, False), VDD, False) == pytest.approx(310e-12, abs=2e-12)
+
+
+def test_pin_delay_of_the_wrong_direction_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.pin_delay(*pin_waves(300e-12, True), VDD, False)
+
+
+def test_pin_skew_known_answer_and_sign():
+    rise, fall = [300e-12, 302e-12], [310e-12, 312e-12]
+    assert blocks.pin_skew(rise, fall) == pytest.approx(10e-12, abs=1e-15)
+    assert blocks.pin_skew(fall, rise) == pytest.approx(-10e-12, abs=1e-15)
+
+
+def test_pin_skew_garbled_input():
+    with pytest.raises(blocks.BlockError, match="both"):
+        blocks.pin_skew([], [3e-10])
     with pytest.raises(blocks.BlockError, match="positive"):
-        blocks.fall_skew(np.full(16, 2e-10), bad)
+        blocks.pin_skew([3e-10, np.nan], [3e-10])
 
 
 # ------------------------------------------------------------------------------

@@ -15,7 +15,7 @@ from scipy.interpolate import PchipInterpolator
 
 from ormatch import ngspice, phase, phase_decks
 
-CELLS = ["phase_dac", "phase_delay", "clkbuf", "bias_gen", "delay_cell", "dll_bias"]
+CELLS = ["phase_dac", "phase_delay", "clkbuf", "bias_gen", "delay_cell", "tap_cell", "dll_bias"]
 
 
 def main():

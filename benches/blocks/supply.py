@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from ormatch import deck_parts, ngspice, phase_decks
 
 CELLS = ["rx_pad", "rx_term", "ctle_stage", "limiter", "bias_gen", "clkbuf", "phase_dac", "phase_delay",
-         "delay_cell", "dll_bias"]
+         "delay_cell", "tap_cell", "dll_bias"]
 CODE = 32
 CTLE_CODE = 3
 STEP = 10e-3
