@@ -16,7 +16,7 @@ CENTRE_UPDATES  = 200
 HUNT_UPDATES    = 400          # locked, no sinusoidal jitter
 MEASURE_UPDATES = 2500         # with sinusoidal jitter, 16 periods of 1 MHz
 START_PHASES    = 8
-HOLD_CODES      = 1            # parked lock code against the parked code
+HOLD_CODES      = 1            # lock code within this of the parked one
 GUARD_UI        = 0.4
 
 
