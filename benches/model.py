@@ -18,7 +18,7 @@ import numpy as np
 from model import ber, blocks, compare, dac, dll, jitter, limiter, stability
 from model.link import Link
 from model.params import Params, ParamsError
-from ormatch import lane, ngspice, waves
+from ormatch import deck_parts, lane, ngspice, waves
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CHANNELS = {"host15": ROOT / "channel" / "host15.spice", "host18": ROOT / "channel" / "host18.spice"}
@@ -63,8 +63,6 @@ def measure_limiter(bench):
 
 def flop_run(bench, name, rise, fall, vctl):
     """Outcomes and D pin delays of each polarity; the outcomes hold the measured offsets."""
-    from ormatch import deck_parts
-
     body, names = blocks.flop_body(rise, fall, deck_parts.chain_bias("%.4f" % vctl), bench.cells)
     ngspice.run(bench.deck(name + ".sp", "model bench: flop aperture, %s" % name, body, levels=["clock_cell"]))
     probes = ["v(clk)"]
