@@ -206,8 +206,10 @@ def test_committed_channels_are_current():
 def test_stale_channel_is_caught():
     text = channel.subcircuit(channel.channels()[0])
     assert same_netlist(text, text)
-    assert not same_netlist(text.replace("l5 n5 a5 ", "l5 n5 a6 "), text)
-    assert not same_netlist(text.replace("\nr5 a5 s5_0 0.048\n", "\nr5 a5 s5_0 0.049\n"), text)
+    for old, new in (("\nt2 n2 vss n3 vss ", "\nt2 n2 vss n4 vss "),
+                     ("\nr3 n3 s3_0 0.006\n", "\nr3 n3 s3_0 0.007\n")):
+        assert old in text
+        assert not same_netlist(text.replace(old, new), text)
 
 
 def test_channel_sizing():
@@ -215,7 +217,131 @@ def test_channel_sizing():
     assert channel.model_loss_db(host15) == pytest.approx(15.25, abs=1e-3)
     assert channel.model_loss_db(host18) == pytest.approx(18.0, abs=1e-3)
     for line in (host15, host18):
-        impedance = channel.characteristic_impedance(line, np.array([channel.NYQUIST]))[0]
-        assert abs(impedance) == pytest.approx(50, abs=0.01)
-        assert 1e-9 < channel.group_delay(line) < 2e-9
+        for part in line.parts:
+            if part.lossless:
+                assert part.impedance == channel.Z0
+                continue
+            impedance = channel.characteristic_impedance(part, np.array([channel.NYQUIST]))[0]
+            assert abs(impedance) == pytest.approx(50, abs=0.01)
+        assert 12e-9 < channel.group_delay(line) < 16e-9
         assert channel.ladder_deviation_db(line, 3e9) < 0.5
+    assert channel.group_delay(host18) > channel.group_delay(host15) + 1e-9
+    assert host15.parts[:-1] == host18.parts[:-1]
+
+
+# ------------------------------------------------------------------------------
+# Impedance
+# ------------------------------------------------------------------------------
+
+def test_every_cell_stays_within_ten_percent_of_50_ohm():
+    freq = np.geomspace(*channel.IMPEDANCE_BAND, 120)
+    for line in channel.channels():
+        for part in line.parts:
+            if not part.lossless:
+                deviation, _ = channel.impedance_deviation_pct(freq, channel.cell_impedance(part, freq))
+                assert abs(deviation) < 10, "%s %s" % (line.name, part.name)
+
+
+def test_sparse_loss_sites_show_a_stopband():
+    """Sites three times as far apart put a stopband near 1.7 GHz that the check must see."""
+    trace = channel.channels()[0].parts[-1]
+    sparse = channel.Part(trace.name, trace.delay, trace.impedance, trace.rdc, trace.rs,
+                          trace.tan_delta, trace.sites // 3)
+    freq = np.geomspace(*channel.IMPEDANCE_BAND, 400)
+    deviation, where = channel.impedance_deviation_pct(freq, channel.cell_impedance(sparse, freq))
+    assert abs(deviation) > 10
+    assert where > 1e9
+
+
+def test_cell_without_loss_is_its_line():
+    part = channel.Part("line", 1e-9, 47.0, 0.0, 0.0, 0.0, 10)
+    freq = np.array([50e6, 625e6, 3e9])
+    assert np.allclose(channel.cell_impedance(part, freq), 47.0, rtol=1e-9)
+
+
+def test_image_impedance_of_a_resistive_tee():
+    # 10 ohm arms and a 100 ohm leg: open 110, shorted 10 + 100 || 10
+    opened = np.array([110.0 + 0j])
+    shorted = np.array([10.0 + 1000.0 / 110.0 + 0j])
+    expected = np.sqrt(110.0 * (10.0 + 1000.0 / 110.0))
+    assert channel.image_impedance(opened, shorted)[0] == pytest.approx(expected)
+    assert channel.image_impedance(shorted, opened)[0] == pytest.approx(expected)
+    with pytest.raises(ValueError):
+        channel.image_impedance(opened, np.array([0j]))
+    with pytest.raises(ValueError):
+        channel.image_impedance(np.array([np.nan + 0j]), shorted)
+    with pytest.raises(ValueError):
+        channel.image_impedance(np.array([1.0, 2.0]), shorted)
+
+
+def test_deviation_picks_the_worst_of_either_sign_in_either_order():
+    freq = np.geomspace(50e6, 3e9, 7)
+    high_first = np.array([56.0, 50, 50, 50, 50, 47.0, 50])
+    low_first = np.array([47.0, 50, 50, 50, 50, 56.0, 50])
+    assert channel.impedance_deviation_pct(freq, high_first) == pytest.approx((12.0, 50e6))
+    assert channel.impedance_deviation_pct(freq, low_first)[0] == pytest.approx(12.0)
+    low = np.array([50.0, 50, 44.0, 50, 50, 53.0, 50])
+    assert channel.impedance_deviation_pct(freq, low)[0] == pytest.approx(-12.0)
+    assert channel.impedance_deviation_pct(freq, 2 * low)[0] == pytest.approx(112.0)
+
+
+def test_deviation_ignores_the_outside_and_needs_the_whole_band():
+    freq = np.geomspace(10e6, 6e9, 40)
+    impedance = np.full(freq.size, 50.0 + 0j)
+    impedance[0] = impedance[-1] = 80.0
+    assert channel.impedance_deviation_pct(freq, impedance)[0] == pytest.approx(0.0)
+    inside = np.geomspace(50e6, 3e9, 10)
+    for freq_bad, value in ((inside[1:], np.full(9, 50.0)), (inside[:-1], np.full(9, 50.0)),
+                            (inside[::-1], np.full(10, 50.0)), (inside, np.full(9, 50.0)),
+                            (inside, np.where(np.arange(10) == 3, np.nan, 50.0))):
+        with pytest.raises(ValueError):
+            channel.impedance_deviation_pct(freq_bad, value)
+
+
+def test_impedance_at_interpolates_in_log_f():
+    freq = np.array([50e6, 500e6, 5e9])
+    impedance = np.array([60.0, 50.0, 40.0])
+    assert channel.impedance_at(freq, impedance, 500e6) == pytest.approx(50.0)
+    assert channel.impedance_at(freq, impedance, np.sqrt(50e6 * 500e6)) == pytest.approx(55.0)
+    assert channel.impedance_at(freq, impedance, 5e9) == pytest.approx(40.0)
+    for at in (40e6, 6e9):
+        with pytest.raises(ValueError):
+            channel.impedance_at(freq, impedance, at)
+    with pytest.raises(ValueError):
+        channel.impedance_at(freq[::-1], impedance, 500e6)
+
+
+# ------------------------------------------------------------------------------
+# Chain matrix
+# ------------------------------------------------------------------------------
+
+def test_chain_holds_at_100_ghz():
+    """A long lossy leg loses hundreds of dB at 100 GHz, so an unscaled chain overflows."""
+    host18 = channel.channels()[1]
+    freq = np.array([1e6, 625e6, 20e9, 100e9])
+    transfer = channel.ladder_transfer(host18, freq)
+    assert np.all(np.isfinite(transfer))
+    resistance = sum(part.rdc for part in host18.parts)
+    assert abs(transfer[0]) == pytest.approx(channel.Z0 / (2 * channel.Z0 + resistance), rel=0.03)
+    assert abs(transfer[-1]) < 1e-10
+
+
+def test_lead_is_a_pure_delay():
+    host15 = channel.channels()[0]
+    body = channel.Channel("body", host15.parts[1:])
+    freq = np.array([10e6, 625e6, 3e9])
+    ratio = channel.ladder_transfer(host15, freq) / channel.ladder_transfer(body, freq)
+    expected = np.exp(-2j * np.pi * freq * host15.lead)
+    assert np.allclose(ratio, expected, rtol=0.01)
+    assert host15.lead == pytest.approx(channel.LEAD)
+
+
+def test_chain_of_a_single_lossless_line():
+    line = channel.Channel("flat", [channel.Part("line", 2e-9, 47.0)])
+    freq = np.array([100e6, 1e9, 100e9])
+    angle = 2 * np.pi * freq * 2e-9
+    matrix, scale = channel.leg_chain(line, freq)
+    matrix = matrix * np.exp(scale)[:, None, None]
+    assert np.allclose(matrix[:, 0, 0], np.cos(angle)) and np.allclose(matrix[:, 1, 1], np.cos(angle))
+    assert np.allclose(matrix[:, 0, 1], 47j * np.sin(angle))
+    assert np.allclose(matrix[:, 1, 0], 1j * np.sin(angle) / 47)
