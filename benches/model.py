@@ -56,8 +56,8 @@ def measure_limiter(bench):
                       blocks.limiter_tran_body(CHANNELS["host15"]), levels=["ctle"])
     ngspice.run(deck)
     wave = ngspice.read_wrdata(bench.folder / "limiter_tran.dat", ["ctle", "data", "v(data_p)"])
-    delay = blocks.limiter_delay(wave["time"], wave["ctle"], wave["data"])
-    gain = blocks.limiter_gain(wave["time"], wave["ctle"], wave["data"])
+    delay = blocks.limiter_delay(wave["time"], wave["ctle"], wave["data"], blocks.LIMITER_SETTLE)
+    gain = blocks.limiter_gain(wave["time"], wave["ctle"], wave["data"], blocks.LIMITER_SETTLE)
     settled = wave["time"] > 10e-9
     swing = float(np.ptp(wave["v(data_p)"][settled]))
     return {"gain": round(gain, 4), "delay_ps": round(delay * 1e12, 3), "swing_v": round(swing, 4)}

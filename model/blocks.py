@@ -26,8 +26,12 @@ class BlockError(ValueError):
 AC_POINTS_PER_DECADE = 20
 AC_START = 1e6
 AC_STOP = 20e9
-LIMITER_BITS = 24
+LIMITER_BITS = 37
 LIMITER_CODE = 4
+
+# The host channel's body delays the bits by about 12 ns, so the limiter run
+# is read from 6.5 ns after they reach the pads.
+LIMITER_SETTLE = 20.5e-9
 
 
 def front_end(source_lines):
@@ -131,7 +135,7 @@ def ctle_fragment(freq, gains, phases):
 
 def limiter_tran_body(channel_file):
     """Alternating bits through the host channel into the front end at code LIMITER_CODE."""
-    stop = 4e-9 + LIMITER_BITS * UI
+    stop = LIMITER_SETTLE + 13.2e-9
     points = ["0 0", "2n 0"]
     level = 0.4
     for bit in range(LIMITER_BITS):
@@ -147,7 +151,7 @@ def limiter_tran_body(channel_file):
         "rsrc_n src_n tx_n 50",
         "ccouple_p tx_p ch_p %g" % COUPLING,
         "ccouple_n tx_n ch_n %g" % COUPLING,
-        "xchannel ch_p ch_n padp padn 0 host15",
+        "xchannel ch_p ch_n padp padn 0 host15_body",
     ])
     lines += code_sources(param=False)
     lines += [

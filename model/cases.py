@@ -15,7 +15,7 @@ import numpy as np
 
 CLOSED_PS = 400.0
 
-CHANNEL_EXTENT_PS = {4: 33.0, 5: 55.0, 6: 87.0}
+CHANNEL_EXTENT_PS = {4: 103.0, 5: 112.0, 6: 117.0}
 
 
 def _closed(rng, count):
@@ -38,18 +38,18 @@ def tighter_by_50(code, rng, count):
 
 
 def bimodal_against_broad(code, rng, count):
-    """Code 6: two groups 174 ps apart, each as wide as the channel's own
-    spread (about 260 ps in all and 92 ps rms, open eye); code 5: one broad
-    group of about 74 ps rms, some 450 ps over a thousand transitions;
-    code 4, for the calibration, 300 ps wide before the channel's 33 ps and
-    87 ps rms.
+    """Code 6: two groups 110 ps apart, each as wide as the channel's own
+    spread (about 230 ps in all and 68 ps rms, open eye); code 5: one broad
+    group with long tails, about 56 ps rms and some 460 ps over a thousand
+    transitions; code 4, for the calibration, 200 ps wide before the
+    channel's 103 ps and 62 ps rms.
 
     Ranked by rms the broad code would win; by extent the bimodal one must.
     """
     if code == 6:
-        return np.where(rng.random(count) < 0.5, -87.0, 87.0)
+        return np.where(rng.random(count) < 0.5, -55.0, 55.0)
     if code == 5:
-        return rng.normal(0.0, 72.0, count)
+        return rng.laplace(0.0, 33.0, count)
     if code == 4:
-        return rng.uniform(-150.0, 150.0, count)
+        return rng.uniform(-100.0, 100.0, count)
     return _closed(rng, count)

@@ -5,8 +5,17 @@
 
 import numpy as np
 
+from ormatch import channel as channel_model
+
 UI = 800e-12
 PERIOD = 4 * UI
+
+# The host channel's first 1.385 ns is a lossless line behind the matched
+# driver, which is a pure delay. The deck leaves it out, so its bits leave the
+# driver LEAD earlier in the channel's own frame than in deck time. A driver
+# cannot start before zero, because the operating point holds no bits on the
+# line.
+LEAD = channel_model.LEAD
 
 # ------------------------------------------------------------------------------
 # Bench driver and sources
@@ -95,7 +104,9 @@ def deck_body(driver, stop, channel="host15", ctle_code=4, phase_code=32, vctl=N
               probes=(), source_stepping=True):
     """Sources, channel and receiver, with the transient and the saved vectors.
 
-    driver is the (times, values) pair of driver_pwl.
+    driver is the (times, values) pair of driver_pwl. The channel is its body,
+    without the lossless lead at the driver end, so a driver edge at t in the
+    deck is an edge at t - LEAD in the channel's own frame.
     """
     times, values = driver
     lines = []
@@ -117,7 +128,7 @@ def deck_body(driver, stop, channel="host15", ctle_code=4, phase_code=32, vctl=N
     add("ccouple_n tx_n ch_n %g" % COUPLING)
     add("rbias_p tx_p 0 1meg")
     add("rbias_n tx_n 0 1meg")
-    add("xchannel ch_p ch_n padp padn 0 %s" % channel)
+    add("xchannel ch_p ch_n padp padn 0 %s_body" % channel)
 
     add("* reference clock from the card's PLL, through a real source impedance")
     add("vclk clk_src 0 pulse(0 {vdd} 0 %g %g %g %g)"

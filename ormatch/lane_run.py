@@ -25,10 +25,11 @@ CHANNELS = ROOT / "channel"
 BITS_COMPARED = 127
 WORDS         = 32          # 128 picks, every fourth sample from (b + 2) mod 4
 BITS_SENT     = 172
-DATA_START    = 2.8e-9      # s, driver leaves its idle level
+DRIVER_START  = 0.1e-9      # s, driver leaves its idle level in the deck
+DATA_START    = DRIVER_START - lane.LEAD  # s, the same in the channel's own frame
 READ_START    = 29.6e-9     # s, first word read: DLL locked and pipeline settled
 TAIL          = 0.3e-9      # s, after the last clk_rt edge read
-EYE_SETTLE    = 8e-9        # s, after DATA_START, before the eye is folded
+EYE_SETTLE    = 20.0e-9     # s, after DATA_START: 6.5 ns after the bits reach the pads
 LEVELS        = ("ctle", "clock_cell", "window", "sampler", "ormatch_rx")
 STOP          = READ_START + WORDS * lane.PERIOD + TAIL
 OP_FAILED     = "operating point could not be simulated"
@@ -61,7 +62,7 @@ def transient(bench, ctle_code, phase_code, vctl, channel="host15", leaves=None,
     """Run the lane deck in the bench folder and return the bits sent and the waveforms."""
     folder = pathlib.Path(bench.folder)
     bits = measure.prbs7(BITS_SENT)
-    driver = lane.driver_pwl(bits, DATA_START)
+    driver = lane.driver_pwl(bits, DRIVER_START)
     includes = [".include %s" % channel_file(channel)]
     if options:
         includes.append(".options %s" % options)

@@ -12,18 +12,19 @@ sys.path.insert(0, str(ROOT))
 
 from model.params import Params
 from model import compare
-from ormatch import training
+from ormatch import lane_run, training
 
 NOMINAL = ROOT / "tests" / "cases" / "model_nominal.json"
 LANE_WORDS = 32
 LEAD_WORDS = 20
 
 # The typical corner's parameters from the lane bench, in its clock frame
-# (clock entry 190.571 ps), train to boundary 0 where the nominal ones
-# train to 3, so both seam windows are replayed.
+# (clock entry 190.571 ps), train to boundary 3. The nominal ones, with the
+# clock one sample later, train to 0, so both seam windows are replayed.
 LANE_TT = ROOT / "tests" / "cases" / "model_lane_tt.json"
-LANE_ORIGIN = compare.lane_frame(62.5 + 190.571, 2800.0)
-CASES = {"nominal": (NOMINAL, None), "lane_tt": (LANE_TT, LANE_ORIGIN)}
+LANE_ORIGIN = compare.lane_frame(62.5 + 190.571, lane_run.DATA_START * 1e12)
+NOMINAL_ORIGIN = LANE_ORIGIN + 200.0
+CASES = {"nominal": (NOMINAL, NOMINAL_ORIGIN), "lane_tt": (LANE_TT, LANE_ORIGIN)}
 
 
 # ------------------------------------------------------------------------------
@@ -93,7 +94,7 @@ def lane_words(case, result):
     return words, link.bit_at(LEAD_WORDS, pick), pick
 
 
-@pytest.mark.parametrize("case, boundary", [("nominal", 3), ("lane_tt", 0)])
+@pytest.mark.parametrize("case, boundary", [("nominal", 0), ("lane_tt", 3)])
 def test_replay_counts_a_wrong_bit_at_either_end_of_the_lane_words(build_folder, trained, case,
                                                                    boundary):
     result = trained(case)

@@ -64,7 +64,7 @@ def test_crafted_spreads_with_the_channel_are_what_they_claim(channel_offsets):
     assert np.std(bimodal) > np.std(calibration) > np.std(broad)
     assert extent(calibration) - extent(bimodal) > 50.0
     assert extent(broad) > 400.0
-    assert np.ptp(calibration) == pytest.approx(333.0, abs=8.0)
+    assert np.ptp(calibration) == pytest.approx(303.0, abs=8.0)
 
 
 def test_spread_by_name_and_a_bad_name():

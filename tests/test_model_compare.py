@@ -13,7 +13,7 @@ from test_model_link import NOMINAL
 
 CTLE_CODE = 6
 PHASE_CODE = 32
-LEAD_WORDS = 6
+LEAD_WORDS = 10
 LANE_WORDS = 32
 
 
