@@ -11,7 +11,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ormatch import ngspice
+from ormatch import lane_run, ngspice
 
 spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
 bench = importlib.util.module_from_spec(spec)
@@ -35,7 +35,8 @@ def test_loop_settings_fail_on_a_missing_figure(result, missing):
 # ------------------------------------------------------------------------------
 
 LANE_TT = ROOT / "tests" / "cases" / "model_lane_tt.json"
-LANE_ORIGIN = 62.5 + 190.571 + 2000.0 - 2800.0
+LANE_ORIGIN = 62.5 + 190.571 + 2000.0 - lane_run.DATA_START * 1e12
+LEAD_WORDS = 10
 
 
 def lane_values(boundary_seen):
@@ -46,7 +47,7 @@ def lane_values(boundary_seen):
     from ormatch import lane_measure
 
     link = compare.fixed_link(Params.load(LANE_TT), 4, 30, LANE_ORIGIN)
-    words = np.array([link.next_word() for _ in range(40)][6:38])
+    words = np.array([link.next_word() for _ in range(LEAD_WORDS + 34)][LEAD_WORDS:LEAD_WORDS + 32])
     sent = np.array([link.sent(index) for index in range(200)])
     recovery = lane_measure.recover_bits(words, sent, 127)
     first_bit = lane_measure.first_pick_bit(recovery)
@@ -67,7 +68,7 @@ def run_checks(monkeypatch, tmp_path, boundary_seen):
     from model.params import Params
     from ormatch import training
     replayed = {"seam_word": 26169, "replay_checked": 136, "replay_model_bits": 8,
-                "replay_in_sync": True, "replay_boundaries": [0], "replay_phase_codes": [30],
+                "replay_in_sync": True, "replay_boundaries": [3], "replay_phase_codes": [30],
                 "replay_errors": 0, "replay_lane_bits": 128}
     monkeypatch.setattr(training, "replay", lambda *arguments, **options: replayed)
     boundary, values = lane_values(boundary_seen)
@@ -80,14 +81,14 @@ def run_checks(monkeypatch, tmp_path, boundary_seen):
 
 
 def test_lane_checks_print_the_replay_and_the_same_boundary(monkeypatch, tmp_path):
-    boundary, printed = run_checks(monkeypatch, tmp_path, 0)
-    assert boundary == 0
+    boundary, printed = run_checks(monkeypatch, tmp_path, 3)
+    assert boundary == 3
     assert (printed["errors"], printed["bits"]) == (0, 128)
-    assert printed["model_boundary"] == printed["lane_boundary"] == 0
+    assert printed["model_boundary"] == printed["lane_boundary"] == 3
     assert printed["margin_ps"] == 280.0
     assert 0.0 <= printed["margin_error_pct"] < 100.0
 
 
 def test_lane_checks_fail_when_the_lane_boundary_differs(monkeypatch, tmp_path):
-    with pytest.raises(ngspice.SimulationError, match="boundaries differ: trained 0, lane 1, model 0"):
-        run_checks(monkeypatch, tmp_path, 1)
+    with pytest.raises(ngspice.SimulationError, match="boundaries differ: trained 3, lane 2, model 3"):
+        run_checks(monkeypatch, tmp_path, 2)
