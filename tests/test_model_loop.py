@@ -96,11 +96,11 @@ def polarity_errors(loop, first_pick):
 
 
 def test_falling_only_locks_the_falling_transitions(params):
-    # falling edges 80 ps late, and about 55 ps more from the nominal flop's
-    # polarity skew: the falling ones balance at the boundary and every rising
-    # one reads half a sample early
+    # falling edges 70 ps late, and the rest of half a sample from the nominal
+    # flop's polarity skew and the channel: the falling ones balance at the
+    # boundary and every rising one reads half a sample early
     skewed = copy.deepcopy(params)
-    skewed.fall_skew_ps = 80.0
+    skewed.fall_skew_ps = 70.0
     link = Link(skewed, dll_locked=True, rj_ps=5.0)
     link.set_codes(6, 32)
     loop = PhaseLoop(link, 6, 0.125, 6, falling_only=True)
