@@ -29,9 +29,9 @@ AC_STOP = 20e9
 LIMITER_BITS = 37
 LIMITER_CODE = 4
 
-# The host channel's body delays the bits by about 12 ns, so the limiter run
+# The host channel's body delays the bits by about 11.4 ns, so the limiter run
 # is read from 6.5 ns after they reach the pads.
-LIMITER_SETTLE = 20.5e-9
+LIMITER_SETTLE = 19.9e-9
 
 
 def front_end(source_lines):

@@ -15,7 +15,7 @@ import numpy as np
 
 CLOSED_PS = 400.0
 
-CHANNEL_EXTENT_PS = {4: 103.0, 5: 112.0, 6: 117.0}
+CHANNEL_EXTENT_PS = {4: 71.0, 5: 80.0, 6: 92.0}
 
 
 def _closed(rng, count):
@@ -29,27 +29,27 @@ def _uniform_total(code, total_ps, rng, count):
 
 
 def tighter_by_50(code, rng, count):
-    """Code 5 spreads 200 ps, code 4 spreads 250 ps, each with the channel; the search must take code 5."""
+    """Code 5 spreads 175 ps, code 4 spreads 225 ps, each with the channel; the search must take code 5."""
     if code == 5:
-        return _uniform_total(5, 200.0, rng, count)
+        return _uniform_total(5, 175.0, rng, count)
     if code == 4:
-        return _uniform_total(4, 250.0, rng, count)
+        return _uniform_total(4, 225.0, rng, count)
     return _closed(rng, count)
 
 
 def bimodal_against_broad(code, rng, count):
-    """Code 6: two groups 110 ps apart, each as wide as the channel's own
-    spread (about 230 ps in all and 68 ps rms, open eye); code 5: one broad
-    group with long tails, about 56 ps rms and some 460 ps over a thousand
-    transitions; code 4, for the calibration, 200 ps wide before the
-    channel's 103 ps and 62 ps rms.
+    """Code 6: two groups 80 ps apart, each as wide as the channel's own
+    spread (about 170 ps in all and 51 ps rms, open eye); code 5: one broad
+    group with long tails, about 43 ps rms and some 460 ps over a thousand
+    transitions; code 4, for the calibration, 160 ps wide before the
+    channel's 71 ps and 49 ps rms.
 
     Ranked by rms the broad code would win; by extent the bimodal one must.
     """
     if code == 6:
-        return np.where(rng.random(count) < 0.5, -55.0, 55.0)
+        return np.where(rng.random(count) < 0.5, -40.0, 40.0)
     if code == 5:
-        return rng.laplace(0.0, 33.0, count)
+        return 22.0 * rng.standard_t(3.0, count)
     if code == 4:
-        return rng.uniform(-100.0, 100.0, count)
+        return rng.uniform(-80.0, 80.0, count)
     return _closed(rng, count)

@@ -20,7 +20,7 @@ LEAD_WORDS = 20
 
 # The typical corner's parameters from the lane bench, in its clock frame
 # (clock entry 190.571 ps), train to boundary 3. The nominal ones, with the
-# clock one sample later, train to 0, so both seam windows are replayed.
+# clock one sample later, train to 1, so both seam windows are replayed.
 LANE_TT = ROOT / "tests" / "cases" / "model_lane_tt.json"
 LANE_ORIGIN = compare.lane_frame(62.5 + 190.571, lane_run.DATA_START * 1e12)
 NOMINAL_ORIGIN = LANE_ORIGIN + 200.0
@@ -94,7 +94,7 @@ def lane_words(case, result):
     return words, link.bit_at(LEAD_WORDS, pick), pick
 
 
-@pytest.mark.parametrize("case, boundary", [("nominal", 0), ("lane_tt", 3)])
+@pytest.mark.parametrize("case, boundary", [("nominal", 1), ("lane_tt", 3)])
 def test_replay_counts_a_wrong_bit_at_either_end_of_the_lane_words(build_folder, trained, case,
                                                                    boundary):
     result = trained(case)

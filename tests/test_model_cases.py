@@ -54,7 +54,7 @@ def test_channel_extents_are_the_ones_the_cases_assume(channel_offsets):
 def test_crafted_spreads_with_the_channel_are_what_they_claim(channel_offsets):
     tight = total_of(cases.tighter_by_50, 5, channel_offsets)
     wide = total_of(cases.tighter_by_50, 4, channel_offsets)
-    assert np.ptp(tight) == pytest.approx(200.0, abs=8.0)
+    assert np.ptp(tight) == pytest.approx(175.0, abs=8.0)
     assert np.ptp(wide) - np.ptp(tight) == pytest.approx(50.0, abs=8.0)
 
     bimodal = total_of(cases.bimodal_against_broad, 6, channel_offsets)
@@ -64,7 +64,7 @@ def test_crafted_spreads_with_the_channel_are_what_they_claim(channel_offsets):
     assert np.std(bimodal) > np.std(calibration) > np.std(broad)
     assert extent(calibration) - extent(bimodal) > 50.0
     assert extent(broad) > 400.0
-    assert np.ptp(calibration) == pytest.approx(303.0, abs=8.0)
+    assert np.ptp(calibration) == pytest.approx(231.0, abs=8.0)
 
 
 def test_spread_by_name_and_a_bad_name():

@@ -69,7 +69,7 @@ def test_channel_pulse_is_delayed_and_lossy():
     params = Params.load(NOMINAL)
     time, volts = pulse.pulse("host15", params, 0)
     peak = time[np.argmax(volts)]
-    # 13.5 ns of group delay behind the 2 ns start and a loss far below the 0.8 V swing
+    # 12.7 ns of group delay behind the 2 ns start and a loss far below the 0.8 V swing
     assert 15200.0 < peak < 16800.0
     assert np.max(volts) < 0.4
     with pytest.raises(ValueError, match="no channel"):
