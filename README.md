@@ -115,11 +115,11 @@ from the timing margin of every recovered bit. RTL figures come from Verilator
 | boost_low | at most 3 dB | 1.58 dB | ss | bench ctle | schematic | met |
 | boost_high | at least 12 dB | 16.89 dB | ss | bench ctle | schematic | met |
 | channel_loss | 15.0 to 15.5 dB | 15.25 dB | tt | bench channel | channel model | met |
-| channel_pulse | at most 5 % | 0.196 % | tt | bench channel | channel model | met |
-| jitter_tolerance | at most -12 | -43.5 / -4.30 / -74.0, the loop on the falling transitions alone; at ss the parked run at the steepest code 10 slips once | tt / ss / ff | bench model | model (estimate) | missed at ss |
-| lock_time | at most 100 us | 79.9 us at every corner | tt / ss / ff | bench model | model and RTL | met |
-| channel18_stretch | at most -12 | -31.2 / -17.6 / -69.5 | tt / ss / ff | bench model | model (estimate) | met (stretch) |
-| logic_failures | at most 0 | 3 failures in 24 cases (crossings_moved, skewed_falling_edges, dll_lock_drop_in_slip; listed misses slip_exact_table and jitter_tracking) | tt | bench logic | RTL on the model | missed |
+| channel_pulse | at most 5 % | 0.183 % | tt | bench channel | channel model | met |
+| jitter_tolerance | at most -12 | -54.1 / -23.1 / -74.3, the loop on the falling transitions alone | tt / ss / ff | bench model | model (estimate) | met |
+| lock_time | at most 100 us | 80.0 / 79.9 / 79.9 us | tt / ss / ff | bench model | model and RTL | met |
+| channel18_stretch | at most -12 | -54.9 / -24.8 / -92.1 | tt / ss / ff | bench model | model (estimate) | met (stretch) |
+| logic_failures | at most 0 | 0 failures in 24 cases (listed misses slip_exact_table and jitter_tracking) | tt | bench logic | RTL on the model | met |
 | logic_cases | at least 6 | 24 | tt | bench logic | RTL on the model | met |
 | reset_unknown | at most 0 | 0 unknown of 52 output bits | tt | bench reset | RTL | met |
 | reset_checked | at least 16 | 52 | tt | bench reset | RTL | met |
@@ -187,7 +187,7 @@ that the model bench makes again, and 16 s the RTL replay).
 | phase_dac_bits_swapped fault, model/ff | 569 | 7.6 % |
 | phase_dac_bits_swapped fault, model/ss | 616 | 8.2 % |
 | phase_dac_bits_swapped fault, model/tt | 591 | 7.9 % |
-| channel/tt | 19 | 0.3 % |
+| channel/tt | 23 | 0.3 % |
 | ctle/ss | not printed (a plain deck of about 2 s) |  |
 | dll/ff | 599 | 8.0 % |
 | dll/ss | 296 | 3.9 % |
@@ -250,14 +250,13 @@ heaviest are these:
   released flop; a flop resized for matching gave 34.04 ps at tt against the
   25 ps term and widened ss to 48.1 ps.
 - The host channels are now sized by length as a 0.5 m PTFE coax, a
-  connector and an FR-4 card trace, with 13.51 ns of group delay. The lane
+  connector and an FR-4 card trace, with 12.74 ns of group delay. The lane
   deck leaves out the cable's lossless first 1.385 ns and counts it in its
-  driver start, and a 16 ns lane transient at tt costs 7.87 CPU s/ns against
-  7.88 on the old channel. On these channels the model's parked run at the
-  steepest code slips once at ss, three logic cases miss (crossings_moved,
-  skewed_falling_edges, dll_lock_drop_in_slip), and the lane rows in section
-  3 are from the old channel, because the lane has not been run on the new
-  one.
+  driver start. A 16 ns lane transient at tt costs 8.19 CPU s/ns against
+  7.58 on the old channel, run side by side. The flattest code of the CTLE
+  rule moved from 3 / 3 / 3 to 2 / 2 / 3 at tt / ss / ff. The lane rows in
+  section 3 are from the old channel, because the lane has not been run on
+  the new one.
 - The phase loop's error under 0.5 UIpp at 1 MHz reads 91.8 ps worst of two
   codes and three table gains with both polarities tracked, and 98.8 and
   105.4 ps with the falling transitions alone across a 112.4 ps cell skew
