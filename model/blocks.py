@@ -26,10 +26,14 @@ class BlockError(ValueError):
 AC_POINTS_PER_DECADE = 20
 AC_START = 1e6
 AC_STOP = 20e9
-# The front end still drifts by about 0.08 ps a bit pair after 10 ns, so the
-# mean delay moves 0.17 ps between 16 and 24 bits, inside its 0.2 ps spread.
-LIMITER_BITS = 16
+# The front end still drifts by about 0.08 ps a bit pair once settled, so the
+# mean delay moves 0.17 ps between 3 and 12 bits read, inside its 0.2 ps spread.
+LIMITER_BITS = 29
 LIMITER_CODE = 4
+
+# The host channel's body delays the bits by about 11.4 ns, so the limiter run
+# is read from 6.5 ns after they reach the pads.
+LIMITER_SETTLE = 19.9e-9
 
 
 def front_end(source_lines):
@@ -133,7 +137,7 @@ def ctle_fragment(freq, gains, phases):
 
 def limiter_tran_body(channel_file):
     """Alternating bits through the host channel into the front end at code LIMITER_CODE."""
-    stop = 4e-9 + LIMITER_BITS * UI
+    stop = LIMITER_SETTLE + 13.2e-9
     points = ["0 0", "2n 0"]
     level = 0.4
     for bit in range(LIMITER_BITS):
@@ -149,7 +153,7 @@ def limiter_tran_body(channel_file):
         "rsrc_n src_n tx_n 50",
         "ccouple_p tx_p ch_p %g" % COUPLING,
         "ccouple_n tx_n ch_n %g" % COUPLING,
-        "xchannel ch_p ch_n padp padn 0 host15",
+        "xchannel ch_p ch_n padp padn 0 host15_body",
     ])
     lines += code_sources(param=False)
     lines += [
