@@ -160,11 +160,12 @@ C {lab_pin.sym} 230 440 0 0 {name=l36 sig_type=std_logic lab=c0}
 C {lab_pin.sym} 270 470 0 0 {name=l37 sig_type=std_logic lab=a0}
 C {lab_pin.sym} 270 440 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {bank switch, 1 x 32 um: both switches
-together are 16 % of the cap's reactance at 625 MHz} 190 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 440 0 0 {name=CB0 model=cap_cmim w=15.05u l=15.05u m=1 spiceprefix=X}
+together are 14 % of the cap's reactance at 625 MHz} 190 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 440 0 0 {name=CB0 model=cap_cmim w=14.21u l=14.21u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 410 0 0 {name=l39 sig_type=std_logic lab=a0}
 C {lab_pin.sym} 500 470 0 0 {name=l40 sig_type=std_logic lab=b0}
-T {bank cap, 1 x 0.34 pF} 440 490 0 0 0.2 0.2 {}
+T {bank cap, 1 x 0.305 pF: the unit that makes code 3
+flattest behind host15 at tt, ss and ff} 440 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 440 0 0 {name=MSB0 l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 410 0 0 {name=l41 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 730 440 0 0 {name=l42 sig_type=std_logic lab=c0}
@@ -177,11 +178,11 @@ C {lab_pin.sym} -20 640 0 0 {name=l46 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 20 670 0 0 {name=l47 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 20 640 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {bank switch, 2 x 32 um: both switches
-together are 16 % of the cap's reactance at 625 MHz} -60 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 250 640 0 0 {name=CB1 model=cap_cmim w=15.05u l=15.05u m=2 spiceprefix=X}
+together are 14 % of the cap's reactance at 625 MHz} -60 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 250 640 0 0 {name=CB1 model=cap_cmim w=14.21u l=14.21u m=2 spiceprefix=X}
 C {lab_pin.sym} 250 610 0 0 {name=l49 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 250 670 0 0 {name=l50 sig_type=std_logic lab=b1}
-T {bank cap, 2 x 0.34 pF} 190 690 0 0 0.2 0.2 {}
+T {bank cap, 2 x 0.305 pF} 190 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 640 0 0 {name=MSB1 l=0.13u w=32u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 610 0 0 {name=l51 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 480 640 0 0 {name=l52 sig_type=std_logic lab=c1}
@@ -194,22 +195,22 @@ C {lab_pin.sym} 730 640 0 0 {name=l56 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 770 670 0 0 {name=l57 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 770 640 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {bank switch, 4 x 32 um: both switches
-together are 16 % of the cap's reactance at 625 MHz} 690 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 840 0 0 {name=CB2 model=cap_cmim w=15.05u l=15.05u m=4 spiceprefix=X}
+together are 14 % of the cap's reactance at 625 MHz} 690 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 840 0 0 {name=CB2 model=cap_cmim w=14.21u l=14.21u m=4 spiceprefix=X}
 C {lab_pin.sym} 0 810 0 0 {name=l59 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 0 870 0 0 {name=l60 sig_type=std_logic lab=b2}
-T {bank cap, 4 x 0.34 pF} -60 890 0 0 0.2 0.2 {}
+T {bank cap, 4 x 0.305 pF} -60 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 840 0 0 {name=MSB2 l=0.13u w=32u ng=4 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 810 0 0 {name=l61 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 230 840 0 0 {name=l62 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 270 870 0 0 {name=l63 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 270 840 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {bank switch, same as MSA2} 190 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 840 0 0 {name=CF model=cap_cmim w=8.16u l=8.16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 840 0 0 {name=CF model=cap_cmim w=4.42u l=4.42u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 810 0 0 {name=l65 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 500 870 0 0 {name=l66 sig_type=std_logic lab=sn}
-T {fixed 0.1 pF: keeps the boost of code 0
-above zero against the output pole} 440 890 0 0 0.2 0.2 {}
+T {fixed 30 fF, kept small so that the unit can be
+wide enough to hold code 3 flattest at ss and ff} 440 890 0 0 0.2 0.2 {}
 C {capa.sym} 750 840 0 0 {name=CWP m=1 value=10f}
 C {lab_pin.sym} 750 810 0 0 {name=l67 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 750 870 0 0 {name=l68 sig_type=std_logic lab=vss}
