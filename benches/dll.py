@@ -18,8 +18,8 @@ from ormatch import chain_decks as decks  # noqa: E402
 PERIOD = decks.PERIOD
 LOCK_PERIODS = 2.0
 COMPLIANCE = 0.3
-NEEDED_CELLS = ("bias_gen", "dll_bias", "delay_cell", "tspc_flop", "dll_pfd", "dll_cp", "dll_lock", "rt_buf",
-                "clk_div")
+NEEDED_CELLS = ("bias_gen", "dll_bias", "delay_cell", "tspc_flop", "dll_pfd", "dll_cp", "dll_lock", "rt_ramp",
+                "rt_buf", "rt_hold", "clk_div")
 
 # window 2, stages 1 to 3: cells that carry no mirror load
 MATCH_CLOCK = ["xs.xwin2.c0p", "xs.xwin2.c1p", "xs.xwin2.c2p", "xs.c8p"]
@@ -38,6 +38,9 @@ vchain vchain 0 {vdd}
 """
 
 
+RING_FEED = "rvdd_ring"
+
+
 def check_cells(cells):
     """The bench runs the sampler's own loads and bias, so every one must be in the netlist."""
     text = cells.lower()
@@ -49,15 +52,15 @@ def check_cells(cells):
 
 
 def chain_supply(sampler):
-    """The sampler with its windows and chain ends on a supply of their own and vbn as a port."""
-    lines = []
-    for line in sampler.splitlines():
-        words = line.split()
-        if words[:1] and words[0] in ("xwin1", "xwin2", "xwin3", "xwin4", "xdend", "xcend"):
-            line = line.replace(" vdd vss ", " vchain vss ")
-        lines.append(line)
+    """The sampler with the feed of its chain supply ring on a source of its own and vbn as a port."""
+    lines = sampler.splitlines()
+    feeds = [index for index, line in enumerate(lines) if line.split()[:3] == [RING_FEED, "vdd", "vdd_ring"]]
+    if len(feeds) != 1:
+        raise ngspice.SimulationError("the sampler holds %d feeds %s from vdd to vdd_ring, not one"
+                                      % (len(feeds), RING_FEED))
     if not lines[0].startswith(".subckt sampler ") or lines[-1] != ".ends sampler":
         raise ngspice.SimulationError("the sampler subcircuit has no header or end line")
+    lines[feeds[0]] = lines[feeds[0]].replace(" vdd ", " vchain ", 1)
     lines[0] = lines[0].replace(".subckt sampler ", ".subckt sampler_supply vchain vbn ", 1)
     lines[-1] = ".ends sampler_supply"
     return "\n".join(lines)

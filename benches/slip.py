@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# slip.py                   closed sampler through a slip and dll_rst
+# slip.py                   closed sampler through slips and dll_rst
 # ==============================================================================
 import argparse
 import pathlib
@@ -15,8 +15,8 @@ from ormatch import ngspice, slip, steps, waves  # noqa: E402
 from ormatch import chain_decks as decks  # noqa: E402
 
 PERIOD = decks.PERIOD
-CELLS = ("bias_gen", "dll_bias", "delay_cell", "tspc_flop", "dll_pfd", "dll_lock", "rt_buf", "clk_div",
-         "dll_cp")
+CELLS = ("bias_gen", "dll_bias", "delay_cell", "tspc_flop", "dll_pfd", "dll_lock", "rt_ramp", "rt_buf",
+         "rt_hold", "clk_div", "dll_cp")
 
 
 def swept_lock(bench):
@@ -52,23 +52,37 @@ def report(found):
         raise steps.StepError("fewer than two c0 edges with a c16 edge two periods later")
     changes = [abs(rows[index][1] - rows[index - 1][1]) for index in range(1, len(rows))]
     print("largest_chain_change_ps = %.2f" % (max(changes) * 1e12))
-    for name in ("clk_word_min_ns", "clk_rt_min_ns", "c0_min_ns", "setup_min_ps", "hold_min_ps"):
+    for name in ("clk_word_min_ns", "clk_rt_min_ns", "c0_min_ns"):
         print("%s = %.4f" % (name, found[name]))
-    print("words_checked = %d" % found["words"])
-    print("words_missed = %d" % found["words_missed"])
-    for edge, outputs in sorted(found["missed"].items()):
-        print("missed at clk_rt %.3f ns: %s" % (edge * 1e9, " ".join(outputs)))
     print("dll_lock_low_after_settle = %d" % found["lock_low_after_fill"])
 
 
+def report_words(found):
+    """Every word against the PRBS7; returns the number of words that differ."""
+    rows, times = found["word_rows"], found["word_times"]
+    for row in rows:
+        if row["kind"] != "ok":
+            print("word %d at clk_rt %.3f ns (launch %d): %d of %d bits differ, %s"
+                  % (row["word"], times[row["word"]] * 1e9, row["launch"], row["errors"],
+                     row["checked"], row["kind"]))
+    print("launch_offset = %d" % found["launch_offset"])
+    print("words_checked = %d" % len(rows))
+    print("bits_checked = %d" % sum(row["checked"] for row in rows))
+    print("bit_errors = %d" % sum(row["errors"] for row in rows))
+    for kind in ("wrong", "repeated", "lost"):
+        print("words_%s = %d" % (kind, sum(row["kind"] == kind for row in rows)))
+    return sum(row["kind"] != "ok" for row in rows)
+
+
 def report_margins(found):
-    clock = found["edges_of"]("clk_rt", "rising")
+    setup, hold = slip.least(found["margins"], 0), slip.least(found["margins"], 1)
+    print("setup_min_ps = %.1f (%s)" % (setup[1] * 1e12, setup[0]))
+    print("hold_min_ps = %.1f (%s)" % (hold[1] * 1e12, hold[0]))
     for name, window in found["windows"].items():
-        margins = slip.window_margins(found["edges_of"], clock, window)
-        setup = min(margins, key=lambda output: margins[output][0])
-        hold = min(margins, key=lambda output: margins[output][1])
+        margins = slip.window_margins(found["edges_of"], window)
+        setup, hold = slip.least(margins, 0), slip.least(margins, 1)
         print("%s setup_min_ps = %.1f (%s) hold_min_ps = %.1f (%s)"
-              % (name, margins[setup][0] * 1e12, setup, margins[hold][1] * 1e12, hold))
+              % (name, setup[1] * 1e12, setup[0], hold[1] * 1e12, hold[0]))
 
 
 def report_steps(found):
@@ -86,7 +100,7 @@ def report_steps(found):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="closed sampler through a one-UI slip and a dll_rst pulse")
+    parser = argparse.ArgumentParser(description="closed sampler through one-UI slips both ways and a dll_rst pulse")
     parser.add_argument("--corner", choices=sorted(ngspice.CORNERS), default="ss")
     parser.add_argument("--vctl", type=float, help="start at this lock vctl instead of sweeping")
     parser.add_argument("--measure-only", action="store_true", help="measure the slip.dat of the last run again")
@@ -99,12 +113,15 @@ def main():
             ngspice.run(slip.slip_deck(bench, vctl, ngspice.SOURCE_STEPPING))
         found = slip.measure(bench)
         report(found)
+        wrong = report_words(found)
         report_margins(found)
         failed = report_steps(found)
     except (ngspice.SimulationError, waves.WaveformError) as error:
         print("slip bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)
     print("cpu_s = %.1f" % ngspice.cpu_seconds())
+    if wrong:
+        failed.append("%d words differ from the PRBS7" % wrong)
     if failed:
         print("slip bench failed: %s" % "; ".join(failed), file=sys.stderr)
         sys.exit(1)

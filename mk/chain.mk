@@ -35,9 +35,11 @@ dll-mismatch: all
 	$(PYTHON) benches/dll.py --mismatch $(DLL_SEEDS) --corner ss | tee build/chain/mismatch_ss.txt
 	$(PYTHON) benches/dll.py --mismatch $(DLL_SEEDS) --corner ff | tee build/chain/mismatch_ff.txt
 
-# closed sampler through a one-UI slip of the clock and a dll_rst pulse
+# closed sampler through one-UI slips both ways and a dll_rst pulse, words
+# against the PRBS7, every corner
 dll-slip: all
 	mkdir -p build/chain
+	$(PYTHON) benches/slip.py --corner tt | tee build/chain/slip_tt.txt
 	$(PYTHON) benches/slip.py --corner ss | tee build/chain/slip_ss.txt
 	$(PYTHON) benches/slip.py --corner ff | tee build/chain/slip_ff.txt
 

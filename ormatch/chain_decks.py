@@ -431,9 +431,12 @@ def lock_vctl(bench, ends=False):
 # Closed loop from the lock point
 # ------------------------------------------------------------------------------
 
-RETIMER = ([("xs.s%d" % k, "clk_rt") for k in range(1, 17)]
-           + [("xs.a%d" % k, "clk_rt") for k in range(1, 9)])
-CLOSED_SAVES = (data_taps() + sorted({name for pair in RETIMER for name in pair})
+# retimer flops as (data, clock, output): bank A, its second stage A2 behind
+# the hold delays, and bank B
+RETIMER = ([("xs.s%d" % k, "xs.clk_rt_a", "xs.a%d" % k) for k in range(1, 9)]
+           + [("xs.a%d_late" % k, "xs.clk_rt_a", "w%d" % (k - 1)) for k in range(1, 9)]
+           + [("xs.s%d" % k, "xs.clk_rt_b", "w%d" % (k - 1)) for k in range(9, 17)])
+CLOSED_SAVES = (data_taps() + sorted({name for flop in RETIMER for name in flop[:2]})
                 + [VCTL, "xs.vbn", "xs.vbp", "dll_lock"])
 
 
@@ -501,6 +504,25 @@ def edge_margins(data, clock, period):
     return (min(setups) if setups else None), (min(holds) if holds else None)
 
 
+def retimer_margins(edges, start, stop, period):
+    """Least setup and hold (s) of every retimer flop, by its output, over the clock edges from start to stop.
+
+    edges(name, direction, after, before) gives a node's crossings. A flop
+    whose data has no edge near one of its clock edges fails the measurement,
+    because the least over the flops would otherwise leave it out.
+    """
+    margins = {}
+    for data, clock, output in RETIMER:
+        moves = np.concatenate([edges(data, "rising", start - period, stop + period),
+                                edges(data, "falling", start - period, stop + period)])
+        setup, hold = edge_margins(moves, edges(clock, "rising", start, stop), period)
+        if setup is None or hold is None:
+            raise steps.StepError("retimer flop %s sees no edge of %s near a %s edge from %.4g to %.4g s"
+                                  % (output, data, clock, start, stop))
+        margins[output] = (setup, hold)
+    return margins
+
+
 class NotSettled(steps.StepError):
     def __init__(self, message, held_delay):
         super().__init__(message)
@@ -542,16 +564,9 @@ def measure_closed(bench, vctl):
         data = [edges(name, crossing, start - UNIT, stop) for name in data_taps()]
         results[direction] = steps.summary(data, clock, period, UNIT / 2, PERIOD / 2)
 
-    clock_rt = edges("clk_rt", "rising", start, stop)
-    setup, hold = [], []
-    for data_node, clock_node in RETIMER:
-        moves = np.concatenate([edges(data_node, "rising", start - period, stop + period),
-                                edges(data_node, "falling", start - period, stop + period)])
-        first, second = edge_margins(moves, clock_rt, period)
-        setup += [first] if first is not None else []
-        hold += [second] if second is not None else []
-    if not setup or not hold:
-        raise steps.StepError("no retimer data edge near a clk_rt edge")
+    margins = retimer_margins(edges, start, stop, period)
+    setup_flop = min(margins, key=lambda output: margins[output][0])
+    hold_flop = min(margins, key=lambda output: margins[output][1])
 
     window = (time >= start) & (time <= stop)
     ripple = {node: float(np.ptp(wave["v(xs.%s)" % node][window])) for node in ("vbn", "vbp")}
@@ -565,7 +580,8 @@ def measure_closed(bench, vctl):
         "c16_wander_ps": peak * 1e12, "c16_wander_count": len(read),
         "vctl_final": float(wave["v(%s)" % VCTL][-1]), "vctl_start": vctl,
         "lock_high_fraction": float(np.mean(wave["v(dll_lock)"][window] > level)),
-        "setup_ps": min(setup) * 1e12, "hold_ps": min(hold) * 1e12,
+        "setup_ps": margins[setup_flop][0] * 1e12, "hold_ps": margins[hold_flop][1] * 1e12,
+        "setup_flop": setup_flop, "hold_flop": hold_flop, "retimer_flops": len(margins),
         "vbn_ripple_mv": ripple["vbn"] * 1e3, "vbp_ripple_mv": ripple["vbp"] * 1e3,
     }
 

@@ -31,15 +31,53 @@ xn2 y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 + word8 word9 word10 word11 word12 word13 word14 word15
 + clk_rt clk_word dll_lock vdd vss
 
-* four windows of four stages
-xwin1 din_p din_n d4p  d4n  cin_p cin_n c4p  c4n  cmid1 s1  s2  s3  s4  vbn vbp vdd vss window
-xwin2 d4p   d4n   d8p  d8n  c4p   c4n   c8p  c8n  cmid2 s5  s6  s7  s8  vbn vbp vdd vss window
-xwin3 d8p   d8n   d12p d12n c8p   c8n   c12p c12n cmid3 s9  s10 s11 s12 vbn vbp vdd vss window
-xwin4 d12p  d12n  d16p d16n c12p  c12n  c16p c16n cmid4 s13 s14 s15 s16 vbn vbp vdd vss window
+* ------------------------------------------------------------------------------
+* Wire and supply estimates
+* ------------------------------------------------------------------------------
+* The extraction of the drawn window adds capacitance only, so these
+* resistances stay hand estimates after drawing. Sheet resistances are those of
+* the SG13G2 technology LEF: Metal2 to Metal5 103 mohm/sq, TopMetal2 14.5 mohm/sq.
+
+* Chain supply: windows and chain ends on a ring of their own. The chain delay
+* moves about 2 % for 1 % of supply, and the first-edge lock search runs from a
+* chain at rest, so the ring is fed by wide straps to keep its drop near 1 mV.
+rvdd_ring vdd      vdd_ring 0.4   $ TopMetal2 strap 10 um by 280 um from the pad ring
+rvss_ring vss_ring vss      0.4   $ the same strap on the ground side
+xdecap    vdd_ring vss_ring cap_cmim w=25u l=25u m=10   $ 9.4 pF of MIM over the windows
+
+* vbn on Metal2 0.5 um wide, bias at window 1, about 100 um a window
+rvbn1 vbn      vbn_win1 10   $ 50 um from the bias to window 1
+rvbn2 vbn_win1 vbn_win2 21   $ one window
+rvbn3 vbn_win2 vbn_win3 21
+rvbn4 vbn_win3 vbn_win4 21
+rvbn5 vbn_win4 vbn_end  10   $ half a window to the chain ends
+
+* hops between windows: 10 um of Metal2 at 0.2 um, the same on every chain
+* and side so that the stage increments see none of it
+rhop4dp  d4p  d4p_next  5
+rhop4dn  d4n  d4n_next  5
+rhop4cp  c4p  c4p_next  5
+rhop4cn  c4n  c4n_next  5
+rhop8dp  d8p  d8p_next  5
+rhop8dn  d8n  d8n_next  5
+rhop8cp  c8p  c8p_next  5
+rhop8cn  c8n  c8n_next  5
+rhop12dp d12p d12p_next 5
+rhop12dn d12n d12n_next 5
+rhop12cp c12p c12p_next 5
+rhop12cn c12n c12n_next 5
+
+* ------------------------------------------------------------------------------
+* Windows and DLL
+* ------------------------------------------------------------------------------
+xwin1 din_p     din_n     d4p  d4n  cin_p     cin_n     c4p  c4n  cmid1 s1  s2  s3  s4  vbn_win1 vbp vdd_ring vss_ring window
+xwin2 d4p_next  d4n_next  d8p  d8n  c4p_next  c4n_next  c8p  c8n  cmid2 s5  s6  s7  s8  vbn_win2 vbp vdd_ring vss_ring window
+xwin3 d8p_next  d8n_next  d12p d12n c8p_next  c8n_next  c12p c12n cmid3 s9  s10 s11 s12 vbn_win3 vbp vdd_ring vss_ring window
+xwin4 d12p_next d12n_next d16p d16n c12p_next c12n_next c16p c16n cmid4 s13 s14 s15 s16 vbn_win4 vbp vdd_ring vss_ring window
 
 * chain ends see the load of a next cell, so the last steps match the others
-xdend d16p d16n dendp dendn vbn vbp vdd vss delay_cell
-xcend c16p c16n cendp cendn vbn vbp vdd vss delay_cell
+xdend d16p d16n dendp dendn vbn_end vbp vdd_ring vss_ring delay_cell
+xcend c16p c16n cendp cendn vbn_end vbp vdd_ring vss_ring delay_cell
 
 * DLL: chain input c0 against output c16
 xpfd  cin_p c16p dll_rst up dn vdd vss dll_pfd
@@ -60,41 +98,71 @@ xp16dn d16n vdd vss pfd_input_dummy
 xl16dn d16n vdd vss lock_input_dummy
 xrd1   cmid1 vdd vss rt_buf_dummy
 xrd2   cmid2 vdd vss rt_buf_dummy
+xrd3   cmid3 vdd vss rt_buf_dummy
 xrd4   cmid4 vdd vss rt_buf_dummy
+xr8n   c8n   rampn_c8 vbn_win2 vdd vss rt_ramp
+xr8dp  d8p   rampp_d8 vbn_win2 vdd vss rt_ramp
+xr8dn  d8n   rampn_d8 vbn_win2 vdd vss rt_ramp
 
 * ------------------------------------------------------------------------------
 * Retiming clock and word clock
 * ------------------------------------------------------------------------------
-xrtb cmid3 clk_rt vdd vss rt_buf
-xdiv clk_rt clk_word vdd vss clk_div
+* clk_rt is taken from c8 through a ramp under vbn, so the part of its delay
+* that the window must hold follows the chain at every corner. The ramp stage
+* sits at the c8 tap and the wire to rt_buf hangs on its output, where the
+* chain does not see it.
+xramp  c8p   ramp     vbn_win2 vdd vss rt_ramp
+rrt_in ramp  rt_in    21    $ 40 um of Metal2 at 0.2 um to rt_buf at the retimer
+crt_in rt_in vss      4f
+xrtb   rt_in clk_rt   vdd vss rt_buf
+xdiv   clk_rt clk_word vdd vss clk_div
+
+* clk_rt spine on Metal4 0.16 um wide with rt_buf in its middle: banks A and A2
+* take one half, bank B the other, each lumped at its mean flop 50 um out
+crt_root clk_rt   vss      25f   $ near halves of both spine halves and their stubs
+rrt_a    clk_rt   clk_rt_a 32
+crt_a    clk_rt_a vss      17f   $ far half of the A and A2 spine, 16 stubs
+rrt_b    clk_rt   clk_rt_b 32
+crt_b    clk_rt_b vss      9f    $ far half of the B spine, 8 stubs
 
 * ------------------------------------------------------------------------------
 * Retimer: bank A (stages 1-8), A2 one period later, bank B (stages 9-16)
 * ------------------------------------------------------------------------------
-xa1  s1  clk_rt a1  vdd vss tspc_flop
-xa2  s2  clk_rt a2  vdd vss tspc_flop
-xa3  s3  clk_rt a3  vdd vss tspc_flop
-xa4  s4  clk_rt a4  vdd vss tspc_flop
-xa5  s5  clk_rt a5  vdd vss tspc_flop
-xa6  s6  clk_rt a6  vdd vss tspc_flop
-xa7  s7  clk_rt a7  vdd vss tspc_flop
-xa8  s8  clk_rt a8  vdd vss tspc_flop
+xa1  s1  clk_rt_a a1  vdd vss tspc_flop
+xa2  s2  clk_rt_a a2  vdd vss tspc_flop
+xa3  s3  clk_rt_a a3  vdd vss tspc_flop
+xa4  s4  clk_rt_a a4  vdd vss tspc_flop
+xa5  s5  clk_rt_a a5  vdd vss tspc_flop
+xa6  s6  clk_rt_a a6  vdd vss tspc_flop
+xa7  s7  clk_rt_a a7  vdd vss tspc_flop
+xa8  s8  clk_rt_a a8  vdd vss tspc_flop
 
-xr1  a1  clk_rt word0  vdd vss tspc_flop
-xr2  a2  clk_rt word1  vdd vss tspc_flop
-xr3  a3  clk_rt word2  vdd vss tspc_flop
-xr4  a4  clk_rt word3  vdd vss tspc_flop
-xr5  a5  clk_rt word4  vdd vss tspc_flop
-xr6  a6  clk_rt word5  vdd vss tspc_flop
-xr7  a7  clk_rt word6  vdd vss tspc_flop
-xr8  a8  clk_rt word7  vdd vss tspc_flop
+* A2 shares the clock of bank A, so its hold is the clock to q of bank A
+* and the delay ahead of it
+xh1  a1  a1_late vdd vss rt_hold
+xh2  a2  a2_late vdd vss rt_hold
+xh3  a3  a3_late vdd vss rt_hold
+xh4  a4  a4_late vdd vss rt_hold
+xh5  a5  a5_late vdd vss rt_hold
+xh6  a6  a6_late vdd vss rt_hold
+xh7  a7  a7_late vdd vss rt_hold
+xh8  a8  a8_late vdd vss rt_hold
 
-xb9  s9  clk_rt word8  vdd vss tspc_flop
-xb10 s10 clk_rt word9  vdd vss tspc_flop
-xb11 s11 clk_rt word10 vdd vss tspc_flop
-xb12 s12 clk_rt word11 vdd vss tspc_flop
-xb13 s13 clk_rt word12 vdd vss tspc_flop
-xb14 s14 clk_rt word13 vdd vss tspc_flop
-xb15 s15 clk_rt word14 vdd vss tspc_flop
-xb16 s16 clk_rt word15 vdd vss tspc_flop
+xr1  a1_late clk_rt_a word0  vdd vss tspc_flop
+xr2  a2_late clk_rt_a word1  vdd vss tspc_flop
+xr3  a3_late clk_rt_a word2  vdd vss tspc_flop
+xr4  a4_late clk_rt_a word3  vdd vss tspc_flop
+xr5  a5_late clk_rt_a word4  vdd vss tspc_flop
+xr6  a6_late clk_rt_a word5  vdd vss tspc_flop
+xr7  a7_late clk_rt_a word6  vdd vss tspc_flop
+xr8  a8_late clk_rt_a word7  vdd vss tspc_flop
+
+xb9  s9  clk_rt_b word8  vdd vss tspc_flop
+xb10 s10 clk_rt_b word9  vdd vss tspc_flop
+xb11 s11 clk_rt_b word10 vdd vss tspc_flop
+xb12 s12 clk_rt_b word11 vdd vss tspc_flop
+xb13 s13 clk_rt_b word12 vdd vss tspc_flop
+xb14 s14 clk_rt_b word13 vdd vss tspc_flop
+xb15 s15 clk_rt_b word14 vdd vss tspc_flop
+xb16 s16 clk_rt_b word15 vdd vss tspc_flop
 .ends sampler

@@ -541,13 +541,17 @@ def test_dll_bench_moves_the_chain_onto_its_own_supply():
     lines = text.splitlines()
     assert lines[0].startswith(".subckt sampler_supply vchain vbn din_p ")
     assert lines[-1] == ".ends sampler_supply"
+    feeds = [line for line in lines if line.split()[:1] == ["rvdd_ring"]]
+    assert len(feeds) == 1 and feeds[0].split()[1:3] == ["vchain", "vdd_ring"]
     windows = [line for line in lines if line.split()[:1] and line.split()[0] in ("xwin1", "xcend")]
-    assert len(windows) == 2 and all(" vchain vss " in line for line in windows)
+    assert len(windows) == 2 and all(" vdd_ring vss_ring " in line for line in windows)
     assert all(" vdd vss " in line for line in lines if line.split()[:1] == ["xpfd"])
     assert dll.SUPPLY_INSTANCE.startswith("xs vchain vbn din_p ")
     assert dll.SUPPLY_INSTANCE.endswith(" sampler_supply")
     with pytest.raises(ngspice.SimulationError):
-        dll.chain_supply("xwin1 a b vdd vss window\n")
+        dll.chain_supply(".subckt sampler a\nxwin1 a b vdd vss window\n.ends sampler")
+    with pytest.raises(ngspice.SimulationError):
+        dll.chain_supply("rvdd_ring vdd vdd_ring 2\n")
 
 
 def test_dll_bench_refuses_a_netlist_without_bias_gen():
@@ -598,8 +602,12 @@ def wandering_clock(time, delay, offsets):
     return np.where(time < base - 1e-12, 0.0, square(time, base + np.asarray(offsets)[index]))
 
 
-def write_closed(folder, vctl, c16_offset=2e-12, stop=31e-9, drop=None, c16_wander=None):
-    """closed.dat of a locked sampler: 400 ps clock cells, 200 ps data cells."""
+def write_closed(folder, vctl, c16_offset=2e-12, stop=31e-9, drop=None, c16_wander=None, retimer=None):
+    """closed.dat of a locked sampler: 400 ps clock cells, 200 ps data cells.
+
+    retimer maps a retimer data node to an extra delay (s) of its data, or to
+    None for data that never moves.
+    """
     time = np.arange(0, stop, 5e-12)
     columns = {}
     for k, name in enumerate(decks.clock_taps()):
@@ -608,8 +616,11 @@ def write_closed(folder, vctl, c16_offset=2e-12, stop=31e-9, drop=None, c16_wand
         columns["xs.c16p"] = wandering_clock(time, 6.4e-9 + c16_offset, c16_wander)
     for k, name in enumerate(decks.data_taps()):
         columns[name] = data_wave(time, 200e-12 * k)
-    for name in sorted({name for pair in decks.RETIMER for name in pair}):
-        columns[name] = data_wave(time, 1.0e-9) if name != "clk_rt" else arriving_clock(time, 1.6e-9)
+    retimer = retimer or {}
+    for data, clock, _ in decks.RETIMER:
+        extra = retimer.get(data, 0.0)
+        columns[data] = np.zeros(time.size) if extra is None else data_wave(time, 1.0e-9 + extra)
+        columns[clock] = arriving_clock(time, 1.6e-9)
     columns[decks.VCTL] = np.full(time.size, vctl)
     columns["xs.vbn"] = 0.5 + 2e-3 * np.sin(2 * np.pi * time / PERIOD)
     columns["xs.vbp"] = np.full(time.size, 0.6)
@@ -638,6 +649,24 @@ def test_closed_measurement_known_answer(tmp_path):
     # retimer data moves 300 ps before and 500 ps after each clk_rt edge
     assert found["setup_ps"] == pytest.approx(300.0, abs=0.5)
     assert found["hold_ps"] == pytest.approx(500.0, abs=0.5)
+    assert found["retimer_flops"] == 24
+
+
+@pytest.mark.parametrize("late, early", [("xs.s8", "xs.a3_late"), ("xs.a3_late", "xs.s8")])
+def test_closed_retimer_takes_the_least_of_every_flop(tmp_path, late, early):
+    # data 60 ps late leaves 240 ps of setup, data 40 ps early 460 ps of hold
+    write_closed(tmp_path, 0.62, retimer={late: 60e-12, early: -40e-12})
+    found = decks.measure_closed(DeckBench(tmp_path), 0.62)
+    assert found["setup_ps"] == pytest.approx(240.0, abs=0.5)
+    assert found["hold_ps"] == pytest.approx(460.0, abs=0.5)
+    outputs = {data: output for data, _, output in decks.RETIMER}
+    assert found["setup_flop"] == outputs[late] and found["hold_flop"] == outputs[early]
+
+
+def test_closed_retimer_with_a_quiet_flop_fails(tmp_path):
+    write_closed(tmp_path, 0.62, retimer={"xs.s13": None})
+    with pytest.raises(steps.StepError, match="retimer flop w12"):
+        decks.measure_closed(DeckBench(tmp_path), 0.62)
 
 
 def test_closed_wander_from_three_periods_on(tmp_path):
