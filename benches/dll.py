@@ -19,7 +19,7 @@ PERIOD = decks.PERIOD
 LOCK_PERIODS = 2.0
 COMPLIANCE = 0.3
 NEEDED_CELLS = ("bias_gen", "dll_bias", "delay_cell", "tap_cell", "tspc_flop", "dll_pfd", "dll_cp", "dll_lock",
-                "rt_ramp", "rt_buf", "rt_hold", "clk_div")
+                "rt_buf", "rt_hold", "clk_div")
 
 # window 2, stages 1 to 3: cells that carry no mirror load
 MATCH_CLOCK = ["xs.xwin2.c0p", "xs.xwin2.c1p", "xs.xwin2.c2p", "xs.c8p"]

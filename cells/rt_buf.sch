@@ -11,27 +11,27 @@ C {ipin.sym} -400 -200 0 0 {name=p1 lab=in}
 C {opin.sym} -400 -160 0 0 {name=p2 lab=out}
 C {iopin.sym} -400 -120 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -400 -80 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {8 um a side on the ramp stage output, which no chain node sees} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MN1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {small: the falling clk_rt edge is not timed, and its gate loads the cmid3 tap} -60 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MN1 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 0 {name=l5 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 220 0 0 0 {name=l6 sig_type=std_logic lab=in}
 C {lab_pin.sym} 260 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 260 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {strong pull-down, the rising clk_rt edge} 180 50 0 0 0.2 0.2 {}
+T {strong pull-down into MP2, the rising clk_rt edge; 18 um on a tap sized for 7 um slows it little} 180 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=MP2 l=0.13u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 460 0 0 0 {name=l10 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 500 30 0 0 {name=l11 sig_type=std_logic lab=out}
 C {lab_pin.sym} 500 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {24 flop clocks (about 0.4 pF), clk_div and the spine} 420 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MN2 l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MN2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l13 sig_type=std_logic lab=out}
 C {lab_pin.sym} 700 0 0 0 {name=l14 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 740 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {falling edge, not timed} 660 50 0 0 0.2 0.2 {}
+T {falling edge, not timed; narrow to unload mid} 660 50 0 0 0.2 0.2 {}

@@ -38,9 +38,10 @@ xn2 y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 * resistances stay hand estimates after drawing. Sheet resistances are those of
 * the SG13G2 technology LEF: Metal2 to Metal5 103 mohm/sq, TopMetal2 14.5 mohm/sq.
 
-* Chain supply: windows and chain ends on a ring of their own. The chain delay
-* moves about 2 % for 1 % of supply, and the first-edge lock search runs from a
-* chain at rest, so the ring is fed by wide straps to keep its drop near 1 mV.
+* Chain supply: windows and chain ends on a ring of their own. The straps are
+* wide because the lock search times the first edge through a chain at rest:
+* at 2 ohm a rail the switching chain ran about 130 ps slower than that edge,
+* and step 16 fell below 150 ps at tt.
 rvdd_ring vdd      vdd_ring 0.4   $ TopMetal2 strap 10 um by 280 um from the pad ring
 rvss_ring vss_ring vss      0.4   $ the same strap on the ground side
 xdecap    vdd_ring vss_ring cap_cmim w=25u l=25u m=10   $ 9.4 pF of MIM over the windows
@@ -98,21 +99,16 @@ xp16dn d16n vdd vss pfd_input_dummy
 xl16dn d16n vdd vss lock_input_dummy
 xrd1   cmid1 vdd vss rt_buf_dummy
 xrd2   cmid2 vdd vss rt_buf_dummy
-xrd3   cmid3 vdd vss rt_buf_dummy
 xrd4   cmid4 vdd vss rt_buf_dummy
-xr8n   c8n   rampn_c8 vbn_win2 vdd vss rt_ramp
-xr8dp  d8p   rampp_d8 vbn_win2 vdd vss rt_ramp
-xr8dn  d8n   rampn_d8 vbn_win2 vdd vss rt_ramp
 
 * ------------------------------------------------------------------------------
 * Retiming clock and word clock
 * ------------------------------------------------------------------------------
-* clk_rt is taken from c8 through a ramp under vbn, so the part of its delay
-* that the window must hold follows the chain at every corner. The ramp stage
-* sits at the c8 tap and the wire to rt_buf hangs on its output, where the
-* chain does not see it.
-xramp  c8p   ramp     vbn_win2 vdd vss rt_ramp
-rrt_in ramp  rt_in    21    $ 40 um of Metal2 at 0.2 um to rt_buf at the retimer
+* cmid3 is the tap of the first half of the clock cell after c8, so clk_rt
+* carries the tap latency of the stage flops and sits half a clock cell into
+* the retimer window. rt_buf is sized so that its delay is close to the clock
+* to q of a stage flop, which puts clk_rt in the middle of the window.
+rrt_in cmid3 rt_in    21    $ 40 um of Metal2 at 0.2 um to rt_buf at the retimer
 crt_in rt_in vss      4f
 xrtb   rt_in clk_rt   vdd vss rt_buf
 xdiv   clk_rt clk_word vdd vss clk_div
