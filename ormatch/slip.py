@@ -131,8 +131,10 @@ def slip_deck(bench, vctl, option=""):
 # ------------------------------------------------------------------------------
 
 # A sample whose data edge reaches its tap within GUARD of the sampling clock
-# edge may read either bit, so it is not compared.
-GUARD = 50e-12
+# edge may read either bit, so it is not compared. GUARD is half a sample step
+# because the stage flop decides some 70 ps from its clock crossing, and at
+# 50 ps the ss run counted its aperture as word errors.
+GUARD = 100e-12
 FIT_WORDS = 4
 LATENCY = 4
 

@@ -156,7 +156,7 @@ def synthetic():
     launches = slip.follow([clock_edges(name, "rising") for name in decks.clock_taps()],
                            clock_edges("cin_p", "rising"), PERIOD / 4, END)
     transitions, values = slip.data_transitions(bits, lambda n, d: data_edges(bits, n, d), END)
-    expected, clear = slip.expected_samples(transitions, values, bits[0], launches, END)
+    expected, clear = slip.expected_samples(transitions, values, bits[0], launches, END, guard=50e-12)
     return bits, launches, transitions, values, expected, clear
 
 
@@ -189,6 +189,16 @@ def test_expected_samples_known_answer():
 def word_times(launches, offset, count):
     """clk_rt edges that read each word two periods after its launch left c0."""
     return launches[offset:offset + count, 0] + 2 * PERIOD
+
+
+def test_default_guard_leaves_out_the_sample_nearest_each_edge():
+    bits, launches, transitions, values, _, _ = synthetic()
+    _, clear = slip.expected_samples(transitions, values, bits[0], launches, END)
+    # sample 2 of every four lies 70 ps after a bit boundary (10 ps before a falling edge)
+    for launch in range(1, 10):
+        for stage in range(1, 17):
+            changed = bits[4 * launch + (stage - 2) // 4] != bits[4 * launch + (stage - 2) // 4 - 1]
+            assert clear[launch, stage - 1] == (stage % 4 != 2 or not changed)
 
 
 def test_word_check_finds_repeated_lost_and_wrong_words():
