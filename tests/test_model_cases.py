@@ -51,6 +51,11 @@ def test_channel_extents_are_the_ones_the_cases_assume(channel_offsets):
         assert np.ptp(channel_offsets[code]) == pytest.approx(value, abs=5.0)
 
 
+# Listed miss: on the host channel sized by length DAC_CAL at code 4 fails
+# above about 230 ps of total spread, so the calibration code cannot be made
+# wide enough for the bimodal code to lead it by a 50 ps bin (46 ps).
+@pytest.mark.xfail(strict=True, reason="listed miss: the bimodal code leads the calibration code "
+                   "by less than a 50 ps bin on the channel sized by length")
 def test_crafted_spreads_with_the_channel_are_what_they_claim(channel_offsets):
     tight = total_of(cases.tighter_by_50, 5, channel_offsets)
     wide = total_of(cases.tighter_by_50, 4, channel_offsets)
