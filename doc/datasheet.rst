@@ -154,7 +154,8 @@ not yet measured on the final design.
      - make vcm-startup
    * - ctle_stage, ctle
      - source-degenerated NMOS pair, rppd loads, 490 ohm degeneration, 3-bit
-       binary cap_cmim bank of 0.34 pF units; two stages on one code
+       binary cap_cmim bank of 0.305 pF units beside a fixed 30 fF; two
+       stages on one code
      - 4.23 mA at ss
      - ctle bench
    * - limiter
@@ -186,13 +187,19 @@ not yet measured on the final design.
        rail) into a NAND latch
      - 2.93 mA for all chain cells, with PRBS data
      - dll bench
-   * - tspc_flop
-     - three-stage TSPC flop with an output inverter, sized for balanced data
-       polarities
+   * - tap_cell
+     - the delay cell with a half-size replica of its NAND latch on the same
+       ramps and an inverter per side into the flop, so that both polarities
+       of a tap follow a ramp crossing and no flop input loads the chain
      - in the chain figure
      - dll bench
+   * - tspc_flop
+     - three-stage TSPC flop with an output inverter, sized for balanced data
+       polarities, input device 0.4 um by 0.6 um for matching
+     - in the chain figure
+     - dll bench, flop bench, make flop-mismatch
    * - dll_bias
-     - replica bias in strong inversion, start current of 30 units over an
+     - replica bias in strong inversion, start current of 33 units over an
        rppd mirrored four times into a replica of four starving units, vctl
        steers up to 48 units away through a degenerated device, cap_cmim on
        vbn and vbp
@@ -214,11 +221,12 @@ not yet measured on the final design.
        hold delay that the locked detector skips (acquire and hold windows)
      - first cut: 46 uA
      - first-cut deck, not kept in the tree; lock bench for the windows
-   * - rt_buf, clk_div
-     - four-stage buffer for 24 flop clocks with a clk_rt wire estimate;
-       TSPC divide-by-two
-     - first cut: 56 uA, 7.5 uA
-     - first-cut deck, not kept in the tree; flop bench for the timing
+   * - rt_buf, rt_hold, clk_div
+     - two-stage buffer from the cmid3 tap for 24 flop clocks, so that clk_rt
+       carries the tap latency of the stage flops; long-channel inverter pairs
+       that delay bank A into A2; TSPC divide-by-two
+     - not measured for the two-stage buffer; clk_div 7.5 uA in its first cut
+     - steps bench for the retimer slack, make dll-slip through a slip
 
 5 Timing budget
 ===============

@@ -1836,3 +1836,125 @@ An earlier sed script with braces lost every analysis line, because ngspice's
 shell command expands braces. Fixed source stepping (10 and 25 steps) failed
 and fell back to the slow transient operating point, so the deck runs a DC
 operating point before the transient instead.
+
+Tap cells, retimer clock, channel and CTLE bank as built
+========================================================
+
+Design failures met when the tap cell, the retimer clock, the host channels
+and the CTLE bank were built into the lane. Every figure is from the
+schematic unless it names the model.
+
+1. Full-size replica latch
+--------------------------
+
+A replica latch of the cell's own sizes (5u, 1u, 2u and 3u, inverter nmos
+0.6u, 30 units of start current) gave a gap of -9.33 ps with a spread of 3.21
+ps, but its gates slowed the chain so far that the start point read 1.821 T
+and the lock vctl 0.130 V, below the pump's 0.3 V compliance (dll bench, tt).
+A half-size replica gave 1.515 T and a lock vctl of 0.443 V. With the
+full-size replica an inverter nmos of 0.5u had given +12.3 to +14.0 ps in a
+five-cell deck, so the inverter nmos of 0.5u was kept only with the
+half-size replica.
+
+2. Start current of the tap-cell chain
+--------------------------------------
+
+With 30 units the start point read 1.515 T at tt (commit b353897), which
+would have put ss near the top of the window. At 33 units it reads 1.469 /
+1.692 / 1.350 T at tt / ss / ff (dll bench, commit f256715).
+
+3. Wider flop input stack
+-------------------------
+
+MP1 and MP2 at 3.5 um, meant to let the long MN3 stay balanced, widened the
+ss aperture to 99.1 ps (rise setup 188.1 ps, hold -145.4 ps) against 49.4 ps
+at 2.5 um (flop bench, ss). They stay at 2.5 um.
+
+4. One scaled clock tap in the model's flop deck
+------------------------------------------------
+
+A single clock tap cell with m=22 refused to load, because ngspice passes m
+down to the nested subcircuits. Each flop clock pin now has its own copy of
+the tap inverter, fed from one copy of the clock tap's replica node.
+
+5. Chain supply at 2 ohm a rail
+-------------------------------
+
+A 2 ohm estimate on each chain rail made the switching chain run 130 to 150
+ps slower than its first edge from rest, so step 16 fell to 142.5 ps and the
+c16 wander rose to 32.7 ps (steps bench, tt). TopMetal2 straps of 0.4 ohm with
+9.4 pF of MIM decoupling gave step_min 189.8 ps.
+
+6. Retimer clock from a ramp stage on c8
+----------------------------------------
+
+A ramp stage on c8 with a two-stage rt_buf gave least setup and hold of
+169.9 / 174.8 ps at tt and 159.3 / 148.9 ps at ff, but at ss the bank B flop
+on s16 took the previous bit when its setup fell to 6.2 ps during the -100 ps
+updates of the slip deck. That clock also lacked the tap latency of the stage
+flops. clk_rt now comes from the cmid3 tap, which carries it, through a faster
+rt_buf. The first rt_buf sizes (8u and 8u) left it about 42 ps late (226.1 /
+141.3 ps at tt); the resized rt_buf gives 198.6 / 167.6 ps.
+
+7. Word check of the slip deck
+------------------------------
+
+Launches 8 and 40 words ahead tied, because the PRBS7 repeats after 32 words
+less one bit and the one-UI slip makes up that bit. Only launches less than
+four periods ahead of a word are now considered. A guard of 50 ps around each
+data edge still counted three single-bit errors 64 to 76 ps from an edge,
+because the stage flop decides about 70 ps from its clock crossing, so samples
+within 100 ps (half a sample step) of a data edge are not compared.
+
+8. Lossless lines at their default accuracy
+-------------------------------------------
+
+The channel's 120 lossless T lines in series stalled at 7.30 ns on repeated
+breakpoints. With rel=10 the same deck ran 132 ns in 2.45 s. An LC ladder of
+30 ps sections with the loss shared by pairs was 2.16 dB off the distributed
+line at 3 GHz; lossless lines with the loss lumped between pairs are 0.04 dB
+off.
+
+9. Trace, cable and skin fit of the channel
+-------------------------------------------
+
+A 75 um by 18 um trace read 55.5 ohm at 50 MHz (+11 %), and a cable with a 0.2
+mm inner conductor and its loss packed into 1 ns read 54.95 ohm. A 1 m cable
+wrapped the pulse tail in the model's 81.9 ns FFT window (21 to 24 UI of false
+precursors), so the cable is 0.5 m. A four-pole fit of the skin term rippled
+by 10 %, which gave 103 ps of crossing extent at code 4 against 67 ps for an
+exact square-root term, made the parked jitter run slip at ss (-4.30) and
+failed three logic cases. Six poles give 71 ps.
+
+10. CTLE bank on the new channel
+--------------------------------
+
+On the channels sized by length the CTLE rule picked code 2 / 2 / 3 at tt /
+ss / ff with 0.34 pF units. A 0.28 pF unit with the 0.1 pF fixed cap picked
+code 3 everywhere but by only 0.1 to 0.2 dB at ss and ff, and 0.272 pF moved
+ff to code 4. Units of 0.305 pF with a 30 fF fixed cap pick code 3 at every
+corner by at least 0.35 dB, with a boost of 0.83 to 16.38 dB at ss.
+
+11. Parked jitter run off its code
+----------------------------------
+
+The parked runs started at the steepest and flattest codes with the data
+offset at 0, so the loop walked to the stable point of that offset before the
+jitter began. Each run now finds the loop's stable delay with no offset and
+sets the offset so that the loop locks at its code, and the bench fails if it
+locks more than one code away or leaves the code under jitter. Once parked,
+the old steepest code 11 slipped, because its guard was taken on the DAC
+law's range (4607.4 to 6097.7 ps at tt) while the loop slips at the end of
+its seven whole steps (6007.4 ps), 0.32 UI above code 11 (model, tt). The guard
+now uses the loop's own ends, and the steepest code inside them (14, 0.42 UI
+from the end) holds without a slip at tt and ss.
+
+12. Cheaper block decks of the model bench
+------------------------------------------
+
+A 10 ps step in the flop decks on the tap cells moved the fall setup and hold
+by 0.65 ps against a 2.5 ps reference, a 20 ps step in the limiter run cut its
+gain from 27.85 to 21.83, reading the DAC deck one period earlier moved the
+law by up to 1.26 ps, and a closed window of three or four periods moved the
+steps by up to 4.98 ps. None was taken. The limiter run was shortened to 6.8
+ns of reading and the closed window to five periods.

@@ -208,6 +208,7 @@ class DeckBench:
     def deck(self, name, title, body, levels=()):
         path = self.folder / name
         path.write_text(title + "\n" + body + "\n.end\n")
+        self.levels = list(levels)
         return path
 
 

@@ -9,6 +9,8 @@ import pytest
 
 from ormatch import chain
 
+from test_chain import DeckBench
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 UI = 800e-12
 
@@ -21,18 +23,6 @@ def load_dll_bench():
 
 
 dll = load_dll_bench()
-
-
-class DeckBench:
-    def __init__(self, folder):
-        self.folder = folder
-        self.vdd = 1.2
-
-    def deck(self, name, title, body, levels=()):
-        path = self.folder / name
-        path.write_text(title + "\n" + body + "\n.end\n")
-        self.levels = list(levels)
-        return path
 
 
 def alternating(count, rise_delay, fall_delay, drift=0.0, first_extra=0.0, start=0.5e-9):
