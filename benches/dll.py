@@ -393,6 +393,7 @@ def local_bench(corner, name, cells, seed=None):
 
 
 SOURCE_STEPPING = ngspice.SOURCE_STEPPING
+STATE_STOP = 0.1e-9
 
 
 def spread(corner, values):
@@ -411,17 +412,44 @@ def spread(corner, values):
     }
 
 
+def settled_point(bench, name, value, state=None):
+    """First-edge and settled delays (s) at one held vctl, a period longer each time the last edge is missing."""
+    stop = decks.CLOCK_START + (decks.SETTLED_LAST - 1) * PERIOD + decks.SWEEP_FIRST + decks.SWEEP_MARGIN
+    for _ in range(decks.SWEEP_RETRIES):
+        decks.run_sampler(bench, name, value, stop, state=state)
+        found = decks.settled_edge_delay(bench, name)
+        if found is not None:
+            return found
+        stop += PERIOD
+    raise ngspice.SimulationError("%s: edge %d never reached c16" % (name, decks.SETTLED_LAST))
+
+
 def mismatch(corner, seeds):
+    folder = "mismatch_%s" % corner
+
+    # A seeded deck had not found its operating point from the plain nodesets
+    # after ten CPU minutes, so every seed starts from the nodesets of the
+    # corner's nominal state. Newton still solves each seed's own point.
+    bench = local_bench(corner, folder, NEEDED_CELLS)
+    check_cells(bench.cells)
+    decks.run_sampler(bench, "state", 0.0, STATE_STOP, keep_state=True)
+    state = decks.keep_state_of(bench, "state")
+    print("state cpu_s = %.1f" % ngspice.cpu_seconds(), flush=True)
+
     results = []
     for seed in range(1, seeds + 1):
-        bench = local_bench(corner, "mismatch_%s" % corner, NEEDED_CELLS, seed)
-        check_cells(bench.cells)
-        # the sampler deck starts by source stepping and falls back to gmin stepping itself
-        delay, _, _ = decks.run_point(bench, "start", 0.0, decks.guess_stop([]))
-        results.append(delay / PERIOD)
-        print("seed %d start_periods = %.4f" % (seed, results[-1]), flush=True)
-    for name, value in spread(corner, results).items():
+        bench = local_bench(corner, folder, NEEDED_CELLS, seed)
+        first, settled = settled_point(bench, "start", 0.0, state)
+        results.append(settled / PERIOD)
+        print("seed %2d start_periods = %.4f first_edge_periods = %.4f first_less_settled_ps = %+.1f"
+              % (seed, results[-1], first / PERIOD, (first - settled) * 1e12), flush=True)
+    found = spread(corner, results)
+    for name, value in found.items():
         print("%s = %.4f" % (name, value))
+    print("%s_start_mean_less_3_sigma = %.4f" % (corner, found["%s_start_mean" % corner]
+                                                 - 3 * found["%s_start_sigma" % corner]))
+    print("%s_start_mean_plus_3_sigma = %.4f" % (corner, found["%s_start_mean" % corner]
+                                                 + 3 * found["%s_start_sigma" % corner]))
     print("cpu_s = %.1f" % ngspice.cpu_seconds())
 
 

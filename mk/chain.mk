@@ -2,14 +2,14 @@
 # chain.mk                  delay chain runs beyond the signoff benches
 # ==============================================================================
 
-.PHONY: dll-startup dll-startup-slow dll-lock dll-mismatch dll-slip pump-offset chain-wander
+.PHONY: dll-startup dll-startup-slow dll-lock dll-mismatch dll-mismatch-ss dll-mismatch-ff dll-slip pump-offset chain-wander
 
-DLL_SEEDS       ?= 20
+DLL_SEEDS       ?= 50
 STARTUP_PERIODS ?= 14
 LOCK_PERIODS    ?= 3200
 
 # a failed run must fail the target, not vanish behind tee
-dll-startup dll-startup-slow dll-lock dll-mismatch dll-slip pump-offset chain-wander: SHELL := bash -o pipefail
+dll-startup dll-startup-slow dll-lock dll-mismatch-ss dll-mismatch-ff dll-slip pump-offset chain-wander: SHELL := bash -o pipefail
 
 # dll_rst, the detector enable and the first comparisons from the start point
 dll-startup: all
@@ -29,11 +29,13 @@ dll-lock: all
 	$(PYTHON) benches/dll.py --lock $(LOCK_PERIODS) --corner ss | tee build/chain/lock_ss.txt
 	$(PYTHON) benches/dll.py --lock $(LOCK_PERIODS) --corner ff | tee build/chain/lock_ff.txt
 
-# start point of the chain over fixed mismatch seeds at ss and ff
-dll-mismatch: all
+# settled start point of the chain over fixed mismatch seeds at ss and ff; each
+# corner has its own folder, so make -j2 runs the two at once
+dll-mismatch: dll-mismatch-ss dll-mismatch-ff
+
+dll-mismatch-ss dll-mismatch-ff: dll-mismatch-%: all
 	mkdir -p build/chain
-	$(PYTHON) benches/dll.py --mismatch $(DLL_SEEDS) --corner ss | tee build/chain/mismatch_ss.txt
-	$(PYTHON) benches/dll.py --mismatch $(DLL_SEEDS) --corner ff | tee build/chain/mismatch_ff.txt
+	$(PYTHON) benches/dll.py --mismatch $(DLL_SEEDS) --corner $* | tee build/chain/mismatch_$*.txt
 
 # closed sampler through one-UI slips both ways and a dll_rst pulse, words
 # against the PRBS7, every corner

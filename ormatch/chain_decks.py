@@ -328,6 +328,40 @@ def first_edge_delay(bench, name):
     return float(first[1][0] - first[0][0])
 
 
+SETTLED_FIRST = 3
+SETTLED_LAST = 5
+
+
+def settled_delay(c0, c16, first=SETTLED_FIRST, last=SETTLED_LAST):
+    """Mean c0 to c16 delay (s) of the rising edges first to last, counted from 1.
+
+    The first edges leave the operating point and run tens of ps off the
+    later ones, so they are skipped. The settled edges must agree within half
+    a UI, which a dropped or extra edge breaks.
+    """
+    c0, c16 = np.asarray(c0, dtype=float), np.asarray(c16, dtype=float)
+    if c0.size < last or c16.size < last:
+        raise steps.StepError("edges %d to %d are needed, c0 has %d and c16 %d"
+                              % (first, last, c0.size, c16.size))
+    delays = chain_delays(c0, c16)[first - 1:last]
+    if np.ptp(delays) >= UNIT / 2:
+        raise steps.StepError("the settled edges disagree: %s ps"
+                              % ", ".join("%.1f" % (delay * 1e12) for delay in delays))
+    return float(np.mean(delays))
+
+
+def settled_edge_delay(bench, name, first=SETTLED_FIRST, last=SETTLED_LAST):
+    """First-edge and settled c0 to c16 delays (s) of a run, or None when too few edges left c16."""
+    wave = ngspice.read_wrdata(bench.folder / ("%s.dat" % name), ["v(%s)" % n for n in clock_taps()])
+    c0, c16 = (waves.crossings(wave["time"], wave["v(%s)" % tap], bench.vdd / 2, "rising")
+               for tap in (clock_taps()[0], clock_taps()[-1]))
+    if c0.size == 0:
+        raise steps.StepError("%s: no clock edge at c0" % name)
+    if c16.size < last:
+        return None
+    return float(c16[0] - c0[0]), settled_delay(c0, c16, first, last)
+
+
 def guess_stop(delays):
     if not delays:
         guess = SWEEP_FIRST
