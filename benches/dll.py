@@ -424,8 +424,53 @@ def settled_point(bench, name, value, state=None):
     raise ngspice.SimulationError("%s: edge %d never reached c16" % (name, decks.SETTLED_LAST))
 
 
-def mismatch(corner, seeds):
-    folder = "mismatch_%s" % corner
+MISMATCH_BLOCKS = {
+    "replica": ("dll_bias",),
+    "cells":   ("delay_cell", "tap_cell"),
+    "bias":    ("bias_gen",),
+}
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def without_mismatch(text, kept):
+    """Netlist text with mm_ok=0 on every MOS instance outside the subcircuits named in kept."""
+    lines, inside = [], None
+    for line in text.splitlines():
+        words = line.lower().split()
+        if words[:1] == [".subckt"] and len(words) > 1:
+            inside = words[1]
+        elif words[:1] and words[0].startswith(".ends"):
+            inside = None
+        elif len(words) > 5 and words[0].startswith("x") and words[5] in MOS_MODELS and inside not in kept:
+            line += " mm_ok=0"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+class SelectedMismatch:
+    """A bench whose decks draw mismatch in the named subcircuits alone."""
+
+    def __init__(self, bench, kept):
+        self.bench, self.kept = bench, tuple(kept)
+        self.folder, self.vdd, self.cells = bench.folder, bench.vdd, bench.cells
+
+    def deck(self, name, title, body, levels=()):
+        path = self.bench.deck(name, title, body, levels)
+        lines = []
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if words[:1] == [".include"] and pathlib.Path(words[1]) != pathlib.Path(self.bench.header):
+                source = pathlib.Path(words[1])
+                copy = self.folder / ("selected_%s" % source.name)
+                copy.write_text(without_mismatch(source.read_text(), self.kept))
+                line = ".include %s" % copy
+            lines.append(line)
+        path.write_text(without_mismatch("\n".join(lines), self.kept))
+        return path
+
+
+def mismatch(corner, seeds, block=None):
+    folder = "mismatch_%s" % corner if block is None else "mismatch_%s_%s" % (corner, block)
 
     # A seeded deck had not found its operating point from the plain nodesets
     # after ten CPU minutes, so every seed starts from the nodesets of the
@@ -439,6 +484,8 @@ def mismatch(corner, seeds):
     results = []
     for seed in range(1, seeds + 1):
         bench = local_bench(corner, folder, NEEDED_CELLS, seed)
+        if block is not None:
+            bench = SelectedMismatch(bench, MISMATCH_BLOCKS[block])
         first, settled = settled_point(bench, "start", 0.0, state)
         results.append(settled / PERIOD)
         print("seed %2d start_periods = %.4f first_edge_periods = %.4f first_less_settled_ps = %+.1f"
@@ -605,6 +652,8 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--mismatch", type=int, metavar="SEEDS",
                         help="start point only, this many mismatch seeds, outside signoff")
+    parser.add_argument("--mismatch-only", choices=sorted(MISMATCH_BLOCKS),
+                        help="with --mismatch, draw mismatch in this block alone")
     parser.add_argument("--startup", type=int, metavar="PERIODS",
                         help="closed loop from the start point through dll_rst and the first comparisons")
     parser.add_argument("--lock", type=int, metavar="PERIODS",
@@ -615,7 +664,7 @@ if __name__ == "__main__":
     options = parser.parse_args()
     try:
         if options.mismatch:
-            mismatch(options.corner, options.mismatch)
+            mismatch(options.corner, options.mismatch, options.mismatch_only)
         elif options.startup:
             bench, found = closed_run(options.corner, "startup_%s" % options.corner, options.startup,
                                       0.0, decks.STARTUP_RELEASE)

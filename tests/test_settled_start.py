@@ -1,6 +1,8 @@
 # ==============================================================================
-# test_settled_start.py     settled-edge reader of the chain start point
+# test_settled_start.py     settled start reader and one-block mismatch
 # ==============================================================================
+import importlib.util
+import pathlib
 import types
 
 import numpy as np
@@ -9,6 +11,7 @@ import pytest
 from ormatch import ngspice, steps
 from ormatch import chain_decks as decks
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD = decks.PERIOD
 LAUNCH = decks.CLOCK_START + 30e-12
 # first edge out of the operating point 80 ps long, edges 3 to 5 average 4.42 ns
@@ -109,3 +112,52 @@ def test_run_file_without_a_clock_or_a_column_fails(tmp_path):
     path.write_text("\n".join([lines[0].replace("v(xs.c16p)", "v(xs.c15p)")] + lines[1:]) + "\n")
     with pytest.raises(ngspice.SimulationError, match="no column"):
         decks.settled_edge_delay(bench, "start")
+
+
+# ------------------------------------------------------------------------------
+# Mismatch in one block
+# ------------------------------------------------------------------------------
+
+def load_dll_bench():
+    spec = importlib.util.spec_from_file_location("dll_bench", ROOT / "benches" / "dll.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+NETLIST = """.subckt dll_bias vctl ibias vbn vbp vdd vss
+XMN0 ibias ibias vss vss sg13_lv_nmos w=2u l=4u ng=1 m=4
+.ends
+.subckt delay_cell inp inn outp outn vbn vbp vdd vss
+XMNSp vp vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=2
+XMPWp rp inp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
+rwire vp vss 1k
+.ends delay_cell
+xdac_diode idac idac 0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1
+xc1 a b c d vbn vbp vdd 0 delay_cell
+"""
+
+
+def test_only_the_kept_block_draws_mismatch():
+    dll = load_dll_bench()
+    lines = dll.without_mismatch(NETLIST, ("dll_bias",)).splitlines()
+    off = [line.split()[0] for line in lines if line.endswith(" mm_ok=0")]
+    assert off == ["XMNSp", "XMPWp", "xdac_diode"]
+    lines = dll.without_mismatch(NETLIST, ("delay_cell",)).splitlines()
+    off = [line.split()[0] for line in lines if line.endswith(" mm_ok=0")]
+    assert off == ["XMN0", "xdac_diode"]
+    assert "rwire vp vss 1k" in lines and "xc1 a b c d vbn vbp vdd 0 delay_cell" in lines
+
+
+def test_selected_deck_includes_its_own_copies(tmp_path):
+    dll = load_dll_bench()
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".option seed=3\n")
+    cells.write_text(NETLIST)
+    bench = ngspice.Bench(dict(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells), SIGNOFF_DIR=str(tmp_path),
+                               SIGNOFF_CORNER="ff", SIGNOFF_VDD="1.26", SIGNOFF_TEMP="-40"))
+    path = dll.SelectedMismatch(bench, ("delay_cell",)).deck("x.sp", "title", "xm a b 0 0 sg13_lv_pmos w=1u")
+    text = path.read_text()
+    assert ".include %s\n" % header in text and ".include %s\n" % (tmp_path / "selected_cells.spice") in text
+    assert "xm a b 0 0 sg13_lv_pmos w=1u mm_ok=0" in text
+    assert (tmp_path / "selected_cells.spice").read_text().count("mm_ok=0") == 2
