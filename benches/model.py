@@ -282,13 +282,32 @@ def jitter_row(params, ctle_code, latency, gain, falling_only, channel="host15")
     return runs
 
 
-def parked_runs(params, ctle_code, latency, gain, falling_only):
-    """Jitter runs with the loop locked at the steepest and the flattest DAC codes."""
-    result = {}
-    for name, code in zip(("steepest", "flattest"), jitter.parked_codes(params)):
-        result[name] = (code, jitter.parked(params, ctle_code, latency, gain, code, rj_ps=RJ_PS,
-                                            sj_ui_pp=SJ_UI_PP, sj_hz=SJ_HZ, falling_only=falling_only))
-    return result
+def parked_runs(params, ctle_code, latency, gain, falling_only, parked=jitter.parked):
+    """Jitter runs with the loop locked at the steepest and the flattest DAC codes.
+
+    A loop that cannot be held at its code (no code inside its range, a slip
+    while it locks, a lock away from the code) fails that run, which the row
+    then counts at a rate of one, so that the row fails on a figure.
+    """
+    result, failed = {}, {}
+    try:
+        codes = jitter.parked_codes(params)
+    except jitter.JitterError as error:
+        return result, {"parked": str(error)}
+    for name, code in zip(("steepest", "flattest"), codes):
+        try:
+            result[name] = (code, parked(params, ctle_code, latency, gain, code, rj_ps=RJ_PS,
+                                         sj_ui_pp=SJ_UI_PP, sj_hz=SJ_HZ, falling_only=falling_only))
+        except jitter.JitterError as error:
+            failed[name] = str(error)
+    return result, failed
+
+
+def jitter_rate(runs, failed):
+    """log10 error rate of the row: the worst run, or 0 when a parked run failed."""
+    if failed:
+        return 0.0
+    return ber.worst([run.estimate for run in runs]).log10_rate
 
 
 def parked_figures(params, parked, print_figure):
@@ -337,10 +356,12 @@ def model_figures(params, params_path, folder, print_figure):
         print_figure("jtol_ber_log10_phase%d" % index, run.estimate.log10_rate)
         print_figure("jtol_slips_phase%d" % index, run.slips + run.lost_or_repeated)
     print_figure("jtol_peak_error_ps", max(run.peak_error_ps for run in runs))
-    parked = parked_runs(params, ctle_code, latency, gain, falling)
+    parked, failed = parked_runs(params, ctle_code, latency, gain, falling)
     parked_figures(params, parked, print_figure)
+    for name, reason in failed.items():
+        print("jtol note: %s run failed (%s), counted at a rate of one" % (name, reason))
+    print_figure("jtol_parked_failed", len(failed))
     everything = runs + [run for _, run in parked.values()]
-    worst = ber.worst([run.estimate for run in everything])
     print_figure("jtol_bits", sum(run.estimate.bits for run in everything))
     print_figure("jtol_lost_or_repeated", sum(run.lost_or_repeated for run in everything))
     print_figure("jtol_value_errors", sum(run.value_errors for run in everything))
@@ -350,7 +371,7 @@ def model_figures(params, params_path, folder, print_figure):
     print("jtol note: estimate for Gaussian random jitter of %g ps rms with %g UIpp sinusoidal "
           "jitter at %g MHz, from margins of every recovered bit, lost or repeated bits counted"
           % (RJ_PS, SJ_UI_PP, SJ_HZ / 1e6))
-    print_figure("jtol_ber_log10", worst.log10_rate)
+    print_figure("jtol_ber_log10", jitter_rate(everything, failed))
 
     # Stability beside the linear bound
     spread = transition_spread_ps(params, ctle_code)

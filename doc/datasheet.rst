@@ -236,7 +236,8 @@ that half a UI gives, and assumes an eye at the CTLE output of at least 0.75
 UI with the trained code. The next table gives each term of the plan beside
 the figure measured for it, with its run and its source. Two terms were added
 after the first lane: the supply term and the skew between the rising and the
-falling edges of the data taps.
+falling edges of the data taps. Unless a row names another run, the figures
+come from the whole check of commit 99fd4a4 on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -247,64 +248,59 @@ falling edges of the data taps.
      - Run and source
    * - step error at the pick, mismatch and corners
      - 60 ps
-     - steps 175.2 to 225.5 ps over the eight tt samples, 182.9 to 208.2 ps
-       at ff, 192.3 to 216.9 ps at ss; with PRBS7 data c16 - c0 wanders
-       42.3 / 40.7 / 66.9 ps (tt / ss / ff) over six periods, inside those
-       steps
-     - steps bench, whole check of commit 7ccd128, schematic
+     - steps 159.1 to 219.5 ps over the eight tt samples, 176.9 to 203.7 /
+       194.2 to 204.1 / 159.5 to 204.2 ps at tt / ss / ff; c16 - c0 wanders
+       20.7 / 12.8 / 24.4 ps over four comparisons, and 47.4 ps over a full
+       PRBS7 at tt (make chain-wander, commit 354c71e)
+     - steps bench, schematic
    * - residual ISI at the sampler input
      - 80 ps
-     - eye width 0.946 / 0.944 / 0.946 UI (tt / ss / ff) at the CTLE
-       output with the trained code, about 22 ps a side closed
-     - lane bench, whole check of commit 7ccd128, schematic
+     - eye width 0.915 / 0.900 / 0.906 UI (tt / ss / ff) at the CTLE output
+       with the trained code, about 40 ps a side closed
+     - lane bench, schematic
    * - phase loop error under 0.5 UIpp at 1 MHz
      - 100 ps
-     - 77.3 ps at the trained code, 91.8 ps worst of two codes and three
-       table gains, both polarities tracked; 98.8 and 105.4 ps with the
-       falling transitions alone across a 112.4 ps cell skew
-     - logic bench cases jitter_tracking, wide_polarity_gap and
-       override_sets_polarity, whole check of commit b2e1b4b, RTL on the
-       nominal model
+     - 78.9 to 100.7 ps peak over two codes and three table gains, both
+       polarities tracked
+     - logic bench case jitter_tracking, RTL on the nominal model
    * - random jitter, 10 ps rms at 1e-12
      - 70 ps
      - model input, not measured (ngspice devices are silent in transient)
      - none
    * - flop aperture
      - 25 ps
-     - setup plus hold 35.9 / 38.7 / 26.1 ps (tt / ss / ff), worse polarity
-     - flop bench, commit 186c844, schematic
+     - setup plus hold 31.60 ps at mean plus three sigma at tt (20 seeds,
+       26.72 ps mean); 49.4 / 19.9 ps nominal at ss / ff, worse polarity
+     - make flop-mismatch and flop bench, commit f256715, schematic
    * - supply, 10 mVpp on vdd
      - added
      - -2.09 ps per mV of clock phase against data, so 20.9 ps peak to peak,
        10.5 ps a side
-     - make supply-sensitivity at tt, commit a4a154a, schematic
-   * - falling edges of the data taps one NAND delay late
+     - make supply-sensitivity at tt, commit a4a154a, schematic, before the
+       tap cells
+   * - falling edges of the data taps against their rising edges
      - added
-     - 85.2 / 112.4 / 66.9 ps (tt / ss / ff) at the taps, about 124 / 156 /
-       90 ps in the sample frame with the flop's own polarity skew; with one
-       polarity tracked (tt and ss) the whole gap falls on the late side,
-       with both (ff) about half of it a side
-     - model bench, whole check of commit 7ccd128, from the locked chain and
-       the flop deck on the schematic
+     - -5.9 / -9.7 / -2.0 ps at the flop pins (worst tap), -4.4 / -6.8 /
+       -0.2 ps in the sample frame with the flop's own polarity skew; both
+       polarities tracked, so about half of it falls on each side
+     - dll bench and model bench (flop deck through tap cells), schematic
    * - margin
      - 65 ps
-     - none left at tt or ss once both added terms are counted, so the
-       linear sum is over there
+     - about 90 ps at tt and 64 ps at ss, of 400 ps less the rows above,
+       with the step term at its budget, the loop term at its worst run,
+       the flop term at mean plus three sigma (tt) or nominal (ss) and half
+       the tap gap a side
      - sum of the rows above
 
-The supply term takes less than half of the margin of the plan, so it was not
-reduced. The skew term is the larger one. It comes from the latch of the
-delay cell, which restores every falling output through one NAND gate, and
-the flop adds its own polarity skew. The CTLE search histograms the two
-polarities apart, so the skew does not steer the code choice. A loop on both
-polarities has no gain across the gap between them, so when the search finds
-the falling mean of the picked code 100 ps or more after the rising one the
-loop tracks the falling transitions alone (PHASE bit 11, or CTRL bit 8 under
-the CTLE override). The pick then sits half the gap from the centre of the
-merged eye. The linear sum of the budget is over at tt and ss, while the
-model's estimate of the error rate, which adds the terms as distributions,
-meets the jitter tolerance row at every corner. Equal gate counts for both
-edges in the delay cell would remove the term; that change is not made yet.
+Every data and clock tap drives its flop through a tap cell, whose replica of
+the delay cell's latch sits on the same ramps, so both edges of a tap follow
+a ramp crossing and the skew term is a few ps. At ss the flop's aperture and
+the loop's worst run leave about the margin of the plan. The model's
+estimate of the error rate, which adds the terms as distributions, meets the
+jitter tolerance row at every corner. The gap between the polarities with
+mismatch, the latency mismatch between a data tap and its clock tap and the
+clock tap's edge moving by about 3 to 4 ps with the flop's D are not yet
+in the budget.
 
 6 Figures
 =========

@@ -801,8 +801,9 @@ findings K1 to K12 on the sampler, the lane, the channel and the model, and
 K22 on the CPU of the whole check, are listed below with the fix and the run
 that covers each. The logic findings K13 to K21 belong to the logic's flow and
 training under jitter, which are not built yet (pending logic_flow). A
-repair that was built and simulated but is not in this release is marked so,
-with the run that showed why. Figures are from the schematic.
+repair that is not met is marked so, with its best figure and its pending
+row. Figures are from the schematic and from the whole check of commit
+99fd4a4 unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -822,54 +823,65 @@ with the run that showed why. Figures are from the schematic.
        NAND latch on the same ramps and an inverter on each replica output,
        with the flop's D and clock on the tap outputs, so that both tap
        edges follow a ramp crossing.
-     - Built, not in this release. A scratch whole check of the tap cell gave
-       a gap of 9.1 / 11.4 / 13.7 ps (tt / ss / ff, dll bench) with every
-       lane and steps row met and both polarities tracked, but the model's
-       parked jitter run at the steepest DAC code slipped at tt and ss
-       (pending polarity_skew, parked_jitter).
+     - dll bench fall_rise_gap_ps: -5.93 / -9.74 / -2.02 ps (tt / ss / ff)
+       with a spread of 2.81 / 2.65 / 3.71 ps over the sixteen taps; the
+       search tracks both polarities at every corner (model bench
+       loop_falling_only 0). The gap with mismatch is not measured (pending
+       tap_mismatch).
    * - K2
      - The flop's clock input loaded the clock chain by its D, 3.96 ps a
        tap.
      - serious
      - The chain sees the tap cell's replica gates only.
-     - Built with K1 (1.3e-5 ps between D high and low at tt), not in this
-       release (pending chain_wander).
+     - dll bench clock_cell_d_load_ps: 4.1e-5 / -3.5e-5 / -5.2e-4 ps. The
+       clock tap's own edge at the flop pin still moves by -3.08 / -4.00 /
+       -2.83 ps with D (review T6, pending tap_mismatch).
    * - K3
      - The wander figure was mostly the start transient.
      - moderate
      - The steps bench reads c16 - c0 from three periods after the start and
        prints its peak to peak and count; make chain-wander holds vctl over a
        full PRBS7.
-     - Steps bench c16_wander_ps and c16_wander_count; make chain-wander at
-       tt read 48.0 ps peak to peak (commit ef7f34c); ss and ff not run.
+     - Steps bench c16_wander_ps (20.66 / 12.79 / 24.40 ps over four
+       comparisons); make chain-wander at tt read 47.40 ps peak to peak with
+       the tap cells (commit 354c71e) against 48.0 ps before, so the D load
+       was not its source; ss and ff not run (pending chain_wander).
    * - K4
      - clk_rt sat about 120 ps late in the retimer window, so a -100 ps
        update took bank A's hold below zero at ss.
      - serious
-     - clk_rt from c8 through a vbn ramp stage, hold delays between banks A
-       and A2, and a slip deck that checks every word against the PRBS7.
-     - Built, not in this release: 130 ps on both sides at every corner and
-       no word lost in make dll-slip, but on the window before the tap cell,
-       which moves the retimer window by its latency (review T1; pending
+     - clk_rt from the cmid3 tap through a faster rt_buf, so that it carries
+       the tap latency of the stage flops, hold delays between banks A and
+       A2, and a slip deck that checks every word against the PRBS7.
+     - Steps bench retimer_setup_ps / retimer_hold_ps over all 24 retimer
+       flops: 199.6 / 168.6, 205.5 / 184.8, 180.3 / 158.1 ps. make dll-slip
+       lost no word at ss (commit d94bb45); ff and tt not finished (pending
        slip_retimer_hold).
    * - K5
      - Setup plus hold 31.9 ps at tt against a 25 ps budget term, with MN3
        at 24 mV of threshold sigma and no mismatch run.
      - moderate
      - MN3 0.4 um by 0.6 um (8.0 mV) and a 20-seed run.
-     - Built, not in this release: 34.04 ps at mean plus three sigma at tt,
-       48.1 ps nominal at ss (pending flop_aperture).
+     - make flop-mismatch: 26.72 ps mean and 31.60 ps at mean plus three
+       sigma over 20 seeds at tt (commit f256715); flop bench 25.2 / 49.4 /
+       19.9 ps nominal, so ss stays over the 25 ps term (pending
+       flop_aperture).
    * - K6
      - No resistance on vbn, the chain supply or the long clock wires.
      - moderate
      - Estimates in the sampler deck.
-     - Built with K4, not in this release (pending slip_retimer_hold).
+     - spice/sampler.spice: chain supply straps and decoupling, the vbn line,
+       the hops between windows, the cmid3 to rt_buf wire and the clk_rt
+       spines, each with its reason.
    * - K7
      - The start point's three sigma at ff reached 1.182 T, read on the
        first edge.
      - moderate
      - Read on a settled edge, 50 seeds, spread by block.
-     - Not done (pending dll_mismatch).
+     - make dll-mismatch reads the mean of edges 3 to 5; 19 seeds at ss and
+       16 at ff of 50 finished (commit 9a1ec5e): ss mean plus three sigma
+       1.7190 T, ff mean less three sigma 1.3190 T. The run by block is not
+       run (pending dll_mismatch).
    * - K8
      - The model and the lane picked their own boundaries, so a model a
        whole sample off still agreed.
@@ -891,7 +903,10 @@ with the run that showed why. Figures are from the schematic.
      - host15 was a 100 ohm line only near 625 MHz.
      - moderate
      - Channels sized by length as a board trace, a connector and a cable.
-     - Built, not in this release (pending channel_impedance).
+     - Channel bench z_deviation_pct 6.69 % (53.35 / 50.00 / 49.59 ohm at
+       50 MHz / 625 MHz / 3 GHz), 15.25 dB; the CTLE bank was re-centred on
+       it (0.305 pF units, flattest code 3 at every corner) and every lane
+       and model row is met on it.
    * - K11
      - Model and lane compared different bits, and dll_lock was not read.
      - minor
@@ -909,7 +924,9 @@ with the run that showed why. Figures are from the schematic.
      - serious
      - Cheaper sampler and phase decks (first-edge stops, DC operating point
        first).
-     - About 1,300 CPU s saved; the whole check stays over its budget
+     - About 1,300 CPU s saved in the sampler and phase decks and about 50
+       CPU s a block measurement in the model bench; the tap cells and the
+       longer channel cost more, and the whole check stays over its budget
        (pending cpu_budget).
 
 The fresh review of the amended plan after the corners (E1 to E6) gave two
@@ -928,9 +945,8 @@ findings that this work covers.
      - A full-PRBS7 wander run at three corners costs about 2,300 CPU s.
      - serious
      - The full run is a make target.
-     - make chain-wander. The check's proxy, the clock cell's delay with D
-       high against D low, belongs to the tap cell and is not in this
-       release.
+     - make chain-wander; the check's proxy is the dll bench's
+       clock_cell_d_load_ps.
    * - E5
      - The RTL's PRBS7 checker cannot count 127 bits out of 32 words.
      - serious
@@ -944,8 +960,9 @@ The tap cell, the centred retiming clock, the lane's replay and the channel
 sized by length were given with the specification and the plan to one fresh
 reviewer, whose findings are T1 to T8. The reviewer ran short decks of its own
 with stand-in loads around the tap cell's replica latch, so its figures show
-sizes and trends and not the project's own numbers. Only the lane's replay is
-in this release, so the other findings stand against the tap cell as built.
+sizes and trends and not the project's own numbers. The tap cell as built
+has a half-size replica latch, so the reviewer's figures for a full-size one
+give trends only.
 
 .. list-table::
    :header-rows: 1
@@ -963,27 +980,27 @@ in this release, so the other findings stand against the tap cell as built.
      - serious
      - Take clk_rt from a tap output so that it carries the same latency,
        then centre it.
-     - Not done (pending slip_retimer_hold).
+     - clk_rt from the cmid3 tap; steps bench least setup and hold at least
+       158.1 ps at every corner.
    * - T2
      - With mismatch the tap's gap sigma is 4 to 7 ps, so the sixteen-tap
        spread exceeds 10 ps (reviewer's decks).
      - moderate
      - Size the replica for matching and print the gap from a fixed-seed
        run.
-     - Not done (pending polarity_skew).
+     - Not done (pending tap_mismatch).
    * - T3
      - The latency mismatch between a data tap and its clock tap is a new
        timing term (reviewer's estimate 9 to 21 ps at three sigma).
      - moderate
      - Budget it or show it in the steps bench.
-     - Not done (pending polarity_skew).
+     - Not done (pending tap_mismatch).
    * - T4
      - Device count and lane CPU were understated.
      - moderate
      - Count again and measure one tap-cell lane.
-     - The window has 400 devices against 304. A tap-cell lane cost 2,022 /
-       1,799 CPU s at tt / ss in the scratch whole check (pending
-       cpu_budget).
+     - The tap-cell lanes cost 2,554 / 2,183 / 2,596 CPU s at tt / ss / ff
+       in the whole check of commit 99fd4a4 (pending cpu_budget).
    * - T5
      - 32 words cannot give 127 bits to a checker that must synchronise.
      - moderate
@@ -994,17 +1011,21 @@ in this release, so the other findings stand against the tap cell as built.
        and moves the sampling edge there.
      - minor
      - Measure the tap edge at the flop pin with D high and low.
-     - Not done (pending polarity_skew).
+     - dll bench clock_tap_d_load_ps: -3.08 / -4.00 / -2.83 ps; not in the
+       timing budget yet (pending tap_mismatch).
    * - T7
      - The clock taps inherit the skewed output inverter and give the TSPC
        flop a slow falling clock.
      - minor
      - A balanced inverter on clock taps, or the flop characterised with
        that edge.
-     - Not done (pending polarity_skew).
+     - The flop bench and the model's flop deck take their clock through a
+       tap cell, so the flop is characterised with that edge; dll bench
+       clock pin fall 118.2 / 166.0 / 92.8 ps (20 to 80 %).
    * - T8
      - The tap cell's current is not in the power table.
      - minor
      - Add it.
-     - The scratch whole check's lane read 11.06 pJ/bit at tt with the tap
-       cell; the power table by block is not written (pending datasheet).
+     - The lane reads 10.95 pJ/bit at tt with the tap cells and the chain
+       supply 3.16 mA; the power table by block is not written (pending
+       datasheet).

@@ -1958,3 +1958,12 @@ gain from 27.85 to 21.83, reading the DAC deck one period earlier moved the
 law by up to 1.26 ps, and a closed window of three or four periods moved the
 steps by up to 4.98 ps. None was taken. The limiter run was shortened to 6.8
 ns of reading and the closed window to five periods.
+
+13. Parked run that stops the bench
+-----------------------------------
+
+The parked runs first raised an error when the loop locked away from its
+code, so under the planted DAC fault (bits swapped) the model bench exited
+with no jitter figure, and the whole check of commit 99fd4a4 found no row
+that went from pass to fail. A parked run that cannot be held at its code
+now fails that run, and the row counts it at a rate of one.

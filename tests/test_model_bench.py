@@ -68,6 +68,45 @@ def test_parked_figures_give_both_ends_and_the_swing():
     assert printed["jtol_slips_steepest"] == 3
 
 
+def test_a_parked_run_off_its_code_fails_the_row(monkeypatch):
+    from model import ber, jitter
+    estimate = ber.Estimate(log10_rate=-40.0, bits=100, slips=0, early_ps=200.0, late_ps=150.0,
+                            sigma_ps=10.0)
+    monkeypatch.setattr(jitter, "parked_codes", lambda params: (14, 44))
+
+    def parked(params, ctle_code, latency, gain, code, **options):
+        if code == 14:
+            raise jitter.JitterError("parked run at code 14 locked at code 17")
+        return estimate
+
+    runs, failed = bench.parked_runs(None, 3, 5, 3 / 32, False, parked=parked)
+    assert runs == {"flattest": (44, estimate)}
+    assert failed == {"steepest": "parked run at code 14 locked at code 17"}
+    held = [type("Run", (), {"estimate": estimate})()]
+    assert bench.jitter_rate(held, failed) == 0.0
+    assert bench.jitter_rate(held, {}) == -40.0
+
+
+def test_no_code_inside_the_range_fails_both_parked_runs(monkeypatch):
+    from model import jitter
+
+    def no_code(params):
+        raise jitter.JitterError("no code lies 0.40 UI inside the loop's range")
+
+    monkeypatch.setattr(jitter, "parked_codes", no_code)
+    runs, failed = bench.parked_runs(None, 3, 5, 3 / 32, False)
+    assert runs == {} and list(failed) == ["parked"]
+
+
+def test_the_row_takes_the_worst_run_in_either_order():
+    from model import ber
+    low = ber.Estimate(log10_rate=-40.0, bits=100, slips=0, early_ps=200.0, late_ps=150.0, sigma_ps=10.0)
+    high = ber.Estimate(log10_rate=-13.0, bits=100, slips=0, early_ps=90.0, late_ps=80.0, sigma_ps=10.0)
+    runs = [type("Run", (), {"estimate": item})() for item in (low, high)]
+    assert bench.jitter_rate(runs, {}) == -13.0
+    assert bench.jitter_rate(runs[::-1], {}) == -13.0
+
+
 # ------------------------------------------------------------------------------
 # Lane checks after the transistor run
 # ------------------------------------------------------------------------------

@@ -61,8 +61,9 @@ the next table, with the commit they ran on.
 | `make dll-startup` | dll_rst, the PFD enable and 14 periods from the start point at ss and ff | start 1.701 T (ss), 1.245 T (ff); the output leads at the first comparison and the loop only lengthens the delay; largest chain change 32 ps (ss) and 16.9 ps (ff) in one period, commit fa1388c |
 | `make dll-lock` | reset to lock at every corner | not run: about 1e5 CPU s a corner |
 | `make dll-startup-slow` | from vctl at the slow rail at ff: the pump alone through 2 us of dll_rst, the chain delay over that range, the closed sampler at the rail and through the release | vctl falls from 1.26 to 0.283 V in 2 us with no clock, at most 24.9 ps of chain a period from the pump, 1.318 T at release; the first comparisons only lengthen the delay (11 to 17 ps a period); at the rail the first periods move the chain by up to 123 ps a period; commit f916e47 (schematic) |
-| `make dll-slip` | closed sampler through a one-UI slip in eight 100 ps word updates and four periods of dll_rst, ss and ff | ss: shortest clk_word 6.271 ns, retimer flop a1 missed its data in 5 of 41 words, commit 3b6eba8; ff: 6.260 ns, no word missed, 1.5 ps of hold left on a1, commit 8e73a94 (schematic) |
-| `make chain-wander` | c16 - c0 at the lock vctl held over a full PRBS7, 32 comparisons from 16 ns (three periods after the start), tt, ss and ff | tt 48.0 ps peak to peak (mean +42.0 ps), commit ef7f34c, 911 CPU s (schematic); ss and ff not run |
+| `make dll-slip` | closed sampler through one-UI slips both ways (eight -100 ps and eight +100 ps word updates) and a dll_rst pulse, every word checked against the PRBS7 that the driver sends, tt, ss and ff | ss: 0 of 56 words wrong, repeated or lost, least setup / hold 99.5 / 75.1 ps through the slips, 2033 CPU s, commit d94bb45 (schematic); the ff run stopped at the one-hour limit of an ngspice run on a shared machine and tt was not run on this circuit |
+| `make chain-wander` | c16 - c0 at the lock vctl held over a full PRBS7, 32 comparisons from 16 ns (three periods after the start), tt, ss and ff | tt with the tap cells 47.40 ps peak to peak (mean +36.6 ps), 1060 CPU s, commit 354c71e; before them 48.0 ps, commit ef7f34c (schematic); ss and ff not run |
+| `make flop-mismatch` | the flop bench over 20 fixed seeds (1 to 20) at tt, D and clock through tap cells | setup plus hold 26.72 ps mean, 31.60 ps at mean plus three sigma; decision centre -72.28 ps mean, sigma 1.24 ps; 3132 CPU s, commit f256715 (schematic) |
 | `make dll-mismatch` | start point over 20 fixed seeds (1 to 20) at ss and ff | ss 1.693 to 1.740 T, sigma 0.67 %, commit a421128; ff 1.216 to 1.318 T, sigma 1.98 %, three sigma down to 1.182 T, commit 946808c (schematic) |
 | `make lock-bench` | dll_lock acquire, hold and c4 windows, harmonics and two 16-period slips of c0 at ss and ff | acquire 43.2 / 38.9 ps (ss) and 44.0 / 38.9 ps, split (ff); hold 603.8 / 596.3 ps (ss) and 299.3 / 295.9 ps (ff); no lock at 1, 3 or 4 T; no drop in the slips; 1088 / 1184 CPU s; commit a446582 (schematic); tt by `benches/lock.py --corner tt`: 41.2 / 41.8 ps, split, hold 401.2 / 395.6 ps |
 | `make pump-offset` | net dll_cp charge of equal up and dn pulses (200 and 400 ps) against a held vctl from 0.3 V to vdd - 0.3 V, tt, ss and ff | static offset with 400 ps pulses at 0.60 / 0.57 / 0.63 V (tt / ss / ff, near the lock points): -0.7 / -2.7 / 4.7 ps; largest over the band -26.2 / 85.0 / 40.5 ps; up over dn 0.956 to 1.073, commit edab142, whose pump switches the final cell keeps (schematic) |
@@ -78,13 +79,19 @@ the next table, with the commit they ran on.
 ## 3 Results
 
 The table holds every row of the specification's limits. Every figure comes
-from one whole `make check` of commit 1ffd325 on this machine (`.ci/run` in a
-clean clone with an empty HOME; signoff verdict SIGNOFF OPEN: spec is open
-only with the seven flow rows, which are on the pending list, and the three
-planted faults are caught). After that commit only the documents, the
-reasons of the pending list and two helpers that the training and the lane
-replay now share (ormatch/training.py; the whole pytest suite passed on them)
-changed.
+from one whole `make check` of commit 99fd4a4 on this machine (`.ci/run` in a
+clean clone with an empty HOME). Its spec check was open only with the seven
+flow rows, which are on the pending list, but its verdict was SIGNOFF FAIL:
+the planted fault phase_dac_bits_swapped was not caught, because the model
+bench stopped with an error when the faulted loop locked away from a parked
+code, so the jitter row had no figure instead of a failing one. The other
+two faults were caught. The bench now counts a parked run that cannot hold
+its code at a rate of one, so the row fails on a figure (tests of the model
+bench, and the bench's jitter figures on the faulted tt parameters of that
+check, were run on it; the whole check was not run again). After that commit
+the documents, the pending reasons, a test helper shared by two tests, and
+the settled-edge reading of `make dll-mismatch` (its own tests and the chain,
+tap, steps and slip tests were run on it) also changed.
 Transistor figures are from the schematics, with junction areas and estimated
 wire loads and no extracted layout. A lane figure counts the bits that ngspice
 simulated; ngspice's devices are silent in transient, so no error rate is
@@ -96,29 +103,29 @@ from the timing margin of every recovered bit. RTL figures come from Verilator
 
 | Row | Limit | Figure | Corner | Run | From | Status |
 |---|---|---|---|---|---|---|
-| prbs_typical | at most 0 bits | 0 errors in 128 bits, trained CTLE code 4, phase code 30, boundary 0 | tt | bench lane, RTL checker | schematic | met |
-| prbs_corners | at most 0 bits | 0 in 128 at tt, 0 in 128 at ss (code 3, phase 28, boundary 2), 0 in 128 at ff (code 4, phase 31, boundary 2) | every | bench lane, RTL checker | schematic | met |
+| prbs_typical | at most 0 bits | 0 errors in 128 bits, trained CTLE code 4, phase code 27, boundary 3 | tt | bench lane, RTL checker | schematic | met |
+| prbs_corners | at most 0 bits | 0 in 128 at tt, 0 in 128 at ss (code 4, phase 27, boundary 1), 0 in 128 at ff (code 6, phase 36, boundary 2) | every | bench lane, RTL checker | schematic | met |
 | prbs_bits | at least 127 | 128 at tt, ss and ff | every | bench lane, RTL checker | schematic | met |
-| eye_height | at least 80 mV | 436.4 / 393.4 / 429.7 mV | tt / ss / ff | bench lane, trained code | schematic | met |
-| eye_width | at least 0.5 UI | 0.946 / 0.944 / 0.946 UI at 0 V; 0.890 / 0.872 / 0.890 UI with an 80 mV inner opening | tt / ss / ff | bench lane, trained code | schematic | met |
-| energy | at most 30 pJ/bit | 10.73 pJ/bit | tt | bench lane, 128 bits | schematic | met |
-| energy_stretch | at most 20 pJ/bit | 10.73 pJ/bit | tt | bench lane | schematic | met (stretch) |
-| margin_agreement | at most 20 % | 2.5 % at tt (model 275.0 ps, transistors 282.0 ps), 5.1 % at ss (192.0 against 202.4 ps), 3.0 % at ff (324.5 against 315.0 ps), same picks and boundary | tt / ss / ff | bench lane | model against schematic | met |
-| step_min | at least 150 ps | 175.2 to 188.6 ps over the eight samples | tt, 8 seeds | bench steps | schematic | met |
-| step_max | at most 250 ps | 210.3 to 225.5 ps over the eight samples | tt, 8 seeds | bench steps | schematic | met |
-| step_span | 3.0 to 3.4 ns | 3.101 to 3.146 ns over the eight samples | tt, 8 seeds | bench steps | schematic | met |
-| step_min_corners | at least 150 ps | 193.2 / 192.3 / 182.8 ps | tt / ss / ff | bench steps | schematic | met |
-| step_max_corners | at most 250 ps | 207.9 / 216.9 / 208.2 ps | tt / ss / ff | bench steps | schematic | met |
-| step_span_corners | 3.0 to 3.4 ns | 3.117 / 3.080 / 3.146 ns | tt / ss / ff | bench steps | schematic | met |
+| eye_height | at least 80 mV | 344.0 / 349.2 / 413.2 mV | tt / ss / ff | bench lane, trained code | schematic | met |
+| eye_width | at least 0.5 UI | 0.915 / 0.900 / 0.906 UI at 0 V; 0.850 / 0.829 / 0.855 UI with an 80 mV inner opening | tt / ss / ff | bench lane, trained code | schematic | met |
+| energy | at most 30 pJ/bit | 10.95 pJ/bit | tt | bench lane, 128 bits | schematic | met |
+| energy_stretch | at most 20 pJ/bit | 10.95 pJ/bit | tt | bench lane | schematic | met (stretch) |
+| margin_agreement | at most 20 % | 4.4 % at tt (model 286.1 ps, transistors 299.2 ps), 7.0 % at ss (250.7 against 269.5 ps), 5.8 % at ff (316.6 against 336.0 ps), same picks and boundary | tt / ss / ff | bench lane | model against schematic | met |
+| step_min | at least 150 ps | 159.1 to 184.9 ps over the eight samples | tt, 8 seeds | bench steps | schematic | met |
+| step_max | at most 250 ps | 210.2 to 219.5 ps over the eight samples | tt, 8 seeds | bench steps | schematic | met |
+| step_span | 3.0 to 3.4 ns | 3.117 to 3.232 ns over the eight samples | tt, 8 seeds | bench steps | schematic | met |
+| step_min_corners | at least 150 ps | 176.9 / 194.2 / 159.5 ps | tt / ss / ff | bench steps | schematic | met |
+| step_max_corners | at most 250 ps | 203.7 / 204.1 / 204.2 ps | tt / ss / ff | bench steps | schematic | met |
+| step_span_corners | 3.0 to 3.4 ns | 3.161 / 3.126 / 3.243 ns | tt / ss / ff | bench steps | schematic | met |
 | phase_range | at least 1.6 UI | 1.863 / 1.872 / 1.804 UI | tt / ss / ff | bench phase | schematic | met |
-| dll_start | 1.2 to 1.8 periods | 1.410 / 1.697 / 1.246 | tt / ss / ff | bench dll | schematic | met |
-| boost_low | at most 3 dB | 1.58 dB | ss | bench ctle | schematic | met |
-| boost_high | at least 12 dB | 16.89 dB | ss | bench ctle | schematic | met |
+| dll_start | 1.2 to 1.8 periods | 1.471 / 1.695 / 1.353 | tt / ss / ff | bench dll | schematic | met |
+| boost_low | at most 3 dB | 0.83 dB | ss | bench ctle | schematic | met |
+| boost_high | at least 12 dB | 16.38 dB | ss | bench ctle | schematic | met |
 | channel_loss | 15.0 to 15.5 dB | 15.25 dB | tt | bench channel | channel model | met |
 | channel_pulse | at most 5 % | 0.183 % | tt | bench channel | channel model | met |
-| jitter_tolerance | at most -12 | -54.1 / -23.1 / -74.3, the loop on the falling transitions alone | tt / ss / ff | bench model | model (estimate) | met |
-| lock_time | at most 100 us | 80.0 / 79.9 / 79.9 us | tt / ss / ff | bench model | model and RTL | met |
-| channel18_stretch | at most -12 | -54.9 / -24.8 / -92.1 | tt / ss / ff | bench model | model (estimate) | met (stretch) |
+| jitter_tolerance | at most -12 | -155.9 / -153.3 / -155.3, both polarities tracked, the parked runs held at the steepest codes 14 / 14 / 13 and the flattest code 44 with no slip | tt / ss / ff | bench model | model (estimate) | met |
+| lock_time | at most 100 us | 80.0 / 80.0 / 81.7 us | tt / ss / ff | bench model | model and RTL | met |
+| channel18_stretch | at most -12 | -152.0 / -157.7 / -117.9 | tt / ss / ff | bench model | model (estimate) | met (stretch) |
 | logic_failures | at most 0 | 0 failures in 24 cases (listed misses slip_exact_table and jitter_tracking) | tt | bench logic | RTL on the model | met |
 | logic_cases | at least 6 | 24 | tt | bench logic | RTL on the model | met |
 | reset_unknown | at most 0 | 0 unknown of 52 output bits | tt | bench reset | RTL | met |
@@ -150,118 +157,101 @@ sets and no row of the specification holds (same run).
 
 | Figure | Value | Corner | Bench |
 |---|---|---|---|
-| DLL slow end | 2.986 / 2.760 / 3.047 periods | tt / ss / ff | dll |
-| locked vctl | 0.622 / 0.576 / 0.590 V | tt / ss / ff | dll |
-| fixed and current-set parts of a half-cell delay at the start point | 63.5 and 77.5 / 97.2 and 72.4 / 44.6 and 79.9 ps | tt / ss / ff | dll |
-| data cell against clock half cell | -0.51 / 1.22 / -0.76 % | tt / ss / ff | dll |
-| chain supply with PRBS data | 2.94 / 2.73 / 3.22 mA | tt / ss / ff | dll |
-| retimer least setup / hold slack | 277.1 / 78.5 ps (tt), 312.5 / 63.6 ps (ss), 247.6 / 60.4 ps (ff) | tt, ss, ff | steps |
-| c16 - c0 wander, peak to peak from three periods after the start (4 comparisons) | 9.15 / 23.23 / 11.23 ps | tt / ss / ff | steps |
-| trained, lane and model word boundary | 0, 0, 0 / 2, 2, 2 / 2, 2, 2 | tt / ss / ff | lane |
-| least dll_lock over the compared words | 1.164 / 1.107 / 1.226 V | tt / ss / ff | lane |
-| lane early / late distance, transistors and model | 378.7 / 282.0 and 410.4 / 275.0 ps (tt), 412.3 / 202.4 and 467.2 / 192.0 ps (ss), 315.0 / 344.9 and 370.3 / 324.5 ps (ff) | tt, ss, ff | lane |
-| falling data edges behind rising ones, locked chain | 85.2 / 112.4 / 66.9 ps | tt / ss / ff | model |
+| DLL slow end | 3.137 / 2.848 / 3.230 periods | tt / ss / ff | dll |
+| locked vctl | 0.552 / 0.549 / 0.470 V | tt / ss / ff | dll |
+| fixed and current-set parts of a half-cell delay at the start point | 54.6 and 92.5 / 79.8 and 89.7 / 40.1 and 95.2 ps | tt / ss / ff | dll |
+| data cell against clock half cell | -0.44 / -0.37 / -0.50 % | tt / ss / ff | dll |
+| chain supply with PRBS data | 3.16 / 2.94 / 3.47 mA | tt / ss / ff | dll |
+| retimer least setup / hold slack over all 24 retimer flops | 199.6 / 168.6 ps (tt), 205.5 / 184.8 ps (ss), 180.3 / 158.1 ps (ff) | tt, ss, ff | steps |
+| c16 - c0 wander, peak to peak from three periods after the start (4 comparisons) | 20.66 / 12.79 / 24.40 ps | tt / ss / ff | steps |
+| trained, lane and model word boundary | 3, 3, 3 / 1, 1, 1 / 2, 2, 2 | tt / ss / ff | lane |
+| least dll_lock over the compared words | 1.165 / 1.107 / 1.225 V | tt / ss / ff | lane |
+| lane early / late distance, transistors and model | 377.8 / 299.2 and 447.2 / 286.1 ps (tt), 379.9 / 269.5 and 475.5 / 250.7 ps (ss), 336.0 / 342.3 and 408.8 / 316.6 ps (ff) | tt, ss, ff | lane |
+| falling data edges behind rising ones at the flop pins, tap cells (fall_rise_gap_ps, worst tap, and spread over the sixteen taps) | -5.93 (tap 5), 2.81 / -9.74 (tap 5), 2.65 / -2.02 (tap 1), 3.71 ps | tt / ss / ff | dll |
+| clock cell delay, its flop's D high against low; the clock tap's own edge at the flop pin | 4.1e-5 / -3.5e-5 / -5.2e-4 ps; -3.08 / -4.00 / -2.83 ps | tt / ss / ff | dll |
+| flop clock pin 20 to 80 % rise / fall | 64.8 / 118.2, 84.8 / 166.0, 50.4 / 92.8 ps | tt / ss / ff | dll |
+| channel leg impedance at 50 MHz / 625 MHz / 3 GHz, worst deviation from 50 ohm over the band | 53.35 / 50.00 / 49.59 ohm, 6.69 % | none | channel |
 | largest phase step | 33.7 / 34.3 / 31.9 ps (35.6 ps at ss with iref 5 % low) | tt / ss / ff | phase |
-| loop error under 0.5 UIpp at 1 MHz | 77.3 ps at the trained code, 91.8 ps worst of two codes and three table gains (listed miss: not 10 ps inside the 100 ps loop term); with the falling transitions alone across a 112.4 ps cell skew 98.8 and 105.4 ps (cases wide_polarity_gap and override_sets_polarity) | none | logic |
-| polarity the loop tracks, as the search chose | falling alone / falling alone / both | tt / ss / ff | model |
-| model margin early / late of the recovered bits | 262.0 / 148.7 ps, 268.1 / 105.6 ps, 228.5 / 214.3 ps | tt / ss / ff | model |
-| flop aperture (setup plus hold, worse polarity) | 35.9 / 38.7 / 26.1 ps, from `signoff sim ... flop` at commit 186c844 (the flop bench holds no row, so the whole check does not run it) | tt / ss / ff | flop |
+| loop error under 0.5 UIpp at 1 MHz | 78.9 to 100.7 ps peak over two codes and three table gains (listed miss: not 10 ps inside the 100 ps loop term); with the falling transitions alone across a skewed cell 80.7 and 81.6 ps (cases wide_polarity_gap and override_sets_polarity) | none | logic |
+| polarity the loop tracks, as the search chose | both / both / both | tt / ss / ff | model |
+| model margin early / late of the recovered bits | 262.7 / 271.7 ps, 260.4 / 283.6 ps, 276.2 / 262.1 ps | tt / ss / ff | model |
+| flop aperture (setup plus hold, worse polarity), D and clock through tap cells | 25.2 / 49.4 / 19.9 ps, from `signoff sim ... flop` at commit f256715 (the flop bench holds no row, so the whole check does not run it); 31.60 ps at mean plus three sigma over 20 seeds at tt (make flop-mismatch) | tt / ss / ff | flop |
 
 The CPU seconds of every bench run of that check are given in the next table,
-as `make check` prints them, each beside its share of the 7,500 CPU s that the
-whole check may take before the window and the flow are added. The total,
-16,200 CPU s with the faults, is 216 % of that budget, and over the 12,000
-CPU s that a two-core CI machine can run in 120 minutes. The eight benches ran
-side by side on eight cores, which raises every figure: the whole check of
-commit b2e1b4b printed 11,603 CPU s on a quieter machine, and the sampler and
-phase decks now do less work, an estimated 1,300 CPU s from their Newton iterations.
-The largest additions are the lanes, which now read from 29.6 ns so that
-dll_lock is high over every compared word (12.8 ns more transistor time, and
-1,876 to 2,081 CPU s each, of which 583 to 648 s are the block measurements
-that the model bench makes again, and 16 s the RTL replay).
+as `make check` prints them, each beside its share of the 7,500 CPU s that
+the whole check may take before the window and the flow are added. The
+benches alone took 18,826 CPU s, 251 % of that budget and over the 12,000 CPU s
+that a two-core CI machine can run in 120 minutes. The planted faults printed
+no figure, because the DAC fault's bench stopped with an error and the other
+two print none (the logic fault's own run read 141.6 CPU s). The machine also
+ran a two-core mismatch sweep for most of the check, which raises every
+figure. The lanes cost 2,183 to 2,596 CPU s each, of which 744 to 996 s are
+the block measurements that the model bench makes again; the tap cells made
+the sampler decks heavier (dll 499 to 1,039 CPU s, steps 423 to 653).
 
 | Bench run | CPU s | Share of 7,500 |
 |---|---|---|
+| logic_half_sample fault, logic/tt | 142 | 1.9 % |
+| phase_dac_bits_swapped fault, model/tt, ss, ff | not printed (the bench stopped with an error) |  |
 | ctle_bank_on_supply fault, ctle/ss | not printed (a plain deck of about 2 s) |  |
-| logic_half_sample fault, logic/tt | 132 | 1.8 % |
-| phase_dac_bits_swapped fault, model/ff | 569 | 7.6 % |
-| phase_dac_bits_swapped fault, model/ss | 616 | 8.2 % |
-| phase_dac_bits_swapped fault, model/tt | 591 | 7.9 % |
 | channel/tt | 23 | 0.3 % |
 | ctle/ss | not printed (a plain deck of about 2 s) |  |
-| dll/ff | 599 | 8.0 % |
-| dll/ss | 296 | 3.9 % |
-| dll/tt | 489 | 6.5 % |
-| lane/ff | 2081 | 27.7 % |
-| lane/ss | 1875 | 25.0 % |
-| lane/tt | 1958 | 26.1 % |
-| logic/tt | 155 | 2.1 % |
-| model/ff | 718 | 9.6 % |
-| model/ss | 711 | 9.5 % |
-| model/tt | 689 | 9.2 % |
-| phase/ff | 271 | 3.6 % |
-| phase/ss | 281 | 3.7 % |
-| phase/tt | 293 | 3.9 % |
+| dll/ff | 747 | 10.0 % |
+| dll/ss | 499 | 6.7 % |
+| dll/tt | 1039 | 13.9 % |
+| lane/ff | 2596 | 34.6 % |
+| lane/ss | 2183 | 29.1 % |
+| lane/tt | 2554 | 34.1 % |
+| logic/tt | 187 | 2.5 % |
+| model/ff | 969 | 12.9 % |
+| model/ss | 869 | 11.6 % |
+| model/tt | 1076 | 14.3 % |
+| phase/ff | 241 | 3.2 % |
+| phase/ss | 242 | 3.2 % |
+| phase/tt | 247 | 3.3 % |
 | reset/tt | 0 | 0.0 % |
-| steps/ff | 370 | 4.9 % |
-| steps/ss | 363 | 4.8 % |
-| steps/tt | 324 | 4.3 % |
-| steps/tt_sample_1 | 324 | 4.3 % |
-| steps/tt_sample_2 | 343 | 4.6 % |
-| steps/tt_sample_3 | 335 | 4.5 % |
-| steps/tt_sample_4 | 330 | 4.4 % |
-| steps/tt_sample_5 | 330 | 4.4 % |
-| steps/tt_sample_6 | 348 | 4.6 % |
-| steps/tt_sample_7 | 409 | 5.5 % |
-| steps/tt_sample_8 | 390 | 5.2 % |
-| sum of the bench runs | 14292 | 190.6 % |
-| sum of the planted faults | 1908 | 25.4 % |
-| total printed by make check | 16200 | 216.0 % |
+| steps/ff | 500 | 6.7 % |
+| steps/ss | 423 | 5.6 % |
+| steps/tt | 653 | 8.7 % |
+| steps/tt_sample_1 | 438 | 5.8 % |
+| steps/tt_sample_2 | 449 | 6.0 % |
+| steps/tt_sample_3 | 435 | 5.8 % |
+| steps/tt_sample_4 | 457 | 6.1 % |
+| steps/tt_sample_5 | 441 | 5.9 % |
+| steps/tt_sample_6 | 530 | 7.1 % |
+| steps/tt_sample_7 | 523 | 7.0 % |
+| steps/tt_sample_8 | 505 | 6.7 % |
+| total printed by make check | 18968 | 252.9 % |
 
-That check took 3485 s (58 minutes) of wall time on 8 cores (05:26 to 06:24 UTC).
+That check took 5344 s (89 minutes) of wall time on 8 cores (09:59 to 11:28 UTC).
 
 ## 4 Open items
 
 Every open item is on `signoff/pending`, which `make check` prints. The
 heaviest are these:
 
-- Every data tap's falling edge lags its rising edge by one NAND delay of the
-  delay cell's latch (85.2 / 112.4 / 66.9 ps at tt / ss / ff, from the locked
-  chain in the model bench), so the loop tracks the falling transitions alone
-  at tt and ss. A tap cell (the delay cell with a replica of its latch on the
-  same ramps, driving the flop through an inverter) brought the gap at the
-  flop pins to 9.1 / 11.4 / 13.7 ps and met every lane and steps row at every
-  corner in a scratch whole check on the schematic, with both polarities
-  tracked. It is not in this release, because the model's parked jitter run
-  at the steepest DAC code then slipped once at tt and ss (-4.30 against
-  -12). That run starts at the parked code with the data offset at 0, so on
-  this release's circuit it locks at codes 22 to 39 and never tests the
-  steepest code at all. The parked run, the tap's gap with mismatch and the
-  clock tap's slow falling edge (design review, section 10) come first.
-- The flop's clock input still loads the clock chain by its D, and c16 - c0
-  at a held vctl wanders 48.0 ps peak to peak over a full PRBS7 at tt (make
-  chain-wander) against the plan's 10 ps. The tap cell removes the D load.
-- In the slip deck at ss the first retimer flop misses its data in 5 of 41
-  words after 100 ps clock updates (make dll-slip). A clk_rt from c8 through
-  a vbn ramp stage was centred and lost no word at any corner, but on the
-  window before the tap cell, which moves the retimer window by 130 to 180
-  ps, so the two are taken together.
-- The flop's aperture at mean plus three sigma is not yet measured on the
-  released flop; a flop resized for matching gave 34.04 ps at tt against the
-  25 ps term and widened ss to 48.1 ps.
-- The host channels are now sized by length as a 0.5 m PTFE coax, a
-  connector and an FR-4 card trace, with 12.74 ns of group delay. The lane
-  deck leaves out the cable's lossless first 1.385 ns and counts it in its
-  driver start. A 16 ns lane transient at tt costs 8.19 CPU s/ns against
-  7.58 on the old channel, run side by side. The flattest code of the CTLE
-  rule moved from 3 / 3 / 3 to 2 / 2 / 3 at tt / ss / ff. The lane rows in
-  section 3 are from the old channel, because the lane has not been run on
-  the new one.
-- The phase loop's error under 0.5 UIpp at 1 MHz reads 91.8 ps worst of two
-  codes and three table gains with both polarities tracked, and 98.8 and
-  105.4 ps with the falling transitions alone across a 112.4 ps cell skew
-  (logic bench, RTL on the nominal model), so it is not 10 ps inside the 100
-  ps loop term.
+- The tap cells bring the polarity gap at the flop pins to -5.9 / -9.7 /
+  -2.0 ps at tt / ss / ff on the nominal schematic, but the gap with
+  mismatch, the latency mismatch between a data tap and its clock tap and the
+  clock tap's edge moving by 3 to 4 ps with the flop's D (design review T2,
+  T3, T6) are not measured or budgeted.
+- c16 - c0 at a held vctl still wanders 47.4 ps peak to peak over a full
+  PRBS7 at tt (make chain-wander) against the plan's 10 ps. The flop's D no
+  longer loads the clock chain, so the wander has another source, not yet
+  found.
+- The flop's aperture is 31.60 ps at mean plus three sigma at tt and 49.4 ps
+  nominal at ss, against the 25 ps term.
+- make dll-slip lost no word at ss on the tap-centred retimer clock; its ff
+  run stopped at the one-hour limit of an ngspice run and tt is not run.
+- make dll-mismatch finished 19 of 50 seeds at ss and 16 at ff; both lie
+  inside the start window by three sigma, and the source of the ff spread is
+  not named.
+- The phase loop's error under 0.5 UIpp at 1 MHz reads up to 100.7 ps over
+  two codes and three table gains (logic bench, RTL on the nominal model),
+  so it is not 10 ps inside the 100 ps loop term.
+- On the channel sized by length the crafted code-search case
+  bimodal_against_broad keeps only a 46 ps lead over the calibration code,
+  short of one 50 ps bin (listed miss of tests/test_model_cases.py).
 - The whole check's CPU seconds are over the 7,500 that leave room for the
   window and the flow (section 3).
 - The logic's OpenROAD flow is not built. A scratch synthesis estimate on the
