@@ -87,8 +87,10 @@ bench stopped with an error when the faulted loop locked away from a parked
 code, so the jitter row had no figure instead of a failing one. The other
 two faults were caught. The bench now counts a parked run that cannot hold
 its code at a rate of one, so the row fails on a figure (tests of the model
-bench, and the bench's jitter figures on the faulted tt parameters of that
-check, were run on it; the whole check was not run again). After that commit
+bench, and `signoff sim signoff/ormatch.toml model --corner tt` on a copy of
+commit 08ef527 with the DAC fault's patch applied, which printed
+jitter_tolerance 0, missed, were run on it; the whole check was not run
+again). After that commit
 the documents, the pending reasons, a test helper shared by two tests, and
 the settled-edge reading of `make dll-mismatch` (its own tests and the chain,
 tap, steps and slip tests were run on it) also changed.
