@@ -316,16 +316,22 @@ def run_sampler(bench, name, *args, **settings):
     return ngspice.run(sampler_deck(bench, name, *args, options="", **settings))
 
 
+def rising_ends(bench, name):
+    """Rising edges (s) of c0 and c16 in a run; a run with none at c0 fails."""
+    wave = ngspice.read_wrdata(bench.folder / ("%s.dat" % name), ["v(%s)" % n for n in clock_taps()])
+    c0, c16 = (waves.crossings(wave["time"], wave["v(%s)" % tap], bench.vdd / 2, "rising")
+               for tap in (clock_taps()[0], clock_taps()[-1]))
+    if c0.size == 0:
+        raise steps.StepError("%s: no clock edge at c0" % name)
+    return c0, c16
+
+
 def first_edge_delay(bench, name):
     """c0 to c16 delay (s) of the first edge, or None when it has not left the chain."""
-    wave = ngspice.read_wrdata(bench.folder / ("%s.dat" % name), ["v(%s)" % n for n in clock_taps()])
-    first = [waves.crossings(wave["time"], wave["v(%s)" % tap], bench.vdd / 2, "rising")
-             for tap in (clock_taps()[0], clock_taps()[-1])]
-    if first[0].size == 0:
-        raise steps.StepError("%s: no clock edge at c0" % name)
-    if first[1].size == 0:
+    c0, c16 = rising_ends(bench, name)
+    if c16.size == 0:
         return None
-    return float(first[1][0] - first[0][0])
+    return float(c16[0] - c0[0])
 
 
 SETTLED_FIRST = 3
@@ -352,11 +358,7 @@ def settled_delay(c0, c16, first=SETTLED_FIRST, last=SETTLED_LAST):
 
 def settled_edge_delay(bench, name, first=SETTLED_FIRST, last=SETTLED_LAST):
     """First-edge and settled c0 to c16 delays (s) of a run, or None when too few edges left c16."""
-    wave = ngspice.read_wrdata(bench.folder / ("%s.dat" % name), ["v(%s)" % n for n in clock_taps()])
-    c0, c16 = (waves.crossings(wave["time"], wave["v(%s)" % tap], bench.vdd / 2, "rising")
-               for tap in (clock_taps()[0], clock_taps()[-1]))
-    if c0.size == 0:
-        raise steps.StepError("%s: no clock edge at c0" % name)
+    c0, c16 = rising_ends(bench, name)
     if c16.size < last:
         return None
     return float(c16[0] - c0[0]), settled_delay(c0, c16, first, last)
