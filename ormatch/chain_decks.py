@@ -132,6 +132,10 @@ OP_OPTIONS = ".options noopiter gminsteps=0"
 # from the nodesets of an earlier run Newton converges, and source stepping backs it up
 STATE_OPTIONS = ".options gminsteps=0"
 STATE = "state.nodeset"
+# Nodes the deck's own sources drive. A nodeset holds nothing there, and hold,
+# which only the force switch's control reads, has no matrix entry under KLU to
+# take one, so a run given it stops with "out of memory".
+DRIVEN = ("vdd", "ck_p", "ck_n", "dt_p", "dt_n", "vset", "hold", "dll_rst")
 OP_FAILED = "operating point could not be simulated"
 
 
@@ -249,7 +253,7 @@ def stop_report_copy(path):
 
 
 def state_nodesets(path):
-    """Nodesets of every node voltage at the first point of an ASCII raw file."""
+    """Nodesets of every node voltage but the driven ones at the first point of an ASCII raw file."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise ngspice.SimulationError("%s is missing" % path)
@@ -280,6 +284,8 @@ def state_nodesets(path):
         if kind != "voltage" or "#" in name:
             continue
         node = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
+        if node.lower() in DRIVEN:
+            continue
         entries.append("+ v(%s)=%.6g" % (node, value))
     if len(entries) < 2 * len(clock_taps()):
         raise ngspice.SimulationError("%s holds only %d node voltages" % (path, len(entries)))

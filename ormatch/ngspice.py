@@ -23,6 +23,13 @@ class SimulationError(RuntimeError):
 # alone. Seed 1 at ss gives the same start point both ways (1.72607 T).
 SOURCE_STEPPING = ".option gminsteps=0"
 
+# KLU in place of Sparse 1.3. On the sampler deck, after its operating point,
+# Sparse kept an order with 69,102 fill-in entries against KLU's 7,452, and its
+# factor took 114 of 224 s; with KLU the run took 110 s, factor 4 s, and its
+# c0 and c16 edges agreed within 0.01 ps. No deck here runs .noise or holds an
+# HBT, which KLU does not serve.
+SOLVER = ".options klu"
+
 
 # ------------------------------------------------------------------------------
 # Bench environment
@@ -53,7 +60,7 @@ class Bench:
 
     def deck(self, name, title, body, levels=()):
         """Write a deck that includes the corner, the cells and the named levels."""
-        lines = [title.strip(), ".include %s" % self.header, ".include %s" % self.netlist]
+        lines = [title.strip(), ".include %s" % self.header, ".include %s" % self.netlist, SOLVER]
         for level in levels:
             path = LEVELS / ("%s.spice" % level)
             if not path.is_file():

@@ -488,6 +488,15 @@ def test_state_nodesets_take_the_first_point(tmp_path):
     assert "#" not in text and text.count("+ v(") == len(nodes) - 1
 
 
+def test_state_nodesets_leave_out_the_driven_nodes(tmp_path):
+    nodes = decks.clock_taps() + decks.data_taps() + ["hold", "vset", "vdd", "xs.vbn"]
+    path = tmp_path / "state.raw"
+    path.write_text(raw_text(nodes, [0.5] * len(nodes)))
+    text = decks.state_nodesets(path)
+    assert "v(hold)" not in text and "v(vset)" not in text and "v(vdd)" not in text
+    assert "+ v(xs.vbn)=0.5" in text and text.count("+ v(") == len(nodes) - 3
+
+
 def test_state_nodesets_of_a_missing_or_garbled_file_fail(tmp_path):
     with pytest.raises(ngspice.SimulationError, match="missing"):
         decks.state_nodesets(tmp_path / "none.raw")
