@@ -1967,3 +1967,34 @@ code, so under the planted DAC fault (bits swapped) the model bench exited
 with no jitter figure, and the whole check of commit 99fd4a4 found no row
 that went from pass to fail. A parked run that cannot be held at its code
 now fails that run, and the row counts it at a rate of one.
+
+CPU of the whole check
+======================
+
+Failures met while the whole check was brought toward its CPU budget. Every
+figure is from the schematic at tt unless it says otherwise.
+
+1. Nodesets under KLU
+---------------------
+
+With KLU in place of Sparse 1.3 (the sampler deck's factor time fell from 114
+to 4 s of a 224 s run), every sampler run that started from the first point's
+state stopped at once with "out of memory". KLU has no matrix entry for a
+nodeset on hold, the node that only the force switch's control reads. The
+state nodesets now leave out the nodes that the deck's own sources drive,
+where a nodeset holds nothing anyway, and the steps, dll, phase and model
+figures at tt were those of the last whole check.
+
+2. Longer time steps and other integration
+------------------------------------------
+
+A maximum time step of 40 or 80 ps in place of 20 ps saved about 10 % of a
+sweep point and moved its c16 edge by 1.4 to 4.3 ps, and Gear integration
+took more steps than the trapezoidal rule. Neither was taken.
+
+3. Verilator build at -O0
+-------------------------
+
+The Verilator build of the logic costs about 50 CPU s in each training
+folder. Built at -O0 it took 43 s, but the training run behind it took 25 s
+in place of 15 s, so nothing was saved and the build stays as it was.
