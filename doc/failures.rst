@@ -1988,9 +1988,10 @@ figures at tt were those of the last whole check.
 2. Longer time steps and other integration
 ------------------------------------------
 
-A maximum time step of 40 or 80 ps in place of 20 ps saved about 10 % of a
-sweep point and moved its c16 edge by 1.4 to 4.3 ps, and Gear integration
-took more steps than the trapezoidal rule. Neither was taken.
+A maximum time step of 40 or 80 ps in place of 20 ps saved 11 and 5 % of a
+sweep point's analysis time and moved its c0 to c16 delay by -3.0 and +1.1
+ps, and Gear integration took 429 time points where the trapezoidal rule took
+393. Neither was taken.
 
 3. Verilator build at -O0
 -------------------------
