@@ -417,9 +417,10 @@ The five cases of the second review of the plan are listed below.
        sweep and restarts included.
      - Every logic bench case checks each update (largest 67.1 ps, shortest
        word about 6.33 ns). make dll-slip runs the sampler through eight
-       100 ps updates: the shortest clk_word is 6.271 ns at ss, but retimer
-       flop a1 misses its data in 5 of 41 words there (pending
-       slip_retimer_hold).
+       100 ps updates: the shortest clk_word is 6.271 ns at ss; with the
+       first retimer clock, flop a1 missed its data in 5 of 41 words there,
+       and on the tap-centred clock no word of 56 is lost at tt, ss or ff
+       (finding K4).
    * - C3
      - EYE_FAIL has no eye criterion, so a closed eye is accepted.
      - serious
@@ -855,8 +856,9 @@ row. Figures are from the schematic and from the whole check of commit
        A2, and a slip deck that checks every word against the PRBS7.
      - Steps bench retimer_setup_ps / retimer_hold_ps over all 24 retimer
        flops: 199.6 / 168.6, 205.5 / 184.8, 180.3 / 158.1 ps. make dll-slip
-       lost no word at ss (commit d94bb45); ff and tt not finished (pending
-       slip_retimer_hold).
+       lost or repeated no word of 56 at any corner, least setup / hold
+       through the slips 82.8 / 62.5 ps (tt), 99.5 / 75.1 ps (ss) and
+       66.4 / 62.2 ps (ff), commits 5ff4df4 and d94bb45.
    * - K5
      - Setup plus hold 31.9 ps at tt against a 25 ps budget term, with MN3
        at 24 mV of threshold sigma and no mismatch run.

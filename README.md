@@ -61,7 +61,7 @@ the next table, with the commit they ran on.
 | `make dll-startup` | dll_rst, the PFD enable and 14 periods from the start point at ss and ff | start 1.701 T (ss), 1.245 T (ff); the output leads at the first comparison and the loop only lengthens the delay; largest chain change 32 ps (ss) and 16.9 ps (ff) in one period, commit fa1388c |
 | `make dll-lock` | reset to lock at every corner | not run: about 1e5 CPU s a corner |
 | `make dll-startup-slow` | from vctl at the slow rail at ff: the pump alone through 2 us of dll_rst, the chain delay over that range, the closed sampler at the rail and through the release | vctl falls from 1.26 to 0.283 V in 2 us with no clock, at most 24.9 ps of chain a period from the pump, 1.318 T at release; the first comparisons only lengthen the delay (11 to 17 ps a period); at the rail the first periods move the chain by up to 123 ps a period; commit f916e47 (schematic) |
-| `make dll-slip` | closed sampler through one-UI slips both ways (eight -100 ps and eight +100 ps word updates) and a dll_rst pulse, every word checked against the PRBS7 that the driver sends, tt, ss and ff | ss: 0 of 56 words wrong, repeated or lost, least setup / hold 99.5 / 75.1 ps through the slips, 2033 CPU s, commit d94bb45 (schematic); the ff run stopped at the one-hour limit of an ngspice run on a shared machine and tt was not run on this circuit |
+| `make dll-slip` | closed sampler through one-UI slips both ways (eight -100 ps and eight +100 ps word updates) and a dll_rst pulse, every word checked against the PRBS7 that the driver sends, tt, ss and ff | 0 of 56 words wrong, repeated or lost at every corner (785 bits checked at tt and ff); least setup / hold through the slips 82.8 / 62.5 ps at tt and 66.4 / 62.2 ps at ff (1855 and 1954 CPU s, commit 5ff4df4), 99.5 / 75.1 ps at ss (2033 CPU s, commit d94bb45, same circuit); schematic |
 | `make chain-wander` | c16 - c0 at the lock vctl held over a full PRBS7, 32 comparisons from 16 ns (three periods after the start), tt, ss and ff | tt with the tap cells 47.40 ps peak to peak (mean +36.6 ps), 1060 CPU s, commit 354c71e; before them 48.0 ps, commit ef7f34c (schematic); ss and ff not run |
 | `make flop-mismatch` | the flop bench over 20 fixed seeds (1 to 20) at tt, D and clock through tap cells | setup plus hold 26.72 ps mean, 31.60 ps at mean plus three sigma; decision centre -72.28 ps mean, sigma 1.24 ps; 3132 CPU s, commit f256715 (schematic) |
 | `make dll-mismatch` | start point over 50 fixed seeds (1 to 50) at ss and ff (`make -j2` runs both), read on the mean of rising edges 3 to 5, every seed from the corner's nominal state; DLL_SEEDS sets the count | 19 seeds at ss and 16 at ff finished before the run was stopped: ss mean 1.6963 T, sigma 0.45 %, mean plus three sigma 1.7190 T; ff mean 1.3687 T, sigma 1.21 %, mean less three sigma 1.3190 T; about 167 and 197 CPU s a seed, commit 9a1ec5e (schematic); the first edge reads 4.7 to 6.1 ps (ss) and -26.6 to -32.9 ps (ff) off the settled one |
@@ -243,8 +243,6 @@ heaviest are these:
   found.
 - The flop's aperture is 31.60 ps at mean plus three sigma at tt and 49.4 ps
   nominal at ss, against the 25 ps term.
-- make dll-slip lost no word at ss on the tap-centred retimer clock; its ff
-  run stopped at the one-hour limit of an ngspice run and tt is not run.
 - make dll-mismatch finished 19 of 50 seeds at ss and 16 at ff; both lie
   inside the start window by three sigma, and the source of the ff spread is
   not named.
