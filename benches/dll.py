@@ -18,6 +18,7 @@ from ormatch import chain_decks as decks  # noqa: E402
 PERIOD = decks.PERIOD
 LOCK_PERIODS = 2.0
 COMPLIANCE = 0.3
+POINT_BOUND = decks.CLOCK_START + 6 * PERIOD   # held points end at their first c16 edge
 NEEDED_CELLS = ("bias_gen", "dll_bias", "delay_cell", "tap_cell", "tspc_flop", "dll_pfd", "dll_cp", "dll_lock",
                 "rt_buf", "rt_hold", "clk_div")
 
@@ -84,17 +85,42 @@ class OpenBench:
         return self.bench.deck(name, title, body, levels)
 
 
-def point(bench, name, value, stop, data=False, window=None):
-    """Chain run at one vctl: delay, cell current and, over a window, the chain current."""
-    extra = [PROBE, ".meas tran i_cell avg i(vprobe) from=%.4g to=%.4g" % (0.5 * decks.CLOCK_START, stop)]
+def point(bench, name, value, stop, data=False, window=None, **start):
+    """Chain run at one vctl: delay, cell current and, over a window, the chain current.
+
+    Without a window the run ends as the first edge leaves c16, and the cell
+    current is averaged up to that point.
+    """
+    extra = [PROBE, ".meas tran i_cell avg i(vprobe) from=%.4g" % (0.5 * decks.CLOCK_START)]
     if window:
+        extra[1] += " to=%.4g" % stop
         extra.append(".meas tran i_chain avg i(vchain) from=%.4g to=%.4g" % window)
     saves = DATA_TAPS + MATCH_CLOCK + MATCH_DATA + [FLOP_CLOCK, FLOP_Q] if data else ()
     currents = ["vprobe"] + (["vchain"] if window else [])
     delay, log, stop = decks.run_point(bench, name, value, stop, data=data, extra="\n".join(extra),
-                                       saves=saves, currents=currents)
+                                       saves=saves, currents=currents, first_edge=not window, **start)
     names = ["i_cell"] + (["i_chain"] if window else [])
     return delay, ngspice.measures(log, names), stop
+
+
+# open-loop nodes that the plain sampler deck names otherwise or lacks
+PLAIN_NAMES = {"vbn": "xs.vbn", "probe": None, "probe_s": None, "vchain": None}
+
+
+def plain_state(bench, state):
+    """Nodesets of an open-loop state for the plain sampler deck, written beside it."""
+    lines = []
+    for line in decks.read_state(state).splitlines():
+        if line.startswith("+ v(") and ")=" in line:
+            node, value = line[4:].split(")=", 1)
+            if node in PLAIN_NAMES:
+                if PLAIN_NAMES[node] is None:
+                    continue
+                line = "+ v(%s)=%s" % (PLAIN_NAMES[node], value)
+        lines.append(line)
+    path = bench.folder / ("plain_%s" % decks.STATE)
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def delays_at_start(bench, name):
@@ -188,12 +214,12 @@ def gap_figures(gaps):
             "fall_rise_gap_tap": worst + 1}
 
 
-def tap_gaps(bench, vctl):
+def tap_gaps(bench, vctl, state=None):
     """Gap of every stage's data tap, vctl held, data toggling every UI."""
     slowest = 16 * decks.UNIT / 4 + decks.UNIT / 2
     stop = decks.DATA_START + (GAP_SKIPPED + GAP_TRANSITIONS + 1) * decks.UNIT + slowest + GAP_SLACK
     saves = ["din_p", "din_n"] + DATA_FLOP_TAPS
-    decks.run_sampler(bench, "taps", vctl, stop, data="toggle", saves=saves)
+    decks.run_sampler(bench, "taps", vctl, stop, data="toggle", saves=saves, state=state)
     wave = ngspice.read_wrdata(bench.folder / "taps.dat", ["v(%s)" % name for name in saves])
     time = wave["time"]
     crossing = wave["v(din_p)"] - wave["v(din_n)"]
@@ -299,17 +325,25 @@ def measure(bench):
     vdd = bench.vdd
     points = [0.0, vdd / 2, vdd - COMPLIANCE, vdd]
 
-    # start point, with data, one period longer for the chain current
+    # first held point from the plain nodesets, and its state for every later deck
+    delays, currents = [None] * len(points), [None] * len(points)
+    delays[1], found, _ = point(open_bench, "point1", points[1], POINT_BOUND, keep_state=True)
+    currents[1] = -found["i_cell"]
+    state = decks.keep_state_of(bench, "point1")
+
+    # start point, with data, one period longer for the chain current. Its data
+    # starts high, so Newton fails from the held state and source stepping takes
+    # over, in about half the iterations it needs from the plain nodesets.
     stop = decks.guess_stop([]) + PERIOD
-    delay, found, stop = point(open_bench, "start", 0.0, stop, data=True, window=(stop - PERIOD, stop))
-    delays, currents = [delay], [-found["i_cell"]]
+    delays[0], found, stop = point(open_bench, "start", points[0], stop, data=True,
+                                   window=(stop - PERIOD, stop), state=state)
+    currents[0] = -found["i_cell"]
     chain_ma = -found["i_chain"] * 1e3
     match, clock_q = delays_at_start(bench, "start")
 
-    for index, value in enumerate(points[1:], start=1):
-        delay, found, _ = point(open_bench, "point%d" % index, value, decks.guess_stop(delays))
-        delays.append(delay)
-        currents.append(-found["i_cell"])
+    for index in range(2, len(points)):
+        delays[index], found, _ = point(open_bench, "point%d" % index, points[index], POINT_BOUND, state=state)
+        currents[index] = -found["i_cell"]
 
     periods = [delay / PERIOD for delay in delays]
     half = [delay / 32 for delay in delays]
@@ -329,12 +363,12 @@ def measure(bench):
         "tspc_clk_q_ps": clock_q * 1e12,
         "chain_supply_ma": chain_ma,
     })
-    return points, periods, figures
+    return points, periods, figures, state
 
 
 def main():
     bench = ngspice.Bench()
-    points, periods, figures = measure(bench)
+    points, periods, figures, state = measure(bench)
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
     try:
@@ -348,7 +382,7 @@ def main():
     print("lock_margin_high = %.6g" % (bench.vdd - COMPLIANCE - lock))
 
     # taps at the lock point
-    gaps = tap_gaps(bench, lock)
+    gaps = tap_gaps(bench, lock, plain_state(bench, state))
     for index, gap in enumerate(gaps, start=1):
         print("fall_rise_gap_s%d_ps = %.2f" % (index, gap * 1e12))
     for name, value in list(gap_figures(gaps).items()) + list(clock_tap(bench, lock).items()):

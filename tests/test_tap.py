@@ -125,3 +125,44 @@ def test_window_deck_holds_the_flops_data(tmp_path):
     assert "vctl  vctl 0 0.6100" in high
     assert " cmid q0 q1 q2 q3 vbn vbp vdd 0 window" in high
     assert "v(%s)" % dll.CLOCK_PIN in high
+
+
+# ------------------------------------------------------------------------------
+# Open-loop points
+# ------------------------------------------------------------------------------
+
+def test_held_point_ends_at_the_first_edge_and_averages_up_to_it(monkeypatch):
+    calls = []
+
+    def run_point(bench, name, value, stop, **options):
+        calls.append(options)
+        return 6.5e-9, "i_cell = -1.01e-04 from= 1e-10 to= 6.7e-09\ni_chain = -3.2e-03\n", stop
+
+    monkeypatch.setattr(dll.decks, "run_point", run_point)
+    delay, found, _ = dll.point(None, "point2", 0.9, dll.POINT_BOUND, state="state.nodeset")
+    assert delay == 6.5e-9 and found == {"i_cell": pytest.approx(-1.01e-4)}
+    assert calls[0]["first_edge"] and calls[0]["state"] == "state.nodeset"
+    meas = [line for line in calls[0]["extra"].splitlines() if line.startswith(".meas")]
+    assert meas == [".meas tran i_cell avg i(vprobe) from=1e-10"]
+
+    dll.point(None, "start", 0.0, 10.4e-9, data=True, window=(7.2e-9, 10.4e-9))
+    assert not calls[1]["first_edge"]
+    meas = [line for line in calls[1]["extra"].splitlines() if line.startswith(".meas")]
+    assert meas == [".meas tran i_cell avg i(vprobe) from=1e-10 to=1.04e-08",
+                    ".meas tran i_chain avg i(vchain) from=7.2e-09 to=1.04e-08"]
+
+
+def test_plain_state_renames_vbn_and_drops_the_probe(tmp_path):
+    state = tmp_path / "state.nodeset"
+    state.write_text(".nodeset\n+ v(cin_p)=1e-07\n+ v(probe)=0.6\n+ v(probe_s)=0.35\n+ v(vbn)=0.658\n"
+                     "+ v(vchain)=1.2\n+ v(xs.vbn_win1)=0.657\n")
+    path = dll.plain_state(DeckBench(tmp_path), state)
+    assert path.read_text() == ".nodeset\n+ v(cin_p)=1e-07\n+ v(xs.vbn)=0.658\n+ v(xs.vbn_win1)=0.657\n"
+
+
+def test_plain_state_of_a_missing_or_garbled_state_fails(tmp_path):
+    with pytest.raises(dll.ngspice.SimulationError, match="missing"):
+        dll.plain_state(DeckBench(tmp_path), tmp_path / "state.nodeset")
+    (tmp_path / "state.nodeset").write_text("v(vbn)=0.658\n")
+    with pytest.raises(dll.ngspice.SimulationError, match="no nodesets"):
+        dll.plain_state(DeckBench(tmp_path), tmp_path / "state.nodeset")
