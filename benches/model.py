@@ -68,7 +68,7 @@ def measure_limiter(bench):
 
 def flop_run(bench, name, rise, fall, vctl):
     """Outcomes and D pin delays of each polarity; the outcomes hold the measured offsets."""
-    body, names = blocks.flop_body(rise, fall, deck_parts.chain_bias("%.4f" % vctl), bench.cells)
+    body, names = blocks.flop_body(rise, fall, deck_parts.chain_bias("%.4f" % vctl))
     ngspice.run(bench.deck(name + ".sp", "model bench: flop aperture, %s" % name, body, levels=["clock_cell"]))
     probes = ["v(clk)"]
     for _, _, q in names:

@@ -245,11 +245,9 @@ FLOP_CLOCK = 1.0e-9         # first clock edge, presets q
 FLOP_TEST = FLOP_CLOCK + PERIOD
 FLOP_STOP = FLOP_TEST + 1.2e-9
 
-# D reaches every flop through a tap cell of its own, loaded as in the window.
-# One clock tap cell, whose tap carries a dummy of the flop clock, gives the
-# reference clock edge. Each flop's clock pin has a copy of that cell's output
-# inverter, driven by an ideal copy of its replica node, so every pin carries
-# the charge of its own flop and of no other.
+# D and the clock reach every flop through tap cells of their own, loaded as
+# in the window. One more clock tap cell, whose tap carries a dummy of the flop
+# clock, gives the reference clock edge.
 FLOP_TAP = """.subckt stim_inv a y vdd vss
 xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
@@ -285,34 +283,17 @@ cwt  tap  vss 2f
 cwtn tapn vss 2f
 .ends flop_clock_tap
 
-.subckt clock_pin in pin vdd vss
-xp pin in vdd vdd %(pull_up)s
-xn pin in vss vss %(pull_down)s
-xother pin vdd vss flop_d_dummy
-cw pin vss 2f
-.ends clock_pin"""
-
-# replica node of the clock tap that its p tap inverter reads
-CLOCK_REPLICA = "xclock.xcell.ln"
-
-
-def tap_inverter(cells):
-    """Model and sizes of the p tap inverter (pull-up, pull-down) of tap_cell in a cell netlist."""
-    found = {}
-    inside = False
-    for line in cells.splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", "tap_cell"]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            break
-        elif inside and words and words[0].upper() in ("XMPTP", "XMNTP"):
-            if len(words) < 6 or words[1:3] != ["tp", "ln"]:
-                raise BlockError("tap_cell line %s is not the p tap inverter on ln" % words[0])
-            found[words[0].upper()] = " ".join(words[5:])
-    if sorted(found) != ["XMNTP", "XMPTP"]:
-        raise BlockError("the cell netlist holds no tap_cell with XMPTp and XMNTp")
-    return found["XMPTP"], found["XMNTP"]
+* the clock tap of one flop, its pin loaded by that flop's clock
+.subckt flop_pin_tap inp inn tap vbn vbp vdd vss
+xcell  inp inn outp outn tap tapn vbn vbp vdd vss tap_cell
+xnextp outp vdd vss cell_input_dummy
+xnextn outn vdd vss cell_input_dummy
+xother tap vdd vss flop_d_dummy
+cwp  outp vss 2f
+cwn  outn vss 2f
+cwt  tap  vss 2f
+cwtn tapn vss 2f
+.ends flop_pin_tap"""
 
 
 def flop_pwl(times, start, end):
@@ -325,13 +306,12 @@ def flop_pwl(times, start, end):
     return "pwl(%s)" % " ".join(points)
 
 
-def flop_body(offsets_rise, offsets_fall, bias, cells):
+def flop_body(offsets_rise, offsets_fall, bias):
     """Flops with a data edge at each offset (s) from the second rising clock edge.
 
     bias is the deck text of the supplies and the chain bias, with vbn and
-    vbp; cells is the cell netlist, which gives the tap inverter.
+    vbp.
     """
-    pull_up, pull_down = tap_inverter(cells)
     clock_times = (FLOP_CLOCK, FLOP_CLOCK + PERIOD / 2, FLOP_TEST)
     lines = [
         bias,
@@ -355,8 +335,9 @@ def flop_body(offsets_rise, offsets_fall, bias, cells):
                 "xid%d_p ds%d_p di%d_p vdd 0 stim_inv" % (index, index, index),
                 "xid%d_n ds%d_n di%d_n vdd 0 stim_inv" % (index, index, index),
                 "xt%d di%d_p di%d_n d%d vbn vbp vdd 0 flop_data_tap" % (index, index, index, index),
-                "ecopy%d ck%d_in 0 %s 0 1" % (index, index, CLOCK_REPLICA),
-                "xpin%d ck%d_in ck%d vdd 0 clock_pin" % (index, index, index),
+                "xic%d_p ck_p ci%d_p vdd 0 stim_inv" % (index, index),
+                "xic%d_n ck_n ci%d_n vdd 0 stim_inv" % (index, index),
+                "xc%d ci%d_p ci%d_n ck%d vbn vbp vdd 0 flop_pin_tap" % (index, index, index, index),
                 "xf%d d%d ck%d q%d vdd 0 tspc_flop" % (index, index, index, index),
                 "xl%d q%d ql%d vdd 0 stim_inv" % (index, index, index),
             ]
@@ -375,8 +356,7 @@ def flop_body(offsets_rise, offsets_fall, bias, cells):
         "wrdata flop.dat " + " ".join(probes),
         ".endc",
     ]
-    parts = FLOP_TAP % {"pull_up": pull_up, "pull_down": pull_down}
-    return parts + "\n" + "\n".join(lines), names
+    return FLOP_TAP + "\n" + "\n".join(lines), names
 
 
 def pin_delay(time, tap_p, tap_n, pin, vdd, rising):

@@ -121,38 +121,15 @@ def test_flop_outcomes_from_waveforms():
 # Flop deck through tap cells
 # ------------------------------------------------------------------------------
 
-TAP_CELLS = """.subckt delay_cell inp inn outp outn vbn vbp vdd vss
-XMPTp tp ln vdd vdd sg13_lv_pmos w=9u l=0.13u ng=1 m=1
-.ends
-.subckt tap_cell inp inn outp outn tp tn vbn vbp vdd vss
-XMPRp outp rp vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 m=1
-XMPTp tp ln vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMNTp tp ln vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMPTn tn lp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-.ends
-"""
-
-
-def test_tap_inverter_is_read_from_the_tap_cell_alone():
-    pull_up, pull_down = blocks.tap_inverter(TAP_CELLS)
-    assert pull_up == "sg13_lv_pmos w=2u l=0.13u ng=1 m=1"
-    assert pull_down == "sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1"
-
-
-def test_tap_inverter_missing_or_rewired_fails():
-    with pytest.raises(blocks.BlockError, match="no tap_cell"):
-        blocks.tap_inverter(TAP_CELLS.replace("XMNTp", "XMNXp"))
-    with pytest.raises(blocks.BlockError, match="not the p tap inverter"):
-        blocks.tap_inverter(TAP_CELLS.replace("XMNTp tp ln", "XMNTp tp lp"))
-
-
 def test_flop_deck_drives_every_pin_through_a_tap():
-    body, names = blocks.flop_body([-50e-12, 0.0], [25e-12], "* bias", TAP_CELLS)
+    body, names = blocks.flop_body([-50e-12, 0.0], [25e-12], "* bias")
     assert [name for _, _, name in names] == ["q0", "q1", "q2"]
     assert body.count(" vdd 0 flop_data_tap") == 3 and body.count(" vdd 0 flop_clock_tap") == 1
+    assert body.count(" vdd 0 flop_pin_tap") == 3
+    assert "xc2 ci2_p ci2_n ck2 vbn vbp vdd 0 flop_pin_tap" in body
     assert "xf2 d2 ck2 q2 vdd 0 tspc_flop" in body
-    assert "ecopy2 ck2_in 0 %s 0 1" % blocks.CLOCK_REPLICA in body
-    assert "xp pin in vdd vdd sg13_lv_pmos w=2u l=0.13u" in body
+    # no ideal element between a tap and its flop
+    assert not [line for line in body.splitlines() if line[:1].lower() in ("e", "g", "b")]
     # a falling flop's p source rises, since the driver inverts
     line = [text for text in body.splitlines() if text.startswith("vd2_p ")][0]
     assert line.split("pwl(")[1].startswith("0 0 ")
