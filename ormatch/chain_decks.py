@@ -126,8 +126,10 @@ sforce vset vctl hold 0 force_switch
 vrst dll_rst 0 %(hold)s
 """
 
-# Newton and both gmin stepping methods fail on this deck before source
-# stepping finds the state, so the operating point goes straight to it.
+# Newton fails on this deck from the chain nodesets, so the operating point
+# goes straight to source stepping (461 iterations at tt under KLU). No DC
+# operating point goes ahead of the transient, because the transient's own
+# source stepping took 1640 iterations after one.
 OP_OPTIONS = ".options noopiter gminsteps=0"
 # from the nodesets of an earlier run Newton converges, and source stepping backs it up
 STATE_OPTIONS = ".options gminsteps=0"
@@ -207,10 +209,6 @@ def sampler_deck(bench, name, value, stop, release=None, data=True, iref=IREF, e
     run = ["run"]
     if first_edge:
         run = ["stop when v(xs.c16p) > %.4f" % (0.75 * bench.vdd)] + edge_stop(name)
-    if state is None:
-        # From the plain nodesets the transient's own source stepping takes about 1200
-        # iterations, and after a DC operating point of the same deck about 270.
-        run = ["op"] + run
     control = ["save %s" % kept] + run
     if keep_state:
         # every vector is kept in this run, and the first point of each is the operating point

@@ -522,8 +522,9 @@ def test_deck_from_a_state_starts_with_newton(tmp_path):
     assert "+ v(xs.c16p)=0.5" in text
     first = decks.sampler_deck(bench, "first", 0.6, 7e-9, keep_state=True).read_text()
     assert "write first_state.raw" in first and "\nsave " not in first
-    # a DC operating point ahead of the transient only where no state is given
-    assert first.index("\nop\n") < first.index("\nrun\n") and "\nop\n" not in text
+    # the transient finds its own operating point, with no DC operating point ahead of it
+    assert "\nop\n" not in first and "\nop\n" not in text
+    assert decks.OP_OPTIONS in first and first.index(decks.OP_OPTIONS) < first.index(".tran")
     state.write_text("v(a)=1\n")
     with pytest.raises(ngspice.SimulationError, match="no nodesets"):
         decks.sampler_deck(bench, "later", 0.62, 7e-9, state=state)
