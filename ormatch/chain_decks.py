@@ -187,7 +187,7 @@ def save_line(names):
 
 def sampler_deck(bench, name, value, stop, release=None, data=True, iref=IREF, extra="", saves=(),
                  currents=(), options=OP_OPTIONS, state=None, keep_state=False, first_edge=False,
-                 bits=PRBS_BITS):
+                 bits=PRBS_BITS, then=()):
     """Closed sampler with vctl forced to value and dll_rst high until release (for ever if None).
 
     Every sweep point and the closed loop share this netlist, so a mismatch
@@ -195,8 +195,11 @@ def sampler_deck(bench, name, value, stop, release=None, data=True, iref=IREF, e
     at the operating point to NAME_state.raw (see keep_state_of), and state
     takes the nodesets made from it for a later run. With first_edge the run
     ends at the first point past three quarters of vdd on c16, so stop is
-    only a bound.
+    only a bound. then holds (name, value) pairs of further first-edge runs
+    in the same deck, each written to NAME.dat.
     """
+    if then and (not first_edge or keep_state or release is not None):
+        raise ngspice.SimulationError("later runs in one deck need held first-edge runs")
     if release is None:
         hold = "{vdd}"
     else:
@@ -224,6 +227,7 @@ def sampler_deck(bench, name, value, stop, release=None, data=True, iref=IREF, e
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata %s.dat %s" % (name, vectors),
+    ] + later_runs(bench, then, stop, vectors) + [
         # ngspice -b runs the analysis again after the control block when the deck holds .meas
         "quit",
         ".endc",
@@ -231,6 +235,19 @@ def sampler_deck(bench, name, value, stop, release=None, data=True, iref=IREF, e
     title = ("sampler with vctl held at %.4f V" % value if release is None else
              "sampler from vctl %.4f V, released at %.3g s" % (value, release))
     return bench.deck("%s.sp" % name, title, body, levels=["clock_cell", "window", "sampler"])
+
+
+def later_runs(bench, then, stop, vectors):
+    """Control lines of further first-edge runs at other values of vset, in the order given."""
+    lines = []
+    for name, value in then:
+        # A stop condition is read on the current plot, which is still the last run's with c16
+        # high, so the plots go before the next run or it stops at its first point.
+        lines += ["delete all", "destroy all", "alter vset %.6f" % value,
+                  "stop when v(xs.c16p) > %.4f" % (0.75 * bench.vdd),
+                  "tran 20p %.4g >& %s.tran" % (stop, name), stop_report_copy("%s.tran" % name),
+                  "wrdata %s.dat %s" % (name, vectors)]
+    return lines + ["rusage all"] if lines else []
 
 
 def edge_stop(name):
@@ -389,6 +406,24 @@ def run_point(bench, name, value, stop, **options):
     raise ngspice.SimulationError("%s: no edge reached c16" % name)
 
 
+def held_points(bench, names, values, stop, state):
+    """First-edge delays (s) of several held vctl values, run one after another in one deck from state.
+
+    Each run finds its own operating point from the same nodesets, as a deck
+    of its own would, and the netlist is parsed once. A value whose edge has
+    not left c16 by stop runs again alone, a period longer.
+    """
+    run_sampler(bench, names[0], values[0], stop, first_edge=True, state=state,
+                then=list(zip(names[1:], values[1:])))
+    delays = []
+    for name, value in zip(names, values):
+        delay = first_edge_delay(bench, name)
+        if delay is None:
+            delay, _, _ = run_point(bench, name, value, stop + PERIOD, first_edge=True, state=state)
+        delays.append(delay)
+    return delays
+
+
 def lock_point(points, delays):
     """vctl (V) where the chain delay is two periods, monotonic interpolation."""
     points = np.asarray(points, dtype=float)
@@ -459,10 +494,9 @@ def lock_vctl(bench, ends=False):
             break
     vctl = next_point(points, delays, low, high)
     if ends:
-        for index, value in enumerate((low, high), start=len(points)):
-            delay, _, _ = run_point(bench, "sweep%d" % index, value, EDGE_BOUND, first_edge=True, state=state)
-            points.append(value)
-            delays.append(delay)
+        names = ["sweep%d" % index for index in range(len(points), len(points) + 2)]
+        delays += held_points(bench, names, (low, high), EDGE_BOUND, state)
+        points += [low, high]
     order = np.argsort(points)
     return vctl, np.asarray(points)[order], np.asarray(delays)[order]
 

@@ -256,6 +256,53 @@ def test_first_edge_run_stops_on_c16_and_keeps_its_failures(tmp_path):
     assert "stop when" not in plain and "\nrun\n" in plain and ".tran" in plain
 
 
+def test_later_runs_share_the_deck_and_clear_the_last_plot(tmp_path):
+    bench = DeckBench(tmp_path)
+    text = decks.sampler_deck(bench, "low", 0.3, decks.EDGE_BOUND, first_edge=True,
+                              then=[("high", 0.9)]).read_text()
+    control = text[text.index(".control"):].splitlines()
+    assert "vset vset 0 0.300000" in text and text.count("\n.tran ") == 1
+    later = control[control.index("wrdata low.dat %s" % decks.save_line(decks.clock_taps())) + 1:]
+    assert later[:4] == ["delete all", "destroy all", "alter vset 0.900000", "stop when v(xs.c16p) > 0.9000"]
+    assert later[4] == "tran 20p %.4g >& high.tran" % decks.EDGE_BOUND
+    assert later[5] == decks.stop_report_copy("high.tran")
+    assert later[6] == "wrdata high.dat %s" % decks.save_line(decks.clock_taps())
+    assert later.index("rusage all") < later.index("quit")
+    # a plain deck has no later runs
+    assert "destroy all" not in decks.sampler_deck(bench, "one", 0.3, decks.EDGE_BOUND, first_edge=True).read_text()
+    for settings in ({}, {"keep_state": True, "first_edge": True}, {"release": decks.FILL, "first_edge": True}):
+        with pytest.raises(ngspice.SimulationError, match="later runs"):
+            decks.sampler_deck(bench, "bad", 0.3, decks.EDGE_BOUND, then=[("high", 0.9)], **settings)
+
+
+def test_held_points_read_each_run_and_rerun_a_missing_edge(tmp_path, monkeypatch):
+    bench = DeckBench(tmp_path)
+    decks_run, alone = [], []
+    found = {"low": 5.0e-9, "high": None}
+
+    def fake_sampler(bench, name, value, stop, **settings):
+        decks_run.append((name, value, settings["then"], settings["state"]))
+        return "log"
+
+    def fake_point(bench, name, value, stop, **settings):
+        alone.append((name, value, stop, settings))
+        return 9.5e-9, "log", stop
+
+    monkeypatch.setattr(decks, "run_sampler", fake_sampler)
+    monkeypatch.setattr(decks, "first_edge_delay", lambda bench, name: found[name])
+    monkeypatch.setattr(decks, "run_point", fake_point)
+    state = tmp_path / decks.STATE
+    delays = decks.held_points(bench, ["low", "high"], (0.3, 0.9), decks.EDGE_BOUND, state)
+    assert delays == [5.0e-9, 9.5e-9]
+    assert decks_run == [("low", 0.3, [("high", 0.9)], state)]
+    assert alone == [("high", 0.9, decks.EDGE_BOUND + PERIOD, {"first_edge": True, "state": state})]
+    # in the other order the low end is the one run again
+    found.update(low=None, high=9.4e-9)
+    alone.clear()
+    assert decks.held_points(bench, ["low", "high"], (0.3, 0.9), decks.EDGE_BOUND, state) == [9.5e-9, 9.4e-9]
+    assert [entry[0] for entry in alone] == ["low"]
+
+
 def test_stop_report_copy_keeps_real_failures(tmp_path):
     # the copy line runs through sh, so its sed script is checked on the two kinds of output
     stopped = ("Note: Source stepping completed\n1 : condition met: stop  when v(xs.c16p) > 0.9\n"
@@ -357,7 +404,13 @@ def test_lock_search_on_a_curved_chain(monkeypatch, tmp_path):
         write_raw(bench, name)
         return delay(value), "", stop
 
+    def fake_held(bench, names, values, stop, state):
+        assert names == ["sweep2", "sweep3"] and state == tmp_path / decks.STATE
+        runs.extend(values)
+        return [delay(value) for value in values]
+
     monkeypatch.setattr(decks, "run_point", fake_point)
+    monkeypatch.setattr(decks, "held_points", fake_held)
     bench = DeckBench(tmp_path)
     vctl, points, delays = decks.lock_vctl(bench)
     assert len(runs) == 2 and runs[0] == pytest.approx(0.6)
