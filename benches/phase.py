@@ -23,8 +23,9 @@ SCALES = {"low": 0.95, "nom": 1.0, "high": 1.05}
 
 def main():
     bench = ngspice.Bench()
-    # duty, skew and supply come from the nominal iref alone
-    result = phase_decks.sweep(bench, CODES, SCALES.values(), rise_only=(SCALES["low"], SCALES["high"]))
+    # duty, skew and supply come from full runs at the nominal iref alone
+    full = [(SCALES["nom"], code) for code in DUTY_CODES]
+    result = phase_decks.sweep(bench, CODES, SCALES.values(), full=full)
 
     figures = {}
     for label, scale in SCALES.items():

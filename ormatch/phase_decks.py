@@ -76,17 +76,24 @@ xnl2 0     lockb 0   0   sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
 """
 
 
-def code_lines():
-    lines = []
+# A swept deck drives the six bit lines from the binary digits of one source
+# (vcode, in volts equal to the code), so a DC sweep steps through the codes
+# from the solution of the code before. The half volt keeps floor() clear of
+# the rounding of the sweep values.
+CODE_BIT = "bd%d sd%d 0 v = {vdd}*(floor((v(code)+0.5)/%d) - 2*floor((v(code)+0.5)/%d))"
+
+
+def code_lines(swept=False):
+    lines = ["vcode code 0 dc 0"] if swept else []
     for bit in range(BITS):
-        lines.append("vd%d sd%d 0 dc 0" % (bit, bit))
+        lines.append(CODE_BIT % (bit, bit, 2 ** bit, 2 ** (bit + 1)) if swept else "vd%d sd%d 0 dc 0" % (bit, bit))
         lines.append("rd%d sd%d d%d %g" % (bit, bit, bit, CONTROL_IMPEDANCE))
     return "\n".join(lines)
 
 
-def circuit():
+def circuit(swept=False):
     return CIRCUIT % {"iref": IREF, "shunt": IREF_SHUNT, "launch": LAUNCH, "edge": EDGE,
-                      "width": PERIOD / 2 - EDGE, "period": PERIOD, "codes": code_lines()}
+                      "width": PERIOD / 2 - EDGE, "period": PERIOD, "codes": code_lines(swept)}
 
 
 # ------------------------------------------------------------------------------
@@ -125,45 +132,61 @@ def late_edge_run(vdd, name, stop, late=LATE):
     return lines + ["delete all", chain_decks.stop_report_copy("%s.tran" % name)]
 
 
-def control(vdd, points, edges, stop, late=LATE, late_rise=False):
-    """One transient a point (iref scale, code): early and late edge delays and the supply.
+RISE_NAMES = ("rise_p", "rise_p_early")
+FULL_NAMES = tuple(MEASURES) + tuple(edge + "_early" for edge in MEASURES) + ("supply",)
 
-    With late_rise every transient ends after the late rising edge of c0p and
-    measures no supply, so edges must hold only rise_p.
+
+def point_settings(scale, code):
+    return ["alter @iiref[dc] = %g" % (IREF * scale), "alter @vcode[dc] = %d" % code]
+
+
+def control(vdd, points, stop, full=(), late=LATE, first=0):
+    """One transient a point (iref scale, code), numbered from first.
+
+    The points in full run to stop and give every edge delay and the supply.
+    The others end after the late rising edge of c0p and give rise_p alone.
     """
-    if late_rise and tuple(edges) != ("rise_p",):
-        raise ngspice.SimulationError("a run that ends on the late rising edge measures rise_p alone")
     half = vdd / 2
-    lines = [".control"]
-    for case, (scale, code) in enumerate(points):
-        lines.append("alter @iiref[dc] = %g" % (IREF * scale))
-        for bit in range(BITS):
-            lines.append("alter @vd%d[dc] = %g" % (bit, vdd * ((code >> bit) & 1)))
-        if late_rise:
-            lines += late_edge_run(vdd, "point_%d_%d" % (case, code), stop, late)
-        else:
+    lines = []
+    for case, (scale, code) in enumerate(points, start=first):
+        lines += point_settings(scale, code)
+        whole = (scale, code) in full
+        if whole:
             lines.append("tran 10p %g 0 %g" % (stop, MAX_STEP))
-        for edge in edges:
+        else:
+            lines += late_edge_run(vdd, "point_%d_%d" % (case, code), stop, late)
+        for edge in MEASURES if whole else ("rise_p",):
             source, target, trig, targ = MEASURES[edge]
             for name, count in ((run_name(case, code, edge + "_early"), 1), (run_name(case, code, edge), late)):
                 lines.append("meas tran %s trig %s val=%g %s=%d targ %s val=%g %s=%d"
                              % (name, source, half, trig, count, target, half, targ, count))
                 lines.append("echo \"%s = $&%s\"" % (name, name))
-        if not late_rise:
+        if whole:
             lines.append("let supply = i(vdut) + i(vdacs)")
             name = run_name(case, code, "supply")
             lines.append("meas tran %s avg supply from=%g to=%g" % (name, stop - PERIOD, stop))
             lines.append("echo \"%s = $&%s\"" % (name, name))
         lines.append("destroy all")
-    lines.append(".endc")
-    return "\n".join(lines)
+    return lines
+
+
+def static_sweeps(name, codes, scales):
+    """One DC sweep of vcode over the codes at each iref scale, written to its own file."""
+    lines = ["set wr_singlescale", "set wr_vecnames"]
+    for index, scale in enumerate(scales):
+        lines += ["alter @iiref[dc] = %g" % (IREF * scale),
+                  "dc vcode %d %d 1" % (min(codes), max(codes)),
+                  "let static = -i(vdut)",
+                  "wrdata %s_static_%d.dat static" % (name, index),
+                  "destroy all"]
+    return lines
 
 
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
-def parse(log, points, names):
+def parse(log, points, names, first=0):
     """Printed values by point and name; a missing or non-finite value raises."""
     values = {}
     for line in log.splitlines():
@@ -175,7 +198,7 @@ def parse(log, points, names):
         except ValueError:
             continue
     result = {}
-    for case, point in enumerate(points):
+    for case, point in enumerate(points, start=first):
         entry = {}
         for edge in names:
             name = run_name(case, point[1], edge)
@@ -189,9 +212,26 @@ def parse(log, points, names):
     return result
 
 
+def read_static(folder, name, codes, scales):
+    """Static supply current (A) of the variable delay at every point, from the DC sweep files."""
+    result = {}
+    span = np.arange(min(codes), max(codes) + 1)
+    for index, scale in enumerate(scales):
+        path = folder / ("%s_static_%d.dat" % (name, index))
+        table = ngspice.read_wrdata(path, ["static"])
+        sweep, static = table.get("v-sweep"), table["static"]
+        if sweep is None or sweep.shape != span.shape or np.any(np.abs(sweep - span) > 1e-6):
+            raise ngspice.SimulationError("%s does not hold codes %d to %d" % (path.name, span[0], span[-1]))
+        if not np.all(np.isfinite(static)) or np.any(static <= 0):
+            raise ngspice.SimulationError("%s holds a static current that is not positive" % path.name)
+        for code in codes:
+            result[scale, code] = float(static[code - span[0]])
+    return result
+
+
 def nodeset(bench, name):
     """Node voltages of the operating point at code 0, as a .nodeset line."""
-    body = circuit() + "\n.control\nop\nprint all > %s.op\n.endc" % name
+    body = circuit(True) + "\n.control\nop\nprint all > %s.op\n.endc" % name
     deck = bench.deck(name + "_op.sp", "clock variable delay operating point", body, levels=["clock_cell"])
     ngspice.run(deck)
     values = []
@@ -200,38 +240,32 @@ def nodeset(bench, name):
         node = node.strip()
         if not node or "#" in node or "(" in node or "[" in node:
             continue
+
+        # vcode alone drives code, and under KLU a nodeset needs a matrix
+        # entry that this node lacks
+        if node == "code":
+            continue
         values.append("v(%s)=%s" % (node, value.strip()))
     if not values:
         raise ngspice.SimulationError("operating point of %s printed no node" % deck.name)
     return ".nodeset " + " ".join(values)
 
 
-def run_points(bench, name, points, edges, stop, start, late_rise=False):
+def run(bench, name, codes, scales, full, rising):
+    """Static currents of every point, then the transients of the full and the rising points."""
     # Every point starts from the code 0 solution, which takes its operating
     # point from about 460 Newton iterations of gmin stepping down to about 40.
-    body = "\n".join([circuit(), start, ".option noinit", control(bench.vdd, points, edges, stop,
-                                                                  late_rise=late_rise)])
-    deck = bench.deck(name + ".sp", "clock variable delay over the DAC codes", body, levels=["clock_cell"])
-    names = tuple(edges) + tuple(edge + "_early" for edge in edges) + (() if late_rise else ("supply",))
-    return parse(ngspice.run(deck), points, names)
-
-
-def static_currents(bench, name, points, start):
-    """Static supply current (A) of the variable delay at every point."""
-    lines = [".control"]
-    for case, (scale, code) in enumerate(points):
-        lines.append("alter @iiref[dc] = %g" % (IREF * scale))
-        for bit in range(BITS):
-            lines.append("alter @vd%d[dc] = %g" % (bit, bench.vdd * ((code >> bit) & 1)))
-        lines.append("op")
-        lines.append("let %s = -i(vdut)" % run_name(case, code, "static"))
-        lines.append("echo \"%s = $&%s\"" % (run_name(case, code, "static"), run_name(case, code, "static")))
-        lines.append("destroy all")
+    start = nodeset(bench, name)
+    lines = [".control"] + static_sweeps(name, codes, scales)
+    lines += control(bench.vdd, full + rising, PROBE_STOP, full=full)
     lines.append(".endc")
-    body = "\n".join([circuit(), start, "\n".join(lines)])
-    deck = bench.deck(name + ".sp", "clock variable delay static current over the DAC codes", body,
-                      levels=["clock_cell"])
-    return {point: values["static"] for point, values in parse(ngspice.run(deck), points, ("static",)).items()}
+    body = "\n".join([circuit(True), start, ".option noinit", "\n".join(lines)])
+    deck = bench.deck(name + ".sp", "clock variable delay over the DAC codes", body, levels=["clock_cell"])
+    log = ngspice.run(deck)
+    static = read_static(bench.folder, name, codes, scales)
+    measured = parse(log, full, FULL_NAMES)
+    measured.update(parse(log, rising, RISE_NAMES, first=len(full)))
+    return static, measured
 
 
 def anchors(codes, scales, every=False):
@@ -240,44 +274,39 @@ def anchors(codes, scales, every=False):
     return [(scale, code) for scale in scales for code in sorted(chosen)]
 
 
-def sweep(bench, codes=range(64), scales=(1.0,), name="phase_codes", every=False, rise_only=()):
+def sweep(bench, codes=range(64), scales=(1.0,), name="phase_codes", every=False, full=()):
     """Settled edge delays (s) and static supply current (A) of every iref scale and code.
 
     The delay of the line depends on the DAC only through the current into
     ictl, and the static supply current of the line (the DAC has its own
-    supply) is twice that current. Every point is solved at DC, a transient
-    of one clock pulse is run at the anchor points (every code with every),
-    and the delays of the other codes are interpolated between the anchors of the same scale
-    against the inverse static current, in which the delay of a
-    current-starved line is close to linear. At the scales in rise_only
-    each transient ends after the late rising edge and gives rise_p alone.
+    supply) is twice that current. Every point is solved in a DC sweep over
+    the codes, a transient is run at the anchor points (every code with
+    every), and the rising delays of the other codes are interpolated
+    between the anchors of the same scale against the inverse static
+    current, in which the delay of a current-starved line is close to
+    linear. An anchor in full gives every edge and the supply, the others
+    rise_p alone.
     """
     codes = sorted(set(codes))
     scales = sorted(set(scales))
     if not codes or not scales:
         raise ngspice.SimulationError("no code or iref scale to run")
-    start = nodeset(bench, name)
-    points = [(scale, code) for scale in scales for code in codes]
-    static = static_currents(bench, name + "_dc", points, start)
     chosen = anchors(codes, scales, every)
-    full = [point for point in chosen if point[0] not in rise_only]
-    rising = [point for point in chosen if point[0] in rise_only]
-    measured = {}
-    if full:
-        measured.update(run_points(bench, name + "_tran", full, tuple(MEASURES), PROBE_STOP, start))
-    if rising:
-        measured.update(run_points(bench, name + "_rise", rising, ("rise_p",), PROBE_STOP, start, True))
+    full = sorted(set(full))
+    if not set(full) <= set(chosen):
+        raise ngspice.SimulationError("a full run must be at an anchor point")
+    rising = [point for point in chosen if point not in full]
+    static, measured = run(bench, name, codes, scales, full, rising)
 
     result = {}
     for scale in scales:
-        edges = ("rise_p",) if scale in rise_only else tuple(MEASURES)
         own = [point for point in chosen if point[0] == scale]
         inverse = np.array([1.0 / static[point] for point in own])
         order = np.argsort(inverse)
         if np.any(np.diff(inverse[order]) <= 0):
             raise ngspice.SimulationError("static current is not distinct at every anchor of scale %g" % scale)
         curves = {edge: PchipInterpolator(inverse[order], np.array([measured[point][edge] for point in own])[order])
-                  for edge in edges}
+                  for edge in RISE_NAMES}
         for code in codes:
             point = (scale, code)
             x = 1.0 / static[point]
@@ -298,5 +327,5 @@ def sweep(bench, codes=range(64), scales=(1.0,), name="phase_codes", every=False
 
 def code_delays(bench, codes=range(64), iref_scale=1.0):
     """Settled rising-edge delay (ps) of the p output at each DAC code, clock running."""
-    result = sweep(bench, codes, (iref_scale,), rise_only=(iref_scale,))
+    result = sweep(bench, codes, (iref_scale,))
     return np.array([result[iref_scale, code]["rise_p"] * 1e12 for code in sorted(set(codes))])

@@ -166,12 +166,30 @@ def test_anchors_hold_ends_and_first_steps_at_every_scale():
         assert codes == [0, 1, 2, 16, 32, 48, 63]
 
 
-def test_control_sets_every_code_bit():
-    text = phase_decks.control(1.2, [(1.0, 37)], ("rise_p",), 10e-9)
-    # 37 is bits 0, 2 and 5
-    for bit, level in enumerate((1.2, 0, 1.2, 0, 0, 1.2)):
-        assert "alter @vd%d[dc] = %g" % (bit, level) in text
-    assert "alter @iiref[dc] = 2e-05" in text
+def bit_levels(code, vdd=1.2):
+    """Bit line levels that the swept code sources give at one vcode value."""
+    levels = []
+    for bit in range(phase_decks.BITS):
+        expression = phase_decks.CODE_BIT % (bit, bit, 2 ** bit, 2 ** (bit + 1))
+        expression = expression.split("v = ", 1)[1].replace("{vdd}", repr(vdd)).replace("v(code)", repr(code))
+        levels.append(eval(expression, {"floor": np.floor}))
+    return levels
+
+
+def test_swept_code_lines_give_the_binary_digits():
+    # 37 is bits 0, 2 and 5, and 6 is bits 1 and 2
+    assert bit_levels(37) == [1.2, 0, 1.2, 0, 0, 1.2]
+    assert bit_levels(6) == [0, 1.2, 1.2, 0, 0, 0]
+    assert bit_levels(63 + 1e-9) == [1.2] * 6 and bit_levels(-1e-9) == [0] * 6
+    lines = phase_decks.code_lines(swept=True).splitlines()
+    assert lines[0] == "vcode code 0 dc 0" and "rd5 sd5 d5 1000" in lines
+    assert "vd0 sd0 0 dc 0" in phase_decks.code_lines().splitlines()
+
+
+def test_control_sets_the_code_and_iref():
+    text = "\n".join(phase_decks.control(1.2, [(1.05, 37)], 10e-9))
+    assert "alter @vcode[dc] = 37" in text
+    assert "alter @iiref[dc] = 2.1e-05" in text
 
 
 def test_parse_refuses_a_negative_early_delay():
@@ -181,9 +199,50 @@ def test_parse_refuses_a_negative_early_delay():
 
 
 def test_control_reads_early_and_late_edges():
-    text = phase_decks.control(1.2, [(1.0, 3)], ("rise_p",), 20e-9, late=5)
+    text = "\n".join(phase_decks.control(1.2, [(1.0, 3)], 20e-9, full=[(1.0, 3)], late=5))
     assert "rise_p_early_0_3 trig v(inp) val=0.6 rise=1 targ v(c0p) val=0.6 rise=1" in text
     assert "rise_p_0_3 trig v(inp) val=0.6 rise=5 targ v(c0p) val=0.6 rise=5" in text
+
+
+def test_control_numbers_the_cases_from_first():
+    text = "\n".join(phase_decks.control(1.2, [(1.0, 3), (0.95, 3)], 20e-9, first=4))
+    assert "meas tran rise_p_4_3 " in text and "meas tran rise_p_5_3 " in text
+    assert "rise_p_0_3" not in text
+
+
+def test_static_sweeps_write_one_file_a_scale():
+    lines = phase_decks.static_sweeps("deck", [0, 5, 63], [0.95, 1.0])
+    assert lines.count("dc vcode 0 63 1") == 2
+    assert lines.index("alter @iiref[dc] = 1.9e-05") < lines.index("wrdata deck_static_0.dat static")
+    assert lines.index("alter @iiref[dc] = 2e-05") < lines.index("wrdata deck_static_1.dat static")
+
+
+def write_static(path, codes, values):
+    rows = ["v-sweep static"] + ["%.10e %.10e" % (code, value) for code, value in zip(codes, values)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_read_static_picks_the_codes_of_each_scale(tmp_path):
+    write_static(tmp_path / "deck_static_0.dat", range(2, 6), [1e-4, 2e-4, 3e-4, 4e-4])
+    write_static(tmp_path / "deck_static_1.dat", range(2, 6), [5e-4, 6e-4, 7e-4, 8e-4])
+    static = phase_decks.read_static(tmp_path, "deck", [2, 4, 5], [0.95, 1.0])
+    assert static[0.95, 4] == pytest.approx(3e-4) and static[1.0, 2] == pytest.approx(5e-4)
+    assert static[1.0, 5] == pytest.approx(8e-4) and (1.0, 3) not in static
+
+
+@pytest.mark.parametrize("codes, values", [(range(2, 5), [1e-4, 2e-4, 3e-4]),
+                                           ([2, 3, 5, 6], [1e-4, 2e-4, 3e-4, 4e-4]),
+                                           (range(2, 6), [1e-4, -2e-4, 3e-4, 4e-4]),
+                                           (range(2, 6), [1e-4, np.nan, 3e-4, 4e-4])])
+def test_read_static_refuses_a_short_shifted_or_garbled_sweep(tmp_path, codes, values):
+    write_static(tmp_path / "deck_static_0.dat", codes, values)
+    with pytest.raises(ngspice.SimulationError):
+        phase_decks.read_static(tmp_path, "deck", [2, 5], [1.0])
+
+
+def test_read_static_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="missing"):
+        phase_decks.read_static(tmp_path, "deck", [2, 5], [1.0])
 
 
 # ------------------------------------------------------------------------------
@@ -232,8 +291,7 @@ def test_settling_garbled(launch, delays):
 
 
 def test_late_rise_run_stops_on_the_fifth_rising_edge():
-    text = phase_decks.control(1.2, [(1.0, 3)], ("rise_p",), 23e-9, late=5, late_rise=True)
-    lines = text.splitlines()
+    lines = phase_decks.control(1.2, [(1.0, 3)], 23e-9, late=5)
     conditions = [line[len("stop when "):] for line in lines if line.startswith("stop when")]
     # a start low, then five rises with a fall between each
     assert conditions == ["v(c0p) < 0.3000"] + ["v(c0p) > 0.9000", "v(c0p) < 0.3000"] * 4 + ["v(c0p) > 0.9000"]
@@ -242,43 +300,54 @@ def test_late_rise_run_stops_on_the_fifth_rising_edge():
     copy = [index for index, line in enumerate(lines) if line.startswith("shell sed")]
     measure = [index for index, line in enumerate(lines) if line.startswith("meas tran rise_p_0_3")]
     assert len(copy) == 1 and copy[0] < measure[0]
-    assert "supply" not in text
+    assert "supply" not in "\n".join(lines)
     # every breakpoint is gone before the next point
     assert lines[copy[0] - 1] == "delete all"
 
 
 def test_late_rise_run_measures_rise_p_alone():
-    with pytest.raises(ngspice.SimulationError, match="rise_p alone"):
-        phase_decks.control(1.2, [(1.0, 3)], ("rise_p", "fall_p"), 23e-9, late_rise=True)
-    full = phase_decks.control(1.2, [(1.0, 3)], ("rise_p", "fall_p"), 23e-9)
+    rising = "\n".join(phase_decks.control(1.2, [(1.0, 3)], 23e-9))
+    assert "meas tran rise_p_0_3 " in rising and "fall_p" not in rising and "high_p" not in rising
+    full = "\n".join(phase_decks.control(1.2, [(1.0, 3)], 23e-9, full=[(1.0, 3)]))
     assert "stop when" not in full and "meas tran supply_0_3 avg supply" in full
+    assert "meas tran low_n_0_3 " in full
 
 
-def test_sweep_runs_rise_only_scales_in_their_own_deck(monkeypatch):
+def line_delay(static):
+    return 2e-9 + 1e-13 / static
+
+
+def fake_run(runs):
+    def run(bench, name, codes, scales, full, rising):
+        runs[name] = (list(full), list(rising))
+        static = {(scale, code): 1e-6 * (code + 10) * scale for scale in scales for code in codes}
+        measured = {}
+        for scale, code in full + rising:
+            delay = line_delay(static[scale, code])
+            names = phase_decks.FULL_NAMES if (scale, code) in full else phase_decks.RISE_NAMES
+            measured[scale, code] = {edge: -1e-3 if edge == "supply" else delay for edge in names}
+        return static, measured
+    return run
+
+
+def test_sweep_runs_full_points_and_rising_anchors_in_one_deck(monkeypatch):
     runs = {}
+    monkeypatch.setattr(phase_decks, "run", fake_run(runs))
+    result = phase_decks.sweep(None, range(64), (0.95, 1.0), full=[(1.0, 32), (1.0, 0)])
+    full, rising = runs["phase_codes"]
+    assert full == [(1.0, 0), (1.0, 32)]
+    assert len(rising) == 12 and (0.95, 32) in rising and (1.0, 32) not in rising
+    # interpolated and rising codes hold the rising delays alone, the full points every edge
+    assert set(result[0.95, 7]) == {"rise_p", "rise_p_early", "measured", "static"}
+    assert set(result[1.0, 16]) == {"rise_p", "rise_p_early", "measured", "static"} and result[1.0, 16]["measured"]
+    assert "high_p" in result[1.0, 32] and result[1.0, 32]["supply"] == pytest.approx(1e-3)
+    # a delay linear in the inverse current is interpolated exactly, at each scale on its own anchors
+    assert result[0.95, 7]["rise_p"] == pytest.approx(line_delay(17e-6 * 0.95), rel=1e-9)
+    assert result[1.0, 7]["rise_p"] == pytest.approx(line_delay(17e-6), rel=1e-9)
+    assert result[1.0, 7]["static"] == pytest.approx(17e-6)
 
-    def fake_run_points(bench, name, points, edges, stop, start, late_rise=False):
-        runs[name] = (list(points), tuple(edges), late_rise)
-        result = {}
-        for scale, code in points:
-            delay = 6e-9 - 20e-12 * code / scale
-            values = {edge: delay for edge in edges}
-            values.update({edge + "_early": delay for edge in edges})
-            if not late_rise:
-                values["supply"] = -1e-3
-            result[scale, code] = values
-        return result
 
-    monkeypatch.setattr(phase_decks, "nodeset", lambda bench, name: ".nodeset v(a)=0")
-    monkeypatch.setattr(phase_decks, "static_currents",
-                        lambda bench, name, points, start: {point: 1e-6 * (point[1] + 10) * point[0] for point in points})
-    monkeypatch.setattr(phase_decks, "run_points", fake_run_points)
-    result = phase_decks.sweep(None, range(64), (0.95, 1.0), rise_only=(0.95,))
-    assert runs["phase_codes_tran"][1] == tuple(phase_decks.MEASURES) and not runs["phase_codes_tran"][2]
-    assert runs["phase_codes_rise"][1:] == (("rise_p",), True)
-    assert {scale for scale, _ in runs["phase_codes_rise"][0]} == {0.95}
-    assert {scale for scale, _ in runs["phase_codes_tran"][0]} == {1.0}
-    # the interpolated codes of the rise-only scale hold rise_p alone, the others every edge
-    assert set(result[0.95, 7]) == {"rise_p", "measured", "static"}
-    assert "high_p" in result[1.0, 7] and result[1.0, 32]["supply"] == pytest.approx(1e-3)
-    assert result[0.95, 16]["rise_p"] == pytest.approx(6e-9 - 20e-12 * 16 / 0.95)
+def test_sweep_refuses_a_full_point_off_the_anchors(monkeypatch):
+    monkeypatch.setattr(phase_decks, "run", fake_run({}))
+    with pytest.raises(ngspice.SimulationError, match="anchor"):
+        phase_decks.sweep(None, range(64), (1.0,), full=[(1.0, 31)])
