@@ -351,3 +351,21 @@ def test_sweep_refuses_a_full_point_off_the_anchors(monkeypatch):
     monkeypatch.setattr(phase_decks, "run", fake_run({}))
     with pytest.raises(ngspice.SimulationError, match="anchor"):
         phase_decks.sweep(None, range(64), (1.0,), full=[(1.0, 31)])
+
+
+class OpBench:
+    def __init__(self, folder):
+        self.folder = folder
+        self.bodies = {}
+
+    def deck(self, name, title, body, levels=()):
+        self.bodies[name] = body
+        return self.folder / name
+
+
+def test_nodeset_leaves_out_the_code_node(tmp_path, monkeypatch):
+    bench = OpBench(tmp_path)
+    printed = "code = 0.000000e+00\nc0p = 1.2e-07\nvcode#branch = 0\nsd3 = 0\n"
+    monkeypatch.setattr(ngspice, "run", lambda deck: (tmp_path / "phase_codes.op").write_text(printed))
+    assert phase_decks.nodeset(bench, "phase_codes") == ".nodeset v(c0p)=1.2e-07 v(sd3)=0"
+    assert "vcode code 0 dc 0" in bench.bodies["phase_codes_op.sp"]
