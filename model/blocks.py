@@ -241,11 +241,11 @@ def limiter_gain(time, ctle, data, settle=10e-9):
 # ------------------------------------------------------------------------------
 
 # The first clock edge, which presets q, follows the operating point after
-# 0.2 ns, since nothing moves before it. The record runs on 1.2 ns after the
+# 50 ps, since nothing moves before it. The record runs on 1.2 ns after the
 # test edge, because a flop near its decision was seen to resolve 0.67 ns
 # after that edge at tt.
 FLOP_EDGE = 60e-12
-FLOP_CLOCK = 0.2e-9
+FLOP_CLOCK = 0.05e-9
 FLOP_TEST = FLOP_CLOCK + PERIOD
 FLOP_STOP = FLOP_TEST + 1.2e-9
 
