@@ -1999,3 +1999,65 @@ ps, and Gear integration took 429 time points where the trapezoidal rule took
 The Verilator build of the logic costs about 50 CPU s in each training
 folder. Built at -O0 it took 43 s, but the training run behind it took 25 s
 in place of 15 s, so nothing was saved and the build stays as it was.
+
+4. Starts of the first sweep point
+----------------------------------
+
+The first sweep point ran a DC operating point (266 source-stepping
+iterations) and then the transient's own source stepping (1642 more). Newton
+from the chain nodesets failed after 100 iterations, spice3 gmin stepping and
+fixed source stepping (10 and 30 steps) failed, and a transient with uic from
+the operating point started with nodes at 23 V. Dynamic gmin stepping
+converged in 381 iterations but falls back to source stepping where it
+fails. The transient now starts from the chain nodesets alone, in 461
+iterations at tt, and the chain figures of the steps bench moved by at most
+0.07 ps.
+
+5. Held data in a sweep point
+-----------------------------
+
+With the data held in place of the PRBS7, a sweep point's chain delay moved
+by +12.75 ps (6534.19 to 6546.98 ps at tt) for 3.5 % fewer iterations, so the
+data stays on.
+
+6. Shorter closed run
+---------------------
+
+Read from the same closed run, a window of five periods in place of six
+moved step_min by +1.04 ps and lock_high_fraction from 0.839 to 0.809, and
+four periods moved step_min by +3.2 ps. c16 - c0 grows from 0.3 to 70 ps over
+the run, so every windowed figure depends on the window, and the steps bench
+keeps six periods.
+
+7. Dll bench decks
+------------------
+
+The two one-window decks at two clock edges in place of three read the pin
+edge on the first edge out of the operating point (clock_pin_rise_ps 66.09 in
+place of 64.78 ps), so they keep three. The start point, whose data starts
+high, cannot start from the held points' state by Newton, and with the 224
+data nodes left out of that state source stepping took 1127 iterations in
+place of 643. The held points now end at their first c16 edge and start from
+the first held point's state.
+
+8. Phase and flop decks
+-----------------------
+
+The phase deck's nodeset on the code node stopped the DC sweeps under KLU
+("out of memory"), as the sampler's nodeset on hold did, so that node is left
+out. Resuming the fine flop run from the coarse run's state with ngspice's
+snsave and snload crashed (signal 11) under KLU, which a three-element RC
+deck reproduces, and a fine run whose offsets a shell step writes and the
+deck then sources printed the script without running it in batch mode. Both
+were dropped. Dropping the phase anchors at codes 16 or 48 moved interpolated
+delays by up to 0.68 ps at nominal iref and 2.1 ps at high iref, so every
+anchor stays.
+
+9. One clock tap for every flop of the model's flop deck
+--------------------------------------------------------
+
+The model's flop deck drove every flop's clock pin from a copy of the tap
+inverter behind an ideal copy of one clock tap's replica node, which left
+that node lighter than in the window. Every flop now has a clock tap cell
+of its own. At tt the setup and hold moved by up to 1.06 ps (77.819 / -59.188
+ps rising, 83.183 / -64.597 ps falling) and the decks cost about 60 % more.
