@@ -75,12 +75,11 @@ def driver_pwl(bits, start, edge=DRIVER_EDGE, ui=UI):
 
 
 def pwl_source(name, node, times, values, per_line=6):
-    """A behavioural voltage source from node to ground with these PWL corners."""
-    pairs = ["%.6e, %.6e" % point for point in zip(times, values)]
-    lines = ["%s %s 0 v=pwl(time," % (name, node)]
+    """A PWL voltage source from node to ground, with continuation lines."""
+    pairs = ["%.6e %.6e" % point for point in zip(times, values)]
+    lines = ["%s %s 0 pwl(" % (name, node)]
     for first in range(0, len(pairs), per_line):
-        more = "," if first + per_line < len(pairs) else ""
-        lines.append("+ " + ", ".join(pairs[first:first + per_line]) + more)
+        lines.append("+ " + " ".join(pairs[first:first + per_line]))
     lines.append("+ )")
     return "\n".join(lines)
 
@@ -117,15 +116,14 @@ def deck_body(driver, stop, channel="host15", ctle_code=4, phase_code=32, vctl=N
     add("vdd_ip vdd 0 {vdd}")
     add("vdd_bench vbench 0 {vdd}")
 
-    # Behavioural sources rather than an XSPICE filesource, because ngspice
-    # cuts trtol from 7 to 1 in any deck that holds an XSPICE device. Unlike
-    # a PWL source they set no breakpoint at each corner, where ngspice would
-    # restart at first order with a tenth of the step. The clock keeps its
-    # pulse source: with its corners also left to the step control, the chain
-    # edges moved by up to 7 ps at tt.
+    # Plain PWL sources rather than an XSPICE filesource: ngspice cuts trtol
+    # from 7 to 1 in any deck that holds an XSPICE device, which costs a third
+    # of the lane's time points. Their breakpoints are kept. Behavioural
+    # sources of the same corners set none and saved 6 % of the time points,
+    # but one sample flipped and the early distance moved by 1.7 ps at ss.
     add("* driver: 800 mVppd NRZ from 100 ohm differential, board coupling")
-    add(pwl_source("bdrive_p", "drive_p", times, np.asarray(values) / 2))
-    add(pwl_source("bdrive_n", "drive_n", times, -np.asarray(values) / 2))
+    add(pwl_source("vdrive_p", "drive_p", times, np.asarray(values) / 2))
+    add(pwl_source("vdrive_n", "drive_n", times, -np.asarray(values) / 2))
     add("rdrive_p drive_p tx_p 50")
     add("rdrive_n drive_n tx_n 50")
     add("ccouple_p tx_p ch_p %g" % COUPLING)

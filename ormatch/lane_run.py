@@ -21,7 +21,10 @@ CHANNELS = ROOT / "channel"
 # about three periods before its read. With the read from 16.8 ns, dll_lock
 # rose at 18.5 ns at tt, after the first three words had been sampled (lane
 # run of commit 1932b7c, schematic), so the read starts four periods later:
-# three for those words and one for a slower corner.
+# three for those words and one for a slower corner. At ss, the slowest
+# corner, the bits now reach the pads at 11.47 ns and dll_lock rises at
+# 15.96 ns. The first compared word is sampled from 22.49 ns and read at
+# 32.19 ns, and the last is read at 131.38 ns (whole check of 99fd4a4).
 BITS_COMPARED = 127
 WORDS         = 32          # 128 picks, every fourth sample from (b + 2) mod 4
 BITS_SENT     = 172

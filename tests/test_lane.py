@@ -78,24 +78,16 @@ def test_driver_edges_at_bit_boundaries():
     assert values[2:-1:2].tolist() == [swing, -swing, swing]
 
 
-def corners(text):
-    """Times and values of a behavioural PWL source, and its first line."""
-    lines = text.splitlines()
-    numbers = np.array(" ".join(line[2:] for line in lines[1:-1]).replace(",", " ").split(),
-                       dtype=float)
-    return numbers[0::2], numbers[1::2], lines
-
-
 def test_pwl_source_keeps_every_point():
     times, values = lane.driver_pwl([0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0], 6e-9)
-    edges, levels, lines = corners(lane.pwl_source("bdrive_p", "drive_p", times, values / 2,
-                                                   per_line=4))
-    assert lines[0] == "bdrive_p drive_p 0 v=pwl(time,"
+    text = lane.pwl_source("vdrive_p", "drive_p", times, values / 2, per_line=4)
+    lines = text.splitlines()
+    assert lines[0] == "vdrive_p drive_p 0 pwl("
     assert lines[-1] == "+ )"
-    assert all(line.endswith(",") for line in lines[1:-2]) and not lines[-2].endswith(",")
-    assert edges == pytest.approx(times, abs=1e-17)
-    assert levels == pytest.approx(values / 2, abs=1e-9)
-    assert np.all(np.diff(edges) > 0)
+    numbers = np.array(" ".join(line[2:] for line in lines[1:-1]).split(), dtype=float)
+    assert numbers[0::2] == pytest.approx(times, abs=1e-17)
+    assert numbers[1::2] == pytest.approx(values / 2, abs=1e-9)
+    assert np.all(np.diff(numbers[0::2]) > 0)
 
 
 # ------------------------------------------------------------------------------
@@ -131,9 +123,8 @@ def test_lane_deck_holds_the_run_plan(tmp_path, monkeypatch):
     assert ".tran 2e-11 %g" % lane_run.STOP in text
     assert "noopiter gminsteps=0" in text
     assert "filesource" not in text and "\nadriver" not in text
-    assert text.count("pwl(time,") == 2 and text.count("pwl(") == 3
-    assert "\nbdrive_p drive_p 0 " in text and "\nbdrive_n drive_n 0 " in text
-    assert "\nvclk clk_src 0 pulse(" in text
+    assert text.count("pwl(") == 3
+    assert "\nrun\nrusage all\nwrdata lane.dat " in text
     assert ".ic v(xrx.vctl)=0.4700" in text
     assert "v(xrx.xsmp.c16p)" in text
 
