@@ -118,7 +118,9 @@ def deck_body(driver, stop, channel="host15", ctle_code=4, phase_code=32, vctl=N
 
     # Plain PWL sources rather than an XSPICE filesource: ngspice cuts trtol
     # from 7 to 1 in any deck that holds an XSPICE device, which costs a third
-    # of the lane's time points.
+    # of the lane's time points. Their breakpoints are kept. Behavioural
+    # sources of the same corners set none and saved 6 % of the time points,
+    # but one sample flipped and the early distance moved by 1.7 ps at ss.
     add("* driver: 800 mVppd NRZ from 100 ohm differential, board coupling")
     add(pwl_source("vdrive_p", "drive_p", times, np.asarray(values) / 2))
     add(pwl_source("vdrive_n", "drive_n", times, -np.asarray(values) / 2))
@@ -174,6 +176,7 @@ def deck_body(driver, stop, channel="host15", ctle_code=4, phase_code=32, vctl=N
     # Only the written vectors are kept, in place of some 10,000 node vectors
     add("save " + " ".join(vectors))
     add("run")
+    add("rusage all")
     add("wrdata lane.dat " + " ".join(vectors))
     add(".endc")
     return "\n".join(lines)
