@@ -284,9 +284,14 @@ come from the whole check of commit 99fd4a4 on the schematic.
        -0.2 ps in the sample frame with the flop's own polarity skew; both
        polarities tracked, so about half of it falls on each side
      - dll bench and model bench (flop deck through tap cells), schematic
+   * - clock tap edge at the flop pin with the flop's D
+     - added
+     - -3.08 / -4.00 / -2.83 ps, D high less D low, counted whole on one
+       side
+     - dll bench clock_tap_d_load_ps, schematic
    * - margin
      - 65 ps
-     - about 90 ps at tt and 64 ps at ss, of 400 ps less the rows above,
+     - about 87 ps at tt and 60 ps at ss, of 400 ps less the rows above,
        with the step term at its budget, the loop term at its worst run,
        the flop term at mean plus three sigma (tt) or nominal (ss) and half
        the tap gap a side
@@ -298,9 +303,8 @@ a ramp crossing and the skew term is a few ps. At ss the flop's aperture and
 the loop's worst run leave about the margin of the plan. The model's
 estimate of the error rate, which adds the terms as distributions, meets the
 jitter tolerance row at every corner. The gap between the polarities with
-mismatch, the latency mismatch between a data tap and its clock tap and the
-clock tap's edge moving by about 3 to 4 ps with the flop's D are not yet
-in the budget.
+mismatch and the latency mismatch between a data tap and its clock tap are
+not yet in the budget, and at ss the margin is 5 ps short of the plan's.
 
 6 Figures
 =========
