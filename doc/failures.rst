@@ -2061,3 +2061,18 @@ inverter behind an ideal copy of one clock tap's replica node, which left
 that node lighter than in the window. Every flop now has a clock tap cell
 of its own. At tt the setup and hold moved by up to 1.06 ps (77.819 / -59.188
 ps rising, 83.183 / -64.597 ps falling) and the decks cost about 60 % more.
+
+10. Lane driver without breakpoints
+-----------------------------------
+
+The lane deck spends 86 % of its analysis time in device evaluation, and
+5920 of its 7607 steps are at the 20 ps maximum; nearly every shorter step
+lies within 100 ps of one of the 329 source breakpoints. A driver written as
+a behavioural PWL source, which sets no breakpoints, cut the time points by
+6.4 % and lane_cpu_s by 3.1 % at tt, but moved the distances by up to 1.35 ps
+at tt, and at ss one sample flipped and the early distance moved by -1.68
+ps. With the clock source behavioural too, the points fell 12.8 %, but the
+chain clock edges moved by up to 7 ps and one word changed. The driver keeps
+its PWL breakpoints. Reading the words one period earlier would save 2.4 %,
+but it moved lane_clock_span_ps by +0.7 ps at tt and +1.1 ps at ff, so the
+read still starts at 29.6 ns.
