@@ -32,8 +32,10 @@ def model_distances(params, ctle_code, phase_code, clock_origin_ps, boundary, pi
     """Model boundary and signed distances of the lane's picks, as (bit sent, stage) pairs.
 
     Each bit must be picked on the same stage as in the lane, and the
-    model's own boundary, from its transition histogram over those bits,
-    must be the lane's.
+    lane's boundary must be the model's own, from its transition histogram
+    over those bits. Where the model's transitions fall on one sample, both
+    boundaries beside it are its own, and the lane's is taken if it is one of
+    them.
     """
     picks = [(int(bit), int(stage)) for bit, stage in picks]
     if not picks:
@@ -59,9 +61,11 @@ def model_distances(params, ctle_code, phase_code, clock_origin_ps, boundary, pi
     sent = np.array([link.sent(index) for index in range(last + 3)], dtype=np.uint8)
     histogram = lane_measure.transition_histogram(lane_measure.drop_isolated(
         lane_measure.word_samples(np.array([words[word] for word in inside])).reshape(-1)))
-    own = lane_measure.boundary_sample(histogram)
-    if own != boundary:
-        raise ComparisonError("the model's boundary is %d, the lane's %d" % (own, boundary))
+    own = lane_measure.boundary_candidates(histogram)
+    if boundary not in own:
+        raise ComparisonError("the model's boundary is %s, the lane's %d (transitions %s)"
+                              % (" or ".join(map(str, own)), boundary, histogram.tolist()))
+    own = boundary
 
     timed = []
     for bit, stage in picks:

@@ -385,15 +385,22 @@ def transition_histogram(stream):
     return np.bincount(first % SAMPLES_PER_BIT, minlength=SAMPLES_PER_BIT)
 
 
-def boundary_sample(histogram):
-    """Boundary b (0 to 3) from a transition histogram."""
+def boundary_candidates(histogram):
+    """Every boundary b (0 to 3) whose pair of samples b and b + 1 holds the most transitions."""
     # The phase loop balances half of the transitions at b and half at b + 1,
-    # so b is chosen by the pair it opens. A tie goes to the sample with more
-    # transitions of its own, then to the lower index.
+    # so b is chosen by the pair it opens. Where the transitions fall on one
+    # sample, the pairs on both sides of it hold them all.
     histogram = np.asarray(histogram)
     pair = histogram + np.roll(histogram, -1)
-    candidates = [b for b in range(SAMPLES_PER_BIT) if pair[b] == pair.max()]
-    return max(candidates, key=lambda b: (histogram[b], -b))
+    return [b for b in range(SAMPLES_PER_BIT) if pair[b] == pair.max()]
+
+
+def boundary_sample(histogram):
+    """Boundary b (0 to 3) from a transition histogram."""
+    # A tie goes to the sample with more transitions of its own, then to the
+    # lower index.
+    histogram = np.asarray(histogram)
+    return max(boundary_candidates(histogram), key=lambda b: (histogram[b], -b))
 
 
 def align(recovered, sent, count, allow_inverted=False):

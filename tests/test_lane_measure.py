@@ -327,6 +327,13 @@ def test_boundary_tie_breaks():
     assert lm.boundary_sample([4, 0, 0, 6]) == 3
 
 
+def test_boundary_candidates_hold_both_sides_of_a_single_sample():
+    assert lm.boundary_candidates([64, 0, 0, 0]) == [0, 3]
+    assert lm.boundary_candidates([62, 0, 0, 2]) == [3]
+    assert lm.boundary_candidates([0, 30, 34, 0]) == [1]
+    assert lm.boundary_candidates([0, 0, 10, 0]) == [1, 2]
+
+
 @pytest.mark.parametrize("histogram, boundary", [
     ([2, 4, 2, 0], 1),      # pairs 0 and 1 tie at 6: the sample with more transitions
     ([4, 2, 4, 0], 0),

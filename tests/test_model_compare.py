@@ -85,3 +85,16 @@ def test_agreement_fails_on_other_stages_or_a_closed_lane():
         compare.agreement(distances(300.0, 250.0, (4, 8, 12, 16)), distances(300.0, 250.0))
     with pytest.raises(compare.ComparisonError, match="outside its bit"):
         compare.agreement(distances(300.0, 250.0), distances(-10.0, 250.0))
+
+
+def test_transitions_on_one_sample_take_either_boundary_beside_it(monkeypatch):
+    params = Params.load(NOMINAL)
+    origin = compare.lane_frame(160.0, 6000.0)
+    boundary, picks = model_picks(params, origin)
+    single = np.zeros(4, dtype=int)
+    single[(boundary + 1) % 4] = 64
+    monkeypatch.setattr(lane_measure, "transition_histogram", lambda stream: single)
+    own, _ = compare.model_distances(params, CTLE_CODE, PHASE_CODE, origin, boundary, picks)
+    assert own == boundary
+    with pytest.raises(compare.ComparisonError, match="boundary is .* or .*, the lane's"):
+        compare.model_distances(params, CTLE_CODE, PHASE_CODE, origin, (boundary + 2) % 4, picks)
