@@ -237,7 +237,7 @@ UI with the trained code. The next table gives each term of the plan beside
 the figure measured for it, with its run and its source. Two terms were added
 after the first lane: the supply term and the skew between the rising and the
 falling edges of the data taps. Unless a row names another run, the figures
-come from the whole check of commit 99fd4a4 on the schematic.
+come from the whole check of commit 65ae0ca on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -255,7 +255,7 @@ come from the whole check of commit 99fd4a4 on the schematic.
      - steps bench, schematic
    * - residual ISI at the sampler input
      - 80 ps
-     - eye width 0.915 / 0.900 / 0.906 UI (tt / ss / ff) at the CTLE output
+     - eye width 0.915 / 0.900 / 0.918 UI (tt / ss / ff) at the CTLE output
        with the trained code, about 40 ps a side closed
      - lane bench, schematic
    * - phase loop error under 0.5 UIpp at 1 MHz
@@ -280,13 +280,13 @@ come from the whole check of commit 99fd4a4 on the schematic.
        tap cells
    * - falling edges of the data taps against their rising edges
      - added
-     - -5.9 / -9.7 / -2.0 ps at the flop pins (worst tap), -4.4 / -6.8 /
-       -0.2 ps in the sample frame with the flop's own polarity skew; both
+     - -5.9 / -9.7 / -2.3 ps at the flop pins (worst tap), -4.6 / -7.3 /
+       -0.5 ps in the sample frame with the flop's own polarity skew; both
        polarities tracked, so about half of it falls on each side
      - dll bench and model bench (flop deck through tap cells), schematic
    * - clock tap edge at the flop pin with the flop's D
      - added
-     - -3.08 / -4.00 / -2.83 ps, D high less D low, counted whole on one
+     - -3.08 / -4.00 / -2.82 ps, D high less D low, counted whole on one
        side
      - dll bench clock_tap_d_load_ps, schematic
    * - margin

@@ -105,14 +105,14 @@ from the timing margin of every recovered bit. RTL figures come from Verilator
 
 | Row | Limit | Figure | Corner | Run | From | Status |
 |---|---|---|---|---|---|---|
-| prbs_typical | at most 0 bits | 0 errors in 128 bits, trained CTLE code 4, phase code 27, boundary 3 | tt | bench lane, RTL checker | schematic | met |
-| prbs_corners | at most 0 bits | 0 in 128 at tt, 0 in 128 at ss (code 4, phase 27, boundary 1), 0 in 128 at ff (code 6, phase 36, boundary 2) | every | bench lane, RTL checker | schematic | met |
+| prbs_typical | at most 0 bits | 0 errors in 128 bits, trained CTLE code 4, phase code 29, boundary 3 | tt | bench lane, RTL checker | schematic | met |
+| prbs_corners | at most 0 bits | 0 in 128 at tt, 0 in 128 at ss (code 4, phase 26, boundary 1), 0 in 128 at ff (code 5, phase 26, boundary 1) | every | bench lane, RTL checker | schematic | met |
 | prbs_bits | at least 127 | 128 at tt, ss and ff | every | bench lane, RTL checker | schematic | met |
-| eye_height | at least 80 mV | 344.0 / 349.2 / 413.2 mV | tt / ss / ff | bench lane, trained code | schematic | met |
-| eye_width | at least 0.5 UI | 0.915 / 0.900 / 0.906 UI at 0 V; 0.850 / 0.829 / 0.855 UI with an 80 mV inner opening | tt / ss / ff | bench lane, trained code | schematic | met |
-| energy | at most 30 pJ/bit | 10.95 pJ/bit | tt | bench lane, 128 bits | schematic | met |
-| energy_stretch | at most 20 pJ/bit | 10.95 pJ/bit | tt | bench lane | schematic | met (stretch) |
-| margin_agreement | at most 20 % | 4.4 % at tt (model 286.1 ps, transistors 299.2 ps), 7.0 % at ss (250.7 against 269.5 ps), 5.8 % at ff (316.6 against 336.0 ps), same picks and boundary | tt / ss / ff | bench lane | model against schematic | met |
+| eye_height | at least 80 mV | 343.9 / 349.2 / 382.6 mV | tt / ss / ff | bench lane, trained code | schematic | met |
+| eye_width | at least 0.5 UI | 0.915 / 0.900 / 0.918 UI at 0 V; 0.850 / 0.829 / 0.861 UI with an 80 mV inner opening | tt / ss / ff | bench lane, trained code | schematic | met |
+| energy | at most 30 pJ/bit | 10.96 pJ/bit | tt | bench lane, 128 bits | schematic | met |
+| energy_stretch | at most 20 pJ/bit | 10.96 pJ/bit | tt | bench lane | schematic | met (stretch) |
+| margin_agreement | at most 20 % | 1.3 % at tt (model 333.6 ps, transistors 329.4 ps), 7.3 % at ss (225.8 against 243.7 ps), 7.4 % at ff (289.4 against 312.5 ps), same picks and boundary | tt / ss / ff | bench lane | model against schematic | met |
 | step_min | at least 150 ps | 159.1 to 184.9 ps over the eight samples | tt, 8 seeds | bench steps | schematic | met |
 | step_max | at most 250 ps | 210.2 to 219.5 ps over the eight samples | tt, 8 seeds | bench steps | schematic | met |
 | step_span | 3.0 to 3.4 ns | 3.117 to 3.232 ns over the eight samples | tt, 8 seeds | bench steps | schematic | met |
@@ -125,9 +125,9 @@ from the timing margin of every recovered bit. RTL figures come from Verilator
 | boost_high | at least 12 dB | 16.38 dB | ss | bench ctle | schematic | met |
 | channel_loss | 15.0 to 15.5 dB | 15.25 dB | tt | bench channel | channel model | met |
 | channel_pulse | at most 5 % | 0.183 % | tt | bench channel | channel model | met |
-| jitter_tolerance | at most -12 | -155.9 / -153.3 / -155.3, both polarities tracked, the parked runs held at the steepest codes 14 / 14 / 13 and the flattest code 44 with no slip | tt / ss / ff | bench model | model (estimate) | met |
+| jitter_tolerance | at most -12 | -155.6 / -154.8 / -159.7, both polarities tracked, the parked runs held at the steepest codes 14 / 14 / 13 and the flattest code 44 with no slip | tt / ss / ff | bench model | model (estimate) | met |
 | lock_time | at most 100 us | 80.0 / 80.0 / 81.7 us | tt / ss / ff | bench model | model and RTL | met |
-| channel18_stretch | at most -12 | -152.0 / -157.7 / -117.9 | tt / ss / ff | bench model | model (estimate) | met (stretch) |
+| channel18_stretch | at most -12 | -160.3 / -154.1 / -150.8 | tt / ss / ff | bench model | model (estimate) | met (stretch) |
 | logic_failures | at most 0 | 0 failures in 24 cases (listed misses slip_exact_table and jitter_tracking) | tt | bench logic | RTL on the model | met |
 | logic_cases | at least 6 | 24 | tt | bench logic | RTL on the model | met |
 | reset_unknown | at most 0 | 0 unknown of 52 output bits | tt | bench reset | RTL | met |
@@ -159,24 +159,24 @@ sets and no row of the specification holds (same run).
 
 | Figure | Value | Corner | Bench |
 |---|---|---|---|
-| DLL slow end | 3.137 / 2.848 / 3.230 periods | tt / ss / ff | dll |
+| DLL slow end | 3.137 / 2.848 / 3.229 periods | tt / ss / ff | dll |
 | locked vctl | 0.552 / 0.549 / 0.470 V | tt / ss / ff | dll |
-| fixed and current-set parts of a half-cell delay at the start point | 54.6 and 92.5 / 79.8 and 89.7 / 40.1 and 95.2 ps | tt / ss / ff | dll |
+| fixed and current-set parts of a half-cell delay at the start point | 54.6 and 92.5 / 79.8 and 89.6 / 40.1 and 95.2 ps | tt / ss / ff | dll |
 | data cell against clock half cell | -0.44 / -0.37 / -0.50 % | tt / ss / ff | dll |
 | chain supply with PRBS data | 3.16 / 2.94 / 3.47 mA | tt / ss / ff | dll |
 | retimer least setup / hold slack over all 24 retimer flops | 199.6 / 168.6 ps (tt), 205.5 / 184.8 ps (ss), 180.3 / 158.1 ps (ff) | tt, ss, ff | steps |
-| c16 - c0 wander, peak to peak from three periods after the start (4 comparisons) | 20.66 / 12.79 / 24.40 ps | tt / ss / ff | steps |
-| trained, lane and model word boundary | 3, 3, 3 / 1, 1, 1 / 2, 2, 2 | tt / ss / ff | lane |
-| least dll_lock over the compared words | 1.165 / 1.107 / 1.225 V | tt / ss / ff | lane |
-| lane early / late distance, transistors and model | 377.8 / 299.2 and 447.2 / 286.1 ps (tt), 379.9 / 269.5 and 475.5 / 250.7 ps (ss), 336.0 / 342.3 and 408.8 / 316.6 ps (ff) | tt, ss, ff | lane |
-| falling data edges behind rising ones at the flop pins, tap cells (fall_rise_gap_ps, worst tap, and spread over the sixteen taps) | -5.93 (tap 5), 2.81 / -9.74 (tap 5), 2.65 / -2.02 (tap 1), 3.71 ps | tt / ss / ff | dll |
-| clock cell delay, its flop's D high against low; the clock tap's own edge at the flop pin | 4.1e-5 / -3.5e-5 / -5.2e-4 ps; -3.08 / -4.00 / -2.83 ps | tt / ss / ff | dll |
+| c16 - c0 wander, peak to peak from three periods after the start (4 comparisons) | 20.66 / 12.79 / 24.39 ps | tt / ss / ff | steps |
+| trained, lane and model word boundary | 3, 3, 3 / 1, 1, 1 / 1, 1, 1 (at tt the model's transitions all fall on sample 0, so boundaries 3 and 0 are both its own) | tt / ss / ff | lane |
+| least dll_lock over the compared words | 1.164 / 1.108 / 1.226 V | tt / ss / ff | lane |
+| lane early / late distance, transistors and model | 329.4 / 352.0 and 399.6 / 333.6 ps (tt), 404.4 / 243.7 and 500.0 / 225.8 ps (ss), 368.9 / 312.5 and 440.0 / 289.4 ps (ff) | tt, ss, ff | lane |
+| falling data edges behind rising ones at the flop pins, tap cells (fall_rise_gap_ps, worst tap, and spread over the sixteen taps) | -5.93 (tap 5), 2.81 / -9.73 (tap 5), 2.65 / -2.29 (tap 1), 4.08 ps | tt / ss / ff | dll |
+| clock cell delay, its flop's D high against low; the clock tap's own edge at the flop pin | 4.1e-5 / -3.5e-5 / -5.2e-4 ps; -3.08 / -4.00 / -2.82 ps | tt / ss / ff | dll |
 | flop clock pin 20 to 80 % rise / fall | 64.8 / 118.2, 84.8 / 166.0, 50.4 / 92.8 ps | tt / ss / ff | dll |
 | channel leg impedance at 50 MHz / 625 MHz / 3 GHz, worst deviation from 50 ohm over the band | 53.35 / 50.00 / 49.59 ohm, 6.69 % | none | channel |
 | largest phase step | 33.7 / 34.3 / 31.9 ps (35.6 ps at ss with iref 5 % low) | tt / ss / ff | phase |
 | loop error under 0.5 UIpp at 1 MHz | 78.9 to 100.7 ps peak over two codes and three table gains (listed miss: not 10 ps inside the 100 ps loop term); with the falling transitions alone across a skewed cell 80.7 and 81.6 ps (cases wide_polarity_gap and override_sets_polarity) | none | logic |
 | polarity the loop tracks, as the search chose | both / both / both | tt / ss / ff | model |
-| model margin early / late of the recovered bits | 262.7 / 271.7 ps, 260.4 / 283.6 ps, 276.2 / 262.1 ps | tt / ss / ff | model |
+| model margin early / late of the recovered bits | 276.4 / 262.3 ps, 266.7 / 261.7 ps, 270.3 / 266.0 ps | tt / ss / ff | model |
 | flop aperture (setup plus hold, worse polarity), D and clock through tap cells | 25.2 / 49.4 / 19.9 ps, from `signoff sim ... flop` at commit f256715 (the flop bench holds no row, so the whole check does not run it); 31.60 ps at mean plus three sigma over 20 seeds at tt (make flop-mismatch) | tt / ss / ff | flop |
 
 The CPU seconds of every bench run of that check are given in the next table,
@@ -233,10 +233,12 @@ Every open item is on `signoff/pending`, which `make check` prints. The
 heaviest are these:
 
 - The tap cells bring the polarity gap at the flop pins to -5.9 / -9.7 /
-  -2.0 ps at tt / ss / ff on the nominal schematic, but the gap with
-  mismatch, the latency mismatch between a data tap and its clock tap and the
-  clock tap's edge moving by 3 to 4 ps with the flop's D (design review T2,
-  T3, T6) are not measured or budgeted.
+  -2.3 ps at tt / ss / ff on the nominal schematic, but the gap with
+  mismatch and the latency mismatch between a data tap and its clock tap
+  (design review T2, T3) are not measured from a fixed-seed run. The clock
+  tap's edge moving by 2.8 to 4.0 ps with the flop's D (T6) is now a term of
+  the timing budget, which leaves about 60 ps of margin at ss against the
+  plan's 65 ps.
 - c16 - c0 at a held vctl still wanders 47.4 ps peak to peak over a full
   PRBS7 at tt (make chain-wander) against the plan's 10 ps. The flop's D no
   longer loads the clock chain, so the wander has another source, not yet
@@ -252,8 +254,9 @@ heaviest are these:
 - On the channel sized by length the crafted code-search case
   bimodal_against_broad keeps only a 46 ps lead over the calibration code,
   short of one 50 ps bin (listed miss of tests/test_model_cases.py).
-- The whole check's CPU seconds are over the 7,500 that leave room for the
-  window and the flow (section 3).
+- The whole check's CPU seconds are about twice the 7,500 that leave room
+  for the window and the flow, and over the 9,000 that a two-core CI can
+  run in 120 minutes (section 3).
 - The logic's OpenROAD flow is not built. A scratch synthesis estimate on the
   slow library misses 6.0 ns on clk_word by 1.41 ns.
 - The sampling window is not drawn yet.
