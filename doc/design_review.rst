@@ -880,10 +880,10 @@ row. Figures are from the schematic and from the whole check of commit
        first edge.
      - moderate
      - Read on a settled edge, 50 seeds, spread by block.
-     - make dll-mismatch reads the mean of edges 3 to 5; 19 seeds at ss and
-       16 at ff of 50 finished (commit 9a1ec5e): ss mean plus three sigma
-       1.7190 T, ff mean less three sigma 1.3190 T. The run by block is not
-       run (pending dll_mismatch).
+     - make dll-mismatch reads the mean of edges 3 to 5 over 50 seeds
+       (commit 5ff4df4): ss mean plus three sigma 1.7201 T, ff mean less
+       three sigma 1.3116 T. The run by block is not run (pending
+       dll_mismatch).
    * - K8
      - The model and the lane picked their own boundaries, so a model a
        whole sample off still agreed.

@@ -64,7 +64,7 @@ the next table, with the commit they ran on.
 | `make dll-slip` | closed sampler through one-UI slips both ways (eight -100 ps and eight +100 ps word updates) and a dll_rst pulse, every word checked against the PRBS7 that the driver sends, tt, ss and ff | 0 of 56 words wrong, repeated or lost at every corner (785 bits checked at tt and ff); least setup / hold through the slips 82.8 / 62.5 ps at tt and 66.4 / 62.2 ps at ff (1855 and 1954 CPU s, commit 5ff4df4), 99.5 / 75.1 ps at ss (2033 CPU s, commit d94bb45, same circuit); schematic |
 | `make chain-wander` | c16 - c0 at the lock vctl held over a full PRBS7, 32 comparisons from 16 ns (three periods after the start), tt, ss and ff | tt with the tap cells 47.40 ps peak to peak (mean +36.6 ps), 1060 CPU s, commit 354c71e; before them 48.0 ps, commit ef7f34c (schematic); ss and ff not run |
 | `make flop-mismatch` | the flop bench over 20 fixed seeds (1 to 20) at tt, D and clock through tap cells | setup plus hold 26.72 ps mean, 31.60 ps at mean plus three sigma; decision centre -72.28 ps mean, sigma 1.24 ps; 3132 CPU s, commit f256715 (schematic) |
-| `make dll-mismatch` | start point over 50 fixed seeds (1 to 50) at ss and ff (`make -j2` runs both), read on the mean of rising edges 3 to 5, every seed from the corner's nominal state; DLL_SEEDS sets the count | 19 seeds at ss and 16 at ff finished before the run was stopped: ss mean 1.6963 T, sigma 0.45 %, mean plus three sigma 1.7190 T; ff mean 1.3687 T, sigma 1.21 %, mean less three sigma 1.3190 T; about 167 and 197 CPU s a seed, commit 9a1ec5e (schematic); the first edge reads 4.7 to 6.1 ps (ss) and -26.6 to -32.9 ps (ff) off the settled one |
+| `make dll-mismatch` | start point over 50 fixed seeds (1 to 50) at ss and ff (`make -j2` runs both), read on the mean of rising edges 3 to 5, every seed from the corner's nominal state; DLL_SEEDS sets the count | 50 seeds at each corner: ss mean 1.6939 T, sigma 0.52 %, mean plus three sigma 1.7201 T (1.6783 to 1.7112 T); ff mean 1.3646 T, sigma 1.30 %, mean less three sigma 1.3116 T (1.3307 to 1.3984 T); both inside the 1.2 to 1.8 T window; 6961 and 8114 CPU s, commit 5ff4df4 (schematic); the first edge reads +4.6 to +6.1 ps (ss) and -34.4 to -25.5 ps (ff) off the settled one |
 | `make lock-bench` | dll_lock acquire, hold and c4 windows, harmonics and two 16-period slips of c0 at ss and ff | acquire 43.2 / 38.9 ps (ss) and 44.0 / 38.9 ps, split (ff); hold 603.8 / 596.3 ps (ss) and 299.3 / 295.9 ps (ff); no lock at 1, 3 or 4 T; no drop in the slips; 1088 / 1184 CPU s; commit a446582 (schematic); tt by `benches/lock.py --corner tt`: 41.2 / 41.8 ps, split, hold 401.2 / 395.6 ps |
 | `make pump-offset` | net dll_cp charge of equal up and dn pulses (200 and 400 ps) against a held vctl from 0.3 V to vdd - 0.3 V, tt, ss and ff | static offset with 400 ps pulses at 0.60 / 0.57 / 0.63 V (tt / ss / ff, near the lock points): -0.7 / -2.7 / 4.7 ps; largest over the band -26.2 / 85.0 / 40.5 ps; up over dn 0.956 to 1.073, commit edab142, whose pump switches the final cell keeps (schematic) |
 | `make vcm-startup` | input common mode from power-up with the board coupling at 0 V, ss | vcm 13.65 mV from its final value 5 us after power-up; the pads 260 mV low at 5 us and 140 mV low at 12 us, commit a4a154a |
@@ -245,9 +245,9 @@ heaviest are these:
   found.
 - The flop's aperture is 31.60 ps at mean plus three sigma at tt and 49.4 ps
   nominal at ss, against the 25 ps term.
-- make dll-mismatch finished 19 of 50 seeds at ss and 16 at ff; both lie
-  inside the start window by three sigma, and the source of the ff spread is
-  not named.
+- make dll-mismatch puts the start point inside its window by three sigma
+  over 50 seeds at ss and ff, but the run by block is not made, so the source
+  of the ff spread (1.30 % against 0.52 % at ss) is not named.
 - The phase loop's error under 0.5 UIpp at 1 MHz reads up to 100.7 ps over
   two codes and three table gains (logic bench, RTL on the nominal model),
   so it is not 10 ps inside the 100 ps loop term.
