@@ -2076,3 +2076,20 @@ chain clock edges moved by up to 7 ps and one word changed. The driver keeps
 its PWL breakpoints. Reading the words one period earlier would save 2.4 %,
 but it moved lane_clock_span_ps by +0.7 ps at tt and +1.1 ps at ff, so the
 read still starts at 29.6 ns.
+
+Margin comparison on a single transition sample
+===============================================
+
+1. Tie of two boundaries
+------------------------
+
+In the whole check of commit 91c160b the lane at tt trained phase code 29
+with boundary 3. Its words put 62 of 64 transitions on sample 0 and 2 on
+sample 3, and the model on the same bits put all 64 on sample 0, so
+boundaries 3 and 0 held every transition of the model's words. The
+tie-break of the boundary reader gave the model 0, the comparison took that
+for a model one sample off, and the lane bench stopped with no figure. The
+comparison now takes the lane's boundary where it is one of the model's tied
+ones, and a model one sample or one bit off still fails its tests. Re-read
+from that run's lane data, the margin error at tt is 1.27 % (model 333.6 ps,
+transistors 329.4 ps), and the whole check of commit 65ae0ca printed the same.

@@ -79,21 +79,15 @@ the next table, with the commit they ran on.
 ## 3 Results
 
 The table holds every row of the specification's limits. Every figure comes
-from one whole `make check` of commit 99fd4a4 on this machine (`.ci/run` in a
+from one whole `make check` of commit 65ae0ca on this machine (`.ci/run` in a
 clean clone with an empty HOME). Its spec check was open only with the seven
-flow rows, which are on the pending list, but its verdict was SIGNOFF FAIL:
-the planted fault phase_dac_bits_swapped was not caught, because the model
-bench stopped with an error when the faulted loop locked away from a parked
-code, so the jitter row had no figure instead of a failing one. The other
-two faults were caught. The bench now counts a parked run that cannot hold
-its code at a rate of one, so the row fails on a figure (tests of the model
-bench, and `signoff sim signoff/ormatch.toml model --corner tt` on a copy of
-commit 08ef527 with the DAC fault's patch applied, which printed
-jitter_tolerance 0, missed, were run on it; the whole check was not run
-again). After that commit
-the documents, the pending reasons, a test helper shared by two tests, and
-the settled-edge reading of `make dll-mismatch` (its own tests and the chain,
-tap, steps and slip tests were run on it) also changed.
+flow rows, which are on the pending list, and the three planted faults were
+caught. The check before it, of commit 91c160b, stopped the lane bench at tt
+because the model put all 64 transitions of the compared words on sample 0,
+so that boundaries 3 and 0 tied and the tie-break gave the model 0 against
+the lane's 3. Commit 65ae0ca takes the lane's boundary where it is one of the
+model's tied ones, and every other figure of the two checks is the same.
+After that commit only the documents and the pending reasons changed.
 Transistor figures are from the schematics, with junction areas and estimated
 wire loads and no extracted layout. A lane figure counts the bits that ngspice
 simulated; ngspice's devices are silent in transient, so no error rate is
