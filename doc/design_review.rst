@@ -924,12 +924,13 @@ row. Figures are from the schematic and from the whole check of commit
    * - K22
      - The whole check did not fit a two-core CI.
      - serious
-     - Cheaper sampler and phase decks (first-edge stops, DC operating point
-       first).
-     - About 1,300 CPU s saved in the sampler and phase decks and about 50
-       CPU s a block measurement in the model bench; the tap cells and the
-       longer channel cost more, and the whole check stays over its budget
-       (pending cpu_budget).
+     - Cheaper sampler and phase decks (first-edge stops), KLU in place of
+       Sparse 1.3, held dll points from one state, no DC operating point
+       ahead of the first sweep point, both compliance ends in one deck, one
+       DC sweep for the DAC's static currents.
+     - The whole check of commit 65ae0ca printed 14,206 CPU s with the DAC
+       fault's three model runs (1,931), against 18,968 without them before;
+       still over its budget (pending cpu_budget).
 
 The fresh review of the amended plan after the corners (E1 to E6) gave two
 findings that this work covers.
@@ -1001,8 +1002,9 @@ give trends only.
      - Device count and lane CPU were understated.
      - moderate
      - Count again and measure one tap-cell lane.
-     - The tap-cell lanes cost 2,554 / 2,183 / 2,596 CPU s at tt / ss / ff
-       in the whole check of commit 99fd4a4 (pending cpu_budget).
+     - The tap-cell lanes cost 1,656 / 1,559 / 1,771 CPU s at tt / ss / ff
+       in the whole check of commit 65ae0ca, on KLU, and 2,554 / 2,183 /
+       2,596 in that of 99fd4a4 (pending cpu_budget).
    * - T5
      - 32 words cannot give 127 bits to a checker that must synchronise.
      - moderate

@@ -167,7 +167,7 @@ sets and no row of the specification holds (same run).
 | clock cell delay, its flop's D high against low; the clock tap's own edge at the flop pin | 4.1e-5 / -3.5e-5 / -5.2e-4 ps; -3.08 / -4.00 / -2.82 ps | tt / ss / ff | dll |
 | flop clock pin 20 to 80 % rise / fall | 64.8 / 118.2, 84.8 / 166.0, 50.4 / 92.8 ps | tt / ss / ff | dll |
 | channel leg impedance at 50 MHz / 625 MHz / 3 GHz, worst deviation from 50 ohm over the band | 53.35 / 50.00 / 49.59 ohm, 6.69 % | none | channel |
-| largest phase step | 33.7 / 34.3 / 31.9 ps (35.6 ps at ss with iref 5 % low) | tt / ss / ff | phase |
+| largest phase step | 33.9 / 34.3 / 31.9 ps (35.6 ps at ss with iref 5 % low) | tt / ss / ff | phase |
 | loop error under 0.5 UIpp at 1 MHz | 78.9 to 100.7 ps peak over two codes and three table gains (listed miss: not 10 ps inside the 100 ps loop term); with the falling transitions alone across a skewed cell 80.7 and 81.6 ps (cases wide_polarity_gap and override_sets_polarity) | none | logic |
 | polarity the loop tracks, as the search chose | both / both / both | tt / ss / ff | model |
 | model margin early / late of the recovered bits | 276.4 / 262.3 ps, 266.7 / 261.7 ps, 270.3 / 266.0 ps | tt / ss / ff | model |
@@ -175,51 +175,62 @@ sets and no row of the specification holds (same run).
 
 The CPU seconds of every bench run of that check are given in the next table,
 as `make check` prints them, each beside its share of the 7,500 CPU s that
-the whole check may take before the window and the flow are added. The
-benches alone took 18,826 CPU s, 251 % of that budget and over the 12,000 CPU s
-that a two-core CI machine can run in 120 minutes. The planted faults printed
-no figure, because the DAC fault's bench stopped with an error and the other
-two print none (the logic fault's own run read 141.6 CPU s). The machine also
-ran a two-core mismatch sweep for most of the check, which raises every
-figure. The lanes cost 2,183 to 2,596 CPU s each, of which 744 to 996 s are
-the block measurements that the model bench makes again; the tap cells made
-the sampler decks heavier (dll 499 to 1,039 CPU s, steps 423 to 653).
+the whole check may take before the window and the flow are added. They sum
+to 14,206 CPU s, 189 % of that budget and over the 9,000 that a two-core CI
+can run in 120 minutes. The check before it read 18,968 CPU s without the DAC
+fault's three model runs, which printed none then and 1,931 now. The
+sampler decks now run on KLU (the sampler's factor time fell from 114 to 4 s
+of a 224 s run), the dll bench's held points stop at their first edge from
+one shared state, the first sweep point has no DC operating point ahead of
+its transient, both compliance ends run in one deck, and the phase and DAC
+decks take their static currents from one DC sweep; every flop of the
+model's flop deck now has a clock tap cell of its own, which cost about 60
+% more in those decks. What is left is device evaluation (86 % of the lane
+deck's analysis time, with 5920 of its 7607 steps at the 20 ps maximum) over
+the simulated time that the readings need: the block measurements run nine
+times (model and lane benches at three corners, and the DAC fault's model
+runs), the steps bench eleven times, each with the whole sampler, so the
+budget is not reached without a smaller sampler deck for the measurements
+that no mismatch seed draws from. The machine also ran the two-core
+dll-mismatch sweep for about half of the check, which raises every figure.
 
 | Bench run | CPU s | Share of 7,500 |
 |---|---|---|
-| logic_half_sample fault, logic/tt | 142 | 1.9 % |
-| phase_dac_bits_swapped fault, model/tt, ss, ff | not printed (the bench stopped with an error) |  |
 | ctle_bank_on_supply fault, ctle/ss | not printed (a plain deck of about 2 s) |  |
-| channel/tt | 23 | 0.3 % |
+| logic_half_sample fault, logic/tt | 123 | 1.6 % |
+| phase_dac_bits_swapped fault, model/ff | 686 | 9.2 % |
+| phase_dac_bits_swapped fault, model/ss | 612 | 8.2 % |
+| phase_dac_bits_swapped fault, model/tt | 633 | 8.4 % |
+| channel/tt | 19 | 0.2 % |
 | ctle/ss | not printed (a plain deck of about 2 s) |  |
-| dll/ff | 747 | 10.0 % |
-| dll/ss | 499 | 6.7 % |
-| dll/tt | 1039 | 13.9 % |
-| lane/ff | 2596 | 34.6 % |
-| lane/ss | 2183 | 29.1 % |
-| lane/tt | 2554 | 34.1 % |
-| logic/tt | 187 | 2.5 % |
-| model/ff | 969 | 12.9 % |
-| model/ss | 869 | 11.6 % |
-| model/tt | 1076 | 14.3 % |
-| phase/ff | 241 | 3.2 % |
-| phase/ss | 242 | 3.2 % |
-| phase/tt | 247 | 3.3 % |
+| dll/ff | 368 | 4.9 % |
+| dll/ss | 292 | 3.9 % |
+| dll/tt | 356 | 4.7 % |
+| lane/ff | 1771 | 23.6 % |
+| lane/ss | 1559 | 20.8 % |
+| lane/tt | 1656 | 22.1 % |
+| logic/tt | 127 | 1.7 % |
+| model/ff | 736 | 9.8 % |
+| model/ss | 627 | 8.4 % |
+| model/tt | 648 | 8.6 % |
+| phase/ff | 174 | 2.3 % |
+| phase/ss | 173 | 2.3 % |
+| phase/tt | 173 | 2.3 % |
 | reset/tt | 0 | 0.0 % |
-| steps/ff | 500 | 6.7 % |
-| steps/ss | 423 | 5.6 % |
-| steps/tt | 653 | 8.7 % |
-| steps/tt_sample_1 | 438 | 5.8 % |
-| steps/tt_sample_2 | 449 | 6.0 % |
-| steps/tt_sample_3 | 435 | 5.8 % |
-| steps/tt_sample_4 | 457 | 6.1 % |
-| steps/tt_sample_5 | 441 | 5.9 % |
-| steps/tt_sample_6 | 530 | 7.1 % |
-| steps/tt_sample_7 | 523 | 7.0 % |
-| steps/tt_sample_8 | 505 | 6.7 % |
-| total printed by make check | 18968 | 252.9 % |
+| steps/ff | 344 | 4.6 % |
+| steps/ss | 260 | 3.5 % |
+| steps/tt | 283 | 3.8 % |
+| steps/tt_sample_1 | 345 | 4.6 % |
+| steps/tt_sample_2 | 340 | 4.5 % |
+| steps/tt_sample_3 | 333 | 4.4 % |
+| steps/tt_sample_4 | 335 | 4.5 % |
+| steps/tt_sample_5 | 334 | 4.4 % |
+| steps/tt_sample_6 | 321 | 4.3 % |
+| steps/tt_sample_7 | 297 | 4.0 % |
+| steps/tt_sample_8 | 282 | 3.8 % |
+| total printed by make check | 14206 | 189.4 % |
 
-That check took 5344 s (89 minutes) of wall time on 8 cores (09:59 to 11:28 UTC).
+That check took 3541 s (59 minutes) of wall time on 8 cores (16:19 to 17:20 UTC).
 
 ## 4 Open items
 
