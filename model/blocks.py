@@ -275,18 +275,6 @@ cwt  tap  vss 2f
 cwtn tapn vss 2f
 .ends flop_data_tap
 
-.subckt flop_clock_tap inp inn tap vbn vbp vdd vss
-xcell  inp inn outp outn tap tapn vbn vbp vdd vss tap_cell
-xnextp outp vdd vss cell_input_dummy
-xnextn outn vdd vss cell_input_dummy
-xflop  tap vdd vss flop_clk_dummy
-xother tap vdd vss flop_d_dummy
-cwp  outp vss 2f
-cwn  outn vss 2f
-cwt  tap  vss 2f
-cwtn tapn vss 2f
-.ends flop_clock_tap
-
 * the clock tap of one flop, its pin loaded by that flop's clock
 .subckt flop_pin_tap inp inn tap vbn vbp vdd vss
 xcell  inp inn outp outn tap tapn vbn vbp vdd vss tap_cell
@@ -297,7 +285,13 @@ cwp  outp vss 2f
 cwn  outn vss 2f
 cwt  tap  vss 2f
 cwtn tapn vss 2f
-.ends flop_pin_tap"""
+.ends flop_pin_tap
+
+* the reference clock tap, a dummy in place of the flop's clock
+.subckt flop_clock_tap inp inn tap vbn vbp vdd vss
+xpin  inp inn tap vbn vbp vdd vss flop_pin_tap
+xflop tap vdd vss flop_clk_dummy
+.ends flop_clock_tap"""
 
 
 def flop_pwl(times, start, end):
