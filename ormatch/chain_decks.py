@@ -211,7 +211,7 @@ def sampler_deck(bench, name, value, stop, release=None, data=True, iref=IREF, e
         start, options = read_state(state), STATE_OPTIONS if options else options
     run = ["run"]
     if first_edge:
-        run = ["stop when v(xs.c16p) > %.4f" % (0.75 * bench.vdd)] + edge_stop(name)
+        run = [c16_stop(bench.vdd)] + edge_stop(name)
     control = ["save %s" % kept] + run
     if keep_state:
         # every vector is kept in this run, and the first point of each is the operating point
@@ -244,10 +244,15 @@ def later_runs(bench, then, stop, vectors):
         # A stop condition is read on the current plot, which is still the last run's with c16
         # high, so the plots go before the next run or it stops at its first point.
         lines += ["delete all", "destroy all", "alter vset %.6f" % value,
-                  "stop when v(xs.c16p) > %.4f" % (0.75 * bench.vdd),
+                  c16_stop(bench.vdd),
                   "tran 20p %.4g >& %s.tran" % (stop, name), stop_report_copy("%s.tran" % name),
                   "wrdata %s.dat %s" % (name, vectors)]
     return lines + ["rusage all"] if lines else []
+
+
+def c16_stop(vdd):
+    """Stop condition of a first-edge run: c16 past three quarters of vdd."""
+    return "stop when v(xs.c16p) > %.4f" % (0.75 * vdd)
 
 
 def edge_stop(name):
