@@ -87,7 +87,11 @@ because the model put all 64 transitions of the compared words on sample 0,
 so that boundaries 3 and 0 tied and the tie-break gave the model 0 against
 the lane's 3. Commit 65ae0ca takes the lane's boundary where it is one of the
 model's tied ones, and every other figure of the two checks is the same.
-After that commit only the documents and the pending reasons changed.
+After that commit the documents and the pending reasons changed, the
+reference clock tap of the model's flop deck was written as the per-flop
+tap plus a dummy (the flop decks at tt, run again, gave the same setup,
+hold and skew) and the chain decks' stop condition moved into one helper
+(deck text unchanged, pytest run); the whole check was not run again.
 Transistor figures are from the schematics, with junction areas and estimated
 wire loads and no extracted layout. A lane figure counts the bits that ngspice
 simulated; ngspice's devices are silent in transient, so no error rate is
