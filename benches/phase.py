@@ -44,6 +44,12 @@ def main():
     for label in ("low", "high"):
         for name in ("range_ui", "step_max_ps", "step_min_ps"):
             print("%s_iref_%s = %.4f" % (name, label, figures[label][name]))
+    margins, least = phase.design_margins(figures)
+    print("range_design_ui = %.4f" % phase.RANGE_DESIGN_UI)
+    print("range_design_margin_ui = %.4f" % margins["nom"])
+    for label in ("low", "high"):
+        print("range_design_margin_ui_iref_%s = %.4f" % (label, margins[label]))
+    print("range_design_least_ui = %.4f" % margins[least])
     if len({figures[label]["direction"] for label in SCALES}) != 1:
         raise phase.MeasurementError("the DAC direction changes with iref")
 

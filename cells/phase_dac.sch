@@ -23,13 +23,13 @@ C {lab_pin.sym} -20 300 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 330 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {reference diode: 15 units of 1.33 uA, l=4u against DIBL in weak inversion} 50 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M1 l=4u w=0.5u ng=1 m=125 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M1 l=4u w=0.5u ng=1 m=118 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l5 sig_type=std_logic lab=xoff}
 C {lab_pin.sym} 380 300 0 0 {name=l6 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 420 330 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 300 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {offset: 125 units, sets the smallest current; more offset evens the 1/I steps} 450 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=125 model=sg13_lv_nmos spiceprefix=X}
+T {offset: 118 units, sets the smallest current and so the range} 450 290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=118 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 70 0 0 {name=l9 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 380 100 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 130 0 0 {name=l11 sig_type=std_logic lab=xoff}

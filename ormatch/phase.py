@@ -9,6 +9,10 @@ from ormatch.waves import WaveformError
 
 UI_PS = 800.0
 
+# Range that a slip at a jitter peak needs (one UI, 0.5 UIpp and the loop
+# term each side), above the 1.6 UI of the phase_range row.
+RANGE_DESIGN_UI = 1.85
+
 
 class MeasurementError(WaveformError):
     pass
@@ -110,6 +114,20 @@ def figures(delays_ps):
         "step_min_ps": steps.min(),
         "direction": direction,
     }
+
+
+def design_margins(figures_by_label):
+    """Range less the design range at every label, and the label of the least."""
+    if not figures_by_label:
+        raise MeasurementError("no range to hold against the design range")
+    margins = {}
+    for label, values in figures_by_label.items():
+        value = values.get("range_ui") if isinstance(values, dict) else None
+        if value is None or not np.isfinite(value):
+            raise MeasurementError("no finite range at %s" % label)
+        margins[label] = float(value) - RANGE_DESIGN_UI
+    least = min(margins, key=margins.get)
+    return margins, least
 
 
 # ------------------------------------------------------------------------------

@@ -20,6 +20,31 @@ def square(time, delay, period=PERIOD, edge=50e-12):
 
 
 # ------------------------------------------------------------------------------
+# Design range
+# ------------------------------------------------------------------------------
+
+def test_design_margins_known_ranges():
+    margins, least = phase.design_margins({"nom": {"range_ui": 1.95}, "high": {"range_ui": 1.80}})
+    assert margins["nom"] == pytest.approx(0.10)
+    assert margins["high"] == pytest.approx(-0.05)
+    assert least == "high"
+
+
+@pytest.mark.parametrize("ranges, least", [((1.90, 2.10), "low"), ((2.10, 1.90), "high")])
+def test_design_margins_least_in_both_orders(ranges, least):
+    figures = {"low": {"range_ui": ranges[0]}, "high": {"range_ui": ranges[1]}}
+    margins, found = phase.design_margins(figures)
+    assert found == least
+    assert margins[found] == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("figures", [{}, {"nom": {}}, {"nom": {"range_ui": float("nan")}}, {"nom": None}])
+def test_design_margins_garbled(figures):
+    with pytest.raises(phase.MeasurementError):
+        phase.design_margins(figures)
+
+
+# ------------------------------------------------------------------------------
 # Edges
 # ------------------------------------------------------------------------------
 
