@@ -104,6 +104,8 @@ module ormatch_logic #(
     logic               table_record;
     logic [3:0]         record_step;
     logic [5:0]         record_code;
+    logic [3:0]         steps;
+    logic               ends_ready;
     logic               phase_hold;
 
     ormatch_phase_loop #(
@@ -118,7 +120,8 @@ module ormatch_logic #(
 
     ormatch_dac_table dac_table (
         .clk(clk_word), .rst_n(rst_word_n), .clear(table_clear), .record(table_record),
-        .record_step, .record_code, .phase(table_phase), .code(table_code));
+        .record_step, .record_code, .top_step(steps), .phase(table_phase), .code(table_code),
+        .phase_low(phase_min), .phase_high(phase_max), .ends_ready);
 
     // ------------------------------------------------------------------------
     // CTLE search histogram
@@ -189,7 +192,6 @@ module ormatch_logic #(
     logic        dll_rst_request;
     logic        locked;
     logic        loss_of_signal;
-    logic [3:0]  steps;
     logic [2:0]  trained_code;
     logic [23:0] spreads;
     logic [15:0] slip_count;
@@ -199,13 +201,14 @@ module ormatch_logic #(
         .ctle_override_code, .override_falling, .timeouts, .common_mode_wait,
         .dll_lock(dll_lock_sync),
         .transitions, .error_sum, .loop_transitions, .loop_error_sum, .offset_counts,
-        .phase_code, .settled, .phase, .ramp_busy, .slip, .histogram_done, .histogram_total,
-        .histogram_extent, .histogram_variance, .histogram_gap, .state,
+        .phase_code, .settled, .phase, .phase_min, .phase_max, .ends_ready, .ramp_busy, .slip,
+        .histogram_done, .histogram_total, .histogram_extent, .histogram_variance,
+        .histogram_gap, .state,
         .dll_rst(dll_rst_request), .ctle_code,
         .direction_up, .use_table, .code_target, .loop_run, .correct_enable, .slip_enable,
         .quarter, .phase_load, .phase_load_value, .ramp_request, .ramp_amount, .boundary_step,
-        .boundary_up, .phase_min, .phase_max, .table_clear, .table_record, .record_step,
-        .record_code, .histogram_clear, .histogram_count, .histogram_start, .locked,
+        .boundary_up, .table_clear, .table_record, .record_step, .record_code,
+        .histogram_clear, .histogram_count, .histogram_start, .locked,
         .loss_of_signal, .steps, .trained_code, .spreads, .slip_count, .falling_only);
 
     // rst_n sets dll_rst without a clock

@@ -194,8 +194,10 @@ module ormatch_phase_loop #(
                                        + (loop_on ? residual_term : 18'sd0) + 18'(ramp_step);
     end
 
-    assign table_phase = phase_reg[13:0];
-    assign phase       = phase_reg[13:0];
+    // The lower end can now lie at phase 0, so a word's overshoot below it
+    // is held at 0 and not wrapped to the top of the table.
+    assign table_phase = (phase_reg < 18'sd0) ? 14'd0 : (phase_reg > 18'sd16383) ? 14'h3fff : phase_reg[13:0];
+    assign phase       = table_phase;
 
     // late or early by more than one sample in two words running
     assign late  = transitions != 4'd0 && 8'(error_sum) > $signed({3'd0, transitions, 1'b0});

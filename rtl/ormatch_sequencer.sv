@@ -30,6 +30,9 @@ module ormatch_sequencer (
     input  wire logic        [5:0]  phase_code,
     input  wire logic               settled,
     input  wire logic        [13:0] phase,
+    input  wire logic        [13:0] phase_min,
+    input  wire logic        [13:0] phase_max,
+    input  wire logic               ends_ready,
     input  wire logic               ramp_busy,
     input  wire logic               slip,
     input  wire logic               histogram_done,
@@ -54,8 +57,6 @@ module ormatch_sequencer (
     output logic signed      [15:0] ramp_amount,
     output logic                    boundary_step,
     output logic                    boundary_up,
-    output logic             [13:0] phase_min,
-    output logic             [13:0] phase_max,
     output logic                    table_clear,
     output logic                    table_record,
     output logic             [3:0]  record_step,
@@ -155,12 +156,10 @@ module ormatch_sequencer (
     end
 
     assign timed_out        = timer >= limit;
-    assign centre           = 14'(((32'(steps) + 32'd1) >> 1) * ONE_STEP);
-    assign centre_half      = 14'((32'(steps) + 32'd1) * (ONE_STEP / 2));
+    assign centre_half      = 14'((15'(phase_min) + 15'(phase_max)) >> 1);
+    assign centre           = 14'((15'(centre_half) + 15'(ONE_STEP / 2)) & ~15'(ONE_STEP - 1));
     assign centre_error     = $signed({2'b0, centre_half}) - $signed({2'b0, phase});
     assign transitions_seen = transitions != 4'd0;
-    assign phase_min        = 14'(ONE_STEP);
-    assign phase_max        = {steps, 10'd0};
     assign quarters_top     = phase_max - 14'(3 * ONE_STEP / 4);
 
     function automatic logic [15:0] magnitude(input logic signed [15:0] value);
@@ -433,16 +432,19 @@ module ormatch_sequencer (
                             end
                         end
 
-                        // back to the last step, then ramp to the centre
+                        // the end fragments' divisions, back to the last step,
+                        // then a ramp to the centre
                         THIRD: begin
-                            if (cal_edges < 17'(MIN_CAL_EDGES) || 32'(steps) < MIN_STEPS) begin
-                                go(CAL_FAIL);
-                            end else begin
-                                use_table        <= 1'b1;
-                                phase_load       <= 1'b1;
-                                phase_load_value <= {steps, 10'd0};
-                                part             <= FOURTH;
-                                count            <= '0;
+                            if (ends_ready) begin
+                                if (cal_edges < 17'(MIN_CAL_EDGES) || 32'(steps) < MIN_STEPS) begin
+                                    go(CAL_FAIL);
+                                end else begin
+                                    use_table        <= 1'b1;
+                                    phase_load       <= 1'b1;
+                                    phase_load_value <= {steps, 10'd0};
+                                    part             <= FOURTH;
+                                    count            <= '0;
+                                end
                             end
                         end
 

@@ -165,3 +165,43 @@ def test_word_source_delay_follows_the_dac_direction():
     reversed_ = word_source.WordSource(step_ps_per_code=25.0, dac_reversed=True)
     assert plain.delay_ps(10) - plain.delay_ps(9) == 25.0
     assert reversed_.delay_ps(10) - reversed_.delay_ps(9) == -25.0
+
+
+# ------------------------------------------------------------------------------
+# Table ends
+# ------------------------------------------------------------------------------
+
+def steps_of(first, gain, count):
+    return {k: first + gain * (k - 1) for k in range(1, count + 1)}
+
+
+def test_table_ends_of_fragments_shorter_than_a_step():
+    # 5 codes below step 1 and 2 above step 8 at 8 codes a step
+    table = steps_of(5, 8, 8)
+    low, high, low_code, high_code = cases.table_ends(table, 8)
+    assert low == 960 - 640
+    assert high == 8 * 1024 + 256 + 64
+    assert (low_code, high_code) == (0, 63)
+
+
+@pytest.mark.parametrize("first, count, codes", [(10, 7, (2, 63)), (1, 8, (0, 63)), (1, 6, (0, 49))])
+def test_table_ends_stop_a_step_out_of_a_long_fragment(first, count, codes):
+    table = steps_of(first, 8, count)
+    low, high, low_code, high_code = cases.table_ends(table, count)
+    assert (low_code, high_code) == codes
+    assert low == (0 if first >= 8 else 960 - 1024 * first // 8)
+    assert high == count * 1024 + (1023 if high_code < 63 else 1024 * (63 - table[count]) // 8 + 64)
+
+
+def test_table_ends_of_unequal_end_gains_in_both_orders():
+    table = {1: 4, 2: 10, 3: 20, 4: 30, 5: 40, 6: 52}
+    low, high, _, _ = cases.table_ends(table, 6)
+    assert (low, high) == (960 - 1024 * 4 // 6, 6 * 1024 + 1024 * 11 // 12 + 64)
+    swapped = {1: 9, 2: 21, 3: 31, 4: 41, 5: 51, 6: 57}
+    low, high, _, _ = cases.table_ends(swapped, 6)
+    assert (low, high) == (960 - 1024 * 9 // 12, 6 * 1024 + 1023)
+
+
+def test_table_ends_of_a_missing_step_fail():
+    with pytest.raises(KeyError):
+        cases.table_ends({1: 4, 3: 20}, 3)

@@ -157,9 +157,8 @@ def centring(driver):
 def watch_centre(driver):
     def hook(driver):
         if driver.state == "LOCKED" and getattr(driver, "locked_phase_error", None) is None:
-            steps = driver.inner("sequencer.steps")
-            phase = driver.inner("loop.phase")
-            driver.locked_phase_error = abs(phase / 1024.0 - (1 + steps) / 2.0)
+            middle = (driver.inner("loop.phase_min") + driver.inner("loop.phase_max")) / 2048.0
+            driver.locked_phase_error = abs(driver.inner("loop.phase") / 1024.0 - middle)
     driver.locked_phase_error = None
     driver.hooks.append(hook)
 
@@ -457,6 +456,82 @@ async def dac_cal_both_directions(dut):
         require(not problems, "%s law: %s" % (label, "; ".join(problems)))
 
 
+def table_ends(table, steps):
+    """Phase limits (Q10) and the codes there from the recorded steps, each step extended at its own gain.
+
+    A fragment shorter than a step ends one lookup fraction (64) beyond it,
+    where the lookup clamps to the end code; a longer one stops a step out.
+    """
+    low_gain, high_gain = table[2] - table[1], table[steps] - table[steps - 1]
+    if table[1] < low_gain:
+        low, low_code = max(0, 960 - (1024 * table[1]) // low_gain), 0
+    else:
+        low, low_code = 0, table[1] - low_gain
+    if 63 - table[steps] < high_gain:
+        high, high_code = steps * 1024 + min(1023, (1024 * (63 - table[steps])) // high_gain + 64), 63
+    else:
+        high, high_code = steps * 1024 + 1023, table[steps] + (high_gain * 15 + 8) // 16
+    return low, high, low_code, high_code
+
+
+async def drift_to_end(driver, source, drift, words):
+    """Codes in LOCKED from a drift (ps a word) until its first slip starts."""
+    source.drift = drift / (2 * 3200.0)
+    source.offset_ps -= source.drift * source._edge_time(source.edge + 1)
+    codes = []
+    for _ in range(words):
+        await driver.wait_words(1)
+        if driver.inner("loop.ramp_active"):
+            if codes:
+                return codes
+        elif driver.state == "LOCKED":
+            codes.append(driver.codes[-1])
+    raise CaseError("no slip in %d words at %.1f ps a word" % (words, drift))
+
+
+@cocotb.test()
+async def table_end_codes(dut):
+    # The table extends its first and last whole steps at their own gain to
+    # codes 0 and 63, and the loop slips a quarter step inside those ends,
+    # so a drift to each end uses the codes beyond the whole steps.
+    source = link()
+    driver = training.Driver(dut, source)
+    table = {}
+
+    def record(driver):
+        if driver.state == "DAC_CAL" and driver.inner("sequencer.table_record"):
+            table[driver.inner("sequencer.record_step")] = driver.inner("sequencer.record_code")
+
+    driver.hooks.append(record)
+    state = await reset_and_train(driver, ctrl=override(5))
+    require(state == "LOCKED", "training ended in %s" % state)
+    steps = driver.inner("sequencer.steps")
+    require(all(k in table for k in range(1, steps + 1)), "the table holds %s of %d steps" % (sorted(table), steps))
+    low, high, low_code, high_code = table_ends(table, steps)
+    phase_min, phase_max = driver.inner("loop.phase_min"), driver.inner("loop.phase_max")
+    await driver.wait_words(100)
+    reached = {}
+    for drift in (4.0, -4.0):
+        codes = await drift_to_end(driver, source, drift, 1500)
+        require(codes, "no word in LOCKED before the slip at %.1f ps a word" % drift)
+        reached[drift] = (min(codes), max(codes))
+        await driver.wait_words(64)
+    direction_up = driver.inner("sequencer.direction_up")
+    low_end = min(codes[0] for codes in reached.values())
+    high_end = max(codes[1] for codes in reached.values())
+    quarter_low, quarter_high = (table[2] - table[1] + 3) // 4 + 1, (table[steps] - table[steps - 1] + 3) // 4 + 1
+    report("table_end_codes", steps=steps, direction_up=direction_up,
+           table="/".join(str(table[k]) for k in range(1, steps + 1)), phase_min=phase_min, phase_max=phase_max,
+           expected_min=low, expected_max=high, end_codes="%d-%d" % (low_code, high_code),
+           reached_codes="%d-%d" % (low_end, high_end), state=driver.state)
+    require((phase_min, phase_max) == (low, high),
+            "the loop's range %d to %d against %d to %d from the table" % (phase_min, phase_max, low, high))
+    require((low_code, high_code) == (0, 63), "the table's ends stop at codes %d and %d" % (low_code, high_code))
+    require(low_end <= quarter_low and high_end >= 63 - quarter_high,
+            "the loop turned at codes %d and %d, more than a quarter step from the ends" % (low_end, high_end))
+    require(driver.state == "LOCKED", "left LOCKED at the ends")
+
+
 WIDE_SPREAD_PS = 100.0
 
 
@@ -673,9 +748,9 @@ async def slip_case(dut, name, end, drift, run_length, alternate, early=False):
             phase = phase - (1 << 18) if phase & (1 << 17) else phase
             rate = abs(drift) / 200.0 * 1024
             if end == "low":
-                distance = phase - (1024 + 256)
+                distance = phase - (driver.inner("loop.phase_min") + 256)
             else:
-                distance = driver.inner("sequencer.steps") * 1024 - 256 - phase
+                distance = driver.inner("loop.phase_max") - 256 - phase
             if 0 < distance < 12 * rate:
                 place(driver, distance / rate, end == "low")
         if armed["word"] is None and busy:
@@ -734,7 +809,10 @@ async def slip_case(dut, name, end, drift, run_length, alternate, early=False):
 
 @cocotb.test()
 async def slip_low_end_7_bit_runs(dut):
-    await slip_case(dut, "slip_low_end_7_bit_runs", "low", drift=4.0, run_length=112, alternate=True,
+    # The runs are placed a dozen words ahead of the slip, and the loop can
+    # hunt for up to about eight words on the steep first codes just before
+    # it, so the forced runs span 28 words.
+    await slip_case(dut, "slip_low_end_7_bit_runs", "low", drift=4.0, run_length=224, alternate=True,
                      early=True)
 
 
