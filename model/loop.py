@@ -34,22 +34,31 @@ class Calibration:
         codes = np.arange(delays.size)[:: self.direction] if self.direction > 0 else np.arange(delays.size)[::-1]
         self.low, self.high = float(order[0]), float(order[-1])
         self.centre = 0.5 * (self.low + self.high)
+        if not self.high - self.low >= step_ps:
+            raise LoopError("the DAC law spans %.0f ps, less than one sample step" % (self.high - self.low))
 
-        # Table entries: the whole code nearest to every sample step from the low end
+        # Table entries: the whole code nearest to every sample step from the
+        # low end, then the end code at the top of the range, less than a
+        # step above the last whole step, so that the loop reaches it
         steps = int((self.high - self.low) // step_ps)
-        self.entry_ps = self.low + step_ps * np.arange(steps + 1)
-        self.entry_code = np.array([codes[int(np.argmin(np.abs(order - target)))]
-                                    for target in self.entry_ps], dtype=float)
+        entry_ps = list(self.low + step_ps * np.arange(steps + 1))
+        entry_code = [codes[int(np.argmin(np.abs(order - target)))] for target in entry_ps]
+        if self.high - entry_ps[-1] > 1e-6 * step_ps:
+            entry_ps.append(self.high)
+            entry_code.append(codes[-1])
+        self.entry_ps = np.array(entry_ps)
+        self.entry_code = np.array(entry_code, dtype=float)
+        self.entry_phase = (self.entry_ps - self.low) / step_ps
         self.step_ps = step_ps
 
     def span_samples(self):
-        return (self.entry_ps[-1] - self.entry_ps[0]) / self.step_ps
+        return float(self.entry_phase[-1])
 
     def code(self, phase):
         """phase_code for a clock delay of phase sample steps above the low end."""
         position = min(max(phase, 0.0), self.span_samples())
-        index = min(int(position), self.entry_code.size - 2)
-        fraction = position - index
+        index = min(int(np.searchsorted(self.entry_phase, position, side="right")) - 1, self.entry_code.size - 2)
+        fraction = (position - self.entry_phase[index]) / (self.entry_phase[index + 1] - self.entry_phase[index])
         value = self.entry_code[index] + fraction * (self.entry_code[index + 1] - self.entry_code[index])
         return int(round(value))
 

@@ -28,12 +28,43 @@ def test_calibration_in_both_directions():
     for delays, direction in ((falling, -1), (rising, 1)):
         table = Calibration(delays)
         assert table.direction == direction
-        assert table.span_samples() == pytest.approx(7.0)
-        codes = [table.code(phase) for phase in np.arange(0.0, 7.01, 0.5)]
+        assert table.span_samples() == pytest.approx(7.875)
+        codes = [table.code(phase) for phase in np.arange(0.0, 7.876, 0.5)]
         steps = np.diff(codes) * direction
         assert np.all(steps > 0)
         # one sample step is 200 ps, eight codes of 25 ps
         assert abs(table.code(1.0) - table.code(0.0)) == 8
+
+
+@pytest.mark.parametrize("reversed_law", [False, True])
+def test_calibration_reaches_both_end_codes(reversed_law):
+    # an uneven law whose top 130 ps lie beyond the last whole step
+    delays = 4000.0 + 1330.0 * (125.0 / (125.0 + np.arange(64)) - 125.0 / 188.0) / (1.0 - 125.0 / 188.0)
+    delays = delays[::-1] if reversed_law else delays
+    table = Calibration(delays)
+    low_code, high_code = (0, 63) if reversed_law else (63, 0)
+    assert table.span_samples() == pytest.approx(1330.0 / 200.0)
+    assert table.code(0.0) == low_code
+    assert table.code(table.span_samples()) == high_code
+    assert table.code(table.span_samples() + 1.0) == high_code
+    # six whole steps, and the seventh entry is the end code itself
+    assert table.entry_code.size == 8
+    inside = table.code(6.0)
+    assert inside != high_code and abs(delays[inside] - (table.low + 1200.0)) < 30.0
+
+
+def test_calibration_of_whole_steps_adds_no_entry():
+    delays = np.linspace(2000.0, 400.0, 64)
+    table = Calibration(delays)
+    assert table.span_samples() == pytest.approx(8.0)
+    assert table.entry_code.size == 9
+    assert (table.code(0.0), table.code(8.0)) == (63, 0)
+
+
+@pytest.mark.parametrize("delays", [np.full(64, 1000.0), np.linspace(1000.0, 850.0, 64), np.full(64, np.nan)])
+def test_calibration_of_a_flat_or_garbled_law_fails(delays):
+    with pytest.raises(LoopError, match="spans"):
+        Calibration(delays)
 
 
 def test_loop_needs_latency_beyond_the_link(params):
@@ -67,12 +98,12 @@ def test_jitter_run_without_slips_is_far_below_the_row(params):
     assert 100.0 < run.estimate.early_ps < 400.0 and 100.0 < run.estimate.late_ps < 400.0
 
 
-def test_loop_ends_follow_the_whole_table_steps():
-    # 1575 ps of range holds seven whole sample steps, so the loop slips 175 ps short of the top
+def test_loop_ends_reach_the_end_codes():
+    # 1575 ps of range holds seven whole sample steps and a 175 ps fragment, which the loop also uses
     falling = 2000.0 - 25.0 * np.arange(64)
     for delays in (falling, falling[::-1]):
         low, high = jitter.loop_ends_ps(types.SimpleNamespace(dac_ps=list(delays)))
-        assert (low, high) == (425.0, 1825.0)
+        assert (low, high) == (425.0, 2000.0)
 
 
 def test_parked_codes_lie_inside_the_loop_range(params):
@@ -80,7 +111,7 @@ def test_parked_codes_lie_inside_the_loop_range(params):
     steps = np.abs(np.diff(params.dac_ps))
     assert steps[steep] > steps[flat]
     low, high = jitter.loop_ends_ps(params)
-    assert high < max(params.dac_ps) - 100.0
+    assert (low, high) == (pytest.approx(min(params.dac_ps)), pytest.approx(max(params.dac_ps)))
     for code in (steep, flat):
         for delay in params.dac_ps[code:code + 2]:
             assert low + 320.0 <= delay <= high - 320.0
