@@ -2093,3 +2093,47 @@ comparison now takes the lane's boundary where it is one of the model's tied
 ones, and a model one sample or one bit off still fails its tests. Re-read
 from that run's lane data, the margin error at tt is 1.27 % (model 333.6 ps,
 transistors 329.4 ps), and the whole check of commit 65ae0ca printed the same.
+
+Phase range for a slip under jitter
+===================================
+
+1. Range at ff with iref high
+-----------------------------
+
+A slip moves the code one UI, and 0.5 UIpp of jitter with the loop term of up
+to 121 ps a side must still fit in the range, which needs about 1.81 UI, so
+the design figure is 1.85 UI at every corner. With an offset of 125 DAC units
+the phase bench read 1.863 / 1.872 / 1.804 UI at tt / ss / ff, and a sweep of
+the bench's anchors at ff with iref 5 % high gave 1.747 UI (schematic). Two
+changes were swept on the anchors at ff with iref 5 % high and at ss with iref
+5 % low. Ramp loads of l=1.0u in place of 0.86u gave 1.915 UI and a largest
+step of 37.93 ps. An offset of 118 units gave 1.894 UI and 37.85 ps with a
+shorter line and less DAC current, and the clock path's supply sensitivity
+at tt, code 32, read -2.339 ps/mV as with 125 units. The offset is now 118
+units. The largest step grows faster than the range, because the current
+ratio rises from 1.50 to 1.53, and it falls at tt with iref 5 % low (38.09
+ps), not at ss.
+
+2. Fixed wait for the end fragments
+-----------------------------------
+
+The first table with end fragments held the sequencer 40 words after the
+sweep, so that both divisions were done before the loop used the new range.
+The wait moved the whole training 40 words later on the link's random
+crossings, and skewed_falling_edges, which judges the trained code's extent
+against the 85.2 ps skew plus one 50 ps bin, read 12/12/5/3/3/3/3/4 bins and
+trained code 3 at 3 bins (logic bench, RTL on the model). With no wait it
+read 12/12/4/3/2/3/3/2 and code 4 at 2 bins, as before the change, which shows
+how close that case lies to its limit. The table now flags the ends ready
+three divisions after the last record, and the sequencer waits only when a
+step falls in the last two codes of the sweep.
+
+3. Slip run placed ahead of a stall
+-----------------------------------
+
+slip_low_end_7_bit_runs places its 7-bit runs a dozen words before the slip
+from the drift rate. With the range reaching code 0 the slip threshold lies on
+the steepest codes, where the loop hunted between codes 1 and 2 for about
+eight words, and the slip wrapped the boundary at bits 21543 to 21550, just
+after the 112 forced bits (21431 to 21543). The threshold in the case is now
+read from the loop's own range, and the forced runs are 224 bits long.
