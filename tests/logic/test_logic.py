@@ -493,7 +493,7 @@ async def drift_to_end(driver, source, drift, words):
 async def table_end_codes(dut):
     # The table extends its first and last whole steps at their own gain to
     # codes 0 and 63, and the loop slips a quarter step inside those ends,
-    # so a drift to each end uses the codes beyond the whole steps.
+    # so a drift to each end turns within a quarter step of codes 0 and 63.
     source = link()
     driver = training.Driver(dut, source)
     table = {}
