@@ -59,9 +59,13 @@ class Bench:
         self.cells = self.netlist.read_text()
 
     def deck(self, name, title, body, levels=()):
-        """Write a deck that includes the corner, the cells and the named levels."""
+        """Write a deck that includes the corner, the cells and the named levels.
+
+        A level that the cell netlist already defines, such as an extracted
+        window, is left out.
+        """
         lines = [title.strip(), ".include %s" % self.header, ".include %s" % self.netlist, SOLVER]
-        for level in levels:
+        for level in own_levels(self.cells, levels):
             path = LEVELS / ("%s.spice" % level)
             if not path.is_file():
                 raise SimulationError("level %s is missing" % path)
@@ -71,6 +75,26 @@ class Bench:
         path = self.folder / name
         path.write_text("\n".join(lines) + "\n")
         return path
+
+
+def defined_subckts(text):
+    """Names (lower case) of the subcircuits that a netlist defines."""
+    names = set()
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            names.add(words[1].lower())
+    return names
+
+
+def own_levels(cells, levels):
+    """The hand-written levels that the cell netlist text does not define itself.
+
+    signoff puts a listed drawn block, flat and extracted, into the cell
+    netlist, and a second definition from spice/ would replace it.
+    """
+    defined = defined_subckts(cells)
+    return [level for level in levels if level.lower() not in defined]
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,205 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# window.py                 stage steps of one window at lock
+# ==============================================================================
+
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from ormatch import deck_parts, ngspice, waves  # noqa: E402
+from ormatch import chain_decks as decks  # noqa: E402
+from ormatch import window as measure  # noqa: E402
+
+PERIOD = decks.PERIOD
+UNIT = decks.UNIT
+CELLS = ("tap_cell", "tspc_flop", "rt_buf", "dll_bias", "bias_gen")
+LEVELS = ["clock_cell", "window"]
+
+SWEEP_STOP = 4 * PERIOD
+SWEEP_FROM = 1 * PERIOD
+READ_FROM = 2 * PERIOD
+READ_PERIODS = 6
+TARGET_CELL = 2 * PERIOD / 16
+SWEEP_CLOSE = 0.5e-12
+SWEEP_POINTS = 4
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+# the cells ahead copy stage 3 of a window, the cells behind are the next
+# window's first cells, and every q goes on to a retimer flop clocked by
+# rt_buf from cmid as in window 3 of the sampler
+WINDOW_BENCH = """
+%(stim_inv)s
+%(bias)s
+vck_p ck_p 0 pulse(0 {vdd} %(clock_delay)g 60p 60p %(clock_width)g %(period)g)
+vck_n ck_n 0 pulse({vdd} 0 %(clock_delay)g 60p 60p %(clock_width)g %(period)g)
+vdt_p dt_p 0 %(data_p)s
+vdt_n dt_n 0 %(data_n)s
+xdck_p ck_n ck_in_p vdd 0 stim_inv
+xdck_n ck_p ck_in_n vdd 0 stim_inv
+xddt_p dt_n dt_in_p vdd 0 stim_inv
+xddt_n dt_p dt_in_n vdd 0 stim_inv
+
+* cells ahead
+xdahead dt_in_p dt_in_n din_p din_n tda_p tda_n vbn vbp vdd 0 tap_cell
+xcahead ck_in_p ck_in_n mid_ahead cin_p cin_n tca_p tca_n vbn vbp vdd 0 clock_tap_cell
+xfahead tda_p tca_p q_ahead vdd 0 tspc_flop
+xkahead tda_p vdd 0 flop_clk_dummy
+xeahead tca_p vdd 0 flop_d_dummy
+
+* window
+xw din_p din_n dout_p dout_n cin_p cin_n cout_p cout_n cmid q0 q1 q2 q3 vbn vbp vdd 0 window
+
+* cells behind
+xdnext dout_p dout_n dnext_p dnext_n tdn_p tdn_n vbn vbp vdd 0 tap_cell
+xcnext cout_p cout_n cnext_p cnext_n tcn_p tcn_n vbn vbp vdd 0 tap_cell
+
+* retimer
+xrtb cmid clk_rt vdd 0 rt_buf
+xrahead q_ahead clk_rt r_ahead vdd 0 tspc_flop
+xr0 q0 clk_rt r0 vdd 0 tspc_flop
+xr1 q1 clk_rt r1 vdd 0 tspc_flop
+xr2 q2 clk_rt r2 vdd 0 tspc_flop
+xr3 q3 clk_rt r3 vdd 0 tspc_flop
+
+%(nodesets)s
+%(run)s
+"""
+
+DATA_PINS = ["tda_p"] + ["xw.td%dp" % stage for stage in range(4)]
+CLOCK_PINS = ["tca_p"] + ["xw.tc%dp" % stage for stage in range(4)]
+PROBES = ["dt_in_p", "dt_in_n"] + DATA_PINS + CLOCK_PINS
+
+
+def nodesets():
+    """Chain state for a low clock and the first data bit, so the operating point finds no latch."""
+    first = decks.prbs7(1)[0]
+    low = ["ck_in_p", "cin_p", "tca_p", "mid_ahead", "cmid"] + ["xw.c%dp" % k for k in range(3)] + ["cout_p"]
+    high = ["ck_in_n", "cin_n", "xw.c0n", "xw.c1n", "xw.c2n", "cout_n"]
+    data_p = ["dt_in_p", "din_p", "tda_p"] + ["xw.d%dp" % k for k in range(3)] + ["dout_p"]
+    data_n = ["dt_in_n", "din_n"] + ["xw.d%dn" % k for k in range(3)] + ["dout_n"]
+    if first:
+        low, high = low + data_n, high + data_p
+    else:
+        low, high = low + data_p, high + data_n
+    return ".nodeset %s\n.nodeset %s" % (" ".join("v(%s)=0" % name for name in low),
+                                         " ".join("v(%s)={vdd}" % name for name in high))
+
+
+def leaf_includes(bench):
+    """Leaves that the cell netlist does not define, from the project's schematics."""
+    defined = ngspice.defined_subckts(bench.cells)
+    return "\n".join(deck_parts.includes([cell for cell in CELLS if cell not in defined]))
+
+
+def window_deck(bench, name, vctl, stop):
+    bits = int(np.ceil((stop - decks.DATA_START) / UNIT)) + 2
+    pattern = decks.prbs7(bits)
+    body = WINDOW_BENCH % dict(
+        stim_inv=deck_parts.stim_inv(), bias=deck_parts.chain_bias("%.6f" % vctl),
+        clock_delay=decks.CLOCK_START, clock_width=PERIOD / 2 - 60e-12, period=PERIOD,
+        data_p="pwl(%s)" % decks.data_pwl(pattern, "{vdd}"),
+        data_n="pwl(%s)" % decks.data_pwl([1 - bit for bit in pattern], "{vdd}"),
+        nodesets=nodesets(),
+        run=deck_parts.transient("20p", "%.4g" % stop, name, ["v(%s)" % probe for probe in PROBES]))
+    body = leaf_includes(bench) + "\n" + body
+    return bench.deck(name + ".sp", "one window, vctl held at %.4f V, PRBS7 data" % vctl, body, levels=LEVELS)
+
+
+def run_window(bench, name, vctl, stop):
+    ngspice.run(window_deck(bench, name, vctl, stop))
+    wave = ngspice.read_wrdata(bench.folder / (name + ".dat"), ["v(%s)" % probe for probe in PROBES])
+    level = bench.vdd / 2
+
+    def edges(probe, direction, after=0.0):
+        found = waves.crossings(wave["time"], wave["v(%s)" % probe], level, direction)
+        return found[found >= after]
+
+    return wave, edges
+
+
+# ------------------------------------------------------------------------------
+# Lock point
+# ------------------------------------------------------------------------------
+
+def cell_delay(edges, after):
+    return measure.clock_cell_delay(edges(CLOCK_PINS[0], "rising", after),
+                                    edges(CLOCK_PINS[-1], "rising", after), 4, PERIOD)
+
+
+def lock_search(bench):
+    """vctl (V) at which a clock cell is 400 ps: vdd / 2, a step on the expected slope, then secants.
+
+    The chain-equivalent delay (sixteen cells) goes into the sampler's own
+    search step, so its slope guess and bounds hold here too.
+    """
+    low, high = decks.COMPLIANCE, bench.vdd - decks.COMPLIANCE
+    points, chain = [bench.vdd / 2], []
+    for index in range(SWEEP_POINTS):
+        if index:
+            points.append(decks.next_point(points, chain, low, high))
+        _, edges = run_window(bench, "sweep%d" % index, points[-1], SWEEP_STOP)
+        cell = cell_delay(edges, SWEEP_FROM)
+        chain.append(16 * cell)
+        print("sweep_vctl_%d = %.4f" % (index, points[-1]))
+        print("sweep_cell_ps_%d = %.2f" % (index, cell * 1e12), flush=True)
+        if abs(cell - TARGET_CELL) <= SWEEP_CLOSE:
+            return points[-1], len(points)
+    if len(points) < 2:
+        raise ngspice.SimulationError("the lock search needs two points")
+    return decks.next_point(points, chain, low, high), len(points)
+
+
+# ------------------------------------------------------------------------------
+# Steps and gaps at lock
+# ------------------------------------------------------------------------------
+
+def main():
+    bench = ngspice.Bench()
+    vctl, count = lock_search(bench)
+    print("lock_vctl = %.4f" % vctl)
+    print("sweep_points = %d" % count)
+    print("sweep_cpu_s = %.1f" % ngspice.cpu_seconds(), flush=True)
+
+    stop = READ_FROM + READ_PERIODS * PERIOD + PERIOD / 2
+    wave, edges = run_window(bench, "locked", vctl, stop)
+    print("lock_cell_ps = %.2f" % (cell_delay(edges, READ_FROM) * 1e12))
+
+    # stage steps for each data direction, read after the first periods
+    clock = [edges(pin, "rising", READ_FROM) for pin in CLOCK_PINS]
+    found = {}
+    for direction in ("rising", "falling"):
+        data = [edges(pin, direction, READ_FROM - UNIT) for pin in DATA_PINS]
+        found[direction], _, _ = measure.stage_steps(data, clock, UNIT / 2, PERIOD / 2)
+    for stage in range(measure.STAGES):
+        print("step_%d_ps = %.2f" % (stage + 1, found["rising"][stage] * 1e12))
+    for stage in range(measure.STAGES):
+        print("step_fall_%d_ps = %.2f" % (stage + 1, found["falling"][stage] * 1e12))
+    print("step_error_ps = %.2f" % (measure.step_error(np.concatenate(list(found.values()))) * 1e12))
+
+    # gap at each d pin against the driver's differential crossing
+    crossing = wave["v(dt_in_p)"] - wave["v(dt_in_n)"]
+    rise_reference = waves.crossings(wave["time"], crossing, 0.0, "rising")
+    fall_reference = waves.crossings(wave["time"], crossing, 0.0, "falling")
+    gaps = []
+    for stage, pin in enumerate(DATA_PINS[1:]):
+        gap = measure.polarity_gap(rise_reference, fall_reference, edges(pin, "rising"), edges(pin, "falling"),
+                                   READ_FROM - UNIT, stop - PERIOD, UNIT / 2)
+        gaps.append(gap)
+        print("gap_q%d_ps = %.2f" % (stage, gap * 1e12))
+    print("gap_worst_ps = %.2f" % (gaps[int(np.argmax(np.abs(gaps)))] * 1e12))
+    print("cpu_s = %.1f" % ngspice.cpu_seconds())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, waves.WaveformError) as error:
+        print("window bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,190 @@
+# ==============================================================================
+# test_window.py            window steps, polarity gaps and levels
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from ormatch import ngspice
+from ormatch import window as measure
+
+PERIOD = 3.2e-9
+UNIT = 0.8e-9
+PS = 1e-12
+
+
+# ------------------------------------------------------------------------------
+# Synthetic flop pins
+# ------------------------------------------------------------------------------
+
+def pins(first, spacing, count, cells):
+    """Edge times of the pin ahead and of stages 0 to 3, each cell delay added in turn."""
+    edges = first + spacing * np.arange(count)
+    found = [edges]
+    for cell in cells:
+        edges = edges + cell
+        found.append(edges)
+    return found
+
+
+def window_steps(data_cells, clock_cells=(400 * PS,) * 4):
+    data = pins(0.5e-9, 2 * UNIT, 12, data_cells)
+    clock = pins(0.2e-9, PERIOD, 6, clock_cells)
+    return measure.stage_steps(data, clock, UNIT / 2, PERIOD / 2)
+
+
+# ------------------------------------------------------------------------------
+# Steps and step error
+# ------------------------------------------------------------------------------
+
+def test_equal_cells_give_four_200_ps_steps():
+    found, data, clock = window_steps([200 * PS] * 4)
+    assert np.allclose(found, [200 * PS] * 4, atol=0.01 * PS)
+    assert np.allclose(data, 200 * PS) and np.allclose(clock, 400 * PS)
+
+
+def test_one_fast_data_cell_gives_a_230_ps_step_and_an_error_of_30_ps():
+    found, _, _ = window_steps([200 * PS, 200 * PS, 170 * PS, 200 * PS])
+    assert found[2] == pytest.approx(230 * PS, abs=0.01 * PS)
+    assert measure.step_error(found) == pytest.approx(30 * PS, abs=0.01 * PS)
+
+
+def test_a_slow_clock_cell_moves_its_own_step_only():
+    found, _, _ = window_steps([200 * PS] * 4, [400 * PS, 430 * PS, 400 * PS, 400 * PS])
+    assert found[1] == pytest.approx(230 * PS, abs=0.01 * PS)
+    assert np.allclose(np.delete(found, 1), 200 * PS, atol=0.01 * PS)
+
+
+@pytest.mark.parametrize("steps_ps, worst", [
+    ([200, 180, 225, 200], 25),
+    ([200, 225, 180, 200], 25),
+    ([212, 200, 200, 169], 31),
+    ([169, 200, 200, 212], 31),
+])
+def test_step_error_is_the_worst_in_either_order(steps_ps, worst):
+    assert measure.step_error(np.array(steps_ps) * PS) == pytest.approx(worst * PS)
+
+
+def test_step_error_of_both_directions_takes_the_worse():
+    rising, falling = np.array([200, 205, 200, 200]) * PS, np.array([200, 200, 188, 200]) * PS
+    assert measure.step_error(np.concatenate([rising, falling])) == pytest.approx(12 * PS)
+    assert measure.step_error(np.concatenate([falling, rising])) == pytest.approx(12 * PS)
+
+
+def test_clock_less_data_sign_is_kept():
+    found, _, _ = window_steps([300 * PS] * 4)
+    assert np.allclose(found, 100 * PS, atol=0.01 * PS)
+    assert measure.step_error(found) == pytest.approx(100 * PS)
+
+
+def test_swapped_pins_fail():
+    data = pins(0.5e-9, 2 * UNIT, 12, [200 * PS] * 4)
+    clock = pins(0.2e-9, PERIOD, 6, [400 * PS] * 4)
+    data[1], data[2] = data[2], data[1]
+    with pytest.raises(measure.WindowError, match="pair"):
+        measure.stage_steps(data, clock, UNIT / 2, PERIOD / 2)
+    data = pins(0.5e-9, 2 * UNIT, 12, [200 * PS] * 4)
+    clock[3], clock[4] = clock[4], clock[3]
+    with pytest.raises(measure.WindowError, match="pair"):
+        measure.stage_steps(data, clock, UNIT / 2, PERIOD / 2)
+
+
+def test_missing_or_garbled_pins_fail():
+    data = pins(0.5e-9, 2 * UNIT, 12, [200 * PS] * 4)
+    clock = pins(0.2e-9, PERIOD, 6, [400 * PS] * 4)
+    with pytest.raises(measure.WindowError, match="5 needed"):
+        measure.stage_steps(data[:4], clock, UNIT / 2, PERIOD / 2)
+    with pytest.raises(measure.WindowError, match="no edges"):
+        measure.stage_steps(data[:3] + [np.array([])] + data[4:], clock, UNIT / 2, PERIOD / 2)
+    garbled = [edges.copy() for edges in clock]
+    garbled[2][1] = np.nan
+    with pytest.raises(measure.WindowError, match="NaN"):
+        measure.stage_steps(data, garbled, UNIT / 2, PERIOD / 2)
+    with pytest.raises(measure.WindowError, match="numeric"):
+        measure.stage_steps(data[:4] + [["x", "y"]], clock, UNIT / 2, PERIOD / 2)
+    for steps in ([], [200 * PS] * 3, [200 * PS, np.nan, 200 * PS, 200 * PS]):
+        with pytest.raises(measure.WindowError):
+            measure.step_error(steps)
+
+
+def test_clock_cell_delay_over_four_cells():
+    clock = pins(0.2e-9, PERIOD, 6, [390 * PS, 400 * PS, 410 * PS, 420 * PS])
+    assert measure.clock_cell_delay(clock[0], clock[4], 4, PERIOD) == pytest.approx(405 * PS)
+    with pytest.raises(measure.WindowError, match="pair"):
+        measure.clock_cell_delay(clock[4], clock[0] - 1e-9, 4, 0.5e-9)
+
+
+# ------------------------------------------------------------------------------
+# Polarity gap
+# ------------------------------------------------------------------------------
+
+def gap_edges(rise_delay, fall_delay, count=10):
+    rises = 0.5e-9 + 2 * UNIT * np.arange(count)
+    falls = rises + UNIT
+    return rises, falls, rises + rise_delay, falls + fall_delay
+
+
+def test_gap_is_falling_less_rising():
+    rises, falls, pin_rise, pin_fall = gap_edges(1000 * PS, 1007 * PS)
+    gap = measure.polarity_gap(rises, falls, pin_rise, pin_fall, 0.0, 20e-9, UNIT / 2)
+    assert gap == pytest.approx(7 * PS, abs=0.01 * PS)
+
+
+def test_swapped_polarity_turns_the_sign():
+    rises, falls, pin_rise, pin_fall = gap_edges(1000 * PS, 1007 * PS)
+    swapped = measure.polarity_gap(falls, rises, pin_fall, pin_rise, 0.0, 20e-9, UNIT / 2)
+    assert swapped == pytest.approx(-7 * PS, abs=0.01 * PS)
+
+
+def test_gap_reads_only_its_window():
+    rises, falls, pin_rise, pin_fall = gap_edges(1000 * PS, 1004 * PS)
+    pin_fall[:3] += 20 * PS
+    gap = measure.polarity_gap(rises, falls, pin_rise, pin_fall, falls[3] - 1e-12, 20e-9, UNIT / 2)
+    assert gap == pytest.approx(4 * PS, abs=0.01 * PS)
+
+
+def test_lost_edge_or_short_window_fails():
+    rises, falls, pin_rise, pin_fall = gap_edges(1000 * PS, 1000 * PS)
+    with pytest.raises(measure.WindowError, match="do not pair"):
+        measure.polarity_gap(rises, falls, pin_rise, np.delete(pin_fall, 2), 0.0, 20e-9, UNIT / 2)
+    with pytest.raises(measure.WindowError, match="needed"):
+        measure.polarity_gap(rises, falls, pin_rise, pin_fall, 19e-9, 20e-9, UNIT / 2)
+    with pytest.raises(measure.WindowError, match="no edges"):
+        measure.polarity_gap(rises, falls, [], pin_fall, 0.0, 20e-9, UNIT / 2)
+
+
+# ------------------------------------------------------------------------------
+# Levels that the cell netlist already defines
+# ------------------------------------------------------------------------------
+
+EXTRACTED = """* extracted window
+.subckt window din_p din_n dout_p dout_n cin_p cin_n cout_p cout_n cmid q0 q1 q2 q3 vbn vbp vdd vss
+X0 vdd xd0_outp vss vss sg13_lv_nmos w=1u l=0.13u
+.ends
+.subckt tap_cell inp inn outp outn tp tn vbn vbp vdd vss
+.ends tap_cell
+"""
+
+
+def test_extracted_window_drops_the_window_level_only():
+    levels = ["clock_cell", "window", "sampler"]
+    assert ngspice.own_levels(EXTRACTED, levels) == ["clock_cell", "sampler"]
+    assert ngspice.own_levels(EXTRACTED.upper(), levels) == ["clock_cell", "sampler"]
+
+
+def test_schematic_cells_keep_every_level():
+    cells = ".subckt tap_cell inp inn outp outn tp tn vbn vbp vdd vss\n.ends\n* window is a level\n"
+    assert ngspice.own_levels(cells, ["clock_cell", "window"]) == ["clock_cell", "window"]
+    assert ngspice.own_levels("", ["window"]) == ["window"]
+
+
+def test_bench_deck_leaves_out_the_defined_window(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text(EXTRACTED)
+    bench = ngspice.Bench(dict(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                               SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="tt",
+                               SIGNOFF_VDD="1.2", SIGNOFF_TEMP="27"))
+    text = bench.deck("deck.sp", "title", "* body", levels=["clock_cell", "window"]).read_text()
+    assert "clock_cell.spice" in text
+    assert "window.spice" not in text
