@@ -23,12 +23,12 @@ NEEDED_CELLS = ("bias_gen", "dll_bias", "delay_cell", "tap_cell", "tspc_flop", "
                 "rt_buf", "rt_hold", "clk_div")
 
 # window 2, stages 1 to 3: cells that carry no mirror load
-MATCH_CLOCK = ["xs.xwin2.c0p", "xs.xwin2.c1p", "xs.xwin2.c2p", "xs.c8p"]
-MATCH_DATA = ["xs.xwin2.d0p", "xs.xwin2.d1p", "xs.xwin2.d2p", "xs.d8p"]
-CLOCK_TAPS = ["cin_p", "xs.xwin1.c1p", "xs.c4p", "xs.xwin2.c1p", "xs.c8p", "xs.xwin3.c1p", "xs.c12p",
-              "xs.xwin4.c1p", "xs.c16p"]
+MATCH_CLOCK = [ngspice.window_node(decks.window_path(2), "c%dp" % stage) for stage in range(3)] + ["xs.c8p"]
+MATCH_DATA = [ngspice.window_node(decks.window_path(2), "d%dp" % stage) for stage in range(3)] + ["xs.d8p"]
+CLOCK_TAPS = ["cin_p"] + [name for index in range(1, 5)
+                          for name in (ngspice.window_node(decks.window_path(index), "c1p"), "xs.c%dp" % (4 * index))]
 DATA_TAPS = ["din_p", "xs.d4p", "xs.d8p", "xs.d12p", "xs.d16p"]
-FLOP_CLOCK, FLOP_Q = "xs.xwin1.tc0p", "xs.s1"
+FLOP_CLOCK, FLOP_Q = ngspice.window_node(decks.window_path(1), "tc0p"), "xs.s1"
 
 # a copy of one starving unit pair and its switch reads the cell current
 PROBE = """
@@ -77,6 +77,7 @@ class OpenBench:
         self.bench = bench
         self.folder = bench.folder
         self.vdd = bench.vdd
+        self.cells = bench.cells
 
     def deck(self, name, title, body, levels=()):
         if decks.CLOSED not in body:
@@ -156,7 +157,8 @@ def split_delay(first, second):
 # Polarity gap of the data taps
 # ------------------------------------------------------------------------------
 
-DATA_FLOP_TAPS = ["xs.xwin%d.td%dp" % (window, stage) for window in range(1, 5) for stage in range(4)]
+DATA_FLOP_TAPS = [ngspice.window_node(decks.window_path(window), "td%dp" % stage)
+                  for window in range(1, 5) for stage in range(4)]
 GAP_SKIPPED = 1
 GAP_TRANSITIONS = 4
 GAP_SLACK = 0.3e-9
@@ -256,7 +258,7 @@ xrd cmid vdd 0 rt_buf_dummy
 %(run)s
 """
 WINDOW_EDGES = 3
-CLOCK_PIN = "xw.tc1p"
+CLOCK_PIN = ngspice.window_node("xw", "tc1p")
 WINDOW_PROBES = ["cin_p", "cout_p", CLOCK_PIN]
 
 

@@ -72,18 +72,22 @@ xr3 q3 clk_rt r3 vdd 0 tspc_flop
 %(run)s
 """
 
-DATA_PINS = ["tda_p"] + ["xw.td%dp" % stage for stage in range(4)]
-CLOCK_PINS = ["tca_p"] + ["xw.tc%dp" % stage for stage in range(4)]
+def inside(net):
+    return ngspice.window_node("xw", net)
+
+
+DATA_PINS = ["tda_p"] + [inside("td%dp" % stage) for stage in range(4)]
+CLOCK_PINS = ["tca_p"] + [inside("tc%dp" % stage) for stage in range(4)]
 PROBES = ["dt_in_p", "dt_in_n"] + DATA_PINS + CLOCK_PINS
 
 
 def nodesets():
     """Chain state for a low clock and the first data bit, so the operating point finds no latch."""
     first = decks.prbs7(1)[0]
-    low = ["ck_in_p", "cin_p", "tca_p", "mid_ahead", "cmid"] + ["xw.c%dp" % k for k in range(3)] + ["cout_p"]
-    high = ["ck_in_n", "cin_n", "xw.c0n", "xw.c1n", "xw.c2n", "cout_n"]
-    data_p = ["dt_in_p", "din_p", "tda_p"] + ["xw.d%dp" % k for k in range(3)] + ["dout_p"]
-    data_n = ["dt_in_n", "din_n"] + ["xw.d%dn" % k for k in range(3)] + ["dout_n"]
+    low = ["ck_in_p", "cin_p", "tca_p", "mid_ahead", "cmid"] + [inside("c%dp" % k) for k in range(3)] + ["cout_p"]
+    high = ["ck_in_n", "cin_n", "cout_n"] + [inside("c%dn" % k) for k in range(3)]
+    data_p = ["dt_in_p", "din_p", "tda_p"] + [inside("d%dp" % k) for k in range(3)] + ["dout_p"]
+    data_n = ["dt_in_n", "din_n"] + [inside("d%dn" % k) for k in range(3)] + ["dout_n"]
     if first:
         low, high = low + data_n, high + data_p
     else:

@@ -141,38 +141,47 @@ DRIVEN = ("vdd", "ck_p", "ck_n", "dt_p", "dt_n", "vset", "hold", "dll_rst")
 OP_FAILED = "operating point could not be simulated"
 
 
+def window_path(index):
+    """Path of sampler window index (1 to 4) in the sampler decks."""
+    return "xs.xwin%d" % index
+
+
 def clock_taps():
     names = ["cin_p"]
-    for window in range(1, 5):
-        names += ["xs.xwin%d.c%dp" % (window, index) for index in range(3)]
-        names.append("xs.c%dp" % (4 * window))
+    for index in range(1, 5):
+        names += [ngspice.window_node(window_path(index), "c%dp" % stage) for stage in range(3)]
+        names.append("xs.c%dp" % (4 * index))
     return names
 
 
 def data_taps():
     names = ["din_p"]
-    for window in range(1, 5):
-        names += ["xs.xwin%d.d%dp" % (window, index) for index in range(3)]
-        names.append("xs.d%dp" % (4 * window))
+    for index in range(1, 5):
+        names += [ngspice.window_node(window_path(index), "d%dp" % stage) for stage in range(3)]
+        names.append("xs.d%dp" % (4 * index))
     return names
 
 
-def nodesets():
-    """Chain state for a low clock and low data, so the operating point finds no latch."""
+def nodesets(flat):
+    """Chain state for a low clock and low data, so the operating point finds no latch.
+
+    flat is true where the windows are extracted, whose clock cells' inner
+    mid nets carry flat names.
+    """
     low, high = ["cin_p", "din_p"], ["cin_n", "din_n"]
     for chain in ("c", "d"):
-        for window in range(1, 5):
-            for index in range(3):
-                low.append("xs.xwin%d.%s%dp" % (window, chain, index))
-                high.append("xs.xwin%d.%s%dn" % (window, chain, index))
-            low.append("xs.%s%dp" % (chain, 4 * window))
-            high.append("xs.%s%dn" % (chain, 4 * window))
-    for window in range(1, 5):
-        low.append("xs.cmid%d" % window)
-        high.append("xs.xwin%d.m0n" % window)
-        for index in range(1, 4):
-            low.append("xs.xwin%d.m%d" % (window, index))
-            high.append("xs.xwin%d.xc%d.midn" % (window, index))
+        for index in range(1, 5):
+            for stage in range(3):
+                low.append(ngspice.window_node(window_path(index), "%s%dp" % (chain, stage)))
+                high.append(ngspice.window_node(window_path(index), "%s%dn" % (chain, stage)))
+            low.append("xs.%s%dp" % (chain, 4 * index))
+            high.append("xs.%s%dn" % (chain, 4 * index))
+    for index in range(1, 5):
+        low.append("xs.cmid%d" % index)
+        high.append(ngspice.window_node(window_path(index), "m0n"))
+        for stage in range(1, 4):
+            low.append(ngspice.window_node(window_path(index), "m%d" % stage))
+            high.append(ngspice.window_node(window_path(index), "xc%d.midn" % stage, flat))
     return ".nodeset %s\n.nodeset %s" % (" ".join("v(%s)=0" % name for name in low),
                                          " ".join("v(%s)={vdd}" % name for name in high))
 
@@ -206,7 +215,7 @@ def sampler_deck(bench, name, value, stop, release=None, data=True, iref=IREF, e
         hold = "pwl(0 {vdd} %.4g {vdd} %.4g 0)" % (release, release + 50e-12)
     vectors = save_line(list(dict.fromkeys(list(clock_taps()) + list(saves))))
     kept = " ".join([vectors] + ["i(%s)" % name for name in currents])
-    start = nodesets()
+    start = nodesets(ngspice.extracted_window(bench.cells))
     if state is not None:
         start, options = read_state(state), STATE_OPTIONS if options else options
     run = ["run"]
@@ -716,7 +725,7 @@ LOCK_RELEASE = 2e-6
 def startup_deck(bench, vctl, release, stop):
     """Closed sampler from vctl with dll_rst held until release, data toggling."""
     body = "\n".join([
-        drivers("toggle"), CLOSED, nodesets(),
+        drivers("toggle"), CLOSED, nodesets(ngspice.extracted_window(bench.cells)),
         "vrst dll_rst 0 pwl(0 {vdd} %.4g {vdd} %.4g 0)" % (release, release + 50e-12),
         ".ic v(%s)=%.6f" % (VCTL, vctl),
         ".tran 20p %.4g" % stop,

@@ -382,17 +382,18 @@ xb12 s12 clk_rt b12 vdd 0 tspc_flop
 %(run)s
 """
 
+WINDOW3 = [ngspice.window_node("xwin3", "tc%dp" % stage) for stage in range(4)]
+HALF_CELL = ngspice.window_node("xwin3", "m0p")
 RETIMER_PAIRS = [
-    ("s8",  "a8",  "tc8p",       "after_tap"),
-    ("a8",  "r8",  "clk_rt",     "next"),
-    ("s9",  "b9",  "xwin3.tc0p", "next_after_tap"),
-    ("s10", "b10", "xwin3.tc1p", "next_after_tap"),
-    ("s11", "b11", "xwin3.tc2p", "next_after_tap"),
-    ("s12", "b12", "xwin3.tc3p", "next_after_tap"),
+    ("s8",  "a8",  "tc8p",      "after_tap"),
+    ("a8",  "r8",  "clk_rt",    "next"),
+    ("s9",  "b9",  WINDOW3[0],  "next_after_tap"),
+    ("s10", "b10", WINDOW3[1],  "next_after_tap"),
+    ("s11", "b11", WINDOW3[2],  "next_after_tap"),
+    ("s12", "b12", WINDOW3[3],  "next_after_tap"),
 ]
-RETIMER_PROBES = ["cmid3", "clk_rt", "clk_word", "c8p", "xwin3.m0p", "tc8p", "xwin3.tc0p", "xwin3.tc1p",
-                  "xwin3.tc2p", "xwin3.tc3p", "s8", "s9", "s10", "s11", "s12", "a8", "r8", "b9", "b10",
-                  "b11", "b12"]
+RETIMER_PROBES = (["cmid3", "clk_rt", "clk_word", "c8p", HALF_CELL, "tc8p"] + WINDOW3
+                  + ["s8", "s9", "s10", "s11", "s12", "a8", "r8", "b9", "b10", "b11", "b12"])
 
 
 def retimer_deck(bench, vctl, name="retimer"):
@@ -497,7 +498,7 @@ def retimer(bench, figures):
     results["rt_buf"] = float(first_after(retiming, mark) - mark)
     # cmid3 is a tap, so the half cell is read on the chain node behind it
     launch = last_before(edges("c8p"), mark)
-    results["half_cell"] = float(first_after(edges("xwin3.m0p"), launch) - launch)
+    results["half_cell"] = float(first_after(edges(HALF_CELL), launch) - launch)
     low = waves.crossings(time, wave["v(clk_rt)"], 0.2 * bench.vdd, "rising")
     high = waves.crossings(time, wave["v(clk_rt)"], 0.8 * bench.vdd, "rising")
     results["clk_rt_edge"] = float(first_after(high, mark) - first_after(low, mark))

@@ -6,6 +6,7 @@
 import numpy as np
 
 from ormatch import channel as channel_model
+from ormatch import ngspice
 
 UI = 800e-12
 PERIOD = 4 * UI
@@ -44,8 +45,8 @@ def tap_nodes():
     for stage in range(16):
         window, index = divmod(stage, 4)
         if index < 3:
-            prefix = "xrx.xsmp.xwin%d." % (window + 1)
-            nodes.append((prefix + "d%dp" % index, prefix + "c%dp" % index))
+            path = "xrx.xsmp.xwin%d" % (window + 1)
+            nodes.append((ngspice.window_node(path, "d%dp" % index), ngspice.window_node(path, "c%dp" % index)))
         else:
             nodes.append(("xrx.xsmp.d%dp" % (4 * window + 4), "xrx.xsmp.c%dp" % (4 * window + 4)))
     return nodes

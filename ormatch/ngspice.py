@@ -97,6 +97,29 @@ def own_levels(cells, levels):
     return [level for level in levels if level.lower() not in defined]
 
 
+def extracted_window(cells):
+    """True where the cell netlist text defines the window itself (flat, from its extraction)."""
+    return "window" in defined_subckts(cells)
+
+
+def window_node(window, net, flat=None):
+    """Deck name of a net of a window instance (window is its path, e.g. xs.xwin1).
+
+    net is the path below the window: a window net (td0p, m1) keeps its name
+    in both views, and a net inside a leaf (xc1.midn) needs flat, because the
+    extraction flattens x1/n to x1_n.
+    """
+    parts = str(net).split(".")
+    if not window or any(not part or part != part.strip() for part in parts):
+        raise SimulationError("no window net %r under %r" % (net, window))
+    if len(parts) > 1:
+        if flat is None:
+            raise SimulationError("%s lies inside a leaf of the window, so its view must be given" % net)
+        if flat:
+            return "%s.%s" % (window, "_".join(parts))
+    return "%s.%s" % (window, net)
+
+
 # ------------------------------------------------------------------------------
 # Corner header outside signoff
 # ------------------------------------------------------------------------------

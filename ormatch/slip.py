@@ -110,7 +110,7 @@ def slip_deck(bench, vctl, option=""):
         "vdt_n": "pwl(%s)" % decks.data_pwl([1 - bit for bit in bits], "{vdd}"),
     })
     body = "\n".join([
-        driver, decks.CLOSED, decks.nodesets(),
+        driver, decks.CLOSED, decks.nodesets(ngspice.extracted_window(bench.cells)),
         "vrst dll_rst 0 %s" % reset_pwl(),
         ".ic v(%s)=%.6f" % (decks.VCTL, vctl),
         option,

@@ -201,9 +201,10 @@ def test_sampler_text_keeps_the_pump(tmp_path, monkeypatch):
 class DeckBench:
     """Writes decks into a folder, as a signoff bench would."""
 
-    def __init__(self, folder):
+    def __init__(self, folder, cells=""):
         self.folder = folder
         self.vdd = 1.2
+        self.cells = cells
 
     def deck(self, name, title, body, levels=()):
         path = self.folder / name

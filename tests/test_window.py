@@ -188,3 +188,42 @@ def test_bench_deck_leaves_out_the_defined_window(tmp_path):
     text = bench.deck("deck.sp", "title", "* body", levels=["clock_cell", "window"]).read_text()
     assert "clock_cell.spice" in text
     assert "window.spice" not in text
+
+
+# ------------------------------------------------------------------------------
+# Window net names in both views
+# ------------------------------------------------------------------------------
+
+def test_window_nets_keep_their_names_in_both_views():
+    for flat in (None, False, True):
+        assert ngspice.window_node("xs.xwin1", "td0p", flat) == "xs.xwin1.td0p"
+        assert ngspice.window_node("xs.xwin2", "c1p", flat) == "xs.xwin2.c1p"
+
+
+def test_leaf_nets_take_the_flat_name_of_the_extraction():
+    assert ngspice.window_node("xs.xwin1", "xc1.midn", True) == "xs.xwin1.xc1_midn"
+    assert ngspice.window_node("xs.xwin1", "xd0.rp", True) == "xs.xwin1.xd0_rp"
+    assert ngspice.window_node("xs.xwin3", "xc2.xfirst.rp", True) == "xs.xwin3.xc2_xfirst_rp"
+    assert ngspice.window_node("xs.xwin1", "xc1.midn", False) == "xs.xwin1.xc1.midn"
+
+
+def test_leaf_net_without_a_view_or_a_garbled_name_fails():
+    with pytest.raises(ngspice.SimulationError, match="view"):
+        ngspice.window_node("xs.xwin1", "xc1.midn")
+    for window, net in (("xs.xwin1", ""), ("xs.xwin1", "xc1..midn"), ("", "td0p"), ("xs.xwin1", "xc1. midn")):
+        with pytest.raises(ngspice.SimulationError):
+            ngspice.window_node(window, net, True)
+
+
+def test_extracted_window_is_read_from_the_cell_netlist():
+    assert ngspice.extracted_window(EXTRACTED)
+    assert not ngspice.extracted_window(".subckt tap_cell a b\n.ends\n")
+
+
+def test_sampler_nodesets_name_the_mid_nets_of_each_view():
+    from ormatch import chain_decks
+    plain, flat = chain_decks.nodesets(False), chain_decks.nodesets(True)
+    assert "v(xs.xwin1.xc1.midn)={vdd}" in plain and "xc1_midn" not in plain
+    assert "v(xs.xwin4.xc3_midn)={vdd}" in flat and "xc3.midn" not in flat
+    assert "v(xs.xwin2.m0n)={vdd}" in flat and "v(xs.xwin2.m0n)={vdd}" in plain
+    assert plain.count("v(") == flat.count("v(")
