@@ -19,12 +19,12 @@ UNIT = decks.UNIT
 CELLS = ("tap_cell", "tspc_flop", "rt_buf", "dll_bias", "bias_gen")
 LEVELS = ["clock_cell", "window"]
 
-SWEEP_STOP = 4 * PERIOD
-SWEEP_FROM = 1 * PERIOD
 READ_FROM = 2 * PERIOD
 READ_PERIODS = 6
+SWEEP_STOP = 4 * PERIOD
+SWEEP_FROM = READ_FROM
 TARGET_CELL = 2 * PERIOD / 16
-SWEEP_CLOSE = 0.5e-12
+SWEEP_CLOSE = 1e-12
 SWEEP_POINTS = 4
 
 # ------------------------------------------------------------------------------
@@ -141,7 +141,9 @@ def lock_search(bench):
     """vctl (V) at which a clock cell is 400 ps: vdd / 2, a step on the expected slope, then secants.
 
     The chain-equivalent delay (sixteen cells) goes into the sampler's own
-    search step, so its slope guess and bounds hold here too.
+    search step, so its slope guess and bounds hold here too. The search
+    stops at a point within SWEEP_CLOSE, and the lock point is the secant
+    through the last two points.
     """
     low, high = decks.COMPLIANCE, bench.vdd - decks.COMPLIANCE
     points, chain = [bench.vdd / 2], []
@@ -154,9 +156,9 @@ def lock_search(bench):
         print("sweep_vctl_%d = %.4f" % (index, points[-1]))
         print("sweep_cell_ps_%d = %.2f" % (index, cell * 1e12), flush=True)
         if abs(cell - TARGET_CELL) <= SWEEP_CLOSE:
-            return points[-1], len(points)
+            break
     if len(points) < 2:
-        raise ngspice.SimulationError("the lock search needs two points")
+        return points[-1], len(points)
     return decks.next_point(points, chain, low, high), len(points)
 
 
