@@ -59,14 +59,8 @@ cwmn midn vss 2f
 * ------------------------------------------------------------------------------
 * Both halves are tap cells, so their ramps carry the same replica load as a
 * data cell. mid is the tap of the first half and drives nothing in the
-* window, so it is left with its wire alone.
+* window. Its wires are those of the drawn window.
 .subckt clock_tap_cell inp inn mid outp outn tp tn vbn vbp vdd vss
 xfirst  inp  inn  midp midn mid  midt vbn vbp vdd vss tap_cell
 xsecond midp midn outp outn tp   tn   vbn vbp vdd vss tap_cell
-
-* wire estimates
-cwmp midp vss 2f
-cwmn midn vss 2f
-cwm  mid  vss 2f
-cwmt midt vss 2f
 .ends clock_tap_cell
