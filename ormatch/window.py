@@ -65,34 +65,39 @@ def step_error(stage_steps_s, target=STEP_TARGET):
     return float(np.max(np.abs(values - target)))
 
 
-def clock_cell_delay(first, last, cells, limit):
-    """Mean delay (s) of one clock cell from the edges of two clock pins cells apart."""
+def clock_cell_delay(first, last, cells, after, spread_limit, needed=2):
+    """Mean delay (s) of one clock cell from the rising edges of two clock pins cells apart.
+
+    The edges pair in order from the start, since the chain starts from rest,
+    so a chain slower than a period is read as such and not against the
+    next edge. Only edges launched from after on count.
+    """
     if cells < 1:
         raise WindowError("a clock cell delay needs one or more cells")
-    first, last = edge_array(first, "first clock pin"), edge_array(last, "last clock pin")
-    try:
-        return steps.cell_delay(first, last, limit) / cells
-    except steps.StepError as error:
-        raise WindowError("clock pins do not pair: %s" % error)
+    times, delays = ordered_delays(first, last, spread_limit, "clock pin")
+    read = delays[times >= after]
+    if read.size < needed:
+        raise WindowError("%d clock edges launched from %.4g s, %d needed" % (read.size, after, needed))
+    return float(np.mean(read)) / cells
 
 
 # ------------------------------------------------------------------------------
 # Polarity gap at the flop d pins
 # ------------------------------------------------------------------------------
 
-def ordered_delays(reference, pin, spread_limit):
+def ordered_delays(reference, pin, spread_limit, name="d pin"):
     """Reference times and delays (s) of a pin's edges, the k-th paired with the k-th reference edge.
 
     The chain starts from rest and passes every transition, so edges of one
     polarity pair in order. A negative delay or a spread of spread_limit or
     more means an edge was lost or added.
     """
-    reference, pin = edge_array(reference, "reference"), edge_array(pin, "d pin")
+    reference, pin = edge_array(reference, "reference"), edge_array(pin, name)
     count = min(reference.size, pin.size)
     delays = pin[:count] - reference[:count]
     if np.any(delays <= 0) or np.ptp(delays) >= spread_limit:
-        raise WindowError("d pin edges do not pair with the data input: %s ps"
-                          % ", ".join("%.1f" % (delay * 1e12) for delay in delays))
+        raise WindowError("%s edges do not pair with their reference: %s ps"
+                          % (name, ", ".join("%.1f" % (delay * 1e12) for delay in delays)))
     return reference[:count], delays
 
 

@@ -109,9 +109,26 @@ def test_missing_or_garbled_pins_fail():
 
 def test_clock_cell_delay_over_four_cells():
     clock = pins(0.2e-9, PERIOD, 6, [390 * PS, 400 * PS, 410 * PS, 420 * PS])
-    assert measure.clock_cell_delay(clock[0], clock[4], 4, PERIOD) == pytest.approx(405 * PS)
-    with pytest.raises(measure.WindowError, match="pair"):
-        measure.clock_cell_delay(clock[4], clock[0] - 1e-9, 4, 0.5e-9)
+    assert measure.clock_cell_delay(clock[0], clock[4], 4, 0.0, UNIT / 2) == pytest.approx(405 * PS)
+
+
+def test_a_chain_slower_than_a_period_is_read_as_such():
+    clock = pins(0.2e-9, PERIOD, 6, [1900 * PS] * 4)
+    later = clock[4][clock[4] < 20e-9]
+    assert measure.clock_cell_delay(clock[0], later, 4, 0.0, UNIT / 2) == pytest.approx(1900 * PS)
+
+
+def test_clock_cell_delay_reads_from_its_start_and_fails_on_lost_edges():
+    clock = pins(0.2e-9, PERIOD, 6, [400 * PS] * 4)
+    late = clock[4].copy()
+    late[:2] += 30 * PS
+    assert measure.clock_cell_delay(clock[0], late, 4, 2 * PERIOD, UNIT / 2) == pytest.approx(400 * PS)
+    with pytest.raises(measure.WindowError, match="do not pair"):
+        measure.clock_cell_delay(clock[0], np.delete(clock[4], 1), 4, 0.0, UNIT / 2)
+    with pytest.raises(measure.WindowError, match="needed"):
+        measure.clock_cell_delay(clock[0], clock[4], 4, 5 * PERIOD, UNIT / 2)
+    with pytest.raises(measure.WindowError, match="do not pair"):
+        measure.clock_cell_delay(clock[4], clock[0], 4, 0.0, UNIT / 2)
 
 
 # ------------------------------------------------------------------------------
