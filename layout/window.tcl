@@ -30,7 +30,7 @@ set m4_space    [tech drc spacing m4 m4]
 # Drawn values (um) and the rule each comes from
 # ------------------------------------------------------------------------------
 set track_width 0.30   ;# M3 track, covers via2/via3 with the 0.05 end rule (M3.c1)
-set track_pitch 0.60   ;# track plus 0.30 space, above M3.b 0.21
+set track_pitch 0.80   ;# track plus 0.50 space, which keeps p to n coupling down
 set via_end     0.05   ;# metal end beyond a via (M2.c1, M3.c1, M4.c1)
 set riser_pitch 0.60   ;# M4 column plus space, above M4.b 0.21
 set ring_space  0.30   ;# guard ring to ring, above Act.b 0.21
@@ -44,7 +44,9 @@ set track_min   1.00   ;# shortest track, so a one-via track keeps M3.d area
 set narrow_width 0.45  ;# fingers below this get more contact metal (M1.d 0.09)
 set row_gap     6.00   ;# rows of tap cells to the flop row
 set cell_gap    6.00   ;# clock half cells, room for the four legs of a hop loop
-set loop_depth  26.0   ;# hop loop below the clock row, tuned on extraction
+set loop_depth_p 32.8  ;# hop loops below the clock row, tuned on extraction
+set loop_depth_n 28.6
+set tap_trim    53.0   ;# data tap jog run on past its column to match the flop clk net, tuned on extraction
 set cap_units   2      ;# vbn decoupling, cap_cmim w = l = 25u
 set cap_side    25.0
 set cap_space   8.00   ;# MIM unit to unit and to the rows, room for the top plate tab
@@ -365,7 +367,7 @@ proc tap_cell {} {
         {MNTp  sg13_lv_nmos 0.5 0.13 ln   tp   vss  vss}
         {MNTn  sg13_lv_nmos 0.5 0.13 lp   tn   vss  vss}
     }
-    set upper  {pinp pinn vbn rp rn outp outn lp ln inp inn}
+    set upper  {pinp pinn rp rn outp outn lp ln inp inn vbn}
     set lower  {vdd rp rn outp outn lp ln vp vn xp xn yp yn tp tn vss}
     set risers {rp rn outp outn lp ln}
     set row [device_row $devices $upper $lower $risers {tp}]
@@ -607,7 +609,7 @@ proc window {} {
         column $tap_data $jog_data $data_bottom [list $jog_data]
         column $pin_k $dummy_k_top $jog_data [list $jog_data]
         column $pin_d $flop_top $jog_data [list $jog_data]
-        track $jog_data [expr {min($tap_data, $pin_k) - 0.15}] [expr {max($pin_d, $tap_data) + 0.15}]
+        track $jog_data [expr {min($tap_data, $pin_k) - 0.15 - $::tap_trim}] [expr {max($pin_d, $tap_data) + 0.15}]
 
         # tap wires: clock tap up to the flop clk and the d dummy
         set dummy_d_bottom [expr {$dummy_d_y + [dict get $dummy_d bottom]}]
@@ -631,19 +633,19 @@ proc window {} {
     }
 
     # clock hops: a loop of M4 below the clock row lengthens each half hop by
-    # about half a stage pitch, so that it loads its cells like a data hop
-    set loop_bottom [expr {$y_clock + [dict get $tap bottom] - $::loop_depth}]
+    # about half a stage pitch, so that it loads its cells like a data hop.
+    # The p and n loops stand side by side, so each depth is trimmed alone.
     set index 0
-    foreach pin {pinp pinn} {
+    foreach pin {pinp pinn} depth [list $::loop_depth_p $::loop_depth_n] {
+        set loop_bottom [expr {$y_clock + [dict get $tap bottom] - $depth}]
         set yp [expr {$y_clock + [dict get $tap $pin]}]
-        set inset [expr {$index * $::riser_pitch}]
         for {set h 0} {$h < 8} {incr h} {
             set x_out [expr {$x_clock0 + $h * $half + $w - $::edge_margin}]
             set x_in [expr {$x_out + 2.0 * $::edge_margin + $::cell_gap}]
             if {$h == 7} { set x_in [expr {$window_width + $x_clock0 + $::edge_margin}] }
-            set leg_out [expr {$x_out + 0.3 + $::riser_pitch + $inset}]
-            set leg_in [expr {$x_out + 0.3 + 4.0 * $::riser_pitch - $inset}]
-            set bottom [expr {$loop_bottom + $inset}]
+            set leg_out [expr {$x_out + 0.3 + (1 + 2 * $index) * $::riser_pitch}]
+            set leg_in [expr {$leg_out + $::riser_pitch}]
+            set bottom $loop_bottom
             track $yp [expr {$x_out - 0.3}] [expr {$leg_out + 0.15}]
             column $leg_out $bottom [expr {$yp + 0.1 + $::via_end}] [list $yp]
             rect m4 [expr {$leg_out - 0.1}] $bottom [expr {$leg_in + 0.1}] [expr {$bottom + $::m4_width}]

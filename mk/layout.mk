@@ -14,3 +14,19 @@ build/layout/window.gds: layout/window.tcl
 	    < /dev/null > build/layout/magic.log 2>&1
 	grep -q '^window bbox' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	test -s $@
+
+# ------------------------------------------------------------------------------
+# Hop and tap capacitances from the extraction
+# ------------------------------------------------------------------------------
+
+window-caps: layout venv
+	signoff extract signoff/window.toml window
+	$(PYTHON) -m ormatch.extraction build/extracted/window.spice
+
+# ------------------------------------------------------------------------------
+# Picture
+# ------------------------------------------------------------------------------
+
+window-plot: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	    /opt/eda/bin/python tools/window_plot.py build/layout/window.gds doc/plots/window_layout.png

@@ -1,0 +1,118 @@
+# ==============================================================================
+# extraction.py             net capacitance of an extracted netlist
+# ==============================================================================
+
+import re
+import sys
+
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
+NUMBER = re.compile(r"^([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
+GROUNDS = {"0", "gnd"}
+
+
+class ExtractionError(ValueError):
+    pass
+
+
+def value(text):
+    match = NUMBER.match(text)
+    if not match:
+        raise ExtractionError("capacitance %r is not a number" % text)
+    number, suffix = match.groups()
+    scale = 1.0
+    if suffix:
+        key = suffix[0].lower()
+        if key not in UNITS or suffix.lower() not in (key, key + "f"):
+            raise ExtractionError("capacitance %r has an unknown unit" % text)
+        scale = UNITS[key]
+    return float(number) * scale
+
+
+def net_capacitance(text):
+    """Total capacitance of every net in farads, ground and coupling summed."""
+    totals = {}
+    count = 0
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line[0] not in "cC" or line.startswith("*"):
+            continue
+        fields = line.split()
+        if len(fields) < 4:
+            raise ExtractionError("line %d: capacitor with %d fields" % (number, len(fields)))
+        first, second = fields[1], fields[2]
+        farads = value(fields[3])
+        if farads < 0:
+            raise ExtractionError("line %d: negative capacitance" % number)
+        for net in (first, second):
+            if net.lower() not in GROUNDS:
+                totals[net] = totals.get(net, 0.0) + farads
+        count += 1
+    if count == 0:
+        raise ExtractionError("no capacitor in the netlist")
+    return totals
+
+
+def read(path):
+    with open(path) as handle:
+        return net_capacitance(handle.read())
+
+
+def total(totals, *nets):
+    missing = [net for net in nets if net not in totals]
+    if missing:
+        raise ExtractionError("no capacitance for net %s" % ", ".join(missing))
+    return sum(totals[net] for net in nets)
+
+
+# ------------------------------------------------------------------------------
+# Window hops and taps
+# ------------------------------------------------------------------------------
+
+# Nets of the flat window netlist. The hop out of stage 3 runs into the next
+# window, so in a tiled row it is the output port net plus the input port net.
+def window_nets(stage, side):
+    data = ["d%d%s" % (stage, side)] if stage < 3 else ["dout_" + side, "din_" + side]
+    middle = ["m0" + side] if stage == 0 else ["xc%d_mid%s" % (stage, side)]
+    second = ["c%d%s" % (stage, side)] if stage < 3 else ["cout_" + side, "cin_" + side]
+    return {"data": data, "clock_first": middle, "clock_second": second,
+            "tap_data": ["td%d%s" % (stage, side)], "tap_clock": ["tc%d%s" % (stage, side)]}
+
+
+def window_table(totals):
+    rows = []
+    for stage in range(4):
+        for side in ("p", "n"):
+            nets = window_nets(stage, side)
+            femto = {key: total(totals, *names) * 1e15 for key, names in nets.items()}
+            femto["stage"] = stage
+            femto["side"] = side
+            rows.append(femto)
+    return rows
+
+
+def format_table(rows):
+    lines = ["%-6s %-4s %9s %9s %9s %9s %9s %9s %9s %9s" % (
+        "stage", "side", "data", "clock1", "clock2", "d1", "d2", "tap_d", "tap_c", "d_tap")]
+    for row in rows:
+        lines.append("%-6d %-4s %9.2f %9.2f %9.2f %+9.2f %+9.2f %9.2f %9.2f %+9.2f" % (
+            row["stage"], row["side"], row["data"], row["clock_first"], row["clock_second"],
+            row["clock_first"] - row["data"], row["clock_second"] - row["data"],
+            row["tap_data"], row["tap_clock"], row["tap_clock"] - row["tap_data"]))
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: python -m ormatch.extraction EXTRACTED.spice")
+    rows = window_table(read(argv[1]))
+    print("capacitance in fF, ground and coupling summed; d1, d2 are clock half hop less data hop")
+    print(format_table(rows))
+    worst_hop = max(max(abs(row["clock_first"] - row["data"]), abs(row["clock_second"] - row["data"]))
+                    for row in rows)
+    worst_tap = max(abs(row["tap_clock"] - row["tap_data"]) for row in rows)
+    print("hop_difference_fF = %.3f" % worst_hop)
+    print("tap_difference_fF = %.3f" % worst_tap)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

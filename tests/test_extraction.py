@@ -1,0 +1,82 @@
+# ==============================================================================
+# test_extraction.py        net capacitance of extracted netlists
+# ==============================================================================
+
+import pathlib
+
+import pytest
+
+from ormatch import extraction
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def test_known_netlist():
+    totals = extraction.read(CASES / "extracted_small.spice")
+    assert totals["a"] == pytest.approx(1.75e-15)
+    assert totals["b"] == pytest.approx(2.36e-15)
+    assert totals["y"] == pytest.approx(0.51e-15)
+    assert totals["vss"] == pytest.approx(3.5e-15)
+    assert "0" not in totals
+
+
+def test_units_and_exponents_agree():
+    text = "C1 a b 2f\nC2 a b 2e-15\nC3 a b 0.002p\n"
+    assert extraction.net_capacitance(text)["a"] == pytest.approx(6e-15)
+
+
+def test_sum_of_nets():
+    totals = extraction.read(CASES / "extracted_small.spice")
+    assert extraction.total(totals, "a", "y") == pytest.approx(2.26e-15)
+
+
+def test_missing_net_raises():
+    totals = extraction.read(CASES / "extracted_small.spice")
+    with pytest.raises(extraction.ExtractionError):
+        extraction.total(totals, "a", "nowhere")
+
+
+@pytest.mark.parametrize("line", ["C1 a b", "C1 a b two", "C1 a b 1.5q", "C1 a b -1f"])
+def test_garbled_line_raises(line):
+    with pytest.raises(extraction.ExtractionError):
+        extraction.net_capacitance("C0 a 0 1f\n" + line + "\n")
+
+
+def test_no_capacitor_raises():
+    with pytest.raises(extraction.ExtractionError):
+        extraction.net_capacitance("X0 a b c d sg13_lv_nmos\n")
+
+
+def window_totals(data, first, second, tap_data, tap_clock):
+    totals = {}
+    for stage in range(4):
+        for side in "pn":
+            for key, names in extraction.window_nets(stage, side).items():
+                amount = {"data": data, "clock_first": first, "clock_second": second,
+                          "tap_data": tap_data, "tap_clock": tap_clock}[key]
+                for name in names:
+                    totals[name] = amount / len(names)
+    return totals
+
+
+@pytest.mark.parametrize("data, clock", [(3e-15, 1e-15), (1e-15, 3e-15)])
+def test_window_table_signs(data, clock):
+    rows = extraction.window_table(window_totals(data, clock, clock, 2e-15, 2.5e-15))
+    for row in rows:
+        assert row["clock_first"] - row["data"] == pytest.approx((clock - data) * 1e15)
+        assert row["tap_clock"] - row["tap_data"] == pytest.approx(0.5)
+
+
+def test_window_table_port_hop_adds_both_ports():
+    totals = window_totals(2e-15, 2e-15, 2e-15, 1e-15, 1e-15)
+    totals["dout_p"] += 1e-15
+    rows = extraction.window_table(totals)
+    last = [row for row in rows if row["stage"] == 3 and row["side"] == "p"][0]
+    assert last["data"] == pytest.approx(3.0)
+
+
+def test_window_table_missing_stage_net_raises():
+    totals = window_totals(2e-15, 2e-15, 2e-15, 1e-15, 1e-15)
+    del totals["xc2_midn"]
+    with pytest.raises(extraction.ExtractionError):
+        extraction.window_table(totals)
