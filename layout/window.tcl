@@ -30,9 +30,11 @@ set m4_space    [tech drc spacing m4 m4]
 # Drawn values (um) and the rule each comes from
 # ------------------------------------------------------------------------------
 set track_width 0.30   ;# M3 track, covers via2/via3 with the 0.05 end rule (M3.c1)
-set track_pitch 0.80   ;# track plus 0.50 space, which keeps p to n coupling down
+set track_pitch 1.60   ;# track plus 1.30 space, which keeps wire to wire coupling down
 set via_end     0.05   ;# metal end beyond a via (M2.c1, M3.c1, M4.c1)
-set riser_pitch 0.60   ;# M4 column plus space, above M4.b 0.21
+set riser_pitch 2.00   ;# M4 risers of a cell, spaced out to keep their coupling down
+set strap_pitch 0.60   ;# rail straps, M4 column plus space above M4.b 0.21
+set leg_pitch   1.20   ;# legs of the clock hop loops
 set ring_space  0.30   ;# guard ring to ring, above Act.b 0.21
 set group_space 1.20   ;# pmos NWell to nmos ring, above NW.e1 0.31 with the implant
 set channel_gap 1.00   ;# device NWell or ring to the first track
@@ -44,9 +46,10 @@ set track_min   1.00   ;# shortest track, so a one-via track keeps M3.d area
 set narrow_width 0.45  ;# fingers below this get more contact metal (M1.d 0.09)
 set row_gap     6.00   ;# rows of tap cells to the flop row
 set cell_gap    6.00   ;# clock half cells, room for the four legs of a hop loop
-set loop_depth_p 32.8  ;# hop loops below the clock row, tuned on extraction
-set loop_depth_n 28.6
-set tap_trim    53.0   ;# data tap jog run on past its column to match the flop clk net, tuned on extraction
+set loop_depth_p 15.2  ;# hop loops below the clock row, tuned on extraction
+set loop_depth_n 19.6
+set dummy_offset 2.00  ;# dummy input column outside its tap column, room for two via3
+set tap_trim    29.0   ;# data tap jog run on past its column to match the flop clk net, tuned on extraction
 set cap_units   2      ;# vbn decoupling, cap_cmim w = l = 25u
 set cap_side    25.0
 set cap_space   8.00   ;# MIM unit to unit and to the rows, room for the top plate tab
@@ -539,8 +542,8 @@ proc vbn_cap {} {
 # ------------------------------------------------------------------------------
 # Window
 # ------------------------------------------------------------------------------
-proc place {def name x y} {
-    getcell $def child 0 0 parent [um $x] [um $y]
+proc place {def name x y {orientation ""}} {
+    getcell $def {*}$orientation child 0 0 parent [um $x] [um $y]
     identify $name
     select clear
 }
@@ -590,18 +593,15 @@ proc window {} {
         place tspc_flop xf$k $xf $y_flop
         set pin_d [expr {$xf + [dict get $flop d]}]
         set pin_clk [expr {$xf + [dict get $flop clk]}]
-        set spread [expr {[dict get $flop width] / 2.0 + 4.0}]
-        set xk [expr {$middle - $spread - [dict get $dummy_k width]}]
-        set xe [expr {$middle + $spread}]
-        set pin_k [expr {$xk + [dict get $dummy_k a]}]
-        set pin_e [expr {$xe + [dict get $dummy_d a]}]
-        set shift [expr {($middle - $pin_k) - ($pin_e - $middle)}]
-        set xe [expr {$xe + $shift}]
-        set pin_e [expr {$pin_e + $shift}]
+        # the d dummy is mirrored so that both dummies lie outside their tap columns
+        set pin_k [expr {$tap_data - $::dummy_offset}]
+        set pin_e [expr {$tap_clock + $::dummy_offset}]
+        set xk [expr {$pin_k - [dict get $dummy_k a]}]
+        set xe [expr {$pin_e + [dict get $dummy_d a]}]
         set dummy_k_y $y_flop
         set dummy_d_y $y_flop
         place flop_clk_dummy xkd$k $xk $dummy_k_y
-        place flop_d_dummy xec$k $xe $dummy_d_y
+        place flop_d_dummy xec$k $xe $dummy_d_y h
         dict set stages $k [list $xd $xa $xb $xf $xk $xe $dummy_k_y $dummy_d_y]
 
         # tap wires: data tap down to the flop d and the clock dummy
@@ -609,7 +609,7 @@ proc window {} {
         column $tap_data $jog_data $data_bottom [list $jog_data]
         column $pin_k $dummy_k_top $jog_data [list $jog_data]
         column $pin_d $flop_top $jog_data [list $jog_data]
-        track $jog_data [expr {min($tap_data, $pin_k) - 0.15 - $::tap_trim}] [expr {max($pin_d, $tap_data) + 0.15}]
+        track $jog_data [expr {$pin_k - 0.15 - $::tap_trim}] [expr {$pin_d + 0.15}]
 
         # tap wires: clock tap up to the flop clk and the d dummy
         set dummy_d_bottom [expr {$dummy_d_y + [dict get $dummy_d bottom]}]
@@ -617,7 +617,7 @@ proc window {} {
         column $tap_clock $clock_top $jog_clock [list $jog_clock]
         column $pin_e $jog_clock $dummy_d_bottom [list $jog_clock]
         column $pin_clk $jog_clock $flop_bottom [list $jog_clock]
-        track $jog_clock [expr {min($pin_clk, $tap_clock) - 0.15}] [expr {max($pin_e, $tap_clock) + 0.15}]
+        track $jog_clock [expr {$pin_clk - 0.15}] [expr {$pin_e + 0.15}]
     }
 
     # data hops: straight M3 across each gap, half a gap at each window edge
@@ -643,8 +643,8 @@ proc window {} {
             set x_out [expr {$x_clock0 + $h * $half + $w - $::edge_margin}]
             set x_in [expr {$x_out + 2.0 * $::edge_margin + $::cell_gap}]
             if {$h == 7} { set x_in [expr {$window_width + $x_clock0 + $::edge_margin}] }
-            set leg_out [expr {$x_out + 0.3 + (1 + 2 * $index) * $::riser_pitch}]
-            set leg_in [expr {$leg_out + $::riser_pitch}]
+            set leg_out [expr {$x_out + 0.3 + (1 + 2 * $index) * $::leg_pitch}]
+            set leg_in [expr {$leg_out + $::leg_pitch}]
             set bottom $loop_bottom
             track $yp [expr {$x_out - 0.3}] [expr {$leg_out + 0.15}]
             column $leg_out $bottom [expr {$yp + 0.1 + $::via_end}] [list $yp]
@@ -682,7 +682,7 @@ proc window {} {
         set taps [lsort -real $taps]
         column $strap_x [lindex $taps 0] [lindex $taps end] $taps
         dict set rails $net [list $strap_x $taps]
-        set strap_x [expr {$strap_x + $::riser_pitch}]
+        set strap_x [expr {$strap_x + $::strap_pitch}]
     }
     set vbn_data [expr {$y_data + [dict get $tap vbn]}]
     set vbn_clock [expr {$y_clock + [dict get $tap vbn]}]
@@ -727,11 +727,11 @@ proc window {} {
     mark m4 $vbn_x $vbn_data vbn
     mark m3 0.6 [expr {$y_clock + [dict get $tap bottom] - 2.0}] vbp
     mark m4 1.0 [lindex [dict get $rails vdd] 1 0] vdd
-    mark m4 [expr {1.0 + $::riser_pitch}] [lindex [dict get $rails vss] 1 0] vss
+    mark m4 [expr {1.0 + $::strap_pitch}] [lindex [dict get $rails vss] 1 0] vss
 
     save window
     return [dict create cap $cap cap_x $cap_x cap_y $cap_y vbn_x $vbn_x vbn_top $vbn_data \
-        vss_x [expr {1.0 + $::riser_pitch}] vss_top [lindex [dict get $rails vss] 1 end]]
+        vss_x [expr {1.0 + $::strap_pitch}] vss_top [lindex [dict get $rails vss] 1 end]]
 }
 
 set result [window]
