@@ -151,16 +151,18 @@ def lock_search(bench):
         if index:
             points.append(decks.next_point(points, chain, low, high))
         _, edges = run_window(bench, "sweep%d" % index, points[-1], SWEEP_STOP)
+        print("sweep_vctl_%d = %.4f" % (index, points[-1]))
         try:
             cell = cell_delay(edges, SWEEP_FROM)
         except measure.WindowError:
-            # the first edge still tells how far off a chain too slow for the read is
-            first = measure.clock_cell_delay(edges(CLOCK_PINS[0], "rising"), edges(CLOCK_PINS[-1], "rising"),
-                                             4, 0.0, UNIT / 2, needed=1)
-            print("sweep_first_edge_cell_ps_%d = %.2f" % (index, first * 1e12), flush=True)
-            raise
+            # A chain too slow for the settled read is placed by its first edge,
+            # which is enough to steer the next point and never ends the search.
+            cell = measure.clock_cell_delay(edges(CLOCK_PINS[0], "rising"), edges(CLOCK_PINS[-1], "rising"),
+                                            4, 0.0, UNIT / 2, needed=1)
+            chain.append(16 * cell)
+            print("sweep_first_edge_cell_ps_%d = %.2f" % (index, cell * 1e12), flush=True)
+            continue
         chain.append(16 * cell)
-        print("sweep_vctl_%d = %.4f" % (index, points[-1]))
         print("sweep_cell_ps_%d = %.2f" % (index, cell * 1e12), flush=True)
         if abs(cell - TARGET_CELL) <= SWEEP_CLOSE:
             break
