@@ -46,10 +46,10 @@ set track_min   1.00   ;# shortest track, so a one-via track keeps M3.d area
 set narrow_width 0.45  ;# fingers below this get more contact metal (M1.d 0.09)
 set row_gap     6.00   ;# rows of tap cells to the flop row
 set cell_gap    6.00   ;# clock half cells, room for the four legs of a hop loop
-set loop_depth_p 15.2  ;# hop loops below the clock row, tuned on extraction
-set loop_depth_n 19.6
+set loop_depth_p 9.2   ;# hop loops below the clock row, tuned on extraction
+set loop_depth_n 15.3
 set dummy_offset 2.00  ;# dummy input column outside its tap column, room for two via3
-set tap_trim    29.0   ;# data tap jog run on past its column to match the flop clk net, tuned on extraction
+set tap_trim    23.0   ;# data tap jog run on past its column to match the flop clk net, tuned on extraction
 set cap_units   2      ;# vbn decoupling, cap_cmim w = l = 25u
 set cap_side    25.0
 set cap_space   8.00   ;# MIM unit to unit and to the rows, room for the top plate tab
@@ -171,7 +171,7 @@ proc device_row {devices upper lower risers columns} {
     set x 0.0
     set previous ""
     set terminals {}
-    set nwell_boxes {}
+    set nwell_groups {}
 
     # placement
     foreach device $devices {
@@ -191,7 +191,12 @@ proc device_row {devices upper lower risers columns} {
         getcell $def child 0 0 parent [um $x] [um 0]
         identify $name
         select clear
-        if {$kind eq "p"} { lappend nwell_boxes [list [expr {$x + $bx1}] $by1 [expr {$x + $bx2}] $by2] }
+        if {$kind eq "p"} {
+            if {$previous ne "p"} { lappend nwell_groups {} }
+            set group [lindex $nwell_groups end]
+            lappend group [list [expr {$x + $bx1}] $by1 [expr {$x + $bx2}] $by2]
+            lset nwell_groups end $group
+        }
         set previous $kind
         set previous_right $bx2
 
@@ -216,12 +221,12 @@ proc device_row {devices upper lower risers columns} {
     }
     set device_right [expr {$x + $previous_right}]
 
-    # merged NWell over the pmos group
-    if {[llength $nwell_boxes]} {
-        set x1 [lindex $nwell_boxes 0 0]
-        set x2 [lindex $nwell_boxes end 2]
-        set y2 [lindex $nwell_boxes 0 3]
-        foreach item $nwell_boxes {
+    # one NWell over each run of pmos
+    foreach group $nwell_groups {
+        set x1 [lindex $group 0 0]
+        set x2 [lindex $group end 2]
+        set y2 [lindex $group 0 3]
+        foreach item $group {
             rect nwell [lindex $item 0] [lindex $item 1] [lindex $item 2] $y2
         }
         rect nwell $x1 [expr {$y2 - 0.62}] $x2 $y2
@@ -249,14 +254,26 @@ proc device_row {devices upper lower risers columns} {
         incr index
     }
 
-    # riser and column positions
-    set xr [expr {$device_right + 1.0}]
-    set x_of [dict create]
+    # riser and column positions: each at the middle of its net's terminals,
+    # pushed right until it clears the one before
+    set wanted {}
     foreach net [concat $risers $columns] {
-        dict set x_of $net $xr
-        set xr [expr {$xr + $::riser_pitch}]
+        set xs {}
+        foreach terminal $terminals {
+            if {[lindex $terminal 0] eq $net} { lappend xs [lindex $terminal 2] }
+        }
+        lappend wanted [list $net [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]]
     }
-    set width [expr {$xr - $::riser_pitch + 1.0}]
+    set x_of [dict create]
+    set xr -1e9
+    set right $device_right
+    foreach item [lsort -real -index 1 $wanted] {
+        lassign $item net xw
+        set xr [expr {max($xw, $xr + $::riser_pitch, 1.0)}]
+        dict set x_of $net $xr
+        set right [expr {max($right, $xr)}]
+    }
+    set width [expr {$right + 1.0}]
 
     # stubs
     set spans [dict create]
@@ -302,6 +319,20 @@ proc device_row {devices upper lower risers columns} {
     return $result
 }
 
+# nearest x from start, stepping by the riser pitch, that clears every taken column
+proc free_column {start taken direction} {
+    set x $start
+    for {set step 0} {$step < 100} {incr step} {
+        set clear 1
+        foreach other $taken {
+            if {abs($other - $x) < $::riser_pitch - 1e-6} { set clear 0 }
+        }
+        if {$clear} { return $x }
+        set x [expr {$x + $direction * 0.2}]
+    }
+    error "no free column near $start"
+}
+
 proc add_span {row_name key x} {
     upvar $row_name row
     set spans [dict get $row spans]
@@ -343,32 +374,32 @@ proc tap_cell {} {
     set devices {
         {MPWp  sg13_lv_pmos 3   0.13 inp  vdd  rp   vdd}
         {MPWn  sg13_lv_pmos 3   0.13 inn  vdd  rn   vdd}
-        {MPRp  sg13_lv_pmos 5   0.13 rp   vdd  outp vdd}
-        {MPRn  sg13_lv_pmos 5   0.13 rn   vdd  outn vdd}
-        {MPOp  sg13_lv_pmos 1   0.13 outn vdd  outp vdd}
-        {MPOn  sg13_lv_pmos 1   0.13 outp vdd  outn vdd}
-        {MPLRp sg13_lv_pmos 2.5 0.13 rp   vdd  lp   vdd}
-        {MPLRn sg13_lv_pmos 2.5 0.13 rn   vdd  ln   vdd}
-        {MPLOp sg13_lv_pmos 0.5 0.13 ln   vdd  lp   vdd}
-        {MPLOn sg13_lv_pmos 0.5 0.13 lp   vdd  ln   vdd}
-        {MPTp  sg13_lv_pmos 2   0.13 ln   vdd  tp   vdd}
-        {MPTn  sg13_lv_pmos 2   0.13 lp   vdd  tn   vdd}
         {MNWp  sg13_lv_nmos 2   0.13 inp  rp   vp   vss}
         {MNWn  sg13_lv_nmos 2   0.13 inn  rn   vn   vss}
         {MNSp1 sg13_lv_nmos 2   0.5  vbn  vp   vss  vss}
         {MNSp2 sg13_lv_nmos 2   0.5  vbn  vp   vss  vss}
         {MNSn1 sg13_lv_nmos 2   0.5  vbn  vn   vss  vss}
         {MNSn2 sg13_lv_nmos 2   0.5  vbn  vn   vss  vss}
-        {MNRp  sg13_lv_nmos 2   0.13 rp   outp xp   vss}
-        {MNRn  sg13_lv_nmos 2   0.13 rn   outn xn   vss}
-        {MNOp  sg13_lv_nmos 3   0.13 outn xp   vss  vss}
-        {MNOn  sg13_lv_nmos 3   0.13 outp xn   vss  vss}
         {MNLRp sg13_lv_nmos 1   0.13 rp   lp   yp   vss}
         {MNLRn sg13_lv_nmos 1   0.13 rn   ln   yn   vss}
+        {MNRp  sg13_lv_nmos 2   0.13 rp   outp xp   vss}
+        {MNRn  sg13_lv_nmos 2   0.13 rn   outn xn   vss}
+        {MPLRp sg13_lv_pmos 2.5 0.13 rp   vdd  lp   vdd}
+        {MPLRn sg13_lv_pmos 2.5 0.13 rn   vdd  ln   vdd}
+        {MPRp  sg13_lv_pmos 5   0.13 rp   vdd  outp vdd}
+        {MPRn  sg13_lv_pmos 5   0.13 rn   vdd  outn vdd}
+        {MPOp  sg13_lv_pmos 1   0.13 outn vdd  outp vdd}
+        {MPOn  sg13_lv_pmos 1   0.13 outp vdd  outn vdd}
+        {MNOp  sg13_lv_nmos 3   0.13 outn xp   vss  vss}
+        {MNOn  sg13_lv_nmos 3   0.13 outp xn   vss  vss}
         {MNLOp sg13_lv_nmos 1.5 0.13 ln   yp   vss  vss}
         {MNLOn sg13_lv_nmos 1.5 0.13 lp   yn   vss  vss}
         {MNTp  sg13_lv_nmos 0.5 0.13 ln   tp   vss  vss}
         {MNTn  sg13_lv_nmos 0.5 0.13 lp   tn   vss  vss}
+        {MPLOp sg13_lv_pmos 0.5 0.13 ln   vdd  lp   vdd}
+        {MPLOn sg13_lv_pmos 0.5 0.13 lp   vdd  ln   vdd}
+        {MPTp  sg13_lv_pmos 2   0.13 ln   vdd  tp   vdd}
+        {MPTn  sg13_lv_pmos 2   0.13 lp   vdd  tn   vdd}
     }
     set upper  {pinp pinn rp rn outp outn lp ln inp inn vbn}
     set lower  {vdd rp rn outp outn lp ln vp vn xp xn yp yn tp tn vss}
@@ -391,8 +422,9 @@ proc tap_cell {} {
     column $xn [dict get $y up/pinn] [dict get $y up/outn] [list [dict get $y up/pinn]]
 
     # inputs reach their gates through a short M4 link between pin and gate track
-    set xi [expr {$in_end - 0.15}]
-    set xj [expr {$xi - $::riser_pitch}]
+    set xi [free_column [expr {$in_end - 0.15}] [dict values [dict get $row x]] -1]
+    set xj [free_column [expr {$xi - $::riser_pitch}] [concat [dict values [dict get $row x]] $xi] -1]
+    if {$in_end > min($xo, $xn) - 1.0} { error "tap_cell: input pins reach the output risers" }
     column $xi [dict get $y up/inp] [dict get $y up/pinp] [list [dict get $y up/inp] [dict get $y up/pinp]]
     column $xj [dict get $y up/inn] [dict get $y up/pinn] [list [dict get $y up/inn] [dict get $y up/pinn]]
     add_span row up/inp $xi
