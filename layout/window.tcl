@@ -30,7 +30,7 @@ set m4_space    [tech drc spacing m4 m4]
 # Drawn values (um) and the rule each comes from
 # ------------------------------------------------------------------------------
 set track_width 0.30   ;# M3 track, covers via2/via3 with the 0.05 end rule (M3.c1)
-set track_pitch 1.60   ;# track plus 1.30 space, which keeps wire to wire coupling down
+set track_pitch 1.20   ;# track plus 0.90 space, which keeps wire to wire coupling down
 set via_end     0.05   ;# metal end beyond a via (M2.c1, M3.c1, M4.c1)
 set riser_pitch 2.00   ;# M4 risers of a cell, spaced out to keep their coupling down
 set strap_pitch 0.60   ;# rail straps, M4 column plus space above M4.b 0.21
@@ -46,8 +46,8 @@ set track_min   1.00   ;# shortest track, so a one-via track keeps M3.d area
 set narrow_width 0.45  ;# fingers below this get more contact metal (M1.d 0.09)
 set row_gap     6.00   ;# rows of tap cells to the flop row
 set cell_gap    6.00   ;# clock half cells, room for the four legs of a hop loop
-set loop_depth_p 9.2   ;# hop loops below the clock row, tuned on extraction
-set loop_depth_n 15.3
+set loop_depth_p 31.4  ;# hop loops below the clock row, tuned on extraction
+set loop_depth_n 36.5
 set dummy_offset 2.00  ;# dummy input column outside its tap column, room for two via3
 set tap_trim    23.0   ;# data tap jog run on past its column to match the flop clk net, tuned on extraction
 set cap_units   2      ;# vbn decoupling, cap_cmim w = l = 25u
