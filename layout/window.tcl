@@ -21,22 +21,25 @@ cd $out_dir
 # ------------------------------------------------------------------------------
 set via_size    [tech drc width via2]
 set m2_width    [tech drc width m2]
-set m3_width    [tech drc width m3]
-set m3_space    [tech drc spacing m3 m3]
 set m4_width    [tech drc width m4]
 set m4_space    [tech drc spacing m4 m4]
+set via5_size   [tech drc width via5]
 
 # ------------------------------------------------------------------------------
 # Drawn values (um) and the rule each comes from
 # ------------------------------------------------------------------------------
-set track_width 0.30   ;# M3 track, covers via2/via3 with the 0.05 end rule (M3.c1)
-set track_pitch 1.20   ;# track plus 0.90 space, which keeps wire to wire coupling down
 set via_end     0.05   ;# metal end beyond a via (M2.c1, M3.c1, M4.c1)
+set track_width [expr {$via_size + 2.0 * $via_end}]
+set track_half  [expr {$track_width / 2.0}]
+set track_pitch 1.20   ;# track plus 0.90 space, which keeps wire to wire coupling down
 set riser_pitch 2.00   ;# M4 risers of a cell, spaced out to keep their coupling down
-set strap_pitch 0.60   ;# rail straps, M4 column plus space above M4.b 0.21
+set strap_pitch [expr {$m4_width + 2.0 * $m4_space}]
 set leg_pitch   1.20   ;# legs of the clock hop loops
 set ring_space  0.30   ;# guard ring to ring, above Act.b 0.21
 set group_space 1.20   ;# pmos NWell to nmos ring, above NW.e1 0.31 with the implant
+set well_margin 0.31   ;# NWell beyond a pmos ring (NW.c1), overlapped between neighbours
+set well_strip  0.62   ;# NWell bar joining a run of pmos, NW.a 0.62
+set mag_unit    0.005  ;# internal unit of the generated .mag files
 set channel_gap 1.00   ;# device NWell or ring to the first track
 set edge_margin 0.50   ;# pin track end to cell edge, half of the 1.0 gap between cells
 set body_offset 0.51   ;# body via on the ring column beside the source, stub width plus M2.b 0.21
@@ -44,6 +47,13 @@ set body_lift   0.45   ;# body via above the lower ring centre, on the ring colu
 set gate_via_lift 0.35 ;# gate via1 above the ring centre, ring half width plus M1.b 0.18
 set track_min   1.00   ;# shortest track, so a one-via track keeps M3.d area
 set narrow_width 0.45  ;# fingers below this get more contact metal (M1.d 0.09)
+set narrow_reach 0.22  ;# extra contact metal outward, M1.b 0.18 short of the ring
+set contact_half 0.08  ;# half of Cnt.a 0.16
+set strip_half  0.13   ;# the kit's poly contact metal, half width
+set pad_half    0.15   ;# via1 pad, via half plus the 0.05 end rule (V1.c1)
+set pad_side    0.11   ;# via1 pad across, via half plus M1.c 0.01
+set pad_side2   0.105  ;# via1 pad across on M2, via half plus M2.c 0.005
+set gate_pad    0.30   ;# lower poly contact metal, half length for M1.d 0.09
 set row_gap     6.00   ;# rows of tap cells to the flop row
 set cell_gap    6.00   ;# clock half cells, room for the four legs of a hop loop
 set loop_depth_p 31.4  ;# hop loops below the clock row, tuned on extraction
@@ -55,6 +65,9 @@ set cap_side    25.0
 set cap_space   8.00   ;# MIM unit to unit and to the rows, room for the top plate tab
 set tab_width   2.00   ;# top plate tab on TopMetal1, above TM1.a 1.64
 set tab_reach   3.40   ;# tab end beyond the Metal5 plate, for its own Metal5 island
+set island_half 0.70   ;# Metal5 island under the tab via, TV1 enclosure with margin
+set island_drop 1.50   ;# via4 below the tab via on the island
+set plate_via   5.00   ;# bottom plate via4 above the plate centre, in the margin past the MIM
 
 # ------------------------------------------------------------------------------
 # Shapes
@@ -138,15 +151,16 @@ proc device_def {model w l} {
     foreach line [split [read $handle] "\n"] {
         regexp {^<< (\w+) >>} $line -> layer
         if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) \S+ \S+ \S+ (\w+)} $line -> x y name]} {
-            dict set pins $name [list [expr {$x * 0.005}] [expr {$y * 0.005}]]
+            dict set pins $name [list [expr {$x * $::mag_unit}] [expr {$y * $::mag_unit}]]
         }
         if {$layer eq "polycont" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            set gy [expr {($y1 + $y2) * 0.0025}]
+            set gx [expr {($x1 + $x2) * $::mag_unit / 2.0}]
+            set gy [expr {($y1 + $y2) * $::mag_unit / 2.0}]
             if {![dict exists $pins G] || $gy > [lindex [dict get $pins G] 1]} {
-                dict set pins G [list [expr {($x1 + $x2) * 0.0025}] $gy]
+                dict set pins G [list $gx $gy]
             }
             if {![dict exists $pins GB] || $gy < [lindex [dict get $pins GB] 1]} {
-                dict set pins GB [list [expr {($x1 + $x2) * 0.0025}] $gy]
+                dict set pins GB [list $gx $gy]
             }
         }
     }
@@ -166,7 +180,7 @@ proc device_def {model w l} {
 # ------------------------------------------------------------------------------
 # Each device is {name model w l gate sd1 sd2 body}. Gates come up on M2 to the
 # upper tracks, diffusions and bodies go down on M2 to the lower tracks, and
-# every net found in both channels gets an M4 riser at the right end.
+# every net found in both channels gets an M4 riser.
 proc device_row {devices upper lower risers columns} {
     set x 0.0
     set previous ""
@@ -184,7 +198,7 @@ proc device_row {devices upper lower risers columns} {
         } elseif {$previous ne $kind} {
             set x [expr {$x + $previous_right + $::group_space - $bx1}]
         } elseif {$kind eq "p"} {
-            set x [expr {$x + $previous_right - $bx1 - 2.0 * 0.31 + $::ring_space}]
+            set x [expr {$x + $previous_right - $bx1 - 2.0 * $::well_margin + $::ring_space}]
         } else {
             set x [expr {$x + $previous_right - $bx1 + $::ring_space}]
         }
@@ -211,8 +225,10 @@ proc device_row {devices upper lower risers columns} {
         if {$w < $::narrow_width} {
             # The kit's contact metal of a 0.4 um finger is under the M1 area rule
             # (M1.d), so it is widened outward and the body via moves above it.
-            rect m1 [expr {$x + $dx - 0.22}] [expr {$dy - 0.13}] [expr {$x + $dx + 0.15}] [expr {$dy + 0.13}]
-            rect m1 [expr {$x + $sx - 0.15}] [expr {$sy - 0.13}] [expr {$x + $sx + 0.22}] [expr {$sy + 0.13}]
+            rect m1 [expr {$x + $dx - $::narrow_reach}] [expr {$dy - $::strip_half}] \
+                [expr {$x + $dx + $::pad_half}] [expr {$dy + $::strip_half}]
+            rect m1 [expr {$x + $sx - $::pad_half}] [expr {$sy - $::strip_half}] \
+                [expr {$x + $sx + $::narrow_reach}] [expr {$sy + $::strip_half}]
             set body_y [expr {$sy + $::body_lift}]
         }
         lappend terminals [list $sd1 down [expr {$x + $dx}] $dy]
@@ -229,7 +245,7 @@ proc device_row {devices upper lower risers columns} {
         foreach item $group {
             rect nwell [lindex $item 0] [lindex $item 1] [lindex $item 2] $y2
         }
-        rect nwell $x1 [expr {$y2 - 0.62}] $x2 $y2
+        rect nwell $x1 [expr {$y2 - $::well_strip}] $x2 $y2
     }
 
     # channel positions
@@ -283,23 +299,23 @@ proc device_row {devices upper lower risers columns} {
             # The gate leaves on M1 over the open top side of the guard ring,
             # because a via1 on the poly contact would sit 0.2 from the drain
             # and source vias (V1.b).
-            rect m1 [expr {$tx - 0.13}] [expr {$ty - 0.08}] [expr {$tx + 0.13}] $lift
-            rect m1 [expr {$tx - 0.15}] [expr {$lift - 0.11}] [expr {$tx + 0.15}] [expr {$lift + 0.11}]
-            rect m2 [expr {$tx - 0.15}] [expr {$lift - 0.105}] [expr {$tx + 0.15}] [expr {$lift + 0.105}]
+            rect m1 [expr {$tx - $::strip_half}] [expr {$ty - $::contact_half}] [expr {$tx + $::strip_half}] $lift
+            rect m1 [expr {$tx - $::pad_half}] [expr {$lift - $::pad_side}] [expr {$tx + $::pad_half}] [expr {$lift + $::pad_side}]
+            rect m2 [expr {$tx - $::pad_half}] [expr {$lift - $::pad_side2}] [expr {$tx + $::pad_half}] [expr {$lift + $::pad_side2}]
             via via1 $tx $lift
             set ty_track [dict get $y up/$net]
             stub $tx $lift $ty_track
             dict lappend spans up/$net $tx
         } elseif {$side eq "pad"} {
             # the lower poly contact alone is under the M1 area rule (M1.d)
-            rect m1 [expr {$tx - 0.3}] [expr {$ty - 0.08}] [expr {$tx + 0.3}] [expr {$ty + 0.08}]
+            rect m1 [expr {$tx - $::gate_pad}] [expr {$ty - $::contact_half}] [expr {$tx + $::gate_pad}] [expr {$ty + $::contact_half}]
         } elseif {$side eq "down"} {
             set ty_track [dict get $y down/$net]
             stub $tx $ty $ty_track
             dict lappend spans down/$net $tx
         } else {
             # body: via1 on the ring with an M1 pad for its enclosure
-            rect m1 [expr {$tx - 0.15}] [expr {$ty - 0.11}] [expr {$tx + 0.15}] [expr {$ty + 0.11}]
+            rect m1 [expr {$tx - $::pad_half}] [expr {$ty - $::pad_side}] [expr {$tx + $::pad_half}] [expr {$ty + $::pad_side}]
             via via1 $tx $ty
             stub $tx $ty [dict get $y down/$net] [expr {$::via_size / 2.0 + $::via_end}]
             dict lappend spans down/$net $tx
@@ -319,7 +335,7 @@ proc device_row {devices upper lower risers columns} {
     return $result
 }
 
-# nearest x from start, stepping by the riser pitch, that clears every taken column
+# nearest x from start that clears every taken column by a riser pitch
 proc free_column {start taken direction} {
     set x $start
     for {set step 0} {$step < 100} {incr step} {
@@ -416,13 +432,13 @@ proc tap_cell {} {
     set xn [dict get $row x outn]
     track [dict get $y up/pinp] $::edge_margin $in_end
     track [dict get $y up/pinn] $::edge_margin $in_end
-    track [dict get $y up/pinp] [expr {$xo - 0.15}] [expr {$width - $::edge_margin}]
-    track [dict get $y up/pinn] [expr {$xn - 0.15}] [expr {$width - $::edge_margin}]
+    track [dict get $y up/pinp] [expr {$xo - $::track_half}] [expr {$width - $::edge_margin}]
+    track [dict get $y up/pinn] [expr {$xn - $::track_half}] [expr {$width - $::edge_margin}]
     column $xo [dict get $y up/pinp] [dict get $y up/outp] [list [dict get $y up/pinp]]
     column $xn [dict get $y up/pinn] [dict get $y up/outn] [list [dict get $y up/pinn]]
 
     # inputs reach their gates through a short M4 link between pin and gate track
-    set xi [free_column [expr {$in_end - 0.15}] [dict values [dict get $row x]] -1]
+    set xi [free_column [expr {$in_end - $::track_half}] [dict values [dict get $row x]] -1]
     set xj [free_column [expr {$xi - $::riser_pitch}] [concat [dict values [dict get $row x]] $xi] -1]
     if {$in_end > min($xo, $xn) - 1.0} { error "tap_cell: input pins reach the output risers" }
     column $xi [dict get $y up/inp] [dict get $y up/pinp] [list [dict get $y up/inp] [dict get $y up/pinp]]
@@ -440,7 +456,7 @@ proc tap_cell {} {
     set xt [dict get $row x tp]
     column $xt $bottom $top [list [dict get $y down/tp]]
     add_span row down/tp $xt
-    track [dict get $y down/tp] [tcl::mathfunc::min {*}[dict get $row spans down/tp]] [expr {$xt + 0.15}]
+    track [dict get $y down/tp] [tcl::mathfunc::min {*}[dict get $row spans down/tp]] [expr {$xt + $::track_half}]
 
     save tap_cell
     return [dict create width $width top $top bottom $bottom \
@@ -479,9 +495,9 @@ proc tspc_flop {} {
     # pin columns: d at the left edge, clk at the right edge, tracks of equal length
     set xd 0.5
     set xc [expr {$width - 0.5}]
-    set clk_left [expr {[tcl::mathfunc::min {*}[dict get $row spans up/clk]] - 0.15}]
-    set clk_length [expr {$xc + 0.15 - $clk_left}]
-    dict set row spans up/d [list $xd [expr {$xd + $clk_length - 0.3}]]
+    set clk_left [expr {[tcl::mathfunc::min {*}[dict get $row spans up/clk]] - $::track_half}]
+    set clk_length [expr {$xc + $::track_half - $clk_left}]
+    dict set row spans up/d [list $xd [expr {$xd + $clk_length - $::track_width}]]
     add_span row up/clk $xc
     draw_tracks $row {vdd vss} [dict create down/q [list 0 $width]]
     draw_risers $row $risers
@@ -541,7 +557,7 @@ proc vbn_cap {} {
     open_cell vbn_cap
     lassign $cbox bx1 by1 bx2 by2
     set pitch [expr {$bx2 - $bx1 + $::cap_space}]
-    set via5 [tech drc width via5]
+    set via5 $::via5_size
     set plate [expr {($bx2 - $bx1) / 2.0}]
     set top_x [expr {-$plate - $::tab_reach + 1.0}]
     for {set unit 0} {$unit < $::cap_units} {incr unit} {
@@ -554,17 +570,22 @@ proc vbn_cap {} {
         # top plate: tab on TopMetal1, down to Metal4 beside the plate
         set x_tab [expr {$xc + $top_x}]
         rect m6 [expr {$x_tab - 1.0}] [expr {$yc - $::tab_width / 2.0}] [expr {$xc - $plate + 1.5}] [expr {$yc + $::tab_width / 2.0}]
-        rect m5 [expr {$x_tab - 0.7}] [expr {$yc - 2.0}] [expr {$x_tab + 0.7}] [expr {$yc + 0.7}]
+        set y_drop [expr {$yc - $::island_drop}]
+        rect m5 [expr {$x_tab - $::island_half}] [expr {$y_drop - $::island_half + 0.2}] \
+            [expr {$x_tab + $::island_half}] [expr {$yc + $::island_half}]
         rect via5 [expr {$x_tab - $via5 / 2.0}] [expr {$yc - $via5 / 2.0}] [expr {$x_tab + $via5 / 2.0}] [expr {$yc + $via5 / 2.0}]
-        rect m4 [expr {$x_tab - 0.3}] [expr {$yc - 1.8}] [expr {$x_tab + 0.3}] [expr {$yc - 1.2}]
-        via via4 $x_tab [expr {$yc - 1.5}]
-        dict lappend taps top [list $x_tab [expr {$yc - 1.5}]]
+        rect m4 [expr {$x_tab - $::track_width}] [expr {$y_drop - $::track_width}] \
+            [expr {$x_tab + $::track_width}] [expr {$y_drop + $::track_width}]
+        via via4 $x_tab $y_drop
+        dict lappend taps top [list $x_tab $y_drop]
 
         # bottom plate: via4 in the plate margin outside the MIM
-        set x_bottom [expr {$xc + $plate - 0.3}]
-        rect m4 [expr {$x_bottom - 0.15}] [expr {$yc + 4.7}] [expr {$x_bottom + 0.15}] [expr {$yc + 5.3}]
-        via via4 $x_bottom [expr {$yc + 5.0}]
-        dict lappend taps bottom [list $x_bottom [expr {$yc + 5.0}]]
+        set x_bottom [expr {$xc + $plate - $::track_width}]
+        set y_bottom [expr {$yc + $::plate_via}]
+        rect m4 [expr {$x_bottom - $::track_half}] [expr {$y_bottom - $::track_width}] \
+            [expr {$x_bottom + $::track_half}] [expr {$y_bottom + $::track_width}]
+        via via4 $x_bottom $y_bottom
+        dict lappend taps bottom [list $x_bottom $y_bottom]
     }
     save vbn_cap
     return [dict create taps $taps height [expr {$by2 - $by1}] \
@@ -641,7 +662,7 @@ proc window {} {
         column $tap_data $jog_data $data_bottom [list $jog_data]
         column $pin_k $dummy_k_top $jog_data [list $jog_data]
         column $pin_d $flop_top $jog_data [list $jog_data]
-        track $jog_data [expr {$pin_k - 0.15 - $::tap_trim}] [expr {$pin_d + 0.15}]
+        track $jog_data [expr {$pin_k - $::track_half - $::tap_trim}] [expr {$pin_d + $::track_half}]
 
         # tap wires: clock tap up to the flop clk and the d dummy
         set dummy_d_bottom [expr {$dummy_d_y + [dict get $dummy_d bottom]}]
@@ -649,19 +670,19 @@ proc window {} {
         column $tap_clock $clock_top $jog_clock [list $jog_clock]
         column $pin_e $jog_clock $dummy_d_bottom [list $jog_clock]
         column $pin_clk $jog_clock $flop_bottom [list $jog_clock]
-        track $jog_clock [expr {$pin_clk - 0.15}] [expr {$pin_e + 0.15}]
+        track $jog_clock [expr {$pin_clk - $::track_half}] [expr {$pin_e + $::track_half}]
     }
 
     # data hops: straight M3 across each gap, half a gap at each window edge
     foreach pin {pinp pinn} {
         set yp [expr {$y_data + [dict get $tap $pin]}]
         for {set k 0} {$k < 3} {incr k} {
-            set x1 [expr {$x_data0 + $k * $pitch + $w - $::edge_margin - 0.3}]
-            set x2 [expr {$x_data0 + ($k + 1) * $pitch + $::edge_margin + 0.3}]
+            set x1 [expr {$x_data0 + $k * $pitch + $w - $::edge_margin - $::track_width}]
+            set x2 [expr {$x_data0 + ($k + 1) * $pitch + $::edge_margin + $::track_width}]
             track $yp $x1 $x2
         }
-        track $yp 0.0 [expr {$x_data0 + $::edge_margin + 0.3}]
-        track $yp [expr {$window_width - $x_data0 - $::edge_margin - 0.3}] $window_width
+        track $yp 0.0 [expr {$x_data0 + $::edge_margin + $::track_width}]
+        track $yp [expr {$window_width - $x_data0 - $::edge_margin - $::track_width}] $window_width
     }
 
     # clock hops: a loop of M4 below the clock row lengthens each half hop by
@@ -675,20 +696,20 @@ proc window {} {
             set x_out [expr {$x_clock0 + $h * $half + $w - $::edge_margin}]
             set x_in [expr {$x_out + 2.0 * $::edge_margin + $::cell_gap}]
             if {$h == 7} { set x_in [expr {$window_width + $x_clock0 + $::edge_margin}] }
-            set leg_out [expr {$x_out + 0.3 + (1 + 2 * $index) * $::leg_pitch}]
+            set leg_out [expr {$x_out + $::track_width + (1 + 2 * $index) * $::leg_pitch}]
             set leg_in [expr {$leg_out + $::leg_pitch}]
             set bottom $loop_bottom
-            track $yp [expr {$x_out - 0.3}] [expr {$leg_out + 0.15}]
+            track $yp [expr {$x_out - $::track_width}] [expr {$leg_out + $::track_half}]
             column $leg_out $bottom [expr {$yp + 0.1 + $::via_end}] [list $yp]
             rect m4 [expr {$leg_out - 0.1}] $bottom [expr {$leg_in + 0.1}] [expr {$bottom + $::m4_width}]
             column $leg_in $bottom [expr {$yp + 0.1 + $::via_end}] [list $yp]
             if {$h < 7} {
-                track $yp [expr {$leg_in - 0.15}] [expr {$x_in + 0.3}]
+                track $yp [expr {$leg_in - $::track_half}] [expr {$x_in + $::track_width}]
             } else {
-                track $yp [expr {$leg_in - 0.15}] $window_width
+                track $yp [expr {$leg_in - $::track_half}] $window_width
             }
         }
-        track $yp 0.0 [expr {$x_clock0 + $::edge_margin + 0.3}]
+        track $yp 0.0 [expr {$x_clock0 + $::edge_margin + $::track_width}]
         incr index
     }
 
@@ -735,7 +756,7 @@ proc window {} {
     column $vbn_x $vbn_data $vbn_level
     column $vss_x [lindex $vss_taps end] $vss_level
     rect m4 [expr {$vbn_x - 0.1}] [expr {$vbn_level - 0.1}] [expr {$vbn_end + 0.1}] [expr {$vbn_level + 0.1}]
-    rect m4 [expr {$vss_x - 0.1}] [expr {$vss_level - 0.1}] [expr {$vss_end + 0.15}] [expr {$vss_level + 0.1}]
+    rect m4 [expr {$vss_x - 0.1}] [expr {$vss_level - 0.1}] [expr {$vss_end + $::via_end + 0.1}] [expr {$vss_level + 0.1}]
 
     # ports
     set yp [expr {$y_data + [dict get $tap pinp]}]
@@ -762,11 +783,9 @@ proc window {} {
     mark m4 [expr {1.0 + $::strap_pitch}] [lindex [dict get $rails vss] 1 0] vss
 
     save window
-    return [dict create cap $cap cap_x $cap_x cap_y $cap_y vbn_x $vbn_x vbn_top $vbn_data \
-        vss_x [expr {1.0 + $::strap_pitch}] vss_top [lindex [dict get $rails vss] 1 end]]
 }
 
-set result [window]
+window
 
 # ------------------------------------------------------------------------------
 # Output
