@@ -2093,3 +2093,46 @@ comparison now takes the lane's boundary where it is one of the model's tied
 ones, and a model one sample or one bit off still fails its tests. Re-read
 from that run's lane data, the margin error at tt is 1.27 % (model 333.6 ps,
 transistors 329.4 ps), and the whole check of commit 65ae0ca printed the same.
+
+Drawn window
+============
+
+1. Hop wires far above the schematic estimate
+---------------------------------------------
+
+The first drawn window placed every tap cell device in one row with its own
+guard ring, gate tracks above and diffusion tracks below on Metal3 at a
+0.6 um pitch, and all M4 risers at the right end of the cell. Extracted by
+Magic through signoff extract, its data hop came to 85 fF (p) and 96 fF (n)
+against the 2 fF estimate of the schematic. Most of it was coupling between
+the p and n tracks of a hop and between the risers, and the n data hop also
+ran beside the vbn track across every gap. Three changes were recorded, each
+with make window-caps on the extraction.
+
+* Tracks at 0.8 um and vbn at the foot of the gate channel: 60.8 fF (p),
+  61.6 fF (n), commit 00fcbca.
+* Tracks at 1.6 um and risers at 2 um: 41.4 fF (p), 41.7 fF (n), commit
+  2900a44. Tracks at 1.2 um gave 45.2 fF and at 2.0 um 40.5 fF on the same
+  floorplan.
+* Each riser at the middle of its net's terminals, devices ordered by the
+  nets they share, each pmos run in its own NWell, tracks at 1.2 um: 28.5 fF
+  (p), 28.7 fF (n), commit 073cf4f. The ramp rp fell from 35.8 to 16.6 fF and
+  the p tap wire to 22.9 fF.
+
+The hop is still about 14 times the estimate, because a data hop must cross
+one cell width of about 60 um in a straight row and every track of the single
+device row runs a good part of that width. The clock half hops are held to
+the data hop by their loops, and the tap wires to each other by the data tap
+trim, so the step and polarity figures see equal loads. A cell of two device
+rows, pmos over nmos, would about halve the width and is the next step.
+
+2. Device generator options
+---------------------------
+
+The kit generator with a guard ring and one gate contact draws the ring 0.25
+um from the gate end, where pSD.i and pSD.j fail. With both gate contacts the
+gate via1 of the generator sits 0.2 um from the drain and source vias (V1.b).
+The devices are now drawn with both gate contacts, no gate via, the top side
+of the ring left open (gtc 0, full_metal 0) and the gate brought up on M1
+over it to a via1 above the ring. The ring column then carries the body via,
+beside the source stub.
