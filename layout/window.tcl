@@ -7,6 +7,7 @@
 # ------------------------------------------------------------------------------
 set saved_units [lindex [units] 0]
 set saved_snap  [snap]
+set saved_drc   [drc status]
 units microns
 snap internal
 drc off
@@ -801,6 +802,7 @@ gds write window.gds
 # ------------------------------------------------------------------------------
 snap $saved_snap
 units $saved_units
+if {$saved_drc} { drc on }
 cd $saved_dir
 
 if {[info exists ::env(LAYOUT_DIR)]} { quit -noprompt }
