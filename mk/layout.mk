@@ -19,7 +19,7 @@ build/layout/window.gds: layout/window.tcl
 # Hop and tap capacitances from the extraction
 # ------------------------------------------------------------------------------
 
-window-caps: layout venv
+window-caps: layout netlists venv
 	signoff extract signoff/window.toml window
 	$(PYTHON) -m ormatch.extraction build/extracted/window.spice
 
