@@ -59,8 +59,8 @@ set row_gap     6.00   ;# rows of tap cells to the flop row
 set cell_gap    6.00   ;# clock half cells, room for the four legs of a hop loop
 set loop_depth_p 31.4  ;# hop loops below the clock row, tuned on extraction
 set loop_depth_n 36.5
-set dummy_offset 2.00  ;# dummy input column outside its tap column, room for two via3
-set tap_trim    23.0   ;# data tap jog run on past its column to match the flop clk net, tuned on extraction
+set dummy_offset 1.00  ;# dummy cell edge to flop cell edge
+set tap_trim    32.0   ;# data tap jog run on past its column to match the flop clk net, tuned on extraction
 set cap_units   2      ;# vbn decoupling, cap_cmim w = l = 25u
 set cap_side    25.0
 set cap_space   8.00   ;# MIM unit to unit and to the rows, room for the top plate tab
@@ -419,7 +419,7 @@ proc tap_cell {} {
         {MPTn  sg13_lv_pmos 2   0.13 lp   vdd  tn   vdd}
     }
     set upper  {pinp pinn rp rn outp outn lp ln inp inn vbn}
-    set lower  {vdd rp rn outp outn lp ln vp vn xp xn yp yn tp tn vss}
+    set lower  {tp rp rn outp outn lp ln vdd vp vn xp xn yp yn vss tn}
     set risers {rp rn outp outn lp ln}
     set row [device_row $devices $upper $lower $risers {tp}]
     set y [dict get $row y]
@@ -483,7 +483,7 @@ proc tspc_flop {} {
         {MN9  sg13_lv_nmos 1.2  0.13 y   c   vss vss}
         {MN11 sg13_lv_nmos 1.6  0.13 z   q   vss vss}
     }
-    set upper  {d clk x y z}
+    set upper  {x y z clk d}
     set lower  {vdd a x y b z c q vss}
     set risers {x y z}
     set row [device_row $devices $upper $lower $risers {}]
@@ -611,12 +611,10 @@ proc window {} {
 
     open_cell window
     set w [dict get $tap width]
-    set cell_height [expr {[dict get $tap top] - [dict get $tap bottom]}]
     set half [expr {$w + $::cell_gap}]
     set pitch [expr {2.0 * $half}]
 
     # rows: data on top, flops, clock below; y is each cell's own origin
-    set flop_height [expr {[dict get $flop top] - [dict get $flop bottom]}]
     set y_clock 0.0
     set clock_top [expr {$y_clock + [dict get $tap top]}]
     set y_flop [expr {$clock_top + $::row_gap - [dict get $flop bottom]}]
@@ -627,9 +625,10 @@ proc window {} {
     set jog_clock [expr {$clock_top + $::row_gap / 2.0}]
     set window_width [expr {4.0 * $pitch}]
 
-    # cells
-    set x_data0 [expr {($pitch - $w) / 2.0}]
+    # cells: the data row is shifted so that each data tap column stands over
+    # its flop's d column and each clock tap column under its clk column
     set x_clock0 [expr {$::cell_gap / 2.0}]
+    set x_data0 [expr {$x_clock0 + $half - [dict get $flop clk] + [dict get $flop d]}]
     set xt [dict get $tap tp]
     for {set k 0} {$k < 4} {incr k} {
         set xd [expr {$x_data0 + $k * $pitch}]
@@ -648,8 +647,10 @@ proc window {} {
         set pin_d [expr {$xf + [dict get $flop d]}]
         set pin_clk [expr {$xf + [dict get $flop clk]}]
         # the d dummy is mirrored so that both dummies lie outside their tap columns
-        set pin_k [expr {$tap_data - $::dummy_offset}]
-        set pin_e [expr {$tap_clock + $::dummy_offset}]
+        set reach [expr {max([dict get $dummy_k width] - [dict get $dummy_k a], [dict get $dummy_d width] - [dict get $dummy_d a])}]
+        set offset [expr {$reach + $::dummy_offset + [dict get $flop d]}]
+        set pin_k [expr {$tap_data - $offset}]
+        set pin_e [expr {$tap_clock + $offset}]
         set xk [expr {$pin_k - [dict get $dummy_k a]}]
         set xe [expr {$pin_e + [dict get $dummy_d a]}]
         set dummy_k_y $y_flop
