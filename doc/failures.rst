@@ -2119,7 +2119,12 @@ with make window-caps on the extraction.
   (p), 28.7 fF (n), commit 073cf4f. The ramp rp fell from 35.8 to 16.6 fF and
   the p tap wire to 22.9 fF.
 
-The hop is still about 14 times the estimate, because a data hop must cross
+Moving the tap track next to its devices and the data row over the flops
+then cut the p tap wire from 22.9 to 18.6 fF, and the output and ramp tracks,
+one track further out, took the data hop to 30.4 fF (p) and 31.0 fF (n),
+commit 28f4d6e.
+
+The hop is still about 15 times the estimate, because a data hop must cross
 one cell width of about 60 um in a straight row and every track of the single
 device row runs a good part of that width. The clock half hops are held to
 the data hop by their loops, and the tap wires to each other by the data tap
