@@ -216,5 +216,6 @@ if __name__ == "__main__":
     try:
         main()
     except (ngspice.SimulationError, waves.WaveformError) as error:
+        print("cpu_s = %.1f" % ngspice.cpu_seconds())
         print("window bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)
