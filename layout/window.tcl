@@ -36,6 +36,9 @@ set track_pitch 1.20   ;# track plus 0.90 space, which keeps wire to wire coupli
 set riser_pitch 2.00   ;# M4 risers of a cell, spaced out to keep their coupling down
 set strap_pitch [expr {$m4_width + 2.0 * $m4_space}]
 set leg_pitch   1.20   ;# legs of the clock hop loops
+set port_leg_pitch 0.60 ;# legs of the port hop loop, M4 plus space above M4.b 0.21
+set port_depth_p 1.1   ;# port hop loops, tuned on extraction with the input stub
+set port_depth_n 4.9
 set ring_space  0.30   ;# guard ring to ring, above Act.b 0.21
 set group_space 1.20   ;# pmos NWell to nmos ring, above NW.e1 0.31 with the implant
 set well_margin 0.31   ;# NWell beyond a pmos ring (NW.c1), overlapped between neighbours
@@ -691,16 +694,19 @@ proc window {} {
     # about half a stage pitch, so that it loads its cells like a data hop.
     # The p and n loops stand side by side, so each depth is trimmed alone.
     set index 0
-    foreach pin {pinp pinn} depth [list $::loop_depth_p $::loop_depth_n] {
-        set loop_bottom [expr {$y_clock + [dict get $tap bottom] - $depth}]
+    foreach pin {pinp pinn} depth [list $::loop_depth_p $::loop_depth_n] \
+            port_depth [list $::port_depth_p $::port_depth_n] {
         set yp [expr {$y_clock + [dict get $tap $pin]}]
         for {set h 0} {$h < 8} {incr h} {
             set x_out [expr {$x_clock0 + $h * $half + $w - $::edge_margin}]
             set x_in [expr {$x_out + 2.0 * $::edge_margin + $::cell_gap}]
             if {$h == 7} { set x_in [expr {$window_width + $x_clock0 + $::edge_margin}] }
-            set leg_out [expr {$x_out + $::track_width + (1 + 2 * $index) * $::leg_pitch}]
-            set leg_in [expr {$leg_out + $::leg_pitch}]
-            set bottom $loop_bottom
+            # the loop of the port hop stays inside the window, clear of the
+            # next window's rail straps, so its legs stand closer
+            set legs [expr {$h < 7 ? $::leg_pitch : $::port_leg_pitch}]
+            set leg_out [expr {$x_out + $::track_width + (1 + 2 * $index) * $legs}]
+            set leg_in [expr {$leg_out + $legs}]
+            set bottom [expr {$y_clock + [dict get $tap bottom] - ($h < 7 ? $depth : $port_depth)}]
             track $yp [expr {$x_out - $::track_width}] [expr {$leg_out + $::track_half}]
             column $leg_out $bottom [expr {$yp + 0.1 + $::via_end}] [list $yp]
             rect m4 [expr {$leg_out - 0.1}] $bottom [expr {$leg_in + 0.1}] [expr {$bottom + $::m4_width}]
@@ -708,7 +714,7 @@ proc window {} {
             if {$h < 7} {
                 track $yp [expr {$leg_in - $::track_half}] [expr {$x_in + $::track_width}]
             } else {
-                track $yp [expr {$leg_in - $::track_half}] $window_width
+                track $yp [expr {min($leg_in - $::track_half, $window_width - $::track_min)}] $window_width
             }
         }
         track $yp 0.0 [expr {$x_clock0 + $::edge_margin + $::track_width}]
