@@ -38,7 +38,7 @@ set strap_pitch [expr {$m4_width + 2.0 * $m4_space}]
 set leg_pitch   1.20   ;# legs of the clock hop loops
 set port_leg_pitch 0.60 ;# legs of the port hop loop, M4 plus space above M4.b 0.21
 set port_depth_p 1.1   ;# port hop loops, tuned on extraction with the input stub
-set port_depth_n 4.9
+set port_depth_n 2.6
 set ring_space  0.30   ;# guard ring to ring, above Act.b 0.21
 set group_space 1.20   ;# pmos NWell to nmos ring, above NW.e1 0.31 with the implant
 set well_margin 0.31   ;# NWell beyond a pmos ring (NW.c1), overlapped between neighbours

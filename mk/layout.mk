@@ -2,7 +2,7 @@
 # layout.mk                 drawn window: GDS, capacitances, picture
 # ==============================================================================
 
-.PHONY: layout window-caps window-plot
+.PHONY: layout window-caps window-row-caps window-plot
 
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -30,3 +30,10 @@ window-caps: layout netlists venv
 window-plot: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
 	    /opt/eda/bin/python tools/window_plot.py build/layout/window.gds doc/plots/window_layout.png
+
+# a row of four windows, flat, for the hops between windows
+window-row-caps: layout venv
+	rm -rf build/layout/row && mkdir -p build/layout/row
+	/opt/eda/bin/python tools/window_row.py build/layout/window.gds build/layout/row/row.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) tools/window_row.tcl < /dev/null > build/layout/row/magic.log 2>&1
+	$(PYTHON) -m ormatch.extraction --row build/layout/row/row.spice

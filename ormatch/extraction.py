@@ -101,9 +101,34 @@ def format_table(rows):
     return "\n".join(lines)
 
 
+# Hops between windows of a row, where the ports of window k carry the
+# prefix wk_: data hop wk_din, clock hop wk_cin, for k from 1 on.
+def row_table(totals, windows=4):
+    rows = []
+    for index in range(1, windows):
+        for side in ("p", "n"):
+            data = total(totals, "w%d_din_%s" % (index, side)) * 1e15
+            clock = total(totals, "w%d_cin_%s" % (index, side)) * 1e15
+            rows.append({"window": index, "side": side, "data": data, "clock": clock})
+    return rows
+
+
+def main_row(path):
+    rows = row_table(read(path))
+    print("hops between windows of a row, fF")
+    print("%-7s %-4s %9s %9s %9s" % ("window", "side", "data", "clock", "d"))
+    for row in rows:
+        print("%-7d %-4s %9.2f %9.2f %+9.2f" % (
+            row["window"], row["side"], row["data"], row["clock"], row["clock"] - row["data"]))
+    print("row_hop_difference_fF = %.3f" % max(abs(row["clock"] - row["data"]) for row in rows))
+
+
 def main(argv):
+    if len(argv) == 3 and argv[1] == "--row":
+        main_row(argv[2])
+        return
     if len(argv) != 2:
-        raise SystemExit("usage: python -m ormatch.extraction EXTRACTED.spice")
+        raise SystemExit("usage: python -m ormatch.extraction [--row] EXTRACTED.spice")
     rows = window_table(read(argv[1]))
     print("capacitance in fF, ground and coupling summed; d1, d2 are clock half hop less data hop")
     print(format_table(rows))

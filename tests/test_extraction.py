@@ -80,3 +80,22 @@ def test_window_table_missing_stage_net_raises():
     del totals["xc2_midn"]
     with pytest.raises(extraction.ExtractionError):
         extraction.window_table(totals)
+
+
+@pytest.mark.parametrize("data, clock", [(3e-15, 1e-15), (1e-15, 3e-15)])
+def test_row_table_signs(data, clock):
+    totals = {}
+    for index in range(4):
+        for side in "pn":
+            totals["w%d_din_%s" % (index, side)] = data
+            totals["w%d_cin_%s" % (index, side)] = clock
+    rows = extraction.row_table(totals)
+    assert len(rows) == 6
+    for row in rows:
+        assert row["clock"] - row["data"] == pytest.approx((clock - data) * 1e15)
+
+
+def test_row_table_missing_window_raises():
+    totals = {"w1_din_p": 1e-15, "w1_cin_p": 1e-15}
+    with pytest.raises(extraction.ExtractionError):
+        extraction.row_table(totals)
