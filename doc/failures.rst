@@ -2122,7 +2122,7 @@ with make window-caps on the extraction.
 Moving the tap track next to its devices and the data row over the flops
 then cut the p tap wire from 22.9 to 18.6 fF, and the output and ramp tracks,
 one track further out, took the data hop to 30.4 fF (p) and 31.0 fF (n),
-commit 28f4d6e.
+commit 28f4d6e. The figures at the final layout are in section 3.
 
 The hop is still about 15 times the estimate, because a data hop must cross
 one cell width of about 60 um in a straight row and every track of the single
@@ -2141,3 +2141,14 @@ The devices are now drawn with both gate contacts, no gate via, the top side
 of the ring left open (gtc 0, full_metal 0) and the gate brought up on M1
 over it to a via1 above the ring. The ring column then carries the body via,
 beside the source stub.
+
+3. Hop between windows
+----------------------
+
+A tiled row of four windows, extracted flat by make window-row-caps, first
+showed the n clock hop between windows 0.33 fF above its data hop, while the
+sum of cout_n and cin_n of one window was only 0.11 fF above. The loop of
+that hop stands in the 3 um port gap with its legs at 0.6 um, and the coupling
+to the next window's input and straps adds to it. The n port loop was made
+shallower (2.6 um). With that loop the row gives 0.19 fF as the
+largest difference between windows, and the window alone 0.07 fF.
