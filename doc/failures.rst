@@ -2122,7 +2122,7 @@ with make window-caps on the extraction.
 Moving the tap track next to its devices and the data row over the flops
 then cut the p tap wire from 22.9 to 18.6 fF, and the output and ramp tracks,
 one track further out, took the data hop to 30.4 fF (p) and 31.0 fF (n),
-commit 28f4d6e. The figures at the final layout are in section 3.
+commit 28f4d6e. The later commits leave these figures unchanged.
 
 The hop is still about 15 times the estimate, because a data hop must cross
 one cell width of about 60 um in a straight row and every track of the single
