@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from ormatch import deck_parts, ngspice, waves  # noqa: E402
+from ormatch import deck_parts, extraction, ngspice, waves  # noqa: E402
 from ormatch import chain_decks as decks  # noqa: E402
 from ormatch import window as measure  # noqa: E402
 
@@ -47,11 +47,13 @@ xddt_p dt_n dt_in_p vdd 0 stim_inv
 xddt_n dt_p dt_in_n vdd 0 stim_inv
 
 * cells ahead
-xdahead dt_in_p dt_in_n din_p din_n tda_p tda_n vbn vbp vdd 0 tap_cell
-xcahead ck_in_p ck_in_n mid_ahead cin_p cin_n tca_p tca_n vbn vbp vdd 0 clock_tap_cell
-xfahead tda_p tca_p q_ahead vdd 0 tspc_flop
-xkahead tda_p vdd 0 flop_clk_dummy
-xeahead tca_p vdd 0 flop_d_dummy
+xdahead  dt_in_p dt_in_n din_p din_n tda_p tda_n vbn vbp vdd 0 tap_cell
+xcahead1 ck_in_p ck_in_n cma_p cma_n mid_ahead tma_n vbn vbp vdd 0 tap_cell
+xcahead2 cma_p cma_n cin_p cin_n tca_p tca_n vbn vbp vdd 0 tap_cell
+xfahead  tda_p tca_p q_ahead vdd 0 tspc_flop
+xkahead  tda_p vdd 0 flop_clk_dummy
+xeahead  tca_p vdd 0 flop_d_dummy
+%(ahead_wires)s
 
 * window
 xw din_p din_n dout_p dout_n cin_p cin_n cout_p cout_n cmid q0 q1 q2 q3 vbn vbp vdd 0 window
@@ -84,8 +86,9 @@ PROBES = ["dt_in_p", "dt_in_n"] + DATA_PINS + CLOCK_PINS
 def nodesets():
     """Chain state for a low clock and the first data bit, so the operating point finds no latch."""
     first = decks.prbs7(1)[0]
-    low = ["ck_in_p", "cin_p", "tca_p", "mid_ahead", "cmid"] + [inside("c%dp" % k) for k in range(3)] + ["cout_p"]
-    high = ["ck_in_n", "cin_n", "cout_n"] + [inside("c%dn" % k) for k in range(3)]
+    low = (["ck_in_p", "cma_p", "cin_p", "tca_p", "mid_ahead", "cmid"] + [inside("c%dp" % k) for k in range(3)]
+           + ["cout_p"])
+    high = ["ck_in_n", "cma_n", "cin_n", "cout_n"] + [inside("c%dn" % k) for k in range(3)]
     data_p = ["dt_in_p", "din_p", "tda_p"] + [inside("d%dp" % k) for k in range(3)] + ["dout_p"]
     data_n = ["dt_in_n", "din_n"] + [inside("d%dn" % k) for k in range(3)] + ["dout_n"]
     if first:
@@ -94,6 +97,48 @@ def nodesets():
         low, high = low + data_p, high + data_n
     return ".nodeset %s\n.nodeset %s" % (" ".join("v(%s)=0" % name for name in low),
                                          " ".join("v(%s)={vdd}" % name for name in high))
+
+
+# nets of the cells ahead and the stage-3 nets of the window whose wiring they copy
+AHEAD_WIRES = [
+    ("tda_p",     "td3p"),
+    ("tda_n",     "td3n"),
+    ("tca_p",     "tc3p"),
+    ("tca_n",     "tc3n"),
+    ("cma_p",     "xc3_midp"),
+    ("cma_n",     "xc3_midn"),
+    ("mid_ahead", "m3"),
+    ("tma_n",     "xc3_midt"),
+]
+
+
+def ahead_wires(bench):
+    """Wire capacitors on the cells ahead, copied from the extracted stage 3 of the window.
+
+    Coupling is lumped to ground, so the ahead hops are a little lighter than
+    the drawn ones where a p and n track couple. The schematic has no wire
+    loads, so it gets none.
+    """
+    if not ngspice.extracted_window(bench.cells):
+        return "* schematic window: no wire loads"
+    totals = extraction.net_capacitance(window_text(bench.cells))
+    lines = []
+    for index, (net, source) in enumerate(AHEAD_WIRES):
+        lines.append("cwa%d %-9s 0 %.4gf" % (index, net, extraction.total(totals, source) * 1e15))
+    return "\n".join(lines)
+
+
+def window_text(cells):
+    lines, inside = [], False
+    for line in cells.splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", "window"]:
+            inside = True
+        if inside:
+            lines.append(line)
+            if words[:1] and words[0].startswith(".ends"):
+                return "\n".join(lines)
+    raise ngspice.SimulationError("the cell netlist holds no complete window subcircuit")
 
 
 def leaf_includes(bench):
@@ -110,7 +155,7 @@ def window_deck(bench, name, vctl, stop):
         clock_delay=decks.CLOCK_START, clock_width=PERIOD / 2 - 60e-12, period=PERIOD,
         data_p="pwl(%s)" % decks.data_pwl(pattern, "{vdd}"),
         data_n="pwl(%s)" % decks.data_pwl([1 - bit for bit in pattern], "{vdd}"),
-        nodesets=nodesets(),
+        nodesets=nodesets(), ahead_wires=ahead_wires(bench),
         run=deck_parts.transient("20p", "%.4g" % stop, name, ["v(%s)" % probe for probe in PROBES]))
     body = leaf_includes(bench) + "\n" + body
     return bench.deck(name + ".sp", "one window, vctl held at %.4f V, PRBS7 data" % vctl, body, levels=LEVELS)
@@ -137,6 +182,20 @@ def cell_delay(edges, after):
                                     after, UNIT / 2)
 
 
+class NoLock(ngspice.SimulationError):
+    def __init__(self, message, end):
+        super().__init__(message)
+        self.end = end
+
+
+def next_vctl(points, chain, low, high):
+    value = decks.next_point(points, chain, -np.inf, np.inf)
+    if not low <= value <= high:
+        raise NoLock("the lock point lies outside %.2f to %.2f V (next point %.4f V)" % (low, high, value),
+                     min(max(value, low), high))
+    return value
+
+
 def lock_search(bench):
     """vctl (V) at which a clock cell is 400 ps: vdd / 2, a step on the expected slope, then secants.
 
@@ -149,7 +208,7 @@ def lock_search(bench):
     points, chain = [bench.vdd / 2], []
     for index in range(SWEEP_POINTS):
         if index:
-            points.append(decks.next_point(points, chain, low, high))
+            points.append(next_vctl(points, chain, low, high))
         _, edges = run_window(bench, "sweep%d" % index, points[-1], SWEEP_STOP)
         print("sweep_vctl_%d = %.4f" % (index, points[-1]))
         try:
@@ -168,7 +227,7 @@ def lock_search(bench):
             break
     if len(points) < 2:
         return points[-1], len(points)
-    return decks.next_point(points, chain, low, high), len(points)
+    return next_vctl(points, chain, low, high), len(points)
 
 
 # ------------------------------------------------------------------------------
@@ -177,14 +236,26 @@ def lock_search(bench):
 
 def main():
     bench = ngspice.Bench()
-    vctl, count = lock_search(bench)
+    try:
+        vctl, count = lock_search(bench)
+    except NoLock as error:
+        # Steps at the nearest end of the pump's range still show how well the
+        # drawn hops match, under names that no row reads, and the run fails.
+        print("sweep_cpu_s = %.1f" % ngspice.cpu_seconds(), flush=True)
+        print("unlocked_vctl = %.4f" % error.end)
+        measure_at(bench, "unlocked", error.end, "unlocked_")
+        raise
     print("lock_vctl = %.4f" % vctl)
     print("sweep_points = %d" % count)
     print("sweep_cpu_s = %.1f" % ngspice.cpu_seconds(), flush=True)
+    measure_at(bench, "locked", vctl)
+    print("cpu_s = %.1f" % ngspice.cpu_seconds())
 
+
+def measure_at(bench, name, vctl, prefix=""):
     stop = READ_FROM + READ_PERIODS * PERIOD + PERIOD / 2
-    wave, edges = run_window(bench, "locked", vctl, stop)
-    print("lock_cell_ps = %.2f" % (cell_delay(edges, READ_FROM) * 1e12))
+    wave, edges = run_window(bench, name, vctl, stop)
+    print("%s = %.2f" % (prefix + "cell_ps" if prefix else "lock_cell_ps", cell_delay(edges, READ_FROM) * 1e12))
 
     # stage steps for each data direction, read after the first periods
     clock = [edges(pin, "rising", READ_FROM) for pin in CLOCK_PINS]
@@ -193,10 +264,10 @@ def main():
         data = [edges(pin, direction, READ_FROM - UNIT) for pin in DATA_PINS]
         found[direction], _, _ = measure.stage_steps(data, clock, UNIT / 2, PERIOD / 2)
     for stage in range(measure.STAGES):
-        print("step_%d_ps = %.2f" % (stage + 1, found["rising"][stage] * 1e12))
+        print("%sstep_%d_ps = %.2f" % (prefix, stage + 1, found["rising"][stage] * 1e12))
     for stage in range(measure.STAGES):
-        print("step_fall_%d_ps = %.2f" % (stage + 1, found["falling"][stage] * 1e12))
-    print("step_error_ps = %.2f" % (measure.step_error(np.concatenate(list(found.values()))) * 1e12))
+        print("%sstep_fall_%d_ps = %.2f" % (prefix, stage + 1, found["falling"][stage] * 1e12))
+    print("%sstep_error_ps = %.2f" % (prefix, measure.step_error(np.concatenate(list(found.values()))) * 1e12))
 
     # gap at each d pin against the driver's differential crossing
     crossing = wave["v(dt_in_p)"] - wave["v(dt_in_n)"]
@@ -207,9 +278,8 @@ def main():
         gap = measure.polarity_gap(rise_reference, fall_reference, edges(pin, "rising"), edges(pin, "falling"),
                                    READ_FROM - UNIT, stop - PERIOD, UNIT / 2)
         gaps.append(gap)
-        print("gap_q%d_ps = %.2f" % (stage, gap * 1e12))
-    print("gap_worst_ps = %.2f" % (gaps[int(np.argmax(np.abs(gaps)))] * 1e12))
-    print("cpu_s = %.1f" % ngspice.cpu_seconds())
+        print("%sgap_q%d_ps = %.2f" % (prefix, stage, gap * 1e12))
+    print("%sgap_worst_ps = %.2f" % (prefix, gaps[int(np.argmax(np.abs(gaps)))] * 1e12))
 
 
 if __name__ == "__main__":
