@@ -121,24 +121,11 @@ def ahead_wires(bench):
     """
     if not ngspice.extracted_window(bench.cells):
         return "* schematic window: no wire loads"
-    totals = extraction.net_capacitance(window_text(bench.cells))
+    totals = extraction.net_capacitance(ngspice.subckt_text(bench.cells, "window"))
     lines = []
     for index, (net, source) in enumerate(AHEAD_WIRES):
         lines.append("cwa%d %-9s 0 %.4gf" % (index, net, extraction.total(totals, source) * 1e15))
     return "\n".join(lines)
-
-
-def window_text(cells):
-    lines, inside = [], False
-    for line in cells.splitlines():
-        words = line.lower().split()
-        if words[:2] == [".subckt", "window"]:
-            inside = True
-        if inside:
-            lines.append(line)
-            if words[:1] and words[0].startswith(".ends"):
-                return "\n".join(lines)
-    raise ngspice.SimulationError("the cell netlist holds no complete window subcircuit")
 
 
 def leaf_includes(bench):
@@ -262,7 +249,7 @@ def measure_at(bench, name, vctl, prefix=""):
     found = {}
     for direction in ("rising", "falling"):
         data = [edges(pin, direction, READ_FROM - UNIT) for pin in DATA_PINS]
-        found[direction], _, _ = measure.stage_steps(data, clock, UNIT / 2, PERIOD / 2)
+        found[direction], _, _ = measure.stage_steps(data, clock, UNIT, PERIOD / 2)
     for stage in range(measure.STAGES):
         print("%sstep_%d_ps = %.2f" % (prefix, stage + 1, found["rising"][stage] * 1e12))
     for stage in range(measure.STAGES):

@@ -97,9 +97,37 @@ def own_levels(cells, levels):
     return [level for level in levels if level.lower() not in defined]
 
 
+def subckt_text(cells, name):
+    """Lines of one subcircuit of a netlist, header to .ends, or None where it is not defined."""
+    lines, inside = [], False
+    for line in cells.splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", name.lower()]:
+            inside = True
+        if inside:
+            lines.append(line)
+            if words[:1] and words[0].startswith(".ends"):
+                return "\n".join(lines)
+    if inside:
+        raise SimulationError("subcircuit %s has no .ends" % name)
+    return None
+
+
 def extracted_window(cells):
-    """True where the cell netlist text defines the window itself (flat, from its extraction)."""
-    return "window" in defined_subckts(cells)
+    """True where the cell netlist defines the window flat, as its extraction does.
+
+    A schematic window (signoff's --schematic view) instantiates tap_cell and
+    the other leaves of the same netlist, so it is not flat.
+    """
+    body = subckt_text(cells, "window")
+    if body is None:
+        return False
+    defined = defined_subckts(cells)
+    for line in body.splitlines()[1:]:
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) > 1 and words[0][0] in "xX" and words[-1].lower() in defined:
+            return False
+    return True
 
 
 def window_node(window, net, flat=None):

@@ -232,9 +232,22 @@ def test_leaf_net_without_a_view_or_a_garbled_name_fails():
             ngspice.window_node(window, net, True)
 
 
+SCHEMATIC = """.subckt window din_p din_n dout_p dout_n cin_p cin_n cout_p cout_n cmid q0 q1 q2 q3 vbn vbp vdd vss
+xd0  din_p din_n d0p d0n td0p td0n vbn vbp vdd vss tap_cell
+xcvbn vbn vss cap_cmim w=25u l=25u m=2
+.ends window
+.subckt tap_cell inp inn outp outn tp tn vbn vbp vdd vss
+.ends tap_cell
+"""
+
+
 def test_extracted_window_is_read_from_the_cell_netlist():
     assert ngspice.extracted_window(EXTRACTED)
+    assert not ngspice.extracted_window(SCHEMATIC)
     assert not ngspice.extracted_window(".subckt tap_cell a b\n.ends\n")
+    assert ngspice.subckt_text(SCHEMATIC, "window").splitlines()[-1] == ".ends window"
+    with pytest.raises(ngspice.SimulationError, match="no .ends"):
+        ngspice.extracted_window(".subckt window a b\nX0 a b vss vss sg13_lv_nmos w=1u l=0.13u\n")
 
 
 def test_sampler_nodesets_name_the_mid_nets_of_each_view():
