@@ -2161,15 +2161,18 @@ taps are 11 to 31 fF. On one extracted window with its neighbours (window
 bench, tt) a clock cell at vdd/2 took 1907.7 ps with the first layout
 (commit db3bd11), 909.6 ps at 2900a44 and 684.1 ps at the final layout,
 against 408.2 ps on the schematic with its estimates. At the pump's low end
-(vctl 0.30 V) the final layout still gives 516.0 ps, so no lock point lies
-in the pump's range at tt, ss or ff, and the secant of the search falls at
-0.182, below 0.30 and 0.295 V. With the sampler the dll bench at tt
-put the start point at 2.923 periods (2900a44) and 2.309 periods (28f4d6e)
-against 1.2 to 1.8, and found no lock point, and the steps bench at db3bd11
-saw no edge leave c16 in its first sweep point. At the pump's end the
-final layout's steps are 241 to 251 ps for a 516 ps clock cell (data cells
-about 5 % slower than clock half cells), and the polarity gap at the flop
-pins is -54.5 to -62.1 ps, because the p tap wires are 18.6 fF and the n tap
-wires 11.1 fF. The fix is a smaller cell footprint that brings the hops near
-the estimate, or cells sized for the drawn loads, and the window row and the
-steps rows are run again after it.
+(vctl 0.30 V) the final layout still gives 516.0 / 596.0 / 467.6 ps at tt /
+ss / ff, so no corner has a lock point in the pump's range (the secants of
+the search fall at 0.182 / -0.165 / 0.178 V). With the sampler, the dll
+bench at tt put the start point at 2.923 periods (2900a44) and 2.309
+periods (28f4d6e) against 1.2 to 1.8, and found no lock point. The steps
+bench at db3bd11 saw no edge leave c16 in its first sweep point.
+
+At the pump's end the final layout's stage steps at tt are 241 to 251 ps
+for a 516 ps clock cell, so a data cell is about 5 % slower than a clock
+half cell. The polarity gap at the flop d pins is -54.5 to -62.1 ps at tt
+(-75.8 to -85.4 ps at ss, -42.2 to -46.8 ps at ff). The p tap wires are
+18.6 fF and the n tap wires 11.1 fF, and the gap has not been traced to
+either side yet. The fix is a smaller cell footprint
+that brings the hops near the estimate, or cells sized for the drawn loads,
+after which the window row and the steps rows are run again.
