@@ -31,9 +31,9 @@ SWEEP_POINTS = 4
 # Deck
 # ------------------------------------------------------------------------------
 
-# the cells ahead copy stage 3 of a window, the cells behind are the next
-# window's first cells, and every q goes on to a retimer flop clocked by
-# rt_buf from cmid as in window 3 of the sampler
+# the cells ahead copy stage 3 of a window with its drawn wiring, the cells
+# behind are the next window's first cells, and every q goes on to a retimer
+# flop clocked by rt_buf from cmid as in window 3 of the sampler
 WINDOW_BENCH = """
 %(stim_inv)s
 %(bias)s
@@ -73,6 +73,7 @@ xr3 q3 clk_rt r3 vdd 0 tspc_flop
 %(nodesets)s
 %(run)s
 """
+
 
 def inside(net):
     return ngspice.window_node("xw", net)
