@@ -2137,3 +2137,86 @@ the steepest codes, where the loop hunted between codes 1 and 2 for about
 eight words, and the slip wrapped the boundary at bits 21543 to 21550, just
 after the 112 forced bits (21431 to 21543). The threshold in the case is now
 read from the loop's own range, and the forced runs are 224 bits long.
+
+Drawn window
+============
+
+1. Hop wires far above the schematic estimate
+---------------------------------------------
+
+The first drawn window placed every tap cell device in one row with its own
+guard ring, gate tracks above and diffusion tracks below on Metal3 at a
+0.6 um pitch, and all M4 risers at the right end of the cell. Extracted by
+Magic through signoff extract, its data hop came to 85 fF (p) and 96 fF (n)
+against the 2 fF estimate of the schematic. Most of it was coupling between
+the p and n tracks of a hop and between the risers, and the n data hop also
+ran beside the vbn track across every gap. Three changes were recorded, each
+with make window-caps on the extraction.
+
+* Tracks at 0.8 um and vbn at the foot of the gate channel: 60.8 fF (p),
+  61.6 fF (n), commit 00fcbca.
+* Tracks at 1.6 um and risers at 2 um: 41.4 fF (p), 41.7 fF (n), commit
+  2900a44. Tracks at 1.2 um gave 45.2 fF and at 2.0 um 40.5 fF on the same
+  floorplan.
+* Each riser at the middle of its net's terminals, devices ordered by the
+  nets they share, each pmos run in its own NWell, tracks at 1.2 um: 28.5 fF
+  (p), 28.7 fF (n), commit 073cf4f. The ramp rp fell from 35.8 to 16.6 fF and
+  the p tap wire to 22.9 fF.
+
+Moving the tap track next to its devices and the data row over the flops
+then cut the p tap wire from 22.9 to 18.6 fF, and the output and ramp tracks,
+one track further out, took the data hop to 30.4 fF (p) and 31.0 fF (n),
+commit 28f4d6e. The later commits leave these figures unchanged.
+
+The hop is still about 15 times the estimate, because a data hop must cross
+one cell width of about 60 um in a straight row and every track of the single
+device row runs a good part of that width. The clock half hops are held to
+the data hop by their loops, and the tap wires to each other by the data tap
+trim, so the step and polarity figures see equal loads. A cell of two device
+rows, pmos over nmos, would about halve the width and is the next step.
+
+2. Device generator options
+---------------------------
+
+The kit generator with a guard ring and one gate contact draws the ring 0.25
+um from the gate end, where pSD.i and pSD.j fail. With both gate contacts the
+gate via1 of the generator sits 0.2 um from the drain and source vias (V1.b).
+The devices are now drawn with both gate contacts, no gate via, the top side
+of the ring left open (gtc 0, full_metal 0) and the gate brought up on M1
+over it to a via1 above the ring. The ring column then carries the body via,
+beside the source stub.
+
+3. Hop between windows
+----------------------
+
+A tiled row of four windows, extracted flat by make window-row-caps, first
+showed the n clock hop between windows 0.33 fF above its data hop, while the
+sum of cout_n and cin_n of one window was only 0.11 fF above. The loop of
+that hop stands in the 3 um port gap with its legs at 0.6 um, and the coupling
+to the next window's input and straps adds to it. The n port loop was made
+shallower (2.6 um). With that loop the row gives 0.19 fF as the
+largest difference between windows, and the window alone 0.07 fF.
+
+4. Extracted window too slow for the DLL
+----------------------------------------
+
+The cells were sized for the 2 fF wire estimates, and the drawn hops and
+taps are 11 to 31 fF. On one extracted window with its neighbours (window
+bench, tt) a clock cell at vdd/2 took 1907.7 ps with the first layout
+(commit db3bd11), 909.6 ps at 2900a44 and 684.1 ps at the final layout,
+against 408.2 ps on the schematic with its estimates. At the pump's low end
+(vctl 0.30 V) the final layout still gives 516.0 / 596.0 / 467.6 ps at tt /
+ss / ff, so no corner has a lock point in the pump's range (the secants of
+the search fall at 0.182 / -0.165 / 0.178 V). With the sampler, the dll
+bench at tt put the start point at 2.923 periods (2900a44) and 2.309
+periods (28f4d6e) against 1.2 to 1.8, and found no lock point. The steps
+bench at db3bd11 saw no edge leave c16 in its first sweep point.
+
+At the pump's end the final layout's stage steps at tt are 241 to 251 ps
+for a 516 ps clock cell, so a data cell is about 5 % slower than a clock
+half cell. The polarity gap at the flop d pins is -54.5 to -62.1 ps at tt
+(-75.8 to -85.4 ps at ss, -42.2 to -46.8 ps at ff). The p tap wires are
+18.6 fF and the n tap wires 11.1 fF, and the gap has not been traced to
+either side yet. The fix is a smaller cell footprint
+that brings the hops near the estimate, or cells sized for the drawn loads,
+after which the window row and the steps rows are run again.

@@ -59,9 +59,13 @@ class Bench:
         self.cells = self.netlist.read_text()
 
     def deck(self, name, title, body, levels=()):
-        """Write a deck that includes the corner, the cells and the named levels."""
+        """Write a deck that includes the corner, the cells and the named levels.
+
+        A level that the cell netlist already defines, such as an extracted
+        window, is left out.
+        """
         lines = [title.strip(), ".include %s" % self.header, ".include %s" % self.netlist, SOLVER]
-        for level in levels:
+        for level in own_levels(self.cells, levels):
             path = LEVELS / ("%s.spice" % level)
             if not path.is_file():
                 raise SimulationError("level %s is missing" % path)
@@ -71,6 +75,77 @@ class Bench:
         path = self.folder / name
         path.write_text("\n".join(lines) + "\n")
         return path
+
+
+def defined_subckts(text):
+    """Names (lower case) of the subcircuits that a netlist defines."""
+    names = set()
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            names.add(words[1].lower())
+    return names
+
+
+def own_levels(cells, levels):
+    """The hand-written levels that the cell netlist text does not define itself.
+
+    signoff puts a listed drawn block, flat and extracted, into the cell
+    netlist, and a second definition from spice/ would replace it.
+    """
+    defined = defined_subckts(cells)
+    return [level for level in levels if level.lower() not in defined]
+
+
+def subckt_text(cells, name):
+    """Lines of one subcircuit of a netlist, header to .ends, or None where it is not defined."""
+    lines, inside = [], False
+    for line in cells.splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", name.lower()]:
+            inside = True
+        if inside:
+            lines.append(line)
+            if words[:1] and words[0].startswith(".ends"):
+                return "\n".join(lines)
+    if inside:
+        raise SimulationError("subcircuit %s has no .ends" % name)
+    return None
+
+
+def extracted_window(cells):
+    """True where the cell netlist defines the window flat, as its extraction does.
+
+    A schematic window (signoff's --schematic view) instantiates tap_cell and
+    the other leaves of the same netlist, so it is not flat.
+    """
+    body = subckt_text(cells, "window")
+    if body is None:
+        return False
+    defined = defined_subckts(cells)
+    for line in body.splitlines()[1:]:
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) > 1 and words[0][0] in "xX" and words[-1].lower() in defined:
+            return False
+    return True
+
+
+def window_node(window, net, flat=None):
+    """Deck name of a net of a window instance (window is its path, e.g. xs.xwin1).
+
+    net is the path below the window: a window net (td0p, m1) keeps its name
+    in both views, and a net inside a leaf (xc1.midn) needs flat, because the
+    extraction flattens x1/n to x1_n.
+    """
+    parts = str(net).split(".")
+    if not window or any(not part or part != part.strip() for part in parts):
+        raise SimulationError("no window net %r under %r" % (net, window))
+    if len(parts) > 1:
+        if flat is None:
+            raise SimulationError("%s lies inside a leaf of the window, so its view must be given" % net)
+        if flat:
+            return "%s.%s" % (window, "_".join(parts))
+    return "%s.%s" % (window, net)
 
 
 # ------------------------------------------------------------------------------
