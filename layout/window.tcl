@@ -20,55 +20,56 @@ cd $out_dir
 # ------------------------------------------------------------------------------
 # Rules from the technology
 # ------------------------------------------------------------------------------
-set via_size    [tech drc width via2]
-set m2_width    [tech drc width m2]
-set m4_width    [tech drc width m4]
-set m4_space    [tech drc spacing m4 m4]
-set via5_size   [tech drc width via5]
+set m1_width  [tech drc width m1]
+set m1_space  [tech drc spacing m1 m1]
+set m2_width  [tech drc width m2]
+set m2_space  [tech drc spacing m2 m2]
+set via_size  [tech drc width via2]
+set poly_diff [tech drc spacing poly pdiff]
+set well_over [tech drc surround pdiff nwell]
+set via5_size [tech drc width via5]
 
 # ------------------------------------------------------------------------------
 # Drawn values (um) and the rule each comes from
 # ------------------------------------------------------------------------------
-set via_end     0.05   ;# metal end beyond a via (M2.c1, M3.c1, M4.c1)
-set track_width [expr {$via_size + 2.0 * $via_end}]
-set track_half  [expr {$track_width / 2.0}]
-set track_pitch 1.20   ;# track plus 0.90 space, which keeps wire to wire coupling down
-set riser_pitch 2.00   ;# M4 risers of a cell, spaced out to keep their coupling down
-set strap_pitch [expr {$m4_width + 2.0 * $m4_space}]
-set leg_pitch   1.20   ;# legs of the clock hop loops
-set ring_space  0.30   ;# guard ring to ring, above Act.b 0.21
-set group_space 1.20   ;# pmos NWell to nmos ring, above NW.e1 0.31 with the implant
-set well_margin 0.31   ;# NWell beyond a pmos ring (NW.c1), overlapped between neighbours
-set well_strip  0.62   ;# NWell bar joining a run of pmos, NW.a 0.62
-set mag_unit    0.005  ;# internal unit of the generated .mag files
-set channel_gap 1.00   ;# device NWell or ring to the first track
-set edge_margin 0.50   ;# pin track end to cell edge, half of the 1.0 gap between cells
-set body_offset 0.51   ;# body via on the ring column beside the source, stub width plus M2.b 0.21
-set body_lift   0.45   ;# body via above the lower ring centre, on the ring column
-set gate_via_lift 0.35 ;# gate via1 above the ring centre, ring half width plus M1.b 0.18
-set track_min   1.00   ;# shortest track, so a one-via track keeps M3.d area
-set narrow_width 0.45  ;# fingers below this get more contact metal (M1.d 0.09)
-set narrow_reach 0.22  ;# extra contact metal outward, M1.b 0.18 short of the ring
-set contact_half 0.08  ;# half of Cnt.a 0.16
-set strip_half  0.13   ;# the kit's poly contact metal, half width
-set pad_half    0.15   ;# via1 pad, via half plus the 0.05 end rule (V1.c1)
-set pad_side    0.11   ;# via1 pad across, via half plus M1.c 0.01
-set pad_side2   0.105  ;# via1 pad across on M2, via half plus M2.c 0.005
-set gate_pad    0.30   ;# lower poly contact metal, half length for M1.d 0.09
-set row_gap     6.00   ;# rows of tap cells to the flop row
-set cell_gap    6.00   ;# clock half cells, room for the four legs of a hop loop
-set loop_depth_p 31.4  ;# hop loops below the clock row, tuned on extraction
-set loop_depth_n 36.5
-set dummy_offset 2.00  ;# dummy input column outside its tap column, room for two via3
-set tap_trim    23.0   ;# data tap jog run on past its column to match the flop clk net, tuned on extraction
-set cap_units   2      ;# vbn decoupling, cap_cmim w = l = 25u
-set cap_side    25.0
-set cap_space   8.00   ;# MIM unit to unit and to the rows, room for the top plate tab
-set tab_width   2.00   ;# top plate tab on TopMetal1, above TM1.a 1.64
-set tab_reach   3.40   ;# tab end beyond the Metal5 plate, for its own Metal5 island
-set island_half 0.70   ;# Metal5 island under the tab via, TV1 enclosure with margin
-set island_drop 1.50   ;# via4 below the tab via on the island
-set plate_via   5.00   ;# bottom plate via4 above the plate centre, in the margin past the MIM
+set contact      0.16   ;# Cnt.a
+set diff_over    0.07   ;# Activ beyond Cnt, Cnt.c
+set gate_clear   0.22   ;# lane to gate edge: contact half, Cnt.c, Gat.e 0.07
+set break_pitch  0.60   ;# S/D lane to S/D lane across a diffusion break, Act.b 0.21
+set endcap       0.18   ;# poly beyond Activ, Gat.c
+set head_half    0.15   ;# poly around a poly contact, Cnt.d 0.07
+set strip_half   0.15   ;# contact metal half width, as the kit's generator draws it
+set via_end      0.05   ;# metal end beyond a via, M1.c1 to M4.c1
+set track_half   0.13   ;# M1 track, via1 enclosure V1.c
+set track_pitch  0.52   ;# M2 stub ends of two nets in one lane stay M2.b apart
+set channel_end  0.35   ;# diffusion edge to the nearest track, Cnt.f 0.14 with M1.b
+set track_gap    0.30   ;# two segments on one track, M1.b 0.18
+set stub_min     0.72   ;# shortest M2 or M3 piece, M2.d 0.144 um2 at 0.2 width
+set rail_width   0.50
+set tap_inset    0.10   ;# tap Activ inside its rail
+set tap_pitch    0.50   ;# tap contacts along a rail, Cnt.b 0.18
+set row_space    0.35   ;# widest device to its rail, endcap and tap spacing
+set well_top     0.20   ;# NWell above the vdd rail, NW.e 0.24 past the tap Activ
+set edge_margin  1.25   ;# cell edge to the first lane, room for the pin pads
+set pad_inset    0.55   ;# pin via stack from the cell edge
+set pad_length   0.90   ;# horizontal M3 pin pad, two via3 places on it
+set mag_unit     0.005  ;# internal unit of the generated .mag files
+set cell_gap     1.20   ;# tap cell to tap cell in a row, rails bridged across
+set row_gap      1.00   ;# clock row vdd rail to data row vss rail
+set loop_trim_p  0.00   ;# clock hop loop depth trims, tuned on extraction
+set loop_trim_n  0.00
+set tap_trim     0.00   ;# data tap stub beyond the stage cell, tuned on extraction
+set leg_p        0.25   ;# hop via3 places on the pin pads, p and n apart by M4.b
+set leg_n        0.85
+set strap_pitch  0.45   ;# M2 straps in a cell gap, M2.b 0.21
+set cap_units    4      ;# vbn decoupling, cap_cmim w = l = 25u
+set cap_side     25.0
+set cap_space    8.00   ;# MIM unit to unit, room for the top plate tab
+set tab_width    2.00   ;# top plate tab on TopMetal1, above TM1.a 1.64
+set tab_reach    3.40   ;# tab end beyond the Metal5 plate, for its own Metal5 island
+set island_half  0.70   ;# Metal5 island under the tab via, TV1 enclosure with margin
+set island_drop  1.50   ;# via4 below the tab via on the island
+set plate_via    5.00   ;# bottom plate via4 above the plate centre, past the MIM
 
 # ------------------------------------------------------------------------------
 # Shapes
@@ -89,445 +90,367 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc via {layer x y} {
-    set half [expr {$::via_size / 2.0}]
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# vertical M2 from a device terminal to an M3 track
-proc stub {x y1 y2 {start_end 0}} {
+proc via {layer x y} { square $layer $x $y $::via_size }
+
+proc hwire {layer y x1 x2} {
     set half [expr {$::m2_width / 2.0}]
-    set end  [expr {$::via_size / 2.0 + $::via_end}]
-    set sign [expr {$y2 > $y1 ? 1 : -1}]
-    rect m2 [expr {$x - $half}] [expr {$y1 - $sign * $start_end}] [expr {$x + $half}] [expr {$y2 + $sign * $end}]
-    via via2 $x $y2
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
-# vertical M4 with via3 at each listed track
-proc column {x y1 y2 {taps {}}} {
-    set half [expr {$::m4_width / 2.0}]
-    set end  [expr {$::via_size / 2.0 + $::via_end}]
-    rect m4 [expr {$x - $half}] [expr {min($y1, $y2) - $end}] [expr {$x + $half}] [expr {max($y1, $y2) + $end}]
-    foreach y $taps { via via3 $x $y }
+proc vwire {layer x y1 y2} {
+    set half [expr {$::m2_width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
-proc track {y x1 x2} {
-    set half [expr {$::track_width / 2.0}]
-    if {$x2 - $x1 < $::track_min} { set x2 [expr {$x1 + $::track_min}] }
-    rect m3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-# port label on a piece of its wire, long along the wire for the area rule
+# port label on a piece of its own wire
 proc mark {layer x y name} {
-    if {$layer eq "m4"} { lassign {0.1 0.5} half_x half_y } else { lassign {0.5 0.15} half_x half_y }
-    rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+    rect $layer [expr {$x - 0.36}] [expr {$y - 0.1}] [expr {$x + 0.36}] [expr {$y + 0.1}]
     label $name c $layer
     port make
 }
 
-# ------------------------------------------------------------------------------
-# Devices from the kit generators
-# ------------------------------------------------------------------------------
-# One definition is made for every distinct size. Its terminal labels are read
-# from the saved .mag and then erased, because the flat extraction would see
-# every D, S, G and B label of the window as one name.
-array set device_defs {}
-
-proc device_def {model w l} {
-    set key "$model/$w/$l"
-    if {[info exists ::device_defs($key)]} { return $::device_defs($key) }
-    set parent $::current_cell
-    box 0 0 0 0
-    magic::gencell sg13g2::$model generated w $w l $l nf 1 m 1 \
-        topc 1 botc 1 viagate 0 guard 1 gtc 0 full_metal 0 doports 1
-    set def [instance list celldef generated]
-    select cell generated
-    delete
-
-    load $def
-    save $def
-    set pins [dict create]
-    set handle [open $def.mag]
-    set layer ""
-    foreach line [split [read $handle] "\n"] {
-        regexp {^<< (\w+) >>} $line -> layer
-        if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) \S+ \S+ \S+ (\w+)} $line -> x y name]} {
-            dict set pins $name [list [expr {$x * $::mag_unit}] [expr {$y * $::mag_unit}]]
-        }
-        if {$layer eq "polycont" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            set gx [expr {($x1 + $x2) * $::mag_unit / 2.0}]
-            set gy [expr {($y1 + $y2) * $::mag_unit / 2.0}]
-            if {![dict exists $pins G] || $gy > [lindex [dict get $pins G] 1]} {
-                dict set pins G [list $gx $gy]
-            }
-            if {![dict exists $pins GB] || $gy < [lindex [dict get $pins GB] 1]} {
-                dict set pins GB [list $gx $gy]
-            }
-        }
-    }
-    close $handle
-    select top cell
-    set bbox [box values]
-    erase labels
-    save $def
-    open_cell $parent
-
-    set ::device_defs($key) [list $def $pins $bbox]
-    return $::device_defs($key)
+proc option {options key default} {
+    return [expr {[dict exists $options $key] ? [dict get $options $key] : $default}]
 }
 
 # ------------------------------------------------------------------------------
-# Row of devices with a gate channel above and a diffusion channel below
+# Lane cell
 # ------------------------------------------------------------------------------
-# Each device is {name model w l gate sd1 sd2 body}. Gates come up on M2 to the
-# upper tracks, diffusions and bodies go down on M2 to the lower tracks, and
-# every net found in both channels gets an M4 riser.
-proc device_row {devices upper lower risers columns} {
-    set x 0.0
-    set previous ""
-    set terminals {}
-    set nwell_groups {}
-
-    # placement
-    foreach device $devices {
-        lassign $device name model w l gate sd1 sd2 body
-        lassign [device_def $model $w $l] def pins bbox
-        lassign $bbox bx1 by1 bx2 by2
-        set kind [expr {[string match *pmos* $model] ? "p" : "n"}]
-        if {$previous eq ""} {
-            set x [expr {-$bx1}]
-        } elseif {$previous ne $kind} {
-            set x [expr {$x + $previous_right + $::group_space - $bx1}]
-        } elseif {$kind eq "p"} {
-            set x [expr {$x + $previous_right - $bx1 - 2.0 * $::well_margin + $::ring_space}]
-        } else {
-            set x [expr {$x + $previous_right - $bx1 + $::ring_space}]
-        }
-        getcell $def child 0 0 parent [um $x] [um 0]
-        identify $name
-        select clear
-        if {$kind eq "p"} {
-            if {$previous ne "p"} { lappend nwell_groups {} }
-            set group [lindex $nwell_groups end]
-            lappend group [list [expr {$x + $bx1}] $by1 [expr {$x + $bx2}] $by2]
-            lset nwell_groups end $group
-        }
-        set previous $kind
-        set previous_right $bx2
-
-        lassign [dict get $pins G] gx gy
-        lassign [dict get $pins D] dx dy
-        lassign [dict get $pins S] sx sy
-        lassign [dict get $pins B] cx cy
-        lassign [dict get $pins GB] bgx bgy
-        lappend terminals [list $gate up [expr {$x + $gx}] $gy [expr {-$cy + $::gate_via_lift}]]
-        lappend terminals [list $gate pad [expr {$x + $bgx}] $bgy]
-        set body_y [expr {$cy + $::body_lift}]
-        if {$w < $::narrow_width} {
-            # The kit's contact metal of a 0.4 um finger is under the M1 area rule
-            # (M1.d), so it is widened outward and the body via moves above it.
-            rect m1 [expr {$x + $dx - $::narrow_reach}] [expr {$dy - $::strip_half}] \
-                [expr {$x + $dx + $::pad_half}] [expr {$dy + $::strip_half}]
-            rect m1 [expr {$x + $sx - $::pad_half}] [expr {$sy - $::strip_half}] \
-                [expr {$x + $sx + $::narrow_reach}] [expr {$sy + $::strip_half}]
-            set body_y [expr {$sy + $::body_lift}]
-        }
-        lappend terminals [list $sd1 down [expr {$x + $dx}] $dy]
-        lappend terminals [list $sd2 down [expr {$x + $sx}] $sy]
-        lappend terminals [list $body body [expr {$x + $sx + $::body_offset}] $body_y]
-    }
-    set device_right [expr {$x + $previous_right}]
-
-    # one NWell over each run of pmos
-    foreach group $nwell_groups {
-        set x1 [lindex $group 0 0]
-        set x2 [lindex $group end 2]
-        set y2 [lindex $group 0 3]
-        foreach item $group {
-            rect nwell [lindex $item 0] [lindex $item 1] [lindex $item 2] $y2
-        }
-        rect nwell $x1 [expr {$y2 - $::well_strip}] $x2 $y2
-    }
-
-    # channel positions
-    set top 0.0
-    set bottom 0.0
-    foreach def_entry [array names ::device_defs] {
-        lassign [lindex $::device_defs($def_entry) 2] bx1 by1 bx2 by2
-        set top    [expr {max($top, $by2)}]
-        set bottom [expr {min($bottom, $by1)}]
-    }
-    set upper_base [expr {$top + $::channel_gap}]
-    set lower_base [expr {$bottom - $::channel_gap}]
-    set y [dict create]
-    set index [expr {[llength $upper] - 1}]
-    foreach net $upper {
-        dict set y up/$net [expr {$upper_base + $index * $::track_pitch}]
-        incr index -1
-    }
-    set index 0
-    foreach net $lower {
-        dict set y down/$net [expr {$lower_base - $index * $::track_pitch}]
-        incr index
-    }
-
-    # riser and column positions: each at the middle of its net's terminals,
-    # pushed right until it clears the one before
-    set wanted {}
-    foreach net [concat $risers $columns] {
-        set xs {}
-        foreach terminal $terminals {
-            if {[lindex $terminal 0] eq $net} { lappend xs [lindex $terminal 2] }
-        }
-        lappend wanted [list $net [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]]
-    }
-    set x_of [dict create]
-    set xr -1e9
-    set right $device_right
-    foreach item [lsort -real -index 1 $wanted] {
-        lassign $item net xw
-        set xr [expr {max($xw, $xr + $::riser_pitch, 1.0)}]
-        dict set x_of $net $xr
-        set right [expr {max($right, $xr)}]
-    }
-    set width [expr {$right + 1.0}]
-
-    # stubs
-    set spans [dict create]
-    foreach terminal $terminals {
-        lassign $terminal net side tx ty lift
-        if {$side eq "up"} {
-            # The gate leaves on M1 over the open top side of the guard ring,
-            # because a via1 on the poly contact would sit 0.2 from the drain
-            # and source vias (V1.b).
-            rect m1 [expr {$tx - $::strip_half}] [expr {$ty - $::contact_half}] [expr {$tx + $::strip_half}] $lift
-            rect m1 [expr {$tx - $::pad_half}] [expr {$lift - $::pad_side}] [expr {$tx + $::pad_half}] [expr {$lift + $::pad_side}]
-            rect m2 [expr {$tx - $::pad_half}] [expr {$lift - $::pad_side2}] [expr {$tx + $::pad_half}] [expr {$lift + $::pad_side2}]
-            via via1 $tx $lift
-            set ty_track [dict get $y up/$net]
-            stub $tx $lift $ty_track
-            dict lappend spans up/$net $tx
-        } elseif {$side eq "pad"} {
-            # the lower poly contact alone is under the M1 area rule (M1.d)
-            rect m1 [expr {$tx - $::gate_pad}] [expr {$ty - $::contact_half}] [expr {$tx + $::gate_pad}] [expr {$ty + $::contact_half}]
-        } elseif {$side eq "down"} {
-            set ty_track [dict get $y down/$net]
-            stub $tx $ty $ty_track
-            dict lappend spans down/$net $tx
-        } else {
-            # body: via1 on the ring with an M1 pad for its enclosure
-            rect m1 [expr {$tx - $::pad_half}] [expr {$ty - $::pad_side}] [expr {$tx + $::pad_half}] [expr {$ty + $::pad_side}]
-            via via1 $tx $ty
-            stub $tx $ty [dict get $y down/$net] [expr {$::via_size / 2.0 + $::via_end}]
-            dict lappend spans down/$net $tx
-        }
-    }
-
-    # risers
-    foreach net $risers {
-        set xr [dict get $x_of $net]
-        dict lappend spans up/$net $xr
-        dict lappend spans down/$net $xr
-    }
-
-    set result [dict create y $y x $x_of spans $spans width $width \
-        top [expr {$upper_base + [llength $upper] * $::track_pitch}] \
-        bottom [expr {$lower_base - [llength $lower] * $::track_pitch}]]
-    return $result
-}
-
-# nearest x from start that clears every taken column by a riser pitch
-proc free_column {start taken direction} {
-    set x $start
-    for {set step 0} {$step < 100} {incr step} {
-        set clear 1
-        foreach other $taken {
-            if {abs($other - $x) < $::riser_pitch - 1e-6} { set clear 0 }
-        }
-        if {$clear} { return $x }
-        set x [expr {$x + $direction * 0.2}]
-    }
-    error "no free column near $start"
-}
-
-proc add_span {row_name key x} {
-    upvar $row_name row
-    set spans [dict get $row spans]
-    dict lappend spans $key $x
-    dict set row spans $spans
-}
-
-proc draw_tracks {row {full {}} {extend {}}} {
-    set y [dict get $row y]
-    set width [dict get $row width]
-    dict for {key xs} [dict get $row spans] {
-        set net [lindex [split $key /] 1]
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $::track_width / 2.0}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $::track_width / 2.0}]
-        if {$net in $full} { set x1 0.0; set x2 $width }
-        if {[dict exists $extend $key]} {
-            lassign [dict get $extend $key] e1 e2
-            set x1 [expr {min($x1, $e1)}]
-            set x2 [expr {max($x2, $e2)}]
-        }
-        track [dict get $y $key] $x1 $x2
-    }
-}
-
-proc draw_risers {row risers} {
-    set y [dict get $row y]
-    foreach net $risers {
-        set xr [dict get $row x $net]
-        set taps [list [dict get $y down/$net] [dict get $y up/$net]]
-        column $xr [dict get $y down/$net] [dict get $y up/$net] $taps
-    }
-}
-
-# ------------------------------------------------------------------------------
-# Tap cell
-# ------------------------------------------------------------------------------
-proc tap_cell {} {
-    open_cell tap_cell
-    set devices {
-        {MPWp  sg13_lv_pmos 3   0.13 inp  vdd  rp   vdd}
-        {MPWn  sg13_lv_pmos 3   0.13 inn  vdd  rn   vdd}
-        {MNWp  sg13_lv_nmos 2   0.13 inp  rp   vp   vss}
-        {MNWn  sg13_lv_nmos 2   0.13 inn  rn   vn   vss}
-        {MNSp1 sg13_lv_nmos 2   0.5  vbn  vp   vss  vss}
-        {MNSp2 sg13_lv_nmos 2   0.5  vbn  vp   vss  vss}
-        {MNSn1 sg13_lv_nmos 2   0.5  vbn  vn   vss  vss}
-        {MNSn2 sg13_lv_nmos 2   0.5  vbn  vn   vss  vss}
-        {MNLRp sg13_lv_nmos 1   0.13 rp   lp   yp   vss}
-        {MNLRn sg13_lv_nmos 1   0.13 rn   ln   yn   vss}
-        {MNRp  sg13_lv_nmos 2   0.13 rp   outp xp   vss}
-        {MNRn  sg13_lv_nmos 2   0.13 rn   outn xn   vss}
-        {MPLRp sg13_lv_pmos 2.5 0.13 rp   vdd  lp   vdd}
-        {MPLRn sg13_lv_pmos 2.5 0.13 rn   vdd  ln   vdd}
-        {MPRp  sg13_lv_pmos 5   0.13 rp   vdd  outp vdd}
-        {MPRn  sg13_lv_pmos 5   0.13 rn   vdd  outn vdd}
-        {MPOp  sg13_lv_pmos 1   0.13 outn vdd  outp vdd}
-        {MPOn  sg13_lv_pmos 1   0.13 outp vdd  outn vdd}
-        {MNOp  sg13_lv_nmos 3   0.13 outn xp   vss  vss}
-        {MNOn  sg13_lv_nmos 3   0.13 outp xn   vss  vss}
-        {MNLOp sg13_lv_nmos 1.5 0.13 ln   yp   vss  vss}
-        {MNLOn sg13_lv_nmos 1.5 0.13 lp   yn   vss  vss}
-        {MNTp  sg13_lv_nmos 0.5 0.13 ln   tp   vss  vss}
-        {MNTn  sg13_lv_nmos 0.5 0.13 lp   tn   vss  vss}
-        {MPLOp sg13_lv_pmos 0.5 0.13 ln   vdd  lp   vdd}
-        {MPLOn sg13_lv_pmos 0.5 0.13 lp   vdd  ln   vdd}
-        {MPTp  sg13_lv_pmos 2   0.13 ln   vdd  tp   vdd}
-        {MPTn  sg13_lv_pmos 2   0.13 lp   vdd  tn   vdd}
-    }
-    set upper  {pinp pinn rp rn outp outn lp ln inp inn vbn}
-    set lower  {vdd rp rn outp outn lp ln vp vn xp xn yp yn tp tn vss}
-    set risers {rp rn outp outn lp ln}
-    set row [device_row $devices $upper $lower $risers {tp}]
-    set y [dict get $row y]
-    set width [dict get $row width]
-    set top [dict get $row top]
-    set bottom [dict get $row bottom]
-
-    # chain pins: inputs on the two top tracks at the left, outputs at the right
-    set in_end [expr {[tcl::mathfunc::max {*}[dict get $row spans up/inp]] + 0.5}]
-    set xo [dict get $row x outp]
-    set xn [dict get $row x outn]
-    track [dict get $y up/pinp] $::edge_margin $in_end
-    track [dict get $y up/pinn] $::edge_margin $in_end
-    track [dict get $y up/pinp] [expr {$xo - $::track_half}] [expr {$width - $::edge_margin}]
-    track [dict get $y up/pinn] [expr {$xn - $::track_half}] [expr {$width - $::edge_margin}]
-    column $xo [dict get $y up/pinp] [dict get $y up/outp] [list [dict get $y up/pinp]]
-    column $xn [dict get $y up/pinn] [dict get $y up/outn] [list [dict get $y up/pinn]]
-
-    # inputs reach their gates through a short M4 link between pin and gate track
-    set xi [free_column [expr {$in_end - $::track_half}] [dict values [dict get $row x]] -1]
-    set xj [free_column [expr {$xi - $::riser_pitch}] [concat [dict values [dict get $row x]] $xi] -1]
-    if {$in_end > min($xo, $xn) - 1.0} { error "tap_cell: input pins reach the output risers" }
-    column $xi [dict get $y up/inp] [dict get $y up/pinp] [list [dict get $y up/inp] [dict get $y up/pinp]]
-    column $xj [dict get $y up/inn] [dict get $y up/pinn] [list [dict get $y up/inn] [dict get $y up/pinn]]
-    add_span row up/inp $xi
-    add_span row up/inn $xj
-
-    # tracks, risers, tap column
-    set spans [dict get $row spans]
-    dict unset spans up/pinp
-    dict unset spans up/pinn
-    dict set row spans $spans
-    draw_tracks $row {vdd vss vbn}
-    draw_risers $row {rp rn outp outn lp ln}
-    set xt [dict get $row x tp]
-    column $xt $bottom $top [list [dict get $y down/tp]]
-    add_span row down/tp $xt
-    track [dict get $y down/tp] [tcl::mathfunc::min {*}[dict get $row spans down/tp]] [expr {$xt + $::track_half}]
-
-    save tap_cell
-    return [dict create width $width top $top bottom $bottom \
-        pinp [dict get $y up/pinp] pinn [dict get $y up/pinn] \
-        vbn [dict get $y up/vbn] vdd [dict get $y down/vdd] vss [dict get $y down/vss] tp $xt]
-}
-
-# ------------------------------------------------------------------------------
-# TSPC flop
-# ------------------------------------------------------------------------------
-proc tspc_flop {} {
-    open_cell tspc_flop
-    set devices {
-        {MP1  sg13_lv_pmos 2.5  0.13 d   vdd a   vdd}
-        {MP2  sg13_lv_pmos 2.5  0.13 clk a   x   vdd}
-        {MP4  sg13_lv_pmos 0.45 0.13 clk vdd y   vdd}
-        {MP7  sg13_lv_pmos 2    0.13 y   vdd z   vdd}
-        {MP10 sg13_lv_pmos 2    0.13 z   vdd q   vdd}
-        {MN3  sg13_lv_nmos 0.4  0.6  d   x   vss vss}
-        {MN5  sg13_lv_nmos 1    0.13 x   y   b   vss}
-        {MN6  sg13_lv_nmos 3    0.13 clk b   vss vss}
-        {MN8  sg13_lv_nmos 1.2  0.13 clk z   c   vss}
-        {MN9  sg13_lv_nmos 1.2  0.13 y   c   vss vss}
-        {MN11 sg13_lv_nmos 1.6  0.13 z   q   vss vss}
-    }
-    set upper  {d clk x y z}
-    set lower  {vdd a x y b z c q vss}
-    set risers {x y z}
-    set row [device_row $devices $upper $lower $risers {}]
-    set y [dict get $row y]
-    set width [expr {[dict get $row width] + 2.0}]
-    set top [dict get $row top]
-    set bottom [dict get $row bottom]
-    dict set row width $width
-
-    # pin columns: d at the left edge, clk at the right edge, tracks of equal length
-    set xd 0.5
-    set xc [expr {$width - 0.5}]
-    set clk_left [expr {[tcl::mathfunc::min {*}[dict get $row spans up/clk]] - $::track_half}]
-    set clk_length [expr {$xc + $::track_half - $clk_left}]
-    dict set row spans up/d [list $xd [expr {$xd + $clk_length - $::track_width}]]
-    add_span row up/clk $xc
-    draw_tracks $row {vdd vss} [dict create down/q [list 0 $width]]
-    draw_risers $row $risers
-    column $xd $bottom $top [list [dict get $y up/d]]
-    column $xc $bottom $top [list [dict get $y up/clk]]
-
-    save tspc_flop
-    return [dict create width $width top $top bottom $bottom d $xd clk $xc \
-        q [dict get $y down/q] vdd [dict get $y down/vdd] vss [dict get $y down/vss]]
-}
-
-# ------------------------------------------------------------------------------
-# Flop input dummies
-# ------------------------------------------------------------------------------
-proc dummy {name wp wn ln} {
+# A cell is one list of lanes from left to right. An S/D lane is "pnet/nnet"
+# ("-" where a row has no diffusion), a gate lane is {g net wp wn lp ln} and
+# "|" breaks both diffusions. The pmos row sits on the channel's top edge and
+# the nmos row on its bottom edge. Every gate gets its poly contact on its net's
+# M1 track, and S/D contacts reach their tracks on M2 stubs in their own lane.
+proc lane_cell {name lanes options} {
     open_cell $name
-    set devices [list \
-        [list XP sg13_lv_pmos $wp 0.13 a vdd y vdd] \
-        [list XN sg13_lv_nmos $wn $ln  a y vss vss]]
-    set row [device_row $devices {u1 u2 u3 u4 a} {vdd y n2 n3 n4 n5 n6 n7 vss} {} {a}]
-    set y [dict get $row y]
-    set width [dict get $row width]
-    set xa [dict get $row x a]
-    add_span row up/a $xa
-    draw_tracks $row {vdd vss}
-    column $xa [dict get $row bottom] [dict get $row top] [list [dict get $y up/a]]
+    set frame [option $options frame {}]
+
+    # lane positions
+    set elements {}
+    set x $::edge_margin
+    foreach token $lanes {
+        if {$token eq "|"} {
+            set x [expr {$x + $::break_pitch}]
+            lappend elements [list break]
+        } elseif {[lindex $token 0] eq "g"} {
+            lassign $token - net wp wn lp ln
+            if {$ln eq ""} { set ln $lp }
+            set half [expr {max($lp, $ln) / 2.0 + $::gate_clear}]
+            set gx [expr {$x + $half}]
+            set x [expr {$gx + $half}]
+            lappend elements [list gate $gx $net $wp $wn $lp $ln]
+        } else {
+            lassign [split $token /] pnet nnet
+            lappend elements [list sd $x $pnet $nnet]
+        }
+    }
+    set width [expr {$x + $::edge_margin}]
+
+    # row heights
+    set wp_max [option $frame wp 0.0]
+    set wn_max [option $frame wn 0.0]
+    foreach element $elements {
+        if {[lindex $element 0] eq "gate"} {
+            set wp_max [expr {max($wp_max, [lindex $element 3])}]
+            set wn_max [expr {max($wn_max, [lindex $element 4])}]
+        }
+    }
+
+    # terminals of every net
+    set terminals [dict create]
+    foreach element $elements {
+        switch [lindex $element 0] {
+            gate { dict lappend terminals [lindex $element 2] [lindex $element 1] }
+            sd {
+                lassign $element - sx pnet nnet
+                foreach net [lsort -unique [list $pnet $nnet]] {
+                    if {$net ni {- vdd vss}} { dict lappend terminals $net $sx }
+                }
+            }
+        }
+    }
+    set gate_nets {}
+    foreach element $elements {
+        if {[lindex $element 0] eq "gate"} { lappend gate_nets [lindex $element 2] }
+    }
+    set left    [option $options left {}]
+    set right   [option $options right {}]
+    set through [option $options through {}]
+    set spans [dict create]
+    dict for {net xs} $terminals {
+        if {[llength $xs] > 1 || $net in $gate_nets || $net in $left || $net in $right} {
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+            if {$net in $left}  { set x1 0.0 }
+            if {$net in $right} { set x2 $width }
+            dict set spans $net [list $x1 $x2]
+        }
+    }
+    foreach net $through { dict set spans $net [list 0.0 $width] }
+
+    # track groups: nets that share a track, and which must lie above which
+    set group_of [dict create]
+    dict for {net span} $spans { dict set group_of $net $net }
+    foreach pair [option $options shared {}] {
+        foreach net $pair { if {[dict exists $group_of $net]} { dict set group_of $net [join $pair +] } }
+    }
+    set members [dict create]
+    dict for {net group} $group_of { dict lappend members $group $net }
+    set below [dict create]
+    dict for {group nets} $members { dict set below $group {} }
+    foreach pair [option $options above {}] {
+        lassign $pair upper lower
+        dict lappend below [dict get $group_of $upper] [dict get $group_of $lower]
+    }
+    foreach element $elements {
+        if {[lindex $element 0] ne "sd"} { continue }
+        lassign $element - sx pnet nnet
+        if {$pnet ne $nnet && [dict exists $spans $pnet] && [dict exists $spans $nnet]} {
+            dict lappend below [dict get $group_of $pnet] [dict get $group_of $nnet]
+        }
+    }
+
+    # track assignment, lowest free track above every group that must lie below
+    set index_of [dict create]
+    set fixed [option $options fixed {}]
+    dict for {net index} $fixed { dict set index_of [dict get $group_of $net] $index }
+    set order [lsort -command [list span_order $spans $members] [dict keys $members]]
+    for {set pass 0} {$pass < [llength $order] + 1} {incr pass} {
+        foreach group $order {
+            if {[dict exists $index_of $group]} { continue }
+            set floor 0
+            set ready 1
+            foreach other [dict get $below $group] {
+                if {![dict exists $index_of $other]} { set ready 0; break }
+                set floor [expr {max($floor, [dict get $index_of $other] + 1)}]
+            }
+            if {!$ready} { continue }
+            for {set index $floor} {$index < 100} {incr index} {
+                set clear 1
+                dict for {other taken} $index_of {
+                    if {$taken == $index && [groups_overlap $spans $members $group $other]} { set clear 0; break }
+                }
+                if {$clear} { break }
+            }
+            dict set index_of $group $index
+        }
+    }
+    if {[dict size $index_of] != [dict size $members]} { error "$name: track constraints form a loop" }
+    set tracks [expr {max([tcl::mathfunc::max {*}[dict values $index_of]] + 1, [option $frame tracks 0])}]
+
+    # vertical positions
+    set y_nb [expr {$::rail_width + $::row_space}]
+    set y_nt [expr {$y_nb + $wn_max}]
+    set y_pb [expr {$y_nt + 2.0 * $::channel_end + ($tracks - 1) * $::track_pitch}]
+    set y_pt [expr {$y_pb + $wp_max}]
+    set y_rail [expr {$y_pt + $::row_space}]
+    set height [expr {$y_rail + $::rail_width}]
+    set track_y [dict create]
+    dict for {net group} $group_of {
+        dict set track_y $net [expr {$y_nt + $::channel_end + [dict get $index_of $group] * $::track_pitch}]
+    }
+
+    # rails, taps, well
+    rect m1 0 0 $width $::rail_width
+    rect m1 0 $y_rail $width $height
+    set tap_x1 [expr {$::tap_inset * 2.0}]
+    set tap_x2 [expr {$width - $::tap_inset * 2.0}]
+    rect psubdiff $tap_x1 $::tap_inset $tap_x2 [expr {$::rail_width - $::tap_inset}]
+    rect nsubdiff $tap_x1 [expr {$y_rail + $::tap_inset}] $tap_x2 [expr {$height - $::tap_inset}]
+    for {set tx [expr {$tap_x1 + 0.25}]} {$tx < $tap_x2 - 0.2} {set tx [expr {$tx + $::tap_pitch}]} {
+        square psubdiffcont $tx [expr {$::rail_width / 2.0}] $::contact
+        square nsubdiffcont $tx [expr {$y_rail + $::rail_width / 2.0}] $::contact
+    }
+    rect nwell 0 [expr {$y_pb - $::well_over}] $width [expr {$height + $::well_top}]
+
+    # diffusion under gates
+    foreach element $elements {
+        if {[lindex $element 0] ne "gate"} { continue }
+        lassign $element - gx net wp wn lp ln
+        if {$wp > 0} { rect pdiff [expr {$gx - $lp / 2.0}] $y_pb [expr {$gx + $lp / 2.0}] [expr {$y_pb + $wp}] }
+        if {$wn > 0} { rect ndiff [expr {$gx - $ln / 2.0}] [expr {$y_nt - $wn}] [expr {$gx + $ln / 2.0}] $y_nt }
+    }
+
+    # S/D regions, contacts and their stubs
+    set count [llength $elements]
+    for {set i 0} {$i < $count} {incr i} {
+        set element [lindex $elements $i]
+        if {[lindex $element 0] ne "sd"} { continue }
+        lassign $element - sx pnet nnet
+        set left_gate  [expr {$i > 0 ? [lindex $elements [expr {$i - 1}]] : {}}]
+        set right_gate [expr {$i < $count - 1 ? [lindex $elements [expr {$i + 1}]] : {}}]
+        set vias [dict create]
+        foreach row {p n} net [list $pnet $nnet] {
+            if {$net eq "-"} { continue }
+            set sign [expr {$row eq "p" ? 1 : -1}]
+            set edge [expr {$row eq "p" ? $y_pb : $y_nt}]
+            set column [expr {$row eq "p" ? 3 : 4}]
+            set wl 0.0; set wr 0.0; set xl [expr {$sx - 0.15}]; set xr [expr {$sx + 0.15}]
+            set ll 0.0; set lr 0.0
+            if {[lindex $left_gate 0] eq "gate"} {
+                set wl [lindex $left_gate $column]
+                set ll [lindex $left_gate [expr {$column + 2}]]
+                if {$wl > 0} { set xl [expr {[lindex $left_gate 1] + $ll / 2.0}] }
+            }
+            if {[lindex $right_gate 0] eq "gate"} {
+                set wr [lindex $right_gate $column]
+                set lr [lindex $right_gate [expr {$column + 2}]]
+                if {$wr > 0} { set xr [expr {[lindex $right_gate 1] - $lr / 2.0}] }
+            }
+            if {$wl == 0 && $wr == 0} { error "$name: S/D lane $pnet/$nnet has no device" }
+            set layer [expr {$row eq "p" ? "pdiff" : "ndiff"}]
+            set contact_layer [expr {$row eq "p" ? "pdiffc" : "ndiffc"}]
+            set low  [expr {($wl > 0 && $wr > 0) ? min($wl, $wr) : max($wl, $wr)}]
+            set high [expr {max($wl, $wr)}]
+            rect $layer $xl $edge $xr [expr {$edge + $sign * $low}]
+            if {$high > $low} {
+                # the taller part keeps Gat.e clear of the shorter gate's poly
+                if {$wl > $wr} {
+                    set xs [expr {$xr - $::poly_diff}]
+                    rect $layer $xl $edge $xs [expr {$edge + $sign * $high}]
+                } else {
+                    set xs [expr {$xl + $::poly_diff}]
+                    rect $layer $xs $edge $xr [expr {$edge + $sign * $high}]
+                }
+            }
+            set c1 [expr {$edge + $sign * $::diff_over}]
+            set c2 [expr {$edge + $sign * ($high - $::diff_over)}]
+            rect $contact_layer [expr {$sx - $::contact / 2.0}] $c1 [expr {$sx + $::contact / 2.0}] $c2
+            set supply [expr {$row eq "p" ? "vdd" : "vss"}]
+            if {$net eq $supply} {
+                set rail_edge [expr {$row eq "p" ? $y_rail : $::rail_width}]
+                rect m1 [expr {$sx - $::strip_half}] $c1 [expr {$sx + $::strip_half}] $rail_edge
+                continue
+            }
+            rect m1 [expr {$sx - $::strip_half}] $edge [expr {$sx + $::strip_half}] $c2
+            if {[dict exists $spans $net] || $pnet eq $nnet} {
+                set vy [expr {$edge + $sign * ($::diff_over + $::via_size / 2.0)}]
+                via via1 $sx $vy
+                dict set vias $row [list $net $vy $sign]
+            }
+        }
+        draw_stubs $sx $vias $pnet $nnet $spans $track_y
+    }
+
+    # poly, gate contacts on their tracks
+    foreach element $elements {
+        if {[lindex $element 0] ne "gate"} { continue }
+        lassign $element - gx net wp wn lp ln
+        set ty [dict get $track_y $net]
+        set top    [expr {$wp > 0 ? $y_pb + $wp + $::endcap : $ty + $::head_half}]
+        set bottom [expr {$wn > 0 ? $y_nt - $wn - $::endcap : $ty - $::head_half}]
+        if {$wp > 0} { rect poly [expr {$gx - $lp / 2.0}] $ty [expr {$gx + $lp / 2.0}] $top }
+        if {$wn > 0} { rect poly [expr {$gx - $ln / 2.0}] $bottom [expr {$gx + $ln / 2.0}] $ty }
+        set head [expr {max($::head_half, max($wp > 0 ? $lp : 0, $wn > 0 ? $ln : 0) / 2.0)}]
+        rect poly [expr {$gx - $head}] [expr {$ty - $::head_half}] [expr {$gx + $head}] [expr {$ty + $::head_half}]
+        square polycont $gx $ty $::contact
+    }
+
+    # tracks
+    dict for {net span} $spans {
+        lassign $span x1 x2
+        set ty [dict get $track_y $net]
+        rect m1 $x1 [expr {$ty - $::track_half}] $x2 [expr {$ty + $::track_half}]
+    }
+
+    # pin pads: via1, M2 and via2 to a horizontal M3 pad at each pin end
+    foreach net [concat $left $right] side [concat [lrepeat [llength $left] l] [lrepeat [llength $right] r]] {
+        set px [expr {$side eq "l" ? $::pad_inset : $width - $::pad_inset}]
+        set ty [dict get $track_y $net]
+        via via1 $px $ty
+        hwire m2 $ty [expr {$px - $::stub_min / 2.0}] [expr {$px + $::stub_min / 2.0}]
+        via via2 $px $ty
+        hwire m3 $ty [expr {$px - $::pad_length / 2.0}] [expr {$px + $::pad_length / 2.0}]
+    }
+
     save $name
-    return [dict create width $width top [dict get $row top] bottom [dict get $row bottom] \
-        a $xa vdd [dict get $y down/vdd] vss [dict get $y down/vss]]
+    set lane_x [dict create]
+    foreach element $elements {
+        if {[lindex $element 0] eq "sd"} {
+            lassign $element - sx pnet nnet
+            dict lappend lane_x $pnet/$nnet $sx
+        }
+    }
+    return [dict create width $width height $height track $track_y lanes $lane_x tracks $tracks \
+        nwell_bottom [expr {$y_pb - $::well_over}] top [expr {$height + $::well_top}]]
+}
+
+proc span_order {spans members a b} {
+    set xa [tcl::mathfunc::min {*}[lmap net [dict get $members $a] {lindex [dict get $spans $net] 0}]]
+    set xb [tcl::mathfunc::min {*}[lmap net [dict get $members $b] {lindex [dict get $spans $net] 0}]]
+    return [expr {$xa < $xb ? -1 : ($xa > $xb ? 1 : [string compare $a $b])}]
+}
+
+proc groups_overlap {spans members a b} {
+    foreach na [dict get $members $a] {
+        lassign [dict get $spans $na] a1 a2
+        foreach nb [dict get $members $b] {
+            lassign [dict get $spans $nb] b1 b2
+            if {$a1 < $b2 + $::track_gap && $b1 < $a2 + $::track_gap} { return 1 }
+        }
+    }
+    return 0
+}
+
+# M2 from the S/D vias of one lane to their tracks
+proc draw_stubs {sx vias pnet nnet spans track_y} {
+    if {$pnet eq $nnet && [dict exists $vias p] && [dict exists $vias n]} {
+        set y1 [lindex [dict get $vias n] 1]
+        set y2 [lindex [dict get $vias p] 1]
+        set end [expr {$::via_size / 2.0 + $::via_end}]
+        vwire m2 $sx [expr {$y1 - $end}] [expr {$y2 + $end}]
+        if {[dict exists $spans $pnet]} { via via1 $sx [dict get $track_y $pnet] }
+        return
+    }
+    dict for {row item} $vias {
+        lassign $item net vy sign
+        if {![dict exists $spans $net]} { continue }
+        set ty [dict get $track_y $net]
+        set end [expr {$::via_size / 2.0 + $::via_end}]
+        set outer [expr {$vy + $sign * $end}]
+        set inner [expr {$ty - $sign * $end}]
+        if {abs($outer - $inner) < $::stub_min} { set outer [expr {$inner + $sign * $::stub_min}] }
+        vwire m2 $sx $inner $outer
+        via via1 $sx $ty
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Tap cell and stage cell
+# ------------------------------------------------------------------------------
+set frame {wp 5.0 wn 3.6}
+
+proc tap_cell {} {
+    set lanes {
+        -/vss {g vbn 0 2 0.5} -/vp {g vbn 0 2 0.5} -/vss {g vbn 0 2 0.5} -/vn {g vbn 0 2 0.5} -/vss |
+        vdd/vp {g inp 3 2 0.13} rp/rp | vdd/vn {g inn 3 2 0.13} rn/rn |
+        vdd/yp {g rp 2.5 1 0.13} lp/lp | vdd/yn {g rn 2.5 1 0.13} ln/ln |
+        vdd/xp {g rp 5 2 0.13} outp/outp | vdd/xn {g rn 5 2 0.13} outn/outn |
+        vdd/vss {g outn 1 3 0.13} outp/xp | outn/xn {g outp 1 3 0.13} vdd/vss {g ln 0.5 1.5 0.13} lp/yp |
+        ln/yn {g lp 0.5 1.5 0.13} vdd/vss {g ln 2 0.5 0.13} tp/tp | tn/tn {g lp 2 0.5 0.13} vdd/vss
+    }
+    return [lane_cell tap_cell $lanes [dict create frame $::frame \
+        left {inp inn} right {outp outn tp} through {vbn} fixed {vbn 0} \
+        shared {{inp outp} {inn outn}} above {{tp outp} {tp outn} {outp outn}}]]
+}
+
+# flop with its clock dummy (gate on the data tap) and its d dummy (gate on the clock tap)
+proc stage_cell {tracks} {
+    set lanes {
+        vdd/vss {g td 1.7 3.6 0.13} yk/yk |
+        vdd/vss {g td 2.5 0.4 0.13 0.6} a/x {g tc 2.5 0 0.13} x/- |
+        -/y {g x 0 1 0.13} vdd/b {g tc 0.45 3 0.13} y/vss |
+        vdd/vss {g y 2 1.2 0.13} z/c {g tc 0 1.2 0.13} -/z |
+        vdd/vss {g z 2 1.6 0.13} q/q |
+        vdd/vss {g tc 2.5 0.4 0.13 0.6} ye/ye
+    }
+    return [lane_cell stage_cell $lanes [dict create frame [dict merge $::frame [list tracks $tracks]] \
+        left {td} right {tc} through {vbn} fixed {vbn 0}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -539,18 +462,9 @@ proc vbn_cap {} {
     magic::gencell sg13g2::cap_cmim unit w $::cap_side l $::cap_side doports 1
     set def [instance list celldef unit]
     select cell unit
-    set bbox [box values]
     delete
     load $def
     save $def
-    set pins [dict create]
-    set handle [open $def.mag]
-    foreach line [split [read $handle] "\n"] {
-        if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) \S+ \S+ \S+ (\w+)} $line -> x y name]} {
-            dict set pins $name [list [expr {$x * 0.005}] [expr {$y * 0.005}]]
-        }
-    }
-    close $handle
     select top cell
     set cbox [box values]
     erase labels
@@ -558,9 +472,9 @@ proc vbn_cap {} {
     open_cell vbn_cap
     lassign $cbox bx1 by1 bx2 by2
     set pitch [expr {$bx2 - $bx1 + $::cap_space}]
-    set via5 $::via5_size
     set plate [expr {($bx2 - $bx1) / 2.0}]
     set top_x [expr {-$plate - $::tab_reach + 1.0}]
+    set taps [dict create]
     for {set unit 0} {$unit < $::cap_units} {incr unit} {
         set xc [expr {$unit * $pitch - $bx1}]
         set yc [expr {-$by1}]
@@ -568,220 +482,210 @@ proc vbn_cap {} {
         identify unit$unit
         select clear
 
-        # top plate: tab on TopMetal1, down to Metal4 beside the plate
+        # top plate tab on TopMetal1, down to Metal4 beside the plate
         set x_tab [expr {$xc + $top_x}]
         rect m6 [expr {$x_tab - 1.0}] [expr {$yc - $::tab_width / 2.0}] [expr {$xc - $plate + 1.5}] [expr {$yc + $::tab_width / 2.0}]
         set y_drop [expr {$yc - $::island_drop}]
         rect m5 [expr {$x_tab - $::island_half}] [expr {$y_drop - $::island_half + 0.2}] \
             [expr {$x_tab + $::island_half}] [expr {$yc + $::island_half}]
-        rect via5 [expr {$x_tab - $via5 / 2.0}] [expr {$yc - $via5 / 2.0}] [expr {$x_tab + $via5 / 2.0}] [expr {$yc + $via5 / 2.0}]
-        rect m4 [expr {$x_tab - $::track_width}] [expr {$y_drop - $::track_width}] \
-            [expr {$x_tab + $::track_width}] [expr {$y_drop + $::track_width}]
+        square via5 $x_tab $yc $::via5_size
+        square m4 $x_tab $y_drop 0.6
         via via4 $x_tab $y_drop
         dict lappend taps top [list $x_tab $y_drop]
 
-        # bottom plate: via4 in the plate margin outside the MIM
-        set x_bottom [expr {$xc + $plate - $::track_width}]
+        # bottom plate via4 in the plate margin outside the MIM
+        set x_bottom [expr {$xc + $plate - 0.4}]
         set y_bottom [expr {$yc + $::plate_via}]
-        rect m4 [expr {$x_bottom - $::track_half}] [expr {$y_bottom - $::track_width}] \
-            [expr {$x_bottom + $::track_half}] [expr {$y_bottom + $::track_width}]
+        square m4 $x_bottom $y_bottom 0.6
         via via4 $x_bottom $y_bottom
         dict lappend taps bottom [list $x_bottom $y_bottom]
     }
     save vbn_cap
-    return [dict create taps $taps height [expr {$by2 - $by1}] \
-        left [expr {$top_x - 1.0 - $bx1}]]
+    return [dict create taps $taps height [expr {$by2 - $by1}] left [expr {$top_x - 1.0 - $bx1}]]
 }
 
 # ------------------------------------------------------------------------------
 # Window
 # ------------------------------------------------------------------------------
-proc place {def name x y {orientation ""}} {
-    getcell $def {*}$orientation child 0 0 parent [um $x] [um $y]
+proc place {def name x y} {
+    getcell $def child 0 0 parent [um $x] [um $y]
     identify $name
     select clear
 }
 
+# M2 up to M4 through a short M3 piece
+proc riser {x y} {
+    via via2 $x $y
+    vwire m3 $x [expr {$y - $::stub_min / 2.0}] [expr {$y + $::stub_min / 2.0}]
+    via via3 $x $y
+}
+
 proc window {} {
     set tap [tap_cell]
-    set flop [tspc_flop]
-    set dummy_d [dummy flop_d_dummy 2.5 0.4 0.6]
-    set dummy_k [dummy flop_clk_dummy 1.7 3.6 0.13]
+    set stage [stage_cell [dict get $tap tracks]]
     set cap [vbn_cap]
-
     open_cell window
+
     set w [dict get $tap width]
-    set cell_height [expr {[dict get $tap top] - [dict get $tap bottom]}]
-    set half [expr {$w + $::cell_gap}]
-    set pitch [expr {2.0 * $half}]
+    set h [dict get $tap height]
+    set ws [dict get $stage width]
+    set pitch [expr {$w + $::cell_gap}]
+    set window_width [expr {8.0 * $pitch}]
+    set x0 [expr {$::cell_gap / 2.0}]
+    set y_data [expr {$h + $::row_gap}]
+    set track [dict get $tap track]
+    set stage_track [dict get $stage track]
+    set yp [dict get $track outp]
+    set yn [dict get $track outn]
+    set yt [dict get $track tp]
 
-    # rows: data on top, flops, clock below; y is each cell's own origin
-    set flop_height [expr {[dict get $flop top] - [dict get $flop bottom]}]
-    set y_clock 0.0
-    set clock_top [expr {$y_clock + [dict get $tap top]}]
-    set y_flop [expr {$clock_top + $::row_gap - [dict get $flop bottom]}]
-    set flop_top [expr {$y_flop + [dict get $flop top]}]
-    set y_data [expr {$flop_top + $::row_gap - [dict get $tap bottom]}]
-    set data_bottom [expr {$y_data + [dict get $tap bottom]}]
-    set jog_data [expr {$data_bottom - $::row_gap / 2.0}]
-    set jog_clock [expr {$clock_top + $::row_gap / 2.0}]
-    set window_width [expr {4.0 * $pitch}]
-
-    # cells
-    set x_data0 [expr {($pitch - $w) / 2.0}]
-    set x_clock0 [expr {$::cell_gap / 2.0}]
-    set xt [dict get $tap tp]
+    # cells: clock halves abut at the cell gap, data cells sit over the first halves
     for {set k 0} {$k < 4} {incr k} {
-        set xd [expr {$x_data0 + $k * $pitch}]
-        set xa [expr {$x_clock0 + $k * $pitch}]
-        set xb [expr {$xa + $half}]
-        place tap_cell xd$k $xd $y_data
-        place tap_cell xc${k}a $xa $y_clock
-        place tap_cell xc${k}b $xb $y_clock
-
-        # flop and dummies between the two tap columns, mirrored about their middle
-        set tap_data [expr {$xd + $xt}]
-        set tap_clock [expr {$xb + $xt}]
-        set middle [expr {($tap_data + $tap_clock) / 2.0}]
-        set xf [expr {$middle - [dict get $flop width] / 2.0}]
-        place tspc_flop xf$k $xf $y_flop
-        set pin_d [expr {$xf + [dict get $flop d]}]
-        set pin_clk [expr {$xf + [dict get $flop clk]}]
-        # the d dummy is mirrored so that both dummies lie outside their tap columns
-        set pin_k [expr {$tap_data - $::dummy_offset}]
-        set pin_e [expr {$tap_clock + $::dummy_offset}]
-        set xk [expr {$pin_k - [dict get $dummy_k a]}]
-        set xe [expr {$pin_e + [dict get $dummy_d a]}]
-        set dummy_k_y $y_flop
-        set dummy_d_y $y_flop
-        place flop_clk_dummy xkd$k $xk $dummy_k_y
-        place flop_d_dummy xec$k $xe $dummy_d_y h
-        dict set stages $k [list $xd $xa $xb $xf $xk $xe $dummy_k_y $dummy_d_y]
-
-        # tap wires: data tap down to the flop d and the clock dummy
-        set dummy_k_top [expr {$dummy_k_y + [dict get $dummy_k top]}]
-        column $tap_data $jog_data $data_bottom [list $jog_data]
-        column $pin_k $dummy_k_top $jog_data [list $jog_data]
-        column $pin_d $flop_top $jog_data [list $jog_data]
-        track $jog_data [expr {$pin_k - $::track_half - $::tap_trim}] [expr {$pin_d + $::track_half}]
-
-        # tap wires: clock tap up to the flop clk and the d dummy
-        set dummy_d_bottom [expr {$dummy_d_y + [dict get $dummy_d bottom]}]
-        set flop_bottom [expr {$y_flop + [dict get $flop bottom]}]
-        column $tap_clock $clock_top $jog_clock [list $jog_clock]
-        column $pin_e $jog_clock $dummy_d_bottom [list $jog_clock]
-        column $pin_clk $jog_clock $flop_bottom [list $jog_clock]
-        track $jog_clock [expr {$pin_clk - $::track_half}] [expr {$pin_e + $::track_half}]
+        set xa [expr {$x0 + 2 * $k * $pitch}]
+        set xb [expr {$xa + $pitch}]
+        set xs [expr {$xb + $w - $ws}]
+        place tap_cell xc${k}a $xa 0
+        place tap_cell xc${k}b $xb 0
+        place tap_cell xd$k $xa $y_data
+        place stage_cell xs$k $xs $y_data
+        dict set cells $k [list $xa $xb $xs]
     }
 
-    # data hops: straight M3 across each gap, half a gap at each window edge
-    foreach pin {pinp pinn} {
-        set yp [expr {$y_data + [dict get $tap $pin]}]
-        for {set k 0} {$k < 3} {incr k} {
-            set x1 [expr {$x_data0 + $k * $pitch + $w - $::edge_margin - $::track_width}]
-            set x2 [expr {$x_data0 + ($k + 1) * $pitch + $::edge_margin + $::track_width}]
-            track $yp $x1 $x2
+    # rails, bias track and well bridged along both rows
+    foreach y_row [list 0 $y_data] {
+        rect m1 0 $y_row $window_width [expr {$y_row + $::rail_width}]
+        rect m1 0 [expr {$y_row + $h - $::rail_width}] $window_width [expr {$y_row + $h}]
+        set yv [expr {$y_row + [dict get $track vbn]}]
+        rect m1 0 [expr {$yv - $::track_half}] $window_width [expr {$yv + $::track_half}]
+        rect nwell 0 [expr {$y_row + [dict get $tap nwell_bottom]}] $window_width [expr {$y_row + [dict get $tap top]}]
+    }
+
+    # data hops on M4 across each stage gap
+    set end [expr {$::via_size / 2.0 + $::via_end}]
+    set x_end $window_width
+    for {set k 0} {$k < 4} {incr k} {
+        lassign [dict get $cells $k] xa xb xs
+        set x_out [expr {$xa + $w}]
+        set x_in [expr {$k < 3 ? $xa + 2.0 * $pitch : $window_width + $x0}]
+        foreach y [list $yp $yn] leg [list $::leg_p $::leg_n] {
+            set y [expr {$y_data + $y}]
+            set x1 [expr {$x_out - $leg}]
+            set x2 [expr {min($x_in + $leg, $window_width)}]
+            via via3 $x1 $y
+            if {$k < 3} { via via3 $x2 $y }
+            hwire m4 $y [expr {$x1 - $end}] [expr {$k < 3 ? $x2 + $end : $window_width}]
         }
-        track $yp 0.0 [expr {$x_data0 + $::edge_margin + $::track_width}]
-        track $yp [expr {$window_width - $x_data0 - $::edge_margin - $::track_width}] $window_width
+    }
+    foreach y [list $yp $yn] leg [list $::leg_p $::leg_n] {
+        set y [expr {$y_data + $y}]
+        set x2 [expr {$x0 + $leg}]
+        via via3 $x2 $y
+        hwire m4 $y 0 [expr {$x2 + $end}]
     }
 
-    # clock hops: a loop of M4 below the clock row lengthens each half hop by
-    # about half a stage pitch, so that it loads its cells like a data hop.
-    # The p and n loops stand side by side, so each depth is trimmed alone.
-    set index 0
-    foreach pin {pinp pinn} depth [list $::loop_depth_p $::loop_depth_n] {
-        set loop_bottom [expr {$y_clock + [dict get $tap bottom] - $depth}]
-        set yp [expr {$y_clock + [dict get $tap $pin]}]
-        for {set h 0} {$h < 8} {incr h} {
-            set x_out [expr {$x_clock0 + $h * $half + $w - $::edge_margin}]
-            set x_in [expr {$x_out + 2.0 * $::edge_margin + $::cell_gap}]
-            if {$h == 7} { set x_in [expr {$window_width + $x_clock0 + $::edge_margin}] }
-            set leg_out [expr {$x_out + $::track_width + (1 + 2 * $index) * $::leg_pitch}]
-            set leg_in [expr {$leg_out + $::leg_pitch}]
-            set bottom $loop_bottom
-            track $yp [expr {$x_out - $::track_width}] [expr {$leg_out + $::track_half}]
-            column $leg_out $bottom [expr {$yp + 0.1 + $::via_end}] [list $yp]
-            rect m4 [expr {$leg_out - 0.1}] $bottom [expr {$leg_in + 0.1}] [expr {$bottom + $::m4_width}]
-            column $leg_in $bottom [expr {$yp + 0.1 + $::via_end}] [list $yp]
-            if {$h < 7} {
-                track $yp [expr {$leg_in - $::track_half}] [expr {$x_in + $::track_width}]
+    # clock half hops: M4 loops under the clock row, as long as a data hop
+    set depth [expr {$pitch / 2.0}]
+    set y_loop_p [expr {$yp - $depth - $::loop_trim_p}]
+    set y_loop_n [expr {$yn - $depth - $::loop_trim_n}]
+    for {set half 0} {$half < 8} {incr half} {
+        set x_out [expr {$x0 + $half * $pitch + $w}]
+        set x_in [expr {$x_out + $::cell_gap}]
+        foreach y [list $yp $yn] leg [list $::leg_p $::leg_n] y_loop [list $y_loop_p $y_loop_n] {
+            set x1 [expr {$x_out - $leg}]
+            set x2 [expr {$x_in + $leg}]
+            via via3 $x1 $y
+            vwire m4 $x1 [expr {$y_loop - 0.1}] [expr {$y + $end}]
+            if {$half < 7} {
+                via via3 $x2 $y
+                vwire m4 $x2 [expr {$y_loop - 0.1}] [expr {$y + $end}]
+                hwire m4 $y_loop [expr {$x1 - 0.1}] [expr {$x2 + 0.1}]
             } else {
-                track $yp [expr {$leg_in - $::track_half}] $window_width
+                hwire m4 $y_loop [expr {$x1 - 0.1}] $window_width
             }
         }
-        track $yp 0.0 [expr {$x_clock0 + $::edge_margin + $::track_width}]
-        incr index
+    }
+    foreach y [list $yp $yn] leg [list $::leg_p $::leg_n] y_loop [list $y_loop_p $y_loop_n] {
+        set x2 [expr {$x0 + $leg}]
+        via via3 $x2 $y
+        vwire m4 $x2 [expr {$y_loop - 0.1}] [expr {$y + $end}]
+        hwire m4 $y_loop 0 [expr {$x2 + 0.1}]
     }
 
-    # rails: M3 across the gaps, M4 straps at the left edge
-    set strap_x 1.0
-    foreach net {vdd vss} {
-        set taps {}
-        foreach {y_row cell} [list $y_data tap $y_clock tap] {
-            set yr [expr {$y_row + [dict get $tap $net]}]
-            track $yr 0.0 $window_width
-            lappend taps $yr
-        }
-        set yr [expr {$y_flop + [dict get $flop $net]}]
-        track $yr 0.0 $window_width
-        lappend taps $yr
-        set yk [expr {[lindex [dict get $stages 0] 6] + [dict get $dummy_k $net]}]
-        set ye [expr {[lindex [dict get $stages 0] 7] + [dict get $dummy_d $net]}]
-        if {abs($yk - $yr) > 0.01 || abs($ye - $yr) > 0.01} {
-            foreach yx [lsort -unique -real [list $yk $ye]] {
-                if {abs($yx - $yr) > 0.01} { track $yx 0.0 $window_width; lappend taps $yx }
-            }
-        }
-        set taps [lsort -real $taps]
-        column $strap_x [lindex $taps 0] [lindex $taps end] $taps
-        dict set rails $net [list $strap_x $taps]
-        set strap_x [expr {$strap_x + $::strap_pitch}]
+    # tap wires on M3: data tap across to the stage cell, clock tap straight up
+    set y_td [expr {$y_data + [dict get $stage_track td]}]
+    set y_tc [expr {$y_data + [dict get $stage_track tc]}]
+    for {set k 0} {$k < 4} {incr k} {
+        lassign [dict get $cells $k] xa xb xs
+        set x_tap [expr {$xa + $w - $::pad_inset}]
+        set x_td [expr {$xs + $::pad_inset}]
+        set y_tap [expr {$y_data + $yt}]
+        hwire m3 $y_tap [expr {$x_tap - $::tap_trim}] [expr {$x_td + 0.1}]
+        vwire m3 $x_td [expr {min($y_tap, $y_td) - 0.1}] [expr {max($y_tap, $y_td) + 0.1}]
+        set x_tc [expr {$xb + $w - $::pad_inset}]
+        vwire m3 $x_tc [expr {$yt - 0.1}] [expr {$y_tc + 0.1}]
     }
-    set vbn_data [expr {$y_data + [dict get $tap vbn]}]
-    set vbn_clock [expr {$y_clock + [dict get $tap vbn]}]
-    track $vbn_data 0.0 $window_width
-    track $vbn_clock 0.0 $window_width
-    column $strap_x $vbn_clock $vbn_data [list $vbn_clock $vbn_data]
-    set vbn_x $strap_x
 
-    # decoupling above the data row, joined by Metal4 to the vbn and vss straps
-    set cap_y [expr {$y_data + [dict get $tap top] + $::cap_space}]
-    set cap_x [expr {4.0 - [dict get $cap left]}]
+    # supply and bias straps on M2 in the clock cell gaps
+    set y_vbn [dict get $track vbn]
+    for {set k 0} {$k < 4} {incr k} {
+        lassign [dict get $cells $k] xa xb xs
+        set x_vss [expr {$xb - $::cell_gap / 2.0 - $::strap_pitch}]
+        set x_vbn [expr {$xb - $::cell_gap / 2.0}]
+        set x_vdd [expr {$xb - $::cell_gap / 2.0 + $::strap_pitch}]
+        set rail [expr {$::rail_width / 2.0}]
+        vwire m2 $x_vss [expr {$rail - 0.15}] [expr {$y_data + $rail + 0.15}]
+        via via1 $x_vss $rail
+        via via1 $x_vss [expr {$y_data + $rail}]
+        vwire m2 $x_vbn [expr {$y_vbn - 0.15}] [expr {$y_data + $y_vbn + 0.15}]
+        via via1 $x_vbn $y_vbn
+        via via1 $x_vbn [expr {$y_data + $y_vbn}]
+        vwire m2 $x_vdd [expr {$h - $rail - 0.15}] [expr {$y_data + $h - $rail + 0.15}]
+        via via1 $x_vdd [expr {$h - $rail}]
+        via via1 $x_vdd [expr {$y_data + $h - $rail}]
+        if {$k == 0} { set straps [list $x_vss $x_vbn] }
+    }
+
+    # decoupling below the hop loops, joined to the first vss and vbn straps
+    lassign $straps x_vss x_vbn
+    set cap_top [expr {$y_loop_n - 4.0}]
+    set cap_y [expr {$cap_top - [dict get $cap height] - 4.0}]
+    set cap_x [expr {2.0 - [dict get $cap left]}]
     place vbn_cap xcvbn $cap_x $cap_y
-    set vbn_level [expr {$cap_y + [lindex [dict get $cap taps top] 0 1]}]
-    set vss_level [expr {$cap_y + [lindex [dict get $cap taps bottom] 0 1]}]
-    set vbn_end [expr {$cap_x + [lindex [dict get $cap taps top] end 0]}]
-    set vss_end [expr {$cap_x + [lindex [dict get $cap taps bottom] end 0]}]
-    lassign [dict get $rails vss] vss_x vss_taps
-    column $vbn_x $vbn_data $vbn_level
-    column $vss_x [lindex $vss_taps end] $vss_level
-    rect m4 [expr {$vbn_x - 0.1}] [expr {$vbn_level - 0.1}] [expr {$vbn_end + 0.1}] [expr {$vbn_level + 0.1}]
-    rect m4 [expr {$vss_x - 0.1}] [expr {$vss_level - 0.1}] [expr {$vss_end + $::via_end + 0.1}] [expr {$vss_level + 0.1}]
+    set y_top_bus [expr {$cap_y + [lindex [dict get $cap taps top] 0 1]}]
+    set y_bottom_bus [expr {$cap_y + [lindex [dict get $cap taps bottom] 0 1]}]
+    set x_top_end [expr {$cap_x + [lindex [dict get $cap taps top] end 0]}]
+    set x_bottom_end [expr {$cap_x + [lindex [dict get $cap taps bottom] end 0]}]
+    set x_top_start [expr {$cap_x + [lindex [dict get $cap taps top] 0 0]}]
+    set x_bottom_start [expr {$cap_x + [lindex [dict get $cap taps bottom] 0 0]}]
+    vwire m2 $x_vbn [expr {$y_top_bus - 0.15}] $y_vbn
+    vwire m2 $x_vss [expr {$y_bottom_bus - 0.15}] 0.25
+    riser $x_vbn $y_top_bus
+    riser $x_vss $y_bottom_bus
+    hwire m4 $y_top_bus [expr {min($x_vbn, $x_top_start) - $end}] [expr {max($x_vbn, $x_top_end) + $end}]
+    hwire m4 $y_bottom_bus [expr {min($x_vss, $x_bottom_start) - $end}] [expr {max($x_vss, $x_bottom_end) + $end}]
 
     # ports
-    set yp [expr {$y_data + [dict get $tap pinp]}]
-    set yn [expr {$y_data + [dict get $tap pinn]}]
-    mark m3 0.5 $yp din_p
-    mark m3 0.5 $yn din_n
-    mark m3 [expr {$window_width - 0.5}] $yp dout_p
-    mark m3 [expr {$window_width - 0.5}] $yn dout_n
-    set yp [expr {$y_clock + [dict get $tap pinp]}]
-    set yn [expr {$y_clock + [dict get $tap pinn]}]
-    mark m3 0.5 $yp cin_p
-    mark m3 0.5 $yn cin_n
-    mark m3 [expr {$window_width - 0.5}] $yp cout_p
-    mark m3 [expr {$window_width - 0.5}] $yn cout_n
-    set cmid_x [expr {$x_clock0 + $xt}]
-    mark m4 $cmid_x [expr {$clock_top - 0.3}] cmid
+    mark m4 0.4 [expr {$y_data + $yp}] din_p
+    mark m4 0.4 [expr {$y_data + $yn}] din_n
+    mark m4 [expr {$window_width - 0.4}] [expr {$y_data + $yp}] dout_p
+    mark m4 [expr {$window_width - 0.4}] [expr {$y_data + $yn}] dout_n
+    mark m4 0.4 $y_loop_p cin_p
+    mark m4 0.4 $y_loop_n cin_n
+    mark m4 [expr {$window_width - 0.4}] $y_loop_p cout_p
+    mark m4 [expr {$window_width - 0.4}] $y_loop_n cout_n
+    mark m3 [expr {$x0 + $w - $::pad_inset}] $yt cmid
+    set q_x [lindex [dict get [dict get $stage lanes] q/q] 0]
+    set q_y [expr {$y_data + ([dict get $stage_track z] + [dict get $stage_track y]) / 2.0}]
     for {set k 0} {$k < 4} {incr k} {
-        set xf [lindex [dict get $stages $k] 3]
-        mark m3 [expr {$xf + 0.5}] [expr {$y_flop + [dict get $flop q]}] q$k
+        set xs [lindex [dict get $cells $k] 2]
+        rect m2 [expr {$xs + $q_x - 0.1}] [expr {$q_y - 0.36}] [expr {$xs + $q_x + 0.1}] [expr {$q_y + 0.36}]
+        label q$k c m2
+        port make
     }
-    mark m4 $vbn_x $vbn_data vbn
-    mark m3 0.6 [expr {$y_clock + [dict get $tap bottom] - 2.0}] vbp
-    mark m4 1.0 [lindex [dict get $rails vdd] 1 0] vdd
-    mark m4 [expr {1.0 + $::strap_pitch}] [lindex [dict get $rails vss] 1 0] vss
+    mark m1 0.5 $y_vbn vbn
+    mark m1 0.5 [expr {$y_data + $h - $::rail_width / 2.0}] vdd
+    mark m1 0.5 [expr {$::rail_width / 2.0}] vss
+    mark m3 1.0 [expr {$y_loop_n - 2.0}] vbp
 
     save window
 }
