@@ -56,11 +56,15 @@ set pad_length   0.90   ;# horizontal M3 pin pad, two via3 places on it
 set mag_unit     0.005  ;# internal unit of the generated .mag files
 set cell_gap     1.20   ;# tap cell to tap cell in a row, rails bridged across
 set row_gap      1.00   ;# clock row vdd rail to data row vss rail
-set loop_trim_p  0.00   ;# clock hop loop depth trims, tuned on extraction
-set loop_trim_n  0.00
-set tap_trim     0.00   ;# data tap stub beyond the stage cell, tuned on extraction
-set leg_p        0.25   ;# hop via3 places on the pin pads, p and n apart by M4.b
-set leg_n        0.85
+set loop_trim_p  3.00   ;# clock hop loop depth trims, tuned on extraction
+set loop_trim_n  6.00
+set edge_rise_n  3.50   ;# n half loops at the window edges, which see no neighbour loop
+set tap_trim    18.00   ;# data tap run back over its tap cell, tuned on extraction
+set trim_width   0.50
+set leg_p        2.85   ;# hop via3 on an M3 run inward from the p pin pad
+set leg_n        0.25   ;# hop via3 on the n pin pad, from the cell edge
+set split_p      6.10   ;# data hops step apart in the cell margins, against p to n
+set split_n      1.00   ;# coupling, and the outer p loop passes under the n loop
 set strap_pitch  0.45   ;# M2 straps in a cell gap, M2.b 0.21
 set cap_units    4      ;# vbn decoupling, cap_cmim w = l = 25u
 set cap_side     25.0
@@ -203,9 +207,13 @@ proc lane_cell {name lanes options} {
     dict for {net group} $group_of { dict lappend members $group $net }
     set below [dict create]
     dict for {group nets} $members { dict set below $group {} }
+    set apart [dict create]
     foreach pair [option $options above {}] {
-        lassign $pair upper lower
-        dict lappend below [dict get $group_of $upper] [dict get $group_of $lower]
+        lassign $pair upper lower gap
+        set upper [dict get $group_of $upper]
+        set lower [dict get $group_of $lower]
+        dict lappend below $upper $lower
+        if {$gap ne ""} { dict set apart $upper/$lower $gap }
     }
     foreach element $elements {
         if {[lindex $element 0] ne "sd"} { continue }
@@ -227,7 +235,8 @@ proc lane_cell {name lanes options} {
             set ready 1
             foreach other [dict get $below $group] {
                 if {![dict exists $index_of $other]} { set ready 0; break }
-                set floor [expr {max($floor, [dict get $index_of $other] + 1)}]
+                set gap [expr {[dict exists $apart $group/$other] ? [dict get $apart $group/$other] : 1}]
+                set floor [expr {max($floor, [dict get $index_of $other] + $gap)}]
             }
             if {!$ready} { continue }
             for {set index $floor} {$index < 100} {incr index} {
@@ -432,11 +441,11 @@ proc tap_cell {} {
         vdd/yp {g rp 2.5 1 0.13} lp/lp | vdd/yn {g rn 2.5 1 0.13} ln/ln |
         vdd/xp {g rp 5 2 0.13} outp/outp | vdd/xn {g rn 5 2 0.13} outn/outn |
         vdd/vss {g outn 1 3 0.13} outp/xp | outn/xn {g outp 1 3 0.13} vdd/vss {g ln 0.5 1.5 0.13} lp/yp |
-        ln/yn {g lp 0.5 1.5 0.13} vdd/vss {g ln 2 0.5 0.13} tp/tp | tn/tn {g lp 2 0.5 0.13} vdd/vss
+        ln/yn {g lp 0.5 1.5 0.13} vdd/vss {g ln 2 0.5 0.13} tp/tp | vdd/vss {g lp 2 0.5 0.13} tn/tn
     }
     return [lane_cell tap_cell $lanes [dict create frame $::frame \
         left {inp inn} right {outp outn tp} through {vbn} fixed {vbn 0} \
-        shared {{inp outp} {inn outn}} above {{tp outp} {tp outn} {outp outn}}]]
+        shared {{inp outp} {inn outn}} above {{tp outp 2} {tp outn} {outp outn 3}}]]
 }
 
 # flop with its clock dummy (gate on the data tap) and its d dummy (gate on the clock tap)
@@ -446,11 +455,10 @@ proc stage_cell {tracks} {
         vdd/vss {g td 2.5 0.4 0.13 0.6} a/x {g tc 2.5 0 0.13} x/- |
         -/y {g x 0 1 0.13} vdd/b {g tc 0.45 3 0.13} y/vss |
         vdd/vss {g y 2 1.2 0.13} z/c {g tc 0 1.2 0.13} -/z |
-        vdd/vss {g z 2 1.6 0.13} q/q |
-        vdd/vss {g tc 2.5 0.4 0.13 0.6} ye/ye
+        ye/ye {g tc 2.5 0.4 0.13 0.6} vdd/vss {g z 2 1.6 0.13} q/q
     }
     return [lane_cell stage_cell $lanes [dict create frame [dict merge $::frame [list tracks $tracks]] \
-        left {td} right {tc} through {vbn} fixed {vbn 0}]]
+        left {td} right {tc} through {vbn} fixed {vbn 0} above {{td vbn 2} {tc vbn 2}}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -520,11 +528,32 @@ proc riser {x y} {
     via via3 $x $y
 }
 
+# one hop on M4 at level y_run, from the output pin pad at x_out to the input
+# pin pad at x_in, clipped to the window
+proc hop {x_out x_in y y_run leg limit} {
+    set end [expr {$::via_size / 2.0 + $::via_end}]
+    foreach x_pad [list [expr {$x_out - $::pad_inset}] [expr {$x_in + $::pad_inset}]] \
+            x_via [list [expr {$x_out - $leg}] [expr {$x_in + $leg}]] {
+        if {$x_via < 0 || $x_via > $limit} { continue }
+        hwire m3 $y [expr {min($x_pad, $x_via) - $end}] [expr {max($x_pad, $x_via) + $end}]
+        via via3 $x_via $y
+        if {$y > $y_run} {
+            vwire m4 $x_via [expr {$y_run - 0.1}] [expr {$y + $end}]
+        } else {
+            vwire m4 $x_via [expr {$y - $end}] [expr {$y_run + 0.1}]
+        }
+    }
+    set x1 [expr {max($x_out - $leg - 0.1, 0.0)}]
+    set x2 [expr {min($x_in + $leg + 0.1, $limit)}]
+    if {$x2 > $x1} { hwire m4 $y_run $x1 $x2 }
+}
+
 proc window {} {
     set tap [tap_cell]
     set stage [stage_cell [dict get $tap tracks]]
     set cap [vbn_cap]
     open_cell window
+    set end [expr {$::via_size / 2.0 + $::via_end}]
 
     set w [dict get $tap width]
     set h [dict get $tap height]
@@ -561,54 +590,23 @@ proc window {} {
     }
 
     # data hops on M4 across each stage gap
-    set end [expr {$::via_size / 2.0 + $::via_end}]
-    set x_end $window_width
-    for {set k 0} {$k < 4} {incr k} {
-        lassign [dict get $cells $k] xa xb xs
-        set x_out [expr {$xa + $w}]
-        set x_in [expr {$k < 3 ? $xa + 2.0 * $pitch : $window_width + $x0}]
-        foreach y [list $yp $yn] leg [list $::leg_p $::leg_n] {
-            set y [expr {$y_data + $y}]
-            set x1 [expr {$x_out - $leg}]
-            set x2 [expr {min($x_in + $leg, $window_width)}]
-            via via3 $x1 $y
-            if {$k < 3} { via via3 $x2 $y }
-            hwire m4 $y [expr {$x1 - $end}] [expr {$k < 3 ? $x2 + $end : $window_width}]
-        }
-    }
-    foreach y [list $yp $yn] leg [list $::leg_p $::leg_n] {
+    foreach y [list $yp $yn] step [list $::split_p -$::split_n] leg [list $::leg_p $::leg_n] {
         set y [expr {$y_data + $y}]
-        set x2 [expr {$x0 + $leg}]
-        via via3 $x2 $y
-        hwire m4 $y 0 [expr {$x2 + $end}]
+        set y_run [expr {$y + $step}]
+        for {set k -1} {$k < 4} {incr k} {
+            set x_out [expr {$x0 + 2 * $k * $pitch + $w}]
+            hop $x_out [expr {$x_out + 2.0 * $pitch - $w}] $y $y_run $leg $window_width
+        }
     }
 
     # clock half hops: M4 loops under the clock row, as long as a data hop
-    set depth [expr {$pitch / 2.0}]
-    set y_loop_p [expr {$yp - $depth - $::loop_trim_p}]
-    set y_loop_n [expr {$yn - $depth - $::loop_trim_n}]
-    for {set half 0} {$half < 8} {incr half} {
+    set y_loop_p [expr {$yp - $pitch / 2.0 - $::split_p - $::loop_trim_p}]
+    set y_loop_n [expr {$yn - $pitch / 2.0 - $::split_n - $::loop_trim_n}]
+    for {set half -1} {$half < 8} {incr half} {
         set x_out [expr {$x0 + $half * $pitch + $w}]
-        set x_in [expr {$x_out + $::cell_gap}]
-        foreach y [list $yp $yn] leg [list $::leg_p $::leg_n] y_loop [list $y_loop_p $y_loop_n] {
-            set x1 [expr {$x_out - $leg}]
-            set x2 [expr {$x_in + $leg}]
-            via via3 $x1 $y
-            vwire m4 $x1 [expr {$y_loop - 0.1}] [expr {$y + $end}]
-            if {$half < 7} {
-                via via3 $x2 $y
-                vwire m4 $x2 [expr {$y_loop - 0.1}] [expr {$y + $end}]
-                hwire m4 $y_loop [expr {$x1 - 0.1}] [expr {$x2 + 0.1}]
-            } else {
-                hwire m4 $y_loop [expr {$x1 - 0.1}] $window_width
-            }
-        }
-    }
-    foreach y [list $yp $yn] leg [list $::leg_p $::leg_n] y_loop [list $y_loop_p $y_loop_n] {
-        set x2 [expr {$x0 + $leg}]
-        via via3 $x2 $y
-        vwire m4 $x2 [expr {$y_loop - 0.1}] [expr {$y + $end}]
-        hwire m4 $y_loop 0 [expr {$x2 + 0.1}]
+        hop $x_out [expr {$x_out + $::cell_gap}] $yp $y_loop_p $::leg_p $window_width
+        set y_n [expr {$half >= 0 && $half < 7 ? $y_loop_n : $y_loop_n + $::edge_rise_n}]
+        hop $x_out [expr {$x_out + $::cell_gap}] $yn $y_n $::leg_n $window_width
     }
 
     # tap wires on M3: data tap across to the stage cell, clock tap straight up
@@ -619,7 +617,9 @@ proc window {} {
         set x_tap [expr {$xa + $w - $::pad_inset}]
         set x_td [expr {$xs + $::pad_inset}]
         set y_tap [expr {$y_data + $yt}]
-        hwire m3 $y_tap [expr {$x_tap - $::tap_trim}] [expr {$x_td + 0.1}]
+        hwire m3 $y_tap $x_tap [expr {$x_td + 0.1}]
+        set half [expr {$::trim_width / 2.0}]
+        rect m3 [expr {$x_tap - $::tap_trim}] [expr {$y_tap - $half}] $x_tap [expr {$y_tap + $half}]
         vwire m3 $x_td [expr {min($y_tap, $y_td) - 0.1}] [expr {max($y_tap, $y_td) + 0.1}]
         set x_tc [expr {$xb + $w - $::pad_inset}]
         vwire m3 $x_tc [expr {$yt - 0.1}] [expr {$y_tc + 0.1}]
@@ -665,14 +665,16 @@ proc window {} {
     hwire m4 $y_bottom_bus [expr {min($x_vss, $x_bottom_start) - $end}] [expr {max($x_vss, $x_bottom_end) + $end}]
 
     # ports
-    mark m4 0.4 [expr {$y_data + $yp}] din_p
-    mark m4 0.4 [expr {$y_data + $yn}] din_n
-    mark m4 [expr {$window_width - 0.4}] [expr {$y_data + $yp}] dout_p
-    mark m4 [expr {$window_width - 0.4}] [expr {$y_data + $yn}] dout_n
+    set y_run_p [expr {$y_data + $yp + $::split_p}]
+    set y_run_n [expr {$y_data + $yn - $::split_n}]
+    mark m4 0.4 $y_run_p din_p
+    mark m4 0.4 $y_run_n din_n
+    mark m4 [expr {$window_width - 0.4}] $y_run_p dout_p
+    mark m4 [expr {$window_width - 0.4}] $y_run_n dout_n
     mark m4 0.4 $y_loop_p cin_p
-    mark m4 0.4 $y_loop_n cin_n
+    mark m4 0.4 [expr {$y_loop_n + $::edge_rise_n}] cin_n
     mark m4 [expr {$window_width - 0.4}] $y_loop_p cout_p
-    mark m4 [expr {$window_width - 0.4}] $y_loop_n cout_n
+    mark m4 [expr {$window_width - 0.4}] [expr {$y_loop_n + $::edge_rise_n}] cout_n
     mark m3 [expr {$x0 + $w - $::pad_inset}] $yt cmid
     set q_x [lindex [dict get [dict get $stage lanes] q/q] 0]
     set q_y [expr {$y_data + ([dict get $stage_track z] + [dict get $stage_track y]) / 2.0}]
