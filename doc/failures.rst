@@ -2136,3 +2136,47 @@ The devices are now drawn with both gate contacts, no gate via, the top side
 of the ring left open (gtc 0, full_metal 0) and the gate brought up on M1
 over it to a via1 above the ring. The ring column then carries the body via,
 beside the source stub.
+
+3. Compact window above its wiring targets
+------------------------------------------
+
+The window was redrawn as rows of two-row cells. A tap cell holds its pmos
+row under one NWell with its own n-tap rail and its nmos row over a p-tap
+rail, with no guard rings, shared diffusion where neighbouring nets agree,
+gate contacts on M1 tracks in a channel between the rows and M2 stubs from
+the S/D contacts. The flop and its two input dummies form one stage cell of
+the same kind. The targets were about 2 fF of wiring on each ramp node, about
+5 fF on each hop and tap wire, and a window of about 5,000 um2. Three changes
+were recorded, each with make window-caps on the extraction.
+
+* Two-row cells, hops on M4 across the data gaps and in loops under the
+  clock row, tap wires on M3: data hop 13.7 fF (p) and 13.2 fF (n), of which
+  6.5 fF was p to n coupling, ramp rp 5.2 fF, tap wires 6.3 fF (data) and
+  8.4 fF (clock), commit 149ce29.
+* p and n data hops stepped apart in the cell margins, n legs of the clock
+  loops moved inward and the p and n pin tracks held three tracks apart:
+  data hop 9.6 fF (p and n) with 1.6 fF of p to n coupling, but the channel
+  grew from 11 to 13 tracks and rp rose to 5.5 fF (working tree after
+  149ce29, not committed).
+* vbn placed as a shield track between the p and n pin tracks: data hop
+  12.0 fF (p) and 10.6 fF (n), of which 2.2 fF went to vbn (working tree
+  after 7a2c3e8, reverted).
+
+The state kept has data hops of 11.1 fF (p) and 9.5 fF (n), clock half hops
+within 0.21 fF of them, tap wires of 7.7 fF and 7.8 fF, 0.10 fF apart, ramp
+nodes of 5.7 fF (rp) and 6.1 fF (rn), and a bounding box of 12,042 um2 with
+the decoupling under the rows. The data hop must still cross one stage gap of
+about 22 um on M4, and the channel of 14 tracks puts about 7 um of poly and
+M2 on every gate pair and every shared drain lane. At vctl 0.50 V and tt, one
+clock cell of this extraction took 366.0 ps against 355.1 ps for the
+schematic window (tools/window_cell_delay.py).
+
+4. Nested hop loops short when trimmed
+--------------------------------------
+
+The clock half hop loops of p and n are nested, with the p loop outside.
+Trimming the inner n loop deeper, or the outer p loop shallower, brought its
+bottom onto the other loop, which shorted p to n and merged seven nets of
+the layout in LVS. The p data hop now steps up far enough (split_p) that the
+p loop bottom stays at least 0.5 um under the n loop bottom for the trims in
+use, and both trims are set from the extraction with that margin kept.

@@ -56,19 +56,20 @@ set pad_length   0.90   ;# horizontal M3 pin pad, two via3 places on it
 set mag_unit     0.005  ;# internal unit of the generated .mag files
 set cell_gap     1.20   ;# tap cell to tap cell in a row, rails bridged across
 set row_gap      1.00   ;# clock row vdd rail to data row vss rail
-set loop_trim_p  3.00   ;# clock hop loop depth trims, tuned on extraction
+set loop_trim_p  2.50   ;# clock hop loop depth trims, tuned on extraction
 set loop_trim_n  6.00
 set edge_rise_n  3.50   ;# n half loops at the window edges, which see no neighbour loop
 set tap_trim    18.00   ;# data tap run back over its tap cell, tuned on extraction
 set trim_width   0.50
 set leg_p        2.85   ;# hop via3 on an M3 run inward from the p pin pad
 set leg_n        0.25   ;# hop via3 on the n pin pad, from the cell edge
-set split_p      6.10   ;# data hops step apart in the cell margins, against p to n
+set split_p      6.60   ;# data hops step apart in the cell margins, against p to n
 set split_n      1.00   ;# coupling, and the outer p loop passes under the n loop
 set strap_pitch  0.45   ;# M2 straps in a cell gap, M2.b 0.21
 set cap_units    4      ;# vbn decoupling, cap_cmim w = l = 25u
 set cap_side     25.0
 set cap_space    8.00   ;# MIM unit to unit, room for the top plate tab
+set cap_clear    2.50   ;# lowest hop loop to the MIM cell
 set tab_width    2.00   ;# top plate tab on TopMetal1, above TM1.a 1.64
 set tab_reach    3.40   ;# tab end beyond the Metal5 plate, for its own Metal5 island
 set island_half  0.70   ;# Metal5 island under the tab via, TV1 enclosure with margin
@@ -647,8 +648,7 @@ proc window {} {
 
     # decoupling below the hop loops, joined to the first vss and vbn straps
     lassign $straps x_vss x_vbn
-    set cap_top [expr {$y_loop_n - 4.0}]
-    set cap_y [expr {$cap_top - [dict get $cap height] - 4.0}]
+    set cap_y [expr {min($y_loop_p, $y_loop_n) - $::cap_clear - [dict get $cap height]}]
     set cap_x [expr {2.0 - [dict get $cap left]}]
     place vbn_cap xcvbn $cap_x $cap_y
     set y_top_bus [expr {$cap_y + [lindex [dict get $cap taps top] 0 1]}]
@@ -687,7 +687,7 @@ proc window {} {
     mark m1 0.5 $y_vbn vbn
     mark m1 0.5 [expr {$y_data + $h - $::rail_width / 2.0}] vdd
     mark m1 0.5 [expr {$::rail_width / 2.0}] vss
-    mark m3 1.0 [expr {$y_loop_n - 2.0}] vbp
+    mark m3 1.0 [expr {min($y_loop_p, $y_loop_n) - 1.0}] vbp
 
     save window
 }

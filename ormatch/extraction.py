@@ -101,6 +101,36 @@ def format_table(rows):
     return "\n".join(lines)
 
 
+# Ramp nodes of the twelve tap cells, with the clock cells of stages 1 to 3
+# flattened through clock_tap_cell.
+def ramp_cells():
+    cells = ["xd%d" % stage for stage in range(4)] + ["xc0a", "xc0b"]
+    for stage in range(1, 4):
+        cells += ["xc%d_xfirst" % stage, "xc%d_xsecond" % stage]
+    return cells
+
+
+def ramp_table(totals):
+    rows = []
+    for cell in ramp_cells():
+        rows.append({"cell": cell, "rp": total(totals, cell + "_rp") * 1e15,
+                     "rn": total(totals, cell + "_rn") * 1e15})
+    return rows
+
+
+def worst_ramp(rows):
+    if not rows:
+        raise ExtractionError("no ramp node")
+    return max(max(row["rp"], row["rn"]) for row in rows)
+
+
+def format_ramps(rows):
+    lines = ["%-14s %9s %9s" % ("cell", "rp", "rn")]
+    for row in rows:
+        lines.append("%-14s %9.2f %9.2f" % (row["cell"], row["rp"], row["rn"]))
+    return "\n".join(lines)
+
+
 def main(argv):
     if len(argv) != 2:
         raise SystemExit("usage: python -m ormatch.extraction EXTRACTED.spice")
@@ -112,6 +142,10 @@ def main(argv):
     worst_tap = max(abs(row["tap_clock"] - row["tap_data"]) for row in rows)
     print("hop_difference_fF = %.3f" % worst_hop)
     print("tap_difference_fF = %.3f" % worst_tap)
+    ramps = ramp_table(read(argv[1]))
+    print("ramp node wiring in fF, ground and coupling summed")
+    print(format_ramps(ramps))
+    print("ramp_worst_fF = %.3f" % worst_ramp(ramps))
 
 
 if __name__ == "__main__":

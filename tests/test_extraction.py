@@ -80,3 +80,45 @@ def test_window_table_missing_stage_net_raises():
     del totals["xc2_midn"]
     with pytest.raises(extraction.ExtractionError):
         extraction.window_table(totals)
+
+
+# ------------------------------------------------------------------------------
+# Ramp nodes
+# ------------------------------------------------------------------------------
+def ramp_totals(rp, rn):
+    totals = {}
+    for cell in extraction.ramp_cells():
+        totals[cell + "_rp"] = rp
+        totals[cell + "_rn"] = rn
+    return totals
+
+
+def test_ramp_cells_cover_every_tap_cell():
+    cells = extraction.ramp_cells()
+    assert len(cells) == 12 and len(set(cells)) == 12
+    assert "xc0a" in cells and "xc3_xsecond" in cells
+
+
+@pytest.mark.parametrize("rp, rn", [(2e-15, 5e-15), (5e-15, 2e-15)])
+def test_ramp_worst_in_both_orders(rp, rn):
+    rows = extraction.ramp_table(ramp_totals(rp, rn))
+    assert rows[0]["rp"] == pytest.approx(rp * 1e15)
+    assert extraction.worst_ramp(rows) == pytest.approx(5.0)
+
+
+def test_ramp_one_cell_worse():
+    totals = ramp_totals(1e-15, 1e-15)
+    totals["xc2_xfirst_rn"] = 4e-15
+    assert extraction.worst_ramp(extraction.ramp_table(totals)) == pytest.approx(4.0)
+
+
+def test_ramp_missing_node_raises():
+    totals = ramp_totals(1e-15, 1e-15)
+    del totals["xd3_rp"]
+    with pytest.raises(extraction.ExtractionError):
+        extraction.ramp_table(totals)
+
+
+def test_ramp_empty_raises():
+    with pytest.raises(extraction.ExtractionError):
+        extraction.worst_ramp([])
