@@ -61,7 +61,7 @@ def cell_delay(time, start, end, level, after):
 
 
 def run(view, vctl, corner="tt"):
-    folder = ROOT / "build" / "cell_delay" / view
+    folder = ROOT / "build" / "cell_delay" / ("%s_%.3f" % (view, vctl))
     bench = ngspice.local_bench(corner, folder, CELLS)
     for path in VIEWS[view]:
         if not path.is_file():
