@@ -57,7 +57,7 @@ set mag_unit     0.005  ;# internal unit of the generated .mag files
 set cell_gap     1.20   ;# tap cell to tap cell in a row, rails bridged across
 set row_gap      1.00   ;# clock row vdd rail to data row vss rail
 set loop_trim_p  2.50   ;# clock hop loop depth trims, tuned on extraction
-set loop_trim_n  6.00
+set loop_trim_n  6.50
 set edge_rise_n  3.50   ;# n half loops at the window edges, which see no neighbour loop
 set tap_trim    18.00   ;# data tap run back over its tap cell, tuned on extraction
 set trim_width   0.50
@@ -446,7 +446,7 @@ proc tap_cell {} {
     }
     return [lane_cell tap_cell $lanes [dict create frame $::frame \
         left {inp inn} right {outp outn tp} through {vbn} fixed {vbn 0} \
-        shared {{inp outp} {inn outn}} above {{tp outp 2} {tp outn} {outp outn 3}}]]
+        shared {{inp outp} {inn outn}} above {{tp outp 2} {tp outn} {outp outn 2}}]]
 }
 
 # flop with its clock dummy (gate on the data tap) and its d dummy (gate on the clock tap)
