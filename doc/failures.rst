@@ -2162,14 +2162,18 @@ were recorded, each with make window-caps on the extraction.
   12.0 fF (p) and 10.6 fF (n), of which 2.2 fF went to vbn (working tree
   after 7a2c3e8, reverted).
 
-The state kept has data hops of 11.1 fF (p) and 9.5 fF (n), clock half hops
-within 0.21 fF of them, tap wires of 7.7 fF and 7.8 fF, 0.10 fF apart, ramp
-nodes of 5.7 fF (rp) and 6.1 fF (rn), and a bounding box of 12,042 um2 with
-the decoupling under the rows. The data hop must still cross one stage gap of
-about 22 um on M4, and the channel of 14 tracks puts about 7 um of poly and
-M2 on every gate pair and every shared drain lane. At vctl 0.50 V and tt, one
-clock cell of this extraction took 366.0 ps against 355.1 ps for the
-schematic window (tools/window_cell_delay.py).
+The state kept (commit ec53a06) has data hops of 11.1 fF (p) and 9.5 fF (n),
+clock half hops within 0.20 fF of them, tap wires of 7.55 fF and 7.62 fF,
+ramp nodes of 5.5 to 5.6 fF (rp) and 5.9 fF (rn), and a bounding box of
+11,958 um2 with the decoupling under the rows. The data hop must still cross
+one stage gap of about 22 um on M4, and the channel of 14 tracks puts about
+7 um of poly and M2 on every gate pair and every shared drain lane. Folding
+MPRp, MPRn, MNRp and MNRn into two fingers cut the pmos row from 5 um to
+3 um and the data hops to 10.5 fF (p) and 8.9 fF (n), but raised rp to
+6.5 fF and widened the window to 171.5 um, so it was not kept. At vctl
+0.50 V and tt, one clock cell of the extraction at commit ec53a06 took
+364.1 ps against 355.1 ps for the schematic window
+(tools/window_cell_delay.py).
 
 4. Nested hop loops short when trimmed
 --------------------------------------
