@@ -2175,6 +2175,16 @@ MPRp, MPRn, MNRp and MNRn into two fingers cut the pmos row from 5 um to
 364.1 ps against 355.1 ps for the schematic window
 (tools/window_cell_delay.py).
 
+A tap cell of two tiers, the p half over the n half with its cross-coupled
+nets joined by M3 at the right edge, narrowed the cell from 19.1 um to about
+14 um and cut the ramp nodes to 4.0 fF, and the tap wires to 5.9 fF and
+6.6 fF before trimming. Its data hops rose to 12.0 fF (p) and 13.2 fF (n),
+because the M3 joints of outp, outn, lp and ln run about 12 um side by side
+and the latch nets lp and ln lie beside the pin tracks in both tiers. Holding
+those tracks apart took the channel to more tracks and rp back to 4.4 fF
+with data hops of 11.9 fF. The two-tier cell was not kept (working tree after
+f67aadb, DRC and LVS clean, not committed).
+
 4. Nested hop loops short when trimmed
 --------------------------------------
 
