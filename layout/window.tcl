@@ -65,7 +65,10 @@ set leg_p        2.85   ;# hop via3 on an M3 run inward from the p pin pad
 set leg_n        0.25   ;# hop via3 on the n pin pad, from the cell edge
 set split_p      6.60   ;# data hops step apart in the cell margins, against p to n
 set split_n      1.00   ;# coupling, and the outer p loop passes under the n loop
+set loop_space   0.60   ;# p loop bottom under the n loop bottom, M4.b with margin
 set strap_pitch  0.45   ;# M2 straps in a cell gap, M2.b 0.21
+set order_trials 200    ;# track assignment orders tried for each cell
+set order_seed   1
 set cap_units    4      ;# vbn decoupling, cap_cmim w = l = 25u
 set cap_side     25.0
 set cap_space    8.00   ;# MIM unit to unit, room for the top plate tab
@@ -224,33 +227,23 @@ proc lane_cell {name lanes options} {
         }
     }
 
-    # track assignment, lowest free track above every group that must lie below
-    set index_of [dict create]
+    # track assignment: each group on the lowest free track above the groups
+    # that must lie below it, tried in a bounded number of seeded orders
     set fixed [option $options fixed {}]
-    dict for {net index} $fixed { dict set index_of [dict get $group_of $net] $index }
+    set critical [option $options critical {}]
     set order [lsort -command [list span_order $spans $members] [dict keys $members]]
-    for {set pass 0} {$pass < [llength $order] + 1} {incr pass} {
-        foreach group $order {
-            if {[dict exists $index_of $group]} { continue }
-            set floor 0
-            set ready 1
-            foreach other [dict get $below $group] {
-                if {![dict exists $index_of $other]} { set ready 0; break }
-                set gap [expr {[dict exists $apart $group/$other] ? [dict get $apart $group/$other] : 1}]
-                set floor [expr {max($floor, [dict get $index_of $other] + $gap)}]
-            }
-            if {!$ready} { continue }
-            for {set index $floor} {$index < 100} {incr index} {
-                set clear 1
-                dict for {other taken} $index_of {
-                    if {$taken == $index && [groups_overlap $spans $members $group $other]} { set clear 0; break }
-                }
-                if {$clear} { break }
-            }
-            dict set index_of $group $index
+    expr {srand($::order_seed)}
+    set best {}
+    for {set trial 0} {$trial < $::order_trials} {incr trial} {
+        set index_of [assign_tracks $order $members $spans $below $apart $fixed $group_of]
+        set used [expr {[tcl::mathfunc::max {*}[dict values $index_of]] + 1}]
+        set side [side_run $index_of $members $spans $critical]
+        if {$best eq "" || $used < $best_used || ($used == $best_used && $side < $best_side)} {
+            set best $index_of; set best_used $used; set best_side $side
         }
+        set order [lsort -command shuffle_order $order]
     }
-    if {[dict size $index_of] != [dict size $members]} { error "$name: track constraints form a loop" }
+    set index_of $best
     set tracks [expr {max([tcl::mathfunc::max {*}[dict values $index_of]] + 1, [option $frame tracks 0])}]
 
     # vertical positions
@@ -390,6 +383,55 @@ proc lane_cell {name lanes options} {
         nwell_bottom [expr {$y_pb - $::well_over}] top [expr {$height + $::well_top}]]
 }
 
+proc assign_tracks {order members spans below apart fixed group_of} {
+    set index_of [dict create]
+    dict for {net index} $fixed { dict set index_of [dict get $group_of $net] $index }
+    for {set pass 0} {$pass < [llength $order] + 1} {incr pass} {
+        foreach group $order {
+            if {[dict exists $index_of $group]} { continue }
+            set floor 0
+            set ready 1
+            foreach other [dict get $below $group] {
+                if {![dict exists $index_of $other]} { set ready 0; break }
+                set gap [expr {[dict exists $apart $group/$other] ? [dict get $apart $group/$other] : 1}]
+                set floor [expr {max($floor, [dict get $index_of $other] + $gap)}]
+            }
+            if {!$ready} { continue }
+            for {set index $floor} {$index < 100} {incr index} {
+                set clear 1
+                dict for {other taken} $index_of {
+                    if {$taken == $index && [groups_overlap $spans $members $group $other]} { set clear 0; break }
+                }
+                if {$clear} { break }
+            }
+            dict set index_of $group $index
+        }
+    }
+    if {[dict size $index_of] != [dict size $members]} { error "track constraints form a loop" }
+    return $index_of
+}
+
+# length that critical nets run beside other nets on the next track
+proc side_run {index_of members spans critical} {
+    set total 0.0
+    dict for {a ia} $index_of {
+        dict for {b ib} $index_of {
+            if {$ib != $ia + 1} { continue }
+            foreach na [dict get $members $a] {
+                lassign [dict get $spans $na] a1 a2
+                foreach nb [dict get $members $b] {
+                    if {$na ni $critical && $nb ni $critical} { continue }
+                    lassign [dict get $spans $nb] b1 b2
+                    set total [expr {$total + max(0.0, min($a2, $b2) - max($a1, $b1))}]
+                }
+            }
+        }
+    }
+    return $total
+}
+
+proc shuffle_order {a b} { return [expr {rand() < 0.5 ? -1 : 1}] }
+
 proc span_order {spans members a b} {
     set xa [tcl::mathfunc::min {*}[lmap net [dict get $members $a] {lindex [dict get $spans $net] 0}]]
     set xb [tcl::mathfunc::min {*}[lmap net [dict get $members $b] {lindex [dict get $spans $net] 0}]]
@@ -445,7 +487,7 @@ proc tap_cell {} {
         ln/yn {g lp 0.5 1.5 0.13} vdd/vss {g ln 2 0.5 0.13} tp/tp | vdd/vss {g lp 2 0.5 0.13} tn/tn
     }
     return [lane_cell tap_cell $lanes [dict create frame $::frame \
-        left {inp inn} right {outp outn tp} through {vbn} fixed {vbn 0} \
+        left {inp inn} right {outp outn tp} through {vbn} fixed {vbn 0} critical {rp rn inp inn outp outn} \
         shared {{inp outp} {inn outn}} above {{tp outp 2} {tp outn} {outp outn 2}}]]
 }
 
@@ -591,7 +633,9 @@ proc window {} {
     }
 
     # data hops on M4 across each stage gap
-    foreach y [list $yp $yn] step [list $::split_p -$::split_n] leg [list $::leg_p $::leg_n] {
+    # the p step grows where needed so that the outer p loop stays under the n loop
+    set split_p [expr {max($::split_p, $yp - $yn + $::split_n + $::loop_trim_n - $::loop_trim_p + $::loop_space)}]
+    foreach y [list $yp $yn] step [list $split_p -$::split_n] leg [list $::leg_p $::leg_n] {
         set y [expr {$y_data + $y}]
         set y_run [expr {$y + $step}]
         for {set k -1} {$k < 4} {incr k} {
@@ -601,7 +645,7 @@ proc window {} {
     }
 
     # clock half hops: M4 loops under the clock row, as long as a data hop
-    set y_loop_p [expr {$yp - $pitch / 2.0 - $::split_p - $::loop_trim_p}]
+    set y_loop_p [expr {$yp - $pitch / 2.0 - $split_p - $::loop_trim_p}]
     set y_loop_n [expr {$yn - $pitch / 2.0 - $::split_n - $::loop_trim_n}]
     for {set half -1} {$half < 8} {incr half} {
         set x_out [expr {$x0 + $half * $pitch + $w}]
@@ -665,7 +709,7 @@ proc window {} {
     hwire m4 $y_bottom_bus [expr {min($x_vss, $x_bottom_start) - $end}] [expr {max($x_vss, $x_bottom_end) + $end}]
 
     # ports
-    set y_run_p [expr {$y_data + $yp + $::split_p}]
+    set y_run_p [expr {$y_data + $yp + $split_p}]
     set y_run_n [expr {$y_data + $yn - $::split_n}]
     mark m4 0.4 $y_run_p din_p
     mark m4 0.4 $y_run_n din_n
