@@ -2162,18 +2162,20 @@ were recorded, each with make window-caps on the extraction.
   12.0 fF (p) and 10.6 fF (n), of which 2.2 fF went to vbn (working tree
   after 7a2c3e8, reverted).
 
-The state kept (commit ec53a06) has data hops of 11.1 fF (p) and 9.5 fF (n),
-clock half hops within 0.20 fF of them, tap wires of 7.55 fF and 7.62 fF,
-ramp nodes of 5.5 to 5.6 fF (rp) and 5.9 fF (rn), and a bounding box of
-11,958 um2 with the decoupling under the rows. The data hop must still cross
-one stage gap of about 22 um on M4, and the channel of 14 tracks puts about
-7 um of poly and M2 on every gate pair and every shared drain lane. Folding
+The state kept (commit 59f4995) tries 200 seeded orders of the track
+assignment, which brought the channel from 14 to 10 tracks. It has data hops
+of 11.8 fF (p) and 9.6 fF (n), clock half hops within 0.18 fF of them, tap
+wires of 7.10 fF and 7.18 fF, ramp nodes of 4.9 to 5.0 fF (rp) and 5.0 to
+5.1 fF (rn), and a bounding box of 11,880 um2 with the decoupling under the
+rows (7,200 um2 for the rows and hop loops alone). The data hop must still
+cross one stage gap of about 22 um on M4, and the channel puts about 5 um of
+poly and M2 on every gate pair and every shared drain lane. Folding
 MPRp, MPRn, MNRp and MNRn into two fingers cut the pmos row from 5 um to
 3 um and the data hops to 10.5 fF (p) and 8.9 fF (n), but raised rp to
 6.5 fF and widened the window to 171.5 um, so it was not kept. At vctl
-0.50 V and tt, one clock cell of the extraction at commit ec53a06 took
-364.1 ps against 355.1 ps for the schematic window
-(tools/window_cell_delay.py).
+0.50 V and tt, one clock cell of the extraction took 364.1 ps at commit
+ec53a06 and 352.4 ps at commit 59f4995, against 355.1 ps for the schematic
+window (tools/window_cell_delay.py).
 
 A tap cell of two tiers, the p half over the n half with its cross-coupled
 nets joined by M3 at the right edge, narrowed the cell from 19.1 um to about
