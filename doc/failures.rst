@@ -2220,3 +2220,63 @@ half cell. The polarity gap at the flop d pins is -54.5 to -62.1 ps at tt
 either side yet. The fix is a smaller cell footprint
 that brings the hops near the estimate, or cells sized for the drawn loads,
 after which the window row and the steps rows are run again.
+
+5. Compact window above its wiring targets
+------------------------------------------
+
+The window was redrawn as rows of two-row cells. A tap cell holds its pmos
+row under one NWell with its own n-tap rail and its nmos row over a p-tap
+rail, with no guard rings, shared diffusion where neighbouring nets agree,
+gate contacts on M1 tracks in a channel between the rows and M2 stubs from
+the S/D contacts. The flop and its two input dummies form one stage cell of
+the same kind. The targets were about 2 fF of wiring on each ramp node, about
+5 fF on each hop and tap wire, and a window of about 5,000 um2. Three changes
+were recorded, each with make window-caps on the extraction.
+
+* Two-row cells, hops on M4 across the data gaps and in loops under the
+  clock row, tap wires on M3: data hop 13.7 fF (p) and 13.2 fF (n), of which
+  6.5 fF was p to n coupling, ramp rp 5.2 fF, tap wires 6.3 fF (data) and
+  8.4 fF (clock), commit 149ce29.
+* p and n data hops stepped apart in the cell margins, n legs of the clock
+  loops moved inward and the p and n pin tracks held three tracks apart:
+  data hop 9.6 fF (p and n) with 1.6 fF of p to n coupling, but the channel
+  grew from 11 to 13 tracks and rp rose to 5.5 fF (working tree after
+  149ce29, not committed).
+* vbn placed as a shield track between the p and n pin tracks: data hop
+  12.0 fF (p) and 10.6 fF (n), of which 2.2 fF went to vbn (working tree
+  after 7a2c3e8, reverted).
+
+The state kept (commit 59f4995) tries 200 seeded orders of the track
+assignment, which brought the channel from 14 to 10 tracks. It has data hops
+of 11.8 fF (p) and 9.6 fF (n), clock half hops within 0.18 fF of them, tap
+wires of 7.10 fF and 7.18 fF, ramp nodes of 4.9 to 5.0 fF (rp) and 5.0 to
+5.1 fF (rn), and a bounding box of 11,880 um2 with the decoupling under the
+rows (7,200 um2 for the rows and hop loops alone). The data hop must still
+cross one stage gap of about 22 um on M4, and the channel puts about 5 um of
+poly and M2 on every gate pair and every shared drain lane. Folding
+MPRp, MPRn, MNRp and MNRn into two fingers cut the pmos row from 5 um to
+3 um and the data hops to 10.5 fF (p) and 8.9 fF (n), but raised rp to
+6.5 fF and widened the window to 171.5 um, so it was not kept. At vctl
+0.50 V and tt, one clock cell of the extraction took 364.1 ps at commit
+ec53a06 and 352.4 ps at commit 59f4995, against 355.1 ps for the schematic
+window (tools/window_cell_delay.py).
+
+A tap cell of two tiers, the p half over the n half with its cross-coupled
+nets joined by M3 at the right edge, narrowed the cell from 19.1 um to about
+14 um and cut the ramp nodes to 4.0 fF, and the tap wires to 5.9 fF and
+6.6 fF before trimming. Its data hops rose to 12.0 fF (p) and 13.2 fF (n),
+because the M3 joints of outp, outn, lp and ln run about 12 um side by side
+and the latch nets lp and ln lie beside the pin tracks in both tiers. Holding
+those tracks apart took the channel to more tracks and rp back to 4.4 fF
+with data hops of 11.9 fF. The two-tier cell was not kept (working tree after
+f67aadb, DRC and LVS clean, not committed).
+
+6. Nested hop loops short when trimmed
+--------------------------------------
+
+The clock half hop loops of p and n are nested, with the p loop outside.
+Trimming the inner n loop deeper, or the outer p loop shallower, brought its
+bottom onto the other loop, which shorted p to n and merged seven nets of
+the layout in LVS. The p data hop now steps up far enough (split_p) that the
+p loop bottom stays at least 0.5 um under the n loop bottom for the trims in
+use, and both trims are set from the extraction with that margin kept.
