@@ -37,6 +37,13 @@ def comparisons(errors):
         print("c16_c0_%02d_at_ns = %.3f" % (index, time * 1e9))
 
 
+def half_cells(found):
+    for window, result in found.items():
+        for k, delay in enumerate(result["halves"]):
+            print("half_cell_w%d_%d_ps = %.2f" % (window, k, delay * 1e12))
+        print("cmid_tap_w%d_ps = %.2f" % (window, result["cmid"] * 1e12))
+
+
 def main():
     bench = ngspice.Bench()
     vctl, points, delays = search(bench)
@@ -49,6 +56,13 @@ def main():
             print("step_%s_%02d_ps = %.2f" % (direction, k, step * 1e12))
         print("gap_%s_ps = %.2f" % (direction, result["gap"] * 1e12))
         print("span_%s_ns = %.4f" % (direction, result["span"] * 1e9))
+    for direction, result in found["per_edge"].items():
+        print("step16_spread_%s_ps = %.2f" % (direction, result["step16_spread"] * 1e12))
+        print("span_spread_%s_ps = %.2f" % (direction, result["span_spread"] * 1e12))
+        print("spread_edges_%s = %d" % (direction, result["edges"]))
+    print("step16_spread_ps = %.2f" % (max(r["step16_spread"] for r in found["per_edge"].values()) * 1e12))
+    print("span_spread_ps = %.2f" % (max(r["span_spread"] for r in found["per_edge"].values()) * 1e12))
+    half_cells(found["half_cells"])
     print("period_ns = %.4f" % (found["period"] * 1e9))
     print("fill_drift_mv = %.3f" % found["fill_drift_mv"])
     print("settled_after_ns = %.3f" % (found["settled_after"] * 1e9))

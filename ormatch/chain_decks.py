@@ -177,6 +177,16 @@ def nodesets():
                                          " ".join("v(%s)={vdd}" % name for name in high))
 
 
+def half_cell_taps(window):
+    """Window input and the outputs of its eight clock half cells, in chain order."""
+    entry = "cin_p" if window == 1 else "xs.c%dp_next" % (4 * (window - 1))
+    names = [entry, "xs.xwin%d.m0p" % window, "xs.xwin%d.c0p" % window]
+    for index in range(1, 4):
+        names.append("xs.xwin%d.xc%d.midp" % (window, index))
+        names.append("xs.xwin%d.c%dp" % (window, index) if index < 3 else "xs.c%dp" % (4 * window))
+    return names
+
+
 def save_line(names):
     return " ".join("v(%s)" % name for name in names)
 
@@ -515,8 +525,10 @@ def lock_vctl(bench, ends=False):
 RETIMER = ([("xs.s%d" % k, "xs.clk_rt_a", "xs.a%d" % k) for k in range(1, 9)]
            + [("xs.a%d_late" % k, "xs.clk_rt_a", "w%d" % (k - 1)) for k in range(1, 9)]
            + [("xs.s%d" % k, "xs.clk_rt_b", "w%d" % (k - 1)) for k in range(9, 17)])
+HALF_CELLS = [name for window in range(1, 5) for name in half_cell_taps(window) + ["xs.cmid%d" % window]]
 CLOSED_SAVES = (data_taps() + sorted({name for flop in RETIMER for name in flop[:2]})
-                + [VCTL, "xs.vbn", "xs.vbp", "dll_lock"])
+                + [VCTL, "xs.vbn", "xs.vbp", "dll_lock"]
+                + [name for name in HALF_CELLS if name not in clock_taps()])
 
 
 def run_closed(bench, vctl, settle=SETTLE, measure=MEASURE):
@@ -643,6 +655,16 @@ def measure_closed(bench, vctl, measure=MEASURE):
         data = [edges(name, crossing, start - UNIT, stop) for name in data_taps()]
         results[direction] = steps.summary(data, clock, period, UNIT / 2, PERIOD / 2)
 
+    halves = half_cells(edges, start, stop, period)
+    per_edge = {}
+    for direction, crossing in (("rise", "rising"), ("fall", "falling")):
+        data = [edges(name, crossing) for name in data_taps()]
+        traced = steps.edge_steps(data, [edges(name, "rising") for name in clock_taps()], period,
+                                  UNIT / 2, PERIOD / 2, start - UNIT, min(stop, time[-1] - 1.5 * period))
+        per_edge[direction] = {"step16_spread": steps.spread(traced["step16"]),
+                               "span_spread": steps.spread(traced["spans"]),
+                               "edges": len(traced["spans"])}
+
     margins = retimer_margins(edges, start, stop, period)
     setup_flop = min(margins, key=lambda output: margins[output][0])
     hold_flop = min(margins, key=lambda output: margins[output][1])
@@ -662,7 +684,25 @@ def measure_closed(bench, vctl, measure=MEASURE):
         "setup_ps": margins[setup_flop][0] * 1e12, "hold_ps": margins[hold_flop][1] * 1e12,
         "setup_flop": setup_flop, "hold_flop": hold_flop, "retimer_flops": len(margins),
         "vbn_ripple_mv": ripple["vbn"] * 1e3, "vbp_ripple_mv": ripple["vbp"] * 1e3,
+        "half_cells": halves, "per_edge": per_edge,
     }
+
+
+def half_cells(edges, start, stop, period):
+    """Mean rising delay (s) of every clock half cell and of the cmid tap, by window, from start to stop.
+
+    edges(name, direction, after, before) gives a node's crossings. The
+    result maps each window to its eight half-cell delays and its cmid tap
+    latency from the window input.
+    """
+    found = {}
+    for window in range(1, 5):
+        taps = [edges(name, "rising", start - period, stop + period) for name in half_cell_taps(window)]
+        delays = [steps.cell_delay(taps[k], taps[k + 1], period / 2) for k in range(len(taps) - 1)]
+        tap = steps.cell_delay(taps[0], edges("xs.cmid%d" % window, "rising", start - period, stop + period),
+                               period / 2)
+        found[window] = {"halves": delays, "cmid": tap}
+    return found
 
 
 def locked_steps(bench, vctl, points=(), delays=(), measure=MEASURE):

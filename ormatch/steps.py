@@ -106,3 +106,78 @@ def worst(results, clock_period):
     return {"step_min": min(result["step_min"] for result in results),
             "step_max": max(result["step_max"] for result in results),
             "span": spans[far]}
+
+
+# ------------------------------------------------------------------------------
+# Per-edge steps
+# ------------------------------------------------------------------------------
+
+def traced_edges(taps, limit, partial=False):
+    """Times (s) of every edge of taps[0] at each tap, one row an edge, following each hop within limit.
+
+    An edge whose next tap has no later edge at all ran past the end of the
+    record. It is left out, or with partial kept with NaN at the taps it did
+    not reach. One whose next tap has later edges, none within limit, fails,
+    because a lost edge would otherwise shrink the spread.
+    """
+    taps = [np.sort(np.asarray(tap, dtype=float)) for tap in taps]
+    if len(taps) < 2 or any(tap.size == 0 for tap in taps):
+        raise StepError("every tap needs edges, and two taps at least")
+    rows = []
+    for first in taps[0]:
+        row = [first]
+        for index, tap in enumerate(taps[1:], start=1):
+            later = tap[tap > row[-1]]
+            if later.size == 0:
+                row = row + [np.nan] * (len(taps) - len(row)) if partial else None
+                break
+            if later[0] - row[-1] >= limit:
+                raise StepError("tap %d has no edge within %.3g s of %.4g s" % (index, limit, row[-1]))
+            row.append(later[0])
+        if row is not None:
+            rows.append(row)
+    if not rows:
+        raise StepError("no edge reached the last tap")
+    return np.array(rows)
+
+
+def edge_steps(data_taps, clock_taps, clock_period, data_limit, clock_limit, start=-np.inf, stop=np.inf):
+    """Span and word-boundary step (s) of every data edge entering from start to stop.
+
+    Each stage increment pairs the edge's own data cell delay with the delay
+    of the clock edge that reaches that stage nearest to it, so the wander of
+    the clock chain and of the data chain both show.
+    """
+    for name, taps in (("data", data_taps), ("clock", clock_taps)):
+        if len(taps) != STAGES + 1:
+            raise StepError("%d %s taps given, %d needed" % (len(taps), name, STAGES + 1))
+    if not np.isfinite(clock_period) or clock_period <= 0:
+        raise StepError("clock period must be positive")
+    data = traced_edges(data_taps, data_limit)
+    data = data[(data[:, 0] >= start) & (data[:, 0] <= stop)]
+    if data.shape[0] < 2:
+        raise StepError("%d data edges from %.4g to %.4g s, two needed" % (data.shape[0], start, stop))
+    clock = traced_edges(clock_taps, clock_limit, partial=True)
+
+    spans, boundaries = [], []
+    for row in data:
+        increments = []
+        for k in range(1, STAGES + 1):
+            distance = np.abs(clock[:, k] - row[k])
+            if np.all(np.isnan(distance)):
+                raise StepError("no clock edge reached tap %d" % k)
+            nearest = int(np.nanargmin(distance))
+            if distance[nearest] > clock_period / 2:
+                raise StepError("no clock edge within half a period of a data edge at tap %d" % k)
+            increments.append((clock[nearest, k] - clock[nearest, k - 1]) - (row[k] - row[k - 1]))
+        spans.append(sum(increments))
+        boundaries.append(clock_period - sum(increments[1:]))
+    return {"entries": data[:, 0], "spans": np.array(spans), "step16": np.array(boundaries)}
+
+
+def spread(values):
+    """Peak to peak of at least two values."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise StepError("two finite values needed for a spread")
+    return float(np.ptp(values))

@@ -677,11 +677,13 @@ def wandering_clock(time, delay, offsets):
     return np.where(time < base - 1e-12, 0.0, square(time, base + np.asarray(offsets)[index]))
 
 
-def write_closed(folder, vctl, c16_offset=2e-12, stop=31e-9, drop=None, c16_wander=None, retimer=None):
+def write_closed(folder, vctl, c16_offset=2e-12, stop=31e-9, drop=None, c16_wander=None, retimer=None,
+                 slow_half=None):
     """closed.dat of a locked sampler: 400 ps clock cells, 200 ps data cells.
 
     retimer maps a retimer data node to an extra delay (s) of its data, or to
-    None for data that never moves.
+    None for data that never moves. slow_half is (window, half cell, delay in
+    s) of a clock half cell whose output alone comes late.
     """
     time = np.arange(0, stop, 5e-12)
     columns = {}
@@ -691,6 +693,12 @@ def write_closed(folder, vctl, c16_offset=2e-12, stop=31e-9, drop=None, c16_wand
         columns["xs.c16p"] = wandering_clock(time, 6.4e-9 + c16_offset, c16_wander)
     for k, name in enumerate(decks.data_taps()):
         columns[name] = data_wave(time, 200e-12 * k)
+    for window in range(1, 5):
+        for index, name in enumerate(decks.half_cell_taps(window)):
+            extra = slow_half[2] if slow_half and slow_half[:2] == (window, index - 1) else 0.0
+            if name not in columns or extra:
+                columns[name] = arriving_clock(time, 1.6e-9 * (window - 1) + 200e-12 * index + extra)
+        columns["xs.cmid%d" % window] = arriving_clock(time, 1.6e-9 * (window - 1) + 230e-12)
     retimer = retimer or {}
     for data, clock, _ in decks.RETIMER:
         extra = retimer.get(data, 0.0)
@@ -725,6 +733,32 @@ def test_closed_measurement_known_answer(tmp_path):
     assert found["setup_ps"] == pytest.approx(300.0, abs=0.5)
     assert found["hold_ps"] == pytest.approx(500.0, abs=0.5)
     assert found["retimer_flops"] == 24
+    for window, result in found["half_cells"].items():
+        expected = np.append(np.full(7, 200.0), 202.0 if window == 4 else 200.0)
+        assert np.array(result["halves"]) * 1e12 == pytest.approx(expected, abs=0.05)
+        assert result["cmid"] * 1e12 == pytest.approx(230.0, abs=0.05)
+    for result in found["per_edge"].values():
+        assert result["edges"] >= 6
+        assert result["span_spread"] == pytest.approx(0.0, abs=0.05e-12)
+        assert result["step16_spread"] == pytest.approx(0.0, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("window, half", [(1, 0), (3, 5)])
+def test_closed_half_cells_show_a_slow_half_by_window(tmp_path, window, half):
+    # the mid tap of one half comes 12 ps late, so that half reads 212 ps and the next one 188 ps
+    write_closed(tmp_path, 0.62, c16_offset=0.0, slow_half=(window, half, 12e-12))
+    found = decks.measure_closed(DeckBench(tmp_path), 0.62)["half_cells"]
+    assert found[window]["halves"][half] * 1e12 == pytest.approx(212.0, abs=0.05)
+    assert found[window]["halves"][half + 1] * 1e12 == pytest.approx(188.0, abs=0.05)
+    others = [delay for w in found for k, delay in enumerate(found[w]["halves"])
+              if (w, k) not in ((window, half), (window, half + 1))]
+    assert np.array(others) * 1e12 == pytest.approx(np.full(30, 200.0), abs=0.05)
+
+
+def test_closed_measurement_without_a_half_cell_node_fails(tmp_path):
+    write_closed(tmp_path, 0.62, drop="xs.xwin2.xc2.midp")
+    with pytest.raises(ngspice.SimulationError, match="xc2.midp"):
+        decks.measure_closed(DeckBench(tmp_path), 0.62)
 
 
 @pytest.mark.parametrize("late, early", [("xs.s8", "xs.a3_late"), ("xs.a3_late", "xs.s8")])

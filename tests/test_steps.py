@@ -187,3 +187,88 @@ def test_period_rejects_uneven_edges():
         steps.period(np.array([0.0, 3.2e-9, 4.0e-9, 7.2e-9]))
     with pytest.raises(steps.StepError):
         steps.period(np.array([0.0, 3.2e-9]))
+
+
+# ------------------------------------------------------------------------------
+# Per-edge steps
+# ------------------------------------------------------------------------------
+
+def edge_tables(late_edge=None, late_taps=(), late_trip=None, late_clock_taps=()):
+    """Tap edges of 400 ps clock cells and 200 ps data cells; one data edge and one clock trip may run 10 ps late."""
+    clock_first = 0.2e-9 + PERIOD * np.arange(10)
+    data_first = 0.5e-9 + UNIT * np.array([4, 5, 7, 10, 11, 14, 16, 17, 20, 23, 25])
+    clock, data = [], []
+    for k in range(steps.STAGES + 1):
+        trips = clock_first + 400e-12 * k
+        if late_trip is not None and k in late_clock_taps:
+            trips = trips.copy()
+            trips[late_trip] += 10e-12
+        clock.append(trips)
+        edges = data_first + 200e-12 * k
+        if late_edge is not None and k in late_taps:
+            edges = edges.copy()
+            edges[late_edge] += 10e-12
+        data.append(edges)
+    return data, clock
+
+
+def test_edge_steps_known_answer():
+    data, clock = edge_tables()
+    found = steps.edge_steps(data, clock, PERIOD, UNIT / 2, PERIOD / 2)
+    assert found["spans"] * 1e12 == pytest.approx(np.full(11, 3200.0), abs=1e-3)
+    assert found["step16"] * 1e12 == pytest.approx(np.full(11, 200.0), abs=1e-3)
+    assert steps.spread(found["spans"]) == pytest.approx(0.0, abs=1e-16)
+
+
+def test_edge_steps_tell_the_first_cell_from_the_last():
+    # a data edge 10 ps slow in its last cell shortens its span and lengthens the boundary step
+    data, clock = edge_tables(late_edge=3, late_taps=(16,))
+    found = steps.edge_steps(data, clock, PERIOD, UNIT / 2, PERIOD / 2)
+    assert found["spans"][3] * 1e12 == pytest.approx(3190.0, abs=1e-3)
+    assert found["step16"][3] * 1e12 == pytest.approx(210.0, abs=1e-3)
+    assert steps.spread(found["spans"]) * 1e12 == pytest.approx(10.0, abs=1e-3)
+    # slow in its first cell: the span shrinks the same, step 16 does not move
+    data, clock = edge_tables(late_edge=3, late_taps=range(1, 17))
+    found = steps.edge_steps(data, clock, PERIOD, UNIT / 2, PERIOD / 2)
+    assert found["spans"][3] * 1e12 == pytest.approx(3190.0, abs=1e-3)
+    assert steps.spread(found["step16"]) == pytest.approx(0.0, abs=1e-15)
+
+
+@pytest.mark.parametrize("late_trip", [1, 5])
+def test_edge_steps_pair_each_stage_with_its_own_clock_edge(late_trip):
+    # a clock edge 10 ps late at c16 lengthens the span of exactly the data edges it meets there
+    data, clock = edge_tables(late_trip=late_trip, late_clock_taps=(16,))
+    found = steps.edge_steps(data, clock, PERIOD, UNIT / 2, PERIOD / 2)
+    met = np.abs(clock[16][late_trip] - np.array([row for row in data[16]])) < PERIOD / 2
+    assert met.any() and not met.all()
+    assert found["spans"][met] * 1e12 == pytest.approx(np.full(met.sum(), 3210.0), abs=1e-3)
+    assert found["spans"][~met] * 1e12 == pytest.approx(np.full((~met).sum(), 3200.0), abs=1e-3)
+    assert steps.spread(found["step16"]) * 1e12 == pytest.approx(10.0, abs=1e-3)
+
+
+def test_edge_steps_window_and_record_end():
+    data, clock = edge_tables()
+    found = steps.edge_steps(data, clock, PERIOD, UNIT / 2, PERIOD / 2, start=4e-9, stop=12e-9)
+    assert found["entries"].min() >= 4e-9 and found["entries"].max() <= 12e-9
+    # edges that ran past the end of the record are left out, not failed
+    data[16] = data[16][:-2]
+    assert steps.edge_steps(data, clock, PERIOD, UNIT / 2, PERIOD / 2)["spans"].size == 9
+
+
+def test_edge_steps_with_a_lost_edge_or_bad_input_fail():
+    data, clock = edge_tables()
+    data[8] = np.delete(data[8], 4)
+    with pytest.raises(steps.StepError, match="tap 8"):
+        steps.edge_steps(data, clock, PERIOD, UNIT / 2, PERIOD / 2)
+    data, clock = edge_tables()
+    with pytest.raises(steps.StepError, match="taps given"):
+        steps.edge_steps(data[:-1], clock, PERIOD, UNIT / 2, PERIOD / 2)
+    with pytest.raises(steps.StepError):
+        steps.edge_steps(data, clock, PERIOD, UNIT / 2, PERIOD / 2, start=40e-9)
+    clock[5] = np.array([])
+    with pytest.raises(steps.StepError):
+        steps.edge_steps(data, clock, PERIOD, UNIT / 2, PERIOD / 2)
+    with pytest.raises(steps.StepError):
+        steps.spread([1e-12])
+    with pytest.raises(steps.StepError):
+        steps.spread([1e-12, np.nan])
