@@ -591,7 +591,7 @@ def descent_deck(bench, vctl, stop):
         "rshunt iref 0 1meg",
         "xbias_gen iref vbn_tail idac idll icp vdd 0 bias_gen",
         "xdac_diode idac idac 0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1",
-        "xbias vctl idll vbn vbp vdd 0 dll_bias",
+        "xbias vctl idll vbn vbp vdd 0 0 dll_bias",
         "vup up 0 0",
         "vdn dn 0 0",
         "vrst rst 0 {vdd}",

@@ -111,6 +111,27 @@ def held(corner):
     print("wander_count = %d" % len(read))
     print("wander_mean_ps = %.2f" % (sum(read) / len(read) * 1e12))
     print("wander_pp_ps = %.2f" % (peak * 1e12))
+
+    details = decks.wander_details(bench)
+    for direction in ("rise", "fall"):
+        result = details[direction]
+        print("step16_spread_%s_ps = %.2f" % (direction, result["step16_spread"] * 1e12))
+        print("span_spread_%s_ps = %.2f" % (direction, result["span_spread"] * 1e12))
+        print("spread_edges_%s = %d" % (direction, result["edges"]))
+    print("step16_spread_ps = %.2f" % (max(details[d]["step16_spread"] for d in ("rise", "fall")) * 1e12))
+    print("span_spread_ps = %.2f" % (max(details[d]["span_spread"] for d in ("rise", "fall")) * 1e12))
+    for node, amplitude in details["amplitudes"].items():
+        print("%s_pattern_mv = %.3f" % (node, amplitude * 1e3))
+    print("wander_cpu_s = %.1f" % ngspice.cpu_seconds(), flush=True)
+
+    # data held: the mean shift against the running mean is the data-density term of the lock point
+    quiet = decks.held_wander(bench, vctl, count=decks.QUIET_COMPARISONS, data=False, name="quiet")
+    _, still = decks.wander(quiet, count=decks.QUIET_COMPARISONS)
+    running = sum(read) / len(read)
+    held_mean = sum(still) / len(still)
+    print("held_mean_running_ps = %.2f" % (running * 1e12))
+    print("held_mean_quiet_ps = %.2f" % (held_mean * 1e12))
+    print("held_mean_shift_ps = %.2f" % ((running - held_mean) * 1e12))
     print("cpu_s = %.1f" % ngspice.cpu_seconds())
 
 

@@ -13,6 +13,7 @@ C {opin.sym} -400 -120 0 0 {name=p3 lab=vbn}
 C {opin.sym} -400 -80 0 0 {name=p4 lab=vbp}
 C {iopin.sym} -400 -40 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 0 0 0 {name=p6 lab=vss}
+C {ipin.sym} -400 40 0 0 {name=p7 lab=vss_sense}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MN0 l=4u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 sig_type=std_logic lab=ibias}
@@ -58,9 +59,9 @@ T {copy of the cell switch, always on, one for each replica unit} -60 210 0 0 0.
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 160 0 0 {name=MNB l=0.5u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 130 0 0 {name=l29 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 180 160 0 0 {name=l30 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 220 190 0 0 {name=l31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 190 0 0 {name=l31 sig_type=std_logic lab=vss_sense}
 C {lab_pin.sym} 220 160 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {replica: four units of the starving nmos, so vbn sits near 760 ohm at tt and data activity moves it a quarter as far as with one. Eight units gave only 4.5 ps less wander for 320 uA more} 140 210 0 0 0.2 0.2 {}
+T {replica: four units of the starving nmos, so vbn sits near 760 ohm at tt and data activity moves it a quarter as far as with one. Eight units gave only 4.5 ps less wander for 320 uA more. Its source is vss_sense, the chain ground, so vbn is held against the source of every starving device} 140 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 160 0 0 {name=MNC l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 130 0 0 {name=l33 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 380 160 0 0 {name=l34 sig_type=std_logic lab=vbn}
@@ -97,8 +98,8 @@ C {lab_pin.sym} 200 530 0 0 {name=l44 sig_type=std_logic lab=sx}
 T {about 5 kohm a unit, four in parallel: the subtraction follows vctl nearly linearly and the lock vctl stays near mid-supply} 140 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 500 0 0 {name=CN model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 470 0 0 {name=l45 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 400 530 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {0.6 pF on vbn beside about 2.5 pF of cell gates takes the fast kicks. 2.4 pF gave more wander, because the activity step then settles over more periods} 340 550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 530 0 0 {name=l46 sig_type=std_logic lab=vss_sense}
+T {0.6 pF on vbn beside about 2.5 pF of cell gates takes the fast kicks. 2.4 pF gave more wander, because the activity step then settles over more periods. Returned to vss_sense like the window capacitors} 340 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=CP model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 470 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 530 0 0 {name=l48 sig_type=std_logic lab=vbp}

@@ -839,14 +839,51 @@ def measure_startup(bench, release):
 # Wander of c16 - c0 at a held vctl
 # ------------------------------------------------------------------------------
 
-def held_wander(bench, vctl, start=WANDER_FROM, count=WANDER_COMPARISONS):
-    """Every comparison (time, c16 - c0 in s) of a run held at vctl, long enough for count from start."""
+WANDER_NODES = ("xs.vbn", "xs.vbn_win4", "xs.vss_ring")
+QUIET_COMPARISONS = 8
+
+
+def held_wander(bench, vctl, start=WANDER_FROM, count=WANDER_COMPARISONS, data=True, name="wander"):
+    """Every comparison (time, c16 - c0 in s) of a run held at vctl, long enough for count from start.
+
+    The run also keeps the data taps, vbn and vss_ring for wander_details.
+    """
     first = CLOCK_START + np.ceil((start - CLOCK_START) / PERIOD - 1e-9) * PERIOD
     stop = first + (count - 1) * PERIOD + PERIOD / 4
     bits = int(np.ceil((stop - DATA_START) / UNIT)) + 2
     state = bench.folder / STATE
-    run_sampler(bench, "wander", vctl, stop, bits=bits, state=state if state.is_file() else None)
-    names = ["v(%s)" % name for name in (clock_taps()[0], clock_taps()[-1])]
-    wave = ngspice.read_wrdata(bench.folder / "wander.dat", names)
+    run_sampler(bench, name, vctl, stop, bits=bits, data=data, saves=data_taps() + list(WANDER_NODES),
+                state=state if state.is_file() else None)
+    names = ["v(%s)" % node for node in (clock_taps()[0], clock_taps()[-1])]
+    wave = ngspice.read_wrdata(bench.folder / ("%s.dat" % name), names)
     c0, c16 = (waves.crossings(wave["time"], wave[name], bench.vdd / 2, "rising") for name in names)
     return phase_errors(c0, c16, PERIOD)
+
+
+def wander_details(bench, name="wander", start=WANDER_FROM):
+    """Per-edge spreads (s) of step 16 and of the span, and pattern amplitudes (V), of a held run from start on.
+
+    Every data edge that enters from start on and is traced to tap 16 counts,
+    each direction apart. vbn is read at the bias and at window 4, and the
+    gate drive of window 4 is vbn there less vss_ring.
+    """
+    names = ["v(%s)" % node for node in dict.fromkeys(clock_taps() + data_taps() + list(WANDER_NODES))]
+    wave = ngspice.read_wrdata(bench.folder / ("%s.dat" % name), names)
+    time = wave["time"]
+    level = bench.vdd / 2
+    clock = [waves.crossings(time, wave["v(%s)" % node], level, "rising") for node in clock_taps()]
+    found = {}
+    for direction, crossing in (("rise", "rising"), ("fall", "falling")):
+        data = [waves.crossings(time, wave["v(%s)" % node], level, crossing) for node in data_taps()]
+        traced = steps.edge_steps(data, clock, PERIOD, UNIT / 2, PERIOD / 2, start, time[-1] - 1.5 * PERIOD)
+        found[direction] = {"step16_spread": steps.spread(traced["step16"]),
+                            "span_spread": steps.spread(traced["spans"]), "edges": len(traced["spans"])}
+    window = time >= start
+    if np.count_nonzero(window) < 2:
+        raise steps.StepError("%s ends before %.4g s" % (name, start))
+    drive = wave["v(xs.vbn_win4)"] - wave["v(xs.vss_ring)"]
+    found["amplitudes"] = {"vbn": float(np.ptp(wave["v(xs.vbn)"][window])),
+                           "vbn_win4": float(np.ptp(wave["v(xs.vbn_win4)"][window])),
+                           "vss_ring": float(np.ptp(wave["v(xs.vss_ring)"][window])),
+                           "drive_win4": float(np.ptp(drive[window]))}
+    return found

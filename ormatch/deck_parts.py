@@ -31,7 +31,7 @@ xdac  idac idac 0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1
 xicp  icp  icp  0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1
 xbgn  0 bg_vbn 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=10
 vctl  vctl 0 %s
-xbias vctl ibias vbn vbp vddb 0 dll_bias"""
+xbias vctl ibias vbn vbp vddb 0 0 dll_bias"""
 
 
 def stim_inv():

@@ -53,7 +53,7 @@ xvdl inp inn c0p c0n ictl vdut 0 phase_delay
 * first clock cell under the DLL bias, as in the sampler
 vctl  vset 0 {vdd/2}
 rctl  vset vctl 10k
-xdll_bias vctl idll vbn vbp vdd 0 dll_bias
+xdll_bias vctl idll vbn vbp vdd 0 0 dll_bias
 xcell c0p c0n cmid c1p c1n vbn vbp vdd 0 clock_cell
 
 * next clock cell and flop clock input on each output

@@ -26,12 +26,12 @@ xp y a vdd vdd sg13_lv_pmos w=1.7u l=0.13u ng=1 m=1
 xn y a vss vss sg13_lv_nmos w=3.6u l=0.13u ng=1 m=1
 .ends flop_clk_dummy
 
-* first stage of rt_buf and the gate of its second stage
+* first stage of rt_buf at its sizes and the gates of its second stage
 .subckt rt_buf_dummy a vdd vss
-xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xgp vdd y vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1
-xgn vss y vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xp  y   a vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1  m=1
+xn  y   a vss vss sg13_lv_nmos w=16u  l=0.13u ng=1  m=1
+xgp vdd y vdd vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
+xgn vss y vss vss sg13_lv_nmos w=10u  l=0.13u ng=2  m=1
 .ends rt_buf_dummy
 
 * ------------------------------------------------------------------------------

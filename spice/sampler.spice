@@ -46,6 +46,11 @@ rvdd_ring vdd      vdd_ring 0.4   $ TopMetal2 strap 10 um by 280 um from the pad
 rvss_ring vss_ring vss      0.4   $ the same strap on the ground side
 xdecap    vdd_ring vss_ring cap_cmim w=25u l=25u m=10   $ 9.4 pF of MIM over the windows
 
+* The sense line returns the source of the dll_bias replica to the ring, so it
+* carries the replica current (0.20 mA at tt) and its drop is a fixed
+* offset of vbn. It is drawn wide to keep that offset near 0.3 mV.
+rvss_sense vss_ring vss_sense 1.5   $ Metal3 4 um by 60 um from the ring at window 1 to dll_bias
+
 * vbn on Metal2 0.5 um wide, bias at window 1, about 100 um a window
 rvbn1 vbn      vbn_win1 10   $ 50 um from the bias to window 1
 rvbn2 vbn_win1 vbn_win2 21   $ one window
@@ -82,7 +87,7 @@ xcend c16p c16n cendp cendn vbn_end vbp vdd_ring vss_ring delay_cell
 
 * DLL: chain input c0 against output c16
 xpfd  cin_p c16p dll_rst up dn vdd vss dll_pfd
-xbias vctl ibias vbn vbp vdd vss dll_bias
+xbias vctl ibias vbn vbp vdd vss vss_sense dll_bias
 xlock cin_p c4p c16p dll_lock vdd vss dll_lock
 xcp   up dn vctl dll_rst icp vdd vss dll_cp
 
@@ -97,9 +102,17 @@ xp16dp d16p vdd vss pfd_input_dummy
 xl16dp d16p vdd vss lock_input_dummy
 xp16dn d16n vdd vss pfd_input_dummy
 xl16dn d16n vdd vss lock_input_dummy
-xrd1   cmid1 vdd vss rt_buf_dummy
-xrd2   cmid2 vdd vss rt_buf_dummy
-xrd4   cmid4 vdd vss rt_buf_dummy
+
+* rt_buf copies on the other cmid taps, each behind the stub of rt_in
+rrd1   cmid1 rd1_in 21
+crd1   rd1_in vss   4f
+xrd1   rd1_in vdd vss rt_buf_dummy
+rrd2   cmid2 rd2_in 21
+crd2   rd2_in vss   4f
+xrd2   rd2_in vdd vss rt_buf_dummy
+rrd4   cmid4 rd4_in 21
+crd4   rd4_in vss   4f
+xrd4   rd4_in vdd vss rt_buf_dummy
 
 * ------------------------------------------------------------------------------
 * Retiming clock and word clock

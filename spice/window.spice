@@ -59,6 +59,11 @@ xec2 tc2p vdd vss flop_d_dummy
 xec3 tc3p vdd vss flop_d_dummy
 
 * ------------------------------------------------------------------------------
+* vbn decoupling
+* ------------------------------------------------------------------------------
+xcvbn vbn vss cap_cmim w=25u l=25u m=2
+
+* ------------------------------------------------------------------------------
 * Wire estimates
 * ------------------------------------------------------------------------------
 * chain outputs

@@ -922,3 +922,56 @@ def test_held_wander_runs_a_whole_prbs7_of_comparisons(tmp_path, monkeypatch):
     assert peak == pytest.approx(10e-12, abs=0.1e-12)
     # the start transient of the first three comparisons stays out
     assert max(abs(value) for value in read) < 6e-12 and min(abs(e) for _, e in errors[:3]) > 14e-12
+
+
+def write_wander(folder, stop=60e-9, drop=None, c16_wander=None):
+    """wander.dat of a held sampler with 400 ps clock cells, 200 ps data cells and a rippling bias."""
+    time = np.arange(0, stop, 5e-12)
+    columns = {}
+    for k, name in enumerate(decks.clock_taps()):
+        columns[name] = arriving_clock(time, 400e-12 * k)
+    if c16_wander is not None:
+        columns["xs.c16p"] = wandering_clock(time, 6.4e-9, c16_wander)
+    for k, name in enumerate(decks.data_taps()):
+        columns[name] = data_wave(time, 200e-12 * k)
+    columns["xs.vbn"] = 0.5 + 2e-3 * np.sin(2 * np.pi * time / PERIOD)
+    columns["xs.vbn_win4"] = 0.5 + 3e-3 * np.sin(2 * np.pi * time / PERIOD)
+    columns["xs.vss_ring"] = 0.5e-3 * np.sin(2 * np.pi * time / PERIOD)
+    names = [name for name in columns if name != drop]
+    with open(folder / "wander.dat", "w") as handle:
+        handle.write(" ".join(["time"] + ["v(%s)" % name for name in names]) + "\n")
+        np.savetxt(handle, np.column_stack([time] + [columns[name] for name in names]), fmt="%.6e")
+
+
+def test_wander_details_known_answer(tmp_path):
+    write_wander(tmp_path)
+    found = decks.wander_details(DeckBench(tmp_path))
+    for direction in ("rise", "fall"):
+        assert found[direction]["edges"] >= 8
+        assert found[direction]["span_spread"] == pytest.approx(0.0, abs=0.05e-12)
+        assert found[direction]["step16_spread"] == pytest.approx(0.0, abs=0.05e-12)
+    amplitudes = found["amplitudes"]
+    assert amplitudes["vbn"] * 1e3 == pytest.approx(4.0, abs=0.01)
+    assert amplitudes["vbn_win4"] * 1e3 == pytest.approx(6.0, abs=0.01)
+    assert amplitudes["vss_ring"] * 1e3 == pytest.approx(1.0, abs=0.01)
+    # vss_ring moves with vbn, so the gate drive swings by the difference only
+    assert amplitudes["drive_win4"] * 1e3 == pytest.approx(5.0, abs=0.01)
+
+
+def test_wander_details_follow_the_clock_at_c16(tmp_path):
+    # c16 edges wander over 12 ps, and step 16 and the span of the edges they meet follow
+    offsets = 1e-12 * np.array([0.0, 0.0, 0.0, 4.0, -8.0, 2.0, 0.0, 4.0, -3.0, 1.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0,
+                                0.0, 0.0, 0.0])
+    write_wander(tmp_path, c16_wander=offsets)
+    found = decks.wander_details(DeckBench(tmp_path))
+    assert found["rise"]["span_spread"] * 1e12 == pytest.approx(12.0, abs=0.1)
+    assert found["fall"]["step16_spread"] * 1e12 == pytest.approx(12.0, abs=0.1)
+
+
+def test_wander_details_with_a_missing_node_or_a_short_run_fail(tmp_path):
+    write_wander(tmp_path, drop="xs.vss_ring")
+    with pytest.raises(ngspice.SimulationError, match="vss_ring"):
+        decks.wander_details(DeckBench(tmp_path))
+    write_wander(tmp_path, stop=12e-9)
+    with pytest.raises(steps.StepError):
+        decks.wander_details(DeckBench(tmp_path))

@@ -1,9 +1,13 @@
 # ==============================================================================
 # test_deck_parts.py        shared deck blocks and local deck set-up
 # ==============================================================================
+import re
+
 import pytest
 
 from ormatch import deck_parts, flop, lock, ngspice
+
+ROOT = ngspice.ROOT
 
 
 def elements(text):
@@ -115,3 +119,15 @@ def test_local_header_moves_vdd_and_selects_the_mismatch_libraries():
     assert ".option seed=7\n" in varied and "sg13g2_bondpad.lib" in varied
     with pytest.raises(ngspice.SimulationError, match="corner"):
         ngspice.local_header("sf")
+
+
+def test_every_dll_bias_instance_has_the_ports_of_the_schematic():
+    schematic = (ROOT / "cells" / "dll_bias.sch").read_text()
+    ports = len(re.findall(r"^C \{(?:ipin|opin|iopin)\.sym\}", schematic, re.M))
+    assert ports == 7
+    sources = [deck_parts.chain_bias("0.6"), (ROOT / "spice" / "sampler.spice").read_text(),
+               (ROOT / "ormatch" / "phase_decks.py").read_text(), (ROOT / "benches" / "dll.py").read_text()]
+    instances = [line.strip().strip('",') for text in sources for line in text.splitlines()
+                 if re.match(r'\s*"?x\w*\s.*\sdll_bias"?,?\s*$', line)]
+    assert len(instances) == 4
+    assert all(len(line.split()) == ports + 2 for line in instances), instances

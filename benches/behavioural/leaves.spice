@@ -134,7 +134,7 @@ rctl vctl vss 10k
 rbias ibias vss 25k
 .ends dll_cp
 
-.subckt dll_bias vctl ibias vbn vbp vdd vss
+.subckt dll_bias vctl ibias vbn vbp vdd vss vss_sense
 rbn vbn vss 10k
 rbp vbp vdd 10k
 rbias ibias vss 25k
