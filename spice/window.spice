@@ -61,7 +61,7 @@ xec3 tc3p vdd vss flop_d_dummy
 * ------------------------------------------------------------------------------
 * vbn decoupling
 * ------------------------------------------------------------------------------
-xcvbn vbn vss cap_cmim w=25u l=25u m=2
+xcvbn vbn vss cap_cmim w=25u l=25u m=4
 
 * ------------------------------------------------------------------------------
 * Wire estimates
