@@ -101,18 +101,20 @@ def bench_cells():
     raise ngspice.SimulationError("%s gives no cells for the steps bench" % CONFIG)
 
 
-def held(corner):
-    bench = ngspice.local_bench(corner, ROOT / "build" / "chain" / ("wander_%s" % corner), bench_cells())
+def held(corner, settle=0):
+    name = "wander_%s" % corner if not settle else "wander_%s_settle%d" % (corner, settle)
+    bench = ngspice.local_bench(corner, ROOT / "build" / "chain" / name, bench_cells())
     vctl, _, _ = search(bench)
-    errors = decks.held_wander(bench, vctl)
+    start = decks.WANDER_FROM + settle * decks.PERIOD
+    errors = decks.held_wander(bench, vctl, start=start)
     comparisons(errors)
-    peak, read = decks.wander(errors, count=decks.WANDER_COMPARISONS)
-    print("wander_from_ns = %.3f" % (decks.WANDER_FROM * 1e9))
+    peak, read = decks.wander(errors, start=start, count=decks.WANDER_COMPARISONS)
+    print("wander_from_ns = %.3f" % (start * 1e9))
     print("wander_count = %d" % len(read))
     print("wander_mean_ps = %.2f" % (sum(read) / len(read) * 1e12))
     print("wander_pp_ps = %.2f" % (peak * 1e12))
 
-    details = decks.wander_details(bench)
+    details = decks.wander_details(bench, start=start)
     for direction in ("rise", "fall"):
         result = details[direction]
         print("step16_spread_%s_ps = %.2f" % (direction, result["step16_spread"] * 1e12))
@@ -125,8 +127,8 @@ def held(corner):
     print("wander_cpu_s = %.1f" % ngspice.cpu_seconds(), flush=True)
 
     # data held: the mean shift against the running mean is the data-density term of the lock point
-    quiet = decks.held_wander(bench, vctl, count=decks.QUIET_COMPARISONS, data=False, name="quiet")
-    _, still = decks.wander(quiet, count=decks.QUIET_COMPARISONS)
+    quiet = decks.held_wander(bench, vctl, start=start, count=decks.QUIET_COMPARISONS, data=False, name="quiet")
+    _, still = decks.wander(quiet, start=start, count=decks.QUIET_COMPARISONS)
     running = sum(read) / len(read)
     held_mean = sum(still) / len(still)
     print("held_mean_running_ps = %.2f" % (running * 1e12))
@@ -139,11 +141,15 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--wander", action="store_true",
                         help="c16 - c0 at the lock vctl, held, over a whole PRBS7, outside signoff")
+    parser.add_argument("--settle", type=int, default=0,
+                        help="periods of held run ahead of the read, for a bias that starts slowly")
     parser.add_argument("--corner", choices=sorted(ngspice.CORNERS), default="tt")
     options = parser.parse_args()
+    if options.settle < 0 or (options.settle and not options.wander):
+        parser.error("--settle takes periods of the wander run, zero or more")
     try:
         if options.wander:
-            held(options.corner)
+            held(options.corner, options.settle)
         else:
             main()
     except (ngspice.SimulationError, waves.WaveformError) as error:

@@ -7,6 +7,7 @@
 DLL_SEEDS       ?= 50
 STARTUP_PERIODS ?= 14
 LOCK_PERIODS    ?= 3200
+WANDER_SETTLE   ?= 0
 
 # a failed run must fail the target, not vanish behind tee
 dll-startup dll-startup-slow dll-lock dll-mismatch-ss dll-mismatch-ff dll-slip pump-offset chain-wander: SHELL := bash -o pipefail
@@ -52,9 +53,12 @@ pump-offset: all
 	$(PYTHON) benches/blocks/pump_offset.py --corner ss | tee build/chain/pump_offset_ss.txt
 	$(PYTHON) benches/blocks/pump_offset.py --corner ff | tee build/chain/pump_offset_ff.txt
 
-# c16 - c0 at the lock vctl, held, over a whole PRBS7 of comparisons, every corner
+# c16 - c0 at the lock vctl, held, over a whole PRBS7 of comparisons, every
+# corner; WANDER_SETTLE moves the read that many periods later
+WANDER_RUN = $(if $(filter 0,$(WANDER_SETTLE)),,_settle$(WANDER_SETTLE))
+
 chain-wander: all
 	mkdir -p build/chain
-	$(PYTHON) benches/steps.py --wander --corner tt | tee build/chain/wander_tt.txt
-	$(PYTHON) benches/steps.py --wander --corner ss | tee build/chain/wander_ss.txt
-	$(PYTHON) benches/steps.py --wander --corner ff | tee build/chain/wander_ff.txt
+	$(PYTHON) benches/steps.py --wander --settle $(WANDER_SETTLE) --corner tt | tee build/chain/wander_tt$(WANDER_RUN).txt
+	$(PYTHON) benches/steps.py --wander --settle $(WANDER_SETTLE) --corner ss | tee build/chain/wander_ss$(WANDER_RUN).txt
+	$(PYTHON) benches/steps.py --wander --settle $(WANDER_SETTLE) --corner ff | tee build/chain/wander_ff$(WANDER_RUN).txt
