@@ -126,9 +126,10 @@ def held(corner, settle=0):
         print("%s_pattern_mv = %.3f" % (node, amplitude * 1e3))
     print("wander_cpu_s = %.1f" % ngspice.cpu_seconds(), flush=True)
 
-    # data held: the mean shift against the running mean is the data-density term of the lock point
-    quiet = decks.held_wander(bench, vctl, start=start, count=decks.QUIET_COMPARISONS, data=False, name="quiet")
-    _, still = decks.wander(quiet, start=start, count=decks.QUIET_COMPARISONS)
+    # Data held over the same comparisons, so the mean shift is the data-density term of the lock
+    # point. A shorter quiet read would sit inside the slow start of the bias.
+    quiet = decks.held_wander(bench, vctl, start=start, data=False, name="quiet")
+    _, still = decks.wander(quiet, start=start, count=decks.WANDER_COMPARISONS)
     running = sum(read) / len(read)
     held_mean = sum(still) / len(still)
     print("held_mean_running_ps = %.2f" % (running * 1e12))

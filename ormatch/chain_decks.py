@@ -840,7 +840,6 @@ def measure_startup(bench, release):
 # ------------------------------------------------------------------------------
 
 WANDER_NODES = ("xs.vbn", "xs.vbn_win4", "xs.vss_ring")
-QUIET_COMPARISONS = 8
 
 
 def held_wander(bench, vctl, start=WANDER_FROM, count=WANDER_COMPARISONS, data=True, name="wander"):
