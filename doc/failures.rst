@@ -2093,3 +2093,75 @@ comparison now takes the lane's boundary where it is one of the model's tied
 ones, and a model one sample or one bit off still fails its tests. Re-read
 from that run's lane data, the margin error at tt is 1.27 % (model 333.6 ps,
 transistors 329.4 ps), and the whole check of commit 65ae0ca printed the same.
+
+Chain bias against the chain ground
+===================================
+
+Figures in this section are from the schematic, with no mismatch. The wander
+is c16 - c0 at the lock vctl held by the force switch, over 32 comparisons of
+a whole PRBS7, read by ``make chain-wander`` (benches/steps.py --wander).
+
+1. vbn made against the pad ground
+----------------------------------
+
+The replica of dll_bias had its source on the pad ground while every
+starving device of the chains sits on vss_ring behind the 0.4 ohm strap. Data
+current lifts vss_ring as a whole, so the gate drive of every cell fell with
+the data density and the lock point followed it. dll_bias now has the port
+vss_sense, which takes the source of the replica and the bottom of CN, and
+the sampler returns it to vss_ring through a line of its own (Metal3 4 um by
+60 um, 1.5 ohm). The line carries the replica current, 0.20 mA at tt (an
+operating point of dll_bias alone at vctl = 0.62 V), so vbn is offset by
+about 0.3 mV. The lock vctl at tt moved from 0.5827 to 0.5826 V with it (steps
+bench at commit 9e0cf0f, wander run at commit a9870b5).
+
+2. Decoupling of vbn in the windows
+-----------------------------------
+
+Each window holds M units of cap_cmim (25 um by 25 um, about 0.94 pF) from
+vbn to its own vss. The wander limit of 10 ps peak to peak was not reached
+for any size tried, and the attempts are given in the next table. Attempts 1
+and 2 read from 16 ns, as the target does by default. Attempt 3 is the
+circuit of attempt 2 with the read started 16 periods later
+(WANDER_SETTLE=16). The pattern columns are peak to peak over the read, with
+the drive taken as vbn at window 4 less vss_ring.
+
+=======  ==  ======  ==========  ===========  ===========  =========  ========  ========  ========  ======
+Attempt  M   Corner  Commit      Wander (ps)  Step 16      Span       vbn at 4  vss_ring  Drive     cpu_s
+                                              spread (ps)  spread     (mV)      (mV)      (mV)      (s)
+                                                           (ps)
+=======  ==  ======  ==========  ===========  ===========  =========  ========  ========  ========  ======
+1        2   tt      a9870b5     31.32        13.76        14.13      3.638     1.611     2.439     944
+2        4   tt      7c3bfb5     23.00        10.92        12.00      2.819     1.578     1.577     955
+2        4   ss      caee18f     7.74         3.87         3.93       2.260     1.221     1.321     894
+2        4   ff      caee18f     37.20        16.39        17.73      3.364     1.869     1.874     1085
+3        4   tt      7c3bfb5     15.90        11.82        12.75      2.888     1.600     1.608     1004
+=======  ==  ======  ==========  ===========  ===========  =========  ========  ========  ========  ======
+
+The tt figure of attempt 2 was first run on a copy of the spice levels with
+m=4 (955 CPU s) and read again from the comparisons of the attempt 3 run,
+which cover the same 32 from 16 ns and give the same 23.00 ps. The wander of
+attempts 1 and 2 holds two terms. The first is a slow start of the bias: once
+the chain switches, vbn less vss_ring at window 4 falls from 577.3 to 576.6 mV
+(tt, M = 2, data held) with a time constant of about 7.9 ns, about 14 ns with
+M = 4, because the replica of about 760 ohm charges every window capacitor.
+With data held c16 - c0 still rose 2 ps a period ten periods after the start.
+The second is the pattern term, which is left in attempt 3 and is still 15.9
+ps at tt with M = 4. A larger capacitor lowers the pattern term and slows the
+start, so M = 4 is kept as the best of the sizes tried, with 23.00 ps (tt),
+7.74 ps (ss) and 37.20 ps (ff) on the default read. Its lock search, closed
+loop and start point stay within their rows at every corner.
+
+3. rt_buf input copies of no version of rt_buf
+----------------------------------------------
+
+The dummies on cmid1, cmid2 and cmid4 were inverters of 2 um and 1 um with
+8 um and 2 um of gate behind them, against the 2 um and 16 um first stage of
+rt_buf with 100 um and 10 um of second-stage gate on cmid3. In the steps
+bench at tt (commit 9e0cf0f) the cmid tap of window 3 read 337.5 ps from the
+window input against 294.9 to 295.5 ps in the others. rt_buf_dummy is now
+the first stage of rt_buf at its sizes with the gates of its second stage,
+behind the same 40 um stub as rt_in, and the cmid taps read 335.2 to 335.9
+ps at tt (commit 7c3bfb5). The first clock half cells of the four windows
+read 200.74 to 201.46 ps before and 199.60 to 200.14 ps after, so the tap
+cell keeps most of the cmid load off the chain.
