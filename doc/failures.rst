@@ -2113,7 +2113,11 @@ the sampler returns it to vss_ring through a line of its own (Metal3 4 um by
 60 um, 1.5 ohm). The line carries the replica current, 0.20 mA at tt (an
 operating point of dll_bias alone at vctl = 0.62 V), so vbn is offset by
 about 0.3 mV. The lock vctl at tt moved from 0.5827 to 0.5826 V with it (steps
-bench at commit 9e0cf0f, wander run at commit a9870b5).
+bench at commit 9e0cf0f, wander run at commit a9870b5). With the bias settled
+(attempt 3 below) the held mean of c16 - c0 reads 1.94 ps with PRBS7 and
+4.28 ps with data held (eight comparisons from the same start), a shift of
+-2.34 ps, where vbn on the pad ground moved it 13.9 ps (Review before the
+window is drawn, finding W2).
 
 2. Decoupling of vbn in the windows
 -----------------------------------
