@@ -2153,8 +2153,10 @@ With data held c16 - c0 still rose 2 ps a period ten periods after the start.
 The second is the pattern term, which is left in attempt 3 and is still 15.9
 ps at tt with M = 4. A larger capacitor lowers the pattern term and slows the
 start, so M = 4 is kept as the best of the sizes tried, with 23.00 ps (tt),
-7.74 ps (ss) and 37.20 ps (ff) on the default read. Its lock search, closed
-loop and start point stay within their rows at every corner.
+7.74 ps (ss) and 37.20 ps (ff) on the default read. With it the steps rows
+and dll_start stay met at every corner and over the eight mismatch samples
+at tt (steps and dll benches on the same netlist as commit caee18f), and the
+closed loop still settles at its first comparison.
 
 3. rt_buf input copies of no version of rt_buf
 ----------------------------------------------
