@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all venv netlists lane configs check test signoff cpu clean
 
-all: venv netlists
+all: venv netlists layout
 
 -include mk/*.mk
 

@@ -37,6 +37,13 @@ def comparisons(errors):
         print("c16_c0_%02d_at_ns = %.3f" % (index, time * 1e9))
 
 
+def half_cells(found):
+    for window, result in found.items():
+        for k, delay in enumerate(result["halves"]):
+            print("half_cell_w%d_%d_ps = %.2f" % (window, k, delay * 1e12))
+        print("cmid_tap_w%d_ps = %.2f" % (window, result["cmid"] * 1e12))
+
+
 def main():
     bench = ngspice.Bench()
     vctl, points, delays = search(bench)
@@ -49,6 +56,13 @@ def main():
             print("step_%s_%02d_ps = %.2f" % (direction, k, step * 1e12))
         print("gap_%s_ps = %.2f" % (direction, result["gap"] * 1e12))
         print("span_%s_ns = %.4f" % (direction, result["span"] * 1e9))
+    for direction, result in found["per_edge"].items():
+        print("step16_spread_%s_ps = %.2f" % (direction, result["step16_spread"] * 1e12))
+        print("span_spread_%s_ps = %.2f" % (direction, result["span_spread"] * 1e12))
+        print("spread_edges_%s = %d" % (direction, result["edges"]))
+    print("step16_spread_ps = %.2f" % (max(r["step16_spread"] for r in found["per_edge"].values()) * 1e12))
+    print("span_spread_ps = %.2f" % (max(r["span_spread"] for r in found["per_edge"].values()) * 1e12))
+    half_cells(found["half_cells"])
     print("period_ns = %.4f" % (found["period"] * 1e9))
     print("fill_drift_mv = %.3f" % found["fill_drift_mv"])
     print("settled_after_ns = %.3f" % (found["settled_after"] * 1e9))
@@ -92,16 +106,40 @@ def bench_cells():
     raise ngspice.SimulationError("%s gives no cells for the steps bench" % CONFIG)
 
 
-def held(corner):
-    bench = ngspice.local_bench(corner, ROOT / "build" / "chain" / ("wander_%s" % corner), bench_cells())
+def held(corner, settle=0):
+    name = "wander_%s" % corner if not settle else "wander_%s_settle%d" % (corner, settle)
+    bench = ngspice.local_bench(corner, ROOT / "build" / "chain" / name, bench_cells())
     vctl, _, _ = search(bench)
-    errors = decks.held_wander(bench, vctl)
+    start = decks.WANDER_FROM + settle * decks.PERIOD
+    errors = decks.held_wander(bench, vctl, start=start)
     comparisons(errors)
-    peak, read = decks.wander(errors, count=decks.WANDER_COMPARISONS)
-    print("wander_from_ns = %.3f" % (decks.WANDER_FROM * 1e9))
+    peak, read = decks.wander(errors, start=start, count=decks.WANDER_COMPARISONS)
+    print("wander_from_ns = %.3f" % (start * 1e9))
     print("wander_count = %d" % len(read))
     print("wander_mean_ps = %.2f" % (sum(read) / len(read) * 1e12))
     print("wander_pp_ps = %.2f" % (peak * 1e12))
+
+    details = decks.wander_details(bench, start=start)
+    for direction in ("rise", "fall"):
+        result = details[direction]
+        print("step16_spread_%s_ps = %.2f" % (direction, result["step16_spread"] * 1e12))
+        print("span_spread_%s_ps = %.2f" % (direction, result["span_spread"] * 1e12))
+        print("spread_edges_%s = %d" % (direction, result["edges"]))
+    print("step16_spread_ps = %.2f" % (max(details[d]["step16_spread"] for d in ("rise", "fall")) * 1e12))
+    print("span_spread_ps = %.2f" % (max(details[d]["span_spread"] for d in ("rise", "fall")) * 1e12))
+    for node, amplitude in details["amplitudes"].items():
+        print("%s_pattern_mv = %.3f" % (node, amplitude * 1e3))
+    print("wander_cpu_s = %.1f" % ngspice.cpu_seconds(), flush=True)
+
+    # Data held over the same comparisons, so the mean shift is the data-density term of the lock
+    # point. A shorter quiet read would sit inside the slow start of the bias.
+    quiet = decks.held_wander(bench, vctl, start=start, data=False, name="quiet")
+    _, still = decks.wander(quiet, start=start, count=decks.WANDER_COMPARISONS)
+    running = sum(read) / len(read)
+    held_mean = sum(still) / len(still)
+    print("held_mean_running_ps = %.2f" % (running * 1e12))
+    print("held_mean_quiet_ps = %.2f" % (held_mean * 1e12))
+    print("held_mean_shift_ps = %.2f" % ((running - held_mean) * 1e12))
     print("cpu_s = %.1f" % ngspice.cpu_seconds())
 
 
@@ -109,11 +147,15 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--wander", action="store_true",
                         help="c16 - c0 at the lock vctl, held, over a whole PRBS7, outside signoff")
+    parser.add_argument("--settle", type=int, default=0,
+                        help="periods of held run ahead of the read, for a bias that starts slowly")
     parser.add_argument("--corner", choices=sorted(ngspice.CORNERS), default="tt")
     options = parser.parse_args()
+    if options.settle < 0 or (options.settle and not options.wander):
+        parser.error("--settle takes periods of the wander run, zero or more")
     try:
         if options.wander:
-            held(options.corner)
+            held(options.corner, options.settle)
         else:
             main()
     except (ngspice.SimulationError, waves.WaveformError) as error:

@@ -6,7 +6,7 @@
 
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/window.gds
+layout: build/layout/window.gds build/lvs/window.spice build/lvs/clock_cell.spice
 
 build/layout/window.gds: layout/window.tcl
 	rm -rf build/layout && mkdir -p build/layout
@@ -14,6 +14,15 @@ build/layout/window.gds: layout/window.tcl
 	    < /dev/null > build/layout/magic.log 2>&1
 	grep -q '^window bbox' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	test -s $@
+
+# ------------------------------------------------------------------------------
+# Schematic view for LVS
+# ------------------------------------------------------------------------------
+# The lane still simulates the schematic window with its wire estimates, so
+# LVS reads a copy without them: the extraction is what replaces them.
+build/lvs/%.spice: spice/%.spice
+	mkdir -p build/lvs
+	sed -E '/^cw[[:alnum:]_]* /d' $< > $@
 
 # ------------------------------------------------------------------------------
 # Hop and tap capacitances from the extraction

@@ -186,6 +186,16 @@ def nodesets(flat):
                                          " ".join("v(%s)={vdd}" % name for name in high))
 
 
+def half_cell_taps(window):
+    """Window input and the outputs of its eight clock half cells, in chain order."""
+    entry = "cin_p" if window == 1 else "xs.c%dp_next" % (4 * (window - 1))
+    names = [entry, "xs.xwin%d.m0p" % window, "xs.xwin%d.c0p" % window]
+    for index in range(1, 4):
+        names.append("xs.xwin%d.xc%d.midp" % (window, index))
+        names.append("xs.xwin%d.c%dp" % (window, index) if index < 3 else "xs.c%dp" % (4 * window))
+    return names
+
+
 def save_line(names):
     return " ".join("v(%s)" % name for name in names)
 
@@ -524,8 +534,10 @@ def lock_vctl(bench, ends=False):
 RETIMER = ([("xs.s%d" % k, "xs.clk_rt_a", "xs.a%d" % k) for k in range(1, 9)]
            + [("xs.a%d_late" % k, "xs.clk_rt_a", "w%d" % (k - 1)) for k in range(1, 9)]
            + [("xs.s%d" % k, "xs.clk_rt_b", "w%d" % (k - 1)) for k in range(9, 17)])
+HALF_CELLS = [name for window in range(1, 5) for name in half_cell_taps(window) + ["xs.cmid%d" % window]]
 CLOSED_SAVES = (data_taps() + sorted({name for flop in RETIMER for name in flop[:2]})
-                + [VCTL, "xs.vbn", "xs.vbp", "dll_lock"])
+                + [VCTL, "xs.vbn", "xs.vbp", "dll_lock"]
+                + [name for name in HALF_CELLS if name not in clock_taps()])
 
 
 def run_closed(bench, vctl, settle=SETTLE, measure=MEASURE):
@@ -652,6 +664,16 @@ def measure_closed(bench, vctl, measure=MEASURE):
         data = [edges(name, crossing, start - UNIT, stop) for name in data_taps()]
         results[direction] = steps.summary(data, clock, period, UNIT / 2, PERIOD / 2)
 
+    halves = half_cells(edges, start, stop, period)
+    per_edge = {}
+    for direction, crossing in (("rise", "rising"), ("fall", "falling")):
+        data = [edges(name, crossing) for name in data_taps()]
+        traced = steps.edge_steps(data, [edges(name, "rising") for name in clock_taps()], period,
+                                  UNIT / 2, PERIOD / 2, start - UNIT, min(stop, time[-1] - 1.5 * period))
+        per_edge[direction] = {"step16_spread": steps.spread(traced["step16"]),
+                               "span_spread": steps.spread(traced["spans"]),
+                               "edges": len(traced["spans"])}
+
     margins = retimer_margins(edges, start, stop, period)
     setup_flop = min(margins, key=lambda output: margins[output][0])
     hold_flop = min(margins, key=lambda output: margins[output][1])
@@ -671,7 +693,25 @@ def measure_closed(bench, vctl, measure=MEASURE):
         "setup_ps": margins[setup_flop][0] * 1e12, "hold_ps": margins[hold_flop][1] * 1e12,
         "setup_flop": setup_flop, "hold_flop": hold_flop, "retimer_flops": len(margins),
         "vbn_ripple_mv": ripple["vbn"] * 1e3, "vbp_ripple_mv": ripple["vbp"] * 1e3,
+        "half_cells": halves, "per_edge": per_edge,
     }
+
+
+def half_cells(edges, start, stop, period):
+    """Mean rising delay (s) of every clock half cell and of the cmid tap, by window, from start to stop.
+
+    edges(name, direction, after, before) gives a node's crossings. The
+    result maps each window to its eight half-cell delays and its cmid tap
+    latency from the window input.
+    """
+    found = {}
+    for window in range(1, 5):
+        taps = [edges(name, "rising", start - period, stop + period) for name in half_cell_taps(window)]
+        delays = [steps.cell_delay(taps[k], taps[k + 1], period / 2) for k in range(len(taps) - 1)]
+        tap = steps.cell_delay(taps[0], edges("xs.cmid%d" % window, "rising", start - period, stop + period),
+                               period / 2)
+        found[window] = {"halves": delays, "cmid": tap}
+    return found
 
 
 def locked_steps(bench, vctl, points=(), delays=(), measure=MEASURE):
@@ -808,14 +848,50 @@ def measure_startup(bench, release):
 # Wander of c16 - c0 at a held vctl
 # ------------------------------------------------------------------------------
 
-def held_wander(bench, vctl, start=WANDER_FROM, count=WANDER_COMPARISONS):
-    """Every comparison (time, c16 - c0 in s) of a run held at vctl, long enough for count from start."""
+WANDER_NODES = ("xs.vbn", "xs.vbn_win4", "xs.vss_ring")
+
+
+def held_wander(bench, vctl, start=WANDER_FROM, count=WANDER_COMPARISONS, data=True, name="wander"):
+    """Every comparison (time, c16 - c0 in s) of a run held at vctl, long enough for count from start.
+
+    The run also keeps the data taps, vbn and vss_ring for wander_details.
+    """
     first = CLOCK_START + np.ceil((start - CLOCK_START) / PERIOD - 1e-9) * PERIOD
     stop = first + (count - 1) * PERIOD + PERIOD / 4
     bits = int(np.ceil((stop - DATA_START) / UNIT)) + 2
     state = bench.folder / STATE
-    run_sampler(bench, "wander", vctl, stop, bits=bits, state=state if state.is_file() else None)
-    names = ["v(%s)" % name for name in (clock_taps()[0], clock_taps()[-1])]
-    wave = ngspice.read_wrdata(bench.folder / "wander.dat", names)
+    run_sampler(bench, name, vctl, stop, bits=bits, data=data, saves=data_taps() + list(WANDER_NODES),
+                state=state if state.is_file() else None)
+    names = ["v(%s)" % node for node in (clock_taps()[0], clock_taps()[-1])]
+    wave = ngspice.read_wrdata(bench.folder / ("%s.dat" % name), names)
     c0, c16 = (waves.crossings(wave["time"], wave[name], bench.vdd / 2, "rising") for name in names)
     return phase_errors(c0, c16, PERIOD)
+
+
+def wander_details(bench, name="wander", start=WANDER_FROM):
+    """Per-edge spreads (s) of step 16 and of the span, and pattern amplitudes (V), of a held run from start on.
+
+    Every data edge that enters from start on and is traced to tap 16 counts,
+    each direction apart. vbn is read at the bias and at window 4, and the
+    gate drive of window 4 is vbn there less vss_ring.
+    """
+    names = ["v(%s)" % node for node in dict.fromkeys(clock_taps() + data_taps() + list(WANDER_NODES))]
+    wave = ngspice.read_wrdata(bench.folder / ("%s.dat" % name), names)
+    time = wave["time"]
+    level = bench.vdd / 2
+    clock = [waves.crossings(time, wave["v(%s)" % node], level, "rising") for node in clock_taps()]
+    found = {}
+    for direction, crossing in (("rise", "rising"), ("fall", "falling")):
+        data = [waves.crossings(time, wave["v(%s)" % node], level, crossing) for node in data_taps()]
+        traced = steps.edge_steps(data, clock, PERIOD, UNIT / 2, PERIOD / 2, start, time[-1] - 1.5 * PERIOD)
+        found[direction] = {"step16_spread": steps.spread(traced["step16"]),
+                            "span_spread": steps.spread(traced["spans"]), "edges": len(traced["spans"])}
+    window = time >= start
+    if np.count_nonzero(window) < 2:
+        raise steps.StepError("%s ends before %.4g s" % (name, start))
+    drive = wave["v(xs.vbn_win4)"] - wave["v(xs.vss_ring)"]
+    found["amplitudes"] = {"vbn": float(np.ptp(wave["v(xs.vbn)"][window])),
+                           "vbn_win4": float(np.ptp(wave["v(xs.vbn_win4)"][window])),
+                           "vss_ring": float(np.ptp(wave["v(xs.vss_ring)"][window])),
+                           "drive_win4": float(np.ptp(drive[window]))}
+    return found

@@ -678,11 +678,13 @@ def wandering_clock(time, delay, offsets):
     return np.where(time < base - 1e-12, 0.0, square(time, base + np.asarray(offsets)[index]))
 
 
-def write_closed(folder, vctl, c16_offset=2e-12, stop=31e-9, drop=None, c16_wander=None, retimer=None):
+def write_closed(folder, vctl, c16_offset=2e-12, stop=31e-9, drop=None, c16_wander=None, retimer=None,
+                 slow_half=None):
     """closed.dat of a locked sampler: 400 ps clock cells, 200 ps data cells.
 
     retimer maps a retimer data node to an extra delay (s) of its data, or to
-    None for data that never moves.
+    None for data that never moves. slow_half is (window, half cell, delay in
+    s) of a clock half cell whose output alone comes late.
     """
     time = np.arange(0, stop, 5e-12)
     columns = {}
@@ -692,6 +694,12 @@ def write_closed(folder, vctl, c16_offset=2e-12, stop=31e-9, drop=None, c16_wand
         columns["xs.c16p"] = wandering_clock(time, 6.4e-9 + c16_offset, c16_wander)
     for k, name in enumerate(decks.data_taps()):
         columns[name] = data_wave(time, 200e-12 * k)
+    for window in range(1, 5):
+        for index, name in enumerate(decks.half_cell_taps(window)):
+            extra = slow_half[2] if slow_half and slow_half[:2] == (window, index - 1) else 0.0
+            if name not in columns or extra:
+                columns[name] = arriving_clock(time, 1.6e-9 * (window - 1) + 200e-12 * index + extra)
+        columns["xs.cmid%d" % window] = arriving_clock(time, 1.6e-9 * (window - 1) + 230e-12)
     retimer = retimer or {}
     for data, clock, _ in decks.RETIMER:
         extra = retimer.get(data, 0.0)
@@ -726,6 +734,32 @@ def test_closed_measurement_known_answer(tmp_path):
     assert found["setup_ps"] == pytest.approx(300.0, abs=0.5)
     assert found["hold_ps"] == pytest.approx(500.0, abs=0.5)
     assert found["retimer_flops"] == 24
+    for window, result in found["half_cells"].items():
+        expected = np.append(np.full(7, 200.0), 202.0 if window == 4 else 200.0)
+        assert np.array(result["halves"]) * 1e12 == pytest.approx(expected, abs=0.05)
+        assert result["cmid"] * 1e12 == pytest.approx(230.0, abs=0.05)
+    for result in found["per_edge"].values():
+        assert result["edges"] >= 6
+        assert result["span_spread"] == pytest.approx(0.0, abs=0.05e-12)
+        assert result["step16_spread"] == pytest.approx(0.0, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("window, half", [(1, 0), (3, 5)])
+def test_closed_half_cells_show_a_slow_half_by_window(tmp_path, window, half):
+    # the mid tap of one half comes 12 ps late, so that half reads 212 ps and the next one 188 ps
+    write_closed(tmp_path, 0.62, c16_offset=0.0, slow_half=(window, half, 12e-12))
+    found = decks.measure_closed(DeckBench(tmp_path), 0.62)["half_cells"]
+    assert found[window]["halves"][half] * 1e12 == pytest.approx(212.0, abs=0.05)
+    assert found[window]["halves"][half + 1] * 1e12 == pytest.approx(188.0, abs=0.05)
+    others = [delay for w in found for k, delay in enumerate(found[w]["halves"])
+              if (w, k) not in ((window, half), (window, half + 1))]
+    assert np.array(others) * 1e12 == pytest.approx(np.full(30, 200.0), abs=0.05)
+
+
+def test_closed_measurement_without_a_half_cell_node_fails(tmp_path):
+    write_closed(tmp_path, 0.62, drop="xs.xwin2.xc2.midp")
+    with pytest.raises(ngspice.SimulationError, match="xc2.midp"):
+        decks.measure_closed(DeckBench(tmp_path), 0.62)
 
 
 @pytest.mark.parametrize("late, early", [("xs.s8", "xs.a3_late"), ("xs.a3_late", "xs.s8")])
@@ -889,3 +923,56 @@ def test_held_wander_runs_a_whole_prbs7_of_comparisons(tmp_path, monkeypatch):
     assert peak == pytest.approx(10e-12, abs=0.1e-12)
     # the start transient of the first three comparisons stays out
     assert max(abs(value) for value in read) < 6e-12 and min(abs(e) for _, e in errors[:3]) > 14e-12
+
+
+def write_wander(folder, stop=60e-9, drop=None, c16_wander=None):
+    """wander.dat of a held sampler with 400 ps clock cells, 200 ps data cells and a rippling bias."""
+    time = np.arange(0, stop, 5e-12)
+    columns = {}
+    for k, name in enumerate(decks.clock_taps()):
+        columns[name] = arriving_clock(time, 400e-12 * k)
+    if c16_wander is not None:
+        columns["xs.c16p"] = wandering_clock(time, 6.4e-9, c16_wander)
+    for k, name in enumerate(decks.data_taps()):
+        columns[name] = data_wave(time, 200e-12 * k)
+    columns["xs.vbn"] = 0.5 + 2e-3 * np.sin(2 * np.pi * time / PERIOD)
+    columns["xs.vbn_win4"] = 0.5 + 3e-3 * np.sin(2 * np.pi * time / PERIOD)
+    columns["xs.vss_ring"] = 0.5e-3 * np.sin(2 * np.pi * time / PERIOD)
+    names = [name for name in columns if name != drop]
+    with open(folder / "wander.dat", "w") as handle:
+        handle.write(" ".join(["time"] + ["v(%s)" % name for name in names]) + "\n")
+        np.savetxt(handle, np.column_stack([time] + [columns[name] for name in names]), fmt="%.6e")
+
+
+def test_wander_details_known_answer(tmp_path):
+    write_wander(tmp_path)
+    found = decks.wander_details(DeckBench(tmp_path))
+    for direction in ("rise", "fall"):
+        assert found[direction]["edges"] >= 8
+        assert found[direction]["span_spread"] == pytest.approx(0.0, abs=0.05e-12)
+        assert found[direction]["step16_spread"] == pytest.approx(0.0, abs=0.05e-12)
+    amplitudes = found["amplitudes"]
+    assert amplitudes["vbn"] * 1e3 == pytest.approx(4.0, abs=0.01)
+    assert amplitudes["vbn_win4"] * 1e3 == pytest.approx(6.0, abs=0.01)
+    assert amplitudes["vss_ring"] * 1e3 == pytest.approx(1.0, abs=0.01)
+    # vss_ring moves with vbn, so the gate drive swings by the difference only
+    assert amplitudes["drive_win4"] * 1e3 == pytest.approx(5.0, abs=0.01)
+
+
+def test_wander_details_follow_the_clock_at_c16(tmp_path):
+    # c16 edges wander over 12 ps, and step 16 and the span of the edges they meet follow
+    offsets = 1e-12 * np.array([0.0, 0.0, 0.0, 4.0, -8.0, 2.0, 0.0, 4.0, -3.0, 1.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0,
+                                0.0, 0.0, 0.0])
+    write_wander(tmp_path, c16_wander=offsets)
+    found = decks.wander_details(DeckBench(tmp_path))
+    assert found["rise"]["span_spread"] * 1e12 == pytest.approx(12.0, abs=0.1)
+    assert found["fall"]["step16_spread"] * 1e12 == pytest.approx(12.0, abs=0.1)
+
+
+def test_wander_details_with_a_missing_node_or_a_short_run_fail(tmp_path):
+    write_wander(tmp_path, drop="xs.vss_ring")
+    with pytest.raises(ngspice.SimulationError, match="vss_ring"):
+        decks.wander_details(DeckBench(tmp_path))
+    write_wander(tmp_path, stop=12e-9)
+    with pytest.raises(steps.StepError):
+        decks.wander_details(DeckBench(tmp_path))
