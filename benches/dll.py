@@ -12,7 +12,7 @@ from scipy.interpolate import PchipInterpolator
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from ormatch import chain, deck_parts, ngspice, waves  # noqa: E402
+from ormatch import chain, deck_parts, flop, ngspice, tap_gap, waves  # noqa: E402
 from ormatch import chain_decks as decks  # noqa: E402
 
 PERIOD = decks.PERIOD
@@ -156,82 +156,37 @@ def split_delay(first, second):
 # Polarity gap of the data taps
 # ------------------------------------------------------------------------------
 
-DATA_FLOP_TAPS = ["xs.xwin%d.td%dp" % (window, stage) for window in range(1, 5) for stage in range(4)]
-GAP_SKIPPED = 1
-GAP_TRANSITIONS = 4
-GAP_SLACK = 0.3e-9
-
-
-def paired_delays(reference, tap):
-    """Delay (s) of each tap edge from the reference transition that launched it.
-
-    The chain starts from rest, so the k-th tap edge of a polarity is the k-th
-    reference transition of that polarity. Every delay must be positive, and
-    they may drift by less than half a UI over the run.
-    """
-    reference, tap = np.sort(np.asarray(reference, dtype=float)), np.sort(np.asarray(tap, dtype=float))
-    count = min(reference.size, tap.size)
-    if count == 0:
-        raise chain.ExtractionError("a tap has no edge to pair with the chain input")
-    delays = tap[:count] - reference[:count]
-    if np.any(delays <= 0) or np.ptp(delays) >= decks.UNIT / 2:
-        raise chain.ExtractionError("tap edges do not pair with the chain input: %s"
-                                    % ", ".join("%.1f" % (delay * 1e12) for delay in delays))
-    return reference[:count], delays
-
-
-def polarity_gap(rise_reference, fall_reference, rise_tap, fall_tap, skipped=GAP_SKIPPED,
-                 needed=GAP_TRANSITIONS):
-    """Mean fall less rise delay (s) of one tap on an alternating pattern.
-
-    Every transition after the skipped ones is compared with the mean of the
-    two transitions of the other polarity beside it, so a chain delay that
-    drifts under data drops out. needed transitions must have both neighbours.
-    """
-    rise_times, rise = paired_delays(rise_reference, rise_tap)
-    fall_times, fall = paired_delays(fall_reference, fall_tap)
-    order = np.argsort(np.concatenate([rise_times, fall_times]))
-    delays = np.concatenate([rise, fall])[order]
-    falling = np.concatenate([np.zeros(rise.size, bool), np.ones(fall.size, bool)])[order]
-    if np.any(falling[1:] == falling[:-1]):
-        raise chain.ExtractionError("the transitions do not alternate")
-    gaps = []
-    for index in range(skipped + 1, delays.size - 1):
-        other = 0.5 * (delays[index - 1] + delays[index + 1])
-        gaps.append(delays[index] - other if falling[index] else other - delays[index])
-    if len(gaps) < needed:
-        raise chain.ExtractionError("%d transitions with both neighbours, %d needed" % (len(gaps), needed))
-    return float(np.mean(gaps[:needed]))
+DATA_FLOP_TAPS = tap_gap.DATA_FLOP_TAPS
+paired_delays = tap_gap.paired_delays
+polarity_gap = tap_gap.polarity_gap
 
 
 def gap_figures(gaps):
-    """Worst gap (sign kept), spread and worst tap index (1 to 16) over the taps."""
-    gaps = np.asarray(gaps, dtype=float)
-    if gaps.size != len(DATA_FLOP_TAPS) or not np.all(np.isfinite(gaps)):
-        raise chain.ExtractionError("%d tap gaps, %d taps" % (gaps.size, len(DATA_FLOP_TAPS)))
-    worst = int(np.argmax(np.abs(gaps)))
-    return {"fall_rise_gap_ps": gaps[worst] * 1e12, "fall_rise_gap_spread_ps": float(np.ptp(gaps)) * 1e12,
-            "fall_rise_gap_tap": worst + 1}
+    return tap_gap.tap_figures(gaps, "fall_rise_gap")
 
 
-def tap_gaps(bench, vctl, state=None):
-    """Gap of every stage's data tap, vctl held, data toggling every UI."""
-    slowest = 16 * decks.UNIT / 4 + decks.UNIT / 2
-    stop = decks.DATA_START + (GAP_SKIPPED + GAP_TRANSITIONS + 1) * decks.UNIT + slowest + GAP_SLACK
-    saves = ["din_p", "din_n"] + DATA_FLOP_TAPS
-    decks.run_sampler(bench, "taps", vctl, stop, data="toggle", saves=saves, state=state)
-    wave = ngspice.read_wrdata(bench.folder / "taps.dat", ["v(%s)" % name for name in saves])
-    time = wave["time"]
-    crossing = wave["v(din_p)"] - wave["v(din_n)"]
-    rise_reference = waves.crossings(time, crossing, 0.0, "rising")
-    fall_reference = waves.crossings(time, crossing, 0.0, "falling")
-    gaps = []
-    for name in DATA_FLOP_TAPS:
-        tap = wave["v(%s)" % name]
-        gaps.append(polarity_gap(rise_reference, fall_reference,
-                                 waves.crossings(time, tap, bench.vdd / 2, "rising"),
-                                 waves.crossings(time, tap, bench.vdd / 2, "falling")))
-    return gaps
+def tap_decision(bench, vctl, state):
+    """Pin gap, flop setup difference and decision gap of every data tap, with the CPU of each deck."""
+    before = ngspice.cpu_seconds()
+    readings = tap_gap.tap_readings(bench, vctl, state)
+    gap_cpu = ngspice.cpu_seconds() - before
+    setup = flop.setup_gap(bench, vctl)
+    setup_cpu = ngspice.cpu_seconds() - before - gap_cpu
+    decision = tap_gap.decision_gaps(readings["gaps"], setup["setup_rise"], setup["setup_fall"])
+    lines = []
+    for index, (pin, decided, latency) in enumerate(zip(readings["gaps"], decision, readings["latencies"]),
+                                                    start=1):
+        lines.append(("fall_rise_gap_s%d_ps" % index, pin * 1e12))
+        lines.append(("decision_gap_s%d_ps" % index, decided * 1e12))
+        lines.append(("data_clock_latency_s%d_ps" % index, latency * 1e12))
+    lines += list(gap_figures(readings["gaps"]).items())
+    lines += list(tap_gap.tap_figures(decision, "decision_gap").items())
+    lines += list(tap_gap.tap_figures(readings["latencies"], "data_clock_latency").items())
+    lines += [("setup_rise_ps", setup["setup_rise"] * 1e12), ("setup_fall_ps", setup["setup_fall"] * 1e12),
+              ("setup_fall_less_rise_ps", setup["setup_fall_less_rise"] * 1e12),
+              ("setup_clock_cell_ps", setup["cell"] * 1e12),
+              ("gap_deck_cpu_s", gap_cpu), ("setup_deck_cpu_s", setup_cpu)]
+    return lines
 
 
 # ------------------------------------------------------------------------------
@@ -382,11 +337,8 @@ def main():
     print("lock_margin_high = %.6g" % (bench.vdd - COMPLIANCE - lock))
 
     # taps at the lock point
-    gaps = tap_gaps(bench, lock, plain_state(bench, state))
-    for index, gap in enumerate(gaps, start=1):
-        print("fall_rise_gap_s%d_ps = %.2f" % (index, gap * 1e12))
-    for name, value in list(gap_figures(gaps).items()) + list(clock_tap(bench, lock).items()):
-        print("%s = %.6g" % (name, value))
+    for name, value in tap_decision(bench, lock, plain_state(bench, state)) + list(clock_tap(bench, lock).items()):
+        print("%s = %.6g" % (name, value), flush=True)
     print("cpu_s = %.1f" % ngspice.cpu_seconds())
 
 

@@ -11,7 +11,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ormatch import ngspice, waves  # noqa: E402
+from ormatch import flop, ngspice, tap_gap, waves  # noqa: E402
 from ormatch import chain_decks as decks  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "ormatch.toml"
@@ -70,8 +70,37 @@ def main():
     print("span_ns = %.4f" % found["span_worst_ns"])
     print("closed_runs = %d" % found["closed_runs"])
     print("closed_op_s = %.1f" % found["closed_op_s"])
-    print("closed_cpu_s = %.1f" % found["cpu_s"])
+    print("closed_cpu_s = %.1f" % found["cpu_s"], flush=True)
+    taps(bench, vctl, found["settled_at"])
     print("cpu_s = %.1f" % ngspice.cpu_seconds())
+
+
+# ------------------------------------------------------------------------------
+# Decision gap and tap latency of this sample
+# ------------------------------------------------------------------------------
+
+def taps(bench, vctl, settled_at):
+    """Pin gaps and tap latencies of the closed run, and the setup of one flop of this sample.
+
+    The closed run keeps its 20 ps maximum step, because a 5 ps deck of the
+    whole sampler costs about 170 CPU s a sample. The flop decks hold their
+    own devices, so they give one flop of the seed and not the sixteen of
+    the sampler.
+    """
+    before = ngspice.cpu_seconds()
+    readings = tap_gap.read_taps(bench.folder / "closed.dat", bench.vdd, needed=None, after=settled_at)
+    setup = flop.setup_gap(bench, vctl)
+    decision = tap_gap.decision_gaps(readings["gaps"], setup["setup_rise"], setup["setup_fall"])
+    for index, (decided, latency) in enumerate(zip(decision, readings["latencies"]), start=1):
+        print("decision_gap_s%d_ps = %.2f" % (index, decided * 1e12))
+        print("data_clock_latency_s%d_ps = %.2f" % (index, latency * 1e12))
+    for name, values in (("fall_rise_gap", readings["gaps"]), ("decision_gap", decision),
+                         ("data_clock_latency", readings["latencies"])):
+        for key, value in tap_gap.tap_figures(values, name).items():
+            print("%s = %.6g" % (key, value))
+    print("gap_transitions = %d" % readings["transitions"])
+    print("setup_fall_less_rise_ps = %.2f" % (setup["setup_fall_less_rise"] * 1e12))
+    print("taps_cpu_s = %.1f" % (ngspice.cpu_seconds() - before), flush=True)
 
 
 # ------------------------------------------------------------------------------

@@ -34,6 +34,7 @@ WANDER_COMPARISONS = 32                  # the trips of these c16 edges see ever
 COMPLIANCE = 0.3
 IREF = 20e-6
 PRBS_BITS = 127
+TIME_STEP = "20p"
 
 # ------------------------------------------------------------------------------
 # Netlist
@@ -65,9 +66,14 @@ def drivers(data=True, iref=IREF, bits=PRBS_BITS):
     """Kit inverters behind pulse sources, bias_gen fed from iref with a 1 Mohm shunt.
 
     data is True for PRBS7 of the given number of bits, "toggle" for a 1010
-    pattern that lasts any run, or False for a held input.
+    pattern that lasts any run, a list of bits, or False for a held input.
     """
-    if data == "toggle":
+    if isinstance(data, (list, tuple)):
+        if len(data) < 2 or any(bit not in (0, 1) for bit in data):
+            raise ngspice.SimulationError("a data pattern needs two or more bits of 0 and 1")
+        data_p = "pwl(%s)" % data_pwl(list(data), "{vdd}")
+        data_n = "pwl(%s)" % data_pwl([1 - bit for bit in data], "{vdd}")
+    elif data == "toggle":
         data_p = "pulse(0 {vdd} %g 60p 60p %g %g)" % (DATA_START, UNIT - EDGE, 2 * UNIT)
         data_n = "pulse({vdd} 0 %g 60p 60p %g %g)" % (DATA_START, UNIT - EDGE, 2 * UNIT)
     elif data:
@@ -187,7 +193,7 @@ def save_line(names):
 
 def sampler_deck(bench, name, value, stop, release=None, data=True, iref=IREF, extra="", saves=(),
                  currents=(), options=OP_OPTIONS, state=None, keep_state=False, first_edge=False,
-                 bits=PRBS_BITS, then=()):
+                 bits=PRBS_BITS, then=(), step=TIME_STEP):
     """Closed sampler with vctl forced to value and dll_rst high until release (for ever if None).
 
     Every sweep point and the closed loop share this netlist, so a mismatch
@@ -220,7 +226,7 @@ def sampler_deck(bench, name, value, stop, release=None, data=True, iref=IREF, e
         drivers(data, iref, bits), CLOSED, FORCE % {"value": value, "hold": hold}, start,
         extra,
         options,
-        ".tran 20p %.4g" % stop,
+        ".tran %s %.4g" % (step, stop),
         ".control",
     ] + control + [
         "rusage all",
@@ -517,6 +523,9 @@ RETIMER = ([("xs.s%d" % k, "xs.clk_rt_a", "xs.a%d" % k) for k in range(1, 9)]
            + [("xs.s%d" % k, "xs.clk_rt_b", "w%d" % (k - 1)) for k in range(9, 17)])
 CLOSED_SAVES = (data_taps() + sorted({name for flop in RETIMER for name in flop[:2]})
                 + [VCTL, "xs.vbn", "xs.vbp", "dll_lock"])
+# flop pins of every stage, for the polarity gap and tap latency of a seed
+FLOP_PINS = ["din_n"] + ["xs.xwin%d.t%s%dp" % (window, pin, stage) for pin in "dc" for window in range(1, 5)
+                         for stage in range(4)]
 
 
 def run_closed(bench, vctl, settle=SETTLE, measure=MEASURE):
@@ -527,7 +536,7 @@ def run_closed(bench, vctl, settle=SETTLE, measure=MEASURE):
     """
     stop = FIRST_COMPARE + settle + (measure + 0.5) * PERIOD + 4 * EDGE
     state = bench.folder / STATE
-    return run_sampler(bench, "closed", vctl, stop, release=FILL, saves=CLOSED_SAVES,
+    return run_sampler(bench, "closed", vctl, stop, release=FILL, saves=CLOSED_SAVES + FLOP_PINS,
                        state=state if state.is_file() else None)
 
 

@@ -101,12 +101,12 @@ Q_WIRE = 5e-15
 PROBES = ["v(d)", "v(clk)", "v(clkc)", "v(q)", "v(cki_p)", "v(dti_p)"]
 
 
-def aperture_deck(bench, name, offset, rising, vctl):
+def aperture_deck(bench, name, offset, rising, vctl, step=TIME_STEP, record=RECORD_AFTER):
     clock_p, clock_n, data_p, data_n = sources(bench.vdd, offset, rising)
     body = BODY % dict(stim_inv=deck_parts.stim_inv(), bias=deck_parts.chain_bias("%.4f" % vctl),
                        clock_p=pwl(clock_p), clock_n=pwl(clock_n),
                        data_p=pwl(data_p), data_n=pwl(data_n), q_wire="%gf" % (Q_WIRE * 1e15),
-                       run=deck_parts.transient("%g" % TIME_STEP, "%g" % (TEST_EDGE + RECORD_AFTER), name, PROBES))
+                       run=deck_parts.transient("%g" % step, "%g" % (TEST_EDGE + record), name, PROBES))
     title = "flop bench: %s data edge %+.1f ps from the clock" % ("rising" if rising else "falling",
                                                                  offset * 1e12)
     return bench.deck(name + ".sp", title, body, levels=["clock_cell"])
@@ -224,8 +224,8 @@ def decision_centre(figures):
 # The bench
 # ------------------------------------------------------------------------------
 
-def measure(bench, offset, rising, vctl, name):
-    ngspice.run(aperture_deck(bench, name, offset, rising, vctl))
+def measure(bench, offset, rising, vctl, name, step=TIME_STEP, record=RECORD_AFTER):
+    ngspice.run(aperture_deck(bench, name, offset, rising, vctl, step, record))
     wave = ngspice.read_wrdata(bench.folder / (name + ".dat"), PROBES)
     result = capture(wave["time"], wave["v(d)"], wave["v(clk)"], wave["v(q)"], bench.vdd, rising,
                      TEST_EDGE - PERIOD / 4)
@@ -307,6 +307,44 @@ def aperture(bench):
         figures["cell"] = reference["cell"]
         figures["clock_edge"] = reference["clock_edge"]
     figures.update(combine(figures))
+    figures["runs"] = count[0]
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Setup of a falling D against a rising D
+# ------------------------------------------------------------------------------
+
+GAP_STEP = 5e-12
+GAP_LOW = -250e-12
+GAP_HIGH = -20e-12
+GAP_STEPS = 9
+# A q that has not reached the new value 0.6 ns after the clock fails the
+# setup test anyway, so the setup runs end there.
+GAP_RECORD = 0.6e-9
+
+
+def setup_gap(bench, vctl, step=GAP_STEP, low=GAP_LOW, high=GAP_HIGH, steps=GAP_STEPS, prefix="setup"):
+    """Setup (s) of both D polarities at a held vctl, bisected at a fine time step.
+
+    The bracket is narrower than the aperture search, so nine steps resolve
+    0.45 ps, and the difference of the two polarities keeps that resolution.
+    """
+    figures = {}
+    count = [0]
+    for rising, label in ((True, "rise"), (False, "fall")):
+        def run(offset, rising=rising):
+            count[0] += 1
+            return measure(bench, offset, rising, vctl, "%s%02d" % (prefix, count[0]), step, GAP_RECORD)
+
+        reference = run(REFERENCE_OFFSET)
+        if not reference["new"]:
+            raise FlopError("q did not take %s data set up %.0f ps early" % (label, -REFERENCE_OFFSET * 1e12))
+        setup, _ = bisect(run, lambda result: takes_new(result, reference["delay"]), low, high, steps, True)
+        figures["setup_" + label] = -setup["offset"]
+        if rising:
+            figures["cell"] = reference["cell"]
+    figures["setup_fall_less_rise"] = figures["setup_fall"] - figures["setup_rise"]
     figures["runs"] = count[0]
     return figures
 
