@@ -2093,3 +2093,23 @@ comparison now takes the lane's boundary where it is one of the model's tied
 ones, and a model one sample or one bit off still fails its tests. Re-read
 from that run's lane data, the margin error at tt is 1.27 % (model 333.6 ps,
 transistors 329.4 ps), and the whole check of commit 65ae0ca printed the same.
+
+Polarity gap at the flop decision
+=================================
+
+1. Rising D set up late at ss
+-----------------------------
+
+The decision gap is the pin gap of a data tap, read at a 5 ps maximum step
+on PRBS7, plus the flop's setup for a falling D less that for a rising D,
+with D and clock through tap cells. With the tap cell and tspc_flop as landed
+it is -10.59 / -30.65 / -6.10 ps at tt / ss / ff on the worst tap (dll bench,
+commit c0c2ad7, schematic), so ss is 10.65 ps outside the 20 ps limit. The
+pin gap there is only -10.04 ps. The flop adds the rest, because at ss a
+rising D needs 137.7 ps of setup and a falling D 117.1 ps (-20.6 ps, against
+-4.9 ps at tt and -2.9 ps at ff). A rising D pulls x down through MN3 alone,
+and MN3 is 0.4 by 0.6 um for matching, so at the slow hot corner it is the
+slow side of the first stage. No size was changed here. A wider MN3 would
+shorten the rising-D setup most at ss. A narrower MNTp in the tap cell would
+delay the falling tap at every corner. A delay of 11 to 26 ps would put every
+corner inside 20 ps if it moved all three alike, which was not run.
