@@ -2103,13 +2103,30 @@ Polarity gap at the flop decision
 The decision gap is the pin gap of a data tap, read at a 5 ps maximum step
 on PRBS7, plus the flop's setup for a falling D less that for a rising D,
 with D and clock through tap cells. With the tap cell and tspc_flop as landed
-it is -10.59 / -30.65 / -6.10 ps at tt / ss / ff on the worst tap (dll bench,
+it is -10.50 / -30.65 / -6.10 ps at tt / ss / ff on the worst tap (dll bench,
 commit c0c2ad7, schematic), so ss is 10.65 ps outside the 20 ps limit. The
 pin gap there is only -10.04 ps. The flop adds the rest, because at ss a
 rising D needs 137.7 ps of setup and a falling D 117.1 ps (-20.6 ps, against
--4.9 ps at tt and -2.9 ps at ff). A rising D pulls x down through MN3 alone,
+-4.8 ps at tt and -2.9 ps at ff). A rising D pulls x down through MN3 alone,
 and MN3 is 0.4 by 0.6 um for matching, so at the slow hot corner it is the
 slow side of the first stage. No size was changed here. A wider MN3 would
 shorten the rising-D setup most at ss. A narrower MNTp in the tap cell would
 delay the falling tap at every corner. A delay of 11 to 26 ps would put every
 corner inside 20 ps if it moved all three alike, which was not run.
+
+2. Gap with mismatch
+--------------------
+
+Over the eight fixed seeds of the steps bench at tt (commit c0c2ad7,
+schematic) the decision gap of the worst tap is -62.1 to +30.1 ps and its
+spread over the sixteen taps 16.8 to 50.0 ps, so only one seed keeps 20 ps
+and none keeps the 10 ps spread. The gaps are read on the closed run at its
+20 ps step, which gave the same figures as the 5 ps deck within 0.5 ps on
+the nominal devices. Two terms add. The data chain carries its own polarity
+skew, because a rising transition is timed by the p ramps and a falling one
+by the n ramps, so the mismatch of the two walks along the chain (seed 1:
+66.9 ps at the first chain output and 99.2 ps at the sixteenth, against
+59.4 to 64.1 ps on the nominal devices in the dll bench at tt). Each tap cell then adds its own, which
+spans about 25 ps over the taps of seed 1. No size was changed. Larger timing
+devices in the data cell and the tap cell would shrink both, and a flop fed
+from the crossing of both tap outputs would remove the chain term.
