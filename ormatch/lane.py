@@ -55,6 +55,14 @@ def tap_probes():
     return ["v(%s)" % node for pair in tap_nodes() for node in pair]
 
 
+# Limiter output, clock buffer output and c0, for the stage comparison with the model
+PATH_NODES = ["xrx.data_p", "xrx.data_n", "xrx.clk_p", "xrx.c0_p"]
+
+
+def path_probes():
+    return ["v(%s)" % node for node in PATH_NODES]
+
+
 def driver_pwl(bits, start, edge=DRIVER_EDGE, ui=UI):
     """Time and open-circuit differential voltage of the NRZ driver."""
     # The driver idles at zero until start, so that the operating point leaves

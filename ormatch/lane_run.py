@@ -161,7 +161,7 @@ def run(bench, ctle_code, phase_code, vctl, boundary, eye_png=None, channel="hos
     """Whole transistor lane with these codes and the DLL started at vctl (V); figures by name."""
     before = ngspice.cpu_seconds()
     bits, waves = transient(bench, ctle_code, phase_code, vctl, channel, leaves, options,
-                            probes=lane.tap_probes())
+                            probes=lane.tap_probes() + lane.path_probes())
     values = figures(bits, waves, bench.vdd, boundary, eye_png)
     values["cpu_s"] = ngspice.cpu_seconds() - before
     return values
