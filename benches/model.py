@@ -518,24 +518,28 @@ def lane_checks(folder, params, params_path, tree, result, values, options, prin
 
     # Signed distances of the same picks in the model, unscaled
     lane_distances = values["distances"]
-    model_boundary, model_distances = compare.model_distances(
-        params, ctle_code, phase_code, options["clock_origin_ps"], boundary, values["picks"])
-    print_figure("model_boundary", model_boundary)
-    for side, distances in (("lane", lane_distances), ("model", model_distances)):
-        print_figure("%s_early_ps" % side, distances.early_ps)
-        print_figure("%s_early_stage" % side, distances.early_stage)
-        print_figure("%s_late_ps" % side, distances.late_ps)
-        print_figure("%s_late_stage" % side, distances.late_stage)
+    side = compare.model_distances(params, ctle_code, phase_code, options["clock_origin_ps"],
+                                   values["picks"])
+    model_distances = side.distances
+    print_figure("model_boundary", side.boundary)
+    print_figure("model_boundary_tied", int(len(side.candidates) > 1))
+    for name, distances in (("lane", lane_distances), ("model", model_distances)):
+        print_figure("%s_early_ps" % name, distances.early_ps)
+        print_figure("%s_early_stage" % name, distances.early_stage)
+        print_figure("%s_late_ps" % name, distances.late_ps)
+        print_figure("%s_late_stage" % name, distances.late_stage)
     print_figure("lane_clock_span_ps", values["clock_span_ps"])
     print_figure("steps_clock_span_ps", tree["clock_span_ps"])
-    if len({boundary, values["lane_boundary"], model_boundary}) != 1:
+    if len({boundary, values["lane_boundary"], side.boundary}) != 1:
         raise ngspice.SimulationError("boundaries differ: trained %d, lane %d, model %d"
-                                      % (boundary, values["lane_boundary"], model_boundary))
+                                      % (boundary, values["lane_boundary"], side.boundary))
     figures = compare.agreement(model_distances, lane_distances)
     print_figure("margin_ps", lane_distances.least_ps)
     print_figure("model_margin_ps", model_distances.least_ps)
     print_figure("early_error_ps", figures["early_error_ps"])
     print_figure("late_error_ps", figures["late_error_ps"])
+    print_figure("margin_error_early_pct", figures["margin_error_early_pct"])
+    print_figure("margin_error_late_pct", figures["margin_error_late_pct"])
     print_figure("margin_error_pct", figures["margin_error_pct"])
 
 

@@ -2,6 +2,8 @@
 # compare.py                model sampling margin against the transistor lane
 # ==============================================================================
 
+import dataclasses
+
 import numpy as np
 
 from model.link import Link, UI_PS
@@ -9,10 +11,21 @@ from model.pulse import START_PS
 from ormatch import lane_measure
 
 MARGIN_STAGES = 16
+SAMPLES_PER_BIT = 4
 
 
 class ComparisonError(ValueError):
     pass
+
+
+@dataclasses.dataclass
+class ModelSide:
+    boundary:   int
+    candidates: list
+    picks:      list
+    distances:  lane_measure.Distances
+    link:       Link
+    timed:      list
 
 
 def lane_frame(clock_edge_ps, data_start_ps):
@@ -27,15 +40,23 @@ def fixed_link(params, ctle_code, phase_code, clock_origin_ps, channel="host15")
     return link
 
 
-def model_distances(params, ctle_code, phase_code, clock_origin_ps, boundary, picks,
-                    channel="host15"):
-    """Model boundary and signed distances of the lane's picks, as (bit sent, stage) pairs.
+def own_picks(link, words, boundary):
+    """(bit sent, stage) -> word of every sample that the model picks at a boundary."""
+    first = (int(boundary) + 2) % SAMPLES_PER_BIT
+    picks = {}
+    for word in words:
+        for sample in range(first, MARGIN_STAGES, SAMPLES_PER_BIT):
+            picks.setdefault((link.bit_at(word, sample), sample + 1), word)
+    return picks
 
-    Each bit must be picked on the same stage as in the lane, and the
-    lane's boundary must be the model's own, from its transition histogram
-    over those bits. Where the model's transitions fall on one sample, both
-    boundaries beside it are its own, and the lane's is taken if it is one of
-    them.
+
+def model_distances(params, ctle_code, phase_code, clock_origin_ps, picks, channel="host15"):
+    """The model's own boundary and picks over the lane's bits, and the signed distances there.
+
+    picks are the lane's (bit sent, stage) pairs. The model must pick every
+    one of those bits on the same stage at a boundary of its own transition
+    histogram. Where the model's transitions fall on one sample, two
+    boundaries hold them all, and the one whose picks are the lane's is taken.
     """
     picks = [(int(bit), int(stage)) for bit, stage in picks]
     if not picks:
@@ -48,47 +69,63 @@ def model_distances(params, ctle_code, phase_code, clock_origin_ps, boundary, pi
     words = []
     while not words or link.bit_at(len(words) - 1, 0) <= last + 2:
         words.append(link.next_word())
-    located = {}
-    for word in range(len(words)):
-        for sample in range(MARGIN_STAGES):
-            located.setdefault((link.bit_at(word, sample), sample + 1), word)
 
-    # The model's own boundary over the compared words
+    # Own boundary over the compared words
     inside = [word for word in range(len(words))
               if first <= link.bit_at(word, 0) and link.bit_at(word, MARGIN_STAGES - 1) <= last]
     if len(inside) % 2:
         inside = inside[:-1]
-    sent = np.array([link.sent(index) for index in range(last + 3)], dtype=np.uint8)
+    if not inside:
+        raise ComparisonError("no whole model word lies within bits %d to %d" % (first, last))
     histogram = lane_measure.transition_histogram(lane_measure.drop_isolated(
         lane_measure.word_samples(np.array([words[word] for word in inside])).reshape(-1)))
-    own = lane_measure.boundary_candidates(histogram)
-    if boundary not in own:
-        raise ComparisonError("the model's boundary is %s, the lane's %d (transitions %s)"
-                              % (" or ".join(map(str, own)), boundary, histogram.tolist()))
-    own = boundary
+    candidates = lane_measure.boundary_candidates(histogram)
 
-    timed = []
-    for bit, stage in picks:
-        if (bit, stage) not in located:
-            raise ComparisonError("the model does not pick bit %d on stage %d" % (bit, stage))
-        timed.append((bit, stage, link.sample_times[located[(bit, stage)]][stage - 1] * 1e-12))
+    # Own picks against the lane's
+    chosen = {b: own_picks(link, range(len(words)), b) for b in candidates}
+    matched = [b for b in candidates if all(pick in chosen[b] for pick in picks)]
+    if not matched:
+        missing = [pick for pick in picks if pick not in chosen[candidates[0]]]
+        raise ComparisonError("the model's boundary is %s (transitions %s) and it does not pick "
+                              "bit %d on stage %d as the lane does"
+                              % (" or ".join(map(str, candidates)), histogram.tolist(), *missing[0]))
+    boundary = matched[0]
+    located = chosen[boundary]
+
+    # Signed distances at the model's own sample instants
+    timed = [(bit, stage, link.sample_times[located[(bit, stage)]][stage - 1] * 1e-12)
+             for bit, stage in picks]
+    sent = np.array([link.sent(index) for index in range(last + 3)], dtype=np.uint8)
     polarity = np.array(link.cross_polarity)
     times = np.array(link.cross_det) * 1e-12
     rising = {stage: np.sort(times[polarity == 1]) for stage in range(1, MARGIN_STAGES + 1)}
     falling = {stage: np.sort(times[polarity == 0]) for stage in range(1, MARGIN_STAGES + 1)}
     distances = lane_measure.signed_distances(timed, rising, falling, sent, UI_PS * 1e-12)
-    return own, distances
+    stages = sorted(set(stage for bit, stage in located if first <= bit <= last))
+    distances = dataclasses.replace(distances, stages=stages)
+    return ModelSide(boundary=boundary, candidates=candidates, picks=sorted(located),
+                     distances=distances, link=link, timed=timed)
 
 
 def agreement(model, lane):
-    """Model margin less the transistors' (%), with the early and late differences (ps)."""
+    """Early and late distances of the model against the same sides of the lane.
+
+    margin_error_pct is the worse of the two side errors, each against the
+    lane's own distance on that side.
+    """
     if model.stages != lane.stages:
         raise ComparisonError("the model picks stages %s, the lane %s" % (model.stages, lane.stages))
-    if lane.least_ps <= 0:
-        raise ComparisonError("the lane's margin is %.1f ps, so a sample lies outside its bit"
-                              % lane.least_ps)
+    for side in ("early", "late"):
+        if getattr(lane, side + "_ps") <= 0:
+            raise ComparisonError("the lane's %s distance is %.1f ps, so a sample lies outside "
+                                  "its bit" % (side, getattr(lane, side + "_ps")))
+    early = abs(model.early_ps - lane.early_ps) / lane.early_ps * 100.0
+    late = abs(model.late_ps - lane.late_ps) / lane.late_ps * 100.0
     return {
-        "margin_error_pct": abs(model.least_ps - lane.least_ps) / lane.least_ps * 100.0,
+        "margin_error_pct": max(early, late),
+        "margin_error_early_pct": early,
+        "margin_error_late_pct": late,
+        "least_error_pct": abs(model.least_ps - lane.least_ps) / lane.least_ps * 100.0,
         "early_error_ps": model.early_ps - lane.early_ps,
         "late_error_ps": model.late_ps - lane.late_ps,
     }

@@ -132,7 +132,7 @@ def figures(bits, waves, vdd, boundary, eye_png=None):
         rising[stage] = measure.crossings(time, datas[-1], vdd / 2, "rising")
         falling[stage] = measure.crossings(time, datas[-1], vdd / 2, "falling")
     timed = measure.word_edges(clocks, datas, time, words, vdd)
-    lock = measure.check_high(time, waves["v(dll_lock)"], vdd, timed[0, 0], edges[-1], "dll_lock")
+    lock = check_lock(time, waves["v(dll_lock)"], vdd, timed, edges)
     clocked = [(bit, stage, timed[word, stage - 1]) for bit, word, stage in picks]
     distances = measure.signed_distances(clocked, rising, falling, bits)
 
@@ -154,6 +154,11 @@ def figures(bits, waves, vdd, boundary, eye_png=None):
         "clock_span_ps": span * 1e12,
         "words_read": WORDS,
     }
+
+
+def check_lock(time, dll_lock, vdd, timed, edges):
+    """Least dll_lock level (V) from the first compared sample's clock edge to the last word read."""
+    return measure.check_high(time, dll_lock, vdd, timed[0, 0], edges[-1], "dll_lock")
 
 
 def run(bench, ctle_code, phase_code, vctl, boundary, eye_png=None, channel="host15", leaves=None,

@@ -183,3 +183,36 @@ def test_bench_fails_a_garbled_rule_log_with_a_message(tmp_path):
     assert "lane: CTLE rule deck printed an unreadable line: 'rule_high_0 = ??'" in result.stderr
     assert "Traceback" not in result.stderr
     assert "cpu_s = " in result.stdout
+
+
+# ------------------------------------------------------------------------------
+# dll_lock over the compared words
+# ------------------------------------------------------------------------------
+
+def lock_case(low_from, low_to, level):
+    """dll_lock at 1.2 V with one dip, and the clock edges of 32 words from 30 ns."""
+    time = np.linspace(0.0, 140e-9, 14001)
+    lock = np.full(time.size, 1.2)
+    lock[(time > low_from) & (time < low_to)] = level
+    timed = 30e-9 + lane.PERIOD * np.arange(32)[:, None] + 0.2e-9 * np.arange(16)[None, :]
+    edges = 33e-9 + lane.PERIOD * np.arange(33)
+    return time, lock, timed, edges
+
+
+def test_lock_is_read_over_every_compared_word():
+    from ormatch import lane_measure, lane_run
+    time, lock, timed, edges = lock_case(10e-9, 12e-9, 0.0)
+    assert lane_run.check_lock(time, lock, 1.2, timed, edges) == pytest.approx(1.2)
+    for dip in (31e-9, 80e-9, 135e-9):
+        time, lock, timed, edges = lock_case(dip, dip + 0.5e-9, 0.0)
+        with pytest.raises(lane_measure.MeasurementError, match="dll_lock is 0.000 V"):
+            lane_run.check_lock(time, lock, 1.2, timed, edges)
+
+
+def test_lock_below_half_vdd_fails():
+    from ormatch import lane_measure, lane_run
+    time, lock, timed, edges = lock_case(50e-9, 51e-9, 0.45)
+    with pytest.raises(lane_measure.MeasurementError, match="dll_lock is 0.450 V at 50.0"):
+        lane_run.check_lock(time, lock, 1.2, timed, edges)
+    time, lock, timed, edges = lock_case(50e-9, 51e-9, 0.65)
+    assert lane_run.check_lock(time, lock, 1.2, timed, edges) == pytest.approx(0.65)

@@ -141,14 +141,16 @@ def lane_values(boundary_seen):
     return recovery.boundary, values
 
 
-def run_checks(monkeypatch, tmp_path, boundary_seen):
+def run_checks(monkeypatch, tmp_path, boundary_seen, bench_errors=0, **replay):
     from model.params import Params
     from ormatch import training
     replayed = {"seam_word": 26169, "replay_checked": 136, "replay_model_bits": 8,
                 "replay_in_sync": True, "replay_boundaries": [3], "replay_phase_codes": [30],
                 "replay_errors": 0, "replay_lane_bits": 128}
+    replayed.update(replay)
     monkeypatch.setattr(training, "replay", lambda *arguments, **options: replayed)
     boundary, values = lane_values(boundary_seen)
+    values["bench_errors"] = bench_errors
     printed = {}
     result = {"ctle_code": 4, "phase_code": 30, "boundary": boundary}
     bench.lane_checks(tmp_path, Params.load(LANE_TT), LANE_TT, {"clock_span_ps": 6026.8}, result, values,
@@ -163,7 +165,25 @@ def test_lane_checks_print_the_replay_and_the_same_boundary(monkeypatch, tmp_pat
     assert (printed["errors"], printed["bits"]) == (0, 128)
     assert printed["model_boundary"] == printed["lane_boundary"] == 3
     assert printed["margin_ps"] == 280.0
-    assert 0.0 <= printed["margin_error_pct"] < 100.0
+    assert printed["margin_error_pct"] == max(printed["margin_error_early_pct"],
+                                              printed["margin_error_late_pct"])
+    assert printed["margin_error_early_pct"] == pytest.approx(
+        abs(printed["model_early_ps"] - 400.0) / 4.0)
+
+
+@pytest.mark.parametrize("bench_errors, replay_errors", [(0, 3), (5, 0)])
+def test_lane_errors_come_from_the_rtl_checker(monkeypatch, tmp_path, bench_errors, replay_errors):
+    _, printed = run_checks(monkeypatch, tmp_path, 3, bench_errors=bench_errors,
+                            replay_errors=replay_errors)
+    assert printed["errors"] == replay_errors
+    assert printed["bench_errors"] == bench_errors
+
+
+def test_lane_bits_count_only_while_the_checker_is_in_sync(monkeypatch, tmp_path):
+    _, printed = run_checks(monkeypatch, tmp_path, 3, replay_in_sync=False)
+    assert (printed["bits"], printed["replay_in_sync"]) == (0, 0)
+    _, printed = run_checks(monkeypatch, tmp_path, 3, replay_lane_bits=120)
+    assert (printed["bits"], printed["replay_in_sync"]) == (120, 1)
 
 
 def test_lane_checks_fail_when_the_lane_boundary_differs(monkeypatch, tmp_path):

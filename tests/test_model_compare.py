@@ -33,36 +33,69 @@ def test_lane_frame_sign():
     assert compare.lane_frame(100.0, 6000.0) == pytest.approx(100.0 + 2000.0 - 6000.0)
 
 
-def test_model_agrees_with_itself():
+def brute_distances(link, picks):
+    """Least early and late distance (ps) of the picks, found sample by sample in the link."""
+    early = late = None
+    for bit, stage in picks:
+        words = [word for word in range(len(link.sample_times)) if link.bit_at(word, stage - 1) == bit]
+        clock = link.sample_times[words[0]][stage - 1]
+        if link.sent(bit - 1) != link.sent(bit):
+            into = max(time for time, rising in zip(link.cross_det, link.cross_polarity)
+                       if time < clock and rising == link.sent(bit))
+            early = clock - into if early is None else min(early, clock - into)
+        if link.sent(bit + 1) != link.sent(bit):
+            out = min(time for time, rising in zip(link.cross_det, link.cross_polarity)
+                      if time > clock and rising == link.sent(bit + 1))
+            late = out - clock if late is None else min(late, out - clock)
+    return early, late
+
+
+def test_model_distances_at_its_own_sample_instants():
     params = Params.load(NOMINAL)
     origin = compare.lane_frame(160.0, 6000.0)
     boundary, picks = model_picks(params, origin)
-    own, distances = compare.model_distances(params, CTLE_CODE, PHASE_CODE, origin, boundary, picks)
-    assert own == boundary
-    assert 0.0 < distances.least_ps < 400.0
-    assert len(distances.stages) == 4
-    figures = compare.agreement(distances, distances)
-    assert figures["margin_error_pct"] == 0.0
-    assert figures["early_error_ps"] == 0.0 and figures["late_error_ps"] == 0.0
+    side = compare.model_distances(params, CTLE_CODE, PHASE_CODE, origin, picks)
+    assert side.boundary == boundary
+    assert len(side.distances.stages) == 4
+    early, late = brute_distances(side.link, picks)
+    assert side.distances.early_ps == pytest.approx(early, abs=1e-6)
+    assert side.distances.late_ps == pytest.approx(late, abs=1e-6)
+    assert 100.0 < side.distances.least_ps < 400.0
 
 
 @pytest.mark.parametrize("shift", [200.0, -200.0, 800.0])
 def test_model_off_by_a_sample_or_a_bit_fails(shift):
     params = Params.load(NOMINAL)
     origin = compare.lane_frame(160.0, 6000.0)
-    boundary, picks = model_picks(params, origin)
-    with pytest.raises(compare.ComparisonError, match="boundary|does not pick"):
-        compare.model_distances(params, CTLE_CODE, PHASE_CODE, origin + shift, boundary, picks)
+    _, picks = model_picks(params, origin)
+    with pytest.raises(compare.ComparisonError, match="does not pick"):
+        compare.model_distances(params, CTLE_CODE, PHASE_CODE, origin + shift, picks)
 
 
-def test_model_fails_on_a_wrong_boundary_or_no_picks():
+@pytest.mark.parametrize("move", [1, 2, 3])
+def test_lane_picks_on_other_stages_fail(move):
     params = Params.load(NOMINAL)
     origin = compare.lane_frame(160.0, 6000.0)
     boundary, picks = model_picks(params, origin)
-    with pytest.raises(compare.ComparisonError, match="boundary"):
-        compare.model_distances(params, CTLE_CODE, PHASE_CODE, origin, (boundary + 1) % 4, picks)
+    first_bit = picks[0][0]
+    moved = lane_measure.lane_picks((boundary + move) % 4, first_bit, LANE_WORDS)
+    with pytest.raises(compare.ComparisonError, match="does not pick"):
+        compare.model_distances(params, CTLE_CODE, PHASE_CODE, origin,
+                                [(bit, stage) for bit, _, stage in moved])
     with pytest.raises(compare.ComparisonError, match="no pick"):
-        compare.model_distances(params, CTLE_CODE, PHASE_CODE, origin, boundary, [])
+        compare.model_distances(params, CTLE_CODE, PHASE_CODE, origin, [])
+
+
+def test_model_boundary_comes_from_its_own_histogram(monkeypatch):
+    params = Params.load(NOMINAL)
+    origin = compare.lane_frame(160.0, 6000.0)
+    boundary, picks = model_picks(params, origin)
+    other = np.zeros(4, dtype=int)
+    other[(boundary + 2) % 4] = 40
+    other[(boundary + 3) % 4] = 24
+    monkeypatch.setattr(lane_measure, "transition_histogram", lambda stream: other)
+    with pytest.raises(compare.ComparisonError, match="boundary is %d " % ((boundary + 2) % 4)):
+        compare.model_distances(params, CTLE_CODE, PHASE_CODE, origin, picks)
 
 
 def distances(early, late, stages=(3, 7, 11, 15)):
@@ -70,31 +103,46 @@ def distances(early, late, stages=(3, 7, 11, 15)):
                                   late_stage=7, late_bit=12, stages=list(stages))
 
 
-def test_agreement_known_answer_in_both_orders():
-    lane = distances(300.0, 250.0)
-    figures = compare.agreement(distances(280.0, 275.0), lane)
+def test_agreement_judges_each_side_against_the_same_side():
+    figures = compare.agreement(distances(280.0, 275.0), distances(300.0, 250.0))
+    assert figures["margin_error_early_pct"] == pytest.approx(20.0 / 300.0 * 100.0)
+    assert figures["margin_error_late_pct"] == pytest.approx(10.0)
     assert figures["margin_error_pct"] == pytest.approx(10.0)
     assert figures["early_error_ps"] == pytest.approx(-20.0)
     assert figures["late_error_ps"] == pytest.approx(25.0)
-    figures = compare.agreement(lane, distances(280.0, 275.0))
-    assert figures["margin_error_pct"] == pytest.approx(25.0 / 275.0 * 100.0)
+    figures = compare.agreement(distances(250.0, 290.0), distances(200.0, 300.0))
+    assert figures["margin_error_pct"] == pytest.approx(25.0)
+    assert figures["margin_error_late_pct"] == pytest.approx(10.0 / 3.0)
+
+
+def test_agreement_sees_swapped_sides_that_the_least_distance_hides():
+    # Least distances 330 and 329 ps agree within 1 %, the sides do not
+    figures = compare.agreement(distances(400.0, 330.0), distances(329.0, 352.0))
+    assert figures["least_error_pct"] < 1.0
+    assert figures["margin_error_pct"] == pytest.approx(71.0 / 329.0 * 100.0)
 
 
 def test_agreement_fails_on_other_stages_or_a_closed_lane():
     with pytest.raises(compare.ComparisonError, match="stages"):
         compare.agreement(distances(300.0, 250.0, (4, 8, 12, 16)), distances(300.0, 250.0))
-    with pytest.raises(compare.ComparisonError, match="outside its bit"):
+    with pytest.raises(compare.ComparisonError, match="early distance is -10.0"):
         compare.agreement(distances(300.0, 250.0), distances(-10.0, 250.0))
+    with pytest.raises(compare.ComparisonError, match="late distance is 0.0"):
+        compare.agreement(distances(300.0, 250.0), distances(300.0, 0.0))
 
 
-def test_transitions_on_one_sample_take_either_boundary_beside_it(monkeypatch):
+def test_transitions_on_one_sample_take_the_boundary_beside_it_that_picks_as_the_lane(monkeypatch):
     params = Params.load(NOMINAL)
     origin = compare.lane_frame(160.0, 6000.0)
     boundary, picks = model_picks(params, origin)
+    first_bit = picks[0][0]
     single = np.zeros(4, dtype=int)
     single[(boundary + 1) % 4] = 64
     monkeypatch.setattr(lane_measure, "transition_histogram", lambda stream: single)
-    own, _ = compare.model_distances(params, CTLE_CODE, PHASE_CODE, origin, boundary, picks)
-    assert own == boundary
-    with pytest.raises(compare.ComparisonError, match="boundary is .* or .*, the lane's"):
-        compare.model_distances(params, CTLE_CODE, PHASE_CODE, origin, (boundary + 2) % 4, picks)
+    side = compare.model_distances(params, CTLE_CODE, PHASE_CODE, origin, picks)
+    assert side.boundary == boundary
+    assert side.candidates == sorted([boundary, (boundary + 1) % 4])
+    moved = lane_measure.lane_picks((boundary + 2) % 4, first_bit, LANE_WORDS)
+    with pytest.raises(compare.ComparisonError, match="boundary is .* or .* and it does not pick"):
+        compare.model_distances(params, CTLE_CODE, PHASE_CODE, origin,
+                                [(bit, stage) for bit, _, stage in moved])
