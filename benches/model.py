@@ -195,10 +195,14 @@ def measure_blocks(bench, log, decks):
     spent("flop")
     locked = chain_decks.locked_steps(bench, vctl, measure=CLOSED_PERIODS)
     steps = [float(step) for step in locked["steps_ps"]]
-    log("steps", {"steps_ps": steps, "steps_fall_ps": [float(step) for step in locked["steps_fall_ps"]],
-                  "span_ns": float(locked["span_ns"])})
-    spent("steps")
     results = locked["results"]
+    latency = {name: [round(float(value) * 1e12, 3) for value in np.cumsum(results[edge][key])]
+               for name, edge, key in (("clock_delays_ps", "rise", "clock_delays"),
+                                       ("data_delays_ps", "rise", "data_delays"),
+                                       ("data_fall_delays_ps", "fall", "data_delays"))}
+    log("steps", dict({"steps_ps": steps, "steps_fall_ps": [float(step) for step in locked["steps_fall_ps"]],
+                       "span_ns": float(locked["span_ns"])}, **latency))
+    spent("steps")
     clock_span = float(np.sum(results["rise"]["clock_delays"][1:]))
     log("clock_span_ps", clock_span * 1e12)
 

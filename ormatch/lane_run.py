@@ -150,6 +150,8 @@ def figures(bits, waves, vdd, boundary, eye_png=None):
         "eye_width_80mv_ui": measure.inner_width_ui(eye, EYE_OPENING),
         "energy_pj_per_bit": energy,
         "distances": distances,
+        "timed": timed,
+        "word_picks": picks,
         "dll_lock_min_v": lock,
         "clock_span_ps": span * 1e12,
         "words_read": WORDS,
