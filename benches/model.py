@@ -230,6 +230,8 @@ def measure_blocks(bench, log, decks):
             "lock_release_ps": 60.0,
         },
         "fall_skew_ps": round(skew * 1e12, 3),
+        "chain_fall_ps": [round(fall - rise, 3) for rise, fall in
+                          zip(latency["data_delays_ps"], latency["data_fall_delays_ps"])],
         "clock_span_ps": round(clock_span * 1e12, 3),
         "measured_gap_ps": steps[15],
         "first_increment_ps": round(float(locked["span_ns"]) * 1e3 - sum(steps[:15]), 3),

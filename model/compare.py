@@ -96,10 +96,10 @@ def model_distances(params, ctle_code, phase_code, clock_origin_ps, picks, chann
     timed = [(bit, stage, link.sample_times[located[(bit, stage)]][stage - 1] * 1e-12)
              for bit, stage in picks]
     sent = np.array([link.sent(index) for index in range(last + 3)], dtype=np.uint8)
-    polarity = np.array(link.cross_polarity)
-    times = np.array(link.cross_det) * 1e-12
-    rising = {stage: np.sort(times[polarity == 1]) for stage in range(1, MARGIN_STAGES + 1)}
-    falling = {stage: np.sort(times[polarity == 0]) for stage in range(1, MARGIN_STAGES + 1)}
+    rising, falling = {}, {}
+    for stage in range(1, MARGIN_STAGES + 1):
+        up, down = link.tap_crossings(stage)
+        rising[stage], falling[stage] = up * 1e-12, down * 1e-12
     distances = lane_measure.signed_distances(timed, rising, falling, sent, UI_PS * 1e-12)
     stages = sorted(set(stage for bit, stage in located if first <= bit <= last))
     distances = dataclasses.replace(distances, stages=stages)

@@ -401,6 +401,15 @@ class Link:
             plain_late = time - clock
         return early, late, min(abs(plain_early), abs(plain_late))
 
+    def tap_crossings(self, stage):
+        """Rising and falling crossings (ps, data time) at the chain output of a stage, random jitter left out."""
+        if not 1 <= stage <= 16:
+            raise LinkError("no stage %r" % (stage,))
+        det = np.array(self.cross_det)
+        polarity = np.array(self.cross_polarity, dtype=int)
+        falling = det[polarity == 0] - self.params.fall_skew_ps + self.params.chain_fall_ps[stage - 1]
+        return np.sort(det[polarity == 1]), np.sort(falling)
+
     def crossing_deviations_ps(self):
         """Every crossing made so far less its boundary's lone-edge time, random jitter left out."""
         deviations = []

@@ -141,6 +141,12 @@ class Params:
         self.fall_skew_ps = (_number(tree, "fall_skew_ps", -200.0, 200.0)
                              if "fall_skew_ps" in tree else 0.0)
 
+        # The chain outputs that the lane's taps read keep that NAND delay,
+        # although the tap cells take it out at the pins. Without the steps
+        # deck's figure the chain outputs are taken to fall as the pins do.
+        self.chain_fall_ps = (_numbers(tree, "chain_fall_ps", STEPS, -200.0, 200.0)
+                              if "chain_fall_ps" in tree else [self.fall_skew_ps] * STEPS)
+
         # DAC law
         self.dac_ps = _numbers(tree, "dac.delay_ps", CODES_DAC, low=0.0)
         self.dac_settle_ps = _number(tree, "dac.settle_ps", low=0.0)

@@ -33,31 +33,40 @@ def test_lane_frame_sign():
     assert compare.lane_frame(100.0, 6000.0) == pytest.approx(100.0 + 2000.0 - 6000.0)
 
 
-def brute_distances(link, picks):
-    """Least early and late distance (ps) of the picks, found sample by sample in the link."""
+def brute_distances(link, picks, fall_ps=0.0):
+    """Least early and late distance (ps) of the picks, found sample by sample in the link.
+
+    Falling crossings are moved by fall_ps.
+    """
     early = late = None
+    crossings = [(time + (0.0 if rising else fall_ps), rising)
+                 for time, rising in zip(link.cross_det, link.cross_polarity)]
     for bit, stage in picks:
         words = [word for word in range(len(link.sample_times)) if link.bit_at(word, stage - 1) == bit]
         clock = link.sample_times[words[0]][stage - 1]
         if link.sent(bit - 1) != link.sent(bit):
-            into = max(time for time, rising in zip(link.cross_det, link.cross_polarity)
-                       if time < clock and rising == link.sent(bit))
+            into = max(time for time, rising in crossings if time < clock and rising == link.sent(bit))
             early = clock - into if early is None else min(early, clock - into)
         if link.sent(bit + 1) != link.sent(bit):
-            out = min(time for time, rising in zip(link.cross_det, link.cross_polarity)
-                      if time > clock and rising == link.sent(bit + 1))
+            out = min(time for time, rising in crossings if time > clock and rising == link.sent(bit + 1))
             late = out - clock if late is None else min(late, out - clock)
     return early, late
 
 
-def test_model_distances_at_its_own_sample_instants():
+@pytest.mark.parametrize("chain_fall", [None, 60.0])
+def test_model_distances_at_its_own_sample_instants(chain_fall):
     params = Params.load(NOMINAL)
+    if chain_fall is not None:
+        tree = params.to_dict()
+        tree["chain_fall_ps"] = [chain_fall] * 16
+        params = Params.from_dict(tree)
     origin = compare.lane_frame(160.0, 6000.0)
     boundary, picks = model_picks(params, origin)
     side = compare.model_distances(params, CTLE_CODE, PHASE_CODE, origin, picks)
     assert side.boundary == boundary
     assert len(side.distances.stages) == 4
-    early, late = brute_distances(side.link, picks)
+    shift = 0.0 if chain_fall is None else chain_fall - params.fall_skew_ps
+    early, late = brute_distances(side.link, picks, shift)
     assert side.distances.early_ps == pytest.approx(early, abs=1e-6)
     assert side.distances.late_ps == pytest.approx(late, abs=1e-6)
     assert 100.0 < side.distances.least_ps < 400.0

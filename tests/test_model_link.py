@@ -176,3 +176,44 @@ def test_fall_skew_out_of_range_fails(params):
     tree["fall_skew_ps"] = "late"
     with pytest.raises(ParamsError, match="fall_skew_ps"):
         Params.from_dict(tree)
+
+
+# ------------------------------------------------------------------------------
+# Falling delay at the chain outputs
+# ------------------------------------------------------------------------------
+
+def chain_link(params, skew, chain_fall):
+    tree = params.to_dict()
+    tree["fall_skew_ps"] = skew
+    if chain_fall is not None:
+        tree["chain_fall_ps"] = chain_fall
+    link = Link(Params.from_dict(tree), rj_ps=0.0, dll_locked=True)
+    for _ in range(40):
+        link.next_word()
+    return link
+
+
+def test_chain_outputs_fall_by_their_own_delay_and_the_pins_by_the_skew(params):
+    chain_fall = [60.0 + stage for stage in range(16)]
+    link = chain_link(params, -5.0, chain_fall)
+    det = np.array(link.cross_det)
+    polarity = np.array(link.cross_polarity)
+    for stage in (1, 9, 16):
+        rising, falling = link.tap_crossings(stage)
+        assert np.allclose(rising, np.sort(det[polarity == 1]))
+        assert np.allclose(falling, np.sort(det[polarity == 0]) + 5.0 + chain_fall[stage - 1])
+    plain = chain_link(params, -5.0, None)
+    assert np.array_equal(plain.cross_det, link.cross_det)
+    assert np.allclose(plain.tap_crossings(4)[1], np.sort(det[polarity == 0]))
+
+
+@pytest.mark.parametrize("chain_fall, message", [([60.0] * 15, "16 needed"),
+                                                  ([60.0] * 15 + [300.0], "above"),
+                                                  ("late", "list")])
+def test_chain_fall_garbled_fails(params, chain_fall, message):
+    tree = params.to_dict()
+    tree["chain_fall_ps"] = chain_fall
+    with pytest.raises(ParamsError, match="chain_fall_ps.*" + message):
+        Params.from_dict(tree)
+    with pytest.raises(Exception, match="stage"):
+        chain_link(params, 0.0, None).tap_crossings(17)

@@ -7,6 +7,7 @@ import argparse
 import json
 import pathlib
 import sys
+import types
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -53,14 +54,35 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     run = load(arguments.folder, arguments.params)
     trained, params, vdd = run["trained"], run["params"], run["vdd"]
-    ctle_code, phase_code = int(trained["ctle_code"]), int(trained["phase_code"])
     boundary = int(trained["boundary"])
 
     bits = measure.prbs7(lane_run.BITS_SENT)
     values = lane_run.figures(bits, run["waves"], vdd, boundary)
+    print("lane eye %.1f mV %.3f UI, dll_lock min %.3f V, bench errors %d"
+          % (values["eye_height_mv"], values["eye_width_ui"], values["dll_lock_min_v"],
+             values["bench_errors"]))
+    sets = [("run's parameters", params)]
+    if "chain_fall_ps" not in params.tree and (run["folder"] / "closed.dat").is_file():
+        latency = closed_latencies(run)
+        tree = params.to_dict()
+        tree["chain_fall_ps"] = [fall - rise for rise, fall in
+                                 zip(latency["data_delays_ps"], latency["data_fall_delays_ps"])]
+        sets.append(("with the steps deck's chain fall", Params.from_dict(tree)))
+    for label, chosen in sets:
+        side = compare_once(run, values, chosen, label)
+    if arguments.stages:
+        stage_report(run, values, side)
+    return 0
+
+
+def compare_once(run, values, params, label):
+    trained = run["trained"]
+    ctle_code, phase_code = int(trained["ctle_code"]), int(trained["phase_code"])
+    boundary = int(trained["boundary"])
     side = compare.model_distances(params, ctle_code, phase_code, run["origin_ps"], values["picks"])
     figures = compare.agreement(side.distances, values["distances"])
-
+    print()
+    print(label)
     print("corner %s, codes %d / %d, boundary trained %d, lane %d, model %d (candidates %s)"
           % (run["corner"], ctle_code, phase_code, boundary, values["lane_boundary"], side.boundary,
              side.candidates))
@@ -71,14 +93,24 @@ def main(argv=None):
     for name in ("early_error_ps", "late_error_ps", "margin_error_early_pct",
                  "margin_error_late_pct", "margin_error_pct"):
         print("%-24s %8.2f" % (name, figures[name]))
-    if arguments.stages:
-        stage_report(run, values, side)
-    return 0
+    return side
 
 
 # ------------------------------------------------------------------------------
 # Stage comparison
 # ------------------------------------------------------------------------------
+
+def closed_latencies(run):
+    """Tap latencies from c0 and from the data input, read again from the steps deck's waves."""
+    from ormatch import chain_decks
+    bench = types.SimpleNamespace(folder=run["folder"], vdd=run["vdd"], corner=run["corner"])
+    found = chain_decks.measure_closed(bench, run["notes"]["chain sweep"]["lock_vctl"], 5)
+    results = found["results"]
+    return {name: (np.cumsum(results[edge][key]) * 1e12).tolist()
+            for name, edge, key in (("clock_delays_ps", "rise", "clock_delays"),
+                                    ("data_delays_ps", "rise", "data_delays"),
+                                    ("data_fall_delays_ps", "fall", "data_delays"))}
+
 
 def stage_report(run, values, side):
     data = run["waves"]
@@ -103,15 +135,17 @@ def stage_report(run, values, side):
     # Clock path of every compared word
     first = timed[:, 0]
     word_c0 = instants.edge_before(first, c0, lane.PERIOD)
-    word_clk = instants.edge_before(word_c0, clk_p, lane.PERIOD)
-    word_src = instants.edge_before(word_clk, source, lane.PERIOD)
+    # The variable delay is about two periods, so each edge is paired near the model's delay
+    code = int(run["trained"]["phase_code"])
+    guess = params.dac_ps[code] * 1e-12
+    word_clk = instants.edge_before(word_c0 - guess + lane.PERIOD / 2, clk_p, lane.PERIOD)
+    word_src = instants.edge_before(word_clk - run["entry_s"] + lane.PERIOD / 2, source, lane.PERIOD)
     entry = word_clk - word_src
     dac = word_c0 - word_clk
     print("clock entry  lane %7.1f ps (pp %.1f)  model %7.1f ps"
           % (np.mean(entry) * 1e12, np.ptp(entry) * 1e12, run["entry_s"] * 1e12))
     print("variable delay at code %d  lane %7.1f ps (pp %.1f)  model %7.1f ps"
-          % (int(run["trained"]["phase_code"]), np.mean(dac) * 1e12, np.ptp(dac) * 1e12,
-             params.dac_ps[int(run["trained"]["phase_code"])]))
+          % (code, np.mean(dac) * 1e12, np.ptp(dac) * 1e12, params.dac_ps[code]))
 
     # Limiter
     settle = lane_run.READ_START - 8 * lane.PERIOD
@@ -138,6 +172,8 @@ def stage_report(run, values, side):
 
     # Per stage: clock and data latencies and the sample instant in limiter output time
     notes = run["notes"].get("steps", {})
+    if "clock_delays_ps" not in notes and (run["folder"] / "closed.dat").is_file():
+        notes = dict(notes, **closed_latencies(run))
     clock_steps = notes.get("clock_delays_ps")
     data_steps = notes.get("data_delays_ps")
     data_falls = notes.get("data_fall_delays_ps")
