@@ -71,6 +71,7 @@ def main(argv=None):
     for label, chosen in sets:
         side = compare_once(run, values, chosen, label)
     if arguments.stages:
+        run["params"] = sets[-1][1]
         stage_report(run, values, side)
     return 0
 
@@ -219,6 +220,35 @@ def stage_report(run, values, side):
                  offsets[stage - 1],
                  np.mean(model - instant["rising"]) * 1e12,
                  np.mean(model - instant["falling"]) * 1e12))
+
+    decision_report(run, values)
+
+
+def decision_report(run, values):
+    """Where the lane's flops decide, from the words and the chain outputs near each transition."""
+    data, params = run["waves"], run["params"]
+    time, half = data["time"], run["vdd"] / 2
+    timed = np.asarray(values["timed"])
+    samples = measure.word_samples(np.array(values["words"]))
+    print()
+    print("flop decision at the chain outputs: crossing less clock edge, taken and not taken")
+    for edge, level in (("rising", 1), ("falling", 0)):
+        taken, missed = [], []
+        for stage, (data_node, _) in enumerate(lane.tap_nodes(), 1):
+            tap = waves.crossings(time, data["v(%s)" % data_node], half, edge)
+            for word in range(timed.shape[0]):
+                clock = timed[word, stage - 1]
+                near = tap[np.abs(tap - clock - 50e-12) < 250e-12]
+                for crossing in near:
+                    offset = (crossing - clock) * 1e12
+                    (taken if samples[word, stage - 1] == level else missed).append(offset)
+        polarity = "rise" if level else "fall"
+        model = -(params.flop[polarity][1] - params.flop[polarity][0]) / 2
+        if level == 0:
+            model += params.chain_fall_ps[0] - params.fall_skew_ps
+        print("%-7s taken up to %+6.1f ps, missed from %+6.1f ps (%d / %d), model decides at %+6.1f ps"
+              % (edge, max(taken) if taken else float("nan"), min(missed) if missed else float("nan"),
+                 len(taken), len(missed), model))
 
 
 if __name__ == "__main__":
