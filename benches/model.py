@@ -233,6 +233,7 @@ def measure_blocks(bench, log, decks):
         "chain_fall_ps": [round(fall - rise, 3) for rise, fall in
                           zip(latency["data_delays_ps"], latency["data_fall_delays_ps"])],
         "clock_span_ps": round(clock_span * 1e12, 3),
+        "chain_delay_ps": round(float(np.sum(results["rise"]["clock_delays"])) * 1e12, 3),
         "measured_gap_ps": steps[15],
         "first_increment_ps": round(float(locked["span_ns"]) * 1e3 - sum(steps[:15]), 3),
         "lock_vctl": vctl,

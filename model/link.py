@@ -116,7 +116,7 @@ class Link:
         self.set_jitter(sj_ui_pp, sj_hz, sj_phase)
 
         self.dac = dac.law(params, dac_reversed)
-        self.offsets = sampler.offsets(params.steps_ps).tolist()
+        self.offsets = sampler.offsets(params.steps_ps, params.chain_scale).tolist()
         self.decision = {flop.RISE: flop.decision_ps(params, flop.RISE),
                          flop.FALL: flop.decision_ps(params, flop.FALL)}
         self.cursors = {}
@@ -136,7 +136,7 @@ class Link:
             self.origin_ps = (self._cursors(CTLE_START).reference_ps + params.limiter_delay_ps
                               - self.dac[PARK_CODE])
         else:
-            self.origin_ps = float(clock_origin_ps) + params.first_increment_ps
+            self.origin_ps = float(clock_origin_ps) + params.first_increment_ps * params.chain_scale
 
         # State of each c0 edge, from edge -RETIME_PERIODS on
         scale = self.dll.delay_ps() / (2 * PERIOD_PS)

@@ -135,6 +135,13 @@ class Params:
             raise ParamsError("the sixteen steps add to %.1f ps, not one period of %.0f ps"
                               % (span, PERIOD_PS))
 
+        # The steps deck's chain still moves under data while it measures (c16
+        # - c0 went from 0.3 to 69 ps over its window at tt), so its increments
+        # are scaled from the c0 to c16 delay it measured to the locked two periods.
+        self.chain_delay_ps = (_number(tree, "chain_delay_ps", 1.8 * PERIOD_PS, 2.2 * PERIOD_PS)
+                               if "chain_delay_ps" in tree else 2 * PERIOD_PS)
+        self.chain_scale = 2 * PERIOD_PS / self.chain_delay_ps
+
         # A falling data edge reaches the flop pins one NAND delay behind a
         # rising one, because each data cell's output falls only after its
         # other output has risen. The nominal first cut carries no skew.

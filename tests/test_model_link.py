@@ -217,3 +217,26 @@ def test_chain_fall_garbled_fails(params, chain_fall, message):
         Params.from_dict(tree)
     with pytest.raises(Exception, match="stage"):
         chain_link(params, 0.0, None).tap_crossings(17)
+
+
+# ------------------------------------------------------------------------------
+# Steps deck chain scaled to lock
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("chain_delay", [6453.2, 6350.0])
+def test_sample_offsets_follow_the_chain_at_lock(params, chain_delay):
+    tree = params.to_dict()
+    plain = Link(Params.from_dict(tree), rj_ps=0.0, dll_locked=True, clock_origin_ps=500.0)
+    tree["chain_delay_ps"] = chain_delay
+    scaled = Link(Params.from_dict(tree), rj_ps=0.0, dll_locked=True, clock_origin_ps=500.0)
+    ratio = 6400.0 / chain_delay
+    assert np.allclose(scaled.offsets, np.array(plain.offsets) * ratio)
+    assert scaled.origin_ps - 500.0 == pytest.approx((plain.origin_ps - 500.0) * ratio)
+    assert scaled.offsets[15] == pytest.approx(sum(params.steps_ps[:15]) * ratio)
+
+
+def test_chain_delay_far_from_two_periods_fails(params):
+    tree = params.to_dict()
+    tree["chain_delay_ps"] = 3200.0
+    with pytest.raises(ParamsError, match="chain_delay_ps"):
+        Params.from_dict(tree)

@@ -68,6 +68,8 @@ def main(argv=None):
         tree["chain_fall_ps"] = [fall - rise for rise, fall in
                                  zip(latency["data_delays_ps"], latency["data_fall_delays_ps"])]
         sets.append(("with the steps deck's chain fall", Params.from_dict(tree)))
+        tree["chain_delay_ps"] = latency["clock_delays_ps"][-1]
+        sets.append(("and its chain at lock", Params.from_dict(tree)))
     for label, chosen in sets:
         side = compare_once(run, values, chosen, label)
     if arguments.stages:
@@ -152,7 +154,7 @@ def stage_report(run, values, side):
     settle = lane_run.READ_START - 8 * lane.PERIOD
     for edge in ("rising", "falling"):
         inputs = ctle_edges[edge][ctle_edges[edge] > settle]
-        delay = instants.delays_after(inputs, limited[edge], 0.0, lane.UI / 2)
+        delay = instants.delays_after(inputs, limited[edge], 0.0, 0.75 * lane.UI)
         offset = instants.delays_after(limited[edge], single[edge], -lane.UI / 4, lane.UI / 4)
         print("limiter %-7s lane %6.1f ps (sd %.1f, pp %.1f)  model %6.1f ps   data_p at vdd/2 "
               "less the differential crossing %+.1f ps"
@@ -166,8 +168,7 @@ def stage_report(run, values, side):
     model_ctle = lane_frame_s(np.array(link.cross_det) - params.limiter_delay_ps - skew)
     for edge, flag in (("rising", 1), ("falling", 0)):
         chosen = model_ctle[(polarity == flag) & (model_ctle > settle) & (model_ctle < time[-1] - 1e-9)]
-        lane_near = instants.delays_after(chosen, ctle_edges[edge], -lane.UI / 3, lane.UI / 3)
-        gap = lane_near - chosen
+        gap = instants.delays_after(chosen, ctle_edges[edge], -lane.UI / 3, lane.UI / 3)
         print("CTLE %-7s crossings: lane less model %+6.1f ps (sd %.1f, %d paired)"
               % (edge, np.nanmean(gap) * 1e12, np.nanstd(gap) * 1e12, int(np.sum(np.isfinite(gap)))))
 
@@ -178,7 +179,7 @@ def stage_report(run, values, side):
     clock_steps = notes.get("clock_delays_ps")
     data_steps = notes.get("data_delays_ps")
     data_falls = notes.get("data_fall_delays_ps")
-    offsets = np.concatenate(([0.0], np.cumsum(params.steps_ps[:15]))) + params.first_increment_ps
+    offsets = (np.concatenate(([0.0], np.cumsum(params.steps_ps[:15]))) + params.first_increment_ps) * params.chain_scale
     print()
     print("stage  C lane  C steps  D rise lane (pp)  D fall lane (pp)  D steps r/f     "
           "C-D lane r/f     C-D model  instant model-lane r/f")
@@ -243,7 +244,7 @@ def decision_report(run, values):
                     offset = (crossing - clock) * 1e12
                     (taken if samples[word, stage - 1] == level else missed).append(offset)
         polarity = "rise" if level else "fall"
-        model = -(params.flop[polarity][1] - params.flop[polarity][0]) / 2
+        model = (params.flop[polarity][1] - params.flop[polarity][0]) / 2
         if level == 0:
             model += params.chain_fall_ps[0] - params.fall_skew_ps
         print("%-7s taken up to %+6.1f ps, missed from %+6.1f ps (%d / %d), model decides at %+6.1f ps"
