@@ -2093,3 +2093,47 @@ comparison now takes the lane's boundary where it is one of the model's tied
 ones, and a model one sample or one bit off still fails its tests. Re-read
 from that run's lane data, the margin error at tt is 1.27 % (model 333.6 ps,
 transistors 329.4 ps), and the whole check of commit 65ae0ca printed the same.
+
+Margin comparison side by side
+==============================
+
+1. Falling edges at the chain outputs
+-------------------------------------
+
+Once each side of the model was judged against the same side of the lane,
+the model's early distance lay 70.2 ps (21.3 %) from the lane's at tt and
+95.6 ps (23.6 %) at ss, so margin_agreement was missed (lane bench, commit
+35398c1, schematic: lane 329.4 / 352.0 ps early / late, model 399.6 / 333.6
+ps at tt, and 404.4 / 243.7 against 500.0 / 225.8 ps at ss). The sample
+instants were then compared stage by stage from the lane's own waveforms.
+The clock entry (190.5 ps in the lane, 190.6 ps in the model), the variable
+delay at the trained code (5283.9 against 5283.6 ps), the limiter (365.1 /
+366.6 against 363.2 ps) and the CTLE output crossings (6.1 / 2.5 ps later in
+the lane) agreed at tt, and so did the instants of rising data (0.6 ps at
+stage 1 to 20.1 ps at stage 16). Against falling data the model's instants
+lay 61.9 to 84.6 ps later than the lane's.
+
+The chain outputs that the lane's taps read fall one NAND delay behind a
+rising edge, 60.6 ps more latency at tap 1 at tt and 77.2 ps at ss in the
+steps deck, while the tap cells take that delay out at the flop pins. The
+model carried only the pin skew (-4.6 ps at tt). The bits that open with a
+falling edge set the lane's early distance, so the lane's early side was
+short by the NAND delay and its late side was not, which read as a wider bit
+with a later pick in the model. The model bench now takes the fall less rise
+latency of every data tap from the steps deck, the model's crossings at the
+chain outputs carry it, and the flop's decisions keep the pin skew. Read
+again from the same lane waveforms, the error is 4.23 % at tt (early 343.3
+ps, late 341.3 ps) and 3.84 % at ss (420.0 / 237.0 ps).
+
+2. Steps deck chain off lock
+----------------------------
+
+With the falling delay in the model, the instants of rising data still moved
+away from the lane's by about 1.2 ps a stage at tt, to 20.1 ps at stage 16.
+The steps deck measures while its chain still moves under data: c16 - c0 went
+from 0.3 to 69.2 ps over its five periods at tt and from -0.6 to 19.9 ps at
+ss, so its c0 to c16 delay read 6453.2 and 6410.4 ps, against 6402.7 and
+6391.6 ps in the lane. The model now scales the measured increments by two
+periods over that delay. Read again from the same lane waveforms, the rising
+instants lie within -6.5 to -1.1 ps of the lane's at tt and +1.8 to +3.5 ps
+at ss, and the error is 2.46 % at tt and 2.55 % at ss.
