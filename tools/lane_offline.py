@@ -62,6 +62,15 @@ def main(argv=None):
           % (values["eye_height_mv"], values["eye_width_ui"], values["dll_lock_min_v"],
              values["bench_errors"]))
     sets = [("run's parameters", params)]
+    if "chain_fall_ps" in params.tree:
+        tree = {key: value for key, value in params.to_dict().items()
+                if key not in ("chain_fall_ps", "chain_delay_ps")}
+        sets.insert(0, ("without the chain fall and the chain at lock", Params.from_dict(tree)))
+    if "chain_fall_ps" in params.tree and "chain_delay_ps" not in params.tree:
+        latency = closed_latencies(run)
+        tree = params.to_dict()
+        tree["chain_delay_ps"] = latency["clock_delays_ps"][-1]
+        sets.append(("and its chain at lock", Params.from_dict(tree)))
     if "chain_fall_ps" not in params.tree and (run["folder"] / "closed.dat").is_file():
         latency = closed_latencies(run)
         tree = params.to_dict()
@@ -156,10 +165,11 @@ def stage_report(run, values, side):
         inputs = ctle_edges[edge][ctle_edges[edge] > settle]
         delay = instants.delays_after(inputs, limited[edge], 0.0, 0.75 * lane.UI)
         offset = instants.delays_after(limited[edge], single[edge], -lane.UI / 4, lane.UI / 4)
-        print("limiter %-7s lane %6.1f ps (sd %.1f, pp %.1f)  model %6.1f ps   data_p at vdd/2 "
+        # A slow CTLE edge can cross zero three times, so the median is printed
+        print("limiter %-7s lane %6.1f ps (median, %d paired)  model %6.1f ps   data_p at vdd/2 "
               "less the differential crossing %+.1f ps"
-              % (edge, np.nanmean(delay) * 1e12, np.nanstd(delay) * 1e12, np.nanmax(delay) * 1e12
-                 - np.nanmin(delay) * 1e12, params.limiter_delay_ps, np.nanmean(offset) * 1e12))
+              % (edge, np.nanmedian(delay) * 1e12, int(np.sum(np.isfinite(delay))),
+                 params.limiter_delay_ps, np.nanmean(offset) * 1e12))
 
     # CTLE output crossings against the model's
     link = side.link
