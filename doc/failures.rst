@@ -2137,3 +2137,21 @@ ss, so its c0 to c16 delay read 6453.2 and 6410.4 ps, against 6402.7 and
 periods over that delay. Read again from the same lane waveforms, the rising
 instants lie within -6.5 to -1.1 ps of the lane's at tt and +1.8 to +3.5 ps
 at ss, and the error is 2.46 % at tt and 2.55 % at ss.
+
+The lane bench with both corrections (commit 2dc2b5c, schematic) trained
+phase code 26 at tt and 28 at ss, and the row reads 2.14 % at tt (lane 401.1
+/ 277.4 ps early / late, model 409.7 / 280.0 ps) and 3.63 % at ss (353.2 /
+293.6 against 366.0 / 286.9 ps). Without the two corrections the same runs
+read 17.5 % and 27.8 %.
+
+3. Flop decision of the model at tt and ss
+------------------------------------------
+
+The lane's words show where its flops decide against the chain outputs: a
+rising crossing is taken up to 44 to 47 ps ahead of the clock edge at tt
+and 84 to 88 ps ahead at ss, while the model decides at 68.5 and 106.1 ps
+ahead (flop deck setup and hold of the same corner). A falling crossing is
+taken up to 2 to 4 ps ahead at ss against 22.0 ps in the model. At ff the
+two lie within 6 ps. This moves the model's words and so the phase code
+that training finds, but not the distances that margin_agreement compares,
+and it is left open.
