@@ -2147,11 +2147,12 @@ read 17.5 % and 27.8 %.
 3. Flop decision of the model at tt and ss
 ------------------------------------------
 
-The lane's words show where its flops decide against the chain outputs: a
-rising crossing is taken up to 44 to 47 ps ahead of the clock edge at tt
-and 84 to 88 ps ahead at ss, while the model decides at 68.5 and 106.1 ps
-ahead (flop deck setup and hold of the same corner). A falling crossing is
-taken up to 2 to 4 ps ahead at ss against 22.0 ps in the model. At ff the
-two lie within 6 ps. This moves the model's words and so the phase code
+The lane's words show where its flops decide against the chain outputs. In
+the lane run of commit 35398c1 at tt a rising crossing was taken when it
+came at least 46.7 ps ahead of the clock edge and missed at 44.3 ps, while
+the model decides at 68.5 ps ahead (flop deck setup and hold of the same
+corner). At ss the two lane runs put that point at 84 to 101 ps against
+106.1 ps in the model, and a falling crossing at 2 to 4 ps (commit 2dc2b5c)
+against 22.0 ps. At ff the two lie within 6 ps. This moves the model's words and so the phase code
 that training finds, but not the distances that margin_agreement compares,
 and it is left open.
