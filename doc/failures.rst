@@ -2141,8 +2141,9 @@ at ss, and the error is 2.46 % at tt and 2.55 % at ss.
 The lane bench with both corrections (commit 2dc2b5c, schematic) trained
 phase code 26 at tt and 28 at ss, and the row reads 2.14 % at tt (lane 401.1
 / 277.4 ps early / late, model 409.7 / 280.0 ps) and 3.63 % at ss (353.2 /
-293.6 against 366.0 / 286.9 ps). Without the two corrections the same runs
-read 17.5 % and 27.8 %.
+293.6 against 366.0 / 286.9 ps). At ff (commit 835a25d, the same model) it
+trained codes 5 and 26 and reads 3.50 % (368.9 / 312.5 against 381.9 / 319.6
+ps). Without the two corrections the same runs read 17.5 %, 27.8 % and 19.3 %.
 
 3. Flop decision of the model at tt and ss
 ------------------------------------------
