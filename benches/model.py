@@ -195,10 +195,14 @@ def measure_blocks(bench, log, decks):
     spent("flop")
     locked = chain_decks.locked_steps(bench, vctl, measure=CLOSED_PERIODS)
     steps = [float(step) for step in locked["steps_ps"]]
-    log("steps", {"steps_ps": steps, "steps_fall_ps": [float(step) for step in locked["steps_fall_ps"]],
-                  "span_ns": float(locked["span_ns"])})
-    spent("steps")
     results = locked["results"]
+    latency = {name: [round(float(value) * 1e12, 3) for value in np.cumsum(results[edge][key])]
+               for name, edge, key in (("clock_delays_ps", "rise", "clock_delays"),
+                                       ("data_delays_ps", "rise", "data_delays"),
+                                       ("data_fall_delays_ps", "fall", "data_delays"))}
+    log("steps", dict({"steps_ps": steps, "steps_fall_ps": [float(step) for step in locked["steps_fall_ps"]],
+                       "span_ns": float(locked["span_ns"])}, **latency))
+    spent("steps")
     clock_span = float(np.sum(results["rise"]["clock_delays"][1:]))
     log("clock_span_ps", clock_span * 1e12)
 
@@ -226,7 +230,10 @@ def measure_blocks(bench, log, decks):
             "lock_release_ps": 60.0,
         },
         "fall_skew_ps": round(skew * 1e12, 3),
+        "chain_fall_ps": [round(fall - rise, 3) for rise, fall in
+                          zip(latency["data_delays_ps"], latency["data_fall_delays_ps"])],
         "clock_span_ps": round(clock_span * 1e12, 3),
+        "chain_delay_ps": round(float(np.sum(results["rise"]["clock_delays"])) * 1e12, 3),
         "measured_gap_ps": steps[15],
         "first_increment_ps": round(float(locked["span_ns"]) * 1e3 - sum(steps[:15]), 3),
         "lock_vctl": vctl,
@@ -518,24 +525,28 @@ def lane_checks(folder, params, params_path, tree, result, values, options, prin
 
     # Signed distances of the same picks in the model, unscaled
     lane_distances = values["distances"]
-    model_boundary, model_distances = compare.model_distances(
-        params, ctle_code, phase_code, options["clock_origin_ps"], boundary, values["picks"])
-    print_figure("model_boundary", model_boundary)
-    for side, distances in (("lane", lane_distances), ("model", model_distances)):
-        print_figure("%s_early_ps" % side, distances.early_ps)
-        print_figure("%s_early_stage" % side, distances.early_stage)
-        print_figure("%s_late_ps" % side, distances.late_ps)
-        print_figure("%s_late_stage" % side, distances.late_stage)
+    side = compare.model_distances(params, ctle_code, phase_code, options["clock_origin_ps"],
+                                   values["picks"])
+    model_distances = side.distances
+    print_figure("model_boundary", side.boundary)
+    print_figure("model_boundary_tied", int(len(side.candidates) > 1))
+    for name, distances in (("lane", lane_distances), ("model", model_distances)):
+        print_figure("%s_early_ps" % name, distances.early_ps)
+        print_figure("%s_early_stage" % name, distances.early_stage)
+        print_figure("%s_late_ps" % name, distances.late_ps)
+        print_figure("%s_late_stage" % name, distances.late_stage)
     print_figure("lane_clock_span_ps", values["clock_span_ps"])
     print_figure("steps_clock_span_ps", tree["clock_span_ps"])
-    if len({boundary, values["lane_boundary"], model_boundary}) != 1:
+    if len({boundary, values["lane_boundary"], side.boundary}) != 1:
         raise ngspice.SimulationError("boundaries differ: trained %d, lane %d, model %d"
-                                      % (boundary, values["lane_boundary"], model_boundary))
+                                      % (boundary, values["lane_boundary"], side.boundary))
     figures = compare.agreement(model_distances, lane_distances)
     print_figure("margin_ps", lane_distances.least_ps)
     print_figure("model_margin_ps", model_distances.least_ps)
     print_figure("early_error_ps", figures["early_error_ps"])
     print_figure("late_error_ps", figures["late_error_ps"])
+    print_figure("margin_error_early_pct", figures["margin_error_early_pct"])
+    print_figure("margin_error_late_pct", figures["margin_error_late_pct"])
     print_figure("margin_error_pct", figures["margin_error_pct"])
 
 

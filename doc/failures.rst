@@ -2395,3 +2395,67 @@ by the n ramps, so the mismatch of the two walks along the chain (seed 1:
 spans about 25 ps over the taps of seed 1. No size was changed. Larger timing
 devices in the data cell and the tap cell would shrink both, and a flop fed
 from the crossing of both tap outputs would remove the chain term.
+
+Margin comparison side by side
+==============================
+
+1. Falling edges at the chain outputs
+-------------------------------------
+
+Once each side of the model was judged against the same side of the lane,
+the model's early distance lay 70.2 ps (21.3 %) from the lane's at tt and
+95.6 ps (23.6 %) at ss, so margin_agreement was missed (lane bench, commit
+35398c1, schematic: lane 329.4 / 352.0 ps early / late, model 399.6 / 333.6
+ps at tt, and 404.4 / 243.7 against 500.0 / 225.8 ps at ss). The sample
+instants were then compared stage by stage from the lane's own waveforms.
+The clock entry (190.5 ps in the lane, 190.6 ps in the model), the variable
+delay at the trained code (5283.9 against 5283.6 ps), the limiter (365.1 /
+366.6 against 363.2 ps) and the CTLE output crossings (6.1 / 2.5 ps later in
+the lane) agreed at tt, and so did the instants of rising data (0.6 ps at
+stage 1 to 20.1 ps at stage 16). Against falling data the model's instants
+lay 61.9 to 84.6 ps later than the lane's.
+
+The chain outputs that the lane's taps read fall one NAND delay behind a
+rising edge, 60.6 ps more latency at tap 1 at tt and 77.2 ps at ss in the
+steps deck, while the tap cells take that delay out at the flop pins. The
+model carried only the pin skew (-4.6 ps at tt). The bits that open with a
+falling edge set the lane's early distance, so the lane's early side was
+short by the NAND delay and its late side was not, which read as a wider bit
+with a later pick in the model. The model bench now takes the fall less rise
+latency of every data tap from the steps deck, the model's crossings at the
+chain outputs carry it, and the flop's decisions keep the pin skew. Read
+again from the same lane waveforms, the error is 4.23 % at tt (early 343.3
+ps, late 341.3 ps) and 3.84 % at ss (420.0 / 237.0 ps).
+
+2. Steps deck chain off lock
+----------------------------
+
+With the falling delay in the model, the instants of rising data still moved
+away from the lane's by about 1.2 ps a stage at tt, to 20.1 ps at stage 16.
+The steps deck measures while its chain still moves under data: c16 - c0 went
+from 0.3 to 69.2 ps over its five periods at tt and from -0.6 to 19.9 ps at
+ss, so its c0 to c16 delay read 6453.2 and 6410.4 ps, against 6402.7 and
+6391.6 ps in the lane. The model now scales the measured increments by two
+periods over that delay. Read again from the same lane waveforms, the rising
+instants lie within -6.5 to -1.1 ps of the lane's at tt and +1.8 to +3.5 ps
+at ss, and the error is 2.46 % at tt and 2.55 % at ss.
+
+The lane bench with both corrections (commit 2dc2b5c, schematic) trained
+phase code 26 at tt and 28 at ss, and the row reads 2.14 % at tt (lane 401.1
+/ 277.4 ps early / late, model 409.7 / 280.0 ps) and 3.63 % at ss (353.2 /
+293.6 against 366.0 / 286.9 ps). At ff (commit 835a25d, the same model) it
+trained codes 5 and 26 and reads 3.50 % (368.9 / 312.5 against 381.9 / 319.6
+ps). Without the two corrections the same runs read 17.5 %, 27.8 % and 19.3 %.
+
+3. Flop decision of the model at tt and ss
+------------------------------------------
+
+The lane's words show where its flops decide against the chain outputs. In
+the lane run of commit 35398c1 at tt a rising crossing was taken when it
+came at least 46.7 ps ahead of the clock edge and missed at 44.3 ps, while
+the model decides at 68.5 ps ahead (flop deck setup and hold of the same
+corner). At ss the two lane runs put that point at 84 to 101 ps against
+106.1 ps in the model, and a falling crossing at 2 to 4 ps (commit 2dc2b5c)
+against 22.0 ps. At ff the two lie within 6 ps. This moves the model's words and so the phase code
+that training finds, but not the distances that margin_agreement compares,
+and it is left open.

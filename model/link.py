@@ -116,7 +116,7 @@ class Link:
         self.set_jitter(sj_ui_pp, sj_hz, sj_phase)
 
         self.dac = dac.law(params, dac_reversed)
-        self.offsets = sampler.offsets(params.steps_ps).tolist()
+        self.offsets = sampler.offsets(params.steps_ps, params.chain_scale).tolist()
         self.decision = {flop.RISE: flop.decision_ps(params, flop.RISE),
                          flop.FALL: flop.decision_ps(params, flop.FALL)}
         self.cursors = {}
@@ -136,7 +136,7 @@ class Link:
             self.origin_ps = (self._cursors(CTLE_START).reference_ps + params.limiter_delay_ps
                               - self.dac[PARK_CODE])
         else:
-            self.origin_ps = float(clock_origin_ps) + params.first_increment_ps
+            self.origin_ps = float(clock_origin_ps) + params.first_increment_ps * params.chain_scale
 
         # State of each c0 edge, from edge -RETIME_PERIODS on
         scale = self.dll.delay_ps() / (2 * PERIOD_PS)
@@ -400,6 +400,15 @@ class Link:
             late = flop.late_margin_ps(self.params, clock, time, polarity)
             plain_late = time - clock
         return early, late, min(abs(plain_early), abs(plain_late))
+
+    def tap_crossings(self, stage):
+        """Rising and falling crossings (ps, data time) at the chain output of a stage, random jitter left out."""
+        if not 1 <= stage <= 16:
+            raise LinkError("no stage %r" % (stage,))
+        det = np.array(self.cross_det)
+        polarity = np.array(self.cross_polarity, dtype=int)
+        falling = det[polarity == 0] - self.params.fall_skew_ps + self.params.chain_fall_ps[stage - 1]
+        return np.sort(det[polarity == 1]), np.sort(falling)
 
     def crossing_deviations_ps(self):
         """Every crossing made so far less its boundary's lone-edge time, random jitter left out."""

@@ -135,11 +135,24 @@ class Params:
             raise ParamsError("the sixteen steps add to %.1f ps, not one period of %.0f ps"
                               % (span, PERIOD_PS))
 
+        # The steps deck's chain still moves under data while it measures (c16
+        # - c0 went from 0.3 to 69 ps over its window at tt), so its increments
+        # are scaled from the c0 to c16 delay it measured to the locked two periods.
+        self.chain_delay_ps = (_number(tree, "chain_delay_ps", 1.8 * PERIOD_PS, 2.2 * PERIOD_PS)
+                               if "chain_delay_ps" in tree else 2 * PERIOD_PS)
+        self.chain_scale = 2 * PERIOD_PS / self.chain_delay_ps
+
         # A falling data edge reaches the flop pins one NAND delay behind a
         # rising one, because each data cell's output falls only after its
         # other output has risen. The nominal first cut carries no skew.
         self.fall_skew_ps = (_number(tree, "fall_skew_ps", -200.0, 200.0)
                              if "fall_skew_ps" in tree else 0.0)
+
+        # The chain outputs that the lane's taps read keep that NAND delay,
+        # although the tap cells take it out at the pins. Without the steps
+        # deck's figure the chain outputs are taken to fall as the pins do.
+        self.chain_fall_ps = (_numbers(tree, "chain_fall_ps", STEPS, -200.0, 200.0)
+                              if "chain_fall_ps" in tree else [self.fall_skew_ps] * STEPS)
 
         # DAC law
         self.dac_ps = _numbers(tree, "dac.delay_ps", CODES_DAC, low=0.0)

@@ -132,7 +132,7 @@ def figures(bits, waves, vdd, boundary, eye_png=None):
         rising[stage] = measure.crossings(time, datas[-1], vdd / 2, "rising")
         falling[stage] = measure.crossings(time, datas[-1], vdd / 2, "falling")
     timed = measure.word_edges(clocks, datas, time, words, vdd)
-    lock = measure.check_high(time, waves["v(dll_lock)"], vdd, timed[0, 0], edges[-1], "dll_lock")
+    lock = check_lock(time, waves["v(dll_lock)"], vdd, timed, edges)
     clocked = [(bit, stage, timed[word, stage - 1]) for bit, word, stage in picks]
     distances = measure.signed_distances(clocked, rising, falling, bits)
 
@@ -150,10 +150,17 @@ def figures(bits, waves, vdd, boundary, eye_png=None):
         "eye_width_80mv_ui": measure.inner_width_ui(eye, EYE_OPENING),
         "energy_pj_per_bit": energy,
         "distances": distances,
+        "timed": timed,
+        "word_picks": picks,
         "dll_lock_min_v": lock,
         "clock_span_ps": span * 1e12,
         "words_read": WORDS,
     }
+
+
+def check_lock(time, dll_lock, vdd, timed, edges):
+    """Least dll_lock level (V) from the first compared sample's clock edge to the last word read."""
+    return measure.check_high(time, dll_lock, vdd, timed[0, 0], edges[-1], "dll_lock")
 
 
 def run(bench, ctle_code, phase_code, vctl, boundary, eye_png=None, channel="host15", leaves=None,
@@ -161,7 +168,7 @@ def run(bench, ctle_code, phase_code, vctl, boundary, eye_png=None, channel="hos
     """Whole transistor lane with these codes and the DLL started at vctl (V); figures by name."""
     before = ngspice.cpu_seconds()
     bits, waves = transient(bench, ctle_code, phase_code, vctl, channel, leaves, options,
-                            probes=lane.tap_probes())
+                            probes=lane.tap_probes() + lane.path_probes())
     values = figures(bits, waves, bench.vdd, boundary, eye_png)
     values["cpu_s"] = ngspice.cpu_seconds() - before
     return values
