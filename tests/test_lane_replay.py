@@ -19,12 +19,17 @@ LANE_WORDS = 32
 LEAD_WORDS = 20
 
 # The typical corner's parameters from the lane bench, in its clock frame
-# (clock entry 190.571 ps), train to boundary 3. The nominal ones, with the
-# clock one sample later, train to 1, so both seam windows are replayed.
+# (clock entry 190.571 ps), trained to boundary 3 before the calibration
+# table reached the DAC's end codes, and train to 0 with it. With the clock
+# one sample later they train to 3, and the nominal ones to 1, so both seam
+# windows are replayed.
 LANE_TT = ROOT / "tests" / "cases" / "model_lane_tt.json"
 LANE_ORIGIN = compare.lane_frame(62.5 + 190.571, lane_run.DATA_START * 1e12)
 NOMINAL_ORIGIN = LANE_ORIGIN + 200.0
-CASES = {"nominal": (NOMINAL, NOMINAL_ORIGIN), "lane_tt": (LANE_TT, LANE_ORIGIN)}
+CASES = {"nominal": (NOMINAL, NOMINAL_ORIGIN), "lane_tt": (LANE_TT, LANE_ORIGIN),
+         "lane_tt_late": (LANE_TT, LANE_ORIGIN + 200.0)}
+LANE_TT_MISS = pytest.mark.xfail(strict=True, reason="listed miss: with the calibration table "
+                                 "reaching the end codes these parameters train to boundary 0")
 
 
 # ------------------------------------------------------------------------------
@@ -94,7 +99,8 @@ def lane_words(case, result):
     return words, link.bit_at(LEAD_WORDS, pick), pick
 
 
-@pytest.mark.parametrize("case, boundary", [("nominal", 1), ("lane_tt", 3)])
+@pytest.mark.parametrize("case, boundary", [("nominal", 1), pytest.param("lane_tt", 3, marks=LANE_TT_MISS),
+                                            ("lane_tt_late", 3)])
 def test_replay_counts_a_wrong_bit_at_either_end_of_the_lane_words(build_folder, trained, case,
                                                                    boundary):
     result = trained(case)
