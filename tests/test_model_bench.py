@@ -60,8 +60,9 @@ def test_parked_figures_give_both_ends_and_the_swing():
                      hunting_ps=20.0, plain_ps=100.0)
     printed = {}
     bench.parked_figures(law, {"steepest": (20, run)}, printed.__setitem__)
-    # the loop's range is 425 to 1825 ps, seven whole sample steps
-    assert printed["jtol_high_end_steepest_ui"] == pytest.approx(0.4)
+    # the loop's range is the whole law, 425 to 2000 ps, since the table
+    # reaches the end codes
+    assert printed["jtol_high_end_steepest_ui"] == pytest.approx(0.61875)
     assert printed["jtol_low_end_steepest_ui"] == pytest.approx(1.35)
     assert (printed["jtol_swing_low_steepest_ps"], printed["jtol_swing_high_steepest_ps"]) == (230.0, 250.0)
     assert (printed["jtol_code_min_steepest"], printed["jtol_code_max_steepest"]) == (11, 28)
