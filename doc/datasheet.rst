@@ -234,10 +234,11 @@ not yet measured on the final design.
 The budget is counted on each side of the picked sample, against the 400 ps
 that half a UI gives, and assumes an eye at the CTLE output of at least 0.75
 UI with the trained code. The next table gives each term of the plan beside
-the figure measured for it, with its run and its source. Two terms were added
-after the first lane: the supply term and the skew between the rising and the
-falling edges of the data taps. Unless a row names another run, the figures
-come from the whole check of commit 65ae0ca on the schematic.
+the figure measured for it, with its run and its source. Terms were added
+after the first lane for the supply, the polarity gap where the flop decides,
+the clock tap's edge with the flop's D and the chain's pattern spread per
+edge. Unless a row names another run, the figures come from the whole check
+of commit bfc416a on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -248,19 +249,24 @@ come from the whole check of commit 65ae0ca on the schematic.
      - Run and source
    * - step error at the pick, mismatch and corners
      - 60 ps
-     - steps 159.1 to 219.5 ps over the eight tt samples, 176.9 to 203.7 /
-       194.2 to 204.1 / 159.5 to 204.2 ps at tt / ss / ff; c16 - c0 wanders
-       20.7 / 12.8 / 24.4 ps over four comparisons, and 47.4 ps over a full
-       PRBS7 at tt (make chain-wander, commit 354c71e)
+     - steps 172.1 to 234.1 ps over the eight tt samples, 194.9 to 211.5 /
+       192.8 to 220.5 / 196.2 to 202.7 ps at tt / ss / ff
      - steps bench, schematic
+   * - pattern spread of the chain per edge
+     - added
+     - step 16 spreads 6.72 / 4.22 / 15.13 ps and the span 7.41 / 4.41 /
+       16.08 ps over the measured PRBS7 edges at tt / ss / ff, half a side;
+       c16 - c0 at a held vctl wanders 23.00 / 7.74 / 37.20 ps over a whole
+       PRBS7 (make chain-wander, commits 7c3bfb5 and caee18f)
+     - steps bench and make chain-wander, schematic
    * - residual ISI at the sampler input
      - 80 ps
-     - eye width 0.915 / 0.900 / 0.918 UI (tt / ss / ff) at the CTLE output
-       with the trained code, about 40 ps a side closed
+     - eye width 0.915 / 0.900 / 0.905 UI (tt / ss / ff) at the CTLE output
+       with the trained code, 34 / 40 / 38 ps a side closed
      - lane bench, schematic
    * - phase loop error under 0.5 UIpp at 1 MHz
      - 100 ps
-     - 78.9 to 100.7 ps peak over two codes and three table gains, both
+     - 75.5 to 93.4 ps peak over two codes and three table gains, both
        polarities tracked
      - logic bench case jitter_tracking, RTL on the nominal model
    * - random jitter, 10 ps rms at 1e-12
@@ -274,39 +280,184 @@ come from the whole check of commit 65ae0ca on the schematic.
      - make flop-mismatch and flop bench, commit f256715, schematic
    * - supply, 10 mVpp on vdd
      - added
-     - -2.09 ps per mV of clock phase against data, so 20.9 ps peak to peak,
-       10.5 ps a side
-     - make supply-sensitivity at tt, commit a4a154a, schematic, before the
-       tap cells
-   * - falling edges of the data taps against their rising edges
-     - added
-     - -5.9 / -9.7 / -2.3 ps at the flop pins (worst tap), -4.6 / -7.3 /
-       -0.5 ps in the sample frame with the flop's own polarity skew; both
-       polarities tracked, so about half of it falls on each side
-     - dll bench and model bench (flop deck through tap cells), schematic
+     - -2.112 ps per mV of clock phase against data, so 21.1 ps peak to
+       peak, 10.6 ps a side
+     - make supply-sensitivity at tt, commit ac1bd46, schematic
+   * - polarity gap where the flop decides
+     - 10 ps
+     - -9.42 / -30.12 / -4.29 ps on the worst tap at tt / ss / ff (pin gap
+       -4.59 / -9.52 / -1.35 ps plus setup fall less rise -4.83 / -20.60 /
+       -2.94 ps), spread 1.51 / 3.91 / 1.29 ps; both polarities tracked, so
+       half of it falls on each side; over eight seeds at tt the worst tap
+       reads -62.1 to +30.1 ps (steps bench, commit c0c2ad7)
+     - dll bench, schematic
    * - clock tap edge at the flop pin with the flop's D
      - added
-     - -3.08 / -4.00 / -2.82 ps, D high less D low, counted whole on one
+     - -3.16 / -4.06 / -2.85 ps, D high less D low, counted whole on one
        side
      - dll bench clock_tap_d_load_ps, schematic
    * - margin
      - 65 ps
-     - about 87 ps at tt and 60 ps at ss, of 400 ps less the rows above,
-       with the step term at its budget, the loop term at its worst run,
-       the flop term at mean plus three sigma (tt) or nominal (ss) and half
-       the tap gap a side
+     - about 89 ps at tt, 55 ps at ss and 95 ps at ff, of 400 ps less the
+       rows above, with the step term at its budget, the ISI as measured,
+       the loop term at its worst run, the flop term at mean plus three
+       sigma (tt) or nominal (ss, ff), and half the pattern spread and half
+       the decision gap a side
      - sum of the rows above
 
 Every data and clock tap drives its flop through a tap cell, whose replica of
 the delay cell's latch sits on the same ramps, so both edges of a tap follow
-a ramp crossing and the skew term is a few ps. At ss the flop's aperture and
-the loop's worst run leave about the margin of the plan. The model's
-estimate of the error rate, which adds the terms as distributions, meets the
-jitter tolerance row at every corner. The gap between the polarities with
-mismatch and the latency mismatch between a data tap and its clock tap are
-not yet in the budget, and at ss the margin is 5 ps short of the plan's.
+a ramp crossing. At ss the flop's setup for a rising D and the loop's worst
+run leave about 10 ps less than the plan's margin. The data tap reaches its
+flop 25.8 to 50.0 ps ahead of its clock tap at nominal (-36.43 / -50.03 /
+-25.84 ps at tt / ss / ff, dll bench, commit c0c2ad7), an offset common to
+every stage that the loop takes up; its spread over the taps, 10.8 to 19.1 ps
+over eight seeds at tt, is not yet in the budget (pending tap_mismatch). The
+model's estimate of the error rate, which adds the terms as distributions,
+meets the jitter tolerance row at every corner.
 
-6 Figures
+6 Drawn window
+==============
+
+The sampling window is the one block drawn so far: four stages of data tap
+cell, clock stage of two tap cells and TSPC flop with its two input dummies,
+and four cap_cmim units that decouple vbn to the window's chain ground. It is
+drawn by ``layout/window.tcl`` in Magic on the kit's device generators and
+built by ``make layout``. signoff/window.toml checks it in the kit's KLayout
+DRC deck, matches it in LVS against spice/window.spice without its wire
+estimates (373 devices and 17 ports), extracts its capacitance and runs the
+window bench on the extraction at tt, ss and ff.
+
+6.1 Floorplan
+-------------
+
+A tap cell (19.1 um by 15.8 um) holds its pmos row under one NWell with its
+own n-tap rail and its nmos row over a p-tap rail, with the gates contacted
+on Metal1 tracks in the channel between the rows. The eight clock half cells
+stand in one row at a 20.3 um pitch. The data row stands 1 um above it, with
+each data cell over the first clock half of its stage and each stage cell
+(the flop and its two dummies, 10.97 um wide) over the second half. Every
+data and clock half cell is drawn the same way, in the same orientation.
+Hops run on Metal4, and each clock half hop takes a Metal4 loop under the
+clock row, trimmed so that it carries the capacitance of its data hop. Tap
+wires run on Metal3. The four 25 um by 25 um MIM units sit in a row below the
+loops. The window is 162.4 um wide, with a bounding box of 11,711 um2, of
+which the rows and loops take about 7,200 um2. In each tap cell the n input
+pair is drawn mirrored to the p pair, so that each ramp couples to the other
+half of the cell as its twin does.
+
+6.2 Extracted capacitance
+-------------------------
+
+The next table gives the wiring of each net, to ground and coupling summed,
+from ``make window-caps`` and ``make window-row-caps`` on the extraction of
+commit 49cff2d, against the schematic estimate that it replaces. Every stage
+reads the same within 0.2 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - p side (fF)
+     - n side (fF)
+     - Schematic estimate (fF)
+   * - data hop
+     - 11.56
+     - 9.79
+     - 2
+   * - clock half hops
+     - 11.49 to 11.73
+     - 9.63 to 9.91
+     - 2
+   * - tap wire to the flop, data / clock
+     - 6.98 / 6.98
+     - 1.36 / 1.34 (unused)
+     - 2
+   * - ramp node of a tap cell
+     - 5.28 to 5.35
+     - 5.26 to 5.36
+     - none
+   * - hop between windows of a tiled row, data / clock
+     - 11.56 / 11.31
+     - 9.79 / 9.19
+     - 2
+
+Within a window every clock half hop lies within 0.17 fF of its stage's data
+hop and every clock tap wire within 0.02 fF of its data tap wire. Between
+windows the n clock hop is 0.60 fF short of its data hop, outside the 0.3 fF
+rule. The extracted wiring is five times the schematic estimate on the hops,
+and the lane configuration still simulates the schematic window with its
+estimates (pending window_in_lane).
+
+6.3 Steps and polarity gap
+--------------------------
+
+The window bench places one window between real tap cells, loads every flop
+output with a retimer flop, and biases it from dll_bias at the corner's lock
+point, which a short open-loop sweep finds. The next table gives its four
+stage steps at rising and falling data and the gap of falling against rising
+data at each flop's d pin. The schematic runs are of the window without its
+wire estimates (commit b81d1bd); the first extraction is the compact window
+of the whole check of commit bfc416a, and the final one has the mirrored
+ramps (commit 49cff2d).
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Corner
+     - Steps, rising (ps)
+     - Steps, falling (ps)
+     - Gap q0 to q3 (ps)
+   * - schematic
+     - tt / ss / ff
+     - 198.5 203.8 200.3 200.0 / 195.5 206.3 199.5 199.8 / 199.5 202.0 200.3 200.0
+     - 196.3 204.8 200.4 200.4 / 196.0 206.3 199.9 200.2 / 198.4 202.8 200.0 200.3
+     - -8.1 to -9.7 / -14.1 to -14.8 / -3.9 to -4.9
+   * - extracted, bfc416a
+     - tt
+     - 195.6 200.6 197.6 197.5
+     - 209.0 191.2 189.4 189.4
+     - -8.2 1.1 9.4 17.6
+   * - extracted, bfc416a
+     - ss
+     - 190.2 203.6 197.2 198.3
+     - 221.0 202.4 196.9 197.8
+     - -23.0 -21.9 -21.6 -21.1
+   * - extracted, bfc416a
+     - ff
+     - 199.2 198.7 198.8 198.5
+     - 202.7 186.4 185.2 185.9
+     - 4.6 16.9 30.5 43.2
+   * - extracted, 49cff2d
+     - tt
+     - 193.6 202.5 197.8 198.5
+     - 214.6 200.1 196.5 197.8
+     - -16.8 -14.5 -13.1 -12.3
+   * - extracted, 49cff2d
+     - ss
+     - 188.7 203.4 197.0 198.9
+     - 221.4 204.4 198.8 200.7
+     - -25.3 -26.3 -28.2 -29.9
+   * - extracted, 49cff2d
+     - ff
+     - 198.0 200.0 198.2 198.9
+     - 213.4 196.9 194.7 196.4
+     - -9.2 -6.3 -2.8 -0.2
+
+The first step of each run is read against the cells ahead of the window,
+which carry the loads of stage 3 lumped to ground, and reads 4 to 33 ps
+longer at falling data in every view. On the first extraction a falling data
+transition, which runs the n side of every cell, was 8 to 13 ps slower a
+stage than a rising one, because each n ramp coupled 1.73 fF to nodes of the
+p half that move against it, where the p ramp coupled 0.29 fF. With the n
+input pair mirrored, the falling steps lie within 3.5 ps of the rising ones
+from stage 2 on. The gap at the d pins reaches -29.9 ps at ss, outside the
+20 ps of the plan before the flop's own decision gap is added (pending
+window_gap), and at ff it still grows about 3 ps a stage through the n input
+hop beside the next cell's p ramp.
+
+7 Figures
 =========
 
 The figure of every row of the specification, with the run that made it and

@@ -22,8 +22,10 @@ and gain, rate limiter, lock detector windows, code search, delay cell,
 retiming buffer, front end) were given with the specification and the plan to
 one fresh reviewer, whose findings are B1 to B7. The start-up wait and the
 two search histograms (N1 to N9) and the polarity choice of the phase loop (Q1
-to Q12) were each given to one fresh reviewer in the same way. No requirement
-was eased.
+to Q12) were each given to one fresh reviewer in the same way. Before the
+window was drawn, a review of the landed receiver gave W1 to W11, and the
+plan's answer to it was given to one fresh reviewer, whose findings are V1 to
+V4. No requirement was eased.
 
 2 Findings
 ==========
@@ -827,8 +829,10 @@ row. Figures are from the schematic and from the whole check of commit
      - dll bench fall_rise_gap_ps: -5.93 / -9.74 / -2.02 ps (tt / ss / ff)
        with a spread of 2.81 / 2.65 / 3.71 ps over the sixteen taps; the
        search tracks both polarities at every corner (model bench
-       loop_falling_only 0). The gap with mismatch is not measured (pending
-       tap_mismatch).
+       loop_falling_only 0). The gap with mismatch is measured over eight
+       seeds (steps bench, commit c0c2ad7) and misses (pending
+       tap_mismatch); on one extracted window the window bench prints the
+       gap at every flop (pending window_in_lane).
    * - K2
      - The flop's clock input loaded the clock chain by its D, 3.96 ps a
        tap.
@@ -873,8 +877,9 @@ row. Figures are from the schematic and from the whole check of commit
      - moderate
      - Estimates in the sampler deck.
      - spice/sampler.spice: chain supply straps and decoupling, the vbn line,
-       the hops between windows, the cmid3 to rt_buf wire and the clk_rt
-       spines, each with its reason.
+       the sense line of dll_bias, the hops between windows, the cmid3 to
+       rt_buf wire and the clk_rt spines, each with its reason. The drawn
+       window is extracted for capacitance only, so these stay.
    * - K7
      - The start point's three sigma at ff reached 1.182 T, read on the
        first edge.
@@ -932,8 +937,8 @@ row. Figures are from the schematic and from the whole check of commit
        fault's three model runs (1,931), against 18,968 without them before;
        still over its budget (pending cpu_budget).
 
-The fresh review of the amended plan after the corners (E1 to E6) gave two
-findings that this work covers.
+The fresh review of the amended plan after the corners (E1 to E6) gave three
+findings that the sampler's work covers.
 
 .. list-table::
    :header-rows: 1
@@ -955,6 +960,14 @@ findings that this work covers.
      - serious
      - The checker is handed over synchronised at a seam of model words.
      - tests/test_lane_replay.py; lane bench prbs_bits.
+   * - E6
+     - The drawn window would not re-measure the figures with the least
+       margin.
+     - moderate
+     - The retimer slack, make dll-slip and make dll-mismatch run again on
+       extracted windows.
+     - Not run: the extracted windows are not in the lane yet (pending
+       window_in_lane).
 
 10 Review of the tap cell
 ========================
@@ -1033,3 +1046,158 @@ give trends only.
      - The lane reads 10.95 pJ/bit at tt with the tap cells and the chain
        supply 3.16 mA; the power table by block is not written (pending
        datasheet).
+
+11 Review before the window is drawn
+====================================
+
+A review of the landed receiver before the window was drawn ran decks of its
+own on one window and on the whole sampler, and read the lane measurement and
+the logic's held-out cases. Its findings W1 to W11 are listed below with the
+fix and the run that covers each. Figures are from the schematic unless the
+row names the extracted window. The logic's part of W8 (a case swept over
+line phase at the least range) belongs to the logic's flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - Data activity kicked the shared vbn line by 5.6 to 7.9 mV, and every
+       cell's delay follows vbn, so c16 - c0 wandered 47.4 ps over PRBS7 at a
+       held vctl.
+     - serious
+     - Four cap_cmim units of 25 um by 25 um (3.75 pF) from vbn to the chain
+       ground in every window, drawn in the window.
+     - make chain-wander: 23.00 / 7.74 / 37.20 ps at tt / ss / ff (commits
+       7c3bfb5, caee18f), 31.32 ps at tt with two units; not within 10 ps
+       (pending chain_wander, three attempts in the design failures).
+   * - W2
+     - vbn was made against the pad ground while the starving devices sit
+       on vss_ring, which data current lifts by up to 0.8 mV.
+     - serious
+     - dll_bias has a sense port for its replica's source, tied to vss_ring
+       by its own line.
+     - Wander run at tt, bias settled: held mean 1.94 ps with data running
+       and 4.28 ps with data held, against 13.9 ps of shift before.
+   * - W3
+     - The wander moved the sampling instants, and six-period means hid it.
+     - serious
+     - As W1 and W2; the steps bench prints the per-edge spread.
+     - Steps bench step16_spread_ps and span_spread_ps: 6.72 / 4.22 / 15.13
+       ps and 7.41 / 4.41 / 16.08 ps at tt / ss / ff (26.44 and 28.08 ps at
+       tt before).
+   * - W4
+     - The tap's polarity balance holds for 2 fF of tap wire only.
+     - serious
+     - Each stage's data and clock tap wires are drawn alike.
+     - make window-caps on the drawn window: tap wires 6.98 / 6.98 fF, data
+       and clock within 0.02 fF (commit 49cff2d); window bench d-pin gap on
+       the extraction -16.8 to -12.3 / -25.3 to -29.9 / -9.2 to -0.2 ps at
+       tt / ss / ff after the n input pair of the tap cell was mirrored
+       (it grew by 8.6 / 0.7 / 12.9 ps a stage before); outside 20 ps at ss
+       (pending window_gap).
+   * - W5
+     - A data hop spans a stage and a clock half hop half a stage, so equal
+       estimates hid about 1.25 fF a hop.
+     - serious
+     - Clock half hops lengthened by loops to the data hop's extracted
+       capacitance.
+     - make window-caps: every clock half hop within 0.17 fF of its data
+       hop (9.6 to 11.7 fF); make window-row-caps: the n clock hop between
+       windows 0.60 fF short. On four extracted windows of the first compact
+       drawing the steps rows were not met (word-boundary step 307.8 to
+       369.2 ps over eight seeds at tt); the final drawing is not yet run in
+       the sampler (pending window_in_lane).
+   * - W6
+     - The sampler sees the pin gap plus the flop's own decision gap.
+     - moderate
+     - The dll bench reports the gap where the flop decides.
+     - dll bench decision_gap_ps: -10.50 / -30.65 / -6.10 ps at tt / ss /
+       ff, spread 2.27 / 4.46 / 1.66 ps (commit c0c2ad7); 10.65 ps outside
+       20 ps at ss (pending decision_gap). The project's own setup decks read
+       -4.83 / -20.61 / -2.92 ps for setup fall less rise, not the review's
+       figures.
+   * - W7
+     - The dummies on cmid1, cmid2 and cmid4 copied no version of rt_buf.
+     - moderate
+     - The dummy is rt_buf's first stage at its sizes with the gates of its
+       second stage.
+     - Steps bench cmid_tap_wN_ps at tt: 335.2 to 335.9 ps in every window,
+       where window 3 read 337.5 ps against 295 ps in the others (commit
+       7c3bfb5).
+   * - W8
+     - Calibration needs six steps, about 1.75 UI, while phase_range passed
+       at 1.6 UI.
+     - serious
+     - The phase DAC's offset cut from 125 to 118 units, so the range is at
+       least 1.85 UI at every corner, and the table reaches codes 0 and 63.
+     - Phase bench range_ui 2.023 / 2.037 / 1.951 UI at tt / ss / ff, least
+       1.894 UI at ff with iref 5 % high (commit ac1bd46); logic case
+       table_end_codes.
+   * - W9
+     - margin_agreement compared only the least of early and late, so a
+       model whose early distance was 19 to 24 % off passed.
+     - serious
+     - Each side against the same side of the lane; the model's falling
+       chain outputs carry the steps deck's fall less rise latency, and the
+       steps deck's increments are scaled to the locked two periods.
+     - Lane bench margin_error_early_pct and margin_error_late_pct; see the
+       README's results for the figures of the whole check.
+   * - W10
+     - Lane checks that could not fail.
+     - moderate
+     - The model finds its own boundary and picks; tests for each mutation.
+     - tests/test_lane_measure.py, tests/test_model_compare.py and
+       tests/test_lane_replay.py fail on picks a stage late, errors from the
+       Python picks, bits without the in-sync gate, the lock check on the
+       last word and its threshold at vdd/4.
+   * - W11
+     - The lane costs about 8 CPU s a bit, and time-outs sat near the run
+       time on a shared machine.
+     - moderate
+     - Time-outs at least twice each bench's CPU seconds (the lane 90
+       minutes); the smaller sampler deck for block measurements is not
+       built.
+     - README CPU and wall table (pending cpu_budget).
+
+The fresh review of section 9 of the plan (V1 to V4) is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - A wall-time gate measures the wrong quantity.
+     - moderate
+     - Time-outs from CPU seconds, the 9,000 CPU s goal kept.
+     - README CPU and wall table; ormatch.toml time-outs.
+   * - V2
+     - Five calibration steps cannot survive a slip under the specified
+       jitter.
+     - serious
+     - At least 1.85 UI of DAC at every corner, six steps kept.
+     - As W8.
+   * - V3
+     - The hop rule cannot be met in a straight row.
+     - serious
+     - Rule in extracted capacitance; clock hops lengthened by loops.
+     - make window-caps and make window-row-caps (hops between windows).
+   * - V4
+     - A pattern term in the model cannot close the side-by-side gap.
+     - serious
+     - Sample instants compared stage by stage and the offset corrected
+       first.
+     - tools/lane_offline.py on the lane runs: the offset was the falling
+       chain outputs' NAND delay (60.6 / 77.2 / 47.9 ps at tap 1) and the
+       steps deck's chain off lock; the pattern term is not added (pending
+       model_pattern_delay).

@@ -43,13 +43,13 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make lane` | builds the netlists and the Python environment, then runs the lane bench at the typical corner: block measurements, training of the logic on the model, the transistor lane with the trained codes, the replay of the lane's words into the RTL, whose PRBS7 checker counts the errors and bits, and the margin against the model on the same picks; it prints errors, bits compared, eye, energy and margin, and writes the eye PNG to `doc/plots/eye_tt.png` |
-| `make check` | the whole CI: build, the project's own tests (pytest), `signoff run` on every configuration in `signoff/`, the list `signoff/pending`, and the CPU seconds of every bench run with their sum |
+| `make check` | the whole CI: build (the leaf netlists, the Python environment and the drawn window), the project's own tests (pytest), `signoff run` on every configuration in `signoff/` (ormatch.toml for the receiver, window.toml for the drawn window), the list `signoff/pending`, and the CPU seconds of every bench run with their sum |
 
 `.ci/run` installs what it uses and calls `make check`.
 
 The project needs `signoff`, the sign-off tool installed on this machine, as
-well as ngspice, xschem, Verilator 5, Icarus Verilog, Yosys and the IHP SG13G2
-kit under `$PDK_ROOT`. Only the last line of `signoff run`, SIGNOFF PASS, is
+well as ngspice, xschem, Magic, Netgen, KLayout, Verilator 5, Icarus Verilog,
+Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only the last line of `signoff run`, SIGNOFF PASS, is
 signed off. Until every row is met the verdict is SIGNOFF OPEN, with every
 unmet row and every part not built yet on `signoff/pending`.
 
@@ -58,78 +58,85 @@ the next table, with the commit they ran on.
 
 | Target | What it runs | Recorded result |
 |---|---|---|
-| `make dll-startup` | dll_rst, the PFD enable and 14 periods from the start point at ss and ff | start 1.701 T (ss), 1.245 T (ff); the output leads at the first comparison and the loop only lengthens the delay; largest chain change 32 ps (ss) and 16.9 ps (ff) in one period, commit fa1388c |
+| `make dll-startup` | dll_rst, the PFD enable and 14 periods from the start point at ss and ff | start 1.696 T (ss), 1.351 T (ff) with four cap_cmim units on vbn in every window; the largest change, 18.9 ps (ss) and 12.4 ps (ff), is a shortening in the first period while vctl is still at 0 V, as the bias starts on the new capacitance; after it the loop only lengthens the delay (0.1 to 3.7 ps a period); 240 and 330 CPU s, commit 48c82db (schematic) |
 | `make dll-lock` | reset to lock at every corner | not run: about 1e5 CPU s a corner |
 | `make dll-startup-slow` | from vctl at the slow rail at ff: the pump alone through 2 us of dll_rst, the chain delay over that range, the closed sampler at the rail and through the release | vctl falls from 1.26 to 0.283 V in 2 us with no clock, at most 24.9 ps of chain a period from the pump, 1.318 T at release; the first comparisons only lengthen the delay (11 to 17 ps a period); at the rail the first periods move the chain by up to 123 ps a period; commit f916e47 (schematic) |
 | `make dll-slip` | closed sampler through one-UI slips both ways (eight -100 ps and eight +100 ps word updates) and a dll_rst pulse, every word checked against the PRBS7 that the driver sends, tt, ss and ff | 0 of 56 words wrong, repeated or lost at every corner (785 bits checked at tt and ff); least setup / hold through the slips 82.8 / 62.5 ps at tt and 66.4 / 62.2 ps at ff (1855 and 1954 CPU s, commit 5ff4df4), 99.5 / 75.1 ps at ss (2033 CPU s, commit d94bb45, same circuit); schematic |
-| `make chain-wander` | c16 - c0 at the lock vctl held over a full PRBS7, 32 comparisons from 16 ns (three periods after the start), tt, ss and ff | tt with the tap cells 47.40 ps peak to peak (mean +36.6 ps), 1060 CPU s, commit 354c71e; before them 48.0 ps, commit ef7f34c (schematic); ss and ff not run |
+| `make chain-wander` | c16 - c0 at the lock vctl held over a full PRBS7, 32 comparisons from 16 ns (three periods after the start), tt, ss and ff | with four cap_cmim units (3.75 pF) on vbn in every window and dll_bias against vss_ring: 23.00 / 7.74 / 37.20 ps peak to peak at tt / ss / ff (955 / 894 / 1085 CPU s, commits 7c3bfb5 and caee18f); two units gave 31.32 ps at tt; read 16 periods later (`benches/steps.py --wander --settle 16`) 15.90 ps at tt; before the decoupling 47.40 ps at tt (commit 354c71e); schematic, over the 10 ps of the plan (pending chain_wander) |
 | `make flop-mismatch` | the flop bench over 20 fixed seeds (1 to 20) at tt, D and clock through tap cells | setup plus hold 26.72 ps mean, 31.60 ps at mean plus three sigma; decision centre -72.28 ps mean, sigma 1.24 ps; 3132 CPU s, commit f256715 (schematic) |
 | `make dll-mismatch` | start point over 50 fixed seeds (1 to 50) at ss and ff (`make -j2` runs both), read on the mean of rising edges 3 to 5, every seed from the corner's nominal state; DLL_SEEDS sets the count | 50 seeds at each corner: ss mean 1.6939 T, sigma 0.52 %, mean plus three sigma 1.7201 T (1.6783 to 1.7112 T); ff mean 1.3646 T, sigma 1.30 %, mean less three sigma 1.3116 T (1.3307 to 1.3984 T); both inside the 1.2 to 1.8 T window; 6961 and 8114 CPU s, commit 5ff4df4 (schematic); the first edge reads +4.6 to +6.1 ps (ss) and -34.4 to -25.5 ps (ff) off the settled one |
 | `make lock-bench` | dll_lock acquire, hold and c4 windows, harmonics and two 16-period slips of c0 at ss and ff | acquire 43.2 / 38.9 ps (ss) and 44.0 / 38.9 ps, split (ff); hold 603.8 / 596.3 ps (ss) and 299.3 / 295.9 ps (ff); no lock at 1, 3 or 4 T; no drop in the slips; 1088 / 1184 CPU s; commit a446582 (schematic); tt by `benches/lock.py --corner tt`: 41.2 / 41.8 ps, split, hold 401.2 / 395.6 ps |
 | `make pump-offset` | net dll_cp charge of equal up and dn pulses (200 and 400 ps) against a held vctl from 0.3 V to vdd - 0.3 V, tt, ss and ff | static offset with 400 ps pulses at 0.60 / 0.57 / 0.63 V (tt / ss / ff, near the lock points): -0.7 / -2.7 / 4.7 ps; largest over the band -26.2 / 85.0 / 40.5 ps; up over dn 0.956 to 1.073, commit edab142, whose pump switches the final cell keeps (schematic) |
 | `make vcm-startup` | input common mode from power-up with the board coupling at 0 V, ss | vcm 13.65 mV from its final value 5 us after power-up; the pads 260 mV low at 5 us and 140 mV low at 12 us, commit a4a154a |
 | `make offset-mismatch` | offset at the limiter input, 30 fixed seeds at tt | 4.99 mV at 3 sigma, commit a4a154a |
-| `make supply-sensitivity` | clock phase against data per mV of vdd at tt, code 32 | -2.09 ps/mV, commit a4a154a |
-| `make phase-check` | every phase code by transient at ss against the phase bench's interpolation | at most 1.8 ps of delay and 1.7 ps of step error |
+| `make supply-sensitivity` | clock phase against data per mV of vdd at tt, code 32 | -2.112 ps/mV with the phase DAC at 118 offset units, the same as at 125 (commits acbe9fa and ac1bd46) |
+| `make phase-check` | every phase code by transient at ss against the phase bench's interpolation | at most 1.236 ps of delay and 1.593 ps of step error, largest step 37.37 ps by the full sweep against 36.96 ps interpolated (commit ac1bd46) |
 | `make phase-settling` | code steps with the clock running at ss | a step of 24.3 ps settles within 1 ps in 9.9 ns; a full-range step leaves a 1 % tail of about 20 ns |
 | `make stability` | the loop bound, bang-bang gain and hunting, with d from the RTL | d = 5 words, bound 0.285, K = 3/32; slew 9.4 ps a word, 7.5 ps a word with the table 20 % short, against 8.04 ps a word of jitter, commit 61f6bd3 |
 | `make training` | one training run of the logic on the nominal parameters, with its state trace | LOCKED at word 12766 (81.7 us) with CTLE code 5 and phase code 26, 0 PRBS7 errors in 4048 bits, commit e43cf42 (RTL on the model); DAC_CAL starts at word 5379 after the common-mode wait |
 | `make lane-behavioural` | the development lane on behavioural leaves | first landing only; not run again, and benches/lane.py does not yet pass the trained boundary that the lane measurement now takes, so the target fails |
+| `make layout` | the drawn window from `layout/window.tcl` in Magic, GDS under build/layout, and the LVS view of its schematic (part of `make all`) | DRC 0 errors and LVS matched in `signoff run signoff/window.toml` (373 devices, 17 ports); window bounding box 11,711 um2 with the vbn decoupling (commit 49cff2d) |
+| `make window-caps` | the extracted capacitance of every data hop, clock half hop, tap wire and ramp node of one window, and each ramp's coupling to the other half of its cell | data hops 11.56 fF (p) and 9.79 fF (n), every clock half hop within 0.17 fF of its data hop, tap wires 6.98 / 6.98 fF (data / clock), ramps 5.26 to 5.36 fF, ramp coupling skew -0.23 fF (commit 49cff2d, extracted layout) |
+| `make window-row-caps` | four windows tiled and extracted flat, the hops between windows | the clock hop between windows is 0.25 fF (p) and 0.60 fF (n) under its data hop (11.56 / 9.79 fF), so the n side misses the 0.3 fF rule (commit 49cff2d, extracted layout) |
+| `make window-plot` | doc/plots/window_layout.png from the built GDS with KLayout | drawn from the layout of commit 49cff2d |
 
 ## 3 Results
 
 The table holds every row of the specification's limits. Every figure comes
-from one whole `make check` of commit 65ae0ca on this machine (`.ci/run` in a
-clean clone with an empty HOME). Its spec check was open only with the seven
-flow rows, which are on the pending list, and the three planted faults were
-caught. The check before it, of commit 91c160b, stopped the lane bench at tt
-because the model put all 64 transitions of the compared words on sample 0,
-so that boundaries 3 and 0 tied and the tie-break gave the model 0 against
-the lane's 3. Commit 65ae0ca takes the lane's boundary where it is one of the
-model's tied ones, and every other figure of the two checks is the same.
-After that commit the documents and the pending reasons changed, the
-reference clock tap of the model's flop deck was written as the per-flop
-tap plus a dummy (the flop decks at tt, run again, gave the same setup,
-hold and skew) and the chain decks' stop condition moved into one helper
-(deck text unchanged, pytest run); the whole check was not run again.
-Transistor figures are from the schematics, with junction areas and estimated
-wire loads and no extracted layout. A lane figure counts the bits that ngspice
-simulated; ngspice's devices are silent in transient, so no error rate is
-claimed from it. The lane's errors and bits are counted by the RTL's own PRBS7
-checker on the lane's transistor words. Model error rates are estimates for 10
-ps rms of Gaussian random jitter, with the sinusoidal jitter the row states,
-from the timing margin of every recovered bit. RTL figures come from Verilator
-(logic bench, lane replay, around the link model) and Icarus (reset test).
+from one whole `make check` of commit bfc416a on this machine (`.ci/run` in a
+clean clone with an empty HOME, exit 0, 3986 s of wall time on 8 cores).
+signoff/ormatch.toml ended SIGNOFF OPEN with 25 of 32 rows met and the seven
+flow rows on the pending list, and its three planted faults were caught;
+signoff/window.toml ended SIGNOFF PASS, with DRC, LVS, the extraction, the
+window row at every corner and the planted layout fault. pytest ran 589 tests
+with 2 listed misses. After that check the window's layout was changed to
+mirror the couplings of each tap cell's ramps (commit f36c1bb and its merge),
+and `signoff run signoff/window.toml` and the pytest suite were run again on
+it; the figures of the window row below are from that run, and every other
+figure is unchanged by it, because the lane configuration does not simulate
+the drawn window yet.
+
+Transistor figures of the lane configuration are from the schematics, with
+junction areas and estimated wire loads. The drawn window is extracted for
+capacitance only, and its figures say so. A lane figure counts the bits that
+ngspice simulated; ngspice's devices are silent in transient, so no error
+rate is claimed from it. The lane's errors and bits are counted by the RTL's
+own PRBS7 checker on the lane's transistor words. Model error rates are
+estimates for 10 ps rms of Gaussian random jitter, with the sinusoidal
+jitter the row states, from the timing margin of every recovered bit. RTL
+figures come from Verilator (logic bench, lane replay, around the link
+model) and Icarus (reset test).
 
 | Row | Limit | Figure | Corner | Run | From | Status |
 |---|---|---|---|---|---|---|
-| prbs_typical | at most 0 bits | 0 errors in 128 bits, trained CTLE code 4, phase code 29, boundary 3 | tt | bench lane, RTL checker | schematic | met |
-| prbs_corners | at most 0 bits | 0 in 128 at tt, 0 in 128 at ss (code 4, phase 26, boundary 1), 0 in 128 at ff (code 5, phase 26, boundary 1) | every | bench lane, RTL checker | schematic | met |
+| prbs_typical | at most 0 bits | 0 errors in 128 bits, trained CTLE code 4, phase code 25, boundary 2 | tt | bench lane, RTL checker | schematic | met |
+| prbs_corners | at most 0 bits | 0 in 128 at tt, 0 in 128 at ss (code 4, phase 25, boundary 0), 0 in 128 at ff (code 4, phase 24, boundary 0) | every | bench lane, RTL checker | schematic | met |
 | prbs_bits | at least 127 | 128 at tt, ss and ff | every | bench lane, RTL checker | schematic | met |
-| eye_height | at least 80 mV | 343.9 / 349.2 / 382.6 mV | tt / ss / ff | bench lane, trained code | schematic | met |
-| eye_width | at least 0.5 UI | 0.915 / 0.900 / 0.918 UI at 0 V; 0.850 / 0.829 / 0.861 UI with an 80 mV inner opening | tt / ss / ff | bench lane, trained code | schematic | met |
-| energy | at most 30 pJ/bit | 10.96 pJ/bit | tt | bench lane, 128 bits | schematic | met |
-| energy_stretch | at most 20 pJ/bit | 10.96 pJ/bit | tt | bench lane | schematic | met (stretch) |
-| margin_agreement | at most 20 % | 1.3 % at tt (model 333.6 ps, transistors 329.4 ps), 7.3 % at ss (225.8 against 243.7 ps), 7.4 % at ff (289.4 against 312.5 ps), same picks and boundary | tt / ss / ff | bench lane | model against schematic | met |
-| step_min | at least 150 ps | 159.1 to 184.9 ps over the eight samples | tt, 8 seeds | bench steps | schematic | met |
-| step_max | at most 250 ps | 210.2 to 219.5 ps over the eight samples | tt, 8 seeds | bench steps | schematic | met |
-| step_span | 3.0 to 3.4 ns | 3.117 to 3.232 ns over the eight samples | tt, 8 seeds | bench steps | schematic | met |
-| step_min_corners | at least 150 ps | 176.9 / 194.2 / 159.5 ps | tt / ss / ff | bench steps | schematic | met |
-| step_max_corners | at most 250 ps | 203.7 / 204.1 / 204.2 ps | tt / ss / ff | bench steps | schematic | met |
-| step_span_corners | 3.0 to 3.4 ns | 3.161 / 3.126 / 3.243 ns | tt / ss / ff | bench steps | schematic | met |
-| phase_range | at least 1.6 UI | 1.863 / 1.872 / 1.804 UI | tt / ss / ff | bench phase | schematic | met |
+| eye_height | at least 80 mV | 344.0 / 349.2 / 335.5 mV | tt / ss / ff | bench lane, trained code | schematic | met |
+| eye_width | at least 0.5 UI | 0.915 / 0.900 / 0.905 UI at 0 V; 0.850 / 0.829 / 0.840 UI with an 80 mV inner opening | tt / ss / ff | bench lane, trained code | schematic | met |
+| energy | at most 30 pJ/bit | 11.14 pJ/bit | tt | bench lane, 128 bits | schematic | met |
+| energy_stretch | at most 20 pJ/bit | 11.14 pJ/bit | tt | bench lane | schematic | met (stretch) |
+| margin_agreement | at most 20 % | worse side 7.3 % at tt (early 413.9 ps model against 385.6 ps transistors, 7.3 %; late 276.3 against 289.2 ps, 4.5 %), 7.8 % at ss (428.2 / 397.3 ps early, 230.7 / 242.1 ps late), 9.8 % at ff (394.2 / 359.1 ps early, 294.9 / 312.0 ps late); same bits, stages and boundary | tt / ss / ff | bench lane | model against schematic | met |
+| step_min | at least 150 ps | 172.1 to 192.5 ps over the eight samples | tt, 8 seeds | bench steps | schematic | met |
+| step_max | at most 250 ps | 209.3 to 234.1 ps over the eight samples | tt, 8 seeds | bench steps | schematic | met |
+| step_span | 3.0 to 3.4 ns | 3.102 to 3.145 ns over the eight samples | tt, 8 seeds | bench steps | schematic | met |
+| step_min_corners | at least 150 ps | 194.9 / 192.8 / 196.2 ps | tt / ss / ff | bench steps | schematic | met |
+| step_max_corners | at most 250 ps | 211.5 / 220.5 / 202.7 ps | tt / ss / ff | bench steps | schematic | met |
+| step_span_corners | 3.0 to 3.4 ns | 3.129 / 3.108 / 3.150 ns | tt / ss / ff | bench steps | schematic | met |
+| phase_range | at least 1.6 UI | 2.023 / 2.037 / 1.951 UI (design figure 1.85 UI; least 1.894 UI at ff with iref 5 % high) | tt / ss / ff | bench phase | schematic | met |
 | dll_start | 1.2 to 1.8 periods | 1.471 / 1.695 / 1.353 | tt / ss / ff | bench dll | schematic | met |
 | boost_low | at most 3 dB | 0.83 dB | ss | bench ctle | schematic | met |
 | boost_high | at least 12 dB | 16.38 dB | ss | bench ctle | schematic | met |
 | channel_loss | 15.0 to 15.5 dB | 15.25 dB | tt | bench channel | channel model | met |
 | channel_pulse | at most 5 % | 0.183 % | tt | bench channel | channel model | met |
-| jitter_tolerance | at most -12 | -155.6 / -154.8 / -159.7, both polarities tracked, the parked runs held at the steepest codes 14 / 14 / 13 and the flattest code 44 with no slip | tt / ss / ff | bench model | model (estimate) | met |
-| lock_time | at most 100 us | 80.0 / 80.0 / 81.7 us | tt / ss / ff | bench model | model and RTL | met |
-| channel18_stretch | at most -12 | -160.3 / -154.1 / -150.8 | tt / ss / ff | bench model | model (estimate) | met (stretch) |
-| logic_failures | at most 0 | 0 failures in 24 cases (listed misses slip_exact_table and jitter_tracking) | tt | bench logic | RTL on the model | met |
-| logic_cases | at least 6 | 24 | tt | bench logic | RTL on the model | met |
+| jitter_tolerance | at most -12 | -161.8 / -158.8 / -168.7, both polarities tracked, the parked runs held at the steepest code 10 and the flattest code 45 with no slip | tt / ss / ff | bench model | model (estimate) | met |
+| lock_time | at most 100 us | 80.0 / 80.0 / 80.0 us | tt / ss / ff | bench model | model and RTL | met |
+| channel18_stretch | at most -12 | -145.1 / -133.9 / -155.7 | tt / ss / ff | bench model | model (estimate) | met (stretch) |
+| logic_failures | at most 0 | 0 failures in 25 cases (listed misses slip_exact_table and jitter_tracking) | tt | bench logic | RTL on the model | met |
+| logic_cases | at least 6 | 25 | tt | bench logic | RTL on the model | met |
 | reset_unknown | at most 0 | 0 unknown of 52 output bits | tt | bench reset | RTL | met |
 | reset_checked | at least 16 | 52 | tt | bench reset | RTL | met |
+| window_step | at most 50 ps | 14.58 / 21.42 / 13.38 ps (the first step of the window at falling data, against the cells ahead); 10.65 / 20.99 / 14.83 ps in the whole check of bfc416a, before the ramps' couplings were mirrored | tt / ss / ff | bench window (signoff/window.toml) | extracted layout | met |
 | flow_period | at most 6.4 ns | not built | tt | bench flow | routed logic | pending |
 | flow_derate | at least 5 % | not built | tt | bench flow | routed logic | pending |
 | setup_slow, hold_slow | at least 0 ns | not built | tt | bench flow | routed logic | pending |
@@ -144,131 +151,119 @@ lane's 32 words into the same RTL build. The replay trains again to the same
 state, codes and boundary, and hands the synchronised PRBS7 checker over at a
 seam where the driver's sequence runs on, so the RTL picked and checked the
 bits that the errors and bits rows count. The words are read from 29.6 ns, and
-dll_lock must be high over every compared word. The model is compared on the
-same bits and stages with the trained boundary, and the bench fails when the
-trained, lane or model boundary differ. The transistor margin is the least
-signed distance, over every compared bit, from the picked sample's clock edge
-to the bit's own leading or trailing crossing at its data tap, and the model's
-margin is the same figure in the model, unscaled. The eye width is given at
-0 V and with an 80 mV inner opening; the driver's 80 ps edges are 0 to 100 %.
+dll_lock must be high over every compared word. The model finds its own
+boundary and picks from its own histogram, and the bench fails unless they
+fall on the lane's stages with the trained and lane boundaries. The
+transistor margin is the signed distance, over every compared bit, from the
+picked sample's clock edge to the bit's own leading (early) or trailing
+(late) crossing at its data tap, and the model's early and late distances are
+judged each against the same side of the lane. The model's falling chain
+outputs carry the fall less rise latency of the data taps that the steps
+deck of the same corner measures, and the steps deck's increments are scaled
+from the c0 to c16 delay it measured to the locked two periods. The eye
+width is given at 0 V and with an 80 mV inner opening; the driver's 80 ps
+edges are 0 to 100 %.
 
 The sampler and clock path benches also print these figures, which the plan
 sets and no row of the specification holds (same run).
 
 | Figure | Value | Corner | Bench |
 |---|---|---|---|
-| DLL slow end | 3.137 / 2.848 / 3.229 periods | tt / ss / ff | dll |
-| locked vctl | 0.552 / 0.549 / 0.470 V | tt / ss / ff | dll |
-| fixed and current-set parts of a half-cell delay at the start point | 54.6 and 92.5 / 79.8 and 89.6 / 40.1 and 95.2 ps | tt / ss / ff | dll |
-| data cell against clock half cell | -0.44 / -0.37 / -0.50 % | tt / ss / ff | dll |
-| chain supply with PRBS data | 3.16 / 2.94 / 3.47 mA | tt / ss / ff | dll |
-| retimer least setup / hold slack over all 24 retimer flops | 199.6 / 168.6 ps (tt), 205.5 / 184.8 ps (ss), 180.3 / 158.1 ps (ff) | tt, ss, ff | steps |
-| c16 - c0 wander, peak to peak from three periods after the start (4 comparisons) | 20.66 / 12.79 / 24.39 ps | tt / ss / ff | steps |
-| trained, lane and model word boundary | 3, 3, 3 / 1, 1, 1 / 1, 1, 1 (at tt the model's transitions all fall on sample 0, so boundaries 3 and 0 are both its own) | tt / ss / ff | lane |
-| least dll_lock over the compared words | 1.164 / 1.108 / 1.226 V | tt / ss / ff | lane |
-| lane early / late distance, transistors and model | 329.4 / 352.0 and 399.6 / 333.6 ps (tt), 404.4 / 243.7 and 500.0 / 225.8 ps (ss), 368.9 / 312.5 and 440.0 / 289.4 ps (ff) | tt, ss, ff | lane |
-| falling data edges behind rising ones at the flop pins, tap cells (fall_rise_gap_ps, worst tap, and spread over the sixteen taps) | -5.93 (tap 5), 2.81 / -9.73 (tap 5), 2.65 / -2.29 (tap 1), 4.08 ps | tt / ss / ff | dll |
-| clock cell delay, its flop's D high against low; the clock tap's own edge at the flop pin | 4.1e-5 / -3.5e-5 / -5.2e-4 ps; -3.08 / -4.00 / -2.82 ps | tt / ss / ff | dll |
-| flop clock pin 20 to 80 % rise / fall | 64.8 / 118.2, 84.8 / 166.0, 50.4 / 92.8 ps | tt / ss / ff | dll |
-| channel leg impedance at 50 MHz / 625 MHz / 3 GHz, worst deviation from 50 ohm over the band | 53.35 / 50.00 / 49.59 ohm, 6.69 % | none | channel |
-| largest phase step | 33.9 / 34.3 / 31.9 ps (35.6 ps at ss with iref 5 % low) | tt / ss / ff | phase |
-| loop error under 0.5 UIpp at 1 MHz | 78.9 to 100.7 ps peak over two codes and three table gains (listed miss: not 10 ps inside the 100 ps loop term); with the falling transitions alone across a skewed cell 80.7 and 81.6 ps (cases wide_polarity_gap and override_sets_polarity) | none | logic |
+| DLL slow end | 3.146 / 2.855 / 3.238 periods | tt / ss / ff | dll |
+| locked vctl | 0.551 / 0.547 / 0.470 V | tt / ss / ff | dll |
+| data cell against clock half cell | -0.44 / -0.35 / -0.51 % | tt / ss / ff | dll |
+| chain supply with PRBS data | 3.20 / 2.98 / 3.53 mA | tt / ss / ff | dll |
+| falling data edges behind rising ones at the flop pins (5 ps step, PRBS7, worst tap) and spread over the sixteen taps | -4.59, 1.51 / -9.52, 3.91 / -1.35, 1.29 ps | tt / ss / ff | dll |
+| setup for a falling D less a rising D | -4.83 / -20.60 / -2.94 ps | tt / ss / ff | dll |
+| polarity gap where the flop decides (pin gap plus that setup difference, worst tap) | -9.42 / -30.12 / -4.29 ps (pending decision_gap) | tt / ss / ff | dll |
+| clock cell delay, its flop's D high against low; the clock tap's own edge at the flop pin | 3.1e-5 / -3.0e-5 / -4.5e-4 ps; -3.16 / -4.06 / -2.85 ps | tt / ss / ff | dll |
+| retimer least setup / hold slack over all 24 retimer flops | 205.3 / 189.4 ps (tt), 203.9 / 187.3 ps (ss), 201.3 / 156.8 ps (ff) | tt, ss, ff | steps |
+| c16 - c0 wander, peak to peak from three periods after the start (4 comparisons) | 9.85 / 3.78 / 17.83 ps | tt / ss / ff | steps |
+| per-edge spread of step 16 and of the span over the measured PRBS7 edges | 6.72 and 7.41 / 4.22 and 4.41 / 15.13 and 16.08 ps | tt / ss / ff | steps |
+| least dll_lock over the compared words | 1.168 / 1.109 / 1.232 V | tt / ss / ff | lane |
+| trained, lane and model word boundary | 2, 2, 2 / 0, 0, 0 / 0, 0, 0 | tt / ss / ff | lane |
+| largest phase step | 37.74 / 36.96 / 34.53 ps (38.09 ps at tt with iref 5 % low) | tt / ss / ff | phase |
+| loop error under 0.5 UIpp at 1 MHz | 75.5 to 93.4 ps peak over two codes and three table gains (listed miss: not 10 ps inside the 100 ps loop term); with the falling transitions alone across a skewed cell 80.7 and 81.6 ps | none | logic |
 | polarity the loop tracks, as the search chose | both / both / both | tt / ss / ff | model |
-| model margin early / late of the recovered bits | 276.4 / 262.3 ps, 266.7 / 261.7 ps, 270.3 / 266.0 ps | tt / ss / ff | model |
-| flop aperture (setup plus hold, worse polarity), D and clock through tap cells | 25.2 / 49.4 / 19.9 ps, from `signoff sim ... flop` at commit f256715 (the flop bench holds no row, so the whole check does not run it); 31.60 ps at mean plus three sigma over 20 seeds at tt (make flop-mismatch) | tt / ss / ff | flop |
 
-The CPU seconds of every bench run of that check are given in the next table,
-as `make check` prints them, each beside its share of the 7,500 CPU s that
-the whole check may take before the window and the flow are added. They sum
-to 14,206 CPU s, 189 % of that budget and over the 9,000 that a two-core CI
-can run in 120 minutes. The check before it read 18,968 CPU s without the DAC
-fault's three model runs, which printed none then and 1,931 now. The
-sampler decks now run on KLU (the sampler's factor time fell from 114 to 4 s
-of a 224 s run), the dll bench's held points stop at their first edge from
-one shared state, the first sweep point has no DC operating point ahead of
-its transient, both compliance ends run in one deck, and the phase and DAC
-decks take their static currents from one DC sweep; every flop of the
-model's flop deck now has a clock tap cell of its own, which cost about 60
-% more in those decks. What is left is device evaluation (86 % of the lane
-deck's analysis time, with 5920 of its 7607 steps at the 20 ps maximum) over
-the simulated time that the readings need: the block measurements run nine
-times (model and lane benches at three corners, and the DAC fault's model
-runs), the steps bench eleven times, each with the whole sampler, so the
-budget is not reached without a smaller sampler deck for the measurements
-that no mismatch seed draws from. The machine also ran the two-core
-dll-mismatch sweep for about half of the check, which raises every figure.
+The CPU and wall seconds of every bench run of that check are given in the
+next table. The CPU seconds are as `make check` prints them, each beside its
+share of the 9,000 CPU s that a two-core CI can run in 120 minutes; the wall
+seconds are read from each run folder, from the bench's header to the last
+line of its log. The runs sum to 15,828 CPU s, 176 % of that budget (pending
+cpu_budget). Against the check of commit 65ae0ca (14,206 CPU s) the dll bench
+grew by its 5 ps gap deck and the flop setup decks (250 to 270 s a corner),
+the steps samples by their setup decks (about 25 s each), and the window
+configuration added 277 s.
 
-| Bench run | CPU s | Share of 7,500 |
-|---|---|---|
-| ctle_bank_on_supply fault, ctle/ss | not printed (a plain deck of about 2 s) |  |
-| logic_half_sample fault, logic/tt | 123 | 1.6 % |
-| phase_dac_bits_swapped fault, model/ff | 686 | 9.2 % |
-| phase_dac_bits_swapped fault, model/ss | 612 | 8.2 % |
-| phase_dac_bits_swapped fault, model/tt | 633 | 8.4 % |
-| channel/tt | 19 | 0.2 % |
-| ctle/ss | not printed (a plain deck of about 2 s) |  |
-| dll/ff | 368 | 4.9 % |
-| dll/ss | 292 | 3.9 % |
-| dll/tt | 356 | 4.7 % |
-| lane/ff | 1771 | 23.6 % |
-| lane/ss | 1559 | 20.8 % |
-| lane/tt | 1656 | 22.1 % |
-| logic/tt | 127 | 1.7 % |
-| model/ff | 736 | 9.8 % |
-| model/ss | 627 | 8.4 % |
-| model/tt | 648 | 8.6 % |
-| phase/ff | 174 | 2.3 % |
-| phase/ss | 173 | 2.3 % |
-| phase/tt | 173 | 2.3 % |
-| reset/tt | 0 | 0.0 % |
-| steps/ff | 344 | 4.6 % |
-| steps/ss | 260 | 3.5 % |
-| steps/tt | 283 | 3.8 % |
-| steps/tt_sample_1 | 345 | 4.6 % |
-| steps/tt_sample_2 | 340 | 4.5 % |
-| steps/tt_sample_3 | 333 | 4.4 % |
-| steps/tt_sample_4 | 335 | 4.5 % |
-| steps/tt_sample_5 | 334 | 4.4 % |
-| steps/tt_sample_6 | 321 | 4.3 % |
-| steps/tt_sample_7 | 297 | 4.0 % |
-| steps/tt_sample_8 | 282 | 3.8 % |
-| total printed by make check | 14206 | 189.4 % |
+| Bench run | CPU s | Wall s | Share of 9,000 |
+|---|---|---|---|
+| ctle_bank_on_supply fault, ctle/ss | not printed (a plain deck) | 2 |  |
+| logic_half_sample fault, logic/tt | 109 | 94 | 1.2 % |
+| phase_dac_bits_swapped fault, model/ff | 718 | 702 | 8.0 % |
+| phase_dac_bits_swapped fault, model/ss | 628 | 613 | 7.0 % |
+| phase_dac_bits_swapped fault, model/tt | 654 | 639 | 7.3 % |
+| channel/tt | 14 | 17 | 0.2 % |
+| ctle/ss | not printed (a plain deck) | 3 |  |
+| dll/ff | 637 | 737 | 7.1 % |
+| dll/ss | 541 | 622 | 6.0 % |
+| dll/tt | 624 | 723 | 6.9 % |
+| lane/ff | 1764 | 1969 | 19.6 % |
+| lane/ss | 1494 | 1693 | 16.6 % |
+| lane/tt | 1603 | 1807 | 17.8 % |
+| logic/tt | 127 | 131 | 1.4 % |
+| model/ff | 757 | 771 | 8.4 % |
+| model/ss | 654 | 697 | 7.3 % |
+| model/tt | 682 | 761 | 7.6 % |
+| phase/ff | 159 | 185 | 1.8 % |
+| phase/ss | 158 | 184 | 1.8 % |
+| phase/tt | 156 | 180 | 1.7 % |
+| reset/tt | 0 | 0 | 0.0 % |
+| steps/ff | 470 | 539 | 5.2 % |
+| steps/ss | 326 | 382 | 3.6 % |
+| steps/tt | 357 | 411 | 4.0 % |
+| steps/tt_sample_1 to tt_sample_8 | 353.5 to 371.3 each, 2,918 in all | 412 to 435 each | 32.4 % |
+| window/tt, window/ss, window/ff | 62 / 108 / 106 | 63 / 109 / 107 | 3.1 % |
+| window_flop_clock_open fault | not printed (LVS only) | 4 |  |
+| total printed by make check | 15828 |  | 175.9 % |
 
-That check took 3541 s (59 minutes) of wall time on 8 cores (16:19 to 17:20 UTC).
+Every bench's time-out is at least twice its CPU seconds in that check: the
+lane 90 minutes against 1,764 s at most, the model 40 minutes against 757 s,
+the steps 20 minutes against 470 s, the dll 30 minutes against 637 s and the
+window 10 minutes against 108 s.
 
 ## 4 Open items
 
 Every open item is on `signoff/pending`, which `make check` prints. The
 heaviest are these:
 
-- The tap cells bring the polarity gap at the flop pins to -5.9 / -9.7 /
-  -2.3 ps at tt / ss / ff on the nominal schematic, but the gap with
-  mismatch and the latency mismatch between a data tap and its clock tap
-  (design review T2, T3) are not measured from a fixed-seed run. The clock
-  tap's edge moving by 2.8 to 4.0 ps with the flop's D (T6) is now a term of
-  the timing budget, which leaves about 60 ps of margin at ss against the
-  plan's 65 ps.
-- c16 - c0 at a held vctl still wanders 47.4 ps peak to peak over a full
-  PRBS7 at tt (make chain-wander) against the plan's 10 ps. The flop's D no
-  longer loads the clock chain, so the wander has another source, not yet
-  found.
+- The drawn window is not yet in the lane. It is DRC clean and LVS matched,
+  and its own row is met at every corner on the extraction, but its hops
+  carry 9.6 to 11.8 fF against the 2 fF estimates, the hop between windows
+  misses the 0.3 fF rule by 0.3 fF on the n side, and the four-window steps
+  bench, the lane and the make targets that follow the window have not run on
+  the final drawing (pending window_in_lane). Falling data at the d pins of
+  the extracted window trails by up to 29.9 ps at ss (pending window_gap).
+- The polarity gap where the flop decides is -30.1 ps at ss on the
+  schematic, 10.1 ps outside 20 ps, because a rising D needs 20.6 ps more
+  setup there, and over eight seeds at tt its spread over the taps is 16.8 to
+  50.0 ps against 10 ps (pending decision_gap and tap_mismatch).
+- c16 - c0 at a held vctl still wanders 23.0 / 7.7 / 37.2 ps peak to peak
+  over a full PRBS7 at tt / ss / ff with 3.75 pF on vbn in every window and
+  dll_bias against the chain ground, against the plan's 10 ps (pending
+  chain_wander).
 - The flop's aperture is 31.60 ps at mean plus three sigma at tt and 49.4 ps
   nominal at ss, against the 25 ps term.
-- make dll-mismatch puts the start point inside its window by three sigma
-  over 50 seeds at ss and ff, but the run by block is not made, so the source
-  of the ff spread (1.30 % against 0.52 % at ss) is not named.
-- The phase loop's error under 0.5 UIpp at 1 MHz reads up to 100.7 ps over
-  two codes and three table gains (logic bench, RTL on the nominal model),
-  so it is not 10 ps inside the 100 ps loop term.
-- On the channel sized by length the crafted code-search case
-  bimodal_against_broad keeps only a 46 ps lead over the calibration code,
-  short of one 50 ps bin (listed miss of tests/test_model_cases.py).
-- The whole check's CPU seconds are about twice the 7,500 that leave room
-  for the window and the flow, and over the 9,000 that a two-core CI can
-  run in 120 minutes (section 3).
+- The phase loop's error under 0.5 UIpp at 1 MHz reads up to 93.4 ps, not 10
+  ps inside the 100 ps loop term.
+- The model leaves out the chain's pattern-dependent delay, and its flop
+  decides 19 to 23 ps earlier than the lane's at tt and ss (pending
+  model_pattern_delay and flop_decision_offset); margin_agreement is met
+  without them.
+- The whole check's CPU seconds (15,828) are over the 9,000 that a two-core
+  CI can run in 120 minutes (section 3).
 - The logic's OpenROAD flow is not built. A scratch synthesis estimate on the
   slow library misses 6.0 ns on clk_word by 1.41 ns.
-- The sampling window is not drawn yet.
 
 ## 5 Documents
 
@@ -276,4 +271,4 @@ heaviest are these:
 |---|---|
 | `doc/design_review.rst` | findings of the design reviews, their fixes and the tests that cover them |
 | `doc/failures.rst` | design failures met, with cause and fix |
-| `doc/datasheet.rst` | the datasheet; its sections on the logic, the model and the drawn window are not written yet |
+| `doc/datasheet.rst` | the datasheet, with the drawn window in section 6; its sections on the logic and the model are not written yet |
