@@ -52,6 +52,29 @@ def net_capacitance(text):
     return totals
 
 
+def couplings(text):
+    """Capacitance in farads between every two nets, keyed by the sorted pair."""
+    pairs = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line[0] not in "cC":
+            continue
+        fields = line.split()
+        if len(fields) < 4:
+            raise ExtractionError("line %d: capacitor with %d fields" % (number, len(fields)))
+        farads = value(fields[3])
+        if farads < 0:
+            raise ExtractionError("line %d: negative capacitance" % number)
+        first, second = fields[1], fields[2]
+        if first == second or first.lower() in GROUNDS or second.lower() in GROUNDS:
+            continue
+        key = tuple(sorted((first, second)))
+        pairs[key] = pairs.get(key, 0.0) + farads
+    if not pairs:
+        raise ExtractionError("no coupling capacitor in the netlist")
+    return pairs
+
+
 def read(path):
     with open(path) as handle:
         return net_capacitance(handle.read())
@@ -131,6 +154,53 @@ def format_ramps(rows):
     return "\n".join(lines)
 
 
+# ------------------------------------------------------------------------------
+# Ramp coupling inside the tap cells
+# ------------------------------------------------------------------------------
+
+# When the ramp of one side falls, the other side's ramp rises at once and
+# joins x and y of that side to their still high outputs, so those two nodes
+# rise against the falling ramp and their coupling counts twice. The v nodes
+# and the ramp's own x and y stay put and count once.
+def between(pairs, first, second):
+    return pairs.get(tuple(sorted((first, second))), 0.0)
+
+
+def ramp_coupling(pairs, cell):
+    nets = {net for key in pairs for net in key}
+    row = {"cell": cell}
+    for side, far in (("p", "n"), ("n", "p")):
+        ramp = "%s_r%s" % (cell, side)
+        if ramp not in nets:
+            raise ExtractionError("no coupling on ramp node %s" % ramp)
+        against = sum(between(pairs, ramp, "%s_%s%s" % (cell, node, far)) for node in "xy")
+        quiet = (sum(between(pairs, ramp, "%s_%s%s" % (cell, node, side)) for node in "xy")
+                 + sum(between(pairs, ramp, "%s_v%s" % (cell, end)) for end in "pn"))
+        row["against_" + side] = against * 1e15
+        row["quiet_" + side] = quiet * 1e15
+        row["load_" + side] = (2.0 * against + quiet) * 1e15
+    row["skew"] = row["load_n"] - row["load_p"]
+    return row
+
+
+def ramp_coupling_table(pairs):
+    return [ramp_coupling(pairs, cell) for cell in ramp_cells()]
+
+
+def worst_skew(rows):
+    if not rows:
+        raise ExtractionError("no ramp coupling row")
+    return max((row["skew"] for row in rows), key=abs)
+
+
+def format_ramp_coupling(rows):
+    lines = ["%-14s %9s %9s %9s %9s %9s" % ("cell", "against_p", "quiet_p", "against_n", "quiet_n", "skew")]
+    for row in rows:
+        lines.append("%-14s %9.2f %9.2f %9.2f %9.2f %+9.2f" % (
+            row["cell"], row["against_p"], row["quiet_p"], row["against_n"], row["quiet_n"], row["skew"]))
+    return "\n".join(lines)
+
+
 # Hops between windows of a row, where the ports of window k carry the
 # prefix wk_: data hop wk_din, clock hop wk_cin, for k from 1 on.
 def row_table(totals, windows=4):
@@ -171,6 +241,11 @@ def main(argv):
     print("ramp node wiring in fF, ground and coupling summed")
     print(format_ramps(ramps))
     print("ramp_worst_fF = %.3f" % worst_ramp(ramps))
+    with open(argv[1]) as handle:
+        coupled = ramp_coupling_table(couplings(handle.read()))
+    print("ramp coupling to x, y and v of its own cell in fF; skew is n less p, against counted twice")
+    print(format_ramp_coupling(coupled))
+    print("ramp_skew_fF = %.3f" % worst_skew(coupled))
 
 
 if __name__ == "__main__":

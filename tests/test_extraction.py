@@ -141,3 +141,74 @@ def test_ramp_missing_node_raises():
 def test_ramp_empty_raises():
     with pytest.raises(extraction.ExtractionError):
         extraction.worst_ramp([])
+
+
+# ------------------------------------------------------------------------------
+# Ramp coupling
+# ------------------------------------------------------------------------------
+def test_couplings_sum_both_orders_and_skip_ground():
+    pairs = extraction.couplings((CASES / "ramp_coupling.spice").read_text())
+    assert pairs[("xa_rp", "xa_yn")] == pytest.approx(0.25e-15)
+    assert ("0", "xa_rn") not in pairs and ("xa_rn", "0") not in pairs
+    assert pairs[("vss", "xa_rp")] == pytest.approx(1e-15)
+
+
+def test_ramp_coupling_known_cell():
+    pairs = extraction.couplings((CASES / "ramp_coupling.spice").read_text())
+    row = extraction.ramp_coupling(pairs, "xa")
+    assert row["against_p"] == pytest.approx(0.35)
+    assert row["quiet_p"] == pytest.approx(0.45)
+    assert row["against_n"] == pytest.approx(1.0)
+    assert row["quiet_n"] == pytest.approx(0.6)
+    assert row["load_p"] == pytest.approx(1.15)
+    assert row["load_n"] == pytest.approx(2.6)
+    assert row["skew"] == pytest.approx(1.45)
+
+
+def mirrored(text):
+    swap = {"p": "n", "n": "p"}
+    out = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0][0] == "C":
+            fields[1:3] = [net[:-1] + swap[net[-1]] if net.startswith("xa_") else net for net in fields[1:3]]
+            line = " ".join(fields)
+        out.append(line)
+    return "\n".join(out)
+
+
+def test_ramp_skew_changes_sign_with_sides_swapped():
+    text = (CASES / "ramp_coupling.spice").read_text()
+    row = extraction.ramp_coupling(extraction.couplings(mirrored(text)), "xa")
+    assert row["skew"] == pytest.approx(-1.45)
+    assert row["against_p"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("skews, worst", [((0.2, -0.9), -0.9), ((-0.9, 0.2), -0.9), ((0.3, 1.1), 1.1)])
+def test_worst_skew_by_magnitude_in_both_orders(skews, worst):
+    rows = [{"skew": skew} for skew in skews]
+    assert extraction.worst_skew(rows) == pytest.approx(worst)
+
+
+def test_ramp_coupling_missing_cell_raises():
+    pairs = extraction.couplings((CASES / "ramp_coupling.spice").read_text())
+    with pytest.raises(extraction.ExtractionError):
+        extraction.ramp_coupling(pairs, "xb")
+
+
+def test_ramp_coupling_table_missing_window_cell_raises():
+    pairs = extraction.couplings((CASES / "ramp_coupling.spice").read_text())
+    with pytest.raises(extraction.ExtractionError):
+        extraction.ramp_coupling_table(pairs)
+
+
+@pytest.mark.parametrize("text", ["C1 a b\n", "C1 a b 1x\n", "C1 a b -1f\n", "X0 a b c d sg13_lv_nmos\n",
+                                  "C1 a 0 1f\n"])
+def test_couplings_garbled_or_empty_raises(text):
+    with pytest.raises(extraction.ExtractionError):
+        extraction.couplings(text)
+
+
+def test_worst_skew_empty_raises():
+    with pytest.raises(extraction.ExtractionError):
+        extraction.worst_skew([])
