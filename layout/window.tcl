@@ -69,6 +69,8 @@ set loop_space   0.60   ;# p loop bottom under the n loop bottom, M4.b with marg
 set strap_pitch  0.45   ;# M2 straps in a cell gap, M2.b 0.21
 set order_trials 200    ;# track assignment orders tried for each cell
 set order_seed   1
+set mirror_trials 2000 ;# tap cell orders, searched for p and n neighbours alike
+set critical_weight 4.0 ;# mirror skew beside a ramp or pin net
 set cap_units    4      ;# vbn decoupling, cap_cmim w = l = 25u
 set cap_side     25.0
 set cap_space    8.00   ;# MIM unit to unit, room for the top plate tab
@@ -231,17 +233,25 @@ proc lane_cell {name lanes options} {
     # that must lie below it, tried in a bounded number of seeded orders
     set fixed [option $options fixed {}]
     set critical [option $options critical {}]
+    set mirror [option $options mirror {}]
+    set trials [option $options trials $::order_trials]
     set order [lsort -command [list span_order $spans $members] [dict keys $members]]
     expr {srand($::order_seed)}
     set best {}
-    for {set trial 0} {$trial < $::order_trials} {incr trial} {
+    for {set trial 0} {$trial < $trials} {incr trial} {
         set index_of [assign_tracks $order $members $spans $below $apart $fixed $group_of]
         set used [expr {[tcl::mathfunc::max {*}[dict values $index_of]] + 1}]
         set side [side_run $index_of $members $spans $critical]
-        if {$best eq "" || $used < $best_used || ($used == $best_used && $side < $best_side)} {
-            set best $index_of; set best_used $used; set best_side $side
+        set skew [mirror_run $index_of $members $spans $mirror $critical]
+        if {$best eq "" || $used < $best_used || ($used == $best_used && $skew < $best_skew - 0.01)
+                || ($used == $best_used && abs($skew - $best_skew) <= 0.01 && $side < $best_side)} {
+            set best $index_of; set best_used $used; set best_side $side; set best_skew $skew
         }
         set order [lsort -command shuffle_order $order]
+    }
+    if {$mirror ne ""} {
+        set listing [lmap group [lsort -command [list by_track $best] [dict keys $best]] {list [dict get $best $group] $group}]
+        puts "$name tracks $best_used, mirror skew [format %.2f $best_skew] um: [join $listing {, }]"
     }
     set index_of $best
     set tracks [expr {max([tcl::mathfunc::max {*}[dict values $index_of]] + 1, [option $frame tracks 0])}]
@@ -430,6 +440,45 @@ proc side_run {index_of members spans critical} {
     return $total
 }
 
+# Length by which the nets beside each other on neighbouring tracks differ
+# from their p and n images. Zero where every p to n swap maps the channel's
+# neighbours onto neighbours of the same run.
+proc mirror_run {index_of members spans mirror critical} {
+    if {$mirror eq ""} { return 0.0 }
+    set image [dict create]
+    foreach pair $mirror {
+        lassign $pair p n
+        dict set image $p $n
+        dict set image $n $p
+    }
+    set beside [dict create]
+    dict for {a ia} $index_of {
+        dict for {b ib} $index_of {
+            if {$ib != $ia + 1} { continue }
+            foreach na [dict get $members $a] {
+                lassign [dict get $spans $na] a1 a2
+                foreach nb [dict get $members $b] {
+                    lassign [dict get $spans $nb] b1 b2
+                    set run [expr {min($a2, $b2) - max($a1, $b1)}]
+                    if {$run <= 0} { continue }
+                    set key [lsort [list $na $nb]]
+                    dict set beside $key [expr {([dict exists $beside $key] ? [dict get $beside $key] : 0.0) + $run}]
+                }
+            }
+        }
+    }
+    set total 0.0
+    dict for {key run} $beside {
+        set twin [lsort [lmap net $key {expr {[dict exists $image $net] ? [dict get $image $net] : $net}}]]
+        set other [expr {[dict exists $beside $twin] ? [dict get $beside $twin] : 0.0}]
+        set weight [expr {[lindex $key 0] in $critical || [lindex $key 1] in $critical ? $::critical_weight : 1.0}]
+        set total [expr {$total + $weight * abs($run - $other)}]
+    }
+    return $total
+}
+
+proc by_track {index_of a b} { return [expr {[dict get $index_of $a] - [dict get $index_of $b]}] }
+
 proc shuffle_order {a b} { return [expr {rand() < 0.5 ? -1 : 1}] }
 
 proc span_order {spans members a b} {
@@ -488,7 +537,8 @@ proc tap_cell {} {
     }
     return [lane_cell tap_cell $lanes [dict create frame $::frame \
         left {inp inn} right {outp outn tp} through {vbn} fixed {vbn 0} critical {rp rn inp inn outp outn} \
-        shared {{inp outp} {inn outn}} above {{tp outp 2} {tp outn} {outp outn 2}}]]
+        shared {{inp outp} {inn outn}} above {{tp outp 2} {tp outn} {outp outn 2}} \
+        mirror {{inp inn} {outp outn} {rp rn} {lp ln} {xp xn} {yp yn} {vp vn} {tp tn}} trials $::mirror_trials]]
 }
 
 # flop with its clock dummy (gate on the data tap) and its d dummy (gate on the clock tap)
