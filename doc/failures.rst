@@ -2281,6 +2281,107 @@ the layout in LVS. The p data hop now steps up far enough (split_p) that the
 p loop bottom stays at least 0.5 um under the n loop bottom for the trims in
 use, and both trims are set from the extraction with that margin kept.
 
+7. Falling data steps short on the extraction
+---------------------------------------------
+
+On the extraction of commit bd8dbaa the rising stage steps of the window
+bench lay near 200 ps, but the falling steps of stages 2 to 4 were 189.4 to
+191.2 ps at tt, and the d-pin gap grew by about 8.6 ps a stage (-8.24, 1.12,
+9.41 and 17.56 ps, run build/signoff/base_tt). The schematic window gives both
+directions within about 2 ps. A falling data transition runs down the n half
+of every data cell (inn rises, rn ramps down, MPRn pulls outn up), while
+rising data and the sampling edge of the clock cells run down the p half, so
+the n half of the drawn tap cell was the slower one.
+
+The cause is coupling inside the tap cell, between each ramp node and the
+internal nodes of the other half. When rn starts its ramp, rp rises at once
+through MPWp and joins xp and yp to outp and lp, which are still high, so both
+nodes rise against the falling ramp and their coupling counts about twice. rn
+carried 0.74 fF to yp and 0.30 fF to xp, while rp carried only 0.27 fF to yn
+and 0.02 fF to xn. rp also carried 0.69 fF to vn, the source of the n input
+device, which it lifts on falling data, and rn had nothing to vp. The clock
+half cells hold the same imbalance, but the DLL locks their rising edge, which
+runs the p half, so the whole difference falls on the falling data steps. The
+hop totals (11.8 fF p, 9.6 fF n) and the tap wires hide it, because a summed
+capacitance cannot tell a coupling that moves with a net from one that moves
+against it. make window-caps now prints the ramp coupling of every tap cell,
+with the nodes that rise against a falling ramp counted twice.
+
+Each suspected group was confirmed by turning its coupling capacitors into
+ground capacitors of the same value on both nets, in a copy of the extracted
+netlist of the tt run, and running the window bench again on the copy.
+tools/window_ground.py makes the copy and runs the bench, and it repeated the
+ramp row to the hundredth of a ps (build/grounded/ramp_xyv). The results are
+given in the next table, with the steps and gaps of stages 2 to 4.
+
+==================================  =====  ======  =====================  =====================  ========================
+Couplings grounded                  Count  fF      Rising steps (ps)      Falling steps (ps)     Gap q1 / q2 / q3 (ps)
+==================================  =====  ======  =====================  =====================  ========================
+none (base_tt)                      0      0       200.6 / 197.6 / 197.5  191.2 / 189.4 / 189.4  1.1 / 9.4 / 17.6
+every data chain net                433    85.0    201.0 / 199.8 / 199.5  206.1 / 205.0 / 205.4  -21.5 / -26.8 / -32.6
+within each data cell               128    41.6    205.1 / 204.4 / 204.2  207.9 / 207.1 / 207.0  -20.0 / -22.8 / -25.5
+ramp to x, y and v of its cell      44     13.4    200.4 / 197.9 / 197.8  202.2 / 200.7 / 200.7  -21.4 / -24.3 / -27.0
+ramp to ramp and latch              20     3.4     205.9 / 204.0 / 204.2  197.5 / 196.0 / 196.0  0.2 / 8.2 / 16.5
+latch to x and y                    24     15.1    200.9 / 197.9 / 197.8  192.1 / 190.7 / 190.8  -0.8 / 6.4 / 13.4
+latch to latch                      4      3.6     200.2 / 197.9 / 197.5  191.0 / 189.3 / 189.5  3.1 / 11.8 / 19.8
+hop to ramp and v                   44     5.5     196.6 / 193.4 / 192.7  189.8 / 187.5 / 187.5  -3.9 / 2.0 / 7.3
+hop to latch and x                  40     18.5    199.8 / 197.3 / 197.0  190.3 / 188.5 / 188.7  2.3 / 11.2 / 19.5
+hop to hop                          13     5.0     200.6 / 197.8 / 197.6  191.2 / 189.3 / 189.3  1.4 / 9.9 / 18.3
+tap wires                           98     11.5    200.6 / 197.8 / 197.5  191.3 / 189.2 / 189.1  4.4 / 13.1 / 21.6
+==================================  =====  ======  =====================  =====================  ========================
+
+Only the ramp couplings to x, y and v bring the falling steps back, and the
+tap wires, the hops and the latch leave them nearly where they were. The
+coupling of the n input hop to the next cell's rp (0.29 fF, against 0.01 fF
+on the mirror) makes a rising data cell about 4 ps faster and a falling one
+about 2 ps, and accounts for a smaller part.
+
+Two layout changes were made in the tap cell. Its track search now ranks the
+seeded orders by how far the runs of neighbouring tracks differ from their p
+and n images, after the track count, with runs beside a ramp or pin net
+weighted four times (2,000 orders). Then the n input pair was drawn mirrored
+(rn, inn, vn in place of vn, inn, rn), so that rp and rn face each other
+across the break. Before that, the rp lane stood between the vp and vn stubs
+and the rn lane beside the yp stub. The results are given in the next table,
+from the window bench on the extraction, stages 2 to 4.
+
+========  ======  ======  =====================  =====================  =========================
+Layout    Corner  vctl    Rising steps (ps)      Falling steps (ps)     Gap q0 / q1 / q2 / q3
+                  (V)                                                   (ps)
+========  ======  ======  =====================  =====================  =========================
+bd8dbaa   tt      0.6000  200.6 / 197.6 / 197.5  191.2 / 189.4 / 189.4  -8.2 / 1.1 / 9.4 / 17.6
+b26422f   tt      0.5883  201.0 / 198.5 / 198.7  195.5 / 194.2 / 194.7  -12.2 / -6.7 / -2.4 / 1.7
+b26422f   ss      0.5300  203.2 / 198.0 / 199.1  202.8 / 198.2 / 199.3  -23.3 / -22.9 / -23.1 / -23.3
+b26422f   ff      0.5882  199.3 / 198.6 / 198.6  191.9 / 191.2 / 192.7  -3.3 / 3.9 / 11.3 / 17.3
+mirrored  tt      0.5309  202.5 / 197.8 / 198.5  200.1 / 196.5 / 197.8  -16.8 / -14.5 / -13.1 / -12.3
+mirrored  ss      0.4533  203.4 / 197.0 / 198.9  204.4 / 198.8 / 200.7  -25.3 / -26.3 / -28.2 / -29.9
+mirrored  ff      0.5389  200.0 / 198.2 / 198.9  196.9 / 194.7 / 196.4  -9.2 / -6.3 / -2.8 / -0.2
+========  ======  ======  =====================  =====================  =========================
+
+The rows marked mirrored are the layout with both changes (the commit that
+adds this entry, runs build/signoff/flip1_tt, flip1_ss and flip1_ff, DRC zero
+and LVS matched in build/signoff/flip1_drc). The falling steps now lie within
+3.5 ps of the rising ones at every corner, and the gap grows by 1.5 ps a stage
+at tt, -1.5 ps at ss and 3 ps at ff, against 8.6, 0.6 and 12.9 ps before. The
+hops and taps are unchanged (make window-caps: every clock half hop within
+0.17 fF of its data hop, taps within 0.02 fF), while each ramp node rose from
+about 5.0 fF to 5.35 fF and the clock cells slowed, so the lock vctl fell by
+57 mV (tt), 77 mV (ss) and 49 mV (ff) from b26422f. The ramp coupling of
+every tap cell reads 0.29 fF against on the p ramp and 0.30 fF on the n ramp,
+where bd8dbaa read 0.29 and 1.73 fF.
+
+Two points stay open. The gap at the d pins now starts at -17 ps (tt) and
+-25 ps (ss) at the first flop, and reaches -29.9 ps at the last flop at ss,
+which is beyond the 20 ps of the gap rule before the flop's own decision gap
+is added. The offset is set at the first flop and hardly grows along the
+chain, so it belongs to the tap balance or to the cells ahead of the window
+rather than to the stage delays, and it has not been traced yet. Step 1 is
+left out of the tables because the cells ahead of the window carry the
+extracted loads of stage 3 lumped to ground. It reads 10 to 33 ps longer
+falling than rising in every run, the base included. The remaining coupling of
+the n input hop to the next cell's rp (0.18 fF, against 0.004 fF on its
+mirror) is still drawn unmirrored.
+
 Chain bias against the chain ground
 ===================================
 

@@ -526,10 +526,13 @@ proc draw_stubs {sx vias pnet nnet spans track_y} {
 # ------------------------------------------------------------------------------
 set frame {wp 5.0 wn 3.6}
 
+# The n input pair is drawn mirrored, so that rp and rn face each other
+# across the break. In the interleaved order the rp lane stood beside vn and
+# the rn lane beside yp, both of which move against the n ramp on falling data.
 proc tap_cell {} {
     set lanes {
         -/vss {g vbn 0 2 0.5} -/vp {g vbn 0 2 0.5} -/vss {g vbn 0 2 0.5} -/vn {g vbn 0 2 0.5} -/vss |
-        vdd/vp {g inp 3 2 0.13} rp/rp | vdd/vn {g inn 3 2 0.13} rn/rn |
+        vdd/vp {g inp 3 2 0.13} rp/rp | rn/rn {g inn 3 2 0.13} vdd/vn |
         vdd/yp {g rp 2.5 1 0.13} lp/lp | vdd/yn {g rn 2.5 1 0.13} ln/ln |
         vdd/xp {g rp 5 2 0.13} outp/outp | vdd/xn {g rn 5 2 0.13} outn/outn |
         vdd/vss {g outn 1 3 0.13} outp/xp | outn/xn {g outp 1 3 0.13} vdd/vss {g ln 0.5 1.5 0.13} lp/yp |

@@ -160,8 +160,10 @@ def format_ramps(rows):
 
 # When the ramp of one side falls, the other side's ramp rises at once and
 # joins x and y of that side to their still high outputs, so those two nodes
-# rise against the falling ramp and their coupling counts twice. The v nodes
-# and the ramp's own x and y stay put and count once.
+# rise against the falling ramp and their coupling counts twice. The rising
+# ramp also lifts v of the falling side, the source of its input device, so
+# that coupling counts against the falling side too. The ramp's own x, y and
+# both v nodes stay put and count once.
 def between(pairs, first, second):
     return pairs.get(tuple(sorted((first, second))), 0.0)
 
@@ -173,7 +175,8 @@ def ramp_coupling(pairs, cell):
         ramp = "%s_r%s" % (cell, side)
         if ramp not in nets:
             raise ExtractionError("no coupling on ramp node %s" % ramp)
-        against = sum(between(pairs, ramp, "%s_%s%s" % (cell, node, far)) for node in "xy")
+        against = (sum(between(pairs, ramp, "%s_%s%s" % (cell, node, far)) for node in "xy")
+                   + between(pairs, "%s_r%s" % (cell, far), "%s_v%s" % (cell, side)))
         quiet = (sum(between(pairs, ramp, "%s_%s%s" % (cell, node, side)) for node in "xy")
                  + sum(between(pairs, ramp, "%s_v%s" % (cell, end)) for end in "pn"))
         row["against_" + side] = against * 1e15

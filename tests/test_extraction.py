@@ -157,12 +157,12 @@ def test_ramp_coupling_known_cell():
     pairs = extraction.couplings((CASES / "ramp_coupling.spice").read_text())
     row = extraction.ramp_coupling(pairs, "xa")
     assert row["against_p"] == pytest.approx(0.35)
-    assert row["quiet_p"] == pytest.approx(0.45)
-    assert row["against_n"] == pytest.approx(1.0)
+    assert row["quiet_p"] == pytest.approx(0.65)
+    assert row["against_n"] == pytest.approx(1.2)
     assert row["quiet_n"] == pytest.approx(0.6)
-    assert row["load_p"] == pytest.approx(1.15)
-    assert row["load_n"] == pytest.approx(2.6)
-    assert row["skew"] == pytest.approx(1.45)
+    assert row["load_p"] == pytest.approx(1.35)
+    assert row["load_n"] == pytest.approx(3.0)
+    assert row["skew"] == pytest.approx(1.65)
 
 
 def mirrored(text):
@@ -180,8 +180,8 @@ def mirrored(text):
 def test_ramp_skew_changes_sign_with_sides_swapped():
     text = (CASES / "ramp_coupling.spice").read_text()
     row = extraction.ramp_coupling(extraction.couplings(mirrored(text)), "xa")
-    assert row["skew"] == pytest.approx(-1.45)
-    assert row["against_p"] == pytest.approx(1.0)
+    assert row["skew"] == pytest.approx(-1.65)
+    assert row["against_p"] == pytest.approx(1.2)
 
 
 @pytest.mark.parametrize("skews, worst", [((0.2, -0.9), -0.9), ((-0.9, 0.2), -0.9), ((0.3, 1.1), 1.1)])

@@ -11,4 +11,5 @@ C7 xa_rn xa_rp 0.5f
 C8 xa_rp vss 1.0f
 C9 xa_rn 0 1.0f
 C10 xa_yn xa_rp 0.05f
+C11 xa_rp xa_vn 0.2f
 .ends one
