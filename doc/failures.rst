@@ -2345,30 +2345,38 @@ across the break. Before that, the rp lane stood between the vp and vn stubs
 and the rn lane beside the yp stub. The results are given in the next table,
 from the window bench on the extraction, stages 2 to 4.
 
-========  ======  ======  =====================  =====================  =========================
-Layout    Corner  vctl    Rising steps (ps)      Falling steps (ps)     Gap q0 / q1 / q2 / q3
-                  (V)                                                   (ps)
-========  ======  ======  =====================  =====================  =========================
-bd8dbaa   tt      0.6000  200.6 / 197.6 / 197.5  191.2 / 189.4 / 189.4  -8.2 / 1.1 / 9.4 / 17.6
-b26422f   tt      0.5883  201.0 / 198.5 / 198.7  195.5 / 194.2 / 194.7  -12.2 / -6.7 / -2.4 / 1.7
-b26422f   ss      0.5300  203.2 / 198.0 / 199.1  202.8 / 198.2 / 199.3  -23.3 / -22.9 / -23.1 / -23.3
-b26422f   ff      0.5882  199.3 / 198.6 / 198.6  191.9 / 191.2 / 192.7  -3.3 / 3.9 / 11.3 / 17.3
-mirrored  tt      0.5309  202.5 / 197.8 / 198.5  200.1 / 196.5 / 197.8  -16.8 / -14.5 / -13.1 / -12.3
-mirrored  ss      0.4533  203.4 / 197.0 / 198.9  204.4 / 198.8 / 200.7  -25.3 / -26.3 / -28.2 / -29.9
-mirrored  ff      0.5389  200.0 / 198.2 / 198.9  196.9 / 194.7 / 196.4  -9.2 / -6.3 / -2.8 / -0.2
-========  ======  ======  =====================  =====================  =========================
+=========  ======  ======  =====================  =====================  =========================
+Layout     Corner  vctl    Rising steps (ps)      Falling steps (ps)     Gap q0 / q1 / q2 / q3
+                   (V)                                                   (ps)
+=========  ======  ======  =====================  =====================  =========================
+schematic  tt      0.5975  203.6 / 200.3 / 200.1  204.6 / 200.5 / 200.4  -8.2 / -9.4 / -9.6 / -9.8
+bd8dbaa    tt      0.6000  200.6 / 197.6 / 197.5  191.2 / 189.4 / 189.4  -8.2 / 1.1 / 9.4 / 17.6
+bd8dbaa    ss      0.5485  203.6 / 197.2 / 198.3  202.4 / 196.9 / 197.8  -23.0 / -21.9 / -21.6 / -21.1
+bd8dbaa    ff      0.5999  198.7 / 198.8 / 198.5  186.4 / 185.2 / 185.9  4.6 / 16.9 / 30.5 / 43.2
+b26422f    tt      0.5883  201.0 / 198.5 / 198.7  195.5 / 194.2 / 194.7  -12.2 / -6.7 / -2.4 / 1.7
+b26422f    ss      0.5300  203.2 / 198.0 / 199.1  202.8 / 198.2 / 199.3  -23.3 / -22.9 / -23.1 / -23.3
+b26422f    ff      0.5882  199.3 / 198.6 / 198.6  191.9 / 191.2 / 192.7  -3.3 / 3.9 / 11.3 / 17.3
+mirrored   tt      0.5309  202.5 / 197.8 / 198.5  200.1 / 196.5 / 197.8  -16.8 / -14.5 / -13.1 / -12.3
+mirrored   ss      0.4533  203.4 / 197.0 / 198.9  204.4 / 198.8 / 200.7  -25.3 / -26.3 / -28.2 / -29.9
+mirrored   ff      0.5389  200.0 / 198.2 / 198.9  196.9 / 194.7 / 196.4  -9.2 / -6.3 / -2.8 / -0.2
+=========  ======  ======  =====================  =====================  =========================
 
-The rows marked mirrored are the layout with both changes (the commit that
-adds this entry, runs build/signoff/flip1_tt, flip1_ss and flip1_ff, DRC zero
-and LVS matched in build/signoff/flip1_drc). The falling steps now lie within
-3.5 ps of the rising ones at every corner, and the gap grows by 1.5 ps a stage
-at tt, -1.5 ps at ss and 3 ps at ff, against 8.6, 0.6 and 12.9 ps before. The
+The schematic row is the window of spice/window.spice without its wire
+estimates (run build/signoff/schematic_tt). The runs are
+build/signoff/base_tt, base_ss and base_ff for bd8dbaa,
+mirror1_tt, mirror1_ss and mirror1_ff for b26422f, and flip1_tt, flip1_ss and
+flip1_ff for the rows marked mirrored, which are the layout with both changes
+(the commit that adds this entry, DRC zero and LVS matched in
+build/signoff/flip1_drc). The falling steps now lie within 3.5 ps of the
+rising ones at every corner, and the gap grows by 1.5 ps a stage at tt,
+-1.5 ps at ss and 3 ps at ff, against 8.6, 0.7 and 12.9 ps before. The
 hops and taps are unchanged (make window-caps: every clock half hop within
 0.17 fF of its data hop, taps within 0.02 fF), while each ramp node rose from
 about 5.0 fF to 5.35 fF and the clock cells slowed, so the lock vctl fell by
-57 mV (tt), 77 mV (ss) and 49 mV (ff) from b26422f. The ramp coupling of
-every tap cell reads 0.29 fF against on the p ramp and 0.30 fF on the n ramp,
-where bd8dbaa read 0.29 and 1.73 fF.
+69 mV (tt), 95 mV (ss) and 61 mV (ff) from bd8dbaa. At ss it lies 153 mV
+above the pump's 0.30 V end. The ramp coupling of every tap cell reads
+0.29 fF against on the p ramp and 0.30 fF on the n ramp, where bd8dbaa read
+0.29 and 1.73 fF.
 
 Two points stay open. The gap at the d pins now starts at -17 ps (tt) and
 -25 ps (ss) at the first flop, and reaches -29.9 ps at the last flop at ss,
@@ -2377,7 +2385,7 @@ is added. The offset is set at the first flop and hardly grows along the
 chain, so it belongs to the tap balance or to the cells ahead of the window
 rather than to the stage delays, and it has not been traced yet. Step 1 is
 left out of the tables because the cells ahead of the window carry the
-extracted loads of stage 3 lumped to ground. It reads 10 to 33 ps longer
+extracted loads of stage 3 lumped to ground. It reads 4 to 33 ps longer
 falling than rising in every run, the base included. The remaining coupling of
 the n input hop to the next cell's rp (0.18 fF, against 0.004 fF on its
 mirror) is still drawn unmirrored.
