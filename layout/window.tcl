@@ -69,8 +69,10 @@ set loop_space   0.60   ;# p loop bottom under the n loop bottom, M4.b with marg
 set strap_pitch  0.45   ;# M2 straps in a cell gap, M2.b 0.21
 set order_trials 200    ;# track assignment orders tried for each cell
 set order_seed   1
-set mirror_trials 2000 ;# tap cell orders, searched for p and n neighbours alike
-set critical_weight 4.0 ;# mirror skew beside a ramp or pin net
+
+set mirror_trials   2000   ;# tap cell orders, searched for p and n neighbours alike
+set critical_weight 4.0    ;# mirror skew beside a ramp or pin net
+
 set cap_units    4      ;# vbn decoupling, cap_cmim w = l = 25u
 set cap_side     25.0
 set cap_space    8.00   ;# MIM unit to unit, room for the top plate tab
@@ -441,8 +443,9 @@ proc side_run {index_of members spans critical} {
 }
 
 # Length by which the nets beside each other on neighbouring tracks differ
-# from their p and n images. Zero where every p to n swap maps the channel's
-# neighbours onto neighbours of the same run.
+# from their p and n images, with runs beside a critical net weighted. Zero
+# where every p to n swap maps the channel's neighbours onto neighbours of
+# the same run.
 proc mirror_run {index_of members spans mirror critical} {
     if {$mirror eq ""} { return 0.0 }
     set image [dict create]
