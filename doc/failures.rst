@@ -2386,9 +2386,25 @@ chain, so it belongs to the tap balance or to the cells ahead of the window
 rather than to the stage delays, and it has not been traced yet. Step 1 is
 left out of the tables because the cells ahead of the window carry the
 extracted loads of stage 3 lumped to ground. It reads 4 to 33 ps longer
-falling than rising in every run, the base included. The remaining coupling of
-the n input hop to the next cell's rp (0.18 fF, against 0.004 fF on its
-mirror) is still drawn unmirrored.
+falling than rising in every run, the base included.
+
+The rest of the growth at ff comes from the input hops. The n input track of
+every tap cell runs from the left edge to the inn gate, past the rp lane, so
+it crosses the M2 of rp, while the p input track ends before that lane. The n
+input hop carries 0.18 fF to the rp of the cell it drives and the p input hop
+0.004 fF to rn. The two runs
+below are the ff extraction of the mirrored layout with groups grounded as
+above (tools/window_ground.py on build/signoff/flip1_ff, stages 2 to 4).
+
+===============================  =====  =====  =====================  =====================  =========================
+Couplings grounded               Count  fF     Rising steps (ps)      Falling steps (ps)     Gap q0 / q1 / q2 / q3 (ps)
+===============================  =====  =====  =====================  =====================  =========================
+ramp to x, y and v of its cell   44     6.9    201.3 / 199.7 / 200.5  198.9 / 197.0 / 198.8  -9.9 / -7.7 / -5.0 / -3.1
+hop to ramp and v                44     3.2    198.4 / 196.3 / 197.1  198.1 / 196.3 / 197.8  -12.0 / -11.9 / -11.9 / -12.5
+===============================  =====  =====  =====================  =====================  =========================
+
+With the hop couplings grounded the gap no longer grows at ff, so the input
+track of the n side is the next thing to mirror. It has not been drawn yet.
 
 Chain bias against the chain ground
 ===================================
