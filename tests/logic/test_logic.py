@@ -177,6 +177,18 @@ async def reset_and_train(driver, ctrl=None, max_words=16000, common_mode_wait=0
 # Training and PRBS7
 # ------------------------------------------------------------------------------
 
+
+def record_table(driver):
+    """Table entries that DAC_CAL records, step to code, filled as the driver runs."""
+    table = {}
+
+    def record(driver):
+        if driver.state == "DAC_CAL" and driver.inner("sequencer.table_record"):
+            table[driver.inner("sequencer.record_step")] = driver.inner("sequencer.record_code")
+
+    driver.hooks.append(record)
+    return table
+
 @cocotb.test()
 async def training_to_locked(dut):
     driver = training.Driver(dut, link())
@@ -429,13 +441,7 @@ async def dac_cal_both_directions(dut):
     for label, reversed_law in (("plain", False), ("reversed", True)):
         source = link(dac_reversed=reversed_law)
         driver = training.Driver(dut, source)
-        table = {}
-
-        def record(driver, table=table):
-            if driver.state == "DAC_CAL" and driver.inner("sequencer.table_record"):
-                table[driver.inner("sequencer.record_step")] = driver.inner("sequencer.record_code")
-
-        driver.hooks.append(record)
+        table = record_table(driver)
         await driver.start()
         await driver.write(STARTUP, 0)
         await driver.wait_state({"DAC_CAL"}, 2000)
@@ -496,13 +502,7 @@ async def table_end_codes(dut):
     # so a drift to each end turns within a quarter step of codes 0 and 63.
     source = link()
     driver = training.Driver(dut, source)
-    table = {}
-
-    def record(driver):
-        if driver.state == "DAC_CAL" and driver.inner("sequencer.table_record"):
-            table[driver.inner("sequencer.record_step")] = driver.inner("sequencer.record_code")
-
-    driver.hooks.append(record)
+    table = record_table(driver)
     state = await reset_and_train(driver, ctrl=override(5))
     require(state == "LOCKED", "training ended in %s" % state)
     steps = driver.inner("sequencer.steps")
@@ -543,13 +543,7 @@ def uniform_spread(code, rng, count):
 async def dac_cal_wide_spread(dut):
     source = link(spread=uniform_spread)
     driver = training.Driver(dut, source)
-    table = {}
-
-    def record(driver):
-        if driver.state == "DAC_CAL" and driver.inner("sequencer.table_record"):
-            table[driver.inner("sequencer.record_step")] = driver.inner("sequencer.record_code")
-
-    driver.hooks.append(record)
+    table = record_table(driver)
     state = await reset_and_train(driver)
     phase = await driver.read(PHASE)
     steps, direction_up = (phase >> 12) & 0xF, (phase >> 10) & 1
