@@ -457,6 +457,14 @@ from stage 2 on. The gap at the d pins reaches -29.9 ps at ss, outside the
 window_gap), and at ff it still grows about 3 ps a stage through the n input
 hop beside the next cell's p ramp.
 
+Four extracted windows are not yet simulated in the lane configuration. A
+scratch run of the steps bench with them (the layout of commit 49cff2d, the
+window listed in an uncommitted copy of the lane configuration, extracted
+windows with the schematic DLL), on nominal devices, gave steps of
+193.5 to 225.5 ps and a span of 3.107 ns at tt, 178.6 to 204.6 ps and
+3.142 ns at ss, and 192.9 to 246.0 ps and 3.100 ns at ff, against 194.9 to
+220.5 ps on the schematic (pending window_in_lane).
+
 7 Figures
 =========
 

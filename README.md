@@ -240,10 +240,14 @@ heaviest are these:
 - The drawn window is not yet in the lane. It is DRC clean and LVS matched,
   and its own row is met at every corner on the extraction, but its hops
   carry 9.6 to 11.8 fF against the 2 fF estimates, the hop between windows
-  misses the 0.3 fF rule by 0.3 fF on the n side, and the four-window steps
-  bench, the lane and the make targets that follow the window have not run on
-  the final drawing (pending window_in_lane). Falling data at the d pins of
-  the extracted window trails by up to 29.9 ps at ss (pending window_gap).
+  misses the 0.3 fF rule by 0.3 fF on the n side, and the steps bench's
+  half-cell probes do not yet name the extracted nets. A scratch run on four
+  extracted windows of commit 49cff2d (its configuration not committed) met the steps rows at tt, ss and ff on
+  nominal devices, with step_max 245.99 ps at ff, and put the dll bench's
+  decision gap at -26.3 ps at tt; the seeds, the lane and the make targets
+  that follow the window have not run on it (pending window_in_lane).
+  Falling data at the d pins of one extracted window trails by up to 29.9 ps
+  at ss (pending window_gap).
 - The polarity gap where the flop decides is -30.1 ps at ss on the
   schematic, 10.1 ps outside 20 ps, because a rising D needs 20.6 ps more
   setup there, and over eight seeds at tt its spread over the taps is 16.8 to
