@@ -423,21 +423,32 @@ proc assign_tracks {order members spans below apart fixed group_of} {
     return $index_of
 }
 
-# length that critical nets run beside other nets on the next track
-proc side_run {index_of members spans critical} {
-    set total 0.0
+# nets on neighbouring tracks with the length they run side by side, which
+# is zero or less where their spans do not meet
+proc beside_runs {index_of members spans} {
+    set runs {}
     dict for {a ia} $index_of {
         dict for {b ib} $index_of {
             if {$ib != $ia + 1} { continue }
             foreach na [dict get $members $a] {
                 lassign [dict get $spans $na] a1 a2
                 foreach nb [dict get $members $b] {
-                    if {$na ni $critical && $nb ni $critical} { continue }
                     lassign [dict get $spans $nb] b1 b2
-                    set total [expr {$total + max(0.0, min($a2, $b2) - max($a1, $b1))}]
+                    lappend runs [list $na $nb [expr {min($a2, $b2) - max($a1, $b1)}]]
                 }
             }
         }
+    }
+    return $runs
+}
+
+# length that critical nets run beside other nets on the next track
+proc side_run {index_of members spans critical} {
+    set total 0.0
+    foreach entry [beside_runs $index_of $members $spans] {
+        lassign $entry na nb run
+        if {$na ni $critical && $nb ni $critical} { continue }
+        set total [expr {$total + max(0.0, $run)}]
     }
     return $total
 }
@@ -455,20 +466,11 @@ proc mirror_run {index_of members spans mirror critical} {
         dict set image $n $p
     }
     set beside [dict create]
-    dict for {a ia} $index_of {
-        dict for {b ib} $index_of {
-            if {$ib != $ia + 1} { continue }
-            foreach na [dict get $members $a] {
-                lassign [dict get $spans $na] a1 a2
-                foreach nb [dict get $members $b] {
-                    lassign [dict get $spans $nb] b1 b2
-                    set run [expr {min($a2, $b2) - max($a1, $b1)}]
-                    if {$run <= 0} { continue }
-                    set key [lsort [list $na $nb]]
-                    dict set beside $key [expr {([dict exists $beside $key] ? [dict get $beside $key] : 0.0) + $run}]
-                }
-            }
-        }
+    foreach entry [beside_runs $index_of $members $spans] {
+        lassign $entry na nb run
+        if {$run <= 0} { continue }
+        set key [lsort [list $na $nb]]
+        dict set beside $key [expr {([dict exists $beside $key] ? [dict get $beside $key] : 0.0) + $run}]
     }
     set total 0.0
     dict for {key run} $beside {
