@@ -56,19 +56,23 @@ configs:
 signoff: configs all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# CPU seconds that every bench printed in the last signoff runs, and their sum
-CPU_TABLE = echo "== CPU seconds by bench run"; \
+# CPU seconds that every bench printed in the last signoff runs, and their sum,
+# beside each run's wall seconds: from signoff's command file, written as the
+# bench starts, to the last write of its log
+CPU_TABLE = echo "== CPU and wall seconds by bench run"; \
 	logs=$$(for config in $(CONFIGS); do \
 	    find build/signoff/$$(basename $$config .toml) \( -name command.log -o -name run.log \) \
 	    2>/dev/null; done | sort); \
 	[ -n "$$logs" ] || { echo "make: no bench log under build/signoff"; exit 1; }; \
+	printf '%-60s %12s %8s\n' "run" "cpu_s" "wall_s"; \
 	for log in $$logs; do \
 	    run=$${log\#build/signoff/}; run=$${run%/*.log}; \
 	    value=$$(sed -n 's/^cpu_s = \([0-9.eE+-]*\)$$/\1/p' $$log | tail -1); \
-	    printf '%-48s %s\n' "$$run" "$${value:-not printed}"; \
+	    wall="no start"; [ -f $$log.cmd ] && wall=$$(( $$(stat -c %Y $$log) - $$(stat -c %Y $$log.cmd) )); \
+	    printf '%-60s %12s %8s\n' "$$run" "$${value:-not printed}" "$$wall"; \
 	done; \
 	for log in $$logs; do sed -n 's/^cpu_s = \([0-9.eE+-]*\)$$/\1/p' $$log | tail -1; done \
-	    | awk '{ sum += $$1 } END { printf "%-48s %.0f\n", "total", sum }'
+	    | awk '{ sum += $$1 } END { printf "%-60s %12.0f\n", "total", sum }'
 
 # The CPU table is printed even when a configuration fails, and the failure
 # still ends the check.

@@ -20,7 +20,7 @@ LOCK_PERIODS = 2.0
 COMPLIANCE = 0.3
 POINT_BOUND = decks.CLOCK_START + 6 * PERIOD   # held points end at their first c16 edge
 NEEDED_CELLS = ("bias_gen", "dll_bias", "delay_cell", "tap_cell", "tspc_flop", "dll_pfd", "dll_cp", "dll_lock",
-                "rt_buf", "rt_hold", "clk_div")
+                "rt_buf", "rt_hold", "clk_div", "window")
 
 # window 2, stages 1 to 3: cells that carry no mirror load
 MATCH_CLOCK = [ngspice.window_node(decks.window_path(2), "c%dp" % stage) for stage in range(3)] + ["xs.c8p"]

@@ -16,7 +16,7 @@ from ormatch import chain_decks as decks  # noqa: E402
 
 PERIOD = decks.PERIOD
 CELLS = ("bias_gen", "dll_bias", "delay_cell", "tap_cell", "tspc_flop", "dll_pfd", "dll_lock",
-         "rt_buf", "rt_hold", "clk_div", "dll_cp")
+         "rt_buf", "rt_hold", "clk_div", "dll_cp", "window")
 
 
 def swept_lock(bench):

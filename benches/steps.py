@@ -122,16 +122,14 @@ def taps(bench, vctl, settled_at):
 # ------------------------------------------------------------------------------
 
 def bench_cells():
-    """Leaf cells of the steps bench in the signoff configuration, so a new leaf is netlisted here too.
+    """Cells of the steps bench in the signoff configuration, so a new leaf is netlisted here too.
 
-    A drawn block ([[cell]] entry) is left out, because this run takes its
-    schematic level from spice/.
+    The drawn window comes as its extraction (ngspice.local_bench).
     """
     config = tomllib.loads(CONFIG.read_text())
-    drawn = {entry.get("name") for entry in config.get("cell", [])}
     for entry in config.get("bench", []):
         if entry.get("name") == "steps" and entry.get("cell"):
-            return [cell for cell in entry["cell"] if cell not in drawn]
+            return entry["cell"]
     raise ngspice.SimulationError("%s gives no cells for the steps bench" % CONFIG)
 
 

@@ -2,11 +2,13 @@
 # layout.mk                 drawn window: GDS, capacitances, picture
 # ==============================================================================
 
-.PHONY: layout window-caps window-row-caps window-plot
+.PHONY: layout extracted window-caps window-row-caps window-plot
 
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/window.gds build/lvs/window.spice build/lvs/clock_cell.spice
+layout: build/layout/window.gds
+
+extracted: build/extracted/window.spice
 
 build/layout/window.gds: layout/window.tcl
 	rm -rf build/layout && mkdir -p build/layout
@@ -16,20 +18,20 @@ build/layout/window.gds: layout/window.tcl
 	test -s $@
 
 # ------------------------------------------------------------------------------
-# Schematic view for LVS
+# Extracted window for the runs outside signoff
 # ------------------------------------------------------------------------------
-# The lane still simulates the schematic window with its wire estimates, so
-# LVS reads a copy without them: the extraction is what replaces them.
-build/lvs/%.spice: spice/%.spice
-	mkdir -p build/lvs
-	sed -E '/^cw[[:alnum:]_]* /d' $< > $@
+# The make targets of the chain (chain-wander, dll-slip, dll-mismatch and the
+# others) simulate the same capacitance extraction that signoff puts into the
+# benches of the sampler.
+build/extracted/window.spice: build/layout/window.gds spice/window.spice spice/clock_cell.spice $(NETLISTS)
+	signoff extract signoff/window.toml window
+	test -s $@
 
 # ------------------------------------------------------------------------------
 # Hop and tap capacitances from the extraction
 # ------------------------------------------------------------------------------
 
-window-caps: layout netlists venv
-	signoff extract signoff/window.toml window
+window-caps: build/extracted/window.spice venv
 	$(PYTHON) -m ormatch.extraction build/extracted/window.spice
 
 # ------------------------------------------------------------------------------

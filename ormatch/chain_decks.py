@@ -192,13 +192,18 @@ def nodesets(flat):
                                          " ".join("v(%s)={vdd}" % name for name in high))
 
 
-def half_cell_taps(window):
-    """Window input and the outputs of its eight clock half cells, in chain order."""
+def half_cell_taps(window, flat):
+    """Window input and the outputs of its eight clock half cells, in chain order.
+
+    flat is true where the windows are extracted: the mid net of a clock tap
+    cell lies inside that leaf, so its name depends on the view.
+    """
+    path = window_path(window)
     entry = "cin_p" if window == 1 else "xs.c%dp_next" % (4 * (window - 1))
-    names = [entry, "xs.xwin%d.m0p" % window, "xs.xwin%d.c0p" % window]
+    names = [entry, ngspice.window_node(path, "m0p"), ngspice.window_node(path, "c0p")]
     for index in range(1, 4):
-        names.append("xs.xwin%d.xc%d.midp" % (window, index))
-        names.append("xs.xwin%d.c%dp" % (window, index) if index < 3 else "xs.c%dp" % (4 * window))
+        names.append(ngspice.window_node(path, "xc%d.midp" % index, flat))
+        names.append(ngspice.window_node(path, "c%dp" % index) if index < 3 else "xs.c%dp" % (4 * window))
     return names
 
 
@@ -540,10 +545,16 @@ def lock_vctl(bench, ends=False):
 RETIMER = ([("xs.s%d" % k, "xs.clk_rt_a", "xs.a%d" % k) for k in range(1, 9)]
            + [("xs.a%d_late" % k, "xs.clk_rt_a", "w%d" % (k - 1)) for k in range(1, 9)]
            + [("xs.s%d" % k, "xs.clk_rt_b", "w%d" % (k - 1)) for k in range(9, 17)])
-HALF_CELLS = [name for window in range(1, 5) for name in half_cell_taps(window) + ["xs.cmid%d" % window]]
-CLOSED_SAVES = (data_taps() + sorted({name for flop in RETIMER for name in flop[:2]})
-                + [VCTL, "xs.vbn", "xs.vbp", "dll_lock"]
-                + [name for name in HALF_CELLS if name not in clock_taps()])
+
+
+def closed_saves(flat):
+    """Nodes that the closed run keeps: taps, retimer pins, bias, lock and the half-cell outputs."""
+    halves = [name for window in range(1, 5) for name in half_cell_taps(window, flat) + ["xs.cmid%d" % window]]
+    return (data_taps() + sorted({name for flop in RETIMER for name in flop[:2]})
+            + [VCTL, "xs.vbn", "xs.vbp", "dll_lock"]
+            + [name for name in halves if name not in clock_taps()])
+
+
 # flop pins of every stage, for the polarity gap and tap latency of a seed
 FLOP_PINS = ["din_n"] + [ngspice.window_node(window_path(window), "t%s%dp" % (pin, stage))
                          for pin in "dc" for window in range(1, 5) for stage in range(4)]
@@ -557,7 +568,8 @@ def run_closed(bench, vctl, settle=SETTLE, measure=MEASURE):
     """
     stop = FIRST_COMPARE + settle + (measure + 0.5) * PERIOD + 4 * EDGE
     state = bench.folder / STATE
-    return run_sampler(bench, "closed", vctl, stop, release=FILL, saves=CLOSED_SAVES + FLOP_PINS,
+    flat = ngspice.extracted_window(bench.cells)
+    return run_sampler(bench, "closed", vctl, stop, release=FILL, saves=closed_saves(flat) + FLOP_PINS,
                        state=state if state.is_file() else None)
 
 
@@ -639,7 +651,8 @@ class NotSettled(steps.StepError):
 
 
 def measure_closed(bench, vctl, measure=MEASURE):
-    names = ["v(%s)" % n for n in dict.fromkeys(clock_taps() + CLOSED_SAVES)]
+    flat = ngspice.extracted_window(bench.cells)
+    names = ["v(%s)" % n for n in dict.fromkeys(clock_taps() + closed_saves(flat))]
     wave = ngspice.read_wrdata(bench.folder / "closed.dat", names)
     time = wave["time"]
     level = bench.vdd / 2
@@ -673,7 +686,7 @@ def measure_closed(bench, vctl, measure=MEASURE):
         data = [edges(name, crossing, start - UNIT, stop) for name in data_taps()]
         results[direction] = steps.summary(data, clock, period, UNIT / 2, PERIOD / 2)
 
-    halves = half_cells(edges, start, stop, period)
+    halves = half_cells(edges, start, stop, period, flat)
     per_edge = {}
     for direction, crossing in (("rise", "rising"), ("fall", "falling")):
         data = [edges(name, crossing) for name in data_taps()]
@@ -706,16 +719,16 @@ def measure_closed(bench, vctl, measure=MEASURE):
     }
 
 
-def half_cells(edges, start, stop, period):
+def half_cells(edges, start, stop, period, flat):
     """Mean rising delay (s) of every clock half cell and of the cmid tap, by window, from start to stop.
 
-    edges(name, direction, after, before) gives a node's crossings. The
-    result maps each window to its eight half-cell delays and its cmid tap
-    latency from the window input.
+    edges(name, direction, after, before) gives a node's crossings, and flat
+    tells the window view (half_cell_taps). The result maps each window to its
+    eight half-cell delays and its cmid tap latency from the window input.
     """
     found = {}
     for window in range(1, 5):
-        taps = [edges(name, "rising", start - period, stop + period) for name in half_cell_taps(window)]
+        taps = [edges(name, "rising", start - period, stop + period) for name in half_cell_taps(window, flat)]
         delays = [steps.cell_delay(taps[k], taps[k + 1], period / 2) for k in range(len(taps) - 1)]
         tap = steps.cell_delay(taps[0], edges("xs.cmid%d" % window, "rising", start - period, stop + period),
                                period / 2)

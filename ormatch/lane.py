@@ -109,8 +109,22 @@ def controls(ctle_code, phase_code):
 # Deck body
 # ------------------------------------------------------------------------------
 
+# How the operating point is found, in the order the lane tries them. Plain
+# Newton and both kinds of gmin stepping fail on this deck before source
+# stepping finds the state, so the point starts with ngspice's dynamic source
+# stepping. On four extracted windows at tt that failed too, and 100 fixed
+# source steps found the point in 602 iterations (a copy of the lane deck of
+# the tt run on the extraction of commit 59b89da), so they come next, and
+# ngspice's whole sequence of Newton, gmin and source stepping last.
+OP_STARTS = {
+    "source": " noopiter gminsteps=0",
+    "source_steps": " noopiter gminsteps=0 srcsteps=100",
+    "full": "",
+}
+
+
 def deck_body(driver, stop, channel="host15", ctle_code=4, phase_code=32, vctl=None,
-              probes=(), source_stepping=True):
+              probes=(), op_start="source"):
     """Sources, channel and receiver, with the transient and the saved vectors.
 
     driver is the (times, values) pair of driver_pwl. The channel is its body,
@@ -174,10 +188,10 @@ def deck_body(driver, stop, channel="host15", ctle_code=4, phase_code=32, vctl=N
                "v(clk_word)", "v(dll_lock)", "i(vdd_ip)"]
     vectors += ["v(%s)" % port for port in WORD_PORTS]
     vectors += list(probes)
-    # TSPC nodes float at the operating point, so a tiny shunt is added. Plain
-    # Newton and both kinds of gmin stepping fail on this deck before source
-    # stepping finds the same state, so the operating point starts there.
-    add(".options savecurrents=0 rshunt=1e12" + (" noopiter gminsteps=0" if source_stepping else ""))
+    # TSPC nodes float at the operating point, so a tiny shunt is added
+    if op_start not in OP_STARTS:
+        raise ValueError("no operating point start %r" % op_start)
+    add(".options savecurrents=0 rshunt=1e12" + OP_STARTS[op_start])
     add(".tran %g %g" % (20e-12, stop))
     add(".control")
     add("set wr_singlescale")

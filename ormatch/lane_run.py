@@ -72,12 +72,12 @@ def transient(bench, ctle_code, phase_code, vctl, channel="host15", leaves=None,
     if leaves:
         includes.insert(0, ".include %s" % leaves)
 
-    # Where source stepping alone finds no operating point, the deck is run
-    # again with ngspice's whole sequence of Newton, gmin and source stepping.
-    for source_stepping in (True, False):
+    # Where one way finds no operating point, the deck runs again with the next
+    # (lane.OP_STARTS).
+    starts = list(lane.OP_STARTS)
+    for index, start in enumerate(starts):
         body = lane.deck_body(driver, STOP, channel=channel, ctle_code=ctle_code,
-                              phase_code=phase_code, vctl=vctl, probes=probes,
-                              source_stepping=source_stepping)
+                              phase_code=phase_code, vctl=vctl, probes=probes, op_start=start)
         deck = bench.deck("lane.sp", "Ormatch lane, PRBS7 through the %s channel" % channel,
                           "\n".join(includes + [body]), LEVELS)
         try:
@@ -85,10 +85,10 @@ def transient(bench, ctle_code, phase_code, vctl, channel="host15", leaves=None,
             break
         except ngspice.SimulationError:
             log = deck.with_suffix(".log")
-            if not source_stepping or OP_FAILED not in (log.read_text() if log.is_file() else ""):
+            if index + 1 == len(starts) or OP_FAILED not in (log.read_text() if log.is_file() else ""):
                 raise
-            print("lane: source stepping found no operating point, so the deck runs again"
-                  " with gmin stepping", file=sys.stderr)
+            print("lane: no operating point from %s, so the deck runs again from %s"
+                  % (start, starts[index + 1]), file=sys.stderr)
     names = (["v(clk_rt)", "v(dll_lock)", "v(xrx.ctle_p)", "v(xrx.ctle_n)", "i(vdd_ip)"]
              + ["v(%s)" % port for port in lane.WORD_PORTS] + list(probes))
     return bits, ngspice.read_wrdata(folder / "lane.dat", names)

@@ -186,18 +186,30 @@ def local_header(corner, vdd=None, seed=None):
     return "\n".join(lines) + "\n"
 
 
+# drawn blocks: their capacitance extraction, as signoff puts it into a bench
+DRAWN = {"window": ("build/extracted/window.spice", "make extracted")}
+
+
+def cell_netlist(cell):
+    """Netlist file of a cell outside signoff: a drawn block's extraction, or a leaf's xschem netlist."""
+    path, target = DRAWN.get(cell, ("build/xschem/%s.spice" % cell, "make netlists"))
+    path = ROOT / path
+    if not path.is_file():
+        raise SimulationError("%s is missing; run %s" % (path, target))
+    return path
+
+
 def local_bench(corner, folder, cells, header=None):
-    """A bench folder outside signoff: a corner header and the named leaf netlists."""
+    """A bench folder outside signoff: a corner header and the named cell netlists.
+
+    A drawn block among cells (the window) comes as its extraction, flat, and
+    Bench.deck then leaves out its level from spice/.
+    """
     if corner not in CORNERS:
         raise SimulationError("no corner %s" % corner)
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    texts = []
-    for cell in cells:
-        path = ROOT / "build" / "xschem" / ("%s.spice" % cell)
-        if not path.is_file():
-            raise SimulationError("%s is missing; run make netlists" % path)
-        texts.append(path.read_text())
+    texts = [cell_netlist(cell).read_text() for cell in cells]
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join(texts))
     header_path = folder / "header.spice"

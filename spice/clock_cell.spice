@@ -63,10 +63,4 @@ cwmn midn vss 2f
 .subckt clock_tap_cell inp inn mid outp outn tp tn vbn vbp vdd vss
 xfirst  inp  inn  midp midn mid  midt vbn vbp vdd vss tap_cell
 xsecond midp midn outp outn tp   tn   vbn vbp vdd vss tap_cell
-
-* wire estimates
-cwmp midp vss 2f
-cwmn midn vss 2f
-cwm  mid  vss 2f
-cwmt midt vss 2f
 .ends clock_tap_cell

@@ -7,6 +7,10 @@
 * one clock input of tspc_flop, real or dummy, so data taps and clock taps
 * have equal latency. The dummies are defined with clock_cell, which is
 * included first.
+*
+* This is the schematic that LVS matches against layout/window.tcl. It carries
+* no wire estimates: the benches that hold the sampler simulate the window's
+* capacitance extraction in its place.
 
 .subckt window din_p din_n dout_p dout_n cin_p cin_n cout_p cout_n cmid
 + q0 q1 q2 q3 vbn vbp vdd vss
@@ -22,11 +26,6 @@ xd0  din_p din_n d0p d0n td0p td0n vbn vbp vdd vss tap_cell
 xc0a cin_p cin_n m0p m0n cmid tm0n vbn vbp vdd vss tap_cell
 xc0b m0p   m0n   c0p c0n tc0p tc0n vbn vbp vdd vss tap_cell
 xf0  td0p tc0p q0 vdd vss tspc_flop
-
-cwm0p m0p  vss 2f
-cwm0n m0n  vss 2f
-cwt0m cmid vss 2f
-cwt0n tm0n vss 2f
 
 * ------------------------------------------------------------------------------
 * Stages 1 to 3
@@ -63,48 +62,4 @@ xec3 tc3p vdd vss flop_d_dummy
 * ------------------------------------------------------------------------------
 xcvbn vbn vss cap_cmim w=25u l=25u m=4
 
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-* chain outputs
-cwd0p d0p    vss 2f
-cwd0n d0n    vss 2f
-cwd1p d1p    vss 2f
-cwd1n d1n    vss 2f
-cwd2p d2p    vss 2f
-cwd2n d2n    vss 2f
-cwd3p dout_p vss 2f
-cwd3n dout_n vss 2f
-cwc0p c0p    vss 2f
-cwc0n c0n    vss 2f
-cwc1p c1p    vss 2f
-cwc1n c1n    vss 2f
-cwc2p c2p    vss 2f
-cwc2n c2n    vss 2f
-cwc3p cout_p vss 2f
-cwc3n cout_n vss 2f
-
-* taps
-cwe0p td0p   vss 2f
-cwe0n td0n   vss 2f
-cwe1p td1p   vss 2f
-cwe1n td1n   vss 2f
-cwe2p td2p   vss 2f
-cwe2n td2n   vss 2f
-cwe3p td3p   vss 2f
-cwe3n td3n   vss 2f
-cwk0p tc0p   vss 2f
-cwk0n tc0n   vss 2f
-cwk1p tc1p   vss 2f
-cwk1n tc1n   vss 2f
-cwk2p tc2p   vss 2f
-cwk2n tc2n   vss 2f
-cwk3p tc3p   vss 2f
-cwk3n tc3n   vss 2f
-
-* flop outputs
-cwq0  q0     vss 5f
-cwq1  q1     vss 5f
-cwq2  q2     vss 5f
-cwq3  q3     vss 5f
 .ends window

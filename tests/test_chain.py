@@ -227,7 +227,7 @@ def netlist_lines(path):
 def test_sweep_and_closed_decks_share_one_netlist(tmp_path):
     bench = DeckBench(tmp_path)
     held = decks.sampler_deck(bench, "held", 0.61, 7e-9)
-    closed = decks.sampler_deck(bench, "closed", 0.64, 30e-9, release=decks.FILL, saves=decks.CLOSED_SAVES)
+    closed = decks.sampler_deck(bench, "closed", 0.64, 30e-9, release=decks.FILL, saves=decks.closed_saves(False))
     assert netlist_lines(held) == netlist_lines(closed)
     assert decks.CLOSED in held.read_text()
     text = closed.read_text()
@@ -679,12 +679,13 @@ def wandering_clock(time, delay, offsets):
 
 
 def write_closed(folder, vctl, c16_offset=2e-12, stop=31e-9, drop=None, c16_wander=None, retimer=None,
-                 slow_half=None):
+                 slow_half=None, flat=False):
     """closed.dat of a locked sampler: 400 ps clock cells, 200 ps data cells.
 
     retimer maps a retimer data node to an extra delay (s) of its data, or to
     None for data that never moves. slow_half is (window, half cell, delay in
-    s) of a clock half cell whose output alone comes late.
+    s) of a clock half cell whose output alone comes late. flat names the
+    half-cell nets as the extracted windows do.
     """
     time = np.arange(0, stop, 5e-12)
     columns = {}
@@ -695,7 +696,7 @@ def write_closed(folder, vctl, c16_offset=2e-12, stop=31e-9, drop=None, c16_wand
     for k, name in enumerate(decks.data_taps()):
         columns[name] = data_wave(time, 200e-12 * k)
     for window in range(1, 5):
-        for index, name in enumerate(decks.half_cell_taps(window)):
+        for index, name in enumerate(decks.half_cell_taps(window, flat)):
             extra = slow_half[2] if slow_half and slow_half[:2] == (window, index - 1) else 0.0
             if name not in columns or extra:
                 columns[name] = arriving_clock(time, 1.6e-9 * (window - 1) + 200e-12 * index + extra)
@@ -754,6 +755,34 @@ def test_closed_half_cells_show_a_slow_half_by_window(tmp_path, window, half):
     others = [delay for w in found for k, delay in enumerate(found[w]["halves"])
               if (w, k) not in ((window, half), (window, half + 1))]
     assert np.array(others) * 1e12 == pytest.approx(np.full(30, 200.0), abs=0.05)
+
+
+# a window defined flat, as its extraction is
+FLAT_CELLS = """.subckt window din_p din_n dout_p dout_n cin_p cin_n cout_p cout_n cmid q0 q1 q2 q3 vbn vbp vdd vss
+X0 vdd xc1_midp vss vss sg13_lv_nmos w=1u l=0.13u
+.ends
+"""
+
+
+def test_half_cell_taps_take_the_flat_names_of_the_extraction():
+    schematic, flat = decks.half_cell_taps(2, False), decks.half_cell_taps(2, True)
+    assert schematic[3] == "xs.xwin2.xc1.midp" and flat[3] == "xs.xwin2.xc1_midp"
+    assert schematic[:3] == flat[:3] == ["xs.c4p_next", "xs.xwin2.m0p", "xs.xwin2.c0p"]
+    assert schematic[-1] == flat[-1] == "xs.c8p"
+    assert [name for name in schematic if name not in flat] == ["xs.xwin2.xc%d.midp" % k for k in (1, 2, 3)]
+    assert "xs.xwin4.xc3_midp" in decks.closed_saves(True)
+    assert "xs.xwin4.xc3.midp" in decks.closed_saves(False)
+
+
+def test_closed_half_cells_read_the_extracted_names(tmp_path):
+    # half 2 of window 2 ends on the mid net of its first clock tap cell
+    write_closed(tmp_path, 0.62, c16_offset=0.0, slow_half=(2, 2, 12e-12), flat=True)
+    found = decks.measure_closed(DeckBench(tmp_path, FLAT_CELLS), 0.62)["half_cells"]
+    assert found[2]["halves"][2] * 1e12 == pytest.approx(212.0, abs=0.05)
+    assert found[2]["halves"][3] * 1e12 == pytest.approx(188.0, abs=0.05)
+    # the same file read as a schematic window has no xc1.midp
+    with pytest.raises(ngspice.SimulationError, match="xc1.midp"):
+        decks.measure_closed(DeckBench(tmp_path), 0.62)
 
 
 def test_closed_measurement_without_a_half_cell_node_fails(tmp_path):

@@ -129,29 +129,43 @@ def test_lane_deck_holds_the_run_plan(tmp_path, monkeypatch):
     assert "v(xrx.xsmp.c16p)" in text
 
 
-@pytest.mark.parametrize("first_log, runs", [
-    ("Error: The operating point could not be simulated successfully.\n", 2),
-    ("Error: unknown subckt: ormatch_rx\n", 1),
+OP_FAILED_LOG = "Error: The operating point could not be simulated successfully.\n"
+
+
+@pytest.mark.parametrize("logs, runs", [
+    ([OP_FAILED_LOG], 2),
+    ([OP_FAILED_LOG, OP_FAILED_LOG], 3),
+    ([OP_FAILED_LOG, OP_FAILED_LOG, OP_FAILED_LOG], 3),
+    (["Error: unknown subckt: ormatch_rx\n"], 1),
+    ([OP_FAILED_LOG, "Error: unknown subckt: ormatch_rx\n"], 2),
 ])
-def test_lane_deck_falls_back_to_gmin_stepping(tmp_path, monkeypatch, first_log, runs):
+def test_lane_deck_falls_back_through_the_operating_point_starts(tmp_path, monkeypatch, logs, runs):
     from ormatch import lane_run, ngspice
 
     decks = []
 
     def run(deck, timeout=3600):
         decks.append(deck.read_text())
-        if len(decks) == 1:
-            deck.with_suffix(".log").write_text(first_log)
+        if len(decks) <= len(logs):
+            deck.with_suffix(".log").write_text(logs[len(decks) - 1])
             raise ngspice.SimulationError("lane.sp failed")
         return ""
 
     monkeypatch.setattr(ngspice, "run", run)
+    # the last deck "succeeds" without a lane.dat, so reading it fails too
     with pytest.raises(ngspice.SimulationError):
         lane_run.transient(DeckBench(tmp_path), 6, 32, 0.47)
     assert len(decks) == runs
-    assert "noopiter gminsteps=0" in decks[0]
-    if runs == 2:
-        assert "noopiter" not in decks[1] and "rshunt=1e12" in decks[1]
+    options = [line for deck in decks for line in deck.splitlines() if line.startswith(".options savecurrents")]
+    assert options == [".options savecurrents=0 rshunt=1e12 noopiter gminsteps=0",
+                       ".options savecurrents=0 rshunt=1e12 noopiter gminsteps=0 srcsteps=100",
+                       ".options savecurrents=0 rshunt=1e12"][:runs]
+
+
+def test_lane_deck_refuses_an_unknown_operating_point_start():
+    driver = lane.driver_pwl([0, 1, 1, 0], 0.1e-9)
+    with pytest.raises(ValueError, match="gmin"):
+        lane.deck_body(driver, 1e-9, op_start="gmin")
 
 
 # ------------------------------------------------------------------------------

@@ -257,3 +257,31 @@ def test_sampler_nodesets_name_the_mid_nets_of_each_view():
     assert "v(xs.xwin4.xc3_midn)={vdd}" in flat and "xc3.midn" not in flat
     assert "v(xs.xwin2.m0n)={vdd}" in flat and "v(xs.xwin2.m0n)={vdd}" in plain
     assert plain.count("v(") == flat.count("v(")
+
+
+# ------------------------------------------------------------------------------
+# Drawn window in the runs outside signoff
+# ------------------------------------------------------------------------------
+
+def test_local_bench_takes_the_extraction_of_the_drawn_window(tmp_path, monkeypatch):
+    (tmp_path / "build" / "xschem").mkdir(parents=True)
+    (tmp_path / "build" / "extracted").mkdir()
+    (tmp_path / "build" / "xschem" / "tap_cell.spice").write_text(".subckt tap_cell a\n.ends\n")
+    (tmp_path / "build" / "xschem" / "window.spice").write_text("* a schematic window that must not be read\n")
+    (tmp_path / "build" / "extracted" / "window.spice").write_text(EXTRACTED)
+    monkeypatch.setattr(ngspice, "ROOT", tmp_path)
+    bench = ngspice.local_bench("tt", tmp_path / "run", ["tap_cell", "window"], header="* header\n")
+    assert ngspice.extracted_window(bench.cells)
+    assert "must not be read" not in bench.cells and ".subckt tap_cell a" in bench.cells
+    # the deck then leaves spice/window.spice out and keeps the levels above it
+    assert ngspice.own_levels(bench.cells, ["clock_cell", "window", "sampler"]) == ["clock_cell", "sampler"]
+
+
+def test_local_bench_without_the_extraction_fails(tmp_path, monkeypatch):
+    (tmp_path / "build" / "xschem").mkdir(parents=True)
+    (tmp_path / "build" / "xschem" / "window.spice").write_text(SCHEMATIC)
+    monkeypatch.setattr(ngspice, "ROOT", tmp_path)
+    with pytest.raises(ngspice.SimulationError, match="make extracted"):
+        ngspice.local_bench("tt", tmp_path / "run", ["window"], header="* header\n")
+    with pytest.raises(ngspice.SimulationError, match="make netlists"):
+        ngspice.local_bench("tt", tmp_path / "run", ["no_such_cell"], header="* header\n")
