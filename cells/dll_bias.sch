@@ -20,12 +20,12 @@ C {lab_pin.sym} -20 -100 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {ibias diode, four units of 5 uA in strong inversion} -60 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=MN1 l=4u w=2u ng=1 m=33 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=MN1 l=4u w=2u ng=1 m=39 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 0 {name=l5 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 180 -100 0 0 {name=l6 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 220 -70 0 0 {name=l7 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 220 -100 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {start current, 33 units less the drop on R1, which puts the tap-cell chain at 1.47 T at tt} 140 -50 0 0 0.2 0.2 {}
+T {start current, 39 units less the drop on R1, which puts four extracted windows at 1.44 T at tt} 140 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MP1 l=2u w=2u ng=1 m=30 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 -100 0 0 {name=l10 sig_type=std_logic lab=pg}

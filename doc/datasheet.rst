@@ -199,7 +199,7 @@ not yet measured on the final design.
      - in the chain figure
      - dll bench, flop bench, make flop-mismatch
    * - dll_bias
-     - replica bias in strong inversion, start current of 33 units over an
+     - replica bias in strong inversion, start current of 39 units over an
        rppd mirrored four times into a replica of four starving units, vctl
        steers up to 48 units away through a degenerated device, cap_cmim on
        vbn and vbp

@@ -2521,6 +2521,24 @@ spans about 25 ps over the taps of seed 1. No size was changed. Larger timing
 devices in the data cell and the tap cell would shrink both, and a flop fed
 from the crossing of both tap outputs would remove the chain term.
 
+3. Gap on four extracted windows
+-------------------------------
+
+With four extracted windows in the sampler (dll bench at tt, ss and ff, tree
+of commit 3a7f75f, nominal devices) the pin gap no longer stays put along the
+chain. It reads -21.2 ps at the first flop and -4.0 ps at the sixteenth at
+tt, -30.4 and -55.1 ps at ss, and -13.2 and +19.8 ps at ff, so it moves by
++1.1, -1.6 and +2.2 ps a stage. The decision gap of the worst tap is
+-26.3 / -75.3 / +16.5 ps and its spread over the sixteen taps 17.1 / 26.2 /
+33.0 ps, against -9.42 / -30.12 / -4.29 ps and 1.5 to 3.9 ps on the
+schematic. The steps bench of the same tree shows it at the word boundary,
+where falling data reads 225.5 / 178.6 / 246.0 ps against 202.5 / 197.8 /
+198.1 ps for rising data. Over the eight fixed seeds at tt the falling
+boundary step reaches 254.4 ps in sample 5 (step_max, 250 ps), where the
+schematic read 229.2 ps for the same seed. The growth at tt and ff is the
+one that entry 7 of the drawn window traced at ff to the n input hop beside
+the rp lane of the next cell.
+
 Margin comparison side by side
 ==============================
 
@@ -2584,3 +2602,67 @@ corner). At ss the two lane runs put that point at 84 to 101 ps against
 against 22.0 ps. At ff the two lie within 6 ps. This moves the model's words and so the phase code
 that training finds, but not the distances that margin_agreement compares,
 and it is left open.
+
+Extracted windows in the lane
+=============================
+
+1. Half-cell probes inside a leaf
+---------------------------------
+
+The closed run of the steps bench saves the output of every clock half cell.
+The mid net of a clock tap cell lies inside that leaf (xs.xwin1.xc1.midp), and
+the extraction flattens it to xs.xwin1.xc1_midp, so with the drawn window in
+the lane configuration the bench stopped with "no such vector". The half-cell
+names now come from the window naming helper with the view read from the
+cell netlist, as the chain nodesets already did, and a test reads a closed
+run written with the flat names.
+
+2. Lane operating point at tt
+-----------------------------
+
+With four extracted windows the lane deck at tt found no operating point by
+ngspice's dynamic source stepping, and the second run with the whole sequence
+of Newton, gmin and source stepping failed too (1989 iterations, tree of
+commit 3a7f75f). At ss and ff dynamic source stepping still found the point.
+Four starts were tried on a copy of the tt deck stopped at 0.4 ns.
+
+=====================================================  ==========  ============
+Start                                                  Iterations  Result
+=====================================================  ==========  ============
+dynamic source stepping, with the sampler's nodesets   263         failed
+whole sequence, with the sampler's nodesets            2174        failed
+100 fixed source steps, with the sampler's nodesets    22          failed
+100 fixed source steps, no nodesets                    602         found
+=====================================================  ==========  ============
+
+The chain nodesets of the sampler decks are made for a low clock and low
+data at the chain inputs, which those decks drive from the top level, while
+the lane's chain inputs come from its limiter and clock buffer. The lane now
+tries 100 fixed source steps after dynamic source stepping and before
+the whole sequence, and the tt lane found its point that way.
+
+3. Start point on the extracted windows
+---------------------------------------
+
+With the extracted hops the chain at its start point is slower. At 33 units
+of start current the dll bench read 1.521 / 1.781 / 1.387 T at tt / ss / ff
+and the lock vctl 0.455 / 0.363 / 0.426 V, only 63 mV above the pump's 0.3 V
+end at ss (tree of commit 3a7f75f, nominal devices). The first eight of 20
+fixed seeds of make dll-mismatch at ss read 1.773 to 1.808 T, so the top of
+the 1.8 T window was crossed with mismatch. The next table gives the dll
+bench on the same tree with more start current.
+
+=====  ========================  ========================  =====================
+Units  Start (T) tt / ss / ff    Lock vctl (V)             Slow end (T)
+                                 tt / ss / ff              tt / ss / ff
+=====  ========================  ========================  =====================
+33     1.521 / 1.781 / 1.387     0.455 / 0.363 / 0.426     3.318 / 3.062 / 3.334
+35     not run / 1.758 / 1.357   not run / 0.440 / 0.482   not run / 2.912 / 3.119
+36     not run / 1.747 / 1.343   not run / 0.480 / 0.510   not run / 2.845 / 3.026
+39     1.445 / 1.719 / 1.305     0.622 / 0.580 / 0.594     2.822 / 2.672 / 2.791
+=====  ========================  ========================  =====================
+
+Each unit moves the start by about 0.011 T at ss and 0.014 T at ff, and the
+lock vctl up by about 36 mV. 39 units leave about 0.05 T between the window's
+ends and the mismatch spread seen on the schematic at both corners, and put
+the lock vctl at least 0.26 V inside the pump's range at every corner.
