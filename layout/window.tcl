@@ -205,6 +205,13 @@ proc lane_cell {name lanes options} {
     }
     foreach net $through { dict set spans $net [list 0.0 $width] }
 
+    # matched nets run the union of their spans, so each crosses the same lanes
+    foreach group [option $options matched {}] {
+        set x1 [tcl::mathfunc::min {*}[lmap net $group {lindex [dict get $spans $net] 0}]]
+        set x2 [tcl::mathfunc::max {*}[lmap net $group {lindex [dict get $spans $net] 1}]]
+        foreach net $group { dict set spans $net [list $x1 $x2] }
+    }
+
     # track groups: nets that share a track, and which must lie above which
     set group_of [dict create]
     dict for {net span} $spans { dict set group_of $net $net }
@@ -534,6 +541,9 @@ set frame {wp 5.0 wn 3.6}
 # The n input pair is drawn mirrored, so that rp and rn face each other
 # across the break. In the interleaved order the rp lane stood beside vn and
 # the rn lane beside yp, both of which move against the n ramp on falling data.
+# Both inputs enter from the left and the inn gate lies past the rp lane, so
+# the inp track is run on to the end of the inn track and crosses the rn lane
+# as the inn track crosses the rp lane.
 proc tap_cell {} {
     set lanes {
         -/vss {g vbn 0 2 0.5} -/vp {g vbn 0 2 0.5} -/vss {g vbn 0 2 0.5} -/vn {g vbn 0 2 0.5} -/vss |
@@ -544,8 +554,8 @@ proc tap_cell {} {
         ln/yn {g lp 0.5 1.5 0.13} vdd/vss {g ln 2 0.5 0.13} tp/tp | vdd/vss {g lp 2 0.5 0.13} tn/tn
     }
     return [lane_cell tap_cell $lanes [dict create frame $::frame \
-        left {inp inn} right {outp outn tp} through {vbn} fixed {vbn 0} critical {rp rn inp inn outp outn} \
-        shared {{inp outp} {inn outn}} above {{tp outp 2} {tp outn} {outp outn 2}} \
+        left {inp inn} right {outp outn tp} through {vbn} fixed {vbn 0} matched {{inp inn}} \
+        critical {rp rn inp inn outp outn} shared {{inp outp} {inn outn}} above {{tp outp 2} {tp outn} {outp outn 2}} \
         mirror {{inp inn} {outp outn} {rp rn} {lp ln} {xp xn} {yp yn} {vp vn} {tp tn}} trials $::mirror_trials]]
 }
 
