@@ -51,3 +51,37 @@ def test_no_match_raises():
 def test_garbled_value_raises():
     with pytest.raises(extraction.ExtractionError):
         ground.ground_couplings("C1 xa_rp xa_yn 1x\n", r"^xa_rp ")
+
+
+def test_load_added_to_matched_nets_inside_the_subcircuit():
+    text, nets = ground.load_nets(CASE, r"xa_r[pn]", 0.7e-15)
+    assert nets == ["xa_rn", "xa_rp"]
+    assert text.index("Cload") < text.index(".ends")
+    before = extraction.net_capacitance(CASE)
+    after = extraction.net_capacitance(text)
+    assert after["xa_rp"] - before["xa_rp"] == pytest.approx(0.7e-15)
+    assert after["xa_rn"] - before["xa_rn"] == pytest.approx(0.7e-15)
+    assert after["xa_yp"] == pytest.approx(before["xa_yp"])
+
+
+def test_load_pattern_matches_whole_names():
+    _, nets = ground.load_nets(CASE, r"xa_rn", 0.7e-15)
+    assert nets == ["xa_rn"]
+    with pytest.raises(ground.GroundError):
+        ground.load_nets(CASE, r"xa_r", 0.7e-15)
+
+
+@pytest.mark.parametrize("farads", [0.0, -0.7e-15])
+def test_load_not_positive_raises(farads):
+    with pytest.raises(ground.GroundError):
+        ground.load_nets(CASE, r"xa_rn", farads)
+
+
+def test_load_without_ends_raises():
+    with pytest.raises(ground.GroundError):
+        ground.load_nets("C1 xa_rp xa_yn 1f\n", r"xa_rp", 0.7e-15)
+
+
+def test_load_garbled_value_raises():
+    with pytest.raises(extraction.ExtractionError):
+        ground.load_nets("C1 xa_rp xa_yn 1x\n.ends\n", r"xa_rp", 0.7e-15)

@@ -42,22 +42,57 @@ def ground_couplings(text, pattern):
     return "\n".join(lines) + "\n", count, farads
 
 
+# Each net whose whole name matches gets one more capacitor of the given
+# value to vss, placed before the closing .ends of the last subcircuit, so a
+# load difference can be tried without a new layout.
+def load_nets(text, pattern, farads):
+    if not farads > 0:
+        raise GroundError("added load %r is not a positive capacitance" % farads)
+    match = re.compile(pattern)
+    lines = text.splitlines()
+    nets = set()
+    for line in lines:
+        fields = line.split()
+        if len(fields) >= 4 and fields[0][0] in "cC":
+            extraction.value(fields[3])
+            nets.update(net for net in fields[1:3] if net not in QUIET and match.fullmatch(net))
+    if not nets:
+        raise GroundError("no net matches %r" % pattern)
+    ends = [index for index, line in enumerate(lines) if line.strip().lower().startswith(".ends")]
+    if not ends:
+        raise GroundError("netlist has no .ends")
+    added = ["Cload%d %s vss %.6gf" % (index, net, farads * 1e15) for index, net in enumerate(sorted(nets))]
+    lines[ends[-1]:ends[-1]] = added
+    return "\n".join(lines) + "\n", sorted(nets)
+
+
 def main(argv):
-    if len(argv) != 4:
-        raise SystemExit("usage: window_ground.py RUN_FOLDER NAME PATTERN")
-    source, name, pattern = pathlib.Path(argv[1]), argv[2], argv[3]
+    if len(argv) == 6 and argv[3] == "--load":
+        source, name = pathlib.Path(argv[1]), argv[2]
+        pattern, farads = argv[4], extraction.value(argv[5])
+    elif len(argv) == 4:
+        source, name, pattern, farads = pathlib.Path(argv[1]), argv[2], argv[3], None
+    else:
+        raise SystemExit("usage: window_ground.py RUN_FOLDER NAME PATTERN\n"
+                         "       window_ground.py RUN_FOLDER NAME --load NET_PATTERN CAPACITANCE")
     corner = source.name
     if corner not in ngspice.CORNERS:
         raise SystemExit("window_ground.py: %s is no corner folder of a window bench run" % source)
 
     folder = (ROOT / "build" / "grounded" / name / corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    text, count, farads = ground_couplings((source / "cells.spice").read_text(), pattern)
+    netlist = (source / "cells.spice").read_text()
+    if farads is None:
+        text, count, farads = ground_couplings(netlist, pattern)
+        print("grounded_count = %d" % count)
+        print("grounded_fF = %.3f" % (farads * 1e15), flush=True)
+    else:
+        text, nets = load_nets(netlist, pattern, farads)
+        print("loaded_nets = %s" % " ".join(nets))
+        print("loaded_fF = %.3f" % (farads * 1e15), flush=True)
     (folder / "cells.spice").write_text(text)
     for item in ("header.spice", ".spiceinit"):
         (folder / item).write_text((source / item).read_text())
-    print("grounded_count = %d" % count)
-    print("grounded_fF = %.3f" % (farads * 1e15), flush=True)
 
     vdd, temp = ngspice.CORNERS[corner][3:]
     environ = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"),
