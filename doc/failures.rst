@@ -2406,6 +2406,133 @@ hop to ramp and v                44     3.2    198.4 / 196.3 / 197.1  198.1 / 19
 With the hop couplings grounded the gap no longer grows at ff, so the input
 track of the n side is the next thing to mirror. It has not been drawn yet.
 
+8. Input tracks crossing the ramp lanes unequally
+-------------------------------------------------
+
+Both input tracks of a tap cell enter at its left edge. The rp lane carries
+M2 over the whole height of the channel and the inn gate lies past it, so the
+n input track crossed the rp lane of the cell it drives, while the p input
+track ended at the inp gate just before that lane. The inp track now runs on
+to the end of the inn track (lane_cell option matched), so both input tracks
+cross both ramp lanes. The track assignment is unchanged. The p data hop
+rose from 11.56 to 11.73 fF and the n data hop from 9.79 to 9.82 fF, and
+make window-caps gives every clock half hop within 0.165 fF of its data hop,
+the tap wires within 0.021 fF, the ramp nodes at 5.38 fF at most and the ramp
+skew at -0.225 fF, as before. The couplings of the hops into and out of the third data cell are
+given in the next table, summed over each net pair of the extraction (d1p and
+d1n drive xd2, and d2p and d2n leave it).
+
+=====================  =======  =======  =============
+Nets                   3a7f75f  e21aa64  Tails
+                       (fF)     (fF)     mirrored (fF)
+=====================  =======  =======  =============
+d1n to xd2_rp          0.166    0.162    0.137
+d1p to xd2_rn          0.009    0.053    0.107
+d1p to xd2_rp          0.071    0.090    0.099
+d1n to xd2_rn          0.091    0.076    0.080
+d1n to xd2_vn          0.078    0.078    0.021
+d1p to xd2_vp          0.024    0.024    0.027
+d2n to xd2_rn          0.142    0.142    0.142
+d2p to xd2_rp          0.064    0.064    0.064
+d2p to xd2_rn          0.097    0.097    0.097
+d2n to xd2_rp          0.000    0.000    0.000
+xd2_rp to xd2_vn       0.254    0.254    0.096
+=====================  =======  =======  =============
+
+The cross couplings of the input hops still differ by 0.11 fF. The rp track
+runs from the rp lane past the inn gate, beside the inn track for about
+1.3 um, while the rn track starts at the rn lane. Running both ramp tracks on
+over the inp gate, with the same track assignment, brought the pair to 0.173
+and 0.103 fF, but it raised rp to vn to 0.293 fF and the growth at ff to
++2.10 ps a stage, so it was not kept. The results of the window bench on
+the extraction are given in the next table, stages 2 to 4, with the growth
+of the gap a stage taken as (q3 - q0) / 3.
+
+=============  ======  ======  =====================  =====================  =================================  ======
+Layout         Corner  vctl    Rising steps (ps)      Falling steps (ps)     Gap q0 / q1 / q2 / q3 (ps)         Growth
+                       (V)                                                                                      (ps)
+=============  ======  ======  =====================  =====================  =================================  ======
+3a7f75f        tt      0.5309  202.5 / 197.8 / 198.5  200.1 / 196.5 / 197.8  -16.8 / -14.5 / -13.1 / -12.3      +1.50
+3a7f75f        ss      0.4533  203.4 / 197.0 / 198.9  204.4 / 198.8 / 200.7  -25.3 / -26.3 / -28.2 / -29.9      -1.53
+3a7f75f        ff      0.5389  200.0 / 198.2 / 198.9  196.9 / 194.7 / 196.4  -9.2 / -6.3 / -2.8 / -0.2          +3.00
+e21aa64        tt      0.5283  202.3 / 197.8 / 198.5  201.0 / 197.4 / 198.8  -17.74 / -16.53 / -16.15 / -16.42  +0.44
+e21aa64        ss      0.4472  203.4 / 197.0 / 198.9  205.5 / 199.9 / 201.9  -26.31 / -28.39 / -31.29 / -34.20  -2.63
+e21aa64        ff      0.5372  199.9 / 198.0 / 198.8  197.9 / 195.7 / 197.5  -10.14 / -8.28 / -5.99 / -4.57     +1.86
+tails          tt      0.5121  201.8 / 197.1 / 198.5  202.6 / 198.6 / 200.9  -20.00 / -20.90 / -22.45 / -24.75  -1.58
+tails          ss      0.4277  202.8 / 197.4 / 198.9  205.6 / 201.1 / 202.4  -27.86 / -30.64 / -34.39 / -37.82  -3.32
+tails          ff      0.5216  200.0 / 198.3 / 198.9  199.9 / 198.5 / 200.6  -13.38 / -13.56 / -13.70 / -15.29  -0.64
+=============  ======  ======  =====================  =====================  =================================  ======
+
+The 3a7f75f rows are the mirrored rows of entry 7 (runs flip1_tt, flip1_ss
+and flip1_ff). The e21aa64 rows are build/signoff/match_tt, match_ss_run and
+match_ff, with window_step at 15.66 / 22.20 / 14.54 ps, DRC zero and LVS
+matched (signoff run signoff/window.toml --only drc,lvs). The growth fell
+from 1.5 to 0.44 ps a stage at tt and from 3.0 to 1.86 ps at ff, and rose
+from -1.53 to -2.63 ps at ss.
+
+The tails rows are a layout that was tried and not kept. The tail devices of
+the n input were moved to the right of the inn pair as the mirror image of
+the p tail, so that vn no longer runs under the rp lane, the tracks were held
+to the assignment above with vp and vn exchanged, and rp and rn were run on
+over the inp gate. It is 0.6 um narrower a cell and brings rp to vn down to
+0.096 fF, but it turns the growth negative at every corner, puts ss at -3.32
+ps a stage, and leaves the n tap wire of the data cells 0.030 fF over that of
+the clock cells. The same layout without the ramp tracks run on over the inp
+gate gave -1.60 ps a stage at tt. The track search left free on the
+mirrored tails found an assignment with the tap wires 0.17 fF apart and a
+ramp skew of +0.60 fF, which was not run. These runs were made with
+benches/window.py on the variant's extraction and the header of the same
+corner, as tools/window_ground.py runs it.
+
+In these layouts ss lies 1.7 to 3.1 ps a stage under tt and ff 0.9 to 1.5
+ps above it, so no layout tried brings all three corners under 0.5 ps a
+stage. The ss cause was looked for as in entry 7, with tools/window_ground.py
+on the ss deck of match_ss_run (build/signoff/match_ss_run/spec/window/ss),
+whose unchanged copy repeats match_ss_run to the hundredth of a ps. The
+results are given in the next table.
+
+==================================  =====  ======  =====================  =====================  =================================  ======
+Change in the copy                  Count  fF      Rising steps (ps)      Falling steps (ps)     Gap q0 / q1 / q2 / q3 (ps)         Growth
+                                                                                                                                    (ps)
+==================================  =====  ======  =====================  =====================  =================================  ======
+none (match_ss_run)                 0      0       203.4 / 197.0 / 198.9  205.5 / 199.9 / 201.9  -26.31 / -28.39 / -31.29 / -34.20  -2.63
+hop to ramp and v grounded          44     3.35    202.5 / 196.0 / 197.9  206.3 / 200.7 / 202.7  -27.52 / -31.40 / -36.15 / -40.81  -4.43
+every data chain net grounded       454    84.6    211.6 / 206.2 / 207.2  215.9 / 209.9 / 211.6  -21.23 / -25.48 / -29.23 / -33.59  -4.12
+n data hops loaded, each 1.92 fF    4      7.68    204.0 / 197.8 / 199.7  201.0 / 195.3 / 197.2  -26.86 / -23.92 / -21.50 / -18.97  +2.63
+ln of each data cell, 0.56 fF       4      2.24    203.7 / 197.2 / 199.0  205.5 / 200.1 / 202.1  -27.22 / -29.09 / -32.02 / -35.11  -2.63
+==================================  =====  ======  =====================  =====================  =================================  ======
+
+Grounding the couplings makes the ss growth larger, so at ss the couplings
+hold it back and its cause lies in the loads to ground. Every p node of the
+data cell carries more than its n image (p data hop 11.73 fF against 9.82 fF,
+lp 6.38 against 5.82 fF, xp 3.96 against 3.37 fF, tp 6.99 against 1.36 fF),
+while rp and rn are equal at 5.36 and 5.38 fF. A load on the n data hops
+equal to the difference turns the ss growth over, and the same load on ln
+leaves it where it was. This fits the way the two outputs of a tap cell
+switch through each other's keepers. On falling data outn is released by
+MNOn and pulled up by MPOn only as outp falls, and outp falls on the heavier
+p hop, so a light n hop makes the falling steps the long ones. The same load of 1.92 fF on the n data hops at tt and ff
+(build/grounded/load_hop_n on match_tt and match_ff) gave the gap as
+-18.46 / -13.33 / -9.13 / -5.26 ps at tt (+4.40 ps a stage) and
+-10.99 / -5.97 / -0.34 / +4.28 ps at ff (+5.09 ps), so the growth moves by
+2.06 / 2.74 / 1.68 ps a stage for each fF of n hop at tt / ss / ff. Equal
+hop totals therefore overshoot at every corner, and by linear interpolation
+the best single trim of the n data hop (about 0.17 fF) would still leave
+-2.15 ps at ss and +2.15 ps at ff. The corner spread also narrows by only about 1.1 ps a stage for each
+fF. No hop trim was drawn.
+
+On the sampler with four extracted windows of e21aa64, nominal devices, the
+dll bench gives the pin gap as -31.47 ps at s1 and -71.21 ps at s16 at ss
+(-2.65 ps a stage, lock vctl 0.3528 V, build/signoff/ormatch.sim.dll) and
+-13.95 ps at s1 and +6.01 ps at s16 at ff (+1.33 ps a stage, lock vctl
+0.4223 V, build/signoff/dll_ff), against -1.6 and +2.2 ps a stage on
+3a7f75f. The steps bench gives the word-boundary step as 202.14 ps rising
+and 209.43 ps falling at tt (build/signoff/steps_tt) and 197.97 ps and
+230.98 ps at ff (build/signoff/steps_ff), against 202.5 / 225.5 ps and
+198.1 / 246.0 ps on 3a7f75f, with step_max at 209.43 and 230.98 ps and
+step_min at 194.17 and 193.94 ps. The eight mismatch samples at tt, the dll
+bench at tt and the steps bench at ss were not run on e21aa64.
+
 Chain bias against the chain ground
 ===================================
 
