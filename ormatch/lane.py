@@ -109,13 +109,10 @@ def controls(ctle_code, phase_code):
 # Deck body
 # ------------------------------------------------------------------------------
 
-# How the operating point is found, in the order the lane tries them. Plain
-# Newton and both kinds of gmin stepping fail on this deck before source
-# stepping finds the state, so the point starts with ngspice's dynamic source
-# stepping. On four extracted windows at tt that failed too, and 100 fixed
-# source steps found the point in 602 iterations (a copy of the lane deck of
-# the tt run on the extraction of commit 59b89da), so they come next, and
-# ngspice's whole sequence of Newton, gmin and source stepping last.
+# Operating point starts, in the order the lane tries them. Plain Newton and
+# both kinds of gmin stepping fail on this deck before source stepping finds
+# the state. On four extracted windows at tt ngspice's dynamic source stepping
+# failed too, and 100 fixed source steps found the point in 602 iterations.
 OP_STARTS = {
     "source": " noopiter gminsteps=0",
     "source_steps": " noopiter gminsteps=0 srcsteps=100",
