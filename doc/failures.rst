@@ -2530,8 +2530,13 @@ dll bench gives the pin gap as -31.47 ps at s1 and -71.21 ps at s16 at ss
 and 209.43 ps falling at tt (build/signoff/steps_tt) and 197.97 ps and
 230.98 ps at ff (build/signoff/steps_ff), against 202.5 / 225.5 ps and
 198.1 / 246.0 ps on 3a7f75f, with step_max at 209.43 and 230.98 ps and
-step_min at 194.17 and 193.94 ps. The eight mismatch samples at tt, the dll
-bench at tt and the steps bench at ss were not run on e21aa64.
+step_min at 194.17 and 193.94 ps. Over the eight fixed mismatch samples at
+tt (steps bench with --samples 8, build/signoff/steps_tt_mc) the falling
+boundary step is 193.96 to 239.97 ps (sample 5) and the rising one 156.83 to
+239.84 ps (samples 4 and 8), so step_max reads 210.26 to 239.97 ps, inside
+250 ps, where sample 5 read 254.4 ps on 3a7f75f. step_min reads 156.83 ps at
+sample 4 and the span 3.094 to 3.140 ns. The dll bench at tt and the steps
+bench at ss were not run on e21aa64.
 
 Chain bias against the chain ground
 ===================================
