@@ -324,9 +324,12 @@ cell, clock stage of two tap cells and TSPC flop with its two input dummies,
 and four cap_cmim units that decouple vbn to the window's chain ground. It is
 drawn by ``layout/window.tcl`` in Magic on the kit's device generators and
 built by ``make layout``. signoff/window.toml checks it in the kit's KLayout
-DRC deck, matches it in LVS against spice/window.spice without its wire
-estimates (373 devices and 17 ports), extracts its capacitance and runs the
-window bench on the extraction at tt, ss and ff.
+DRC deck, matches it in LVS against spice/window.spice (373 devices and 17
+ports), extracts its capacitance and runs the window bench on the extraction
+at tt, ss and ff. Every bench of the lane configuration that holds the
+sampler (dll, steps, lane, flop and model) simulates four copies of that
+extraction with the schematic DLL, and the schematic window carries no wire
+estimates.
 
 6.1 Floorplan
 -------------
@@ -344,15 +347,17 @@ wires run on Metal3. The four 25 um by 25 um MIM units sit in a row below the
 loops. The window is 162.4 um wide, with a bounding box of 11,711 um2, of
 which the rows and loops take about 7,200 um2. In each tap cell the n input
 pair is drawn mirrored to the p pair, so that each ramp couples to the other
-half of the cell as its twin does.
+half of the cell as its twin does, and the p input track runs on past the
+inp gate to the end of the inn track, so that both input hops cross both
+ramp lanes of the cell they drive.
 
 6.2 Extracted capacitance
 -------------------------
 
 The next table gives the wiring of each net, to ground and coupling summed,
 from ``make window-caps`` and ``make window-row-caps`` on the extraction of
-commit 49cff2d, against the schematic estimate that it replaces. Every stage
-reads the same within 0.2 fF.
+commit e21aa64, against the 2 fF estimate that the schematic carried before
+the extraction replaced it. Every stage reads the same within 0.2 fF.
 
 .. list-table::
    :header-rows: 1
@@ -362,32 +367,31 @@ reads the same within 0.2 fF.
      - n side (fF)
      - Schematic estimate (fF)
    * - data hop
-     - 11.56
-     - 9.79
+     - 11.73
+     - 9.82
      - 2
    * - clock half hops
-     - 11.49 to 11.73
-     - 9.63 to 9.91
+     - 11.65 to 11.90
+     - 9.65 to 9.94
      - 2
    * - tap wire to the flop, data / clock
-     - 6.98 / 6.98
+     - 6.98 to 6.99 / 6.97 to 6.98
      - 1.36 / 1.34 (unused)
      - 2
    * - ramp node of a tap cell
-     - 5.28 to 5.35
-     - 5.26 to 5.36
+     - 5.29 to 5.36
+     - 5.28 to 5.38
      - none
    * - hop between windows of a tiled row, data / clock
-     - 11.56 / 11.31
-     - 9.79 / 9.19
+     - 11.73 / 11.48
+     - 9.82 / 9.21
      - 2
 
 Within a window every clock half hop lies within 0.17 fF of its stage's data
-hop and every clock tap wire within 0.02 fF of its data tap wire. Between
-windows the n clock hop is 0.60 fF short of its data hop, outside the 0.3 fF
-rule. The extracted wiring is five times the schematic estimate on the hops,
-and the lane configuration still simulates the schematic window with its
-estimates (pending window_in_lane).
+hop and every clock tap wire within 0.02 fF of its data tap wire (0.021 fF on
+the unused n taps). Between windows the n clock hop is 0.60 fF short of its
+data hop, outside the 0.3 fF rule (pending window_row_hop). The extracted
+wiring is five times the old estimate on the hops.
 
 6.3 Steps and polarity gap
 --------------------------
@@ -397,9 +401,10 @@ output with a retimer flop, and biases it from dll_bias at the corner's lock
 point, which a short open-loop sweep finds. The next table gives its four
 stage steps at rising and falling data and the gap of falling against rising
 data at each flop's d pin. The schematic runs are of the window without its
-wire estimates (commit b81d1bd); the first extraction is the compact window
-of the whole check of commit bfc416a, and the final one has the mirrored
-ramps (commit 49cff2d).
+wire estimates (commit b81d1bd). The first extraction is the compact window
+of the whole check of commit bfc416a, the second has the mirrored ramps
+(commit 49cff2d), and the final one also has the matched input tracks
+(commit e21aa64).
 
 .. list-table::
    :header-rows: 1
@@ -444,6 +449,21 @@ ramps (commit 49cff2d).
      - 198.0 200.0 198.2 198.9
      - 213.4 196.9 194.7 196.4
      - -9.2 -6.3 -2.8 -0.2
+   * - extracted, e21aa64
+     - tt
+     - 193.7 202.3 197.8 198.5
+     - 215.7 201.0 197.4 198.8
+     - -17.7 -16.5 -16.2 -16.4
+   * - extracted, e21aa64
+     - ss
+     - 188.2 203.4 197.0 198.9
+     - 222.2 205.5 199.9 201.9
+     - -26.3 -28.4 -31.3 -34.2
+   * - extracted, e21aa64
+     - ff
+     - 198.4 199.9 198.0 198.8
+     - 214.5 197.9 195.7 197.5
+     - -10.1 -8.3 -6.0 -4.6
 
 The first step of each run is read against the cells ahead of the window,
 which carry the loads of stage 3 lumped to ground, and reads 4 to 33 ps
@@ -452,18 +472,61 @@ transition, which runs the n side of every cell, was 8 to 13 ps slower a
 stage than a rising one, because each n ramp coupled 1.73 fF to nodes of the
 p half that move against it, where the p ramp coupled 0.29 fF. With the n
 input pair mirrored, the falling steps lie within 3.5 ps of the rising ones
-from stage 2 on. The gap at the d pins reaches -29.9 ps at ss, outside the
-20 ps of the plan before the flop's own decision gap is added (pending
-window_gap), and at ff it still grows about 3 ps a stage through the n input
-hop beside the next cell's p ramp.
+from stage 2 on. The n input hop still crossed the rp lane of the cell it
+drives, which the p input hop did not, and the gap grew by 3.0 ps a stage at
+ff. With the p input track run on over both ramp lanes it grows by +0.44 /
+-2.63 / +1.86 ps a stage at tt / ss / ff. At ss it reaches -34.2 ps at the
+last flop, outside the 20 ps of the plan before the flop's own decision gap
+is added (pending window_gap). The ss growth follows the p data hop's 1.9 fF
+over the n data hop, and a trim of the n hops that removes it at ss would
+reverse it at tt and ff.
 
-Four extracted windows are not yet simulated in the lane configuration. A
-scratch run of the steps bench with them (the layout of commit 49cff2d, the
-window listed in an uncommitted copy of the lane configuration, extracted
-windows with the schematic DLL), on nominal devices, gave steps of
-193.5 to 225.5 ps and a span of 3.107 ns at tt, 178.6 to 204.6 ps and
-3.142 ns at ss, and 192.9 to 246.0 ps and 3.100 ns at ff, against 194.9 to
-220.5 ps on the schematic (pending window_in_lane).
+6.4 Four extracted windows in the sampler
+-----------------------------------------
+
+The next table gives the figures of the sampler with four extracted windows
+of commit e21aa64 and the schematic DLL, from the steps and dll benches of
+the whole check of commit feef449, against the whole check of commit bfc416a
+on the schematic window with its wire estimates. The steps are the sixteen
+sampling steps with the word boundary, at rising and falling data.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, bfc416a
+     - Extracted, feef449
+   * - steps at tt / ss / ff, nominal
+     - 194.9 to 211.5 / 192.8 to 220.5 / 196.2 to 202.7 ps
+     - 194.1 to 210.2 / 163.3 to 205.4 / FF_STEPS ps
+   * - steps over the eight tt samples
+     - 172.1 to 234.1 ps
+     - 156.9 to 239.4 ps
+   * - word-boundary step at tt, rising / falling data
+     - 207.4 / 211.5 ps
+     - 203.0 / 210.2 ps
+   * - span at tt / ss / ff
+     - 3.129 / 3.108 / 3.150 ns
+     - 3.123 / 3.159 / FF_SPAN ns
+   * - start point at tt / ss / ff
+     - 1.471 / 1.695 / 1.353 T
+     - TT_START / 1.725 / 1.309 T
+   * - lock vctl at tt / ss / ff
+     - 0.551 / 0.547 / 0.470 V
+     - TT_VCTL / 0.576 / 0.590 V
+   * - decision gap, worst tap, at tt / ss / ff
+     - -9.42 / -30.12 / -4.29 ps
+     - TT_GAP / -84.84 / +15.41 ps
+   * - its spread over the sixteen taps
+     - 1.51 / 3.91 / 1.29 ps
+     - TT_SPREAD / 35.57 / 30.77 ps
+
+The extracted hops slow the chain at its start point, so the start current
+of dll_bias was raised from 33 to 39 units, which also puts the lock vctl
+near the middle of the pump's range (Ormatch design failures, Extracted
+windows in the lane). The steps rows are met. The polarity gap where the
+flop decides grows along the chain with the data cells' skew, to -84.8 ps at
+the sixteenth tap at ss (pending decision_gap).
 
 7 Figures
 =========

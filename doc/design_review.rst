@@ -831,8 +831,10 @@ row. Figures are from the schematic and from the whole check of commit
        search tracks both polarities at every corner (model bench
        loop_falling_only 0). The gap with mismatch is measured over eight
        seeds (steps bench, commit c0c2ad7) and misses (pending
-       tap_mismatch); on one extracted window the window bench prints the
-       gap at every flop (pending window_in_lane).
+       tap_mismatch). On four extracted windows of commit e21aa64 the dll
+       bench reads a decision gap of TT_GAP / -84.84 / +15.41 ps on the worst
+       tap (whole check of commit feef449), because the data cells' skew
+       grows along the chain (pending decision_gap and window_gap).
    * - K2
      - The flop's clock input loaded the clock chain by its D, 3.96 ps a
        tap.
@@ -966,8 +968,10 @@ findings that the sampler's work covers.
      - moderate
      - The retimer slack, make dll-slip and make dll-mismatch run again on
        extracted windows.
-     - Not run: the extracted windows are not in the lane yet (pending
-       window_in_lane).
+     - On four extracted windows of commit e21aa64: least retimer setup /
+       hold over the 24 flops RET (steps bench, whole check of commit
+       feef449); make dll-slip SLIP; make dll-mismatch over ten seeds
+       MISMATCH.
 
 10 Review of the tap cell
 ========================
@@ -1100,7 +1104,10 @@ line phase at the least range) belongs to the logic's flow.
        the extraction -16.8 to -12.3 / -25.3 to -29.9 / -9.2 to -0.2 ps at
        tt / ss / ff after the n input pair of the tap cell was mirrored
        (it grew by 8.6 / 0.7 / 12.9 ps a stage before); outside 20 ps at ss
-       (pending window_gap).
+       (pending window_gap). With the p input track run on over both ramp
+       lanes (commit e21aa64) the gap grows by +0.44 / -2.63 / +1.86 ps a
+       stage (window bench), -17.7 to -16.2 / -26.3 to -34.2 / -10.1 to
+       -4.6 ps.
    * - W5
      - A data hop spans a stage and a clock half hop half a stage, so equal
        estimates hid about 1.25 fF a hop.
@@ -1109,10 +1116,12 @@ line phase at the least range) belongs to the logic's flow.
        capacitance.
      - make window-caps: every clock half hop within 0.17 fF of its data
        hop (9.6 to 11.7 fF); make window-row-caps: the n clock hop between
-       windows 0.60 fF short. On four extracted windows of the first compact
-       drawing the steps rows were not met (word-boundary step 307.8 to
-       369.2 ps over eight seeds at tt); the final drawing is not yet run in
-       the sampler (pending window_in_lane).
+       windows 0.60 fF short (pending window_row_hop). On four extracted
+       windows of the first compact drawing the steps rows were not met
+       (word-boundary step 307.8 to 369.2 ps over eight seeds at tt). On
+       four extracted windows of commit e21aa64 they are met: 156.9 to
+       239.4 ps over the eight seeds at tt, and 194.1 to 210.2 / 163.3 to
+       205.4 / FF_STEPS ps at tt / ss / ff (whole check of commit feef449).
    * - W6
      - The sampler sees the pin gap plus the flop's own decision gap.
      - moderate
@@ -1121,7 +1130,8 @@ line phase at the least range) belongs to the logic's flow.
        ff, spread 2.27 / 4.46 / 1.66 ps (commit c0c2ad7); 10.65 ps outside
        20 ps at ss (pending decision_gap). The project's own setup decks read
        -4.83 / -20.61 / -2.92 ps for setup fall less rise, not the review's
-       figures.
+       figures. On four extracted windows the gap reads TT_GAP / -84.84 /
+       +15.41 ps (whole check of commit feef449).
    * - W7
      - The dummies on cmid1, cmid2 and cmid4 copied no version of rt_buf.
      - moderate
@@ -1129,7 +1139,9 @@ line phase at the least range) belongs to the logic's flow.
        second stage.
      - Steps bench cmid_tap_wN_ps at tt: 335.2 to 335.9 ps in every window,
        where window 3 read 337.5 ps against 295 ps in the others (commit
-       7c3bfb5).
+       7c3bfb5). On four extracted windows 359.4 to 359.7 ps in windows 2 to
+       4 and 366.8 ps in window 1, whose input is the deck's own clock
+       source (whole check of commit feef449).
    * - W8
      - Calibration needs six steps, about 1.75 UI, while phase_range passed
        at 1.6 UI.

@@ -2798,3 +2798,21 @@ Each unit moves the start by about 0.011 T at ss and 0.014 T at ff, and the
 lock vctl up by about 36 mV. 39 units leave about 0.05 T between the window's
 ends and the mismatch spread seen on the schematic at both corners, and put
 the lock vctl at least 0.26 V inside the pump's range at every corner.
+
+4. Lane boundary at a tie
+-------------------------
+
+The lane bench finds the lane's own boundary from the transition histogram
+of its words and fails unless it equals the trained boundary and the model's.
+On four extracted windows with 39 units of start current the tt lane trained
+phase code 28 and boundary 2 and recovered 128 bits with no error, but all 64
+transitions of its words fell on sample 3 (tree of commit c8478a8). Boundaries
+2 and 3 then both hold every transition in their pair, and the tie went to
+boundary 3, whose own sample holds them, so the bench stopped with "trained
+2, lane 3, model 2". The picks of boundary 2 keep 301.7 ps early and
+363.0 ps late to their bits' crossings, and those of boundary 3 keep 499.5
+and 163.9 ps, so boundary 3 is the worse choice. The RTL, replayed over the
+same words, stayed at boundary 2. A tie between boundaries is now settled by
+the larger least distance of each candidate's own picks in the lane's
+waveforms, among the candidates that recover every bit. Read again from the
+same waveforms, the lane's boundary is 2 at tt and stays 0 at ss.

@@ -403,6 +403,21 @@ def boundary_sample(histogram):
     return max(boundary_candidates(histogram), key=lambda b: (histogram[b], -b))
 
 
+def settled_boundary(candidates, least_distance):
+    """The boundary among tied candidates whose own picks keep the larger least distance.
+
+    least_distance maps each candidate to the smaller of the early and late
+    distance of its picks; equal distances go to the lower index.
+    """
+    if not candidates:
+        raise MeasurementError("no boundary to choose from")
+    missing = [b for b in candidates if b not in least_distance]
+    if missing:
+        raise MeasurementError("no distance for boundary %s" % ", ".join(map(str, missing)))
+    distances = {b: _number("least distance of boundary %d" % b, least_distance[b]) for b in candidates}
+    return max(sorted(candidates), key=lambda b: (distances[b], -b))
+
+
 def align(recovered, sent, count, allow_inverted=False):
     """Offset into sent (0/1) of recovered bit 0 with the fewest errors over count bits; (errors, offset, inverted)."""
     if recovered.size < count:

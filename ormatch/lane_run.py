@@ -133,8 +133,28 @@ def figures(bits, waves, vdd, boundary, eye_png=None):
         falling[stage] = measure.crossings(time, datas[-1], vdd / 2, "falling")
     timed = measure.word_edges(clocks, datas, time, words, vdd)
     lock = check_lock(time, waves["v(dll_lock)"], vdd, timed, edges)
-    clocked = [(bit, stage, timed[word, stage - 1]) for bit, word, stage in picks]
-    distances = measure.signed_distances(clocked, rising, falling, bits)
+
+    def distances_at(b, recovery):
+        picked = measure.lane_picks(b, measure.first_pick_bit(recovery), WORDS)
+        clocked = [(bit, stage, timed[word, stage - 1]) for bit, word, stage in picked]
+        return measure.signed_distances(clocked, rising, falling, bits)
+
+    distances = distances_at(boundary, trained)
+
+    # Transitions that all fall on one sample leave two boundaries whose picks
+    # sit one sample apart about the same edge, so the lane's own boundary is
+    # the one whose picks keep more distance to their bits' crossings.
+    candidates = measure.boundary_candidates(own.histogram)
+    lane_boundary = own.boundary
+    if len(candidates) > 1:
+        least = {}
+        for b in candidates:
+            recovery = measure.recover_bits(words, bits, BITS_COMPARED, boundary=b)
+            if recovery.errors == 0:
+                found = distances_at(b, recovery)
+                least[b] = min(found.early_ps, found.late_ps)
+        if least:
+            lane_boundary = measure.settled_boundary(sorted(least), least)
 
     # The DLL starts at its swept lock point, so its chain delay is printed
     span = measure.chain_span(clocks[0], clocks[-1], timed[0, 0], edges[-1], 15 * lane.PERIOD / 8)
@@ -142,7 +162,7 @@ def figures(bits, waves, vdd, boundary, eye_png=None):
         "words": [int(sum(int(bit) << index for index, bit in enumerate(word))) for word in words],
         "first_bit": first_bit,
         "picks": [(bit, stage) for bit, _, stage in picks],
-        "lane_boundary": own.boundary,
+        "lane_boundary": lane_boundary,
         "bench_errors": trained.errors,
         "bench_bits": trained.bits,
         "eye_height_mv": eye.height_mv,

@@ -347,6 +347,26 @@ def test_boundary_tie_between_pairs(histogram, boundary):
     assert lm.boundary_sample(histogram) == boundary
 
 
+@pytest.mark.parametrize("least, boundary", [
+    ({2: 301.7, 3: 163.9}, 2),     # the tt lane on four extracted windows
+    ({2: 163.9, 3: 301.7}, 3),
+    ({0: 250.0, 3: 250.0}, 0),     # equal distances: the lower index
+])
+def test_settled_boundary_keeps_the_larger_least_distance(least, boundary):
+    assert lm.settled_boundary(sorted(least), least) == boundary
+
+
+def test_settled_boundary_of_missing_or_garbled_distances_fails():
+    with pytest.raises(MeasurementError, match="no boundary"):
+        lm.settled_boundary([], {})
+    with pytest.raises(MeasurementError, match="boundary 3"):
+        lm.settled_boundary([2, 3], {2: 300.0})
+    with pytest.raises(MeasurementError, match="not finite"):
+        lm.settled_boundary([2, 3], {2: 300.0, 3: float("nan")})
+    with pytest.raises(MeasurementError, match="not a number"):
+        lm.settled_boundary([2, 3], {2: 300.0, 3: "wide"})
+
+
 def test_recovery_drops_isolated_samples_and_counts_bit_errors():
     sent = lm.prbs7(400)
     boundary = 1

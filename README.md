@@ -75,9 +75,9 @@ the next table, with the commit they ran on.
 | `make stability` | the loop bound, bang-bang gain and hunting, with d from the RTL | d = 5 words, bound 0.285, K = 3/32; slew 9.4 ps a word, 7.5 ps a word with the table 20 % short, against 8.04 ps a word of jitter, commit 61f6bd3 |
 | `make training` | one training run of the logic on the nominal parameters, with its state trace | LOCKED at word 12766 (81.7 us) with CTLE code 5 and phase code 26, 0 PRBS7 errors in 4048 bits, commit e43cf42 (RTL on the model); DAC_CAL starts at word 5379 after the common-mode wait |
 | `make lane-behavioural` | the development lane on behavioural leaves | first landing only; not run again, and benches/lane.py does not yet pass the trained boundary that the lane measurement now takes, so the target fails |
-| `make layout` | the drawn window from `layout/window.tcl` in Magic, GDS under build/layout, and the LVS view of its schematic (part of `make all`) | DRC 0 errors and LVS matched in `signoff run signoff/window.toml` (373 devices, 17 ports); window bounding box 11,711 um2 with the vbn decoupling (commit 49cff2d) |
-| `make window-caps` | the extracted capacitance of every data hop, clock half hop, tap wire and ramp node of one window, and each ramp's coupling to the other half of its cell | data hops 11.56 fF (p) and 9.79 fF (n), every clock half hop within 0.17 fF of its data hop, tap wires 6.98 / 6.98 fF (data / clock), ramps 5.26 to 5.36 fF, ramp coupling skew -0.23 fF (commit 49cff2d, extracted layout) |
-| `make window-row-caps` | four windows tiled and extracted flat, the hops between windows | the clock hop between windows is 0.25 fF (p) and 0.60 fF (n) under its data hop (11.56 / 9.79 fF), so the n side misses the 0.3 fF rule (commit 49cff2d, extracted layout) |
+| `make layout` | the drawn window from `layout/window.tcl` in Magic, GDS under build/layout (part of `make all`); `make extracted` adds its capacitance extraction for the make targets outside signoff | DRC 0 errors and LVS matched in `signoff run signoff/window.toml` (373 devices, 17 ports); window bounding box 11,711 um2 with the vbn decoupling (commit e21aa64) |
+| `make window-caps` | the extracted capacitance of every data hop, clock half hop, tap wire and ramp node of one window, and each ramp's coupling to the other half of its cell | data hops 11.73 fF (p) and 9.82 fF (n), every clock half hop within 0.17 fF of its data hop, tap wires 6.97 to 6.99 fF (p, data and clock), within 0.021 fF of each other, ramps 5.28 to 5.38 fF, ramp coupling skew -0.23 fF (commit e21aa64, extracted layout) |
+| `make window-row-caps` | four windows tiled and extracted flat, the hops between windows | the clock hop between windows is 0.25 fF (p) and 0.60 fF (n) under its data hop (11.73 / 9.82 fF), so the n side misses the 0.3 fF rule (commit e21aa64, extracted layout) |
 | `make window-plot` | doc/plots/window_layout.png from the built GDS with KLayout | drawn from the layout of commit 49cff2d |
 
 ## 3 Results
@@ -237,25 +237,17 @@ window 10 minutes against 108 s.
 Every open item is on `signoff/pending`, which `make check` prints. The
 heaviest are these:
 
-- The drawn window is not yet in the lane. It is DRC clean and LVS matched,
-  and its own row is met at every corner on the extraction, but its hops
-  carry 9.6 to 11.8 fF against the 2 fF estimates, the hop between windows
-  misses the 0.3 fF rule by 0.3 fF on the n side, and the steps bench's
-  half-cell probes do not yet name the extracted nets. A scratch run on four
-  extracted windows of commit 49cff2d (its configuration not committed) met the steps rows at tt, ss and ff on
-  nominal devices, with step_max 245.99 ps at ff, and put the dll bench's
-  decision gap at -26.3 ps at tt; the seeds, the lane and the make targets
-  that follow the window have not run on it (pending window_in_lane).
-  Falling data at the d pins of one extracted window trails by up to 29.9 ps
-  at ss (pending window_gap).
-- The polarity gap where the flop decides is -30.1 ps at ss on the
-  schematic, 10.1 ps outside 20 ps, because a rising D needs 20.6 ps more
-  setup there, and over eight seeds at tt its spread over the taps is 16.8 to
-  50.0 ps against 10 ps (pending decision_gap and tap_mismatch).
-- c16 - c0 at a held vctl still wanders 23.0 / 7.7 / 37.2 ps peak to peak
-  over a full PRBS7 at tt / ss / ff with 3.75 pF on vbn in every window and
-  dll_bias against the chain ground, against the plan's 10 ps (pending
-  chain_wander).
+- The polarity gap where the flop decides grows along the chain on four
+  extracted windows, to -84.8 ps at the sixteenth tap at ss (-30.1 ps on the
+  schematic), because falling data runs through each extracted data cell
+  2.2 ps a stage faster than rising data there, and a rising D needs 20.2 ps
+  more setup. Over eight seeds at tt its spread over the taps is 21.8 to
+  58.5 ps against 10 ps (pending decision_gap, tap_mismatch and window_gap).
+- c16 - c0 at a held vctl still wanders WANDER ps peak to peak over a full
+  PRBS7 at tt / ss / ff on the extracted windows, against the plan's 10 ps
+  (pending chain_wander).
+- Between windows of a tiled row the n clock hop is 0.60 fF short of its data
+  hop, outside the 0.3 fF rule (pending window_row_hop).
 - The flop's aperture is 31.60 ps at mean plus three sigma at tt and 49.4 ps
   nominal at ss, against the 25 ps term.
 - The phase loop's error under 0.5 UIpp at 1 MHz reads up to 93.4 ps, not 10
