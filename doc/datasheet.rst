@@ -238,7 +238,7 @@ the figure measured for it, with its run and its source. Terms were added
 after the first lane for the supply, the polarity gap where the flop decides,
 the clock tap's edge with the flop's D and the chain's pattern spread per
 edge. Unless a row names another run, the figures come from the whole check
-of commit bfc416a on the schematic.
+of commit b0bd302, with four extracted windows in the sampler.
 
 .. list-table::
    :header-rows: 1
@@ -249,21 +249,21 @@ of commit bfc416a on the schematic.
      - Run and source
    * - step error at the pick, mismatch and corners
      - 60 ps
-     - steps 172.1 to 234.1 ps over the eight tt samples, 194.9 to 211.5 /
-       192.8 to 220.5 / 196.2 to 202.7 ps at tt / ss / ff
-     - steps bench, schematic
+     - steps 156.9 to 239.4 ps over the eight tt samples, 194.1 to 210.2 /
+       163.3 to 205.4 / 193.9 to 231.1 ps at tt / ss / ff
+     - steps bench, extracted windows
    * - pattern spread of the chain per edge
      - added
-     - step 16 spreads 6.72 / 4.22 / 15.13 ps and the span 7.41 / 4.41 /
-       16.08 ps over the measured PRBS7 edges at tt / ss / ff, half a side;
-       c16 - c0 at a held vctl wanders 23.00 / 7.74 / 37.20 ps over a whole
-       PRBS7 (make chain-wander, commits 7c3bfb5 and caee18f)
-     - steps bench and make chain-wander, schematic
+     - step 16 spreads 7.56 / 1.63 / 11.75 ps and the span 8.04 / 1.56 /
+       12.79 ps over the measured PRBS7 edges at tt / ss / ff, half a side;
+       c16 - c0 at a held vctl wanders 21.97 / 6.48 / 36.62 ps over a whole PRBS7 (make
+       chain-wander, tree of commit feef449)
+     - steps bench and make chain-wander, extracted windows
    * - residual ISI at the sampler input
      - 80 ps
      - eye width 0.915 / 0.900 / 0.905 UI (tt / ss / ff) at the CTLE output
        with the trained code, 34 / 40 / 38 ps a side closed
-     - lane bench, schematic
+     - lane bench
    * - phase loop error under 0.5 UIpp at 1 MHz
      - 100 ps
      - 75.5 to 93.4 ps peak over two codes and three table gains, both
@@ -285,20 +285,20 @@ of commit bfc416a on the schematic.
      - make supply-sensitivity at tt, commit ac1bd46, schematic
    * - polarity gap where the flop decides
      - 10 ps
-     - -9.42 / -30.12 / -4.29 ps on the worst tap at tt / ss / ff (pin gap
-       -4.59 / -9.52 / -1.35 ps plus setup fall less rise -4.83 / -20.60 /
-       -2.94 ps), spread 1.51 / 3.91 / 1.29 ps; both polarities tracked, so
-       half of it falls on each side; over eight seeds at tt the worst tap
-       reads -62.1 to +30.1 ps (steps bench, commit c0c2ad7)
-     - dll bench, schematic
+     - -26.29 / -84.84 / +15.41 ps on the worst tap at tt / ss / ff (pin gap
+       -21.29 / -64.61 / +18.81 ps plus setup fall less rise -5.00 / -20.23
+       / -3.40 ps), spread 10.50 / 35.57 / 30.77 ps; both polarities
+       tracked, so half of it falls on each side; over eight seeds at tt
+       the worst tap reads -59.8 to +31.9 ps (steps bench)
+     - dll bench, extracted windows
    * - clock tap edge at the flop pin with the flop's D
      - added
-     - -3.16 / -4.06 / -2.85 ps, D high less D low, counted whole on one
+     - -1.91 / -2.79 / -1.60 ps, D high less D low, counted whole on one
        side
-     - dll bench clock_tap_d_load_ps, schematic
+     - dll bench clock_tap_d_load_ps, extracted windows
    * - margin
      - 65 ps
-     - about 89 ps at tt, 55 ps at ss and 95 ps at ff, of 400 ps less the
+     - about 82 ps at tt, 31 ps at ss and 93 ps at ff, of 400 ps less the
        rows above, with the step term at its budget, the ISI as measured,
        the loop term at its worst run, the flop term at mean plus three
        sigma (tt) or nominal (ss, ff), and half the pattern spread and half
@@ -307,11 +307,12 @@ of commit bfc416a on the schematic.
 
 Every data and clock tap drives its flop through a tap cell, whose replica of
 the delay cell's latch sits on the same ramps, so both edges of a tap follow
-a ramp crossing. At ss the flop's setup for a rising D and the loop's worst
-run leave about 10 ps less than the plan's margin. The data tap reaches its
-flop 25.8 to 50.0 ps ahead of its clock tap at nominal (-36.43 / -50.03 /
--25.84 ps at tt / ss / ff, dll bench, commit c0c2ad7), an offset common to
-every stage that the loop takes up; its spread over the taps, 10.8 to 19.1 ps
+a ramp crossing. At ss the flop's setup for a rising D, the polarity gap
+that grows along the extracted data chain and the loop's worst run leave
+about 34 ps less than the plan's margin. The data tap reaches its flop 35.6
+to 63.0 ps ahead of its clock tap at nominal (-46.10 / -62.96 / -35.60 ps
+at tt / ss / ff, dll bench), an offset common to every
+stage that the loop takes up; its spread over the taps, 10.7 to 25.6 ps
 over eight seeds at tt, is not yet in the budget (pending tap_mismatch). The
 model's estimate of the error rate, which adds the terms as distributions,
 meets the jitter tolerance row at every corner.
@@ -486,7 +487,7 @@ reverse it at tt and ff.
 
 The next table gives the figures of the sampler with four extracted windows
 of commit e21aa64 and the schematic DLL, from the steps and dll benches of
-the whole check of commit feef449, against the whole check of commit bfc416a
+the whole check of commit b0bd302, against the whole check of commit bfc416a
 on the schematic window with its wire estimates. The steps are the sixteen
 sampling steps with the word boundary, at rising and falling data.
 
@@ -495,10 +496,10 @@ sampling steps with the word boundary, at rising and falling data.
 
    * - Figure
      - Schematic, bfc416a
-     - Extracted, feef449
+     - Extracted, b0bd302
    * - steps at tt / ss / ff, nominal
      - 194.9 to 211.5 / 192.8 to 220.5 / 196.2 to 202.7 ps
-     - 194.1 to 210.2 / 163.3 to 205.4 / FF_STEPS ps
+     - 194.1 to 210.2 / 163.3 to 205.4 / 193.9 to 231.1 ps
    * - steps over the eight tt samples
      - 172.1 to 234.1 ps
      - 156.9 to 239.4 ps
@@ -507,19 +508,19 @@ sampling steps with the word boundary, at rising and falling data.
      - 203.0 / 210.2 ps
    * - span at tt / ss / ff
      - 3.129 / 3.108 / 3.150 ns
-     - 3.123 / 3.159 / FF_SPAN ns
+     - 3.123 / 3.159 / 3.116 ns
    * - start point at tt / ss / ff
      - 1.471 / 1.695 / 1.353 T
-     - TT_START / 1.725 / 1.309 T
+     - 1.449 / 1.725 / 1.309 T
    * - lock vctl at tt / ss / ff
      - 0.551 / 0.547 / 0.470 V
-     - TT_VCTL / 0.576 / 0.590 V
+     - 0.620 / 0.576 / 0.590 V
    * - decision gap, worst tap, at tt / ss / ff
      - -9.42 / -30.12 / -4.29 ps
-     - TT_GAP / -84.84 / +15.41 ps
+     - -26.29 / -84.84 / +15.41 ps
    * - its spread over the sixteen taps
      - 1.51 / 3.91 / 1.29 ps
-     - TT_SPREAD / 35.57 / 30.77 ps
+     - 10.50 / 35.57 / 30.77 ps
 
 The extracted hops slow the chain at its start point, so the start current
 of dll_bias was raised from 33 to 39 units, which also puts the lock vctl

@@ -832,8 +832,8 @@ row. Figures are from the schematic and from the whole check of commit
        loop_falling_only 0). The gap with mismatch is measured over eight
        seeds (steps bench, commit c0c2ad7) and misses (pending
        tap_mismatch). On four extracted windows of commit e21aa64 the dll
-       bench reads a decision gap of TT_GAP / -84.84 / +15.41 ps on the worst
-       tap (whole check of commit feef449), because the data cells' skew
+       bench reads a decision gap of -26.29 / -84.84 / +15.41 ps on the worst
+       tap (whole check of commit b0bd302), because the data cells' skew
        grows along the chain (pending decision_gap and window_gap).
    * - K2
      - The flop's clock input loaded the clock chain by its D, 3.96 ps a
@@ -852,7 +852,8 @@ row. Figures are from the schematic and from the whole check of commit
      - Steps bench c16_wander_ps (20.66 / 12.79 / 24.40 ps over four
        comparisons); make chain-wander at tt read 47.40 ps peak to peak with
        the tap cells (commit 354c71e) against 48.0 ps before, so the D load
-       was not its source; ss and ff not run (pending chain_wander).
+       was not its source. On four extracted windows with the vbn
+       decoupling it reads 21.97 / 6.48 / 36.62 ps at tt / ss / ff (pending chain_wander).
    * - K4
      - clk_rt sat about 120 ps late in the retimer window, so a -100 ps
        update took bank A's hold below zero at ss.
@@ -864,7 +865,8 @@ row. Figures are from the schematic and from the whole check of commit
        flops: 199.6 / 168.6, 205.5 / 184.8, 180.3 / 158.1 ps. make dll-slip
        lost or repeated no word of 56 at any corner, least setup / hold
        through the slips 82.8 / 62.5 ps (tt), 99.5 / 75.1 ps (ss) and
-       66.4 / 62.2 ps (ff), commits 5ff4df4 and d94bb45.
+       66.4 / 62.2 ps (ff), commits 5ff4df4 and d94bb45. On four extracted
+       windows see E6.
    * - K5
      - Setup plus hold 31.9 ps at tt against a 25 ps budget term, with MN3
        at 24 mV of threshold sigma and no mismatch run.
@@ -889,7 +891,8 @@ row. Figures are from the schematic and from the whole check of commit
      - Read on a settled edge, 50 seeds, spread by block.
      - make dll-mismatch reads the mean of edges 3 to 5 over 50 seeds
        (commit 5ff4df4): ss mean plus three sigma 1.7201 T, ff mean less
-       three sigma 1.3116 T. The run by block is not run (pending
+       three sigma 1.3116 T. On four extracted windows with 39 units of
+       start current see E6. The run by block is not run (pending
        dll_mismatch).
    * - K8
      - The model and the lane picked their own boundaries, so a model a
@@ -969,12 +972,13 @@ findings that the sampler's work covers.
      - The retimer slack, make dll-slip and make dll-mismatch run again on
        extracted windows.
      - On four extracted windows of commit e21aa64: least retimer setup /
-       hold over the 24 flops RET (steps bench, whole check of commit
-       feef449); make dll-slip SLIP; make dll-mismatch over ten seeds
-       MISMATCH.
+       hold over the 24 flops 205.4 / 181.8 ps (tt), 205.6 / 178.7 ps (ss) and 202.2 / 157.3 ps (ff) (steps bench, whole check of commit
+       b0bd302); make dll-slip SLIP; make dll-mismatch over seeds 1 to 10
+       puts the start point at 1.7606 T (ss, mean plus three sigma) and
+       1.2562 T (ff, mean less three sigma), tree of commit feef449.
 
 10 Review of the tap cell
-========================
+=========================
 
 The tap cell, the centred retiming clock, the lane's replay and the channel
 sized by length were given with the specification and the plan to one fresh
@@ -1078,8 +1082,9 @@ line phase at the least range) belongs to the logic's flow.
      - Four cap_cmim units of 25 um by 25 um (3.75 pF) from vbn to the chain
        ground in every window, drawn in the window.
      - make chain-wander: 23.00 / 7.74 / 37.20 ps at tt / ss / ff (commits
-       7c3bfb5, caee18f), 31.32 ps at tt with two units; not within 10 ps
-       (pending chain_wander, three attempts in the design failures).
+       7c3bfb5, caee18f), 31.32 ps at tt with two units; on four extracted
+       windows 21.97 / 6.48 / 36.62 ps; not within 10 ps at tt and ff (pending
+       chain_wander, three attempts in the design failures).
    * - W2
      - vbn was made against the pad ground while the starving devices sit
        on vss_ring, which data current lifts by up to 0.8 mV.
@@ -1094,7 +1099,8 @@ line phase at the least range) belongs to the logic's flow.
      - As W1 and W2; the steps bench prints the per-edge spread.
      - Steps bench step16_spread_ps and span_spread_ps: 6.72 / 4.22 / 15.13
        ps and 7.41 / 4.41 / 16.08 ps at tt / ss / ff (26.44 and 28.08 ps at
-       tt before).
+       tt before); on four extracted windows 7.56 / 1.63 / 11.75 ps and
+       8.04 / 1.56 / 12.79 ps (whole check of commit b0bd302).
    * - W4
      - The tap's polarity balance holds for 2 fF of tap wire only.
      - serious
@@ -1121,7 +1127,7 @@ line phase at the least range) belongs to the logic's flow.
        (word-boundary step 307.8 to 369.2 ps over eight seeds at tt). On
        four extracted windows of commit e21aa64 they are met: 156.9 to
        239.4 ps over the eight seeds at tt, and 194.1 to 210.2 / 163.3 to
-       205.4 / FF_STEPS ps at tt / ss / ff (whole check of commit feef449).
+       205.4 / 193.9 to 231.1 ps at tt / ss / ff (whole check of commit b0bd302).
    * - W6
      - The sampler sees the pin gap plus the flop's own decision gap.
      - moderate
@@ -1130,8 +1136,8 @@ line phase at the least range) belongs to the logic's flow.
        ff, spread 2.27 / 4.46 / 1.66 ps (commit c0c2ad7); 10.65 ps outside
        20 ps at ss (pending decision_gap). The project's own setup decks read
        -4.83 / -20.61 / -2.92 ps for setup fall less rise, not the review's
-       figures. On four extracted windows the gap reads TT_GAP / -84.84 /
-       +15.41 ps (whole check of commit feef449).
+       figures. On four extracted windows the gap reads -26.29 / -84.84 /
+       +15.41 ps (whole check of commit b0bd302).
    * - W7
      - The dummies on cmid1, cmid2 and cmid4 copied no version of rt_buf.
      - moderate
@@ -1141,7 +1147,7 @@ line phase at the least range) belongs to the logic's flow.
        where window 3 read 337.5 ps against 295 ps in the others (commit
        7c3bfb5). On four extracted windows 359.4 to 359.7 ps in windows 2 to
        4 and 366.8 ps in window 1, whose input is the deck's own clock
-       source (whole check of commit feef449).
+       source (whole check of commit b0bd302).
    * - W8
      - Calibration needs six steps, about 1.75 UI, while phase_range passed
        at 1.6 UI.

@@ -1823,7 +1823,7 @@ A host15 of 372 sections a leg overflowed the chain matrix at 100 GHz, so the
 model's pulse came out as NaN. The chain is rescaled as it is multiplied. One
 set of loss branches a section took the channel bench to 157 CPU s, and
 sharing them between pairs of sections brought it to 62 CPU s. Groups of
-three put a stopband near 3 GHz that lifted |Z| to 59.8 ohm.
+three put a stopband near 3 GHz that lifted the impedance magnitude to 59.8 ohm.
 
 11. Stopping a sampler transient at its first edge
 --------------------------------------------------
@@ -2654,7 +2654,7 @@ devices in the data cell and the tap cell would shrink both, and a flop fed
 from the crossing of both tap outputs would remove the chain term.
 
 3. Gap on four extracted windows
--------------------------------
+--------------------------------
 
 With four extracted windows in the sampler (dll bench at tt, ss and ff, tree
 of commit 3a7f75f, nominal devices) the pin gap no longer stays put along the
@@ -2670,6 +2670,15 @@ boundary step reaches 254.4 ps in sample 5 (step_max, 250 ps), where the
 schematic read 229.2 ps for the same seed. The growth at tt and ff is the
 one that entry 7 of the drawn window traced at ff to the n input hop beside
 the rp lane of the next cell.
+
+With the input tracks matched (Drawn window, entry 8) and 39 units of start
+current, the whole check of commit b0bd302 reads the pin gap from -21.3 to
+-10.8 ps at tt, -31.2 to -64.6 ps at ss and -12.0 to +18.8 ps at ff, so it
+moves by +0.7, -2.2 and +2.1 ps a stage. The decision gap of the worst tap
+is -26.29 / -84.84 / +15.41 ps with a spread of 10.50 / 35.57 / 30.77 ps.
+The falling boundary step reads 210.2 / 163.3 / 231.1 ps at tt / ss / ff and
+reaches 239.4 ps over the eight seeds at tt, so the steps rows are met, while
+the gap stays outside 20 ps at tt and ss.
 
 Margin comparison side by side
 ==============================
@@ -2798,6 +2807,9 @@ Each unit moves the start by about 0.011 T at ss and 0.014 T at ff, and the
 lock vctl up by about 36 mV. 39 units leave about 0.05 T between the window's
 ends and the mismatch spread seen on the schematic at both corners, and put
 the lock vctl at least 0.26 V inside the pump's range at every corner.
+With the input tracks matched as well, make dll-mismatch over seeds 1 to 10
+reads 1.7165 to 1.7492 T at ss (mean plus three sigma 1.7606 T) and 1.2806
+to 1.3492 T at ff (mean less three sigma 1.2562 T), tree of commit feef449.
 
 4. Lane boundary at a tie
 -------------------------

@@ -58,13 +58,13 @@ the next table, with the commit they ran on.
 
 | Target | What it runs | Recorded result |
 |---|---|---|
-| `make dll-startup` | dll_rst, the PFD enable and 14 periods from the start point at ss and ff | start 1.696 T (ss), 1.351 T (ff) with four cap_cmim units on vbn in every window; the largest change, 18.9 ps (ss) and 12.4 ps (ff), is a shortening in the first period while vctl is still at 0 V, as the bias starts on the new capacitance; after it the loop only lengthens the delay (0.1 to 3.7 ps a period); 240 and 330 CPU s, commit 48c82db (schematic) |
+| `make dll-startup` | dll_rst, the PFD enable and 14 periods from the start point at ss and ff | on four extracted windows with 39 units of start current: start 1.726 T (ss) and 1.308 T (ff); the largest change, +9.3 ps (ss) and +6.4 ps (ff), comes in the first period as the bias settles on the vbn decoupling; after it the chain moves by at most 1.4 ps a period over the 14 periods while vctl rises from 0 V (272 and 309 CPU s, tree of commit feef449); on the schematic with 33 units 1.696 T (ss) and 1.351 T (ff), commit 48c82db |
 | `make dll-lock` | reset to lock at every corner | not run: about 1e5 CPU s a corner |
 | `make dll-startup-slow` | from vctl at the slow rail at ff: the pump alone through 2 us of dll_rst, the chain delay over that range, the closed sampler at the rail and through the release | vctl falls from 1.26 to 0.283 V in 2 us with no clock, at most 24.9 ps of chain a period from the pump, 1.318 T at release; the first comparisons only lengthen the delay (11 to 17 ps a period); at the rail the first periods move the chain by up to 123 ps a period; commit f916e47 (schematic) |
 | `make dll-slip` | closed sampler through one-UI slips both ways (eight -100 ps and eight +100 ps word updates) and a dll_rst pulse, every word checked against the PRBS7 that the driver sends, tt, ss and ff | 0 of 56 words wrong, repeated or lost at every corner (785 bits checked at tt and ff); least setup / hold through the slips 82.8 / 62.5 ps at tt and 66.4 / 62.2 ps at ff (1855 and 1954 CPU s, commit 5ff4df4), 99.5 / 75.1 ps at ss (2033 CPU s, commit d94bb45, same circuit); schematic |
-| `make chain-wander` | c16 - c0 at the lock vctl held over a full PRBS7, 32 comparisons from 16 ns (three periods after the start), tt, ss and ff | with four cap_cmim units (3.75 pF) on vbn in every window and dll_bias against vss_ring: 23.00 / 7.74 / 37.20 ps peak to peak at tt / ss / ff (955 / 894 / 1085 CPU s, commits 7c3bfb5 and caee18f); two units gave 31.32 ps at tt; read 16 periods later (`benches/steps.py --wander --settle 16`) 15.90 ps at tt; before the decoupling 47.40 ps at tt (commit 354c71e); schematic, over the 10 ps of the plan (pending chain_wander) |
+| `make chain-wander` | c16 - c0 at the lock vctl held over a full PRBS7, 32 comparisons from 16 ns (three periods after the start), tt, ss and ff | on four extracted windows: 21.97 / 6.48 / 36.62 ps peak to peak at tt / ss / ff, held mean moved by -1.34 / +3.42 / -5.48 ps when the data stops (1464 / 1353 / 1595 CPU s, tree of commit feef449); on the schematic with four cap_cmim units (3.75 pF) on vbn in every window and dll_bias against vss_ring 23.00 / 7.74 / 37.20 ps (commits 7c3bfb5 and caee18f), two units 31.32 ps at tt, read 16 periods later (`benches/steps.py --wander --settle 16`) 15.90 ps at tt, before the decoupling 47.40 ps at tt (commit 354c71e); over the 10 ps of the plan at tt and ff (pending chain_wander) |
 | `make flop-mismatch` | the flop bench over 20 fixed seeds (1 to 20) at tt, D and clock through tap cells | setup plus hold 26.72 ps mean, 31.60 ps at mean plus three sigma; decision centre -72.28 ps mean, sigma 1.24 ps; 3132 CPU s, commit f256715 (schematic) |
-| `make dll-mismatch` | start point over 50 fixed seeds (1 to 50) at ss and ff (`make -j2` runs both), read on the mean of rising edges 3 to 5, every seed from the corner's nominal state; DLL_SEEDS sets the count | 50 seeds at each corner: ss mean 1.6939 T, sigma 0.52 %, mean plus three sigma 1.7201 T (1.6783 to 1.7112 T); ff mean 1.3646 T, sigma 1.30 %, mean less three sigma 1.3116 T (1.3307 to 1.3984 T); both inside the 1.2 to 1.8 T window; 6961 and 8114 CPU s, commit 5ff4df4 (schematic); the first edge reads +4.6 to +6.1 ps (ss) and -34.4 to -25.5 ps (ff) off the settled one |
+| `make dll-mismatch` | start point over fixed seeds at ss and ff (`make -j2` runs both), read on the mean of rising edges 3 to 5, every seed from the corner's nominal state; DLL_SEEDS sets the count (50) | on four extracted windows with 39 units of start current, seeds 1 to 10 (DLL_SEEDS=10, tree of commit feef449): ss mean 1.7309 T, sigma 0.57 %, mean plus three sigma 1.7606 T (1.7165 to 1.7492 T); ff mean 1.3186 T, sigma 1.58 %, mean less three sigma 1.2562 T (1.2806 to 1.3492 T); both inside the 1.2 to 1.8 T window; 1252 and 1465 CPU s. On the schematic, 50 seeds (commit 5ff4df4): ss mean plus three sigma 1.7201 T, ff mean less three sigma 1.3116 T; with 33 units on the extraction of commit 3a7f75f seeds at ss reached 1.808 T |
 | `make lock-bench` | dll_lock acquire, hold and c4 windows, harmonics and two 16-period slips of c0 at ss and ff | acquire 43.2 / 38.9 ps (ss) and 44.0 / 38.9 ps, split (ff); hold 603.8 / 596.3 ps (ss) and 299.3 / 295.9 ps (ff); no lock at 1, 3 or 4 T; no drop in the slips; 1088 / 1184 CPU s; commit a446582 (schematic); tt by `benches/lock.py --corner tt`: 41.2 / 41.8 ps, split, hold 401.2 / 395.6 ps |
 | `make pump-offset` | net dll_cp charge of equal up and dn pulses (200 and 400 ps) against a held vctl from 0.3 V to vdd - 0.3 V, tt, ss and ff | static offset with 400 ps pulses at 0.60 / 0.57 / 0.63 V (tt / ss / ff, near the lock points): -0.7 / -2.7 / 4.7 ps; largest over the band -26.2 / 85.0 / 40.5 ps; up over dn 0.956 to 1.073, commit edab142, whose pump switches the final cell keeps (schematic) |
 | `make vcm-startup` | input common mode from power-up with the board coupling at 0 V, ss | vcm 13.65 mV from its final value 5 us after power-up; the pads 260 mV low at 5 us and 140 mV low at 12 us, commit a4a154a |
@@ -83,60 +83,56 @@ the next table, with the commit they ran on.
 ## 3 Results
 
 The table holds every row of the specification's limits. Every figure comes
-from one whole `make check` of commit bfc416a on this machine (`.ci/run` in a
-clean clone with an empty HOME, exit 0, 3986 s of wall time on 8 cores).
+from one whole `make check` of commit b0bd302 on this machine (`.ci/run` in a
+clean clone with an empty HOME, exit 0, 3440 s of wall time on 8 cores).
 signoff/ormatch.toml ended SIGNOFF OPEN with 25 of 32 rows met and the seven
-flow rows on the pending list, and its three planted faults were caught;
-signoff/window.toml ended SIGNOFF PASS, with DRC, LVS, the extraction, the
-window row at every corner and the planted layout fault. pytest ran 589 tests
-with 2 listed misses. After that check the window's layout was changed to
-mirror the couplings of each tap cell's ramps (commit f36c1bb and its merge),
-and `signoff run signoff/window.toml` and the pytest suite were run again on
-it; the figures of the window row below are from that run, and every other
-figure is unchanged by it, because the lane configuration does not simulate
-the drawn window yet.
+flow rows on the pending list, and its three planted faults were
+caught; signoff/window.toml ended SIGNOFF PASS, with DRC, LVS, the extraction,
+the window row at every corner and the planted layout fault. pytest ran
+626 tests passed, with 2 listed misses. Later commits change documents only.
 
-Transistor figures of the lane configuration are from the schematics, with
-junction areas and estimated wire loads. The drawn window is extracted for
-capacitance only, and its figures say so. A lane figure counts the bits that
-ngspice simulated; ngspice's devices are silent in transient, so no error
-rate is claimed from it. The lane's errors and bits are counted by the RTL's
-own PRBS7 checker on the lane's transistor words. Model error rates are
-estimates for 10 ps rms of Gaussian random jitter, with the sinusoidal
-jitter the row states, from the timing margin of every recovered bit. RTL
-figures come from Verilator (logic bench, lane replay, around the link
-model) and Icarus (reset test).
+Every bench that holds the sampler (dll, steps, lane, flop and model)
+simulates four copies of the drawn window's capacitance extraction (commit
+e21aa64) with the schematic DLL, retimer and front end. The other cells are
+their schematics, with junction areas and estimated wire loads. A lane figure
+counts the bits that ngspice simulated; ngspice's devices are silent in
+transient, so no error rate is claimed from it. The lane's errors and bits
+are counted by the RTL's own PRBS7 checker on the lane's transistor words.
+Model error rates are estimates for 10 ps rms of Gaussian random jitter, with
+the sinusoidal jitter the row states, from the timing margin of every
+recovered bit. RTL figures come from Verilator (logic bench, lane replay,
+around the link model) and Icarus (reset test).
 
 | Row | Limit | Figure | Corner | Run | From | Status |
 |---|---|---|---|---|---|---|
-| prbs_typical | at most 0 bits | 0 errors in 128 bits, trained CTLE code 4, phase code 25, boundary 2 | tt | bench lane, RTL checker | schematic | met |
-| prbs_corners | at most 0 bits | 0 in 128 at tt, 0 in 128 at ss (code 4, phase 25, boundary 0), 0 in 128 at ff (code 4, phase 24, boundary 0) | every | bench lane, RTL checker | schematic | met |
-| prbs_bits | at least 127 | 128 at tt, ss and ff | every | bench lane, RTL checker | schematic | met |
-| eye_height | at least 80 mV | 344.0 / 349.2 / 335.5 mV | tt / ss / ff | bench lane, trained code | schematic | met |
-| eye_width | at least 0.5 UI | 0.915 / 0.900 / 0.905 UI at 0 V; 0.850 / 0.829 / 0.840 UI with an 80 mV inner opening | tt / ss / ff | bench lane, trained code | schematic | met |
-| energy | at most 30 pJ/bit | 11.14 pJ/bit | tt | bench lane, 128 bits | schematic | met |
-| energy_stretch | at most 20 pJ/bit | 11.14 pJ/bit | tt | bench lane | schematic | met (stretch) |
-| margin_agreement | at most 20 % | worse side 7.3 % at tt (early 413.9 ps model against 385.6 ps transistors, 7.3 %; late 276.3 against 289.2 ps, 4.5 %), 7.8 % at ss (428.2 / 397.3 ps early, 230.7 / 242.1 ps late), 9.8 % at ff (394.2 / 359.1 ps early, 294.9 / 312.0 ps late); same bits, stages and boundary | tt / ss / ff | bench lane | model against schematic | met |
-| step_min | at least 150 ps | 172.1 to 192.5 ps over the eight samples | tt, 8 seeds | bench steps | schematic | met |
-| step_max | at most 250 ps | 209.3 to 234.1 ps over the eight samples | tt, 8 seeds | bench steps | schematic | met |
-| step_span | 3.0 to 3.4 ns | 3.102 to 3.145 ns over the eight samples | tt, 8 seeds | bench steps | schematic | met |
-| step_min_corners | at least 150 ps | 194.9 / 192.8 / 196.2 ps | tt / ss / ff | bench steps | schematic | met |
-| step_max_corners | at most 250 ps | 211.5 / 220.5 / 202.7 ps | tt / ss / ff | bench steps | schematic | met |
-| step_span_corners | 3.0 to 3.4 ns | 3.129 / 3.108 / 3.150 ns | tt / ss / ff | bench steps | schematic | met |
+| prbs_typical | at most 0 bits | 0 errors in 128 bits, trained CTLE code 4, phase code 28, boundary 2 | tt | bench lane, RTL checker | extracted windows | met |
+| prbs_corners | at most 0 bits | 0 in 128 at tt, 0 in 128 at ss (code 4, phase 25, boundary 0), 0 in 128 at ff (code 4, phase 24, boundary 0) | every | bench lane, RTL checker | extracted windows | met |
+| prbs_bits | at least 127 | 128 at tt, ss and ff | every | bench lane, RTL checker | extracted windows | met |
+| eye_height | at least 80 mV | 344.0 / 349.2 / 335.5 mV | tt / ss / ff | bench lane, trained code | extracted windows | met |
+| eye_width | at least 0.5 UI | 0.915 / 0.900 / 0.905 UI at 0 V; 0.850 / 0.829 / 0.840 UI with an 80 mV inner opening | tt / ss / ff | bench lane, trained code | extracted windows | met |
+| energy | at most 30 pJ/bit | 11.55 pJ/bit (10.26 at ss, 13.30 at ff) | tt | bench lane, 128 bits | extracted windows | met |
+| energy_stretch | at most 20 pJ/bit | 11.55 pJ/bit | tt | bench lane | extracted windows | met (stretch) |
+| margin_agreement | at most 20 % | worse side 6.5 % at tt (early 321.4 ps model against 301.7 ps transistors, 6.5 %; late 355.3 against 363.0 ps, 2.1 %), 3.6 % at ss (437.9 / 423.0 ps early, 228.9 / 237.4 ps late), 8.4 % at ff (355.9 / 328.3 ps early, 296.6 / 305.7 ps late); same bits, stages and boundary | tt / ss / ff | bench lane | model against extracted windows | met |
+| step_min | at least 150 ps | 156.9 to 189.9 ps over the eight samples | tt, 8 seeds | bench steps | extracted windows | met |
+| step_max | at most 250 ps | 210.2 to 239.4 ps over the eight samples | tt, 8 seeds | bench steps | extracted windows | met |
+| step_span | 3.0 to 3.4 ns | 3.094 to 3.140 ns over the eight samples | tt, 8 seeds | bench steps | extracted windows | met |
+| step_min_corners | at least 150 ps | 194.1 / 163.3 / 193.9 ps | tt / ss / ff | bench steps | extracted windows | met |
+| step_max_corners | at most 250 ps | 210.2 / 205.4 / 231.1 ps | tt / ss / ff | bench steps | extracted windows | met |
+| step_span_corners | 3.0 to 3.4 ns | 3.123 / 3.159 / 3.116 ns | tt / ss / ff | bench steps | extracted windows | met |
 | phase_range | at least 1.6 UI | 2.023 / 2.037 / 1.951 UI (design figure 1.85 UI; least 1.894 UI at ff with iref 5 % high) | tt / ss / ff | bench phase | schematic | met |
-| dll_start | 1.2 to 1.8 periods | 1.471 / 1.695 / 1.353 | tt / ss / ff | bench dll | schematic | met |
+| dll_start | 1.2 to 1.8 periods | 1.449 / 1.725 / 1.309 | tt / ss / ff | bench dll | extracted windows | met |
 | boost_low | at most 3 dB | 0.83 dB | ss | bench ctle | schematic | met |
 | boost_high | at least 12 dB | 16.38 dB | ss | bench ctle | schematic | met |
 | channel_loss | 15.0 to 15.5 dB | 15.25 dB | tt | bench channel | channel model | met |
 | channel_pulse | at most 5 % | 0.183 % | tt | bench channel | channel model | met |
-| jitter_tolerance | at most -12 | -161.8 / -158.8 / -168.7, both polarities tracked, the parked runs held at the steepest code 10 and the flattest code 45 with no slip | tt / ss / ff | bench model | model (estimate) | met |
-| lock_time | at most 100 us | 80.0 / 80.0 / 80.0 us | tt / ss / ff | bench model | model and RTL | met |
-| channel18_stretch | at most -12 | -145.1 / -133.9 / -155.7 | tt / ss / ff | bench model | model (estimate) | met (stretch) |
+| jitter_tolerance | at most -12 | -155.7 / -153.3 / -170.0, both polarities tracked, the parked runs held at the steepest code 10 and the flattest code 45 with no slip | tt / ss / ff | bench model | model (estimate) | met |
+| lock_time | at most 100 us | 80.0 / 80.0 / 80.1 us | tt / ss / ff | bench model | model and RTL | met |
+| channel18_stretch | at most -12 | -149.5 / -133.6 / -149.5 | tt / ss / ff | bench model | model (estimate) | met (stretch) |
 | logic_failures | at most 0 | 0 failures in 25 cases (listed misses slip_exact_table and jitter_tracking) | tt | bench logic | RTL on the model | met |
 | logic_cases | at least 6 | 25 | tt | bench logic | RTL on the model | met |
 | reset_unknown | at most 0 | 0 unknown of 52 output bits | tt | bench reset | RTL | met |
 | reset_checked | at least 16 | 52 | tt | bench reset | RTL | met |
-| window_step | at most 50 ps | 14.58 / 21.42 / 13.38 ps (the first step of the window at falling data, against the cells ahead); 10.65 / 20.99 / 14.83 ps in the whole check of bfc416a, before the ramps' couplings were mirrored | tt / ss / ff | bench window (signoff/window.toml) | extracted layout | met |
+| window_step | at most 50 ps | 15.67 / 22.20 / 14.54 ps (the first step of the window at falling data, against the cells ahead) | tt / ss / ff | bench window (signoff/window.toml) | extracted layout | met |
 | flow_period | at most 6.4 ns | not built | tt | bench flow | routed logic | pending |
 | flow_derate | at least 5 % | not built | tt | bench flow | routed logic | pending |
 | setup_slow, hold_slow | at least 0 ns | not built | tt | bench flow | routed logic | pending |
@@ -169,68 +165,70 @@ sets and no row of the specification holds (same run).
 
 | Figure | Value | Corner | Bench |
 |---|---|---|---|
-| DLL slow end | 3.146 / 2.855 / 3.238 periods | tt / ss / ff | dll |
-| locked vctl | 0.551 / 0.547 / 0.470 V | tt / ss / ff | dll |
-| data cell against clock half cell | -0.44 / -0.35 / -0.51 % | tt / ss / ff | dll |
-| chain supply with PRBS data | 3.20 / 2.98 / 3.53 mA | tt / ss / ff | dll |
-| falling data edges behind rising ones at the flop pins (5 ps step, PRBS7, worst tap) and spread over the sixteen taps | -4.59, 1.51 / -9.52, 3.91 / -1.35, 1.29 ps | tt / ss / ff | dll |
-| setup for a falling D less a rising D | -4.83 / -20.60 / -2.94 ps | tt / ss / ff | dll |
-| polarity gap where the flop decides (pin gap plus that setup difference, worst tap) | -9.42 / -30.12 / -4.29 ps (pending decision_gap) | tt / ss / ff | dll |
-| clock cell delay, its flop's D high against low; the clock tap's own edge at the flop pin | 3.1e-5 / -3.0e-5 / -4.5e-4 ps; -3.16 / -4.06 / -2.85 ps | tt / ss / ff | dll |
-| retimer least setup / hold slack over all 24 retimer flops | 205.3 / 189.4 ps (tt), 203.9 / 187.3 ps (ss), 201.3 / 156.8 ps (ff) | tt, ss, ff | steps |
-| c16 - c0 wander, peak to peak from three periods after the start (4 comparisons) | 9.85 / 3.78 / 17.83 ps | tt / ss / ff | steps |
-| per-edge spread of step 16 and of the span over the measured PRBS7 edges | 6.72 and 7.41 / 4.22 and 4.41 / 15.13 and 16.08 ps | tt / ss / ff | steps |
-| least dll_lock over the compared words | 1.168 / 1.109 / 1.232 V | tt / ss / ff | lane |
+| DLL slow end | 2.829 / 2.679 / 2.797 periods | tt / ss / ff | dll |
+| locked vctl | 0.620 / 0.576 / 0.590 V | tt / ss / ff | dll |
+| data cell against clock half cell | +0.57 / +0.54 / +0.58 % | tt / ss / ff | dll |
+| chain supply with PRBS data | 3.57 / 3.32 / 3.88 mA | tt / ss / ff | dll |
+| falling data edges behind rising ones at the flop pins (5 ps step, PRBS7, worst tap) and spread over the sixteen taps | -21.29, 10.50 / -64.61, 35.57 / +18.81, 30.77 ps | tt / ss / ff | dll |
+| setup for a falling D less a rising D | -5.00 / -20.23 / -3.40 ps | tt / ss / ff | dll |
+| polarity gap where the flop decides (pin gap plus that setup difference, worst tap) | -26.29 / -84.84 / +15.41 ps (pending decision_gap) | tt / ss / ff | dll |
+| clock cell delay, its flop's D high against low; the clock tap's own edge at the flop pin | 0.16 / 0.09 / 0.17 ps; -1.91 / -2.79 / -1.60 ps | tt / ss / ff | dll |
+| retimer least setup / hold slack over all 24 retimer flops | 205.4 / 181.8 ps (tt), 205.6 / 178.7 ps (ss), 202.2 / 157.3 ps (ff) | tt, ss, ff | steps |
+| c16 - c0 wander, peak to peak from three periods after the start (4 comparisons) | 12.04 / 2.68 / 22.71 ps | tt / ss / ff | steps |
+| per-edge spread of step 16 and of the span over the measured PRBS7 edges | 7.56 and 8.04 / 1.63 and 1.56 / 11.75 and 12.79 ps | tt / ss / ff | steps |
+| least dll_lock over the compared words | 1.166 / 1.107 / 1.226 V | tt / ss / ff | lane |
 | trained, lane and model word boundary | 2, 2, 2 / 0, 0, 0 / 0, 0, 0 | tt / ss / ff | lane |
-| largest phase step | 37.74 / 36.96 / 34.53 ps (38.09 ps at tt with iref 5 % low) | tt / ss / ff | phase |
+| largest phase step | 37.75 / 36.96 / 34.32 ps (38.10 ps at tt with iref 5 % low) | tt / ss / ff | phase |
 | loop error under 0.5 UIpp at 1 MHz | 75.5 to 93.4 ps peak over two codes and three table gains (listed miss: not 10 ps inside the 100 ps loop term); with the falling transitions alone across a skewed cell 80.7 and 81.6 ps | none | logic |
 | polarity the loop tracks, as the search chose | both / both / both | tt / ss / ff | model |
 
 The CPU and wall seconds of every bench run of that check are given in the
-next table. The CPU seconds are as `make check` prints them, each beside its
-share of the 9,000 CPU s that a two-core CI can run in 120 minutes; the wall
-seconds are read from each run folder, from the bench's header to the last
-line of its log. The runs sum to 15,828 CPU s, 176 % of that budget (pending
-cpu_budget). Against the check of commit 65ae0ca (14,206 CPU s) the dll bench
-grew by its 5 ps gap deck and the flop setup decks (250 to 270 s a corner),
-the steps samples by their setup decks (about 25 s each), and the window
-configuration added 277 s.
+next table, as `make check` prints them, each beside its share of the 9,000
+CPU s that a two-core CI can run in 120 minutes. The wall seconds run from
+signoff's command file, written as the bench starts, to the last write of its
+log. The runs sum to 14,074 CPU s, 156 % of that budget (pending
+cpu_budget). The check of commit bfc416a, on the schematic window with its
+wire estimates, printed 15,828 CPU s. Against it the lanes read 1,303 to
+1,560 CPU s (1,494 to 1,764 before), the dll bench 470 to 551 CPU s (541 to
+637), and the steps bench's lock sweep 78.7 and 105.5 CPU s at tt and ff
+(105.4 and 170.6), with 39 units of start current and the lock vctl 0.58 to
+0.62 V. The window bench ran 71 to 82 CPU s.
 
 | Bench run | CPU s | Wall s | Share of 9,000 |
 |---|---|---|---|
-| ctle_bank_on_supply fault, ctle/ss | not printed (a plain deck) | 2 |  |
-| logic_half_sample fault, logic/tt | 109 | 94 | 1.2 % |
-| phase_dac_bits_swapped fault, model/ff | 718 | 702 | 8.0 % |
-| phase_dac_bits_swapped fault, model/ss | 628 | 613 | 7.0 % |
-| phase_dac_bits_swapped fault, model/tt | 654 | 639 | 7.3 % |
-| channel/tt | 14 | 17 | 0.2 % |
-| ctle/ss | not printed (a plain deck) | 3 |  |
-| dll/ff | 637 | 737 | 7.1 % |
-| dll/ss | 541 | 622 | 6.0 % |
-| dll/tt | 624 | 723 | 6.9 % |
-| lane/ff | 1764 | 1969 | 19.6 % |
-| lane/ss | 1494 | 1693 | 16.6 % |
-| lane/tt | 1603 | 1807 | 17.8 % |
-| logic/tt | 127 | 131 | 1.4 % |
-| model/ff | 757 | 771 | 8.4 % |
-| model/ss | 654 | 697 | 7.3 % |
-| model/tt | 682 | 761 | 7.6 % |
-| phase/ff | 159 | 185 | 1.8 % |
-| phase/ss | 158 | 184 | 1.8 % |
-| phase/tt | 156 | 180 | 1.7 % |
-| reset/tt | 0 | 0 | 0.0 % |
-| steps/ff | 470 | 539 | 5.2 % |
-| steps/ss | 326 | 382 | 3.6 % |
-| steps/tt | 357 | 411 | 4.0 % |
-| steps/tt_sample_1 to tt_sample_8 | 353.5 to 371.3 each, 2,918 in all | 412 to 435 each | 32.4 % |
-| window/tt, window/ss, window/ff | 62 / 108 / 106 | 63 / 109 / 107 | 3.1 % |
-| window_flop_clock_open fault | not printed (LVS only) | 4 |  |
-| total printed by make check | 15828 |  | 175.9 % |
+| ctle_bank_on_supply fault, ctle/ss | not printed (a plain deck) | 3 |  |
+| logic_half_sample fault, logic/tt | 117 | 101 | 1.3 % |
+| phase_dac_bits_swapped fault, model/ff | 653 | 637 | 7.3 % |
+| phase_dac_bits_swapped fault, model/ss | 570 | 558 | 6.3 % |
+| phase_dac_bits_swapped fault, model/tt | 587 | 576 | 6.5 % |
+| channel/tt | 10 | 12 | 0.1 % |
+| ctle/ss | not printed (a plain deck) | 2 |  |
+| dll/ff | 551 | 569 | 6.1 % |
+| dll/ss | 470 | 484 | 5.2 % |
+| dll/tt | 548 | 562 | 6.1 % |
+| lane/ff | 1560 | 1583 | 17.3 % |
+| lane/ss | 1303 | 1324 | 14.5 % |
+| lane/tt | 1456 | 1479 | 16.2 % |
+| logic/tt | 108 | 98 | 1.2 % |
+| model/ff | 717 | 707 | 8.0 % |
+| model/ss | 622 | 617 | 6.9 % |
+| model/tt | 575 | 574 | 6.4 % |
+| phase/ff | 111 | 114 | 1.2 % |
+| phase/ss | 133 | 136 | 1.5 % |
+| phase/tt | 118 | 121 | 1.3 % |
+| reset/tt | 0 | 1 | 0.0 % |
+| steps/ff | 349 | 358 | 3.9 % |
+| steps/ss | 285 | 300 | 3.2 % |
+| steps/tt | 298 | 312 | 3.3 % |
+| steps/tt_sample_1 to tt_sample_8 | 307.7 to 349.6 each, 2,697 in all | 320 to 360 each | 30.0 % |
+| window/tt, window/ss, window/ff | 81 / 71 / 82 | 82 / 71 / 83 | 2.6 % |
+| window_flop_clock_open fault | not printed (LVS only) | 2 |  |
+| total printed by make check | 14074 |  | 156.4 % |
 
 Every bench's time-out is at least twice its CPU seconds in that check: the
-lane 90 minutes against 1,764 s at most, the model 40 minutes against 757 s,
-the steps 20 minutes against 470 s, the dll 30 minutes against 637 s and the
-window 10 minutes against 108 s.
+lane 90 minutes against 1,560 s at most, the model 40 minutes against 717 s,
+the steps 20 minutes against 350 s, the dll 30 minutes against 551 s and the
+window 10 minutes against 82 s.
 
 ## 4 Open items
 
@@ -243,7 +241,7 @@ heaviest are these:
   2.2 ps a stage faster than rising data there, and a rising D needs 20.2 ps
   more setup. Over eight seeds at tt its spread over the taps is 21.8 to
   58.5 ps against 10 ps (pending decision_gap, tap_mismatch and window_gap).
-- c16 - c0 at a held vctl still wanders WANDER ps peak to peak over a full
+- c16 - c0 at a held vctl still wanders 21.97 / 6.48 / 36.62 ps peak to peak over a full
   PRBS7 at tt / ss / ff on the extracted windows, against the plan's 10 ps
   (pending chain_wander).
 - Between windows of a tiled row the n clock hop is 0.60 fF short of its data
@@ -256,7 +254,7 @@ heaviest are these:
   decides 19 to 23 ps earlier than the lane's at tt and ss (pending
   model_pattern_delay and flop_decision_offset); margin_agreement is met
   without them.
-- The whole check's CPU seconds (15,828) are over the 9,000 that a two-core
+- The whole check's CPU seconds (14,074) are over the 9,000 that a two-core
   CI can run in 120 minutes (section 3).
 - The logic's OpenROAD flow is not built. A scratch synthesis estimate on the
   slow library misses 6.0 ns on clk_word by 1.41 ns.
