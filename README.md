@@ -78,7 +78,7 @@ the next table, with the commit they ran on.
 | `make layout` | the drawn window from `layout/window.tcl` in Magic, GDS under build/layout (part of `make all`); `make extracted` adds its capacitance extraction for the make targets outside signoff | DRC 0 errors and LVS matched in `signoff run signoff/window.toml` (373 devices, 17 ports); window bounding box 11,711 um2 with the vbn decoupling (commit e21aa64) |
 | `make window-caps` | the extracted capacitance of every data hop, clock half hop, tap wire and ramp node of one window, and each ramp's coupling to the other half of its cell | data hops 11.73 fF (p) and 9.82 fF (n), every clock half hop within 0.17 fF of its data hop, tap wires 6.97 to 6.99 fF (p, data and clock), within 0.021 fF of each other, ramps 5.28 to 5.38 fF, ramp coupling skew -0.23 fF (commit e21aa64, extracted layout) |
 | `make window-row-caps` | four windows tiled and extracted flat, the hops between windows | the clock hop between windows is 0.25 fF (p) and 0.60 fF (n) under its data hop (11.73 / 9.82 fF), so the n side misses the 0.3 fF rule (commit e21aa64, extracted layout) |
-| `make window-plot` | doc/plots/window_layout.png from the built GDS with KLayout | drawn from the layout of commit 49cff2d |
+| `make window-plot` | doc/plots/window_layout.png from the built GDS with KLayout | drawn from the layout of commit e21aa64 |
 
 ## 3 Results
 
