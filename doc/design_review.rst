@@ -973,7 +973,7 @@ findings that the sampler's work covers.
        extracted windows.
      - On four extracted windows of commit e21aa64: least retimer setup /
        hold over the 24 flops 205.4 / 181.8 ps (tt), 205.6 / 178.7 ps (ss) and 202.2 / 157.3 ps (ff) (steps bench, whole check of commit
-       b0bd302); make dll-slip SLIP; make dll-mismatch over seeds 1 to 10
+       b0bd302); make dll-slip lost or repeated no word of 56 at any corner (785 / 785 / 786 bits checked), least setup / hold through the slips 99.8 / 83.9 ps (tt), 86.1 / 78.4 ps (ss) and 98.7 / 86.1 ps (ff), tree of commit feef449; make dll-mismatch over seeds 1 to 10
        puts the start point at 1.7606 T (ss, mean plus three sigma) and
        1.2562 T (ff, mean less three sigma), tree of commit feef449.
 

@@ -61,7 +61,7 @@ the next table, with the commit they ran on.
 | `make dll-startup` | dll_rst, the PFD enable and 14 periods from the start point at ss and ff | on four extracted windows with 39 units of start current: start 1.726 T (ss) and 1.308 T (ff); the largest change, +9.3 ps (ss) and +6.4 ps (ff), comes in the first period as the bias settles on the vbn decoupling; after it the chain moves by at most 1.4 ps a period over the 14 periods while vctl rises from 0 V (272 and 309 CPU s, tree of commit feef449); on the schematic with 33 units 1.696 T (ss) and 1.351 T (ff), commit 48c82db |
 | `make dll-lock` | reset to lock at every corner | not run: about 1e5 CPU s a corner |
 | `make dll-startup-slow` | from vctl at the slow rail at ff: the pump alone through 2 us of dll_rst, the chain delay over that range, the closed sampler at the rail and through the release | vctl falls from 1.26 to 0.283 V in 2 us with no clock, at most 24.9 ps of chain a period from the pump, 1.318 T at release; the first comparisons only lengthen the delay (11 to 17 ps a period); at the rail the first periods move the chain by up to 123 ps a period; commit f916e47 (schematic) |
-| `make dll-slip` | closed sampler through one-UI slips both ways (eight -100 ps and eight +100 ps word updates) and a dll_rst pulse, every word checked against the PRBS7 that the driver sends, tt, ss and ff | 0 of 56 words wrong, repeated or lost at every corner (785 bits checked at tt and ff); least setup / hold through the slips 82.8 / 62.5 ps at tt and 66.4 / 62.2 ps at ff (1855 and 1954 CPU s, commit 5ff4df4), 99.5 / 75.1 ps at ss (2033 CPU s, commit d94bb45, same circuit); schematic |
+| `make dll-slip` | closed sampler through one-UI slips both ways (eight -100 ps and eight +100 ps word updates) and a dll_rst pulse, every word checked against the PRBS7 that the driver sends, tt, ss and ff | on four extracted windows with 39 units of start current: 0 of 56 words wrong, repeated or lost at every corner (785 / 785 / 786 bits checked); least setup / hold through the slips 99.8 / 83.9 ps (tt), 86.1 / 78.4 ps (ss) and 98.7 / 86.1 ps (ff); 1292 / 1209 / 1407 CPU s, tree of commit feef449. On the schematic 82.8 / 62.5, 99.5 / 75.1 and 66.4 / 62.2 ps (commits 5ff4df4 and d94bb45) |
 | `make chain-wander` | c16 - c0 at the lock vctl held over a full PRBS7, 32 comparisons from 16 ns (three periods after the start), tt, ss and ff | on four extracted windows: 21.97 / 6.48 / 36.62 ps peak to peak at tt / ss / ff, held mean moved by -1.34 / +3.42 / -5.48 ps when the data stops (1464 / 1353 / 1595 CPU s, tree of commit feef449); on the schematic with four cap_cmim units (3.75 pF) on vbn in every window and dll_bias against vss_ring 23.00 / 7.74 / 37.20 ps (commits 7c3bfb5 and caee18f), two units 31.32 ps at tt, read 16 periods later (`benches/steps.py --wander --settle 16`) 15.90 ps at tt, before the decoupling 47.40 ps at tt (commit 354c71e); over the 10 ps of the plan at tt and ff (pending chain_wander) |
 | `make flop-mismatch` | the flop bench over 20 fixed seeds (1 to 20) at tt, D and clock through tap cells | setup plus hold 26.72 ps mean, 31.60 ps at mean plus three sigma; decision centre -72.28 ps mean, sigma 1.24 ps; 3132 CPU s, commit f256715 (schematic) |
 | `make dll-mismatch` | start point over fixed seeds at ss and ff (`make -j2` runs both), read on the mean of rising edges 3 to 5, every seed from the corner's nominal state; DLL_SEEDS sets the count (50) | on four extracted windows with 39 units of start current, seeds 1 to 10 (DLL_SEEDS=10, tree of commit feef449): ss mean 1.7309 T, sigma 0.57 %, mean plus three sigma 1.7606 T (1.7165 to 1.7492 T); ff mean 1.3186 T, sigma 1.58 %, mean less three sigma 1.2562 T (1.2806 to 1.3492 T); both inside the 1.2 to 1.8 T window; 1252 and 1465 CPU s. On the schematic, 50 seeds (commit 5ff4df4): ss mean plus three sigma 1.7201 T, ff mean less three sigma 1.3116 T; with 33 units on the extraction of commit 3a7f75f seeds at ss reached 1.808 T |
