@@ -134,12 +134,11 @@ def figures(bits, waves, vdd, boundary, eye_png=None):
     timed = measure.word_edges(clocks, datas, time, words, vdd)
     lock = check_lock(time, waves["v(dll_lock)"], vdd, timed, edges)
 
-    def distances_at(b, recovery):
-        picked = measure.lane_picks(b, measure.first_pick_bit(recovery), WORDS)
+    def distances_of(picked):
         clocked = [(bit, stage, timed[word, stage - 1]) for bit, word, stage in picked]
         return measure.signed_distances(clocked, rising, falling, bits)
 
-    distances = distances_at(boundary, trained)
+    distances = distances_of(picks)
 
     # Transitions that all fall on one sample leave two boundaries whose picks
     # sit one sample apart about the same edge, so the lane's own boundary is
@@ -151,10 +150,10 @@ def figures(bits, waves, vdd, boundary, eye_png=None):
         for b in candidates:
             recovery = measure.recover_bits(words, bits, BITS_COMPARED, boundary=b)
             if recovery.errors == 0:
-                found = distances_at(b, recovery)
+                found = distances_of(measure.lane_picks(b, measure.first_pick_bit(recovery), WORDS))
                 least[b] = min(found.early_ps, found.late_ps)
         if least:
-            lane_boundary = measure.settled_boundary(sorted(least), least)
+            lane_boundary = measure.settled_boundary(list(least), least)
 
     # The DLL starts at its swept lock point, so its chain delay is printed
     span = measure.chain_span(clocks[0], clocks[-1], timed[0, 0], edges[-1], 15 * lane.PERIOD / 8)
