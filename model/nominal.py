@@ -45,8 +45,10 @@ def ctle_table():
     return freq.round(1).tolist(), gains, phases
 
 
-def dac_law():
-    scale = DAC_RANGE_PS / (1 / DAC_UNITS - 1 / (DAC_UNITS + 63))
+def dac_law(range_ps=DAC_RANGE_PS):
+    if not range_ps > 0:
+        raise ValueError("a DAC range of %r ps" % (range_ps,))
+    scale = range_ps / (1 / DAC_UNITS - 1 / (DAC_UNITS + 63))
     return [round(DAC_FIXED_PS + scale / (DAC_UNITS + code), 2) for code in range(64)]
 
 

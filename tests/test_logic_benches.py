@@ -205,3 +205,50 @@ def test_table_ends_of_unequal_end_gains_in_both_orders():
 def test_table_ends_of_a_missing_step_fail():
     with pytest.raises(KeyError):
         cases.table_ends({1: 4, 3: 20}, 3)
+
+
+# ------------------------------------------------------------------------------
+# DAC range sweeps
+# ------------------------------------------------------------------------------
+
+def sweep_run(offset, state, words=None, errors=0, bits=0):
+    return {"offset_ps": float(offset), "state": state, "words_to_locked": words,
+            "prbs_errors": errors, "prbs_bits": bits}
+
+
+def test_ranged_law_spans_the_range_with_the_nominal_shape():
+    nominal = cases.nominal
+    law = nominal.dac_law(1.951 * 800.0)
+    assert abs((law[0] - law[-1]) - 1560.8) < 0.05
+    plain = nominal.dac_law()
+    ratios = [(a - b) / (c - d) for a, b, c, d in zip(law, law[1:], plain, plain[1:])]
+    assert max(ratios) - min(ratios) < 0.01
+    assert abs(np.mean(ratios) - 1560.8 / nominal.DAC_RANGE_PS) < 0.01
+    assert (law[0] - law[1]) > 2 * (law[-2] - law[-1])
+    params = cases.ranged_params(1.6)
+    assert abs(abs(params.dac_ps[0] - params.dac_ps[-1]) - 1280.0) < 0.05
+
+
+@pytest.mark.parametrize("range_ps", [0.0, -100.0, float("nan")])
+def test_ranged_law_fails_on_a_range_that_is_not_positive(range_ps):
+    with pytest.raises(ValueError):
+        cases.nominal.dac_law(range_ps)
+
+
+def test_sweep_figures_count_and_pick_the_slowest_lock_in_both_orders():
+    runs = [sweep_run(0, "LOCKED", 2400, 0, 448), sweep_run(25, "CAL_FAIL"), sweep_run(50, "LOCKED", 2378, 1, 600)]
+    for order in (runs, runs[::-1]):
+        figures = cases.sweep_figures(order, 3.0)
+        assert (figures["offsets"], figures["locked"], figures["failed_offsets_ps"]) == (3, 2, "25")
+        assert (figures["most_words_to_locked"], figures["prbs_errors"], figures["least_prbs_bits"]) == (2400, 1, 448)
+    assert cases.sweep_figures([sweep_run(0, "LOCKED", 2378, 0, 448)], 1.0)["failed_offsets_ps"] == "none"
+
+
+def test_sweep_figures_fail_on_an_empty_or_garbled_sweep():
+    with pytest.raises(cases.CaseError):
+        cases.sweep_figures([], 1.0)
+    with pytest.raises(cases.CaseError):
+        cases.sweep_figures([sweep_run(0, "LOCKING")], 1.0)
+    with pytest.raises(cases.CaseError):
+        cases.sweep_figures([{"state": "LOCKED"}], 1.0)
+

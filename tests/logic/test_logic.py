@@ -7,6 +7,7 @@ import json
 import os
 import pathlib
 import sys
+import time
 
 import cocotb
 import numpy as np
@@ -15,6 +16,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
+from model import nominal  # noqa: E402
+from model.link import Link  # noqa: E402
+from model.params import Params  # noqa: E402
+from model.pulse import Cursors  # noqa: E402
 from ormatch import training  # noqa: E402
 from ormatch.training import CTLE, CTRL, PHASE, PRBS_BITS, PRBS_ERRORS, STARTUP, STATUS, TIMEOUTS  # noqa: E402
 from word_source import WordSource, prbs7  # noqa: E402
@@ -564,6 +569,119 @@ async def dac_cal_wide_spread(dut):
     require(not problems, "; ".join(problems))
     require(state == "LOCKED", "training ended in %s" % state)
     require(errors == 0 and bits >= 4000, "PRBS7 %d errors in %d bits" % (errors, bits))
+
+
+# ------------------------------------------------------------------------------
+# Calibration over the DAC's range, swept over the line phase
+# ------------------------------------------------------------------------------
+
+LEAST_RANGE_UI     = 1.951      # phase bench at ff, the least of the three corners
+SHORT_RANGE_UI     = 1.6
+SWEEP_STEP_PS      = 25.0
+SWEEP_OFFSETS      = 32
+SWEEP_CTLE_CODE    = 5
+SWEEP_LOCKED_WORDS = 48
+SWEEP_MAX_WORDS    = 6000
+SWEEP_MIN_BITS     = 2 * 127
+STATE_CODES        = {name: code for code, name in training.STATES.items()}
+
+
+class SweepLink(Link):
+    """A Link that shares its pulse cursors with every other link of one sweep.
+
+    The cursors of a CTLE code cost about 0.3 CPU s to make and depend only
+    on the channel and the parameters, which a sweep keeps.
+    """
+
+    def __init__(self, shared, params, **options):
+        self.shared = shared
+        super().__init__(params, **options)
+
+    def _cursors(self, code):
+        if code not in self.shared:
+            self.shared[code] = Cursors(self.channel, self.params, code, self.grid_ps)
+        return self.shared[code]
+
+
+def ranged_params(range_ui):
+    """Nominal parameters with the model's DAC law scaled to range_ui."""
+    tree = json.loads(PARAMS.read_text())
+    tree["dac"]["delay_ps"] = nominal.dac_law(range_ui * UI_PS)
+    return Params.from_dict(tree)
+
+
+async def range_sweep(dut, range_ui):
+    """Training from rst_n at every line offset on a DAC law of range_ui; one result each and the CPU seconds."""
+    started = time.process_time()
+    params = ranged_params(range_ui)
+    span = abs(params.dac_ps[0] - params.dac_ps[-1])
+    require(abs(span - range_ui * UI_PS) < 1.0, "the law spans %.1f ps" % span)
+    shared = {}
+    runs = []
+    for index in range(SWEEP_OFFSETS):
+        offset = index * SWEEP_STEP_PS
+        driver = training.Driver(dut, SweepLink(shared, params, offset_ps=offset))
+        state = await reset_and_train(driver, ctrl=override(SWEEP_CTLE_CODE), max_words=SWEEP_MAX_WORDS)
+        errors = bits = 0
+        if state == "LOCKED":
+            await driver.wait_words(SWEEP_LOCKED_WORDS)
+            errors = await driver.read(PRBS_ERRORS)
+            bits = await driver.read(PRBS_BITS)
+        status = await driver.read(STATUS)
+        phase = await driver.read(PHASE)
+        run = {"offset_ps": offset, "state": state, "state_code": status & 0xF, "words": driver.words,
+               "words_to_locked": driver.words_to_locked, "steps": (phase >> 12) & 0xF,
+               "prbs_errors": errors, "prbs_bits": bits}
+        runs.append(run)
+        print("  range %.3f ui offset %3.0f ps: state = %s state_code = %d words_to_locked = %s steps = %d "
+              "prbs_errors = %d prbs_bits = %d" % (range_ui, offset, state, run["state_code"],
+                                                   run["words_to_locked"], run["steps"], errors, bits))
+    return runs, time.process_time() - started
+
+
+def sweep_figures(runs, cpu_s):
+    """Summary of a sweep: offsets run and locked, those that failed, the slowest lock and the PRBS7 figures."""
+    if not runs:
+        raise CaseError("the sweep ran no offset")
+    for run in runs:
+        if run.get("state") not in STATE_CODES or not isinstance(run.get("offset_ps"), float):
+            raise CaseError("garbled sweep result %r" % (run,))
+    locked = [run for run in runs if run["state"] == "LOCKED"]
+    failed = [run for run in runs if run["state"] != "LOCKED"]
+    return {"offsets": len(runs), "locked": len(locked),
+            "failed_offsets_ps": "/".join("%.0f" % run["offset_ps"] for run in failed) or "none",
+            "most_words_to_locked": max((run["words_to_locked"] for run in locked), default="none"),
+            "prbs_errors": sum(run["prbs_errors"] for run in locked),
+            "least_prbs_bits": min((run["prbs_bits"] for run in locked), default=0),
+            "cpu_s": "%.1f" % cpu_s}
+
+
+@cocotb.test()
+async def least_range_sweep(dut):
+    # The least DAC range that the phase bench measures over the corners must
+    # calibrate and lock at every line phase, with the six steps kept.
+    runs, cpu_s = await range_sweep(dut, LEAST_RANGE_UI)
+    report("least_range_sweep", range_ui="%.3f" % LEAST_RANGE_UI, **sweep_figures(runs, cpu_s))
+    require(len(runs) == SWEEP_OFFSETS, "%d offsets run" % len(runs))
+    for run in runs:
+        require(run["state"] == "LOCKED", "offset %.0f ps ended in %s" % (run["offset_ps"], run["state"]))
+        require(run["prbs_bits"] >= SWEEP_MIN_BITS and run["prbs_errors"] == 0,
+                "offset %.0f ps: PRBS7 %d errors in %d bits" % (run["offset_ps"], run["prbs_errors"], run["prbs_bits"]))
+
+
+@cocotb.test()
+async def short_range_sweep(dut):
+    # A 1.6 UI law is short of the six steps at some line phases. The case
+    # reports what each offset reaches and fails only if it cannot run.
+    runs, cpu_s = await range_sweep(dut, SHORT_RANGE_UI)
+    report("short_range_sweep", range_ui="%.3f" % SHORT_RANGE_UI, **sweep_figures(runs, cpu_s))
+    require(len(runs) == SWEEP_OFFSETS, "%d offsets run" % len(runs))
+    for run in runs:
+        require(run["state"] in {"LOCKED"} | training.FAILURES,
+                "offset %.0f ps still in %s after %d words" % (run["offset_ps"], run["state"], run["words"]))
+        if run["state"] != "LOCKED":
+            require(run["state_code"] == STATE_CODES[run["state"]],
+                    "offset %.0f ps: STATUS reads state %d in %s" % (run["offset_ps"], run["state_code"], run["state"]))
 
 
 # ------------------------------------------------------------------------------
