@@ -117,6 +117,7 @@ class Driver:
         self.link_words = 0
         self.substitutes = {}
         self.running = False
+        self.clocks = []
 
     def inner(self, name):
         node = self.dut.dut
@@ -128,8 +129,13 @@ class Driver:
         import cocotb
         from cocotb.clock import Clock
         from cocotb.triggers import Timer
+        # The clocks of the run before are stopped too. Left running, each new
+        # pair adds edges of its own phase, and after about twenty runs in one
+        # case pclk and clk_rt carry several edges a period.
         if Driver.active is not None:
             Driver.active.running = False
+            for clock in Driver.active.clocks:
+                clock.stop()
         Driver.active = self
         self.running = True
         dut = self.dut
@@ -142,9 +148,11 @@ class Driver:
         dut.pwdata.value = 0
         dut.word.value = 0
         dut.dll_lock.value = 0
-        Clock(dut.clk_rt, RT_NS, unit="ns").start()
+        self.clocks = [Clock(dut.clk_rt, RT_NS, unit="ns")]
+        self.clocks[0].start()
         await Timer(1.7, unit="ns")
-        Clock(dut.pclk, self.pclk_ns, unit="ns").start()
+        self.clocks.append(Clock(dut.pclk, self.pclk_ns, unit="ns"))
+        self.clocks[1].start()
         await Timer(40, unit="ns")
         dut.rst_n.value = 1
         dut.presetn.value = 1
