@@ -1718,6 +1718,27 @@ Codes 3 to 6 now read at most 2 bins, and code 5 had the least summed
 variance. Python jitter runs of the eight start phases on the nominal model
 read -138.1 worst at code 5 against -160.2 at code 4, with about 15 ps less
 margin on each side. LOCKED comes at 81.7 us instead of 79.9 us.
+11. Boundary acquisition cycling between two wrong boundaries
+-------------------------------------------------------------
+
+On a DAC law of 1.951 UI, the least range of the phase bench over the
+corners, the logic bench case least_range_sweep ended in CAL_FAIL with five
+steps at a line offset of 0 ps and locked at the other 31 offsets (logic
+bench at tt, RTL on the model, commit fc50424 with the overflow restart of
+Logic 12 added and the old acquisition). At code 0 the transitions lay
+between the samples B + 2 and B + 3, and the
+acquisition moved the boundary up and down between 0 and 1 for all 24 words
+of its window, where boundary 3 was right. A move reaches offset_counts three
+words after it is decided, so a move every second word was judged on counts
+taken before the last one. The sweep then started half a bit off, read its
+first step the wrong way (a mean error of -2.5 half samples a transition at
+code 1), and spent the next true step in backing it out, so the table was two
+steps short. The acquisition now moves at most once every fourth word, and
+the sweep locks at all 32 offsets with seven or eight steps in the same
+bench order. Scratch sweeps at link seeds 2 and 3 lock at every offset with
+either acquisition, so the cycle needs the boundary to start close to that
+point.
+
 Tap cell, flop matching and lane measurement
 ============================================
 

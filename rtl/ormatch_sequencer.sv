@@ -382,8 +382,11 @@ module ormatch_sequencer (
                             cal_edges    <= '0;
                             direction_up <= 1'b1;
                             steps        <= '0;
-                            // acquire the boundary at code 0, one move every second word
-                            if (count >= 16'd8 && count[0] && (word_up || word_down)) begin
+                            // Acquire the boundary at code 0, one move every fourth word.
+                            // A move reaches offset_counts three words later, and
+                            // moves every second word, judged on counts taken before
+                            // the last one, cycled between two wrong boundaries.
+                            if (count >= 16'd8 && count[1:0] == 2'd3 && (word_up || word_down)) begin
                                 boundary_step <= 1'b1;
                                 boundary_up   <= word_up;
                             end
