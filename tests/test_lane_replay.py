@@ -21,7 +21,7 @@ LEAD_WORDS = 20
 # The typical corner's parameters from the lane bench, in its clock frame
 # (clock entry 190.571 ps), trained to boundary 3 before the calibration
 # table reached the DAC's end codes, and train to 0 with it. With the clock
-# one sample later they train to 3, and the nominal ones to 1, so both seam
+# one sample later they train to 2, and the nominal ones to 1, so both seam
 # windows are replayed.
 LANE_TT = ROOT / "tests" / "cases" / "model_lane_tt.json"
 LANE_ORIGIN = compare.lane_frame(62.5 + 190.571, lane_run.DATA_START * 1e12)
@@ -100,7 +100,7 @@ def lane_words(case, result):
 
 
 @pytest.mark.parametrize("case, boundary", [("nominal", 1), pytest.param("lane_tt", 3, marks=LANE_TT_MISS),
-                                            ("lane_tt_late", 3)])
+                                            ("lane_tt_late", 2)])
 def test_replay_counts_a_wrong_bit_at_either_end_of_the_lane_words(build_folder, trained, case,
                                                                    boundary):
     result = trained(case)
