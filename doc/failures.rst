@@ -1726,9 +1726,9 @@ corners, the logic bench case least_range_sweep ended in CAL_FAIL with five
 steps at a line offset of 0 ps and locked at the other 31 offsets (logic
 bench at tt, RTL on the model, commit fc50424 with the overflow restart of
 Logic 12 added and the old acquisition). At code 0 the transitions lay
-between the samples B + 2 and B + 3, and the
-acquisition moved the boundary up and down between 0 and 1 for all 24 words
-of its window, where boundary 3 was right. A move reaches offset_counts three
+between the samples B + 2 and B + 3, and the acquisition moved the boundary
+up and down between 0 and 1 for all 24 words of its window, where boundary 3
+was right. A move reaches offset_counts three
 words after it is decided, so a move every second word was judged on counts
 taken before the last one. The sweep then started half a bit off, read its
 first step the wrong way (a mean error of -2.5 half samples a transition at
@@ -1738,6 +1738,30 @@ the sweep locks at all 32 offsets with seven or eight steps in the same
 bench order. Scratch sweeps at link seeds 2 and 3 lock at every offset with
 either acquisition, so the cycle needs the boundary to start close to that
 point.
+
+12. Elastic overflow while LOCKED
+---------------------------------
+
+With the line 200 ppm fast after lock, every slip gains a bit and the ninth
+gain from an empty buffer needs 17 bits. The buffer dropped the newest bit
+and set a flag that only rst_n cleared, while the state stayed LOCKED and
+the next gain dropped another bit. An overflow is now a one-word pulse. It
+sets STATUS bit 12, which holds until a one is written to that bit, and it
+takes LOCKED back to PHASE_LOCK with the table and the CTLE code kept. In the
+logic bench case overflow_restarts_phase_lock (tt, RTL on the model) the
+first overflow comes 5,622 words after the offset is applied, after nine
+slips, and LOCKED returns 619 words later. With the offset held the cycle
+repeats every 5,891 words.
+
+Each restart loses 4,953 bits by the link's count, which is 39 PRBS7
+periods to the bit, because the 619 words of the restart carry 4,952 bits
+and one more is dropped. The PRBS7 checker read no error after the first
+restart and 9 after the second, so the case counts the lost bits from the
+link and not from the checker. A line 200 ppm slow is absorbed without a
+restart, because the buffer gives no byte in a word that holds fewer than 8
+bits (a scratch run of 12,039 words, 19 slips, no PRBS7 error in 96,072
+bits), so the buffer has no underflow. The receiver therefore needs both
+ends on one reference and tolerates no frequency offset.
 
 Tap cell, flop matching and lane measurement
 ============================================

@@ -41,10 +41,11 @@ module ormatch_elastic (
             stored   <= '0;
             fill     <= '0;
             rx_valid <= 1'b0;
+            overflow <= 1'b0;
         end else begin
             // A second net gain of a bit with the buffer at 8 would need 17 bits:
-            // the newest bit is dropped and the overflow flag set.
-            if (filled > 5'd16) overflow <= 1'b1;
+            // the newest bit is dropped and overflow is high for that word.
+            overflow <= filled > 5'd16;
             if (kept >= 5'd8) begin
                 rx_data  <= merged[7:0];
                 rx_valid <= 1'b1;

@@ -195,6 +195,7 @@ module ormatch_logic #(
     logic [2:0]  trained_code;
     logic [23:0] spreads;
     logic [15:0] slip_count;
+    logic        overflow;
 
     ormatch_sequencer sequencer (
         .clk(clk_word), .rst_n(rst_word_n), .enable, .restart, .ctle_override,
@@ -202,7 +203,7 @@ module ormatch_logic #(
         .dll_lock(dll_lock_sync),
         .transitions, .error_sum, .loop_transitions, .loop_error_sum, .offset_counts,
         .phase_code, .settled, .phase, .phase_min, .phase_max, .ends_ready, .ramp_busy, .slip,
-        .histogram_done, .histogram_total, .histogram_extent, .histogram_variance,
+        .overflow, .histogram_done, .histogram_total, .histogram_extent, .histogram_variance,
         .histogram_gap, .state,
         .dll_rst(dll_rst_request), .ctle_code,
         .direction_up, .use_table, .code_target, .loop_run, .correct_enable, .slip_enable,
@@ -221,7 +222,8 @@ module ormatch_logic #(
     // Elastic buffer and PRBS7 checker
     // ------------------------------------------------------------------------
 
-    logic        overflow;
+    logic        overflow_clear;
+    logic        overflow_held;
     logic        prbs_clear;
     logic        prbs_sync;
     logic [31:0] prbs_errors;
@@ -230,6 +232,13 @@ module ormatch_logic #(
     ormatch_elastic elastic (
         .clk(clk_word), .rst_n(rst_word_n), .enable(locked), .bits, .bit_count, .rx_data,
         .rx_valid, .overflow);
+
+    // held until a one is written to STATUS bit 12; a new overflow wins
+    always_ff @(posedge clk_word or negedge rst_word_n) begin
+        if (!rst_word_n)         overflow_held <= 1'b0;
+        else if (overflow)       overflow_held <= 1'b1;
+        else if (overflow_clear) overflow_held <= 1'b0;
+    end
 
     ormatch_prbs7 prbs7 (
         .clk(clk_word), .rst_n(rst_word_n), .clear(prbs_clear), .data(rx_data), .valid(rx_valid),
@@ -243,7 +252,7 @@ module ormatch_logic #(
     logic [31:0] ctle_value;
     logic [31:0] phase_value;
 
-    assign status_value = {19'd0, overflow, prbs_sync, loss_of_signal,
+    assign status_value = {19'd0, overflow_held, prbs_sync, loss_of_signal,
                            state == 4'd11, state == 4'd9, state == 4'd10, state == 4'd8,
                            locked, dll_lock_sync, state};
     assign ctle_value   = {spreads, 5'd0, trained_code};
@@ -253,7 +262,7 @@ module ormatch_logic #(
         .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
         .clk_word, .rst_word_n, .status(status_value), .ctle(ctle_value), .phase(phase_value),
         .prbs_errors, .prbs_bits, .enable, .restart, .ctle_override, .ctle_override_code,
-        .override_falling, .phase_hold, .prbs_clear, .timeouts, .common_mode_wait);
+        .override_falling, .phase_hold, .prbs_clear, .overflow_clear, .timeouts, .common_mode_wait);
 
 endmodule
 

@@ -29,6 +29,7 @@ module ormatch_registers (
     output logic             override_falling,
     output logic             phase_hold,
     output logic             prbs_clear,
+    output logic             overflow_clear,
     output logic      [31:0] timeouts,
     output logic      [7:0]  common_mode_wait
 );
@@ -124,6 +125,7 @@ module ormatch_registers (
     end
 
     // Writes to read-only or unmapped offsets are dropped and still acknowledged.
+    // STATUS takes only a one in bit 12, which clears the held elastic overflow.
     always_ff @(posedge clk_word or negedge rst_word_n) begin
         if (!rst_word_n) begin
             request_seen       <= 1'b0;
@@ -136,11 +138,13 @@ module ormatch_registers (
             override_falling   <= 1'b0;
             phase_hold         <= 1'b0;
             prbs_clear         <= 1'b0;
+            overflow_clear     <= 1'b0;
             timeouts           <= TIMEOUTS_RESET;
             common_mode_wait   <= COMMON_MODE_WAIT_RESET;
         end else begin
             restart    <= 1'b0;
             prbs_clear <= 1'b0;
+            overflow_clear <= 1'b0;
             if (request_sync != request_seen) begin
                 request_seen <= request_sync;
                 acknowledge  <= ~acknowledge;
@@ -154,6 +158,7 @@ module ormatch_registers (
                     prbs_clear         <= write_data[7];
                     override_falling   <= write_data[8];
                 end
+                if (writing && address == STATUS)   overflow_clear <= write_data[12];
                 if (writing && address == TIMEOUTS) timeouts <= write_data;
                 if (writing && address == STARTUP)  common_mode_wait <= write_data[7:0];
             end

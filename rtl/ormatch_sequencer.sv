@@ -35,6 +35,7 @@ module ormatch_sequencer (
     input  wire logic               ends_ready,
     input  wire logic               ramp_busy,
     input  wire logic               slip,
+    input  wire logic               overflow,
     input  wire logic               histogram_done,
     input  wire logic        [12:0] histogram_total,
     input  wire logic        [4:0]  histogram_extent,
@@ -642,6 +643,11 @@ module ormatch_sequencer (
                         wait_again     <= 1'b1;
                         tries          <= '0;
                         go(DLL_WAIT);
+                    end else if (overflow) begin
+                        // a bit was dropped, so the phase is searched again
+                        // with the table and the CTLE code kept
+                        locked <= 1'b0;
+                        go(PHASE_LOCK);
                     end
                 end
 

@@ -252,3 +252,29 @@ def test_sweep_figures_fail_on_an_empty_or_garbled_sweep():
     with pytest.raises(cases.CaseError):
         cases.sweep_figures([{"state": "LOCKED"}], 1.0)
 
+
+# ------------------------------------------------------------------------------
+# Restarts after an elastic overflow
+# ------------------------------------------------------------------------------
+
+def test_restarts_follow_each_overflow_to_locked():
+    records = [(10, "LOCKED", 0), (11, "LOCKED", 1), (12, "PHASE_LOCK", 0), (13, "PHASE_LOCK", 0),
+               (14, "LOCKED", 0), (15, "LOCKED", 0), (16, "LOCKED", 1), (17, "PHASE_LOCK", 0)]
+    events = cases.restarts(records)
+    assert [event["overflow_word"] for event in events] == [11, 16]
+    assert events[0]["states_after"] == ["LOCKED", "PHASE_LOCK", "LOCKED"]
+    assert events[0]["relocked_word"] == 14
+    assert (events[1]["states_after"], events[1]["relocked_word"]) == (["LOCKED", "PHASE_LOCK"], None)
+
+
+def test_restarts_see_a_restart_that_never_locks_and_none_without_overflow():
+    records = [(1, "LOCKED", 1), (2, "DLL_WAIT", 0), (3, "DAC_CAL", 0)]
+    assert cases.restarts(records)[0]["states_after"] == ["LOCKED", "DLL_WAIT", "DAC_CAL"]
+    assert cases.restarts([(1, "LOCKED", 0), (2, "LOCKED", 0)]) == []
+
+
+def test_restarts_fail_on_a_garbled_record():
+    with pytest.raises(cases.CaseError):
+        cases.restarts([(1, "LOCKED", 2)])
+    with pytest.raises(cases.CaseError):
+        cases.restarts([(1, "RUNNING", 0)])

@@ -768,6 +768,126 @@ async def data_removed_restarts(dut):
 
 
 # ------------------------------------------------------------------------------
+# Frequency offset while LOCKED
+# ------------------------------------------------------------------------------
+
+OFFSET_PPM       = 200.0
+OFFSET_MAX_WORDS = 20000
+OVERFLOW_HELD    = 0x1000
+OVERFLOW_EVENTS  = 2
+RELOCK_WORDS     = 32
+
+
+def restarts(records):
+    """Each elastic overflow in (word, state, overflow) records: its word, the states after it and the word of LOCKED again."""
+    events = []
+    for word, state, overflow in records:
+        if state not in STATE_CODES or overflow not in (0, 1):
+            raise CaseError("garbled record %r" % ((word, state, overflow),))
+        if events and events[-1]["relocked_word"] is None and word > events[-1]["overflow_word"]:
+            event = events[-1]
+            if state != event["states_after"][-1]:
+                event["states_after"].append(state)
+                if state == "LOCKED":
+                    event["relocked_word"] = word
+        if overflow:
+            events.append({"overflow_word": word, "states_after": [state], "relocked_word": None})
+    return events
+
+
+@cocotb.test()
+async def overflow_restarts_phase_lock(dut):
+    # With the line 200 ppm fast every slip gains a bit, and the ninth gain
+    # from an empty elastic buffer overflows it. The overflow must hold
+    # STATUS bit 12 until a one is written there, leave LOCKED and lock the
+    # phase again with the trained CTLE code. Bits lost are counted from the
+    # link, because a loss of whole PRBS7 periods shows no checker error.
+    source = link()
+    driver = training.Driver(dut, source)
+    state = await reset_and_train(driver)
+    require(state == "LOCKED", "training ended in %s" % state)
+    trained = (await driver.read(CTLE)) & 7
+    locked_word = driver.words
+    await driver.wait_words(100)
+    before = await driver.read(STATUS)
+
+    records = []
+    codes = set()
+
+    def follow(driver):
+        records.append((driver.words, driver.state, driver.inner("elastic.overflow")))
+        if driver.words > offset_word:
+            codes.add(int(driver.dut.ctle_code.value))
+
+    def in_flight():
+        return len(source.sent_bits(None)) - len(driver.rx_bits)
+
+    await driver.write(CTRL, CTRL_ENABLE | 0x80)
+    flight = in_flight()
+    source.drift = -OFFSET_PPM * 1e-6
+    source.offset_ps -= source.drift * source._edge_time(source.edge + 1)
+    offset_word = driver.words
+    slips = (await driver.read(PHASE)) >> 16
+    driver.hooks.append(follow)
+
+    seen = []
+    for count in range(1, OVERFLOW_EVENTS + 1):
+        for _ in range(OFFSET_MAX_WORDS // 50):
+            if len([event for event in restarts(records) if event["relocked_word"] is not None]) >= count:
+                break
+            await driver.wait_words(50)
+        await driver.wait_words(RELOCK_WORDS)
+        status = await driver.read(STATUS)
+        errors = await driver.read(PRBS_ERRORS)
+        bits = await driver.read(PRBS_BITS)
+        await driver.write(STATUS, ~OVERFLOW_HELD & 0xFFFFFFFF)
+        kept = await driver.read(STATUS)
+        await driver.write(STATUS, OVERFLOW_HELD)
+        cleared = await driver.read(STATUS)
+        seen.append({"status": status, "kept": kept, "cleared": cleared, "errors": errors, "bits": bits,
+                     "lost": in_flight() - flight,
+                     "slips": ((await driver.read(PHASE)) >> 16) - slips})
+    events = restarts(records)
+    lost = [0] + [figures["lost"] for figures in seen]
+    for index, figures in enumerate(seen):
+        figures["lost_here"] = lost[index + 1] - lost[index]
+    for index, event in enumerate(events):
+        print("  overflow %d: word = %d states_after = %s relocked_word = %s" % (
+            index + 1, event["overflow_word"], "/".join(event["states_after"]), event["relocked_word"]))
+    for index, figures in enumerate(seen):
+        print("  after restart %d: status = %04x held = %d after_zero = %d after_one = %d prbs_errors = %d "
+              "prbs_bits = %d lost_bits = %d slips = %d" % (
+                  index + 1, figures["status"], bool(figures["status"] & OVERFLOW_HELD),
+                  bool(figures["kept"] & OVERFLOW_HELD), bool(figures["cleared"] & OVERFLOW_HELD),
+                  figures["errors"], figures["bits"], figures["lost_here"], figures["slips"]))
+    report("overflow_restarts_phase_lock", line_fast_ppm="%.0f" % OFFSET_PPM, locked_word=locked_word,
+           offset_word=offset_word, overflows=len(events),
+           first_overflow_word=events[0]["overflow_word"] if events else "none",
+           relock_words="/".join(str(event["relocked_word"] - event["overflow_word"])
+                                 for event in events if event["relocked_word"] is not None),
+           lost_bits="/".join(str(figures["lost_here"]) for figures in seen),
+           held_before=int(bool(before & OVERFLOW_HELD)),
+           held=int(all(figures["status"] & OVERFLOW_HELD for figures in seen)),
+           cleared=int(not any(figures["cleared"] & OVERFLOW_HELD for figures in seen)),
+           ctle_codes="/".join(str(code) for code in sorted(codes)), trained_code=trained, state=driver.state)
+    require(not before & OVERFLOW_HELD, "STATUS bit 12 was set before the offset")
+    require(len(events) >= OVERFLOW_EVENTS, "%d overflows in %d words" % (len(events), driver.words - offset_word))
+    for index, event in enumerate(events[:OVERFLOW_EVENTS]):
+        require(event["states_after"][:3] == ["LOCKED", "PHASE_LOCK", "LOCKED"],
+                "overflow %d was followed by %s" % (index + 1, "/".join(event["states_after"])))
+    for index, figures in enumerate(seen):
+        require(figures["status"] & OVERFLOW_HELD, "STATUS bit 12 clear after overflow %d" % (index + 1))
+        require(figures["kept"] & OVERFLOW_HELD, "a zero written to STATUS bit 12 cleared it")
+        require(not figures["cleared"] & OVERFLOW_HELD, "a one written to STATUS bit 12 did not clear it")
+        require(figures["lost_here"] > 16, "overflow %d lost %d bits, no more than the buffer holds"
+                % (index + 1, figures["lost_here"]))
+    bits_checked = [0] + [figures["bits"] for figures in seen]
+    require(all(second > first for first, second in zip(bits_checked, bits_checked[1:])),
+            "the checker stopped counting: %s bits" % "/".join(str(bits) for bits in bits_checked[1:]))
+    require(codes == {trained}, "CTLE codes %s after the offset, trained %d" % (sorted(codes), trained))
+
+
+# ------------------------------------------------------------------------------
 # Slips at both ends of the range, in long runs
 # ------------------------------------------------------------------------------
 
