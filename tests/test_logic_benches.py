@@ -49,6 +49,125 @@ def test_reset_parse_rejects_garbled_and_missing_lines():
 
 
 # ------------------------------------------------------------------------------
+# Reset bench on the netlist
+# ------------------------------------------------------------------------------
+
+CASE_FOLDER = ROOT / "tests" / "cases"
+SMALL_NETLIST = CASE_FOLDER / "reset_netlist_small.v"
+SMALL_CELLS = CASE_FOLDER / "reset_cells_small.v"
+SMALL_BENCH = CASE_FOLDER / "reset_tb_small.sv"
+
+
+def small_ports():
+    return reset.cell_ports(SMALL_CELLS.read_text())
+
+
+def test_reset_registers_split_by_reset_pin():
+    driven, tied, cells = reset.registers(SMALL_NETLIST.read_text(), small_ports())
+    assert driven == ["\\state[0]$_DFF_PN0_", "\\count[0]$_DFFSR_PNN_", "_10_"]
+    assert tied == ["\\held.value$_DFFE_PP_", "_7_", "_8_", "_9_"]
+    assert cells == 10
+
+
+def test_reset_registers_fail_on_garbled_or_foreign_netlist():
+    text = SMALL_NETLIST.read_text()
+    ports = small_ports()
+    with pytest.raises(reset.ResetError):
+        reset.registers(text.replace(".RESET_B(rst_n)", ".RESET_B(rst_n) @"), ports)
+    with pytest.raises(reset.ResetError):
+        reset.registers(text.replace("sg13g2_inv_1", "sg13g2_inv_9"), ports)
+    with pytest.raises(reset.ResetError):
+        reset.registers(text.replace("endmodule", ""), ports)
+    with pytest.raises(reset.ResetError):
+        reset.registers(text.replace("module ormatch_logic", "module other"), ports)
+    with pytest.raises(reset.ResetError):
+        reset.registers(text + "module ormatch_logic(a);\n  input a;\nendmodule\n", ports)
+    with pytest.raises(reset.ResetError):
+        reset.registers(text.replace(".CLK(clk),\n    .D(d),\n    .Q(q[0])", "clk, d, q[0]"), ports)
+    with pytest.raises(reset.ResetError):
+        reset.cell_ports("// no cells\n")
+
+
+def test_reset_missing_inputs_fail(tmp_path, monkeypatch):
+    with pytest.raises(reset.ResetError):
+        reset.read(tmp_path / "none.v", "the netlist")
+    (tmp_path / "empty.v").write_text("\n")
+    with pytest.raises(reset.ResetError):
+        reset.read(tmp_path / "empty.v", "the netlist")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(reset.ResetError):
+        reset.cell_models()
+    monkeypatch.setattr(reset, "FLOW_CONFIG", tmp_path / "flow" / "config.mk")
+    with pytest.raises(reset.ResetError):
+        reset.synthesise(tmp_path)
+
+
+def test_reset_checker_refers_to_each_q():
+    text = reset.checker(["\\held.value$_DFFE_PP_", "_7_"])
+    assert "localparam int REGISTERS = 2;" in text
+    assert "assign q[0] = reset_tb.dut.\\held.value$_DFFE_PP_ .Q;" in text
+    assert "assign q[1] = reset_tb.dut._7_.Q;" in text
+    with pytest.raises(reset.ResetError):
+        reset.checker([])
+
+
+def test_reset_checker_line_names_unknown_registers():
+    assert reset.parse_registers("reset_registers samples 3 registers 4 unknown 0100\n", 4, 3) == [1]
+    assert reset.parse_registers("x\nreset_registers samples 3 registers 4 unknown 0011", 4, 3) == [2, 3]
+    assert reset.parse_registers("reset_registers samples 3 registers 4 unknown 0000", 4, 3) == []
+
+
+def test_reset_checker_line_fails_when_missing_garbled_or_short():
+    with pytest.raises(reset.ResetError):
+        reset.parse_registers("", 4, 3)
+    with pytest.raises(reset.ResetError):
+        reset.parse_registers("reset_registers samples 3 registers 4 unknown 01x0", 4, 3)
+    with pytest.raises(reset.ResetError):
+        reset.parse_registers("reset_registers samples 3 registers 4 unknown 010", 4, 3)
+    with pytest.raises(reset.ResetError):
+        reset.parse_registers("reset_registers samples 3 registers 3 unknown 010", 4, 3)
+    with pytest.raises(reset.ResetError):
+        reset.parse_registers("reset_registers samples 2 registers 4 unknown 0100", 4, 3)
+    with pytest.raises(reset.ResetError):
+        reset.parse_registers("reset_registers samples 3 registers 4 unknown 0100\n" * 2, 4, 3)
+
+
+def test_reset_netlist_run_in_icarus(tmp_path):
+    result = reset.check_netlist(SMALL_NETLIST, [SMALL_CELLS], tmp_path, SMALL_BENCH)
+    assert (result["checks"], result["mask"], result["cells"]) == (2, "10", 10)
+    assert result["unknown_reset"] == ["_10_"]
+    assert result["unknown_unreset"] == ["\\held.value$_DFFE_PP_", "_7_", "_8_", "_9_"]
+
+
+def netlist_result(mask, unknown_reset, unknown_unreset):
+    return {"checks": 74, "mask": mask, "async_set": 1, "cells": 31000,
+            "reset": ["a", "b", "c"], "unreset": ["d", "e"],
+            "unknown_reset": unknown_reset, "unknown_unreset": unknown_unreset}
+
+
+def test_reset_report_counts_both_runs():
+    lines = reset.report(72, "0010", 1, netlist_result("1100", [], ["e"]))
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    assert lines[0] == "unknown unreset register e"
+    assert (figures["output_bits"], figures["unknown_bits"], figures["netlist_unknown_bits"]) == ("4", "3", "2")
+    assert (figures["netlist_registers"], figures["netlist_unknown_registers"]) == ("3", "0")
+    assert (figures["netlist_unreset_registers"], figures["netlist_unknown_unreset"]) == ("2", "1")
+    figures = dict(line.split(" = ") for line in reset.report(72, "0111", 1, netlist_result("0000", ["b"], []))
+                   if " = " in line)
+    assert (figures["unknown_bits"], figures["netlist_unknown_registers"]) == ("3", "1")
+
+
+def test_reset_judge_fails_on_unknown_reset_register_or_unequal_runs():
+    reset.judge(74, "0000", netlist_result("0000", [], ["d"]))
+    with pytest.raises(reset.ResetError):
+        reset.judge(74, "0000", netlist_result("0000", ["c"], []))
+    with pytest.raises(reset.ResetError):
+        reset.judge(74, "0000", netlist_result("000", [], []))
+    with pytest.raises(reset.ResetError):
+        reset.judge(72, "0000", netlist_result("0000", [], []))
+
+
+# ------------------------------------------------------------------------------
 # Logic bench results
 # ------------------------------------------------------------------------------
 

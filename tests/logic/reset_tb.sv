@@ -78,14 +78,16 @@ module reset_tb;
             check();
         end
 
-        // an APB read of STATUS on the way
-        @(posedge pclk);
+        // An APB read of STATUS on the way. The bus is driven and checked on
+        // falling pclk edges, because at a rising edge the RTL and the netlist
+        // resolve the race with the registers in different orders.
+        @(negedge pclk);
         psel  = 1'b1;
         paddr = 6'h04;
-        @(posedge pclk);
+        @(negedge pclk);
         penable = 1'b1;
         repeat (32) begin
-            @(posedge pclk);
+            @(negedge pclk);
             check();
             if (pready === 1'b1) break;
         end
