@@ -85,9 +85,15 @@ foreach register [all_registers -cells -clock clk_rt] {
         lappend word_registers $register
     }
 }
+set clocked [expr {[llength $rt_registers] + [llength $word_registers]
+                    + [llength [all_registers -cells -clock pclk]]}]
 if {[llength $rt_registers] == 0 || [llength $word_registers] == 0} {
     error "constraint.sdc: [llength $rt_registers] rt_ and [llength $word_registers]\
         word registers on clk_rt, and both must be found"
+}
+if {$clocked != [llength [all_registers -cells]]} {
+    error "constraint.sdc: [expr {[llength [all_registers -cells]] - $clocked}] registers\
+        on neither clk_rt nor pclk"
 }
 
 set_multicycle_path -setup 2 -from $word_registers -to $word_registers
