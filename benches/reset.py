@@ -323,9 +323,12 @@ def synthesise(folder):
 
     work = folder / "flow"
     work.mkdir(parents=True, exist_ok=True)
-    run(["make", "-f", str(pathlib.Path(flow_home) / "Makefile"), "DESIGN_CONFIG=%s" % FLOW_CONFIG,
-         "WORK_HOME=%s" % work, "NUM_CORES=1", "synth"],
-        folder, log="synth.log", timeout=SYNTH_SECONDS, env=env, cwd=ROOT)
+    try:
+        run(["make", "-f", str(pathlib.Path(flow_home) / "Makefile"), "DESIGN_CONFIG=%s" % FLOW_CONFIG,
+             "WORK_HOME=%s" % work, "NUM_CORES=1", "synth"],
+            folder, log="synth.log", timeout=SYNTH_SECONDS, env=env, cwd=work)
+    except ResetError as error:
+        raise ResetError("the flow's synth step failed, see synth.log: %s" % error) from None
     netlists = sorted(work.glob("results/*/*/*/1_2_yosys.v"))
     if len(netlists) != 1:
         raise ResetError("the synth step left %d netlists 1_2_yosys.v in %s" % (len(netlists), work))

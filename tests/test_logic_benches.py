@@ -98,8 +98,25 @@ def test_reset_missing_inputs_fail(tmp_path, monkeypatch):
     with pytest.raises(reset.ResetError):
         reset.cell_models()
     monkeypatch.setattr(reset, "FLOW_CONFIG", tmp_path / "flow" / "config.mk")
-    with pytest.raises(reset.ResetError):
+    with pytest.raises(reset.ResetError, match="flow configuration"):
         reset.synthesise(tmp_path)
+    monkeypatch.setattr(reset, "FLOW_CONFIG", SMALL_NETLIST)
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nokit"))
+    with pytest.raises(reset.ResetError, match="FLOW_HOME"):
+        reset.synthesise(tmp_path)
+
+
+def test_reset_synthesis_fails_on_flow_error_or_absent_netlist(tmp_path, monkeypatch):
+    flow_home = tmp_path / "flow_home"
+    flow_home.mkdir()
+    monkeypatch.setattr(reset, "FLOW_CONFIG", SMALL_NETLIST)
+    monkeypatch.setenv("FLOW_HOME", str(flow_home))
+    (flow_home / "Makefile").write_text("synth:\n\texit 3\n")
+    with pytest.raises(reset.ResetError, match="synth step failed"):
+        reset.synthesise(tmp_path / "failed")
+    (flow_home / "Makefile").write_text("synth:\n\ttrue\n")
+    with pytest.raises(reset.ResetError, match="0 netlists"):
+        reset.synthesise(tmp_path / "empty")
 
 
 def test_reset_checker_refers_to_each_q():
