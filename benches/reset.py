@@ -242,8 +242,8 @@ def tied(net, ties, aliases):
 
 
 def registers(text, ports):
-    """(reset, unreset, cells): register instance names whose reset or set pin is
-    driven, those whose every such pin is tied off or absent, and the cell count."""
+    """(reset, unreset, cells): names of the registers with a reset or set pin that
+    is not tied off, of the others, and the number of cells."""
     instances, aliases = read_netlist(text, ports)
     ties = {pins.get(TIE_CELLS[cell]) for cell, pins in instances.values() if cell in TIE_CELLS}
     reset, unreset = [], []
