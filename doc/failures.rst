@@ -1718,6 +1718,24 @@ Codes 3 to 6 now read at most 2 bins, and code 5 had the least summed
 variance. Python jitter runs of the eight start phases on the nominal model
 read -138.1 worst at code 5 against -160.2 at code 4, with about 15 ps less
 margin on each side. LOCKED comes at 81.7 us instead of 79.9 us.
+
+11. Word enable out of step with the line
+-----------------------------------------
+
+The first build with every register on clk_rt and the word registers loaded
+under the word enable had two faults. Its word registers left reset through a
+synchroniser on clk_rt, one word earlier than through the one on clk_word, and
+the bench driver sent its first word at the next clk_rt edge after the release,
+which swapped the two words of every pair against the line. The logic bench
+(commit e1d4c93 with the change, tt) then calibrated on other words, case
+table_end_codes failed (the table ends stopped at codes 1 and 63) and training
+locked at CTLE code 4 in place of 3. The word registers now leave reset at an
+enable edge, the third clk_word edge after rst_n, and the driver sends its
+first word at the release. Training then runs word for word as on the
+two-clock logic (case training_to_locked: LOCKED at word 12486, codes 3 and 26).
+Cases that act from Python at an APB access still differ, because the driver
+now makes a word 0.3 ns after a clk_rt edge in place of at the falling edge.
+
 Tap cell, flop matching and lane measurement
 ============================================
 

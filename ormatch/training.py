@@ -20,7 +20,7 @@ FAILURES = {"DLL_FAIL", "CAL_FAIL", "EYE_FAIL", "PHASE_FAIL"}
 
 # RTL parameters. FORWARD_WORDS is the path from phase_code to the finder,
 # the link's two words (the widening register takes the second word of a
-# pair straight from the retimer); the finder register, the phase
+# pair from its falling-edge capture); the finder register, the phase
 # accumulator and phase_code's own register add RTL_WORDS, so the loop
 # latency d is FORWARD_WORDS + RTL_WORDS.
 GAIN_NUMERATOR = 3
@@ -31,6 +31,7 @@ RTL_WORDS = 3
 WORD_NS = 6.4
 RT_NS = 3.2
 PCLK_NS = 7.3
+WORD_LAUNCH_NS = 0.3
 
 # APB offsets
 CTRL = 0x00
@@ -74,7 +75,7 @@ def build(folder, jobs=2):
     folder.mkdir(parents=True, exist_ok=True)
     runner = cocotb_runner.get_runner("verilator")
     runner.build(sources=rtl_sources(), hdl_toplevel="ormatch_tb", build_dir=folder / "sim",
-                 parameters=parameters(), build_args=["-O2", "-Wno-fatal"],
+                 parameters=parameters(), build_args=["-O2", "-Wno-fatal", "--assert"],
                  log_file=folder / "build.log")
     BUILDS[str(folder.resolve())] = runner
     return runner
@@ -152,16 +153,17 @@ class Driver:
         cocotb.start_soon(self._run())
 
     async def _run(self):
-        from cocotb.triggers import FallingEdge
+        from cocotb.triggers import RisingEdge, Timer
         dut = self.dut
+        # The first word goes out at the release, 0.1 ns after a clk_rt edge;
+        # every later one a retimer's clock-to-q after its edge.
         while self.running:
-            await FallingEdge(dut.clk_rt)
-            if not self.running:
-                break
             if int(dut.clk_word.value):
                 self._word()
             dut.word.value = self.next_word()
             self.link_words += 1
+            await RisingEdge(dut.clk_rt)
+            await Timer(WORD_LAUNCH_NS, unit="ns")
 
     def next_word(self):
         """The link's next word, or the word put in its place for this index."""

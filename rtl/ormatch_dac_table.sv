@@ -7,6 +7,7 @@
 module ormatch_dac_table (
     input  wire logic        clk,
     input  wire logic        rst_n,
+    input  wire logic        word_enable,
     input  wire logic        clear,
     input  wire logic        record,
     input  wire logic [3:0]  record_step,
@@ -30,12 +31,12 @@ module ormatch_dac_table (
                 step_code[i] <= '0;
                 span[i]      <= '0;
             end
-        end else if (clear) begin
+        end else if (word_enable && clear) begin
             for (int i = 0; i < 16; i++) begin
                 step_code[i] <= '0;
                 span[i]      <= '0;
             end
-        end else if (record) begin
+        end else if (word_enable && record) begin
             step_code[record_step] <= record_code;
             span[record_step]      <= '0;
             if (record_step != 4'd0)
@@ -91,12 +92,12 @@ module ormatch_dac_table (
             quotient    <= '0;
             phase_low   <= 14'd1024;
             phase_high  <= '0;
-        end else if (divide_bit == 4'd0) begin
+        end else if (word_enable && divide_bit == 4'd0) begin
             saturated  <= dividend >= divisor;
             remainder  <= dividend;
             quotient   <= '0;
             divide_bit <= 4'd1;
-        end else begin
+        end else if (word_enable) begin
             remainder <= take ? 6'(shifted - {1'b0, divisor}) : shifted[5:0];
             quotient  <= quotient_next[8:0];
             // Each end lies one lookup fraction (64) beyond its fragment, so
@@ -118,9 +119,9 @@ module ormatch_dac_table (
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)                                     passes <= '0;
-        else if (clear || record)                       passes <= '0;
-        else if (divide_bit == 4'd10 && passes != 2'd3) passes <= passes + 2'd1;
+        if (!rst_n)                                                    passes <= '0;
+        else if (word_enable && (clear || record))                     passes <= '0;
+        else if (word_enable && divide_bit == 4'd10 && passes != 2'd3) passes <= passes + 2'd1;
     end
 
     assign ends_ready = passes == 2'd3;

@@ -7,6 +7,7 @@
 module ormatch_elastic (
     input  wire logic       clk,
     input  wire logic       rst_n,
+    input  wire logic       word_enable,
     input  wire logic       enable,
     input  wire logic [8:0] bits,
     input  wire logic [3:0] bit_count,
@@ -37,11 +38,11 @@ module ormatch_elastic (
             rx_data  <= '0;
             rx_valid <= 1'b0;
             overflow <= 1'b0;
-        end else if (!enable) begin
+        end else if (word_enable && !enable) begin
             stored   <= '0;
             fill     <= '0;
             rx_valid <= 1'b0;
-        end else begin
+        end else if (word_enable) begin
             // A second net gain of a bit with the buffer at 8 would need 17 bits:
             // the newest bit is dropped and the overflow flag set.
             if (filled > 5'd16) overflow <= 1'b1;

@@ -7,6 +7,7 @@
 module ormatch_finder (
     input  wire logic              clk,
     input  wire logic              rst_n,
+    input  wire logic              word_enable,
     input  wire logic       [37:0] filtered,
     input  wire logic       [36:0] changes,
     input  wire logic       [1:0]  boundary,
@@ -161,7 +162,7 @@ module ormatch_finder (
             offset_counts    <= '0;
             rise_counts      <= '0;
             shared_last      <= 1'b0;
-        end else begin
+        end else if (word_enable) begin
             shared_last      <= ~slot_before[SLOTS-1];
             bits             <= bits_next;
             bit_count        <= count_next;

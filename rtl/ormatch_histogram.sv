@@ -7,6 +7,7 @@
 module ormatch_histogram (
     input  wire logic        clk,
     input  wire logic        rst_n,
+    input  wire logic        word_enable,
     input  wire logic        clear,
     input  wire logic        count,
     input  wire logic [1:0]  quarter,
@@ -155,7 +156,7 @@ module ormatch_histogram (
             variance      <= '0;
             mean          <= '0;
             done          <= 1'b0;
-        end else begin
+        end else if (word_enable) begin
             done <= 1'b0;
             if (clear) begin
                 for (int i = 0; i < BINS; i++) bin[i] <= '0;

@@ -38,13 +38,20 @@ module ormatch_logic #(
     // Resets and synchronisers
     // ------------------------------------------------------------------------
 
-    logic rst_word_n;
+    // Every register but the APB side is clocked by clk_rt. clk_word is
+    // sampled like a data input, and the word registers load only under
+    // word_enable, one clk_rt cycle in two, so that paths between them have
+    // two periods.
     logic rst_rt_n;
+    logic rst_word_n;
+    logic word_enable;
     logic dll_lock_sync;
 
-    ormatch_reset_sync word_reset (.clk(clk_word), .rst_n(rst_n), .rst_sync_n(rst_word_n));
-    ormatch_reset_sync rt_reset   (.clk(clk_rt),   .rst_n(rst_n), .rst_sync_n(rst_rt_n));
-    ormatch_sync lock_synchroniser (.clk(clk_word), .rst_n(rst_word_n), .d(dll_lock), .q(dll_lock_sync));
+    ormatch_reset_sync rt_reset (.clk(clk_rt), .rst_n(rst_n), .rst_sync_n(rst_rt_n));
+    ormatch_word_enable rt_enable (
+        .clk_rt, .rst_n, .rst_sync_n(rst_rt_n), .clk_word, .word_enable, .rst_word_n);
+    ormatch_sync lock_synchroniser (
+        .clk(clk_rt), .rst_n(rst_word_n), .enable(word_enable), .d(dll_lock), .q(dll_lock_sync));
 
     // ------------------------------------------------------------------------
     // Data path
@@ -65,13 +72,12 @@ module ormatch_logic #(
     logic [19:0]        offset_counts;
     logic [19:0]        rise_counts;
 
-    ormatch_widen widen (
-        .clk_rt, .clk_word, .rst_rt_n, .rst_word_n, .word, .filtered, .changes);
+    ormatch_widen widen (.clk_rt, .rst_n(rst_word_n), .word_enable, .word, .filtered, .changes);
 
     logic               falling_only;
 
     ormatch_finder finder (
-        .clk(clk_word), .rst_n(rst_word_n), .filtered, .changes, .boundary, .skip_first,
+        .clk(clk_rt), .rst_n(rst_word_n), .word_enable, .filtered, .changes, .boundary, .skip_first,
         .extra_first, .boundary_moved, .falling_only, .bits, .bit_count, .transitions, .error_sum,
         .loop_transitions, .loop_error_sum, .offset_counts, .rise_counts);
 
@@ -111,7 +117,7 @@ module ormatch_logic #(
     ormatch_phase_loop #(
         .GAIN_NUMERATOR(GAIN_NUMERATOR), .GAIN_SHIFT(GAIN_SHIFT), .FORWARD_WORDS(FORWARD_WORDS)
     ) loop (
-        .clk(clk_word), .rst_n(rst_word_n), .transitions(loop_transitions),
+        .clk(clk_rt), .rst_n(rst_word_n), .word_enable, .transitions(loop_transitions),
         .error_sum(loop_error_sum), .direction_up, .use_table,
         .code_target, .loop_run, .correct_enable, .slip_enable, .hold(phase_hold),
         .phase_load, .phase_load_value, .ramp_request, .ramp_amount, .boundary_step,
@@ -119,7 +125,7 @@ module ormatch_logic #(
         .boundary, .skip_first, .extra_first, .boundary_moved, .phase, .ramp_busy, .settled, .slip);
 
     ormatch_dac_table dac_table (
-        .clk(clk_word), .rst_n(rst_word_n), .clear(table_clear), .record(table_record),
+        .clk(clk_rt), .rst_n(rst_word_n), .word_enable, .clear(table_clear), .record(table_record),
         .record_step, .record_code, .top_step(steps), .phase(table_phase), .code(table_code),
         .phase_low(phase_min), .phase_high(phase_max), .ends_ready);
 
@@ -158,14 +164,14 @@ module ormatch_logic #(
     end
 
     ormatch_histogram rise_histogram (
-        .clk(clk_word), .rst_n(rst_word_n), .clear(histogram_clear), .count(histogram_count),
-        .quarter, .direction_up, .offset_counts(rise_counts), .start(histogram_start),
+        .clk(clk_rt), .rst_n(rst_word_n), .word_enable, .clear(histogram_clear),
+        .count(histogram_count), .quarter, .direction_up, .offset_counts(rise_counts), .start(histogram_start),
         .done(rise_done), .total(rise_total), .extent(rise_extent), .variance(rise_variance),
         .mean(rise_mean));
 
     ormatch_histogram fall_histogram (
-        .clk(clk_word), .rst_n(rst_word_n), .clear(histogram_clear), .count(histogram_count),
-        .quarter, .direction_up, .offset_counts(fall_counts), .start(histogram_start),
+        .clk(clk_rt), .rst_n(rst_word_n), .word_enable, .clear(histogram_clear),
+        .count(histogram_count), .quarter, .direction_up, .offset_counts(fall_counts), .start(histogram_start),
         .done(fall_done), .total(fall_total), .extent(fall_extent), .variance(fall_variance),
         .mean(fall_mean));
 
@@ -197,7 +203,7 @@ module ormatch_logic #(
     logic [15:0] slip_count;
 
     ormatch_sequencer sequencer (
-        .clk(clk_word), .rst_n(rst_word_n), .enable, .restart, .ctle_override,
+        .clk(clk_rt), .rst_n(rst_word_n), .word_enable, .enable, .restart, .ctle_override,
         .ctle_override_code, .override_falling, .timeouts, .common_mode_wait,
         .dll_lock(dll_lock_sync),
         .transitions, .error_sum, .loop_transitions, .loop_error_sum, .offset_counts,
@@ -212,9 +218,9 @@ module ormatch_logic #(
         .loss_of_signal, .steps, .trained_code, .spreads, .slip_count, .falling_only);
 
     // rst_n sets dll_rst without a clock
-    always_ff @(posedge clk_word or negedge rst_n) begin
-        if (!rst_n) dll_rst <= 1'b1;
-        else        dll_rst <= dll_rst_request;
+    always_ff @(posedge clk_rt or negedge rst_n) begin
+        if (!rst_n)           dll_rst <= 1'b1;
+        else if (word_enable) dll_rst <= dll_rst_request;
     end
 
     // ------------------------------------------------------------------------
@@ -228,12 +234,12 @@ module ormatch_logic #(
     logic [31:0] prbs_bits;
 
     ormatch_elastic elastic (
-        .clk(clk_word), .rst_n(rst_word_n), .enable(locked), .bits, .bit_count, .rx_data,
+        .clk(clk_rt), .rst_n(rst_word_n), .word_enable, .enable(locked), .bits, .bit_count, .rx_data,
         .rx_valid, .overflow);
 
     ormatch_prbs7 prbs7 (
-        .clk(clk_word), .rst_n(rst_word_n), .clear(prbs_clear), .data(rx_data), .valid(rx_valid),
-        .in_sync(prbs_sync), .errors(prbs_errors), .checked(prbs_bits));
+        .clk(clk_rt), .rst_n(rst_word_n), .word_enable, .clear(prbs_clear), .data(rx_data),
+        .valid(rx_valid), .in_sync(prbs_sync), .errors(prbs_errors), .checked(prbs_bits));
 
     // ------------------------------------------------------------------------
     // Register block
@@ -251,8 +257,8 @@ module ormatch_logic #(
 
     ormatch_registers registers (
         .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
-        .clk_word, .rst_word_n, .status(status_value), .ctle(ctle_value), .phase(phase_value),
-        .prbs_errors, .prbs_bits, .enable, .restart, .ctle_override, .ctle_override_code,
+        .clk_rt, .rst_word_n, .word_enable, .status(status_value), .ctle(ctle_value),
+        .phase(phase_value), .prbs_errors, .prbs_bits, .enable, .restart, .ctle_override, .ctle_override_code,
         .override_falling, .phase_hold, .prbs_clear, .timeouts, .common_mode_wait);
 
 endmodule

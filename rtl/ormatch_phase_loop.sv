@@ -13,6 +13,7 @@ module ormatch_phase_loop #(
 ) (
     input  wire logic               clk,
     input  wire logic               rst_n,
+    input  wire logic               word_enable,
 
     // finder results of the last word
     input  wire logic        [3:0]  transitions,
@@ -271,7 +272,7 @@ module ormatch_phase_loop #(
             late_last     <= 1'b0;
             early_last    <= 1'b0;
             slip          <= 1'b0;
-        end else begin
+        end else if (word_enable) begin
             phase_code    <= code_next;
             slip_low      <= phase_reg < $signed({4'd0, phase_min}) + 18'(QUARTER);
             slip_high     <= phase_reg > $signed({4'd0, phase_max}) - 18'(QUARTER);

@@ -7,6 +7,7 @@
 module ormatch_prbs7 (
     input  wire logic        clk,
     input  wire logic        rst_n,
+    input  wire logic        word_enable,
     input  wire logic        clear,
     input  wire logic [7:0]  data,
     input  wire logic        valid,
@@ -56,13 +57,13 @@ module ormatch_prbs7 (
             byte_errors <= '0;
             byte_good   <= 1'b0;
             byte_valid  <= 1'b0;
-        end else if (clear) begin
+        end else if (word_enable && clear) begin
             good_run   <= '0;
             in_sync    <= 1'b0;
             errors     <= '0;
             checked    <= '0;
             byte_valid <= 1'b0;
-        end else begin
+        end else if (word_enable) begin
             byte_valid <= valid;
             if (valid) begin
                 history     <= history_next;

@@ -1,5 +1,5 @@
 // ==============================================================================
-// ormatch_registers.sv      APB register block with clk_word handshake
+// ormatch_registers.sv      APB register block with word-side handshake
 // ==============================================================================
 
 `default_nettype none
@@ -15,8 +15,9 @@ module ormatch_registers (
     output logic      [31:0] prdata,
     output logic             pready,
 
-    input  wire logic        clk_word,
+    input  wire logic        clk_rt,
     input  wire logic        rst_word_n,
+    input  wire logic        word_enable,
     input  wire logic [31:0] status,
     input  wire logic [31:0] ctle,
     input  wire logic [31:0] phase,
@@ -67,7 +68,7 @@ module ormatch_registers (
 
     ormatch_reset_sync apb_reset (.clk(pclk), .rst_n(presetn), .rst_sync_n(presetn_sync));
     ormatch_sync acknowledge_synchroniser (
-        .clk(pclk), .rst_n(presetn_sync), .d(acknowledge), .q(acknowledge_sync));
+        .clk(pclk), .rst_n(presetn_sync), .enable(1'b1), .d(acknowledge), .q(acknowledge_sync));
 
     always_ff @(posedge pclk or negedge presetn_sync) begin
         if (!presetn_sync) begin
@@ -98,7 +99,7 @@ module ormatch_registers (
     end
 
     // ------------------------------------------------------------------------
-    // clk_word side
+    // Word side
     // ------------------------------------------------------------------------
 
     logic request_sync;
@@ -106,7 +107,7 @@ module ormatch_registers (
     logic [31:0] read_value;
 
     ormatch_sync request_synchroniser (
-        .clk(clk_word), .rst_n(rst_word_n), .d(request), .q(request_sync));
+        .clk(clk_rt), .rst_n(rst_word_n), .enable(word_enable), .d(request), .q(request_sync));
 
     always_comb begin
         case (address)
@@ -124,7 +125,7 @@ module ormatch_registers (
     end
 
     // Writes to read-only or unmapped offsets are dropped and still acknowledged.
-    always_ff @(posedge clk_word or negedge rst_word_n) begin
+    always_ff @(posedge clk_rt or negedge rst_word_n) begin
         if (!rst_word_n) begin
             request_seen       <= 1'b0;
             acknowledge        <= 1'b0;
@@ -138,7 +139,7 @@ module ormatch_registers (
             prbs_clear         <= 1'b0;
             timeouts           <= TIMEOUTS_RESET;
             common_mode_wait   <= COMMON_MODE_WAIT_RESET;
-        end else begin
+        end else if (word_enable) begin
             restart    <= 1'b0;
             prbs_clear <= 1'b0;
             if (request_sync != request_seen) begin

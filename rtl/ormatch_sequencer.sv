@@ -7,6 +7,7 @@
 module ormatch_sequencer (
     input  wire logic               clk,
     input  wire logic               rst_n,
+    input  wire logic               word_enable,
 
     // register block
     input  wire logic               enable,
@@ -227,10 +228,10 @@ module ormatch_sequencer (
         if (!rst_n) begin
             startup_count     <= '0;
             common_mode_ready <= 1'b0;
-        end else if (wait_again) begin
+        end else if (word_enable && wait_again) begin
             startup_count     <= '0;
             common_mode_ready <= 1'b0;
-        end else if (!common_mode_ready) begin
+        end else if (word_enable && !common_mode_ready) begin
             startup_count     <= startup_count + 14'd1;
             common_mode_ready <= startup_count >= {common_mode_wait, 6'd0};
         end
@@ -295,7 +296,7 @@ module ormatch_sequencer (
             window_settled   <= 1'b0;
             centre_distance  <= '0;
             centre_far       <= 1'b0;
-        end else begin
+        end else if (word_enable) begin
             error_magnitude <= magnitude17(error_total);
             cal_up          <= up;
             cal_down        <= down;

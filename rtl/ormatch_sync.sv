@@ -9,6 +9,7 @@ module ormatch_sync #(
 ) (
     input  wire logic clk,
     input  wire logic rst_n,
+    input  wire logic enable,
     input  wire logic d,
     output logic      q
 );
@@ -19,7 +20,7 @@ module ormatch_sync #(
         if (!rst_n) begin
             meta <= RESET_VALUE;
             q    <= RESET_VALUE;
-        end else begin
+        end else if (enable) begin
             meta <= d;
             q    <= meta;
         end

@@ -6,35 +6,30 @@
 
 module ormatch_widen (
     input  wire logic        clk_rt,
-    input  wire logic        clk_word,
-    input  wire logic        rst_rt_n,
-    input  wire logic        rst_word_n,
+    input  wire logic        rst_n,
+    input  wire logic        word_enable,
     input  wire logic [15:0] word,
     output logic      [37:0] filtered,
     output logic      [36:0] changes
 );
 
-    logic        toggle;
-    logic        toggle_seen;
-    logic [15:0] first;
+    // The retimer launches word 0.05 to 0.5 ns after clk_rt, so it is
+    // captured on the falling edge, in the middle of its window, and the
+    // input hold race needs no delay cells. The first word of a pair is the
+    // capture one period before the word register loads; the second is the
+    // capture half a period before, which keeps the pairing of the two-clock
+    // logic.
+    logic [15:0] rt_word_fall;
+    logic [15:0] rt_first;
 
-    // word clock phase
-    always_ff @(posedge clk_word or negedge rst_word_n) begin
-        if (!rst_word_n) toggle <= 1'b0;
-        else             toggle <= ~toggle;
+    always_ff @(negedge clk_rt or negedge rst_n) begin
+        if (!rst_n) rt_word_fall <= '0;
+        else        rt_word_fall <= word;
     end
 
-    // The first word of a pair is held from the clk_rt edge half a word after
-    // a clk_word edge until the next such edge, so clk_word never samples it
-    // as it changes; the second is taken straight from the retimer.
-    always_ff @(posedge clk_rt or negedge rst_rt_n) begin
-        if (!rst_rt_n) begin
-            toggle_seen <= 1'b0;
-            first       <= '0;
-        end else begin
-            toggle_seen <= toggle;
-            if (toggle_seen != toggle) first <= word;
-        end
+    always_ff @(posedge clk_rt or negedge rst_n) begin
+        if (!rst_n) rt_first <= '0;
+        else        rt_first <= rt_word_fall;
     end
 
     // Samples 0 to 7 are the last eight of the previous word. An isolated
@@ -44,7 +39,7 @@ module ormatch_widen (
     logic [38:0] raw;
     logic [37:0] filtered_next;
 
-    assign raw = {word[14:0], first, previous};
+    assign raw = {rt_word_fall[14:0], rt_first, previous};
 
     always_comb begin
         filtered_next[0] = raw[0];
@@ -52,15 +47,15 @@ module ormatch_widen (
             filtered_next[i] = (raw[i-1] & raw[i]) | (raw[i] & raw[i+1]) | (raw[i-1] & raw[i+1]);
     end
 
-    always_ff @(posedge clk_word or negedge rst_word_n) begin
-        if (!rst_word_n) begin
+    always_ff @(posedge clk_rt or negedge rst_n) begin
+        if (!rst_n) begin
             filtered <= '0;
             changes  <= '0;
             previous <= '0;
-        end else begin
+        end else if (word_enable) begin
             filtered <= filtered_next;
             changes  <= filtered_next[36:0] ^ filtered_next[37:1];
-            previous <= word[15:8];
+            previous <= rt_word_fall[15:8];
         end
     end
 
