@@ -21,43 +21,115 @@ module ormatch_histogram (
     output logic      [8:0]  mean
 );
 
-    localparam int BINS = 24;
+    localparam int BINS       = 24;
+    localparam int OFFSETS    = 5;
+    localparam int QUARTERS   = 4;
+    localparam int COUNT_BITS = 11;
+
+    // The search counts each quarter over 120 words of at most nine
+    // transitions, so a count stays below 1,080 and takes 11 bits.
+    localparam int SCAN_WORDS = 56;
 
     // ------------------------------------------------------------------------
-    // Bins of 50 ps: offset d (0 to 4, sample B - 2 + d) at quarter q goes to
-    // bin 4 d + 4 - q, or 4 d + 4 + q when the crossing moves down with the code
+    // Counts of offset d (0 to 4, sample B - 2 + d) at quarter q. They are bin
+    // 4 d + 4 - q of 50 ps, or 4 d + 4 + q when the crossing moves down with
+    // the code; the other bins of the 24 are empty.
     // ------------------------------------------------------------------------
 
-    logic [12:0] bin [BINS];
+    logic [COUNT_BITS-1:0] tally         [QUARTERS][OFFSETS];
+    logic [COUNT_BITS-1:0] quarter_total [QUARTERS];
+    logic [COUNT_BITS-1:0] tally_next    [OFFSETS];
+    logic [COUNT_BITS-1:0] quarter_next;
+    logic [3:0]            word_total;
 
-    function automatic logic [4:0] bin_of(input int offset, input logic [1:0] q, input logic up);
-        return up ? 5'(4 * offset + 4 - int'(q)) : 5'(4 * offset + 4 + int'(q));
-    endfunction
+    assign word_total = offset_counts[3:0] + offset_counts[7:4] + offset_counts[11:8]
+                      + offset_counts[15:12] + offset_counts[19:16];
+
+    // one adder an offset, on the quarter being counted
+    always_comb begin
+        for (int d = 0; d < OFFSETS; d++)
+            tally_next[d] = tally[quarter][d] + COUNT_BITS'(offset_counts[4*d +: 4]);
+        quarter_next = quarter_total[quarter] + COUNT_BITS'(word_total);
+    end
 
     // ------------------------------------------------------------------------
     // Processing. Each quarter sees every crossing at a whole sample, so its
     // counts up to an offset are its distribution function at that offset;
     // the four interleave on the 50 ps grid, and their differences are the
-    // histogram. The extent is read from the distribution functions on the
-    // way, then come the sums and the variance S2 / n - (S1 / n)^2 in bins
-    // squared, Q4, by serial division and shift and add. The mean, given out
-    // in bins at Q4, is taken to Q10 before it is squared. At Q4 its
-    // truncation alone moved the variance by up to 1.5 bins squared near the
-    // middle bins, more than the difference between two codes 50 ps apart in
-    // width.
+    // histogram. One pass over the 24 bins takes the distribution values, the
+    // extent, the differences and their moments. Then come the variance
+    // S2 / n - (S1 / n)^2 in bins squared, Q4, by serial division and shift
+    // and add. The mean, given out in bins at Q4, is taken to Q10 before it
+    // is squared. At Q4 its truncation alone moved the variance by up to 1.5
+    // bins squared near the middle bins, more than the difference between
+    // two codes 50 ps apart in width. The pass is held to 56 words, so that
+    // done comes as many words after start as the search has always waited.
     // ------------------------------------------------------------------------
 
     typedef enum logic [2:0] {
-        IDLE, CONVERT, SUMS, DIVIDE, SQUARE, FINISH
+        IDLE, SCAN, DIVIDE, SQUARE, FINISH
     } step_t;
 
     step_t       step;
-    logic [4:0]  index;
-    logic [16:0] sum_first;
-    logic [21:0] sum_second;
+    logic [5:0]  index;
+
+    // bin read by the pass
+    logic [1:0]  scan_quarter;
+    logic [2:0]  scan_group;
+    logic [2:0]  scan_offset;
+    logic        scan_used;
+    logic [12:0] current;
+
+    always_comb begin
+        scan_quarter = direction_up ? 2'(-index[1:0]) : index[1:0];
+        scan_group   = direction_up ? 3'((index[4:0] + 5'(scan_quarter)) >> 2) : index[4:2];
+        scan_offset  = scan_group - 3'd1;
+        scan_used    = index < 6'(BINS) && scan_group >= 3'd1 && scan_group <= 3'd5;
+        current      = '0;
+        for (int q = 0; q < QUARTERS; q++)
+            for (int d = 0; d < OFFSETS; d++)
+                if (scan_used && scan_quarter == 2'(q) && scan_offset == 3'(d))
+                    current = 13'(tally[q][d]);
+    end
+
+    // pipeline of the pass: a stage that works on bin i runs at index i + 1
+    // to i + 5
+    logic [12:0] current_reg;
+    logic [1:0]  quarter_reg;
+    logic [4:0]  index_reg;
+    logic [12:0] below [QUARTERS];
+    logic [12:0] raw_total;
+    logic [12:0] function_value;
+    logic [12:0] function_last;
+    logic [4:0]  function_index;
+    logic [1:0]  function_quarter;
+    logic [12:0] low_point;
+    logic [12:0] high_point;
+    logic [12:0] density;
+    logic [4:0]  density_index;
     logic [4:0]  lowest;
     logic [4:0]  highest;
     logic        found;
+    logic        found_high;
+    logic [12:0] counted;
+    logic [17:0] first_product;
+    logic [4:0]  product_bin;
+    logic [21:0] second_product;
+    logic [16:0] sum_first;
+    logic [21:0] sum_second;
+
+    // The extent runs from the first point where a quarter's distribution
+    // reaches 1/256 of that quarter's transitions to the first where it
+    // reaches 255/256, so that quarters holding slightly different counts
+    // never widen it. The trim stays below the 8 crossings a quarter of one
+    // PRBS7 pattern, or the crossing after the longest run would go unseen.
+    logic [COUNT_BITS-1:0] point_total;
+
+    assign point_total = quarter_total[function_quarter];
+    assign low_point   = 13'(point_total >> 8);
+    assign high_point  = {2'b0, point_total - (point_total >> 8)};
+
+    // division and square
     logic        second_pass;
     logic [4:0]  bit_index;
     logic [27:0] dividend;
@@ -72,38 +144,7 @@ module ormatch_histogram (
     logic [17:0] quotient_final;
     logic [17:0] square_q8;
 
-    logic [12:0] current;
-    logic [12:0] current_reg;
-    logic [1:0]  quarter_reg;
-    logic [4:0]  index_reg;
-    logic [12:0] below [4];
-    logic [12:0] function_value;
-    logic [12:0] function_last;
-    logic [12:0] density;
-    logic [4:0]  write_index;
-    logic [12:0] raw_total;
-    logic [12:0] mass;
-    logic [12:0] counted;
-    logic [12:0] quarter_total [4];
-    logic [12:0] low_point     [4];
-    logic [12:0] high_point    [4];
-    logic [4:0]  function_index;
-    logic [1:0]  function_quarter;
-    logic        found_high;
-    logic [3:0]  word_total;
-    logic [17:0] first_product;
-    logic [21:0] second_product;
-    logic [4:0]  product_bin;
-    logic [1:0]  quarter_of;
-
-    // Processing is pipelined over a running index: a stage that works on
-    // bin i runs at index i + 1 or i + 2, so the steps below run to index 25.
-    assign current    = (index < 5'(BINS)) ? bin[index] : 13'd0;
-    assign quarter_of = direction_up ? 2'(-int'(index)) : index[1:0];
-    assign word_total = offset_counts[3:0] + offset_counts[7:4] + offset_counts[11:8]
-                      + offset_counts[15:12] + offset_counts[19:16];
-
-    assign square_q8  = 18'(square >> 12);
+    assign square_q8 = 18'(square >> 12);
 
     // one restoring division step: the next dividend bit into the remainder,
     // and the quotient with that step's bit
@@ -113,154 +154,130 @@ module ormatch_histogram (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            for (int i = 0; i < BINS; i++) bin[i] <= '0;
-            for (int q = 0; q < 4; q++) below[q] <= '0;
-            function_last  <= '0;
-            function_value <= '0;
-            density        <= '0;
-            write_index    <= '0;
-            function_index   <= '0;
+            for (int q = 0; q < QUARTERS; q++) begin
+                for (int d = 0; d < OFFSETS; d++) tally[q][d] <= '0;
+                quarter_total[q] <= '0;
+                below[q]         <= '0;
+            end
+            step             <= IDLE;
+            index            <= '0;
             current_reg      <= '0;
             quarter_reg      <= '0;
             index_reg        <= '0;
+            raw_total        <= '0;
+            function_value   <= '0;
+            function_last    <= '0;
+            function_index   <= '0;
             function_quarter <= '0;
+            density          <= '0;
+            density_index    <= '0;
+            lowest           <= '0;
+            highest          <= '0;
+            found            <= 1'b0;
             found_high       <= 1'b0;
-            for (int q = 0; q < 4; q++) begin
-                quarter_total[q] <= '0;
-                low_point[q]     <= '0;
-                high_point[q]    <= '0;
-            end
-            first_product  <= '0;
-            second_product <= '0;
-            product_bin    <= '0;
-            step          <= IDLE;
-            index         <= '0;
-            total         <= '0;
-            raw_total     <= '0;
-            mass          <= '0;
-            sum_first     <= '0;
-            sum_second    <= '0;
-            lowest        <= '0;
-            highest       <= '0;
-            found         <= 1'b0;
-            second_pass   <= 1'b0;
-            bit_index     <= '0;
-            dividend      <= '0;
-            remainder     <= '0;
-            quotient      <= '0;
-            second_mean   <= '0;
-            square_bits   <= '0;
-            square        <= '0;
-            square_addend <= '0;
-            extent        <= '0;
-            variance      <= '0;
-            mean          <= '0;
-            done          <= 1'b0;
+            counted          <= '0;
+            first_product    <= '0;
+            product_bin      <= '0;
+            second_product   <= '0;
+            sum_first        <= '0;
+            sum_second       <= '0;
+            second_pass      <= 1'b0;
+            bit_index        <= '0;
+            dividend         <= '0;
+            remainder        <= '0;
+            quotient         <= '0;
+            second_mean      <= '0;
+            square_bits      <= '0;
+            square           <= '0;
+            square_addend    <= '0;
+            total            <= '0;
+            extent           <= '0;
+            variance         <= '0;
+            mean             <= '0;
+            done             <= 1'b0;
         end else if (word_enable) begin
             done <= 1'b0;
             if (clear) begin
-                for (int i = 0; i < BINS; i++) bin[i] <= '0;
-                for (int q = 0; q < 4; q++) quarter_total[q] <= '0;
+                for (int q = 0; q < QUARTERS; q++) begin
+                    for (int d = 0; d < OFFSETS; d++) tally[q][d] <= '0;
+                    quarter_total[q] <= '0;
+                end
             end else if (count) begin
-                for (int d = 0; d < 5; d++)
-                    bin[bin_of(d, quarter, direction_up)] <= bin[bin_of(d, quarter, direction_up)]
-                                                           + 13'(offset_counts[4*d +: 4]);
-                quarter_total[quarter] <= quarter_total[quarter] + 13'(word_total);
+                for (int d = 0; d < OFFSETS; d++) tally[quarter][d] <= tally_next[d];
+                quarter_total[quarter] <= quarter_next;
             end
+
             case (step)
                 IDLE: if (start) begin
-                    step          <= CONVERT;
+                    step          <= SCAN;
                     index         <= '0;
                     raw_total     <= '0;
-                    mass          <= '0;
                     function_last <= '0;
                     found         <= 1'b0;
                     found_high    <= 1'b0;
                     lowest        <= '0;
                     highest       <= '0;
-                    for (int q = 0; q < 4; q++) begin
-                        below[q]      <= '0;
-                        low_point[q]  <= quarter_total[q] >> 8;
-                        high_point[q] <= quarter_total[q] - (quarter_total[q] >> 8);
-                    end
+                    counted       <= '0;
+                    sum_first     <= '0;
+                    sum_second    <= '0;
+                    for (int q = 0; q < QUARTERS; q++) below[q] <= '0;
                 end
 
-                // Distribution value, its difference, then the write back. The
-                // extent runs from the first point where a quarter's
-                // distribution reaches 1/256 of that quarter's transitions to
-                // the first where it reaches 255/256, so that quarters holding
-                // slightly different counts never widen it. The trim stays
-                // below the 8 crossings a quarter of one PRBS7 pattern, or the
-                // crossing after the longest run would go unseen.
-                CONVERT: begin
-                    if (index < 5'(BINS)) begin
+                SCAN: begin
+                    // read
+                    if (index < 6'(BINS)) begin
                         current_reg <= current;
-                        quarter_reg <= quarter_of;
-                        index_reg   <= index;
+                        quarter_reg <= scan_quarter;
+                        index_reg   <= index[4:0];
                     end
-                    if (index >= 5'd1 && index <= 5'(BINS)) begin
+
+                    // distribution value
+                    if (index >= 6'd1 && index <= 6'(BINS)) begin
                         raw_total          <= raw_total + current_reg;
                         function_value     <= below[quarter_reg] + current_reg;
                         below[quarter_reg] <= below[quarter_reg] + current_reg;
                         function_index     <= index_reg;
                         function_quarter   <= quarter_reg;
                     end
-                    if (index >= 5'd2 && index <= 5'(BINS + 1)) begin
+
+                    // difference and extent
+                    if (index >= 6'd2 && index <= 6'(BINS + 1)) begin
                         density       <= (function_value > function_last) ? function_value - function_last : 13'd0;
                         function_last <= function_value;
-                        write_index   <= function_index;
-                        if (!found && function_value != 13'd0 && function_value >= low_point[function_quarter]) begin
+                        density_index <= function_index;
+                        if (!found && function_value != 13'd0 && function_value >= low_point) begin
                             lowest <= function_index;
                             found  <= 1'b1;
                         end
-                        if (!found_high && function_value != 13'd0
-                            && function_value >= high_point[function_quarter]) begin
+                        if (!found_high && function_value != 13'd0 && function_value >= high_point) begin
                             highest    <= function_index;
                             found_high <= 1'b1;
                         end
                     end
-                    if (index >= 5'd3 && index <= 5'(BINS + 2)) begin
-                        bin[write_index] <= density;
-                        mass             <= mass + density;
-                    end
-                    if (index == 5'(BINS + 3)) begin
-                        step       <= SUMS;
-                        index      <= '0;
-                        total      <= raw_total;
-                        counted    <= '0;
-                        sum_first  <= '0;
-                        sum_second <= '0;
-                    end else begin
-                        index <= index + 5'd1;
-                    end
-                end
 
-                // moments: n, sum of i h, sum of i i h
-                SUMS: begin
-                    if (index < 5'(BINS)) begin
-                        current_reg <= current;
-                        index_reg   <= index;
+                    // moments: n, sum of i h, sum of i i h
+                    if (index >= 6'd3 && index <= 6'(BINS + 2)) begin
+                        counted       <= counted + density;
+                        first_product <= 18'(density * density_index);
+                        product_bin   <= density_index;
                     end
-                    if (index >= 5'd1 && index <= 5'(BINS)) begin
-                        counted       <= counted + current_reg;
-                        first_product <= 18'(current_reg * index_reg);
-                        product_bin   <= index_reg;
-                    end
-                    if (index >= 5'd2 && index <= 5'(BINS + 1)) begin
+                    if (index >= 6'd4 && index <= 6'(BINS + 3)) begin
                         sum_first      <= sum_first + 17'(first_product);
                         second_product <= 22'(first_product * product_bin);
                     end
-                    if (index >= 5'd3 && index <= 5'(BINS + 2))
+                    if (index >= 6'd5 && index <= 6'(BINS + 4))
                         sum_second <= sum_second + second_product;
-                    if (index == 5'(BINS + 3)) begin
+
+                    if (index == 6'(SCAN_WORDS - 1)) begin
                         step        <= DIVIDE;
+                        total       <= raw_total;
                         second_pass <= 1'b0;
                         bit_index   <= 5'd27;
                         dividend    <= {sum_second[19:0], 8'd0};
                         remainder   <= '0;
                         quotient    <= '0;
                     end else begin
-                        index <= index + 5'd1;
+                        index <= index + 6'd1;
                     end
                 end
 
