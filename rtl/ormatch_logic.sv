@@ -48,8 +48,17 @@ module ormatch_logic #(
     logic dll_lock_sync;
 
     ormatch_reset_sync rt_reset (.clk(clk_rt), .rst_n(rst_n), .rst_sync_n(rst_rt_n));
-    ormatch_word_enable rt_enable (
-        .clk_rt, .rst_n, .rst_sync_n(rst_rt_n), .clk_word, .word_enable, .rst_word_n);
+    ormatch_word_enable rt_enable (.clk_rt, .rst_n, .clk_word, .word_enable);
+
+    // The word registers leave reset at an enable edge, the third clk_word
+    // edge after rst_n as with a synchroniser on clk_word, so that training
+    // keeps its word phase against the line. The release changes only at an
+    // enable edge, like every word register, so its wide net has the word
+    // period.
+    always_ff @(posedge clk_rt or negedge rst_rt_n) begin
+        if (!rst_rt_n)        rst_word_n <= 1'b0;
+        else if (word_enable) rst_word_n <= 1'b1;
+    end
     ormatch_sync lock_synchroniser (
         .clk(clk_rt), .rst_n(rst_word_n), .enable(word_enable), .d(dll_lock), .q(dll_lock_sync));
 
@@ -69,23 +78,31 @@ module ormatch_logic #(
     logic signed [6:0]  error_sum;
     logic [3:0]         loop_transitions;
     logic signed [6:0]  loop_error_sum;
+    logic signed [6:0]  loop_toward;
+    logic signed [6:0]  loop_second_toward;
+    logic [3:0]         gain_first;
+    logic [3:0]         gain_second;
+    logic               gain_second_on;
     logic [19:0]        offset_counts;
     logic [19:0]        rise_counts;
 
-    ormatch_widen widen (.clk_rt, .rst_n(rst_word_n), .word_enable, .word, .filtered, .changes);
+    ormatch_widen widen (
+        .clk_rt, .rst_rt_n, .rst_n(rst_word_n), .word_enable, .word, .filtered, .changes);
 
     logic               falling_only;
+    logic               direction_up;
 
-    ormatch_finder finder (
+    ormatch_finder #(.GAIN_NUMERATOR(GAIN_NUMERATOR), .GAIN_SHIFT(GAIN_SHIFT)) finder (
         .clk(clk_rt), .rst_n(rst_word_n), .word_enable, .filtered, .changes, .boundary, .skip_first,
-        .extra_first, .boundary_moved, .falling_only, .bits, .bit_count, .transitions, .error_sum,
-        .loop_transitions, .loop_error_sum, .offset_counts, .rise_counts);
+        .extra_first, .boundary_moved, .falling_only, .direction_up, .bits, .bit_count,
+        .transitions, .error_sum, .loop_transitions, .loop_error_sum, .loop_toward,
+        .loop_second_toward, .gain_first, .gain_second, .gain_second_on, .offset_counts,
+        .rise_counts);
 
     // ------------------------------------------------------------------------
     // Phase loop and calibration table
     // ------------------------------------------------------------------------
 
-    logic               direction_up;
     logic               use_table;
     logic [5:0]         code_target;
     logic               loop_run;
@@ -100,8 +117,11 @@ module ormatch_logic #(
     logic               boundary_up;
     logic [13:0]        phase_min;
     logic [13:0]        phase_max;
-    logic [13:0]        table_phase;
-    logic [5:0]         table_code;
+    logic [3:0]         table_next_step;
+    logic signed [17:0] table_loop_phase;
+    logic [23:0]        table_sums;
+    logic [11:0]        table_end_codes;
+    logic [2:0]         table_select;
     logic [13:0]        phase;
     logic               ramp_busy;
     logic               settled;
@@ -118,15 +138,18 @@ module ormatch_logic #(
         .GAIN_NUMERATOR(GAIN_NUMERATOR), .GAIN_SHIFT(GAIN_SHIFT), .FORWARD_WORDS(FORWARD_WORDS)
     ) loop (
         .clk(clk_rt), .rst_n(rst_word_n), .word_enable, .transitions(loop_transitions),
-        .error_sum(loop_error_sum), .direction_up, .use_table,
+        .error_sum(loop_error_sum), .toward(loop_toward), .second_toward(loop_second_toward),
+        .gain_first, .gain_second, .gain_second_on, .direction_up, .use_table,
         .code_target, .loop_run, .correct_enable, .slip_enable, .hold(phase_hold),
         .phase_load, .phase_load_value, .ramp_request, .ramp_amount, .boundary_step,
-        .boundary_up, .phase_min, .phase_max, .table_phase, .table_code, .phase_code,
-        .boundary, .skip_first, .extra_first, .boundary_moved, .phase, .ramp_busy, .settled, .slip);
+        .boundary_up, .phase_min, .phase_max, .table_loop_phase, .table_next_step,
+        .table_sums, .table_end_codes, .table_select, .phase_code, .boundary, .skip_first, .extra_first, .boundary_moved, .phase, .ramp_busy, .settled, .slip);
 
     ormatch_dac_table dac_table (
         .clk(clk_rt), .rst_n(rst_word_n), .word_enable, .clear(table_clear), .record(table_record),
-        .record_step, .record_code, .top_step(steps), .phase(table_phase), .code(table_code),
+        .record_step, .record_code, .top_step(steps), .loop_phase(table_loop_phase),
+        .next_step(table_next_step), .near_sums(table_sums), .end_codes(table_end_codes),
+        .code_select(table_select),
         .phase_low(phase_min), .phase_high(phase_max), .ends_ready);
 
     // ------------------------------------------------------------------------

@@ -18,6 +18,11 @@ module ormatch_phase_loop #(
     // finder results of the last word
     input  wire logic        [3:0]  transitions,
     input  wire logic signed [6:0]  error_sum,
+    input  wire logic signed [6:0]  toward,
+    input  wire logic signed [6:0]  second_toward,
+    input  wire logic        [3:0]  gain_first,
+    input  wire logic        [3:0]  gain_second,
+    input  wire logic               gain_second_on,
 
     // sequencer controls
     input  wire logic               direction_up,
@@ -37,8 +42,11 @@ module ormatch_phase_loop #(
     input  wire logic        [13:0] phase_max,
 
     // table lookup
-    output logic             [13:0] table_phase,
-    input  wire logic        [5:0]  table_code,
+    output logic signed      [17:0] table_loop_phase,
+    output logic             [3:0]  table_next_step,
+    input  wire logic        [23:0] table_sums,
+    input  wire logic        [11:0] table_end_codes,
+    input  wire logic        [2:0]  table_select,
 
     output logic             [5:0]  phase_code,
     output logic             [1:0]  boundary,
@@ -52,60 +60,6 @@ module ormatch_phase_loop #(
 );
 
     localparam int QUARTER = 256;
-
-    // K / n is applied as two shifted copies of the error sum (in half
-    // samples), the nearest sum or difference of two powers of two to
-    // K 512 / n in Q10 steps with four more fraction bits; the largest error
-    // is 6 %, at nine transitions.
-    typedef struct packed {
-        logic [3:0] first;
-        logic [3:0] second;
-        logic       second_on;
-        logic       subtract;
-    } gain_t;
-
-    function automatic gain_t gain_of(input int count);
-        gain_t best;
-        int    target;
-        int    high;
-        int    error;
-        int    best_error;
-        best   = '0;
-        target = (GAIN_NUMERATOR * 512 * 16 * 2 / (count * (1 << GAIN_SHIFT)) + 1) / 2;
-        high   = 0;
-        for (int k = 0; k < 15; k++) if ((1 << k) <= target) high = k;
-        best.first = 4'(high);
-        best_error = target - (1 << high);
-        for (int k = 0; k < high; k++) begin
-            error = target - (1 << high) - (1 << k);
-            if (error < 0) error = -error;
-            if (error < best_error) begin
-                best_error     = error;
-                best.second    = 4'(k);
-                best.second_on = 1'b1;
-                best.subtract  = 1'b0;
-            end
-            error = (1 << (high + 1)) - (1 << k) - target;
-            if (error < 0) error = -error;
-            if (error < best_error) begin
-                best_error     = error;
-                best.first     = 4'(high + 1);
-                best.second    = 4'(k);
-                best.second_on = 1'b1;
-                best.subtract  = 1'b1;
-            end
-            best.first = best.subtract ? 4'(high + 1) : 4'(high);
-        end
-        return best;
-    endfunction
-
-    gain_t gain;
-
-    always_comb begin
-        gain = '0;
-        for (int n = 1; n <= 9; n++)
-            if (transitions == 4'(n)) gain = gain_of(n);
-    end
 
     // ------------------------------------------------------------------------
     // Slip ramp, fed forward into the phase and, one forward path later, into
@@ -161,12 +115,14 @@ module ormatch_phase_loop #(
     // the loop by about a word of ramp in every slip.
     // ------------------------------------------------------------------------
 
-    logic signed [6:0]  toward;
     logic signed [21:0] first_term;
     logic signed [21:0] second_term;
     logic signed [17:0] residual_term;
     logic signed [17:0] phase_reg;
+    logic        [13:0] table_phase;
     logic signed [17:0] phase_next;
+    logic signed [17:0] phase_steady;
+    logic signed [17:0] phase_looped;
     logic               loop_on;
     logic               below_min;
     logic               above_max;
@@ -175,12 +131,10 @@ module ormatch_phase_loop #(
     logic               late;
     logic               early;
 
-    // error towards the phase correction, then the two shifted copies
-    assign toward      = direction_up ? -error_sum : error_sum;
+    // the two shifted copies of the error towards the phase correction
     assign loop_on     = loop_run && !hold && !stale && transitions != 4'd0;
-    assign first_term  = loop_on ? (22'(toward) <<< gain.first) : 22'sd0;
-    assign second_term = !(loop_on && gain.second_on) ? 22'sd0
-                       : gain.subtract ? -(22'(toward) <<< gain.second) : (22'(toward) <<< gain.second);
+    assign first_term  = 22'(toward) <<< gain_first;
+    assign second_term = 22'(gain_second_on ? second_toward : 7'sd0) <<< gain_second;
 
     // The range is enforced from the phase as registered, so a word's step
     // may pass the end by up to a third of a step; the table extends its end
@@ -188,17 +142,31 @@ module ormatch_phase_loop #(
     assign below_min = phase_reg < $signed({4'd0, phase_min});
     assign above_max = phase_reg > $signed({4'd0, phase_max});
 
+    // The sums with and without the loop's terms are both formed, and
+    // loop_on picks one at the end with the range.
+    assign phase_steady = phase_reg + 18'(ramp_step);
+    assign phase_looped = phase_steady + 18'(first_term >>> 4) + 18'(second_term >>> 4) + residual_term;
+
     always_comb begin
         if (below_min)      phase_next = $signed({4'd0, phase_min});
         else if (above_max) phase_next = $signed({4'd0, phase_max});
-        else                phase_next = phase_reg + 18'(first_term >>> 4) + 18'(second_term >>> 4)
-                                       + (loop_on ? residual_term : 18'sd0) + 18'(ramp_step);
+        else if (loop_on)   phase_next = phase_looped;
+        else                phase_next = phase_steady;
     end
 
     // The lower end can now lie at phase 0, so a word's overshoot below it
     // is held at 0 and not wrapped to the top of the table.
     assign table_phase = (phase_reg < 18'sd0) ? 14'd0 : (phase_reg > 18'sd16383) ? 14'h3fff : phase_reg[13:0];
     assign phase       = table_phase;
+    assign table_loop_phase = phase_reg;
+
+    // The step of the next table phase, from registers: a word's update is
+    // below 400 of the 1024 a step, so an unclamped phase stays within a
+    // step of this one.
+    assign table_next_step = phase_load ? phase_load_value[13:10]
+                           : below_min  ? phase_min[13:10]
+                           : above_max  ? phase_max[13:10]
+                           :              table_phase[13:10];
 
     // late or early by more than one sample in two words running
     assign late  = transitions != 4'd0 && 8'(error_sum) > $signed({3'd0, transitions, 1'b0});
@@ -226,21 +194,47 @@ module ormatch_phase_loop #(
     // Rate-limited code
     // ------------------------------------------------------------------------
 
-    logic [5:0] target;
-    logic [6:0] code_up;
-    logic [6:0] code_down;
-    logic [5:0] code_next;
-    logic [5:0] code_before;
+    // The code moves by at most CODE_LIMIT a word and stays in 0 to 63. Each
+    // of the table's candidates is held to that window on its own, and the
+    // table's choice of candidate comes last.
+    logic [6:0]        code_up;
+    logic [6:0]        code_down;
+    logic signed [7:0] window_low;
+    logic signed [7:0] window_high;
+    logic [5:0]        code_table [5];
+    logic [5:0]        code_held_target;
+    logic [5:0]        code_from_table;
+    logic [5:0]        code_next;
+    logic [5:0]        code_before;
 
-    assign target    = hold ? phase_code : (use_table ? table_code : code_target);
-    assign code_up   = {1'b0, phase_code} + 7'(CODE_LIMIT);
-    assign code_down = {1'b0, phase_code} - 7'(CODE_LIMIT);
+    assign code_up     = {1'b0, phase_code} + 7'(CODE_LIMIT);
+    assign code_down   = {1'b0, phase_code} - 7'(CODE_LIMIT);
+    assign window_low  = code_down[6] ? 8'sd0 : $signed({1'b0, code_down});
+    assign window_high = (code_up > 7'd63) ? 8'sd63 : $signed({1'b0, code_up});
+
+    function automatic logic [5:0] held(input logic signed [7:0] value, input logic signed [7:0] low,
+                                        input logic signed [7:0] high);
+        return (value < low) ? 6'(low) : (value > high) ? 6'(high) : 6'(value);
+    endfunction
+
+    for (genvar k = 0; k < 3; k++) begin : limit
+        assign code_table[k] = held($signed(table_sums[8*k +: 8]), window_low, window_high);
+    end
+    assign code_table[3]    = held($signed({2'b0, table_end_codes[5:0]}), window_low, window_high);
+    assign code_table[4]    = held($signed({2'b0, table_end_codes[11:6]}), window_low, window_high);
+    assign code_held_target = held($signed({2'b0, code_target}), window_low, window_high);
 
     always_comb begin
-        if ({1'b0, target} > code_up)                        code_next = code_up[5:0];
-        else if (!code_down[6] && {1'b0, target} < code_down) code_next = code_down[5:0];
-        else                                                 code_next = target;
+        case (table_select)
+            3'd0:    code_from_table = code_table[0];
+            3'd1:    code_from_table = code_table[1];
+            3'd2:    code_from_table = code_table[2];
+            3'd3:    code_from_table = code_table[3];
+            default: code_from_table = code_table[4];
+        endcase
     end
+
+    assign code_next = hold ? phase_code : use_table ? code_from_table : code_held_target;
 
     // ------------------------------------------------------------------------
     // Registers
@@ -327,6 +321,26 @@ module ormatch_phase_loop #(
 
     logic unused;
     assign unused = ^{phase_reg[17:14]};
+
+`ifndef SYNTHESIS
+    // ------------------------------------------------------------------------
+    // Error registered towards the correction a word early
+    // ------------------------------------------------------------------------
+
+    // The finder turns the error by direction_up as it registers it, so the
+    // loop must be open in the word after direction_up changes.
+    logic direction_last;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            direction_last <= 1'b1;
+        end else if (word_enable) begin
+            direction_last <= direction_up;
+            if (direction_up != direction_last)
+                assert (!loop_run) else $error("direction_up changed with the loop running");
+        end
+    end
+`endif
 
 endmodule
 

@@ -6,6 +6,7 @@
 
 module ormatch_widen (
     input  wire logic        clk_rt,
+    input  wire logic        rst_rt_n,
     input  wire logic        rst_n,
     input  wire logic        word_enable,
     input  wire logic [15:0] word,
@@ -22,14 +23,17 @@ module ormatch_widen (
     logic [15:0] rt_word_fall;
     logic [15:0] rt_first;
 
-    always_ff @(negedge clk_rt or negedge rst_n) begin
-        if (!rst_n) rt_word_fall <= '0;
-        else        rt_word_fall <= word;
+    // The capture leaves reset with the clk_rt synchroniser, ahead of the
+    // word registers, so that the wide word reset never meets the falling
+    // edge in half a period.
+    always_ff @(negedge clk_rt or negedge rst_rt_n) begin
+        if (!rst_rt_n) rt_word_fall <= '0;
+        else           rt_word_fall <= word;
     end
 
-    always_ff @(posedge clk_rt or negedge rst_n) begin
-        if (!rst_n) rt_first <= '0;
-        else        rt_first <= rt_word_fall;
+    always_ff @(posedge clk_rt or negedge rst_rt_n) begin
+        if (!rst_rt_n) rt_first <= '0;
+        else           rt_first <= rt_word_fall;
     end
 
     // Samples 0 to 7 are the last eight of the previous word. An isolated

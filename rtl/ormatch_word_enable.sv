@@ -1,5 +1,5 @@
 // ==============================================================================
-// ormatch_word_enable.sv    word enable and word reset from clk_word
+// ormatch_word_enable.sv    word enable from the sampled clk_word
 // ==============================================================================
 
 `default_nettype none
@@ -7,10 +7,8 @@
 module ormatch_word_enable (
     input  wire logic clk_rt,
     input  wire logic rst_n,
-    input  wire logic rst_sync_n,
     input  wire logic clk_word,
-    output logic      word_enable,
-    output logic      rst_word_n
+    output logic      word_enable
 );
 
     // clk_word is launched from clk_rt like the words, so it is sampled on
@@ -37,19 +35,6 @@ module ormatch_word_enable (
     end
 
     assign word_enable = rt_word_enable;
-
-    // The word registers leave reset at an enable edge, the third clk_word
-    // edge after rst_n as with a synchroniser on clk_word, so that training
-    // keeps its word phase against the line. The stage is timed at one
-    // period like the synchroniser before it.
-    logic rt_word_reset_n;
-
-    always_ff @(posedge clk_rt or negedge rst_sync_n) begin
-        if (!rst_sync_n)         rt_word_reset_n <= 1'b0;
-        else if (rt_word_enable) rt_word_reset_n <= 1'b1;
-    end
-
-    assign rst_word_n = rt_word_reset_n;
 
 `ifndef SYNTHESIS
     // ------------------------------------------------------------------------
