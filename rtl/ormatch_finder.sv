@@ -16,7 +16,7 @@ module ormatch_finder #(
     input  wire logic       [1:0]  boundary,
     input  wire logic              skip_first,
     input  wire logic              extra_first,
-    input  wire logic              boundary_moved,
+    input  wire logic              boundary_still,
     input  wire logic              falling_only,
     input  wire logic              direction_up,
     output logic            [8:0]  bits,
@@ -25,8 +25,9 @@ module ormatch_finder #(
     output logic signed     [6:0]  error_sum,
     output logic            [3:0]  loop_transitions,
     output logic signed     [6:0]  loop_error_sum,
-    output logic signed     [6:0]  loop_toward,
-    output logic signed     [6:0]  loop_second_toward,
+    output logic signed     [6:0]  loop_error_negated,
+    output logic                   toward_negated,
+    output logic                   second_negated,
     output logic            [3:0]  gain_first,
     output logic            [3:0]  gain_second,
     output logic                   gain_second_on,
@@ -44,7 +45,6 @@ module ormatch_finder #(
     logic [4:0]       slot_edges [SLOTS];
     logic [SLOTS-1:0] slot_seen;
     logic [2:0]       slot_offset [SLOTS];
-    logic             shared_last;
 
     for (genvar m = 0; m < SLOTS; m++) begin : slot
         localparam int FIXED = 3;
@@ -79,9 +79,13 @@ module ormatch_finder #(
     logic [SLOTS-1:0] case_shared [4];
     logic [3:0]       case_last;
     logic             carried;
+    logic             carried_next;
 
     assign slot_used = {{(SLOTS-2){1'b1}}, ~skip_first, extra_first};
-    assign carried   = shared_last && !boundary_moved && !skip_first && !extra_first;
+
+    // The mask is carried into a word whose boundary did not move, and the
+    // register takes that straight from the move being made.
+    assign carried_next = case_last[boundary] && boundary_still;
 
     // A slot passes the mask on when it saw nothing at B - 1 to B + 1, and
     // sets it when it saw nothing at B - 2 either. The slots' terms are
@@ -220,9 +224,10 @@ module ormatch_finder #(
     end
 
     // ------------------------------------------------------------------------
-    // Loop gain of the word, registered here with the error towards the
-    // phase correction, so that the accumulator's cycle starts from its two
-    // shifts. direction_up only changes while the loop is open. K / n is
+    // Loop gain of the word, registered here with the sign that turns each
+    // shift's error towards the phase correction, so that the accumulator's
+    // cycle starts from its two shifts. direction_up only changes while the
+    // loop is open. K / n is
     // applied as two shifted copies of the error sum (in half samples), the
     // nearest sum or difference of two powers of two to K 512 / n in Q10
     // steps with four more fraction bits; the largest error is 6 %, at nine
@@ -272,17 +277,12 @@ module ormatch_finder #(
     endfunction
 
     gain_t             gain_next;
-    logic signed [6:0] toward_next;
-    logic signed [6:0] second_toward_next;
 
     always_comb begin
         gain_next = '0;
         for (int n = 1; n <= 9; n++)
             if (loop_seen_next == 4'(n)) gain_next = gain_of(n);
     end
-
-    assign toward_next        = direction_up ? loop_negated_next : loop_sum_next;
-    assign second_toward_next = (direction_up ^ gain_next.subtract) ? loop_negated_next : loop_sum_next;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -292,24 +292,26 @@ module ormatch_finder #(
             error_sum          <= '0;
             loop_transitions   <= '0;
             loop_error_sum     <= '0;
-            loop_toward        <= '0;
-            loop_second_toward <= '0;
+            loop_error_negated <= '0;
+            toward_negated     <= 1'b0;
+            second_negated     <= 1'b0;
             gain_first         <= '0;
             gain_second        <= '0;
             gain_second_on     <= 1'b0;
             offset_counts      <= '0;
             rise_counts        <= '0;
-            shared_last        <= 1'b0;
+            carried            <= 1'b0;
         end else if (word_enable) begin
-            shared_last        <= case_last[boundary];
+            carried            <= carried_next;
             bits               <= bits_next;
             bit_count          <= count_next;
             transitions        <= seen_next;
             error_sum          <= sum_next;
             loop_transitions   <= loop_seen_next;
             loop_error_sum     <= loop_sum_next;
-            loop_toward        <= toward_next;
-            loop_second_toward <= second_toward_next;
+            loop_error_negated <= loop_negated_next;
+            toward_negated     <= direction_up;
+            second_negated     <= direction_up ^ gain_next.subtract;
             gain_first         <= gain_next.first;
             gain_second        <= gain_next.second;
             gain_second_on     <= gain_next.second_on;

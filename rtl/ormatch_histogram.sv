@@ -7,7 +7,9 @@
 module ormatch_histogram (
     input  wire logic        clk,
     input  wire logic        rst_n,
+    input  wire logic        rst_rt_n,
     input  wire logic        word_enable,
+    input  wire logic        word_enable_next,
     input  wire logic        clear,
     input  wire logic        count,
     input  wire logic [1:0]  quarter,
@@ -44,6 +46,33 @@ module ormatch_histogram (
 
     assign word_total = offset_counts[3:0] + offset_counts[7:4] + offset_counts[11:8]
                       + offset_counts[15:12] + offset_counts[19:16];
+
+    // The counts of a quarter load under a register of their own that is high
+    // with the word enable, so that the wide enable net does not pass another
+    // gate and a second tree in its one period.
+    logic [QUARTERS-1:0] rt_tally_load;
+
+    always_ff @(posedge clk or negedge rst_rt_n) begin
+        if (!rst_rt_n) rt_tally_load <= '0;
+        else for (int q = 0; q < QUARTERS; q++)
+            rt_tally_load[q] <= word_enable_next && (clear || (count && quarter == 2'(q)));
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int q = 0; q < QUARTERS; q++) begin
+                for (int d = 0; d < OFFSETS; d++) tally[q][d] <= '0;
+                quarter_total[q] <= '0;
+            end
+        end else begin
+            for (int q = 0; q < QUARTERS; q++) begin
+                if (rt_tally_load[q]) begin
+                    for (int d = 0; d < OFFSETS; d++) tally[q][d] <= clear ? '0 : tally_next[d];
+                    quarter_total[q] <= clear ? '0 : quarter_next;
+                end
+            end
+        end
+    end
 
     // one adder an offset, on the quarter being counted
     always_comb begin
@@ -154,11 +183,7 @@ module ormatch_histogram (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            for (int q = 0; q < QUARTERS; q++) begin
-                for (int d = 0; d < OFFSETS; d++) tally[q][d] <= '0;
-                quarter_total[q] <= '0;
-                below[q]         <= '0;
-            end
+            for (int q = 0; q < QUARTERS; q++) below[q] <= '0;
             step             <= IDLE;
             index            <= '0;
             current_reg      <= '0;
@@ -197,15 +222,6 @@ module ormatch_histogram (
             done             <= 1'b0;
         end else if (word_enable) begin
             done <= 1'b0;
-            if (clear) begin
-                for (int q = 0; q < QUARTERS; q++) begin
-                    for (int d = 0; d < OFFSETS; d++) tally[q][d] <= '0;
-                    quarter_total[q] <= '0;
-                end
-            end else if (count) begin
-                for (int d = 0; d < OFFSETS; d++) tally[quarter][d] <= tally_next[d];
-                quarter_total[quarter] <= quarter_next;
-            end
 
             case (step)
                 IDLE: if (start) begin

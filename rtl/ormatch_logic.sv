@@ -45,10 +45,11 @@ module ormatch_logic #(
     logic rst_rt_n;
     logic rst_word_n;
     logic word_enable;
+    logic word_enable_next;
     logic dll_lock_sync;
 
     ormatch_reset_sync rt_reset (.clk(clk_rt), .rst_n(rst_n), .rst_sync_n(rst_rt_n));
-    ormatch_word_enable rt_enable (.clk_rt, .rst_n, .clk_word, .word_enable);
+    ormatch_word_enable rt_enable (.clk_rt, .rst_n, .clk_word, .word_enable, .word_enable_next);
 
     // The word registers leave reset at an enable edge, the third clk_word
     // edge after rst_n as with a synchroniser on clk_word, so that training
@@ -71,15 +72,16 @@ module ormatch_logic #(
     logic [1:0]         boundary;
     logic               skip_first;
     logic               extra_first;
-    logic               boundary_moved;
     logic [8:0]         bits;
     logic [3:0]         bit_count;
     logic [3:0]         transitions;
     logic signed [6:0]  error_sum;
     logic [3:0]         loop_transitions;
     logic signed [6:0]  loop_error_sum;
-    logic signed [6:0]  loop_toward;
-    logic signed [6:0]  loop_second_toward;
+    logic signed [6:0]  loop_error_negated;
+    logic               toward_negated;
+    logic               second_negated;
+    logic               boundary_still;
     logic [3:0]         gain_first;
     logic [3:0]         gain_second;
     logic               gain_second_on;
@@ -94,10 +96,10 @@ module ormatch_logic #(
 
     ormatch_finder #(.GAIN_NUMERATOR(GAIN_NUMERATOR), .GAIN_SHIFT(GAIN_SHIFT)) finder (
         .clk(clk_rt), .rst_n(rst_word_n), .word_enable, .filtered, .changes, .boundary, .skip_first,
-        .extra_first, .boundary_moved, .falling_only, .direction_up, .bits, .bit_count,
-        .transitions, .error_sum, .loop_transitions, .loop_error_sum, .loop_toward,
-        .loop_second_toward, .gain_first, .gain_second, .gain_second_on, .offset_counts,
-        .rise_counts);
+        .extra_first, .boundary_still, .falling_only, .direction_up, .bits,
+        .bit_count, .transitions, .error_sum, .loop_transitions, .loop_error_sum, .loop_error_negated,
+        .toward_negated, .second_negated, .gain_first, .gain_second, .gain_second_on,
+        .offset_counts, .rise_counts);
 
     // ------------------------------------------------------------------------
     // Phase loop and calibration table
@@ -138,12 +140,14 @@ module ormatch_logic #(
         .GAIN_NUMERATOR(GAIN_NUMERATOR), .GAIN_SHIFT(GAIN_SHIFT), .FORWARD_WORDS(FORWARD_WORDS)
     ) loop (
         .clk(clk_rt), .rst_n(rst_word_n), .word_enable, .transitions(loop_transitions),
-        .error_sum(loop_error_sum), .toward(loop_toward), .second_toward(loop_second_toward),
+        .error_sum(loop_error_sum), .error_negated(loop_error_negated), .toward_negated,
+        .second_negated,
         .gain_first, .gain_second, .gain_second_on, .direction_up, .use_table,
         .code_target, .loop_run, .correct_enable, .slip_enable, .hold(phase_hold),
         .phase_load, .phase_load_value, .ramp_request, .ramp_amount, .boundary_step,
         .boundary_up, .phase_min, .phase_max, .table_loop_phase, .table_next_step,
-        .table_sums, .table_end_codes, .table_select, .phase_code, .boundary, .skip_first, .extra_first, .boundary_moved, .phase, .ramp_busy, .settled, .slip);
+        .table_sums, .table_end_codes, .table_select, .phase_code, .boundary, .skip_first, .extra_first, .boundary_still, .phase, .ramp_busy,
+        .settled, .slip);
 
     ormatch_dac_table dac_table (
         .clk(clk_rt), .rst_n(rst_word_n), .word_enable, .clear(table_clear), .record(table_record),
@@ -187,14 +191,16 @@ module ormatch_logic #(
     end
 
     ormatch_histogram rise_histogram (
-        .clk(clk_rt), .rst_n(rst_word_n), .word_enable, .clear(histogram_clear),
-        .count(histogram_count), .quarter, .direction_up, .offset_counts(rise_counts), .start(histogram_start),
+        .clk(clk_rt), .rst_n(rst_word_n), .rst_rt_n, .word_enable, .word_enable_next,
+        .clear(histogram_clear), .count(histogram_count), .quarter, .direction_up,
+        .offset_counts(rise_counts), .start(histogram_start),
         .done(rise_done), .total(rise_total), .extent(rise_extent), .variance(rise_variance),
         .mean(rise_mean));
 
     ormatch_histogram fall_histogram (
-        .clk(clk_rt), .rst_n(rst_word_n), .word_enable, .clear(histogram_clear),
-        .count(histogram_count), .quarter, .direction_up, .offset_counts(fall_counts), .start(histogram_start),
+        .clk(clk_rt), .rst_n(rst_word_n), .rst_rt_n, .word_enable, .word_enable_next,
+        .clear(histogram_clear), .count(histogram_count), .quarter, .direction_up,
+        .offset_counts(fall_counts), .start(histogram_start),
         .done(fall_done), .total(fall_total), .extent(fall_extent), .variance(fall_variance),
         .mean(fall_mean));
 

@@ -18,8 +18,9 @@ module ormatch_phase_loop #(
     // finder results of the last word
     input  wire logic        [3:0]  transitions,
     input  wire logic signed [6:0]  error_sum,
-    input  wire logic signed [6:0]  toward,
-    input  wire logic signed [6:0]  second_toward,
+    input  wire logic signed [6:0]  error_negated,
+    input  wire logic               toward_negated,
+    input  wire logic               second_negated,
     input  wire logic        [3:0]  gain_first,
     input  wire logic        [3:0]  gain_second,
     input  wire logic               gain_second_on,
@@ -52,7 +53,7 @@ module ormatch_phase_loop #(
     output logic             [1:0]  boundary,
     output logic                    skip_first,
     output logic                    extra_first,
-    output logic                    boundary_moved,
+    output logic                    boundary_still,
     output logic             [13:0] phase,
     output logic                    ramp_busy,
     output logic                    settled,
@@ -93,7 +94,6 @@ module ormatch_phase_loop #(
     assign ramp_older     = ramp_delayed[FORWARD_WORDS + 1];
     assign residual       = 16'((17'(ramp_last) + 17'(ramp_older)) >>> 1) - (16'(steps_last) <<< 10);
     assign ramp_busy      = ramp_active;
-    assign boundary_moved = stale;
     assign ramp_done      = ramp_left == 16'sd0 && ramp_last == ramp_goal;
 
     // what is left of the ramp is kept, so the step needs no subtraction
@@ -115,6 +115,8 @@ module ormatch_phase_loop #(
     // the loop by about a word of ramp in every slip.
     // ------------------------------------------------------------------------
 
+    logic signed [6:0]  toward;
+    logic signed [6:0]  second_toward;
     logic signed [21:0] first_term;
     logic signed [21:0] second_term;
     logic signed [17:0] residual_term;
@@ -132,6 +134,8 @@ module ormatch_phase_loop #(
     logic               early;
 
     // the two shifted copies of the error towards the phase correction
+    assign toward        = toward_negated ? error_negated : error_sum;
+    assign second_toward = second_negated ? error_negated : error_sum;
     assign loop_on     = loop_run && !hold && !stale && transitions != 4'd0;
     assign first_term  = 22'(toward) <<< gain_first;
     assign second_term = 22'(gain_second_on ? second_toward : 7'sd0) <<< gain_second;
@@ -189,6 +193,8 @@ module ormatch_phase_loop #(
         else if (correct_enable && !stale && late && late_last)   boundary_move = 2'sd1;
         else if (correct_enable && !stale && early && early_last) boundary_move = -2'sd1;
     end
+
+    assign boundary_still = boundary_move == 2'sd0;
 
     // ------------------------------------------------------------------------
     // Rate-limited code

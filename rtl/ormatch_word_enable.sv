@@ -8,7 +8,8 @@ module ormatch_word_enable (
     input  wire logic clk_rt,
     input  wire logic rst_n,
     input  wire logic clk_word,
-    output logic      word_enable
+    output logic      word_enable,
+    output logic      word_enable_next
 );
 
     // clk_word is launched from clk_rt like the words, so it is sampled on
@@ -30,11 +31,12 @@ module ormatch_word_enable (
             rt_word_enable <= 1'b0;
         end else begin
             rt_clock       <= rt_clock_fall;
-            rt_word_enable <= rt_clock_fall & ~rt_clock;
+            rt_word_enable <= word_enable_next;
         end
     end
 
-    assign word_enable = rt_word_enable;
+    assign word_enable      = rt_word_enable;
+    assign word_enable_next = rt_clock_fall & ~rt_clock;
 
 `ifndef SYNTHESIS
     // ------------------------------------------------------------------------
