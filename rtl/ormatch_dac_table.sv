@@ -15,7 +15,7 @@ module ormatch_dac_table (
     input  wire logic [3:0]  top_step,
     input  wire logic signed [17:0] loop_phase,
     input  wire logic [3:0]  next_step,
-    output logic      [23:0] near_sums,
+    output logic      [39:0] near_sums,
     output logic      [11:0] end_codes,
     output logic      [2:0]  code_select,
     output logic      [13:0] phase_low,
@@ -135,9 +135,9 @@ module ormatch_dac_table (
 
     // Linear within a step, on the top four bits of the fraction. A word's
     // phase lies within a step of the last one, or is loaded or held at an
-    // end, so next_step names the step it will lie in or next to, and the
-    // gain and base of that step and its two neighbours are read a word
-    // ahead.
+    // end of the range, so next_step names the step it will lie in or next
+    // to, and the gain and base of that step, its two neighbours and the
+    // steps of both range ends are read a word ahead.
     function automatic logic [5:0] gain_at(input logic [3:0] at);
         return (at == 4'd0) ? span[1] : (at >= top_step) ? top_span : span[at];
     endfunction
@@ -146,11 +146,14 @@ module ormatch_dac_table (
         return (at == 4'd0) ? low_base : $signed({2'b0, step_code[at]});
     endfunction
 
-    logic [3:0]        near_step;
+    localparam int NEAR = 5;
+
     logic [3:0]        below_step;
     logic [3:0]        above_step;
-    logic [5:0]        near_gain [3];
-    logic signed [7:0] near_base [3];
+    logic [3:0]        near_step [NEAR];
+    logic [3:0]        near_next [NEAR];
+    logic [5:0]        near_gain [NEAR];
+    logic signed [7:0] near_base [NEAR];
     logic [5:0]        low_code;
     logic [5:0]        high_code;
     logic signed [7:0] high_sum;
@@ -158,6 +161,11 @@ module ormatch_dac_table (
 
     assign below_step   = (next_step == 4'd0)  ? 4'd0  : next_step - 4'd1;
     assign above_step   = (next_step == 4'd15) ? 4'd15 : next_step + 4'd1;
+    assign near_next[0] = below_step;
+    assign near_next[1] = next_step;
+    assign near_next[2] = above_step;
+    assign near_next[3] = phase_low[13:10];
+    assign near_next[4] = phase_high[13:10];
     assign high_product = gain_at(4'd15) * 4'd15 + 10'd8;
     assign high_sum     = base_at(4'd15) + $signed({2'b0, high_product[9:4]});
 
@@ -165,49 +173,61 @@ module ormatch_dac_table (
     // fraction 0 or step 15 at fraction 15, which is read ahead as well.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            near_step <= '0;
             low_code  <= '0;
             high_code <= '0;
-            for (int k = 0; k < 3; k++) begin
+            for (int k = 0; k < NEAR; k++) begin
+                near_step[k] <= '0;
                 near_gain[k] <= '0;
                 near_base[k] <= '0;
             end
         end else if (word_enable) begin
-            near_step    <= next_step;
-            near_gain[0] <= gain_at(below_step);
-            near_gain[1] <= gain_at(next_step);
-            near_gain[2] <= gain_at(above_step);
-            near_base[0] <= base_at(below_step);
-            near_base[1] <= base_at(next_step);
-            near_base[2] <= base_at(above_step);
-            low_code     <= (low_base < 0) ? 6'd0 : (low_base > 8'sd63) ? 6'd63 : low_base[5:0];
-            high_code    <= (high_sum < 0) ? 6'd0 : (high_sum > 8'sd63) ? 6'd63 : high_sum[5:0];
+            for (int k = 0; k < NEAR; k++) begin
+                near_step[k] <= near_next[k];
+                near_gain[k] <= gain_at(near_next[k]);
+                near_base[k] <= base_at(near_next[k]);
+            end
+            low_code  <= (low_base < 0) ? 6'd0 : (low_base > 8'sd63) ? 6'd63 : low_base[5:0];
+            high_code <= (high_sum < 0) ? 6'd0 : (high_sum > 8'sd63) ? 6'd63 : high_sum[5:0];
         end
     end
 
-    // The sums of the three steps are formed side by side from the phase as
-    // registered, and the step of the phase, or the end it has passed, picks
-    // one after the loop's rate limit, which also keeps the code in range.
+    // The sums of the five steps are formed side by side from the phase as
+    // registered, and the step of the phase, or the end of the table it has
+    // passed, picks one after the loop's rate limit, which also keeps the
+    // code in range.
     logic              phase_below;
     logic              phase_above;
     logic [3:0]        step;
     logic [3:0]        fraction;
-    logic [2:0]        unused_product;
+    logic [NEAR-1:0]   unused_product;
+    logic [NEAR-1:0]   step_match;
 
     assign phase_below = loop_phase < 18'sd0;
     assign phase_above = loop_phase > 18'sd16383;
     assign step        = loop_phase[13:10];
     assign fraction    = loop_phase[9:6];
-    assign code_select = phase_below ? 3'd3 : phase_above ? 3'd4
-                       : (step == near_step) ? 3'd1 : (step < near_step) ? 3'd0 : 3'd2;
     assign end_codes   = {high_code, low_code};
 
-    for (genvar k = 0; k < 3; k++) begin : candidate
-        logic [9:0] product;
+    always_comb begin
+        for (int k = 0; k < NEAR; k++) step_match[k] = step == near_step[k];
+        if (phase_below)        code_select = 3'd5;
+        else if (phase_above)   code_select = 3'd6;
+        else if (step_match[1]) code_select = 3'd1;
+        else if (step_match[0]) code_select = 3'd0;
+        else if (step_match[2]) code_select = 3'd2;
+        else if (step_match[3]) code_select = 3'd3;
+        else                    code_select = 3'd4;
+    end
 
-        assign product              = near_gain[k] * fraction + 10'd8;
-        assign near_sums[8*k +: 8]  = near_base[k] + $signed({2'b0, product[9:4]});
-        assign unused_product[k]    = ^product[3:0];
+    // base + (gain fraction + 8) / 16 is taken as one sum over 16 base + 8,
+    // so that a single carry chain follows the partial products.
+    for (genvar k = 0; k < NEAR; k++) begin : candidate
+        logic signed [12:0] scaled;
+
+        assign scaled              = $signed({near_base[k][7], near_base[k], 4'b1000})
+                                   + $signed({3'b0, 10'(near_gain[k] * fraction)});
+        assign near_sums[8*k +: 8] = scaled[11:4];
+        assign unused_product[k]   = ^{scaled[12], scaled[3:0]};
     end
 
     // The last bits of the fraction and of the products are below one code.
@@ -219,8 +239,8 @@ module ormatch_dac_table (
     // Lookup a word ahead
     // ------------------------------------------------------------------------
 
-    // Inside the table the step always lies next to the one named a word
-    // before, and once the table and its top step have held still for a word
+    // Inside the table the step is always one of those read a word before,
+    // and once the table and its top step have held still for a word
     // the code picked is the one read from the whole table at the phase.
     logic [3:0]        table_step;
     logic [3:0]        table_fraction;
@@ -239,7 +259,7 @@ module ormatch_dac_table (
     assign direct_code    = (direct_sum < 0) ? 6'd0 : (direct_sum > 8'sd63) ? 6'd63 : direct_sum[5:0];
     logic signed [7:0] picked_sum;
 
-    assign picked_sum     = (code_select == 3'd3) ? 8'(low_code) : (code_select == 3'd4) ? 8'(high_code)
+    assign picked_sum     = (code_select == 3'd5) ? 8'(low_code) : (code_select == 3'd6) ? 8'(high_code)
                           : $signed(near_sums[8*code_select +: 8]);
     assign code           = (picked_sum < 0) ? 6'd0 : (picked_sum > 8'sd63) ? 6'd63 : picked_sum[5:0];
 
@@ -253,8 +273,8 @@ module ormatch_dac_table (
             top_before  <= top_step;
             checking    <= 1'b1;
             if (checking && !phase_below && !phase_above)
-                assert (5'(step) + 5'd1 >= 5'(near_step) && 5'(step) <= 5'(near_step) + 5'd1)
-                    else $error("phase step %0d is not next to the step %0d read ahead", step, near_step);
+                assert (step_match != '0)
+                    else $error("phase step %0d is none of the steps read ahead (next to %0d)", step, near_step[1]);
             if (table_still && top_before == top_step)
                 assert (code == direct_code)
                     else $error("code %0d read ahead, %0d from the table", code, direct_code);

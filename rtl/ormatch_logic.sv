@@ -121,7 +121,7 @@ module ormatch_logic #(
     logic [13:0]        phase_max;
     logic [3:0]         table_next_step;
     logic signed [17:0] table_loop_phase;
-    logic [23:0]        table_sums;
+    logic [39:0]        table_sums;
     logic [11:0]        table_end_codes;
     logic [2:0]         table_select;
     logic [13:0]        phase;

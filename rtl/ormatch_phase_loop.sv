@@ -45,7 +45,7 @@ module ormatch_phase_loop #(
     // table lookup
     output logic signed      [17:0] table_loop_phase,
     output logic             [3:0]  table_next_step,
-    input  wire logic        [23:0] table_sums,
+    input  wire logic        [39:0] table_sums,
     input  wire logic        [11:0] table_end_codes,
     input  wire logic        [2:0]  table_select,
 
@@ -149,7 +149,8 @@ module ormatch_phase_loop #(
     // The sums with and without the loop's terms are both formed, and
     // loop_on picks one at the end with the range.
     assign phase_steady = phase_reg + 18'(ramp_step);
-    assign phase_looped = phase_steady + 18'(first_term >>> 4) + 18'(second_term >>> 4) + residual_term;
+    assign phase_looped = phase_reg + 18'(ramp_step) + 18'(first_term >>> 4) + 18'(second_term >>> 4)
+                        + residual_term;
 
     always_comb begin
         if (below_min)      phase_next = $signed({4'd0, phase_min});
@@ -165,12 +166,9 @@ module ormatch_phase_loop #(
     assign table_loop_phase = phase_reg;
 
     // The step of the next table phase, from registers: a word's update is
-    // below 400 of the 1024 a step, so an unclamped phase stays within a
-    // step of this one.
-    assign table_next_step = phase_load ? phase_load_value[13:10]
-                           : below_min  ? phase_min[13:10]
-                           : above_max  ? phase_max[13:10]
-                           :              table_phase[13:10];
+    // below 400 of the 1024 a step, so a phase that is neither loaded nor
+    // held at an end stays within a step of this one.
+    assign table_next_step = phase_load ? phase_load_value[13:10] : table_phase[13:10];
 
     // late or early by more than one sample in two words running
     assign late  = transitions != 4'd0 && 8'(error_sum) > $signed({3'd0, transitions, 1'b0});
@@ -207,7 +205,7 @@ module ormatch_phase_loop #(
     logic [6:0]        code_down;
     logic signed [7:0] window_low;
     logic signed [7:0] window_high;
-    logic [5:0]        code_table [5];
+    logic [5:0]        code_table [7];
     logic [5:0]        code_held_target;
     logic [5:0]        code_from_table;
     logic [5:0]        code_next;
@@ -223,11 +221,11 @@ module ormatch_phase_loop #(
         return (value < low) ? 6'(low) : (value > high) ? 6'(high) : 6'(value);
     endfunction
 
-    for (genvar k = 0; k < 3; k++) begin : limit
+    for (genvar k = 0; k < 5; k++) begin : limit
         assign code_table[k] = held($signed(table_sums[8*k +: 8]), window_low, window_high);
     end
-    assign code_table[3]    = held($signed({2'b0, table_end_codes[5:0]}), window_low, window_high);
-    assign code_table[4]    = held($signed({2'b0, table_end_codes[11:6]}), window_low, window_high);
+    assign code_table[5]    = held($signed({2'b0, table_end_codes[5:0]}), window_low, window_high);
+    assign code_table[6]    = held($signed({2'b0, table_end_codes[11:6]}), window_low, window_high);
     assign code_held_target = held($signed({2'b0, code_target}), window_low, window_high);
 
     always_comb begin
@@ -236,7 +234,9 @@ module ormatch_phase_loop #(
             3'd1:    code_from_table = code_table[1];
             3'd2:    code_from_table = code_table[2];
             3'd3:    code_from_table = code_table[3];
-            default: code_from_table = code_table[4];
+            3'd4:    code_from_table = code_table[4];
+            3'd5:    code_from_table = code_table[5];
+            default: code_from_table = code_table[6];
         endcase
     end
 
