@@ -251,6 +251,14 @@ module ormatch_phase_loop #(
     logic slip_low;
     logic slip_high;
 
+    // Each end is judged on the sign of one sum of three, phase less the end
+    // and the quarter step, so that a single carry chain decides it.
+    logic signed [18:0] low_margin;
+    logic signed [18:0] high_margin;
+
+    assign low_margin  = 19'(phase_reg) - $signed({5'd0, phase_min}) - 19'(QUARTER);
+    assign high_margin = 19'(phase_reg) - $signed({5'd0, phase_max}) + 19'(QUARTER - 1);
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase_code    <= '0;
@@ -274,8 +282,8 @@ module ormatch_phase_loop #(
             slip          <= 1'b0;
         end else if (word_enable) begin
             phase_code    <= code_next;
-            slip_low      <= phase_reg < $signed({4'd0, phase_min}) + 18'(QUARTER);
-            slip_high     <= phase_reg > $signed({4'd0, phase_max}) - 18'(QUARTER);
+            slip_low      <= low_margin[18];
+            slip_high     <= !high_margin[18];
             code_before   <= phase_code;
             settled       <= phase_code == code_before;
             slip          <= 1'b0;
@@ -326,7 +334,7 @@ module ormatch_phase_loop #(
     end
 
     logic unused;
-    assign unused = ^{phase_reg[17:14]};
+    assign unused = ^{phase_reg[17:14], low_margin[17:0], high_margin[17:0]};
 
 `ifndef SYNTHESIS
     // ------------------------------------------------------------------------
