@@ -15,7 +15,7 @@ module ormatch_dac_table (
     input  wire logic [3:0]  top_step,
     input  wire logic signed [17:0] loop_phase,
     input  wire logic [3:0]  next_step,
-    output logic      [69:0] near_entries,
+    output logic      [39:0] near_sums,
     output logic      [11:0] end_codes,
     output logic      [2:0]  code_select,
     output logic      [13:0] phase_low,
@@ -191,23 +191,22 @@ module ormatch_dac_table (
         end
     end
 
-    // The gain and base of the five steps go to the loop, which forms each
-    // step's code from the phase as registered inside its rate limit window.
-    // The step of the phase, or the end of the table it has passed, picks one
-    // of them last.
+    // The sums of the five steps are formed side by side from the phase as
+    // registered, and the step of the phase, or the end of the table it has
+    // passed, picks one after the loop's rate limit, which also keeps the
+    // code in range.
     logic              phase_below;
     logic              phase_above;
     logic [3:0]        step;
+    logic [3:0]        fraction;
+    logic [NEAR-1:0]   unused_product;
     logic [NEAR-1:0]   step_match;
 
     assign phase_below = loop_phase < 18'sd0;
     assign phase_above = loop_phase > 18'sd16383;
     assign step        = loop_phase[13:10];
+    assign fraction    = loop_phase[9:6];
     assign end_codes   = {high_code, low_code};
-
-    for (genvar k = 0; k < NEAR; k++) begin : entry
-        assign near_entries[14*k +: 14] = {near_gain[k], near_base[k]};
-    end
 
     always_comb begin
         for (int k = 0; k < NEAR; k++) step_match[k] = step == near_step[k];
@@ -220,9 +219,20 @@ module ormatch_dac_table (
         else                    code_select = 3'd4;
     end
 
-    // The last bits of the phase and of the end product are below one code.
+    // base + (gain fraction + 8) / 16 is taken as one sum over 16 base + 8,
+    // so that a single carry chain follows the partial products.
+    for (genvar k = 0; k < NEAR; k++) begin : candidate
+        logic signed [12:0] scaled;
+
+        assign scaled              = $signed({near_base[k][7], near_base[k], 4'b1000})
+                                   + $signed({3'b0, 10'(near_gain[k] * fraction)});
+        assign near_sums[8*k +: 8] = scaled[11:4];
+        assign unused_product[k]   = ^{scaled[12], scaled[3:0]};
+    end
+
+    // The last bits of the fraction and of the products are below one code.
     logic unused;
-    assign unused = ^{loop_phase[5:0], high_product[3:0]};
+    assign unused = ^{loop_phase[5:0], unused_product, high_product[3:0]};
 
 `ifndef SYNTHESIS
     // ------------------------------------------------------------------------
@@ -247,21 +257,10 @@ module ormatch_dac_table (
     assign direct_product = 6'((10'(gain_at(table_step) * table_fraction) + 10'd8) >> 4);
     assign direct_sum     = base_at(table_step) + $signed({2'b0, direct_product});
     assign direct_code    = (direct_sum < 0) ? 6'd0 : (direct_sum > 8'sd63) ? 6'd63 : direct_sum[5:0];
-    logic signed [7:0] near_sum [NEAR];
     logic signed [7:0] picked_sum;
 
-    for (genvar k = 0; k < NEAR; k++) begin : candidate
-        logic [9:0] product;
-
-        assign product     = near_gain[k] * table_fraction + 10'd8;
-        assign near_sum[k] = near_base[k] + $signed({2'b0, product[9:4]});
-
-        logic unused_product;
-        assign unused_product = ^product[3:0];
-    end
-
     assign picked_sum     = (code_select == 3'd5) ? 8'(low_code) : (code_select == 3'd6) ? 8'(high_code)
-                          : near_sum[code_select];
+                          : $signed(near_sums[8*code_select +: 8]);
     assign code           = (picked_sum < 0) ? 6'd0 : (picked_sum > 8'sd63) ? 6'd63 : picked_sum[5:0];
 
     always_ff @(posedge clk or negedge rst_n) begin

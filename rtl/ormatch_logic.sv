@@ -121,7 +121,7 @@ module ormatch_logic #(
     logic [13:0]        phase_max;
     logic [3:0]         table_next_step;
     logic signed [17:0] table_loop_phase;
-    logic [69:0]        table_entries;
+    logic [39:0]        table_sums;
     logic [11:0]        table_end_codes;
     logic [2:0]         table_select;
     logic [13:0]        phase;
@@ -146,13 +146,13 @@ module ormatch_logic #(
         .code_target, .loop_run, .correct_enable, .slip_enable, .hold(phase_hold),
         .phase_load, .phase_load_value, .ramp_request, .ramp_amount, .boundary_step,
         .boundary_up, .phase_min, .phase_max, .table_loop_phase, .table_next_step,
-        .table_entries, .table_end_codes, .table_select, .phase_code, .boundary, .skip_first, .extra_first, .boundary_still, .phase, .ramp_busy,
+        .table_sums, .table_end_codes, .table_select, .phase_code, .boundary, .skip_first, .extra_first, .boundary_still, .phase, .ramp_busy,
         .settled, .slip);
 
     ormatch_dac_table dac_table (
         .clk(clk_rt), .rst_n(rst_word_n), .word_enable, .clear(table_clear), .record(table_record),
         .record_step, .record_code, .top_step(steps), .loop_phase(table_loop_phase),
-        .next_step(table_next_step), .near_entries(table_entries), .end_codes(table_end_codes),
+        .next_step(table_next_step), .near_sums(table_sums), .end_codes(table_end_codes),
         .code_select(table_select),
         .phase_low(phase_min), .phase_high(phase_max), .ends_ready);
 

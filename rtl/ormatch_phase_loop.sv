@@ -45,7 +45,7 @@ module ormatch_phase_loop #(
     // table lookup
     output logic signed      [17:0] table_loop_phase,
     output logic             [3:0]  table_next_step,
-    input  wire logic        [69:0] table_entries,
+    input  wire logic        [39:0] table_sums,
     input  wire logic        [11:0] table_end_codes,
     input  wire logic        [2:0]  table_select,
 
@@ -221,34 +221,8 @@ module ormatch_phase_loop #(
         return (value < low) ? 6'(low) : (value > high) ? 6'(high) : 6'(value);
     endfunction
 
-    // A step's code is base + (gain fraction + 8) / 16 held to the window. The
-    // sum over 16 base + 8 is formed three times, less 16 times each window
-    // end, whose signs tell whether the code lies below or above the window,
-    // so that no comparison follows the carry chains.
-    logic [3:0] fraction;
-
-    assign fraction = phase_reg[9:6];
-
     for (genvar k = 0; k < 5; k++) begin : limit
-        logic [5:0]         gain;
-        logic signed [7:0]  base;
-        logic [9:0]         product;
-        logic signed [12:0] scaled;
-        logic signed [12:0] from_low;
-        logic signed [12:0] from_high;
-
-        assign gain          = table_entries[14*k+8 +: 6];
-        assign base          = $signed(table_entries[14*k +: 8]);
-        assign product       = gain * fraction;
-        assign scaled        = $signed({base[7], base, 4'b1000}) + $signed({3'b0, product});
-        assign from_low      = $signed({base[7], base, 4'b1000}) - $signed({1'b0, window_low, 4'b0000})
-                             + $signed({3'b0, product});
-        assign from_high     = $signed({base[7], base, 4'b1000}) - $signed({1'b0, window_high, 4'b0000})
-                             - 13'sd16 + $signed({3'b0, product});
-        assign code_table[k] = from_low[12] ? 6'(window_low) : !from_high[12] ? 6'(window_high) : scaled[9:4];
-
-        logic unused_sums;
-        assign unused_sums = ^{scaled[12:10], scaled[3:0], from_low[11:0], from_high[11:0]};
+        assign code_table[k] = held($signed(table_sums[8*k +: 8]), window_low, window_high);
     end
     assign code_table[5]    = held($signed({2'b0, table_end_codes[5:0]}), window_low, window_high);
     assign code_table[6]    = held($signed({2'b0, table_end_codes[11:6]}), window_low, window_high);
