@@ -1736,6 +1736,58 @@ two-clock logic (case training_to_locked: LOCKED at word 12486, codes 3 and 26).
 Cases that act from Python at an APB access still differ, because the driver
 now makes a word 0.3 ns after a clk_rt edge in place of at the falling edge.
 
+12. Loop paths over the word period on one clock
+------------------------------------------------
+
+With one clock and the word enable, the scratch estimate (ORFS synthesis and
+placement of ormatch_logic, slow Liberty, 5 % derate, ideal clock, clk_rt at
+3.0 ns with a multicycle of two between word registers) of commit ca3ab5d
+missed by 2.09 ns in the code path (the phase register through the table
+lookup and the rate limit to phase_code), 1.41 ns in the accumulator (the gain
+looked up from the transition count, two shifts, the sum and the range clamp)
+and 1.40 ns in the finder (the boundary select, the mask that ripples along
+the slots and the error sums). The attempts were these. Each names its
+commit, and a figure marked before a commit comes from the working tree ahead
+of it. None changed a case line of the logic bench.
+
+1. Gain code and both signs of the error registered in the finder, and the
+   table's gain and base read a word ahead for the next phase's step and its
+   neighbours (before 99e7c55). Code path -1.60 ns, finder -1.43 ns,
+   accumulator -0.94 ns. The word reset's release at one period over its
+   2,600 loads then missed recovery by 0.35 ns, so its register became a word
+   register.
+2. The mask formed for all four boundary cases in parallel, the three
+   candidate codes limited apart and chosen last, the table's end codes read
+   ahead (before 99e7c55). Code path -0.73 ns, finder -0.84 ns, accumulator
+   -0.78 ns, and the word enable's own paths -1.33 ns at one period through
+   the AND with the count's quarter and a second buffer tree.
+3. The mask as a prefix tree of the slots' terms (before 99e7c55). Finder
+   -0.71 ns, code path -0.47 ns.
+4. The carried mask and the error signs registered, the counts' enables from
+   registers of their own (commit 0715578). Worst -0.78 ns, now in the
+   read-ahead itself (the phase compared with the range ends before the step
+   was named) and -0.73 ns in the accumulator (two carry chains in series).
+   After the stock clock tree step and its repair the worst register path
+   read -0.97 ns, in the accumulator, and slip_high -0.49 ns.
+5. The read-ahead for the steps of both range ends as well, with no
+   comparison, and the accumulator in one sum (commit 1740e79). Worst
+   -0.74 ns in the code path, accumulator -0.48 ns, finder -0.35 ns. With the
+   slip ends judged on the sign of one sum as well (commit b075e0e, the RTL of
+   c60f680), the finder read -0.66 ns and the code path -0.34 ns after
+   placement, and after the stock clock tree step and its repair the worst
+   register path read -0.77 ns (the ramp's remainder, a comparison and a
+   subtraction in series), the finder -0.38 ns and the code path -0.17 ns.
+6. Each candidate code decided inside the rate limit window by the signs of
+   two more sums (commit 6c4ce53). The code path read -0.81 ns and the
+   logic grew by 881 cells, so it was reverted.
+
+Synthesis maps every candidate structure to about the same depth, 22 to 25
+gates of 0.1 to 0.45 ns at the slow corner, and a tighter target for its
+mapper (ABC_CLOCK_PERIOD_IN_PS of 3500 in place of 6000) gave the same cell
+count and area. Placements also differ by up to 0.4 ns in a path whose
+logic did not change (the code path read -0.74 ns at 1740e79 and -0.34 ns at
+c60f680, which changed only the slip ends).
+
 Tap cell, flop matching and lane measurement
 ============================================
 
