@@ -96,13 +96,28 @@ module ormatch_phase_loop #(
     assign ramp_busy      = ramp_active;
     assign ramp_done      = ramp_left == 16'sd0 && ramp_last == ramp_goal;
 
-    // what is left of the ramp is kept, so the step needs no subtraction
+    // What is left of the ramp is kept, so the step needs no subtraction.
+    // The ramp and what is left after the step are formed for each step at
+    // once, and the comparison picks them.
+    logic signed [15:0] ramp_after;
+    logic signed [15:0] left_after;
+
     always_comb begin
         ramp_step = '0;
         if (ramp_active) begin
             if (ramp_left > 16'sd0 + 16'(RAMP_RATE))       ramp_step = 16'(RAMP_RATE);
             else if (ramp_left < 16'sd0 - 16'(RAMP_RATE))  ramp_step = -16'(RAMP_RATE);
             else                                         ramp_step = ramp_left;
+        end
+        if (ramp_left > 16'sd0 + 16'(RAMP_RATE)) begin
+            ramp_after = ramp + 16'(RAMP_RATE);
+            left_after = ramp_left - 16'(RAMP_RATE);
+        end else if (ramp_left < 16'sd0 - 16'(RAMP_RATE)) begin
+            ramp_after = ramp - 16'(RAMP_RATE);
+            left_after = ramp_left + 16'(RAMP_RATE);
+        end else begin
+            ramp_after = ramp + ramp_left;
+            left_after = '0;
         end
     end
 
@@ -297,8 +312,8 @@ module ormatch_phase_loop #(
             ramp_delayed[0] <= ramp;
             for (int i = 1; i <= FORWARD_WORDS + 1; i++) ramp_delayed[i] <= ramp_delayed[i-1];
             if (ramp_active) begin
-                ramp      <= ramp + ramp_step;
-                ramp_left <= ramp_left - ramp_step;
+                ramp      <= ramp_after;
+                ramp_left <= left_after;
                 // the ramp stays in the phase; only its record is cleared
                 if (ramp_done) begin
                     ramp        <= '0;
