@@ -1780,6 +1780,13 @@ of it. None changed a case line of the logic bench.
 6. Each candidate code decided inside the rate limit window by the signs of
    two more sums (commit 6c4ce53). The code path read -0.81 ns and the
    logic grew by 881 cells, so it was reverted.
+7. The ramp and its remainder formed for each step at once (commit 2c62469).
+   After placement the code path read -0.60 ns, the finder and the
+   accumulator -0.15 ns. After the stock clock tree step and its repair the
+   worst register path read -0.40 ns (accumulator) and the code path
+   -0.27 ns. Hold between registers read +0.30 ns at the slow corner and
+   +0.13 ns at the fast one, and the repair put its 57 hold buffers on the
+   APB inputs only, none on the word inputs or clk_word.
 
 Synthesis maps every candidate structure to about the same depth, 22 to 25
 gates of 0.1 to 0.45 ns at the slow corner, and a tighter target for its
