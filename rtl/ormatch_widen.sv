@@ -14,26 +14,18 @@ module ormatch_widen (
     output logic      [36:0] changes
 );
 
-    // The retimer launches word 0.05 to 0.5 ns after clk_rt, so it is
-    // captured on the falling edge, in the middle of its window, and the
-    // input hold race needs no delay cells. The first word of a pair is the
-    // capture one period before the word register loads; the second is the
-    // capture half a period before, which keeps the pairing of the two-clock
-    // logic.
-    logic [15:0] rt_word_fall;
+    // The retimer launches word 0.05 to 0.5 ns after clk_rt at the port,
+    // and the falling edge of clk_rt is no middle of that window: the clock
+    // is high for 2.10 to 2.31 ns of its 3.2 ns period, so a falling-edge
+    // capture behind the logic's own tree would take the next word at the
+    // slow corner. The word is taken on the rising edge one period after
+    // its launch, as the two-clock logic did, and the flow repairs the input
+    // hold race against the tree.
     logic [15:0] rt_first;
-
-    // The capture leaves reset with the clk_rt synchroniser, ahead of the
-    // word registers, so that the wide word reset never meets the falling
-    // edge in half a period.
-    always_ff @(negedge clk_rt or negedge rst_rt_n) begin
-        if (!rst_rt_n) rt_word_fall <= '0;
-        else           rt_word_fall <= word;
-    end
 
     always_ff @(posedge clk_rt or negedge rst_rt_n) begin
         if (!rst_rt_n) rt_first <= '0;
-        else           rt_first <= rt_word_fall;
+        else           rt_first <= word;
     end
 
     // Samples 0 to 7 are the last eight of the previous word. An isolated
@@ -43,7 +35,7 @@ module ormatch_widen (
     logic [38:0] raw;
     logic [37:0] filtered_next;
 
-    assign raw = {rt_word_fall[14:0], rt_first, previous};
+    assign raw = {word[14:0], rt_first, previous};
 
     always_comb begin
         filtered_next[0] = raw[0];
@@ -59,7 +51,7 @@ module ormatch_widen (
         end else if (word_enable) begin
             filtered <= filtered_next;
             changes  <= filtered_next[36:0] ^ filtered_next[37:1];
-            previous <= rt_word_fall[15:8];
+            previous <= word[15:8];
         end
     end
 

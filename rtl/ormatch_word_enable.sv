@@ -12,31 +12,25 @@ module ormatch_word_enable (
     output logic      word_enable_next
 );
 
-    // clk_word is launched from clk_rt like the words, so it is sampled on
-    // the falling edge, in the middle of its window. The enable rises on a
-    // sample of 1 after one of 0 and is registered, so its wide net starts
-    // at a flop and is timed at one period.
-    logic rt_clock_fall;
+    // clk_word is launched from clk_rt like the words and is taken on the
+    // rising edge with them. The enable rises on a sample of 1 after one of
+    // 0 and is registered, so its wide net starts at a flop and is timed at
+    // one period.
     logic rt_clock;
     logic rt_word_enable;
-
-    always_ff @(negedge clk_rt or negedge rst_n) begin
-        if (!rst_n) rt_clock_fall <= 1'b0;
-        else        rt_clock_fall <= clk_word;
-    end
 
     always_ff @(posedge clk_rt or negedge rst_n) begin
         if (!rst_n) begin
             rt_clock       <= 1'b0;
             rt_word_enable <= 1'b0;
         end else begin
-            rt_clock       <= rt_clock_fall;
+            rt_clock       <= clk_word;
             rt_word_enable <= word_enable_next;
         end
     end
 
     assign word_enable      = rt_word_enable;
-    assign word_enable_next = rt_clock_fall & ~rt_clock;
+    assign word_enable_next = clk_word & ~rt_clock;
 
 `ifndef SYNTHESIS
     // ------------------------------------------------------------------------
@@ -56,7 +50,7 @@ module ormatch_word_enable (
             history_valid <= '0;
         end else begin
             enable_last   <= rt_word_enable;
-            samples       <= {samples[1:0], rt_clock_fall};
+            samples       <= {samples[1:0], clk_word};
             history_valid <= {history_valid[1:0], 1'b1};
             assert (!(rt_word_enable && enable_last))
                 else $error("word_enable high in two successive clk_rt cycles");
