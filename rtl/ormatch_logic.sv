@@ -38,13 +38,30 @@ module ormatch_logic #(
     // Resets and synchronisers
     // ------------------------------------------------------------------------
 
-    logic rst_word_n;
+    // Every register but the APB side is clocked by clk_rt. clk_word is
+    // sampled like a data input, and the word registers load only under
+    // word_enable, one clk_rt cycle in two, so that paths between them have
+    // two periods.
     logic rst_rt_n;
+    logic rst_word_n;
+    logic word_enable;
+    logic word_enable_next;
     logic dll_lock_sync;
 
-    ormatch_reset_sync word_reset (.clk(clk_word), .rst_n(rst_n), .rst_sync_n(rst_word_n));
-    ormatch_reset_sync rt_reset   (.clk(clk_rt),   .rst_n(rst_n), .rst_sync_n(rst_rt_n));
-    ormatch_sync lock_synchroniser (.clk(clk_word), .rst_n(rst_word_n), .d(dll_lock), .q(dll_lock_sync));
+    ormatch_reset_sync rt_reset (.clk(clk_rt), .rst_n(rst_n), .rst_sync_n(rst_rt_n));
+    ormatch_word_enable rt_enable (.clk_rt, .rst_n, .clk_word, .word_enable, .word_enable_next);
+
+    // The word registers leave reset at an enable edge, the third clk_word
+    // edge after rst_n as with a synchroniser on clk_word, so that training
+    // keeps its word phase against the line. The release changes only at an
+    // enable edge, like every word register, so its wide net has the word
+    // period.
+    always_ff @(posedge clk_rt or negedge rst_rt_n) begin
+        if (!rst_rt_n)        rst_word_n <= 1'b0;
+        else if (word_enable) rst_word_n <= 1'b1;
+    end
+    ormatch_sync lock_synchroniser (
+        .clk(clk_rt), .rst_n(rst_word_n), .enable(word_enable), .d(dll_lock), .q(dll_lock_sync));
 
     // ------------------------------------------------------------------------
     // Data path
@@ -55,31 +72,39 @@ module ormatch_logic #(
     logic [1:0]         boundary;
     logic               skip_first;
     logic               extra_first;
-    logic               boundary_moved;
     logic [8:0]         bits;
     logic [3:0]         bit_count;
     logic [3:0]         transitions;
     logic signed [6:0]  error_sum;
     logic [3:0]         loop_transitions;
     logic signed [6:0]  loop_error_sum;
+    logic signed [6:0]  loop_error_negated;
+    logic               toward_negated;
+    logic               second_negated;
+    logic               boundary_still;
+    logic [3:0]         gain_first;
+    logic [3:0]         gain_second;
+    logic               gain_second_on;
     logic [19:0]        offset_counts;
     logic [19:0]        rise_counts;
 
     ormatch_widen widen (
-        .clk_rt, .clk_word, .rst_rt_n, .rst_word_n, .word, .filtered, .changes);
+        .clk_rt, .rst_rt_n, .rst_n(rst_word_n), .word_enable, .word, .filtered, .changes);
 
     logic               falling_only;
+    logic               direction_up;
 
-    ormatch_finder finder (
-        .clk(clk_word), .rst_n(rst_word_n), .filtered, .changes, .boundary, .skip_first,
-        .extra_first, .boundary_moved, .falling_only, .bits, .bit_count, .transitions, .error_sum,
-        .loop_transitions, .loop_error_sum, .offset_counts, .rise_counts);
+    ormatch_finder #(.GAIN_NUMERATOR(GAIN_NUMERATOR), .GAIN_SHIFT(GAIN_SHIFT)) finder (
+        .clk(clk_rt), .rst_n(rst_word_n), .word_enable, .filtered, .changes, .boundary, .skip_first,
+        .extra_first, .boundary_still, .falling_only, .direction_up, .bits,
+        .bit_count, .transitions, .error_sum, .loop_transitions, .loop_error_sum, .loop_error_negated,
+        .toward_negated, .second_negated, .gain_first, .gain_second, .gain_second_on,
+        .offset_counts, .rise_counts);
 
     // ------------------------------------------------------------------------
     // Phase loop and calibration table
     // ------------------------------------------------------------------------
 
-    logic               direction_up;
     logic               use_table;
     logic [5:0]         code_target;
     logic               loop_run;
@@ -94,8 +119,11 @@ module ormatch_logic #(
     logic               boundary_up;
     logic [13:0]        phase_min;
     logic [13:0]        phase_max;
-    logic [13:0]        table_phase;
-    logic [5:0]         table_code;
+    logic [3:0]         table_next_step;
+    logic signed [17:0] table_loop_phase;
+    logic [39:0]        table_sums;
+    logic [11:0]        table_end_codes;
+    logic [2:0]         table_select;
     logic [13:0]        phase;
     logic               ramp_busy;
     logic               settled;
@@ -111,16 +139,21 @@ module ormatch_logic #(
     ormatch_phase_loop #(
         .GAIN_NUMERATOR(GAIN_NUMERATOR), .GAIN_SHIFT(GAIN_SHIFT), .FORWARD_WORDS(FORWARD_WORDS)
     ) loop (
-        .clk(clk_word), .rst_n(rst_word_n), .transitions(loop_transitions),
-        .error_sum(loop_error_sum), .direction_up, .use_table,
+        .clk(clk_rt), .rst_n(rst_word_n), .word_enable, .transitions(loop_transitions),
+        .error_sum(loop_error_sum), .error_negated(loop_error_negated), .toward_negated,
+        .second_negated,
+        .gain_first, .gain_second, .gain_second_on, .direction_up, .use_table,
         .code_target, .loop_run, .correct_enable, .slip_enable, .hold(phase_hold),
         .phase_load, .phase_load_value, .ramp_request, .ramp_amount, .boundary_step,
-        .boundary_up, .phase_min, .phase_max, .table_phase, .table_code, .phase_code,
-        .boundary, .skip_first, .extra_first, .boundary_moved, .phase, .ramp_busy, .settled, .slip);
+        .boundary_up, .phase_min, .phase_max, .table_loop_phase, .table_next_step,
+        .table_sums, .table_end_codes, .table_select, .phase_code, .boundary, .skip_first, .extra_first, .boundary_still, .phase, .ramp_busy,
+        .settled, .slip);
 
     ormatch_dac_table dac_table (
-        .clk(clk_word), .rst_n(rst_word_n), .clear(table_clear), .record(table_record),
-        .record_step, .record_code, .top_step(steps), .phase(table_phase), .code(table_code),
+        .clk(clk_rt), .rst_n(rst_word_n), .word_enable, .clear(table_clear), .record(table_record),
+        .record_step, .record_code, .top_step(steps), .loop_phase(table_loop_phase),
+        .next_step(table_next_step), .near_sums(table_sums), .end_codes(table_end_codes),
+        .code_select(table_select),
         .phase_low(phase_min), .phase_high(phase_max), .ends_ready);
 
     // ------------------------------------------------------------------------
@@ -158,14 +191,16 @@ module ormatch_logic #(
     end
 
     ormatch_histogram rise_histogram (
-        .clk(clk_word), .rst_n(rst_word_n), .clear(histogram_clear), .count(histogram_count),
-        .quarter, .direction_up, .offset_counts(rise_counts), .start(histogram_start),
+        .clk(clk_rt), .rst_n(rst_word_n), .rst_rt_n, .word_enable, .word_enable_next,
+        .clear(histogram_clear), .count(histogram_count), .quarter, .direction_up,
+        .offset_counts(rise_counts), .start(histogram_start),
         .done(rise_done), .total(rise_total), .extent(rise_extent), .variance(rise_variance),
         .mean(rise_mean));
 
     ormatch_histogram fall_histogram (
-        .clk(clk_word), .rst_n(rst_word_n), .clear(histogram_clear), .count(histogram_count),
-        .quarter, .direction_up, .offset_counts(fall_counts), .start(histogram_start),
+        .clk(clk_rt), .rst_n(rst_word_n), .rst_rt_n, .word_enable, .word_enable_next,
+        .clear(histogram_clear), .count(histogram_count), .quarter, .direction_up,
+        .offset_counts(fall_counts), .start(histogram_start),
         .done(fall_done), .total(fall_total), .extent(fall_extent), .variance(fall_variance),
         .mean(fall_mean));
 
@@ -198,7 +233,7 @@ module ormatch_logic #(
     logic        overflow;
 
     ormatch_sequencer sequencer (
-        .clk(clk_word), .rst_n(rst_word_n), .enable, .restart, .ctle_override,
+        .clk(clk_rt), .rst_n(rst_word_n), .word_enable, .enable, .restart, .ctle_override,
         .ctle_override_code, .override_falling, .timeouts, .common_mode_wait,
         .dll_lock(dll_lock_sync),
         .transitions, .error_sum, .loop_transitions, .loop_error_sum, .offset_counts,
@@ -213,9 +248,9 @@ module ormatch_logic #(
         .loss_of_signal, .steps, .trained_code, .spreads, .slip_count, .falling_only);
 
     // rst_n sets dll_rst without a clock
-    always_ff @(posedge clk_word or negedge rst_n) begin
-        if (!rst_n) dll_rst <= 1'b1;
-        else        dll_rst <= dll_rst_request;
+    always_ff @(posedge clk_rt or negedge rst_n) begin
+        if (!rst_n)           dll_rst <= 1'b1;
+        else if (word_enable) dll_rst <= dll_rst_request;
     end
 
     // ------------------------------------------------------------------------
@@ -230,19 +265,19 @@ module ormatch_logic #(
     logic [31:0] prbs_bits;
 
     ormatch_elastic elastic (
-        .clk(clk_word), .rst_n(rst_word_n), .enable(locked), .bits, .bit_count, .rx_data,
+        .clk(clk_rt), .rst_n(rst_word_n), .word_enable, .enable(locked), .bits, .bit_count, .rx_data,
         .rx_valid, .overflow);
 
     // held until a one is written to STATUS bit 12; a new overflow wins
-    always_ff @(posedge clk_word or negedge rst_word_n) begin
-        if (!rst_word_n)         overflow_held <= 1'b0;
-        else if (overflow)       overflow_held <= 1'b1;
-        else if (overflow_clear) overflow_held <= 1'b0;
+    always_ff @(posedge clk_rt or negedge rst_word_n) begin
+        if (!rst_word_n)                        overflow_held <= 1'b0;
+        else if (word_enable && overflow)       overflow_held <= 1'b1;
+        else if (word_enable && overflow_clear) overflow_held <= 1'b0;
     end
 
     ormatch_prbs7 prbs7 (
-        .clk(clk_word), .rst_n(rst_word_n), .clear(prbs_clear), .data(rx_data), .valid(rx_valid),
-        .in_sync(prbs_sync), .errors(prbs_errors), .checked(prbs_bits));
+        .clk(clk_rt), .rst_n(rst_word_n), .word_enable, .clear(prbs_clear), .data(rx_data),
+        .valid(rx_valid), .in_sync(prbs_sync), .errors(prbs_errors), .checked(prbs_bits));
 
     // ------------------------------------------------------------------------
     // Register block
@@ -260,8 +295,8 @@ module ormatch_logic #(
 
     ormatch_registers registers (
         .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
-        .clk_word, .rst_word_n, .status(status_value), .ctle(ctle_value), .phase(phase_value),
-        .prbs_errors, .prbs_bits, .enable, .restart, .ctle_override, .ctle_override_code,
+        .clk_rt, .rst_word_n, .word_enable, .status(status_value), .ctle(ctle_value),
+        .phase(phase_value), .prbs_errors, .prbs_bits, .enable, .restart, .ctle_override, .ctle_override_code,
         .override_falling, .phase_hold, .prbs_clear, .overflow_clear, .timeouts, .common_mode_wait);
 
 endmodule

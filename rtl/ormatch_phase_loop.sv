@@ -13,10 +13,17 @@ module ormatch_phase_loop #(
 ) (
     input  wire logic               clk,
     input  wire logic               rst_n,
+    input  wire logic               word_enable,
 
     // finder results of the last word
     input  wire logic        [3:0]  transitions,
     input  wire logic signed [6:0]  error_sum,
+    input  wire logic signed [6:0]  error_negated,
+    input  wire logic               toward_negated,
+    input  wire logic               second_negated,
+    input  wire logic        [3:0]  gain_first,
+    input  wire logic        [3:0]  gain_second,
+    input  wire logic               gain_second_on,
 
     // sequencer controls
     input  wire logic               direction_up,
@@ -36,14 +43,17 @@ module ormatch_phase_loop #(
     input  wire logic        [13:0] phase_max,
 
     // table lookup
-    output logic             [13:0] table_phase,
-    input  wire logic        [5:0]  table_code,
+    output logic signed      [17:0] table_loop_phase,
+    output logic             [3:0]  table_next_step,
+    input  wire logic        [39:0] table_sums,
+    input  wire logic        [11:0] table_end_codes,
+    input  wire logic        [2:0]  table_select,
 
     output logic             [5:0]  phase_code,
     output logic             [1:0]  boundary,
     output logic                    skip_first,
     output logic                    extra_first,
-    output logic                    boundary_moved,
+    output logic                    boundary_still,
     output logic             [13:0] phase,
     output logic                    ramp_busy,
     output logic                    settled,
@@ -51,60 +61,6 @@ module ormatch_phase_loop #(
 );
 
     localparam int QUARTER = 256;
-
-    // K / n is applied as two shifted copies of the error sum (in half
-    // samples), the nearest sum or difference of two powers of two to
-    // K 512 / n in Q10 steps with four more fraction bits; the largest error
-    // is 6 %, at nine transitions.
-    typedef struct packed {
-        logic [3:0] first;
-        logic [3:0] second;
-        logic       second_on;
-        logic       subtract;
-    } gain_t;
-
-    function automatic gain_t gain_of(input int count);
-        gain_t best;
-        int    target;
-        int    high;
-        int    error;
-        int    best_error;
-        best   = '0;
-        target = (GAIN_NUMERATOR * 512 * 16 * 2 / (count * (1 << GAIN_SHIFT)) + 1) / 2;
-        high   = 0;
-        for (int k = 0; k < 15; k++) if ((1 << k) <= target) high = k;
-        best.first = 4'(high);
-        best_error = target - (1 << high);
-        for (int k = 0; k < high; k++) begin
-            error = target - (1 << high) - (1 << k);
-            if (error < 0) error = -error;
-            if (error < best_error) begin
-                best_error     = error;
-                best.second    = 4'(k);
-                best.second_on = 1'b1;
-                best.subtract  = 1'b0;
-            end
-            error = (1 << (high + 1)) - (1 << k) - target;
-            if (error < 0) error = -error;
-            if (error < best_error) begin
-                best_error     = error;
-                best.first     = 4'(high + 1);
-                best.second    = 4'(k);
-                best.second_on = 1'b1;
-                best.subtract  = 1'b1;
-            end
-            best.first = best.subtract ? 4'(high + 1) : 4'(high);
-        end
-        return best;
-    endfunction
-
-    gain_t gain;
-
-    always_comb begin
-        gain = '0;
-        for (int n = 1; n <= 9; n++)
-            if (transitions == 4'(n)) gain = gain_of(n);
-    end
 
     // ------------------------------------------------------------------------
     // Slip ramp, fed forward into the phase and, one forward path later, into
@@ -138,16 +94,30 @@ module ormatch_phase_loop #(
     assign ramp_older     = ramp_delayed[FORWARD_WORDS + 1];
     assign residual       = 16'((17'(ramp_last) + 17'(ramp_older)) >>> 1) - (16'(steps_last) <<< 10);
     assign ramp_busy      = ramp_active;
-    assign boundary_moved = stale;
     assign ramp_done      = ramp_left == 16'sd0 && ramp_last == ramp_goal;
 
-    // what is left of the ramp is kept, so the step needs no subtraction
+    // What is left of the ramp is kept, so the step needs no subtraction.
+    // The ramp and what is left after the step are formed for each step at
+    // once, and the comparison picks them.
+    logic signed [15:0] ramp_after;
+    logic signed [15:0] left_after;
+
     always_comb begin
         ramp_step = '0;
         if (ramp_active) begin
             if (ramp_left > 16'sd0 + 16'(RAMP_RATE))       ramp_step = 16'(RAMP_RATE);
             else if (ramp_left < 16'sd0 - 16'(RAMP_RATE))  ramp_step = -16'(RAMP_RATE);
             else                                         ramp_step = ramp_left;
+        end
+        if (ramp_left > 16'sd0 + 16'(RAMP_RATE)) begin
+            ramp_after = ramp + 16'(RAMP_RATE);
+            left_after = ramp_left - 16'(RAMP_RATE);
+        end else if (ramp_left < 16'sd0 - 16'(RAMP_RATE)) begin
+            ramp_after = ramp - 16'(RAMP_RATE);
+            left_after = ramp_left + 16'(RAMP_RATE);
+        end else begin
+            ramp_after = ramp + ramp_left;
+            left_after = '0;
         end
     end
 
@@ -161,11 +131,15 @@ module ormatch_phase_loop #(
     // ------------------------------------------------------------------------
 
     logic signed [6:0]  toward;
+    logic signed [6:0]  second_toward;
     logic signed [21:0] first_term;
     logic signed [21:0] second_term;
     logic signed [17:0] residual_term;
     logic signed [17:0] phase_reg;
+    logic        [13:0] table_phase;
     logic signed [17:0] phase_next;
+    logic signed [17:0] phase_steady;
+    logic signed [17:0] phase_looped;
     logic               loop_on;
     logic               below_min;
     logic               above_max;
@@ -174,12 +148,12 @@ module ormatch_phase_loop #(
     logic               late;
     logic               early;
 
-    // error towards the phase correction, then the two shifted copies
-    assign toward      = direction_up ? -error_sum : error_sum;
+    // the two shifted copies of the error towards the phase correction
+    assign toward        = toward_negated ? error_negated : error_sum;
+    assign second_toward = second_negated ? error_negated : error_sum;
     assign loop_on     = loop_run && !hold && !stale && transitions != 4'd0;
-    assign first_term  = loop_on ? (22'(toward) <<< gain.first) : 22'sd0;
-    assign second_term = !(loop_on && gain.second_on) ? 22'sd0
-                       : gain.subtract ? -(22'(toward) <<< gain.second) : (22'(toward) <<< gain.second);
+    assign first_term  = 22'(toward) <<< gain_first;
+    assign second_term = 22'(gain_second_on ? second_toward : 7'sd0) <<< gain_second;
 
     // The range is enforced from the phase as registered, so a word's step
     // may pass the end by up to a third of a step; the table extends its end
@@ -187,17 +161,29 @@ module ormatch_phase_loop #(
     assign below_min = phase_reg < $signed({4'd0, phase_min});
     assign above_max = phase_reg > $signed({4'd0, phase_max});
 
+    // The sums with and without the loop's terms are both formed, and
+    // loop_on picks one at the end with the range.
+    assign phase_steady = phase_reg + 18'(ramp_step);
+    assign phase_looped = phase_reg + 18'(ramp_step) + 18'(first_term >>> 4) + 18'(second_term >>> 4)
+                        + residual_term;
+
     always_comb begin
         if (below_min)      phase_next = $signed({4'd0, phase_min});
         else if (above_max) phase_next = $signed({4'd0, phase_max});
-        else                phase_next = phase_reg + 18'(first_term >>> 4) + 18'(second_term >>> 4)
-                                       + (loop_on ? residual_term : 18'sd0) + 18'(ramp_step);
+        else if (loop_on)   phase_next = phase_looped;
+        else                phase_next = phase_steady;
     end
 
     // The lower end can now lie at phase 0, so a word's overshoot below it
     // is held at 0 and not wrapped to the top of the table.
     assign table_phase = (phase_reg < 18'sd0) ? 14'd0 : (phase_reg > 18'sd16383) ? 14'h3fff : phase_reg[13:0];
     assign phase       = table_phase;
+    assign table_loop_phase = phase_reg;
+
+    // The step of the next table phase, from registers: a word's update is
+    // below 400 of the 1024 a step, so a phase that is neither loaded nor
+    // held at an end stays within a step of this one.
+    assign table_next_step = phase_load ? phase_load_value[13:10] : table_phase[13:10];
 
     // late or early by more than one sample in two words running
     assign late  = transitions != 4'd0 && 8'(error_sum) > $signed({3'd0, transitions, 1'b0});
@@ -221,25 +207,55 @@ module ormatch_phase_loop #(
         else if (correct_enable && !stale && early && early_last) boundary_move = -2'sd1;
     end
 
+    assign boundary_still = boundary_move == 2'sd0;
+
     // ------------------------------------------------------------------------
     // Rate-limited code
     // ------------------------------------------------------------------------
 
-    logic [5:0] target;
-    logic [6:0] code_up;
-    logic [6:0] code_down;
-    logic [5:0] code_next;
-    logic [5:0] code_before;
+    // The code moves by at most CODE_LIMIT a word and stays in 0 to 63. Each
+    // of the table's candidates is held to that window on its own, and the
+    // table's choice of candidate comes last.
+    logic [6:0]        code_up;
+    logic [6:0]        code_down;
+    logic signed [7:0] window_low;
+    logic signed [7:0] window_high;
+    logic [5:0]        code_table [7];
+    logic [5:0]        code_held_target;
+    logic [5:0]        code_from_table;
+    logic [5:0]        code_next;
+    logic [5:0]        code_before;
 
-    assign target    = hold ? phase_code : (use_table ? table_code : code_target);
-    assign code_up   = {1'b0, phase_code} + 7'(CODE_LIMIT);
-    assign code_down = {1'b0, phase_code} - 7'(CODE_LIMIT);
+    assign code_up     = {1'b0, phase_code} + 7'(CODE_LIMIT);
+    assign code_down   = {1'b0, phase_code} - 7'(CODE_LIMIT);
+    assign window_low  = code_down[6] ? 8'sd0 : $signed({1'b0, code_down});
+    assign window_high = (code_up > 7'd63) ? 8'sd63 : $signed({1'b0, code_up});
+
+    function automatic logic [5:0] held(input logic signed [7:0] value, input logic signed [7:0] low,
+                                        input logic signed [7:0] high);
+        return (value < low) ? 6'(low) : (value > high) ? 6'(high) : 6'(value);
+    endfunction
+
+    for (genvar k = 0; k < 5; k++) begin : limit
+        assign code_table[k] = held($signed(table_sums[8*k +: 8]), window_low, window_high);
+    end
+    assign code_table[5]    = held($signed({2'b0, table_end_codes[5:0]}), window_low, window_high);
+    assign code_table[6]    = held($signed({2'b0, table_end_codes[11:6]}), window_low, window_high);
+    assign code_held_target = held($signed({2'b0, code_target}), window_low, window_high);
 
     always_comb begin
-        if ({1'b0, target} > code_up)                        code_next = code_up[5:0];
-        else if (!code_down[6] && {1'b0, target} < code_down) code_next = code_down[5:0];
-        else                                                 code_next = target;
+        case (table_select)
+            3'd0:    code_from_table = code_table[0];
+            3'd1:    code_from_table = code_table[1];
+            3'd2:    code_from_table = code_table[2];
+            3'd3:    code_from_table = code_table[3];
+            3'd4:    code_from_table = code_table[4];
+            3'd5:    code_from_table = code_table[5];
+            default: code_from_table = code_table[6];
+        endcase
     end
+
+    assign code_next = hold ? phase_code : use_table ? code_from_table : code_held_target;
 
     // ------------------------------------------------------------------------
     // Registers
@@ -249,6 +265,14 @@ module ormatch_phase_loop #(
     // word is then a word later, which the end's quarter step covers.
     logic slip_low;
     logic slip_high;
+
+    // Each end is judged on the sign of one sum of three, phase less the end
+    // and the quarter step, so that a single carry chain decides it.
+    logic signed [18:0] low_margin;
+    logic signed [18:0] high_margin;
+
+    assign low_margin  = 19'(phase_reg) - $signed({5'd0, phase_min}) - 19'(QUARTER);
+    assign high_margin = 19'(phase_reg) - $signed({5'd0, phase_max}) + 19'(QUARTER - 1);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -271,10 +295,10 @@ module ormatch_phase_loop #(
             late_last     <= 1'b0;
             early_last    <= 1'b0;
             slip          <= 1'b0;
-        end else begin
+        end else if (word_enable) begin
             phase_code    <= code_next;
-            slip_low      <= phase_reg < $signed({4'd0, phase_min}) + 18'(QUARTER);
-            slip_high     <= phase_reg > $signed({4'd0, phase_max}) - 18'(QUARTER);
+            slip_low      <= low_margin[18];
+            slip_high     <= !high_margin[18];
             code_before   <= phase_code;
             settled       <= phase_code == code_before;
             slip          <= 1'b0;
@@ -288,8 +312,8 @@ module ormatch_phase_loop #(
             ramp_delayed[0] <= ramp;
             for (int i = 1; i <= FORWARD_WORDS + 1; i++) ramp_delayed[i] <= ramp_delayed[i-1];
             if (ramp_active) begin
-                ramp      <= ramp + ramp_step;
-                ramp_left <= ramp_left - ramp_step;
+                ramp      <= ramp_after;
+                ramp_left <= left_after;
                 // the ramp stays in the phase; only its record is cleared
                 if (ramp_done) begin
                     ramp        <= '0;
@@ -325,7 +349,27 @@ module ormatch_phase_loop #(
     end
 
     logic unused;
-    assign unused = ^{phase_reg[17:14]};
+    assign unused = ^{phase_reg[17:14], low_margin[17:0], high_margin[17:0]};
+
+`ifndef SYNTHESIS
+    // ------------------------------------------------------------------------
+    // Error registered towards the correction a word early
+    // ------------------------------------------------------------------------
+
+    // The finder turns the error by direction_up as it registers it, so the
+    // loop must be open in the word after direction_up changes.
+    logic direction_last;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            direction_last <= 1'b1;
+        end else if (word_enable) begin
+            direction_last <= direction_up;
+            if (direction_up != direction_last)
+                assert (!loop_run) else $error("direction_up changed with the loop running");
+        end
+    end
+`endif
 
 endmodule
 
