@@ -51,10 +51,12 @@ export MAKE_TRACKS        = $(FLOW_DIR)/make_tracks.tcl
 # Clock tree and timing repair
 # ------------------------------------------------------------------------------
 
-# Liberty's fanout limit of 8 binds the tree's leaves, and the root needs
-# buffers along its run.
+# Liberty's fanout limit of 8 binds the tree's leaves. Buffers along the
+# trunk are 200 um apart, which keeps the slow corner's insertion delay well
+# under half a clk_rt period, so that the falling-edge capture of the word
+# inputs needs no hold repair.
 export CTS_CLUSTER_SIZE   = 8
-export CTS_BUF_DISTANCE   = 100
+export CTS_BUF_DISTANCE   = 200
 
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN  = 0.05

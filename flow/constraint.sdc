@@ -30,7 +30,11 @@ set_timing_derate -late  1.05
 # Drive and load
 # ------------------------------------------------------------------------------
 
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+# The word input delays count from the clk_rt edge at the port, so the clock
+# ports get a transition and no driver, whose delay would fall on the capture
+# side alone.
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs -no_clocks]
+set_input_transition 0.15 [get_ports {clk_rt pclk}]
 set_load 0.010 [all_outputs]
 
 # ------------------------------------------------------------------------------
