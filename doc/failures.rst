@@ -2846,3 +2846,46 @@ same words, stayed at boundary 2. A tie between boundaries is now settled by
 the larger least distance of each candidate's own picks in the lane's
 waveforms, among the candidates that recover every bit. Read again from the
 same waveforms, the lane's boundary is 2 at tt and stays 0 at ss.
+
+Logic flow
+==========
+
+1. Constraints read on the two-clock logic
+------------------------------------------
+
+The SDC builds its multicycle lists from the clk_rt registers and stops if
+either list is empty. On the RTL of commit e1d4c93, where clk_word was still
+a clock inside the logic, both lists were found (the rt_reset synchroniser
+and the widening registers), so read_sdc passed and left 2,839 clk_word
+registers on no clock. The SDC now also stops when a register is on neither
+clk_rt nor pclk.
+
+2. Word input hold behind a deep clock tree
+-------------------------------------------
+
+On the RTL of commit 4e2c3b3 (33,383 cells after synthesis, 3,239 clk_rt
+sinks) the tree with trunk buffers 100 um apart was 10 to 11 buffers deep. At
+the slow corner clk_rt reached the falling-edge capture of word and clk_word
+1.66 to 1.85 ns after the port, 0.29 ns of it in the buf_4 that drove the
+clock port (4_1_cts.odb reloaded with placement parasitics). The hold check of
+that capture lies 1.5 ns plus this latency after the launching edge, past the
+word's earliest change 0.05 ns after the next edge, and the repair after the
+tree put a 0.56 ns dlygate4sd3 on word[9] among its 56 hold buffers.
+
+The word input delays count from the clk_rt edge at the port, so a driver on
+the clock port added its delay to the capture side alone. The clock ports now
+get a 0.15 ns transition and no driver, and the trunk buffers are 200 um
+apart. The same placement then gave a tree 6 to 7 deep, a latency to the
+capture of 1.22 to 1.35 ns at the slow corner and 0.66 to 0.74 ns at the fast
+corner, and word input hold of +0.31 ns (slow) and +0.87 ns (fast) before any
+repair.
+
+3. No fanout query in the flow's timer
+--------------------------------------
+
+The flow bench first counted delay cells on the word inputs with all_fanout,
+which the OpenSTA inside this OpenROAD does not have, so the timing session
+stopped. The bench now follows the buffer chains from each word port through
+the routed database (at most 16 deep). Run on the APB ports of a small
+stand-in module, it found 39 of the 41 hold buffers that the repair reported,
+the other two lying between two registers.
