@@ -14,8 +14,9 @@ here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 work=$(realpath -m "$1")
 config=${DESIGN_CONFIG:-$here/config.mk}
 
-# cores from the caller, never more than the machine has
-cores=$(nproc)
+# Cores from the caller, never more than the process may use. nproc itself
+# would follow OMP_NUM_THREADS, which the benches' callers set to 1.
+cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 NUM_CORES=${NUM_CORES:-$cores}
 if (( NUM_CORES > cores )); then
     NUM_CORES=$cores
