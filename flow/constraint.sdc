@@ -38,39 +38,53 @@ set_input_transition 0.15 [get_ports {clk_rt pclk}]
 set_load 0.010 [all_outputs]
 
 # ------------------------------------------------------------------------------
-# Inputs
+# Ports to the sampler
 # ------------------------------------------------------------------------------
 
+# The sampler's clk_rt reaches this block at the clk_rt port, ahead of the
+# block's own tree, so these ports count from the clock edge at the port.
+
 # word comes from the sampler's retimer and clk_word from its divider, both
-# clocked by clk_rt, 0.05 to 0.5 ns after the edge at this block's port.
+# clocked by clk_rt, 0.05 to 0.5 ns after the edge.
 set word_inputs [get_ports {word[*] clk_word}]
 set_input_delay -clock clk_rt -min 0.05 $word_inputs
 set_input_delay -clock clk_rt -max 0.5  $word_inputs
+
+# The analog samples none of its codes. Each code must settle at its port
+# within the clk_rt period in which it was launched, so that the DAC, the CTLE
+# and the DLL see every bit of one step change inside that period, a word
+# ahead of the next step.
+set analog_outputs [get_ports {phase_code[*] ctle_code[*] dll_rst}]
+set_output_delay -clock clk_rt -min 0.0 $analog_outputs
+set_output_delay -clock clk_rt -max 0.0 $analog_outputs
 
 # Both resets assert at once and are released through their synchronisers,
 # and dll_lock enters through a two-flop synchroniser, so none has a bound.
 set_false_path -from [get_ports {rst_n presetn dll_lock}]
 
-# The APB master and the bus take half of every pclk period on either side.
+# ------------------------------------------------------------------------------
+# Ports to the system
+# ------------------------------------------------------------------------------
+
+# The system's registers sit behind its own trees, which the integration
+# balances against this block's, so these ports count from the mean clock
+# arrival at this block's registers. The APB master and the bus take half of
+# every pclk period on either side, and the registers that take rx_data and
+# rx_valid half of a clk_rt period.
+source /opt/signoff/sdc.tcl
+
 set apb_inputs  [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set apb_outputs [get_ports {prdata[*] pready}]
-set_input_delay  -clock pclk -min 0.0 $apb_inputs
-set_input_delay  -clock pclk -max [expr {0.5 * $pclk_period}] $apb_inputs
-set_output_delay -clock pclk -min 0.0 $apb_outputs
-set_output_delay -clock pclk -max [expr {0.5 * $pclk_period}] $apb_outputs
+set apb_clock   [at_mean_arrival pclk]
+set_input_delay  {*}$apb_clock -min 0.0 $apb_inputs
+set_input_delay  {*}$apb_clock -max [expr {0.5 * $pclk_period}] $apb_inputs
+set_output_delay {*}$apb_clock -min 0.0 $apb_outputs
+set_output_delay {*}$apb_clock -max [expr {0.5 * $pclk_period}] $apb_outputs
 
-# ------------------------------------------------------------------------------
-# Outputs
-# ------------------------------------------------------------------------------
-
-# The codes to the DAC, the CTLE and the DLL reset must settle at their ports
-# within half a clk_rt period of the edge, so that every bit of a code lands
-# inside one window and the analog sees a single step, long before the next
-# word can move it. rx_data and rx_valid get the same half period, and the
-# other half is left for the wire and the setup of the registers they feed.
-set code_outputs [get_ports {phase_code[*] ctle_code[*] dll_rst rx_data[*] rx_valid}]
-set_output_delay -clock clk_rt -min 0.0 $code_outputs
-set_output_delay -clock clk_rt -max [expr {0.5 * $rt_period}] $code_outputs
+set rx_outputs [get_ports {rx_data[*] rx_valid}]
+set rx_clock   [at_mean_arrival clk_rt]
+set_output_delay {*}$rx_clock -min 0.0 $rx_outputs
+set_output_delay {*}$rx_clock -max [expr {0.5 * $rt_period}] $rx_outputs
 
 # ------------------------------------------------------------------------------
 # Word paths
