@@ -18,8 +18,9 @@ module ormatch_phase_loop #(
     // finder results of the last word
     input  wire logic        [3:0]  transitions,
     input  wire logic signed [6:0]  error_sum,
-    input  wire logic signed [6:0]  toward,
-    input  wire logic signed [6:0]  second_toward,
+    input  wire logic signed [6:0]  error_negated,
+    input  wire logic               toward_negated,
+    input  wire logic               second_negated,
     input  wire logic        [3:0]  gain_first,
     input  wire logic        [3:0]  gain_second,
     input  wire logic               gain_second_on,
@@ -44,7 +45,7 @@ module ormatch_phase_loop #(
     // table lookup
     output logic signed      [17:0] table_loop_phase,
     output logic             [3:0]  table_next_step,
-    input  wire logic        [23:0] table_sums,
+    input  wire logic        [69:0] table_entries,
     input  wire logic        [11:0] table_end_codes,
     input  wire logic        [2:0]  table_select,
 
@@ -52,7 +53,7 @@ module ormatch_phase_loop #(
     output logic             [1:0]  boundary,
     output logic                    skip_first,
     output logic                    extra_first,
-    output logic                    boundary_moved,
+    output logic                    boundary_still,
     output logic             [13:0] phase,
     output logic                    ramp_busy,
     output logic                    settled,
@@ -93,7 +94,6 @@ module ormatch_phase_loop #(
     assign ramp_older     = ramp_delayed[FORWARD_WORDS + 1];
     assign residual       = 16'((17'(ramp_last) + 17'(ramp_older)) >>> 1) - (16'(steps_last) <<< 10);
     assign ramp_busy      = ramp_active;
-    assign boundary_moved = stale;
     assign ramp_done      = ramp_left == 16'sd0 && ramp_last == ramp_goal;
 
     // what is left of the ramp is kept, so the step needs no subtraction
@@ -115,6 +115,8 @@ module ormatch_phase_loop #(
     // the loop by about a word of ramp in every slip.
     // ------------------------------------------------------------------------
 
+    logic signed [6:0]  toward;
+    logic signed [6:0]  second_toward;
     logic signed [21:0] first_term;
     logic signed [21:0] second_term;
     logic signed [17:0] residual_term;
@@ -132,6 +134,8 @@ module ormatch_phase_loop #(
     logic               early;
 
     // the two shifted copies of the error towards the phase correction
+    assign toward        = toward_negated ? error_negated : error_sum;
+    assign second_toward = second_negated ? error_negated : error_sum;
     assign loop_on     = loop_run && !hold && !stale && transitions != 4'd0;
     assign first_term  = 22'(toward) <<< gain_first;
     assign second_term = 22'(gain_second_on ? second_toward : 7'sd0) <<< gain_second;
@@ -145,7 +149,8 @@ module ormatch_phase_loop #(
     // The sums with and without the loop's terms are both formed, and
     // loop_on picks one at the end with the range.
     assign phase_steady = phase_reg + 18'(ramp_step);
-    assign phase_looped = phase_steady + 18'(first_term >>> 4) + 18'(second_term >>> 4) + residual_term;
+    assign phase_looped = phase_reg + 18'(ramp_step) + 18'(first_term >>> 4) + 18'(second_term >>> 4)
+                        + residual_term;
 
     always_comb begin
         if (below_min)      phase_next = $signed({4'd0, phase_min});
@@ -161,12 +166,9 @@ module ormatch_phase_loop #(
     assign table_loop_phase = phase_reg;
 
     // The step of the next table phase, from registers: a word's update is
-    // below 400 of the 1024 a step, so an unclamped phase stays within a
-    // step of this one.
-    assign table_next_step = phase_load ? phase_load_value[13:10]
-                           : below_min  ? phase_min[13:10]
-                           : above_max  ? phase_max[13:10]
-                           :              table_phase[13:10];
+    // below 400 of the 1024 a step, so a phase that is neither loaded nor
+    // held at an end stays within a step of this one.
+    assign table_next_step = phase_load ? phase_load_value[13:10] : table_phase[13:10];
 
     // late or early by more than one sample in two words running
     assign late  = transitions != 4'd0 && 8'(error_sum) > $signed({3'd0, transitions, 1'b0});
@@ -190,6 +192,8 @@ module ormatch_phase_loop #(
         else if (correct_enable && !stale && early && early_last) boundary_move = -2'sd1;
     end
 
+    assign boundary_still = boundary_move == 2'sd0;
+
     // ------------------------------------------------------------------------
     // Rate-limited code
     // ------------------------------------------------------------------------
@@ -201,7 +205,7 @@ module ormatch_phase_loop #(
     logic [6:0]        code_down;
     logic signed [7:0] window_low;
     logic signed [7:0] window_high;
-    logic [5:0]        code_table [5];
+    logic [5:0]        code_table [7];
     logic [5:0]        code_held_target;
     logic [5:0]        code_from_table;
     logic [5:0]        code_next;
@@ -217,11 +221,37 @@ module ormatch_phase_loop #(
         return (value < low) ? 6'(low) : (value > high) ? 6'(high) : 6'(value);
     endfunction
 
-    for (genvar k = 0; k < 3; k++) begin : limit
-        assign code_table[k] = held($signed(table_sums[8*k +: 8]), window_low, window_high);
+    // A step's code is base + (gain fraction + 8) / 16 held to the window. The
+    // sum over 16 base + 8 is formed three times, less 16 times each window
+    // end, whose signs tell whether the code lies below or above the window,
+    // so that no comparison follows the carry chains.
+    logic [3:0] fraction;
+
+    assign fraction = phase_reg[9:6];
+
+    for (genvar k = 0; k < 5; k++) begin : limit
+        logic [5:0]         gain;
+        logic signed [7:0]  base;
+        logic [9:0]         product;
+        logic signed [12:0] scaled;
+        logic signed [12:0] from_low;
+        logic signed [12:0] from_high;
+
+        assign gain          = table_entries[14*k+8 +: 6];
+        assign base          = $signed(table_entries[14*k +: 8]);
+        assign product       = gain * fraction;
+        assign scaled        = $signed({base[7], base, 4'b1000}) + $signed({3'b0, product});
+        assign from_low      = $signed({base[7], base, 4'b1000}) - $signed({1'b0, window_low, 4'b0000})
+                             + $signed({3'b0, product});
+        assign from_high     = $signed({base[7], base, 4'b1000}) - $signed({1'b0, window_high, 4'b0000})
+                             - 13'sd16 + $signed({3'b0, product});
+        assign code_table[k] = from_low[12] ? 6'(window_low) : !from_high[12] ? 6'(window_high) : scaled[9:4];
+
+        logic unused_sums;
+        assign unused_sums = ^{scaled[12:10], scaled[3:0], from_low[11:0], from_high[11:0]};
     end
-    assign code_table[3]    = held($signed({2'b0, table_end_codes[5:0]}), window_low, window_high);
-    assign code_table[4]    = held($signed({2'b0, table_end_codes[11:6]}), window_low, window_high);
+    assign code_table[5]    = held($signed({2'b0, table_end_codes[5:0]}), window_low, window_high);
+    assign code_table[6]    = held($signed({2'b0, table_end_codes[11:6]}), window_low, window_high);
     assign code_held_target = held($signed({2'b0, code_target}), window_low, window_high);
 
     always_comb begin
@@ -230,7 +260,9 @@ module ormatch_phase_loop #(
             3'd1:    code_from_table = code_table[1];
             3'd2:    code_from_table = code_table[2];
             3'd3:    code_from_table = code_table[3];
-            default: code_from_table = code_table[4];
+            3'd4:    code_from_table = code_table[4];
+            3'd5:    code_from_table = code_table[5];
+            default: code_from_table = code_table[6];
         endcase
     end
 
@@ -244,6 +276,14 @@ module ormatch_phase_loop #(
     // word is then a word later, which the end's quarter step covers.
     logic slip_low;
     logic slip_high;
+
+    // Each end is judged on the sign of one sum of three, phase less the end
+    // and the quarter step, so that a single carry chain decides it.
+    logic signed [18:0] low_margin;
+    logic signed [18:0] high_margin;
+
+    assign low_margin  = 19'(phase_reg) - $signed({5'd0, phase_min}) - 19'(QUARTER);
+    assign high_margin = 19'(phase_reg) - $signed({5'd0, phase_max}) + 19'(QUARTER - 1);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -268,8 +308,8 @@ module ormatch_phase_loop #(
             slip          <= 1'b0;
         end else if (word_enable) begin
             phase_code    <= code_next;
-            slip_low      <= phase_reg < $signed({4'd0, phase_min}) + 18'(QUARTER);
-            slip_high     <= phase_reg > $signed({4'd0, phase_max}) - 18'(QUARTER);
+            slip_low      <= low_margin[18];
+            slip_high     <= !high_margin[18];
             code_before   <= phase_code;
             settled       <= phase_code == code_before;
             slip          <= 1'b0;
@@ -320,7 +360,7 @@ module ormatch_phase_loop #(
     end
 
     logic unused;
-    assign unused = ^{phase_reg[17:14]};
+    assign unused = ^{phase_reg[17:14], low_margin[17:0], high_margin[17:0]};
 
 `ifndef SYNTHESIS
     // ------------------------------------------------------------------------
