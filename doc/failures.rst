@@ -2889,3 +2889,29 @@ stopped. The bench now follows the buffer chains from each word port through
 the routed database (at most 16 deep). Run on the APB ports of a small
 stand-in module, it found 39 of the 41 hold buffers that the repair reported,
 the other two lying between two registers.
+
+4. Analog codes held to half a period at the port
+-------------------------------------------------
+
+The first constraints held phase_code, ctle_code, dll_rst, rx_data and
+rx_valid to half a clk_rt period (1.5 ns) after the clock edge at the port.
+At the slow corner the block's own tree takes about 1.3 ns of that, and on the
+RTL of commit 99e7c55 (flow run of commit 3b2646e, 30,007 cells after
+synthesis) the repair after the tree ended at -0.437 ns on ctle_code[1], with
+the output ports as the worst endpoints through nearly all of its passes. The
+APB inputs, timed from the edge at the port against the pclk tree, also took
+39 hold buffers. The codes to the analog, which samples none of them, must now
+settle within the clk_rt period that launched them. The APB ports and rx_data
+and rx_valid meet the system's registers behind trees that the integration
+balances against this block's, so they count from the mean clock arrival at
+this block's registers. On the same RTL (flow run of commit 5073372) the
+repair after the tree then found no hold miss, and its worst setup endpoint
+was inside the finder (-0.345 ns at finder.shared_last).
+
+5. One thread under signoff
+---------------------------
+
+GNU nproc follows OMP_NUM_THREADS, which signoff sets to 1 for its benches,
+so the flow script capped the caller's NUM_CORES=3 at one thread (openroad
+ran with -threads 1, flow run of commit b4ae22e). The script now counts the
+processors without that variable.
