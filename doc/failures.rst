@@ -2899,8 +2899,8 @@ At the slow corner the block's own tree takes about 1.3 ns of that, and on the
 RTL of commit 99e7c55 (flow run of commit 3b2646e, 30,007 cells after
 synthesis) the repair after the tree ended at -0.437 ns on ctle_code[1], with
 the output ports as the worst endpoints through nearly all of its passes. The
-APB inputs, timed from the edge at the port against the pclk tree, also took
-39 hold buffers. The codes to the analog, which samples none of them, must now
+same repair inserted 39 hold buffers for 38 hold misses, with the APB inputs
+timed from the edge at the port against the pclk tree. The codes to the analog, which samples none of them, must now
 settle within the clk_rt period that launched them. The APB ports and rx_data
 and rx_valid meet the system's registers behind trees that the integration
 balances against this block's, so they count from the mean clock arrival at
