@@ -411,6 +411,11 @@ def judge(checks, mask, netlist):
     if netlist["unknown_reset"]:
         raise ResetError("%d reset registers of the netlist are unknown after rst_n, first %s"
                          % (len(netlist["unknown_reset"]), netlist["unknown_reset"][0]))
+    # Every register of the logic has a reset branch, so one whose reset pin
+    # synthesis tied off is a register left out of its branch.
+    if netlist["unknown_unreset"]:
+        raise ResetError("%d registers with a tied-off reset are unknown after rst_n, first %s"
+                         % (len(netlist["unknown_unreset"]), netlist["unknown_unreset"][0]))
     if len(netlist["mask"]) != len(mask):
         raise ResetError("the netlist run checked %d output bits, the RTL run %d"
                          % (len(netlist["mask"]), len(mask)))

@@ -3018,3 +3018,23 @@ GNU nproc follows OMP_NUM_THREADS, which signoff sets to 1 for its benches,
 so the flow script capped the caller's NUM_CORES=3 at one thread (openroad
 ran with -threads 1, flow run of commit b4ae22e). The script now counts the
 processors without that variable.
+
+6. Falling-edge capture of the word
+-----------------------------------
+
+The first logic on one clock took word and clk_word on the falling edge of
+clk_rt, which a clock of even duty would put in the middle of the 0.05 to
+0.5 ns window after the retimer's edge. The sampler's clk_rt is not even. In
+the lane bench's waveforms of four extracted windows (runs of commit c8478a8
+at tt and feef449 at ss and ff) it is high for 2.157 to 2.164 ns at tt, 2.305 to 2.312 ns at ss and
+2.102 to 2.117 ns at ff of its 3.2 ns period, and the word changes 0.067 to
+0.138 ns after its rising edge. Behind the logic's own tree of 1.22 to
+1.35 ns at the slow corner, the falling-edge capture would sample at about
+3.6 ns, after the next word has changed at 3.32 ns, and its hand-over to the
+rising edge would have only the low phase of 0.89 ns at ss. The flow could
+not see this, because its clock has an even waveform. The word and clk_word
+are now taken on the rising edge one period after their launch, as the
+two-clock logic took them, and the flow's hold repair delays the word
+inputs against the tree, as the plan's timing section has it. The logic
+bench reads every case line as before the change except one jitter run
+(CTLE 3, table gain 1.2), which reads as it did on the two-clock logic.

@@ -174,10 +174,12 @@ def test_reset_report_counts_both_runs():
     assert (figures["unknown_bits"], figures["netlist_unknown_registers"]) == ("3", "1")
 
 
-def test_reset_judge_fails_on_unknown_reset_register_or_unequal_runs():
-    reset.judge(74, "0000", netlist_result("0000", [], ["d"]))
+def test_reset_judge_fails_on_unknown_register_or_unequal_runs():
+    reset.judge(74, "0000", netlist_result("0000", [], []))
     with pytest.raises(reset.ResetError):
         reset.judge(74, "0000", netlist_result("0000", ["c"], []))
+    with pytest.raises(reset.ResetError):
+        reset.judge(74, "0000", netlist_result("0000", [], ["d"]))
     with pytest.raises(reset.ResetError):
         reset.judge(74, "0000", netlist_result("000", [], []))
     with pytest.raises(reset.ResetError):
