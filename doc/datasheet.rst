@@ -82,6 +82,50 @@ the next table.
      - 0x54 (84)
      - common-mode wait after rst_n in units of 64 words (bits 31:8 read 0)
 
+2.2 Word clock
+--------------
+
+Every register of ormatch_logic outside the APB side is clocked by clk_rt.
+clk_word enters as a data input with the word and is taken on the rising
+edge of clk_rt one period after its launch, as the word is. A registered edge
+detector on it gives the word enable, which is high in one clk_rt cycle of
+two, and the word registers load only under it. Paths between word
+registers therefore have two clk_rt periods, and the flow closes them at
+6.0 ns, since a phase update shortens a period by up to 100 ps. The logic has
+one clock tree, and the input hold race of word and clk_word against that
+tree is repaired by the flow.
+
+2.3 Reference clock and loss of lock
+------------------------------------
+
+Both ends of the link must run from one reference clock, because the receiver
+tolerates no frequency offset. Each gained bit is absorbed by the elastic
+buffer until it holds 16 bits. With the line 200 ppm fast, the buffer
+overflows after nine slips, about 5,600 words after lock. An overflow while
+LOCKED sets STATUS bit 12 and takes the sequencer back to PHASE_LOCK with the
+calibration table and the CTLE code kept, and LOCKED returns 619 words later.
+About 4,950 bits are lost in each restart, a whole number of PRBS7 periods
+that the PRBS7 checker cannot see, so the status bit is the report. A line
+that runs slow leaves the buffer short of a byte, and no byte is given in
+that word. These figures come from the logic bench case
+overflow_restarts_phase_lock (RTL on the link model). The STATUS bit is given
+in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset
+     - Name
+     - Bit
+     - Reset
+     - Description
+   * - 0x04
+     - STATUS
+     - 12
+     - 0
+     - elastic overflow, held until a one is written to bit 12; a new
+       overflow in the same word wins over the clear
+
 3 Ports
 =======
 

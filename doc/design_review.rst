@@ -802,8 +802,9 @@ A design review of the receiver after the logic, the model and the corners
 read the netlists, benches and waveforms and ran short decks of its own. Its
 findings K1 to K12 on the sampler, the lane, the channel and the model, and
 K22 on the CPU of the whole check, are listed below with the fix and the run
-that covers each. The logic findings K13 to K21 belong to the logic's flow and
-training under jitter, which are not built yet (pending logic_flow). A
+that covers each, and so are the logic findings K17 to K21, which the logic's
+flow answers. K13 to K16 belong to training under jitter, which is not built
+yet. A
 repair that is not met is marked so, with its best figure and its pending
 row. Figures are from the schematic and from the whole check of commit
 99fd4a4 unless another run is named.
@@ -931,6 +932,52 @@ row. Figures are from the schematic and from the whole check of commit
      - Width at 0 V and with an 80 mV inner opening; the edges are 0 to
        100 %.
      - Lane bench eye_width_ui and eye_width_80mv_ui.
+   * - K17
+     - An elastic overflow while LOCKED was silent: with 200 ppm after lock,
+       20 bits were lost with the flag set and the state still LOCKED.
+     - moderate
+     - An overflow is a one-word pulse that sets STATUS bit 12, held until a
+       one is written to it, and takes LOCKED back to PHASE_LOCK with the
+       table and the CTLE code kept. The buffer gives no byte in a word that
+       holds fewer than 8 bits, so it has no underflow. The datasheet states
+       that both ends share one reference.
+     - Logic case overflow_restarts_phase_lock (logic bench at tt, RTL on the
+       model): two overflows with 200 ppm held, each followed by PHASE_LOCK
+       and LOCKED 619 words later, the bit set and cleared by a write of one.
+   * - K18
+     - The logic missed setup at the slow corner, the three worst paths
+       inside the phase loop.
+     - serious
+     - Without a register added to the loop (d stays 5): the gain code and
+       the error signs registered in the finder, the carried mask as a
+       prefix tree, the table's entries next to the last step and at both
+       range ends read a word ahead, the slip ends judged on the sign of one
+       sum, the ramp and its remainder formed for each step at once. No
+       multicycle beyond the word enable is claimed.
+     - {K18_RUN}
+   * - K19
+     - The clk_rt and clk_word trees of the logic were 1.3 ns apart, and the
+       delay cells that fixed hold on the word broke setup on the crossing.
+     - serious
+     - One clock with an enable: every register outside the APB side on
+       clk_rt, clk_word a sampled input whose edge detector gives the word
+       enable, the word paths a multicycle of two between registers that
+       load only under it.
+     - {K19_RUN}
+   * - K20
+     - The logic was large (30,238 cells, 2,886 flops) and its flow took
+       5,068 CPU s before detailed routing.
+     - serious
+     - The histograms hold 20 counts of 11 bits a polarity in place of 24
+       bins of 13 bits, and one pass gives the distribution, the extent and
+       the moments. The loop path changes added about 7,000 cells back.
+     - {K20_RUN}
+   * - K21
+     - counted was left out of its reset branch.
+     - minor
+     - counted is reset, and the lint test requires an asynchronous reset on
+       every register.
+     - tests/test_rtl_lint.py; reset bench on the synthesised netlist: {K21_RUN}
    * - K22
      - The whole check did not fit a two-core CI.
      - serious
@@ -960,6 +1007,13 @@ findings that the sampler's work covers.
      - The full run is a make target.
      - make chain-wander; the check's proxy is the dll bench's
        clock_cell_d_load_ps.
+   * - E4
+     - A flow closed at 6.4 ns fails in a slip, which shortens a clock
+       period by up to 100 ps (6.26 ns measured).
+     - serious
+     - clk_rt constrained at 3.0 ns and the word paths at 6.0 ns, from one
+       word period in the SDC.
+     - flow bench period_ns 6.0.
    * - E5
      - The RTL's PRBS7 checker cannot count 127 bits out of 32 words.
      - serious
@@ -1062,8 +1116,7 @@ A review of the landed receiver before the window was drawn ran decks of its
 own on one window and on the whole sampler, and read the lane measurement and
 the logic's held-out cases. Its findings W1 to W11 are listed below with the
 fix and the run that covers each. Figures are from the schematic unless the
-row names the extracted window. The logic's part of W8 (a case swept over
-line phase at the least range) belongs to the logic's flow.
+row names the extracted window.
 
 .. list-table::
    :header-rows: 1
@@ -1156,7 +1209,12 @@ line phase at the least range) belongs to the logic's flow.
        least 1.85 UI at every corner, and the table reaches codes 0 and 63.
      - Phase bench range_ui 2.023 / 2.037 / 1.951 UI at tt / ss / ff, least
        1.894 UI at ff with iref 5 % high (commit ac1bd46); logic case
-       table_end_codes.
+       table_end_codes. Logic case least_range_sweep on a 1.951 UI law: 32
+       of 32 line offsets 25 ps apart lock, with no PRBS7 error in at least
+       448 bits each, after the boundary acquisition moved at most once every
+       fourth word (Ormatch design failures, Logic entry 11); case
+       short_range_sweep on a 1.6 UI law reports 26 of 32 (logic bench at tt,
+       RTL on the model).
    * - W9
      - margin_agreement compared only the least of early and late, so a
        model whose early distance was 19 to 24 % off passed.
@@ -1219,3 +1277,118 @@ The fresh review of section 9 of the plan (V1 to V4) is listed below.
        chain outputs' NAND delay (60.6 / 77.2 / 47.9 ps at tap 1) and the
        steps deck's chain off lock; the pattern term is not added (pending
        model_pattern_delay).
+
+12 Review of the logic's clocking
+=================================
+
+Before the logic was placed and routed, the change of its clocking (every
+register on clk_rt with a word enable, clk_word a sampled input), the loop
+paths, the histogram sizing and the restart after an elastic overflow went to
+one fresh reviewer with the specification and the plan. The findings F1 to
+F13 were worked by hand and are listed below with what was done. The reviewer
+found no fault in the input window, the spacing of the enable, the one-period
+paths, the sampling of clk_word, the loop latency, the elastic buffer's fill
+and the reset of the DLL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - Calibration under jitter: the closed loop on codes swings about
+       400 ps with the jitter and up to 121 ps of loop error a side, so on a
+       DAC of 1.85 UI most line phases reach an end code during the
+       calibration.
+     - serious
+     - Not built. It belongs to training under jitter.
+     - pending calibration_under_jitter. The sweep cases run without jitter.
+   * - F2
+     - A multicycle of two that also covers registers loading at every
+       clk_rt edge, or one without its hold of one, is false.
+     - serious
+     - The multicycle of two (setup 2, hold 1) is applied only between
+       registers whose names carry no rt\_ prefix, and the SDC stops when
+       either list is empty or a register is on no clock.
+     - flow bench (flow/constraint.sdc).
+   * - F3
+     - Rarely changing quantities with multicycles would rest on the
+       stimuli that were run.
+     - moderate
+     - No multicycle beyond the word enable is claimed. The loop paths take
+       registered forms.
+     - Assertions of the word enable and the table read-ahead, logic bench.
+   * - F4
+     - The falling-edge capture of word hands over in the low phase of
+       clk_rt, which has no budget.
+     - moderate
+     - clk_rt is high for 2.10 to 2.31 ns of its 3.2 ns period in the lane
+       waveforms, so the falling-edge capture was dropped. word and clk_word
+       are taken on the rising edge one period after their launch, and the
+       flow repairs the input hold race against the tree, as section 3 of
+       the plan has it.
+     - Ormatch design failures, Logic flow; flow bench hold slack.
+   * - F5
+     - A stopped clk_word stops the word registers and the register block's
+       word side, and a read waits for pready.
+     - moderate
+     - Not built. The sampler's divider has no reset and runs whenever
+       clk_rt runs.
+     - pending word_clock_watchdog.
+   * - F6
+     - A restart or PRBS7 clear pulse of one clk_rt cycle would be missed by
+       enabled registers.
+     - moderate
+     - The register block's word side loads under the word enable, so every
+       pulse it gives lasts one word.
+     - logic bench case apb_unrelated_pclk.
+   * - F7
+     - Narrow histogram counts could wrap on a dense pattern.
+     - moderate
+     - Each quarter is counted over 120 words of at most nine transitions,
+       so a count stays below 1,080 in 11 bits. Both polarities are counted
+       every word.
+     - logic bench search cases (bimodal_beats_broad, tighter_of_two_codes,
+       one_pattern_outlier, skewed_falling_edges).
+   * - F8
+     - A restart after an overflow could overflow again at once.
+     - moderate
+     - The buffer empties when LOCKED is left and refills once LOCKED is
+       reached again.
+     - logic bench case overflow_restarts_phase_lock: the overflows come
+       5,891 words apart with 200 ppm held.
+   * - F9
+     - A table read a word ahead assumes one entry a word.
+     - moderate
+     - The read-ahead covers the neighbours of the last step and both range
+       ends, and an assertion stops the simulation when a step reads an
+       entry it did not fetch.
+     - logic bench (slip and calibration cases).
+   * - F10
+     - rx_data and rx_valid had no output constraint.
+     - minor
+     - Output delays from the mean clock arrival at the block's registers,
+       half a period each side.
+     - flow bench.
+   * - F11
+     - Skew between phase_code bits at a carry drives the DAC to a far code
+       for a moment.
+     - minor
+     - Every code bit settles at its port within the clk_rt period that
+       launched it. No skew limit is set.
+     - flow bench setup slack at the code ports.
+   * - F12
+     - The clk_word sample and the enable flops must be reset.
+     - minor
+     - Both are reset by rst_n, and the lint test requires an asynchronous
+       reset on every register.
+     - tests/test_rtl_lint.py; reset bench on the RTL and the netlist.
+   * - F13
+     - The capture change moves the CPU of the benches that train the logic.
+     - minor
+     - Printed by every bench.
+     - README CPU and wall table.
