@@ -8,7 +8,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH = 1000
+WIDTH = 800
 LAYERS = "sg13g2.lyp"
 SHOWN = ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
