@@ -2915,3 +2915,26 @@ GNU nproc follows OMP_NUM_THREADS, which signoff sets to 1 for its benches,
 so the flow script capped the caller's NUM_CORES=3 at one thread (openroad
 ran with -threads 1, flow run of commit b4ae22e). The script now counts the
 processors without that variable.
+
+6. Setup at the slow corner (open)
+----------------------------------
+
+The flow runs on the RTL as it changed gave these worst setup slacks at the
+slow corner. Only the last run went through detailed routing, and its figure
+is from 6_final.odb reloaded with the slow Liberty and the flow's SPEF. The
+others are the repair after the tree, with placement parasitics.
+
+=========  ==========  ============================  ==========================================
+Flow run   RTL         Step                          Worst setup slack, endpoint
+=========  ==========  ============================  ==========================================
+5073372    99e7c55     after the tree                -0.345 ns, finder.shared_last
+ad28564    6c4ce53     after the tree                -0.615 ns, loop.phase_code[0]
+66ce817    c60f680     after the tree                -0.164 ns, loop.phase_code[5]
+66ce817    c60f680     routed, reloaded              -0.185 ns, loop.phase_code[5]
+=========  ==========  ============================  ==========================================
+
+In the routed run the five worst paths end in the phase loop, from
+loop.table_loop_phase[7] to loop.phase_code[5], [2] and [3] (-0.185, -0.182
+and -0.137 ns), from loop.table_loop_phase[8] to loop.phase_code[0]
+(-0.142 ns) and from loop.ramp_left[11] to loop.table_loop_phase[17]
+(-0.114 ns). Hold, the fast corner and routing are met in that run.
