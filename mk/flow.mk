@@ -16,4 +16,4 @@ $(FLOW_GDS):
 
 logic-plot: $(FLOW_GDS)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
-	    $(or $(PYTHON_EXE),/opt/eda/bin/python3) tools/logic_plot.py $(FLOW_GDS) doc/plots/logic_layout.png
+	    $(or $(PYTHON_EXE),/opt/eda/bin/python3) tools/layout_plot.py logic $(FLOW_GDS) doc/plots/logic_layout.png

@@ -40,7 +40,7 @@ window-caps: build/extracted/window.spice venv
 
 window-plot: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
-	    /opt/eda/bin/python tools/window_plot.py build/layout/window.gds doc/plots/window_layout.png
+	    $(or $(PYTHON_EXE),/opt/eda/bin/python3) tools/layout_plot.py window build/layout/window.gds doc/plots/window_layout.png
 
 # a row of four windows, flat, for the hops between windows
 window-row-caps: layout venv
