@@ -3034,13 +3034,18 @@ Flow run   RTL         Step                          Worst setup slack, endpoint
 ad28564    6c4ce53     after the tree                -0.615 ns, loop.phase_code[0]
 66ce817    c60f680     after the tree                -0.164 ns, loop.phase_code[5]
 66ce817    c60f680     routed, reloaded              -0.185 ns, loop.phase_code[5]
+7e828cc    b21a81a     routed, reloaded              -0.398 ns, loop.phase_code[2]
 =========  ==========  ============================  ==========================================
 
 In the routed run the five worst paths end in the phase loop, from
 loop.table_loop_phase[7] to loop.phase_code[5], [2] and [3] (-0.185, -0.182
 and -0.137 ns), from loop.table_loop_phase[8] to loop.phase_code[0]
 (-0.142 ns) and from loop.ramp_left[11] to loop.table_loop_phase[17]
-(-0.114 ns). Hold, the fast corner and routing are met in that run.
+(-0.114 ns). Hold, the fast corner and routing are met in that run. The run
+on commit 7e828cc takes the word on the rising edge of clk_rt (entry 7) and
+ends on the same path, from loop.table_loop_phase[7] to loop.phase_code[2],
+while hold (+0.286 / +0.122 ns at the slow and fast corners), the fast
+corner's setup (+1.214 ns) and routing are met.
 
 7. Falling-edge capture of the word
 -----------------------------------

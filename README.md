@@ -49,7 +49,8 @@ Two commands do all the set-up on a fresh machine:
 
 The project needs `signoff`, the sign-off tool installed on this machine, as
 well as ngspice, xschem, Magic, Netgen, KLayout, Verilator 5, Icarus Verilog,
-Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only the last line of `signoff run`, SIGNOFF PASS, is
+Yosys, OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME`, and
+the IHP SG13G2 kit under `$PDK_ROOT`. Only the last line of `signoff run`, SIGNOFF PASS, is
 signed off. Until every row is met the verdict is SIGNOFF OPEN, with every
 unmet row and every part not built yet on `signoff/pending`.
 
@@ -79,6 +80,8 @@ the next table, with the commit they ran on.
 | `make window-caps` | the extracted capacitance of every data hop, clock half hop, tap wire and ramp node of one window, and each ramp's coupling to the other half of its cell | data hops 11.73 fF (p) and 9.82 fF (n), every clock half hop within 0.17 fF of its data hop, tap wires 6.97 to 6.99 fF (p, data and clock), within 0.021 fF of each other, ramps 5.28 to 5.38 fF, ramp coupling skew -0.23 fF (commit e21aa64, extracted layout) |
 | `make window-row-caps` | four windows tiled and extracted flat, the hops between windows | the clock hop between windows is 0.25 fF (p) and 0.60 fF (n) under its data hop (11.73 / 9.82 fF), so the n side misses the 0.3 fF rule (commit e21aa64, extracted layout) |
 | `make window-plot` | doc/plots/window_layout.png from the built GDS with KLayout | drawn from the layout of commit e21aa64 |
+| `make flow` | ormatch_logic through `flow/run.sh` (the stock ORFS flow for ihp-sg13g2 with `flow/config.mk` and `flow/constraint.sdc`) into build/flow; the check runs the same script in the bench flow | see the flow rows of section 3 |
+| `make logic-plot` | doc/plots/logic_layout.png from the routed GDS with KLayout | {LOGIC_PLOT} |
 
 ## 3 Results
 
@@ -265,4 +268,4 @@ heaviest are these:
 |---|---|
 | `doc/design_review.rst` | findings of the design reviews, their fixes and the tests that cover them |
 | `doc/failures.rst` | design failures met, with cause and fix |
-| `doc/datasheet.rst` | the datasheet, with the drawn window in section 6; its sections on the logic and the model are not written yet |
+| `doc/datasheet.rst` | the datasheet, with the drawn window in section 6; of the logic it gives the word clock and the loss of lock (sections 2.2 and 2.3), and its sections on the rest of the logic and on the model are not written yet |
