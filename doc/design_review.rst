@@ -954,7 +954,11 @@ row. Figures are from the schematic and from the whole check of commit
        range ends read a word ahead, the slip ends judged on the sign of one
        sum, the ramp and its remainder formed for each step at once. No
        multicycle beyond the word enable is claimed.
-     - {K18_RUN}
+     - Flow bench on commit 7e828cc (routed logic, 6_final.odb reloaded one
+       corner at a time): setup -0.398 ns at the slow corner, from
+       loop.table_loop_phase[7] to loop.phase_code[2], and +1.214 ns at the
+       fast corner; seven attempts in Ormatch design failures, Logic entry
+       14 (pending setup_slow).
    * - K19
      - The clk_rt and clk_word trees of the logic were 1.3 ns apart, and the
        delay cells that fixed hold on the word broke setup on the crossing.
@@ -963,7 +967,11 @@ row. Figures are from the schematic and from the whole check of commit
        clk_rt, clk_word a sampled input whose edge detector gives the word
        enable, the word paths a multicycle of two between registers that
        load only under it.
-     - {K19_RUN}
+     - Flow bench on commit 7e828cc: one clk_rt tree, skew 0.304 / 0.146 ns
+       at the slow / fast corner, hold +0.286 / +0.122 ns. The word is taken
+       on the rising edge one period after its launch (Ormatch design
+       failures, Logic flow entry 7), so the hold repair puts 43 delay cells
+       on the word inputs (pending word_input_delay_cells).
    * - K20
      - The logic was large (30,238 cells, 2,886 flops) and its flow took
        5,068 CPU s before detailed routing.
@@ -971,13 +979,17 @@ row. Figures are from the schematic and from the whole check of commit
      - The histograms hold 20 counts of 11 bits a polarity in place of 24
        bins of 13 bits, and one pass gives the distribution, the extent and
        the moments. The loop path changes added about 7,000 cells back.
-     - {K20_RUN}
+     - Flow bench on commit 7e828cc: 27,164 cells routed (30,415 after
+       synthesis, 2,691 registers), 7,980 CPU s in 3,223 s on 3 cores, most
+       of it in detailed routing; 9,029 CPU s in the whole check of commit
+       ead9179, with the same figures (pending logic_size).
    * - K21
      - counted was left out of its reset branch.
      - minor
      - counted is reset, and the lint test requires an asynchronous reset on
        every register.
-     - tests/test_rtl_lint.py; reset bench on the synthesised netlist: {K21_RUN}
+     - tests/test_rtl_lint.py; reset bench on the synthesised netlist: 0 of 2,691 registers unknown after rst_n and none with a tied-off
+       reset (reset bench at tt, commit 0ff9a82).
    * - K22
      - The whole check did not fit a two-core CI.
      - serious

@@ -81,18 +81,18 @@ the next table, with the commit they ran on.
 | `make window-row-caps` | four windows tiled and extracted flat, the hops between windows | the clock hop between windows is 0.25 fF (p) and 0.60 fF (n) under its data hop (11.73 / 9.82 fF), so the n side misses the 0.3 fF rule (commit e21aa64, extracted layout) |
 | `make window-plot` | doc/plots/window_layout.png from the built GDS with KLayout | drawn from the layout of commit e21aa64 |
 | `make flow` | ormatch_logic through `flow/run.sh` (the stock ORFS flow for ihp-sg13g2 with `flow/config.mk` and `flow/constraint.sdc`) into build/flow; the check runs the same script in the bench flow | see the flow rows of section 3 |
-| `make logic-plot` | doc/plots/logic_layout.png from the routed GDS with KLayout | {LOGIC_PLOT} |
+| `make logic-plot` | doc/plots/logic_layout.png from the routed GDS with KLayout | drawn from the routed GDS of the flow bench run of commit 7e828cc, whose figures the whole check of commit ead9179 read again |
 
 ## 3 Results
 
 The table holds every row of the specification's limits. Every figure comes
-from one whole `make check` of commit b0bd302 on this machine (`.ci/run` in a
-clean clone with an empty HOME, exit 0, 3440 s of wall time on 8 cores).
-signoff/ormatch.toml ended SIGNOFF OPEN with 25 of 32 rows met and the seven
-flow rows on the pending list, and its three planted faults were
-caught; signoff/window.toml ended SIGNOFF PASS, with DRC, LVS, the extraction,
-the window row at every corner and the planted layout fault. pytest ran
-626 tests passed, with 2 listed misses. Later commits change documents only.
+from one whole `make check` of commit ead9179 on this machine (`.ci/run` in a
+clean clone with an empty HOME, exit 0, 4782 s of wall time on 8 cores).
+signoff/ormatch.toml ended SIGNOFF OPEN with 31 of 32 rows met and setup_slow
+on the pending list, and its three planted faults were caught;
+signoff/window.toml ended SIGNOFF PASS, with DRC, LVS, the extraction, the
+window row at every corner and the planted layout fault. pytest ran 677
+tests passed, with 2 listed misses. Later commits change documents only.
 
 Every bench that holds the sampler (dll, steps, lane, flop and model)
 simulates four copies of the drawn window's capacitance extraction (commit
@@ -128,19 +128,21 @@ around the link model) and Icarus (reset test).
 | boost_high | at least 12 dB | 16.38 dB | ss | bench ctle | schematic | met |
 | channel_loss | 15.0 to 15.5 dB | 15.25 dB | tt | bench channel | channel model | met |
 | channel_pulse | at most 5 % | 0.183 % | tt | bench channel | channel model | met |
-| jitter_tolerance | at most -12 | -155.7 / -153.3 / -170.0, both polarities tracked, the parked runs held at the steepest code 10 and the flattest code 45 with no slip | tt / ss / ff | bench model | model (estimate) | met |
-| lock_time | at most 100 us | 80.0 / 80.0 / 80.1 us | tt / ss / ff | bench model | model and RTL | met |
-| channel18_stretch | at most -12 | -149.5 / -133.6 / -149.5 | tt / ss / ff | bench model | model (estimate) | met (stretch) |
-| logic_failures | at most 0 | 0 failures in 25 cases (listed misses slip_exact_table and jitter_tracking) | tt | bench logic | RTL on the model | met |
-| logic_cases | at least 6 | 25 | tt | bench logic | RTL on the model | met |
-| reset_unknown | at most 0 | 0 unknown of 52 output bits | tt | bench reset | RTL | met |
-| reset_checked | at least 16 | 52 | tt | bench reset | RTL | met |
+| jitter_tolerance | at most -12 | -155.7 / -153.3 / -181.4, both polarities tracked, the parked runs held at the steepest code 10 and the flattest code 45 with no slip | tt / ss / ff | bench model | model (estimate) | met |
+| lock_time | at most 100 us | 81.7 / 79.9 / 80.0 us | tt / ss / ff | bench model | model and RTL | met |
+| channel18_stretch | at most -12 | -149.5 / -157.8 / -149.5 | tt / ss / ff | bench model | model (estimate) | met (stretch) |
+| logic_failures | at most 0 | 0 failures in 28 cases (listed misses slip_exact_table and jitter_tracking) | tt | bench logic | RTL on the model | met |
+| logic_cases | at least 6 | 28 | tt | bench logic | RTL on the model | met |
+| reset_unknown | at most 0 | 0 unknown of 52 output bits on the RTL and 0 of 52 on the synthesised netlist, whose 2,691 registers are all known after rst_n | tt | bench reset | RTL and synthesised netlist | met |
+| reset_checked | at least 16 | 52 | tt | bench reset | RTL and synthesised netlist | met |
 | window_step | at most 50 ps | 15.67 / 22.20 / 14.54 ps (the first step of the window at falling data, against the cells ahead) | tt / ss / ff | bench window (signoff/window.toml) | extracted layout | met |
-| flow_period | at most 6.4 ns | not built | tt | bench flow | routed logic | pending |
-| flow_derate | at least 5 % | not built | tt | bench flow | routed logic | pending |
-| setup_slow, hold_slow | at least 0 ns | not built | tt | bench flow | routed logic | pending |
-| setup_fast, hold_fast | at least 0 ns | not built | tt | bench flow | routed logic | pending |
-| route_violations | at most 0 | not built | tt | bench flow | routed logic | pending |
+| flow_period | at most 6.4 ns | 6.0 ns (clk_rt at 3.0 ns, the word paths a multicycle of two) | tt | bench flow | routed logic | met |
+| flow_derate | at least 5 % | 5 % early and late | tt | bench flow | routed logic | met |
+| setup_slow | at least 0 ns | -0.398 ns at the slow corner, from loop.table_loop_phase[7] to loop.phase_code[2] | tt | bench flow | routed logic | missed (pending) |
+| hold_slow | at least 0 ns | +0.286 ns at the slow corner | tt | bench flow | routed logic | met |
+| setup_fast | at least 0 ns | +1.214 ns at the fast corner | tt | bench flow | routed logic | met |
+| hold_fast | at least 0 ns | +0.122 ns at the fast corner | tt | bench flow | routed logic | met |
+| route_violations | at most 0 | 0 after detailed routing | tt | bench flow | routed logic | met |
 
 The lane bench measures the blocks of its corner, trains the logic (RTL in
 Verilator) on the link model made from them in the lane's own clock timing,
@@ -163,6 +165,19 @@ from the c0 to c16 delay it measured to the locked two periods. The eye
 width is given at 0 V and with an 80 mV inner opening; the driver's 80 ps
 edges are 0 to 100 %.
 
+The flow bench runs ormatch_logic through `flow/run.sh`, the kit's stock
+OpenROAD-flow-scripts for ihp-sg13g2 with `flow/config.mk` and
+`flow/constraint.sdc`, repaired at the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) corners, and reads the slack from the routed database reloaded once
+for each corner with that corner's Liberty alone. Every logic register
+outside the APB side is clocked by clk_rt, constrained at 3.0 ns, and the
+word registers load under a word enable in one cycle of two, so paths between
+them are a multicycle of two (6.0 ns). The routed logic is 27,164 cells in
+409,615 um2 of cells at 45 % utilisation, with a clk_rt skew of 0.304 / 0.146 ns at
+the slow / fast corner, 483 repair buffers and 45 hold buffers,
+43 of them on the word inputs (`doc/plots/logic_layout.png`, drawn
+from the routed GDS of commit 7e828cc by `make logic-plot`).
+
 The sampler and clock path benches also print these figures, which the plan
 sets and no row of the specification holds (same run).
 
@@ -182,56 +197,65 @@ sets and no row of the specification holds (same run).
 | least dll_lock over the compared words | 1.166 / 1.107 / 1.226 V | tt / ss / ff | lane |
 | trained, lane and model word boundary | 2, 2, 2 / 0, 0, 0 / 0, 0, 0 | tt / ss / ff | lane |
 | largest phase step | 37.75 / 36.96 / 34.32 ps (38.10 ps at tt with iref 5 % low) | tt / ss / ff | phase |
-| loop error under 0.5 UIpp at 1 MHz | 75.5 to 93.4 ps peak over two codes and three table gains (listed miss: not 10 ps inside the 100 ps loop term); with the falling transitions alone across a skewed cell 80.7 and 81.6 ps | none | logic |
+| loop error under 0.5 UIpp at 1 MHz | 77.7 to 100.1 ps peak over two codes and three table gains (listed miss: not 10 ps inside the 100 ps loop term); with the falling transitions alone across a skewed cell 80.6 and 81.6 ps | none | logic |
 | polarity the loop tracks, as the search chose | both / both / both | tt / ss / ff | model |
 
 The CPU and wall seconds of every bench run of that check are given in the
 next table, as `make check` prints them, each beside its share of the 9,000
 CPU s that a two-core CI can run in 120 minutes. The wall seconds run from
 signoff's command file, written as the bench starts, to the last write of its
-log. The runs sum to 14,074 CPU s, 156 % of that budget (pending
-cpu_budget). The check of commit bfc416a, on the schematic window with its
-wire estimates, printed 15,828 CPU s. Against it the lanes read 1,303 to
-1,560 CPU s (1,494 to 1,764 before), the dll bench 470 to 551 CPU s (541 to
-637), and the steps bench's lock sweep 78.7 and 105.5 CPU s at tt and ff
-(105.4 and 170.6), with 39 units of start current and the lock vctl 0.58 to
-0.62 V. The window bench ran 71 to 82 CPU s.
+log. The runs sum to 23,160 CPU s, 257 % of that budget (pending
+cpu_budget and logic_size). The flow bench alone takes 9,029 CPU s, most of it
+in detailed routing; without it the check printed 14,131 CPU s, against
+14,074 in the check of commit b0bd302.
 
 | Bench run | CPU s | Wall s | Share of 9,000 |
 |---|---|---|---|
-| ctle_bank_on_supply fault, ctle/ss | not printed (a plain deck) | 3 |  |
-| logic_half_sample fault, logic/tt | 117 | 101 | 1.3 % |
-| phase_dac_bits_swapped fault, model/ff | 653 | 637 | 7.3 % |
-| phase_dac_bits_swapped fault, model/ss | 570 | 558 | 6.3 % |
-| phase_dac_bits_swapped fault, model/tt | 587 | 576 | 6.5 % |
-| channel/tt | 10 | 12 | 0.1 % |
-| ctle/ss | not printed (a plain deck) | 2 |  |
-| dll/ff | 551 | 569 | 6.1 % |
-| dll/ss | 470 | 484 | 5.2 % |
-| dll/tt | 548 | 562 | 6.1 % |
-| lane/ff | 1560 | 1583 | 17.3 % |
-| lane/ss | 1303 | 1324 | 14.5 % |
-| lane/tt | 1456 | 1479 | 16.2 % |
-| logic/tt | 108 | 98 | 1.2 % |
-| model/ff | 717 | 707 | 8.0 % |
-| model/ss | 622 | 617 | 6.9 % |
-| model/tt | 575 | 574 | 6.4 % |
-| phase/ff | 111 | 114 | 1.2 % |
-| phase/ss | 133 | 136 | 1.5 % |
-| phase/tt | 118 | 121 | 1.3 % |
-| reset/tt | 0 | 1 | 0.0 % |
-| steps/ff | 349 | 358 | 3.9 % |
-| steps/ss | 285 | 300 | 3.2 % |
-| steps/tt | 298 | 312 | 3.3 % |
-| steps/tt_sample_1 to tt_sample_8 | 307.7 to 349.6 each, 2,697 in all | 320 to 360 each | 30.0 % |
-| window/tt, window/ss, window/ff | 81 / 71 / 82 | 82 / 71 / 83 | 2.6 % |
-| window_flop_clock_open fault | not printed (LVS only) | 2 |  |
-| total printed by make check | 14074 |  | 156.4 % |
+| ctle_bank_on_supply fault, ctle/ss | not printed (a plain deck) | 2 |  |
+| logic_half_sample fault, logic/tt | 170 | 155 | 1.9 % |
+| phase_dac_bits_swapped fault, model/ff | 631 | 614 | 7.0 % |
+| phase_dac_bits_swapped fault, model/ss | 490 | 473 | 5.4 % |
+| phase_dac_bits_swapped fault, model/tt | 512 | 496 | 5.7 % |
+| channel/tt | 8 | 9 | 0.1 % |
+| ctle/ss | not printed (a plain deck) | 4 |  |
+| dll/ff | 511 | 521 | 5.7 % |
+| dll/ss | 452 | 457 | 5.0 % |
+| dll/tt | 507 | 512 | 5.6 % |
+| flow/tt | 9029 | 1991 | 100.3 % |
+| lane/ff | 1535 | 1541 | 17.1 % |
+| lane/ss | 1361 | 1362 | 15.1 % |
+| lane/tt | 1443 | 1445 | 16.0 % |
+| logic/tt | 180 | 166 | 2.0 % |
+| model/ff | 615 | 618 | 6.8 % |
+| model/ss | 547 | 552 | 6.1 % |
+| model/tt | 554 | 545 | 6.2 % |
+| phase/ff | 127 | 128 | 1.4 % |
+| phase/ss | 126 | 129 | 1.4 % |
+| phase/tt | 124 | 126 | 1.4 % |
+| reset/tt | 89 | 87 | 1.0 % |
+| steps/ff | 344 | 349 | 3.8 % |
+| steps/ss | 309 | 318 | 3.4 % |
+| steps/tt | 323 | 334 | 3.6 % |
+| steps/tt_sample_1 | 369 | 373 | 4.1 % |
+| steps/tt_sample_2 | 344 | 348 | 3.8 % |
+| steps/tt_sample_3 | 357 | 360 | 4.0 % |
+| steps/tt_sample_4 | 357 | 361 | 4.0 % |
+| steps/tt_sample_5 | 367 | 371 | 4.1 % |
+| steps/tt_sample_6 | 343 | 352 | 3.8 % |
+| steps/tt_sample_7 | 377 | 387 | 4.2 % |
+| steps/tt_sample_8 | 330 | 339 | 3.7 % |
+| window_flop_clock_open | not printed (LVS only) | 3 |  |
+| window bench window/ff | 113 | 115 | 1.3 % |
+| window bench window/ss | 106 | 107 | 1.2 % |
+| window bench window/tt | 110 | 112 | 1.2 % |
+| total printed by make check | 23160 |  | 257.3 % |
 
 Every bench's time-out is at least twice its CPU seconds in that check: the
-lane 90 minutes against 1,560 s at most, the model 40 minutes against 717 s,
-the steps 20 minutes against 350 s, the dll 30 minutes against 551 s and the
-window 10 minutes against 82 s.
+lane 90 minutes against 1,535 s at most, the flow 300 minutes against
+9,029 s, the model 40 minutes against 615 s, the steps 20 minutes against
+377 s, the dll 30 minutes against 511 s, the logic 20 minutes against 180 s,
+the reset test 15 minutes against 89 s and the window 10 minutes against
+113 s.
 
 ## 4 Open items
 
@@ -251,7 +275,7 @@ heaviest are these:
   hop, outside the 0.3 fF rule (pending window_row_hop).
 - The flop's aperture is 31.60 ps at mean plus three sigma at tt and 49.4 ps
   nominal at ss, against the 25 ps term.
-- The phase loop's error under 0.5 UIpp at 1 MHz reads up to 93.4 ps, not 10
+- The phase loop's error under 0.5 UIpp at 1 MHz reads up to 100.1 ps, not 10
   ps inside the 100 ps loop term.
 - The model leaves out the chain's pattern-dependent delay, and its flop
   decides 19 to 23 ps earlier than the lane's at tt and ss (pending
@@ -259,8 +283,10 @@ heaviest are these:
   without them.
 - The whole check's CPU seconds (14,074) are over the 9,000 that a two-core
   CI can run in 120 minutes (section 3).
-- The logic's OpenROAD flow is not built. A scratch synthesis estimate on the
-  slow library misses 6.0 ns on clk_word by 1.41 ns.
+- The routed logic misses the 6.0 ns word period by 0.398 ns at the slow
+  corner on the phase loop's code path (pending setup_slow). It is
+  27,164 cells, and its flow takes 9,029 CPU s, against about 1,500
+  (pending logic_size).
 
 ## 5 Documents
 
