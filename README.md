@@ -251,7 +251,7 @@ in detailed routing; without it the check printed 14,131 CPU s, against
 | total printed by make check | 23160 |  | 257.3 % |
 
 Every bench's time-out is at least twice its CPU seconds in that check: the
-lane 90 minutes against 1,535 s at most, the flow 300 minutes against
+lane 90 minutes against 1,535 s at most, the flow 320 minutes against
 9,029 s, the model 40 minutes against 615 s, the steps 20 minutes against
 377 s, the dll 30 minutes against 511 s, the logic 20 minutes against 180 s,
 the reset test 15 minutes against 89 s and the window 10 minutes against
