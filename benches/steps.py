@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# steps.py                  sampling steps of four windows, schematic DLL
+# steps.py                  sampling steps of the receiver at lock
 # ==============================================================================
 
 import argparse
@@ -13,28 +13,92 @@ sys.path.insert(0, str(ROOT))
 
 from ormatch import flop, ngspice, tap_gap, waves  # noqa: E402
 from ormatch import chain_decks as decks  # noqa: E402
+from ormatch import receiver_steps as rx  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "ormatch.toml"
 
 # ------------------------------------------------------------------------------
-# Steps at the swept lock point
+# Steps of the receiver at lock
 # ------------------------------------------------------------------------------
 
+def search_figures(found):
+    for index, (point, delay) in enumerate(zip(found["points"], found["delays"])):
+        print("search_vctl_%d = %.4f" % (index, point))
+        print("search_periods_%d = %.4f" % (index, delay / decks.PERIOD))
+    print("lock_guess_vctl = %.5f" % found["guess"])
+    print("search_cpu_s = %.1f" % found["search_cpu_s"])
+    for index, run in enumerate(found["held"]):
+        print("held_vctl_%d = %.5f" % (index, run["vctl"]))
+        print("held_error_%d_ps = %.2f" % (index, run["error"] * 1e12))
+        print("held_clock_edges_%d = %d" % (index, run["clock_edges"]))
+        print("held_cpu_%d_s = %.1f" % (index, run["cpu_s"]))
+        print("held_op_%d_s = %.1f" % (index, run["op_s"]))
+    low, high = found["pair"]
+    print("lock between %s (%.5f V, %+.2f ps) and %s (%.5f V, %+.2f ps)"
+          % (low["name"], low["vctl"], low["error"] * 1e12, high["name"], high["vctl"], high["error"] * 1e12))
+    print("lock_vctl = %.5f" % found["vctl"])
+    print("lock_bracket_mv = %.2f" % ((high["vctl"] - low["vctl"]) * 1e3))
 
-def search(bench):
-    vctl, points, delays = decks.lock_vctl(bench)
-    for index, (point, delay) in enumerate(zip(points, delays)):
-        print("sweep_vctl_%d = %.4f" % (index, point))
-        print("sweep_periods_%d = %.4f" % (index, delay / decks.PERIOD))
-    print("lock_vctl = %.4f" % vctl)
-    print("sweep_cpu_s = %.1f" % ngspice.cpu_seconds(), flush=True)
-    return vctl, points, delays
+
+def lock_figures(found):
+    """Steps at lock, at the stage outputs and at the flop pins, each polarity apart."""
+    figures = found["figures"]
+    for direction in ("rise", "fall"):
+        for place, prefix in (("outputs", ""), ("pins", "pin_")):
+            key = "%s_%s_" % (place, direction)
+            for k in range(1, 17):
+                print("%sstep_%s_%02d_ps = %.2f" % (prefix, direction, k, figures[key + "step%02d" % k] * 1e12))
+            print("%sspan_%s_ns = %.4f" % (prefix, direction, figures[key + "span"] * 1e9))
+            print("%sboundary_step_%s_ps = %.2f" % (prefix, direction, figures[key + "boundary"] * 1e12))
+            print("%sinner_step_min_%s_ps = %.2f" % (prefix, direction, figures[key + "inner_min"] * 1e12))
+            print("%sinner_step_max_%s_ps = %.2f" % (prefix, direction, figures[key + "inner_max"] * 1e12))
+        print("data_cells_2_16_%s_ns = %.4f" % (direction, figures["data_inner_%s" % direction] * 1e9))
+    print("clock_cells_2_16_ns = %.4f" % (figures["clock_inner_rise"] * 1e9))
+    print("clock_cell_1_ps = %.2f" % (figures["clock_first_rise"] * 1e12))
+
+    # one name for both polarities, so that the word-boundary row judges each
+    for place, prefix in (("outputs", ""), ("pins", "pin_")):
+        for direction in ("rise", "fall"):
+            print("%sboundary_step_ps = %.2f" % (prefix, figures["%s_%s_boundary" % (place, direction)] * 1e12))
+
+    outputs = [figures["outputs_%s_step%02d" % (direction, k)]
+               for direction in ("rise", "fall") for k in range(1, 17)]
+    spans = [figures["outputs_%s_span" % direction] for direction in ("rise", "fall")]
+    print("step_min_ps = %.2f" % (min(outputs) * 1e12))
+    print("step_max_ps = %.2f" % (max(outputs) * 1e12))
+    print("span_ns = %.4f" % (max(spans, key=lambda span: abs(span - found["period"])) * 1e9))
 
 
-def comparisons(errors):
-    for index, (time, error) in enumerate(errors):
+def nearest_figures(found):
+    """Figures that are not taken to lock, read at the held point nearest it."""
+    nearest, details = found["nearest"], found["details"]
+    print("figures below from %s, the held point nearest lock (%.5f V, %+.2f ps)"
+          % (nearest["name"], nearest["vctl"], nearest["error"] * 1e12))
+    print("nearest_vctl = %.5f" % nearest["vctl"])
+    print("nearest_error_ps = %.2f" % (nearest["error"] * 1e12))
+    for direction, result in details["per_edge"].items():
+        print("step16_spread_%s_ps = %.2f" % (direction, result["step16_spread"] * 1e12))
+        print("span_spread_%s_ps = %.2f" % (direction, result["span_spread"] * 1e12))
+        print("spread_edges_%s = %d" % (direction, result["edges"]))
+    print("step16_spread_ps = %.2f" % (max(r["step16_spread"] for r in details["per_edge"].values()) * 1e12))
+    print("span_spread_ps = %.2f" % (max(r["span_spread"] for r in details["per_edge"].values()) * 1e12))
+    half_cells(details["half_cells"])
+    print("c0_spacing_ns = %.4f" % (nearest["spacing"] * 1e9))
+    for index, error in enumerate(nearest["errors"]):
         print("c16_c0_%02d_ps = %.2f" % (index, error * 1e12))
-        print("c16_c0_%02d_at_ns = %.3f" % (index, time * 1e9))
+        print("c16_c0_%02d_at_ns = %.3f" % (index, nearest["comparisons"][index] * 1e9))
+    print("c16_wander_ps = %.2f" % (details["wander"] * 1e12))
+    print("c16_wander_count = %d" % details["wander_count"])
+    print("vbn_ripple_mv = %.2f" % (details["ripple"]["vbn"] * 1e3))
+    print("vbp_ripple_mv = %.2f" % (details["ripple"]["vbp"] * 1e3))
+    print("lock_high_fraction = %.3f" % details["lock_high_fraction"])
+    margins = details["margins"]
+    setup_flop = min(margins, key=lambda output: margins[output][0])
+    hold_flop = min(margins, key=lambda output: margins[output][1])
+    print("retimer_flops = %d" % len(margins))
+    print("retimer_setup_ps = %.1f" % (margins[setup_flop][0] * 1e12))
+    print("retimer_hold_ps = %.1f" % (margins[hold_flop][1] * 1e12))
+    print("retimer least setup at %s, least hold at %s" % (setup_flop, hold_flop))
 
 
 def half_cells(found):
@@ -44,48 +108,67 @@ def half_cells(found):
         print("cmid_tap_w%d_ps = %.2f" % (window, result["cmid"] * 1e12))
 
 
-def main():
-    bench = ngspice.Bench()
-    vctl, points, delays = search(bench)
+def check_lock(bench, found, step):
+    """A held run at the interpolated lock vctl, against the interpolated figures."""
+    run = rx.held_point(bench, "at_lock", found["vctl"], rx.receiver_variant(), found["nodes"], step)
+    print("check_vctl = %.5f" % run["vctl"])
+    print("check_error_ps = %.2f" % (run["error"] * 1e12))
+    print("check_cpu_s = %.1f" % run["cpu_s"])
+    figures, held = found["figures"], rx.lock_figures(run)
+    names = [name for name in figures if name.startswith(("outputs_", "pins_"))]
+    differences = {name: held[name] - figures[name] for name in names}
+    for name in names:
+        print("check_%s_ps = %+.2f" % (name, differences[name] * 1e12))
+    worst = max(names, key=lambda name: abs(differences[name]))
+    print("check_worst_ps = %+.2f" % (differences[worst] * 1e12))
+    print("check worst difference at %s" % worst)
 
-    found = decks.locked_steps(bench, vctl, points, delays)
-    print("closed_vctl = %.4f" % found["vctl_start"])
-    print("held_error_ps = %.2f" % found["held_error_ps"])
-    for direction, result in found["results"].items():
-        for k, step in enumerate(result["steps"], start=1):
-            print("step_%s_%02d_ps = %.2f" % (direction, k, step * 1e12))
-        print("gap_%s_ps = %.2f" % (direction, result["gap"] * 1e12))
-        print("span_%s_ns = %.4f" % (direction, result["span"] * 1e9))
-    for direction, result in found["per_edge"].items():
-        print("step16_spread_%s_ps = %.2f" % (direction, result["step16_spread"] * 1e12))
-        print("span_spread_%s_ps = %.2f" % (direction, result["span_spread"] * 1e12))
-        print("spread_edges_%s = %d" % (direction, result["edges"]))
-    print("step16_spread_ps = %.2f" % (max(r["step16_spread"] for r in found["per_edge"].values()) * 1e12))
-    print("span_spread_ps = %.2f" % (max(r["span_spread"] for r in found["per_edge"].values()) * 1e12))
-    half_cells(found["half_cells"])
-    print("period_ns = %.4f" % (found["period"] * 1e9))
-    print("fill_drift_mv = %.3f" % found["fill_drift_mv"])
-    print("settled_after_ns = %.3f" % (found["settled_after"] * 1e9))
-    print("c16_error_ps = %.2f" % found["c16_error_ps"])
-    comparisons(found["errors"])
-    print("c16_wander_ps = %.2f" % found["c16_wander_ps"])
-    print("c16_wander_count = %d" % found["c16_wander_count"])
-    print("vctl_final = %.4f" % found["vctl_final"])
-    print("vctl_drift_mv = %.2f" % ((found["vctl_final"] - vctl) * 1e3))
-    print("vbn_ripple_mv = %.2f" % found["vbn_ripple_mv"])
-    print("vbp_ripple_mv = %.2f" % found["vbp_ripple_mv"])
-    print("lock_high_fraction = %.3f" % found["lock_high_fraction"])
-    print("retimer_flops = %d" % found["retimer_flops"])
-    print("retimer_setup_ps = %.1f" % found["setup_ps"])
-    print("retimer_hold_ps = %.1f" % found["hold_ps"])
-    print("retimer least setup at %s, least hold at %s" % (found["setup_flop"], found["hold_flop"]))
-    print("step_min_ps = %.2f" % found["step_min_ps"])
-    print("step_max_ps = %.2f" % found["step_max_ps"])
-    print("span_ns = %.4f" % found["span_worst_ns"])
-    print("closed_runs = %d" % found["closed_runs"])
-    print("closed_op_s = %.1f" % found["closed_op_s"])
-    print("closed_cpu_s = %.1f" % found["cpu_s"], flush=True)
-    taps(bench, vctl, found["settled_at"])
+
+def local(corner, seed, step):
+    """A bench folder outside signoff, with the kit's mismatch libraries where a seed is given."""
+    name = "steps_%s%s%s" % (corner, "" if seed is None else "_seed%d" % seed,
+                             "" if step == rx.TIME_STEP else "_step%s" % step)
+    header = None if seed is None else ngspice.local_header(corner, seed=seed)
+    return ngspice.local_bench(corner, ROOT / "build" / "chain" / name, bench_cells(), header=header)
+
+
+def like(source, step):
+    """A bench folder outside signoff with the header and cells of an earlier signoff run, so the same draws."""
+    source = pathlib.Path(source).resolve()
+    texts = {}
+    for name in ("header.spice", "cells.spice"):
+        if not (source / name).is_file():
+            raise ngspice.SimulationError("%s holds no %s of a signoff run" % (source, name))
+        texts[name] = (source / name).read_text()
+    settings = {}
+    for line in texts["header.spice"].splitlines():
+        words = line.replace("=", " ").split()
+        if words[:1] == [".temp"]:
+            settings["temp"] = words[1]
+        elif words[:2] == [".param", "vdd"]:
+            settings["vdd"] = words[2]
+    if set(settings) != {"temp", "vdd"}:
+        raise ngspice.SimulationError("%s/header.spice gives no .temp or vdd" % source)
+    suffix = "" if step == rx.TIME_STEP else "_step%s" % step
+    folder = ROOT / "build" / "chain" / ("steps_like_%s%s" % (source.name, suffix))
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, text in texts.items():
+        (folder / name).write_text(text)
+    return ngspice.Bench(dict(SIGNOFF_HEADER=str(folder / "header.spice"),
+                              SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_DIR=str(folder),
+                              SIGNOFF_CORNER=source.name, SIGNOFF_VDD=settings["vdd"],
+                              SIGNOFF_TEMP=settings["temp"]))
+
+
+def main(bench, step=rx.TIME_STEP, verify=False):
+    found = rx.locked(bench, step)
+    search_figures(found)
+    lock_figures(found)
+    nearest_figures(found)
+    print("steps_cpu_s = %.1f" % ngspice.cpu_seconds(), flush=True)
+    taps(bench, found)
+    if verify:
+        check_lock(bench, found, step)
     print("cpu_s = %.1f" % ngspice.cpu_seconds())
 
 
@@ -93,17 +176,18 @@ def main():
 # Decision gap and tap latency of this sample
 # ------------------------------------------------------------------------------
 
-def taps(bench, vctl, settled_at):
-    """Pin gaps and tap latencies of the closed run, and the setup of one flop of this sample.
+def taps(bench, found):
+    """Pin gaps and tap latencies of the held point nearest lock, and the setup of one flop of this sample.
 
-    The closed run keeps its 20 ps maximum step, because a 5 ps deck of the
-    whole sampler costs about 170 CPU s a sample. The flop decks hold their
-    own devices, so they give one flop of the seed and not the sixteen of
-    the sampler.
+    The held runs keep their 20 ps maximum step, because a 5 ps deck of the
+    whole receiver costs about four times as much. The flop decks hold their
+    own devices, biased at the lock vctl, so they give one flop of the seed
+    and not the sixteen of the sampler.
     """
     before = ngspice.cpu_seconds()
-    readings = tap_gap.read_taps(bench.folder / "closed.dat", bench.vdd, needed=None, after=settled_at)
-    setup = flop.setup_gap(bench, vctl)
+    path = bench.folder / ("%s.dat" % found["nearest"]["name"])
+    readings = rx.tap_readings(path, found["nodes"], bench.vdd)
+    setup = flop.setup_gap(bench, found["vctl"])
     decision = tap_gap.decision_gaps(readings["gaps"], setup["setup_rise"], setup["setup_fall"])
     for index, (decided, latency) in enumerate(zip(decision, readings["latencies"]), start=1):
         print("decision_gap_s%d_ps = %.2f" % (index, decided * 1e12))
@@ -131,6 +215,22 @@ def bench_cells():
         if entry.get("name") == "steps" and entry.get("cell"):
             return entry["cell"]
     raise ngspice.SimulationError("%s gives no cells for the steps bench" % CONFIG)
+
+
+def search(bench):
+    vctl, points, delays = decks.lock_vctl(bench)
+    for index, (point, delay) in enumerate(zip(points, delays)):
+        print("sweep_vctl_%d = %.4f" % (index, point))
+        print("sweep_periods_%d = %.4f" % (index, delay / decks.PERIOD))
+    print("lock_vctl = %.4f" % vctl)
+    print("sweep_cpu_s = %.1f" % ngspice.cpu_seconds(), flush=True)
+    return vctl, points, delays
+
+
+def comparisons(errors):
+    for index, (time, error) in enumerate(errors):
+        print("c16_c0_%02d_ps = %.2f" % (index, error * 1e12))
+        print("c16_c0_%02d_at_ns = %.3f" % (index, time * 1e9))
 
 
 def held(corner, settle=0):
@@ -176,15 +276,31 @@ if __name__ == "__main__":
                         help="c16 - c0 at the lock vctl, held, over a whole PRBS7, outside signoff")
     parser.add_argument("--settle", type=int, default=0,
                         help="periods of held run ahead of the read, for a bias that starts slowly")
+    parser.add_argument("--local", action="store_true",
+                        help="the steps at lock outside signoff, in build/chain")
+    parser.add_argument("--seed", type=int, help="mismatch seed of a --local run")
+    parser.add_argument("--like", help="with --local, the header and cells of this signoff run folder")
+    parser.add_argument("--step", default=rx.TIME_STEP, help="maximum time step of a --local run")
+    parser.add_argument("--verify", action="store_true",
+                        help="with --local, a further held run at the interpolated lock vctl")
     parser.add_argument("--corner", choices=sorted(ngspice.CORNERS), default="tt")
     options = parser.parse_args()
     if options.settle < 0 or (options.settle and not options.wander):
         parser.error("--settle takes periods of the wander run, zero or more")
+    if not options.local and (options.seed is not None or options.like or options.verify
+                              or options.step != rx.TIME_STEP):
+        parser.error("--seed, --like, --step and --verify take --local")
+    if options.like and options.seed is not None:
+        parser.error("--like brings its own seed")
     try:
         if options.wander:
             held(options.corner, options.settle)
+        elif options.local:
+            bench = (like(options.like, options.step) if options.like else
+                     local(options.corner, options.seed, options.step))
+            main(bench, options.step, options.verify)
         else:
-            main()
+            main(ngspice.Bench())
     except (ngspice.SimulationError, waves.WaveformError) as error:
         print("steps bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

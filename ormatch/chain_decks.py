@@ -147,63 +147,71 @@ DRIVEN = ("vdd", "ck_p", "ck_n", "dt_p", "dt_n", "vset", "hold", "dll_rst")
 OP_FAILED = "operating point could not be simulated"
 
 
-def window_path(index):
+# Sampler instance and chain inputs of the sampler decks. A deck that holds the
+# sampler deeper (the receiver steps deck) passes its own.
+SAMPLER = "xs"
+INPUTS = {"cin_p": "cin_p", "cin_n": "cin_n", "din_p": "din_p", "din_n": "din_n"}
+
+
+def window_path(index, sampler=SAMPLER):
     """Path of sampler window index (1 to 4) in the sampler decks."""
-    return "xs.xwin%d" % index
+    return "%s.xwin%d" % (sampler, index)
 
 
-def clock_taps():
-    names = ["cin_p"]
+def clock_taps(sampler=SAMPLER, entry="cin_p"):
+    names = [entry]
     for index in range(1, 5):
-        names += [ngspice.window_node(window_path(index), "c%dp" % stage) for stage in range(3)]
-        names.append("xs.c%dp" % (4 * index))
+        names += [ngspice.window_node(window_path(index, sampler), "c%dp" % stage) for stage in range(3)]
+        names.append("%s.c%dp" % (sampler, 4 * index))
     return names
 
 
-def data_taps():
-    names = ["din_p"]
+def data_taps(sampler=SAMPLER, entry="din_p"):
+    names = [entry]
     for index in range(1, 5):
-        names += [ngspice.window_node(window_path(index), "d%dp" % stage) for stage in range(3)]
-        names.append("xs.d%dp" % (4 * index))
+        names += [ngspice.window_node(window_path(index, sampler), "d%dp" % stage) for stage in range(3)]
+        names.append("%s.d%dp" % (sampler, 4 * index))
     return names
 
 
-def nodesets(flat):
+def nodesets(flat, sampler=SAMPLER, inputs=None):
     """Chain state for a low clock and low data, so the operating point finds no latch.
 
     flat is true where the windows are extracted, whose clock cells' inner
-    mid nets carry flat names.
+    mid nets carry flat names. inputs maps the sampler's chain inputs to the
+    deck's nets.
     """
-    low, high = ["cin_p", "din_p"], ["cin_n", "din_n"]
+    inputs = INPUTS if inputs is None else inputs
+    low, high = [inputs["cin_p"], inputs["din_p"]], [inputs["cin_n"], inputs["din_n"]]
     for chain in ("c", "d"):
         for index in range(1, 5):
             for stage in range(3):
-                low.append(ngspice.window_node(window_path(index), "%s%dp" % (chain, stage)))
-                high.append(ngspice.window_node(window_path(index), "%s%dn" % (chain, stage)))
-            low.append("xs.%s%dp" % (chain, 4 * index))
-            high.append("xs.%s%dn" % (chain, 4 * index))
+                low.append(ngspice.window_node(window_path(index, sampler), "%s%dp" % (chain, stage)))
+                high.append(ngspice.window_node(window_path(index, sampler), "%s%dn" % (chain, stage)))
+            low.append("%s.%s%dp" % (sampler, chain, 4 * index))
+            high.append("%s.%s%dn" % (sampler, chain, 4 * index))
     for index in range(1, 5):
-        low.append("xs.cmid%d" % index)
-        high.append(ngspice.window_node(window_path(index), "m0n"))
+        low.append("%s.cmid%d" % (sampler, index))
+        high.append(ngspice.window_node(window_path(index, sampler), "m0n"))
         for stage in range(1, 4):
-            low.append(ngspice.window_node(window_path(index), "m%d" % stage))
-            high.append(ngspice.window_node(window_path(index), "xc%d.midn" % stage, flat))
+            low.append(ngspice.window_node(window_path(index, sampler), "m%d" % stage))
+            high.append(ngspice.window_node(window_path(index, sampler), "xc%d.midn" % stage, flat))
     return ".nodeset %s\n.nodeset %s" % (" ".join("v(%s)=0" % name for name in low),
                                          " ".join("v(%s)={vdd}" % name for name in high))
 
 
-def half_cell_taps(window, flat):
+def half_cell_taps(window, flat, sampler=SAMPLER, entry="cin_p"):
     """Window input and the outputs of its eight clock half cells, in chain order.
 
     flat is true where the windows are extracted: the mid net of a clock tap
     cell lies inside that leaf, so its name depends on the view.
     """
-    path = window_path(window)
-    entry = "cin_p" if window == 1 else "xs.c%dp_next" % (4 * (window - 1))
+    path = window_path(window, sampler)
+    entry = entry if window == 1 else "%s.c%dp_next" % (sampler, 4 * (window - 1))
     names = [entry, ngspice.window_node(path, "m0p"), ngspice.window_node(path, "c0p")]
     for index in range(1, 4):
         names.append(ngspice.window_node(path, "xc%d.midp" % index, flat))
-        names.append(ngspice.window_node(path, "c%dp" % index) if index < 3 else "xs.c%dp" % (4 * window))
+        names.append(ngspice.window_node(path, "c%dp" % index) if index < 3 else "%s.c%dp" % (sampler, 4 * window))
     return names
 
 
@@ -542,9 +550,13 @@ def lock_vctl(bench, ends=False):
 
 # retimer flops as (data, clock, output): bank A, its second stage A2 behind
 # the hold delays, and bank B
-RETIMER = ([("xs.s%d" % k, "xs.clk_rt_a", "xs.a%d" % k) for k in range(1, 9)]
-           + [("xs.a%d_late" % k, "xs.clk_rt_a", "w%d" % (k - 1)) for k in range(1, 9)]
-           + [("xs.s%d" % k, "xs.clk_rt_b", "w%d" % (k - 1)) for k in range(9, 17)])
+def retimer_flops(sampler=SAMPLER, word="w%d"):
+    return ([("%s.s%d" % (sampler, k), "%s.clk_rt_a" % sampler, "%s.a%d" % (sampler, k)) for k in range(1, 9)]
+            + [("%s.a%d_late" % (sampler, k), "%s.clk_rt_a" % sampler, word % (k - 1)) for k in range(1, 9)]
+            + [("%s.s%d" % (sampler, k), "%s.clk_rt_b" % sampler, word % (k - 1)) for k in range(9, 17)])
+
+
+RETIMER = retimer_flops()
 
 
 def closed_saves(flat):
@@ -625,15 +637,16 @@ def edge_margins(data, clock, period):
     return (min(setups) if setups else None), (min(holds) if holds else None)
 
 
-def retimer_margins(edges, start, stop, period):
+def retimer_margins(edges, start, stop, period, flops=RETIMER):
     """Least setup and hold (s) of every retimer flop, by its output, over the clock edges from start to stop.
 
-    edges(name, direction, after, before) gives a node's crossings. A flop
-    whose data has no edge near one of its clock edges fails the measurement,
-    because the least over the flops would otherwise leave it out.
+    edges(name, direction, after, before) gives a node's crossings, and flops
+    holds (data, clock, output) names. A flop whose data has no edge near one
+    of its clock edges fails the measurement, because the least over the
+    flops would otherwise leave it out.
     """
     margins = {}
-    for data, clock, output in RETIMER:
+    for data, clock, output in flops:
         moves = np.concatenate([edges(data, "rising", start - period, stop + period),
                                 edges(data, "falling", start - period, stop + period)])
         setup, hold = edge_margins(moves, edges(clock, "rising", start, stop), period)
@@ -719,7 +732,7 @@ def measure_closed(bench, vctl, measure=MEASURE):
     }
 
 
-def half_cells(edges, start, stop, period, flat):
+def half_cells(edges, start, stop, period, flat, sampler=SAMPLER, entry="cin_p"):
     """Mean rising delay (s) of every clock half cell and of the cmid tap, by window, from start to stop.
 
     edges(name, direction, after, before) gives a node's crossings, and flat
@@ -728,10 +741,11 @@ def half_cells(edges, start, stop, period, flat):
     """
     found = {}
     for window in range(1, 5):
-        taps = [edges(name, "rising", start - period, stop + period) for name in half_cell_taps(window, flat)]
+        taps = [edges(name, "rising", start - period, stop + period)
+                for name in half_cell_taps(window, flat, sampler, entry)]
         delays = [steps.cell_delay(taps[k], taps[k + 1], period / 2) for k in range(len(taps) - 1)]
-        tap = steps.cell_delay(taps[0], edges("xs.cmid%d" % window, "rising", start - period, stop + period),
-                               period / 2)
+        tap = steps.cell_delay(taps[0], edges("%s.cmid%d" % (sampler, window), "rising", start - period,
+                                              stop + period), period / 2)
         found[window] = {"halves": delays, "cmid": tap}
     return found
 

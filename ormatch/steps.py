@@ -141,13 +141,17 @@ def traced_edges(taps, limit, partial=False):
     return np.array(rows)
 
 
-def edge_steps(data_taps, clock_taps, clock_period, data_limit, clock_limit, start=-np.inf, stop=np.inf):
+def edge_steps(data_taps, clock_taps, clock_period, data_limit, clock_limit, start=-np.inf, stop=np.inf,
+               reach=None):
     """Span and word-boundary step (s) of every data edge entering from start to stop.
 
     Each stage increment pairs the edge's own data cell delay with the delay
     of the clock edge that reaches that stage nearest to it, so the wander of
-    the clock chain and of the data chain both show.
+    the clock chain and of the data chain both show. That clock edge must lie
+    within reach (s), half a period unless given. A data edge that passes a
+    stage midway between two clock edges needs a little more.
     """
+    reach = clock_period / 2 if reach is None else reach
     for name, taps in (("data", data_taps), ("clock", clock_taps)):
         if len(taps) != STAGES + 1:
             raise StepError("%d %s taps given, %d needed" % (len(taps), name, STAGES + 1))
@@ -167,8 +171,8 @@ def edge_steps(data_taps, clock_taps, clock_period, data_limit, clock_limit, sta
             if np.all(np.isnan(distance)):
                 raise StepError("no clock edge reached tap %d" % k)
             nearest = int(np.nanargmin(distance))
-            if distance[nearest] > clock_period / 2:
-                raise StepError("no clock edge within half a period of a data edge at tap %d" % k)
+            if distance[nearest] > reach:
+                raise StepError("no clock edge within %.3g s of a data edge at tap %d" % (reach, k))
             increments.append((clock[nearest, k] - clock[nearest, k - 1]) - (row[k] - row[k - 1]))
         spans.append(sum(increments))
         boundaries.append(clock_period - sum(increments[1:]))
@@ -181,3 +185,70 @@ def spread(values):
     if values.size < 2 or not np.all(np.isfinite(values)):
         raise StepError("two finite values needed for a spread")
     return float(np.ptp(values))
+
+
+# ------------------------------------------------------------------------------
+# Skews of a held run
+# ------------------------------------------------------------------------------
+
+def launched(taps, limit, start, stop, least=1):
+    """Times (s) at every tap of each edge of taps[0] that enters from start to stop, one row an edge.
+
+    An edge that enters in that span and has not reached the last tap fails,
+    because the mean would otherwise be taken over fewer edges.
+    """
+    rows = traced_edges(taps, limit, partial=True)
+    rows = rows[(rows[:, 0] >= start) & (rows[:, 0] <= stop)]
+    if rows.shape[0] < least:
+        raise StepError("%d edges enter from %.4g to %.4g s, %d needed" % (rows.shape[0], start, stop, least))
+    if not np.all(np.isfinite(rows)):
+        raise StepError("an edge that entered from %.4g to %.4g s did not reach the last tap" % (start, stop))
+    return rows
+
+
+def pin_rows(rows, pins, limit):
+    """rows with each stage's time replaced by the nearest edge of that stage's pin, within limit (s).
+
+    pins holds one edge array for every stage (sixteen), and column 0 of rows
+    (the chain input) is kept.
+    """
+    rows = np.asarray(rows, dtype=float)
+    if len(pins) != rows.shape[1] - 1:
+        raise StepError("%d pins given for %d stages" % (len(pins), rows.shape[1] - 1))
+    found = rows.copy()
+    for stage, pin in enumerate(pins, start=1):
+        pin = np.asarray(pin, dtype=float)
+        if pin.size == 0:
+            raise StepError("pin %d has no edges" % stage)
+        for index, time in enumerate(rows[:, stage]):
+            nearest = pin[np.argmin(np.abs(pin - time))]
+            if abs(nearest - time) >= limit:
+                raise StepError("pin %d has no edge within %.3g s of %.4g s" % (stage, limit, time))
+            found[index, stage] = nearest
+    return found
+
+
+def stage_skews(clock_rows, data_rows):
+    """S_k (s) for k = 1 to 16: mean clock delay to stage k less mean data delay to stage k.
+
+    Each row holds one edge's times from the chain input (column 0) to
+    stage 16, so the chains' inputs need not be aligned.
+    """
+    clock_rows, data_rows = np.asarray(clock_rows, dtype=float), np.asarray(data_rows, dtype=float)
+    for name, rows in (("clock", clock_rows), ("data", data_rows)):
+        if rows.ndim != 2 or rows.shape[1] != STAGES + 1 or rows.shape[0] == 0:
+            raise StepError("%s rows must hold %d taps" % (name, STAGES + 1))
+    clock = np.mean(clock_rows[:, 1:] - clock_rows[:, :1], axis=0)
+    data = np.mean(data_rows[:, 1:] - data_rows[:, :1], axis=0)
+    return clock - data
+
+
+def skew_steps(skews, clock_period):
+    """Sixteen steps, word boundary last, with the span and the least and greatest inner step (s)."""
+    skews = np.asarray(skews, dtype=float)
+    if skews.shape != (STAGES,):
+        raise StepError("sixteen skews needed")
+    increments = np.diff(np.concatenate([[0.0], skews]))
+    found = sampling_steps(increments, clock_period)
+    return {"steps": found, "boundary": float(found[-1]), "span": float(skews[-1]),
+            "inner_min": float(found[:-1].min()), "inner_max": float(found[:-1].max())}

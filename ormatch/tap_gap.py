@@ -8,8 +8,15 @@ from ormatch import chain, ngspice, steps, waves
 from ormatch import chain_decks as decks
 
 STAGES = 16
-DATA_FLOP_TAPS = ["xs.xwin%d.td%dp" % (window, stage) for window in range(1, 5) for stage in range(4)]
-CLOCK_FLOP_TAPS = ["xs.xwin%d.tc%dp" % (window, stage) for window in range(1, 5) for stage in range(4)]
+
+
+def flop_taps(kind, sampler=decks.SAMPLER):
+    """Flop pin nets (kind "d" or "c") of the sixteen stages, in chain order."""
+    return ["%s.xwin%d.t%s%dp" % (sampler, window, kind, stage) for window in range(1, 5) for stage in range(4)]
+
+
+DATA_FLOP_TAPS = flop_taps("d")
+CLOCK_FLOP_TAPS = flop_taps("c")
 
 # ------------------------------------------------------------------------------
 # Gap of one tap

@@ -252,6 +252,7 @@ def fake_readings(monkeypatch, module):
     monkeypatch.setattr(module.flop, "setup_gap",
                         lambda bench, vctl: {"setup_rise": 80e-12, "setup_fall": 90e-12,
                                              "setup_fall_less_rise": 10e-12, "cell": 199e-12, "runs": 26})
+    return readings
 
 
 def test_dll_bench_prints_the_pin_and_decision_gaps(monkeypatch):
@@ -268,8 +269,9 @@ def test_dll_bench_prints_the_pin_and_decision_gaps(monkeypatch):
 
 def test_steps_bench_prints_every_tap_of_the_sample(monkeypatch, capsys, tmp_path):
     steps_bench = load_bench("steps")
-    fake_readings(monkeypatch, steps_bench)
-    steps_bench.taps(DeckBench(tmp_path), 0.6, 9e-9)
+    readings = fake_readings(monkeypatch, steps_bench)
+    monkeypatch.setattr(steps_bench.rx, "tap_readings", lambda path, nodes, vdd: readings)
+    steps_bench.taps(DeckBench(tmp_path), {"nearest": {"name": "held1"}, "nodes": None, "vctl": 0.6})
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert len([name for name in printed if re.fullmatch(r"decision_gap_s\d+_ps", name)]) == 16
     assert len([name for name in printed if re.fullmatch(r"data_clock_latency_s\d+_ps", name)]) == 16
