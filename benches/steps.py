@@ -25,6 +25,7 @@ def search_figures(found):
     for index, (point, delay) in enumerate(zip(found["points"], found["delays"])):
         print("search_vctl_%d = %.4f" % (index, point))
         print("search_periods_%d = %.4f" % (index, delay / decks.PERIOD))
+        print("search_op_start_%d = %d" % (index, found["starts"][index]))
     print("lock_guess_vctl = %.5f" % found["guess"])
     print("search_cpu_s = %.1f" % found["search_cpu_s"])
     for index, run in enumerate(found["held"]):
@@ -33,6 +34,7 @@ def search_figures(found):
         print("held_clock_edges_%d = %d" % (index, run["clock_edges"]))
         print("held_cpu_%d_s = %.1f" % (index, run["cpu_s"]))
         print("held_op_%d_s = %.1f" % (index, run["op_s"]))
+        print("held_op_start_%d = %d" % (index, run["start"]))
     low, high = found["pair"]
     print("lock between %s (%.5f V, %+.2f ps) and %s (%.5f V, %+.2f ps)"
           % (low["name"], low["vctl"], low["error"] * 1e12, high["name"], high["vctl"], high["error"] * 1e12))

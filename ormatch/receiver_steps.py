@@ -175,14 +175,26 @@ HELD_STOP = READ_UNTIL + 2 * PERIOD + 0.6e-9
 SEARCH_BOUND = 16e-9      # s, longest first-edge run of the search
 TIME_STEP = "20p"
 
-# Operating point starts in the order tried: source stepping, then fixed
-# source steps and the full sequence as in the lane. The deck takes no
-# nodesets. With those of the sampler decks' chain, source stepping failed at
-# two of three held values at tt, and without them it found all three in
-# about 350 iterations. A whole earlier state as nodesets stopped the run
-# under KLU ("out of memory") on the nets between the rppd segments of the
-# CTLE and the termination.
-OP_STARTS = (".options noopiter gminsteps=0", ".options noopiter gminsteps=0 srcsteps=100", "")
+# Operating point starts in the order tried. Source stepping finds the point
+# of most mismatch samples and misses that of others, and which setting finds
+# it changes from sample to sample without a pattern: over seeds 2, 5, 6, 8
+# and 9 at tt, a 1 Gohm rshunt, a 10 Gohm one, the limiter outputs held low by
+# .ic through the operating point, and 100 fixed source steps each found some
+# points and missed others. So each start is tried in turn. The shunts draw at
+# most 1.3 nA a node, and a limiter output held by .ic settles within the first
+# nanosecond of the run. The deck takes no nodesets, because with those of the
+# sampler decks' chain source stepping failed at two of three held values at
+# tt, and a whole earlier state as nodesets stopped the run under KLU ("out of
+# memory") on the nets between the rppd segments of the CTLE and the
+# termination.
+OP_STARTS = (
+    (".options noopiter gminsteps=0", False),
+    (".options noopiter gminsteps=0 rshunt=1e9", False),
+    (".options noopiter gminsteps=0 rshunt=1e9", True),
+    (".options noopiter gminsteps=0 rshunt=1e8", False),
+    (".options noopiter gminsteps=0 srcsteps=100 rshunt=1e9", True),
+    (".options rshunt=1e9", False),
+)
 
 
 def bits_for(stop):
@@ -242,7 +254,7 @@ def bench_text(variant, nodes, stop, value):
     return "\n".join(lines)
 
 
-def receiver_deck(bench, name, value, stop, variant, nodes, first_edge=False, options=OP_STARTS[0],
+def receiver_deck(bench, name, value, stop, variant, nodes, first_edge=False, start=OP_STARTS[0],
                   step=TIME_STEP):
     """Deck of one run with vctl held at value (V), written to NAME.dat.
 
@@ -258,7 +270,8 @@ def receiver_deck(bench, name, value, stop, variant, nodes, first_edge=False, op
         run = ["stop when v(%s) > %.4f" % (nodes.c16(), 0.75 * bench.vdd)] + decks.edge_stop(name)
     body = "\n".join([
         bench_text(variant, nodes, stop, value),
-        options,
+        start[0],
+        ".ic v(%s)=0 v(%s)={vdd}" % (nodes.inputs["din_p"], nodes.inputs["din_n"]) if start[1] else "",
         ".tran %s %.4g" % (step, stop),
         ".control",
         "save %s" % vectors,
@@ -275,11 +288,16 @@ def receiver_deck(bench, name, value, stop, variant, nodes, first_edge=False, op
 
 
 def run_receiver(bench, name, value, stop, variant, nodes, **settings):
-    """Run a receiver deck, trying the next operating point start where one finds no point."""
-    for index, options in enumerate(OP_STARTS):
+    """Run a receiver deck, trying the next operating point start where one finds no point.
+
+    The log and the index of the start that found the point are returned.
+    """
+    for index, start in enumerate(OP_STARTS):
+        for kind in ("log", "tran"):
+            (bench.folder / ("%s.%s" % (name, kind))).unlink(missing_ok=True)
         try:
-            return ngspice.run(receiver_deck(bench, name, value, stop, variant, nodes, options=options,
-                                             **settings))
+            log = ngspice.run(receiver_deck(bench, name, value, stop, variant, nodes, start=start, **settings))
+            return log, index
         except ngspice.SimulationError:
             outputs = [bench.folder / ("%s.%s" % (name, kind)) for kind in ("log", "tran")]
             if index + 1 == len(OP_STARTS) or not any(decks.OP_FAILED in path.read_text()
@@ -302,26 +320,28 @@ def first_edge(bench, name, nodes):
 
 
 def search(bench, variant, nodes, step=TIME_STEP):
-    """vctl (V) at which the first clock edge from rest takes two periods, with the points (V) and delays (s).
+    """vctl (V) at which the first clock edge from rest takes two periods, the points (V) and delays (s).
 
     The search of the sampler decks (decks.lock_vctl) run on this deck: vdd / 2,
     one step on the expected slope, then secant steps until a point comes
-    within decks.SEARCH_CLOSE of two periods.
+    within decks.SEARCH_CLOSE of two periods. The operating point start of
+    every run (OP_STARTS) is returned last.
     """
     low, high = decks.COMPLIANCE, bench.vdd - decks.COMPLIANCE
-    points, delays = [bench.vdd / 2], []
+    points, delays, starts = [bench.vdd / 2], [], []
     for index in range(decks.SEARCH_POINTS_MAX):
         if index:
             points.append(decks.next_point(points, delays, low, high))
         name = "search%d" % index
-        run_receiver(bench, name, points[-1], SEARCH_BOUND, variant, nodes, first_edge=True, step=step)
+        starts.append(run_receiver(bench, name, points[-1], SEARCH_BOUND, variant, nodes, first_edge=True,
+                                   step=step)[1])
         delay = first_edge(bench, name, nodes)
         if delay is None:
             raise ngspice.SimulationError("%s: no edge reached c16 by %.3g s" % (name, SEARCH_BOUND))
         delays.append(delay)
         if index and abs(delay - 2 * PERIOD) <= decks.SEARCH_CLOSE:
             break
-    return decks.next_point(points, delays, low, high), points, delays
+    return decks.next_point(points, delays, low, high), points, delays, starts
 
 
 # ------------------------------------------------------------------------------
@@ -530,10 +550,10 @@ def tap_readings(path, nodes, vdd, start=READ_FROM, stop=READ_UNTIL):
 def held_point(bench, name, value, variant, nodes, step):
     """Run one held point and return its reading with its vctl and CPU seconds."""
     before = ngspice.cpu_seconds()
-    log = run_receiver(bench, name, value, HELD_STOP, variant, nodes, step=step)
+    log, start = run_receiver(bench, name, value, HELD_STOP, variant, nodes, step=step)
     reading = read_held(bench.folder / ("%s.dat" % name), nodes, bench.vdd)
     reading.update({"name": name, "vctl": value, "cpu_s": ngspice.cpu_seconds() - before,
-                    "op_s": ngspice.operating_point_seconds(log)})
+                    "op_s": ngspice.operating_point_seconds(log), "start": start})
     return reading
 
 
@@ -547,7 +567,7 @@ def locked(bench, step=TIME_STEP, offsets=BRACKET):
     variant = receiver_variant()
     nodes = Nodes(variant, ngspice.extracted_window(bench.cells))
     before = ngspice.cpu_seconds()
-    guess, points, delays = search(bench, variant, nodes, step)
+    guess, points, delays, starts = search(bench, variant, nodes, step)
     search_cpu = ngspice.cpu_seconds() - before
 
     held = [held_point(bench, "held%d" % index, guess + offset, variant, nodes, step)
@@ -567,7 +587,7 @@ def locked(bench, step=TIME_STEP, offsets=BRACKET):
     weight = lock_weight(errors)
     nearest = min((low, high), key=lambda run: abs(run["error"]))
     details = held_details(bench.folder / ("%s.dat" % nearest["name"]), nodes, bench.vdd)
-    return {"guess": guess, "points": points, "delays": delays, "search_cpu_s": search_cpu,
+    return {"guess": guess, "points": points, "delays": delays, "starts": starts, "search_cpu_s": search_cpu,
             "held": held, "pair": (low, high), "figures": figures,
             "vctl": low["vctl"] + weight * (high["vctl"] - low["vctl"]),
             "nearest": nearest, "details": details, "nodes": nodes, "period": nearest["period"]}

@@ -389,10 +389,10 @@ def patch_runs(monkeypatch, nodes, guess, lock, slope=7e-9, error=None):
     def run(bench, name, value, stop, variant, nodes_given, **settings):
         values.append(value)
         write_held(bench.folder / ("%s.dat" % name), nodes, error=error(value))
-        return LOG
+        return LOG, 0
 
     monkeypatch.setattr(rx, "search",
-                        lambda bench, variant, nodes_given, step: (guess, [0.6, guess], [6.3e-9, 6.4e-9]))
+                        lambda bench, variant, nodes_given, step: (guess, [0.6, guess], [6.3e-9, 6.4e-9], [0, 0]))
     monkeypatch.setattr(rx, "run_receiver", run)
     monkeypatch.setattr(rx, "held_details", lambda path, nodes_given, vdd: {"path": path})
     return values
@@ -425,3 +425,31 @@ def test_lock_that_no_further_point_brackets_fails(monkeypatch, tmp_path, nodes)
     with pytest.raises(steps.StepError, match="4 held points do not bracket"):
         rx.locked(DeckBench(tmp_path))
     assert len(values) == 2 + rx.FURTHER_POINTS
+
+
+def test_receiver_runs_take_the_next_start_only_for_a_failed_operating_point(monkeypatch, tmp_path):
+    bench = DeckBench(tmp_path)
+    variant = rx.receiver_variant()
+    nodes = rx.Nodes(variant, False)
+    seen = []
+
+    def run(deck, timeout=3600):
+        text = deck.read_text()
+        seen.append(text)
+        if len(seen) < 3:
+            (tmp_path / "held0.log").write_text(decks.OP_FAILED)
+            raise ngspice.SimulationError("held0.sp failed")
+        return "log"
+
+    monkeypatch.setattr(ngspice, "run", run)
+    log, start = rx.run_receiver(bench, "held0", 0.61, rx.HELD_STOP, variant, nodes)
+    assert (log, start) == ("log", 2)
+    assert rx.OP_STARTS[1][0] in seen[1] and ".ic" not in seen[1]
+    assert rx.OP_STARTS[2][0] in seen[2] and ".ic v(xrx.data_p)=0 v(xrx.data_n)={vdd}" in seen[2]
+
+    def broken(deck, timeout=3600):
+        raise ngspice.SimulationError("held0.sp failed: no such vector")
+
+    monkeypatch.setattr(ngspice, "run", broken)
+    with pytest.raises(ngspice.SimulationError, match="no such vector"):
+        rx.run_receiver(bench, "held0", 0.61, rx.HELD_STOP, variant, nodes)
