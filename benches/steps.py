@@ -95,6 +95,9 @@ def nearest_figures(found):
     print("vbp_ripple_mv = %.2f" % (details["ripple"]["vbp"] * 1e3))
     print("lock_high_fraction = %.3f" % details["lock_high_fraction"])
     margins = details["margins"]
+    if isinstance(margins, str):
+        print("retimer margins not read: %s" % margins)
+        return
     setup_flop = min(margins, key=lambda output: margins[output][0])
     hold_flop = min(margins, key=lambda output: margins[output][1])
     print("retimer_flops = %d" % len(margins))

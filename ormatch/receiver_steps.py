@@ -175,25 +175,30 @@ HELD_STOP = READ_UNTIL + 2 * PERIOD + 0.6e-9
 SEARCH_BOUND = 16e-9      # s, longest first-edge run of the search
 TIME_STEP = "20p"
 
-# Operating point starts in the order tried. Source stepping finds the point
-# of most mismatch samples and misses that of others, and which setting finds
-# it changes from sample to sample without a pattern: over seeds 2, 5, 6, 8
-# and 9 at tt, a 1 Gohm rshunt, a 10 Gohm one, the limiter outputs held low by
-# .ic through the operating point, and 100 fixed source steps each found some
-# points and missed others. So each start is tried in turn. The shunts draw at
-# most 1.3 nA a node, and a limiter output held by .ic settles within the first
-# nanosecond of the run. The deck takes no nodesets, because with those of the
-# sampler decks' chain source stepping failed at two of three held values at
-# tt, and a whole earlier state as nodesets stopped the run under KLU ("out of
-# memory") on the nets between the rppd segments of the CTLE and the
-# termination.
+# Every run carries a 1 Gohm rshunt, because the nets between the CTLE's
+# capacitor bank and its open switches float at DC. Their operating point
+# then depends on how it was found (0.23 V without a shunt, 0.05 V with this
+# one, 0.10 V with 10 Gohm), and c16 - c0 at one held vctl moved by 3 ps with
+# them at tt, so two held points of one sample must agree on them. The shunt
+# draws at most 1.3 nA a net.
+#
+# Operating point starts in the order tried. Source stepping misses the point
+# of some mismatch samples, and which start finds it changes from sample to
+# sample: over seeds 2, 5, 6, 8 and 9 at tt, holding the limiter outputs low
+# by .ic through the operating point and 100 fixed source steps each found
+# points that the others missed. A limiter output held by .ic settles within
+# the first nanosecond, and at one held vctl it moved c16 - c0 by 0.2 ps. The
+# deck takes no nodesets, because with those of the sampler decks' chain
+# source stepping failed at two of three held values at tt, and a whole
+# earlier state as nodesets stopped the run under KLU ("out of memory") on the
+# nets between the rppd segments of the CTLE and the termination.
+SHUNT = "rshunt=1e9"
 OP_STARTS = (
-    (".options noopiter gminsteps=0", False),
-    (".options noopiter gminsteps=0 rshunt=1e9", False),
-    (".options noopiter gminsteps=0 rshunt=1e9", True),
-    (".options noopiter gminsteps=0 rshunt=1e8", False),
-    (".options noopiter gminsteps=0 srcsteps=100 rshunt=1e9", True),
-    (".options rshunt=1e9", False),
+    (".options noopiter gminsteps=0 %s" % SHUNT, False),
+    (".options noopiter gminsteps=0 %s" % SHUNT, True),
+    (".options noopiter gminsteps=0 srcsteps=100 %s" % SHUNT, True),
+    (".options %s" % SHUNT, True),
+    (".options %s" % SHUNT, False),
 )
 
 
@@ -486,9 +491,15 @@ def held_details(path, nodes, vdd, start=READ_FROM, stop=READ_UNTIL):
         per_edge[direction] = {"step16_spread": steps.spread(traced["step16"]),
                                "span_spread": steps.spread(traced["spans"]), "edges": len(traced["spans"])}
 
-    # retimer and bias over the periods whose samples come from the edges read
+    # The retimer is read over every clk_rt edge of the run, because over the
+    # periods of the edges read alone some flop saw no data edge at ss. A run
+    # too short for every flop to see one gives its reason in place of margins.
+    # The bias is read over the periods whose samples come from the edges read.
     late = min(stop + 2 * period, time[-1] - period / 2)
-    margins = decks.retimer_margins(edges, start + period, late, period, nodes.retimer)
+    try:
+        margins = decks.retimer_margins(edges, 0.0, time[-1] - period / 2, period, nodes.retimer)
+    except steps.StepError as error:
+        margins = str(error)
     halves = decks.half_cells(edges, start, stop, period, nodes.flat, nodes.sampler, nodes.inputs["cin_p"])
     window = (time >= start) & (time <= late)
     rows = steps.launched(clock, PERIOD / 2, start, stop, least=2)

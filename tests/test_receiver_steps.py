@@ -444,8 +444,9 @@ def test_receiver_runs_take_the_next_start_only_for_a_failed_operating_point(mon
     monkeypatch.setattr(ngspice, "run", run)
     log, start = rx.run_receiver(bench, "held0", 0.61, rx.HELD_STOP, variant, nodes)
     assert (log, start) == ("log", 2)
-    assert rx.OP_STARTS[1][0] in seen[1] and ".ic" not in seen[1]
+    assert rx.OP_STARTS[0][0] in seen[0] and ".ic" not in seen[0]
     assert rx.OP_STARTS[2][0] in seen[2] and ".ic v(xrx.data_p)=0 v(xrx.data_n)={vdd}" in seen[2]
+    assert all("rshunt=1e9" in text for text in seen)
 
     def broken(deck, timeout=3600):
         raise ngspice.SimulationError("held0.sp failed: no such vector")
