@@ -2,6 +2,9 @@
 # test_receiver_steps.py    steps of the held receiver at lock
 # ==============================================================================
 
+import importlib.util
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -283,12 +286,37 @@ def write_held(path, nodes, clock_extra=None, data_fall_extra=None, pin_extra=No
             columns[nodes.data_pins[k - 1]] = edge_wave(time, rises + rise_delay + 25e-12 + pin_extra.get(k, 0.0),
                                                         falls + fall_delay + 25e-12, high)
     columns[nodes.inputs["din_n"]] = VDD - columns[nodes.data[0]]
+    details_of(columns, time, nodes, clock_rises, clock_extra)
     for name in nodes.saves():
         columns.setdefault(name, np.full(time.size, 0.6))
     names = nodes.saves()
     with open(path, "w") as handle:
         handle.write(" ".join(["time"] + ["v(%s)" % name for name in names]) + "\n")
         np.savetxt(handle, np.column_stack([time] + [columns[name] for name in names]), fmt="%.6e")
+
+
+def details_of(columns, time, nodes, clock_rises, clock_extra):
+    """Half-cell mids halfway along each clock cell, cmid 230 ps after each window's input,
+    retimer data that moves 300 ps ahead of every clk_rt edge, and a bias with 2 mV of ripple."""
+    clock_delay = [0.0]
+    for k in range(1, 17):
+        clock_delay.append(clock_delay[-1] + 400e-12 + clock_extra.get(k, 0.0))
+    for window in range(1, 5):
+        names = nodes.halves[window]
+        first = 4 * (window - 1)
+        for index, name in enumerate(names):
+            stage, half = first + index // 2, index % 2
+            at = clock_rises + clock_delay[stage] + (half and 0.5 * (clock_delay[stage + 1] - clock_delay[stage]))
+            columns.setdefault(name, edge_wave(time, at, at + PERIOD / 2))
+        at = clock_rises + clock_delay[first] + 230e-12
+        columns[nodes.cmid[window - 1]] = edge_wave(time, at, at + PERIOD / 2)
+    retimer_clock = 2.0e-9 + PERIOD * np.arange(8)
+    moves = retimer_clock - 300e-12
+    for data, clock, _ in nodes.retimer:
+        columns[clock] = edge_wave(time, retimer_clock, retimer_clock + PERIOD / 2)
+        columns[data] = edge_wave(time, moves[0::2], moves[1::2])
+    columns[nodes.bias[0]] = 0.5 + 1e-3 * np.sin(2 * np.pi * time / PERIOD)
+    columns["dll_lock"] = np.full(time.size, VDD)
 
 
 @pytest.fixture(scope="module")
@@ -341,6 +369,35 @@ def test_tap_readings_without_a_clock_pin_edge_fail(tmp_path, nodes):
     (tmp_path / "held.dat").write_text("\n".join(kept) + "\n")
     with pytest.raises(steps.StepError, match="pin 7"):
         rx.tap_readings(tmp_path / "held.dat", nodes, VDD)
+
+
+def test_held_details_known_answer(tmp_path, nodes):
+    write_held(tmp_path / "held.dat", nodes, clock_extra={6: 12e-12})
+    found = rx.held_details(tmp_path / "held.dat", nodes, VDD)
+    assert len(found["margins"]) == 24
+    assert min(setup for setup, _ in found["margins"].values()) * 1e12 == pytest.approx(300.0, abs=0.5)
+    assert min(hold for _, hold in found["margins"].values()) * 1e12 == pytest.approx(2900.0, abs=0.5)
+    # clock cell 6 is the second cell of window 2, whose halves 2 and 3 read 206 ps
+    halves = found["half_cells"][2]["halves"]
+    assert np.array(halves) * 1e12 == pytest.approx([200, 200, 206, 206, 200, 200, 200, 200], abs=0.05)
+    assert found["half_cells"][3]["cmid"] * 1e12 == pytest.approx(230.0, abs=0.05)
+    assert found["ripple"]["vbn"] * 1e3 == pytest.approx(2.0, abs=0.01)
+    assert found["lock_high_fraction"] == 1.0
+    assert found["wander"] == pytest.approx(0.0, abs=0.05e-12) and found["wander_count"] == 3
+    for result in found["per_edge"].values():
+        assert result["edges"] >= 2
+        assert result["span_spread"] == pytest.approx(0.0, abs=0.05e-12)
+
+
+def test_held_details_of_a_retimer_flop_that_never_moves(tmp_path, nodes, capsys):
+    write_held(tmp_path / "held.dat", nodes)
+    lines = (tmp_path / "held.dat").read_text().splitlines()
+    column = lines[0].split().index("v(%s)" % nodes.retimer[20][0])
+    kept = [lines[0]] + [" ".join(word if index != column else "0.0" for index, word in enumerate(line.split()))
+                         for line in lines[1:]]
+    (tmp_path / "held.dat").write_text("\n".join(kept) + "\n")
+    found = rx.held_details(tmp_path / "held.dat", nodes, VDD)
+    assert "word12" in found["margins"] and "sees no edge" in found["margins"]
 
 
 def test_held_reading_of_a_short_run_fails(tmp_path, nodes):
@@ -454,3 +511,32 @@ def test_receiver_runs_take_the_next_start_only_for_a_failed_operating_point(mon
     monkeypatch.setattr(ngspice, "run", broken)
     with pytest.raises(ngspice.SimulationError, match="no such vector"):
         rx.run_receiver(bench, "held0", 0.61, rx.HELD_STOP, variant, nodes)
+
+
+# ------------------------------------------------------------------------------
+# Figures the bench prints
+# ------------------------------------------------------------------------------
+
+def load_bench():
+    path = pathlib.Path(__file__).resolve().parent.parent / "benches" / "steps.py"
+    spec = importlib.util.spec_from_file_location("steps_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_bench_prints_the_boundary_of_each_polarity_under_one_name(tmp_path, nodes, capsys):
+    # falling data 30 ps slow in cell 9 makes the falling boundary the largest step and
+    # step 8 of falling data the least
+    write_held(tmp_path / "held.dat", nodes, data_fall_extra={9: 30e-12}, clock_extra={16: 4e-12})
+    figures = rx.lock_figures(rx.read_held(tmp_path / "held.dat", nodes, VDD))
+    load_bench().lock_figures({"figures": figures, "period": PERIOD})
+    printed = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+    boundaries = [float(value) for name, value in printed if name == "boundary_step_ps"]
+    assert boundaries == pytest.approx([196.0, 226.0], abs=0.05)
+    values = dict(printed)
+    assert float(values["step_max_ps"]) == pytest.approx(226.0, abs=0.05)
+    assert float(values["step_min_ps"]) == pytest.approx(170.0, abs=0.05)
+    assert float(values["span_ns"]) == pytest.approx(3.174, abs=1e-4)
+    assert len([1 for name, _ in printed if name == "pin_boundary_step_ps"]) == 2
+    assert float(values["clock_cell_1_ps"]) == pytest.approx(400.0, abs=0.05)
