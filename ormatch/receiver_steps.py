@@ -184,21 +184,25 @@ TIME_STEP = "20p"
 #
 # Operating point starts in the order tried. Source stepping misses the point
 # of some mismatch samples, and which start finds it changes from sample to
-# sample: over seeds 2, 5, 6, 8 and 9 at tt, holding the limiter outputs low
-# by .ic through the operating point and 100 fixed source steps each found
-# points that the others missed. A limiter output held by .ic settles within
-# the first nanosecond, and at one held vctl it moved c16 - c0 by 0.2 ps. The
-# deck takes no nodesets, because with those of the sampler decks' chain
+# sample: over seeds 2, 5 to 9 at tt, holding the limiter outputs low, c0 low
+# or clk_word low by .ic through the operating point, and 100 fixed source
+# steps each found points that the others missed. A net held by .ic settles
+# within the first nanosecond, and at one held vctl the limiter outputs held
+# moved c16 - c0 by 0.2 ps and clk_word held high or low by less than 0.01 ps.
+# The deck takes no nodesets, because with those of the sampler decks' chain
 # source stepping failed at two of three held values at tt, and a whole
 # earlier state as nodesets stopped the run under KLU ("out of memory") on the
 # nets between the rppd segments of the CTLE and the termination.
 SHUNT = "rshunt=1e9"
+STEPPING = ".options noopiter gminsteps=0 %s" % SHUNT
 OP_STARTS = (
-    (".options noopiter gminsteps=0 %s" % SHUNT, False),
-    (".options noopiter gminsteps=0 %s" % SHUNT, True),
-    (".options noopiter gminsteps=0 srcsteps=100 %s" % SHUNT, True),
-    (".options %s" % SHUNT, True),
-    (".options %s" % SHUNT, False),
+    (STEPPING, ()),
+    (STEPPING, ("divider",)),
+    (STEPPING, ("clock",)),
+    (STEPPING, ("data",)),
+    (STEPPING, ("data", "clock", "divider")),
+    (".options noopiter gminsteps=0 srcsteps=100 %s" % SHUNT, ("data", "clock", "divider")),
+    (".options %s" % SHUNT, ("data", "clock", "divider")),
 )
 
 
@@ -276,7 +280,7 @@ def receiver_deck(bench, name, value, stop, variant, nodes, first_edge=False, st
     body = "\n".join([
         bench_text(variant, nodes, stop, value),
         start[0],
-        ".ic v(%s)=0 v(%s)={vdd}" % (nodes.inputs["din_p"], nodes.inputs["din_n"]) if start[1] else "",
+        held_nets(nodes, start[1]),
         ".tran %s %.4g" % (step, stop),
         ".control",
         "save %s" % vectors,
@@ -290,6 +294,19 @@ def receiver_deck(bench, name, value, stop, variant, nodes, first_edge=False, st
     ])
     return bench.deck("%s.sp" % name, "receiver with vctl held at %.4f V" % value, body,
                       levels=["ctle", "clock_cell", "window", "sampler"])
+
+
+def held_nets(nodes, groups):
+    """.ic line that holds the chain inputs and clk_word low through the operating point, by group."""
+    pairs = {"data": (nodes.inputs["din_p"], nodes.inputs["din_n"]),
+             "clock": (nodes.inputs["cin_p"], nodes.inputs["cin_n"]), "divider": ("clk_word", None)}
+    values = []
+    for group in groups:
+        low, high = pairs[group]
+        values.append("v(%s)=0" % low)
+        if high:
+            values.append("v(%s)={vdd}" % high)
+    return ".ic %s" % " ".join(values) if values else ""
 
 
 def run_receiver(bench, name, value, stop, variant, nodes, **settings):

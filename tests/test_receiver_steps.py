@@ -501,9 +501,11 @@ def test_receiver_runs_take_the_next_start_only_for_a_failed_operating_point(mon
     monkeypatch.setattr(ngspice, "run", run)
     log, start = rx.run_receiver(bench, "held0", 0.61, rx.HELD_STOP, variant, nodes)
     assert (log, start) == ("log", 2)
-    assert rx.OP_STARTS[0][0] in seen[0] and ".ic" not in seen[0]
-    assert rx.OP_STARTS[2][0] in seen[2] and ".ic v(xrx.data_p)=0 v(xrx.data_n)={vdd}" in seen[2]
+    assert ".ic" not in seen[0]
+    assert ".ic v(clk_word)=0\n" in seen[1]
+    assert ".ic v(xrx.c0_p)=0 v(xrx.c0_n)={vdd}\n" in seen[2]
     assert all("rshunt=1e9" in text for text in seen)
+    assert rx.held_nets(nodes, ("data", "divider")) == ".ic v(xrx.data_p)=0 v(xrx.data_n)={vdd} v(clk_word)=0"
 
     def broken(deck, timeout=3600):
         raise ngspice.SimulationError("held0.sp failed: no such vector")
