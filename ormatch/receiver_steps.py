@@ -177,22 +177,22 @@ TIME_STEP = "20p"
 
 # Every run carries a 1 Gohm rshunt, because the nets between the CTLE's
 # capacitor bank and its open switches float at DC. Their operating point
-# then depends on how it was found (0.23 V without a shunt, 0.05 V with this
-# one, 0.10 V with 10 Gohm), and c16 - c0 at one held vctl moved by 3 ps with
-# them at tt, so two held points of one sample must agree on them. The shunt
-# draws at most 1.3 nA a net.
+# depends on how it was found (0.23 V without a shunt, 0.05 V with this one,
+# 0.10 V with 10 Gohm), and c16 - c0 at one held vctl differed by 3 ps
+# between those points at tt, so the held points of one sample must share the
+# shunt. It draws at most 1.3 nA a net.
 #
 # Operating point starts in the order tried. Source stepping misses the point
 # of some mismatch samples, and which start finds it changes from sample to
-# sample: over seeds 2, 5 to 9 at tt, holding the limiter outputs low, c0 low
-# or clk_word low by .ic through the operating point, and 100 fixed source
-# steps each found points that the others missed. A net held by .ic settles
-# within the first nanosecond, and at one held vctl the limiter outputs held
-# moved c16 - c0 by 0.2 ps and clk_word held high or low by less than 0.01 ps.
-# The deck takes no nodesets, because with those of the sampler decks' chain
-# source stepping failed at two of three held values at tt, and a whole
-# earlier state as nodesets stopped the run under KLU ("out of memory") on the
-# nets between the rppd segments of the CTLE and the termination.
+# sample: over seeds 2 and 5 to 9 at tt, holding the limiter outputs low, c0
+# low or clk_word low by .ic through the operating point, and 100 fixed
+# source steps each found points that the others missed. A net held by .ic
+# settles within the first nanosecond, and at one held vctl the limiter
+# outputs held moved c16 - c0 by 0.2 ps and clk_word held high or low by less
+# than 0.01 ps. The deck takes no nodesets, because those of the sampler
+# decks' chain made source stepping fail more often at tt, and a whole earlier
+# state as nodesets stopped the run under KLU ("out of memory") on the nets
+# between the rppd segments of the CTLE and the termination.
 SHUNT = "rshunt=1e9"
 STEPPING = ".options noopiter gminsteps=0 %s" % SHUNT
 OP_STARTS = (
