@@ -91,12 +91,25 @@ def total(totals, *nets):
 # Window hops and taps
 # ------------------------------------------------------------------------------
 
-# Nets of the flat window netlist. The hop out of stage 3 runs into the next
-# window, so in a tiled row it is the output port net plus the input port net.
+# Nets of the flat window netlist. Every hop runs from the p pin of one cell
+# to the n pin of the next and from its n pin to the p pin, so a hop is named
+# by the output pin that drives it. Its net keeps the polarity of that pin
+# behind a straight cell and takes the other one behind a crossed cell (data
+# cells 1 and 3, the second clock halves). The hop out of stage 3 runs into
+# the next window, so in a tiled row it is the output port net plus the input
+# port net. Taps are named by polarity, so p is the flop tap of every cell and
+# n its spare tap.
+OTHER = {"p": "n", "n": "p"}
+
+
 def window_nets(stage, side):
-    data = ["d%d%s" % (stage, side)] if stage < 3 else ["dout_" + side, "din_" + side]
+    if side not in OTHER:
+        raise ExtractionError("side %r is neither p nor n" % side)
+    other = OTHER[side]
+    data_net = side if stage % 2 == 0 else other
+    data = ["d%d%s" % (stage, data_net)] if stage < 3 else ["dout_" + data_net, "din_" + data_net]
     middle = ["m0" + side] if stage == 0 else ["xc%d_mid%s" % (stage, side)]
-    second = ["c%d%s" % (stage, side)] if stage < 3 else ["cout_" + side, "cin_" + side]
+    second = ["c%d%s" % (stage, other)] if stage < 3 else ["cout_" + other, "cin_" + other]
     return {"data": data, "clock_first": middle, "clock_second": second,
             "tap_data": ["td%d%s" % (stage, side)], "tap_clock": ["tc%d%s" % (stage, side)]}
 
@@ -151,6 +164,42 @@ def format_ramps(rows):
     lines = ["%-14s %9s %9s" % ("cell", "rp", "rn")]
     for row in rows:
         lines.append("%-14s %9.2f %9.2f" % (row["cell"], row["rp"], row["rn"]))
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Inner nets of data cells and clock halves
+# ------------------------------------------------------------------------------
+
+INNER_NETS = ("rp", "rn", "lp", "ln", "xp", "xn", "yp", "yn", "vp", "vn")
+
+
+def inner_table(totals):
+    """Wiring of each inner net (fF) over the data cells and over the clock halves."""
+    cells = ramp_cells()
+    data = [cell for cell in cells if cell.startswith("xd")]
+    clock = [cell for cell in cells if not cell.startswith("xd")]
+    rows = []
+    for net in INNER_NETS:
+        in_data = [total(totals, "%s_%s" % (cell, net)) * 1e15 for cell in data]
+        in_clock = [total(totals, "%s_%s" % (cell, net)) * 1e15 for cell in clock]
+        rows.append({"net": net, "data_min": min(in_data), "data_max": max(in_data),
+                     "clock_min": min(in_clock), "clock_max": max(in_clock),
+                     "difference": sum(in_data) / len(in_data) - sum(in_clock) / len(in_clock)})
+    return rows
+
+
+def worst_inner(rows):
+    if not rows:
+        raise ExtractionError("no inner net row")
+    return max((row["difference"] for row in rows), key=abs)
+
+
+def format_inner(rows):
+    lines = ["%-5s %9s %9s %9s %9s %9s" % ("net", "data_min", "data_max", "clock_min", "clock_max", "d")]
+    for row in rows:
+        lines.append("%-5s %9.3f %9.3f %9.3f %9.3f %+9.3f" % (
+            row["net"], row["data_min"], row["data_max"], row["clock_min"], row["clock_max"], row["difference"]))
     return "\n".join(lines)
 
 
@@ -233,7 +282,8 @@ def main(argv):
     if len(argv) != 2:
         raise SystemExit("usage: python -m ormatch.extraction [--row] EXTRACTED.spice")
     rows = window_table(read(argv[1]))
-    print("capacitance in fF, ground and coupling summed; d1, d2 are clock half hop less data hop")
+    print("capacitance in fF, ground and coupling summed; side is the driving pin of a hop and the flop (p) or\n"
+          "spare (n) tap; d1, d2 are clock half hop less data hop")
     print(format_table(rows))
     worst_hop = max(max(abs(row["clock_first"] - row["data"]), abs(row["clock_second"] - row["data"]))
                     for row in rows)
@@ -244,6 +294,10 @@ def main(argv):
     print("ramp node wiring in fF, ground and coupling summed")
     print(format_ramps(ramps))
     print("ramp_worst_fF = %.3f" % worst_ramp(ramps))
+    inner = inner_table(read(argv[1]))
+    print("inner nets in fF, ground and coupling summed; d is the data cell mean less the clock half mean")
+    print(format_inner(inner))
+    print("inner_difference_fF = %.3f" % worst_inner(inner))
     with open(argv[1]) as handle:
         coupled = ramp_coupling_table(couplings(handle.read()))
     print("ramp coupling to x, y and v of its own cell in fF; skew is n less p, against counted twice")

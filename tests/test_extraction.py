@@ -69,10 +69,12 @@ def test_window_table_signs(data, clock):
 
 def test_window_table_port_hop_adds_both_ports():
     totals = window_totals(2e-15, 2e-15, 2e-15, 1e-15, 1e-15)
-    totals["dout_p"] += 1e-15
+    totals["dout_n"] += 1e-15
     rows = extraction.window_table(totals)
     last = [row for row in rows if row["stage"] == 3 and row["side"] == "p"][0]
     assert last["data"] == pytest.approx(3.0)
+    other = [row for row in rows if row["stage"] == 3 and row["side"] == "n"][0]
+    assert other["data"] == pytest.approx(2.0)
 
 
 def test_window_table_missing_stage_net_raises():
@@ -80,6 +82,34 @@ def test_window_table_missing_stage_net_raises():
     del totals["xc2_midn"]
     with pytest.raises(extraction.ExtractionError):
         extraction.window_table(totals)
+
+
+def test_hops_pair_by_driving_pin_across_crossed_cells():
+    assert extraction.window_nets(0, "p")["data"] == ["d0p"]
+    assert extraction.window_nets(1, "p")["data"] == ["d1n"]
+    assert extraction.window_nets(1, "n")["data"] == ["d1p"]
+    assert extraction.window_nets(2, "p")["clock_first"] == ["xc2_midp"]
+    assert extraction.window_nets(0, "p")["clock_second"] == ["c0n"]
+    assert extraction.window_nets(3, "p")["data"] == ["dout_n", "din_n"]
+    assert extraction.window_nets(3, "n")["clock_second"] == ["cout_p", "cin_p"]
+    assert extraction.window_nets(1, "p")["tap_data"] == ["td1p"]
+    assert extraction.window_nets(1, "n")["tap_clock"] == ["tc1n"]
+
+
+def test_crossed_data_cell_is_read_from_its_n_net():
+    totals = window_totals(2e-15, 2e-15, 2e-15, 1e-15, 1e-15)
+    totals["d1n"] = 5e-15
+    totals["c1p"] = 4e-15
+    rows = {(row["stage"], row["side"]): row for row in extraction.window_table(totals)}
+    assert rows[(1, "p")]["data"] == pytest.approx(5.0)
+    assert rows[(1, "n")]["data"] == pytest.approx(2.0)
+    assert rows[(1, "n")]["clock_second"] == pytest.approx(4.0)
+    assert rows[(1, "p")]["clock_second"] == pytest.approx(2.0)
+
+
+def test_unknown_side_raises():
+    with pytest.raises(extraction.ExtractionError):
+        extraction.window_nets(1, "x")
 
 
 @pytest.mark.parametrize("data, clock", [(3e-15, 1e-15), (1e-15, 3e-15)])
@@ -141,6 +171,55 @@ def test_ramp_missing_node_raises():
 def test_ramp_empty_raises():
     with pytest.raises(extraction.ExtractionError):
         extraction.worst_ramp([])
+
+
+# ------------------------------------------------------------------------------
+# Inner nets
+# ------------------------------------------------------------------------------
+def inner_totals(data, clock):
+    totals = {}
+    for cell in extraction.ramp_cells():
+        for net in extraction.INNER_NETS:
+            totals["%s_%s" % (cell, net)] = data if cell.startswith("xd") else clock
+    return totals
+
+
+@pytest.mark.parametrize("data, clock", [(2.1e-15, 2e-15), (2e-15, 2.1e-15)])
+def test_inner_difference_is_data_less_clock(data, clock):
+    rows = extraction.inner_table(inner_totals(data, clock))
+    assert [row["net"] for row in rows] == list(extraction.INNER_NETS)
+    for row in rows:
+        assert row["difference"] == pytest.approx((data - clock) * 1e15)
+        assert row["data_min"] == pytest.approx(data * 1e15)
+        assert row["clock_max"] == pytest.approx(clock * 1e15)
+
+
+def test_inner_difference_averages_each_group():
+    totals = inner_totals(2e-15, 2e-15)
+    totals["xd1_lp"] = 2.4e-15
+    totals["xc2_xsecond_lp"] = 2.8e-15
+    row = [row for row in extraction.inner_table(totals) if row["net"] == "lp"][0]
+    assert row["difference"] == pytest.approx(0.1 - 0.1)
+    assert row["data_max"] == pytest.approx(2.4)
+    assert row["clock_max"] == pytest.approx(2.8)
+    totals["xc2_xsecond_lp"] = 2e-15
+    row = [row for row in extraction.inner_table(totals) if row["net"] == "lp"][0]
+    assert row["difference"] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("differences, worst", [((0.01, -0.03), -0.03), ((-0.03, 0.01), -0.03), ((0.02, 0.04), 0.04)])
+def test_worst_inner_by_magnitude_in_both_orders(differences, worst):
+    rows = [{"difference": value} for value in differences]
+    assert extraction.worst_inner(rows) == pytest.approx(worst)
+
+
+def test_inner_missing_net_or_empty_raises():
+    totals = inner_totals(2e-15, 2e-15)
+    del totals["xc1_xfirst_vn"]
+    with pytest.raises(extraction.ExtractionError):
+        extraction.inner_table(totals)
+    with pytest.raises(extraction.ExtractionError):
+        extraction.worst_inner([])
 
 
 # ------------------------------------------------------------------------------
