@@ -56,16 +56,20 @@ set pad_length   0.90   ;# horizontal M3 pin pad, two via3 places on it
 set mag_unit     0.005  ;# internal unit of the generated .mag files
 set cell_gap     1.20   ;# tap cell to tap cell in a row, rails bridged across
 set row_gap      1.00   ;# clock row vdd rail to data row vss rail
-set loop_trim_p  2.50   ;# clock hop loop depth trims, tuned on extraction
-set loop_trim_n  6.50
-set edge_rise_n  3.50   ;# n half loops at the window edges, which see no neighbour loop
-set tap_trim    18.00   ;# data tap run back over its tap cell, tuned on extraction
-set trim_width   0.50
+set loop_trim_p  5.30   ;# clock hop loop depths below the data hop length,
+set loop_trim_n  5.00   ;# for the nets from the p pin and from the n pin
+set tap_trim_p   3.47   ;# data tap plate length on a tp and on a tn tap, tuned
+set tap_trim_n   4.19   ;# on extraction
+set plate_clear  0.30   ;# plate to the bias track and to the stage cell
+set spare_trim_d 4.25   ;# M3 up from the spare tn pad of a straight cell, in
+set spare_trim_c 2.78   ;# the data row and in the clock row
 set leg_p        2.85   ;# hop via3 on an M3 run inward from the p pin pad
-set leg_n        0.25   ;# hop via3 on the n pin pad, from the cell edge
+set leg_n        1.25   ;# hop via3 on an M3 run inward from the n pin pad
 set split_p      6.60   ;# data hops step apart in the cell margins, against p to n
-set split_n      1.00   ;# coupling, and the outer p loop passes under the n loop
-set loop_space   0.60   ;# p loop bottom under the n loop bottom, M4.b with margin
+set split_n      1.00   ;# coupling
+set data_cross   10.75  ;# data hop crossing beyond the output cell edge
+set cross_step   0.50   ;# M4 jog to jog in a crossing, M4.b with margin
+set loop_space   0.60   ;# M4 level to level in a clock hop crossing, M4.b with margin
 set strap_pitch  0.45   ;# M2 straps in a cell gap, M2.b 0.21
 set order_trials 200    ;# track assignment orders tried for each cell
 set order_seed   1
@@ -244,19 +248,27 @@ proc lane_cell {name lanes options} {
     set critical [option $options critical {}]
     set mirror [option $options mirror {}]
     set trials [option $options trials $::order_trials]
-    set order [lsort -command [list span_order $spans $members] [dict keys $members]]
+    set top [lsort -unique [lmap net [option $options top {}] {dict get $group_of $net}]]
+    set searched [dict remove $members {*}$top]
+    set order [lsort -command [list span_order $spans $searched] [dict keys $searched]]
     expr {srand($::order_seed)}
     set best {}
     for {set trial 0} {$trial < $trials} {incr trial} {
-        set index_of [assign_tracks $order $members $spans $below $apart $fixed $group_of]
+        set index_of [assign_tracks $order $searched $spans $below $apart $fixed $group_of]
         set used [expr {[tcl::mathfunc::max {*}[dict values $index_of]] + 1}]
-        set side [side_run $index_of $members $spans $critical]
-        set skew [mirror_run $index_of $members $spans $mirror $critical]
+        set side [side_run $index_of $searched $spans $critical]
+        set skew [mirror_run $index_of $searched $spans $mirror $critical]
         if {$best eq "" || $used < $best_used || ($used == $best_used && $skew < $best_skew - 0.01)
                 || ($used == $best_used && abs($skew - $best_skew) <= 0.01 && $side < $best_side)} {
             set best $index_of; set best_used $used; set best_side $side; set best_skew $skew
         }
         set order [lsort -command shuffle_order $order]
+    }
+
+    # nets named top go on tracks of their own above the searched ones
+    foreach group $top {
+        dict set best $group $best_used
+        incr best_used
     }
     if {$mirror ne ""} {
         set listing [lmap group [lsort -command [list by_track $best] [dict keys $best]] {list [dict get $best $group] $group}]
@@ -543,7 +555,10 @@ set frame {wp 5.0 wn 3.6}
 # the rn lane beside yp, both of which move against the n ramp on falling data.
 # Both inputs enter from the left and the inn gate lies past the rp lane, so
 # the inp track is run on to the end of the inn track and crosses the rn lane
-# as the inn track crosses the rp lane.
+# as the inn track crosses the rp lane. Both taps leave on the right over the
+# same lanes. tn takes a track of its own above the searched ones, so that the
+# clock tap wire of a crossed cell runs up from the tn pad clear of the tp pad
+# and the searched tracks keep the order they have without tn.
 proc tap_cell {} {
     set lanes {
         -/vss {g vbn 0 2 0.5} -/vp {g vbn 0 2 0.5} -/vss {g vbn 0 2 0.5} -/vn {g vbn 0 2 0.5} -/vss |
@@ -554,8 +569,9 @@ proc tap_cell {} {
         ln/yn {g lp 0.5 1.5 0.13} vdd/vss {g ln 2 0.5 0.13} tp/tp | vdd/vss {g lp 2 0.5 0.13} tn/tn
     }
     return [lane_cell tap_cell $lanes [dict create frame $::frame \
-        left {inp inn} right {outp outn tp} through {vbn} fixed {vbn 0} matched {{inp inn}} \
+        left {inp inn} right {outp outn tp tn} through {vbn} fixed {vbn 0} matched {{inp inn} {tp tn}} \
         critical {rp rn inp inn outp outn} shared {{inp outp} {inn outn}} above {{tp outp 2} {tp outn} {outp outn 2}} \
+        top {tn} \
         mirror {{inp inn} {outp outn} {rp rn} {lp ln} {xp xn} {yp yn} {vp vn} {tp tn}} trials $::mirror_trials]]
 }
 
@@ -639,24 +655,86 @@ proc riser {x y} {
     via via3 $x $y
 }
 
-# one hop on M4 at level y_run, from the output pin pad at x_out to the input
-# pin pad at x_in, clipped to the window
-proc hop {x_out x_in y y_run leg limit} {
+# M3 from a pin pad to the hop via3 at x_via, skipped outside the window
+proc pin_leg {x_pad x_via y limit} {
+    if {$x_via < 0 || $x_via > $limit} { return }
     set end [expr {$::via_size / 2.0 + $::via_end}]
-    foreach x_pad [list [expr {$x_out - $::pad_inset}] [expr {$x_in + $::pad_inset}]] \
-            x_via [list [expr {$x_out - $leg}] [expr {$x_in + $leg}]] {
-        if {$x_via < 0 || $x_via > $limit} { continue }
-        hwire m3 $y [expr {min($x_pad, $x_via) - $end}] [expr {max($x_pad, $x_via) + $end}]
-        via via3 $x_via $y
-        if {$y > $y_run} {
-            vwire m4 $x_via [expr {$y_run - 0.1}] [expr {$y + $end}]
-        } else {
-            vwire m4 $x_via [expr {$y - $end}] [expr {$y_run + 0.1}]
+    hwire m3 $y [expr {min($x_pad, $x_via) - $end}] [expr {max($x_pad, $x_via) + $end}]
+    via via3 $x_via $y
+}
+
+# M4 through a list of x y corners, each piece clipped to the window; a
+# corner that sits on a via gets the via's end, the others the wire's half
+proc m4_path {points limit} {
+    set end [expr {$::via_size / 2.0 + $::via_end}]
+    set half [expr {$::m2_width / 2.0}]
+    set last [expr {[llength $points] / 2 - 2}]
+    for {set i 0} {$i <= $last} {incr i} {
+        lassign [lrange $points [expr {2 * $i}] [expr {2 * $i + 3}]] xa ya xb yb
+        set ea [expr {$i == 0 ? $end : $half}]
+        set eb [expr {$i == $last ? $end : $half}]
+        if {$ya == $yb} {
+            set x1 [expr {max(min($xa, $xb) - ($xa < $xb ? $ea : $eb), 0.0)}]
+            set x2 [expr {min(max($xa, $xb) + ($xa < $xb ? $eb : $ea), $limit)}]
+            if {$x2 > $x1} { hwire m4 $ya $x1 $x2 }
+        } elseif {$xa >= 0 && $xa <= $limit} {
+            vwire m4 $xa [expr {min($ya, $yb) - ($ya < $yb ? $ea : $eb)}] [expr {max($ya, $yb) + ($ya < $yb ? $eb : $ea)}]
         }
     }
-    set x1 [expr {max($x_out - $leg - 0.1, 0.0)}]
-    set x2 [expr {min($x_in + $leg + 0.1, $limit)}]
-    if {$x2 > $x1} { hwire m4 $y_run $x1 $x2 }
+}
+
+# M5 over a crossing between two via4 at level y
+proc bridge {x1 x2 y limit} {
+    if {$x1 < 0 || $x2 > $limit} { return }
+    set end [expr {$::via_size / 2.0 + $::via_end}]
+    via via4 $x1 $y
+    via via4 $x2 $y
+    hwire m5 $y [expr {$x1 - $end}] [expr {$x2 + $end}]
+}
+
+# A data hop crosses its nets data_cross beyond its output cell. The net from
+# the p pin runs high to the crossing and low on to the n pin of the next
+# cell; the net from the n pin runs low, bridges the other net's drop on M5,
+# and runs high on to the p pin. Both then have the same length.
+proc data_hop {x_out x_in y_p y_n y_high y_low limit} {
+    set x1 [expr {$x_out + $::data_cross}]
+    set s $::cross_step
+    set y_mid [expr {($y_high + $y_low) / 2.0}]
+    set p_out [expr {$x_out - $::leg_p}]
+    set n_out [expr {$x_out - $::leg_n}]
+    set p_in  [expr {$x_in + $::leg_p}]
+    set n_in  [expr {$x_in + $::leg_n}]
+    pin_leg [expr {$x_out - $::pad_inset}] $p_out $y_p $limit
+    pin_leg [expr {$x_out - $::pad_inset}] $n_out $y_n $limit
+    pin_leg [expr {$x_in + $::pad_inset}] $p_in $y_p $limit
+    pin_leg [expr {$x_in + $::pad_inset}] $n_in $y_n $limit
+    m4_path [list $p_out $y_p $p_out $y_high $x1 $y_high $x1 $y_low $n_in $y_low $n_in $y_n] $limit
+    m4_path [list $n_out $y_n $n_out $y_low [expr {$x1 - $s}] $y_low [expr {$x1 - $s}] $y_mid] $limit
+    bridge [expr {$x1 - $s}] [expr {$x1 + $s}] $y_mid $limit
+    m4_path [list [expr {$x1 + $s}] $y_mid [expr {$x1 + $s}] $y_high $p_in $y_high $p_in $y_p] $limit
+}
+
+# A clock half hop crosses its nets at the bottom of its loops, left of the
+# cell gap centre, so the hop between windows crosses inside the left window.
+# The net from the p pin goes down to y_deep_p, rises beside the n net's
+# drop and runs shallow on to the n pin; the net from the n pin drops to the
+# bridge level, crosses on M5 and runs at y_deep_n on to the p pin.
+proc clock_hop {x_out x_in y_p y_n y_deep_p y_deep_n y_bridge y_shallow limit} {
+    set s $::cross_step
+    set p_out [expr {$x_out - $::leg_p}]
+    set n_out [expr {$x_out - $::leg_n}]
+    set p_in  [expr {$x_in + $::leg_p}]
+    set n_in  [expr {$x_in + $::leg_n}]
+    pin_leg [expr {$x_out - $::pad_inset}] $p_out $y_p $limit
+    pin_leg [expr {$x_out - $::pad_inset}] $n_out $y_n $limit
+    pin_leg [expr {$x_in + $::pad_inset}] $p_in $y_p $limit
+    pin_leg [expr {$x_in + $::pad_inset}] $n_in $y_n $limit
+    set x_rise [expr {$n_out + $s}]
+    set x_drop [expr {$n_out + 2.0 * $s}]
+    m4_path [list $p_out $y_p $p_out $y_deep_p $x_rise $y_deep_p $x_rise $y_shallow $n_in $y_shallow $n_in $y_n] $limit
+    m4_path [list $n_out $y_n $n_out $y_bridge] $limit
+    bridge $n_out $x_drop $y_bridge $limit
+    m4_path [list $x_drop $y_bridge $x_drop $y_deep_n $p_in $y_deep_n $p_in $y_p] $limit
 }
 
 proc window {} {
@@ -678,6 +756,8 @@ proc window {} {
     set yp [dict get $track outp]
     set yn [dict get $track outn]
     set yt [dict get $track tp]
+    set ytn [dict get $track tn]
+    set y_vbn [dict get $track vbn]
 
     # cells: clock halves abut at the cell gap, data cells sit over the first halves
     for {set k 0} {$k < 4} {incr k} {
@@ -700,46 +780,62 @@ proc window {} {
         rect nwell 0 [expr {$y_row + [dict get $tap nwell_bottom]}] $window_width [expr {$y_row + [dict get $tap top]}]
     }
 
-    # data hops on M4 across each stage gap
-    # the p step grows where needed so that the outer p loop stays under the n loop
-    set split_p [expr {max($::split_p, $yp - $yn + $::split_n + $::loop_trim_n - $::loop_trim_p + $::loop_space)}]
-    foreach y [list $yp $yn] step [list $split_p -$::split_n] leg [list $::leg_p $::leg_n] {
-        set y [expr {$y_data + $y}]
-        set y_run [expr {$y + $step}]
-        for {set k -1} {$k < 4} {incr k} {
-            set x_out [expr {$x0 + 2 * $k * $pitch + $w}]
-            hop $x_out [expr {$x_out + 2.0 * $pitch - $w}] $y $y_run $leg $window_width
-        }
+    # data hops on M4 across each stage gap, crossed in the gap
+    set y_high [expr {$y_data + $yp + $::split_p}]
+    set y_low  [expr {$y_data + $yn - $::split_n}]
+    for {set k -1} {$k < 4} {incr k} {
+        set x_out [expr {$x0 + 2 * $k * $pitch + $w}]
+        data_hop $x_out [expr {$x_out + 2.0 * $pitch - $w}] [expr {$y_data + $yp}] [expr {$y_data + $yn}] \
+            $y_high $y_low $window_width
     }
 
     # clock half hops: M4 loops under the clock row, as long as a data hop
-    set y_loop_p [expr {$yp - $pitch / 2.0 - $split_p - $::loop_trim_p}]
-    set y_loop_n [expr {$yn - $pitch / 2.0 - $::split_n - $::loop_trim_n}]
+    set y_deep_p [expr {$yn - $pitch / 2.0 - $::split_p - $::split_n - $::loop_trim_p}]
+    set y_deep_n [expr {$yn - $pitch / 2.0 - $::split_p - $::split_n - $::loop_trim_n}]
+    set y_bridge [expr {max($y_deep_p, $y_deep_n) + $::loop_space}]
+    set y_shallow [expr {$y_bridge + $::loop_space}]
     for {set half -1} {$half < 8} {incr half} {
         set x_out [expr {$x0 + $half * $pitch + $w}]
-        hop $x_out [expr {$x_out + $::cell_gap}] $yp $y_loop_p $::leg_p $window_width
-        set y_n [expr {$half >= 0 && $half < 7 ? $y_loop_n : $y_loop_n + $::edge_rise_n}]
-        hop $x_out [expr {$x_out + $::cell_gap}] $yn $y_n $::leg_n $window_width
+        clock_hop $x_out [expr {$x_out + $::cell_gap}] $yp $yn $y_deep_p $y_deep_n $y_bridge $y_shallow \
+            $window_width
     }
 
-    # tap wires on M3: data tap across to the stage cell, clock tap straight up
+    # tap wires on M3: data tap across to the stage cell, clock tap straight
+    # up, and a crossed cell taps tn
     set y_td [expr {$y_data + [dict get $stage_track td]}]
     set y_tc [expr {$y_data + [dict get $stage_track tc]}]
+    set y_shield [expr {$y_data + $y_vbn - $::track_half - $::plate_clear}]
+    set y_plate [expr {$y_shield - 0.2}]
+    set y_join [expr {$y_plate - $::plate_clear}]
     for {set k 0} {$k < 4} {incr k} {
         lassign [dict get $cells $k] xa xb xs
         set x_tap [expr {$xa + $w - $::pad_inset}]
         set x_td [expr {$xs + $::pad_inset}]
-        set y_tap [expr {$y_data + $yt}]
+        set y_tap [expr {$y_data + [dict get $track [expr {$k % 2 ? "tn" : "tp"}]]}]
         hwire m3 $y_tap $x_tap [expr {$x_td + 0.1}]
-        set half [expr {$::trim_width / 2.0}]
-        rect m3 [expr {$x_tap - $::tap_trim}] [expr {$y_tap - $half}] $x_tap [expr {$y_tap + $half}]
-        vwire m3 $x_td [expr {min($y_tap, $y_td) - 0.1}] [expr {max($y_tap, $y_td) + 0.1}]
+        vwire m3 $x_td [expr {$y_join - $end}] [expr {max($y_tap, $y_td) + 0.1}]
         set x_tc [expr {$xb + $w - $::pad_inset}]
-        vwire m3 $x_tc [expr {$yt - 0.1}] [expr {$y_tc + 0.1}]
+        vwire m3 $x_tc [expr {$ytn - 0.1}] [expr {$y_tc + 0.1}]
+
+        # The data tap trim is an M2 plate over an M1 vss plate in the gap
+        # beside the data cell, below the hops, so it loads no inner net.
+        set length [expr {$k % 2 ? $::tap_trim_n : $::tap_trim_p}]
+        set x_plate [expr {$x_td + $end - $length}]
+        via via2 $x_td $y_join
+        rect m2 $x_plate [expr {$y_data + $::rail_width / 2.0}] [expr {$x_td + $end}] $y_plate
+        rect m1 [expr {$x_plate - 0.2}] [expr {$y_data + $::rail_width / 2.0}] [expr {$xs - $::plate_clear}] $y_shield
+    }
+
+    # spare tn taps of the straight cells, against the tp track's own load
+    for {set k 0} {$k < 4} {incr k} {
+        set x_spare [expr {[lindex [dict get $cells $k] 0] + $w - $::pad_inset}]
+        vwire m3 $x_spare [expr {$ytn - 0.1}] [expr {$ytn + $::spare_trim_c}]
+        if {$k % 2 == 0} {
+            vwire m3 $x_spare [expr {$y_data + $ytn - 0.1}] [expr {$y_data + $ytn + $::spare_trim_d}]
+        }
     }
 
     # supply and bias straps on M2 in the clock cell gaps
-    set y_vbn [dict get $track vbn]
     for {set k 0} {$k < 4} {incr k} {
         lassign [dict get $cells $k] xa xb xs
         set x_vss [expr {$xb - $::cell_gap / 2.0 - $::strap_pitch}]
@@ -760,7 +856,7 @@ proc window {} {
 
     # decoupling below the hop loops, joined to the first vss and vbn straps
     lassign $straps x_vss x_vbn
-    set cap_y [expr {min($y_loop_p, $y_loop_n) - $::cap_clear - [dict get $cap height]}]
+    set cap_y [expr {min($y_deep_p, $y_deep_n) - $::cap_clear - [dict get $cap height]}]
     set cap_x [expr {2.0 - [dict get $cap left]}]
     place vbn_cap xcvbn $cap_x $cap_y
     set y_top_bus [expr {$cap_y + [lindex [dict get $cap taps top] 0 1]}]
@@ -776,17 +872,16 @@ proc window {} {
     hwire m4 $y_top_bus [expr {min($x_vbn, $x_top_start) - $end}] [expr {max($x_vbn, $x_top_end) + $end}]
     hwire m4 $y_bottom_bus [expr {min($x_vss, $x_bottom_start) - $end}] [expr {max($x_vss, $x_bottom_end) + $end}]
 
-    # ports
-    set y_run_p [expr {$y_data + $yp + $split_p}]
-    set y_run_n [expr {$y_data + $yn - $::split_n}]
-    mark m4 0.4 $y_run_p din_p
-    mark m4 0.4 $y_run_n din_n
-    mark m4 [expr {$window_width - 0.4}] $y_run_p dout_p
-    mark m4 [expr {$window_width - 0.4}] $y_run_n dout_n
-    mark m4 0.4 $y_loop_p cin_p
-    mark m4 0.4 [expr {$y_loop_n + $::edge_rise_n}] cin_n
-    mark m4 [expr {$window_width - 0.4}] $y_loop_p cout_p
-    mark m4 [expr {$window_width - 0.4}] [expr {$y_loop_n + $::edge_rise_n}] cout_n
+    # ports: the true p net of every hop between windows runs high on the data
+    # side and deep on the clock side
+    mark m4 0.4 $y_high din_p
+    mark m4 0.4 $y_low din_n
+    mark m4 [expr {$window_width - 0.4}] $y_high dout_p
+    mark m4 [expr {$window_width - 0.4}] $y_low dout_n
+    mark m4 0.4 $y_deep_n cin_p
+    mark m4 0.4 $y_shallow cin_n
+    mark m4 [expr {$window_width - 0.4}] $y_deep_n cout_p
+    mark m4 [expr {$window_width - 0.4}] $y_shallow cout_n
     mark m3 [expr {$x0 + $w - $::pad_inset}] $yt cmid
     set q_x [lindex [dict get [dict get $stage lanes] q/q] 0]
     set q_y [expr {$y_data + ([dict get $stage_track z] + [dict get $stage_track y]) / 2.0}]
@@ -799,7 +894,7 @@ proc window {} {
     mark m1 0.5 $y_vbn vbn
     mark m1 0.5 [expr {$y_data + $h - $::rail_width / 2.0}] vdd
     mark m1 0.5 [expr {$::rail_width / 2.0}] vss
-    mark m3 1.0 [expr {min($y_loop_p, $y_loop_n) - 1.0}] vbp
+    mark m3 1.0 [expr {min($y_deep_p, $y_deep_n) - 1.0}] vbp
 
     save window
 }

@@ -59,8 +59,9 @@ cwmn midn vss 2f
 * ------------------------------------------------------------------------------
 * Both halves are tap cells, so their ramps carry the same replica load as a
 * data cell. mid is the tap of the first half and drives nothing in the
-* window, so it is left with its wire alone.
+* window, so it is left with its wire alone. The second half is crossed: its
+* outn drives outp and its tn is the true p tap.
 .subckt clock_tap_cell inp inn mid outp outn tp tn vbn vbp vdd vss
 xfirst  inp  inn  midp midn mid  midt vbn vbp vdd vss tap_cell
-xsecond midp midn outp outn tp   tn   vbn vbp vdd vss tap_cell
+xsecond midn midp outn outp tn   tp   vbn vbp vdd vss tap_cell
 .ends clock_tap_cell
