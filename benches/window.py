@@ -31,9 +31,10 @@ SWEEP_POINTS = 4
 # Deck
 # ------------------------------------------------------------------------------
 
-# the cells ahead copy stage 3 of a window with its drawn wiring, the cells
-# behind are the next window's first cells, and every q goes on to a retimer
-# flop clocked by rt_buf from cmid as in window 3 of the sampler
+# the cells ahead copy stage 3 of a window with its drawn wiring, crossed as
+# it is, the cells behind are the next window's first cells, straight, and
+# every q goes on to a retimer flop clocked by rt_buf from cmid as in window 3
+# of the sampler
 WINDOW_BENCH = """
 %(stim_inv)s
 %(bias)s
@@ -47,9 +48,9 @@ xddt_p dt_n dt_in_p vdd 0 stim_inv
 xddt_n dt_p dt_in_n vdd 0 stim_inv
 
 * cells ahead
-xdahead  dt_in_p dt_in_n din_p din_n tda_p tda_n vbn vbp vdd 0 tap_cell
+xdahead  dt_in_n dt_in_p din_n din_p tda_n tda_p vbn vbp vdd 0 tap_cell
 xcahead1 ck_in_p ck_in_n cma_p cma_n mid_ahead tma_n vbn vbp vdd 0 tap_cell
-xcahead2 cma_p cma_n cin_p cin_n tca_p tca_n vbn vbp vdd 0 tap_cell
+xcahead2 cma_n cma_p cin_n cin_p tca_n tca_p vbn vbp vdd 0 tap_cell
 xfahead  tda_p tca_p q_ahead vdd 0 tspc_flop
 xkahead  tda_p vdd 0 flop_clk_dummy
 xeahead  tca_p vdd 0 flop_d_dummy
@@ -61,6 +62,7 @@ xw din_p din_n dout_p dout_n cin_p cin_n cout_p cout_n cmid q0 q1 q2 q3 vbn vbp 
 * cells behind
 xdnext dout_p dout_n dnext_p dnext_n tdn_p tdn_n vbn vbp vdd 0 tap_cell
 xcnext cout_p cout_n cnext_p cnext_n tcn_p tcn_n vbn vbp vdd 0 tap_cell
+%(behind_wires)s
 
 * retimer
 xrtb cmid clk_rt vdd 0 rt_buf
@@ -100,7 +102,10 @@ def nodesets():
                                          " ".join("v(%s)={vdd}" % name for name in high))
 
 
-# nets of the cells ahead and the stage-3 nets of the window whose wiring they copy
+# Nets of the cells ahead and the stage-3 nets of the window whose wiring they
+# copy. A hop between windows is split at the window edge, so a hop into the
+# window also takes the part of the stage-3 hop that leads to the output
+# ports, and a hop out of it the part that follows the input ports.
 AHEAD_WIRES = [
     ("tda_p",     "td3p"),
     ("tda_n",     "td3n"),
@@ -110,13 +115,24 @@ AHEAD_WIRES = [
     ("cma_n",     "xc3_midn"),
     ("mid_ahead", "m3"),
     ("tma_n",     "xc3_midt"),
+    ("din_p",     "dout_p"),
+    ("din_n",     "dout_n"),
+    ("cin_p",     "cout_p"),
+    ("cin_n",     "cout_n"),
+]
+
+BEHIND_WIRES = [
+    ("dout_p", "din_p"),
+    ("dout_n", "din_n"),
+    ("cout_p", "cin_p"),
+    ("cout_n", "cin_n"),
 ]
 
 
-def ahead_wires(bench):
-    """Wire capacitors on the cells ahead, copied from the extracted stage 3 of the window.
+def wires(bench, pairs, prefix):
+    """Wire capacitors on nets outside the window, copied from the window's extraction.
 
-    Coupling is lumped to ground, so the ahead hops are a little lighter than
+    Coupling is lumped to ground, so the copied hops are a little lighter than
     the drawn ones where a p and n track couple. The schematic has no wire
     loads, so it gets none.
     """
@@ -124,9 +140,17 @@ def ahead_wires(bench):
         return "* schematic window: no wire loads"
     totals = extraction.net_capacitance(ngspice.subckt_text(bench.cells, "window"))
     lines = []
-    for index, (net, source) in enumerate(AHEAD_WIRES):
-        lines.append("cwa%d %-9s 0 %.4gf" % (index, net, extraction.total(totals, source) * 1e15))
+    for index, (net, source) in enumerate(pairs):
+        lines.append("%s%d %-9s 0 %.4gf" % (prefix, index, net, extraction.total(totals, source) * 1e15))
     return "\n".join(lines)
+
+
+def ahead_wires(bench):
+    return wires(bench, AHEAD_WIRES, "cwa")
+
+
+def behind_wires(bench):
+    return wires(bench, BEHIND_WIRES, "cwb")
 
 
 def leaf_includes(bench):
@@ -143,7 +167,7 @@ def window_deck(bench, name, vctl, stop):
         clock_delay=decks.CLOCK_START, clock_width=PERIOD / 2 - 60e-12, period=PERIOD,
         data_p="pwl(%s)" % decks.data_pwl(pattern, "{vdd}"),
         data_n="pwl(%s)" % decks.data_pwl([1 - bit for bit in pattern], "{vdd}"),
-        nodesets=nodesets(), ahead_wires=ahead_wires(bench),
+        nodesets=nodesets(), ahead_wires=ahead_wires(bench), behind_wires=behind_wires(bench),
         run=deck_parts.transient("20p", "%.4g" % stop, name, ["v(%s)" % probe for probe in PROBES]))
     body = leaf_includes(bench) + "\n" + body
     return bench.deck(name + ".sp", "one window, vctl held at %.4f V, PRBS7 data" % vctl, body, levels=LEVELS)

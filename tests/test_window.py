@@ -285,3 +285,71 @@ def test_local_bench_without_the_extraction_fails(tmp_path, monkeypatch):
         ngspice.local_bench("tt", tmp_path / "run", ["window"], header="* header\n")
     with pytest.raises(ngspice.SimulationError, match="make netlists"):
         ngspice.local_bench("tt", tmp_path / "run", ["no_such_cell"], header="* header\n")
+
+
+# ------------------------------------------------------------------------------
+# Window bench neighbourhood
+# ------------------------------------------------------------------------------
+
+def load_window_bench():
+    import importlib.util
+    import pathlib
+    path = pathlib.Path(__file__).resolve().parent.parent / "benches" / "window.py"
+    spec = importlib.util.spec_from_file_location("window_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def bench_cell(name):
+    bench = load_window_bench()
+    for line in bench.WINDOW_BENCH.splitlines():
+        if line.split()[:1] == [name]:
+            return line.split()
+    raise AssertionError("no %s in the window bench" % name)
+
+
+def test_cells_ahead_are_crossed_as_stage_3_and_cells_behind_straight():
+    assert bench_cell("xdahead")[1:7] == ["dt_in_n", "dt_in_p", "din_n", "din_p", "tda_n", "tda_p"]
+    assert bench_cell("xcahead1")[1:5] == ["ck_in_p", "ck_in_n", "cma_p", "cma_n"]
+    assert bench_cell("xcahead2")[1:7] == ["cma_n", "cma_p", "cin_n", "cin_p", "tca_n", "tca_p"]
+    assert bench_cell("xdnext")[1:5] == ["dout_p", "dout_n", "dnext_p", "dnext_n"]
+    assert bench_cell("xcnext")[1:5] == ["cout_p", "cout_n", "cnext_p", "cnext_n"]
+
+
+WIRED = """.subckt window din_p din_n dout_p dout_n cin_p cin_n cout_p cout_n cmid q0 q1 q2 q3 vbn vbp vdd vss
+X0 vdd xd0_outp vss vss sg13_lv_nmos w=1u l=0.13u
+C0 din_p vss 2f
+C1 dout_p vss 9f
+C2 din_n dout_n 1f
+C3 dout_n vss 7f
+.ends
+"""
+
+
+def test_hops_between_windows_take_the_part_beyond_the_edge():
+    from types import SimpleNamespace
+    bench = load_window_bench()
+    fake = SimpleNamespace(cells=WIRED)
+    pairs = [("din_p", "dout_p"), ("dout_p", "din_p"), ("din_n", "dout_n")]
+    lines = bench.wires(fake, pairs, "cw").splitlines()
+    assert [line.split()[1] for line in lines] == ["din_p", "dout_p", "din_n"]
+    assert [float(line.split()[3].rstrip("f")) for line in lines] == pytest.approx([9.0, 2.0, 8.0])
+
+
+def test_every_hop_between_windows_is_copied_on_both_sides():
+    bench = load_window_bench()
+    ahead = dict(bench.AHEAD_WIRES)
+    behind = dict(bench.BEHIND_WIRES)
+    for side in "pn":
+        assert ahead["din_" + side] == "dout_" + side and behind["dout_" + side] == "din_" + side
+        assert ahead["cin_" + side] == "cout_" + side and behind["cout_" + side] == "cin_" + side
+
+
+def test_wires_on_the_schematic_or_a_missing_net():
+    from types import SimpleNamespace
+    from ormatch import extraction
+    bench = load_window_bench()
+    assert bench.wires(SimpleNamespace(cells=SCHEMATIC), [("din_p", "dout_p")], "cw").startswith("*")
+    with pytest.raises(extraction.ExtractionError):
+        bench.wires(SimpleNamespace(cells=WIRED), [("cin_p", "cout_p")], "cw")
