@@ -293,13 +293,14 @@ of commit b0bd302, with four extracted windows in the sampler.
      - Run and source
    * - step error at the pick, mismatch and corners
      - 60 ps
-     - steps 156.9 to 239.4 ps over the eight tt samples, 194.1 to 210.2 /
-       163.3 to 205.4 / 193.9 to 231.1 ps at tt / ss / ff
-     - steps bench, extracted windows
+     - steps 156.64 to 244.49 ps over the eight tt samples, 195.76 to
+       206.11 / 194.45 to 203.27 / 197.23 to 204.38 ps at tt / ss / ff
+     - steps bench, tree of commit 49368e5, extracted windows
    * - pattern spread of the chain per edge
      - added
-     - step 16 spreads 7.56 / 1.63 / 11.75 ps and the span 8.04 / 1.56 /
-       12.79 ps over the measured PRBS7 edges at tt / ss / ff, half a side;
+     - step 16 spreads 6.38 / 8.80 / 13.29 ps and the span 5.06 / 8.55 /
+       12.72 ps over the measured PRBS7 edges at tt / ss / ff (tree of
+       commit 49368e5), half a side;
        c16 - c0 at a held vctl wanders 21.97 / 6.48 / 36.62 ps over a whole PRBS7 (make
        chain-wander, tree of commit feef449)
      - steps bench and make chain-wander, extracted windows
@@ -320,8 +321,10 @@ of commit b0bd302, with four extracted windows in the sampler.
    * - flop aperture
      - 25 ps
      - setup plus hold 31.60 ps at mean plus three sigma at tt (20 seeds,
-       26.72 ps mean); 49.4 / 19.9 ps nominal at ss / ff, worse polarity
-     - make flop-mismatch and flop bench, commit f256715, schematic
+       26.72 ps mean, make flop-mismatch, commit f256715); 47.4 / 19.3 ps
+       nominal at ss / ff, worse polarity (flop bench, tree of commit
+       49fc621)
+     - make flop-mismatch and flop bench, schematic flop
    * - supply, 10 mVpp on vdd
      - added
      - -2.112 ps per mV of clock phase against data, so 21.1 ps peak to
@@ -329,20 +332,21 @@ of commit b0bd302, with four extracted windows in the sampler.
      - make supply-sensitivity at tt, commit ac1bd46, schematic
    * - polarity gap where the flop decides
      - 10 ps
-     - -26.29 / -84.84 / +15.41 ps on the worst tap at tt / ss / ff (pin gap
-       -21.29 / -64.61 / +18.81 ps plus setup fall less rise -5.00 / -20.23
-       / -3.40 ps), spread 10.50 / 35.57 / 30.77 ps; both polarities
-       tracked, so half of it falls on each side; over eight seeds at tt
-       the worst tap reads -59.8 to +31.9 ps (steps bench)
-     - dll bench, extracted windows
+     - -23.39 / -45.70 / -14.50 ps on the worst tap at tt / ss / ff (pin gap
+       -18.51 / -25.33 / -11.22 ps plus setup fall less rise -4.89 / -20.37
+       / -3.28 ps), spread 7.21 / 4.07 / 4.08 ps; both polarities tracked,
+       so half of it falls on each side; over eight seeds at tt the worst
+       tap reads -29.6 to -61.2 ps (steps bench, tree of commit 49368e5)
+     - dll bench, tree of commit 49fc621, extracted windows
    * - clock tap edge at the flop pin with the flop's D
      - added
-     - -1.91 / -2.79 / -1.60 ps, D high less D low, counted whole on one
+     - -1.68 / -2.86 / -1.60 ps, D high less D low, counted whole on one
        side
-     - dll bench clock_tap_d_load_ps, extracted windows
+     - dll bench clock_tap_d_load_ps, tree of commit 49fc621, extracted
+       windows
    * - margin
      - 65 ps
-     - about 82 ps at tt, 31 ps at ss and 93 ps at ff, of 400 ps less the
+     - about 84 ps at tt, 47 ps at ss and 93 ps at ff, of 400 ps less the
        rows above, with the step term at its budget, the ISI as measured,
        the loop term at its worst run, the flop term at mean plus three
        sigma (tt) or nominal (ss, ff), and half the pattern spread and half
@@ -379,64 +383,84 @@ estimates.
 6.1 Floorplan
 -------------
 
-A tap cell (19.1 um by 15.8 um) holds its pmos row under one NWell with its
+A tap cell (19.1 um by 16.3 um) holds its pmos row under one NWell with its
 own n-tap rail and its nmos row over a p-tap rail, with the gates contacted
 on Metal1 tracks in the channel between the rows. The eight clock half cells
 stand in one row at a 20.3 um pitch. The data row stands 1 um above it, with
 each data cell over the first clock half of its stage and each stage cell
 (the flop and its two dummies, 10.97 um wide) over the second half. Every
-data and clock half cell is drawn the same way, in the same orientation.
-Hops run on Metal4, and each clock half hop takes a Metal4 loop under the
-clock row, trimmed so that it carries the capacitance of its data hop. Tap
-wires run on Metal3. The four 25 um by 25 um MIM units sit in a row below the
-loops. The window is 162.4 um wide, with a bounding box of 11,711 um2, of
-which the rows and loops take about 7,200 um2. In each tap cell the n input
-pair is drawn mirrored to the p pair, so that each ramp couples to the other
-half of the cell as its twin does, and the p input track runs on past the
-inp gate to the end of the inn track, so that both input hops cross both
+data and clock half cell is drawn the same way, in the same orientation, and
+both taps (tp and tn) are pins at its right edge. In each tap cell the n
+input pair is drawn mirrored to the p pair, so that each ramp couples to the
+other half of the cell as its twin does, and the p input track runs on past
+the inp gate to the end of the inn track, so that both input hops cross both
 ramp lanes of the cell they drive.
+
+Both chains are crossed at every hop: data cells 1 and 3 and the second half
+of every clock cell take the n net on inp and drive it from outp, and their
+flops take the tn tap. Every net keeps its true polarity, so the window's
+ports are those of a straight window and four windows tile. A data edge
+then runs the p and n halves of the data cells in turn, and every clock cell
+holds one rise and one fall, so what differs between the two halves cancels
+over two stages. Hops run on Metal4 and cross on a short Metal5 bridge, about
+10.75 um past the cell that drives them. Each clock half hop takes a Metal4
+loop under the clock row, crossed at its bottom and trimmed so that it
+carries the capacitance of its data hop. Tap wires run on Metal3, and the
+data tap trim that matches the data tap wire to the longer clock tap wire is
+a Metal2 plate over a Metal1 vss plate in the cell gap beside the data cell,
+clear of every cell's inner nets. The four 25 um by 25 um MIM units sit in a
+row below the loops. The window is 162.4 um wide, with a bounding box of
+12,659 um2.
 
 6.2 Extracted capacitance
 -------------------------
 
 The next table gives the wiring of each net, to ground and coupling summed,
 from ``make window-caps`` and ``make window-row-caps`` on the extraction of
-commit e21aa64, against the 2 fF estimate that the schematic carried before
-the extraction replaced it. Every stage reads the same within 0.2 fF.
+commit 49368e5, against the 2 fF estimate that the schematic carried before
+the extraction replaced it. A hop is named by the pin that drives it, since
+every hop runs from a p pin into an n pin or from an n pin into a p pin.
 
 .. list-table::
    :header-rows: 1
 
    * - Net
-     - p side (fF)
-     - n side (fF)
+     - From a p pin (fF)
+     - From an n pin (fF)
      - Schematic estimate (fF)
    * - data hop
-     - 11.73
-     - 9.82
+     - 12.99 to 13.00
+     - 12.53 to 12.54
      - 2
    * - clock half hops
-     - 11.65 to 11.90
-     - 9.65 to 9.94
+     - 12.94 to 13.08
+     - 12.48 to 12.61
      - 2
-   * - tap wire to the flop, data / clock
-     - 6.98 to 6.99 / 6.97 to 6.98
-     - 1.36 / 1.34 (unused)
-     - 2
-   * - ramp node of a tap cell
-     - 5.29 to 5.36
-     - 5.28 to 5.38
-     - none
    * - hop between windows of a tiled row, data / clock
-     - 11.73 / 11.48
-     - 9.82 / 9.21
+     - 12.99 / 12.94
+     - 12.54 / 12.45
      - 2
 
-Within a window every clock half hop lies within 0.17 fF of its stage's data
-hop and every clock tap wire within 0.02 fF of its data tap wire (0.021 fF on
-the unused n taps). Between windows the n clock hop is 0.60 fF short of its
-data hop, outside the 0.3 fF rule (pending window_row_hop). The extracted
-wiring is five times the old estimate on the hops.
+The taps and the inner nets of the tap cells are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Value (fF)
+   * - tap wire to the flop, data / clock
+     - 7.33 to 7.34 / 7.33
+   * - spare tap, data / clock
+     - 2.55 / 2.55
+   * - ramp nodes rp / rn of every tap cell
+     - 5.48 / 5.25
+   * - inner nets, data cells less clock halves
+     - -0.025 (vp) to +0.013 (ln)
+
+Within a window every clock half hop lies within 0.09 fF of its stage's data
+hop and every clock tap wire within 0.01 fF of its data tap wire. Between
+windows each clock hop lies within 0.09 fF of its data hop. The extracted
+wiring is about six times the old estimate on the hops.
 
 6.3 Steps and polarity gap
 --------------------------
@@ -445,133 +469,87 @@ The window bench places one window between real tap cells, loads every flop
 output with a retimer flop, and biases it from dll_bias at the corner's lock
 point, which a short open-loop sweep finds. The next table gives its four
 stage steps at rising and falling data and the gap of falling against rising
-data at each flop's d pin. The schematic runs are of the window without its
-wire estimates (commit b81d1bd). The first extraction is the compact window
-of the whole check of commit bfc416a, the second has the mirrored ramps
-(commit 49cff2d), and the final one also has the matched input tracks
-(commit e21aa64).
+data at each flop's d pin, on the extraction of commit 49368e5
+(``signoff run signoff/window.toml`` on commit 49fc621).
 
 .. list-table::
    :header-rows: 1
 
-   * - View
-     - Corner
+   * - Corner
+     - Lock vctl (V)
      - Steps, rising (ps)
      - Steps, falling (ps)
      - Gap q0 to q3 (ps)
-   * - schematic
-     - tt / ss / ff
-     - 198.5 203.8 200.3 200.0 / 195.5 206.3 199.5 199.8 / 199.5 202.0 200.3 200.0
-     - 196.3 204.8 200.4 200.4 / 196.0 206.3 199.9 200.2 / 198.4 202.8 200.0 200.3
-     - -8.1 to -9.7 / -14.1 to -14.8 / -3.9 to -4.9
-   * - extracted, bfc416a
-     - tt
-     - 195.6 200.6 197.6 197.5
-     - 209.0 191.2 189.4 189.4
-     - -8.2 1.1 9.4 17.6
-   * - extracted, bfc416a
-     - ss
-     - 190.2 203.6 197.2 198.3
-     - 221.0 202.4 196.9 197.8
-     - -23.0 -21.9 -21.6 -21.1
-   * - extracted, bfc416a
-     - ff
-     - 199.2 198.7 198.8 198.5
-     - 202.7 186.4 185.2 185.9
-     - 4.6 16.9 30.5 43.2
-   * - extracted, 49cff2d
-     - tt
-     - 193.6 202.5 197.8 198.5
-     - 214.6 200.1 196.5 197.8
-     - -16.8 -14.5 -13.1 -12.3
-   * - extracted, 49cff2d
-     - ss
-     - 188.7 203.4 197.0 198.9
-     - 221.4 204.4 198.8 200.7
-     - -25.3 -26.3 -28.2 -29.9
-   * - extracted, 49cff2d
-     - ff
-     - 198.0 200.0 198.2 198.9
-     - 213.4 196.9 194.7 196.4
-     - -9.2 -6.3 -2.8 -0.2
-   * - extracted, e21aa64
-     - tt
-     - 193.7 202.3 197.8 198.5
-     - 215.7 201.0 197.4 198.8
-     - -17.7 -16.5 -16.2 -16.4
-   * - extracted, e21aa64
-     - ss
-     - 188.2 203.4 197.0 198.9
-     - 222.2 205.5 199.9 201.9
-     - -26.3 -28.4 -31.3 -34.2
-   * - extracted, e21aa64
-     - ff
-     - 198.4 199.9 198.0 198.8
-     - 214.5 197.9 195.7 197.5
-     - -10.1 -8.3 -6.0 -4.6
+   * - tt
+     - 0.5858
+     - 195.2 198.4 195.6 195.3
+     - 210.8 200.3 194.7 196.6
+     - -11.2 -13.1 -12.3 -13.5
+   * - ss
+     - 0.5037
+     - 184.3 199.5 195.9 194.9
+     - 215.0 199.0 195.3 195.4
+     - -21.5 -21.0 -20.4 -20.9
+   * - ff
+     - 0.5831
+     - 198.3 196.2 197.4 196.4
+     - 210.1 198.3 195.7 197.3
+     - -6.4 -8.7 -7.0 -7.8
 
 The first step of each run is read against the cells ahead of the window,
-which carry the loads of stage 3 lumped to ground, and reads 4 to 33 ps
-longer at falling data in every view. On the first extraction a falling data
-transition, which runs the n side of every cell, was 8 to 13 ps slower a
-stage than a rising one, because each n ramp coupled 1.73 fF to nodes of the
-p half that move against it, where the p ramp coupled 0.29 fF. With the n
-input pair mirrored, the falling steps lie within 3.5 ps of the rising ones
-from stage 2 on. The n input hop still crossed the rp lane of the cell it
-drives, which the p input hop did not, and the gap grew by 3.0 ps a stage at
-ff. With the p input track run on over both ramp lanes it grows by +0.44 /
--2.63 / +1.86 ps a stage at tt / ss / ff. At ss it reaches -34.2 ps at the
-last flop, outside the 20 ps of the plan before the flop's own decision gap
-is added (pending window_gap). The ss growth follows the p data hop's 1.9 fF
-over the n data hop, and a trim of the n hops that removes it at ss would
-reverse it at tt and ff.
+which are schematic tap cells with the window's hop into stage 0 copied to
+them, and reads 10 to 15 ps long at falling data and 16 ps short at rising
+data at ss; the row's largest distance from 200 ps is 10.76 / 15.66 /
+10.14 ps at tt / ss / ff against 50 ps. The gap does not grow along the
+window, since the crossing cancels the difference between the halves over
+two stages. What is left is an offset of the tap path, -12 / -21 / -7 ps at
+tt / ss / ff, outside the 20 ps of the plan at ss before the flop's own
+decision gap is added (pending window_gap).
 
 6.4 Four extracted windows in the sampler
 -----------------------------------------
 
 The next table gives the figures of the sampler with four extracted windows
-of commit e21aa64 and the schematic DLL, from the steps and dll benches of
-the whole check of commit b0bd302, against the whole check of commit bfc416a
-on the schematic window with its wire estimates. The steps are the sixteen
-sampling steps with the word boundary, at rising and falling data.
+of commit 49368e5 and the schematic DLL, from the steps bench (the receiver's
+own front end and clock path, steps read at lock) of the tree of commit
+49368e5 and the dll bench of the tree of commit 49fc621. The steps are the
+sixteen sampling steps with the word boundary, at rising and falling data.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Schematic, bfc416a
-     - Extracted, b0bd302
+     - Value
    * - steps at tt / ss / ff, nominal
-     - 194.9 to 211.5 / 192.8 to 220.5 / 196.2 to 202.7 ps
-     - 194.1 to 210.2 / 163.3 to 205.4 / 193.9 to 231.1 ps
+     - 195.76 to 206.11 / 194.45 to 203.27 / 197.23 to 204.38 ps
+   * - word-boundary step at tt / ss / ff, rising / falling data
+     - 206.11 / 204.42, 201.63 / 202.25, 204.38 / 202.22 ps
    * - steps over the eight tt samples
-     - 172.1 to 234.1 ps
-     - 156.9 to 239.4 ps
-   * - word-boundary step at tt, rising / falling data
-     - 207.4 / 211.5 ps
-     - 203.0 / 210.2 ps
-   * - span at tt / ss / ff
-     - 3.129 / 3.108 / 3.150 ns
-     - 3.123 / 3.159 / 3.116 ns
+     - 156.64 to 244.49 ps
+   * - word-boundary step over the eight tt samples, rising / falling data
+     - 194.28 to 223.48 / 156.64 to 244.49 ps
+   * - span at tt / ss / ff, and over the eight tt samples
+     - 3.124 / 3.102 / 3.139 ns, 3.106 to 3.152 ns
    * - start point at tt / ss / ff
-     - 1.471 / 1.695 / 1.353 T
-     - 1.449 / 1.725 / 1.309 T
+     - 1.469 / 1.747 / 1.330 T
    * - lock vctl at tt / ss / ff
-     - 0.551 / 0.547 / 0.470 V
-     - 0.620 / 0.576 / 0.590 V
+     - 0.605 / 0.524 / 0.550 V
+   * - data cell against clock half cell at tt / ss / ff
+     - +0.40 / +0.09 / +0.43 %
    * - decision gap, worst tap, at tt / ss / ff
-     - -9.42 / -30.12 / -4.29 ps
-     - -26.29 / -84.84 / +15.41 ps
+     - -23.39 / -45.70 / -14.50 ps
    * - its spread over the sixteen taps
-     - 1.51 / 3.91 / 1.29 ps
-     - 10.50 / 35.57 / 30.77 ps
+     - 7.21 / 4.07 / 4.08 ps
 
-The extracted hops slow the chain at its start point, so the start current
-of dll_bias was raised from 33 to 39 units, which also puts the lock vctl
-near the middle of the pump's range (Ormatch design failures, Extracted
-windows in the lane). The steps rows are met. The polarity gap where the
-flop decides grows along the chain with the data cells' skew, to -84.8 ps at
-the sixteenth tap at ss (pending decision_gap).
+At lock the word-boundary step is the first clock cell plus the data cells
+of stages 2 to 16 less one period. The DLL takes out the mismatch of the
+clock chain but not that of the fifteen open-loop data cells, so the
+boundary carries their mismatch in full. Over seeds 1 to 16 at tt (seeds 9
+to 16 run outside signoff with ``benches/steps.py --local --like``) it lies
+156.64 to 244.49 ps, with 205.4 ps mean and 17.3 ps sigma over both
+polarities, so the limits lie 3.2 sigma below and 2.6 sigma above the mean.
+The steps rows are met. The decision gap no longer grows along the chain,
+and its offset stays outside 20 ps at tt and ss (pending decision_gap).
 
 7 Figures
 =========

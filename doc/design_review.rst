@@ -832,10 +832,12 @@ row. Figures are from the schematic and from the whole check of commit
        search tracks both polarities at every corner (model bench
        loop_falling_only 0). The gap with mismatch is measured over eight
        seeds (steps bench, commit c0c2ad7) and misses (pending
-       tap_mismatch). On four extracted windows of commit e21aa64 the dll
-       bench reads a decision gap of -26.29 / -84.84 / +15.41 ps on the worst
-       tap (whole check of commit b0bd302), because the data cells' skew
-       grows along the chain (pending decision_gap and window_gap).
+       tap_mismatch). On four extracted windows of the crossed layout
+       (commit 49368e5) the dll bench reads a decision gap of -23.39 /
+       -45.70 / -14.50 ps on the worst tap with a spread of 7.21 / 4.07 /
+       4.08 ps (tree of commit 49fc621); it no longer grows along the chain,
+       and its offset stays outside 20 ps at tt and ss (pending decision_gap
+       and window_gap).
    * - K2
      - The flop's clock input loaded the clock chain by its D, 3.96 ps a
        tap.
@@ -1037,9 +1039,10 @@ findings that the sampler's work covers.
      - moderate
      - The retimer slack, make dll-slip and make dll-mismatch run again on
        extracted windows.
-     - On four extracted windows of commit e21aa64: least retimer setup /
-       hold over the 24 flops 205.4 / 181.8 ps (tt), 205.6 / 178.7 ps (ss) and 202.2 / 157.3 ps (ff) (steps bench, whole check of commit
-       b0bd302); make dll-slip lost or repeated no word of 56 at any corner (785 / 785 / 786 bits checked), least setup / hold through the slips 99.8 / 83.9 ps (tt), 86.1 / 78.4 ps (ss) and 98.7 / 86.1 ps (ff), tree of commit feef449; make dll-mismatch over seeds 1 to 10
+     - On four extracted windows of the crossed layout: least retimer
+       setup / hold over the 24 flops 208.1 / 183.1 ps (tt), 208.2 / 187.1
+       ps (ss) and 205.5 / 156.2 ps (ff) (steps bench, tree of commit
+       49368e5); make dll-slip lost or repeated no word of 56 at any corner (785 / 785 / 786 bits checked), least setup / hold through the slips 99.8 / 83.9 ps (tt), 86.1 / 78.4 ps (ss) and 98.7 / 86.1 ps (ff), tree of commit feef449; make dll-mismatch over seeds 1 to 10
        puts the start point at 1.7606 T (ss, mean plus three sigma) and
        1.2562 T (ff, mean less three sigma), tree of commit feef449.
 
@@ -1176,23 +1179,26 @@ row names the extracted window.
        tt / ss / ff after the n input pair of the tap cell was mirrored
        (it grew by 8.6 / 0.7 / 12.9 ps a stage before); outside 20 ps at ss
        (pending window_gap). With the p input track run on over both ramp
-       lanes (commit e21aa64) the gap grows by +0.44 / -2.63 / +1.86 ps a
-       stage (window bench), -17.7 to -16.2 / -26.3 to -34.2 / -10.1 to
-       -4.6 ps.
+       lanes (commit e21aa64) the gap grew by +0.44 / -2.63 / +1.86 ps a
+       stage (window bench). With both chains crossed at every hop (commit
+       49368e5) it no longer grows: -11.2 to -13.5 / -20.4 to -21.5 / -6.4
+       to -8.7 ps, tap wires 7.33 / 7.34 fF, data and clock within 0.01 fF.
    * - W5
      - A data hop spans a stage and a clock half hop half a stage, so equal
        estimates hid about 1.25 fF a hop.
      - serious
      - Clock half hops lengthened by loops to the data hop's extracted
        capacitance.
-     - make window-caps: every clock half hop within 0.17 fF of its data
-       hop (9.6 to 11.7 fF); make window-row-caps: the n clock hop between
-       windows 0.60 fF short (pending window_row_hop). On four extracted
-       windows of the first compact drawing the steps rows were not met
-       (word-boundary step 307.8 to 369.2 ps over eight seeds at tt). On
-       four extracted windows of commit e21aa64 they are met: 156.9 to
-       239.4 ps over the eight seeds at tt, and 194.1 to 210.2 / 163.3 to
-       205.4 / 193.9 to 231.1 ps at tt / ss / ff (whole check of commit b0bd302).
+     - make window-caps on the crossed layout (commit 49368e5): every
+       clock half hop within 0.09 fF of its data hop (12.5 to 13.1 fF);
+       make window-row-caps: every clock hop between windows within 0.09 fF
+       of its data hop. On four extracted windows of the first compact
+       drawing the steps rows were not met (word-boundary step 307.8 to
+       369.2 ps over eight seeds at tt). On the crossed layout, with the
+       steps read at lock on the receiver's own front end and clock path,
+       they are met: 156.64 to 244.49 ps over the eight seeds at tt, and
+       195.76 to 206.11 / 194.45 to 203.27 / 197.23 to 204.38 ps at tt /
+       ss / ff (steps bench, tree of commit 49368e5).
    * - W6
      - The sampler sees the pin gap plus the flop's own decision gap.
      - moderate
@@ -1201,8 +1207,8 @@ row names the extracted window.
        ff, spread 2.27 / 4.46 / 1.66 ps (commit c0c2ad7); 10.65 ps outside
        20 ps at ss (pending decision_gap). The project's own setup decks read
        -4.83 / -20.61 / -2.92 ps for setup fall less rise, not the review's
-       figures. On four extracted windows the gap reads -26.29 / -84.84 /
-       +15.41 ps (whole check of commit b0bd302).
+       figures. On four extracted windows of the crossed layout the gap reads
+       -23.39 / -45.70 / -14.50 ps (dll bench, tree of commit 49fc621).
    * - W7
      - The dummies on cmid1, cmid2 and cmid4 copied no version of rt_buf.
      - moderate

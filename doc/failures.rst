@@ -2659,6 +2659,83 @@ boundary step is 193.96 to 239.97 ps (sample 5) and the rising one 156.83 to
 sample 4 and the span 3.094 to 3.140 ns. The dll bench at tt and the steps
 bench at ss were not run on e21aa64.
 
+9. Word-boundary step under mismatch
+------------------------------------
+
+At lock the word-boundary step is the first clock cell plus the data cells
+of stages 2 to 16 less one period, so every offset and every mismatch of
+those fifteen data cells against the clock half cells lands on it. On the
+layout of commit e21aa64 the steps bench, with the receiver's own front end
+and clock path and the steps read at lock (commit 432ee53), gave it as
+207.36 / 213.71 ps (rising / falling data) at tt, 201.29 / 166.50 ps at ss and
+206.30 / 237.45 ps at ff. Over seeds 1 to 16 at tt it read 210.02 ps mean
+with 14.18 ps sigma rising and 216.36 / 19.74 ps falling, and 250.42 ps at
+seed 6 against 250 ps. Three causes added up.
+
+* In the straight chains a rising data edge ran through the p ramps and
+  pull-ups of every data cell and a falling one through the n ramps and
+  pull-downs, while the sampling edge of the clock ran through the p half of
+  every clock half cell. Where the two differ at a corner, the whole
+  difference fell on the falling boundary step (-35 ps at ss, +31 ps at ff).
+* The data tap trim, an 18 um Metal3 run back over the data cell, coupled to
+  the data cell's inner nets (rp and rn 0.06 to 0.10 fF, lp and ln 0.09 to
+  0.12 fF over the clock halves), so the data cells ran 0.57 % slower than
+  the clock halves, about 17 ps on the boundary at tt.
+* The DLL takes out the mismatch of the clock chain but not that of the
+  fifteen open-loop data cells. A half cell of the extraction varies by
+  about 4.4 ps (one sigma) at tt, so the boundary varies by about 18 ps.
+
+Both chains are now crossed at every hop. Data cells 1 and 3 of each window
+and the second half of every clock cell take the n net on inp and drive it
+from outp, and their flops take the tn tap, so every net keeps its true
+polarity and the window's ports are unchanged. A data edge then runs p and n
+halves in turn and each clock cell holds one rise and one fall, so what
+differs between the halves cancels over two stages. The data tap trim is an
+M2 plate beside the data cell, below the hops. On the extraction (make
+window-caps, commit 49368e5) every clock half hop lies within 0.09 fF of its
+data hop, the tap wires within 0.01 fF, the inner nets of data cells and
+clock halves within 0.025 fF (vp) and the hops between windows within
+0.09 fF. The steps bench on that layout gives the figures in the next table
+(runs steps_tt, steps_ss, steps_ff and steps_seeds of the tree of commit
+49368e5; nominal devices, and the kit's mismatch libraries at seeds 1 to 8).
+
+=========  ===============================  =====================  ============
+Run        Boundary step rising / falling   All sixteen steps      Span (ns)
+           (ps)                             (ps)
+=========  ===============================  =====================  ============
+tt         206.11 / 204.42                  195.76 to 206.11       3.124
+ss         201.63 / 202.25                  194.45 to 203.27       3.102
+ff         204.38 / 202.22                  197.23 to 204.38       3.139
+tt seeds   194.28 to 223.48 /               156.64 to 244.49       3.106 to
+1 to 8     156.64 to 244.49                                        3.152
+=========  ===============================  =====================  ============
+
+Seeds 9 to 16 were run outside signoff on the same tree, with the header
+and cells of sample 8 and the seed changed (benches/steps.py --local
+--like). They read the boundary at 179.81 to 233.99 ps rising and 177.14 to
+217.46 ps falling, so over the sixteen seeds it lies 156.64 to 244.49 ps,
+with 205.36 ps mean and 17.25 ps sigma over both polarities (205.61 / 14.82
+ps rising, 205.10 / 19.87 ps falling). The corners and the offset are gone,
+and the sigma is that of the straight chains, so the limits lie 3.2 sigma
+below and 2.6 sigma above the mean.
+
+The mismatch term was not made smaller. Three sizes of the starving device
+were tried on a schematic chain of tap cells biased by dll_bias at a held
+vctl (10 to 13 fF a hop, seeds 1 to 20 of the kit's mismatch libraries at tt, and
+the DLL's start point and slow end at each corner scaled to the extracted dll
+bench), and none was drawn.
+
+* MNS 2u by 1u, m=4 a side, with MNB m=8 (four times the area at the same
+  aspect ratio): the half-cell sigma fell by 5 to 6 %, because the larger
+  drain node shares more charge with the ramp, and the start point at ff
+  fell to about 1.08 periods and the slow end at ss to about 2.15 periods.
+* MNS 2u by 0.75u, m=3 a side, with MNB m=6: 8 to 10 %, with the start point
+  at ff at about 1.21 periods against 1.2.
+* MNS 2u by 1u, m=2 a side, with MNB 2u by 1u m=4 and MNC 2u by 1u (half the
+  aspect ratio at twice the area): 11 %, and the start point at ss rose to
+  about 1.88 periods against 1.8, because vbn at 0.95 V leaves MP2 of
+  dll_bias too little headroom.
+
 Chain bias against the chain ground
 ===================================
 

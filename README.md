@@ -76,10 +76,10 @@ the next table, with the commit they ran on.
 | `make stability` | the loop bound, bang-bang gain and hunting, with d from the RTL | d = 5 words, bound 0.285, K = 3/32; slew 9.4 ps a word, 7.5 ps a word with the table 20 % short, against 8.04 ps a word of jitter, commit 61f6bd3 |
 | `make training` | one training run of the logic on the nominal parameters, with its state trace | LOCKED at word 12766 (81.7 us) with CTLE code 5 and phase code 26, 0 PRBS7 errors in 4048 bits, commit e43cf42 (RTL on the model); DAC_CAL starts at word 5379 after the common-mode wait |
 | `make lane-behavioural` | the development lane on behavioural leaves | first landing only; not run again, and benches/lane.py does not yet pass the trained boundary that the lane measurement now takes, so the target fails |
-| `make layout` | the drawn window from `layout/window.tcl` in Magic, GDS under build/layout (part of `make all`); `make extracted` adds its capacitance extraction for the make targets outside signoff | DRC 0 errors and LVS matched in `signoff run signoff/window.toml` (373 devices, 17 ports); window bounding box 11,711 um2 with the vbn decoupling (commit e21aa64) |
-| `make window-caps` | the extracted capacitance of every data hop, clock half hop, tap wire and ramp node of one window, and each ramp's coupling to the other half of its cell | data hops 11.73 fF (p) and 9.82 fF (n), every clock half hop within 0.17 fF of its data hop, tap wires 6.97 to 6.99 fF (p, data and clock), within 0.021 fF of each other, ramps 5.28 to 5.38 fF, ramp coupling skew -0.23 fF (commit e21aa64, extracted layout) |
-| `make window-row-caps` | four windows tiled and extracted flat, the hops between windows | the clock hop between windows is 0.25 fF (p) and 0.60 fF (n) under its data hop (11.73 / 9.82 fF), so the n side misses the 0.3 fF rule (commit e21aa64, extracted layout) |
-| `make window-plot` | doc/plots/window_layout.png from the built GDS with KLayout | drawn from the layout of commit e21aa64 |
+| `make layout` | the drawn window from `layout/window.tcl` in Magic, GDS under build/layout (part of `make all`); `make extracted` adds its capacitance extraction for the make targets outside signoff | DRC 0 errors and LVS matched in `signoff run signoff/window.toml` (373 devices, 17 ports); window bounding box 12,659 um2 with the vbn decoupling (commit 49fc621) |
+| `make window-caps` | the extracted capacitance of every data hop, clock half hop, tap wire, ramp node and inner net of one window, and each ramp's coupling to the other half of its cell | data hops 12.99 to 13.00 fF from a p pin and 12.53 to 12.54 fF from an n pin, every clock half hop within 0.09 fF of its data hop, tap wires 7.33 to 7.34 fF (data and clock), within 0.01 fF of each other, ramps 5.48 / 5.25 fF (rp / rn), inner nets of data cells within 0.025 fF of the clock halves, ramp coupling skew -0.23 fF (commit 49368e5, extracted layout) |
+| `make window-row-caps` | four windows tiled and extracted flat, the hops between windows | the clock hop between windows is 0.09 fF (p net) and 0.05 fF (n net) under its data hop (12.54 / 12.99 fF), inside the 0.3 fF rule (commit 49368e5, extracted layout) |
+| `make window-plot` | doc/plots/window_layout.png from the built GDS with KLayout | drawn from the layout of commit 49368e5 |
 | `make flow` | ormatch_logic through `flow/run.sh` (the stock ORFS flow for ihp-sg13g2 with `flow/config.mk` and `flow/constraint.sdc`) into build/flow; the check runs the same script in the bench flow | see the flow rows of section 3 |
 | `make logic-plot` | doc/plots/logic_layout.png from the routed GDS with KLayout | drawn from the routed GDS of the flow bench run of commit 7e828cc, whose figures the whole check of commit ead9179 read again |
 
