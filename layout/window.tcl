@@ -663,6 +663,19 @@ proc pin_leg {x_pad x_via y limit} {
     via via3 $x_via $y
 }
 
+# the four pin legs of a hop, returning the via3 places p_out n_out p_in n_in
+proc hop_legs {x_out x_in y_p y_n limit} {
+    set p_out [expr {$x_out - $::leg_p}]
+    set n_out [expr {$x_out - $::leg_n}]
+    set p_in  [expr {$x_in + $::leg_p}]
+    set n_in  [expr {$x_in + $::leg_n}]
+    pin_leg [expr {$x_out - $::pad_inset}] $p_out $y_p $limit
+    pin_leg [expr {$x_out - $::pad_inset}] $n_out $y_n $limit
+    pin_leg [expr {$x_in + $::pad_inset}] $p_in $y_p $limit
+    pin_leg [expr {$x_in + $::pad_inset}] $n_in $y_n $limit
+    return [list $p_out $n_out $p_in $n_in]
+}
+
 # M4 through a list of x y corners, each piece clipped to the window; a
 # corner that sits on a via gets the via's end, the others the wire's half
 proc m4_path {points limit} {
@@ -700,14 +713,7 @@ proc data_hop {x_out x_in y_p y_n y_high y_low limit} {
     set x1 [expr {$x_out + $::data_cross}]
     set s $::cross_step
     set y_mid [expr {($y_high + $y_low) / 2.0}]
-    set p_out [expr {$x_out - $::leg_p}]
-    set n_out [expr {$x_out - $::leg_n}]
-    set p_in  [expr {$x_in + $::leg_p}]
-    set n_in  [expr {$x_in + $::leg_n}]
-    pin_leg [expr {$x_out - $::pad_inset}] $p_out $y_p $limit
-    pin_leg [expr {$x_out - $::pad_inset}] $n_out $y_n $limit
-    pin_leg [expr {$x_in + $::pad_inset}] $p_in $y_p $limit
-    pin_leg [expr {$x_in + $::pad_inset}] $n_in $y_n $limit
+    lassign [hop_legs $x_out $x_in $y_p $y_n $limit] p_out n_out p_in n_in
     m4_path [list $p_out $y_p $p_out $y_high $x1 $y_high $x1 $y_low $n_in $y_low $n_in $y_n] $limit
     m4_path [list $n_out $y_n $n_out $y_low [expr {$x1 - $s}] $y_low [expr {$x1 - $s}] $y_mid] $limit
     bridge [expr {$x1 - $s}] [expr {$x1 + $s}] $y_mid $limit
@@ -721,14 +727,7 @@ proc data_hop {x_out x_in y_p y_n y_high y_low limit} {
 # bridge level, crosses on M5 and runs at y_deep_n on to the p pin.
 proc clock_hop {x_out x_in y_p y_n y_deep_p y_deep_n y_bridge y_shallow limit} {
     set s $::cross_step
-    set p_out [expr {$x_out - $::leg_p}]
-    set n_out [expr {$x_out - $::leg_n}]
-    set p_in  [expr {$x_in + $::leg_p}]
-    set n_in  [expr {$x_in + $::leg_n}]
-    pin_leg [expr {$x_out - $::pad_inset}] $p_out $y_p $limit
-    pin_leg [expr {$x_out - $::pad_inset}] $n_out $y_n $limit
-    pin_leg [expr {$x_in + $::pad_inset}] $p_in $y_p $limit
-    pin_leg [expr {$x_in + $::pad_inset}] $n_in $y_n $limit
+    lassign [hop_legs $x_out $x_in $y_p $y_n $limit] p_out n_out p_in n_in
     set x_rise [expr {$n_out + $s}]
     set x_drop [expr {$n_out + 2.0 * $s}]
     m4_path [list $p_out $y_p $p_out $y_deep_p $x_rise $y_deep_p $x_rise $y_shallow $n_in $y_shallow $n_in $y_n] $limit
