@@ -353,17 +353,17 @@ of commit b0bd302, with four extracted windows in the sampler.
        the decision gap a side
      - sum of the rows above
 
-Every data and clock tap drives its flop through a tap cell, whose replica of
-the delay cell's latch sits on the same ramps, so both edges of a tap follow
-a ramp crossing. At ss the flop's setup for a rising D, the polarity gap
-that grows along the extracted data chain and the loop's worst run leave
-about 34 ps less than the plan's margin. The data tap reaches its flop 35.6
-to 63.0 ps ahead of its clock tap at nominal (-46.10 / -62.96 / -35.60 ps
-at tt / ss / ff, dll bench), an offset common to every
-stage that the loop takes up; its spread over the taps, 10.7 to 25.6 ps
-over eight seeds at tt, is not yet in the budget (pending tap_mismatch). The
-model's estimate of the error rate, which adds the terms as distributions,
-meets the jitter tolerance row at every corner.
+Every data and clock tap drives its flop through a tap cell, whose replica
+of the delay cell's latch sits on the same ramps, so both edges of a tap
+follow a ramp crossing. At ss the flop's setup for a rising D, the offset of
+the tap path and the loop's worst run leave about 18 ps less than the plan's
+margin. The data tap reaches its flop 38.4 to 67.1 ps ahead of its clock tap
+at nominal (-49.3 / -67.1 / -38.4 ps at tt / ss / ff, steps bench, tree of
+commit 49368e5), an offset common to every stage that the loop takes up; its
+spread over the taps, 13.1 to 25.2 ps over eight seeds at tt, is not yet in
+the budget (pending tap_mismatch). The model's estimate of the error rate,
+which adds the terms as distributions, meets the jitter tolerance row at
+every corner.
 
 6 Drawn window
 ==============

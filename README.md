@@ -86,17 +86,17 @@ the next table, with the commit they ran on.
 ## 3 Results
 
 The table holds every row of the specification's limits. Every figure comes
-from one whole `make check` of commit ead9179 on this machine (`.ci/run` in a
-clean clone with an empty HOME, exit 0, 4782 s of wall time on 8 cores).
-signoff/ormatch.toml ended SIGNOFF OPEN with 31 of 32 rows met and setup_slow
+from one whole `make check` of commit 8bd44a7 on this machine (`.ci/run` in
+a clean clone with an empty HOME, exit 0, 6676 s of wall time on 8 cores).
+signoff/ormatch.toml ended SIGNOFF OPEN with 32 of 33 rows met and setup_slow
 on the pending list, and its three planted faults were caught;
 signoff/window.toml ended SIGNOFF PASS, with DRC, LVS, the extraction, the
-window row at every corner and the planted layout fault. pytest ran 677
+window row at every corner and the planted layout fault. pytest ran 738
 tests passed, with 2 listed misses. Later commits change documents only.
 
 Every bench that holds the sampler (dll, steps, lane, flop and model)
 simulates four copies of the drawn window's capacitance extraction (commit
-e21aa64) with the schematic DLL, retimer and front end. The other cells are
+49368e5) with the schematic DLL, retimer and front end. The other cells are
 their schematics, with junction areas and estimated wire loads. A lane figure
 counts the bits that ngspice simulated; ngspice's devices are silent in
 transient, so no error rate is claimed from it. The lane's errors and bits
@@ -108,34 +108,35 @@ around the link model) and Icarus (reset test).
 
 | Row | Limit | Figure | Corner | Run | From | Status |
 |---|---|---|---|---|---|---|
-| prbs_typical | at most 0 bits | 0 errors in 128 bits, trained CTLE code 4, phase code 28, boundary 2 | tt | bench lane, RTL checker | extracted windows | met |
+| prbs_typical | at most 0 bits | 0 errors in 128 bits, trained CTLE code 4, phase code 27, boundary 2 | tt | bench lane, RTL checker | extracted windows | met |
 | prbs_corners | at most 0 bits | 0 in 128 at tt, 0 in 128 at ss (code 4, phase 25, boundary 0), 0 in 128 at ff (code 4, phase 24, boundary 0) | every | bench lane, RTL checker | extracted windows | met |
 | prbs_bits | at least 127 | 128 at tt, ss and ff | every | bench lane, RTL checker | extracted windows | met |
 | eye_height | at least 80 mV | 344.0 / 349.2 / 335.5 mV | tt / ss / ff | bench lane, trained code | extracted windows | met |
 | eye_width | at least 0.5 UI | 0.915 / 0.900 / 0.905 UI at 0 V; 0.850 / 0.829 / 0.840 UI with an 80 mV inner opening | tt / ss / ff | bench lane, trained code | extracted windows | met |
-| energy | at most 30 pJ/bit | 11.55 pJ/bit (10.26 at ss, 13.30 at ff) | tt | bench lane, 128 bits | extracted windows | met |
-| energy_stretch | at most 20 pJ/bit | 11.55 pJ/bit | tt | bench lane | extracted windows | met (stretch) |
-| margin_agreement | at most 20 % | worse side 6.5 % at tt (early 321.4 ps model against 301.7 ps transistors, 6.5 %; late 355.3 against 363.0 ps, 2.1 %), 3.6 % at ss (437.9 / 423.0 ps early, 228.9 / 237.4 ps late), 8.4 % at ff (355.9 / 328.3 ps early, 296.6 / 305.7 ps late); same bits, stages and boundary | tt / ss / ff | bench lane | model against extracted windows | met |
-| step_min | at least 150 ps | 156.9 to 189.9 ps over the eight samples | tt, 8 seeds | bench steps | extracted windows | met |
-| step_max | at most 250 ps | 210.2 to 239.4 ps over the eight samples | tt, 8 seeds | bench steps | extracted windows | met |
-| step_span | 3.0 to 3.4 ns | 3.094 to 3.140 ns over the eight samples | tt, 8 seeds | bench steps | extracted windows | met |
-| step_min_corners | at least 150 ps | 194.1 / 163.3 / 193.9 ps | tt / ss / ff | bench steps | extracted windows | met |
-| step_max_corners | at most 250 ps | 210.2 / 205.4 / 231.1 ps | tt / ss / ff | bench steps | extracted windows | met |
-| step_span_corners | 3.0 to 3.4 ns | 3.123 / 3.159 / 3.116 ns | tt / ss / ff | bench steps | extracted windows | met |
+| energy | at most 30 pJ/bit | 11.71 pJ/bit (10.41 at ss, 13.47 at ff) | tt | bench lane, 128 bits | extracted windows | met |
+| energy_stretch | at most 20 pJ/bit | 11.71 pJ/bit | tt | bench lane | extracted windows | met (stretch) |
+| margin_agreement | at most 20 % | worse side 7.1 % at tt (early 348.2 ps model against 325.1 ps transistors, 7.1 %; late 327.7 against 335.4 ps, 2.3 %), 4.2 % at ss (414.6 / 397.8 ps early, 227.6 / 235.0 ps late), 9.1 % at ff (384.8 / 352.7 ps early, 292.5 / 306.0 ps late); same bits, stages and boundary | tt / ss / ff | bench lane | model against extracted windows | met |
+| step_min | at least 150 ps | 156.64 to 189.68 ps over the eight samples | tt, 8 seeds | bench steps | extracted windows | met |
+| step_max | at most 250 ps | 211.40 to 244.49 ps over the eight samples | tt, 8 seeds | bench steps | extracted windows | met |
+| step_span | 3.0 to 3.4 ns | 3.106 to 3.152 ns over the eight samples | tt, 8 seeds | bench steps | extracted windows | met |
+| step_min_corners | at least 150 ps | 195.76 / 194.45 / 197.23 ps | tt / ss / ff | bench steps | extracted windows | met |
+| step_max_corners | at most 250 ps | 206.11 / 203.27 / 204.38 ps | tt / ss / ff | bench steps | extracted windows | met |
+| step_span_corners | 3.0 to 3.4 ns | 3.124 / 3.102 / 3.139 ns | tt / ss / ff | bench steps | extracted windows | met |
+| step_boundary | 150 to 250 ps | 156.64 to 244.49 ps over the eight samples (rising data 194.28 to 223.48 ps, falling 156.64 to 244.49 ps); 206.11 / 204.42 ps nominal at tt | tt, 8 seeds | bench steps | extracted windows | met |
 | phase_range | at least 1.6 UI | 2.023 / 2.037 / 1.951 UI (design figure 1.85 UI; least 1.894 UI at ff with iref 5 % high) | tt / ss / ff | bench phase | schematic | met |
-| dll_start | 1.2 to 1.8 periods | 1.449 / 1.725 / 1.309 | tt / ss / ff | bench dll | extracted windows | met |
+| dll_start | 1.2 to 1.8 periods | 1.469 / 1.747 / 1.330 | tt / ss / ff | bench dll | extracted windows | met |
 | boost_low | at most 3 dB | 0.83 dB | ss | bench ctle | schematic | met |
 | boost_high | at least 12 dB | 16.38 dB | ss | bench ctle | schematic | met |
 | channel_loss | 15.0 to 15.5 dB | 15.25 dB | tt | bench channel | channel model | met |
 | channel_pulse | at most 5 % | 0.183 % | tt | bench channel | channel model | met |
-| jitter_tolerance | at most -12 | -155.7 / -153.3 / -181.4, both polarities tracked, the parked runs held at the steepest code 10 and the flattest code 45 with no slip | tt / ss / ff | bench model | model (estimate) | met |
-| lock_time | at most 100 us | 81.7 / 79.9 / 80.0 us | tt / ss / ff | bench model | model and RTL | met |
-| channel18_stretch | at most -12 | -149.5 / -157.8 / -149.5 | tt / ss / ff | bench model | model (estimate) | met (stretch) |
+| jitter_tolerance | at most -12 | -167.8 / -160.5 / -159.8, both polarities tracked, the parked runs held at the steepest code 10 and the flattest code 45 with no slip | tt / ss / ff | bench model | model (estimate) | met |
+| lock_time | at most 100 us | 79.9 / 79.9 / 80.0 us | tt / ss / ff | bench model | model and RTL | met |
+| channel18_stretch | at most -12 | -160.3 / -159.0 / -149.5 | tt / ss / ff | bench model | model (estimate) | met (stretch) |
 | logic_failures | at most 0 | 0 failures in 28 cases (listed misses slip_exact_table and jitter_tracking) | tt | bench logic | RTL on the model | met |
 | logic_cases | at least 6 | 28 | tt | bench logic | RTL on the model | met |
 | reset_unknown | at most 0 | 0 unknown of 52 output bits on the RTL and 0 of 52 on the synthesised netlist, whose 2,691 registers are all known after rst_n | tt | bench reset | RTL and synthesised netlist | met |
 | reset_checked | at least 16 | 52 | tt | bench reset | RTL and synthesised netlist | met |
-| window_step | at most 50 ps | 15.67 / 22.20 / 14.54 ps (the first step of the window at falling data, against the cells ahead) | tt / ss / ff | bench window (signoff/window.toml) | extracted layout | met |
+| window_step | at most 50 ps | 10.76 / 15.66 / 10.14 ps (the first step of the window, against the cells ahead) | tt / ss / ff | bench window (signoff/window.toml) | extracted layout | met |
 | flow_period | at most 6.4 ns | 6.0 ns (clk_rt at 3.0 ns, the word paths a multicycle of two) | tt | bench flow | routed logic | met |
 | flow_derate | at least 5 % | 5 % early and late | tt | bench flow | routed logic | met |
 | setup_slow | at least 0 ns | -0.398 ns at the slow corner, from loop.table_loop_phase[7] to loop.phase_code[2] | tt | bench flow | routed logic | missed (pending) |
@@ -183,97 +184,103 @@ sets and no row of the specification holds (same run).
 
 | Figure | Value | Corner | Bench |
 |---|---|---|---|
-| DLL slow end | 2.829 / 2.679 / 2.797 periods | tt / ss / ff | dll |
-| locked vctl | 0.620 / 0.576 / 0.590 V | tt / ss / ff | dll |
-| data cell against clock half cell | +0.57 / +0.54 / +0.58 % | tt / ss / ff | dll |
-| chain supply with PRBS data | 3.57 / 3.32 / 3.88 mA | tt / ss / ff | dll |
-| falling data edges behind rising ones at the flop pins (5 ps step, PRBS7, worst tap) and spread over the sixteen taps | -21.29, 10.50 / -64.61, 35.57 / +18.81, 30.77 ps | tt / ss / ff | dll |
-| setup for a falling D less a rising D | -5.00 / -20.23 / -3.40 ps | tt / ss / ff | dll |
-| polarity gap where the flop decides (pin gap plus that setup difference, worst tap) | -26.29 / -84.84 / +15.41 ps (pending decision_gap) | tt / ss / ff | dll |
-| clock cell delay, its flop's D high against low; the clock tap's own edge at the flop pin | 0.16 / 0.09 / 0.17 ps; -1.91 / -2.79 / -1.60 ps | tt / ss / ff | dll |
-| retimer least setup / hold slack over all 24 retimer flops | 205.4 / 181.8 ps (tt), 205.6 / 178.7 ps (ss), 202.2 / 157.3 ps (ff) | tt, ss, ff | steps |
-| c16 - c0 wander, peak to peak from three periods after the start (4 comparisons) | 12.04 / 2.68 / 22.71 ps | tt / ss / ff | steps |
-| per-edge spread of step 16 and of the span over the measured PRBS7 edges | 7.56 and 8.04 / 1.63 and 1.56 / 11.75 and 12.79 ps | tt / ss / ff | steps |
-| least dll_lock over the compared words | 1.166 / 1.107 / 1.226 V | tt / ss / ff | lane |
+| DLL slow end | 2.898 / 2.728 / 2.872 periods | tt / ss / ff | dll |
+| locked vctl | 0.605 / 0.524 / 0.550 V | tt / ss / ff | dll |
+| data cell against clock half cell | +0.40 / +0.09 / +0.43 % | tt / ss / ff | dll |
+| chain supply with PRBS data | 3.74 / 3.47 / 4.07 mA | tt / ss / ff | dll |
+| falling data edges behind rising ones at the flop pins (5 ps step, PRBS7, worst tap) and spread over the sixteen taps | -18.51, 7.21 / -25.33, 4.07 / -11.22, 4.08 ps | tt / ss / ff | dll |
+| setup for a falling D less a rising D | -4.89 / -20.37 / -3.28 ps | tt / ss / ff | dll |
+| polarity gap where the flop decides (pin gap plus that setup difference, worst tap) | -23.39 / -45.70 / -14.50 ps (pending decision_gap) | tt / ss / ff | dll |
+| clock cell delay, its flop's D high against low; the clock tap's own edge at the flop pin | 0.17 / 0.08 / 0.16 ps; -1.68 / -2.86 / -1.60 ps | tt / ss / ff | dll |
+| retimer least setup / hold slack over all 24 retimer flops | 208.1 / 183.1 ps (tt), 208.2 / 187.1 ps (ss), 205.5 / 156.2 ps (ff) | tt, ss, ff | steps |
+| c16 - c0 wander, peak to peak over the three comparisons of the held point nearest lock | 6.23 / 1.15 / 12.48 ps | tt / ss / ff | steps |
+| per-edge spread of step 16 and of the span over the measured PRBS7 edges | 6.38 and 5.06 / 8.80 and 8.55 / 13.29 and 12.72 ps | tt / ss / ff | steps |
+| least dll_lock over the compared words | 1.165 / 1.107 / 1.230 V | tt / ss / ff | lane |
 | trained, lane and model word boundary | 2, 2, 2 / 0, 0, 0 / 0, 0, 0 | tt / ss / ff | lane |
 | largest phase step | 37.75 / 36.96 / 34.32 ps (38.10 ps at tt with iref 5 % low) | tt / ss / ff | phase |
 | loop error under 0.5 UIpp at 1 MHz | 77.7 to 100.1 ps peak over two codes and three table gains (listed miss: not 10 ps inside the 100 ps loop term); with the falling transitions alone across a skewed cell 80.6 and 81.6 ps | none | logic |
 | polarity the loop tracks, as the search chose | both / both / both | tt / ss / ff | model |
 
 The CPU and wall seconds of every bench run of that check are given in the
-next table, as `make check` prints them, each beside its share of the 9,000
-CPU s that a two-core CI can run in 120 minutes. The wall seconds run from
-signoff's command file, written as the bench starts, to the last write of its
-log. The runs sum to 23,160 CPU s, 257 % of that budget (pending
-cpu_budget and logic_size). The flow bench alone takes 9,029 CPU s, most of it
-in detailed routing; without it the check printed 14,131 CPU s, against
-14,074 in the check of commit b0bd302.
+next table, as `make check` prints them, each beside its share of the 18,000
+CPU s that the plan allows the whole check on a quiet eight-core machine. The
+wall seconds run from signoff's command file, written as the bench starts, to
+the last write of its log. The runs sum to 33,757 CPU s, 188 % of that budget,
+and the check took 6676 s of wall time against the plan's 60 minutes
+(pending cpu_budget and logic_size). The flow bench alone takes 12,672 CPU s,
+most of it in detailed routing on eight threads; without it the check printed
+21,086 CPU s. The eleven steps runs of the receiver take 8,353 CPU s.
 
-| Bench run | CPU s | Wall s | Share of 9,000 |
+| Bench run | CPU s | Wall s | Share of 18,000 |
 |---|---|---|---|
-| ctle_bank_on_supply fault, ctle/ss | not printed (a plain deck) | 2 |  |
-| logic_half_sample fault, logic/tt | 170 | 155 | 1.9 % |
-| phase_dac_bits_swapped fault, model/ff | 631 | 614 | 7.0 % |
-| phase_dac_bits_swapped fault, model/ss | 490 | 473 | 5.4 % |
-| phase_dac_bits_swapped fault, model/tt | 512 | 496 | 5.7 % |
-| channel/tt | 8 | 9 | 0.1 % |
+| ctle_bank_on_supply fault, ctle/ss | not printed (a plain deck) | 3 |  |
+| logic_half_sample fault, logic/tt | 260 | 240 | 1.4 % |
+| phase_dac_bits_swapped fault, model/ff | 690 | 672 | 3.8 % |
+| phase_dac_bits_swapped fault, model/ss | 641 | 623 | 3.6 % |
+| phase_dac_bits_swapped fault, model/tt | 651 | 631 | 3.6 % |
+| channel/tt | 22 | 24 | 0.1 % |
 | ctle/ss | not printed (a plain deck) | 4 |  |
-| dll/ff | 511 | 521 | 5.7 % |
-| dll/ss | 452 | 457 | 5.0 % |
-| dll/tt | 507 | 512 | 5.6 % |
-| flow/tt | 9029 | 1991 | 100.3 % |
-| lane/ff | 1535 | 1541 | 17.1 % |
-| lane/ss | 1361 | 1362 | 15.1 % |
-| lane/tt | 1443 | 1445 | 16.0 % |
-| logic/tt | 180 | 166 | 2.0 % |
-| model/ff | 615 | 618 | 6.8 % |
-| model/ss | 547 | 552 | 6.1 % |
-| model/tt | 554 | 545 | 6.2 % |
-| phase/ff | 127 | 128 | 1.4 % |
-| phase/ss | 126 | 129 | 1.4 % |
-| phase/tt | 124 | 126 | 1.4 % |
-| reset/tt | 89 | 87 | 1.0 % |
-| steps/ff | 344 | 349 | 3.8 % |
-| steps/ss | 309 | 318 | 3.4 % |
-| steps/tt | 323 | 334 | 3.6 % |
-| steps/tt_sample_1 | 369 | 373 | 4.1 % |
-| steps/tt_sample_2 | 344 | 348 | 3.8 % |
-| steps/tt_sample_3 | 357 | 360 | 4.0 % |
-| steps/tt_sample_4 | 357 | 361 | 4.0 % |
-| steps/tt_sample_5 | 367 | 371 | 4.1 % |
-| steps/tt_sample_6 | 343 | 352 | 3.8 % |
-| steps/tt_sample_7 | 377 | 387 | 4.2 % |
-| steps/tt_sample_8 | 330 | 339 | 3.7 % |
-| window_flop_clock_open | not printed (LVS only) | 3 |  |
-| window bench window/ff | 113 | 115 | 1.3 % |
-| window bench window/ss | 106 | 107 | 1.2 % |
-| window bench window/tt | 110 | 112 | 1.2 % |
-| total printed by make check | 23160 |  | 257.3 % |
+| dll/ff | 693 | 700 | 3.8 % |
+| dll/ss | 566 | 574 | 3.1 % |
+| dll/tt | 662 | 669 | 3.7 % |
+| flow/tt | 12672 | 2761 | 70.4 % |
+| lane/ff | 1839 | 1833 | 10.2 % |
+| lane/ss | 1565 | 1562 | 8.7 % |
+| lane/tt | 1705 | 1698 | 9.5 % |
+| logic/tt | 248 | 234 | 1.4 % |
+| model/ff | 759 | 743 | 4.2 % |
+| model/ss | 709 | 692 | 3.9 % |
+| model/tt | 740 | 724 | 4.1 % |
+| phase/ff | 168 | 171 | 0.9 % |
+| phase/ss | 179 | 181 | 1.0 % |
+| phase/tt | 182 | 183 | 1.0 % |
+| reset/tt | 130 | 129 | 0.7 % |
+| steps/ff | 721 | 729 | 4.0 % |
+| steps/ss | 839 | 847 | 4.7 % |
+| steps/tt | 644 | 650 | 3.6 % |
+| steps/tt_sample_1 | 696 | 709 | 3.9 % |
+| steps/tt_sample_2 | 961 | 975 | 5.3 % |
+| steps/tt_sample_3 | 613 | 624 | 3.4 % |
+| steps/tt_sample_4 | 1087 | 1102 | 6.0 % |
+| steps/tt_sample_5 | 697 | 709 | 3.9 % |
+| steps/tt_sample_6 | 769 | 777 | 4.3 % |
+| steps/tt_sample_7 | 630 | 636 | 3.5 % |
+| steps/tt_sample_8 | 696 | 701 | 3.9 % |
+| window_flop_clock_open fault (LVS only) | not printed | 3 |  |
+| window bench window/ff | 111 | 112 | 0.6 % |
+| window bench window/ss | 103 | 104 | 0.6 % |
+| window bench window/tt | 110 | 111 | 0.6 % |
+| total printed by make check | 33757 |  | 187.5 % |
 
-Every bench's time-out is at least twice its CPU seconds in that check: the
-lane 90 minutes against 1,535 s at most, the flow 320 minutes against
-9,029 s, the model 40 minutes against 615 s, the steps 20 minutes against
-377 s, the dll 30 minutes against 511 s, the logic 20 minutes against 180 s,
-the reset test 15 minutes against 89 s and the window 10 minutes against
-113 s.
+Every bench's time-out is at least twice its CPU seconds in its slowest
+recorded run: the lane 90 minutes against 1,839 s at most, the flow 430
+minutes against 12,672 s, the model 40 minutes against 759 s, the steps 45
+minutes against 1,281 s (seed 11, run outside signoff), the dll 30 minutes
+against 693 s, the logic 20 minutes against 260 s, the reset test 15 minutes
+against 130 s and the window 10 minutes against 111 s.
 
 ## 4 Open items
 
 Every open item is on `signoff/pending`, which `make check` prints. The
 heaviest are these:
 
-- The polarity gap where the flop decides grows along the chain on four
-  extracted windows, to -84.8 ps at the sixteenth tap at ss (-30.1 ps on the
-  schematic), because falling data runs through each extracted data cell
-  2.2 ps a stage faster than rising data there, and a rising D needs 20.2 ps
-  more setup. Over eight seeds at tt its spread over the taps is 21.8 to
-  58.5 ps against 10 ps (pending decision_gap, tap_mismatch and window_gap).
+- The word-boundary step carries the mismatch of fifteen open-loop data
+  cells. Over sixteen fixed seeds at tt (seeds 9 to 16 run outside signoff
+  with `benches/steps.py --local --like`) it lies 156.64 to 244.49 ps, with
+  205.4 ps mean and 17.3 ps sigma, so the steps rows are met at the eight
+  seeds of the check with 6.6 ps and 5.5 ps of room; no size of the
+  starving device that was tried cut the sigma by more than 11 % and kept
+  the DLL's range.
+- The polarity gap where the flop decides no longer grows along the chain,
+  but its offset, -23.4 / -45.7 / -14.5 ps at tt / ss / ff on four extracted
+  windows, lies outside 20 ps at tt and ss, because the tap path carries its
+  own offset and a rising D needs 20.4 ps more setup at ss. Over eight seeds
+  at tt its spread over the taps is 31.3 to 70.9 ps against 10 ps (pending
+  decision_gap, tap_mismatch and window_gap).
 - c16 - c0 at a held vctl still wanders 21.97 / 6.48 / 36.62 ps peak to peak over a full
   PRBS7 at tt / ss / ff on the extracted windows, against the plan's 10 ps
   (pending chain_wander).
-- Between windows of a tiled row the n clock hop is 0.60 fF short of its data
-  hop, outside the 0.3 fF rule (pending window_row_hop).
-- The flop's aperture is 31.60 ps at mean plus three sigma at tt and 49.4 ps
+- The flop's aperture is 31.60 ps at mean plus three sigma at tt and 47.4 ps
   nominal at ss, against the 25 ps term.
 - The phase loop's error under 0.5 UIpp at 1 MHz reads up to 100.1 ps, not 10
   ps inside the 100 ps loop term.
@@ -281,11 +288,11 @@ heaviest are these:
   decides 19 to 23 ps earlier than the lane's at tt and ss (pending
   model_pattern_delay and flop_decision_offset); margin_agreement is met
   without them.
-- The whole check's CPU seconds (14,074) are over the 9,000 that a two-core
-  CI can run in 120 minutes (section 3).
+- The whole check printed 33,757 CPU s in 6676 s of wall time, against
+  the plan's 18,000 CPU s and 60 minutes (section 3).
 - The routed logic misses the 6.0 ns word period by 0.398 ns at the slow
   corner on the phase loop's code path (pending setup_slow). It is
-  27,164 cells, and its flow takes 9,029 CPU s, against about 1,500
+  27,164 cells, and its flow takes 12,672 CPU s, against about 1,500
   (pending logic_size).
 
 ## 5 Documents
