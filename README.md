@@ -86,8 +86,8 @@ the next table, with the commit they ran on.
 ## 3 Results
 
 The table holds every row of the specification's limits. Every figure comes
-from one whole `make check` of commit 8bd44a7 on this machine (`.ci/run` in
-a clean clone with an empty HOME, exit 0, 6676 s of wall time on 8 cores).
+from one whole `make check` of commit ed84435 on this machine (`.ci/run` in
+a clean clone with an empty HOME, exit 0, 6434 s of wall time on 8 cores).
 signoff/ormatch.toml ended SIGNOFF OPEN with 32 of 33 rows met and setup_slow
 on the pending list, and its three planted faults were caught;
 signoff/window.toml ended SIGNOFF PASS, with DRC, LVS, the extraction, the
@@ -205,59 +205,60 @@ The CPU and wall seconds of every bench run of that check are given in the
 next table, as `make check` prints them, each beside its share of the 18,000
 CPU s that the plan allows the whole check on a quiet eight-core machine. The
 wall seconds run from signoff's command file, written as the bench starts, to
-the last write of its log. The runs sum to 33,757 CPU s, 188 % of that budget,
-and the check took 6676 s of wall time against the plan's 60 minutes
-(pending cpu_budget and logic_size). The flow bench alone takes 12,672 CPU s,
+the last write of its log. The runs sum to 32,840 CPU s, 182 % of that budget,
+and the check took 6434 s of wall time against the plan's 60 minutes
+(pending cpu_budget and logic_size). The flow bench alone takes 11,793 CPU s,
 most of it in detailed routing on eight threads; without it the check printed
-21,086 CPU s. The eleven steps runs of the receiver take 8,353 CPU s.
+21,047 CPU s. The eleven steps runs of the receiver take 8,545 CPU s.
 
 | Bench run | CPU s | Wall s | Share of 18,000 |
 |---|---|---|---|
-| ctle_bank_on_supply fault, ctle/ss | not printed (a plain deck) | 3 |  |
-| logic_half_sample fault, logic/tt | 260 | 240 | 1.4 % |
-| phase_dac_bits_swapped fault, model/ff | 690 | 672 | 3.8 % |
-| phase_dac_bits_swapped fault, model/ss | 641 | 623 | 3.6 % |
-| phase_dac_bits_swapped fault, model/tt | 651 | 631 | 3.6 % |
-| channel/tt | 22 | 24 | 0.1 % |
-| ctle/ss | not printed (a plain deck) | 4 |  |
-| dll/ff | 693 | 700 | 3.8 % |
-| dll/ss | 566 | 574 | 3.1 % |
-| dll/tt | 662 | 669 | 3.7 % |
-| flow/tt | 12672 | 2761 | 70.4 % |
-| lane/ff | 1839 | 1833 | 10.2 % |
-| lane/ss | 1565 | 1562 | 8.7 % |
-| lane/tt | 1705 | 1698 | 9.5 % |
-| logic/tt | 248 | 234 | 1.4 % |
-| model/ff | 759 | 743 | 4.2 % |
-| model/ss | 709 | 692 | 3.9 % |
-| model/tt | 740 | 724 | 4.1 % |
-| phase/ff | 168 | 171 | 0.9 % |
-| phase/ss | 179 | 181 | 1.0 % |
-| phase/tt | 182 | 183 | 1.0 % |
-| reset/tt | 130 | 129 | 0.7 % |
-| steps/ff | 721 | 729 | 4.0 % |
-| steps/ss | 839 | 847 | 4.7 % |
-| steps/tt | 644 | 650 | 3.6 % |
-| steps/tt_sample_1 | 696 | 709 | 3.9 % |
-| steps/tt_sample_2 | 961 | 975 | 5.3 % |
-| steps/tt_sample_3 | 613 | 624 | 3.4 % |
-| steps/tt_sample_4 | 1087 | 1102 | 6.0 % |
-| steps/tt_sample_5 | 697 | 709 | 3.9 % |
-| steps/tt_sample_6 | 769 | 777 | 4.3 % |
-| steps/tt_sample_7 | 630 | 636 | 3.5 % |
-| steps/tt_sample_8 | 696 | 701 | 3.9 % |
-| window_flop_clock_open fault (LVS only) | not printed | 3 |  |
-| window bench window/ff | 111 | 112 | 0.6 % |
-| window bench window/ss | 103 | 104 | 0.6 % |
-| window bench window/tt | 110 | 111 | 0.6 % |
-| total printed by make check | 33757 |  | 187.5 % |
+| ctle_bank_on_supply fault, ctle/ss | not printed (a plain deck) | 2 |  |
+| logic_half_sample fault, logic/tt | 251 | 236 | 1.4 % |
+| phase_dac_bits_swapped fault, model/ff | 734 | 706 | 4.1 % |
+| phase_dac_bits_swapped fault, model/ss | 678 | 653 | 3.8 % |
+| phase_dac_bits_swapped fault, model/tt | 676 | 652 | 3.8 % |
+| channel/tt | 16 | 17 | 0.1 % |
+| ctle/ss | not printed (a plain deck) | 3 |  |
+| dll/ff | 622 | 630 | 3.5 % |
+| dll/ss | 552 | 559 | 3.1 % |
+| dll/tt | 572 | 580 | 3.2 % |
+| flow/tt | 11793 | 2495 | 65.5 % |
+| lane/ff | 1838 | 1829 | 10.2 % |
+| lane/ss | 1639 | 1635 | 9.1 % |
+| lane/tt | 1683 | 1680 | 9.4 % |
+| logic/tt | 247 | 230 | 1.4 % |
+| model/ff | 698 | 688 | 3.9 % |
+| model/ss | 635 | 622 | 3.5 % |
+| model/tt | 675 | 661 | 3.8 % |
+| phase/ff | 166 | 167 | 0.9 % |
+| phase/ss | 164 | 167 | 0.9 % |
+| phase/tt | 156 | 159 | 0.9 % |
+| reset/tt | 111 | 109 | 0.6 % |
+| steps/ff | 726 | 734 | 4.0 % |
+| steps/ss | 834 | 842 | 4.6 % |
+| steps/tt | 677 | 684 | 3.8 % |
+| steps/tt_sample_1 | 722 | 738 | 4.0 % |
+| steps/tt_sample_2 | 981 | 999 | 5.4 % |
+| steps/tt_sample_3 | 723 | 740 | 4.0 % |
+| steps/tt_sample_4 | 1038 | 1056 | 5.8 % |
+| steps/tt_sample_5 | 692 | 708 | 3.8 % |
+| steps/tt_sample_6 | 739 | 748 | 4.1 % |
+| steps/tt_sample_7 | 715 | 726 | 4.0 % |
+| steps/tt_sample_8 | 697 | 705 | 3.9 % |
+| window_flop_clock_open fault (LVS only) | not printed | 2 |  |
+| window bench window/ff | 134 | 135 | 0.7 % |
+| window bench window/ss | 126 | 127 | 0.7 % |
+| window bench window/tt | 129 | 130 | 0.7 % |
+| total printed by make check | 32840 |  | 182.4 % |
 
 Every bench's time-out is at least twice its CPU seconds in its slowest
 recorded run: the lane 90 minutes against 1,839 s at most, the flow 430
-minutes against 12,672 s, the model 40 minutes against 759 s, the steps 45
-minutes against 1,281 s (seed 11, run outside signoff), the dll 30 minutes
-against 693 s, the logic 20 minutes against 260 s, the reset test 15 minutes
-against 130 s and the window 10 minutes against 111 s.
+minutes against 12,672 s (whole check of commit 8bd44a7), the model 40
+minutes against 759 s, the steps 45 minutes against 1,281 s (seed 11, run
+outside signoff), the dll 30 minutes against 693 s, the logic 20 minutes
+against 260 s, the reset test 15 minutes against 130 s and the window 10
+minutes against 134 s.
 
 ## 4 Open items
 
@@ -288,11 +289,11 @@ heaviest are these:
   decides 19 to 23 ps earlier than the lane's at tt and ss (pending
   model_pattern_delay and flop_decision_offset); margin_agreement is met
   without them.
-- The whole check printed 33,757 CPU s in 6676 s of wall time, against
+- The whole check printed 32,840 CPU s in 6434 s of wall time, against
   the plan's 18,000 CPU s and 60 minutes (section 3).
 - The routed logic misses the 6.0 ns word period by 0.398 ns at the slow
   corner on the phase loop's code path (pending setup_slow). It is
-  27,164 cells, and its flow takes 12,672 CPU s, against about 1,500
+  27,164 cells, and its flow takes 11,793 CPU s, against about 1,500
   (pending logic_size).
 
 ## 5 Documents
