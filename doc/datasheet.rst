@@ -402,10 +402,10 @@ flops take the tn tap. Every net keeps its true polarity, so the window's
 ports are those of a straight window and four windows tile. A data edge
 then runs the p and n halves of the data cells in turn, and every clock cell
 holds one rise and one fall, so what differs between the two halves cancels
-over two stages. Hops run on Metal4 and cross on a short Metal5 bridge, about
-10.75 um past the cell that drives them. Each clock half hop takes a Metal4
-loop under the clock row, crossed at its bottom and trimmed so that it
-carries the capacitance of its data hop. Tap wires run on Metal3, and the
+over two stages. Hops run on Metal4 and cross over a short Metal5 bridge. A
+data hop crosses 10.75 um past the cell that drives it, and each clock half
+hop takes a Metal4 loop under the clock row, crossed at its bottom and
+trimmed so that it carries the capacitance of its data hop. Tap wires run on Metal3, and the
 data tap trim that matches the data tap wire to the longer clock tap wire is
 a Metal2 plate over a Metal1 vss plate in the cell gap beside the data cell,
 clear of every cell's inner nets. The four 25 um by 25 um MIM units sit in a

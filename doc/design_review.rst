@@ -1042,7 +1042,8 @@ findings that the sampler's work covers.
      - On four extracted windows of the crossed layout: least retimer
        setup / hold over the 24 flops 208.1 / 183.1 ps (tt), 208.2 / 187.1
        ps (ss) and 205.5 / 156.2 ps (ff) (steps bench, tree of commit
-       49368e5); make dll-slip lost or repeated no word of 56 at any corner (785 / 785 / 786 bits checked), least setup / hold through the slips 99.8 / 83.9 ps (tt), 86.1 / 78.4 ps (ss) and 98.7 / 86.1 ps (ff), tree of commit feef449; make dll-mismatch over seeds 1 to 10
+       49368e5); on four extracted windows of the straight layout make
+       dll-slip lost or repeated no word of 56 at any corner (785 / 785 / 786 bits checked), least setup / hold through the slips 99.8 / 83.9 ps (tt), 86.1 / 78.4 ps (ss) and 98.7 / 86.1 ps (ff), tree of commit feef449; make dll-mismatch over seeds 1 to 10
        puts the start point at 1.7606 T (ss, mean plus three sigma) and
        1.2562 T (ff, mean less three sigma), tree of commit feef449.
 

@@ -279,8 +279,9 @@ heaviest are these:
   at tt its spread over the taps is 31.3 to 70.9 ps against 10 ps (pending
   decision_gap, tap_mismatch and window_gap).
 - c16 - c0 at a held vctl still wanders 21.97 / 6.48 / 36.62 ps peak to peak over a full
-  PRBS7 at tt / ss / ff on the extracted windows, against the plan's 10 ps
-  (pending chain_wander).
+  PRBS7 at tt / ss / ff on four extracted windows of the straight layout
+  (make chain-wander, tree of commit feef449; not run on the crossed
+  layout), against the plan's 10 ps (pending chain_wander).
 - The flop's aperture is 31.60 ps at mean plus three sigma at tt and 47.4 ps
   nominal at ss, against the 25 ps term.
 - The phase loop's error under 0.5 UIpp at 1 MHz reads up to 100.1 ps, not 10
