@@ -104,7 +104,11 @@ are counted by the RTL's own PRBS7 checker on the lane's transistor words.
 Model error rates are estimates for 10 ps rms of Gaussian random jitter, with
 the sinusoidal jitter the row states, from the timing margin of every
 recovered bit. RTL figures come from Verilator (logic bench, lane replay,
-around the link model) and Icarus (reset test).
+around the link model) and Icarus (reset test). The logic needs a simulator
+that re-evaluates a continuous assignment when an array read by a function it
+calls changes, as Verilator does. Icarus Verilog does not, so in
+ormatch_dac_table it reports false read-ahead errors and an unknown top end
+code.
 
 | Row | Limit | Figure | Corner | Run | From | Status |
 |---|---|---|---|---|---|---|
