@@ -405,12 +405,12 @@ holds one rise and one fall, so what differs between the two halves cancels
 over two stages. Hops run on Metal4 and cross over a short Metal5 bridge. A
 data hop crosses 10.75 um past the cell that drives it, and each clock half
 hop takes a Metal4 loop under the clock row, crossed at its bottom and
-trimmed so that it carries the capacitance of its data hop. Tap wires run on Metal3, and the
-data tap trim that matches the data tap wire to the longer clock tap wire is
-a Metal2 plate over a Metal1 vss plate in the cell gap beside the data cell,
-clear of every cell's inner nets. The four 25 um by 25 um MIM units sit in a
-row below the loops. The window is 162.4 um wide, with a bounding box of
-12,659 um2.
+trimmed so that it carries the capacitance of its data hop. Tap wires run
+on Metal3, and the data tap trim that matches the data tap wire to the longer
+clock tap wire is a Metal2 plate over a Metal1 vss plate in the cell gap
+beside the data cell, clear of every cell's inner nets. The four 25 um by
+25 um MIM units sit in a row below the loops. The window is 162.4 um wide,
+with a bounding box of 12,659 um2.
 
 6.2 Extracted capacitance
 -------------------------

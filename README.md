@@ -257,12 +257,15 @@ most of it in detailed routing on eight threads; without it the check printed
 | total printed by make check | 32840 |  | 182.4 % |
 
 Every bench's time-out is at least twice its CPU seconds in its slowest
-recorded run: the lane 90 minutes against 1,839 s at most, the flow 430
-minutes against 12,672 s (whole check of commit 8bd44a7), the model 40
-minutes against 759 s, the steps 45 minutes against 1,281 s (seed 11, run
-outside signoff), the dll 30 minutes against 693 s, the logic 20 minutes
-against 260 s, the reset test 15 minutes against 130 s and the window 10
-minutes against 134 s.
+recorded run: the lane 90 minutes against 1,967 s (lane/ff in the whole
+check of commit a460ae1), the flow 430 minutes against 12,672 s (whole check
+of commit 8bd44a7), the model 40 minutes against 759 s, the steps 45 minutes
+against 1,281 s (seed 11, run outside signoff), the dll 30 minutes against
+693 s, the logic 20 minutes against 260 s, the reset test 15 minutes against
+130 s and the window 10 minutes against 134 s. The phase and channel benches
+and the ctle deck keep signoff's default of 30 minutes, against 182 s, 22 s
+and a deck whose CPU seconds are not printed and whose wall time is at most
+5 s.
 
 ## 4 Open items
 
